@@ -1,0 +1,33 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all loop build unit signoff pending test plots clean
+
+all: loop
+
+loop:
+	$(SIGNOFF) sim signoff/wiltap.toml loop --corner tt
+
+build:
+	$(SIGNOFF) lock
+	for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: build unit signoff pending
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Closed-loop measurements of wiltap from an ngspice wrdata file."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+PERIOD = 1250e-12
+LAG_PERIODS = 3
+PHASE_STEP = 78.125e-12
+LOCK_PERIODS = 20
+LOCK_SPREAD = 5e-12
+VC_LOW = 0.5
+VC_HIGH = 1.3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Return the time axis and one array per name from a headerless wrdata file."""
+    names = list(names)
+    if not names or len(set(names)) != len(names):
+        raise MeasureError("vector names must be given once each")
+    width = 2 * len(names)
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != width:
+                    raise MeasureError(
+                        f"{path}:{number}: {len(fields)} columns, expected {width}")
+                try:
+                    row = [float(field) for field in fields]
+                except ValueError as error:
+                    raise MeasureError(f"{path}:{number}: {error}") from None
+                if not all(math.isfinite(value) for value in row):
+                    raise MeasureError(f"{path}:{number}: value not finite")
+                rows.append(row)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+
+    table = np.array(rows)
+    time = table[:, 0]
+    for column in range(2, width, 2):
+        if not np.allclose(table[:, column], time, rtol=1e-9, atol=0.0):
+            raise MeasureError(f"{path}: time columns disagree")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def edges(time, value, threshold, rising=True, spacing=0.0):
+    """Interpolated threshold crossings in one direction, chatter within spacing ignored."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value must be 1-d arrays of one length")
+    before, after = value[:-1], value[1:]
+    if rising:
+        hits = np.nonzero((before < threshold) & (after >= threshold))[0]
+    else:
+        hits = np.nonzero((before > threshold) & (after <= threshold))[0]
+
+    found = []
+    for index in hits:
+        fraction = (threshold - before[index]) / (after[index] - before[index])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        if found and crossing - found[-1] < spacing:
+            continue
+        found.append(crossing)
+    return np.array(found)
+
+
+def phase_errors(ref_edges, fb_edges, period=PERIOD, lag=LAG_PERIODS):
+    """Error of each fb edge against the ref edge nearest lag periods before it, less lag periods.
+
+    A late fb edge gives a positive error. An fb edge with no ref edge within half a period of
+    its target is dropped.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        return np.array([]), np.array([])
+    if np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("reference edges must increase")
+
+    target = fb_edges - lag * period
+    if ref_edges.size == 1:
+        nearest = np.zeros(target.size, dtype=int)
+    else:
+        right = np.clip(np.searchsorted(ref_edges, target), 1, ref_edges.size - 1)
+        left = right - 1
+        nearest = np.where(np.abs(ref_edges[left] - target) <= np.abs(ref_edges[right] - target),
+                           left, right)
+    error = target - ref_edges[nearest]
+    keep = np.abs(error) < period / 2
+    return fb_edges[keep], error[keep]
+
+
+def settling(times, errors, start, band, final_count=LOCK_PERIODS):
+    """Time after start until the error stays within band of its final value, and that value.
+
+    The final value is the mean of the last final_count errors. The crossing into the band is
+    interpolated between the last sample outside and the next one.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < final_count or final_count < 1:
+        raise MeasureError(f"need at least {final_count} periods to settle, have {errors.size}")
+    final = float(np.mean(errors[-final_count:]))
+    deviation = np.abs(errors - final)
+    after = np.nonzero(times > start)[0]
+    if after.size == 0:
+        raise MeasureError("no period after the step")
+    outside = after[deviation[after] > band]
+    if outside.size == 0:
+        raise MeasureError("the error never left the band after the step")
+    last = outside[-1]
+    if last == errors.size - 1:
+        raise MeasureError("the error has not settled by the end of the run")
+    span = deviation[last] - deviation[last + 1]
+    fraction = (deviation[last] - band) / span
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    return crossing - start, final
+
+
+def decay_gain(times, errors, start, stop, high=100e-12, low=1e-12, final_count=LOCK_PERIODS):
+    """Fractional decay of the error per period over [start, stop), from a log-linear fit.
+
+    Only errors whose distance from the final value of the window lies between low and high
+    enter the fit, and each error is taken as one period.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    window = np.nonzero((times >= start) & (times < stop))[0]
+    if window.size < final_count:
+        raise MeasureError("too few periods in the fit window")
+    final = np.mean(errors[window[-final_count:]])
+    deviation = np.abs(errors[window] - final)
+    used = np.nonzero((deviation <= high) & (deviation >= low))[0]
+    if used.size < 3:
+        raise MeasureError("too few periods between the fit limits")
+    slope = np.polyfit(used.astype(float), np.log(deviation[used]), 1)[0]
+    return 1.0 - math.exp(slope)
+
+
+def lock_decision(errors, signature_ok, vc_ok, count=LOCK_PERIODS,
+                  spread=LOCK_SPREAD, window=PHASE_STEP):
+    """1 when the last count errors are steady within spread, their mean inside window, and
+    both caller flags hold; else 0."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < count:
+        raise MeasureError(f"need {count} periods for the lock decision, have {errors.size}")
+    last = errors[-count:]
+    steady = float(np.max(last) - np.min(last)) < spread
+    centred = abs(float(np.mean(last))) < window
+    return int(steady and centred and bool(signature_ok) and bool(vc_ok))
+
+
+def vc_in_range(times, vc, start, low=VC_LOW, high=VC_HIGH):
+    """True when the control voltage stays inside low to high from start on."""
+    times = np.asarray(times, dtype=float)
+    vc = np.asarray(vc, dtype=float)
+    tail = vc[times >= start]
+    if tail.size == 0:
+        raise MeasureError("no control voltage after the given start")
+    return bool(np.min(tail) > low and np.max(tail) < high)
+
+
+def measure(args):
+    names = args.names.split(",")
+    for needed in (args.ref, args.fb):
+        if needed not in names:
+            raise MeasureError(f"vector {needed} is not among {names}")
+    time, vectors = read_wrdata(args.file, names)
+
+    ref = edges(time, vectors[args.ref], args.threshold, spacing=args.spacing)
+    fb = edges(time, vectors[args.fb], args.threshold, spacing=args.spacing)
+    when, error = phase_errors(ref, fb, period=args.period)
+    if args.after is not None:
+        keep = when >= args.after
+        when, error = when[keep], error[keep]
+
+    if args.vc is not None:
+        if args.vc not in names:
+            raise MeasureError(f"vector {args.vc} is not among {names}")
+        start = when[-LOCK_PERIODS] if when.size >= LOCK_PERIODS else time[0]
+        vc_ok = vc_in_range(time, vectors[args.vc], start)
+    else:
+        vc_ok = bool(args.vc_ok)
+
+    figures = {"locked": lock_decision(error, args.signature_ok, vc_ok),
+               "phase_error_ps": abs(np.mean(error[-LOCK_PERIODS:])) * 1e12}
+    if args.step is not None:
+        settle, _ = settling(when, error, args.step, args.band)
+        figures["settle_ns"] = settle * 1e9
+    if args.gain is not None:
+        figures["loop_gain"] = decay_gain(when, error, args.gain[0], args.gain[1])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", help="wrdata file")
+    parser.add_argument("--names", required=True,
+                        help="comma-separated vector names in the file's column order")
+    parser.add_argument("--ref", default="tap0", help="reference vector (pfd ref input)")
+    parser.add_argument("--fb", default="tap16", help="feedback vector (pfd fb input)")
+    parser.add_argument("--threshold", type=float, default=0.9, help="edge threshold in V")
+    parser.add_argument("--spacing", type=float, default=300e-12,
+                        help="least spacing of edges in s")
+    parser.add_argument("--period", type=float, default=PERIOD, help="reference period in s")
+    parser.add_argument("--after", type=float, help="ignore errors before this time in s")
+    parser.add_argument("--step", type=float, help="instant of the phase step in s")
+    parser.add_argument("--band", type=float, default=2e-12, help="settling band in s")
+    parser.add_argument("--gain", type=float, nargs=2, metavar=("START", "STOP"),
+                        help="fit the decay per period between these times in s")
+    parser.add_argument("--signature-ok", type=int, choices=(0, 1), required=True)
+    group = parser.add_mutually_exclusive_group(required=True)
+    group.add_argument("--vc-ok", type=int, choices=(0, 1))
+    group.add_argument("--vc", help="control voltage vector, checked over the last periods")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = measure(args)
+    except MeasureError as error:
+        print(f"loopmeasure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

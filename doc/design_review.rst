@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work against the requirements alone. Each finding below was
+worked by hand from the plan's numbers and the kit's model files, and names the fix taken into the
+plan and the bench or run that must show it. The status column says whether that part is built in
+the current tree or comes with a later part. A finding marked built has its fix in the circuits;
+its covering run is the one named, and the README's results table says which of those runs are
+met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The lock check read only signature bits 1, 2, 5 and 6, which read on target from 208 to
+       268 ps. A start paired toward 2T or 4T stalls at the end of the control range and sets lock
+       with tap 16 off by up to 443 ps.
+     - serious
+     - Lock needs the loop's own phase in a window (``wiltap_lockdet``, about 40 ps each side), Vc
+       inside 0.5 to 1.3 V (``wiltap_vcmon``) and the on-target signature, for four reads.
+     - ``loop``: the ``locked`` figure needs the window, the Vc range and the signature. ``model``:
+       planted harmonic starts.
+     - built (lockdet, vcmon, ``loop``); model pending
+   * - R2
+     - The eight odd multipliers give D and T/2 - D the same bits, so a stall at 5T/16 reads like
+       lock, and band 4 can preset near 390 ps at ss_hot.
+     - serious
+     - A ninth sense flop samples tap 9 on tap 11. On target is exactly 227.3 to 250 ps.
+     - ``delay_line`` prints each band's preset delay. ``logic``: band 4 at 385 ps must not lock.
+     - built (sigflops); logic pending
+   * - R3
+     - Keeping the highest band read short kept a band that tops out at 229.6 ps, and the loop
+       rails.
+     - serious
+     - Adjacent bands' preset delays differ by at most a factor 1.15 at every corner.
+     - ``delay_line`` prints the worst adjacent ratio. ``logic``: a 205/255 ps band table.
+     - built (band weights); logic pending
+   * - R4
+     - A rejection stepped the band the way the harmonic pulled, into a band that cannot reach the
+       target.
+     - serious
+     - The first rejection repeats the start in the same band. Only a second moves the band, the
+       way the stall points.
+     - ``model`` lock-time case with starts toward 4T and 2T.
+     - pending (logic, model)
+   * - R5
+     - ``pfd_arm`` retimed on tap 0's falling edge left reset up to 570 ps late at ss_hot. At
+       D = 229 ps (error -86 ps) tap 16 arrived before the release and was paired a period late.
+     - serious
+     - ``pfd_arm`` is retimed on tap 1's rising edge, which pairs start errors from -446 to +384 ps.
+     - ``pfd_arming`` at every corner (rows ``pfd_pairing_early`` and ``pfd_pairing_late``);
+       ``loop`` at ss_hot from -300 ps.
+     - built (pfd, ``pfd_arming``)
+   * - R6
+     - ``lor`` put the sequencer into reset, which holds Vc at the 0.9 V preset and moves a loop
+       locked at 0.62 V by 280 mV within the droop window.
+     - serious
+     - ``lor`` turns the pump and the preset off inside ``wiltap_cp`` and clears the lock flag.
+       Preset and code 0 belong to ``rst_n`` alone.
+     - ``lor`` at -40 and 125 °C, locked away from 0.9 V. ``logic``: preset off while ``lor``.
+     - built (cp gating, lor); ``lor`` bench and logic pending
+   * - R7
+     - After the last reference edge, tap 16 delivers three unpartnered edges and the pump runs
+       until ``lor``, 138 to 275 mV on C1.
+     - serious
+     - The PFD also resets when UP or DN has been high for about T/2. R2·C2 is at most 2 ns.
+     - ``pfd_arming`` prints the timeout. ``lor`` prints the Vc change before the pump is off.
+     - built (pfd timeout, lpf); ``lor`` bench pending
+   * - R8
+     - Tap 11 clocked all sense flops, so its extra 40 to 80 fF made phase 1 tens of ps late and
+       bent the strobe spacing to 54 and 24 ps.
+     - serious
+     - Every tap's converter sees exactly the same load. Every other user hangs on the tap buffer,
+       with dummies where a tap has none.
+     - ``delay_line`` prints the largest tap-to-tap skew at lock. ``strobe`` holds every tap load.
+     - built (d2s, chain loads); ``strobe`` bench pending
+   * - R9
+     - The spacing budget left out the static phase error. At 17 ps it moves code spacings to 67.9
+       and 13.4 ps, and a strobe bench at exact lock hides it.
+     - serious
+     - Static phase error target 10 ps. The strobe bench searches Vc to 16D - 3T = ±10 ps.
+     - ``strobe`` at both offsets at every corner.
+     - pending (``strobe`` bench)
+   * - R10
+     - ``rst_n`` jumped the selects to code 0 in one step, which shrinks the strobe low time to 78 ps
+       from code 14.
+     - serious
+     - Restarts keep the code. ``rst_n`` closes the glitch-free gate in ``wiltap_sbuf`` at once, and
+       the selects take code 0 two logic cycles later.
+     - ``strobe`` with reset asserted at codes 4 to 14.
+     - built (sbuf gate); logic and ``strobe`` bench pending
+   * - R11
+     - At a gain of 0.01 a period the loop bench needs about 920 periods, 20 to 40 minutes a corner.
+     - serious
+     - Loop gain g at least 0.03 at every corner and band. The strobe bench changes a leg every
+       two periods.
+     - ``loop`` run time at tt, recorded in the README.
+     - built (pump current from rbias)
+   * - R12
+     - Make-before-break steps one logic cycle apart could put a drop and the next add in one strobe
+       cycle, 497 ps.
+     - minor
+     - Each logic cycle changes at most one leg, so 625 - 39 - 50 = 536 ps.
+     - ``strobe`` pulse width at every corner.
+     - pending (logic, ``strobe`` bench)
+
+Loop stability up to g = 0.1 against 0.445 with three periods of latency, the loss-of-reference
+timeout spread, switch leakage on C1 at 125 °C, C1's area and the power sum were worked through
+and hold.

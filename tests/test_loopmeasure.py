@@ -1,0 +1,279 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loopmeasure as lm  # noqa: E402
+
+T = 1250e-12
+EDGE = 60e-12
+STEP = 1e-12
+
+
+def square(delay, periods, step=STEP):
+    """0 to 1.8 V clock of period T, rising mid-swing at delay + k T, linear edges."""
+    time = np.arange(0.0, periods * T, step)
+    phase = np.mod(time - delay + EDGE / 2, T)
+    value = np.clip(phase / EDGE, 0, 1) - np.clip((phase - T / 2) / EDGE, 0, 1)
+    return time, 1.8 * value
+
+
+def write_wrdata(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+
+
+# reader
+
+def test_read_names_columns(tmp_path):
+    path = tmp_path / "a.txt"
+    time = np.linspace(0, 1e-9, 5)
+    write_wrdata(path, time, time * 2, time * 3)
+    read_time, vectors = lm.read_wrdata(path, ["a", "b"])
+    assert np.allclose(read_time, time)
+    assert np.allclose(vectors["a"], time * 2)
+    assert np.allclose(vectors["b"], time * 3)
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+def test_read_empty_file(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(path, ["a"])
+
+
+@pytest.mark.parametrize("text", [
+    "0 1 0 2\n1e-12 1 1e-12\n",
+    "0 1 0 2\n1e-12 1 1e-12 2 5\n",
+    "0 1 0 2\n1e-12 1 1e-12 x\n",
+    "0 1 0 2\n1e-12 nan 1e-12 2\n",
+    "0 1 0 2\n1e-12 1 2e-12 2\n",
+    "1e-12 1 1e-12 2\n0 1 0 2\n",
+])
+def test_read_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrong_name_count(tmp_path):
+    path = tmp_path / "a.txt"
+    write_wrdata(path, np.linspace(0, 1e-9, 5), np.zeros(5), np.zeros(5))
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(path, ["a"])
+
+
+# edges
+
+def test_edges_rising_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.5, 1.5, 1.5, 0.0])
+    assert np.allclose(lm.edges(time, value, 0.9), [1.4])
+    assert np.allclose(lm.edges(time, value, 0.9, rising=False), [3.4])
+
+
+def test_falling_is_not_rising():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([1.8, 0.9, 0.0])
+    assert lm.edges(time, value, 0.9).size == 0
+    assert np.allclose(lm.edges(time, value, 0.9, rising=False), [1.0])
+
+
+def test_edges_chatter_spacing():
+    time = np.arange(8.0)
+    value = np.array([0, 1, 0.8, 1, 1, 0, 0, 1.0])
+    assert np.allclose(lm.edges(time, value, 0.9), [0.9, 2.5, 6.9])
+    assert np.allclose(lm.edges(time, value, 0.9, spacing=2.0), [0.9, 6.9])
+
+
+def test_edges_of_clock():
+    time, value = square(300e-12, 4)
+    assert np.allclose(lm.edges(time, value, 0.9), 300e-12 + T * np.arange(4), atol=1e-15)
+
+
+# phase error
+
+@pytest.mark.parametrize("offset", [20e-12, -20e-12])
+def test_error_sign(offset):
+    ref = 100e-12 + T * np.arange(12)
+    fb = ref + 3 * T + offset
+    when, error = lm.phase_errors(ref, fb)
+    assert np.allclose(error[:9], offset, atol=1e-15)
+    assert np.allclose(when[:9], fb[:9])
+
+
+def test_error_unpaired_dropped():
+    ref = 100e-12 + T * np.arange(6)
+    fb = np.array([50e-12, ref[1] + 3 * T + 10e-12, ref[2] + 3 * T + 10e-12, ref[5] + 4 * T])
+    when, error = lm.phase_errors(ref, fb)
+    assert np.allclose(when, fb[1:3])
+    assert np.allclose(error, 10e-12, atol=1e-15)
+
+
+@pytest.mark.parametrize("offset", [20e-12, -20e-12])
+def test_error_from_waveforms(offset):
+    time, ref = square(200e-12, 12)
+    _, fb = square(200e-12 + 3 * T + offset, 12)
+    when, error = lm.phase_errors(lm.edges(time, ref, 0.9), lm.edges(time, fb, 0.9))
+    assert error.size == 9
+    assert np.allclose(error, offset, atol=1e-15)
+
+
+# settling and gain
+
+def decay(first, g, count, start=0.0):
+    index = np.arange(count)
+    return start + T * index, first * (1 - g) ** index
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_interpolated(sign):
+    times = T * np.arange(30)
+    errors = np.zeros(30)
+    errors[3:7] = sign * np.array([100, 50, 10, 3]) * 1e-12
+    errors += 7e-12
+    settle, final = lm.settling(times, errors, 2.5 * T, 5e-12)
+    assert final == pytest.approx(7e-12)
+    assert settle == pytest.approx((5 + 5 / 7) * T - 2.5 * T)
+
+
+def test_settling_geometric():
+    times, errors = decay(100e-12, 0.05, 200)
+    settle, final = lm.settling(times, errors, -T / 2, 2e-12)
+    periods = np.log(2e-12 / 100e-12) / np.log(0.95)
+    assert settle == pytest.approx((periods + 0.5) * T, abs=0.1 * T)
+    assert abs(final) < 0.02e-12
+
+
+def test_settling_failures():
+    times = T * np.arange(30)
+    with pytest.raises(lm.MeasureError):
+        lm.settling(times, np.zeros(30), 0.0, 2e-12)
+    late = np.zeros(30)
+    late[-1] = 50e-12
+    with pytest.raises(lm.MeasureError):
+        lm.settling(times, late, 0.0, 2e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.settling(times[:10], np.zeros(10), 0.0, 2e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_gain(sign):
+    times, errors = decay(sign * 250e-12, 0.06, 400)
+    assert lm.decay_gain(times, errors, 0.0, times[-1] + T) == pytest.approx(0.06, rel=1e-6)
+
+
+# lock decision
+
+def test_lock_steady():
+    errors = np.concatenate([np.full(30, 200e-12), 10e-12 + np.linspace(0, 4e-12, 20)])
+    assert lm.lock_decision(errors, True, True) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_spread_both_orders(order):
+    errors = np.linspace(0, 6e-12, 20)[::order]
+    assert lm.lock_decision(errors, True, True) == 0
+    errors = np.linspace(0, 4.9e-12, 20)[::order]
+    assert lm.lock_decision(errors, True, True) == 1
+
+
+@pytest.mark.parametrize("offset", [80e-12, -80e-12])
+def test_lock_off_centre(offset):
+    assert lm.lock_decision(np.full(20, offset), True, True) == 0
+    assert lm.lock_decision(np.full(20, offset * 0.95), True, True) == 1
+
+
+def test_lock_flags():
+    errors = np.zeros(20)
+    assert lm.lock_decision(errors, False, True) == 0
+    assert lm.lock_decision(errors, True, False) == 0
+    with pytest.raises(lm.MeasureError):
+        lm.lock_decision(errors[:19], True, True)
+
+
+def test_vc_range():
+    times = np.arange(10.0)
+    assert lm.vc_in_range(times, np.full(10, 0.9), 0.0)
+    assert not lm.vc_in_range(times, np.r_[np.full(9, 0.9), 1.35], 0.0)
+    assert not lm.vc_in_range(times, np.r_[0.45, np.full(9, 0.9)], 0.0)
+    assert lm.vc_in_range(times, np.r_[0.45, np.full(9, 0.9)], 1.0)
+    middle = np.full(10, 0.9)
+    middle[4] = 1.31
+    assert not lm.vc_in_range(times, middle, 0.0)
+    middle[4] = 0.49
+    assert not lm.vc_in_range(times, middle, 0.0)
+
+
+# command line
+
+def loop_file(path, offset, step_at=None):
+    time, ref = square(200e-12, 60, step=2e-12)
+    delay = np.full(60, 3 * T + offset)
+    if step_at is not None:
+        delay[step_at:] += 30e-12 * 0.5 ** np.arange(60 - step_at)
+    fb = np.zeros_like(time)
+    for index, lag in enumerate(delay):
+        start = 200e-12 + index * T + lag
+        ramp = np.clip((time - start) / EDGE + 0.5, 0, 1) - np.clip(
+            (time - start - T / 2) / EDGE + 0.5, 0, 1)
+        fb += 1.8 * ramp
+    write_wrdata(path, time, ref, fb, np.full_like(time, 0.8))
+
+
+def run_main(capsys, argv):
+    code = lm.main(argv)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    return code, {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("offset", [12e-12, -12e-12])
+def test_main_figures(tmp_path, capsys, offset):
+    path = tmp_path / "loop.txt"
+    loop_file(path, offset, step_at=20)
+    step = 200e-12 + 20 * T + 3 * T - T / 2
+    code, figures = run_main(capsys, [str(path), "--names", "tap0,tap16,vc",
+                                      "--signature-ok", "1", "--vc", "vc",
+                                      "--step", str(step), "--band", "2e-12"])
+    assert code == 0
+    assert figures["locked"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(12, abs=0.01)
+    settle = (3.5 + 1.75 / 1.875) * T + offset
+    assert figures["settle_ns"] == pytest.approx(settle * 1e9, abs=0.002)
+
+
+def test_main_not_locked(tmp_path, capsys):
+    path = tmp_path / "loop.txt"
+    loop_file(path, 90e-12)
+    code, figures = run_main(capsys, [str(path), "--names", "tap0,tap16,vc",
+                                      "--signature-ok", "1", "--vc-ok", "1"])
+    assert code == 0
+    assert set(figures) == {"locked", "phase_error_ps"}
+    assert figures["locked"] == 0
+    assert figures["phase_error_ps"] == pytest.approx(90, abs=0.01)
+
+
+def test_main_fails(tmp_path, capsys):
+    assert lm.main([str(tmp_path / "none.txt"), "--names", "tap0,tap16",
+                    "--signature-ok", "1", "--vc-ok", "1"]) != 0
+    path = tmp_path / "bad.txt"
+    path.write_text("0 0 0 0\n1e-12 1.8 1e-12\n")
+    assert lm.main([str(path), "--names", "tap0,tap16",
+                    "--signature-ok", "1", "--vc-ok", "1"]) != 0
+    path.write_text("0 0 0 0\n1e-12 1.8 1e-12 0\n")
+    assert lm.main([str(path), "--names", "tap0,tap16",
+                    "--signature-ok", "1", "--vc-ok", "1"]) != 0
+    assert lm.main([str(path), "--names", "a,b",
+                    "--signature-ok", "1", "--vc-ok", "1"]) != 0
