@@ -8,9 +8,9 @@ wiltap closed loop on transistors: preset start with a phase error, then a 100 p
 .param b1 = {floor(band/2) - 2*floor(band/4)}
 .param b2 = {floor(band/4)}
 .param vpreset = 0.9
-.param trelease = 12n
-.param tstep = {2n + 80*1.25n + 1.1n}
-.param tstop = {tstep + 56*1.25n}
+.param trelease = 25n
+.param tstep = {2n + 100*1.25n + 1.1n}
+.param tstop = {tstep + 64*1.25n}
 
 * supplies ramp up from zero, the stand-in logic drivers have their own
 vdd vdd 0 pwl(0 0 1n {vdd})

@@ -22,16 +22,12 @@ xdrv_up_p1 up_mid up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xdrv_up_n1 up_mid up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrv_up_p2 up_gate_dum up_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrv_up_n2 up_gate_dum up_mid vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
-xdrv_upb_p1 upb_mid upb upb_stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdrv_upb_pe upb_stack pump_off vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrv_upb_p1 upb_mid upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_upb_n1 upb_mid upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv_upb_ne upb_mid pump_off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdrv_upb_p2 up_gate_out upb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xdrv_upb_n2 up_gate_out upb_mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrv_dn_p1 dn_mid dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv_dn_pe dn_mid pump_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdrv_dn_n1 dn_mid dn dn_stack vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xdrv_dn_ne dn_stack pump_on vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdrv_dn_n1 dn_mid dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdrv_dn_p2 dn_gate_out dn_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrv_dn_n2 dn_gate_out dn_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrv_dnb_p1 dnb_mid dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,7 +42,8 @@ xbias_p nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 
 xbias_nd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * up source
-xsrc_p up_node up_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xen_p up_top pump_off vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsrc_p up_node up_gate up_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsw_up vc up_gate_out up_node up_node sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsw_updum vdum up_gate_dum up_node up_node sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgate_n up_gate pump_on vbpc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,35 +56,10 @@ xsw_dndum vdum dn_gate_dum dn_node vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=10
 xen_n dn_node pump_on dn_bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrc_n dn_bot vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 m=10 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
-* replica
-xrep_srcp rep_up vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrep_swp rep vss rep_up rep_up sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep_swn rep vdd rep_dn vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrep_enn rep_dn vdd rep_bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep_srcn rep_bot vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xrep_cap rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
 * up bias diode
-xbp_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* up source mirrors 30 uA from vbn at 80/5.4, trimmed so up matches down at vc 0.8 V
+xbp_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38
 xbp_n vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* error amplifier, nmos half
-xean_a ean_d rep ean_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xean_b vbpc vc ean_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xean_t ean_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xean_ld ean_d ean_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xean_lo vbpc ean_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* error amplifier, pmos half
-xeap_a eap_d rep eap_tail eap_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xeap_b eap_e vc eap_tail eap_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xeap_t eap_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xeap_ld eap_d eap_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeap_lo vbpc eap_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeap_ed eap_e eap_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeap_eo eap_f eap_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeap_fd eap_f eap_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xeap_fo vbpc eap_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dummy buffer, input pairs
 xbf_na fold_a vc bfn_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58

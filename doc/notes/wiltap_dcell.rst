@@ -1,0 +1,54 @@
+Delay cell
+==========
+
+Each ``wiltap_dcell`` is two symmetric-load halves in series, and the first half has a split tail
+with a source network. The notes below record why the plain one-pair stage was dropped and what
+the kit did to the loads and the band capacitors. All figures are from schematic runs of chains
+driven at 800 MHz.
+
+One pair per stage
+------------------
+
+A stage of one pair has one pole, so at D = 3T/16 it must give 67.5 degrees of phase at the
+reference. At that phase its gain at dc is about 2.6 times its gain at 800 MHz, and a duty error or
+a differential offset grows from stage to stage. In a nine-stage chain at D = 190 ps a 10 ps duty
+error at the input had grown to 156 ps at the last tap, and above about 220 ps the taps lost their
+crossings after six stages. The delay of a one-pole stage also approaches T/4 = 312.5 ps only
+asymptotically, so near 234 ps it hardly follows the current: a 36% larger tail current shortened
+D by 7%.
+
+Each cell is therefore two halves of about 34 degrees each. The delay then follows the tail current
+and the band load nearly in proportion, and the taps keep most of the static swing.
+
+Duty errors
+-----------
+
+Two plain halves still amplified a duty error by 1.1 to 1.3 a cell, which is 4 to 60 over 16 cells.
+The first half now has a tail split in two with a MIM capacitor and a ``res_high_po`` resistor
+between the sources. The capacitor passes the differential current at 800 MHz, and at dc the
+resistor degenerates the pair, so the differential gain of the cell at dc is below one and a duty
+error decays along the chain. A 10 ps duty error at the input of the chain is gone after four
+cells.
+
+The network also stores charge, and the chain must settle after a start. With 100 fF and 50 kohm
+the duty error travelled along the chain as a slow ripple and needed 20 to 30 ns, longest at
+ss_hot, and delays read before that were wrong by up to 100 ps. With 53 fF and 25 kohm the chain
+settles within 10 ns at every corner. A bench must let the reference run at least 12 ns before the
+first edge it measures, and the chain needs the same time after the reference returns from a stop.
+
+Loads
+-----
+
+The threshold of ``pfet_01v8`` rises steeply with length. At 110 uA through a pair of replica
+diodes the low level fell from 0.93 V at L = 0.15 um to 0.70 V at L = 0.25 um, so loads of the
+standard pfet at twice the minimum length cannot hold the swing. The loads are
+``pfet_01v8_lvt`` at L = 0.35 um, the shortest length of that device.
+
+Band capacitors
+---------------
+
+The smallest ``cap_mim_m3_1`` of the layout generator is 2 um square, about 9.2 fF, which moves the
+delay of a cell by 40 to 70 ps depending on the node. The two smaller band capacitors are therefore
+1.15 um and 1.3 um square, which the MIM width rule (capm.1, 1 um) allows. The delay is not
+additive in the band loads: load on the tap nodes raises the delay faster as it grows, load on the
+middle nodes slower, so the band weights were set from the simulated table and not from their sum.
