@@ -27,7 +27,7 @@ pending:
 test: build unit signoff pending
 
 plots:
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py $(if $(RUNS),--runs $(RUNS))
 
 clean:
 	rm -rf build

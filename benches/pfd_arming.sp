@@ -93,8 +93,11 @@ while i < count
   let net = (qup - qdn)/vsup*1e12
   let nets[i] = net
   let want = 2*err
-  if abs(err) > timeout
-    let want = 2*sgn(err)*timeout
+  if err > timeout
+    let want = 2*timeout
+  end
+  if err < -timeout
+    let want = -2*timeout
   end
   if abs(err) < 10
     let good[i] = 1

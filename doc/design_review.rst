@@ -41,7 +41,8 @@ met.
      - serious
      - Adjacent bands' preset delays differ by at most a factor 1.15 at every corner.
      - ``delay_line`` prints the worst adjacent ratio. ``logic``: a 205/255 ps band table.
-     - built (band weights); logic pending
+     - band weights built; the first-cut chain does not yet hold 1.15 at every corner; logic
+       pending
    * - R4
      - A rejection stepped the band the way the harmonic pulled, into a band that cannot reach the
        target.
@@ -102,7 +103,8 @@ met.
      - Loop gain g at least 0.03 at every corner and band. The strobe bench changes a leg every
        two periods.
      - ``loop`` run time at tt, recorded in the README.
-     - built (pump current from rbias)
+     - built (pump current mirrored from rbias); the gain over every corner and band is not yet
+       measured
    * - R12
      - Make-before-break steps one logic cycle apart could put a drop and the next add in one strobe
        cycle, 497 ps.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tuning curves and lock transient of wiltap at tt, from the delay_line and loop benches."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -69,6 +70,19 @@ def lock_transient(folder):
     figure.savefig(os.path.join(HERE, "lock_tt.png"), dpi=110, metadata=STAMP)
 
 
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", help="spec folder of an earlier signoff run (build/signoff/wiltap/spec) "
+                        "to plot instead of simulating again")
+    args = parser.parse_args()
+    if args.runs:
+        curves = os.path.join(args.runs, "delay_line", "tt")
+        lock = os.path.join(args.runs, "loop", "tt")
+    else:
+        curves, lock = simulate("delay_line"), simulate("loop")
+    tuning_curves(curves)
+    lock_transient(lock)
+
+
 if __name__ == "__main__":
-    tuning_curves(simulate("delay_line"))
-    lock_transient(simulate("loop"))
+    main()
