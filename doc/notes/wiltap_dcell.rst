@@ -33,8 +33,9 @@ cells.
 The network also stores charge, and the chain must settle after a start. With 100 fF and 50 kohm
 the duty error travelled along the chain as a slow ripple and needed 20 to 30 ns, longest at
 ss_hot, and delays read before that were wrong by up to 100 ps. With 53 fF and 25 kohm the chain
-settles within 10 ns at every corner. A bench must let the reference run at least 12 ns before the
-first edge it measures, and the chain needs the same time after the reference returns from a stop.
+settled within 10 ns at every corner in a development run. The cell in the tree is the first cut
+taken into the first closed loop and still has 100 fF and 50 kohm, so its benches let the
+reference run 25 ns before the loop is armed.
 
 Loads
 -----
@@ -49,6 +50,7 @@ Band capacitors
 
 The smallest ``cap_mim_m3_1`` of the layout generator is 2 um square, about 9.2 fF, which moves the
 delay of a cell by 40 to 70 ps depending on the node. The two smaller band capacitors are therefore
-1.15 um and 1.3 um square, which the MIM width rule (capm.1, 1 um) allows. The delay is not
+drawn under 2 um (1 um and 1.6 um square in the cell in the tree), which the MIM width rule
+(capm.1, 1 um) allows. The delay is not
 additive in the band loads: load on the tap nodes raises the delay faster as it grows, load on the
 middle nodes slower, so the band weights were set from the simulated table and not from their sum.

@@ -26,7 +26,31 @@ kit's corner spread, so the control voltage only trims within a band.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and was read from the
+`signoff run signoff/wiltap.toml` of `.ci/run` on a clean clone at commit 1ef55ae, whose circuits and
+benches this tree keeps. Rows that are not met, and every part not built yet, stand in
+`signoff/pending`.
+
+| row | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| lock at tt (`lock_typical`) | locked | 1 | | | met |
+| static phase error | 30 ps | 35.7 ps | 209 ps, not locked | no figure | pending |
+| power at tt | 15 mW | 12.7 mW | | | met |
+| stage delay reach | 0 ps or more | 3.1 ps | no figure | no figure | pending |
+| band overlap | 0 ps or more | -150 ps | no figure | no figure | pending |
+| harmonic clearance | 0 ps or more | 68 ps | no figure | no figure | pending |
+| PFD pairing, early start (own row) | 278 ps or more | 625 ps | 525 ps | 625 ps | met |
+| PFD pairing, late start (own row) | 250 ps or more | 625 ps | 625 ps | 550 ps | met |
+
+At ss_hot the loop ended 209 ps off with the window detector reading out of window. At ff_cold
+the loop and the delay-line sweep had not finished within the 50-minute limit of that run, which
+is now 90 minutes. At ss_hot a tap-edge measure of the delay-line sweep found nothing. The strobe,
+loss-of-reference, model, logic and flow rows have no bench yet and are listed in
+`signoff/pending`.
+
+The closed-loop bench at tt simulates 208 ns of the whole transistor loop and took about 49 minutes
+in that run, with the three corners and the delay-line sweep running beside it. That is over the
+30 minutes a corner that design review R11 asks for, so the bench must be shortened or split.
 
 ## Use
 
