@@ -44,7 +44,10 @@ benches this tree keeps. Rows that are not met, and every part not built yet, st
 
 At ss_hot the loop ended 209 ps off with the window detector reading out of window. At ff_cold
 the loop and the delay-line sweep had not finished within the 50-minute limit of that run, which
-is now 90 minutes. At ss_hot a tap-edge measure of the delay-line sweep found nothing. The strobe,
+is now 90 minutes. At ss_hot a tap-edge measure of the delay-line sweep found nothing. At tt the 1.3 V point of each
+band is read first after the band switches, before the chain has settled, and reads high (see
+`doc/plots/tuning_tt.png`), so the tt delay-line figures above are not yet a fair reading of the
+chain. The strobe,
 loss-of-reference, model, logic and flow rows have no bench yet and are listed in
 `signoff/pending`.
 
