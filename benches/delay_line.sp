@@ -10,10 +10,43 @@ vddl vddl 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} 0.2n 60p 60p 565p 1.25n)
 rref refsrc ref_in 50
 
-* one 9 ns segment a point: bands 0 to 7, each at vc 1.3, 0.9 and 0.5 V
-vsband0 s_band0 0 pwl(0 0 10.0n 0 10.1n 0 19.0n 0 19.1n 0 28.0n 0 28.1n {vdd} 37.0n {vdd} 37.1n {vdd} 46.0n {vdd} 46.1n {vdd} 55.0n {vdd} 55.1n 0 64.0n 0 64.1n 0 73.0n 0 73.1n 0 82.0n 0 82.1n {vdd} 91.0n {vdd} 91.1n {vdd} 100.0n {vdd} 100.1n {vdd} 109.0n {vdd} 109.1n 0 118.0n 0 118.1n 0 127.0n 0 127.1n 0 136.0n 0 136.1n {vdd} 145.0n {vdd} 145.1n {vdd} 154.0n {vdd} 154.1n {vdd} 163.0n {vdd} 163.1n 0 172.0n 0 172.1n 0 181.0n 0 181.1n 0 190.0n 0 190.1n {vdd} 199.0n {vdd} 199.1n {vdd} 208.0n {vdd} 208.1n {vdd})
-vsband1 s_band1 0 pwl(0 0 10.0n 0 10.1n 0 19.0n 0 19.1n 0 28.0n 0 28.1n 0 37.0n 0 37.1n 0 46.0n 0 46.1n 0 55.0n 0 55.1n {vdd} 64.0n {vdd} 64.1n {vdd} 73.0n {vdd} 73.1n {vdd} 82.0n {vdd} 82.1n {vdd} 91.0n {vdd} 91.1n {vdd} 100.0n {vdd} 100.1n {vdd} 109.0n {vdd} 109.1n 0 118.0n 0 118.1n 0 127.0n 0 127.1n 0 136.0n 0 136.1n 0 145.0n 0 145.1n 0 154.0n 0 154.1n 0 163.0n 0 163.1n {vdd} 172.0n {vdd} 172.1n {vdd} 181.0n {vdd} 181.1n {vdd} 190.0n {vdd} 190.1n {vdd} 199.0n {vdd} 199.1n {vdd} 208.0n {vdd} 208.1n {vdd})
-vsband2 s_band2 0 pwl(0 0 10.0n 0 10.1n 0 19.0n 0 19.1n 0 28.0n 0 28.1n 0 37.0n 0 37.1n 0 46.0n 0 46.1n 0 55.0n 0 55.1n 0 64.0n 0 64.1n 0 73.0n 0 73.1n 0 82.0n 0 82.1n 0 91.0n 0 91.1n 0 100.0n 0 100.1n 0 109.0n 0 109.1n {vdd} 118.0n {vdd} 118.1n {vdd} 127.0n {vdd} 127.1n {vdd} 136.0n {vdd} 136.1n {vdd} 145.0n {vdd} 145.1n {vdd} 154.0n {vdd} 154.1n {vdd} 163.0n {vdd} 163.1n {vdd} 172.0n {vdd} 172.1n {vdd} 181.0n {vdd} 181.1n {vdd} 190.0n {vdd} 190.1n {vdd} 199.0n {vdd} 199.1n {vdd} 208.0n {vdd} 208.1n {vdd})
+* the sweep snakes: band 0 at vc 0.5, 0.9 and 1.3 V, band 1 at 1.3, 0.9 and 0.5 V, and so on, so
+* that a band switch never comes with a step of vc. Lengths from a tt run of the chain: after a
+* band switch the taps lose edges for about 7 ns and settle in about 14 ns; after a 0.4 V step of
+* vc the bias network settles with a time constant of about 3.4 ns. e1 to e24 are the ends of the
+* points; benches/delay_post.py reads the stage delays at them.
+.param first = 16n
+.param switch = 15n
+.param point = 10n
+.param e1 = {first}
+.param e2 = {e1+point}
+.param e3 = {e2+point}
+.param e4 = {e3+switch}
+.param e5 = {e4+point}
+.param e6 = {e5+point}
+.param e7 = {e6+switch}
+.param e8 = {e7+point}
+.param e9 = {e8+point}
+.param e10 = {e9+switch}
+.param e11 = {e10+point}
+.param e12 = {e11+point}
+.param e13 = {e12+switch}
+.param e14 = {e13+point}
+.param e15 = {e14+point}
+.param e16 = {e15+switch}
+.param e17 = {e16+point}
+.param e18 = {e17+point}
+.param e19 = {e18+switch}
+.param e20 = {e19+point}
+.param e21 = {e20+point}
+.param e22 = {e21+switch}
+.param e23 = {e22+point}
+.param e24 = {e23+point}
+.param tstop = {e24 + 0.2n}
+
+vsband0 s_band0 0 pwl(0 0 {e3} 0 {e3+0.1n} {vdd} {e6} {vdd} {e6+0.1n} 0 {e9} 0 {e9+0.1n} {vdd} {e12} {vdd} {e12+0.1n} 0 {e15} 0 {e15+0.1n} {vdd} {e18} {vdd} {e18+0.1n} 0 {e21} 0 {e21+0.1n} {vdd})
+vsband1 s_band1 0 pwl(0 0 {e6} 0 {e6+0.1n} {vdd} {e12} {vdd} {e12+0.1n} 0 {e18} 0 {e18+0.1n} {vdd})
+vsband2 s_band2 0 pwl(0 0 {e12} 0 {e12+0.1n} {vdd})
 vsselon s_sel_on 0 dc {vdd}
 vsseloff s_sel_off 0 dc 0
 vsoff s_off 0 dc 0
@@ -35,130 +68,24 @@ cstrobe strobe 0 100f
 cdiv clk_div8 0 5f
 
 * the loop is open: vc and the filtered copy that feeds rbias are both forced
-vforce xdut.vc 0 pwl(0 1.3 10.0n 1.3 10.1n 0.9 19.0n 0.9 19.1n 0.5 28.0n 0.5 28.1n 1.3 37.0n 1.3 37.1n 0.9 46.0n 0.9 46.1n 0.5 55.0n 0.5 55.1n 1.3 64.0n 1.3 64.1n 0.9 73.0n 0.9 73.1n 0.5 82.0n 0.5 82.1n 1.3 91.0n 1.3 91.1n 0.9 100.0n 0.9 100.1n 0.5 109.0n 0.5 109.1n 1.3 118.0n 1.3 118.1n 0.9 127.0n 0.9 127.1n 0.5 136.0n 0.5 136.1n 1.3 145.0n 1.3 145.1n 0.9 154.0n 0.9 154.1n 0.5 163.0n 0.5 163.1n 1.3 172.0n 1.3 172.1n 0.9 181.0n 0.9 181.1n 0.5 190.0n 0.5 190.1n 1.3 199.0n 1.3 199.1n 0.9 208.0n 0.9 208.1n 0.5)
-vforcef xdut.vcf 0 pwl(0 1.3 10.0n 1.3 10.1n 0.9 19.0n 0.9 19.1n 0.5 28.0n 0.5 28.1n 1.3 37.0n 1.3 37.1n 0.9 46.0n 0.9 46.1n 0.5 55.0n 0.5 55.1n 1.3 64.0n 1.3 64.1n 0.9 73.0n 0.9 73.1n 0.5 82.0n 0.5 82.1n 1.3 91.0n 1.3 91.1n 0.9 100.0n 0.9 100.1n 0.5 109.0n 0.5 109.1n 1.3 118.0n 1.3 118.1n 0.9 127.0n 0.9 127.1n 0.5 136.0n 0.5 136.1n 1.3 145.0n 1.3 145.1n 0.9 154.0n 0.9 154.1n 0.5 163.0n 0.5 163.1n 1.3 172.0n 1.3 172.1n 0.9 181.0n 0.9 181.1n 0.5 190.0n 0.5 190.1n 1.3 199.0n 1.3 199.1n 0.9 208.0n 0.9 208.1n 0.5)
+vforce xdut.vc 0 pwl(0 0.5 {e1} 0.5 {e1+0.1n} 0.9 {e2} 0.9 {e2+0.1n} 1.3 {e4} 1.3 {e4+0.1n} 0.9 {e5} 0.9 {e5+0.1n} 0.5 {e7} 0.5 {e7+0.1n} 0.9 {e8} 0.9 {e8+0.1n} 1.3 {e10} 1.3 {e10+0.1n} 0.9 {e11} 0.9 {e11+0.1n} 0.5 {e13} 0.5 {e13+0.1n} 0.9 {e14} 0.9 {e14+0.1n} 1.3 {e16} 1.3 {e16+0.1n} 0.9 {e17} 0.9 {e17+0.1n} 0.5 {e19} 0.5 {e19+0.1n} 0.9 {e20} 0.9 {e20+0.1n} 1.3 {e22} 1.3 {e22+0.1n} 0.9 {e23} 0.9 {e23+0.1n} 0.5)
+vforcef xdut.vcf 0 pwl(0 0.5 {e1} 0.5 {e1+0.1n} 0.9 {e2} 0.9 {e2+0.1n} 1.3 {e4} 1.3 {e4+0.1n} 0.9 {e5} 0.9 {e5+0.1n} 0.5 {e7} 0.5 {e7+0.1n} 0.9 {e8} 0.9 {e8+0.1n} 1.3 {e10} 1.3 {e10+0.1n} 0.9 {e11} 0.9 {e11+0.1n} 0.5 {e13} 0.5 {e13+0.1n} 0.9 {e14} 0.9 {e14+0.1n} 1.3 {e16} 1.3 {e16+0.1n} 0.9 {e17} 0.9 {e17+0.1n} 0.5 {e19} 0.5 {e19+0.1n} 0.9 {e20} 0.9 {e20+0.1n} 1.3 {e22} 1.3 {e22+0.1n} 0.9 {e23} 0.9 {e23+0.1n} 0.5)
 
-.tran 20p 217.0n
+* segment lengths for the post script
+vfirst first_node 0 dc {first*1e9}
+vswitch switch_node 0 dc {switch*1e9}
+vpoint point_node 0 dc {point*1e9}
+
+.tran 20p {tstop}
 .control
 set num_threads=1
 run
-let target = 234.375
-let nband = 8
-let dfast = 0*vector(8)
-let dpreset = 0*vector(8)
-let dslow = 0*vector(8)
-let tapat = 0*vector(17)
-let skew = 0
-let nearest = 1e3
-let point = 0
-while point < 24
-  let band = floor(point/3)
-  let which = point - 3*band
-  let launch = 1e-9 + point*9.0e-9 + 1.5e-9
-  meas tran tap0 when v(xdut.tp0)=0.9 rise=1 td=$&launch
-  let now = tap0
-  let first = tap0
-  let tapat[0] = tap0
-  let tapnum = 1
-  while tapnum < 17
-    if tapnum < 16
-      meas tran tapnext when v(xdut.tp$&tapnum)=0.9 rise=1 td=$&now
-    else
-      meas tran tapnext when v(xdut.xchain.tp16)=0.9 rise=1 td=$&now
-    end
-    let now = tapnext
-    let tapat[tapnum] = now
-    let tapnum = tapnum + 1
-  end
-  let stage = (now - first)/16*1e12
-
-* tap-to-tap skew at the preset point nearest the target
-  let distance = abs(stage - target)
-  if which = 1
-    if distance < nearest
-      let nearest = distance
-      let skew = 0
-      let tapnum = 1
-      while tapnum < 16
-        let off = abs(tapat[tapnum] - first - tapnum*(now - first)/16)*1e12
-        if off > skew
-          let skew = off
-        end
-        let tapnum = tapnum + 1
-      end
-    end
-  end
-  if which = 0
-    let dfast[band] = stage
-  end
-  if which = 1
-    let dpreset[band] = stage
-  end
-  if which = 2
-    let dslow[band] = stage
-  end
-  let point = point + 1
-end
-
-let band = 0
-while band < nband
-  let fastnow = dfast[band]
-  let presetnow = dpreset[band]
-  let slownow = dslow[band]
-  echo "band $&band: vc 1.3 V $&fastnow ps, vc 0.9 V $&presetnow ps, vc 0.5 V $&slownow ps"
-  let band = band + 1
-end
-
-* figures
-let margin = -1e3
-let overlap = 1e3
-let clear = 1e3
-let reached = 0
-let ratio = 0
-let band = 0
-while band < nband
-  let fastnow = dfast[band]
-  let slownow = dslow[band]
-  let reach = target - fastnow
-  if slownow - target < reach
-    let reach = slownow - target
-  end
-  if reach > margin
-    let margin = reach
-  end
-  if reach >= 0
-    let reached = 1
-    let clearnow = fastnow - 156.25
-    if 312.5 - slownow < clearnow
-      let clearnow = 312.5 - slownow
-    end
-    if clearnow < clear
-      let clear = clearnow
-    end
-  end
-  if band < nband - 1
-    let nextfast = dfast[band + 1]
-    let gap = slownow - nextfast
-    if gap < overlap
-      let overlap = gap
-    end
-    let step = dpreset[band + 1]/dpreset[band]
-    if step < 1
-      let step = 1/step
-    end
-    if step > ratio
-      let ratio = step
-    end
-  end
-  let band = band + 1
-end
-if reached = 0
-  let clear = -1e3
-end
-echo "target_margin_ps = $&margin"
-echo "band_overlap_ps = $&overlap"
-echo "harmonic_clear_ps = $&clear"
-echo "preset_ratio_max = $&ratio"
-echo "tap_skew_ps = $&skew"
+let first_ns = v(first_node)[0]
+let switch_ns = v(switch_node)[0]
+let point_ns = v(point_node)[0]
+echo "first_ns = $&first_ns"
+echo "switch_ns = $&switch_ns"
+echo "point_ns = $&point_ns"
+wrdata delay.txt v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6) v(xdut.tp7) v(xdut.tp8) v(xdut.tp9) v(xdut.tp10) v(xdut.tp11) v(xdut.tp12) v(xdut.tp13) v(xdut.tp14) v(xdut.tp15) v(xdut.xchain.tp16)
 .endc
 .end
