@@ -13,7 +13,6 @@ settled.
 """
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -31,13 +30,6 @@ NAMES = [f"tap{k}" for k in range(TAPS)]
 CHECK_BACK = 2 * 1250e-12       # the settling check reads two periods before the point's end
 READ_SPAN = 1250e-12 + 450e-12  # one period for the launch edges, and the slowest stage after it
 MAX_GAP = 1250e-12 / 2          # a tap-to-tap gap over half a period means a missed edge
-
-
-def logged(log_text, name):
-    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log_text, re.MULTILINE)
-    if not found:
-        raise lm.MeasureError(f"run.log has no line '{name} = ...'")
-    return float(found[-1])
 
 
 def schedule(first, switch, point):
@@ -84,14 +76,18 @@ def stage_and_skew(tap_edges, launch):
 
 
 def read_points(tap_edges, ends):
-    """Stage delay, skew and settling difference at every point."""
-    table = {}
+    """Stage delay, skew and settling difference at every point, and the points that failed."""
+    table, failed = {}, {}
     for key, end in ends.items():
         launch = end - READ_SPAN
-        stage, skew = stage_and_skew(tap_edges, launch)
-        earlier, _ = stage_and_skew(tap_edges, launch - CHECK_BACK)
+        try:
+            stage, skew = stage_and_skew(tap_edges, launch)
+            earlier, _ = stage_and_skew(tap_edges, launch - CHECK_BACK)
+        except lm.MeasureError as problem:
+            failed[key] = str(problem)
+            continue
         table[key] = (stage, skew, abs(stage - earlier))
-    return table
+    return table, failed
 
 
 def figures(table):
@@ -131,25 +127,27 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join(folder, "run.log")) as handle:
         log_text = handle.read()
-    ends = schedule(logged(log_text, "first_ns") * 1e-9, logged(log_text, "switch_ns") * 1e-9,
-                    logged(log_text, "point_ns") * 1e-9)
+    ends = schedule(lm.logged(log_text, "first_ns") * 1e-9, lm.logged(log_text, "switch_ns") * 1e-9,
+                    lm.logged(log_text, "point_ns") * 1e-9)
 
     time, vectors = lm.read_wrdata(os.path.join(folder, "delay.txt"), NAMES)
     tap_edges = [lm.edges(time, vectors[name], vdd / 2, spacing=300e-12) for name in NAMES]
     if time[-1] < max(ends.values()) - 1e-12:
         raise lm.MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the last point")
-    table = read_points(tap_edges, ends)
+    table, failed = read_points(tap_edges, ends)
 
     for band in range(BANDS):
-        row = ", ".join(f"vc {vc} V {table[band, vc][0] * 1e12:.1f} ps" for vc in (1.3, 0.9, 0.5))
+        row = ", ".join(f"vc {vc} V {table[band, vc][0] * 1e12:.1f} ps" if (band, vc) in table
+                        else f"vc {vc} V not read" for vc in (1.3, 0.9, 0.5))
         print(f"band {band}: {row}")
+    if failed:
+        for (band, vc), problem in sorted(failed.items()):
+            print(f"band {band} at vc {vc} V: {problem}")
+        raise lm.MeasureError(f"{len(failed)} of {len(ends)} points could not be read; "
+                              f"the first: {next(iter(failed.values()))}")
     for name, value in figures(table).items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (lm.MeasureError, OSError, KeyError, ValueError) as problem:
-        print(f"delay_post: {problem}", file=sys.stderr)
-        sys.exit(1)
+    lm.run_post(main, "delay_post")

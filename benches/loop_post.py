@@ -2,7 +2,6 @@
 """Figures of the closed-loop transistor run: lock, static phase error and step settling."""
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -14,13 +13,6 @@ NAMES = ["tap0", "tap16", "vc", "early", "late", "vc_low", "vc_high"] + [f"sig{b
 
 # bits 0 to 7 sample taps 0, 2, .., 14 and bit 8 taps 9, all on tap 11, at D = 234.375 ps
 ON_TARGET = [1, 0, 1, 0, 0, 1, 0, 1, 1]
-
-
-def logged(log_text, name):
-    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log_text, re.MULTILINE)
-    if not found:
-        raise lm.MeasureError(f"run.log has no line '{name} = ...'")
-    return float(found[-1])
 
 
 def levels_at(time, vector, at, vdd, span=2e-9):
@@ -57,7 +49,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join(folder, "run.log")) as handle:
         log_text = handle.read()
-    step = logged(log_text, "step_time_ns") * 1e-9
+    step = lm.logged(log_text, "step_time_ns") * 1e-9
 
     time, vectors = lm.read_wrdata(os.path.join(folder, "loop.txt"), NAMES)
     ref = lm.edges(time, vectors["tap0"], vdd / 2, spacing=300e-12)
@@ -79,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (lm.MeasureError, OSError, KeyError, ValueError) as problem:
-        print(f"loop_post: {problem}", file=sys.stderr)
-        sys.exit(1)
+    lm.run_post(main, "loop_post")

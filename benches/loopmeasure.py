@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
@@ -18,6 +19,23 @@ VC_HIGH = 1.3
 
 class MeasureError(Exception):
     pass
+
+
+def logged(log_text, name):
+    """The last value printed as 'name = value' in an ngspice log."""
+    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log_text, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"run.log has no line '{name} = ...'")
+    return float(found[-1])
+
+
+def run_post(main, name):
+    """Run a bench's post script, turning a measurement failure into a message and exit 1."""
+    try:
+        main()
+    except (MeasureError, OSError, KeyError, ValueError) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
+        sys.exit(1)
 
 
 def read_wrdata(path, names):

@@ -41,8 +41,8 @@ met.
      - serious
      - Adjacent bands' preset delays differ by at most a factor 1.15 at every corner.
      - ``delay_line`` prints the worst adjacent ratio. ``logic``: a 205/255 ps band table.
-     - band weights built; the first-cut chain does not yet hold 1.15 at every corner; logic
-       pending
+     - band weights built; 1.14 at tt in the settled sweep (``signoff sim`` of ``delay_line``
+       at tt, schematic); the other corners are in the README; logic pending
    * - R4
      - A rejection stepped the band the way the harmonic pulled, into a band that cannot reach the
        target.
@@ -81,7 +81,8 @@ met.
      - Every tap's converter sees exactly the same load. Every other user hangs on the tap buffer,
        with dummies where a tap has none.
      - ``delay_line`` prints the largest tap-to-tap skew at lock. ``strobe`` holds every tap load.
-     - built (d2s, chain loads); ``strobe`` bench pending
+     - built (d2s, chain loads); 1.3 ps at tt in the settled sweep (``signoff sim`` of
+       ``delay_line`` at tt, schematic); ``strobe`` bench pending
    * - R9
      - The spacing budget left out the static phase error. At 17 ps it moves code spacings to 67.9
        and 13.4 ps, and a strobe bench at exact lock hides it.
@@ -103,8 +104,10 @@ met.
      - Loop gain g at least 0.03 at every corner and band. The strobe bench changes a leg every
        two periods.
      - ``loop`` run time at tt, recorded in the README.
-     - built (pump current mirrored from rbias); the gain over every corner and band is not yet
-       measured
+     - open: the ``loop`` bench took 2582 s (43 min) at tt under ``signoff sim``, over the
+       30 minutes; it cannot be shortened while the lock error keeps a slow tail, and the
+       two-run split is not built (``signoff/pending``, row ``loop_runtime``). The gain over
+       every corner and band is not yet measured
    * - R12
      - Make-before-break steps one logic cycle apart could put a drop and the next add in one strobe
        cycle, 497 ps.

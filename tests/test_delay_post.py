@@ -203,3 +203,16 @@ def test_post_script_fails_on_a_short_run(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "before the last point" in done.stderr
+
+
+def test_points_with_lost_edges_are_listed_not_read():
+    ends = dp.schedule(16e-9, 15e-9, 10e-9)
+    taps = ladder(234e-12, stop=max(ends.values()) + 1e-9)
+    late = ends[3, 0.9]
+    # tap 9 loses its edges over band 3's 0.9 V point: that point fails, every other point reads
+    taps[9] = taps[9][(taps[9] < late - 5e-9) | (taps[9] > late)]
+    table, failed = dp.read_points(taps, ends)
+    assert list(failed) == [(3, 0.9)]
+    assert "missing" in failed[3, 0.9]
+    assert len(table) == len(ends) - 1
+    assert table[0, 0.5][0] == pytest.approx(234e-12, abs=0.01e-12)

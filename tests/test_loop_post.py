@@ -13,17 +13,17 @@ VDD = 1.8
 
 def test_logged_takes_the_last_value():
     text = "step_time_ns = 10\nnoise\nstep_time_ns = 128.1\n"
-    assert loop_post.logged(text, "step_time_ns") == pytest.approx(128.1)
+    assert lm.logged(text, "step_time_ns") == pytest.approx(128.1)
 
 
 def test_logged_missing_name_fails():
     with pytest.raises(lm.MeasureError):
-        loop_post.logged("power_mw = 13\n", "step_time_ns")
+        lm.logged("power_mw = 13\n", "step_time_ns")
 
 
 def test_logged_garbled_value_fails():
     with pytest.raises(lm.MeasureError):
-        loop_post.logged("step_time_ns = fast\n", "step_time_ns")
+        lm.logged("step_time_ns = fast\n", "step_time_ns")
 
 
 def test_level_reads_high_and_low():

@@ -39,3 +39,16 @@ the post script with an error instead of giving a figure.
 
 The bias network's settling also adds a pole of about 3.4 ns inside the loop; it is not yet
 changed.
+
+Lost edges in the slow bands at ss_hot
+--------------------------------------
+
+With the settled sweep, ``signoff sim`` of ``delay_line`` at ss_hot (schematic) read bands 0 and 1
+in full (band 0 from 233.6 ps at 1.3 V to 267.8 ps at 0.5 V), but 11 of the 24 points lost tap
+edges: band 2 at 0.5 V and nearly every point of bands 4 to 7, where the stage delay passes about
+300 ps. At 1.71 V and 125 °C the heavily loaded stages no longer switch fully within half a
+period, the swing shrinks along the line and the tap converters miss edges. The post script
+names every such point and gives no figure. The chain is also about 10 % too slow there overall:
+the fastest band reaches the target only near the top of the control range, which is why the
+ss_hot loop creeps toward Vc = 1.3 V. Both need a faster stage at ss_hot (more tail current or
+less fixed load per stage), which is not done yet.

@@ -43,3 +43,45 @@ an operating point took about 40 s more through gmin stepping. The loop bench st
 supply ramp with ``uic`` and an initial condition on C1 instead, and the delay-line bench runs
 every band and control voltage in one transient, because ``alterparam`` takes effect only through
 ``reset``, which reads the circuit in again.
+
+Static phase error from the pump's dummy node
+---------------------------------------------
+
+The loop locks at tt with tap 16 about 35 ps late, and at ss_hot it creeps toward lock from 280 ps
+late and is still 200 ps off after 200 ns. Development runs of ``benches/loop.sp`` that also wrote
+the PFD inputs, UP, DN, the dummy node ``vdum`` and vbn (schematic, tt and ss_hot, ngspice
+without the kit's ``ngbehavior`` setting) showed the cause:
+
+- The buffered taps that the PFD compares differ from the measured taps by only 8 to 10 ps, so the
+  offset is in the pump, not in the measurement.
+- At lock the UP pulse is 196 ps and the DN pulse 173 ps at tt (402 and 205 ps at ss_hot), while
+  an operating point of the pump at Vc = 0.75 V gives up and down currents within 4 % (456 and
+  476 uA). The difference is charge, not current.
+- ``vdum``, which each source's current flows into while its switch is off, sits 60 to 90 mV
+  below Vc at tt from 60 ns on, and 0.43 to 0.52 V below it at ss_hot. Every switch change then
+  shares the source node's charge with C1 at the wrong voltage.
+- A DC sweep of a load current on ``vdum`` at tt moves it by 0.8 to 0.9 mV per uA: the unity-gain
+  buffer holds the node only through about 1 kOhm (1/gm of its input pairs), so a few tens of uA of
+  switch charge and current difference leave tens of mV.
+
+Making every branch of the buffer five times stronger (input pairs two units) was tried in the
+same development runs: at tt the loop did not hold lock (54 ps and still drifting at 200 ns) and at
+ss_hot ``vdum`` still sat 0.5 V low for the first 90 ns, so the change was not taken in. The
+static phase error and the ss_hot lock stay open in ``signoff/pending``; the fix needs a dummy node
+whose holding impedance is far below 1 kOhm, or up and down sources whose difference is trimmed by
+a loop slower than the main loop.
+
+Cost of the loop bench
+----------------------
+
+Under ``signoff sim`` (which runs ngspice with the kit's ``ngbehavior=hsa``), the 208 ns of the
+loop bench took 2582 s at tt with three other runs on the machine; the same deck without that
+setting took about 25 minutes, and short runs of the same deck with and without it gave the same
+number of time points, with the transient part
+about 1.5 times slower under it (estimated by taking the set-up time off). The time points are set
+by the chain's edges (about 70 a nanosecond), so the cost per nanosecond is fixed by the circuit.
+The bench cannot be shortened yet: at tt the error still drifts by about 1 ps every 10 ns a
+hundred nanoseconds after release (in the development runs the tail follows ``vdum``, which
+drifts from 0.64 to 0.69 V over the same time), and a step earlier than
+100 ns would fail the 5 ps spread of the lock decision. The run time stays over the 30 minutes of
+design review R11 until the tail is removed or the two-run split of the specification is built.
