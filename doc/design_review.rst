@@ -41,8 +41,9 @@ met.
      - serious
      - Adjacent bands' preset delays differ by at most a factor 1.15 at every corner.
      - ``delay_line`` prints the worst adjacent ratio. ``logic``: a 205/255 ps band table.
-     - band weights built; 1.14 at tt in the settled sweep (``signoff sim`` of ``delay_line``
-       at tt, schematic); the other corners are in the README; logic pending
+     - band weights built; the settled sweep (``delay_line`` in the signoff run at 5770720,
+       schematic) gives 1.14 at tt but 1.18 at ff_cold, and no figure at ss_hot, so not yet
+       held; logic pending
    * - R4
      - A rejection stepped the band the way the harmonic pulled, into a band that cannot reach the
        target.
@@ -81,8 +82,8 @@ met.
      - Every tap's converter sees exactly the same load. Every other user hangs on the tap buffer,
        with dummies where a tap has none.
      - ``delay_line`` prints the largest tap-to-tap skew at lock. ``strobe`` holds every tap load.
-     - built (d2s, chain loads); 1.3 ps at tt in the settled sweep (``signoff sim`` of
-       ``delay_line`` at tt, schematic); ``strobe`` bench pending
+     - built (d2s, chain loads); 1.3 ps at tt and 1.2 ps at ff_cold in the settled sweep
+       (signoff run at 5770720, schematic); ``strobe`` bench pending
    * - R9
      - The spacing budget left out the static phase error. At 17 ps it moves code spacings to 67.9
        and 13.4 ps, and a strobe bench at exact lock hides it.
@@ -104,8 +105,8 @@ met.
      - Loop gain g at least 0.03 at every corner and band. The strobe bench changes a leg every
        two periods.
      - ``loop`` run time at tt, recorded in the README.
-     - open: the ``loop`` bench took 2582 s (43 min) at tt under ``signoff sim``, over the
-       30 minutes; it cannot be shortened while the lock error keeps a slow tail, and the
+     - open: the ``loop`` bench took 48.5 minutes at tt in the signoff run at 5770720 (2582 s
+       under ``signoff sim``), over the 30 minutes; it cannot be shortened while the lock error keeps a slow tail, and the
        two-run split is not built (``signoff/pending``, row ``loop_runtime``). The gain over
        every corner and band is not yet measured
    * - R12

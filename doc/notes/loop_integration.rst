@@ -74,14 +74,15 @@ a loop slower than the main loop.
 Cost of the loop bench
 ----------------------
 
-Under ``signoff sim`` (which runs ngspice with the kit's ``ngbehavior=hsa``), the 208 ns of the
-loop bench took 2582 s at tt with three other runs on the machine; the same deck without that
-setting took about 25 minutes, and short runs of the same deck with and without it gave the same
-number of time points, with the transient part
-about 1.5 times slower under it (estimated by taking the set-up time off). The time points are set
-by the chain's edges (about 70 a nanosecond), so the cost per nanosecond is fixed by the circuit.
-The bench cannot be shortened yet: at tt the error still drifts by about 1 ps every 10 ns a
-hundred nanoseconds after release (in the development runs the tail follows ``vdum``, which
-drifts from 0.64 to 0.69 V over the same time), and a step earlier than
+The loop bench simulates 208 ns. ``signoff sim`` of it at tt (schematic) took 2582 s with other
+ngspice runs on the machine, and the whole ``signoff run`` of a clean clone at commit 5770720 took
+48.5 minutes for it beside the other eight runs. A development copy of the same deck, run directly
+by ngspice at the same time, took about 25 minutes; 30 ns runs of the deck with and without the
+kit's ngspice settings (``ngbehavior=hsa``, ``ng_nomodcheck``, the sign-off command's other lines)
+ran at the same speed and gave the same waveforms to 0.3 uV, so that difference is not explained
+yet. The time points are set by the chain's edges (about 70 a nanosecond), so the cost per
+nanosecond is fixed by the circuit. The bench cannot be shortened yet: at tt the error still drifts
+by about 1 ps every 10 ns a hundred nanoseconds after release (in the development runs the tail
+follows ``vdum``, which drifts from 0.64 to 0.69 V over the same time), and a step earlier than
 100 ns would fail the 5 ps spread of the lock decision. The run time stays over the 30 minutes of
 design review R11 until the tail is removed or the two-run split of the specification is built.

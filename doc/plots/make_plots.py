@@ -19,7 +19,7 @@ import loop_post  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 
 HERE = os.path.join(ROOT, "doc", "plots")
-STAMP = {"Description": "made by doc/plots/make_plots.py from signoff sim runs at tt (schematic)"}
+STAMP = {"Description": "made by doc/plots/make_plots.py from signoff runs at tt (schematic)"}
 
 
 def simulate(bench):

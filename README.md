@@ -27,33 +27,40 @@ kit's corner spread, so the control voltage only trims within a band.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and was read from the
-`signoff run signoff/wiltap.toml` of `.ci/run` on a clean clone at commit 1ef55ae, whose circuits and
-benches this tree keeps. Rows that are not met, and every part not built yet, stand in
+`signoff run signoff/wiltap.toml` of `.ci/run` on a clean clone at commit 5770720, whose circuits
+and benches this tree keeps (the commit after it changes only documents and the wording of
+`signoff/pending`). Rows that are not met, and every part not built yet, stand in
 `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
 | lock at tt (`lock_typical`) | locked | 1 | | | met |
-| static phase error | 30 ps | 35.7 ps | 209 ps, not locked | no figure | pending |
+| lock at every corner (`lock_corners`) | locked | 1 | 0 | 1 | pending |
+| static phase error | 30 ps | 35.7 ps | 209 ps, not locked | 16.9 ps | pending |
 | power at tt | 15 mW | 12.7 mW | | | met |
-| stage delay reach | 0 ps or more | 3.1 ps | no figure | no figure | pending |
-| band overlap | 0 ps or more | -150 ps | no figure | no figure | pending |
-| harmonic clearance | 0 ps or more | 68 ps | no figure | no figure | pending |
+| stage delay reach | 0 ps or more | 20.5 ps | no figure | 14.6 ps | pending |
+| band overlap | 0 ps or more | 17.3 ps | no figure | 15.8 ps | pending |
+| harmonic clearance | 0 ps or more | 47.2 ps | no figure | 35.6 ps | pending |
+| adjacent preset ratio (R3, printed) | 1.15 at most | 1.14 | no figure | 1.18 | |
+| tap skew at lock (R8, printed) | | 1.3 ps | no figure | 1.2 ps | |
 | PFD pairing, early start (own row) | 278 ps or more | 625 ps | 525 ps | 625 ps | met |
 | PFD pairing, late start (own row) | 250 ps or more | 625 ps | 625 ps | 550 ps | met |
 
-At ss_hot the loop ended 209 ps off with the window detector reading out of window. At ff_cold
-the loop and the delay-line sweep had not finished within the 50-minute limit of that run, which
-is now 90 minutes. At ss_hot a tap-edge measure of the delay-line sweep found nothing. At tt the 1.3 V point of each
-band is read first after the band switches, before the chain has settled, and reads high (see
-`doc/plots/tuning_tt.png`), so the tt delay-line figures above are not yet a fair reading of the
-chain. The strobe,
-loss-of-reference, model, logic and flow rows have no bench yet and are listed in
-`signoff/pending`.
+At tt the chain's eight bands run from 175 ps (band 0 at 1.3 V) to 332 ps (band 7 at 0.5 V), and the
+target 234.375 ps lies inside bands 2 and 3 (`doc/plots/tuning_tt.png`). At ff_cold only bands 6 and
+7 reach it, and the adjacent preset ratio is 1.18, over the 1.15 of design review R3. At ss_hot the
+sweep gives no figure: bands 0 and 1 read in full (band 0 from 233.6 to 267.8 ps, so the fastest
+band reaches the target by only 0.8 ps), but from band 2 at 0.5 V on the slow points lose tap edges
+(`doc/notes/delay_line_sweep.rst`). The loop at ss_hot starts in band 0 and creeps toward the top of
+the control range; it is still 209 ps off when the run ends. The static phase error at tt comes from
+the pump's dummy node, which sits 60 to 90 mV below Vc (`doc/notes/loop_integration.rst`). The
+strobe, loss-of-reference, model, logic and flow rows have no bench yet.
 
-The closed-loop bench at tt simulates 208 ns of the whole transistor loop and took about 49 minutes
-in that run, with the three corners and the delay-line sweep running beside it. That is over the
-30 minutes a corner that design review R11 asks for, so the bench must be shortened or split.
+The closed-loop bench simulates 208 ns of the whole transistor loop. In that run it took 48.5
+minutes at tt, 45 minutes at ss_hot and 66 minutes at ff_cold, beside the other runs (2582 s at
+tt under `signoff sim`), over the 30 minutes a corner that design review R11 asks for; it stays
+open in `signoff/pending` as `loop_runtime`. The delay-line sweep simulates 281 ns and took 61
+minutes at tt, 56 minutes at ss_hot and 87 minutes at ff_cold in the same run.
 
 ## Use
 
