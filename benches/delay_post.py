@@ -4,8 +4,8 @@
 The deck holds each band for three points and writes the seventeen taps to delay.txt. The order
 snakes (band 0 at 0.5, 0.9 and 1.3 V, band 1 at 1.3, 0.9 and 0.5 V, and so on), so that a band
 switch never comes with a step of Vc: the first point of a band waits out the switch, the others
-a 0.4 V step of Vc through the bias network. At the end of each point the stage delay is read from one period of
-tap edges: for every tap k the first rising edge after the launch instant, and the first rising
+a 0.4 V step of Vc through the bias network. At the end of each point the stage delay is read
+from one period of tap edges: for every tap k the first rising edge after the launch instant, and the first rising
 edge of tap k + 1 after it. The sixteen gaps add up to the delay of the whole line in steady
 state, so a point needs one period and a stage delay of settled chain, not the three periods that
 one edge takes to walk the line. The same reading two periods earlier says whether the point had
@@ -20,16 +20,16 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopmeasure as lm  # noqa: E402
 
-TARGET = 1250e-12 * 3 / 16      # 234.375 ps, the stage delay at lock
-HARMONIC_LOW = 1250e-12 * 2 / 16   # 156.25 ps, two periods on the line
-HARMONIC_HIGH = 1250e-12 * 4 / 16  # 312.5 ps, four periods on the line
+TARGET = lm.PERIOD * lm.LAG_PERIODS / 16  # 234.375 ps, the stage delay at lock
+HARMONIC_LOW = lm.PERIOD * 2 / 16          # 156.25 ps, two periods on the line
+HARMONIC_HIGH = lm.PERIOD * 4 / 16         # 312.5 ps, four periods on the line
 BANDS = 8
 POINTS = (0.5, 0.9, 1.3)        # Vc of the points of an even band, in the order the deck runs them
 TAPS = 17
 NAMES = [f"tap{k}" for k in range(TAPS)]
-CHECK_BACK = 2 * 1250e-12       # the settling check reads two periods before the point's end
-READ_SPAN = 1250e-12 + 450e-12  # one period for the launch edges, and the slowest stage after it
-MAX_GAP = 1250e-12 / 2          # a tap-to-tap gap over half a period means a missed edge
+CHECK_BACK = 2 * lm.PERIOD       # the settling check reads two periods before the point's end
+READ_SPAN = lm.PERIOD + 450e-12  # one period for the launch edges, and the slowest stage after it
+MAX_GAP = lm.PERIOD / 2          # a tap-to-tap gap over half a period means a missed edge
 
 
 def schedule(first, switch, point):
