@@ -7,14 +7,22 @@ wiltap closed loop on transistors: preset start with a phase error, then a 100 p
 .param b0 = {band - 2*floor(band/2)}
 .param b1 = {floor(band/2) - 2*floor(band/4)}
 .param b2 = {floor(band/4)}
-.param vpreset = 0.9
 .param trelease = 25n
-.param tstep = {2n + 100*1.25n + 1.1n}
-.param tstop = {tstep + 64*1.25n}
+* periods before the step and after it, by corner: each lock window of 20 periods must fall after
+* the error has settled. In development runs of this deck (schematic) the error came within 5 ps
+* of its final value about 80 ns after the release at ss_hot, 60 ns at tt and 30 ns at ff_cold,
+* and about 40, 40 and 30 ns after the step; ff_cold, the costliest corner a nanosecond, runs the
+* shortest deck. A window that has not settled reads as not locked
+.param nbefore = {vdd < 1.75 ? 110 : (vdd > 1.85 ? 72 : 100)}
+.param nafter = {vdd > 1.85 ? 52 : 64}
+.param tstep = {2n + nbefore*1.25n + 1.1n}
+.param tstop = {tstep + nafter*1.25n}
 
-* supplies ramp up from zero, the stand-in logic drivers have their own
-vdd vdd 0 pwl(0 0 1n {vdd})
-vddl vddl 0 pwl(0 0 1n {vdd})
+* supplies; the stand-in logic drivers have their own. The run starts from an operating point of
+* the preset state (supplies up, preset on, pump off, reference low), as the part does after its
+* band search: a zero start leaves the pump's dummy buffer unbiased for hundreds of nanoseconds
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
 
 * reference through 50 ohm; at tstep it moves 100 ps later, switched while both copies are low
 vref0 early0 0 pulse(0 {vdd} 2n 60p 60p 565p 1.25n)
@@ -51,8 +59,7 @@ cdiv clk_div8 0 5f
 * times for the control section
 vtstep tstep_node 0 dc {tstep*1e9}
 
-.ic v(xdut.vc)={vpreset} v(xdut.vcf)={vpreset}
-.tran 20p {tstop} uic
+.tran 20p {tstop}
 .control
 set num_threads=1
 run

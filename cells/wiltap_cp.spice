@@ -35,50 +35,63 @@ xdrv_dnb_n1 dnb_mid dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xdrv_dnb_p2 dn_gate_dum dnb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrv_dnb_n2 dn_gate_dum dnb_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* local pump bias
+* one tail-sized copy of vbn, so the 1.6 pF of down-source gates and their switching kicks stay off the chain's vbn
+xpb_n pb_mir vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* one-to-one pmos mirror, long for matching
+xpb_pd pb_mir pb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb_p vbnp pb_mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diode of one down-source finger, so the down source is ten times the chain's tail current
+xpb_nd vbnp vbnp vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
 * local bias
-xbias_n pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 8 uA: the 4.4 pF of buffer gates on pbias take a few hundred ns to bias from power-up, well inside the band search that comes before the pump
+xbias_n pbias vbnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_pd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbias_p nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbias_nd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * up source
-xen_p up_top pump_off vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsrc_p up_node up_gate up_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* enable at the source, 240 um so it drops about 25 mV; switching the gate instead took 27 ns to turn the source on
+xen_p up_top pump_off vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 m=10 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* l=1 keeps channel-length modulation small, so up follows down over vc; 160 um keeps it saturated with 0.4 V left at vc 1.3 V and 1.71 V
+xsrc_p up_node vbpc up_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsw_up vc up_gate_out up_node up_node sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsw_updum vdum up_gate_dum up_node up_node sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgate_n up_gate pump_on vbpc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgate_p up_gate pump_off vbpc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgate_off up_gate pump_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * down source
 xsw_dn vc dn_gate_out dn_node vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsw_dndum vdum dn_gate_dum dn_node vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xen_n dn_node pump_on dn_bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrc_n dn_bot vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 m=10 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* l=2 keeps channel-length modulation small, so down follows up over vc; ten fingers of the local diode, about 500 uA at tt
+xsrc_n dn_bot vbnp vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 m=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * up bias diode
-* up source mirrors 30 uA from vbn at 80/5.4, trimmed so up matches down at vc 0.8 V
-xbp_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xbp_n vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* same lengths as the sources; 6/9 of a down finger through 10.25 of 160 um gives up within +4.3 to -8.3 % of down from vc 0.5 to 1.3 V at every corner (+4.3 to -4.6 % up to 1.2 V)
+xbp_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.25 l=1 ad=2.9725 as=2.9725 pd=21.08 ps=21.08
+xbp_n vbpc vbnp vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=13.58 ps=13.58
 
 * dummy buffer, input pairs
-xbf_na fold_a vc bfn_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbf_nb fold_b vdum bfn_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbf_nt bfn_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbf_pa sink_a vc bfp_tail bfp_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbf_pb sink_b vdum bfp_tail bfp_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbf_pt bfp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* four units a side and eight-unit tails: while the loop acquires the buffer must carry about C1 dVc/dt, up to half the pump current, so it sources and sinks about 240 uA
+xbf_na fold_a vc bfn_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
+xbf_nb fold_b vdum bfn_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
+xbf_nt bfn_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
+xbf_pa sink_a vc bfp_tail bfp_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
+xbf_pb sink_b vdum bfp_tail bfp_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
+xbf_pt bfp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
 
 * dummy buffer, folded cascode
-xbf_topa fold_a pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xbf_topb fold_b pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xbf_cpa fold_mirror fcasp fold_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbf_cpb vdum fcasp fold_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbf_cna fold_mirror fcasn sink_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbf_cnb vdum fcasn sink_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbf_bota sink_a fold_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbf_botb sink_b fold_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdum_cap vdum vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* every branch eight units, for the same 240 uA
+xbf_topa fold_a pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=8
+xbf_topb fold_b pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=8
+xbf_cpa fold_mirror fcasp fold_a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+xbf_cpb vdum fcasp fold_b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+xbf_cna fold_mirror fcasn sink_a vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+xbf_cnb vdum fcasn sink_b vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+xbf_bota sink_a fold_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xbf_botb sink_b fold_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+* 2 pF: a 200 ps pulse of 500 uA moves the dummy node by 50 mV, which the buffer restores before the next edge
+xdum_cap vdum vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * cascode bias
 xcasp_d fcasp fcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

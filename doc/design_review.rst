@@ -120,3 +120,55 @@ met.
 Loop stability up to g = 0.1 against 0.445 with three periods of latency, the loss-of-reference
 timeout spread, switch leakage on C1 at 125 °C, C1's area and the power sum were worked through
 and hold.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the cases below; nothing was simulated
+for them, because each concerns a part that is not built yet. The rule each part must follow, and
+the case it must run, are written out in ``doc/rules_for_later_parts.rst``; each case stands in
+``signoff/pending`` under the key given in the status column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - ``lor`` falls at the first returning reference edge, before ``clk_div8`` has restarted, so
+       the logic's synchroniser can miss it; the sequencer stays in the locked step with a drooped
+       Vc and the lock flag low for good (or back at once, if decoded from the state).
+     - serious
+     - ``lor`` sets a flop asynchronously that holds the pump and the lock flag off; only entry to
+       step 3 or step 2 clears it.
+     - ``model``: the reference stops for 10 us after lock and returns.
+     - pending (logic, model), ``case_lor_return``
+   * - S2
+     - The strobe bench judges spacing at ±10 ps of phase error while the loop row allows 30 ps;
+       at 25 ps the largest spacing is about 65.7 ps against 62 ps, and pump mismatch is left out.
+     - serious
+     - The offset the strobe bench applies must cover the loop's settled error plus the pump and
+       tap-path mismatch estimate at that corner, held by a project row on ``loop``.
+     - ``strobe`` with that row, at every corner.
+     - pending (``strobe`` bench), ``case_strobe_offset``
+   * - S3
+     - After a start toward 2T from a wrong preset delay, "late or Vc high: down" moves to a faster
+       band, which locks at 2T with the window and Vc flags clear, and the start ends in cal_fail.
+     - serious
+     - The band moves by the signature: short moves up, long moves down; the flags decide only
+       when the signature reads on target.
+     - ``model``: rejected starts from wrong preset delays toward 2T and 4T.
+     - pending (logic, model), ``case_harmonic_direction``
+   * - S4
+     - cal_fail counts rejections since reset, so drift that forces a band change now and then
+       raises it on a working part at the fourth change.
+     - serious
+     - A cal_fail counter of its own, cleared with the per-band retry count whenever lock is set;
+       RESTARTS stays a status total.
+     - ``logic``: rejections spread over several lock cycles do not raise cal_fail.
+     - pending (logic), ``case_reject_counter``
