@@ -36,6 +36,11 @@ magnitude of the settled phase error plus the estimate of pump and tap-path mism
 the offset that the ``strobe`` bench applies, at every corner. Pump mismatch is part of that
 estimate, not left out of the strobe bench.
 
+Where the loop stands: development runs of the reworked pump settled at 18.4, 15.4 and 13.5 ps at
+tt, ss_hot and ff_cold (``doc/notes/wiltap_cp.rst``), all over the 10 ps the strobe bench was to
+apply and near or over the 14 ps at which the spacing budget closes, so the settled error must come
+down before the strobe rows can be met under this rule.
+
 Direction of a band move after a harmonic start (S3, ``case_harmonic_direction``)
 ---------------------------------------------------------------------------------
 

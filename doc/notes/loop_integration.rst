@@ -69,20 +69,35 @@ same development runs: at tt the loop did not hold lock (54 ps and still driftin
 ss_hot ``vdum`` still sat 0.5 V low for the first 90 ns, so the change was not taken in. The
 static phase error and the ss_hot lock stay open in ``signoff/pending``; the fix needs a dummy node
 whose holding impedance is far below 1 kOhm, or up and down sources whose difference is trimmed by
-a loop slower than the main loop.
+a loop slower than the main loop. The pump was then reworked (``doc/notes/wiltap_cp.rst``): sources at
+longer lengths for matching over Vc, a buffer that carries the acquisition current, the up source
+switched at its source, and the bench started from an operating point. The five-times buffer
+above had also been judged from a ``uic`` start, in which its bias may not yet have been up.
 
 Cost of the loop bench
 ----------------------
 
-The loop bench simulates 208 ns. ``signoff sim`` of it at tt (schematic) took 2582 s with other
+The first loop bench simulated 208 ns. ``signoff sim`` of it at tt (schematic) took 2582 s with other
 ngspice runs on the machine, and the whole ``signoff run`` of a clean clone at commit 5770720 took
-48.5 minutes for it beside the other eight runs. A development copy of the same deck, run directly
-by ngspice at the same time, took about 25 minutes; 30 ns runs of the deck with and without the
-kit's ngspice settings (``ngbehavior=hsa``, ``ng_nomodcheck``, the sign-off command's other lines)
-ran at the same speed and gave the same waveforms to 0.3 uV, so that difference is not explained
-yet. The time points are set by the chain's edges (about 70 a nanosecond), so the cost per
-nanosecond is fixed by the circuit. The bench cannot be shortened yet: at tt the error still drifts
-by about 1 ps every 10 ns a hundred nanoseconds after release (in the development runs the tail
-follows ``vdum``, which drifts from 0.64 to 0.69 V over the same time), and a step earlier than
-100 ns would fail the 5 ps spread of the lock decision. The run time stays over the 30 minutes of
-design review R11 until the tail is removed or the two-run split of the specification is built.
+48.5, 45 and 66 minutes for it at tt, ss_hot and ff_cold, over the 30 minutes of design review
+R11. The time points are set by the chain's edges (about 70 a nanosecond): a 40 ns window of the
+deck gave nearly the same number of points with ``reltol`` doubled, and 21 % fewer with a 50 ps
+maximum step but only 4 % less time, so the cost a nanosecond is fixed by the circuit and the
+solver.
+
+Three changes bring it down:
+
+- The solver. ngspice's KLU solver ran the 40 ns window in 280 to 320 s against 693 s for the
+  default sparse solver, eight runs sharing the machine. Alone it stopped with "timestep too
+  small" at a reference edge near 23 ns at tt (node ``ref_in``), at the same place in every run;
+  with a 1e12 ohm shunt on every node (``rshunt``, at most 1.9 pA a node) it runs through, and
+  its tap edges agree with the sparse solver's within 0.06 ps and Vc within 0.01 mV over the
+  window. Both options stand in ``[spice]`` of ``signoff/wiltap.toml`` for every bench.
+- The start. The deck starts from an operating point of the preset state instead of ``uic``, so
+  nothing is spent on the supply ramp and the bias start-up.
+- The length. Once the pump holds its dummy node, the error settles within 5 ps about 80 ns after
+  the release at ss_hot, 60 ns at tt and 30 ns at ff_cold in development runs, so the deck runs
+  110, 100 and 72 periods before the step and 64, 64 and 52 after it. ff_cold, where a
+  nanosecond costs most, is the shortest.
+
+The run times of the signoff run are in the README.

@@ -1,0 +1,108 @@
+wiltap_cp: matching, dummy node and turn-on
+===========================================
+
+These failures were met while the pump of the first closed loop was reworked. Each was seen in
+development runs of ``benches/loop.sp`` (schematic, KLU, the dummy node ``vdum``, UP, DN and vbn
+written as well) or of a pump-only deck (the pump with ``wiltap_rbias``, Vc held by a source, at
+tt, ss_hot and ff_cold).
+
+Up and down currents apart by up to 21 %
+----------------------------------------
+
+What was seen: with both switches on their dummy side and Vc swept from 0.5 to 1.3 V, the first-cut
+pump gave up currents 0.5 to 16 % below its down currents at tt and 1.4 to 21 % below at ss_hot.
+
+Cause: the up source (l = 0.5) and the down source (l = 1) mirror bias branches whose drains sit
+at fixed voltages, while their own drains follow Vc, so channel-length modulation moved them apart
+as Vc rose. A series enable device above the up source took headroom that the source lacks at
+Vc = 1.3 V and 1.71 V.
+
+Fix: the down source and its mirror at l = 2 and the up source and its diode at l = 1, the up
+enable widened to 240 um so that it drops about 25 mV, and the up diode trimmed to 10.25 um. The
+pump-only deck gives up within +2.1 to -6.5 % of down at tt, +4.3 to -8.3 % at ss_hot and +1.5 to
+-6.0 % at ff_cold over the whole control range, and within 4.6 % from 0.5 to 1.2 V.
+
+Dummy node pulled away from Vc
+------------------------------
+
+What was seen: in the loop at tt ``vdum`` sat 60 to 90 mV below Vc, and about 0.45 V below it at
+ss_hot, where the run did not lock.
+
+Cause: all the current of a source whose switch is off flows into ``vdum``, so the unity-gain
+buffer must carry the difference of the two sources and, while the loop acquires, about
+C1 dVc/dt on top (up to about half the pump current with pulses near the T/2 timeout). The first
+buffer could source about 30 uA and its output saturated. A 1 pF dummy capacitor also let one
+pulse move the node by about 90 mV.
+
+Fix: every branch of the buffer eight units (input pairs four), sized to carry about 240 uA, and
+a 2 pF dummy capacitor. A pump-only deck drove 600 ps UP pulses and 180 ps DN pulses for 16
+periods, then 180 ps each, with Vc held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, Vc
+     - first pump: vdum - Vc during the pulses, then 19 ns after
+     - this pump: the same
+     - net current into Vc with equal pulses, first and this pump
+   * - tt, 0.75 V
+     - -509 mV, -36 mV
+     - -133 mV, -0.5 mV
+     - -8.9 uA, -1.3 uA
+   * - ss_hot, 1.2 V
+     - -832 mV, -183 mV
+     - -147 mV, -13 mV
+     - -43 uA, -4.9 uA
+   * - ff_cold, 0.7 V
+     - -436 mV, -4.5 mV
+     - -105 mV, -0.9 mV
+     - -7.9 uA, -2.7 uA
+
+The 13 mV left at ss_hot and 1.2 V is the buffer carrying the 4.4 % difference of the sources.
+
+Dummy buffer biased only after 40 ns
+------------------------------------
+
+What was seen: in every loop run the dummy node stayed near 0.2 V until after the pump was turned
+on at 25 ns, and with the larger buffer until the end of the run.
+
+Cause: the buffer's bias branch (about 8 uA) must charge the gates of every buffer branch on
+``pbias`` (4.4 pF in the larger buffer) from the zero start of a ``uic`` transient, which takes
+hundreds of nanoseconds. In the part the supply and the band search come long before the pump,
+so this was the bench's start, not the part's.
+
+Fix: the loop bench now starts from an operating point of the preset state instead of ``uic``,
+as the delay-line bench already did.
+
+Up source turned on over 27 ns
+------------------------------
+
+What was seen: with the up source turned on and off through its gate, the first pulses after
+``pump_en`` pulled Vc down from 0.9 to 0.5 V whatever the phase error.
+
+Cause: the gate of the larger up source (about 1.3 pF, worked from its area) was shared with the
+diode node when the pump turned on, and the 33 uA diode needs about 27 ns to pull back the 0.9 pC
+that this puts on it, while the down source turned on at once through its series switch.
+
+Fix: the up source is switched at its source by the widened series enable, and its gate stays on
+the diode node.
+
+Pump bias on the chain's vbn
+----------------------------
+
+The longer down source has four times the gate area of the first one (1.6 pF). Rather than hang
+it and its switching kicks on the chain's vbn, the pump now makes its own bias node from one
+tail-sized copy of vbn through a one-to-one pmos mirror. This was a precaution taken with the
+longer source; no run compared the two with the rest of the pump equal.
+
+Result
+------
+
+Development runs of ``benches/loop.sp`` as it now stands (schematic, operating-point start, the
+first 208 ns length at every corner) locked at all three corners: phase error 18.4 ps at tt,
+15.4 ps at ss_hot and 13.5 ps at ff_cold, with ``vdum`` within 1.5 mV of Vc at tt and 14 mV at
+ss_hot at the end of the run, and UP and DN pulses of equal width at tt (178 ps). The error left at
+tt is not pump charge: with equal pulses the PFD reads its inputs as aligned, so the 18 ps lie in
+the paths between the buffered taps it compares and the taps the bench measures, or in the PFD
+itself; these runs did not separate the two. Power at tt rose from 12.7 to
+13.7 mW; 0.4 mW of that is the step of the buffer from four units to eight (13.3 mW with four). The signoff run's figures are in the README.
