@@ -95,6 +95,17 @@ it and its switching kicks on the chain's vbn, the pump now makes its own bias n
 tail-sized copy of vbn through a one-to-one pmos mirror. This was a precaution taken with the
 longer source; no run compared the two with the rest of the pump equal.
 
+It cost the chain its decoupling. In the signoff run of a clean clone at commit ef6bdee the
+delay-line sweep at tt lost an edge between taps 15 and 16 at band 6 and 0.5 V, its slowest point
+after band 7, so the sweep gave no figure at tt, where it had met all three rows before. The first
+pump's down source had put 45 um2 of gate on vbn, and the chain's bias line had been designed with
+it. A gate of the same area (``xvbn_cap``) now stands on vbn in the pump: in a development run of
+the same sweep at tt all 24 points read again, with the figures of the run before the rework
+(20.5 ps reach, 17.3 ps overlap, 47.2 ps clearance, ratio 1.14), and development runs of the loop
+bench with it locked at all three corners (18.2, 13.2 and 12.5 ps). That the slowest points of
+the chain lose edges when its bias line is a little lighter is the same weakness as at ss_hot
+(``doc/notes/delay_line_sweep.rst``), and it stays open there.
+
 Result
 ------
 
