@@ -18,9 +18,11 @@ wiltap closed loop on transistors: preset start with a phase error, then a 100 p
 .param tstep = {2n + nbefore*1.25n + 1.1n}
 .param tstop = {tstep + nafter*1.25n}
 
-* supplies; the stand-in logic drivers have their own. The run starts from an operating point of
-* the preset state (supplies up, preset on, pump off, reference low), as the part does after its
-* band search: a zero start leaves the pump's dummy buffer unbiased for hundreds of nanoseconds
+* supplies; the stand-in logic drivers have their own. The run starts from an operating point
+* (supplies up, reference low), because a zero start leaves the pump's dummy buffer unbiased for
+* hundreds of nanoseconds. With the reference still, lor reads high there and holds the preset
+* open, so Vc starts away from the preset and is still charging toward it at the release
+* (open in signoff/pending as loop_start)
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 

@@ -101,3 +101,22 @@ Three changes bring it down:
   nanosecond costs most, is the shortest.
 
 The run times of the signoff run are in the README.
+
+Preset not reached at the release
+---------------------------------
+
+What was seen: the lock transient of the signoff run at commit 00cfd63 (``doc/plots/lock_tt.png``)
+starts with Vc at 0.15 V, not at the 0.9 V preset, and Vc reads 0.72 V at the release (25 ns).
+At ss_hot it starts at 1.55 V and reads 1.13 V at the release, at ff_cold 0.17 and 0.83 V.
+
+Cause: the operating point that the deck now starts from has a still reference, so the
+loss-of-reference one-shot reads ``lor`` high, which opens the preset switch inside
+``wiltap_cp``. Vc is then left where the operating point puts it, and the preset divider pulls it
+toward half the supply only after the first reference edges have cleared ``lor``, through about
+25 ns of divider resistance and C1. The earlier ``uic`` start held Vc at the preset with an
+initial condition, which the change to an operating-point start dropped.
+
+Fix, not yet run: hold vc and vcf at half the supply with ``.ic`` during the operating point (no
+``uic``), so that C1 starts at the preset and keeps it until the divider takes over. The lock,
+phase-error and run-time figures of that run stand as measured, from this start; the row
+``loop_start`` in ``signoff/pending`` stays until the fixed deck has run at every corner.

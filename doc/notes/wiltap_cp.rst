@@ -109,8 +109,9 @@ the chain lose edges when its bias line is a little lighter is the same weakness
 Result
 ------
 
-Development runs of ``benches/loop.sp`` as it now stands (schematic, operating-point start, the
-first 208 ns length at every corner) locked at all three corners: phase error 18.4 ps at tt,
+Development runs of ``benches/loop.sp`` (schematic, operating-point start, the first 208 ns
+length at every corner; like the signoff run, they started with Vc still short of the preset, see
+``doc/notes/loop_integration.rst``) locked at all three corners: phase error 18.4 ps at tt,
 15.4 ps at ss_hot and 13.5 ps at ff_cold, with ``vdum`` within 1.5 mV of Vc at tt and 14 mV at
 ss_hot at the end of the run, and UP and DN pulses of equal width at tt (178 ps). The error left at
 tt is not pump charge: with equal pulses the PFD reads its inputs as aligned, so the 18 ps lie in

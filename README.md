@@ -27,40 +27,48 @@ kit's corner spread, so the control voltage only trims within a band.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and was read from the
-`signoff run signoff/wiltap.toml` of `.ci/run` on a clean clone at commit 5770720, whose circuits
-and benches this tree keeps (the commit after it changes only documents and the wording of
-`signoff/pending`). Rows that are not met, and every part not built yet, stand in
-`signoff/pending`.
+`signoff run signoff/wiltap.toml` of `.ci/run` on a clean clone at commit 00cfd63, whose circuits
+and benches this tree keeps (the commit after it changes only documents, plots, a comment in `benches/loop.sp` and `signoff/pending`).
+Rows that are not met, and every part not built yet, stand in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|
 | lock at tt (`lock_typical`) | locked | 1 | | | met |
-| lock at every corner (`lock_corners`) | locked | 1 | 0 | 1 | pending |
-| static phase error | 30 ps | 35.7 ps | 209 ps, not locked | 16.9 ps | pending |
-| power at tt | 15 mW | 12.7 mW | | | met |
+| lock at every corner (`lock_corners`) | locked | 1 | 1 | 1 | met |
+| static phase error | 30 ps | 18.2 ps | 13.2 ps | 12.5 ps | met |
+| power at tt | 15 mW | 13.7 mW | | | met |
 | stage delay reach | 0 ps or more | 20.5 ps | no figure | 14.6 ps | pending |
 | band overlap | 0 ps or more | 17.3 ps | no figure | 15.8 ps | pending |
 | harmonic clearance | 0 ps or more | 47.2 ps | no figure | 35.6 ps | pending |
 | adjacent preset ratio (R3, printed) | 1.15 at most | 1.14 | no figure | 1.18 | |
-| tap skew at lock (R8, printed) | | 1.3 ps | no figure | 1.2 ps | |
+| tap skew at lock (R8, printed) | | 1.3 ps | no figure | 1.0 ps | |
 | PFD pairing, early start (own row) | 278 ps or more | 625 ps | 525 ps | 625 ps | met |
 | PFD pairing, late start (own row) | 250 ps or more | 625 ps | 625 ps | 550 ps | met |
+| loop bench run time (R11) | 30 minutes | 22.0 min | 21.4 min | 22.9 min | met |
 
-At tt the chain's eight bands run from 175 ps (band 0 at 1.3 V) to 332 ps (band 7 at 0.5 V), and the
-target 234.375 ps lies inside bands 2 and 3 (`doc/plots/tuning_tt.png`). At ff_cold only bands 6 and
-7 reach it, and the adjacent preset ratio is 1.18, over the 1.15 of design review R3. At ss_hot the
-sweep gives no figure: bands 0 and 1 read in full (band 0 from 233.6 to 267.8 ps, so the fastest
-band reaches the target by only 0.8 ps), but from band 2 at 0.5 V on the slow points lose tap edges
-(`doc/notes/delay_line_sweep.rst`). The loop at ss_hot starts in band 0 and creeps toward the top of
-the control range; it is still 209 ps off when the run ends. The static phase error at tt comes from
-the pump's dummy node, which sits 60 to 90 mV below Vc (`doc/notes/loop_integration.rst`). The
-strobe, loss-of-reference, model, logic and flow rows have no bench yet.
+The closed loop locks at every corner since the pump was reworked (`doc/notes/wiltap_cp.rst`):
+its up and down sources now stay within a few percent of each other over the control range, and
+its dummy node holds Vc within a few millivolts once the loop has settled. The settled error of 12
+to 18 ps is within the 30 ps row but over the 10 ps that design review R9 sets as the target for
+the strobe spacing (`doc/rules_for_later_parts.rst`, case S2). A log-linear fit of the error's
+decay after the 100 ps step (`decay_gain` of `benches/loopmeasure.py`, started 4 to 8 periods
+after the step, applied to that run's `loop.txt`) gives a loop gain of 0.053 to 0.069 a period at
+tt, 0.054 to 0.066 at ss_hot and 0.088 to 0.131 at ff_cold, in the band each corner starts in. The deck's start is not yet the one asked for: at its
+operating point the still reference holds `lor` high and the preset open, so Vc is still on its
+way to the preset at the release (0.72 V at tt); this stands open as `loop_start` in
+`signoff/pending` (`doc/notes/loop_integration.rst`).
 
-The closed-loop bench simulates 208 ns of the whole transistor loop. In that run it took 48.5
-minutes at tt, 45 minutes at ss_hot and 66 minutes at ff_cold, beside the other runs (2582 s at
-tt under `signoff sim`), over the 30 minutes a corner that design review R11 asks for; it stays
-open in `signoff/pending` as `loop_runtime`. The delay-line sweep simulates 281 ns and took 61
-minutes at tt, 56 minutes at ss_hot and 87 minutes at ff_cold in the same run.
+At tt the chain's eight bands run from 175 ps (band 0 at 1.3 V) to 332 ps (band 7 at
+0.5 V), and the target 234.375 ps lies inside bands 2 and 3 (`doc/plots/tuning_tt.png`). At ff_cold
+the adjacent preset ratio is 1.18, over the 1.15 of design review R3. At ss_hot the sweep
+gives no figure: bands 0 and 1 read in full (band 0 from 233.6 ps at 1.3 V to 267.8 ps at 0.5 V, so the fastest band reaches the target by only 0.8 ps), but 11 of the 24 points lose tap edges, from band 2 at 0.5 V on, where the stage delay passes about 300 ps. The loop at ss_hot nevertheless locks in band 0 with Vc at 1.17 V, where the sweep puts band 0 about 6 ps a stage slower than the target (241 ps, read between its 0.9 and 1.3 V points); the two benches disagree there, and the cause is not yet found (`doc/notes/delay_line_sweep.rst`). The strobe, loss-of-reference,
+model, logic and flow rows have no bench yet.
+
+In that run the loop bench took 22.0 minutes at tt, 21.4 at ss_hot and 22.9 at ff_cold beside the
+other runs, under the 30 minutes a corner of design review R11: ngspice now runs on its KLU solver,
+the deck starts from an operating point, and its length is set by corner
+(`doc/notes/loop_integration.rst`). The delay-line sweep took 25.8, 23.9 and 35.6 minutes at tt, ss_hot and
+ff_cold, and the whole `.ci/run` 35.8 minutes.
 
 ## Use
 
