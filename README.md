@@ -46,9 +46,10 @@ Rows that are not met, and every part not built yet, stand in `signoff/pending`.
 | PFD pairing, late start (own row) | 250 ps or more | 625 ps | 625 ps | 550 ps | met |
 | loop bench run time (R11) | 30 minutes | 22.0 min | 21.4 min | 22.9 min | met |
 
-The closed loop locks at every corner since the pump was reworked (`doc/notes/wiltap_cp.rst`):
-its up and down sources now stay within a few percent of each other over the control range, and
-its dummy node holds Vc within a few millivolts once the loop has settled. The settled error of 12
+The closed loop locks at every corner since the pump was reworked: in development runs
+(`doc/notes/wiltap_cp.rst`, not the signoff run) its up and down sources stay within a few percent
+of each other over the control range, and its dummy node holds Vc within a few millivolts once the
+loop has settled. The settled error of 12
 to 18 ps is within the 30 ps row but over the 10 ps that design review R9 sets as the target for
 the strobe spacing (`doc/rules_for_later_parts.rst`, case S2). A log-linear fit of the error's
 decay after the 100 ps step (`decay_gain` of `benches/loopmeasure.py`, started 4 to 8 periods
