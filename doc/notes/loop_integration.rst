@@ -116,7 +116,11 @@ toward half the supply only after the first reference edges have cleared ``lor``
 25 ns of divider resistance and C1. The earlier ``uic`` start held Vc at the preset with an
 initial condition, which the change to an operating-point start dropped.
 
-Fix, not yet run: hold vc and vcf at half the supply with ``.ic`` during the operating point (no
-``uic``), so that C1 starts at the preset and keeps it until the divider takes over. The lock,
+Fix, not yet taken: hold vc and vcf at half the supply with ``.ic`` during the operating point
+(no ``uic``), so that C1 starts at the preset and keeps it until the divider takes over. Tried in
+development runs of the same decks: tt then locks (18.4 ps, start error -122.5 ps), but at ss_hot
+the error climbs to about +300 ps after the release and is still falling through the window
+before the step (31.6 ps at 120 ns, 19 ps at 140 ns), so the run reads not locked; ss_hot needs a
+longer settle or a faster acquisition first. The lock,
 phase-error and run-time figures of that run stand as measured, from this start; the row
 ``loop_start`` in ``signoff/pending`` stays until the fixed deck has run at every corner.
