@@ -28,7 +28,7 @@ kit's corner spread, so the control voltage only trims within a band.
 
 Every figure below comes from the schematic (no block is drawn yet) and was read from the
 `signoff run signoff/wiltap.toml` of `.ci/run` on a clean clone at commit 00cfd63, whose circuits
-and benches this tree keeps (the commit after it changes only documents, plots, a comment in `benches/loop.sp` and `signoff/pending`).
+and benches this tree keeps (the commits after it change only documents, plots, a comment in `benches/loop.sp` and `signoff/pending`).
 Rows that are not met, and every part not built yet, stand in `signoff/pending`.
 
 | row | limit | tt | ss_hot | ff_cold | status |
