@@ -2,8 +2,11 @@ wiltap closed loop on transistors: preset start with a phase error, then a 100 p
 .include $ROOT/cells/wiltap_chain.spice
 .include $ROOT/cells/wiltap_dll.spice
 
-* band the search leaves at each corner, from the delay_line bench (the corners differ in vdd)
-.param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 7 : 2)}
+* the corners differ in vdd: slow-hot-low, typical, fast-cold-high
+.param slow = {vdd < 1.75 ? 1 : 0}
+.param fast = {vdd > 1.85 ? 1 : 0}
+* band the search leaves at each corner, from the delay_line bench
+.param band = {slow == 1 ? 0 : (fast == 1 ? 7 : 2)}
 .param b0 = {band - 2*floor(band/2)}
 .param b1 = {floor(band/2) - 2*floor(band/4)}
 .param b2 = {floor(band/4)}
@@ -13,8 +16,8 @@ wiltap closed loop on transistors: preset start with a phase error, then a 100 p
 * of its final value about 80 ns after the release at ss_hot, 60 ns at tt and 30 ns at ff_cold,
 * and about 40, 40 and 30 ns after the step; ff_cold, the costliest corner a nanosecond, runs the
 * shortest deck. A window that has not settled reads as not locked
-.param nbefore = {vdd < 1.75 ? 110 : (vdd > 1.85 ? 72 : 100)}
-.param nafter = {vdd > 1.85 ? 52 : 64}
+.param nbefore = {slow == 1 ? 110 : (fast == 1 ? 72 : 100)}
+.param nafter = {fast == 1 ? 52 : 64}
 .param tstep = {2n + nbefore*1.25n + 1.1n}
 .param tstop = {tstep + nafter*1.25n}
 

@@ -35,9 +35,11 @@ xdrv_dnb_n1 dnb_mid dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xdrv_dnb_p2 dn_gate_dum dnb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrv_dnb_n2 dn_gate_dum dnb_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* local pump bias
+* vbn decoupling (not pump bias: a gate only)
 * gate load on vbn equal to the first pump's down source (45 um2), so the chain's bias line keeps the decoupling it was designed with
 xvbn_cap vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 m=10 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* local pump bias
 * one tail-sized copy of vbn, so the 1.6 pF of down-source gates and their switching kicks stay off the chain's vbn
 xpb_n pb_mir vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 * one-to-one pmos mirror, long for matching
