@@ -12,22 +12,26 @@ wiltap closed loop on transistors: preset start with a phase error, then a 100 p
 .param b2 = {floor(band/4)}
 .param trelease = 25n
 * periods before the step and after it, by corner: each lock window of 20 periods must fall after
-* the error has settled. In development runs of this deck (schematic) the error came within 5 ps
-* of its final value about 80 ns after the release at ss_hot, 60 ns at tt and 30 ns at ff_cold,
-* and about 40, 40 and 30 ns after the step; ff_cold, the costliest corner a nanosecond, runs the
-* shortest deck. A window that has not settled reads as not locked
-.param nbefore = {slow == 1 ? 110 : (fast == 1 ? 72 : 100)}
+* the error has settled. In development runs of this deck from the preset start (schematic) the
+* error came within 5 ps of its final value about 125 ns after the release at ss_hot, which starts
+* about 300 ps late, 35 ns at tt and 30 ns at ff_cold, and about 35, 40 and 30 ns after the step;
+* ff_cold, the costliest corner a nanosecond, runs the shortest deck. A window that has not settled
+* reads as not locked
+.param nbefore = {slow == 1 ? 150 : (fast == 1 ? 72 : 100)}
 .param nafter = {fast == 1 ? 52 : 64}
 .param tstep = {2n + nbefore*1.25n + 1.1n}
 .param tstop = {tstep + nafter*1.25n}
 
-* supplies; the stand-in logic drivers have their own. The run starts from an operating point
-* (supplies up, reference low), because a zero start leaves the pump's dummy buffer unbiased for
-* hundreds of nanoseconds. With the reference still, lor reads high there and holds the preset
-* open, so Vc starts away from the preset and is still charging toward it at the release
-* (open in signoff/pending as loop_start)
+* supplies; the stand-in logic drivers have their own
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
+
+* preset start
+* the run starts from an operating point, since a zero start leaves the pump's dummy buffer
+* unbiased for hundreds of nanoseconds. lor reads high there with the reference still and keeps
+* the preset switch open, so vc and vcf are held at the divider's half supply until the first
+* reference edges clear lor
+.ic v(xdut.vc)={vdd/2} v(xdut.vcf)={vdd/2}
 
 * reference through 50 ohm; at tstep it moves 100 ps later, switched while both copies are low
 vref0 early0 0 pulse(0 {vdd} 2n 60p 60p 565p 1.25n)

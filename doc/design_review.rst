@@ -175,3 +175,115 @@ the case it must run, are written out in ``doc/rules_for_later_parts.rst``; each
        RESTARTS stays a status total.
      - ``logic``: rejections spread over several lock cycles do not raise cal_fail.
      - pending (logic), ``case_reject_counter``
+
+Review of the first landing
+---------------------------
+
+The landed circuits, benches and the signoff run at 658ca86 were read against the specification
+and the plan, and each case below was worked from the netlists' sizes and that run's figures. The
+repairs belong to the next stage of the design (the logic, the model and the block repairs); until
+each is made it stands in ``signoff/pending`` under the key in the status column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - At ss_hot the fastest band reaches 234.375 ps only at Vc = 1.3 V (0.8 ps of margin) and 11
+       of 24 sweep points lose tap edges. One band moves 1.88:1 from ff_cold to ss_hot while the
+       eight bands span 1.64:1.
+     - serious
+     - A faster stage or bias at ss_hot. Every band propagates at every Vc and corner, and a band
+       holds the target with 15 ps each side; adjacent presets within 1.15.
+     - ``delay_line`` at every corner, every point read.
+     - pending, rows ``stage_delay_reach``, ``band_overlap``, ``harmonic_clearance``
+   * - F2
+     - At ss_hot the loop locks in band 0 at Vc = 1.17 V where the sweep puts the stage at about
+       241 ps against 235.2 ps in the loop. One bench misrepresents the chain.
+     - serious
+     - Find the cause. The sweep's stage delay at the loop's settled Vc lies within 1 ps of
+       (3T + error)/16 at every corner.
+     - ``delay_line`` and ``loop`` at every corner, compared in a note.
+     - pending, ``review_sweep_against_loop``
+   * - F3
+     - Three Vc points a band hide a flat top, and the loop gain is unmeasured outside the band
+       each corner starts in.
+     - serious
+     - Five points a band, the smallest and largest slope printed for the band that holds the
+       target; the model computes the gain in every band.
+     - ``delay_line``, ``model``.
+     - pending, ``review_sweep_points``, ``loop_gain``
+   * - F4
+     - The loop settles 12.5 to 18.2 ps late, and at 18.2 ps the spacing budget sums to 63.3 ps.
+     - serious
+     - Static phase error 10 ps or less at every corner; the strobe bench applies the measured
+       error.
+     - ``loop`` at every corner; ``strobe``.
+     - pending, ``review_phase_error_target``
+   * - F5
+     - The pump isolates its down sources from vbn and then hangs a 45 um2 gate on vbn that the
+       chain depends on, so a pump edit can break the delay line.
+     - moderate
+     - Size the bias lines' decoupling in ``wiltap_rbias`` from the bias pole; keep or drop the
+       pump's mirror on evidence.
+     - ``delay_line``, ``loop``.
+     - pending, ``review_bias_decoupling``
+   * - F6
+     - The strobe gate latch in ``wiltap_sbuf`` is still open for 30 to 80 ps after the input
+       rises, so at one or two codes an opening or closing cuts a pulse.
+     - serious
+     - Retime ``strobe_en`` with a negative-edge flop clocked by the interpolator output.
+     - A ``wiltap_sbuf`` bench walking the enable across the input's rising edge in 5 ps steps;
+       ``strobe`` with reset at codes 4 to 14.
+     - pending, ``review_strobe_gate``
+   * - F7
+     - The Vc monitor trips at 5/18 and 13/18 of the supply, 1.235 V at ss_hot, under the 1.3 V
+       top of the control range.
+     - serious
+     - ``vc_low`` between 0.45 and 0.5 V and ``vc_high`` between 1.3 V and vdd - 0.4 V at every
+       corner.
+     - A dc sweep of ``wiltap_vcmon`` alone, as a project row.
+     - pending, ``review_vcmon_trips``
+   * - F8
+     - Signature bits 4 and 7 sample taps 78 ps from their falling edges, and the converters'
+       duty mismatch is 34 ps rms, so about one part in eight is rejected at every start.
+     - serious
+     - The lock read leaves out bits 4 and 7; the tap converter's duty mismatch comes down to
+       15 ps at the worst of ten samples.
+     - ``wiltap_d2s`` over ten samples; ``logic`` with bits 4 and 7 flipped at lock.
+     - pending, ``review_tap_duty``, ``logic``
+   * - F9
+     - The three tap-16 edges after the reference stops move Vc by 75 to 93 mV at the 500 uA
+       pump, not the 19 mV of the plan.
+     - moderate
+     - The ``lor`` bench prints the kick.
+     - ``lor``.
+     - pending, ``bench_lor``
+   * - F10
+     - After a long stop the first tap pulses are 400 to 500 ps and pass an open strobe gate.
+     - moderate
+     - ``lor`` closes the strobe gate, which opens again at relock.
+     - ``logic``; ``lor`` from a stop and a return.
+     - pending, ``logic``, ``bench_lor``
+   * - F11
+     - The whole CI took 35.8 minutes on eight cores and 188 CPU-minutes, and the benches still
+       to come would take it past 120 minutes on a smaller machine.
+     - moderate
+     - Record each bench's CPU minutes at each corner; keep the whole run under 60 minutes on
+       eight cores.
+     - README table of run times.
+     - run times recorded in the README for the benches built
+   * - F12
+     - The tail current and vbp follow vdd, about 2 ps per mV of supply at tap 16 at tt, over the
+       1.5 ps/mV that the supply-jitter budget allows.
+     - serious
+     - Supply rejection in the bias, shown as the stage delay's sensitivity to supply in the
+       locked band at every corner.
+     - ``delay_line`` prints ps/mV at tap 16; ``psij``.
+     - pending, ``review_supply_rejection``

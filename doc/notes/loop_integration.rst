@@ -116,11 +116,18 @@ toward half the supply only after the first reference edges have cleared ``lor``
 25 ns of divider resistance and C1. The earlier ``uic`` start held Vc at the preset with an
 initial condition, which the change to an operating-point start dropped.
 
-Fix, not yet taken: hold vc and vcf at half the supply with ``.ic`` during the operating point
-(no ``uic``), so that C1 starts at the preset and keeps it until the divider takes over. Tried in
-development runs of the same decks: tt then locks (18.4 ps, start error -122.5 ps), but at ss_hot
-the error climbs to about +300 ps after the release and is still falling through the window
-before the step (31.6 ps at 120 ns, 19 ps at 140 ns), so the run reads not locked; ss_hot needs a
-longer settle or a faster acquisition first. The lock,
-phase-error and run-time figures of that run stand as measured, from this start; the row
-``loop_start`` in ``signoff/pending`` stays until the fixed deck has run at every corner.
+Fix: the deck holds vc and vcf at half the supply with ``.ic`` during the operating point (no
+``uic``), so that C1 starts at the preset and keeps it until the divider takes over. In
+``signoff sim`` runs of the fixed deck as committed with it (schematic, all three corners) Vc starts at 0.9, 0.855 and
+0.945 V at tt, ss_hot and ff_cold, and the start errors read 93, 300 and 203 ps from the fifth
+period on (early at tt and ff_cold, late at ss_hot).
+
+The ss_hot start is the slow one. Band 0 at the preset is about 300 ps late, the loop gain near
+the top of that band's range is low, and the error took about 125 ns after the release to come
+within 5 ps of its final value (29.3 ps at 123 ns, 13.7 ps at 163 ns, 11.7 ps at 188 ns). The
+deck there runs 150 periods before the step instead of 110, which puts the lock window at 165 to
+190 ns with a spread of 1.3 ps. At ff_cold the window still lies on the tail of the overshoot
+(15.8 to 12.0 ps, a spread of 3.8 ps against the 5 ps of the lock decision); the deck was left at
+72 periods there because ff_cold costs most a nanosecond. These runs took 24.9, 29.6 and 25.7
+CPU minutes at tt, ss_hot and ff_cold, three at a time on the machine, so ss_hot now sits at the
+30 minutes a corner of design review R11.
