@@ -41,7 +41,7 @@ met.
      - serious
      - Adjacent bands' preset delays differ by at most a factor 1.15 at every corner.
      - ``delay_line`` prints the worst adjacent ratio. ``logic``: a 205/255 ps band table.
-     - band weights built; the settled sweep (``delay_line`` in the signoff run at 00cfd63,
+     - band weights built; the settled sweep (``delay_line`` in the signoff run at 5f44173,
        schematic) gives 1.14 at tt but 1.18 at ff_cold, and no figure at ss_hot, so not yet
        held; logic pending
    * - R4
@@ -83,15 +83,15 @@ met.
        with dummies where a tap has none.
      - ``delay_line`` prints the largest tap-to-tap skew at lock. ``strobe`` holds every tap load.
      - built (d2s, chain loads); 1.3 ps at tt and 1.0 ps at ff_cold in the settled sweep
-       (signoff run at 00cfd63, schematic); ``strobe`` bench pending
+       (signoff run at 5f44173, schematic); ``strobe`` bench pending
    * - R9
      - The spacing budget left out the static phase error. At 17 ps it moves code spacings to 67.9
        and 13.4 ps, and a strobe bench at exact lock hides it.
      - serious
      - Static phase error target 10 ps. The strobe bench searches Vc to 16D - 3T = ±10 ps.
      - ``strobe`` at both offsets at every corner.
-     - pending (``strobe`` bench); the loop settles at 18.2, 13.2 and 12.5 ps at tt, ss_hot and
-       ff_cold (signoff run at 00cfd63, schematic), over the 10 ps target (second review S2)
+     - pending (``strobe`` bench); the loop settles at 18.4, 12.6 and 13.6 ps at tt, ss_hot and
+       ff_cold (signoff run at 5f44173, schematic), over the 10 ps target (second review S2)
    * - R10
      - ``rst_n`` jumped the selects to code 0 in one step, which shrinks the strobe low time to 78 ps
        from code 14.
@@ -106,12 +106,12 @@ met.
      - Loop gain g at least 0.03 at every corner and band. The strobe bench changes a leg every
        two periods.
      - ``loop`` run time at tt, recorded in the README.
-     - run time built: the ``loop`` bench took 22.0, 21.4 and 22.9 minutes at tt, ss_hot and
-       ff_cold in the signoff run at 00cfd63 (KLU solver, operating-point start, length by corner).
-       Gain open: a fit of the decay after the step in that run gives 0.053 to 0.069 a period at
-       tt, 0.054 to 0.066 at ss_hot and 0.088 to 0.131 at ff_cold, in the band each corner
-       starts in; ff_cold passes the 0.1 of the budget, well inside the 0.44 of stability, and
-       the other bands are not measured (``signoff/pending``, row ``loop_gain``)
+     - run time open: from the preset start the ``loop`` bench took 27.7, 33.1 and 28.7 minutes
+       at tt, ss_hot and ff_cold in the signoff run at 5f44173, over 30 minutes at ss_hot
+       (``signoff/pending``, row ``loop_runtime``). Gain open: a fit of the decay after the step in
+       that run gives 0.052 to 0.069 a period at tt, 0.053 to 0.066 at ss_hot and 0.062 to 0.108
+       at ff_cold, in the band each corner starts in; ff_cold passes the 0.1 of the budget, well
+       inside the 0.44 of stability, and the other bands are not measured (row ``loop_gain``)
    * - R12
      - Make-before-break steps one logic cycle apart could put a drop and the next add in one strobe
        cycle, 497 ps.

@@ -117,17 +117,24 @@ toward half the supply only after the first reference edges have cleared ``lor``
 initial condition, which the change to an operating-point start dropped.
 
 Fix: the deck holds vc and vcf at half the supply with ``.ic`` during the operating point (no
-``uic``), so that C1 starts at the preset and keeps it until the divider takes over. In
-``signoff sim`` runs of the fixed deck as committed with it (schematic, all three corners) Vc starts at 0.9, 0.855 and
-0.945 V at tt, ss_hot and ff_cold, and the start errors read 93, 300 and 203 ps from the fifth
-period on (early at tt and ff_cold, late at ss_hot).
+``uic``), so that C1 starts at the preset and keeps it until the divider takes over. In ``signoff
+sim`` runs of the fixed deck as committed with it (schematic, all three corners) Vc starts at 0.9,
+0.855 and 0.945 V at tt, ss_hot and ff_cold, and the start errors read 93, 300 and 203 ps from the
+fifth period on (early at tt and ff_cold, late at ss_hot). The clean-clone signoff run at 5f44173
+gave the same figures.
 
 The ss_hot start is the slow one. Band 0 at the preset is about 300 ps late, the loop gain near
 the top of that band's range is low, and the error took about 125 ns after the release to come
-within 5 ps of its final value (29.3 ps at 123 ns, 13.7 ps at 163 ns, 11.7 ps at 188 ns). The
-deck there runs 150 periods before the step instead of 110, which puts the lock window at 165 to
-190 ns with a spread of 1.3 ps. At ff_cold the window still lies on the tail of the overshoot
-(15.8 to 12.0 ps, a spread of 3.8 ps against the 5 ps of the lock decision); the deck was left at
-72 periods there because ff_cold costs most a nanosecond. These runs took 24.9, 29.6 and 25.7
-CPU minutes at tt, ss_hot and ff_cold, three at a time on the machine, so ss_hot now sits at the
-30 minutes a corner of design review R11.
+within 5 ps of its final value (29.3 ps at 123 ns, 13.7 ps at 163 ns, 11.7 ps at 188 ns). For
+about 6 ns after the pump is enabled Vc also moves the wrong way, from 0.851 to 0.837 V, before it
+rises at 6 to 8 mV a period; this turn-on was not looked into further. The deck there runs 150
+periods before the step instead of 110, which puts the lock window at 165 to 190 ns with a spread
+of 1.3 ps. At ff_cold the window still lies on the tail of the overshoot (15.8 to 12.0 ps, a
+spread of 3.8 ps against the 5 ps of the lock decision); the deck was left at 72 periods there
+because ff_cold costs most a nanosecond. These runs took 24.9, 29.6 and 25.7 CPU minutes at tt,
+ss_hot and ff_cold, three at a time on the machine, and the same deck took 27.7, 33.1 and 28.7
+minutes in the clean-clone signoff run at 5f44173, eight runs at a time, so ss_hot is now over the
+30 minutes a corner of design review R11. Shorter windows at ss_hot were worked out from the same
+run's errors and rejected: 140 periods before the step leave a spread of about 3.3 ps in the lock
+window and save about 1.5 minutes, too little to matter. The start error that sets the length
+comes from the chain's reach at ss_hot, which the delay-line rows hold open.
