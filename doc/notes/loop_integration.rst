@@ -98,7 +98,8 @@ Three changes bring it down:
 - The length. Once the pump holds its dummy node, the error settles within 5 ps about 80 ns after
   the release at ss_hot, 60 ns at tt and 30 ns at ff_cold in development runs, so the deck runs
   110, 100 and 72 periods before the step and 64, 64 and 52 after it. ff_cold, where a
-  nanosecond costs most, is the shortest.
+  nanosecond costs most, is the shortest. The preset start below later raised ss_hot to 150
+  periods before the step.
 
 The run times of the signoff run are in the README.
 
