@@ -5,19 +5,19 @@ wiltap closed loop on transistors: preset start with a phase error, then a 100 p
 * the corners differ in vdd: slow-hot-low, typical, fast-cold-high
 .param slow = {vdd < 1.75 ? 1 : 0}
 .param fast = {vdd > 1.85 ? 1 : 0}
-* band the search leaves at each corner, from the delay_line bench
-.param band = {slow == 1 ? 0 : (fast == 1 ? 7 : 2)}
+* band that holds the target with the most margin at each corner in the delay_line bench, whose
+* lockband must be the same
+.param band = {slow == 1 ? 4 : (fast == 1 ? 7 : 4)}
 .param b0 = {band - 2*floor(band/2)}
 .param b1 = {floor(band/2) - 2*floor(band/4)}
 .param b2 = {floor(band/4)}
 .param trelease = 25n
 * periods before the step and after it, by corner: each lock window of 20 periods must fall after
-* the error has settled. In development runs of this deck from the preset start (schematic) the
-* error came within 5 ps of its final value about 125 ns after the release at ss_hot, which starts
-* about 300 ps late, 35 ns at tt and 30 ns at ff_cold, and about 35, 40 and 30 ns after the step;
-* ff_cold, the costliest corner a nanosecond, runs the shortest deck. A window that has not settled
-* reads as not locked
-.param nbefore = {slow == 1 ? 150 : (fast == 1 ? 72 : 100)}
+* the error has settled. At the 0.9 V preset the bands above start about 170 ps early at tt and
+* 45 ps early at ss_hot in the delay_line sweep, and about 440 ps early at ff_cold. At ff_cold the
+* error rang to +65 ps and, with 80 periods, still fell from 6.1 to 1.6 ps over the window, a spread
+* over the 5 ps of the lock decision. A window that has not settled reads as not locked
+.param nbefore = {slow == 1 ? 110 : (fast == 1 ? 100 : 100)}
 .param nafter = {fast == 1 ? 52 : 64}
 .param tstep = {2n + nbefore*1.25n + 1.1n}
 .param tstop = {tstep + nafter*1.25n}

@@ -38,12 +38,8 @@ def run_post(main, name):
         sys.exit(1)
 
 
-def read_wrdata(path, names):
-    """Return the time axis and one array per name from a headerless wrdata file."""
-    names = list(names)
-    if not names or len(set(names)) != len(names):
-        raise MeasureError("vector names must be given once each")
-    width = 2 * len(names)
+def read_table(path, count, least=2):
+    """Rows of count numbers from a wrdata-style table; every line must parse."""
     rows = []
     try:
         with open(path) as handle:
@@ -51,9 +47,9 @@ def read_wrdata(path, names):
                 fields = line.split()
                 if not fields:
                     continue
-                if len(fields) != width:
+                if len(fields) != count:
                     raise MeasureError(
-                        f"{path}:{number}: {len(fields)} columns, expected {width}")
+                        f"{path}:{number}: {len(fields)} columns, expected {count}")
                 try:
                     row = [float(field) for field in fields]
                 except ValueError as error:
@@ -63,10 +59,18 @@ def read_wrdata(path, names):
                 rows.append(row)
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows of data")
+    if len(rows) < least:
+        raise MeasureError(f"{path}: fewer than {least} rows of data")
+    return np.array(rows)
 
-    table = np.array(rows)
+
+def read_wrdata(path, names):
+    """Return the time axis and one array per name from a headerless wrdata file."""
+    names = list(names)
+    if not names or len(set(names)) != len(names):
+        raise MeasureError("vector names must be given once each")
+    width = 2 * len(names)
+    table = read_table(path, width)
     time = table[:, 0]
     for column in range(2, width, 2):
         if not np.allclose(table[:, column], time, rtol=1e-9, atol=0.0):

@@ -35,10 +35,6 @@ xdrv_dnb_n1 dnb_mid dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xdrv_dnb_p2 dn_gate_dum dnb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrv_dnb_n2 dn_gate_dum dnb_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vbn decoupling (not pump bias: a gate only)
-* gate load on vbn equal to the first pump's down source (45 um2), so the chain's bias line keeps the decoupling it was designed with
-xvbn_cap vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 m=10 ad=1.305 as=1.305 pd=9.58 ps=9.58
-
 * local pump bias
 * one tail-sized copy of vbn, so the 1.6 pF of down-source gates and their switching kicks stay off the chain's vbn
 xpb_n pb_mir vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
@@ -58,8 +54,8 @@ xbias_nd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 * up source
 * enable at the source, 240 um so it drops about 25 mV; switching the gate instead took 27 ns to turn the source on
 xen_p up_top pump_off vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 m=10 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* l=1 keeps channel-length modulation small, so up follows down over vc; 160 um keeps it saturated with 0.4 V left at vc 1.3 V and 1.71 V
-xsrc_p up_node vbpc up_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* l=1 keeps channel-length modulation small; 320 um lowers the overdrive so the source holds its current to about vc 1.2 V at 1.71 V
+xsrc_p up_node vbpc up_top vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 m=10 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xsw_up vc up_gate_out up_node up_node sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsw_updum vdum up_gate_dum up_node up_node sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -71,9 +67,17 @@ xen_n dn_node pump_on dn_bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=10 ad=0.58
 xsrc_n dn_bot vbnp vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 m=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * up bias diode
-* same lengths as the sources; 6/9 of a down finger through 10.25 of 160 um gives up within +4.3 to -8.3 % of down from vc 0.5 to 1.3 V at every corner (+4.3 to -4.6 % up to 1.2 V)
-xbp_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.25 l=1 ad=2.9725 as=2.9725 pd=21.08 ps=21.08
-xbp_n vbpc vbnp vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=13.58 ps=13.58
+* same lengths as the sources, the diode 1/16 of the up source; 6.05 um of a 9 um down finger sets up 1 to 3 % over down near vc 0.9 V
+* to cancel the net down charge that the PFD's pulses and the switch edges leave at every corner
+xbp_d vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.5 l=1 ad=5.945 as=5.945 pd=41.58 ps=41.58
+xbp_n vbpc vbnp vss vss sky130_fd_pr__nfet_01v8 w=6.05 l=2 ad=1.7545 as=1.7545 pd=12.68 ps=12.68
+
+* up slope
+* Channel-length modulation moves up about 10 % below down per volt of vc, since the two drains move apart. A degenerated share
+* from vc adds diode current that rises with vc, so up moves 5 % against down over 0.5 to 1.3 V at tt and ff_cold and 11 % at
+* ss_hot, where it moved 9 to 18 % before.
+xslope_n vbpc vc slope_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslope_r slope_s vss vss sky130_fd_pr__res_high_po w=0.35 l=180
 
 * dummy buffer, input pairs
 * four units a side and eight-unit tails: while the loop acquires the buffer must carry about C1 dVc/dt, up to half the pump current, so it sources and sinks about 240 uA

@@ -1,24 +1,58 @@
 .subckt wiltap_vcmon vc vc_low vc_high vdd vss
 
-* divider 5:8:5 of equal 16.7 kohm units, taps at 0.5/1.8 and 1.3/1.8 of vdd
-xdiv1 low_1 vss vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv2 low_2 low_1 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv3 low_3 low_2 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv4 low_4 low_3 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv5 tap_low low_4 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv6 mid_1 tap_low vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv7 mid_2 mid_1 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv8 mid_3 mid_2 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv9 mid_4 mid_3 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv10 mid_5 mid_4 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv11 mid_6 mid_5 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv12 mid_7 mid_6 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv13 tap_high mid_7 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv14 high_1 tap_high vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv15 high_2 high_1 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv16 high_3 high_2 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv17 high_4 high_3 vss sky130_fd_pr__res_high_po w=0.69 l=34
-xdiv18 vdd high_4 vss sky130_fd_pr__res_high_po w=0.69 l=34
+* high threshold, 29/38 of vdd from equal units
+* The 10 mV window at ss_hot (1.3 V to vdd - 0.4 V) leaves no room for a separate reference, so
+* the tap is ratiometric and the units are equal to keep the contact resistance out of the ratio.
+* 38 units of about 4.3 kohm draw about 11 uA at tt.
+xdiv1 vdd high_1 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv2 high_1 high_2 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv3 high_2 high_3 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv4 high_3 high_4 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv5 high_4 high_5 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv6 high_5 high_6 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv7 high_6 high_7 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv8 high_7 high_8 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv9 high_8 tap_high vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv10 tap_high low_1 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv11 low_1 low_2 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv12 low_2 low_3 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv13 low_3 low_4 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv14 low_4 low_5 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv15 low_5 low_6 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv16 low_6 low_7 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv17 low_7 low_8 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv18 low_8 low_9 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv19 low_9 low_10 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv20 low_10 low_11 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv21 low_11 low_12 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv22 low_12 low_13 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv23 low_13 low_14 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv24 low_14 low_15 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv25 low_15 low_16 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv26 low_16 low_17 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv27 low_17 low_18 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv28 low_18 low_19 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv29 low_19 low_20 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv30 low_20 low_21 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv31 low_21 low_22 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv32 low_22 low_23 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv33 low_23 low_24 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv34 low_24 low_25 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv35 low_25 low_26 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv36 low_26 low_27 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv37 low_27 low_28 vss sky130_fd_pr__res_high_po w=0.69 l=8
+xdiv38 low_28 vss vss sky130_fd_pr__res_high_po w=0.69 l=8
+
+* low threshold, referred to vss
+* vdd falls and a pfet diode drop from vdd rises from ff_cold to ss_hot, so a weighted sum of the
+* two holds the tap within 0.468 to 0.485 V over the corners.
+xlow_diode low_ref low_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 4 uA through the diode
+xlow_load low_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+* weights of vdd, the diode node and vss
+xlow_top vdd tap_low vss sky130_fd_pr__res_high_po w=0.35 l=250
+xlow_mid low_ref tap_low vss sky130_fd_pr__res_high_po w=0.35 l=80
+xlow_bot tap_low vss vss sky130_fd_pr__res_high_po w=0.35 l=72
 
 * bias, about 5 ua from 0.7 v across 140 kohm
 xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

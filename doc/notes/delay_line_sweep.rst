@@ -37,8 +37,7 @@ steady state), by ``benches/delay_post.py``, which also reads the same gaps two 
 prints the largest difference as ``settle_diff_ps``. A gap over half a period (a lost edge) stops
 the post script with an error instead of giving a figure.
 
-The bias network's settling also adds a pole of about 3.4 ns inside the loop; it is not yet
-changed.
+The bias pole was later cut to about 1.2 ns (``doc/notes/wiltap_rbias.rst``).
 
 Lost edges in the slow bands at ss_hot
 --------------------------------------
@@ -46,9 +45,101 @@ Lost edges in the slow bands at ss_hot
 With the settled sweep, ``signoff sim`` of ``delay_line`` at ss_hot (schematic) read bands 0 and 1
 in full (band 0 from 233.6 ps at 1.3 V to 267.8 ps at 0.5 V), but 11 of the 24 points lost tap
 edges: band 2 at 0.5 V and nearly every point of bands 4 to 7, where the stage delay passes about
-300 ps. At 1.71 V and 125 °C the heavily loaded stages no longer switch fully within half a
-period, the swing shrinks along the line and the tap converters miss edges. The post script
-names every such point and gives no figure. The chain is also about 10 % too slow there overall:
-the fastest band reaches the target only near the top of the control range, which is why the
-ss_hot loop creeps toward Vc = 1.3 V. Both need a faster stage at ss_hot (more tail current or
-less fixed load per stage), which is not done yet.
+300 ps. The post script names every such point and gives no figure. The chain was also about 10 %
+too slow there overall, so the fastest band reached the target only near the top of the control
+range.
+
+Development runs of the chain alone (``wiltap_chain`` with a tap dummy on every tap and Vc held by
+a source) showed that the edges were lost while the chain settled, not in steady state. With a
+first version of the new bias, band 7 at ss_hot and 1.3 V held 40 ns read 302.2 ps a stage with
+2.1 ps of tap skew, and every tap kept a differential swing of +-0.63 V, while in the first 10 ns
+after the start the swing at tap 12 was still -0.79 to +0.35 V. Slower than about 305 ps the chain
+at ss_hot did not settle at all: at 310 to 325 ps a stage the skew still moved between 14 and
+50 ps from 20 to 35 ns after the start, and at 340 ps between 47 and 94 ps. The fix has two parts. The bias spreads less over the corners
+(``doc/notes/wiltap_rbias.rst``), so ss_hot is no longer the slow corner of every band, and the
+band capacitors are smaller (``doc/notes/wiltap_dcell.rst``), so the slowest band at ss_hot sits
+near 290 ps.
+
+Five points a band
+------------------
+
+The sweep reads every band at 0.5, 0.7, 0.9, 1.1 and 1.3 V, still snaking, so each step of Vc is
+0.2 V. The first point lasts 16 ns, the first point after a band switch 14 ns and every other
+point 7 ns, which puts the read about 4.4 bias time constants after its step. The post script
+prints, for the band that holds the target with the most margin, the smallest and largest fall of
+the stage delay per volt over the four intervals (``slope_min_ps_per_v``, ``slope_max_ps_per_v``).
+
+The band of lock at each corner is a parameter of the deck, the same as the loop bench's. In that
+band each point is followed by a 6 ns step of vdd by 20 mV. The delay from the reference to tap 16
+is read before and at the end of the step as the lag of tap 0 behind the reference plus the
+sixteen tap gaps, so it needs one period of edges and not the four periods that one wavefront
+takes from the reference to tap 16. The sensitivities at the two points around the target are
+interpolated to the Vc where the stage is 234.375 ps (``lock_vc``) and printed as
+``supply_ps_per_mv``. The post script stops with an error if the band of lock does not reach the
+target.
+
+Results
+-------
+
+``signoff sim`` of ``delay_line`` at each corner (schematic, the reworked bias and band capacitors,
+the pump without its gate on vbn) read all 40 points at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - target margin (band)
+     - 35.8 ps (4)
+     - 20.3 ps (4)
+     - 34.0 ps (7)
+   * - band overlap
+     - 56.0 ps
+     - 21.1 ps
+     - 72.2 ps
+   * - harmonic clearance
+     - 6.4 ps
+     - 36.4 ps
+     - -13.9 ps
+   * - adjacent preset ratio
+     - 1.072
+     - 1.074
+     - 1.072
+   * - slope of the target band, least and most
+     - 81 and 118 ps/V
+     - 48 and 59 ps/V
+     - 91 and 168 ps/V
+   * - Vc of lock in the band of lock
+     - 0.808 V
+     - 0.853 V
+     - 0.703 V
+   * - supply sensitivity at tap 16
+     - 3.09 ps/mV
+     - 3.24 ps/mV
+     - 2.18 ps/mV
+   * - tap skew at the point nearest lock
+     - 1.6 ps
+     - 1.5 ps
+     - 1.5 ps
+   * - run time
+     - 48.1 min
+     - 44.3 min
+     - 67.6 min
+
+The fastest band reaches 171.8 ps at ss_hot and the slowest 292.8 ps, so ss_hot no longer
+limits the reach. The clearance fails at ff_cold: each band there spans about 1.6:1 over Vc,
+and band 4 runs from 142.3 ps at 1.3 V, under the 156.25 ps of two periods on the line, to
+237.9 ps at 0.5 V, which just reaches the target. The control share moves the current more at
+-40 C and res low than at ss_hot, where a band spans 1.2:1. The supply sensitivity is over the
+1.5 ps/mV budget at every corner (``doc/notes/wiltap_rbias.rst``).
+
+``settle_diff_ps`` (2.4 to 5.7 ps) now compares the read with one taken 2.8 ns after the step of
+Vc, about 2.3 bias time constants, so it shows the step and not what is left of it at the read.
+
+The runs took 48.1, 44.3 and 67.6 minutes, three at a time with the machine loaded to 7 to 9.6
+processes on 8 cores, about 160 CPU minutes for the three corners and over the 25 minutes a
+corner that was planned. The sweep is 375 ns at every corner. Splitting it into two ngspice runs
+of four bands each, each started from an operating point at its first band, would halve the wall
+time but not the CPU time.

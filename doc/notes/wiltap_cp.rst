@@ -118,3 +118,23 @@ tt is not pump charge: with equal pulses the PFD reads its inputs as aligned, so
 the paths between the buffered taps it compares and the taps the bench measures, or in the PFD
 itself; these runs did not separate the two. Power at tt rose from 12.7 to
 13.7 mW; 0.4 mW of that is the step of the buffer from four units to eight (13.3 mW with four). The signoff run's figures are in the README.
+
+Up current falling below down as Vc rises
+-----------------------------------------
+
+What was seen: with the pump holding a set Vc, up and down currents moved apart by 8.6 % at tt,
+18.4 % at ss_hot and 9.4 % at ff_cold over Vc 0.5 to 1.3 V, up above down at the bottom of the range
+and below it at the top (development deck, schematic). The reset pulse is 175 to 220 ps wide, so
+across the range this alone moves the settled error by up to about 15 ps.
+
+Cause: the two source drains follow Vc in opposite directions while both bias diodes sit at fixed
+voltages, so channel-length modulation lowers up against down by about 10 % a volt. At ss_hot up
+also falls away above about 1.1 V.
+
+Fix: a degenerated nfet on Vc (``xslope_n`` over 180 um of ``res_high_po``) adds current to the up
+diode that rises with Vc, and the up source and its diode are twice as wide. The fixed share
+``xbp_n`` sets up 1 to 3 % above down near 0.9 V, which cancels the net down charge that the PFD's
+pulses and the switch edges leave with equal inputs. Up now moves against down by 5.0 % at tt,
+10.7 % at ss_hot and 5.0 % at ff_cold over the same range, and the pump offset bench puts the zero
+of the net charge within 3.8, 5.7 and 4.0 ps of equal inputs (Static phase error budget, section
+Budget after the changes).

@@ -48,7 +48,50 @@ and ff_cold, so the slicers are ac coupled and restored to a replica of the slic
 Mismatch
 --------
 
-The slicers and their replica are minimum-size devices on a 0.4 V swing. Ten fixed-seed samples of
-the kit's mismatch model at tt (lo 0.95 V, 140 ps edges) give 11 ps rms on the delay to outp and
-34 ps rms on its duty. Meeting the strobe spacing and duty rows over mismatch needs larger slicer
-and replica devices or a larger slicer swing, at a cost in current that this version does not have.
+The ``d2s_duty`` bench drives the converter from a chain stage (inbuf, a driver stage, the stage
+under test and the next stage as its load, each tap with its own converter, wire and
+``wiltap_tapdummy``) and reads the high time of ``outp`` and ``buf`` against the zero crossings of
+the differential tap, so the stage's own duty error is not charged to the converter. Without
+mismatch the converter adds 4.7 ps at tt, 10.1 ps at ss_hot and 5.3 ps at ff_cold. Over ten
+fixed-seed samples of the kit's mismatch model at tt it adds 4.5 to 167 ps, 70 ps rms on
+``outp``, against 15 ps at the worst sample (``signoff sim`` of the bench on this tree,
+schematic). This version does not meet that, and the row stays open. An earlier stand-in driven
+by ramps had given 34 ps rms.
+
+A probe deck of 40 instances each at tt reads these spreads from the kit's mismatch model:
+
+=============================================  ==================
+device                                         sigma
+=============================================  ==================
+nfet w=1 l=0.15, gate-source voltage at 14 uA  18.4 mV
+inverter 0.84/0.42 l=0.15, switching point     33 mV
+inverter 1.68/0.84 l=0.3, switching point      6.8 mV
+nfet w=4 l=0.6, gate-source voltage at 14 uA   2.8 mV
+=============================================  ==================
+
+The slicers and their replica are minimum inverters, so the slicer and replica differ by about
+46 mV rms, while the slicer input moves by only 1 to 2 mV/ps at its crossing. The input pair
+alone (about 26 mV rms) would add about 9 ps rms at the 0.36 ps/mV measured below, because the
+tap difference crosses zero at only 3.3 mV/ps at tt. Offsets of 10 mV placed in turn at each
+input of a development version (input pair w=4 l=0.3, slicers 1.68/0.84 l=0.3) moved the duty by
+0.36 ps/mV at the input pair, 0.96 ps/mV at a slicer, 0.17 ps/mV at the gain stage and
+0.13 ps/mV at the output stage. Meeting 15 ps at the worst of ten samples therefore needs a larger
+input pair, which adds load to every tap, and a slicer input several times faster than now, which
+costs current.
+
+These development versions were tried in decks of the same bench with ten fixed seeds, and none
+is kept:
+
+- an input pair at w=4 l=0.3, a second resistor-loaded pair and slicers at 1.68/0.84 l=0.3: 17 to
+  112 ps, 231 uA a converter;
+- a self-biased complementary amplifier on the two slicer inputs in place of the slicers: 4 to
+  145 ps of duty error without mismatch over four sizings, 480 to 570 ps of delay, and its two
+  inputs swinging unequally (0.24 V against 0.39 V); its mismatch was not run;
+- a weak cross-coupled pair on the slicer outputs: 1.3 ps/mV at the slicer and 56 ps of duty
+  error without mismatch, or a pair that held the outputs when it was as strong as the slicers;
+- slicers at l=0.3 in the present circuit: 57 ps without mismatch, and no output edges in five of
+  six samples.
+
+The converter draws 203 uA at tt: 28 uA in the pair, 11 uA in the replica, 16 uA in the slicers,
+15 uA in the gain stage, 44 uA in the output stages and 87 uA in the tap buffer with its 40 fF. With
+17 converters, each 10 uA more costs 0.3 mW of the 15 mW at tt.

@@ -49,8 +49,19 @@ Band capacitors
 ---------------
 
 The smallest ``cap_mim_m3_1`` of the layout generator is 2 um square, about 9.2 fF, which moves the
-delay of a cell by 40 to 70 ps depending on the node. The two smaller band capacitors are therefore
-drawn under 2 um (1 um and 1.6 um square in the cell in the tree), which the MIM width rule
-(capm.1, 1 um) allows. The delay is not
-additive in the band loads: load on the tap nodes raises the delay faster as it grows, load on the
-middle nodes slower, so the band weights were set from the simulated table and not from their sum.
+delay of a cell by 40 to 70 ps depending on the node. The band capacitors are therefore drawn
+under 2 um, which the MIM width rule (capm.1, 1 um) allows. The delay is not additive in the band
+loads, and per femtofarad a capacitor on the middle nodes moved the delay about 2.5 times as much
+as one on the tap nodes in the first cut's ff_cold sweep, so the weights are set from the
+simulated delays and not from their sum.
+
+The first cut's weights (3.4 fF on the tap nodes for band bit 0, 4.2 and 10.1 fF on the middle
+nodes for bits 1 and 2) added 7.3, 23.3 and 59.5 ps at ff_cold and 0.9 V, so bit 0 was too light,
+bit 2 too heavy, and the step from band 3 to band 4 (1.18) was over the 1.15 of design review R3.
+With the corner spread of the bias reduced (``doc/notes/wiltap_rbias.rst``) the chain also needs
+less span. The cell now has 1.19 um (bit 0, tap nodes), 1.01 um and 1.45 um squares (bits 1 and 2,
+middle nodes), about 3.6, 2.7 and 5.1 fF at tt, sized from chain runs at ss_hot and ff_cold for
+steps close to 1:2:4 in delay and a slowest band at ss_hot near 290 ps, since the chain at ss_hot
+did not settle at 320 ps a stage (``doc/notes/delay_line_sweep.rst``). Small MIM squares move
+more over the corners than large ones: a 1 um square is 2.65 fF at tt, 3.46 fF at ss_hot and
+1.98 fF at ff_cold.

@@ -1,0 +1,68 @@
+wiltap sbuf gate: strobe_en walked across the strobe phase in 5 ps steps
+.param per=1250p edge=200p
+.param stop_en=8n resume=20n open_start=30n closed_start=42n walk_start=54n
+.param phase_step=5p walk_count=250
+.param walk_period={4*per+phase_step}
+.param walk_high={2*per+phase_step/2}
+.param tstop={walk_start+walk_count*walk_period+1n}
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* mux outputs stand in through the mux leg's output resistance, both interpolator inputs on one
+* phase as for an even code: four periods, a stop of the reference with the taps low, and a
+* return at resume. Each pulse source adds in series to its first segment, because a long
+* repeated pwl ends in a time step too small.
+vmuxfirst mux_first 0 pwl(0 0 0.2n 0 0.4n {vdd} 0.825n {vdd} 1.025n 0 1.45n 0 1.65n {vdd} 2.075n {vdd}
++ 2.275n 0 2.7n 0 2.9n {vdd} 3.325n {vdd} 3.525n 0 3.95n 0 4.15n {vdd} 4.575n {vdd} 4.775n 0)
+vmux mux_source mux_first pulse(0 {vdd} {resume} {edge} {edge} {per/2-edge} {per})
+rmuxa mux_source mxa 200
+rmuxb mux_source mxb 200
+cwmxa mxa 0 5f
+cwmxb mxb 0 5f
+xinterp mxa mxb blend vdd 0 wiltap_interp
+cwblend blend 0 3f
+
+* strobe_en from a kit buffer: open before the stop and closed during it, as the logic does on
+* lor, then held open, held closed, and open and closed for about two periods each, so that every
+* opening and every closing lands 5 ps later in the strobe phase than the one before, over one
+* whole period
+vsenfirst s_en_first 0 pwl(0 {vdd} {stop_en} {vdd} {stop_en+50p} 0 {open_start} 0 {open_start+50p} {vdd}
++ {closed_start} {vdd} {closed_start+50p} 0)
+vsen s_en s_en_first pulse(0 {vdd} {walk_start} 50p 50p {walk_high-50p} {walk_period})
+xden s_en 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
+cwen en 0 5f
+
+xdut blend en strobe vdd 0 wiltap_sbuf
+cstrobe strobe 0 100f
+
+* phase boundaries for the post script, in ns
+vmark_stop mark_stop 0 dc {stop_en*1e9}
+vmark_open mark_open 0 dc {open_start*1e9}
+vmark_closed mark_closed 0 dc {closed_start*1e9}
+vmark_walk mark_walk 0 dc {walk_start*1e9}
+vmark_step mark_step 0 dc {phase_step*1e12}
+vmark_period mark_period 0 dc {walk_period*1e9}
+vmark_count mark_count 0 dc {walk_count}
+
+.tran 1p {tstop} 0 10p
+.control
+set num_threads=1
+run
+let stop_ns = v(mark_stop)[0]
+let open_ns = v(mark_open)[0]
+let closed_ns = v(mark_closed)[0]
+let walk_ns = v(mark_walk)[0]
+let step_ps = v(mark_step)[0]
+let period_ns = v(mark_period)[0]
+let count = v(mark_count)[0]
+echo "stop_ns = $&stop_ns"
+echo "open_start_ns = $&open_ns"
+echo "closed_start_ns = $&closed_ns"
+echo "walk_start_ns = $&walk_ns"
+echo "phase_step_ps = $&step_ps"
+echo "walk_period_ns = $&period_ns"
+echo "walk_count = $&count"
+wrdata sbuf.txt v(blend) v(en) v(strobe) v(vdd)
+.endc
+.end

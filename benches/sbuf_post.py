@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Figures of the strobe gate bench: narrowest strobe pulse, gate errors and buffer duty error."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loopmeasure as lm  # noqa: E402
+
+NAMES = ["blend", "en", "strobe", "vdd"]
+PERIOD = lm.PERIOD
+LOW_BAND = 0.2   # share of vdd under which a node counts as low
+HIGH_BAND = 0.8  # share of vdd over which a node counts as high
+
+
+def transitions(time, value, vdd):
+    """Mid-supply times of the full swings of a node, their directions, and its runts.
+
+    A swing is full when the node goes from the low band to the high band or back. An excursion
+    that leaves a band and returns to it is a runt. Each full swing is timed at its first crossing
+    of mid supply.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    band = np.zeros(value.size, dtype=int)
+    band[value < LOW_BAND * vdd] = -1
+    band[value > HIGH_BAND * vdd] = 1
+    settled = np.nonzero(band)[0]
+    if settled.size == 0:
+        raise lm.MeasureError("the node never reaches a rail band")
+    times, rising, runts = [], [], []
+    for before, after in zip(settled[:-1], settled[1:]):
+        if after == before + 1 and band[before] == band[after]:
+            continue
+        if band[before] == band[after]:
+            runts.append(float(time[before]))
+            continue
+        segment = value[before:after + 1]
+        above = segment > vdd / 2
+        first = np.nonzero(above[1:] != above[:-1])[0][0]
+        low, high = segment[first], segment[first + 1]
+        fraction = (vdd / 2 - low) / (high - low)
+        index = before + first
+        times.append(float(time[index] + fraction * (time[index + 1] - time[index])))
+        rising.append(band[after] > 0)
+    return np.array(times), np.array(rising, dtype=bool), np.array(runts)
+
+
+def widths(times, rising, start, stop):
+    """High and low pulse widths between consecutive swings inside [start, stop]."""
+    keep = (times >= start) & (times <= stop)
+    times, rising = times[keep], rising[keep]
+    if np.any(rising[1:] == rising[:-1]):
+        raise lm.MeasureError("two swings in one direction follow each other")
+    gaps = np.diff(times)
+    starts_high = rising[:-1]
+    return gaps[starts_high], gaps[~starts_high]
+
+
+def narrowest(times, rising, runts, start, stop):
+    """Narrowest pulse, high or low, inside [start, stop]; a runt counts as a pulse of no width."""
+    if np.any((runts >= start) & (runts <= stop)):
+        return 0.0
+    high, low = widths(times, rising, start, stop)
+    both = np.concatenate((high, low))
+    if both.size == 0:
+        raise lm.MeasureError("no complete pulse in the window")
+    return float(np.min(both))
+
+
+def count_rises(times, rising, start, stop):
+    return int(np.count_nonzero(rising & (times >= start) & (times < stop)))
+
+
+def unanswered(source, strobe, start, stop, reach=PERIOD / 2):
+    """Rising edges of the source inside [start, stop) with no strobe rise within reach after."""
+    source_rises = source[0][source[1] & (source[0] >= start) & (source[0] < stop)]
+    strobe_rises = strobe[0][strobe[1]]
+    missing = 0
+    for edge in source_rises:
+        if not np.any((strobe_rises > edge) & (strobe_rises < edge + reach)):
+            missing += 1
+    return missing
+
+
+def figures(time, vectors, marks):
+    vdd = float(np.mean(vectors["vdd"]))
+    if not 1.5 < vdd < 2.1:
+        raise lm.MeasureError(f"supply reads {vdd:.3f} V")
+    stop = marks["stop_ns"] * 1e-9
+    open_start = marks["open_start_ns"] * 1e-9
+    closed_start = marks["closed_start_ns"] * 1e-9
+    walk_start = marks["walk_start_ns"] * 1e-9
+    walk_period = marks["walk_period_ns"] * 1e-9
+    walk_count = int(round(marks["walk_count"]))
+    walk_stop = walk_start + walk_count * walk_period
+    if not 0 < stop < open_start < closed_start < walk_start or walk_count < 1:
+        raise lm.MeasureError("bench phases out of order")
+    if time[-1] < walk_stop:
+        raise lm.MeasureError(f"run ends at {time[-1] * 1e9:.1f} ns, before the walk's end")
+
+    strobe = transitions(time, vectors["strobe"], vdd)
+    source = transitions(time, vectors["blend"], vdd)
+    enable_times, enable_rising, _ = transitions(time, vectors["en"], vdd)
+
+    # pulses pass before the stop, and none after it while strobe_en is low
+    stopped = count_rises(*strobe[:2], stop, open_start)
+    if count_rises(*strobe[:2], 0.0, stop) == 0:
+        stopped += 1
+
+    # gate held open, then held closed, each read after three periods
+    open_window = (open_start + 3 * PERIOD, closed_start)
+    closed_window = (closed_start + 3 * PERIOD, walk_start)
+    missed = unanswered(source, strobe, *open_window)
+    leaked = count_rises(*strobe[:2], *closed_window)
+
+    # every walk cycle opens the gate for about two periods
+    in_walk = (enable_times >= walk_start) & (enable_times < walk_stop)
+    openings = enable_times[enable_rising & in_walk]
+    if openings.size != walk_count:
+        raise lm.MeasureError(f"{openings.size} enable openings in the walk, expected {walk_count}")
+    bounds = np.append(openings, walk_stop)
+    bad_cycles = 0
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        passed = count_rises(*strobe[:2], first, last)
+        if not 1 <= passed <= 3:
+            bad_cycles += 1
+
+    # buffer duty from the same pulses in and out while open
+    source_high, _ = widths(*source[:2], *open_window)
+    strobe_high, _ = widths(*strobe[:2], *open_window)
+    if source_high.size < 3 or strobe_high.size < 3:
+        raise lm.MeasureError("too few pulses while the gate is held open")
+    duty_shift = float(np.mean(strobe_high) - np.mean(source_high))
+
+    return {
+        "pulse_min_ps": narrowest(*strobe, open_start, walk_stop) * 1e12,
+        "gate_errors": stopped + missed + leaked + bad_cycles,
+        "runts": int(np.count_nonzero(strobe[2] >= open_start)),
+        "duty_err_ps": abs(duty_shift) * 1e12,
+        "duty_shift_ps": duty_shift * 1e12,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.path.join(folder, "run.log")) as handle:
+        log = handle.read()
+    marks = {name: lm.logged(log, name) for name in
+             ("stop_ns", "open_start_ns", "closed_start_ns", "walk_start_ns", "walk_period_ns",
+              "walk_count")}
+    time, vectors = lm.read_wrdata(os.path.join(folder, "sbuf.txt"), NAMES)
+    for name, value in figures(time, vectors, marks).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    lm.run_post(main, "sbuf_post")

@@ -1,0 +1,104 @@
+The logic inside the transistor benches
+=======================================
+
+The transistor benches run ``wiltap_ctrl`` itself through ngspice's ``d_cosim`` model with Icarus
+Verilog. A bench-side wrapper, ``benches/cosim/wiltap_ctrl_cosim.sv``, instantiates the logic and
+drives its register port. The deck compiles the wrapper and ``rtl/*.sv`` with ``iverilog -g2012``
+into its own run folder from its control section before ``run``, because ``d_cosim`` opens the
+compiled file only when the analysis starts. No compiled file is kept in the project.
+
+The analog outputs reach the logic through one ``adc_bridge`` and the logic's outputs leave through
+one ``dac_bridge``, each with every delay set (10 ps, and 50 ps edges). Kit buffers
+(``sky130_fd_sc_hd__buf_2``, on their own supply) stand in for the logic's output drivers into
+``wiltap_dll``. The logic has no gate delays in this run, so a flag such as ``lock`` shows the
+analog timing plus the 300 ps output delay of d_cosim (below) and about 80 ps of bridges and
+buffer.
+
+.. list-table:: Ports of the wrapper, in the order of the XSPICE port lists
+   :header-rows: 1
+
+   * - port
+     - bits, first node to last
+   * - ``in[14:0]``
+     - clk_div8, sig[8:0], early, late, vc_low, vc_high, lor
+   * - ``legs[31:0]``
+     - sel_a[15:0], sel_b[15:0]
+   * - ``flags[9:0]``
+     - band[2:0], pump_en, preset_en, pfd_arm, strobe_en, lock, loss_of_lock, cal_fail
+
+A port wider than 32 bits hangs the run
+---------------------------------------
+
+What was seen: with all 42 outputs in one vector, a plumbing deck (a clock, the wrapper and four
+bridged outputs, ngspice 45 with Icarus 13) stopped after the operating point and ran on at full
+CPU. A vector with a single bit set at position 12 to 31 hung the same way, one at 0 to 9 or at 32
+and above ran through.
+
+Cause: the Icarus shim of ngspice (``ivlng``) keeps one 32-bit word a port. For a wider port its
+bit mask, shifted by the port width less one, wraps, so a changed bit above the mask is never
+cleared from the change word and the output loop does not end. Bits above 31 are dropped.
+
+Fix: the outputs take two vectors of at most 32 bits. Each Verilog port's bits follow one another
+in the XSPICE list, ports in their declaration order and each from its most significant bit down.
+
+A step rejected after an output voids the run
+---------------------------------------------
+
+What was seen: the first ``lor`` runs at tt (``signoff sim``, both temperatures) reported
+"Error: time reversal (3.7956e-08->3.794852185e-08) in Icarus Shim VPI!" about 7 ns after the last
+reference edge, where ``lor`` rises and clears ``lock``, and signoff voided both runs for the
+error line. d_cosim had logged "XSPICE time is behind vtime" just before. A 20 ps delay on the
+wrapper's outputs did not help. A small deck (``wiltap_inbuf``, ``wiltap_div8``, ``wiltap_lor``
+and the logic, reference stopped, 1 ns maximum step) showed the same at 10 ps and 100 ps of
+d_cosim delay and none at 200 ps and 300 ps, at -40 and 125 °C and with maximum steps of 1, 2 and
+5 ns.
+
+Cause: d_cosim cannot take back a time step. When the logic answers an input, d_cosim cuts the
+SPICE step back to the output plus a third of its ``delay``. Once the chain is still, the steps are
+long, and when the cut step was rejected as well SPICE went back behind the time the Verilog had
+already reached.
+
+Fix: d_cosim delays every output by 300 ps, which leaves 100 ps to cut to. The logic's outputs
+reach the DLL 300 ps after their clock edge, well inside the 10 ns cycle, and ``lock_fall_ns``
+carries the 300 ps.
+
+A shell line with an ampersand fails
+------------------------------------
+
+What was seen: ``shell rm -f logic.vvp && iverilog ...`` in the control section gave "sh: 1: Syntax
+error: "&" unexpected", the compiled file was missing and d_cosim came up with no ports ("mismatched
+XSPICE/co-simulator input counts: 15/0"). A line joined with ``;`` did not run either.
+
+Cause: ngspice's command parser takes ``&`` and ``;`` itself before the line reaches the shell.
+
+Fix: the compile steps live in ``benches/cosim/build.sh``, which the deck calls with its defines
+and parameters. The post script fails a run whose log lacks "cosim: logic compiled" or holds the
+mismatch warning.
+
+Start in lock for the loss-of-reference bench
+---------------------------------------------
+
+The ``lor`` bench needs the loop and the logic in lock when the reference stops. Running the
+control sequence from step 3 would cost the preset and the acquisition, hundreds of nanoseconds at
+about 6 s of CPU a nanosecond. The wrapper built with ``LOCKED_START`` instead deposits the state
+that a finished band-override start leaves. It resets the logic at time zero and, at 1 ps,
+deposits the sequencer in its locked step, the registers of a band-override start and the lor flop
+set, as ``lor`` (high at the operating point, with the reference still) leaves it. The pump stays
+off while the chain fills and the tap converters settle. At ``LOCK_NS`` (15 ns) the wrapper clears
+the lor flop and its synchroniser, which only a return through step 3 does in the logic, and
+deposits the locked step again, in case the sequencer has seen the held flop by then. The deposit
+names the logic's own instances and registers, so a renamed register fails the compile.
+
+The control voltage starts at the lock value of the band, held by a bench conductance through
+the operating point that lets go within 10 ps. It stands in for ``.ic``, whose value cannot follow
+the temperature, which only the control section can read (``$temp``).
+
+The loop bench
+--------------
+
+The loop bench still drives the logic's outputs through kit buffers from sources. Started from
+reset by the band override, the logic releases the preset about 53 ns into the run instead of the
+sources' 25 ns: two clock edges of the reset synchroniser, the BAND and CTRL writes, the step into
+the preset and one preset cycle, each 10 ns of ``clk_div8``. At about 6 s of CPU a nanosecond that
+adds about 3 minutes a corner to a bench that already takes 27 to 33, so the d_cosim version was
+not put into ``benches/loop.sp`` and was not run.

@@ -1,0 +1,268 @@
+Real-number model
+=================
+
+The real-number model ``wiltap_model`` (``model/``) stands for ``wiltap_dll`` in Icarus, with the
+same ports and one module a block. Times are in ps (timescale ``1ps/1fs``), voltages in V and
+currents in uA. The fitter (``model/fit.py``) measures every block at the corner in short decks of
+its own, writes the fitted values as ``defparam`` lines (``fit.svh`` in the run folder), and runs the
+model alone or with the logic. Nothing is kept between runs, so each bench measures what it fits.
+
+Blocks
+------
+
+Every parameter below is a ``parameter real`` of ``wiltap_model``. Parameters marked fitted are
+overwritten from the corner's decks; the others keep their defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - behaviour
+     - parameters
+   * - ``wiltap_model_chain``
+     - 18 stages and 17 tap converters. Each stage passes both edges of its input on after
+       D(band, Vb) = BAND\ *k* + SLOPE\ *k*·(Vb - 0.9) + CURV\ *k*·(Vb - 0.9)², evaluated when the
+       edge reaches it, with Vb clamped to 0.4 to 1.4 V. A converter adds ``D2S_PS`` to rising
+       edges and ``TAP_DUTY_PS`` more to falling ones.
+     - ``BAND0_PS`` to ``BAND7_PS``, ``SLOPE0_PS_PER_V`` to ``SLOPE7_PS_PER_V``,
+       ``CURV0_PS_PER_V2`` to ``CURV7_PS_PER_V2`` (fitted); ``INBUF_PS``, ``D2S_PS``,
+       ``TAP_DUTY_PS``
+   * - ``wiltap_model_bias``
+     - Vb follows vcf through one pole: Vb += (vcf - Vb)·(1 - exp(-h/τ)) every step h.
+     - ``BIAS_TAU_PS`` (fitted), ``STEP_PS``
+   * - ``wiltap_model_pfd``
+     - Held in reset until ``pfd_arm`` is seen on a rising edge of tap 1. Tap 0 sets UP and tap
+       16 sets DN. With both set, both clear ``PFD_RESET_PS`` later, DN a further
+       ``PFD_DN_EXTRA_PS`` later. A side set alone clears after ``PFD_TIMEOUT_PS``. Each reset
+       hands the two pulse widths to the pump.
+     - ``PFD_RESET_PS``, ``PFD_DN_EXTRA_PS``, ``PFD_TIMEOUT_PS`` (fitted)
+   * - ``wiltap_model_cp``
+     - One charge a comparison, Q = Iup(Vc)·t_up - Idn(Vc)·t_dn, when ``pump_en`` is high and
+       ``lor`` low. Iup and Idn are linear between nine points at Vc = 0.1, 0.3, ..., 1.7 V.
+     - ``UP0_UA`` to ``UP8_UA``, ``DN0_UA`` to ``DN8_UA`` (fitted)
+   * - ``wiltap_model_lpf``
+     - Q lands on C1 at once. Every step, R2 moves charge from C1 to C2, and the preset divider
+       (Thevenin ``PRESET_V`` behind ``PRESET_KOHM``) pulls Vc while ``preset_en`` is high and
+       ``lor`` low. ``LEAK_NA`` drains C1.
+     - ``C1_PF``, ``R2_KOHM``, ``C2_PF`` (fitted), ``PRESET_V`` (vdd/2), ``PRESET_KOHM``,
+       ``LEAK_NA``, ``VC_START_V``
+   * - ``wiltap_model_lockdet``
+     - ``late`` is tap 16 low ``WINDOW_LATE_PS`` after a tap 0 rise; ``early`` is tap 0 low
+       ``WINDOW_EARLY_PS`` after a tap 16 rise.
+     - ``WINDOW_EARLY_PS``, ``WINDOW_LATE_PS`` (fitted)
+   * - ``wiltap_model_vcmon``
+     - ``vc_low`` below ``VC_LOW_TRIP_V``, ``vc_high`` above ``VC_HIGH_TRIP_V``, read every step.
+     - both fitted
+   * - ``wiltap_model_sigflops``
+     - On a tap 11 rise, bits 0 to 7 take taps 0, 2, ..., 14 and bit 8 takes tap 9. A data edge
+       less than half of ``SIG_APERTURE_PS`` before the clock still reads the old level.
+     - ``SIG_APERTURE_PS``, ``SIG_CLK_Q_PS``
+   * - ``wiltap_model_div8``
+     - ``clk_div8`` toggles on every fourth reference rise.
+     - ``DIV_PS``
+   * - ``wiltap_model_lor``
+     - ``lor`` is high from power-up, rises ``LOR_TIMEOUT_PS`` after the last reference rise and
+       falls ``LOR_FALL_PS`` after the next one.
+     - ``LOR_TIMEOUT_PS``, ``LOR_FALL_PS`` (fitted)
+   * - ``wiltap_model_strobe``
+     - Each leg enable is retimed on its own tap's falling edge; each mux is the OR of its enabled
+       taps; the blend crosses at the mean of the two mux edges plus ``INTERP_PS``; the gate takes
+       ``strobe_en`` on the blend's falling edge.
+     - ``MUX_PS``, ``INTERP_PS``, ``SBUF_PS``
+
+``tap16_error_ps`` is the last tap 16 rise less 3T less the nearest tap 0 rise, as
+``benches/loopmeasure.py`` reads the transistor run. The chain also holds ``delay_scale``
+(1 by default), which a testbench may set to stand in for a drift of every delay.
+
+Fitting
+-------
+
+The decks are written into the run folder and run one at a time, each with the corner's header
+and cells. Each block drives or is loaded by the next stage of the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - what it measures
+     - fit
+   * - ``stage``
+     - inbuf, rbias and five stages with their tap converters and tap loads, run from the operating
+       point at each Vc (0.5, 0.7, 0.9, 1.1 and 1.3 V) in every band; the mean gap from tap 1 to
+       tap 3 of the wavefront that leaves tap 1 between 8 and 9.25 ns
+     - least-squares quadratic in Vc - 0.9 V a band
+   * - ``pump``
+     - DC sweep of Vc from 0.1 to 1.7 V in 50 mV steps with the pump's bias from rbias at the same Vc, one pump
+       held up and one held down
+     - currents read at the nine table points
+   * - ``pfd``
+     - a PFD fed tap 0 and tap 16 at once, and one fed tap 0 alone, each driving a pump
+     - UP width, DN less UP width, lone UP width
+   * - ``lockdet``
+     - tap 16 walking past tap 0 by 2.5 ps a period from -250 to +155 ps
+     - the offsets halfway between the reads where ``early`` and ``late`` change
+   * - ``vcmon``
+     - DC sweep of Vc from 0.2 to 1.7 V
+     - first crossings of vdd/2
+   * - ``lor``
+     - the reference stopped for 104 ns, then restarted
+     - last rise to ``lor`` rise; restart rise to ``lor`` fall
+   * - ``filter``
+     - admittances of ``wiltap_lpf`` at 100 MHz with vcf held and free
+     - C1, R2 and C2
+   * - ``bias``
+     - small-signal response of vbn to vcf with the whole chain and the pump's gate on vbn
+     - time constant from the -3 dB frequency
+
+Each stage run starts from its own operating point, so rbias needs no settling. The stage's
+source network still settles over about 10 ns, and the wavefront read at 8 to 9.25 ns was about
+1 ps (0.5%) longer than the settled value in a 25 ns run of band 0 at 0.9 V at tt (schematic,
+development run in ``/tmp``).
+
+Loop gain
+---------
+
+The gain a period of band *k* is g = 16·Kd·Icp/C1, with Kd the magnitude of the fitted slope at the
+Vc where the band's fit equals 234.375 ps and Icp the mean of the up and down currents there. Bands
+with no such Vc from 0.5 to 1.3 V are left out. The largest stable gain comes from
+e[n+1] = e[n] - g·y[n-3], where y is e through the bias pole and the R2-C2 pole
+(τ = R2·C1·C2/(C1 + C2)), each sampled once a period; the bench finds it by bisection on the roots
+of the characteristic polynomial. Without poles this gives 2·sin(π/14) = 0.445, the figure of the
+architecture's budget. The bench prints ``gain_min``, ``gain_max``, ``gain_limit`` and
+``gain_headroom`` (half the limit less ``gain_max``).
+
+Model bench
+-----------
+
+``model/tb_model_logic.sv`` runs the model with ``wiltap_ctrl`` at its default parameters from
+reset. After ``rst_n`` is released and the logic's synchroniser lets go, CTRL.enable is written.
+Between accesses the register port reads APPLIED. Two assertions run in every case:
+
+- while ``lock`` is high, every tap 16 edge lies within 30 ps of its 3T target, and the line's
+  delay (16 stage delays at the present bias) lies within T/2 of 3T, so a lock on 2T or 4T fails
+  even though its edges line up with tap 0;
+- the selects change at most one leg a logic cycle, each mux holds one or two legs of neighbouring
+  phases, and the decoded code moves one step at a time the short way toward CODE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - sequence
+     - figures
+   * - ``lock_time``
+     - one reference pulse is dropped 20 ns after the first preset release; then CODE is set to
+       20 and to 5, 4 us each
+     - ``lock_time_ns`` (release of ``rst_n`` to ``lock``), ``rejected_starts`` (RESTARTS)
+   * - ``lor_return``
+     - locked, the reference stops for 10 us and returns. ``lock`` must be low 20 ns after the
+       stop, stay low until ``preset_en`` rises (step 3 or 2), and set again within 20 us.
+     - ``lor_return_fails``
+   * - ``harmonic_fast``, ``harmonic_slow``
+     - locked, the reference stops for 10 us, during which ``delay_scale`` moves the kept band's
+       preset delay to 190 ps (toward 2T) or 290 ps (toward 4T). The start after the return must
+       be rejected at least once and end locked in a band whose scaled range holds 234.375 ps.
+     - ``harmonic_direction_fails`` (sum of both)
+
+The loop bench runs the corner's ``benches/loop.sp`` as it stands, with the header and cells in
+front and four ``.meas`` lines that read back the band and the preset release, then
+``benches/loop_post.py`` on its output. The model then runs the same sequence
+(``model/tb_reference.sv``), and ``agreement_pct`` compares the settling times after the 100 ps
+step, both read by ``loopmeasure.settling`` with a 5 ps band.
+
+Figures
+-------
+
+Model bench, ``signoff sim`` at each corner on the schematic, with the cells and logic of the
+working tree at the time (run folders ``/tmp/model/tt3``, ``/tmp/model/ss_hot1`` and
+``/tmp/model/ff_cold1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``lock_time_ns``
+     - 657.1
+     - 587.1
+     - 727.1
+   * - ``rejected_starts``
+     - 0
+     - 0
+     - 0
+   * - ``assertion_failures``
+     - 0
+     - 0
+     - 0
+   * - ``lor_return_fails``
+     - 0
+     - 0
+     - 0
+   * - ``harmonic_direction_fails``
+     - 2
+     - 1
+     - 1
+   * - ``gain_min``
+     - 0.079
+     - 0.050
+     - 0.129
+   * - ``gain_max``
+     - 0.0995
+     - 0.054
+     - 0.142
+   * - ``gain_limit``
+     - 0.244
+     - 0.233
+     - 0.256
+   * - run time, minutes
+     - 7.6
+     - 5.6
+     - 7.4
+
+The planted fault ``circuit_model_lor_resistor`` draws the one-shot's timing resistor 444 um long
+instead of 74 um. With it the lor deck fitted a timeout of 40.3 ns at tt, the lock flag was still
+up 20 ns after the reference stopped, and ``lor_return_fails`` read 1 (``signoff sim`` of the
+model bench on a patched copy of the tree, run folder ``/tmp/model/fault_tt``).
+
+Failures seen
+-------------
+
+The figures below come from the model fitted to the schematic at tt (``signoff sim`` of the model
+bench, run folder ``/tmp/model/tt3``), with the cells and the logic as they stood in the working
+tree at that run. That run printed ``gain_min`` 0.079, ``gain_max`` 0.0995 (band 6, locking at
+0.99 V), ``gain_limit`` 0.244, ``lock_time_ns`` 657.1, ``assertion_failures`` 0 and
+``lor_return_fails`` 0.
+
+A missing reference edge does not reject a start
+   The lock-time case drops one reference pulse during acquisition, and the logic locked without a
+   rejection (``rejected_starts`` 0, lock 657 ns after reset). The same run with the pulse dropped
+   at fourteen places from the preset release through the check reads (default model, development
+   runs) never rejected either. The hole passes tap 0 and, three periods later, tap 16, and each
+   time the PFD's timeout ends the lone pulse, so the two half-period pumps nearly cancel and the
+   window and Vc flags move for a period or two only. A rejected start therefore needs another
+   cause, such as the drifted starts of the S3 cases. The row ``lock_time_case`` stays open.
+
+Drifted starts of the S3 cases do not lock
+   Both starts were rejected as intended, but neither ended in lock. Toward 2T (kept band 6 at
+   190 ps) the logic stepped up into band 7, where the start from preset is about 520 ps early,
+   outside the PFD's pairing range of -446 to +384 ps, so the start was rejected again and the
+   next move left the bands. Toward 4T (kept band 6 at 290 ps) the logic reached eight rejections
+   and raised cal_fail, ending in band 3. In a development run with the chain as it stood before
+   (kept band 2), the start toward 4T locked in band 1 with Vc at 1.30 V, 34 ps from 3T, because
+   the window detector accepted the error. The row ``harmonic_direction_fails`` stays open.
+
+Loop bench run twice
+   The first version of the loop command read the band and the preset release back with ``.meas``
+   lines in the netlist. In batch mode ngspice then ran the whole transient a second time after the
+   control section, so the loop bench at tt took 33 minutes for the first pass and was stopped
+   23 minutes into the second (run folder ``/tmp/model/loop_tt``). The probes now sit in a
+   control section of their own after the deck's, which runs once. The same run also showed that
+   the model's reference step raced the reference generator and was lost, so the step is now made
+   inside the generator.
+
+From the first pass of that run (schematic, tt, band 4), ``benches/loop_post.py`` gave
+``locked`` 1, ``phase_error_ps`` 12.74, ``settle_ns`` 27.82 and ``power_mw`` 14.36, and the model
+fitted in the same run settled in 27.95 ns, so ``agreement_pct`` is 0.47. These model figures
+were computed from the run's files with the corrected step, not by the command in one pass.

@@ -1,0 +1,253 @@
+"""The model bench's block decks. Every block is driven as in the loop and loads its next stage."""
+
+import os
+
+import numpy as np
+
+import fitting as ft
+
+lm = ft.lm
+
+STAGE_LAUNCH = (8.0e-9, 9.25e-9)
+STAGE_STOP = "10.5n"
+PFD_SETTLED = 4e-9
+LOR_STOP = 16e-9
+LOR_RESTART = 120e-9
+FILTER_FREQUENCY = 100e6
+WINDOW_FIRST_PS = -250.0
+WINDOW_STEP_PS = 2.5
+WINDOW_PERIODS = 162
+
+
+def top(title, header, netlist, body):
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            f"vdd vdd 0 {{vdd}}\n{body}\n.end\n")
+
+
+def control(analysis, lines):
+    return "\n".join([analysis, ".control", "set num_threads=1", "run"] + lines + [".endc"])
+
+
+# bench-side driver standing in for a tap buffer
+DRIVER = """.subckt tapdrive in out vdd
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+.ends tapdrive
+"""
+
+
+def stage_file(band, point):
+    return f"stage_b{band}_p{point}.txt"
+
+
+def stage_deck(header, netlist, vdd):
+    """One short loaded chain, run once for every band and vc point from its operating point.
+
+    Stages 0 to 4 each drive the next stage, a tap converter and a tap's mux and flop loads, as in
+    wiltap_chain; the gaps from tap 1 to tap 3 are the loaded stage's delay. Each run starts from
+    the operating point at its own vc, so the bias needs no settling.
+    """
+    lines = [""".subckt stagefix ref vcf band0 band1 band2 tp1 tp2 tp3 vdd vss
+xinbuf ref drvp drvn refc vdd vss wiltap_inbuf
+xrbias vcf vbn vbp vdd vss wiltap_rbias
+xs0 drvp drvn c0p c0n vbn vbp band0 band1 band2 vdd vss wiltap_dcell
+xs1 c0p c0n c1p c1n vbn vbp band0 band1 band2 vdd vss wiltap_dcell
+xs2 c1p c1n c2p c2n vbn vbp band0 band1 band2 vdd vss wiltap_dcell
+xs3 c2p c2n c3p c3n vbn vbp band0 band1 band2 vdd vss wiltap_dcell
+xs4 c3p c3n c4p c4n vbn vbp band0 band1 band2 vdd vss wiltap_dcell
+xd0 c0p c0n tp0 tn0 tb0 vdd vss wiltap_d2s
+xd1 c1p c1n tp1 tn1 tb1 vdd vss wiltap_d2s
+xd2 c2p c2n tp2 tn2 tb2 vdd vss wiltap_d2s
+xd3 c3p c3n tp3 tn3 tb3 vdd vss wiltap_d2s
+xl0 tp0 vdd vss wiltap_tapdummy
+xl1 tp1 vdd vss wiltap_tapdummy
+xl2 tp2 vdd vss wiltap_tapdummy
+xl3 tp3 vdd vss wiltap_tapdummy
+* wire loads as in wiltap_chain
+cwrefc refc vss 10f"""]
+    for k in range(5):
+        lines.append(f"cw{k}p c{k}p vss 2f\ncw{k}n c{k}n vss 2f")
+    for k in range(4):
+        lines.append(f"cwtn{k} tn{k} vss 8f\ncwtb{k} tb{k} vss 5f")
+    lines.append(".ends stagefix")
+    lines.append("""vref refsrc 0 pulse(0 {vdd} 0.2n 60p 60p 565p 1.25n)
+rref refsrc ref 50
+vvc vcf 0 dc 0.9
+vband0 band0 0 dc 0
+vband1 band1 0 dc 0
+vband2 band2 0 dc 0
+xfix ref vcf band0 band1 band2 tp1 tp2 tp3 vdd 0 stagefix""")
+    runs = [".control", "set num_threads=1"]
+    for band in range(8):
+        for bit in range(3):
+            runs.append(f"alter vband{bit} = {vdd if band >> bit & 1 else 0}")
+        for point, vc in enumerate(ft.VC_POINTS):
+            runs += [f"alter vvc = {vc}", f"tran 20p {STAGE_STOP}",
+                     f"wrdata {stage_file(band, point)} v(tp1) v(tp2) v(tp3)", "destroy all"]
+    runs.append(".endc")
+    return top("model bench: loaded stage delay against band and vc", header, netlist,
+               "\n".join(lines + runs))
+
+
+def pump_deck(header, netlist):
+    """Up and down currents at vc from 0.1 to 1.7 V, the pump biased from rbias at the same vc."""
+    body = """vsweep vcs 0 dc 0.9
+xrbias vcs vbn vbp vdd 0 wiltap_rbias
+cwvbn vbn 0 20f
+cwvbp vbp 0 20f
+* pump up: up high, upb low
+xup vdd 0 0 vdd vdd 0 0 vbn vc_up vdd 0 wiltap_cp
+vmup vc_up vcs dc 0
+* pump down: dn high, dnb low
+xdn 0 vdd vdd 0 vdd 0 0 vbn vc_dn vdd 0 wiltap_cp
+vmdn vc_dn vcs dc 0
+""" + control(".dc vsweep 0.1 1.7 0.05", ["wrdata pump.txt i(vmup) i(vmdn)"])
+    return top("model bench: pump current against vc", header, netlist, body)
+
+
+def pfd_deck(header, netlist):
+    """Reset width with both edges together, and the timeout of a lone reference edge.
+
+    Each pfd drives a pump, biased from rbias at 0.9 V, as in the loop.
+    """
+    body = DRIVER + """vbias vbc 0 dc 0.9
+xrbias vbc vbn vbp vdd 0 wiltap_rbias
+vvc vcfix 0 dc 0.9
+vsref sref 0 pulse({vdd} 0 0.3n 100p 100p 525p 1.25n)
+vsclk sclk 0 pulse({vdd} 0 0.534n 100p 100p 525p 1.25n)
+vsarm sarm 0 pulse({vdd} 0 1.5n 100p 100p 1u 2u)
+vsoff soff 0 dc {vdd}
+xdref sref ref vdd tapdrive
+xdfb sref fb vdd tapdrive
+xdclk sclk rclk vdd tapdrive
+xdarm sarm arm vdd tapdrive
+xdoff soff off vdd tapdrive
+cwref ref 0 5f
+cwfb fb 0 5f
+cwrclk rclk 0 5f
+* both edges at once
+xpair ref fb rclk arm up_p upb_p dn_p dnb_p vdd 0 wiltap_pfd
+xcpp up_p upb_p dn_p dnb_p vdd 0 0 vbn vcfix vdd 0 wiltap_cp
+* reference alone
+xalone ref off rclk arm up_a upb_a dn_a dnb_a vdd 0 wiltap_pfd
+xcpa up_a upb_a dn_a dnb_a vdd 0 0 vbn vcfix vdd 0 wiltap_cp
+""" + control(".tran 10p 12n", ["wrdata pfd.txt v(up_p) v(dn_p) v(up_a)"])
+    return top("model bench: pfd reset width and timeout", header, netlist, body)
+
+
+def lockdet_deck(header, netlist):
+    """fb walks past ref by 2.5 ps a period, from 250 ps early to 155 ps late."""
+    period = 1250.0
+    fb_period = period + WINDOW_STEP_PS
+    body = DRIVER + f"""vsref sref 0 pulse(0 {{vdd}} 1n 100p 100p 525p {period}p)
+vsfb sfb 0 pulse(0 {{vdd}} {1000 + WINDOW_FIRST_PS}p 100p 100p 525p {fb_period}p)
+xdref sref_b ref vdd tapdrive
+xdfb sfb_b fb vdd tapdrive
+xiref sref sref_b vdd tapdrive
+xifb sfb sfb_b vdd tapdrive
+cwref ref 0 5f
+cwfb fb 0 5f
+xdet ref fb early late vdd 0 wiltap_lockdet
+cwearly early 0 3f
+cwlate late 0 3f
+""" + control(f".tran 10p {1 + WINDOW_PERIODS * period / 1000 + 0.5}n",
+              ["wrdata lockdet.txt v(ref) v(early) v(late)"])
+    return top("model bench: lock window", header, netlist, body)
+
+
+def window_reads(time, waves, threshold):
+    """Offsets of fb against ref, and the early and late levels read before the next ref edge."""
+    rises = lm.edges(time, waves["ref"], threshold, spacing=300e-12)
+    offsets, early, late = [], [], []
+    for index, rise in enumerate(rises[:-1]):
+        read_at = rises[index + 1] - 50e-12
+        offsets.append((WINDOW_FIRST_PS + WINDOW_STEP_PS * index) * 1e-12)
+        early.append(int(np.interp(read_at, time, waves["early"]) > threshold))
+        late.append(int(np.interp(read_at, time, waves["late"]) > threshold))
+    if len(offsets) < WINDOW_PERIODS - 2:
+        raise ft.MeasureError(f"only {len(offsets)} window reads")
+    return offsets, early, late
+
+
+def vcmon_deck(header, netlist):
+    body = """vsweep vcs 0 dc 0.9
+xmon vcs vc_low vc_high vdd 0 wiltap_vcmon
+cwlow vc_low 0 3f
+cwhigh vc_high 0 3f
+""" + control(".dc vsweep 0.2 1.7 0.0025", ["wrdata vcmon.txt v(vc_low) v(vc_high)"])
+    return top("model bench: vc monitor trips", header, netlist, body)
+
+
+def lor_deck(header, netlist):
+    """Reference running, stopped low after 16 ns, back at 120 ns."""
+    body = DRIVER + f"""vsref sref 0 pwl(0 0 {pwl_clock(1e-9, LOR_STOP, LOR_RESTART, 135e-9)})
+xdref sref_b ref vdd tapdrive
+xiref sref sref_b vdd tapdrive
+cwref ref 0 10f
+xlor ref lor vdd 0 wiltap_lor
+* pump enable gates and the logic's synchroniser
+cwlor lor 0 20f
+""" + control(".tran 10p 135n 0 20p", ["wrdata lor.txt v(ref) v(lor)"])
+    return top("model bench: one-shot timeout", header, netlist, body)
+
+
+def pwl_clock(start, stop, restart, end, period=1.25e-9, edge=60e-12):
+    """PWL points of a clock, high for half a period from each edge, with a gap."""
+    points = []
+    for first, last in ((start, stop), (restart, end)):
+        rise = first
+        while rise + period <= last:
+            points += [(rise, 0.0), (rise + edge, 1.0), (rise + period / 2, 1.0),
+                       (rise + period / 2 + edge, 0.0)]
+            rise += period
+    return " ".join(f"{t * 1e9:.4f}n {{{level}*vdd}}" for t, level in points)
+
+
+def filter_deck(header, netlist):
+    """C1, R2 and C2 from admittances at 100 MHz."""
+    body = f"""* vcf held at ac ground
+vd1 n1 0 dc 0.9 ac 1
+vh1 f1 0 dc 0.9
+xf1 n1 f1 0 wiltap_lpf
+* vcf free
+vd2 n2 0 dc 0.9 ac 1
+xf2 n2 f2 0 wiltap_lpf
+.ac lin 1 {FILTER_FREQUENCY} {FILTER_FREQUENCY}
+.control
+set num_threads=1
+run
+let y1 = -i(vd1)
+let yr = i(vh1)
+let y2 = -i(vd2)
+let y1_re = real(y1)
+let y1_im = imag(y1)
+let yr_re = real(yr)
+let yr_im = imag(yr)
+let y2_re = real(y2)
+let y2_im = imag(y2)
+echo "y1_re = $&y1_re"
+echo "y1_im = $&y1_im"
+echo "yr_re = $&yr_re"
+echo "yr_im = $&yr_im"
+echo "y2_re = $&y2_re"
+echo "y2_im = $&y2_im"
+.endc"""
+    return top("model bench: loop filter values", header, netlist, body)
+
+
+def bias_deck(header, netlist, root):
+    """Small-signal response of vbn to vcf with the whole chain and the pump's gate on vbn."""
+    body = f""".include {os.path.join(root, "cells", "wiltap_chain.spice")}
+vsvcf vcf 0 dc 0.9 ac 1
+rref ref_in 0 50
+vvcfix vcfix 0 dc 0.9
+xchain ref_in vcf 0 vdd 0 tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 refc vbn vdd 0 wiltap_chain
+xcp 0 vdd 0 vdd 0 0 0 vbn vcfix vdd 0 wiltap_cp
+.ac dec 40 1meg 20g
+.control
+set num_threads=1
+run
+let response = mag(v(vbn))
+wrdata bias.txt response
+.endc"""
+    return top("model bench: bias pole", header, netlist, body)

@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+"""Block decks at the corner, the model's fit, and the model runs of the model and loop benches.
+
+Usage: python3 model/fit.py model | loop
+"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import fitting as ft  # noqa: E402
+import decks  # noqa: E402
+
+lm = ft.lm
+MODEL_FILES = [os.path.join(HERE, line.strip().split("/", 1)[1])
+               for line in open(os.path.join(HERE, "files.f")) if line.strip()]
+
+
+class BenchError(Exception):
+    pass
+
+
+def ngspice(folder, name, body):
+    """Write and run one deck; the log must show the run finished."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(body)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = open(log).read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {name} (see {log})")
+    for marker in ("Error:", "error:", "Timestep too small", "doAnalyses"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}' on {name} (see {log})")
+    return text
+
+
+def measure_blocks(folder, header, netlist, vdd):
+    """Every block deck at the corner, one after the other; returns the model parameters."""
+    fit = {}
+    half = vdd / 2
+
+    # stage delay against band and vc
+    ngspice(folder, "stage", decks.stage_deck(header, netlist, vdd))
+    band_fits = {}
+    for band in range(8):
+        delays = []
+        for point, vc in enumerate(ft.VC_POINTS):
+            time, waves = lm.read_wrdata(os.path.join(folder, decks.stage_file(band, point)),
+                                         ["tap1", "tap2", "tap3"])
+            taps = [waves["tap1"], waves["tap2"], waves["tap3"]]
+            delays.append(ft.stage_delay(time, taps, half, *decks.STAGE_LAUNCH) * 1e12)
+        band_fits[band] = ft.fit_band(ft.VC_POINTS, delays)
+        base, slope, curv = band_fits[band]
+        fit[f"BAND{band}_PS"], fit[f"SLOPE{band}_PS_PER_V"] = base, slope
+        fit[f"CURV{band}_PS_PER_V2"] = curv
+        print(f"stage_delay_band{band}_ps " + " ".join(f"{d:.2f}" for d in delays))
+
+    # pump currents over the whole output range
+    ngspice(folder, "pump", decks.pump_deck(header, netlist))
+    table = ft.read_columns(os.path.join(folder, "pump.txt"), 4)
+    sweep, up, down = table[:, 0], table[:, 1] * 1e6, -table[:, 3] * 1e6
+    for index, value in enumerate(ft.pump_table(sweep, up)):
+        fit[f"UP{index}_UA"] = value
+    for index, value in enumerate(ft.pump_table(sweep, down)):
+        fit[f"DN{index}_UA"] = value
+
+    # pfd reset width and timeout
+    ngspice(folder, "pfd", decks.pfd_deck(header, netlist))
+    time, waves = lm.read_wrdata(os.path.join(folder, "pfd.txt"), ["up_pair", "dn_pair", "up_alone"])
+    settled = time > decks.PFD_SETTLED
+    reset = ft.pulse_widths(time[settled], waves["up_pair"][settled], half)
+    down = ft.pulse_widths(time[settled], waves["dn_pair"][settled], half)
+    timeout = ft.pulse_widths(time[settled], waves["up_alone"][settled], half)
+    if min(reset.size, down.size, timeout.size) < 3:
+        raise BenchError("the pfd deck gave too few pulses")
+    fit["PFD_RESET_PS"] = float(np.mean(reset)) * 1e12
+    fit["PFD_TIMEOUT_PS"] = float(np.mean(timeout)) * 1e12
+    fit["PFD_DN_EXTRA_PS"] = (float(np.mean(down)) - float(np.mean(reset))) * 1e12
+
+    # lock window
+    ngspice(folder, "lockdet", decks.lockdet_deck(header, netlist))
+    time, waves = lm.read_wrdata(os.path.join(folder, "lockdet.txt"), ["ref", "early", "late"])
+    offsets, early, late = decks.window_reads(time, waves, half)
+    early_limit, late_limit = ft.window_edges(offsets, early, late)
+    fit["WINDOW_EARLY_PS"] = -early_limit * 1e12
+    fit["WINDOW_LATE_PS"] = late_limit * 1e12
+
+    # vc monitor trips
+    ngspice(folder, "vcmon", decks.vcmon_deck(header, netlist))
+    table = ft.read_columns(os.path.join(folder, "vcmon.txt"), 4)
+    fit["VC_LOW_TRIP_V"] = ft.trip_point(table[:, 0], table[:, 1], half, rising=False)
+    fit["VC_HIGH_TRIP_V"] = ft.trip_point(table[:, 0], table[:, 3], half, rising=True)
+
+    # one-shot
+    ngspice(folder, "lor", decks.lor_deck(header, netlist))
+    time, waves = lm.read_wrdata(os.path.join(folder, "lor.txt"), ["ref", "lor"])
+    timeout, fall = ft.one_shot(lm.edges(time, waves["ref"], half),
+                                lm.edges(time, waves["lor"], half, rising=True),
+                                lm.edges(time, waves["lor"], half, rising=False),
+                                decks.LOR_STOP, decks.LOR_RESTART)
+    fit["LOR_TIMEOUT_PS"] = timeout * 1e12
+    fit["LOR_FALL_PS"] = fall * 1e12
+
+    # filter values and the bias pole
+    text = ngspice(folder, "filter", decks.filter_deck(header, netlist))
+    values = ft.logged_values(text, ["y1_re", "y1_im", "yr_re", "yr_im", "y2_re", "y2_im"])
+    omega = 2 * np.pi * decks.FILTER_FREQUENCY
+    c1, r2, c2 = ft.filter_values(omega, complex(values["y1_re"], values["y1_im"]),
+                                  complex(values["yr_re"], values["yr_im"]),
+                                  complex(values["y2_re"], values["y2_im"]))
+    fit["C1_PF"], fit["R2_KOHM"], fit["C2_PF"] = c1 * 1e12, r2 * 1e-3, c2 * 1e12
+
+    ngspice(folder, "bias", decks.bias_deck(header, netlist, ROOT))
+    table = ft.read_columns(os.path.join(folder, "bias.txt"), 2)
+    fit["BIAS_TAU_PS"] = ft.pole_time(table[:, 0], table[:, 1]) * 1e12
+
+    fit["PRESET_V"] = half
+    return fit, band_fits
+
+
+def gain_figures(fit, band_fits):
+    """Loop gain of every band that reaches the target, at its lock point."""
+    gains = {}
+    for band, band_fit in band_fits.items():
+        vc = ft.lock_point(band_fit)
+        if vc is None:
+            print(f"loop gain band {band}: no lock point from 0.5 to 1.3 V")
+            continue
+        pump = (np.interp(vc, ft.PUMP_GRID, [fit[f"UP{k}_UA"] for k in range(9)]) +
+                np.interp(vc, ft.PUMP_GRID, [fit[f"DN{k}_UA"] for k in range(9)])) / 2
+        slope = ft.local_slope(band_fit, vc)
+        gains[band] = ft.loop_gain(slope, pump, fit["C1_PF"])
+        print(f"loop gain band {band}: lock at {vc:.3f} V, slope {slope:.1f} ps/V, "
+              f"pump {pump:.0f} uA, g = {gains[band]:.4f}")
+    if not gains:
+        raise BenchError("no band reaches the target stage delay")
+    tau_filter = fit["R2_KOHM"] * 1e3 * fit["C1_PF"] * fit["C2_PF"] / (fit["C1_PF"] + fit["C2_PF"])
+    limit = ft.gain_limit([fit["BIAS_TAU_PS"], tau_filter])
+    return gains, limit
+
+
+def write_overrides(folder, fit, instance):
+    path = os.path.join(folder, "fit.svh")
+    with open(path, "w") as handle:
+        for name in sorted(fit):
+            handle.write(f"defparam {instance}.{name} = {fit[name]:.6g};\n")
+    return path
+
+
+def icarus(folder, name, sources, top, defines=(), timeout=600):
+    """Compile and run one Icarus bench in folder; returns its output."""
+    image = os.path.join(folder, f"{name}.vvp")
+    command = ["iverilog", "-g2012", "-o", image, "-s", top, "-I", folder]
+    command += [f"-D{define}" for define in defines] + list(sources)
+    built = subprocess.run(command, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog failed on {name}: {built.stderr.strip()[:2000]}")
+    ran = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True,
+                         timeout=timeout)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"vvp exited with {ran.returncode} on {name}")
+    return ran.stdout
+
+
+def model_cases(folder):
+    """The model with the logic: lock time, reference return and harmonic starts."""
+    rtl = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+                 if name.endswith(".sv"))
+    sources = rtl + MODEL_FILES + [os.path.join(HERE, "tb_model_logic.sv")]
+    figures = {}
+    for case in ("lock_time", "lor_return", "harmonic_fast", "harmonic_slow"):
+        text = icarus(folder, f"case_{case}", sources, "tb_model_logic",
+                      defines=[f"CASE_{case.upper()}", "FIT"])
+        results = dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line)
+        try:
+            figures[case] = {key: float(value) for key, value in results.items()}
+        except ValueError as error:
+            raise BenchError(f"case {case}: {error}") from None
+        if "case_done" not in figures[case]:
+            raise BenchError(f"case {case} ended without its summary")
+        print(f"case {case}: " + ", ".join(f"{k} {v:g}" for k, v in figures[case].items()))
+    return figures
+
+
+def model_settling(folder, band, release_ns, step_ns, stop_ns):
+    """The model alone in the loop deck's open sequence; settling after the step."""
+    defines = ["FIT", f"BAND={band}", f"RELEASE_PS={release_ns * 1e3:.1f}",
+               f"STEP_AT_PS={step_ns * 1e3:.1f}", f"STOP_PS={stop_ns * 1e3:.1f}"]
+    text = icarus(folder, "model_loop", MODEL_FILES + [os.path.join(HERE, "tb_reference.sv")],
+                  "tb_reference", defines=defines)
+    when, error = ft.read_model_edges(text)
+    settle, _ = lm.settling(when, error, step_ns * 1e-9, 5e-12)
+    return settle
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        raise BenchError("usage: fit.py model|loop")
+    bench = sys.argv[1]
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    fit, band_fits = measure_blocks(folder, header, netlist, vdd)
+    for name in sorted(fit):
+        print(f"fit {name} {fit[name]:.6g}")
+    gains, limit = gain_figures(fit, band_fits)
+    print(f"gain_min = {min(gains.values()):.4g}")
+    print(f"gain_max = {max(gains.values()):.4g}")
+    print(f"gain_limit = {limit:.4g}")
+    print(f"gain_headroom = {limit / 2 - max(gains.values()):.4g}")
+
+    write_overrides(folder, fit, "dut")
+    if bench == "model":
+        figures = model_cases(folder)
+        main_case = figures["lock_time"]
+        print(f"lock_time_ns = {main_case['lock_time_ns']:.6g}")
+        print(f"rejected_starts = {main_case['rejected_starts']:.0f}")
+        failures = sum(case["assertion_failures"] for case in figures.values())
+        print(f"assertion_failures = {failures:.0f}")
+        print(f"lor_return_fails = {figures['lor_return']['case_fails']:.0f}")
+        harmonic = figures["harmonic_fast"]["case_fails"] + figures["harmonic_slow"]["case_fails"]
+        print(f"harmonic_direction_fails = {harmonic:.0f}")
+        return
+
+    import loop_run  # noqa: E402
+    loop_run.run(folder, header, netlist, vdd, ROOT, model_settling)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ft.MeasureError, OSError, KeyError, ValueError,
+            subprocess.TimeoutExpired) as problem:
+        print(f"fit.py: {problem}", file=sys.stderr)
+        sys.exit(1)

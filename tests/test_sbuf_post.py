@@ -1,0 +1,146 @@
+"""Tests of the strobe gate bench's figures on waveforms with a known answer."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BENCHES = os.path.join(HERE, "..", "benches")
+sys.path.insert(0, BENCHES)
+
+import loopmeasure as lm  # noqa: E402
+import sbuf_post as sp  # noqa: E402
+
+VDD = 1.8
+PERIOD = 1250e-12
+EDGE = 40e-12
+MARKS = {"stop_ns": 8.0, "open_start_ns": 30.0, "closed_start_ns": 42.0, "walk_start_ns": 54.0,
+         "walk_period_ns": 5.005, "walk_count": 10}
+STOP = 54e-9 + 10 * 5.005e-9 + 1e-9
+
+
+def pulses(time, pairs, vdd=VDD, edge=EDGE):
+    """Trapezoid pulses, each high from its rise to its fall time at mid supply."""
+    points_t, points_v = [0.0], [0.0]
+    for rise, fall in pairs:
+        points_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        points_v += [0.0, vdd, vdd, 0.0]
+    points_t.append(time[-1])
+    points_v.append(0.0)
+    return np.interp(time, points_t, points_v)
+
+
+def enable_pairs():
+    """strobe_en: open until the stop, open from 30 to 42 ns, then a walk of openings about two
+    periods long."""
+    pairs = [(0.0, 8e-9), (30e-9, 42e-9)]
+    for index in range(MARKS["walk_count"]):
+        start = 54e-9 + index * 5.005e-9
+        pairs.append((start, start + 2 * PERIOD + 2.5e-12))
+    return pairs
+
+
+def run(gate=lambda rise, en: en, shift=0.0, delay=200e-12, high=620e-12):
+    """A whole bench run: the source, strobe_en and a strobe that passes the pulses gate allows."""
+    time = np.arange(0.0, STOP, 1e-12)
+    # four periods, a stop from about 5 to 20 ns, then the return
+    rises = np.concatenate((np.arange(0.3e-9, 4.8e-9, PERIOD),
+                            np.arange(20.3e-9, STOP - PERIOD, PERIOD)))
+    source = [(rise, rise + high) for rise in rises]
+    en_pairs = enable_pairs()
+
+    def enabled(at):
+        return any(start <= at < stop for start, stop in en_pairs)
+
+    passed = [(rise + delay, rise + high + delay + shift) for rise in rises
+              if gate(rise, enabled(rise - PERIOD + high))]
+    vectors = {"blend": pulses(time, source), "en": pulses(time, en_pairs),
+               "strobe": pulses(time, passed), "vdd": np.full_like(time, VDD)}
+    return time, vectors
+
+
+def test_transitions_time_the_swings():
+    time = np.arange(0.0, 5e-9, 1e-12)
+    wave = pulses(time, [(1e-9, 1.6e-9), (2.3e-9, 2.9e-9)])
+    times, rising, runts = sp.transitions(time, wave, VDD)
+    assert times == pytest.approx([1e-9, 1.6e-9, 2.3e-9, 2.9e-9], abs=1e-13)
+    assert list(rising) == [True, False, True, False]
+    assert runts.size == 0
+
+
+def test_runt_is_found_and_counts_as_no_width():
+    time = np.arange(0.0, 5e-9, 1e-12)
+    wave = pulses(time, [(1e-9, 1.6e-9), (2.3e-9, 2.9e-9)])
+    wave += 0.9 * np.exp(-((time - 3.5e-9) / 30e-12) ** 2)
+    times, rising, runts = sp.transitions(time, wave, VDD)
+    assert runts.size == 1
+    assert sp.narrowest(times, rising, runts, 0.0, 5e-9) == 0.0
+
+
+def test_narrowest_pulse_high_or_low_in_either_order():
+    time = np.arange(0.0, 8e-9, 1e-12)
+    # a 400 ps high pulse, then a 300 ps low gap; and the same pieces in the other order
+    first = pulses(time, [(1e-9, 1.4e-9), (2.6e-9, 3.2e-9), (3.5e-9, 4.1e-9)])
+    second = pulses(time, [(1e-9, 1.6e-9), (1.9e-9, 2.5e-9), (3.6e-9, 4.0e-9)])
+    for wave in (first, second):
+        times, rising, runts = sp.transitions(time, wave, VDD)
+        assert sp.narrowest(times, rising, runts, 0.0, 8e-9) == pytest.approx(300e-12, abs=1e-13)
+
+
+def test_clean_gate_has_no_errors_and_reads_the_duty_shift():
+    time, vectors = run(shift=3e-12)
+    figures = sp.figures(time, vectors, MARKS)
+    assert figures["gate_errors"] == 0
+    assert figures["runts"] == 0
+    assert figures["duty_shift_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["duty_err_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["pulse_min_ps"] == pytest.approx(623.0, abs=0.5)
+
+
+def test_duty_shift_keeps_its_sign():
+    time, vectors = run(shift=-6e-12)
+    figures = sp.figures(time, vectors, MARKS)
+    assert figures["duty_shift_ps"] == pytest.approx(-6.0, abs=0.05)
+    assert figures["duty_err_ps"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_gate_stuck_open_is_an_error():
+    time, vectors = run(gate=lambda rise, en: True)
+    figures = sp.figures(time, vectors, MARKS)
+    assert figures["gate_errors"] > 0
+
+
+def test_pulse_after_a_stop_is_an_error():
+    time, vectors = run(gate=lambda rise, en: en or 20e-9 < rise < 21e-9)
+    assert sp.figures(time, vectors, MARKS)["gate_errors"] == 1
+
+
+def test_gate_closed_before_the_stop_is_an_error():
+    time, vectors = run(gate=lambda rise, en: en and rise > 10e-9)
+    assert sp.figures(time, vectors, MARKS)["gate_errors"] == 1
+
+
+def test_gate_stuck_closed_is_an_error():
+    time, vectors = run(gate=lambda rise, en: rise < 42e-9 and en)
+    figures = sp.figures(time, vectors, MARKS)
+    assert figures["gate_errors"] >= MARKS["walk_count"]
+
+
+def test_run_cut_short_fails():
+    time, vectors = run()
+    keep = time < 80e-9
+    with pytest.raises(lm.MeasureError):
+        sp.figures(time[keep], {name: value[keep] for name, value in vectors.items()}, MARKS)
+
+
+def test_script_fails_without_its_files(tmp_path):
+    script = os.path.join(BENCHES, "sbuf_post.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    missing = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    assert missing.returncode != 0
+    (tmp_path / "run.log").write_text("stop_ns = 8\nopen_start_ns = 30\n")
+    partial = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    assert partial.returncode != 0
