@@ -266,3 +266,9 @@ From the first pass of that run (schematic, tt, band 4), ``benches/loop_post.py`
 ``locked`` 1, ``phase_error_ps`` 12.74, ``settle_ns`` 27.82 and ``power_mw`` 14.36, and the model
 fitted in the same run settled in 27.95 ns, so ``agreement_pct`` is 0.47. These model figures
 were computed from the run's files with the corrected step, not by the command in one pass.
+
+In the clean-clone signoff run at 729d624 the loop command ran in one pass at every corner. The
+transistors settled in 26.6, 32.6 and 33.1 ns after the step at tt, ss_hot and ff_cold, and the
+model fitted in the same runs in 27.3, 32.0 and 21.5 ns, so ``agreement_pct`` read 2.5, 1.7 and
+35. At ff_cold the transistors ring after the step at the highest loop gain of the three corners,
+and the model settles without the ringing.
