@@ -130,7 +130,7 @@ echo "start_band = $&band"
 echo "start_vc = $&vclock"
 
 * logic, compiled into the run folder
-shell sh $ROOT/benches/cosim/build.sh -DLOCKED_START -Pwiltap_ctrl_cosim.BAND=$&band -Pwiltap_ctrl_cosim.LOCK_NS=$&tlockns
+shell sh $ROOT/benches/cosim/build.sh -Pwiltap_ctrl_cosim.BAND=$&band -Pwiltap_ctrl_cosim.LOCK_NS=$&tlockns
 
 run
 wrdata lor.txt v(ref_in) v(xdut.xcp.pump_off) v(xdut.xcp.pump_on) v(lock) v(xdut.vc) v(xdut.vcf) v(lor) v(xdut.tp0) v(xdut.xchain.tp16) v(early) v(late) v(pump_en) v(preset_en)

@@ -7,7 +7,6 @@ module wiltap_ctrl_cosim #(
   parameter int PRESET_CYCLES = 10,
   parameter int SETTLE_CYCLES = 30,
   parameter int READS = 4,
-  parameter real RESET_NS = 1.0,
   parameter real LOCK_NS = 15.0
 ) (
   input  logic [14:0] in,
@@ -37,28 +36,6 @@ module wiltap_ctrl_cosim #(
     .READS(READS)
   ) dut (.*);
 
-`ifndef LOCKED_START
-  // reset, then the band override start: BAND first, then CTRL with enable and override
-  initial begin
-    rst_n     = 1'b0;
-    reg_addr  = 3'd0;
-    reg_wdata = 8'd0;
-    reg_we    = 1'b0;
-    #(RESET_NS) rst_n = 1'b1;
-
-    @(negedge clk_div8);
-    @(negedge clk_div8);
-    @(negedge clk_div8);
-    reg_addr  = 3'd2;
-    reg_wdata = 8'(BAND);
-    reg_we    = 1'b1;
-    @(negedge clk_div8);
-    reg_addr  = 3'd0;
-    reg_wdata = 8'b0000_0101;
-    @(negedge clk_div8);
-    reg_we    = 1'b0;
-  end
-`else
   // The lor bench starts from the state that a finished band-override acquisition leaves, not
   // from the sequence, which would cost a preset and hundreds of nanoseconds of acquisition on
   // transistors. Reset at time zero, then at 1 ps the sequencer is deposited in its locked step
@@ -106,6 +83,4 @@ module wiltap_ctrl_cosim #(
     deposit_locked(1'b0);
     $display("cosim: locked state deposited at %0.3f ns", $realtime);
   end
-`endif
-
 endmodule

@@ -2,8 +2,8 @@ The logic inside the transistor benches
 =======================================
 
 The transistor benches run ``wiltap_ctrl`` itself through ngspice's ``d_cosim`` model with Icarus
-Verilog. A bench-side wrapper, ``benches/cosim/wiltap_ctrl_cosim.sv``, instantiates the logic and
-drives its register port. The deck compiles the wrapper and ``rtl/*.sv`` with ``iverilog -g2012``
+Verilog. A bench-side wrapper, ``benches/cosim/wiltap_ctrl_cosim.sv``, instantiates the logic, holds
+its register port idle and starts it in its locked step. The deck compiles the wrapper and ``rtl/*.sv`` with ``iverilog -g2012``
 into its own run folder from its control section before ``run``, because ``d_cosim`` opens the
 compiled file only when the analysis starts. No compiled file is kept in the project.
 
@@ -80,7 +80,7 @@ Start in lock for the loss-of-reference bench
 
 The ``lor`` bench needs the loop and the logic in lock when the reference stops. Running the
 control sequence from step 3 would cost the preset and the acquisition, hundreds of nanoseconds at
-about 6 s of CPU a nanosecond. The wrapper built with ``LOCKED_START`` instead deposits the state
+about 6 s of CPU a nanosecond. The wrapper instead deposits the state
 that a finished band-override start leaves. It resets the logic at time zero and, at 1 ps,
 deposits the sequencer in its locked step, the registers of a band-override start and the lor flop
 set, as ``lor`` (high at the operating point, with the reference still) leaves it. The pump stays
