@@ -4,8 +4,10 @@ wiltap loss of reference: the loop in lock with the logic through d_cosim, then 
 
 * reference periods: about ten fill the chain and settle the tap converters before the
 * locked state is deposited at tlock, the rest run the closed loop in lock
+* Turning the pump on pulls Vc down for about eight periods (pump_enable_kick note), so the loop
+* gets 28 periods after tlock to pull back before the reference stops.
 .param tfirst = 2n
-.param nref = 26
+.param nref = 40
 .param tlock = 15n
 .param tlast = {tfirst + (nref - 1)*1.25n}
 .param tstop = {tlast + 2.05u}
@@ -115,12 +117,12 @@ if vddc < 1.75
   let vclock = 0.77
   if $temp < 27
     let band = 0
-    let vclock = 0.60
+    let vclock = 1.2
   end
 end
 if vddc > 1.85
   let band = 7
-  let vclock = 0.72
+  let vclock = 0.70
   if $temp > 27
     let vclock = 0.58
   end

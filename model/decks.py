@@ -119,17 +119,19 @@ vsarm sarm 0 pulse({vdd} 0 1.5n 100p 100p 1u 2u)
 vsoff soff 0 dc {vdd}
 xdref sref ref vdd tapdrive
 xdfb sref fb vdd tapdrive
+xdalone sref ref_alone vdd tapdrive
 xdclk sclk rclk vdd tapdrive
 xdarm sarm arm vdd tapdrive
 xdoff soff off vdd tapdrive
 cwref ref 0 5f
 cwfb fb 0 5f
+cwalone ref_alone 0 5f
 cwrclk rclk 0 5f
 * both edges at once
 xpair ref fb rclk arm up_p upb_p dn_p dnb_p vdd 0 wiltap_pfd
 xcpp up_p upb_p dn_p dnb_p vdd 0 0 vbn vcfix vdd 0 wiltap_cp
-* reference alone
-xalone ref off rclk arm up_a upb_a dn_a dnb_a vdd 0 wiltap_pfd
+* reference alone, on a driver of its own so that ref and fb of the pair carry equal loads
+xalone ref_alone off rclk arm up_a upb_a dn_a dnb_a vdd 0 wiltap_pfd
 xcpa up_a upb_a dn_a dnb_a vdd 0 0 vbn vcfix vdd 0 wiltap_cp
 """ + control(".tran 10p 12n", ["wrdata pfd.txt v(up_p) v(dn_p) v(up_a)"])
     return top("model bench: pfd reset width and timeout", header, netlist, body)

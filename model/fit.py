@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Block decks at the corner, the model's fit, and the model runs of the model and loop benches.
 
-Usage: python3 model/fit.py model | loop
+Usage: python3 model/fit.py model | loop | loop_logic
 """
 
 import os
@@ -43,6 +43,36 @@ def ngspice(folder, name, body):
     return text
 
 
+def preset_deck(header, netlist):
+    """Current the preset divider drives into vc, swept over the pump's output range."""
+    body = """vsweep vcs 0 dc 0.9
+xrbias vcs vbn vbp vdd 0 wiltap_rbias
+cwvbn vbn 0 20f
+cwvbp vbp 0 20f
+xpre 0 vdd 0 vdd 0 vdd 0 vbn vc_pre vdd 0 wiltap_cp
+vmpre vc_pre vcs dc 0
+""" + decks.control(".dc vsweep 0.1 1.7 0.05", ["wrdata preset.txt i(vmpre)"])
+    return decks.top("model bench: preset divider against vc", header, netlist, body)
+
+
+def preset_divider(sweep, current):
+    """Thevenin voltage (V) and resistance (kohm) of the preset from its current into vc (uA).
+
+    The voltage is where the current crosses zero, and the resistance is the chord over the
+    whole sweep, because the switches make the divider stiffer near the rails than in the middle.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if (sweep.ndim != 1 or sweep.shape != current.shape or sweep.size < 3 or
+            np.any(np.diff(sweep) <= 0) or not np.all(np.isfinite(current))):
+        raise ft.MeasureError("the preset sweep needs rising vc and one current for each point")
+    if current[0] <= 0 or current[-1] >= 0:
+        raise ft.MeasureError("the preset does not pull vc toward the middle from both ends")
+    volts = ft.trip_point(sweep, current, 0.0, rising=False)
+    kohm = (sweep[-1] - sweep[0]) / (current[0] - current[-1]) * 1e3
+    return volts, kohm
+
+
 def measure_blocks(folder, header, netlist, vdd):
     """Every block deck at the corner, one after the other; returns the model parameters."""
     fit = {}
@@ -72,6 +102,11 @@ def measure_blocks(folder, header, netlist, vdd):
         fit[f"UP{index}_UA"] = value
     for index, value in enumerate(ft.pump_table(sweep, down)):
         fit[f"DN{index}_UA"] = value
+
+    # preset divider
+    ngspice(folder, "preset", preset_deck(header, netlist))
+    table = ft.read_columns(os.path.join(folder, "preset.txt"), 2)
+    fit["PRESET_V"], fit["PRESET_KOHM"] = preset_divider(table[:, 0], table[:, 1] * 1e6)
 
     # pfd reset width and timeout
     ngspice(folder, "pfd", decks.pfd_deck(header, netlist))
@@ -123,7 +158,6 @@ def measure_blocks(folder, header, netlist, vdd):
     table = ft.read_columns(os.path.join(folder, "bias.txt"), 2)
     fit["BIAS_TAU_PS"] = ft.pole_time(table[:, 0], table[:, 1]) * 1e12
 
-    fit["PRESET_V"] = half
     return fit, band_fits
 
 
@@ -205,8 +239,8 @@ def model_settling(folder, band, release_ns, step_ns, stop_ns):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        raise BenchError("usage: fit.py model|loop")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop_logic"):
+        raise BenchError("usage: fit.py model|loop|loop_logic")
     bench = sys.argv[1]
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -236,7 +270,7 @@ def main():
         return
 
     import loop_run  # noqa: E402
-    loop_run.run(folder, header, netlist, vdd, ROOT, model_settling)
+    loop_run.run(folder, header, netlist, vdd, ROOT, model_settling, logic=bench == "loop_logic")
 
 
 if __name__ == "__main__":

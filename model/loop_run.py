@@ -10,14 +10,14 @@ import loop_post
 
 lm = ft.lm
 
-# read back from the transistor run, so the model starts as the deck does. A control section of
-# its own, after the deck's, runs once; .meas lines in the netlist made batch mode run the whole
-# transient a second time.
+# read back from the transistor run, so the model starts as the deck does: the release and the
+# band that the logic leaves set. A control section of its own, after the deck's, runs once; .meas
+# lines in the netlist made batch mode run the whole transient a second time.
 PROBES = """.control
 meas tran release_s when v(preset_en)={half} fall=1
-meas tran band0_v find v(band0) at=1n
-meas tran band1_v find v(band1) at=1n
-meas tran band2_v find v(band2) at=1n
+meas tran band0_v find v(band0) when v(preset_en)={half} fall=1
+meas tran band1_v find v(band1) when v(preset_en)={half} fall=1
+meas tran band2_v find v(band2) when v(preset_en)={half} fall=1
 .endc
 """
 
@@ -44,10 +44,13 @@ def meas_value(log_text, name):
     return float(found[-1])
 
 
-def run(folder, header, netlist, vdd, root, model_settling):
+def run(folder, header, netlist, vdd, root, model_settling, logic=False):
+    """The corner's loop deck: benches/loop_logic.sp with the logic through d_cosim, or
+    benches/loop.sp with the logic's outputs from sources."""
+    source = "loop_logic.sp" if logic else "loop.sp"
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
-        handle.write(prepare(os.path.join(root, "benches", "loop.sp"), header, netlist, root, vdd))
+        handle.write(prepare(os.path.join(root, "benches", source), header, netlist, root, vdd))
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
@@ -59,7 +62,8 @@ def run(folder, header, netlist, vdd, root, model_settling):
     print(f"step_time_ns = {lm.logged(text, 'step_time_ns'):.6g}")
     print(f"power_mw = {lm.logged(text, 'power_mw'):.6g}")
     environment = dict(os.environ, SIGNOFF_DIR=folder)
-    post = subprocess.run(["python3", os.path.join(root, "benches", "loop_post.py")], cwd=root,
+    post = subprocess.run(["python3", os.path.join(root, "benches", "loop_post.py")] +
+                          ([] if logic else ["--stand-in"]), cwd=root,
                           env=environment, capture_output=True, text=True)
     with open(os.path.join(folder, "post.log"), "w") as handle:
         handle.write(post.stdout + post.stderr)
@@ -71,7 +75,8 @@ def run(folder, header, netlist, vdd, root, model_settling):
     band = sum((meas_value(text, f"band{bit}_v") > vdd / 2) << bit for bit in range(3))
     release_ns = meas_value(text, "release_s") * 1e9
     step_ns = lm.logged(text, "step_time_ns")
-    time, _ = lm.read_wrdata(os.path.join(folder, "loop.txt"), loop_post.NAMES)
+    time, _ = lm.read_wrdata(os.path.join(folder, "loop.txt"),
+                             loop_post.NAMES if logic else loop_post.STAND_IN_NAMES)
     stop_ns = time[-1] * 1e9
     model_settle = model_settling(folder, band, release_ns, step_ns, stop_ns) * 1e9
     print(f"model run: band {band}, release {release_ns:.2f} ns, step {step_ns:.2f} ns, "

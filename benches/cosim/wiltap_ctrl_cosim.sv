@@ -7,12 +7,16 @@ module wiltap_ctrl_cosim #(
   parameter int PRESET_CYCLES = 10,
   parameter int SETTLE_CYCLES = 30,
   parameter int READS = 4,
-  parameter real LOCK_NS = 15.0
+  parameter real RESET_NS = 1.0,
+  parameter real LOCK_NS = 0.0
 ) (
   input  logic [14:0] in,
   output logic [31:0] legs,
   output logic [9:0]  flags
 );
+
+  // a bench that gives LOCK_NS starts the logic in lock, as the lor bench does
+  localparam bit LOCKED_START = LOCK_NS > 0.0;
 
   logic       clk_div8, rst_n;
   logic [8:0] sig;
@@ -24,9 +28,18 @@ module wiltap_ctrl_cosim #(
   logic [15:0] sel_a, sel_b;
   logic       pump_en, preset_en, pfd_arm, strobe_en;
   logic       lock, loss_of_lock, cal_fail;
+  logic [14:0] in_known;
+
+  // An input bridge reads unknown while its input lies between the thresholds, and Verilog takes
+  // 0 to x and x to 1 as two rising edges, so the logic was clocked twice on edges that a time
+  // point caught mid-swing. Every input bit therefore holds its last known level.
+  always @(in)
+    for (int bit_index = 0; bit_index < 15; bit_index++)
+      if (!$isunknown(in[bit_index]))
+        in_known[bit_index] = in[bit_index];
 
   // xspice binds the first node of each port list to the most significant bit
-  assign {clk_div8, sig, early, late, vc_low, vc_high, lor} = in;
+  assign {clk_div8, sig, early, late, vc_low, vc_high, lor} = in_known;
   assign legs  = {sel_a, sel_b};
   assign flags = {band, pump_en, preset_en, pfd_arm, strobe_en, lock, loss_of_lock, cal_fail};
 
@@ -35,6 +48,10 @@ module wiltap_ctrl_cosim #(
     .SETTLE_CYCLES(SETTLE_CYCLES),
     .READS(READS)
   ) dut (.*);
+
+  // step trace for the run log
+  always @(dut.sequencer.state)
+    $display("cosim: sequencer step %0d at %0.3f ns", dut.sequencer.state, $realtime);
 
   // The lor bench starts from the state that a finished band-override acquisition leaves, not
   // from the sequence, which would cost a preset and hundreds of nanoseconds of acquisition on
@@ -69,18 +86,38 @@ module wiltap_ctrl_cosim #(
     reg_addr  = 3'd0;
     reg_wdata = 8'd0;
     reg_we    = 1'b0;
-    #0.001;
-    rst_n = 1'b1;
-    dut.code_walk.applied    = '0;
-    dut.code_walk.sel_a      = 16'h0001;
-    dut.code_walk.sel_b      = 16'h0001;
-    dut.code_walk.making     = 1'b0;
-    dut.code_walk.on_b       = 1'b0;
-    dut.code_walk.step_code  = '0;
-    dut.code_walk.step_phase = '0;
-    deposit_locked(1'b1);
-    #(LOCK_NS - 0.001);
-    deposit_locked(1'b0);
-    $display("cosim: locked state deposited at %0.3f ns", $realtime);
+
+    if (LOCKED_START) begin
+      #0.001;
+      rst_n = 1'b1;
+      dut.code_walk.applied    = '0;
+      dut.code_walk.sel_a      = 16'h0001;
+      dut.code_walk.sel_b      = 16'h0001;
+      dut.code_walk.making     = 1'b0;
+      dut.code_walk.on_b       = 1'b0;
+      dut.code_walk.step_code  = '0;
+      dut.code_walk.step_phase = '0;
+      deposit_locked(1'b1);
+      #(LOCK_NS - 0.001);
+      deposit_locked(1'b0);
+      $display("cosim: locked state deposited at %0.3f ns", $realtime);
+    end else begin
+      // band override start: BAND, then CTRL with enable and override, on falling edges once
+      // the reset synchroniser has let the registers go on its second rising edge
+      #(RESET_NS) rst_n = 1'b1;
+      @(posedge clk_div8);
+      @(posedge clk_div8);
+      @(negedge clk_div8);
+      reg_addr  = 3'd2;
+      reg_wdata = 8'(BAND);
+      reg_we    = 1'b1;
+      @(negedge clk_div8);
+      reg_addr  = 3'd0;
+      reg_wdata = 8'b0000_0101;
+      @(negedge clk_div8);
+      reg_we    = 1'b0;
+      $display("cosim: band override start written at %0.3f ns", $realtime);
+    end
   end
+
 endmodule

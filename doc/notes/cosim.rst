@@ -2,10 +2,13 @@ The logic inside the transistor benches
 =======================================
 
 The transistor benches run ``wiltap_ctrl`` itself through ngspice's ``d_cosim`` model with Icarus
-Verilog. A bench-side wrapper, ``benches/cosim/wiltap_ctrl_cosim.sv``, instantiates the logic, holds
-its register port idle and starts it in its locked step. The deck compiles the wrapper and ``rtl/*.sv`` with ``iverilog -g2012``
-into its own run folder from its control section before ``run``, because ``d_cosim`` opens the
-compiled file only when the analysis starts. No compiled file is kept in the project.
+Verilog. A bench-side wrapper, ``benches/cosim/wiltap_ctrl_cosim.sv``, instantiates the logic and
+starts it in one of two ways. By default it resets the logic and starts it through the register
+port with a band override, as software would. A bench that gives ``LOCK_NS`` gets the locked
+start instead, which deposits the state that such a start leaves. The deck compiles the wrapper
+and ``rtl/*.sv`` with ``iverilog -g2012`` into its own run folder from its control section before
+``run``, because ``d_cosim`` opens the compiled file only when the analysis starts. No compiled
+file is kept in the project.
 
 The analog outputs reach the logic through one ``adc_bridge`` and the logic's outputs leave through
 one ``dac_bridge``, each with every delay set (10 ps, and 50 ps edges). Kit buffers
@@ -25,6 +28,29 @@ buffer.
      - sel_a[15:0], sel_b[15:0]
    * - ``flags[9:0]``
      - band[2:0], pump_en, preset_en, pfd_arm, strobe_en, lock, loss_of_lock, cal_fail
+
+The XSPICE instance takes one list of 15 input nodes and one list of 42 output nodes, ``legs``
+first. A third bracketed list is read as the inout port, which the wrapper does not have, and
+d_cosim then warns of mismatched output and inout counts.
+
+.. list-table:: Parameters of the wrapper
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - use
+   * - ``BAND``
+     - 2
+     - band written to BAND, or deposited by the locked start
+   * - ``PRESET_CYCLES``, ``SETTLE_CYCLES``, ``READS``
+     - 10, 30, 4
+     - passed to ``wiltap_ctrl``
+   * - ``RESET_NS``
+     - 1.0
+     - end of ``rst_n`` in the band override start
+   * - ``LOCK_NS``
+     - 0
+     - above 0, selects the locked start and the time at which it clears the lor flop
 
 A port wider than 32 bits hangs the run
 ---------------------------------------
@@ -75,13 +101,48 @@ Fix: the compile steps live in ``benches/cosim/build.sh``, which the deck calls 
 and parameters. The post script fails a run whose log lacks "cosim: logic compiled" or holds the
 mismatch warning.
 
+An edge caught mid-swing clocks the logic twice
+-----------------------------------------------
+
+What was seen: in the first ``loop`` run through d_cosim (``signoff sim`` at tt, schematic) the
+preset was released at 43.3 ns and ``lock`` rose 50 ns later. The same compiled logic in a
+plumbing deck with a 20 ps maximum step released at 53.3 ns, and Icarus alone with inputs like
+those of the run gave 52.9 ns and 80 ns from release to lock (``SETTLE_CYCLES`` = 3). With a 1 ps
+maximum step the plumbing deck wrote the registers 20 ns early and released at 23.3 ns.
+
+Cause: ``adc_bridge`` gives an unknown level while its input lies between ``in_low`` and
+``in_high``, and Verilog takes 0 to x and x to 1 as two rising edges. Whenever a time point fell
+inside the 10 % band of a ``clk_div8`` edge, every flop of the logic was clocked twice.
+
+Fix: the wrapper holds each input bit at its last known level, so an unknown never reaches the
+logic. The plumbing deck then releases at 53.3 ns with both maximum steps. The ``lor`` bench uses
+the same bridge thresholds and takes the fix through the wrapper.
+
+Band override start
+-------------------
+
+``rst_n`` is held low for ``RESET_NS``. After two rising edges of ``clk_div8``, which release the
+reset synchroniser and with it the registers, the wrapper writes BAND on the next falling edge and
+CTRL (enable and override, 0x05) on the one after, and drops the write enable on the third. The
+sequencer takes the start on the next rising edge and enters step 3 with the written band. The
+release of the preset, the pump and the PFD arming then follow ``PRESET_CYCLES`` later on one
+edge, and the lock flag ``SETTLE_CYCLES`` + 5 cycles after that when the first four reads agree
+and pass (four reads and the step into lock). Through the input synchroniser each read sees the
+DLL's outputs as they were two cycles earlier. In a plumbing deck with a
+10 ns clock from 3 ns and inputs that read in lock, ``preset_en`` fell at 53.4 ns with
+``PRESET_CYCLES`` = 1 and ``lock`` rose at 133.4 ns with ``SETTLE_CYCLES`` = 3. Nothing is
+deposited, so the selects stay unknown (``out_undef`` of the output bridge, half the supply)
+until the reset synchroniser gives them code 0 on its second edge. Every change of the
+sequencer's step is printed in the run log as "cosim: sequencer step N", numbered from IDLE (0)
+to FAIL (7) in the order of the logic's state type.
+
 Start in lock for the loss-of-reference bench
 ---------------------------------------------
 
 The ``lor`` bench needs the loop and the logic in lock when the reference stops. Running the
 control sequence from step 3 would cost the preset and the acquisition, hundreds of nanoseconds at
-about 6 s of CPU a nanosecond. The wrapper instead deposits the state
-that a finished band-override start leaves. It resets the logic at time zero and, at 1 ps,
+about 6 s of CPU a nanosecond. Given ``LOCK_NS``, the wrapper instead deposits the state that a
+finished band-override start leaves. It resets the logic at time zero and, at 1 ps,
 deposits the sequencer in its locked step, the registers of a band-override start and the lor flop
 set, as ``lor`` (high at the operating point, with the reference still) leaves it. The pump stays
 off while the chain fills and the tap converters settle. At ``LOCK_NS`` (15 ns) the wrapper clears
@@ -93,12 +154,13 @@ The control voltage starts at the lock value of the band, held by a bench conduc
 the operating point that lets go within 10 ps. It stands in for ``.ic``, whose value cannot follow
 the temperature, which only the control section can read (``$temp``).
 
-The loop bench
---------------
+The loop with the logic
+-----------------------
 
-The loop bench still drives the logic's outputs through kit buffers from sources. Started from
-reset by the band override, the logic releases the preset about 53 ns into the run instead of the
-sources' 25 ns: two clock edges of the reset synchroniser, the BAND and CTRL writes, the step into
-the preset and one preset cycle, each 10 ns of ``clk_div8``. At about 6 s of CPU a nanosecond that
-adds about 3 minutes a corner to a bench that already takes 27 to 33, so the d_cosim version was
-not put into ``benches/loop.sp`` and was not run.
+The bench ``loop_logic`` runs ``benches/loop_logic.sp``, which starts the logic by the band
+override, so the lock flag that its ``locked`` needs comes from the logic's own reads. Its cycle
+counts, lengths and figures are given in the note on the first closed loop on transistors
+(section "The logic's own start"). It takes about an hour of CPU a corner, twice the 30 minutes
+that design review R11 allows the loop, so it has no row yet and is run by hand. Only its ss_hot
+run has ended (locked 1, the lock flag set at 173.6 ns). The signed-off ``loop`` bench still drives
+the logic's outputs from sources through kit buffers.

@@ -32,8 +32,8 @@ Start-up of the tap converters
 
 The tap converters slice AC-coupled copies of the taps and need six to ten cycles to settle after
 the chain starts. Arming the PFD 10 ns after power-up made the first comparisons read converter
-start-up instead of the chain's delay. The preset is now released and the PFD armed 25 ns after
-power-up.
+start-up instead of the chain's delay. The preset was then released and the PFD armed 25 ns after
+power-up. In ``benches/loop_logic.sp`` the logic's own start releases them about 53 ns after power-up.
 
 Simulation cost
 ---------------
@@ -139,3 +139,115 @@ minutes in the clean-clone signoff run at 5f44173, eight runs at a time, so ss_h
 run's errors and rejected: 140 periods before the step leave a spread of about 3.3 ps in the lock
 window and save about 1.5 minutes, too little to matter. The start error that sets the length
 comes from the chain's reach at ss_hot, which the delay-line rows hold open.
+
+The logic's own start
+---------------------
+
+The deck ``benches/loop_logic.sp`` (bench ``loop_logic``, which has no row yet and runs by hand)
+runs ``wiltap_ctrl`` through d_cosim, started by the wrapper's band override, so the release of
+the preset, the pump, the PFD arming, the strobe gate and the lock flag all come from the logic.
+It costs about an hour a corner, so the signed-off ``loop`` bench still runs ``benches/loop.sp``,
+whose sources drive the logic's outputs through kit buffers in the start-up order. The logic cannot know the corner, so the bench gives it one set of cycle counts at
+every corner. The product defaults in ``rtl/`` are unchanged.
+
+.. list-table:: Cycle counts of the logic (clk_div8, 10 ns)
+   :header-rows: 1
+
+   * - parameter
+     - product
+     - ``loop_logic``
+     - reason
+   * - ``PRESET_CYCLES``
+     - 10
+     - 1
+     - the operating point already holds Vc at the preset
+   * - ``SETTLE_CYCLES``
+     - 30
+     - 7
+     - the loop is inside the window and on the signature by the first read at every corner
+   * - ``READS``
+     - 4
+     - 4
+     - unchanged
+
+The logic releases the preset about 53 ns into the run and sets the lock flag 120 ns later when
+its first four reads pass. Besides the settled error, the signature, the window and the Vc range
+on both sides of the step, ``locked`` needs the lock flag high from one period before the step to
+the end of the run. The step therefore comes after the lock flag, and the logic must keep lock
+through it. The power is read over the last 16 periods of the run (two logic cycles), where the
+lock flag and the strobe gate are high.
+
+.. list-table:: Lengths of ``loop_logic``
+   :header-rows: 1
+
+   * - corner
+     - periods before the step
+     - periods after
+     - step
+     - stop
+   * - tt
+     - 139
+     - 48
+     - 176.85 ns
+     - 236.85 ns
+   * - ss_hot
+     - 168
+     - 64
+     - 213.1 ns
+     - 293.1 ns
+   * - ff_cold
+     - 139
+     - 52
+     - 176.85 ns
+     - 241.85 ns
+
+Before the step, tt and ff_cold wait for the lock flag, and ss_hot for its error to settle. After
+the step, the window must start after the error has settled (25.8 ns at tt in the first run below,
+33.1 ns at ff_cold in the signoff run at 729d624).
+
+In the first run at tt (``signoff sim`` of the logic deck, development run, schematic, with
+``SETTLE_CYCLES`` = 3 and the wrapper before its inputs held their last known level) the logic
+was clocked twice on some edges, as the note on the logic inside the transistor benches describes,
+and released the preset at 43.3 ns and set lock at 93.2 ns. Its analog part still showed how the
+loop and the lock detector behave at tt. Band 4 at the preset was 167 ps early with ``early``
+high, ``early`` fell 11 ns after the release, and the error came within 5 ps of its final 8.3 ps
+about 37 ns after the release. The step put tap 16 92 ps early, and ``early`` was high for 3.8 ns
+only, far from the four reads (40 ns) that drop lock, so the lock flag stayed high through the
+step and ``loss_of_lock`` stayed low. That run gave locked 1, a phase error of 8.27 ps, a settling
+time of 25.8 ns against 27.3 ns for the model (5.8 %) and 14.37 mW over the 16 periods before the
+step, in 65 CPU minutes (4.9 of block fits).
+
+.. list-table:: ``loop_logic`` (development runs, schematic, ``SETTLE_CYCLES`` = 7)
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+   * - release of the preset
+     - 53.7 ns
+   * - lock flag set
+     - 173.6 ns
+   * - locked
+     - 1
+   * - phase error
+     - 2.55 ps
+   * - settling after the step, transistors and model
+     - 33.0 and 32.1 ns (2.9 %)
+   * - power over the last 16 periods
+     - 14.94 mW
+   * - CPU minutes of the transistor deck
+     - 58.4
+
+The ss_hot run is ngspice on the deck that ``model/loop_run.py`` writes, with the header, cells and
+block fits of an earlier ``signoff sim`` at ss_hot. At ss_hot band 4 now starts only about 10 ps
+early, the pump's turn-on carries the error to 45 ps late 20 ns after the release, and the error is
+within 5 ps of its final 2.5 ps about 55 ns after the release. Neither ``early`` nor ``late``
+rose after the release, the first four reads passed, and the lock flag held through the step.
+ss_hot therefore no longer sets the settle count or its own length before the step. Runs of the
+same deck at tt and ff_cold were stopped unfinished after 55 and 69 CPU minutes.
+
+Every corner is over the 30 minutes of design review R11. The deck takes about 100 to 125 time
+points a nanosecond, set by the truncation error, at about 14 ms a Newton iteration, so each
+simulated nanosecond costs 11 to 15 s of CPU with other runs on the machine. The logic's start
+adds the reset synchroniser, the register writes and the lock reads (about 175 ns before the
+step at tt, against 128 ns with sources), and saving only the vectors that the figures read took
+about 7 % off a 40 ns piece of the deck at tt.

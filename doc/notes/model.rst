@@ -44,8 +44,8 @@ overwritten from the corner's decks; the others keep their defaults.
      - Q lands on C1 at once. Every step, R2 moves charge from C1 to C2, and the preset divider
        (Thevenin ``PRESET_V`` behind ``PRESET_KOHM``) pulls Vc while ``preset_en`` is high and
        ``lor`` low. ``LEAK_NA`` drains C1.
-     - ``C1_PF``, ``R2_KOHM``, ``C2_PF`` (fitted), ``PRESET_V`` (vdd/2), ``PRESET_KOHM``,
-       ``LEAK_NA``, ``VC_START_V``
+     - ``C1_PF``, ``R2_KOHM``, ``C2_PF``, ``PRESET_V``, ``PRESET_KOHM`` (fitted), ``LEAK_NA``,
+       ``VC_START_V``
    * - ``wiltap_model_lockdet``
      - ``late`` is tap 16 low ``WINDOW_LATE_PS`` after a tap 0 rise; ``early`` is tap 0 low
        ``WINDOW_EARLY_PS`` after a tap 16 rise.
@@ -95,6 +95,10 @@ and cells. Each block drives or is loaded by the next stage of the loop.
      - DC sweep of Vc from 0.1 to 1.7 V in 50 mV steps with the pump's bias from rbias at the same Vc, one pump
        held up and one held down
      - currents read at the nine table points
+   * - ``preset``
+     - DC sweep of Vc from 0.1 to 1.7 V into the pump with ``preset_en`` high and ``pump_en``
+       low, biased from rbias at the same Vc
+     - the Vc where the current crosses zero, and the chord resistance over the sweep
    * - ``pfd``
      - a PFD fed tap 0 and tap 16 at once, and one fed tap 0 alone, each driving a pump
      - UP width, DN less UP width, lone UP width
@@ -174,8 +178,8 @@ Figures
 -------
 
 Model bench, ``signoff sim`` at each corner on the schematic, with the cells and logic of the
-working tree at the time (run folders ``/tmp/model/tt3``, ``/tmp/model/ss_hot1`` and
-``/tmp/model/ff_cold1``).
+working tree at the time and the fitted preset (run folders ``/tmp/h3/tt_final``,
+``/tmp/h3/ss_hot_final`` and ``/tmp/h3/ff_cold_final``).
 
 .. list-table::
    :header-rows: 1
@@ -194,14 +198,14 @@ working tree at the time (run folders ``/tmp/model/tt3``, ``/tmp/model/ss_hot1``
      - 0
    * - ``assertion_failures``
      - 0
-     - 0
+     - 12
      - 0
    * - ``lor_return_fails``
      - 0
      - 0
      - 0
    * - ``harmonic_direction_fails``
-     - 2
+     - 0
      - 1
      - 1
    * - ``gain_min``
@@ -216,42 +220,147 @@ working tree at the time (run folders ``/tmp/model/tt3``, ``/tmp/model/ss_hot1``
      - 0.244
      - 0.233
      - 0.256
-   * - run time, minutes
-     - 7.6
-     - 5.6
-     - 7.4
+   * - CPU time, minutes
+     - 5.8
+     - 5.2
+     - 6.7
+
+The 12 assertion failures at ss_hot all come from the start toward 4T, which locks 32.8 ps late
+(see Failures seen).
 
 The planted fault ``circuit_model_lor_resistor`` draws the one-shot's timing resistor 444 um long
 instead of 74 um. With it the lor deck fitted a timeout of 40.3 ns at tt, the lock flag was still
 up 20 ns after the reference stopped, and ``lor_return_fails`` read 1 (``signoff sim`` of the
-model bench on a patched copy of the tree, run folder ``/tmp/model/fault_tt``).
+model bench with the fitted preset on a patched copy of the tree, run folder ``/tmp/h3/fault_tt``).
 
 Failures seen
 -------------
 
-The figures below come from the model fitted to the schematic at tt (``signoff sim`` of the model
-bench, run folder ``/tmp/model/tt3``), with the cells and the logic as they stood in the working
-tree at that run. That run printed ``gain_min`` 0.079, ``gain_max`` 0.0995 (band 6, locking at
-0.99 V), ``gain_limit`` 0.244, ``lock_time_ns`` 657.1, ``assertion_failures`` 0 and
-``lor_return_fails`` 0.
+Unless a run is named, the figures below come from the model fitted to the schematic in the
+runs of the figures table, and the development runs reused the fitted parameters of those runs
+in Icarus alone.
+
+Preset divider left at a guessed value
+   The drifted starts of the S3 cases were rejected as intended, but at tt neither ended in lock
+   (``harmonic_direction_fails`` 2, run folder ``/tmp/h3/tt0``). Each start stalled on a rail,
+   toward 2T at Vc = 1.34 V in band 6 and 1.62 V in band 7, and the 100 ns preset that follows a
+   rejection brought Vc back only to 1.13 to 1.25 V. The model's ``PRESET_KOHM`` was 6.75 kohm, a
+   value set by hand and never fitted, which with C1 gives a time constant of 67 ns. The start in
+   band 7 therefore began at a stage delay of about 184 ps instead of the preset's 202 ps, 810 ps
+   early, and the PFD took it toward 2T again. Toward 4T each band stalled at 4T with clear flags
+   at Vc = 0.52 to 0.73 V, the preset lifted Vc only part of the way back, and the eighth rejection
+   raised cal_fail in band 3.
+
+   The circuit's divider measures 1.38 kohm at tt (chord from 0.1 to 1.7 V, about 2 kohm near the
+   middle and 1.3 kohm near the rails, where the switches are stiffer), so a rail returns to the
+   preset well inside the step. The fitter now measures the preset in a deck of its own and sets
+   ``PRESET_V`` and ``PRESET_KOHM`` from it: 0.888 V and 1.38 kohm at tt, 0.847 V and 1.65 kohm
+   at ss_hot, 0.926 V and 1.14 kohm at ff_cold. At tt the start toward 2T was then rejected
+   twice in band 6 and locked in band 7 at Vc = 0.56 V, 525 ps early at its start, and the start
+   toward 4T was rejected twice in each of bands 6 and 5 and locked in band 4 at 1.19 V. The
+   earlier reading of this failure, a band 7 start outside the PFD's pairing range, was wrong. In
+   the model the -446 to +384 ps of that range bound only the first comparison after the release,
+   and after it the timeout (646 ps at tt) pairs the nearest edges.
+
+Drifted start toward 4T at ss_hot locks 33 ps late
+   With kept band 4 drifted to 290 ps, the logic moved down through bands 3 and 2, each time the
+   way the signature or, on target, the Vc flag pointed, and locked in band 1 at Vc = 1.263 V with
+   tap 16 32.8 ps late. At that Vc the fitted down current is 1.048 times the up current, which
+   with the PFD's 215 ps reset and 21 ps of DN skew settles the loop about 32 ps late. The window
+   (late edge 56 ps at ss_hot) and the Vc monitor (1.304 V) accept that, so the lock assertion
+   failed 12 times. Before the preset was fitted this start ended in cal_fail without a lock, and
+   the assertion had nothing to check.
+
+   None of the attempts below met the row. The first is the run of the figures table, and the
+   others are development runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - result
+      * - fitted preset, as above
+        - locked in band 1 at 1.263 V, 32.8 ps late, ``harmonic_direction_fails`` 1
+      * - pump table at seventeen points 0.1 V apart, so that it follows the up current's droop
+          above 1.2 V
+        - locked in band 1 at 1.264 V, 31.9 ps late
+      * - drift to 280 ps instead of 290 ps
+        - locked in band 2 at 1.255 V, 32.3 ps late
+      * - drift to 300 ps
+        - eighth rejection in band 1, where Vc stalls at 1.38 V, and cal_fail
+
+   The direction of every move was right. What remains is the loop's static phase error near the
+   top of the Vc range at ss_hot, together with a late window wider than the 30 ps of the lock
+   row, and neither lies in the model or the logic. The pump table keeps nine points.
+
+DN skew of the pfd deck comes from its own loads
+   The pfd deck drives tap 0 of the paired PFD and the reference of the lone PFD from one driver,
+   and tap 16 from another, so the reference edge arrives 11.3 ps after the tap 16 edge at tt and
+   ``PFD_DN_EXTRA_PS`` reads 20.8 ps (21.3 ps at ss_hot). With the lone PFD on a driver of its
+   own, the two edges coincide and the skew reads -0.1 ps at tt and 1.3 ps at ss_hot, close to the
+   2.1 and 3.0 ps that the pump offset bench's structure gives ("Static phase error budget",
+   section Budget as found). The reset width becomes 178.7 ps at tt and 224.3 ps at ss_hot. The
+   figures table above still comes from the deck with the shared driver.
+
+   In development runs of the model bench on a copy of the tree with that deck (``signoff sim``,
+   run folders ``/tmp/h3/pfdfix_tt``, ``/tmp/h3/pfdfix_ss_hot`` and ``/tmp/h3/pfdfix_ff_cold``),
+   the start toward 4T at ss_hot locked in band 1 at Vc = 1.288 V with tap 16 13.9 ps late, so
+   ``assertion_failures`` read 0, but band 1 reaches only 234.6 ps at 1.3 V and
+   ``harmonic_direction_fails`` still read 1. At tt and ff_cold every figure stayed as in the
+   table. In the loop bench's model sequence at tt in band 4 (development runs), the settled error
+   moved from 16.0 ps late to 4.6 ps early, against 6.1 ps late on transistors, because the pump's
+   own offset at equal inputs (zero charge 8.1 ps late at 0.9 V on transistors) is not in the
+   model, and the settling time after the step went from 27.9 to 28.0 ns. At ss_hot the
+   zero-charge offset worked out from the fitted currents and widths comes within about 4 ps of
+   the transistors' at 0.9 and 1.3 V with the balanced deck, against 25 ps at 1.3 V with the
+   shared driver.
+
+Drifted start toward 2T at ff_cold cannot move up
+   At ff_cold the search keeps band 7, the slowest band. Drifted to 190 ps, it starts 710 ps
+   early, is rejected twice toward 2T, and the move up would leave the bands, so cal_fail rises as
+   the logic requires. Band 7 would reach 234.375 ps at about 0.58 V, but a start from the preset
+   at 0.926 V cannot get there. A part at 125 °C cannot get slower by drift, nor one at -40 °C
+   faster, so both starts that remain unmet stand for a drift past their corner's own end of the
+   temperature range.
 
 A missing reference edge does not reject a start
    The lock-time case drops one reference pulse during acquisition, and the logic locked without a
-   rejection (``rejected_starts`` 0, lock 657 ns after reset). The same run with the pulse dropped
-   at fourteen places from the preset release through the check reads (default model, development
-   runs) never rejected either. The hole passes tap 0 and, three periods later, tap 16, and each
-   time the PFD's timeout ends the lone pulse, so the two half-period pumps nearly cancel and the
-   window and Vc flags move for a period or two only. A rejected start therefore needs another
-   cause, such as the drifted starts of the S3 cases. The row ``lock_time_case`` stays open.
+   rejection at every corner. The hole passes tap 0 and, three periods later, tap 16. Each time
+   the PFD's timeout ends the lone pulse, and the next comparison pairs the nearest edges again,
+   so the two lone pumps nearly cancel. The hole also costs one tap 11 sample and corrupts the two
+   signature words sampled just before it (bits 0 and 2), which the logic can read once but never
+   four times.
+   The transistor PFD ends a lone pulse the same way, its timer forcing both ready nodes low and
+   letting them go, so the hole meets no mechanism that the model lacks. That was read from the
+   netlist, not simulated. The attempts below were development runs at the corner named.
 
-Drifted starts of the S3 cases do not lock
-   Both starts were rejected as intended, but neither ended in lock. Toward 2T (kept band 6 at
-   190 ps) the logic stepped up into band 7, where the start from preset is about 520 ps early,
-   outside the PFD's pairing range of -446 to +384 ps, so the start was rejected again and the
-   next move left the bands. Toward 4T (kept band 6 at 290 ps) the logic reached eight rejections
-   and raised cal_fail, ending in band 3. In a development run with the chain as it stood before
-   (kept band 2), the start toward 4T locked in band 1 with Vc at 1.30 V, 34 ps from 3T, because
-   the window detector accepted the error. The row ``harmonic_direction_fails`` stays open.
+   .. list-table::
+      :header-rows: 1
+
+      * - stimulus
+        - result
+      * - one pulse dropped 20 ns after the first preset release (the case as it stands), tt
+        - ``rejected_starts`` 0, lock 657.1 ns after reset
+      * - one pulse dropped at fourteen other places from the release through the check reads,
+          earlier runs with the model's default parameters
+        - ``rejected_starts`` 0 at every place
+      * - the pulse whose tap 16 edge meets the PFD's first comparisons dropped while its tap 0
+          edge passes before the arming, ff_cold, where the start is 499 ps early and the timeout
+          548 ps
+        - one lone up pulse, the error peaks at 510 ps early, 38 ps inside the timeout, and the
+          start locks (``rejected_starts`` 0, 726.6 ns)
+      * - one pulse dropped at each of eight places one period apart from the first check read, tt
+        - the bad signature word is read once and the four equal reads start again, lock 30 ns
+          later (686.6 to 687.4 ns, or 656.9 ns at one place), ``rejected_starts`` 0
+      * - four pulses in a row dropped, a gap of 6.25 ns and the longest under the one-shot's
+          7.09 ns, tt
+        - ``rejected_starts`` 0, 661.1 ns
+      * - five pulses in a row dropped, tt
+        - ``lor`` rises, the sequencer restarts through step 3 without counting a rejection,
+          ``rejected_starts`` 0, 822.1 ns
+
+   A rejected start from reset therefore needs another cause than a missing edge, and the row
+   ``lock_time_case`` stays open.
 
 Loop bench run twice
    The first version of the loop command read the band and the preset release back with ``.meas``

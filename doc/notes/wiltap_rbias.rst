@@ -54,8 +54,15 @@ gave -44.3 ps of the -64 ps and the path from the reference to tap 0 (input buff
 tap converter) -19.8 ps. The tail current alone moves 0.7 % for the step in an operating point of
 this cell, which accounts for about a third of the stages' share. A development run of the chain
 with the tap converters and the tap loads on a supply of their own still moved the stage 1.4 %,
-so the rest lies in the delay cell, whose swing and tails follow vdd through the replica; what in
-the cell moves it was not found. The fixed share no longer follows vdd, but the figure is not met.
+so at first the rest was put down to the delay cell. The fixed share no longer follows vdd in an
+operating point, but the figure is not met.
+
+A fast step reaches the stages mostly through the core's mirror gate ``pb``. It follows a 20 mV
+step by only 18.4 mV, because part of its capacitance is referred to vss, and the core restores it
+over tens of nanoseconds, so the fixed share stays high through the read. The cause, the shares
+of the other blocks and five attempts are in ``doc/notes/supply_sensitivity.rst``. The best of
+them, a low-passed gate for the share mirrors and a cascoded control mirror, gave 2.09 ps/mV at tt
+in a development run and is not in the cell.
 
 Temperature share
 -----------------
