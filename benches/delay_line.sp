@@ -8,74 +8,110 @@ wiltap delay line: stage delay against control voltage in every band, and supply
 * band the loop locks in at each corner; the post script checks that it holds the target
 .param lockband = {slow == 1 ? 4 : (fast == 1 ? 7 : 4)}
 
-* bands 0 to 3, or 4 to 7 with upper = 1; benches/delay_run.py runs both halves side by side
-.param upper = 0
-.param localband = {lockband - 4*upper}
-
-* The sweep snakes (the first band from 0.5 to 1.3 V, the next back down, and so on), so a band
-* switch never comes with a step of vc. The first point of the run and of each band waits out the
-* start or the band switch, every other point a 0.2 V step of vc through the bias pole. In the band
-* of lock each point is followed by a short step of vdd, read at its end. r1 to r20 end the points
-* and u1 to u20 the supply steps; benches/delay_post.py rebuilds the same schedule from the log.
+* The sweep snakes (band 0 from 0.5 to 1.3 V, band 1 back down, and so on), so a band switch
+* never comes with a step of vc. The first point of the run and of each band waits out the start
+* or the band switch, every other point a 0.2 V step of vc through the bias pole. In the band of
+* lock each point is followed by a short step of vdd, read at its end. r1 to r40 end the points
+* and u1 to u40 the supply steps; benches/delay_post.py rebuilds the same schedule from the log.
 .param first = 16n
 .param switch = 14n
 .param point = 7n
 .param supply = 6n
 .param supply_step = 20m
 .param r1 = {0 + first}
-.param u1 = {r1 + (localband == 0 ? supply : 0.2n)}
+.param u1 = {r1 + (lockband == 0 ? supply : 0.2n)}
 .param r2 = {u1 + point}
-.param u2 = {r2 + (localband == 0 ? supply : 0.2n)}
+.param u2 = {r2 + (lockband == 0 ? supply : 0.2n)}
 .param r3 = {u2 + point}
-.param u3 = {r3 + (localband == 0 ? supply : 0.2n)}
+.param u3 = {r3 + (lockband == 0 ? supply : 0.2n)}
 .param r4 = {u3 + point}
-.param u4 = {r4 + (localband == 0 ? supply : 0.2n)}
+.param u4 = {r4 + (lockband == 0 ? supply : 0.2n)}
 .param r5 = {u4 + point}
-.param u5 = {r5 + (localband == 0 ? supply : 0.2n)}
+.param u5 = {r5 + (lockband == 0 ? supply : 0.2n)}
 .param r6 = {u5 + switch}
-.param u6 = {r6 + (localband == 1 ? supply : 0.2n)}
+.param u6 = {r6 + (lockband == 1 ? supply : 0.2n)}
 .param r7 = {u6 + point}
-.param u7 = {r7 + (localband == 1 ? supply : 0.2n)}
+.param u7 = {r7 + (lockband == 1 ? supply : 0.2n)}
 .param r8 = {u7 + point}
-.param u8 = {r8 + (localband == 1 ? supply : 0.2n)}
+.param u8 = {r8 + (lockband == 1 ? supply : 0.2n)}
 .param r9 = {u8 + point}
-.param u9 = {r9 + (localband == 1 ? supply : 0.2n)}
+.param u9 = {r9 + (lockband == 1 ? supply : 0.2n)}
 .param r10 = {u9 + point}
-.param u10 = {r10 + (localband == 1 ? supply : 0.2n)}
+.param u10 = {r10 + (lockband == 1 ? supply : 0.2n)}
 .param r11 = {u10 + switch}
-.param u11 = {r11 + (localband == 2 ? supply : 0.2n)}
+.param u11 = {r11 + (lockband == 2 ? supply : 0.2n)}
 .param r12 = {u11 + point}
-.param u12 = {r12 + (localband == 2 ? supply : 0.2n)}
+.param u12 = {r12 + (lockband == 2 ? supply : 0.2n)}
 .param r13 = {u12 + point}
-.param u13 = {r13 + (localband == 2 ? supply : 0.2n)}
+.param u13 = {r13 + (lockband == 2 ? supply : 0.2n)}
 .param r14 = {u13 + point}
-.param u14 = {r14 + (localband == 2 ? supply : 0.2n)}
+.param u14 = {r14 + (lockband == 2 ? supply : 0.2n)}
 .param r15 = {u14 + point}
-.param u15 = {r15 + (localband == 2 ? supply : 0.2n)}
+.param u15 = {r15 + (lockband == 2 ? supply : 0.2n)}
 .param r16 = {u15 + switch}
-.param u16 = {r16 + (localband == 3 ? supply : 0.2n)}
+.param u16 = {r16 + (lockband == 3 ? supply : 0.2n)}
 .param r17 = {u16 + point}
-.param u17 = {r17 + (localband == 3 ? supply : 0.2n)}
+.param u17 = {r17 + (lockband == 3 ? supply : 0.2n)}
 .param r18 = {u17 + point}
-.param u18 = {r18 + (localband == 3 ? supply : 0.2n)}
+.param u18 = {r18 + (lockband == 3 ? supply : 0.2n)}
 .param r19 = {u18 + point}
-.param u19 = {r19 + (localband == 3 ? supply : 0.2n)}
+.param u19 = {r19 + (lockband == 3 ? supply : 0.2n)}
 .param r20 = {u19 + point}
-.param u20 = {r20 + (localband == 3 ? supply : 0.2n)}
-.param tstop = {u20 + 0.2n}
+.param u20 = {r20 + (lockband == 3 ? supply : 0.2n)}
+.param r21 = {u20 + switch}
+.param u21 = {r21 + (lockband == 4 ? supply : 0.2n)}
+.param r22 = {u21 + point}
+.param u22 = {r22 + (lockband == 4 ? supply : 0.2n)}
+.param r23 = {u22 + point}
+.param u23 = {r23 + (lockband == 4 ? supply : 0.2n)}
+.param r24 = {u23 + point}
+.param u24 = {r24 + (lockband == 4 ? supply : 0.2n)}
+.param r25 = {u24 + point}
+.param u25 = {r25 + (lockband == 4 ? supply : 0.2n)}
+.param r26 = {u25 + switch}
+.param u26 = {r26 + (lockband == 5 ? supply : 0.2n)}
+.param r27 = {u26 + point}
+.param u27 = {r27 + (lockband == 5 ? supply : 0.2n)}
+.param r28 = {u27 + point}
+.param u28 = {r28 + (lockband == 5 ? supply : 0.2n)}
+.param r29 = {u28 + point}
+.param u29 = {r29 + (lockband == 5 ? supply : 0.2n)}
+.param r30 = {u29 + point}
+.param u30 = {r30 + (lockband == 5 ? supply : 0.2n)}
+.param r31 = {u30 + switch}
+.param u31 = {r31 + (lockband == 6 ? supply : 0.2n)}
+.param r32 = {u31 + point}
+.param u32 = {r32 + (lockband == 6 ? supply : 0.2n)}
+.param r33 = {u32 + point}
+.param u33 = {r33 + (lockband == 6 ? supply : 0.2n)}
+.param r34 = {u33 + point}
+.param u34 = {r34 + (lockband == 6 ? supply : 0.2n)}
+.param r35 = {u34 + point}
+.param u35 = {r35 + (lockband == 6 ? supply : 0.2n)}
+.param r36 = {u35 + switch}
+.param u36 = {r36 + (lockband == 7 ? supply : 0.2n)}
+.param r37 = {u36 + point}
+.param u37 = {r37 + (lockband == 7 ? supply : 0.2n)}
+.param r38 = {u37 + point}
+.param u38 = {r38 + (lockband == 7 ? supply : 0.2n)}
+.param r39 = {u38 + point}
+.param u39 = {r39 + (lockband == 7 ? supply : 0.2n)}
+.param r40 = {u39 + point}
+.param u40 = {r40 + (lockband == 7 ? supply : 0.2n)}
+.param tstop = {u40 + 0.2n}
 
 * supplies; the stand-in logic drivers keep the nominal supply
-vdd vdd 0 pwl(0 {vdd} {r1} {vdd} {r1+0.1n} {vdd+(localband == 0 ? supply_step : 0)} {u1} {vdd+(localband == 0 ? supply_step : 0)} {u1+0.1n} {vdd} {r2} {vdd} {r2+0.1n} {vdd+(localband == 0 ? supply_step : 0)} {u2} {vdd+(localband == 0 ? supply_step : 0)} {u2+0.1n} {vdd} {r3} {vdd} {r3+0.1n} {vdd+(localband == 0 ? supply_step : 0)} {u3} {vdd+(localband == 0 ? supply_step : 0)} {u3+0.1n} {vdd} {r4} {vdd} {r4+0.1n} {vdd+(localband == 0 ? supply_step : 0)} {u4} {vdd+(localband == 0 ? supply_step : 0)} {u4+0.1n} {vdd} {r5} {vdd} {r5+0.1n} {vdd+(localband == 0 ? supply_step : 0)} {u5} {vdd+(localband == 0 ? supply_step : 0)} {u5+0.1n} {vdd} {r6} {vdd} {r6+0.1n} {vdd+(localband == 1 ? supply_step : 0)} {u6} {vdd+(localband == 1 ? supply_step : 0)} {u6+0.1n} {vdd} {r7} {vdd} {r7+0.1n} {vdd+(localband == 1 ? supply_step : 0)} {u7} {vdd+(localband == 1 ? supply_step : 0)} {u7+0.1n} {vdd} {r8} {vdd} {r8+0.1n} {vdd+(localband == 1 ? supply_step : 0)} {u8} {vdd+(localband == 1 ? supply_step : 0)} {u8+0.1n} {vdd} {r9} {vdd} {r9+0.1n} {vdd+(localband == 1 ? supply_step : 0)} {u9} {vdd+(localband == 1 ? supply_step : 0)} {u9+0.1n} {vdd} {r10} {vdd} {r10+0.1n} {vdd+(localband == 1 ? supply_step : 0)} {u10} {vdd+(localband == 1 ? supply_step : 0)} {u10+0.1n} {vdd} {r11} {vdd} {r11+0.1n} {vdd+(localband == 2 ? supply_step : 0)} {u11} {vdd+(localband == 2 ? supply_step : 0)} {u11+0.1n} {vdd} {r12} {vdd} {r12+0.1n} {vdd+(localband == 2 ? supply_step : 0)} {u12} {vdd+(localband == 2 ? supply_step : 0)} {u12+0.1n} {vdd} {r13} {vdd} {r13+0.1n} {vdd+(localband == 2 ? supply_step : 0)} {u13} {vdd+(localband == 2 ? supply_step : 0)} {u13+0.1n} {vdd} {r14} {vdd} {r14+0.1n} {vdd+(localband == 2 ? supply_step : 0)} {u14} {vdd+(localband == 2 ? supply_step : 0)} {u14+0.1n} {vdd} {r15} {vdd} {r15+0.1n} {vdd+(localband == 2 ? supply_step : 0)} {u15} {vdd+(localband == 2 ? supply_step : 0)} {u15+0.1n} {vdd} {r16} {vdd} {r16+0.1n} {vdd+(localband == 3 ? supply_step : 0)} {u16} {vdd+(localband == 3 ? supply_step : 0)} {u16+0.1n} {vdd} {r17} {vdd} {r17+0.1n} {vdd+(localband == 3 ? supply_step : 0)} {u17} {vdd+(localband == 3 ? supply_step : 0)} {u17+0.1n} {vdd} {r18} {vdd} {r18+0.1n} {vdd+(localband == 3 ? supply_step : 0)} {u18} {vdd+(localband == 3 ? supply_step : 0)} {u18+0.1n} {vdd} {r19} {vdd} {r19+0.1n} {vdd+(localband == 3 ? supply_step : 0)} {u19} {vdd+(localband == 3 ? supply_step : 0)} {u19+0.1n} {vdd} {r20} {vdd} {r20+0.1n} {vdd+(localband == 3 ? supply_step : 0)} {u20} {vdd+(localband == 3 ? supply_step : 0)} {u20+0.1n} {vdd})
+vdd vdd 0 pwl(0 {vdd} {r1} {vdd} {r1+0.1n} {vdd+(lockband == 0 ? supply_step : 0)} {u1} {vdd+(lockband == 0 ? supply_step : 0)} {u1+0.1n} {vdd} {r2} {vdd} {r2+0.1n} {vdd+(lockband == 0 ? supply_step : 0)} {u2} {vdd+(lockband == 0 ? supply_step : 0)} {u2+0.1n} {vdd} {r3} {vdd} {r3+0.1n} {vdd+(lockband == 0 ? supply_step : 0)} {u3} {vdd+(lockband == 0 ? supply_step : 0)} {u3+0.1n} {vdd} {r4} {vdd} {r4+0.1n} {vdd+(lockband == 0 ? supply_step : 0)} {u4} {vdd+(lockband == 0 ? supply_step : 0)} {u4+0.1n} {vdd} {r5} {vdd} {r5+0.1n} {vdd+(lockband == 0 ? supply_step : 0)} {u5} {vdd+(lockband == 0 ? supply_step : 0)} {u5+0.1n} {vdd} {r6} {vdd} {r6+0.1n} {vdd+(lockband == 1 ? supply_step : 0)} {u6} {vdd+(lockband == 1 ? supply_step : 0)} {u6+0.1n} {vdd} {r7} {vdd} {r7+0.1n} {vdd+(lockband == 1 ? supply_step : 0)} {u7} {vdd+(lockband == 1 ? supply_step : 0)} {u7+0.1n} {vdd} {r8} {vdd} {r8+0.1n} {vdd+(lockband == 1 ? supply_step : 0)} {u8} {vdd+(lockband == 1 ? supply_step : 0)} {u8+0.1n} {vdd} {r9} {vdd} {r9+0.1n} {vdd+(lockband == 1 ? supply_step : 0)} {u9} {vdd+(lockband == 1 ? supply_step : 0)} {u9+0.1n} {vdd} {r10} {vdd} {r10+0.1n} {vdd+(lockband == 1 ? supply_step : 0)} {u10} {vdd+(lockband == 1 ? supply_step : 0)} {u10+0.1n} {vdd} {r11} {vdd} {r11+0.1n} {vdd+(lockband == 2 ? supply_step : 0)} {u11} {vdd+(lockband == 2 ? supply_step : 0)} {u11+0.1n} {vdd} {r12} {vdd} {r12+0.1n} {vdd+(lockband == 2 ? supply_step : 0)} {u12} {vdd+(lockband == 2 ? supply_step : 0)} {u12+0.1n} {vdd} {r13} {vdd} {r13+0.1n} {vdd+(lockband == 2 ? supply_step : 0)} {u13} {vdd+(lockband == 2 ? supply_step : 0)} {u13+0.1n} {vdd} {r14} {vdd} {r14+0.1n} {vdd+(lockband == 2 ? supply_step : 0)} {u14} {vdd+(lockband == 2 ? supply_step : 0)} {u14+0.1n} {vdd} {r15} {vdd} {r15+0.1n} {vdd+(lockband == 2 ? supply_step : 0)} {u15} {vdd+(lockband == 2 ? supply_step : 0)} {u15+0.1n} {vdd} {r16} {vdd} {r16+0.1n} {vdd+(lockband == 3 ? supply_step : 0)} {u16} {vdd+(lockband == 3 ? supply_step : 0)} {u16+0.1n} {vdd} {r17} {vdd} {r17+0.1n} {vdd+(lockband == 3 ? supply_step : 0)} {u17} {vdd+(lockband == 3 ? supply_step : 0)} {u17+0.1n} {vdd} {r18} {vdd} {r18+0.1n} {vdd+(lockband == 3 ? supply_step : 0)} {u18} {vdd+(lockband == 3 ? supply_step : 0)} {u18+0.1n} {vdd} {r19} {vdd} {r19+0.1n} {vdd+(lockband == 3 ? supply_step : 0)} {u19} {vdd+(lockband == 3 ? supply_step : 0)} {u19+0.1n} {vdd} {r20} {vdd} {r20+0.1n} {vdd+(lockband == 3 ? supply_step : 0)} {u20} {vdd+(lockband == 3 ? supply_step : 0)} {u20+0.1n} {vdd} {r21} {vdd} {r21+0.1n} {vdd+(lockband == 4 ? supply_step : 0)} {u21} {vdd+(lockband == 4 ? supply_step : 0)} {u21+0.1n} {vdd} {r22} {vdd} {r22+0.1n} {vdd+(lockband == 4 ? supply_step : 0)} {u22} {vdd+(lockband == 4 ? supply_step : 0)} {u22+0.1n} {vdd} {r23} {vdd} {r23+0.1n} {vdd+(lockband == 4 ? supply_step : 0)} {u23} {vdd+(lockband == 4 ? supply_step : 0)} {u23+0.1n} {vdd} {r24} {vdd} {r24+0.1n} {vdd+(lockband == 4 ? supply_step : 0)} {u24} {vdd+(lockband == 4 ? supply_step : 0)} {u24+0.1n} {vdd} {r25} {vdd} {r25+0.1n} {vdd+(lockband == 4 ? supply_step : 0)} {u25} {vdd+(lockband == 4 ? supply_step : 0)} {u25+0.1n} {vdd} {r26} {vdd} {r26+0.1n} {vdd+(lockband == 5 ? supply_step : 0)} {u26} {vdd+(lockband == 5 ? supply_step : 0)} {u26+0.1n} {vdd} {r27} {vdd} {r27+0.1n} {vdd+(lockband == 5 ? supply_step : 0)} {u27} {vdd+(lockband == 5 ? supply_step : 0)} {u27+0.1n} {vdd} {r28} {vdd} {r28+0.1n} {vdd+(lockband == 5 ? supply_step : 0)} {u28} {vdd+(lockband == 5 ? supply_step : 0)} {u28+0.1n} {vdd} {r29} {vdd} {r29+0.1n} {vdd+(lockband == 5 ? supply_step : 0)} {u29} {vdd+(lockband == 5 ? supply_step : 0)} {u29+0.1n} {vdd} {r30} {vdd} {r30+0.1n} {vdd+(lockband == 5 ? supply_step : 0)} {u30} {vdd+(lockband == 5 ? supply_step : 0)} {u30+0.1n} {vdd} {r31} {vdd} {r31+0.1n} {vdd+(lockband == 6 ? supply_step : 0)} {u31} {vdd+(lockband == 6 ? supply_step : 0)} {u31+0.1n} {vdd} {r32} {vdd} {r32+0.1n} {vdd+(lockband == 6 ? supply_step : 0)} {u32} {vdd+(lockband == 6 ? supply_step : 0)} {u32+0.1n} {vdd} {r33} {vdd} {r33+0.1n} {vdd+(lockband == 6 ? supply_step : 0)} {u33} {vdd+(lockband == 6 ? supply_step : 0)} {u33+0.1n} {vdd} {r34} {vdd} {r34+0.1n} {vdd+(lockband == 6 ? supply_step : 0)} {u34} {vdd+(lockband == 6 ? supply_step : 0)} {u34+0.1n} {vdd} {r35} {vdd} {r35+0.1n} {vdd+(lockband == 6 ? supply_step : 0)} {u35} {vdd+(lockband == 6 ? supply_step : 0)} {u35+0.1n} {vdd} {r36} {vdd} {r36+0.1n} {vdd+(lockband == 7 ? supply_step : 0)} {u36} {vdd+(lockband == 7 ? supply_step : 0)} {u36+0.1n} {vdd} {r37} {vdd} {r37+0.1n} {vdd+(lockband == 7 ? supply_step : 0)} {u37} {vdd+(lockband == 7 ? supply_step : 0)} {u37+0.1n} {vdd} {r38} {vdd} {r38+0.1n} {vdd+(lockband == 7 ? supply_step : 0)} {u38} {vdd+(lockband == 7 ? supply_step : 0)} {u38+0.1n} {vdd} {r39} {vdd} {r39+0.1n} {vdd+(lockband == 7 ? supply_step : 0)} {u39} {vdd+(lockband == 7 ? supply_step : 0)} {u39+0.1n} {vdd} {r40} {vdd} {r40+0.1n} {vdd+(lockband == 7 ? supply_step : 0)} {u40} {vdd+(lockband == 7 ? supply_step : 0)} {u40+0.1n} {vdd})
 vddl vddl 0 {vdd}
 
 * reference through a 50 ohm source
 vref refsrc 0 pulse(0 {vdd} 0.2n 60p 60p 565p 1.25n)
 rref refsrc ref_in 50
 
-* band switches at u5, u10 and u15
-vsband0 s_band0 0 pwl(0 0 {u5} {0*vdd} {u5+0.1n} {1*vdd} {u10} {1*vdd} {u10+0.1n} {0*vdd} {u15} {0*vdd} {u15+0.1n} {1*vdd})
-vsband1 s_band1 0 pwl(0 0 {u10} {0*vdd} {u10+0.1n} {1*vdd})
-vsband2 s_band2 0 dc {upper*vdd}
+* band switches at u5, u10, .. u35
+vsband0 s_band0 0 pwl(0 0 {u5} {0*vdd} {u5+0.1n} {1*vdd} {u10} {1*vdd} {u10+0.1n} {0*vdd} {u15} {0*vdd} {u15+0.1n} {1*vdd} {u20} {1*vdd} {u20+0.1n} {0*vdd} {u25} {0*vdd} {u25+0.1n} {1*vdd} {u30} {1*vdd} {u30+0.1n} {0*vdd} {u35} {0*vdd} {u35+0.1n} {1*vdd})
+vsband1 s_band1 0 pwl(0 0 {u10} {0*vdd} {u10+0.1n} {1*vdd} {u20} {1*vdd} {u20+0.1n} {0*vdd} {u30} {0*vdd} {u30+0.1n} {1*vdd})
+vsband2 s_band2 0 pwl(0 0 {u20} {0*vdd} {u20+0.1n} {1*vdd})
 vsselon s_sel_on 0 dc {vdd}
 vsseloff s_sel_off 0 dc 0
 vsoff s_off 0 dc 0
@@ -97,8 +133,8 @@ cstrobe strobe 0 100f
 cdiv clk_div8 0 5f
 
 * the loop is open: vc and the filtered copy that feeds rbias are both forced
-vforce xdut.vc 0 pwl(0 0.5 {u1} 0.5 {u1+0.1n} 0.7 {u2} 0.7 {u2+0.1n} 0.9 {u3} 0.9 {u3+0.1n} 1.1 {u4} 1.1 {u4+0.1n} 1.3 {u5} 1.3 {u5+0.1n} 1.3 {u6} 1.3 {u6+0.1n} 1.1 {u7} 1.1 {u7+0.1n} 0.9 {u8} 0.9 {u8+0.1n} 0.7 {u9} 0.7 {u9+0.1n} 0.5 {u10} 0.5 {u10+0.1n} 0.5 {u11} 0.5 {u11+0.1n} 0.7 {u12} 0.7 {u12+0.1n} 0.9 {u13} 0.9 {u13+0.1n} 1.1 {u14} 1.1 {u14+0.1n} 1.3 {u15} 1.3 {u15+0.1n} 1.3 {u16} 1.3 {u16+0.1n} 1.1 {u17} 1.1 {u17+0.1n} 0.9 {u18} 0.9 {u18+0.1n} 0.7 {u19} 0.7 {u19+0.1n} 0.5)
-vforcef xdut.vcf 0 pwl(0 0.5 {u1} 0.5 {u1+0.1n} 0.7 {u2} 0.7 {u2+0.1n} 0.9 {u3} 0.9 {u3+0.1n} 1.1 {u4} 1.1 {u4+0.1n} 1.3 {u5} 1.3 {u5+0.1n} 1.3 {u6} 1.3 {u6+0.1n} 1.1 {u7} 1.1 {u7+0.1n} 0.9 {u8} 0.9 {u8+0.1n} 0.7 {u9} 0.7 {u9+0.1n} 0.5 {u10} 0.5 {u10+0.1n} 0.5 {u11} 0.5 {u11+0.1n} 0.7 {u12} 0.7 {u12+0.1n} 0.9 {u13} 0.9 {u13+0.1n} 1.1 {u14} 1.1 {u14+0.1n} 1.3 {u15} 1.3 {u15+0.1n} 1.3 {u16} 1.3 {u16+0.1n} 1.1 {u17} 1.1 {u17+0.1n} 0.9 {u18} 0.9 {u18+0.1n} 0.7 {u19} 0.7 {u19+0.1n} 0.5)
+vforce xdut.vc 0 pwl(0 0.5 {u1} 0.5 {u1+0.1n} 0.7 {u2} 0.7 {u2+0.1n} 0.9 {u3} 0.9 {u3+0.1n} 1.1 {u4} 1.1 {u4+0.1n} 1.3 {u5} 1.3 {u5+0.1n} 1.3 {u6} 1.3 {u6+0.1n} 1.1 {u7} 1.1 {u7+0.1n} 0.9 {u8} 0.9 {u8+0.1n} 0.7 {u9} 0.7 {u9+0.1n} 0.5 {u10} 0.5 {u10+0.1n} 0.5 {u11} 0.5 {u11+0.1n} 0.7 {u12} 0.7 {u12+0.1n} 0.9 {u13} 0.9 {u13+0.1n} 1.1 {u14} 1.1 {u14+0.1n} 1.3 {u15} 1.3 {u15+0.1n} 1.3 {u16} 1.3 {u16+0.1n} 1.1 {u17} 1.1 {u17+0.1n} 0.9 {u18} 0.9 {u18+0.1n} 0.7 {u19} 0.7 {u19+0.1n} 0.5 {u20} 0.5 {u20+0.1n} 0.5 {u21} 0.5 {u21+0.1n} 0.7 {u22} 0.7 {u22+0.1n} 0.9 {u23} 0.9 {u23+0.1n} 1.1 {u24} 1.1 {u24+0.1n} 1.3 {u25} 1.3 {u25+0.1n} 1.3 {u26} 1.3 {u26+0.1n} 1.1 {u27} 1.1 {u27+0.1n} 0.9 {u28} 0.9 {u28+0.1n} 0.7 {u29} 0.7 {u29+0.1n} 0.5 {u30} 0.5 {u30+0.1n} 0.5 {u31} 0.5 {u31+0.1n} 0.7 {u32} 0.7 {u32+0.1n} 0.9 {u33} 0.9 {u33+0.1n} 1.1 {u34} 1.1 {u34+0.1n} 1.3 {u35} 1.3 {u35+0.1n} 1.3 {u36} 1.3 {u36+0.1n} 1.1 {u37} 1.1 {u37+0.1n} 0.9 {u38} 0.9 {u38+0.1n} 0.7 {u39} 0.7 {u39+0.1n} 0.5)
+vforcef xdut.vcf 0 pwl(0 0.5 {u1} 0.5 {u1+0.1n} 0.7 {u2} 0.7 {u2+0.1n} 0.9 {u3} 0.9 {u3+0.1n} 1.1 {u4} 1.1 {u4+0.1n} 1.3 {u5} 1.3 {u5+0.1n} 1.3 {u6} 1.3 {u6+0.1n} 1.1 {u7} 1.1 {u7+0.1n} 0.9 {u8} 0.9 {u8+0.1n} 0.7 {u9} 0.7 {u9+0.1n} 0.5 {u10} 0.5 {u10+0.1n} 0.5 {u11} 0.5 {u11+0.1n} 0.7 {u12} 0.7 {u12+0.1n} 0.9 {u13} 0.9 {u13+0.1n} 1.1 {u14} 1.1 {u14+0.1n} 1.3 {u15} 1.3 {u15+0.1n} 1.3 {u16} 1.3 {u16+0.1n} 1.1 {u17} 1.1 {u17+0.1n} 0.9 {u18} 0.9 {u18+0.1n} 0.7 {u19} 0.7 {u19+0.1n} 0.5 {u20} 0.5 {u20+0.1n} 0.5 {u21} 0.5 {u21+0.1n} 0.7 {u22} 0.7 {u22+0.1n} 0.9 {u23} 0.9 {u23+0.1n} 1.1 {u24} 1.1 {u24+0.1n} 1.3 {u25} 1.3 {u25+0.1n} 1.3 {u26} 1.3 {u26+0.1n} 1.1 {u27} 1.1 {u27+0.1n} 0.9 {u28} 0.9 {u28+0.1n} 0.7 {u29} 0.7 {u29+0.1n} 0.5 {u30} 0.5 {u30+0.1n} 0.5 {u31} 0.5 {u31+0.1n} 0.7 {u32} 0.7 {u32+0.1n} 0.9 {u33} 0.9 {u33+0.1n} 1.1 {u34} 1.1 {u34+0.1n} 1.3 {u35} 1.3 {u35+0.1n} 1.3 {u36} 1.3 {u36+0.1n} 1.1 {u37} 1.1 {u37+0.1n} 0.9 {u38} 0.9 {u38+0.1n} 0.7 {u39} 0.7 {u39+0.1n} 0.5)
 
 * schedule for the post script
 vfirst first_node 0 dc {first*1e9}
@@ -107,7 +143,6 @@ vpoint point_node 0 dc {point*1e9}
 vsupply supply_node 0 dc {supply*1e9}
 vsupplystep supplystep_node 0 dc {supply_step*1e3}
 vlockband lockband_node 0 dc {lockband*1}
-vupper upper_node 0 dc {upper*1}
 
 .tran 20p {tstop}
 .control
@@ -125,8 +160,6 @@ let supplystep_value = v(supplystep_node)[0]
 echo "supply_step_mv = $&supplystep_value"
 let lockband_value = v(lockband_node)[0]
 echo "lockband = $&lockband_value"
-let upper_value = v(upper_node)[0]
-echo "upper = $&upper_value"
 wrdata delay.txt v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6) v(xdut.tp7) v(xdut.tp8) v(xdut.tp9) v(xdut.tp10) v(xdut.tp11) v(xdut.tp12) v(xdut.tp13) v(xdut.tp14) v(xdut.tp15) v(xdut.xchain.tp16) v(ref_in)
 .endc
 .end

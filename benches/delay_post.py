@@ -2,10 +2,9 @@
 """Figures of the delay-line sweep: stage delay of every band at five control voltages, and the
 supply sensitivity of tap 16 in the band of lock.
 
-The deck runs twice side by side, over bands 0 to 3 and 4 to 7 (benches/delay_run.py). Each run
-snakes through its bands (the first from 0.5 to 1.3 V, the next back down, and so on), so a band
-switch never comes with a step of Vc, and writes the seventeen taps and the reference to
-delay.txt in its own folder. At the end of each point the stage delay is read from one period of tap edges: for
+The deck snakes through the bands (band 0 from 0.5 to 1.3 V, band 1 back down, and so on), so a
+band switch never comes with a step of Vc, and writes the seventeen taps and the reference to
+delay.txt. At the end of each point the stage delay is read from one period of tap edges: for
 every tap k the first rising edge after the launch instant, and the first rising edge of tap k + 1
 after it. The sixteen gaps add up to the delay of the whole line in steady state. The same reading
 two periods earlier says whether the point had settled. In the band of lock every point is
@@ -35,22 +34,19 @@ MAX_GAP = lm.PERIOD / 2          # a tap-to-tap gap over half a period means a m
 IDLE = 0.2e-9                    # the deck's pause after a point outside the band of lock
 
 
-def schedule(first, switch, point, supply, lock_band, first_band=0, count=BANDS):
-    """Every point of a run over bands first_band to first_band + count - 1, in run order, as
-    (band, vc, end of the point, end of its supply step); outside the band of lock the supply step
-    is the deck's short idle segment."""
+def schedule(first, switch, point, supply, lock_band):
+    """Every point in run order as (band, vc, end of the point, end of its supply step); outside
+    the band of lock the supply step is the deck's short idle segment."""
     if min(first, switch, point, supply) <= 0:
         raise lm.MeasureError("segment lengths must be positive")
     if lock_band not in range(BANDS):
         raise lm.MeasureError(f"band of lock {lock_band} is not a band")
-    if first_band % 2 or count < 1 or first_band < 0 or first_band + count > BANDS:
-        raise lm.MeasureError(f"bands {first_band} to {first_band + count - 1} are not a run")
     points = []
     now = 0.0
-    for band in range(first_band, first_band + count):
+    for band in range(BANDS):
         order = POINTS if band % 2 == 0 else tuple(reversed(POINTS))
         for index, vc in enumerate(order):
-            now += point if index else (first if band == first_band else switch)
+            now += point if index else (first if band == 0 else switch)
             read = now
             now += supply if band == lock_band else IDLE
             points.append((band, vc, read, now))
@@ -203,45 +199,24 @@ def lock_figures(table, sensitivity, lock_band):
     }
 
 
-HALF = BANDS // 2
-
-
-def read_half(folder, vdd):
-    """Schedule, tap edges and reference edges of one half of the sweep, from its run folder."""
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     with open(os.path.join(folder, "run.log")) as handle:
         log_text = handle.read()
     lock_band = lm.logged(log_text, "lockband")
-    upper = lm.logged(log_text, "upper")
-    if lock_band != round(lock_band) or upper not in (0, 1):
-        raise lm.MeasureError(f"band of lock {lock_band} or half {upper} is not a whole number")
+    if lock_band != round(lock_band):
+        raise lm.MeasureError(f"band of lock {lock_band} is not a whole number")
     points = schedule(*(lm.logged(log_text, f"{name}_ns") * 1e-9
-                        for name in ("first", "switch", "point", "supply")), int(lock_band),
-                      first_band=int(upper) * HALF, count=HALF)
+                        for name in ("first", "switch", "point", "supply")), int(lock_band))
     step_mv = lm.logged(log_text, "supply_step_mv")
 
     time, vectors = lm.read_wrdata(os.path.join(folder, "delay.txt"), NAMES)
     tap_edges = [lm.edges(time, vectors[f"tap{k}"], vdd / 2, spacing=300e-12) for k in range(TAPS)]
     ref_edges = lm.edges(time, vectors["ref"], vdd / 2, spacing=300e-12)
     if time[-1] < points[-1][3] - 1e-12:
-        raise lm.MeasureError(f"the run in {folder} ends at {time[-1] * 1e9:.1f} ns, "
-                              "before its last point")
-    return int(lock_band), int(upper), step_mv, points, tap_edges, ref_edges
-
-
-def report(folders, vdd):
-    """Prints every point and the figures of the two halves together."""
-    halves = [read_half(folder, vdd) for folder in folders]
-    if sorted(half[1] for half in halves) != [0, 1] or len({half[0] for half in halves}) != 1:
-        raise lm.MeasureError("the runs are not the two halves of one sweep")
-    lock_band = halves[0][0]
-
-    table, failed, sensitivity = {}, {}, None
-    for _, upper, step_mv, points, tap_edges, ref_edges in halves:
-        read, lost = read_points(tap_edges, points)
-        table.update(read)
-        failed.update(lost)
-        if upper == lock_band // HALF and not lost:
-            sensitivity = supply_sensitivity(tap_edges, ref_edges, points, lock_band, step_mv)
+        raise lm.MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the last point")
+    table, failed = read_points(tap_edges, points)
 
     for band in range(BANDS):
         row = ", ".join(f"vc {vc} V {table[band, vc][0] * 1e12:.1f} ps" if (band, vc) in table
@@ -250,20 +225,15 @@ def report(folders, vdd):
     if failed:
         for (band, vc), problem in sorted(failed.items()):
             print(f"band {band} at vc {vc} V: {problem}")
-        raise lm.MeasureError(f"{len(failed)} of {BANDS * len(POINTS)} points could not be read; "
+        raise lm.MeasureError(f"{len(failed)} of {len(points)} points could not be read; "
                               f"the first: {next(iter(failed.values()))}")
+    sensitivity = supply_sensitivity(tap_edges, ref_edges, points, int(lock_band), step_mv)
     for vc in sorted(sensitivity):
         print(f"supply at vc {vc} V: {sensitivity[vc] * 1e12:.4f} ps/mV")
     found = figures(table)
-    found.update(lock_figures(table, sensitivity, lock_band))
+    found.update(lock_figures(table, sensitivity, int(lock_band)))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    report([os.path.join(folder, "lower"), os.path.join(folder, "upper")], vdd)
 
 
 if __name__ == "__main__":

@@ -46,25 +46,6 @@ def test_schedule_snakes_and_steps_the_supply_in_the_band_of_lock():
         dp.schedule(16e-9, 12e-9, 6e-9, 5e-9, 8)
 
 
-def test_upper_half_starts_at_band_4_and_keeps_the_snake():
-    points = dp.schedule(16e-9, 12e-9, 6e-9, 5e-9, 7, first_band=4, count=4)
-    assert len(points) == 20
-    assert points[0][:3] == (4, 0.5, pytest.approx(16e-9))
-    assert points[5][:2] == (5, 1.3)
-    assert points[-1][:2] == (7, 0.5)
-    # only band 7 steps the supply
-    assert points[14][3] - points[14][2] == pytest.approx(dp.IDLE)
-    assert points[15][3] - points[15][2] == pytest.approx(5e-9)
-    total = 16e-9 + 3 * 12e-9 + 16 * 6e-9 + 5 * 5e-9 + 15 * dp.IDLE
-    assert points[-1][3] == pytest.approx(total)
-    # the lower half of the same sweep has no supply step at all
-    lower = dp.schedule(16e-9, 12e-9, 6e-9, 5e-9, 7, first_band=0, count=4)
-    assert all(stepped - end == pytest.approx(dp.IDLE) for _, _, end, stepped in lower)
-    for first_band, count in ((1, 4), (4, 5), (-2, 4)):
-        with pytest.raises(lm.MeasureError):
-            dp.schedule(16e-9, 12e-9, 6e-9, 5e-9, 7, first_band=first_band, count=count)
-
-
 def test_stage_delay_of_an_even_ladder():
     stage, skew = dp.stage_and_skew(ladder(234e-12), 5e-9)
     assert stage == pytest.approx(234e-12, abs=0.01e-12)
@@ -210,9 +191,7 @@ def test_lock_point_and_supply_interpolation():
 
 
 def write_run(folder, taps_of_time, stop, segments, lock_band, step_mv=20.0, vdd=1.8,
-              ref_delay=0.2e-9, upper=0):
-    folder = os.path.join(folder, ("lower", "upper")[upper])
-    os.makedirs(folder, exist_ok=True)
+              ref_delay=0.2e-9):
     time = np.arange(0.0, stop, 5e-12)
     columns = []
     for k in range(dp.TAPS):
@@ -223,31 +202,7 @@ def write_run(folder, taps_of_time, stop, segments, lock_band, step_mv=20.0, vdd
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(f"first_ns = {first * 1e9}\nswitch_ns = {switch * 1e9}\n"
                      f"point_ns = {point * 1e9}\nsupply_ns = {supply * 1e9}\n"
-                     f"supply_step_mv = {step_mv}\nlockband = {lock_band}\nupper = {upper}\n")
-
-
-def half_points(lock_band, upper):
-    return dp.schedule(*SEGMENTS, lock_band, first_band=4 * upper, count=4)
-
-
-def write_sweep(folder, stage_of_point, lock_band, step_stage=0.0):
-    """Both halves, each point holding its own stage delay and each supply step adding
-    step_stage a stage."""
-    for upper in (0, 1):
-        points = half_points(lock_band, upper)
-
-        def stage_at(time, points=points):
-            stage = np.full_like(time, 200e-12)
-            start = 0.0
-            for band, vc, end, stepped in points:
-                stage[(time > start) & (time <= end)] = stage_of_point(band, vc)
-                stage[(time > end) & (time <= stepped)] = stage_of_point(band, vc) + (
-                    step_stage if band == lock_band else 0.0)
-                start = stepped
-            return stage
-
-        write_run(folder, lambda time, k, stage_at=stage_at: square(time, 0.5e-9 + k * stage_at(time)),
-                  points[-1][3] + 0.2e-9, SEGMENTS, lock_band, upper=upper)
+                     f"supply_step_mv = {step_mv}\nlockband = {lock_band}\n")
 
 
 def square(time, delay, vdd=1.8, rise=40e-12):
@@ -271,10 +226,23 @@ SEGMENTS = (5e-9, 5e-9, 5e-9, 5e-9)
 
 
 def test_post_script_on_a_written_run(tmp_path):
-    # each point holds 200 + 10 b + 10 (vc index) ps; the supply steps of band 2 add 1 ps a stage
     lock_band = 2
-    write_sweep(tmp_path, lambda band, vc: (200 + 10 * band + 10 * dp.POINTS.index(vc)) * 1e-12,
-                lock_band, step_stage=1e-12)
+    points = dp.schedule(*SEGMENTS, lock_band)
+
+    def stage_at(time):
+        # each point holds 200 + 10 b + 10 (vc index) ps; the supply steps of band 2 add 1 ps a stage
+        stage = np.full_like(time, 200e-12)
+        start = 0.0
+        for band, vc, end, stepped in points:
+            stage[(time > start) & (time <= end)] = (200 + 10 * band
+                                                     + 10 * dp.POINTS.index(vc)) * 1e-12
+            stage[(time > end) & (time <= stepped)] = (201 + 10 * band
+                                                       + 10 * dp.POINTS.index(vc)) * 1e-12
+            start = stepped
+        return stage
+
+    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * stage_at(time)),
+              points[-1][3] + 0.2e-9, SEGMENTS, lock_band)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     out = figures_of(done)
@@ -292,45 +260,13 @@ def test_post_script_on_a_written_run(tmp_path):
     assert float(out["settle_diff_ps"]) < 0.5
 
 
-def test_post_script_reads_the_bands_of_the_upper_half(tmp_path):
-    # bands get faster upwards, and the upper half 20 ps more so; band 7 locks
-    lock_band = 7
-    write_sweep(tmp_path, lambda band, vc: (300 - 10 * band - (20 if band >= 4 else 0)
-                                            + 10 * dp.POINTS.index(vc)) * 1e-12,
-                lock_band, step_stage=-1e-12)
-    done = run_post(tmp_path)
-    assert done.returncode == 0, done.stderr
-    out = figures_of(done)
-    rows = dict(line.split(": ", 1) for line in done.stdout.splitlines() if line.startswith("band "))
-    assert rows["band 4"].startswith("vc 1.3 V 280.0 ps")
-    assert rows["band 3"].endswith("vc 0.5 V 270.0 ps")
-    # band 3 ends at 310 ps and band 4 starts at 240 ps; the other pairs overlap by 50 ps
-    assert float(out["band_overlap_ps"]) == pytest.approx(50, abs=0.5)
-    assert float(out["preset_ratio_max"]) == pytest.approx(290 / 260, abs=1e-3)
-    assert float(out["lock_band"]) == lock_band
-    assert float(out["supply_signed_ps_per_mv"]) == pytest.approx(-0.8, abs=0.02)
-
-
-def test_post_script_fails_without_both_halves(tmp_path):
-    write_sweep(tmp_path, lambda band, vc: 234e-12 + (vc - 0.9) * 40e-12, 3)
-    os.rename(tmp_path / "upper", tmp_path / "other")
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "run.log" in done.stderr
-    # two lower halves are not a sweep
-    os.rename(tmp_path / "other", tmp_path / "upper")
-    text = open(tmp_path / "upper" / "run.log").read().replace("upper = 1", "upper = 0")
-    with open(tmp_path / "upper" / "run.log", "w") as handle:
-        handle.write(text)
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-
-
 def test_post_script_fails_on_missing_and_garbled_input(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0
-    write_sweep(tmp_path, lambda band, vc: 234e-12 + (vc - 0.9) * 40e-12, 3)
-    with open(tmp_path / "lower" / "delay.txt", "a") as handle:
+    points = dp.schedule(*SEGMENTS, 3)
+    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 234e-12),
+              points[-1][3] + 0.2e-9, SEGMENTS, 3)
+    with open(tmp_path / "delay.txt", "a") as handle:
         handle.write("1.0 garbled\n")
     done = run_post(tmp_path)
     assert done.returncode != 0
@@ -338,9 +274,11 @@ def test_post_script_fails_on_missing_and_garbled_input(tmp_path):
 
 
 def test_post_script_fails_without_a_schedule_line(tmp_path):
-    write_sweep(tmp_path, lambda band, vc: 234e-12 + (vc - 0.9) * 40e-12, 3)
-    text = open(tmp_path / "upper" / "run.log").read().replace("supply_ns", "supply")
-    with open(tmp_path / "upper" / "run.log", "w") as handle:
+    points = dp.schedule(*SEGMENTS, 3)
+    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 234e-12),
+              points[-1][3] + 0.2e-9, SEGMENTS, 3)
+    text = open(tmp_path / "run.log").read().replace("supply_ns", "supply")
+    with open(tmp_path / "run.log", "w") as handle:
         handle.write(text)
     done = run_post(tmp_path)
     assert done.returncode != 0
@@ -348,17 +286,17 @@ def test_post_script_fails_without_a_schedule_line(tmp_path):
 
 
 def test_post_script_fails_on_a_short_run(tmp_path):
-    write_sweep(tmp_path, lambda band, vc: 234e-12 + (vc - 0.9) * 40e-12, 3)
-    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 234e-12), 40e-9, SEGMENTS, 3,
-              upper=1)
+    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 234e-12), 40e-9, SEGMENTS, 3)
     done = run_post(tmp_path)
     assert done.returncode != 0
-    assert "before its last point" in done.stderr
+    assert "before the last point" in done.stderr
 
 
 def test_post_script_fails_where_the_band_of_lock_misses_the_target(tmp_path):
     # every point reads 200 ps, so band 3 never reaches 234.375 ps
-    write_sweep(tmp_path, lambda band, vc: 200e-12, 3)
+    points = dp.schedule(*SEGMENTS, 3)
+    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 200e-12),
+              points[-1][3] + 0.2e-9, SEGMENTS, 3)
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "does not reach" in done.stderr

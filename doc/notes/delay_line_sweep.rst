@@ -144,19 +144,20 @@ corner that was planned. The sweep is 375 ns at every corner. Splitting it into 
 of four bands each, each started from an operating point at its first band, would halve the wall
 time but not the CPU time.
 
-Two runs side by side
----------------------
+Two runs side by side ran out of memory
+---------------------------------------
 
-The bench is now a command, ``benches/delay_run.py``, that runs ``benches/delay_line.sp`` twice at
-the same time, over bands 0 to 3 and over bands 4 to 7 (``.param upper``), each in its own folder
-with one ngspice thread, and reads both halves together. Each half starts from an operating point
-in its first band and waits the 16 ns of the first point, so the sweep costs 16 ns more than one
-run, but its wall time is that of the longer half. The upper half holds the band of lock at every
-corner and its supply steps.
+What was seen: with the sweep split into two ngspice runs of four bands each, started side by side
+by one command bench, ``signoff sim`` of ``delay_line`` at tt alone gave the same figures as one run
+(35.8 ps of target margin, 56.0 ps of overlap, 6.3 ps of clearance, 1.072 for the preset ratio,
+3.13 ps/mV at tap 16) in 20.4 and 23.7 minutes for the two halves. In the clean-clone ``.ci/run``
+at e82f48d the kernel then killed four ngspice runs for want of memory about 25 minutes in, among
+them all three ``loop`` runs, and the run was stopped.
 
-``signoff sim`` of ``delay_line`` at tt with the two halves (schematic, the machine loaded to about
-9 processes on 8 cores) took 20.4 and 23.7 minutes for the lower and upper half and read 35.8 ps of
-target margin, 56.0 ps of band overlap, 6.3 ps of harmonic clearance, 1.072 for the adjacent preset
-ratio and 3.13 ps/mV at tap 16 (3.09 in one run). The band of lock is now the first band of its run,
-so it starts from an operating point instead of a band switch, and its tap skew at the point
-nearest lock reads 1.9 ps instead of 1.6 ps.
+Cause: every run of the whole DLL holds about 2.5 GB from the start, in reading the kit's models
+and expanding the circuit (2.47 GB at most for a 3 ns run that keeps only the 25 vectors the post
+script reads, so the stored waveforms are not the cause). signoff runs eight benches at a time on
+eight cores, and the three second halves made eleven such runs, about 27 GB on a machine of 24 GB.
+
+Fix: the bench is one run again. Its wall time stays the longest of the CI (58.8 minutes at
+ff_cold in the signoff run at 729d624), which keeps the whole run over 60 minutes.

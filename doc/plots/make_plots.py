@@ -29,12 +29,12 @@ def simulate(bench):
 
 
 def tuning_curves(folder):
-    # the band lines are printed by benches/delay_post.py, through the bench's command
-    with open(os.path.join(folder, "command.log")) as handle:
+    # the band lines are printed by benches/delay_post.py
+    with open(os.path.join(folder, "post.log")) as handle:
         text = handle.read()
     rows = re.findall(r"^band (\d): ((?:vc [0-9.]+ V [-0-9.eE+]+ ps,? ?)+)$", text, re.MULTILINE)
     if len(rows) != 8:
-        raise SystemExit(f"delay_line command.log holds {len(rows)} band lines, not 8")
+        raise SystemExit(f"delay_line post.log holds {len(rows)} band lines, not 8")
     figure, axes = plt.subplots(figsize=(6, 4))
     for band, points in rows:
         pairs = re.findall(r"vc ([0-9.]+) V ([-0-9.eE+]+) ps", points)
