@@ -71,8 +71,9 @@ met.
      - ``lor`` turns the pump and the preset off inside ``wiltap_cp`` and clears the lock flag.
        Preset and code 0 belong to ``rst_n`` alone.
      - ``lor`` at -40 and 125 °C, locked away from 0.9 V. ``logic``: preset off while ``lor``.
-     - built (pump and preset gating, the logic's lor flop); lor met at tt at -40 and 125 °C and at
-       ss_hot at 125 °C, no figure at ss_hot -40 °C and ff_cold (pending lor rows); logic cases
+     - built (pump and preset gating, the logic's lor flop); lor met at tt at -40 and 125 °C, at
+       ss_hot at 125 °C and at ff_cold at -40 °C, no figure at ss_hot -40 °C and ff_cold 125 °C,
+       where no band reaches the target (pending lor rows, chain_reach_temperature); logic cases
        lor_relock_through_step3 and lor_search_relock_through_step2 pass
    * - R7
      - After the last reference edge, tap 16 delivers three unpartnered edges and the pump runs
@@ -80,7 +81,7 @@ met.
      - serious
      - The PFD also resets when UP or DN has been high for about T/2. R2·C2 is at most 2 ns.
      - ``pfd_arming`` prints the timeout. ``lor`` prints the Vc change before the pump is off.
-     - built; lor prints the Vc change before the pump is off, 58 to 128 mV (F9)
+     - built; lor prints the Vc change before the pump is off, 61 to 131 mV (F9)
    * - R8
      - Tap 11 clocked all sense flops, so its extra 40 to 80 fF made phase 1 tens of ps late and
        bent the strobe spacing to 54 and 24 ps.
@@ -113,9 +114,11 @@ met.
      - Loop gain g at least 0.03 at every corner and band. The strobe bench changes a leg every
        two periods.
      - ``loop`` run time at tt, recorded in the README.
-     - open: the loop bench took over 30 minutes a corner in the signoff run at 729d624
-       (loop_runtime); the model puts g at 0.079 to 0.100 at tt, 0.050 to 0.054 at ss_hot and 0.129
-       to 0.142 at ff_cold, over the 0.1 budget at ff_cold (loop_gain, loop_gain_headroom)
+     - open: the loop bench took over 30 minutes a corner in the signoff run at 729d624, and the
+       deck with the logic through d_cosim (loop_logic) about an hour (loop_runtime); the model puts
+       g at 0.079 to 0.100 at tt, 0.050 to 0.054 at ss_hot and 0.129 to 0.142 at ff_cold, over the
+       0.1 budget at ff_cold (loop_gain, loop_gain_headroom); three attempts at the fast corner's
+       control gain are in doc/notes/fast_corner_gain.rst
    * - R12
      - Make-before-break steps one logic cycle apart could put a drop and the next add in one strobe
        cycle, 497 ps.
@@ -172,8 +175,9 @@ the key under which it stands in ``signoff/pending``.
      - The band moves by the signature: short moves up, long moves down; the flags decide only
        when the signature reads on target.
      - ``model``: rejected starts from wrong preset delays toward 2T and 4T.
-     - built in the logic (logic cases toward_2t and toward_4t pass); the model case fails at every
-       corner, harmonic_direction_fails
+     - built in the logic (logic cases toward_2t and toward_4t pass); the model case passes at tt
+       with the fitted preset and fails at ss_hot and ff_cold, where one drift lies past the
+       corner's own temperature end (harmonic_direction_fails, doc/notes/model.rst)
    * - S4
      - cal_fail counts rejections since reset, so drift that forces a band change now and then
        raises it on a working part at the fourth change.
@@ -281,7 +285,8 @@ in ``signoff/pending``.
      - moderate
      - The ``lor`` bench prints the kick.
      - ``lor``.
-     - lor prints the kick: 58 to 128 mV at the corners with a figure (signoff run at 729d624)
+     - lor prints the kick: 61 to 131 mV at the four corner and temperature points with a figure
+       (signoff run at 9e3044b)
    * - F10
      - After a long stop the first tap pulses are 400 to 500 ps and pass an open strobe gate.
      - moderate
@@ -296,8 +301,9 @@ in ``signoff/pending``.
      - Record each bench's CPU minutes at each corner; keep the whole run under 60 minutes on
        eight cores.
      - README table of run times.
-     - open: the README records each bench's minutes; the signoff run at 729d624 took more than 60
-       minutes on eight cores (ci_runtime)
+     - open: the README records each bench's minutes; the signoff run at 9e3044b took 66.4
+       minutes on eight cores; the sweep split into two runs side by side ran the CI out of memory
+       and was undone (ci_runtime, doc/notes/delay_line_sweep.rst)
    * - F12
      - The tail current and vbp follow vdd, about 2 ps per mV of supply at tap 16 at tt, over the
        1.5 ps/mV that the supply-jitter budget allows.
@@ -306,4 +312,5 @@ in ``signoff/pending``.
        locked band at every corner.
      - ``delay_line`` prints ps/mV at tap 16; ``psij``.
      - unmet: 3.09, 3.24 and 2.18 ps/mV at tt, ss_hot and ff_cold (delay_line, signoff run at
-       729d624), review_supply_rejection
+       729d624); cause found in the bias core's mirror gate, five attempts recorded, the best at
+       2.09 ps/mV at tt (doc/notes/supply_sensitivity.rst, review_supply_rejection)

@@ -28,8 +28,8 @@ kit's corner spread, so the control voltage only trims within a band.
 
 Every figure below comes from the schematic (no block is drawn yet) or from the real-number model
 fitted at the corner, and was read from the `signoff run signoff/wiltap.toml` of `.ci/run` on a
-clean clone at commit 729d624; the plots in `doc/plots/` were made from the same run with `make plots
-RUNS=...`. Rows that are not met, and every part not built yet, stand in
+clean clone at commit 9e3044b; the plots in `doc/plots/` were made from the run at 729d624 with `make plots
+RUNS=...`, whose tuning and lock figures were the same. Rows that are not met, and every part not built yet, stand in
 `signoff/pending`. Rows marked "own" are the project's rows from the design reviews; the others
 are the specification's.
 
@@ -40,23 +40,23 @@ are the specification's.
 | static phase error | schematic | 30 ps | 6.1 ps | 2.2 ps | 3.4 ps | met |
 | phase error target (own, F4) | schematic | 10 ps | 6.1 ps | 2.2 ps | 3.4 ps | met |
 | power at tt | schematic | 15 mW | 14.4 mW | (15.0) | (15.5) | met |
-| model agreement | model and schematic | 20 % | 2.5 % | 1.7 % | 35 % | pending |
+| model agreement | model and schematic | 20 % | 2.9 % | 1.7 % | 35 % | pending |
 | stage delay reach | schematic | 0 ps | 35.8 ps | 20.3 ps | 34.0 ps | met |
 | reach margin (own, F1) | schematic | 15 ps | 35.8 ps | 20.3 ps | 34.0 ps | met |
 | band overlap | schematic | 0 ps | 56.0 ps | 21.1 ps | 72.2 ps | met |
 | harmonic clearance | schematic | 0 ps | 6.4 ps | 36.4 ps | -13.9 ps | pending |
 | adjacent preset ratio (own, R3) | schematic | 1.15 | 1.072 | 1.074 | 1.072 | met |
-| supply sensitivity at tap 16 (own, F12) | schematic | 1.5 ps/mV | 3.09 | 3.24 | 2.18 | pending |
+| supply sensitivity at tap 16 (own, F12) | schematic | 1.5 ps/mV | 3.09 | 3.24 | 2.15 | pending |
 | PFD pairing, early start (own, R5) | schematic | 278 ps | 625 ps | 525 ps | 625 ps | met |
 | PFD pairing, late start (own, R5) | schematic | 250 ps | 625 ps | 625 ps | 550 ps | met |
-| loss of reference: pump off, -40 / 125 °C | schematic | 20 ns | 8.55 / 8.79 ns | none / 10.93 ns | none / none | pending |
-| loss of reference: lock fall, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.62 / 7.90 ns | none / 9.79 ns | none / none | pending |
-| loss of reference: droop, -40 / 125 °C | schematic | 30 mV | 2.59 / 1.20 mV | none / 0.77 mV | none / none | pending |
+| loss of reference: pump off, -40 / 125 °C | schematic | 20 ns | 8.54 / 8.76 ns | none / 10.65 ns | 6.61 ns / none | pending |
+| loss of reference: lock fall, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.62 / 7.88 ns | none / 9.55 ns | 5.82 ns / none | pending |
+| loss of reference: droop, -40 / 125 °C | schematic | 30 mV | 2.64 / 1.23 mV | none / 0.74 mV | 1.65 mV / none | pending |
 | lock time | model with the logic | 3000 ns | 657 ns | 587 ns | 727 ns | met |
 | rejected starts in the lock-time run | model with the logic | 1 | 0 | 0 | 0 | pending |
 | model assertions | model with the logic | 0 | 0 | 0 | 0 | met |
 | reference return, S1 (own) | model with the logic | 0 failures | 0 | 0 | 0 | met |
-| drifted starts toward 2T and 4T, S3 (own) | model with the logic | 0 failures | 2 | 1 | 1 | pending |
+| drifted starts toward 2T and 4T, S3 (own) | model with the logic | 0 failures | 0 | 1 | 1 | pending |
 | lowest loop gain (own, R11) | model | 0.03 | 0.079 | 0.050 | 0.129 | met |
 | gain headroom under half the stable limit (own, R11) | model | 0 | 0.023 | 0.062 | -0.014 | pending |
 | logic bench failures | logic in Icarus | 0 | 0 | | | met |
@@ -72,25 +72,46 @@ are the specification's.
 | tap converter duty error, ten samples at tt (own, F8) | schematic | 15 ps | worst 166.7 ps | | | pending |
 
 Power is a row at tt only; the figures in parentheses are printed by the same bench at the other
-corners. At ss_hot -40 °C the lor bench's start in band 0 at 0.60 V loses tap edges, and at
-ff_cold tap 16 lies outside the lock window when the reference stops, so those runs give no
-figure (`doc/notes/wiltap_lor.rst`). The model settles 35 % faster than the transistors after the
-reference step at ff_cold, where the loop gain is highest and the transistors ring; the loop
-gain there (0.129 to 0.142 in the model) is over the 0.1 of the plan's budget. The lock-time run
-holds no rejected start, because a reference edge missing during acquisition is absorbed by the
-PFD's timeout (`doc/notes/model.rst`). The tap converters' duty error over mismatch is 70 ps rms
-against the 15 ps budget (`doc/notes/wiltap_d2s.rst`).
+corners. The lor bench gives no figure at ss_hot -40 °C and at ff_cold 125 °C, because no band
+reaches 234.375 ps there: at ss and -40 °C the fastest band reads about 252 ps a stage at 1.2 V,
+and at ff and 125 °C the slowest reads 126 to 136 ps, under 2T/16. The bias's temperature share,
+which makes the corner spread at the corners' own temperatures small enough for the bands, moves
+a band too far across temperature at a fixed process (`doc/notes/wiltap_lor.rst`, pending row
+chain_reach_temperature). Turning the pump on pulls Vc down by 35 to 70 mV, because the source-side
+enables of `wiltap_cp` kick the pump's bias nodes; the cause and a fix that removes it in a
+pump-only deck are in `doc/notes/pump_enable_kick.rst`, and the lor bench gives the loop 28 periods
+to recover before the reference stops.
+
+The model now fits the preset divider from its own deck (1.38 kohm at tt, not the 6.75 kohm that
+had been set by hand) and reads the PFD's reset width from a deck with equal loads on both inputs.
+With the fitted preset the drifted starts of the S3 case end locked at 3T at tt; at ss_hot and
+ff_cold one of the two drifts lies past the corner's own end of the temperature range and fails
+(`doc/notes/model.rst`). The lock-time run still holds no rejected start: a missing reference edge
+is absorbed by the PFD's timeout and spoils one signature read at most, and five stimuli were tried.
+
+At ff_cold the control share of the bias has too much gain: a band spans about 1.6:1 over Vc, so
+the harmonic clearance fails, the loop gain reaches 0.142 against half of its stable limit, the
+transistors ring where the model does not, and the search starts the loop about 440 ps early. Three
+attempts at the control share are recorded in `doc/notes/fast_corner_gain.rst`; the third meets the
+clearance and the gain in development runs but has not yet run in the loop and lor benches and is
+not in the cell. The delay line follows the supply by 2.2 to 3.2 ps/mV at tap 16, mostly because
+the bias core's mirror gate lags a fast supply step; five attempts are recorded in
+`doc/notes/supply_sensitivity.rst`, the best at 2.09 ps/mV, still over 1.5. The tap converters' duty
+error over mismatch is 70 ps rms against the 15 ps budget (`doc/notes/wiltap_d2s.rst`).
 
 The loop bench starts from the preset in the band that the search leaves at each corner (band 4
-at tt and ss_hot, band 7 at ff_cold), with the logic's outputs driven through kit buffers in the
-start-up order. It settles at Vc = 0.79, 0.84 and 0.70 V. The logic runs inside the transistor
-deck through d_cosim in the `lor` bench only (`doc/notes/cosim.rst`).
+at tt and ss_hot, band 7 at ff_cold), with the logic's outputs driven from sources through kit
+buffers in the start-up order. The same loop with `wiltap_ctrl` through d_cosim, started by the
+band override, is the bench `loop_logic` (`benches/loop_logic.sp`): the logic releases the preset,
+arms the PFD, turns the pump on and sets its lock flag in the run, and `locked` needs that flag. It
+locked at ss_hot in a development run (lock flag at 173.6 ns, 2.55 ps), but it takes about an hour
+of CPU a corner, so it has no row yet and runs by hand (`doc/notes/cosim.rst`). The `lor` bench
+runs the logic through d_cosim from a deposited locked state.
 
-The chain's bias now takes its fixed share of the tail current from a self-biased core and adds a
+The chain's bias takes its fixed share of the tail current from a self-biased core and adds a
 share that grows with temperature, so one band moves less between ff_cold and ss_hot, and every
 band propagates at every point from 0.5 to 1.3 V at every corner (`doc/notes/wiltap_rbias.rst`).
-The delay line still follows the supply by 2.2 to 3.2 ps/mV at tap 16, mostly in the delay cell
-itself. The old disagreement between sweep and loop came from the sweep (`doc/notes/sweep_against_loop.rst`).
+The old disagreement between sweep and loop came from the sweep (`doc/notes/sweep_against_loop.rst`).
 The static phase error came down from 12.6 to 18.4 ps once tap 16's buffer carried the same load
 as tap 0's and the pump was matched over Vc (`doc/notes/static_phase_error.rst`).
 
@@ -102,27 +123,32 @@ minutes.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `delay_line` | 41.8 | 38.6 | 58.8 |
-| `loop` (block fits, then the transistor deck) | 32.9 | 31.1 | 40.0 |
-| `lor` at -40 / 125 °C | 12.6 / 10.2 | 9.0 / 10.3 | 15.1 / 11.8 |
-| `model` | 5.4 | 3.6 | 5.4 |
-| `pfd_arming` | 3.9 | 4.0 | 4.0 |
-| `sbuf_gate` | 1.4 | 1.5 | 1.6 |
-| `vcmon_trip` | 0.6 | 0.3 | 0.7 |
+| `delay_line` | 39.3 | 36.5 | 54.7 |
+| `loop` (block fits, then the transistor deck) | 28.5 | 27.4 | 37.6 |
+| `lor` at -40 / 125 °C | 16.0 / 12.8 | 10.6 / 11.9 | 19.4 / 15.4 |
+| `model` | 6.1 | 4.9 | 6.1 |
+| `pfd_arming` | 4.0 | 4.1 | 4.3 |
+| `sbuf_gate` | 1.7 | 1.6 | 1.7 |
+| `vcmon_trip` | 0.5 | 0.3 | 0.6 |
 | `d2s_duty` | 0.3 | 0.3 | 0.3 |
-| `d2s_duty`, ten samples at tt | 3.1 in all | | |
-| `logic`, `logic_reset` (no corners) | 2.5 | | |
-| fault `circuit_model_lor_resistor` (`model` again) | 7.0 | 5.4 | 6.6 |
-| fault `vcmon_high_tap_one_unit_up` (`vcmon_trip` again) | 0.6 | 0.3 | 0.8 |
-| fault `logic_harmonic_direction` (`logic` again) | 3.5 | | |
+| `d2s_duty`, ten samples at tt | 3.3 in all | | |
+| `logic`, `logic_reset` (no corners) | 3.2 | | |
+| fault `circuit_model_lor_resistor` (`model` again) | 6.0 | 5.0 | 6.1 |
+| fault `vcmon_high_tap_one_unit_up` (`vcmon_trip` again) | 0.7 | 0.4 | 0.8 |
+| fault `logic_harmonic_direction` (`logic` again) | 4.0 | | |
 
-The whole `.ci/run` took 71.5 minutes, and its runs about 375 CPU-minutes in all (351 for the
-rows, 24 for the three faults), so it is over the 60 minutes on eight cores that design review F11
-sets, though inside CI's 120. The delay-line sweep at ff_cold (58.8 minutes, 40 points and the
-supply steps of the band of lock) sets the length, and the loop bench is over its 30 minutes a
-corner at every corner. Both stand in `signoff/pending` (rows `ci_runtime` and `loop_runtime`).
-The bench `pump_offset` (the pump's zero-charge timing over Vc) has no row and is not run in CI; it
-runs with `signoff sim signoff/wiltap.toml pump_offset`.
+The whole `.ci/run` at 9e3044b took 66.4 minutes (54.7 for the rows, 11.1 for the three faults),
+and its runs about 376 CPU-minutes in all (353 for the rows, 23 for the faults), so it is over the
+60 minutes on eight cores that design review F11 sets, though inside CI's 120. The delay-line
+sweep at ff_cold (54.7 minutes, 40 points and the supply steps of the band of lock) sets the
+length. Split into two runs side by side it read the same figures, but eleven runs of the whole
+DLL at about 2.5 GB each took the machine past its 24 GB (`doc/notes/delay_line_sweep.rst`). The
+loop bench is over its 30 minutes at ff_cold. Both stand in `signoff/pending` (rows `ci_runtime`
+and `loop_runtime`).
+The benches `pump_offset` (the pump's zero-charge timing over Vc) and `loop_logic` (the loop with
+the logic through d_cosim, about an hour a corner) have no row and are not run in CI; they run with
+`signoff sim signoff/wiltap.toml pump_offset` and `signoff sim signoff/wiltap.toml loop_logic
+--corner ss_hot`.
 
 ## Use
 
