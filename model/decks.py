@@ -253,3 +253,15 @@ let response = mag(v(vbn))
 wrdata bias.txt response
 .endc"""
     return top("model bench: bias pole", header, netlist, body)
+
+
+def preset_deck(header, netlist):
+    """Current the preset divider drives into vc, swept over the pump's output range."""
+    body = """vsweep vcs 0 dc 0.9
+xrbias vcs vbn vbp vdd 0 wiltap_rbias
+cwvbn vbn 0 20f
+cwvbp vbp 0 20f
+xpre 0 vdd 0 vdd 0 vdd 0 vbn vc_pre vdd 0 wiltap_cp
+vmpre vc_pre vcs dc 0
+""" + control(".dc vsweep 0.1 1.7 0.05", ["wrdata preset.txt i(vmpre)"])
+    return top("model bench: preset divider against vc", header, netlist, body)

@@ -43,36 +43,6 @@ def ngspice(folder, name, body):
     return text
 
 
-def preset_deck(header, netlist):
-    """Current the preset divider drives into vc, swept over the pump's output range."""
-    body = """vsweep vcs 0 dc 0.9
-xrbias vcs vbn vbp vdd 0 wiltap_rbias
-cwvbn vbn 0 20f
-cwvbp vbp 0 20f
-xpre 0 vdd 0 vdd 0 vdd 0 vbn vc_pre vdd 0 wiltap_cp
-vmpre vc_pre vcs dc 0
-""" + decks.control(".dc vsweep 0.1 1.7 0.05", ["wrdata preset.txt i(vmpre)"])
-    return decks.top("model bench: preset divider against vc", header, netlist, body)
-
-
-def preset_divider(sweep, current):
-    """Thevenin voltage (V) and resistance (kohm) of the preset from its current into vc (uA).
-
-    The voltage is where the current crosses zero, and the resistance is the chord over the
-    whole sweep, because the switches make the divider stiffer near the rails than in the middle.
-    """
-    sweep = np.asarray(sweep, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if (sweep.ndim != 1 or sweep.shape != current.shape or sweep.size < 3 or
-            np.any(np.diff(sweep) <= 0) or not np.all(np.isfinite(current))):
-        raise ft.MeasureError("the preset sweep needs rising vc and one current for each point")
-    if current[0] <= 0 or current[-1] >= 0:
-        raise ft.MeasureError("the preset does not pull vc toward the middle from both ends")
-    volts = ft.trip_point(sweep, current, 0.0, rising=False)
-    kohm = (sweep[-1] - sweep[0]) / (current[0] - current[-1]) * 1e3
-    return volts, kohm
-
-
 def measure_blocks(folder, header, netlist, vdd):
     """Every block deck at the corner, one after the other; returns the model parameters."""
     fit = {}
@@ -104,9 +74,9 @@ def measure_blocks(folder, header, netlist, vdd):
         fit[f"DN{index}_UA"] = value
 
     # preset divider
-    ngspice(folder, "preset", preset_deck(header, netlist))
+    ngspice(folder, "preset", decks.preset_deck(header, netlist))
     table = ft.read_columns(os.path.join(folder, "preset.txt"), 2)
-    fit["PRESET_V"], fit["PRESET_KOHM"] = preset_divider(table[:, 0], table[:, 1] * 1e6)
+    fit["PRESET_V"], fit["PRESET_KOHM"] = ft.preset_divider(table[:, 0], table[:, 1] * 1e6)
 
     # pfd reset width and timeout
     ngspice(folder, "pfd", decks.pfd_deck(header, netlist))

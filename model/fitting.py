@@ -255,3 +255,21 @@ def read_model_edges(text):
         raise MeasureError(f"only {len(found)} model edges")
     table = np.array([[float(a), float(b)] for a, b in found]) * 1e-12
     return table[:, 0], table[:, 1]
+
+
+def preset_divider(sweep, current):
+    """Thevenin voltage (V) and resistance (kohm) of the preset from its current into vc (uA).
+
+    The voltage is where the current crosses zero, and the resistance is the chord over the
+    whole sweep, because the switches make the divider stiffer near the rails than in the middle.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if (sweep.ndim != 1 or sweep.shape != current.shape or sweep.size < 3 or
+            np.any(np.diff(sweep) <= 0) or not np.all(np.isfinite(current))):
+        raise MeasureError("the preset sweep needs rising vc and one current for each point")
+    if current[0] <= 0 or current[-1] >= 0:
+        raise MeasureError("the preset does not pull vc toward the middle from both ends")
+    volts = trip_point(sweep, current, 0.0, rising=False)
+    kohm = (sweep[-1] - sweep[0]) / (current[0] - current[-1]) * 1e3
+    return volts, kohm

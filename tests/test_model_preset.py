@@ -6,14 +6,13 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-import fit  # noqa: E402
 import fitting as ft  # noqa: E402
 
 
 def test_preset_divider_linear():
     sweep = np.linspace(0.1, 1.7, 33)
     current = (0.88 - sweep) / 1.4e-3
-    volts, kohm = fit.preset_divider(sweep, current)
+    volts, kohm = ft.preset_divider(sweep, current)
     assert volts == pytest.approx(0.88, abs=1e-6)
     assert kohm == pytest.approx(1.4, rel=1e-9)
 
@@ -21,7 +20,7 @@ def test_preset_divider_linear():
 def test_preset_divider_stiffer_at_the_rails():
     sweep = np.linspace(0.1, 1.7, 33)
     current = (0.9 - sweep) / 2.0e-3 + np.sign(0.9 - sweep) * (sweep - 0.9) ** 2 * 400.0
-    volts, kohm = fit.preset_divider(sweep, current)
+    volts, kohm = ft.preset_divider(sweep, current)
     assert volts == pytest.approx(0.9, abs=1e-3)
     chord = 1.6 / (current[0] - current[-1]) * 1e3
     assert kohm == pytest.approx(chord, rel=1e-9)
@@ -30,8 +29,8 @@ def test_preset_divider_stiffer_at_the_rails():
 
 def test_preset_divider_offset_side():
     sweep = np.linspace(0.1, 1.7, 33)
-    low = fit.preset_divider(sweep, (0.7 - sweep) / 1.0e-3)
-    high = fit.preset_divider(sweep, (1.1 - sweep) / 3.0e-3)
+    low = ft.preset_divider(sweep, (0.7 - sweep) / 1.0e-3)
+    high = ft.preset_divider(sweep, (1.1 - sweep) / 3.0e-3)
     assert low == pytest.approx((0.7, 1.0), rel=1e-6)
     assert high == pytest.approx((1.1, 3.0), rel=1e-6)
 
@@ -39,14 +38,14 @@ def test_preset_divider_offset_side():
 def test_preset_divider_bad_input_fails():
     sweep = np.linspace(0.1, 1.7, 33)
     with pytest.raises(ft.MeasureError):
-        fit.preset_divider(sweep, (sweep - 0.9) / 1.4e-3)
+        ft.preset_divider(sweep, (sweep - 0.9) / 1.4e-3)
     with pytest.raises(ft.MeasureError):
-        fit.preset_divider(sweep[:-1], (0.9 - sweep) / 1.4e-3)
+        ft.preset_divider(sweep[:-1], (0.9 - sweep) / 1.4e-3)
     with pytest.raises(ft.MeasureError):
-        fit.preset_divider(sweep[::-1], (0.9 - sweep[::-1]) / 1.4e-3)
+        ft.preset_divider(sweep[::-1], (0.9 - sweep[::-1]) / 1.4e-3)
     garbled = (0.9 - sweep) / 1.4e-3
     garbled[10] = np.nan
     with pytest.raises(ft.MeasureError):
-        fit.preset_divider(sweep, garbled)
+        ft.preset_divider(sweep, garbled)
     with pytest.raises(ft.MeasureError):
-        fit.preset_divider(sweep, np.full(sweep.size, 50.0))
+        ft.preset_divider(sweep, np.full(sweep.size, 50.0))
