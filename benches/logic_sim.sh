@@ -60,6 +60,7 @@ mapfile -t model_sources < <(grep -v -E '^\s*(#|$)' model/files.f)
 nominal="170 192.9 215.7 238.6 261.4 284.3 307.1 330"
 tt_like="199 212 225 240 256 272 290 308"
 fast="136 150 165 182 200 222 255 280"
+band7="120 135 150 165 180 195 208 222"
 band4_385="236 267 301 341 385 435 491 555"
 presets_205_255="130 150 170 205 255 290 330 370"
 top_short="120 130 140 150 160 171 182 192.7"
@@ -112,7 +113,8 @@ run reject_counter   reject_counter "$nominal"          -60 0 10
 run lor_return       lor            "$nominal"          -60 0 10
 run lor_in_search    lor_search     "$nominal"          -60 0 10
 run registers        registers      "$nominal"          -60 0 10
-run reset_codes      reset_codes    "$nominal"          -60 0 10
+run reset_codes      reset_codes    "$band7"            -60 0 10
+run gate_first       gate_first     "$band7"            -60 0 10
 run decode           decode         "$nominal"          -60 0 10
 for table in sweep_low sweep_mid sweep_high; do
   for duty in -50 0 50; do

@@ -18,8 +18,8 @@ module wiltap_ctrl #(
   output logic        lock, loss_of_lock, cal_fail
 );
 
-  // rst_n_sync also feeds two flops as data (the select reset and the lor flop's clear), where
-  // it only needs to be seen on some later edge
+  // rst_n_sync also feeds flops as data (the select reset, the band and preset hold, and the lor
+  // flop's clear), where it only needs to be seen on some later edge
   /* verilator lint_off SYNCASYNCNET */
   logic       rst_n_sync;
   /* verilator lint_on SYNCASYNCNET */
@@ -90,7 +90,7 @@ module wiltap_ctrl #(
     .PRESET_CYCLES(PRESET_CYCLES),
     .SETTLE_CYCLES(SETTLE_CYCLES)
   ) sequencer (
-    .clk(clk_div8), .rst_n(rst_n_sync),
+    .clk(clk_div8), .rst_n(rst_n_sync), .sel_reset,
     .enable, .override, .restart, .clear_sticky, .override_band,
     .search_start, .search_abort, .search_done, .search_trial, .search_result,
     .check_en, .locked, .check_pass, .check_reject, .window_lost, .move_up, .move_down,

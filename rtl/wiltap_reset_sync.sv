@@ -18,9 +18,10 @@ module wiltap_reset_sync (
       rst_n_sync <= first;
     end
 
-  // The selects take code 0 on the second clock edge after rst_n falls, once the strobe gate
-  // (closed at once by rst_n_sync) is shut. This flop has no asynchronous reset, so that the
-  // legs never jump while the gate may still pass pulses.
+  // The selects, the band and the preset take their reset values on the second clock edge after
+  // rst_n falls, once the strobe gate (closed at once by rst_n_sync) is shut. This flop has no
+  // asynchronous reset, so that nothing moves the chain or the legs while the gate may still
+  // pass pulses.
   always_ff @(posedge clk)
     held <= ~rst_n_sync;
 

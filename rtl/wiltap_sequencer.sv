@@ -4,7 +4,7 @@ module wiltap_sequencer #(
   parameter int PRESET_CYCLES = 10,
   parameter int SETTLE_CYCLES = 30
 ) (
-  input  logic       clk, rst_n,
+  input  logic       clk, rst_n, sel_reset,
 
   input  logic       enable, override, restart, clear_sticky,
   input  logic [2:0] override_band,
@@ -28,19 +28,24 @@ module wiltap_sequencer #(
 
   // the eighth rejection since the last lock raises cal_fail
   localparam logic [3:0] REJECT_LIMIT = 4'd8;
+  // cycles the strobe gate stays shut before a restart from lock moves band or preset
+  localparam int SHUT_CYCLES = 2;
 
-  typedef enum logic [2:0] {IDLE, SEARCH, PRESET, SETTLE, CHECK, LOCKED, WAIT_REF, FAIL} state_t;
+  typedef enum logic [3:0] {
+    IDLE, SEARCH, PRESET, SETTLE, CHECK, LOCKED, WAIT_REF, FAIL, SHUT
+  } state_t;
 
   state_t      state, next;
   logic [15:0] timer;
   logic [3:0]  rejects;
-  logic        retried, searched;
+  logic        retried, searched, restart_pending;
 
   logic begin_run, timer_done, entering;
   logic reject_fail, band_up, band_down;
 
   assign timer_done = (state == PRESET && timer + 16'd1 >= 16'(PRESET_CYCLES)) ||
-                      (state == SETTLE && timer + 16'd1 >= 16'(SETTLE_CYCLES));
+                      (state == SETTLE && timer + 16'd1 >= 16'(SETTLE_CYCLES)) ||
+                      (state == SHUT   && timer + 16'd1 >= 16'(SHUT_CYCLES));
 
   // rejected start: the first in a band retries it, the second moves the band
   always_comb begin
@@ -65,10 +70,19 @@ module wiltap_sequencer #(
     next      = state;
     begin_run = 1'b0;
 
-    if (!enable)
+    // A pulse in flight through the chain narrows if the band or Vc moves under it, so a restart
+    // from lock shuts the strobe gate first and moves on once it has been shut for two cycles.
+    // Under lor the gate is already shut and band and preset stay as they are.
+    if (state == LOCKED && (!enable || restart || (window_lost && !lor_held)))
+      next = SHUT;
+
+    else if (state == SHUT && !timer_done)
+      next = SHUT;
+
+    else if (!enable)
       next = IDLE;
 
-    else if (restart || state == IDLE) begin
+    else if (restart || restart_pending || state == IDLE) begin
       begin_run = 1'b1;
       if (lor_held)      next = WAIT_REF;
       else if (override) next = PRESET;
@@ -88,7 +102,7 @@ module wiltap_sequencer #(
       CHECK:    if (check_pass) next = LOCKED;
                 else if (check_reject && reject_fail) next = FAIL;
                 else if (check_reject) next = PRESET;
-      LOCKED:   if (window_lost) next = PRESET;
+      SHUT:     next = PRESET;
       default:  ;
     endcase
   end
@@ -106,15 +120,14 @@ module wiltap_sequencer #(
     if (!rst_n) begin
       state        <= IDLE;
       timer        <= '0;
-      band         <= 3'd4;
       rejects      <= '0;
       retried      <= 1'b0;
       searched     <= 1'b0;
+      restart_pending <= 1'b0;
       restarts     <= '0;
       cal_fail     <= 1'b0;
       loss_of_lock <= 1'b0;
       lor_seen     <= 1'b0;
-      preset_en    <= 1'b1;
       pump_run     <= 1'b0;
       pfd_arm      <= 1'b0;
       gate_open    <= 1'b0;
@@ -123,19 +136,10 @@ module wiltap_sequencer #(
       state <= next;
       timer <= entering ? '0 : timer + 16'd1;
 
-      // band
-      if (begin_run && override)
-        band <= override_band;
-      else if (search_start)
-        band <= 3'd4;
-      else if (state == SEARCH && search_done)
-        band <= search_result;
-      else if (state == SEARCH)
-        band <= search_trial;
-      else if (band_up && !begin_run)
-        band <= band + 3'd1;
-      else if (band_down && !begin_run)
-        band <= band - 3'd1;
+      if (next != SHUT)
+        restart_pending <= 1'b0;
+      else if (restart)
+        restart_pending <= 1'b1;
 
       if (state == SEARCH && search_done)
         searched <= 1'b1;
@@ -167,12 +171,34 @@ module wiltap_sequencer #(
       else if (clear_sticky)
         lor_seen <= 1'b0;
 
-      // outputs, registered from the next step
-      preset_en <= (next == IDLE) || (next == SEARCH) || (next == PRESET) || (next == FAIL);
-      pump_run  <= (next == SETTLE) || (next == CHECK) || (next == LOCKED);
-      pfd_arm   <= (next == SETTLE) || (next == CHECK) || (next == LOCKED);
+      // outputs, registered from the next step; the loop runs on while the gate shuts
+      pump_run  <= (next == SETTLE) || (next == CHECK) || (next == LOCKED) || (next == SHUT);
+      pfd_arm   <= (next == SETTLE) || (next == CHECK) || (next == LOCKED) || (next == SHUT);
       gate_open <= (next == LOCKED);
       lock_flag <= (next == LOCKED);
+    end
+
+  // Band and preset have no asynchronous reset. rst_n shuts the strobe gate at once, and these
+  // take their reset values with the selects (sel_reset), on the second clock edge after it.
+  always_ff @(posedge clk)
+    if (sel_reset) begin
+      band      <= 3'd4;
+      preset_en <= 1'b1;
+    end else if (rst_n) begin
+      if (begin_run && override)
+        band <= override_band;
+      else if (search_start)
+        band <= 3'd4;
+      else if (state == SEARCH && search_done)
+        band <= search_result;
+      else if (state == SEARCH)
+        band <= search_trial;
+      else if (band_up && !begin_run)
+        band <= band + 3'd1;
+      else if (band_down && !begin_run)
+        band <= band - 3'd1;
+
+      preset_en <= (next == IDLE) || (next == SEARCH) || (next == PRESET) || (next == FAIL);
     end
 
 endmodule

@@ -15,7 +15,7 @@ synchroniser, and ``rst_n`` asserts at once and is released on the second clock 
    * - ``wiltap_ctrl``
      - top level, output gating by the loss-of-reference flop
    * - ``wiltap_reset_sync``
-     - ``rst_n`` synchroniser and the delayed select reset
+     - ``rst_n`` synchroniser and the delayed reset of band, preset and selects
    * - ``wiltap_sync``
      - two-flop synchroniser for ``sig``, ``early``, ``late``, ``vc_low``, ``vc_high`` and ``lor``
    * - ``wiltap_lor_hold``
@@ -76,6 +76,13 @@ Step 5 holds lock until four consecutive reads show ``early``, ``late``, ``vc_lo
 Lock then drops, the sticky loss-of-lock flag is set and the sequencer restarts at step 3 in the
 same band.
 
+Every exit from step 5 but a loss of reference passes through a shut step of two cycles: a loss
+of lock, CTRL.restart and a disable. Lock and the strobe gate drop on the edge that enters it,
+while band, preset, selects, pump and PFD stay as they were. The new band and the preset take
+effect on the second edge after the gate closed. A pulse in flight through the chain would
+otherwise narrow as the stages speed up under it: at ff_cold the band of lock is 7, and a move to
+band 4 makes every stage 1.23 times faster.
+
 Rejected starts
 ---------------
 
@@ -118,9 +125,10 @@ back only with that step. STATUS.lor seen is set and stays set until cleared.
 Reset
 -----
 
-``rst_n`` shuts the strobe gate at once and resets every flop but those of the code walk. These
-have no asynchronous reset, and the selects take code 0 on the second clock edge after ``rst_n``
-falls, by which time the glitch-free gate in ``wiltap_sbuf`` has closed. ``rst_n`` must therefore
+``rst_n`` shuts the strobe gate, the pump and the PFD at once and resets every flop but those of
+the code walk, the band and the preset. These have no asynchronous reset. On the second clock edge after
+``rst_n`` falls the selects take code 0, the band returns to 4 and the preset turns on, by which
+time the glitch-free gate in ``wiltap_sbuf`` has closed. ``rst_n`` must therefore
 stay low for at least two ``clk_div8`` cycles. A restart by CTRL.restart, a loss of lock or a loss
 of reference keeps the code.
 
@@ -209,8 +217,15 @@ the model's loop filter at a 25 ps step instead of 10 ps to save a quarter of it
      - reset values, reads, illegal and read-only writes (a snapshot of every register and output
        before and after), restart and disable
    * - reset_codes
-     - ``rst_n`` at codes 4 to 14, with the gate low within 1 ps, the selects unchanged on the first
-       edge and at code 0 on the second, and no strobe pulse after 2 ns
+     - locked in band 7 (band table ``120 135 ... 222`` ps, the slowest band short of the target
+       at 0.9 V), ``rst_n`` at codes 4 to 14, with the gate low within 1 ps, band, ``preset_en``
+       and both selects unchanged at once and on the first edge, band 4, the preset and code 0 on
+       the second, no strobe pulse after 2 ns and no strobe pulse or gap under 500 ps
+   * - gate_first
+     - locked in band 7 of the same table, CTRL.restart, a loss of lock and a disable from step 5.
+       Band, ``preset_en`` and both selects must read unchanged on the edge that shuts the gate
+       and on the next and take their new values on the second edge after it, and no strobe
+       pulse or gap may be under 500 ps
    * - decode
      - the decode and the lock read against the worked-out signature from 80 to 700 ps in 0.1 ps
        steps at duties of 46 to 54% in 1% steps
@@ -229,14 +244,15 @@ earlier (edges are counted in order at both taps), so that a lock at 5T/16 reads
 ``benches/logic_sim.sh reset`` runs ``tests/logic/logic_reset_tb.sv``, which holds the analog
 inputs at known levels, walks the sequencer through search, lock, a code walk, a window loss with
 rejections, a loss of reference, ``cal_fail`` and a second reset, and counts the outputs that are
-ever X or Z on a cycle after reset release. It prints the number of the sequencer's eight states
-that it entered (``states_visited``, 8 in the run below).
+ever X or Z on a cycle after reset release. It prints the number of the sequencer's nine states
+that it entered (``states_visited``, 9 in the run below).
 
 Results
 -------
 
-The figures below come from the model, in the runs ``signoff sim signoff/wiltap.toml logic
---corner tt`` and ``signoff sim signoff/wiltap.toml logic_reset --corner tt`` of this tree.
+The figures below come from the model, in the development runs ``signoff sim signoff/wiltap.toml
+logic --corner tt`` and ``signoff sim signoff/wiltap.toml logic_reset --corner tt`` of this tree
+(run folders ``/tmp/logic/logic_new2`` and ``/tmp/logic/reset_new1``).
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +261,7 @@ The figures below come from the model, in the runs ``signoff sim signoff/wiltap.
    * - Figure
      - Value
    * - checks, failed checks
-     - 127, 0
+     - 143, 0
    * - ``cal_fail_flagged`` (top band 5% short)
      - 1
    * - reset release to lock, every lock from reset but the 205/255 ps table
@@ -255,7 +271,8 @@ The figures below come from the model, in the runs ``signoff sim signoff/wiltap.
    * - ``unknown_outputs`` of the reset test
      - 0
    * - CPU time of the logic bench
-     - 3.4 minutes, of which the walk over every code pair takes 2.2
+     - 3.0 minutes (177 s of user time on a loaded machine), of which the walk over every
+       code pair takes 2.2
 
 With the fault ``tests/faults/logic_harmonic_direction.patch`` applied to a copy of the tree,
 ``benches/logic_sim.sh bench`` read 8 failed checks: the 2T start moved down and ended in
@@ -284,6 +301,20 @@ Vc = 0.59 V and locked, because the lock read leaves the two bits out. A band be
 reach would be rejected with the lock read on target, and the flags would move it back up. For
 the same reason the direction of a band move takes on target from the lock read, not from the
 nine-bit word, which would read long and send the band down.
+
+Band and preset moved with the gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic up to af32112 set band 4 and the preset asynchronously with ``rst_n``, and a restart
+from step 5 moved band and preset on the same edge that shut the gate. The logic bench, run on a
+copy of this tree with the ``rtl/`` of af32112 (``signoff sim signoff/wiltap.toml logic --corner
+tt``, development run, run folder ``/tmp/logic/logic_old2``, model), failed 5 of its 143 checks.
+Over the 11 resets of reset_codes, 22 reads of band, preset or selects had moved before the second
+edge, which is both reads of every reset, and the model's strobe gave two pulses under 500 ps, the
+narrowest 499.0 ps. Each of the three restarts of gate_first moved band or preset on the edge
+that shut the gate (band 7 to 4 with CTRL.restart, and the preset on in all three). With the shut
+step and the delayed reset of band and preset, every check passed and the narrowest strobe pulse
+was 625.0 ps (run folder ``/tmp/logic/logic_new2``).
 
 Restart during the search
 ~~~~~~~~~~~~~~~~~~~~~~~~~

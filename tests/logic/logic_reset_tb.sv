@@ -54,7 +54,7 @@ module logic_reset_tb;
   endtask
 
   // sequencer states entered, one bit each
-  logic [7:0] visited = '0;
+  logic [8:0] visited = '0;
 
   always @(posedge clk_div8) if (rst_n) begin
     cycle   <= cycle + 1;

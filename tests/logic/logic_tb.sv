@@ -597,54 +597,156 @@ module logic_tb;
                     narrow_pulses));
   endtask
 
-  // rst_n at codes 4 to 14: gate shut at once, code 0 two logic cycles later
-  task automatic case_reset_codes();
-    bit ok;
-    int late_gate, early_sel, late_sel, runts, relocks;
-    logic [15:0] held_a, held_b;
-    late_gate = 0;
-    early_sel = 0;
-    late_sel = 0;
-    runts = 0;
-    relocks = 0;
-    for (int code = 4; code <= 14; code++) begin
-      if (code == 4) lock_from_reset("reset_codes", ok);
-      else begin
-        reg_write(CTRL, 8'h01);
-        wait_lock(LOCK_CYCLES, ok);
-      end
-      if (!ok) continue;
-      relocks++;
+  // lock (from reset at the first code of a reset series, after it by enable) and walk to code
+  task automatic lock_at_code(input string name, input int code, output bit ok);
+    if (code == 4) lock_from_reset(name, ok);
+    else begin
+      reg_write(CTRL, 8'h01);
+      wait_lock(LOCK_CYCLES, ok);
+    end
+    if (ok) begin
       reg_write(CODE, 8'(code));
       wait_applied(code, 20 * WALK_CYCLES, ok);
       cycles(5);
+    end
+  endtask
+
+  // Band 7 to 4 makes every stage 1.23 times faster at ff_cold and narrows a pulse in flight, so
+  // band, preset and selects must hold until the gate has been shut for two cycles.
+  bit   narrow_watch = 1'b0;
+  int   narrow_strobes = 0;
+  real  narrowest_ps = 1e9;
+  realtime strobe_edge = 0;
+
+  // high and low times alike
+  always @(strobe) begin
+    if (narrow_watch && strobe_edge > 0) begin
+      if ($realtime - strobe_edge < narrowest_ps) narrowest_ps = $realtime - strobe_edge;
+      if ($realtime - strobe_edge < 500.0) narrow_strobes++;
+    end
+    strobe_edge = $realtime;
+  end
+
+  task automatic check_narrow(input string name);
+    $display("%s_narrowest_strobe_ps = %0.1f", name, narrowest_ps);
+    check({name, "_no_narrow_strobe"}, narrow_strobes == 0,
+          $sformatf("%0d strobe pulses or gaps under 500 ps, narrowest %0.1f ps", narrow_strobes,
+                    narrowest_ps));
+  endtask
+
+  // band, preset and both selects, as the chain and the muxes see them
+  function automatic logic [35:0] chain_inputs();
+    return {band, preset_en, sel_a, sel_b};
+  endfunction
+
+  // rst_n at codes 4 to 14 in band 7: gate shut at once, band, preset and selects held on the
+  // first edge, band 4, preset on and code 0 on the second
+  task automatic case_reset_codes();
+    bit ok;
+    int late_gate, early_moves, late_moves, runts, relocks, wrong_band;
+    logic [35:0] held;
+    late_gate = 0;
+    early_moves = 0;
+    late_moves = 0;
+    runts = 0;
+    relocks = 0;
+    wrong_band = 0;
+    for (int code = 4; code <= 14; code++) begin
+      lock_at_code("reset_codes", code, ok);
+      if (!ok) continue;
+      relocks++;
+      if (band != 3'd7) wrong_band++;
 
       // assert part way into a cycle, a different phase each time
       #(code * 613.0);
-      held_a = sel_a;
-      held_b = sel_b;
+      held = chain_inputs();
+      narrow_watch = 1'b1;
       rst_n = 1'b0;
       #1;
       if (strobe_en !== 1'b0) late_gate++;
+      if (chain_inputs() != held) early_moves++;
       @(posedge clk_div8);
       #1;
-      if (sel_a != held_a || sel_b != held_b) early_sel++;
+      if (chain_inputs() != held) early_moves++;
       @(posedge clk_div8);
       #1;
-      if (sel_a != code_sel_a(0) || sel_b != code_sel_b(0)) late_sel++;
+      if (band != 3'd4 || preset_en !== 1'b1 || sel_a != code_sel_a(0) || sel_b != code_sel_b(0))
+        late_moves++;
       #(2_000);
       if (strobe === 1'b1) runts++;
+      narrow_watch = 1'b0;
       cycles(2);
       rst_n = 1'b1;
       cycles(3);
     end
-    check("reset_codes_relocks", relocks == 11, $sformatf("%0d of 11 locks", relocks));
+    check("reset_codes_relocks", relocks == 11 && wrong_band == 0,
+          $sformatf("%0d of 11 locks, %0d outside band 7", relocks, wrong_band));
     check("reset_gate_at_once", late_gate == 0, $sformatf("%0d resets left the gate open", late_gate));
-    check("reset_selects_wait", early_sel == 0,
-          $sformatf("%0d resets moved the selects on the first cycle", early_sel));
-    check("reset_selects_code0", late_sel == 0,
-          $sformatf("%0d resets left the selects off code 0 on the second cycle", late_sel));
+    check("reset_holds_two_cycles", early_moves == 0,
+          $sformatf("%0d reads of band, preset or selects moved before the second edge",
+                    early_moves));
+    check("reset_values_on_second_edge", late_moves == 0,
+          $sformatf("%0d resets without band 4, preset and code 0 on the second edge", late_moves));
     check("reset_no_strobe", runts == 0, $sformatf("%0d strobes after the reset", runts));
+    check_narrow("reset_codes");
+  endtask
+
+  // one restart from lock: band, preset and selects hold on the edge that shuts the gate and on
+  // the next, and take their new values on the edge after that
+  task automatic restart_from_lock(input string how, input logic [7:0] ctrl_bits,
+                                   input logic [2:0] expect_band);
+    bit ok;
+    int count, early_moves, held_moves, late_moves;
+    logic [35:0] locked, moved;
+    wait_lock(LOCK_CYCLES, ok);
+    cycles(10);
+    check({label, "_", how, "_locked_in_band7"}, ok && band == 3'd7,
+          $sformatf("lock %b band %0d", lock, band));
+    locked = chain_inputs();
+    early_moves = 0;
+    held_moves = 0;
+    late_moves = 0;
+    narrow_watch = 1'b1;
+    fork
+      if (how == "window") upset_window(1'b1);
+      else reg_write(CTRL, ctrl_bits);
+    join_none
+    count = 0;
+    while (strobe_en === 1'b1 && count < 20) begin
+      @(posedge clk_div8);
+      #1;
+      count++;
+      if (strobe_en === 1'b1 && chain_inputs() != locked) early_moves++;
+    end
+    check({label, "_", how, "_gate_shuts"}, strobe_en === 1'b0 && lock === 1'b0,
+          $sformatf("strobe_en %b lock %b after %0d cycles", strobe_en, lock, count));
+    for (int edge_count = 0; edge_count < 2; edge_count++) begin
+      if (chain_inputs() != locked) held_moves++;
+      @(posedge clk_div8);
+      #1;
+    end
+    moved = chain_inputs();
+    if (moved[35:33] != expect_band || moved[32] !== 1'b1 || moved[31:0] != locked[31:0])
+      late_moves++;
+    cycles(3);
+    narrow_watch = 1'b0;
+    check({label, "_", how, "_holds_two_cycles"}, early_moves == 0 && held_moves == 0,
+          $sformatf("band %0d to %0d, preset %b to %b, %0d moves before the gate shut, %0d on the two edges after",
+                    locked[35:33], moved[35:33], locked[32], moved[32], early_moves, held_moves));
+    check({label, "_", how, "_moves_on_second_edge"}, late_moves == 0,
+          $sformatf("band %0d (expected %0d), preset %b, selects %s", moved[35:33], expect_band,
+                    moved[32], moved[31:0] == locked[31:0] ? "kept" : "moved"));
+    upset_window(1'b0);
+  endtask
+
+  // restarts from lock in band 7 by CTRL.restart, a loss of lock and a disable
+  task automatic case_gate_first();
+    bit ok;
+    lock_from_reset(label, ok);
+    restart_from_lock("restart", 8'h03, 3'd4);
+    restart_from_lock("window", 8'h01, 3'd7);
+    restart_from_lock("disable", 8'h00, 3'd7);
+    check_narrow(label);
   endtask
 
   // register writes and reads; illegal writes change nothing
@@ -887,6 +989,7 @@ module logic_tb;
     else if (case_name == "lor_search")     case_lor_search();
     else if (case_name == "codes")          case_codes();
     else if (case_name == "reset_codes")    case_reset_codes();
+    else if (case_name == "gate_first")     case_gate_first();
     else if (case_name == "registers")      case_registers();
     else if (case_name == "decode")         case_decode();
     else if (case_name == "sweep")          case_sweep();
