@@ -252,7 +252,7 @@ Results
 
 The figures below come from the model, in the development runs ``signoff sim signoff/wiltap.toml
 logic --corner tt`` and ``signoff sim signoff/wiltap.toml logic_reset --corner tt`` of this tree
-(run folders ``/tmp/logic/logic_new2`` and ``/tmp/logic/reset_new1``).
+(run folders ``/tmp/logic/logic_new2`` and ``/tmp/logic/reset_new3``).
 
 .. list-table::
    :header-rows: 1
@@ -332,6 +332,16 @@ Run against a copy of the logic whose rejection counter was not cleared at lock,
 case hung until the run limit, because the testbench waited for a rejection count that
 ``cal_fail`` had stopped. Every wait now has a limit in logic
 cycles, so such a run prints its misses as FAIL.
+
+Register write raced the address walk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset test walks the read address on every falling clock edge without a write, and its write
+task set the address on the same edge. Whichever process Icarus ran first decided whether a write
+reached its register, so two ``signoff sim`` runs of the same tree read ``states_visited`` 9 and
+8 (development runs, ``/tmp/logic/reset_new1`` and ``/tmp/logic/reset_new2``), with
+``unknown_outputs`` 0 in both. The write task now sets address, data and enable one step after
+the edge.
 
 Icarus ``$countones`` in a sum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -44,8 +44,10 @@ module logic_reset_tb;
     end
   endtask
 
+  // a step after the falling edge, which the address walk below also uses
   task automatic write(input logic [2:0] addr, input logic [7:0] data);
     @(negedge clk_div8);
+    #1;
     reg_addr  = addr;
     reg_wdata = data;
     reg_we    = 1'b1;
