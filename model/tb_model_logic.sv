@@ -4,6 +4,12 @@
 `define SKIP_AT_PS 20000
 `endif
 
+// disturbance of the lock-time case: 0 drops a pulse, 1 delays the reference by half a period,
+// 2 adds a short pulse in a low half
+`ifndef DISTURB
+`define DISTURB 0
+`endif
+
 // model and logic from reset; the case is chosen by a define
 module tb_model_logic;
 
@@ -40,8 +46,10 @@ module tb_model_logic;
   `include "fit.svh"
 `endif
 
-  // reference: skip drops whole pulses, stopped holds it low
+  // reference: skip drops whole pulses, shift holds one low half a half period longer, extra adds
+  // a pulse of an eighth of a period in the middle of one low half, stopped holds it low
   int skip = 0;
+  bit shift = 1'b0, extra = 1'b0;
   bit stopped = 1'b0;
 
   initial begin
@@ -58,7 +66,19 @@ module tb_model_logic;
         ref_in = 1'b1;
         #(PERIOD_PS / 2);
         ref_in = 1'b0;
-        #(PERIOD_PS / 2);
+        if (extra) begin
+          extra = 1'b0;
+          #(3 * PERIOD_PS / 16);
+          ref_in = 1'b1;
+          #(PERIOD_PS / 8);
+          ref_in = 1'b0;
+          #(3 * PERIOD_PS / 16);
+        end else
+          #(PERIOD_PS / 2);
+        if (shift) begin
+          shift = 1'b0;
+          #(PERIOD_PS / 2);
+        end
       end
     end
   end
@@ -210,9 +230,12 @@ module tb_model_logic;
     start_up();
 
 `ifdef CASE_LOCK_TIME
-    // one reference pulse dropped while the first start acquires
+    // one disturbance of the reference while the first start acquires
     @(negedge preset_en);
-    #(`SKIP_AT_PS) skip = 1;
+    #(`SKIP_AT_PS);
+    if (`DISTURB == 1) shift = 1'b1;
+    else if (`DISTURB == 2) extra = 1'b1;
+    else skip = 1;
     wait_lock(20000000.0, found);
     locked_at = $realtime;
     read_reg(3'd5, value);
