@@ -8,15 +8,17 @@ import fitting as ft
 
 lm = ft.lm
 
-STAGE_LAUNCH = (8.0e-9, 9.25e-9)
-STAGE_STOP = "10.5n"
+STAGE_FIRST_PERIODS = 9
+STAGE_HOLD_PERIODS = 4
+STAGE_READ_PERIODS = 2
+STAGE_RAMP = 100e-12
 PFD_SETTLED = 4e-9
 LOR_STOP = 16e-9
 LOR_RESTART = 120e-9
 FILTER_FREQUENCY = 100e6
 WINDOW_FIRST_PS = -250.0
-WINDOW_STEP_PS = 2.5
-WINDOW_PERIODS = 162
+WINDOW_STEP_PS = 5.0
+WINDOW_PERIODS = 81
 
 
 def top(title, header, netlist, body):
@@ -28,6 +30,11 @@ def control(analysis, lines):
     return "\n".join([analysis, ".control", "set num_threads=1", "run"] + lines + [".endc"])
 
 
+# Under the kit's compatibility mode KLU fails every point of a dc sweep and falls back on gmin
+# stepping, about four times slower than the default solver for the same currents.
+DC_SOLVER = ".options sparse"
+
+
 # bench-side driver standing in for a tap buffer
 DRIVER = """.subckt tapdrive in out vdd
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -36,16 +43,35 @@ xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=
 """
 
 
-def stage_file(band, point):
-    return f"stage_b{band}_p{point}.txt"
+def stage_file(band):
+    return f"stage_b{band}.txt"
+
+
+def stage_steps():
+    """Time at which each vc point of a band's run begins."""
+    return [0.0] + [(STAGE_FIRST_PERIODS + index * STAGE_HOLD_PERIODS) * ft.PERIOD
+                    for index in range(len(ft.VC_POINTS) - 1)]
+
+
+def stage_windows():
+    """Launch window at tap 1 of the wavefront read at each vc point.
+
+    The first point is read late in its settling from the operating point, each later one two
+    periods after its step, and every read wavefront reaches tap 3 before the next step.
+    """
+    first = ((STAGE_FIRST_PERIODS - 2) * ft.PERIOD, (STAGE_FIRST_PERIODS - 1) * ft.PERIOD)
+    later = [(start + STAGE_READ_PERIODS * ft.PERIOD, start + (STAGE_READ_PERIODS + 1) * ft.PERIOD)
+             for start in stage_steps()[1:]]
+    return [first] + later
 
 
 def stage_deck(header, netlist, vdd):
-    """One short loaded chain, run once for every band and vc point from its operating point.
+    """One short loaded chain, run once a band from its operating point at the lowest vc.
 
     Stages 0 to 4 each drive the next stage, a tap converter and a tap's mux and flop loads, as in
-    wiltap_chain; the gaps from tap 1 to tap 3 are the loaded stage's delay. Each run starts from
-    the operating point at its own vc, so the bias needs no settling.
+    wiltap_chain; the gaps from tap 1 to tap 3 are the loaded stage's delay. Vc then rises in
+    steps, because the stage's source network settles from its operating point over about 10 ns
+    and after a step of vc in under 2.5 ns.
     """
     lines = [""".subckt stagefix ref vcf band0 band1 band2 tp1 tp2 tp3 vdd vss
 xinbuf ref drvp drvn refc vdd vss wiltap_inbuf
@@ -70,27 +96,32 @@ cwrefc refc vss 10f"""]
     for k in range(4):
         lines.append(f"cwtn{k} tn{k} vss 8f\ncwtb{k} tb{k} vss 5f")
     lines.append(".ends stagefix")
-    lines.append("""vref refsrc 0 pulse(0 {vdd} 0.2n 60p 60p 565p 1.25n)
+    points = [(0.0, ft.VC_POINTS[0])]
+    for start, vc in zip(stage_steps()[1:], ft.VC_POINTS[1:]):
+        points += [(start, points[-1][1]), (start + STAGE_RAMP, vc)]
+    ramp = " ".join(f"{time * 1e9:.4f}n {vc}" for time, vc in points)
+    lines.append(f"""vref refsrc 0 pulse(0 {{vdd}} 0.2n 60p 60p 565p {ft.PERIOD * 1e9}n)
 rref refsrc ref 50
-vvc vcf 0 dc 0.9
+vvc vcf 0 pwl({ramp})
 vband0 band0 0 dc 0
 vband1 band1 0 dc 0
 vband2 band2 0 dc 0
 xfix ref vcf band0 band1 band2 tp1 tp2 tp3 vdd 0 stagefix""")
+    # the last wavefront's tap 3 pulse must also fall
+    stop = stage_windows()[-1][1] + 1.5e-9
     runs = [".control", "set num_threads=1"]
     for band in range(8):
         for bit in range(3):
             runs.append(f"alter vband{bit} = {vdd if band >> bit & 1 else 0}")
-        for point, vc in enumerate(ft.VC_POINTS):
-            runs += [f"alter vvc = {vc}", f"tran 20p {STAGE_STOP}",
-                     f"wrdata {stage_file(band, point)} v(tp1) v(tp2) v(tp3)", "destroy all"]
+        runs += [f"tran 20p {stop * 1e9:.4f}n", f"wrdata {stage_file(band)} v(tp1) v(tp2) v(tp3)",
+                 "destroy all"]
     runs.append(".endc")
     return top("model bench: loaded stage delay against band and vc", header, netlist,
                "\n".join(lines + runs))
 
 
 def pump_deck(header, netlist):
-    """Up and down currents at vc from 0.1 to 1.7 V, the pump biased from rbias at the same vc."""
+    """Up and down currents at the model's table points, the pump biased from rbias at the same vc."""
     body = """vsweep vcs 0 dc 0.9
 xrbias vcs vbn vbp vdd 0 wiltap_rbias
 cwvbn vbn 0 20f
@@ -101,7 +132,7 @@ vmup vc_up vcs dc 0
 * pump down: dn high, dnb low
 xdn 0 vdd vdd 0 vdd 0 0 vbn vc_dn vdd 0 wiltap_cp
 vmdn vc_dn vcs dc 0
-""" + control(".dc vsweep 0.1 1.7 0.05", ["wrdata pump.txt i(vmup) i(vmdn)"])
+""" + DC_SOLVER + "\n" + control(".dc vsweep 0.1 1.7 0.2", ["wrdata pump.txt i(vmup) i(vmdn)"])
     return top("model bench: pump current against vc", header, netlist, body)
 
 
@@ -133,12 +164,12 @@ xcpp up_p upb_p dn_p dnb_p vdd 0 0 vbn vcfix vdd 0 wiltap_cp
 * reference alone, on a driver of its own so that ref and fb of the pair carry equal loads
 xalone ref_alone off rclk arm up_a upb_a dn_a dnb_a vdd 0 wiltap_pfd
 xcpa up_a upb_a dn_a dnb_a vdd 0 0 vbn vcfix vdd 0 wiltap_cp
-""" + control(".tran 10p 12n", ["wrdata pfd.txt v(up_p) v(dn_p) v(up_a)"])
+""" + control(".tran 10p 9n", ["wrdata pfd.txt v(up_p) v(dn_p) v(up_a)"])
     return top("model bench: pfd reset width and timeout", header, netlist, body)
 
 
 def lockdet_deck(header, netlist):
-    """fb walks past ref by 2.5 ps a period, from 250 ps early to 155 ps late."""
+    """fb walks past ref by 5 ps a period, from 250 ps early to 150 ps late."""
     period = 1250.0
     fb_period = period + WINDOW_STEP_PS
     body = DRIVER + f"""vsref sref 0 pulse(0 {{vdd}} 1n 100p 100p 525p {period}p)
@@ -176,7 +207,7 @@ def vcmon_deck(header, netlist):
 xmon vcs vc_low vc_high vdd 0 wiltap_vcmon
 cwlow vc_low 0 3f
 cwhigh vc_high 0 3f
-""" + control(".dc vsweep 0.2 1.7 0.0025", ["wrdata vcmon.txt v(vc_low) v(vc_high)"])
+""" + DC_SOLVER + "\n" + control(".dc vsweep 0.2 1.7 0.0025", ["wrdata vcmon.txt v(vc_low) v(vc_high)"])
     return top("model bench: vc monitor trips", header, netlist, body)
 
 
@@ -245,7 +276,7 @@ rref ref_in 0 50
 vvcfix vcfix 0 dc 0.9
 xchain ref_in vcf 0 vdd 0 tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 refc vbn vdd 0 wiltap_chain
 xcp 0 vdd 0 vdd 0 0 0 vbn vcfix vdd 0 wiltap_cp
-.ac dec 40 1meg 20g
+.ac dec 20 1meg 20g
 .control
 set num_threads=1
 run
@@ -263,5 +294,102 @@ cwvbn vbn 0 20f
 cwvbp vbp 0 20f
 xpre 0 vdd 0 vdd 0 vdd 0 vbn vc_pre vdd 0 wiltap_cp
 vmpre vc_pre vcs dc 0
-""" + control(".dc vsweep 0.1 1.7 0.05", ["wrdata preset.txt i(vmpre)"])
+""" + DC_SOLVER + "\n" + control(".dc vsweep 0.1 1.7 0.05", ["wrdata preset.txt i(vmpre)"])
     return top("model bench: preset divider against vc", header, netlist, body)
+
+
+# sense flops: every data edge walks across the tap 11 clock, one edge a period
+SAMPLE_FIRST_PS = -50.0
+SAMPLE_SPAN_PS = 200.0
+SAMPLE_PERIODS = 8
+SAMPLE_START = 1.25e-9
+SAMPLE_BITS = 9
+
+# copy of the tap buffer of wiltap_d2s, which drives tap 11 and the data taps
+TAP_BUFFER = """.subckt tapbuf in out vdd
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xn1 mid in 0 0 sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+.ends tapbuf
+"""
+
+
+def sample_offsets():
+    """Data edge offsets against the clock (ps), one list a bit; even entries rise, odd fall.
+
+    The bits interleave, so each pair of periods steps every bit by the span over the periods
+    and the nine bits together read the span in steps of a ninth of that.
+    """
+    pairs = SAMPLE_PERIODS // 2
+    step = SAMPLE_SPAN_PS / pairs
+    return [[SAMPLE_FIRST_PS + (period // 2) * step + bit * step / SAMPLE_BITS
+             for period in range(SAMPLE_PERIODS)] for bit in range(SAMPLE_BITS)]
+
+
+def sigflops_deck(header, netlist):
+    """wiltap_sigflops on copies of the tap buffer, each data edge placed against the clock."""
+    period = ft.PERIOD
+    edge = 60e-12
+    clock = []
+    for index in range(SAMPLE_PERIODS + 2):
+        rise = SAMPLE_START + index * period
+        clock += [(rise, 0.0), (rise + edge, 1.0), (rise + period / 2, 1.0),
+                  (rise + period / 2 + edge, 0.0)]
+    lines = [DRIVER + TAP_BUFFER,
+             "vsclk sclk 0 pwl(0 0 " + pwl_points(clock) + ")",
+             "xbclk sclk clk vdd tapbuf", "cwclk clk 0 5f"]
+    for bit, offsets in enumerate(sample_offsets()):
+        level, points = 0.0, [(0.0, 0.0)]
+        for index, offset in enumerate(offsets):
+            at = SAMPLE_START + (index + 1) * period + offset * 1e-12
+            points += [(at - edge / 2, level), (at + edge / 2, 1.0 - level)]
+            level = 1.0 - level
+        lines += [f"vsd{bit} sd{bit} 0 pwl(" + pwl_points(points) + ")",
+                  f"xbd{bit} sd{bit} d{bit} vdd tapbuf", f"cwd{bit} d{bit} 0 5f",
+                  f"cwq{bit} q{bit} 0 5f"]
+    data = " ".join(f"d{bit}" for bit in range(SAMPLE_BITS))
+    outputs = " ".join(f"q{bit}" for bit in range(SAMPLE_BITS))
+    lines.append(f"xsig clk {data} {outputs} vdd 0 wiltap_sigflops")
+    stop = SAMPLE_START + (SAMPLE_PERIODS + 1.5) * period
+    vectors = " ".join(["v(clk)"] + [f"v(d{bit}) v(q{bit})" for bit in range(SAMPLE_BITS)])
+    body = "\n".join(lines) + "\n" + control(f".tran 20p {stop * 1e9:.4f}n",
+                                             [f"wrdata sigflops.txt {vectors}"])
+    return top("model bench: sense flop sampling point", header, netlist, body)
+
+
+def pwl_points(points):
+    return " ".join(f"{time * 1e9:.4f}n {{{level}*vdd}}" for time, level in points)
+
+
+def sample_reads(time, waves, threshold):
+    """Every data edge's offset against its clock edge, its direction and whether it was caught,
+    and the delay from each clock edge to the q edges that follow it.
+
+    A data edge is caught when q, read just before the next clock edge, has taken the level that
+    the data took at that edge.
+    """
+    clock = lm.edges(time, waves["clk"], threshold, spacing=300e-12)
+    if clock.size < SAMPLE_PERIODS:
+        raise ft.MeasureError(f"only {clock.size} clock edges in the sense flop deck")
+    reads, clock_to_q = [], []
+    for bit in range(SAMPLE_BITS):
+        data, q = waves[f"d{bit}"], waves[f"q{bit}"]
+        for rising in (True, False):
+            for at in lm.edges(time, data, threshold, rising=rising, spacing=300e-12):
+                nearest = clock[np.argmin(np.abs(clock - at))]
+                later = clock[clock > nearest]
+                if later.size == 0:
+                    raise ft.MeasureError("a data edge has no clock edge after it")
+                level = np.interp(later[0] - 100e-12, time, q) > threshold
+                reads.append((at - nearest, rising, bool(level) == rising))
+            for at in lm.edges(time, q, threshold, rising=rising, spacing=300e-12):
+                before = clock[clock < at]
+                if before.size:
+                    clock_to_q.append(at - before[-1])
+    if len(reads) != SAMPLE_BITS * SAMPLE_PERIODS:
+        raise ft.MeasureError(f"{len(reads)} data edges in the sense flop deck, "
+                              f"not {SAMPLE_BITS * SAMPLE_PERIODS}")
+    if not clock_to_q:
+        raise ft.MeasureError("no q edge in the sense flop deck")
+    return reads, clock_to_q

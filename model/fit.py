@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Block decks at the corner, the model's fit, and the model runs of the model and loop benches.
 
-Usage: python3 model/fit.py model | loop | loop_logic
+Usage: python3 model/fit.py model | model_lor | loop | loop_logic
 """
 
 import os
@@ -48,21 +48,39 @@ def measure_blocks(folder, header, netlist, vdd):
     fit = {}
     half = vdd / 2
 
-    # stage delay against band and vc
+    # stage delay against band and vc, and the taps' high time after the steps of vc
     ngspice(folder, "stage", decks.stage_deck(header, netlist, vdd))
-    band_fits = {}
+    band_fits, high = {}, []
     for band in range(8):
-        delays = []
-        for point, vc in enumerate(ft.VC_POINTS):
-            time, waves = lm.read_wrdata(os.path.join(folder, decks.stage_file(band, point)),
-                                         ["tap1", "tap2", "tap3"])
-            taps = [waves["tap1"], waves["tap2"], waves["tap3"]]
-            delays.append(ft.stage_delay(time, taps, half, *decks.STAGE_LAUNCH) * 1e12)
+        time, waves = lm.read_wrdata(os.path.join(folder, decks.stage_file(band)),
+                                     ["tap1", "tap2", "tap3"])
+        taps = [waves["tap1"], waves["tap2"], waves["tap3"]]
+        windows = decks.stage_windows()
+        delays = [ft.stage_delay(time, taps, half, *window) * 1e12 for window in windows]
+        widths = np.concatenate([ft.high_times(time, taps, half, *window) for window in windows[1:]])
+        high.append(widths)
         band_fits[band] = ft.fit_band(ft.VC_POINTS, delays)
         base, slope, curv = band_fits[band]
         fit[f"BAND{band}_PS"], fit[f"SLOPE{band}_PS_PER_V"] = base, slope
         fit[f"CURV{band}_PS_PER_V2"] = curv
         print(f"stage_delay_band{band}_ps " + " ".join(f"{d:.2f}" for d in delays))
+        print(f"tap_high_band{band}_ps {np.mean(widths) * 1e12:.1f}")
+    fit["TAP_DUTY_PS"] = (float(np.mean(np.concatenate(high))) - ft.PERIOD / 2) * 1e12
+
+    # sense flop sampling point and clock to q
+    ngspice(folder, "sigflops", decks.sigflops_deck(header, netlist))
+    names = ["clk"] + [name for bit in range(decks.SAMPLE_BITS) for name in (f"d{bit}", f"q{bit}")]
+    time, waves = lm.read_wrdata(os.path.join(folder, "sigflops.txt"), names)
+    reads, clock_to_q = decks.sample_reads(time, waves, half)
+    points = []
+    for rising in (True, False):
+        chosen = [(offset, caught) for offset, edge, caught in reads if edge == rising]
+        points.append(ft.sample_point([offset for offset, _ in chosen],
+                                      [caught for _, caught in chosen]) * 1e12)
+    print(f"sample_point_rise_ps {points[0]:.1f}")
+    print(f"sample_point_fall_ps {points[1]:.1f}")
+    fit["SIG_SAMPLE_PS"] = float(np.mean(points))
+    fit["SIG_CLK_Q_PS"] = float(np.median(clock_to_q)) * 1e12
 
     # pump currents over the whole output range
     ngspice(folder, "pump", decks.pump_deck(header, netlist))
@@ -105,15 +123,7 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["VC_LOW_TRIP_V"] = ft.trip_point(table[:, 0], table[:, 1], half, rising=False)
     fit["VC_HIGH_TRIP_V"] = ft.trip_point(table[:, 0], table[:, 3], half, rising=True)
 
-    # one-shot
-    ngspice(folder, "lor", decks.lor_deck(header, netlist))
-    time, waves = lm.read_wrdata(os.path.join(folder, "lor.txt"), ["ref", "lor"])
-    timeout, fall = ft.one_shot(lm.edges(time, waves["ref"], half),
-                                lm.edges(time, waves["lor"], half, rising=True),
-                                lm.edges(time, waves["lor"], half, rising=False),
-                                decks.LOR_STOP, decks.LOR_RESTART)
-    fit["LOR_TIMEOUT_PS"] = timeout * 1e12
-    fit["LOR_FALL_PS"] = fall * 1e12
+    fit.update(one_shot_fit(folder, header, netlist, half))
 
     # filter values and the bias pole
     text = ngspice(folder, "filter", decks.filter_deck(header, netlist))
@@ -129,6 +139,17 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["BIAS_TAU_PS"] = ft.pole_time(table[:, 0], table[:, 1]) * 1e12
 
     return fit, band_fits
+
+
+def one_shot_fit(folder, header, netlist, half):
+    """The loss-of-reference one-shot's timeout and fall."""
+    ngspice(folder, "lor", decks.lor_deck(header, netlist))
+    time, waves = lm.read_wrdata(os.path.join(folder, "lor.txt"), ["ref", "lor"])
+    timeout, fall = ft.one_shot(lm.edges(time, waves["ref"], half),
+                                lm.edges(time, waves["lor"], half, rising=True),
+                                lm.edges(time, waves["lor"], half, rising=False),
+                                decks.LOR_STOP, decks.LOR_RESTART)
+    return {"LOR_TIMEOUT_PS": timeout * 1e12, "LOR_FALL_PS": fall * 1e12}
 
 
 def gain_figures(fit, band_fits):
@@ -177,13 +198,13 @@ def icarus(folder, name, sources, top, defines=(), timeout=600):
     return ran.stdout
 
 
-def model_cases(folder):
+def model_cases(folder, cases=("lock_time", "lor_return", "harmonic_fast", "harmonic_slow")):
     """The model with the logic: lock time, reference return and harmonic starts."""
     rtl = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
                  if name.endswith(".sv"))
     sources = rtl + MODEL_FILES + [os.path.join(HERE, "tb_model_logic.sv")]
     figures = {}
-    for case in ("lock_time", "lor_return", "harmonic_fast", "harmonic_slow"):
+    for case in cases:
         text = icarus(folder, f"case_{case}", sources, "tb_model_logic",
                       defines=[f"CASE_{case.upper()}", "FIT"])
         results = dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line)
@@ -209,13 +230,23 @@ def model_settling(folder, band, release_ns, step_ns, stop_ns):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop_logic"):
-        raise BenchError("usage: fit.py model|loop|loop_logic")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "model_lor", "loop", "loop_logic"):
+        raise BenchError("usage: fit.py model|model_lor|loop|loop_logic")
     bench = sys.argv[1]
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # the one-shot alone at the corner, every other block at the model's defaults
+    if bench == "model_lor":
+        fit = one_shot_fit(folder, header, netlist, vdd / 2)
+        for name in sorted(fit):
+            print(f"fit {name} {fit[name]:.6g}")
+        write_overrides(folder, fit, "dut")
+        figures = model_cases(folder, ("lor_return",))
+        print(f"lor_return_fails = {figures['lor_return']['case_fails']:.0f}")
+        return
 
     fit, band_fits = measure_blocks(folder, header, netlist, vdd)
     for name in sorted(fit):

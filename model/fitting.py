@@ -31,6 +31,29 @@ def logged_values(log_text, names):
 
 # stage delay
 
+def wavefronts(time, taps, threshold, launch_after, launch_before):
+    """Rising edges of each wavefront launched in [launch_after, launch_before), one list of tap
+    edges in chain order for each rising edge of the first tap in the window."""
+    tap_edges = [lm.edges(time, wave, threshold, spacing=300e-12) for wave in taps]
+    starts = tap_edges[0][(tap_edges[0] >= launch_after) & (tap_edges[0] < launch_before)]
+    if starts.size == 0:
+        raise MeasureError(f"no launch edge between {launch_after * 1e9:.2f} and "
+                           f"{launch_before * 1e9:.2f} ns")
+    fronts = []
+    for start in starts:
+        front = [start]
+        for following in tap_edges[1:]:
+            later = following[following > front[-1]]
+            if later.size == 0:
+                raise MeasureError(f"a wavefront from {start * 1e9:.3f} ns stops early")
+            if later[0] - front[-1] > PERIOD / 2:
+                raise MeasureError(f"tap gap of {(later[0] - front[-1]) * 1e12:.1f} ps: "
+                                   "a missed edge")
+            front.append(later[0])
+        fronts.append(front)
+    return fronts
+
+
 def stage_delay(time, taps, threshold, launch_after, launch_before):
     """Mean rising-edge gap between consecutive taps, over wavefronts launched in a window.
 
@@ -39,24 +62,21 @@ def stage_delay(time, taps, threshold, launch_after, launch_before):
     """
     if len(taps) < 2:
         raise MeasureError("need two taps or more")
-    tap_edges = [lm.edges(time, wave, threshold, spacing=300e-12) for wave in taps]
-    starts = tap_edges[0][(tap_edges[0] >= launch_after) & (tap_edges[0] < launch_before)]
-    if starts.size == 0:
-        raise MeasureError(f"no launch edge between {launch_after * 1e9:.2f} and "
-                           f"{launch_before * 1e9:.2f} ns")
-    gaps = []
-    for start in starts:
-        here = start
-        for following in tap_edges[1:]:
-            later = following[following > here]
-            if later.size == 0:
-                raise MeasureError(f"a wavefront from {start * 1e9:.3f} ns stops early")
-            gap = later[0] - here
-            if gap > PERIOD / 2:
-                raise MeasureError(f"tap gap of {gap * 1e12:.1f} ps: a missed edge")
-            gaps.append(gap)
-            here = later[0]
-    return float(np.mean(gaps))
+    fronts = wavefronts(time, taps, threshold, launch_after, launch_before)
+    return float(np.mean([np.diff(front) for front in fronts]))
+
+
+def high_times(time, taps, threshold, launch_after, launch_before):
+    """High time of every tap's pulse in the wavefronts launched in a window, in chain order."""
+    falls = [lm.edges(time, wave, threshold, rising=False, spacing=300e-12) for wave in taps]
+    widths = []
+    for front in wavefronts(time, taps, threshold, launch_after, launch_before):
+        for rise, tap_falls in zip(front, falls):
+            after = tap_falls[tap_falls > rise]
+            if after.size == 0:
+                raise MeasureError(f"a pulse from {rise * 1e9:.3f} ns does not fall")
+            widths.append(after[0] - rise)
+    return np.array(widths)
 
 
 def fit_band(vc_values, delays):
@@ -168,6 +188,28 @@ def one_shot(ref_rises, lor_rises, lor_falls, stop, restart):
     if falls.size == 0:
         raise MeasureError("lor does not fall after the reference returns")
     return float(rises[0] - before[-1]), float(falls[0] - after[0])
+
+
+def sample_point(offsets, caught):
+    """Data edge offset against the clock at which a sense flop stops catching the edge.
+
+    Edges earlier than the returned offset are caught, later ones are not; the point lies halfway
+    between the last caught and the first missed edge.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    caught = np.asarray(caught, dtype=bool)
+    if offsets.ndim != 1 or offsets.shape != caught.shape or offsets.size < 3:
+        raise MeasureError("sample reads need one offset for each read, three or more")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("sample offsets must be finite")
+    order = np.argsort(offsets, kind="stable")
+    offsets, caught = offsets[order], caught[order]
+    if not caught[0] or caught[-1]:
+        raise MeasureError("the offsets do not cross the sampling point")
+    changes = np.nonzero(caught[:-1] != caught[1:])[0]
+    if changes.size != 1:
+        raise MeasureError("caught and missed edges interleave")
+    return float((offsets[changes[0]] + offsets[changes[0] + 1]) / 2)
 
 
 # filter and bias pole

@@ -25,8 +25,6 @@ module wiltap_model #(
   parameter real CURV5_PS_PER_V2 = 0.0,
   parameter real CURV6_PS_PER_V2 = 0.0,
   parameter real CURV7_PS_PER_V2 = 0.0,
-  parameter real INBUF_PS = 120.0,
-  parameter real D2S_PS = 90.0,
   parameter real TAP_DUTY_PS = 0.0,
   parameter real BIAS_TAU_PS = 3400.0,
   parameter real UP0_UA = 100.0,
@@ -63,7 +61,7 @@ module wiltap_model #(
   parameter real VC_HIGH_TRIP_V = 1.35,
   parameter real LOR_TIMEOUT_PS = 7000.0,
   parameter real LOR_FALL_PS = 300.0,
-  parameter real SIG_APERTURE_PS = 40.0,
+  parameter real SIG_SAMPLE_PS = 0.0,
   parameter real SIG_CLK_Q_PS = 80.0,
   parameter real DIV_PS = 350.0,
   parameter real MUX_PS = 150.0,
@@ -118,8 +116,6 @@ module wiltap_model #(
     .CURV5_PS_PER_V2(CURV5_PS_PER_V2),
     .CURV6_PS_PER_V2(CURV6_PS_PER_V2),
     .CURV7_PS_PER_V2(CURV7_PS_PER_V2),
-    .INBUF_PS(INBUF_PS),
-    .D2S_PS(D2S_PS),
     .TAP_DUTY_PS(TAP_DUTY_PS)
   ) chain (.ref_in(ref_in), .band(band), .vbias(vbias), .tap(tap));
 
@@ -163,7 +159,7 @@ module wiltap_model #(
   wiltap_model_vcmon #(.VC_LOW_TRIP_V(VC_LOW_TRIP_V), .VC_HIGH_TRIP_V(VC_HIGH_TRIP_V), .STEP_PS(STEP_PS))
     vcmon (.vc(vc), .vc_low(vc_low), .vc_high(vc_high));
 
-  wiltap_model_sigflops #(.SIG_APERTURE_PS(SIG_APERTURE_PS), .SIG_CLK_Q_PS(SIG_CLK_Q_PS))
+  wiltap_model_sigflops #(.SIG_SAMPLE_PS(SIG_SAMPLE_PS), .SIG_CLK_Q_PS(SIG_CLK_Q_PS))
     sigflops (.tap(tap), .sig(sig));
 
   wiltap_model_div8 #(.DIV_PS(DIV_PS)) div8 (.ref_in(ref_in), .clk_div8(clk_div8));

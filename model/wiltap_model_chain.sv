@@ -13,8 +13,6 @@ module wiltap_model_chain #(
   parameter real CURV2_PS_PER_V2 = 0.0, parameter real CURV3_PS_PER_V2 = 0.0,
   parameter real CURV4_PS_PER_V2 = 0.0, parameter real CURV5_PS_PER_V2 = 0.0,
   parameter real CURV6_PS_PER_V2 = 0.0, parameter real CURV7_PS_PER_V2 = 0.0,
-  parameter real INBUF_PS = 120.0,
-  parameter real D2S_PS = 90.0,
   parameter real TAP_DUTY_PS = 0.0
 ) (
   input  wire        ref_in,
@@ -24,7 +22,10 @@ module wiltap_model_chain #(
 );
 
   logic [17:0] stage = '0;
-  logic drive = 1'b0;
+
+  // a converter lengthens the high time by TAP_DUTY_PS
+  localparam real RISE_PS = TAP_DUTY_PS < 0.0 ? -TAP_DUTY_PS : 0.0;
+  localparam real FALL_PS = TAP_DUTY_PS < 0.0 ? 0.0 : TAP_DUTY_PS;
 
   // a bench may scale every delay, to stand in for a drift with the band kept
   real delay_scale = 1.0;
@@ -50,10 +51,8 @@ module wiltap_model_chain #(
     return d;
   endfunction
 
-  always @(ref_in) drive <= #(INBUF_PS) ref_in;
-
   // each stage takes the delay of the bias at the moment its input switches
-  always @(drive) stage[0] <= #(delay_scale * stage_delay(band, vbias)) drive;
+  always @(ref_in) stage[0] <= #(delay_scale * stage_delay(band, vbias)) ref_in;
   genvar k;
   generate
     for (k = 1; k < 18; k++) begin : stages
@@ -61,8 +60,8 @@ module wiltap_model_chain #(
     end
     for (k = 0; k < 17; k++) begin : converters
       always @(stage[k])
-        if (stage[k]) tap[k] <= #(D2S_PS) 1'b1;
-        else tap[k] <= #(D2S_PS + TAP_DUTY_PS) 1'b0;
+        if (stage[k]) tap[k] <= #(RISE_PS) 1'b1;
+        else tap[k] <= #(FALL_PS) 1'b0;
     end
   endgenerate
 

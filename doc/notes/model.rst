@@ -22,11 +22,10 @@ overwritten from the corner's decks; the others keep their defaults.
    * - ``wiltap_model_chain``
      - 18 stages and 17 tap converters. Each stage passes both edges of its input on after
        D(band, Vb) = BAND\ *k* + SLOPE\ *k*·(Vb - 0.9) + CURV\ *k*·(Vb - 0.9)², evaluated when the
-       edge reaches it, with Vb clamped to 0.4 to 1.4 V. A converter adds ``D2S_PS`` to rising
-       edges and ``TAP_DUTY_PS`` more to falling ones.
+       edge reaches it, with Vb clamped to 0.4 to 1.4 V. A converter lengthens the high time of
+       its tap by ``TAP_DUTY_PS``.
      - ``BAND0_PS`` to ``BAND7_PS``, ``SLOPE0_PS_PER_V`` to ``SLOPE7_PS_PER_V``,
-       ``CURV0_PS_PER_V2`` to ``CURV7_PS_PER_V2`` (fitted); ``INBUF_PS``, ``D2S_PS``,
-       ``TAP_DUTY_PS``
+       ``CURV0_PS_PER_V2`` to ``CURV7_PS_PER_V2``, ``TAP_DUTY_PS`` (all fitted)
    * - ``wiltap_model_bias``
      - Vb follows vcf through one pole: Vb += (vcf - Vb)·(1 - exp(-h/τ)) every step h.
      - ``BIAS_TAU_PS`` (fitted), ``STEP_PS``
@@ -54,9 +53,10 @@ overwritten from the corner's decks; the others keep their defaults.
      - ``vc_low`` below ``VC_LOW_TRIP_V``, ``vc_high`` above ``VC_HIGH_TRIP_V``, read every step.
      - both fitted
    * - ``wiltap_model_sigflops``
-     - On a tap 11 rise, bits 0 to 7 take taps 0, 2, ..., 14 and bit 8 takes tap 9. A data edge
-       less than half of ``SIG_APERTURE_PS`` before the clock still reads the old level.
-     - ``SIG_APERTURE_PS``, ``SIG_CLK_Q_PS``
+     - Bits 0 to 7 take taps 0, 2, ..., 14 and bit 8 takes tap 9, each as it stands
+       ``SIG_SAMPLE_PS`` after a tap 11 rise (negative for a point before the rise), and show it
+       ``SIG_CLK_Q_PS`` after the rise.
+     - ``SIG_SAMPLE_PS``, ``SIG_CLK_Q_PS`` (fitted)
    * - ``wiltap_model_div8``
      - ``clk_div8`` toggles on every fourth reference rise.
      - ``DIV_PS``
@@ -87,14 +87,23 @@ and cells. Each block drives or is loaded by the next stage of the loop.
      - what it measures
      - fit
    * - ``stage``
-     - inbuf, rbias and five stages with their tap converters and tap loads, run from the operating
-       point at each Vc (0.5, 0.7, 0.9, 1.1 and 1.3 V) in every band; the mean gap from tap 1 to
-       tap 3 of the wavefront that leaves tap 1 between 8 and 9.25 ns
-     - least-squares quadratic in Vc - 0.9 V a band
+     - inbuf, rbias and five stages with their tap converters and tap loads, one run a band from
+       the operating point at Vc = 0.5 V, then Vc stepped to 0.7, 0.9, 1.1 and 1.3 V; the mean gap
+       from tap 1 to tap 3 of one wavefront at each Vc, and the high time of taps 1 to 3 in the
+       wavefronts after the steps
+     - least-squares quadratic in Vc - 0.9 V a band; ``TAP_DUTY_PS``, the mean high time less
+       half a period
+   * - ``sigflops``
+     - ``wiltap_sigflops`` with clock and data from copies of the tap buffer of ``wiltap_d2s``, one
+       data edge a period and bit, rising and falling in turn, walking from about 100 ps before
+       to 100 ps after the clock in steps of 5.6 ps over the nine bits
+     - ``SIG_SAMPLE_PS``, the mean of the rising and falling edges' offsets halfway between the
+       last edge caught and the first missed; ``SIG_CLK_Q_PS``, the median delay from clock to
+       q
    * - ``pump``
-     - DC sweep of Vc from 0.1 to 1.7 V in 50 mV steps with the pump's bias from rbias at the same Vc, one pump
-       held up and one held down
-     - currents read at the nine table points
+     - DC sweep of Vc over the nine table points from 0.1 to 1.7 V with the pump's bias from rbias
+       at the same Vc, one pump held up and one held down
+     - currents at the table points
    * - ``preset``
      - DC sweep of Vc from 0.1 to 1.7 V into the pump with ``preset_en`` high and ``pump_en``
        low, biased from rbias at the same Vc
@@ -103,7 +112,7 @@ and cells. Each block drives or is loaded by the next stage of the loop.
      - a PFD fed tap 0 and tap 16 at once, and one fed tap 0 alone, each driving a pump
      - UP width, DN less UP width, lone UP width
    * - ``lockdet``
-     - tap 16 walking past tap 0 by 2.5 ps a period from -250 to +155 ps
+     - tap 16 walking past tap 0 by 5 ps a period from -250 to +150 ps
      - the offsets halfway between the reads where ``early`` and ``late`` change
    * - ``vcmon``
      - DC sweep of Vc from 0.2 to 1.7 V
@@ -118,10 +127,58 @@ and cells. Each block drives or is loaded by the next stage of the loop.
      - small-signal response of vbn to vcf with the whole chain and the pump's gate on vbn
      - time constant from the -3 dB frequency
 
-Each stage run starts from its own operating point, so rbias needs no settling. The stage's
-source network still settles over about 10 ns, and the wavefront read at 8 to 9.25 ns was about
-1 ps (0.5%) longer than the settled value in a 25 ns run of band 0 at 0.9 V at tt (schematic,
-development run in ``/tmp``).
+The stage's source network and the converters' coupling settle from the operating point over
+about 10 ns, because the operating point has the chain at rest, and in under 2.5 ns after a step
+of Vc, because their mean under a 50% clock does not move with Vc. Each band's run therefore
+starts from the operating point at 0.5 V and reads that point in the ninth period, and steps Vc
+every four periods after that, reading the wavefront that leaves tap 1 two to three periods after
+each step. Against runs of 25 ns from each point's own operating point (schematic, tt, bands 0
+and 7, development runs in ``/tmp/logic/exp``), the model bench's run at tt (run folder
+``/tmp/logic/m2_tt``) read the stepped points 0.3 to 1.0 ps long, and the first point 1.3 ps
+(band 0) and 3.6 ps (band 7) long. The earlier deck, one run of 10.5 ns from
+the operating point at each of the 40 points, read 0.8 to 3.6 ps long, and cost 38.8 s of CPU a
+band against 24.0 s, run back to back at tt on a loaded machine. Stepped down from 1.3 V instead,
+the same decks read 0.1 to 1.7 ps short, so the steps go up, like the settling from the first
+point.
+
+The dc decks run with the default sparse solver. Under the compatibility mode that the runs'
+ngspice start-up selects (``ngbehavior=hsa``), KLU, the ``[spice]`` option of the configuration,
+fails every point of a dc sweep and falls back on gmin stepping. The pump's sweep took 31 s with
+it and 7.7 s without, with the same currents within 0.002 uA (tt, development runs). The pump is
+now swept at the nine table points only, and the lock window's walk takes 5 ps steps.
+
+Run back to back at tt on the same machine, seven to eight other simulations running, the model
+bench took 365.7 s of user time with the decks of af32112 and 246.6 s with these (development
+runs, run folders ``/tmp/logic/ab_old_tt`` and ``/tmp/logic/ab_new_tt``), 67%. The stage deck
+went from 241 to 175 s, the pump from 47 to 4 s and the lock window from 34 to 18 s, and the sense
+flop deck added 14 s. The pfd deck has since been cut from 12 to 9 ns (four pulses of each kind
+after it settles, which read the same widths within 0.4 ps) and the bias deck's ac sweep from 40
+to 20 points a decade (the same pole within 0.05%).
+
+Delays that cancel, duty and sampling point
+-------------------------------------------
+
+The input buffer's delay (``INBUF_PS``, 120 ps) and the converter's (``D2S_PS``, 90 ps) were
+constants that no deck fitted, and both are gone from the model. Every comparison in the loop
+takes both of its sides after the input buffer and a converter: the PFD and the lock window compare
+tap 0 with tap 16, the sense flops take clock and data from taps, and the strobe muxes choose
+among taps. The two delays only moved every tap by the same 210 ps against ``ref_in`` and
+``clk_div8``, and the logic reads the taps' flops and flags through synchronisers, whose sampling
+phase the model does not describe. With both removed, the model bench at tt read the lock time it
+read before (657.1 ns, run folders ``/tmp/logic/base_tt`` and ``/tmp/logic/m2_tt``).
+
+``TAP_DUTY_PS`` (0 before) is fitted from the stage deck. The deck's reference is a 50% clock, so
+the taps' high time less half a period is the duty error of input buffer, stages and converter
+together, which the model puts on the converter. A negative value delays the rising edges
+instead of the falling ones.
+
+``SIG_APERTURE_PS`` (40 ps) described a flop whose data had to settle 20 ps before the clock. The
+sigflops deck shows ``wiltap_sigflops`` sampling after its clock edge: at tt a rising data edge
+9.2 ps after the tap 11 rise is still caught, and a falling one 2.8 ps after it, because the
+tail's precharge and gate capacitance delay the sampling to centre the aperture. An aperture
+before the clock cannot describe that, so the parameter became ``SIG_SAMPLE_PS``, the instant
+after the clock edge at which each bit reads its tap, fitted with ``SIG_CLK_Q_PS`` from the same
+deck. The figures at the three corners are in the table of Figures.
 
 Loop gain
 ---------
@@ -168,6 +225,12 @@ Between accesses the register port reads APPLIED. Two assertions run in every ca
        be rejected at least once and end locked in a band whose scaled range holds 234.375 ps.
      - ``harmonic_direction_fails`` (sum of both)
 
+The bench ``model_lor`` runs only the lor deck and the ``lor_return`` case, with the one-shot
+fitted at the corner and every other block at the model's defaults (the band table of the logic
+bench, which locks in band 3), and prints ``lor_return_fails`` for the row
+``lor_return_oneshot_fails``. It costs about 7 CPU-seconds a corner, so the planted one-shot fault
+is run on it rather than on the whole model bench.
+
 The loop bench runs the corner's ``benches/loop.sp`` as it stands, with the header and cells in
 front and four ``.meas`` lines that read back the band and the preset release, then
 ``benches/loop_post.py`` on its output. The model then runs the same sequence
@@ -177,9 +240,10 @@ step, both read by ``loopmeasure.settling`` with a 5 ps band.
 Figures
 -------
 
-Model bench, ``signoff sim`` at each corner on the schematic, with the cells and logic of the
-working tree at the time and the fitted preset (run folders ``/tmp/h3/tt_final``,
-``/tmp/h3/ss_hot_final`` and ``/tmp/h3/ff_cold_final``).
+Model bench, development runs ``signoff sim signoff/wiltap.toml model --corner CORNER`` of this
+tree on the schematic at each corner's own temperature (run folders ``/tmp/logic/m2_tt``,
+``/tmp/logic/m2_ss_hot`` and ``/tmp/logic/m2_ff_cold``). The CPU time is the user time of the
+command on a machine that ran seven to eight other simulations at once.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +262,7 @@ working tree at the time and the fitted preset (run folders ``/tmp/h3/tt_final``
      - 0
    * - ``assertion_failures``
      - 0
-     - 12
+     - 0
      - 0
    * - ``lor_return_fails``
      - 0
@@ -206,39 +270,61 @@ working tree at the time and the fitted preset (run folders ``/tmp/h3/tt_final``
      - 0
    * - ``harmonic_direction_fails``
      - 0
-     - 1
+     - 0
      - 1
    * - ``gain_min``
-     - 0.079
-     - 0.050
-     - 0.129
+     - 0.0805
+     - 0.0502
+     - 0.1278
    * - ``gain_max``
-     - 0.0995
-     - 0.054
-     - 0.142
+     - 0.0993
+     - 0.0554
+     - 0.1406
    * - ``gain_limit``
      - 0.244
      - 0.233
      - 0.256
-   * - CPU time, minutes
+   * - ``gain_headroom``
+     - 0.0229
+     - 0.0610
+     - -0.0124
+   * - ``TAP_DUTY_PS``
+     - 3.0
      - 5.8
-     - 5.2
-     - 6.7
+     - 3.8
+   * - ``SIG_SAMPLE_PS`` (rising, falling)
+     - 6.0 (9.2, 2.8)
+     - 12.7 (10.7, 14.7)
+     - 0.8 (1.3, 0.4)
+   * - ``SIG_CLK_Q_PS``
+     - 243.9
+     - 324.1
+     - 161.3
+   * - CPU time, minutes
+     - 4.2
+     - 4.0
+     - 5.0
 
-The 12 assertion failures at ss_hot all come from the start toward 4T, which locks 32.8 ps late
-(see Failures seen).
+At ss_hot the start toward 4T now ends locked in band 1, whose scaled delay at 1.3 V reads
+234.2 ps, 0.2 ps inside the target, where the earlier stage deck read 234.6 ps and the case
+failed. The row is met there by that margin only. At ff_cold the start toward 2T still cannot
+move up from band 7 (see Failures seen).
 
 The planted fault ``circuit_model_lor_resistor`` draws the one-shot's timing resistor 444 um long
-instead of 74 um. With it the lor deck fitted a timeout of 40.3 ns at tt, the lock flag was still
-up 20 ns after the reference stopped, and ``lor_return_fails`` read 1 (``signoff sim`` of the
-model bench with the fitted preset on a patched copy of the tree, run folder ``/tmp/h3/fault_tt``).
+instead of 74 um. On a patched copy of this tree the ``model_lor`` bench fitted timeouts of 40.3,
+53.2 and 29.9 ns at tt, ss_hot and ff_cold, the lock flag was still up 20 ns after the reference
+stopped, and ``lor_return_fails`` read 1 at every corner (development runs, run folders
+``/tmp/logic/fault_tt``, ``/tmp/logic/fault_ss_hot`` and ``/tmp/logic/fault_ff_cold``, 7 to 8
+CPU-seconds each). On the clean tree it read 0 at every corner (``/tmp/logic/ml_tt``,
+``/tmp/logic/ml_ss_hot``, ``/tmp/logic/ml_ff_cold``).
 
 Failures seen
 -------------
 
 Unless a run is named, the figures below come from the model fitted to the schematic in the
-runs of the figures table, and the development runs reused the fitted parameters of those runs
-in Icarus alone.
+model bench's runs ``/tmp/h3/tt_final``, ``/tmp/h3/ss_hot_final`` and ``/tmp/h3/ff_cold_final``,
+made with the earlier stage deck of one run a point, and the development runs reused the fitted
+parameters of those runs in Icarus alone.
 
 Preset divider left at a guessed value
    The drifted starts of the S3 cases were rejected as intended, but at tt neither ended in lock
@@ -292,6 +378,9 @@ Drifted start toward 4T at ss_hot locks 33 ps late
    The direction of every move was right. What remains is the loop's static phase error near the
    top of the Vc range at ss_hot, together with a late window wider than the 30 ps of the lock
    row, and neither lies in the model or the logic. The pump table keeps nine points.
+
+   With the stepped stage deck (run folder ``/tmp/logic/m2_ss_hot``) the same start locked in
+   band 1 and the case passed, by the 0.2 ps margin given in Figures.
 
 DN skew of the pfd deck comes from its own loads
    The pfd deck drives tap 0 of the paired PFD and the reference of the lone PFD from one driver,
@@ -359,8 +448,32 @@ A missing reference edge does not reject a start
         - ``lor`` rises, the sequencer restarts through step 3 without counting a rejection,
           ``rejected_starts`` 0, 822.1 ns
 
-   A rejected start from reset therefore needs another cause than a missing edge, and the row
-   ``lock_time_case`` stays open.
+   Two more disturbances were tried with the stepped stage deck's fits (development runs of
+   ``model/tb_model_logic.sv`` with ``-DCASE_LOCK_TIME -DFIT -DDISTURB=1`` or ``2`` and
+   ``SKIP_AT_PS`` for the time after the first preset release, on the fits of
+   ``/tmp/logic/m2_tt`` and ``/tmp/logic/m2_ff_cold``, run folders under ``/tmp/logic/lt``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - stimulus
+        - result
+      * - one low half of the reference held half a period longer, so that the reference jumps
+          by T/2, at 0, 1.25, 2.5, 3.75, 5, 7.5, 10 and 20 ns after the release (tt), at the same
+          places and 0.625 and 1.875 ns (ff_cold, where the start is about 500 ps early), and at
+          150, 290, 305, 315, 325 and 335 ns (tt)
+        - ``rejected_starts`` 0 at every place. Near the release the jump moves the error by
+          T/2 for three periods and the PFD's timeout pairs the nearest edges again, so the lock
+          time moves by under 1 ns. During the check reads the window flags show for one or two
+          reads, and the four equal reads start again, lock 30 to 50 ns later.
+      * - one extra pulse of T/8 in the middle of a low half, at 20, 150, 290, 305, 315, 325 and
+          335 ns (tt) and at 20, 290, 305 and 315 ns (ff_cold)
+        - ``rejected_starts`` 0 at every place; the extra edge at tap 0 and, three periods later,
+          at tap 16 pump in opposite directions, and during the check reads it costs 30 to 40 ns
+          of lock time
+
+   A rejected start from reset therefore needs another cause than a lone disturbance of the
+   reference, and the row ``lock_time_case`` stays open.
 
 Loop bench run twice
    The first version of the loop command read the band and the preset release back with ``.meas``
