@@ -100,29 +100,29 @@ run() {
   fi
 }
 
-run nominal          lock           "$nominal"          -60 0 10 +expect_band=3
-run tt_like          lock           "$tt_like"          -60 0 10 +expect_band=3
-run fast             lock           "$fast"             -60 0 10 +expect_band=5
-run band4_385        lock           "$band4_385"        -60 0 10 +expect_band=0
-run presets_205_255  lock           "$presets_205_255"  -50 0 10 +expect_band=4
-run top_band_short   cant           "$top_short"        -60 0 10
-run toward_2t        harmonic       "$harmonic"         -60 0 10 +start_band=2 +expect_band=3
-run toward_4t        harmonic       "$harmonic"         -60 0 10 +start_band=5 +expect_band=4
-run flipped_bits     flip           "$nominal"          -60 0 10
-run reject_counter   reject_counter "$nominal"          -60 0 10
-run lor_return       lor            "$nominal"          -60 0 10
-run lor_in_search    lor_search     "$nominal"          -60 0 10
-run registers        registers      "$nominal"          -60 0 10
-run reset_codes      reset_codes    "$band7"            -60 0 10
-run gate_first       gate_first     "$band7"            -60 0 10
-run decode           decode         "$nominal"          -60 0 10
+# every run steps the model's filter, bias pole and Vc monitor at 25 ps, as the model bench
+# does; their time constants are 1.5 ns and more
+run nominal          lock           "$nominal"          -60 0 25 +expect_band=3
+run tt_like          lock           "$tt_like"          -60 0 25 +expect_band=3
+run fast             lock           "$fast"             -60 0 25 +expect_band=5
+run band4_385        lock           "$band4_385"        -60 0 25 +expect_band=0
+run presets_205_255  lock           "$presets_205_255"  -50 0 25 +expect_band=4
+run top_band_short   cant           "$top_short"        -60 0 25
+run toward_2t        harmonic       "$harmonic"         -60 0 25 +start_band=2 +expect_band=3
+run toward_4t        harmonic       "$harmonic"         -60 0 25 +start_band=5 +expect_band=4
+run flipped_bits     flip           "$nominal"          -60 0 25
+run reject_counter   reject_counter "$nominal"          -60 0 25
+run lor_return       lor            "$nominal"          -60 0 25
+run lor_in_search    lor_search     "$nominal"          -60 0 25
+run registers        registers      "$nominal"          -60 0 25
+run reset_codes      reset_codes    "$band7"            -60 0 25
+run gate_first       gate_first     "$band7"            -60 0 25
+run decode           decode         "$nominal"          -60 0 25
 for table in sweep_low sweep_mid sweep_high; do
   for duty in -50 0 50; do
-    run "${table}_$duty" sweep "${!table}" -60 "$duty" 10
+    run "${table}_$duty" sweep "${!table}" -60 "$duty" 25
   done
 done
-# the walk over every pair of codes is the long run; a 25 ps loop-filter step cuts it by a
-# quarter, and the filter's time constants are 1.5 ns and more
 run codes            codes          "$nominal"          -60 0 25 +run_periods=200000
 
 [ -n "$cal_fail_flagged" ] || { echo "the can't-calibrate case gave no figure" >&2; exit 1; }

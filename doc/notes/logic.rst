@@ -179,8 +179,9 @@ with the model (``model/files.f``) at its own band table. The slope is -60 ps/V 
 (-50 ps/V in the 205/255 ps case), and the model's stage delay stops following Vc outside 0.4 to
 1.4 V. Every
 wait in the testbench is limited in logic cycles, and each run has a limit in reference periods,
-so a case that fails is printed as FAIL and the run goes on. The walk over every code pair runs
-the model's loop filter at a 25 ps step instead of 10 ps to save a quarter of its time.
+so a case that fails is printed as FAIL and the run goes on. Every run steps the model's loop
+filter, bias pole and Vc monitor at 25 ps, as the model bench does (10 ps before, which cost the
+cases other than the code walk about a fifth more).
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +253,7 @@ Results
 
 The figures below come from the model, in the development runs ``signoff sim signoff/wiltap.toml
 logic --corner tt`` and ``signoff sim signoff/wiltap.toml logic_reset --corner tt`` of this tree
-(run folders ``/tmp/logic/logic_new2`` and ``/tmp/logic/reset_new3``).
+(run folders ``/tmp/logic/final_logic25`` and ``/tmp/logic/final_reset``).
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +272,12 @@ logic --corner tt`` and ``signoff sim signoff/wiltap.toml logic_reset --corner t
    * - ``unknown_outputs`` of the reset test
      - 0
    * - CPU time of the logic bench
-     - 3.0 minutes (177 s of user time on a loaded machine), of which the walk over every
-       code pair takes 2.2
+     - 3.1 minutes (188.5 s of user time, with seven to eight other simulations running), of
+       which the walk over every code pair takes about two thirds
 
 With the fault ``tests/faults/logic_harmonic_direction.patch`` applied to a copy of the tree,
-``benches/logic_sim.sh bench`` read 8 failed checks: the 2T start moved down and ended in
+``signoff sim signoff/wiltap.toml logic`` read 8 failed checks of 143 (run folder
+``/tmp/logic/fault_logic25b``, 152 s of user time): the 2T start moved down and ended in
 ``cal_fail`` in band 1, and the 4T start never moved and ended in ``cal_fail`` in band 5.
 
 Failures found on the way

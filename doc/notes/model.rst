@@ -134,7 +134,7 @@ starts from the operating point at 0.5 V and reads that point in the ninth perio
 every four periods after that, reading the wavefront that leaves tap 1 two to three periods after
 each step. Against runs of 25 ns from each point's own operating point (schematic, tt, bands 0
 and 7, development runs in ``/tmp/logic/exp``), the model bench's run at tt (run folder
-``/tmp/logic/m2_tt``) read the stepped points 0.3 to 1.0 ps long, and the first point 1.3 ps
+``/tmp/logic/final_tt``) read the stepped points 0.3 to 1.0 ps long, and the first point 1.3 ps
 (band 0) and 3.6 ps (band 7) long. The earlier deck, one run of 10.5 ns from
 the operating point at each of the 40 points, read 0.8 to 3.6 ps long, and cost 38.8 s of CPU a
 band against 24.0 s, run back to back at tt on a loaded machine. Stepped down from 1.3 V instead,
@@ -165,7 +165,7 @@ tap 0 with tap 16, the sense flops take clock and data from taps, and the strobe
 among taps. The two delays only moved every tap by the same 210 ps against ``ref_in`` and
 ``clk_div8``, and the logic reads the taps' flops and flags through synchronisers, whose sampling
 phase the model does not describe. With both removed, the model bench at tt read the lock time it
-read before (657.1 ns, run folders ``/tmp/logic/base_tt`` and ``/tmp/logic/m2_tt``).
+read before (657.1 ns, run folders ``/tmp/logic/base_tt`` and ``/tmp/logic/final_tt``).
 
 ``TAP_DUTY_PS`` (0 before) is fitted from the stage deck. The deck's reference is a 50% clock, so
 the taps' high time less half a period is the duty error of input buffer, stages and converter
@@ -241,8 +241,8 @@ Figures
 -------
 
 Model bench, development runs ``signoff sim signoff/wiltap.toml model --corner CORNER`` of this
-tree on the schematic at each corner's own temperature (run folders ``/tmp/logic/m2_tt``,
-``/tmp/logic/m2_ss_hot`` and ``/tmp/logic/m2_ff_cold``). The CPU time is the user time of the
+tree on the schematic at each corner's own temperature (run folders ``/tmp/logic/final_tt``,
+``/tmp/logic/final_ss_hot`` and ``/tmp/logic/final_ff_cold``). The CPU time is the user time of the
 command on a machine that ran seven to eight other simulations at once.
 
 .. list-table::
@@ -301,9 +301,9 @@ command on a machine that ran seven to eight other simulations at once.
      - 324.1
      - 161.3
    * - CPU time, minutes
-     - 4.2
-     - 4.0
-     - 5.0
+     - 3.8
+     - 3.5
+     - 4.3
 
 At ss_hot the start toward 4T now ends locked in band 1, whose scaled delay at 1.3 V reads
 234.2 ps, 0.2 ps inside the target, where the earlier stage deck read 234.6 ps and the case
@@ -315,8 +315,8 @@ instead of 74 um. On a patched copy of this tree the ``model_lor`` bench fitted 
 53.2 and 29.9 ns at tt, ss_hot and ff_cold, the lock flag was still up 20 ns after the reference
 stopped, and ``lor_return_fails`` read 1 at every corner (development runs, run folders
 ``/tmp/logic/fault_tt``, ``/tmp/logic/fault_ss_hot`` and ``/tmp/logic/fault_ff_cold``, 7 to 8
-CPU-seconds each). On the clean tree it read 0 at every corner (``/tmp/logic/ml_tt``,
-``/tmp/logic/ml_ss_hot``, ``/tmp/logic/ml_ff_cold``).
+CPU-seconds each). On the clean tree it read 0 at every corner (``/tmp/logic/final_lor_tt``,
+``/tmp/logic/final_lor_ss_hot``, ``/tmp/logic/final_lor_ff_cold``).
 
 Failures seen
 -------------
@@ -379,7 +379,7 @@ Drifted start toward 4T at ss_hot locks 33 ps late
    top of the Vc range at ss_hot, together with a late window wider than the 30 ps of the lock
    row, and neither lies in the model or the logic. The pump table keeps nine points.
 
-   With the stepped stage deck (run folder ``/tmp/logic/m2_ss_hot``) the same start locked in
+   With the stepped stage deck (run folder ``/tmp/logic/final_ss_hot``) the same start locked in
    band 1 and the case passed, by the 0.2 ps margin given in Figures.
 
 DN skew of the pfd deck comes from its own loads
@@ -451,7 +451,8 @@ A missing reference edge does not reject a start
    Two more disturbances were tried with the stepped stage deck's fits (development runs of
    ``model/tb_model_logic.sv`` with ``-DCASE_LOCK_TIME -DFIT -DDISTURB=1`` or ``2`` and
    ``SKIP_AT_PS`` for the time after the first preset release, on the fits of
-   ``/tmp/logic/m2_tt`` and ``/tmp/logic/m2_ff_cold``, run folders under ``/tmp/logic/lt``).
+   ``/tmp/logic/m2_tt`` and ``/tmp/logic/m2_ff_cold``, which differ from the final runs' only in
+   the pfd widths, by under 0.4 ps, run folders under ``/tmp/logic/lt``).
 
    .. list-table::
       :header-rows: 1
