@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: benches/logic_sim.sh bench|reset
+# usage: benches/logic_sim.sh bench|harmonic|reset
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -51,7 +51,7 @@ if [ "${1:-}" = reset ]; then
   figure unknown_outputs "$out/sim.log" > /dev/null
   exit 0
 fi
-[ "${1:-}" = bench ] || { echo "usage: $0 bench|reset" >&2; exit 2; }
+[ "${1:-}" = bench ] || [ "${1:-}" = harmonic ] || { echo "usage: $0 bench|harmonic|reset" >&2; exit 2; }
 
 [ -f model/files.f ] || { echo "model/files.f is missing" >&2; exit 1; }
 mapfile -t model_sources < <(grep -v -E '^\s*(#|$)' model/files.f)
@@ -102,14 +102,26 @@ run() {
 
 # every run steps the model's filter, bias pole and Vc monitor at 25 ps, as the model bench
 # does; their time constants are 1.5 ns and more
+harmonic_starts() {
+  run toward_2t        harmonic       "$harmonic"         -60 0 25 +start_band=2 +expect_band=3
+  run toward_4t        harmonic       "$harmonic"         -60 0 25 +start_band=5 +expect_band=4
+}
+
+# the starts toward 2T and 4T alone, for the harmonic fault
+if [ "$1" = harmonic ]; then
+  harmonic_starts
+  echo "checks = $total"
+  echo "failures = $failures"
+  exit 0
+fi
+
 run nominal          lock           "$nominal"          -60 0 25 +expect_band=3
 run tt_like          lock           "$tt_like"          -60 0 25 +expect_band=3
 run fast             lock           "$fast"             -60 0 25 +expect_band=5
 run band4_385        lock           "$band4_385"        -60 0 25 +expect_band=0
 run presets_205_255  lock           "$presets_205_255"  -50 0 25 +expect_band=4
 run top_band_short   cant           "$top_short"        -60 0 25
-run toward_2t        harmonic       "$harmonic"         -60 0 25 +start_band=2 +expect_band=3
-run toward_4t        harmonic       "$harmonic"         -60 0 25 +start_band=5 +expect_band=4
+harmonic_starts
 run flipped_bits     flip           "$nominal"          -60 0 25
 run reject_counter   reject_counter "$nominal"          -60 0 25
 run lor_return       lor            "$nominal"          -60 0 25

@@ -242,6 +242,10 @@ Every run also checks that the gate is never open without lock, and that lock im
 error under 30 ps. The error is taken against the tap 0 edge that entered the chain 16 stages
 earlier (edges are counted in order at both taps), so that a lock at 5T/16 reads 2500 ps.
 
+``benches/logic_sim.sh harmonic`` runs toward_2t and toward_4t alone and prints their
+``failures`` (bench ``logic_harmonic``, row ``logic_harmonic_starts``), so that the planted fault
+in the band-move direction reruns seconds instead of the whole bench.
+
 ``benches/logic_sim.sh reset`` runs ``tests/logic/logic_reset_tb.sv``, which holds the analog
 inputs at known levels, walks the sequencer through search, lock, a code walk, a window loss with
 rejections, a loss of reference, ``cal_fail`` and a second reset, and counts the outputs that are
@@ -277,8 +281,10 @@ logic --corner tt`` and ``signoff sim signoff/wiltap.toml logic_reset --corner t
 
 With the fault ``tests/faults/logic_harmonic_direction.patch`` applied to a copy of the tree,
 ``signoff sim signoff/wiltap.toml logic`` read 8 failed checks of 143 (run folder
-``/tmp/logic/fault_logic25b``, 152 s of user time): the 2T start moved down and ended in
-``cal_fail`` in band 1, and the 4T start never moved and ended in ``cal_fail`` in band 5.
+``/tmp/logic/fault_logic25b``, 152 s of user time), and ``logic_harmonic`` the same 8 of its 14
+in 6.9 s (``/tmp/logic/lh_fault``, 0 of 14 on the clean tree in ``/tmp/logic/lh_clean``). The 2T
+start moved down and ended in ``cal_fail`` in band 1, and the 4T start never moved and ended in
+``cal_fail`` in band 5.
 
 Failures found on the way
 -------------------------
