@@ -257,7 +257,7 @@ Results
 
 The figures below come from the model, in the development runs ``signoff sim signoff/wiltap.toml
 logic --corner tt`` and ``signoff sim signoff/wiltap.toml logic_reset --corner tt`` of this tree
-(run folders ``/tmp/logic/final_logic25`` and ``/tmp/logic/final_reset``).
+(run folders ``/tmp/logic/final_logic_h`` and ``/tmp/logic/final_reset``).
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +276,7 @@ logic --corner tt`` and ``signoff sim signoff/wiltap.toml logic_reset --corner t
    * - ``unknown_outputs`` of the reset test
      - 0
    * - CPU time of the logic bench
-     - 3.1 minutes (188.5 s of user time, with seven to eight other simulations running), of
+     - 2.7 minutes (164.0 s of user time, with seven to eight other simulations running), of
        which the walk over every code pair takes about two thirds
 
 With the fault ``tests/faults/logic_harmonic_direction.patch`` applied to a copy of the tree,
