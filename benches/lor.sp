@@ -2,17 +2,22 @@ wiltap loss of reference: the loop in lock with the logic through d_cosim, then 
 .include $ROOT/cells/wiltap_chain.spice
 .include $ROOT/cells/wiltap_dll.spice
 
-* reference periods: about ten fill the chain and settle the tap converters before the
-* locked state is deposited at tlock, the rest run the closed loop in lock
-* Turning the pump on pulls Vc down for about eight periods (pump_enable_kick note), so the loop
-* gets 28 periods after tlock to pull back before the reference stops.
-.param tfirst = 2n
-.param nref = 40
-.param tlock = 15n
+* reference periods: from the still operating point the first wavefronts run fast and tap 16
+* gives no clean edges for about 11 ns, so the pump stays off until tlock, where the locked state
+* is deposited; the loop then runs in lock for about ten periods before the reference stops
+.param tfirst = 0.2n
+.param nref = 20
+.param tlock = 11.3n
 .param tlast = {tfirst + (nref - 1)*1.25n}
 .param tstop = {tlast + 2.05u}
 .csparam vddc = {vdd}
 .csparam tlockns = {tlock*1e9}
+
+* start band and lock vc, written here by benches/lor_bench.py from its stage check at the
+* run's own temperature
+.param startband = 0
+.param startvc = 0.9
+.csparam band = {startband}
 
 * supplies; the logic's output buffers have their own
 vdd vdd 0 {vdd}
@@ -23,13 +28,50 @@ vref refsrc 0 pulse(0 {vdd} {tfirst} 60p 60p 565p 1.25n {nref})
 rref refsrc ref_in 50
 
 * start at the lock value of the band
-* A bench conductance holds vc and vcf at vcset through the operating point and lets go within
-* 10 ps, as .ic would. .ic takes no value that depends on the temperature, which only the control
-* section can read, so vcset is altered there.
-vvcset vcset 0 dc 0.9
+* A bench conductance holds vc and vcf at startvc through the operating point and lets go within
+* 10 ps, as .ic would.
 vhold hold 0 pwl(0 1 10p 0)
-bhold xdut.vc 0 i = 0.01*v(hold)*(v(xdut.vc) - v(vcset))
-bholdf xdut.vcf 0 i = 0.01*v(hold)*(v(xdut.vcf) - v(vcset))
+bhold xdut.vc 0 i = 0.01*v(hold)*(v(xdut.vc) - {startvc})
+bholdf xdut.vcf 0 i = 0.01*v(hold)*(v(xdut.vcf) - {startvc})
+
+* tap converters start centred
+* Each slicer input is held through the operating point at vm plus half its pair's output
+* difference, where a running converter's coupling capacitor sits, and let go within 10 ps. From
+* the still operating point alone the converters lost tap edges for the first few periods.
+bsp0 xdut.xchain.xd0.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd0.sp) - v(xdut.xchain.xd0.vm) - (v(xdut.xchain.xd0.ap) - v(xdut.xchain.xd0.an))/2)
+bsn0 xdut.xchain.xd0.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd0.sn) - v(xdut.xchain.xd0.vm) - (v(xdut.xchain.xd0.an) - v(xdut.xchain.xd0.ap))/2)
+bsp1 xdut.xchain.xd1.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd1.sp) - v(xdut.xchain.xd1.vm) - (v(xdut.xchain.xd1.ap) - v(xdut.xchain.xd1.an))/2)
+bsn1 xdut.xchain.xd1.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd1.sn) - v(xdut.xchain.xd1.vm) - (v(xdut.xchain.xd1.an) - v(xdut.xchain.xd1.ap))/2)
+bsp2 xdut.xchain.xd2.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd2.sp) - v(xdut.xchain.xd2.vm) - (v(xdut.xchain.xd2.ap) - v(xdut.xchain.xd2.an))/2)
+bsn2 xdut.xchain.xd2.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd2.sn) - v(xdut.xchain.xd2.vm) - (v(xdut.xchain.xd2.an) - v(xdut.xchain.xd2.ap))/2)
+bsp3 xdut.xchain.xd3.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd3.sp) - v(xdut.xchain.xd3.vm) - (v(xdut.xchain.xd3.ap) - v(xdut.xchain.xd3.an))/2)
+bsn3 xdut.xchain.xd3.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd3.sn) - v(xdut.xchain.xd3.vm) - (v(xdut.xchain.xd3.an) - v(xdut.xchain.xd3.ap))/2)
+bsp4 xdut.xchain.xd4.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd4.sp) - v(xdut.xchain.xd4.vm) - (v(xdut.xchain.xd4.ap) - v(xdut.xchain.xd4.an))/2)
+bsn4 xdut.xchain.xd4.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd4.sn) - v(xdut.xchain.xd4.vm) - (v(xdut.xchain.xd4.an) - v(xdut.xchain.xd4.ap))/2)
+bsp5 xdut.xchain.xd5.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd5.sp) - v(xdut.xchain.xd5.vm) - (v(xdut.xchain.xd5.ap) - v(xdut.xchain.xd5.an))/2)
+bsn5 xdut.xchain.xd5.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd5.sn) - v(xdut.xchain.xd5.vm) - (v(xdut.xchain.xd5.an) - v(xdut.xchain.xd5.ap))/2)
+bsp6 xdut.xchain.xd6.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd6.sp) - v(xdut.xchain.xd6.vm) - (v(xdut.xchain.xd6.ap) - v(xdut.xchain.xd6.an))/2)
+bsn6 xdut.xchain.xd6.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd6.sn) - v(xdut.xchain.xd6.vm) - (v(xdut.xchain.xd6.an) - v(xdut.xchain.xd6.ap))/2)
+bsp7 xdut.xchain.xd7.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd7.sp) - v(xdut.xchain.xd7.vm) - (v(xdut.xchain.xd7.ap) - v(xdut.xchain.xd7.an))/2)
+bsn7 xdut.xchain.xd7.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd7.sn) - v(xdut.xchain.xd7.vm) - (v(xdut.xchain.xd7.an) - v(xdut.xchain.xd7.ap))/2)
+bsp8 xdut.xchain.xd8.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd8.sp) - v(xdut.xchain.xd8.vm) - (v(xdut.xchain.xd8.ap) - v(xdut.xchain.xd8.an))/2)
+bsn8 xdut.xchain.xd8.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd8.sn) - v(xdut.xchain.xd8.vm) - (v(xdut.xchain.xd8.an) - v(xdut.xchain.xd8.ap))/2)
+bsp9 xdut.xchain.xd9.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd9.sp) - v(xdut.xchain.xd9.vm) - (v(xdut.xchain.xd9.ap) - v(xdut.xchain.xd9.an))/2)
+bsn9 xdut.xchain.xd9.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd9.sn) - v(xdut.xchain.xd9.vm) - (v(xdut.xchain.xd9.an) - v(xdut.xchain.xd9.ap))/2)
+bsp10 xdut.xchain.xd10.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd10.sp) - v(xdut.xchain.xd10.vm) - (v(xdut.xchain.xd10.ap) - v(xdut.xchain.xd10.an))/2)
+bsn10 xdut.xchain.xd10.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd10.sn) - v(xdut.xchain.xd10.vm) - (v(xdut.xchain.xd10.an) - v(xdut.xchain.xd10.ap))/2)
+bsp11 xdut.xchain.xd11.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd11.sp) - v(xdut.xchain.xd11.vm) - (v(xdut.xchain.xd11.ap) - v(xdut.xchain.xd11.an))/2)
+bsn11 xdut.xchain.xd11.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd11.sn) - v(xdut.xchain.xd11.vm) - (v(xdut.xchain.xd11.an) - v(xdut.xchain.xd11.ap))/2)
+bsp12 xdut.xchain.xd12.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd12.sp) - v(xdut.xchain.xd12.vm) - (v(xdut.xchain.xd12.ap) - v(xdut.xchain.xd12.an))/2)
+bsn12 xdut.xchain.xd12.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd12.sn) - v(xdut.xchain.xd12.vm) - (v(xdut.xchain.xd12.an) - v(xdut.xchain.xd12.ap))/2)
+bsp13 xdut.xchain.xd13.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd13.sp) - v(xdut.xchain.xd13.vm) - (v(xdut.xchain.xd13.ap) - v(xdut.xchain.xd13.an))/2)
+bsn13 xdut.xchain.xd13.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd13.sn) - v(xdut.xchain.xd13.vm) - (v(xdut.xchain.xd13.an) - v(xdut.xchain.xd13.ap))/2)
+bsp14 xdut.xchain.xd14.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd14.sp) - v(xdut.xchain.xd14.vm) - (v(xdut.xchain.xd14.ap) - v(xdut.xchain.xd14.an))/2)
+bsn14 xdut.xchain.xd14.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd14.sn) - v(xdut.xchain.xd14.vm) - (v(xdut.xchain.xd14.an) - v(xdut.xchain.xd14.ap))/2)
+bsp15 xdut.xchain.xd15.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd15.sp) - v(xdut.xchain.xd15.vm) - (v(xdut.xchain.xd15.ap) - v(xdut.xchain.xd15.an))/2)
+bsn15 xdut.xchain.xd15.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd15.sn) - v(xdut.xchain.xd15.vm) - (v(xdut.xchain.xd15.an) - v(xdut.xchain.xd15.ap))/2)
+bsp16 xdut.xchain.xd16.sp 0 i = 0.01*v(hold)*(v(xdut.xchain.xd16.sp) - v(xdut.xchain.xd16.vm) - (v(xdut.xchain.xd16.ap) - v(xdut.xchain.xd16.an))/2)
+bsn16 xdut.xchain.xd16.sn 0 i = 0.01*v(hold)*(v(xdut.xchain.xd16.sn) - v(xdut.xchain.xd16.vm) - (v(xdut.xchain.xd16.an) - v(xdut.xchain.xd16.ap))/2)
 
 * logic through d_cosim
 * The bridges switch in 10 ps. d_cosim delays every output by 300 ps, because it cuts the SPICE
@@ -100,41 +142,15 @@ cstrobe strobe 0 100f
 cdiv clk_div8 0 5f
 
 * the maximum step only bounds the 2 us after the stop; while the chain runs its edges set the steps
-.tran 20p {tstop} 0 1n
+.tran 20p {tstop} 0 5n
 .control
 set num_threads=1
-
-* band and lock vc by corner and temperature, with their sources in the wiltap_lor note
-* (loss-of-reference bench)
-let band = 2
-let vclock = 0.70
-if $temp < 27
-  let band = 0
-  let vclock = 0.76
-end
-if vddc < 1.75
-  let band = 3
-  let vclock = 0.77
-  if $temp < 27
-    let band = 0
-    let vclock = 1.2
-  end
-end
-if vddc > 1.85
-  let band = 7
-  let vclock = 0.70
-  if $temp > 27
-    let vclock = 0.58
-  end
-end
-alter vvcset dc = $&vclock
-echo "start_band = $&band"
-echo "start_vc = $&vclock"
 
 * logic, compiled into the run folder
 shell sh $ROOT/benches/cosim/build.sh -Pwiltap_ctrl_cosim.BAND=$&band -Pwiltap_ctrl_cosim.LOCK_NS=$&tlockns
 
 run
-wrdata lor.txt v(ref_in) v(xdut.xcp.pump_off) v(xdut.xcp.pump_on) v(lock) v(xdut.vc) v(xdut.vcf) v(lor) v(xdut.tp0) v(xdut.xchain.tp16) v(early) v(late) v(pump_en) v(preset_en)
+rusage all
+wrdata lor.txt v(ref_in) v(xdut.xcp.pump_off) v(xdut.xcp.pump_on) v(lock) v(xdut.vc) v(xdut.vcf) v(lor) v(xdut.tp0) v(xdut.xchain.tp16) v(early) v(late) v(pump_en) v(preset_en) v(strobe_en)
 .endc
 .end

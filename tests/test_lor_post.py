@@ -41,7 +41,7 @@ def step(time, at, rising, ramp=50e-12):
 
 
 def waveforms(up_off=12e-9, down_off=12.2e-9, lock_fall=11e-9, error=12e-12,
-              vc_last=0.70, kick=-0.08, slope=-5e-3 / 1e-6):
+              vc_last=0.70, kick=-0.08, slope=-5e-3 / 1e-6, periods=3):
     """A run with known figures, times measured from the last reference edge."""
     time = time_axis()
     rises = FIRST + PERIOD * np.arange(COUNT)
@@ -50,7 +50,7 @@ def waveforms(up_off=12e-9, down_off=12.2e-9, lock_fall=11e-9, error=12e-12,
                   np.where(time <= off, vc_last + kick * (time - LAST) / (off - LAST),
                            vc_last + kick + slope * (time - off)))
     tap0 = rises + 0.3e-9
-    tap16 = np.concatenate((tap0 + 3 * PERIOD + error, tap0[-3:] + 6 * PERIOD + error))
+    tap16 = tap0 + periods * PERIOD + error
     vectors = {
         "ref": square(time, rises),
         "pump_off": step(time, LAST + up_off, True) + step(time, 14e-9, False),
@@ -60,13 +60,14 @@ def waveforms(up_off=12e-9, down_off=12.2e-9, lock_fall=11e-9, error=12e-12,
         "vcf": vc,
         "lor": step(time, LAST + 9e-9, True),
         "tap0": square(time, tap0),
-        "tap16": square(time, tap16[tap16 < LAST + 4 * PERIOD]),
+        "tap16": square(time, tap16),
         "early": np.zeros_like(time),
         "late": np.zeros_like(time),
         "pump_en": np.full_like(time, VDD),
         "preset_en": np.zeros_like(time),
+        "strobe_en": step(time, LAST + 9.5e-9, False),
     }
-    for name in ("pump_off", "pump_on", "lock"):
+    for name in ("pump_off", "pump_on", "lock", "strobe_en"):
         vectors[name] = np.clip(vectors[name], 0.0, VDD)
     return time, vectors
 
@@ -81,6 +82,35 @@ def test_known_run():
     assert result["vc_last"] == pytest.approx(0.70, abs=1e-6)
     assert result["droop"] == pytest.approx(10e-3, abs=0.2e-3)
     assert result["stop_error"] == pytest.approx(12e-12, abs=1e-12)
+    assert result["strobe_close"] == pytest.approx(9.5e-9, abs=20e-12)
+    assert result["tap16_after_stop"] == 4
+    assert result["reason"] is None
+
+
+def test_edges_after_stop_tell_the_harmonic():
+    tap0 = FIRST + PERIOD * np.arange(COUNT)
+    for periods, count in ((2, 3), (3, 4), (4, 5)):
+        assert lor_post.edges_after_stop(tap0, tap0 + periods * PERIOD) == count
+    # tap 16 early or late by 200 ps still counts as 3T
+    assert lor_post.edges_after_stop(tap0, tap0 + 3 * PERIOD - 200e-12) == 4
+    assert lor_post.edges_after_stop(tap0, tap0 + 3 * PERIOD + 200e-12) == 4
+
+
+def test_edges_after_stop_without_edges_fails():
+    tap0 = FIRST + PERIOD * np.arange(COUNT)
+    with pytest.raises(lm.MeasureError):
+        lor_post.edges_after_stop(tap0, np.array([]))
+    with pytest.raises(lm.MeasureError):
+        lor_post.edges_after_stop(np.array([]), tap0)
+
+
+def test_run_at_2t_or_4t_gives_no_figure():
+    for periods, count in ((2, 3), (4, 5)):
+        time, vectors = waveforms(periods=periods)
+        result = lor_post.figures(time, vectors, VDD)
+        assert result["tap16_after_stop"] == count
+        assert "not at 3T" in result["reason"]
+        assert "pump_off" not in result and "droop" not in result
 
 
 def test_pump_off_takes_the_later_side_in_both_orders():
@@ -180,6 +210,17 @@ def test_main_prints_the_figures(tmp_path):
     assert float(lines["pump_off_ns"]) == pytest.approx(12.2, abs=0.02)
     assert float(lines["lock_fall_ns"]) == pytest.approx(11.0, abs=0.02)
     assert float(lines["droop_mv"]) == pytest.approx(10.0, abs=0.2)
+
+
+def test_main_at_2t_prints_no_row_figure(tmp_path):
+    time, vectors = waveforms(periods=2)
+    write_run(tmp_path, time, vectors)
+    done = run_main(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "tap16_after_stop = 3" in done.stdout
+    assert "not at 3T" in done.stdout
+    for name in ("pump_off_ns", "lock_fall_ns", "droop_mv"):
+        assert name not in done.stdout
 
 
 def test_main_with_garbled_data_fails(tmp_path):
