@@ -134,12 +134,43 @@ def start_point(measure, target=TARGET_PS):
     return None, None, reason, reach
 
 
-def lor_deck(path, header, netlist, band, vc):
-    """benches/lor.sp with the corner's header and cells, its paths and its start written in."""
+# The strobe path neither feeds the loop nor bears on a lor figure, so the run leaves it out and
+# loads every tap with wiltap_tapdummy, the copy of its legs and enable-flop inputs that tap 16
+# already carries. This takes about 750 of the DLL's 2,900 devices out of every time point.
+STROBE_CELLS = {"wiltap_selsync": 32, "wiltap_mux16": 2, "wiltap_interp": 1, "wiltap_sbuf": 1}
+STROBE_WIRES = re.compile(r"^cw(mx[ab]|blend|en[ab]\d+) ")
+DLL_INCLUDE = ".include $ROOT/cells/wiltap_dll.spice"
+
+
+def dll_without_strobe_path(text, taps=16):
+    """wiltap_dll with the strobe path's cells and wires replaced by a tap dummy on each tap."""
+    kept, removed = [], dict.fromkeys(STROBE_CELLS, 0)
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x") and fields[-1] in STROBE_CELLS:
+            removed[fields[-1]] += 1
+        elif not STROBE_WIRES.match(line):
+            kept.append(line)
+    if removed != STROBE_CELLS:
+        raise ft.MeasureError(f"wiltap_dll's strobe path is not as expected: {removed}")
+    ends = [index for index, line in enumerate(kept) if line.strip() == ".ends wiltap_dll"]
+    if len(ends) != 1:
+        raise ft.MeasureError("wiltap_dll has no single .ends line")
+    loads = ["* strobe path replaced by tap dummies (lor bench)"]
+    loads += [f"xtapload{tap} tp{tap} vdd vss wiltap_tapdummy" for tap in range(taps)]
+    return "\n".join(kept[:ends[0]] + loads + kept[ends[0]:]) + "\n"
+
+
+def lor_deck(path, header, netlist, band, vc, dll):
+    """benches/lor.sp with the corner's header and cells, the DLL file dll in place of the whole
+    wiltap_dll, its paths and its start written in."""
     with open(path) as handle:
         lines = handle.read().splitlines()
     if not lines:
         raise ft.MeasureError(f"{path} is empty")
+    if lines.count(DLL_INCLUDE) != 1:
+        raise ft.MeasureError(f"{path} holds no single line '{DLL_INCLUDE}'")
+    lines = [f".include {dll}" if line == DLL_INCLUDE else line for line in lines]
     text = "\n".join(lines[1:]).replace("$ROOT", ROOT)
     for name, value in (("startband", str(band)), ("startvc", f"{vc:.4f}")):
         text, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", text,
@@ -173,7 +204,11 @@ def main():
     print(f"start_vc_v = {vc:.4g}")
 
     # whole DLL from lock
-    fit.ngspice(folder, "run", lor_deck(os.path.join(HERE, "lor.sp"), header, netlist, band, vc))
+    dll = os.path.join(folder, "lor_dll.spice")
+    with open(os.path.join(ROOT, "cells", "wiltap_dll.spice")) as source, open(dll, "w") as target:
+        target.write(dll_without_strobe_path(source.read()))
+    deck = lor_deck(os.path.join(HERE, "lor.sp"), header, netlist, band, vc, dll)
+    fit.ngspice(folder, "run", deck)
     for line in lor_post.report(folder, vdd):
         print(line)
     print_cpu()

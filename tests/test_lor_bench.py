@@ -60,11 +60,12 @@ def test_no_band_reaches_on_either_side():
 
 def test_lor_deck_writes_the_start(tmp_path):
     deck = tmp_path / "lor.sp"
-    deck.write_text("title\n.include $ROOT/cells/x.spice\n.param startband = 0\n"
-                    ".param startvc = 0.9\n.end\n")
-    text = lor_bench.lor_deck(str(deck), "/h.spice", "/n.spice", 5, 0.7234)
+    deck.write_text(f"title\n.include $ROOT/cells/x.spice\n{lor_bench.DLL_INCLUDE}\n"
+                    ".param startband = 0\n.param startvc = 0.9\n.end\n")
+    text = lor_bench.lor_deck(str(deck), "/h.spice", "/n.spice", 5, 0.7234, "/run/dll.spice")
     lines = text.splitlines()
     assert lines[:3] == ["title", ".include /h.spice", ".include /n.spice"]
+    assert ".include /run/dll.spice" in lines
     assert ".param startband = 5" in lines
     assert ".param startvc = 0.7234" in lines
     assert "$ROOT" not in text
@@ -72,12 +73,35 @@ def test_lor_deck_writes_the_start(tmp_path):
 
 def test_lor_deck_without_or_with_two_start_lines_fails(tmp_path):
     deck = tmp_path / "lor.sp"
-    deck.write_text("title\n.param startvc = 0.9\n.end\n")
-    with pytest.raises(lor_bench.ft.MeasureError):
-        lor_bench.lor_deck(str(deck), "/h", "/n", 1, 0.8)
-    deck.write_text("title\n.param startband = 0\n.param startband = 1\n.param startvc = 0.9\n")
-    with pytest.raises(lor_bench.ft.MeasureError):
-        lor_bench.lor_deck(str(deck), "/h", "/n", 1, 0.8)
-    (tmp_path / "empty.sp").write_text("")
-    with pytest.raises(lor_bench.ft.MeasureError):
-        lor_bench.lor_deck(str(tmp_path / "empty.sp"), "/h", "/n", 1, 0.8)
+    include = lor_bench.DLL_INCLUDE
+    for text in (f"title\n{include}\n.param startvc = 0.9\n.end\n",
+                 f"title\n{include}\n.param startband = 0\n.param startband = 1\n"
+                 ".param startvc = 0.9\n",
+                 "title\n.param startband = 0\n.param startvc = 0.9\n", ""):
+        deck.write_text(text)
+        with pytest.raises(lor_bench.ft.MeasureError):
+            lor_bench.lor_deck(str(deck), "/h", "/n", 1, 0.8, "/d")
+
+
+def test_dll_without_strobe_path():
+    with open(os.path.join(os.path.dirname(BENCHES), "cells", "wiltap_dll.spice")) as handle:
+        whole = handle.read()
+    text = lor_bench.dll_without_strobe_path(whole)
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    for name in lor_bench.STROBE_CELLS:
+        assert name not in cells
+    assert cells.count("wiltap_tapdummy") == 16
+    assert cells.count("wiltap_chain") == 1 and cells.count("wiltap_cp") == 1
+    assert not any(line.startswith(("cwena", "cwenb", "cwmx", "cwblend"))
+                   for line in text.splitlines())
+    assert "cwvc vc vss 20f" in text
+    assert text.splitlines()[-1] == ".ends wiltap_dll"
+
+
+def test_dll_with_another_strobe_path_fails():
+    with open(os.path.join(os.path.dirname(BENCHES), "cells", "wiltap_dll.spice")) as handle:
+        whole = handle.read()
+    one_leg_less = "\n".join(line for line in whole.splitlines() if not line.startswith("xselb15 "))
+    for text in (one_leg_less, whole.replace(".ends wiltap_dll", "")):
+        with pytest.raises(lor_bench.ft.MeasureError):
+            lor_bench.dll_without_strobe_path(text)
