@@ -87,6 +87,25 @@ that this puts on it, while the down source turned on at once through its series
 Fix: the up source is switched at its source by the widened series enable, and its gate stays on
 the diode node.
 
+The series enable was later tied on as well, because the steps of the floating source nodes at
+the enable kicked both bias nodes (``doc/notes/pump_enable_kick.rst``).
+
+Pump disabled at the switch drivers
+-----------------------------------
+
+What was seen: turning the pump on pulled Vc down by 38 to 59 mV within 15 ns in a pump-only deck
+at tt (both ends of the temperature range) and ff_cold, and by 35 to 70 mV in the ``lor`` runs.
+
+Cause: the source-side enables let ``up_top`` and ``dn_bot`` float while the pump was off, and
+their steps at the enable coupled 72 to 171 mV into ``vbpc`` and ``vbnp``.
+
+Fix: both enables are held on, so the sources always run, and the first stage of each switch
+driver is gated by ``pump_on`` (a NAND for ``up`` and ``dn``, a NOR with ``pump_off`` for ``upb``
+and ``dnb``), so a disabled pump steers both currents into ``vdum``. The signal devices keep the
+inverters' widths, with series enables four times wider and minimum hold devices, so the PFD sees
+its old load and the pump offset stays within about 1 ps of its value before (4.34, 6.75 and
+3.32 ps at tt, ss_hot and ff_cold). The figures are in ``doc/notes/pump_enable_kick.rst``.
+
 Pump bias on the chain's vbn
 ----------------------------
 
