@@ -237,17 +237,21 @@ four periods at tt, -40 °C and ss_hot, 125 °C, and tap 16 was still 115 to 190
 stop, outside the window (development ``signoff sim`` runs of the bench in this worktree,
 schematic).
 
-Cause: from the still operating point the first wavefront runs down the chain at about 140 ps a
-stage and the next ones at up to 258 ps, against 233 ps once settled (the loaded-stage deck at
-tt, -40 °C, band 0 at 0.78 V, launches from 0.2 to 9 ns, development run). The pulses at the far
-end are therefore far from their settled width for the first periods, which is the likely reason
-that the tap 16 converter loses edges. The converters' slicer inputs also start off centre, which
-lost the first tap 0 edges as well.
+Cause: the chain itself loses wavefronts after a still start. In a development run of the
+bench's deck at tt, -40 °C stopped at 12 ns, the differential output of stage 8 rose at 1.81 ns
+and then not again until 5.11 ns, and that of stage 16 rose at 2.99 ns and next at 7.88 ns, while
+tap 0 had every edge from 1.08 ns on. The first wavefront runs fast (about 140 ps a stage in the
+loaded-stage deck at tt, -40 °C, band 0 at 0.78 V) and the next ones slow (up to 258 ps against
+233 ps once settled), which points at the bias of the chain settling from its still state over
+several nanoseconds rather than at the converters. The converters' slicer inputs also start off
+centre, which lost the first tap 0 edges as well.
 
 Fix in the bench: the slicer inputs are held at their running centre through the operating point,
 which gives clean tap 0 edges from the first period, and the pump turns on at 11.3 ns, after tap 16
 has given clean edges for a period at tt and ss_hot. The chain's own delay still settles by a few
-ps a stage after that, which is part of the error at the stop.
+ps a stage after that, which is part of the error at the stop. These 11 ns of settling cost about
+a third of the loop run's time points, and the first 12 ns alone took 4.0 CPU-minutes at tt,
+-40 °C in the run above.
 
 Tap 16 at 2T at tt, 125 °C
 --------------------------
