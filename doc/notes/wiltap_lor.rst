@@ -250,9 +250,9 @@ Fix in the bench: the slicer inputs are held at their running centre through the
 which gives clean tap 0 edges from the first period, and the pump turns on at 11.3 ns, after tap 16
 has given clean edges for a period at tt and ss_hot. The chain's own delay still settles by a few
 ps a stage after that, which is part of the error at the stop. These 11 ns of settling hold about
-a third of the loop run's time points and more than half of its CPU time, because the lost
-wavefronts need more iterations a point: the first 12 ns alone took 4.0 CPU-minutes at tt,
--40 °C, against 7.1 for the whole loop run there.
+a third of the loop run's time points and more than half of its CPU time: a run of the same deck
+stopped at 12 ns took 4.0 CPU-minutes at tt, -40 °C (1,349 time points), against 7.1 for the
+whole loop run there.
 
 Tap 16 at 2T at tt, 125 °C
 --------------------------
