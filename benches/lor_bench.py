@@ -23,6 +23,10 @@ TARGET_PS = ft.TARGET_PS
 # The search reads every band at 0.8 V, so the band it picks locks below 0.8 V and the run
 # stops away from the 0.9 V preset, whose divider would otherwise hide a leak on C1.
 SEARCH_VC = 0.8
+
+# each point settles from its own operating point, read at the seventh period
+CHECK_LAUNCH = (8.0e-9, 9.25e-9)
+CHECK_STOP = "10.5n"
 SLOW_SIDE = ((0.6, 0.7), 0.6)
 FAST_SIDE = ((0.9, 1.05), 1.05)
 FASTEST_BAND_SIDE = ((1.05, 1.3), 1.3)
@@ -45,11 +49,15 @@ class StageCheck:
         circuit = decks.stage_deck(self.header, self.netlist, self.vdd)
         if circuit.count("\n.control") != 1:
             raise ft.MeasureError("the stage deck's control section was not found")
+        # the model's deck steps vc through its points in one run; the check holds each point
+        circuit, count = re.subn(r"(?m)^vvc vcf 0 .*$", "vvc vcf 0 dc 0.9", circuit)
+        if count != 1:
+            raise ft.MeasureError("the stage deck's vc source was not found")
         lines = [circuit[:circuit.index("\n.control")], ".control", "set num_threads=1"]
         for band, vc in points:
             lines += [f"alter vband{bit} = {self.vdd if band >> bit & 1 else 0}"
                       for bit in range(3)]
-            lines += [f"alter vvc = {vc}", f"tran 20p {decks.STAGE_STOP}",
+            lines += [f"alter vvc = {vc}", f"tran 20p {CHECK_STOP}",
                       f"wrdata {self.file(band, vc)} v(tp1) v(tp2) v(tp3)", "destroy all"]
         return "\n".join(lines + [".endc", ".end", ""])
 
@@ -68,7 +76,7 @@ class StageCheck:
                                              ["tap1", "tap2", "tap3"])
                 taps = [waves["tap1"], waves["tap2"], waves["tap3"]]
                 try:
-                    delay = ft.stage_delay(time, taps, self.vdd / 2, *decks.STAGE_LAUNCH) * 1e12
+                    delay = ft.stage_delay(time, taps, self.vdd / 2, *CHECK_LAUNCH) * 1e12
                 except ft.MeasureError as problem:
                     raise NoEdges(f"stage check band {band} at {vc:.2f} V: {problem}") from None
                 self.delays[(band, vc)] = delay
