@@ -1,139 +1,188 @@
 #!/usr/bin/env python3
-"""Figures of the delay-line sweep: stage delay of every band at five control voltages, and the
-supply sensitivity of tap 16 in the band of lock.
+"""The delay-line bench: stage delay of the loaded chain against band and control voltage, and
+the supply sensitivity of tap 16 in the band of lock.
 
-The deck snakes through the bands (band 0 from 0.5 to 1.3 V, band 1 back down, and so on), so a
-band switch never comes with a step of Vc, and writes the seventeen taps and the reference to
-delay.txt. At the end of each point the stage delay is read from one period of tap edges: for
-every tap k the first rising edge after the launch instant, and the first rising edge of tap k + 1
-after it. The sixteen gaps add up to the delay of the whole line in steady state. The same reading
-two periods earlier says whether the point had settled. In the band of lock every point is
-followed by a step of vdd, and the delay from the reference to tap 16 (the reference to tap 0,
-plus the sixteen gaps) is read again at the end of the step.
+The chain is a section of identically loaded stages (benches/delay_section.spice) run from its
+operating point at every point. Each point reads one rising and one falling wavefront at the
+differential outputs of stages 1 to 3, so the gaps are the delays of stages 2 and 3 with their
+converters, tap loads and wires, and the mean of the rising and falling gaps does not carry the
+duty error that a short section has not shed. The taps must give an edge at every point. The
+band that holds the target with the most margin is the band of lock; at the two points around
+its target a second run steps vdd after the chain has settled, and the delay from the reference
+to tap 16 is read as the lag of tap 0 plus sixteen stage delays.
 """
 
 import os
+import resource
+import string
+import subprocess
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
 import loopmeasure as lm  # noqa: E402
 
-TARGET = lm.PERIOD * lm.LAG_PERIODS / 16  # 234.375 ps, the stage delay at lock
-HARMONIC_LOW = lm.PERIOD * 2 / 16          # 156.25 ps, two periods on the line
-HARMONIC_HIGH = lm.PERIOD * 4 / 16         # 312.5 ps, four periods on the line
+PERIOD = lm.PERIOD
+TARGET = PERIOD * lm.LAG_PERIODS / 16  # 234.375 ps, the stage delay at lock
+HARMONIC_LOW = PERIOD * 2 / 16          # 156.25 ps, two periods on the line
+HARMONIC_HIGH = PERIOD * 4 / 16         # 312.5 ps, four periods on the line
 BANDS = 8
-POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)  # Vc of the points of an even band, in the order the deck runs them
+POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 PRESET = 0.9
-TAPS = 17
-NAMES = [f"tap{k}" for k in range(TAPS)] + ["ref"]
-CHECK_BACK = 2 * lm.PERIOD       # the settling check reads two periods before the point's end
-READ_SPAN = lm.PERIOD + 450e-12  # one period for the launch edges, and the slowest stage after it
-MAX_GAP = lm.PERIOD / 2          # a tap-to-tap gap over half a period means a missed edge
-IDLE = 0.2e-9                    # the deck's pause after a point outside the band of lock
+STAGES = 16
+OUTPUTS = 4                 # stage outputs c0 to c3; c1 to c3 give the gaps of stages 2 and 3
+TAPS = 4
+NAMES = ["ref"] + [f"tap{k}" for k in range(TAPS)] + [f"out{k}" for k in range(OUTPUTS)]
+
+# the chain starts at rest, so the read waits out the first wavefronts
+SWEEP_READ = 6.0e-9
+SWEEP_STOP = 9.0e-9
+STEP_AT = 16.0e-9
+STEP_RISE = 0.1e-9
+STEP_MV = 20.0
+SUPPLY_BEFORE = STEP_AT - 2.75 * PERIOD
+SUPPLY_AFTER = STEP_AT + 4.0e-9
+SUPPLY_STOP = SUPPLY_AFTER + 3.0e-9
+MAX_GAP = PERIOD / 2
+FAILURES = ("Error:", "error:", "Timestep too small", "doAnalyses")
 
 
-def schedule(first, switch, point, supply, lock_band):
-    """Every point in run order as (band, vc, end of the point, end of its supply step); outside
-    the band of lock the supply step is the deck's short idle segment."""
-    if min(first, switch, point, supply) <= 0:
-        raise lm.MeasureError("segment lengths must be positive")
-    if lock_band not in range(BANDS):
-        raise lm.MeasureError(f"band of lock {lock_band} is not a band")
-    points = []
-    now = 0.0
-    for band in range(BANDS):
-        order = POINTS if band % 2 == 0 else tuple(reversed(POINTS))
-        for index, vc in enumerate(order):
-            now += point if index else (first if band == 0 else switch)
-            read = now
-            now += supply if band == lock_band else IDLE
-            points.append((band, vc, read, now))
-    return points
+def band_bits(band, vdd):
+    return [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
 
 
-def gaps_at(tap_edges, launch):
-    """The sixteen tap-to-tap gaps of the wavefronts that leave each tap after launch, and the
-    first edge of tap 0 after launch."""
-    gaps = []
-    start = None
-    for k in range(TAPS - 1):
-        here = tap_edges[k][tap_edges[k] > launch]
-        if here.size == 0:
-            raise lm.MeasureError(f"tap {k} has no rising edge after {launch * 1e9:.3f} ns")
-        if start is None:
-            start = here[0]
-        following = tap_edges[k + 1][tap_edges[k + 1] > here[0]]
-        if following.size == 0:
-            raise lm.MeasureError(f"tap {k + 1} has no rising edge after {here[0] * 1e9:.3f} ns")
-        gap = following[0] - here[0]
-        if gap > MAX_GAP:
-            raise lm.MeasureError(
-                f"taps {k} and {k + 1} are {gap * 1e12:.0f} ps apart at {here[0] * 1e9:.3f} ns:"
-                " an edge is missing")
-        gaps.append(gap)
-    return np.array(gaps), start
+def point_file(kind, band, vc):
+    return f"{kind}_b{band}_vc{vc:.1f}.txt"
 
 
-def stage_and_skew(tap_edges, launch):
-    """Mean stage delay and the largest offset of a tap from the even ladder, in seconds."""
-    gaps, _ = gaps_at(tap_edges, launch)
-    stage = float(np.mean(gaps))
-    ladder = np.concatenate(([0.0], np.cumsum(gaps)))
-    offsets = ladder - stage * np.arange(TAPS)
-    return stage, float(np.max(np.abs(offsets)))
+def probes():
+    vectors = ["v(ref)"] + [f"v(tp{k})" for k in range(TAPS)]
+    vectors += [f"v(xsec.c{k}p)-v(xsec.c{k}n)" for k in range(OUTPUTS)]
+    return " ".join(vectors)
 
 
-def reference_to_tap16(tap_edges, ref_edges, launch):
-    """Delay from the reference edge before tap 0's first edge after launch to tap 16, as tap 0's
-    lag behind that reference edge plus the sixteen gaps."""
-    gaps, start = gaps_at(tap_edges, launch)
-    before = ref_edges[ref_edges < start]
-    if before.size == 0:
-        raise lm.MeasureError(f"no reference edge before tap 0 at {start * 1e9:.3f} ns")
-    return float(start - before[-1] + np.sum(gaps))
+def control(runs, vdd, stop, kind):
+    """A control block that runs every (band, vc) of runs from its own operating point."""
+    lines = [".control", "set num_threads=1"]
+    for band, vc in runs:
+        for bit, level in enumerate(band_bits(band, vdd)):
+            lines.append(f"alter vband{bit} = {level}")
+        lines += [f"alter vvc = {vc}", f"tran 20p {stop * 1e9:.3f}n",
+                  f"wrdata {point_file(kind, band, vc)} {probes()}", "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
 
 
-def read_points(tap_edges, points):
-    """Stage delay, skew and settling difference at every point, and the points that failed."""
-    table, failed = {}, {}
-    for band, vc, end, _ in points:
-        launch = end - READ_SPAN
-        try:
-            stage, skew = stage_and_skew(tap_edges, launch)
-            earlier, _ = stage_and_skew(tap_edges, launch - CHECK_BACK)
-        except lm.MeasureError as problem:
-            failed[band, vc] = str(problem)
-            continue
-        table[band, vc] = (stage, skew, abs(stage - earlier))
-    return table, failed
+def deck(template, header, netlist, control_block, vdd):
+    return string.Template(template).substitute(
+        SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, ROOT=ROOT, CONTROL=control_block,
+        STEP_AT=f"{STEP_AT * 1e9:.3f}n", STEP_END=f"{(STEP_AT + STEP_RISE) * 1e9:.3f}n",
+        STEP_V=f"{STEP_MV * 1e-3:.4f}")
 
 
-def supply_sensitivity(tap_edges, ref_edges, points, lock_band, step_mv):
-    """Change of the reference-to-tap-16 delay over each supply step of the band of lock, in
-    seconds per mV, by Vc. The wrap to half a period keeps the right reference edge."""
-    if step_mv == 0:
-        raise lm.MeasureError("the supply step is zero")
-    found = {}
-    for band, vc, end, stepped in points:
-        if band != lock_band:
-            continue
-        before = reference_to_tap16(tap_edges, ref_edges, end - READ_SPAN)
-        after = reference_to_tap16(tap_edges, ref_edges, stepped - READ_SPAN)
-        change = (after - before + lm.PERIOD / 2) % lm.PERIOD - lm.PERIOD / 2
-        found[vc] = change / step_mv
-    return found
+def ngspice(folder, name, text):
+    """Run one deck in folder; ngspice must exit cleanly and its log hold no error."""
+    deck_path = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        code = subprocess.call(["ngspice", "-b", deck_path], cwd=folder, stdout=handle,
+                               stderr=subprocess.STDOUT, timeout=1800)
+    with open(log) as handle:
+        problems = [marker for marker in FAILURES if marker in handle.read()]
+    if code or problems:
+        raise lm.MeasureError(f"ngspice on {name} exited with {code}"
+                              f"{', reporting ' + ', '.join(problems) if problems else ''}"
+                              f" (see {log})")
+
+
+def following(edges, after, what):
+    later = edges[edges > after]
+    if later.size == 0:
+        raise lm.MeasureError(f"{what} has no edge after {after * 1e9:.3f} ns")
+    return later[0]
+
+
+def wavefront(outputs, start, rising):
+    """Crossings of one wavefront down the stage outputs, the first at output 0 after start."""
+    side = 0 if rising else 1
+    here = following(outputs[0][side], start, "stage output 0")
+    times = [here]
+    for k in range(1, OUTPUTS):
+        later = following(outputs[k][side], here, f"stage output {k}")
+        if later - here > MAX_GAP:
+            raise lm.MeasureError(f"stage outputs {k - 1} and {k} are {(later - here) * 1e12:.0f} ps"
+                                  f" apart at {here * 1e9:.3f} ns: an edge is missing")
+        times.append(later)
+        here = later
+    return np.array(times)
+
+
+def read_at(ref, taps, outputs, read_from):
+    """Stage delay and the lag of tap 0 behind the reference, from the wavefront of the first
+    reference edge after read_from and the falling wavefront that follows it."""
+    rise_ref, fall_ref = ref
+    start = following(rise_ref, read_from, "the reference")
+    rising = wavefront(outputs, start, True)
+    falling = wavefront(outputs, following(fall_ref, start, "the reference"), False)
+    gaps = np.concatenate((np.diff(rising)[1:], np.diff(falling)[1:]))
+    for k, edges in enumerate(taps):
+        edge = following(edges, rising[k], f"tap {k}")
+        if edge - rising[k] > MAX_GAP:
+            raise lm.MeasureError(f"tap {k} gives no edge within half a period of its stage at "
+                                  f"{rising[k] * 1e9:.3f} ns")
+    lag = following(taps[0], start, "tap 0") - start
+    return float(np.mean(gaps)), float(lag)
+
+
+def crossings(time, waves, vdd):
+    """Rising and falling reference edges, rising tap edges, and both crossings of every stage
+    output through zero."""
+    ref = (lm.edges(time, waves["ref"], vdd / 2, spacing=300e-12),
+           lm.edges(time, waves["ref"], vdd / 2, rising=False, spacing=300e-12))
+    taps = [lm.edges(time, waves[f"tap{k}"], vdd / 2, spacing=300e-12) for k in range(TAPS)]
+    outputs = [(lm.edges(time, waves[f"out{k}"], 0.0, spacing=300e-12),
+                lm.edges(time, waves[f"out{k}"], 0.0, rising=False, spacing=300e-12))
+               for k in range(OUTPUTS)]
+    return ref, taps, outputs
+
+
+def load(path, stop, vdd):
+    time, waves = lm.read_wrdata(path, NAMES)
+    if time[-1] < stop - 1e-12:
+        raise lm.MeasureError(f"{path} ends at {time[-1] * 1e9:.2f} ns")
+    return crossings(time, waves, vdd)
+
+
+def read_sweep_point(path, vdd):
+    """Stage delay at the read and its change from the read one period earlier."""
+    found = load(path, SWEEP_STOP, vdd)
+    stage, _ = read_at(*found, SWEEP_READ)
+    earlier, _ = read_at(*found, SWEEP_READ - PERIOD)
+    return stage, abs(stage - earlier)
+
+
+def read_supply_point(path, vdd):
+    """Change of the delay from the reference to tap 16 over the step of vdd, per mV."""
+    found = load(path, SUPPLY_STOP, vdd)
+    stage_before, lag_before = read_at(*found, SUPPLY_BEFORE)
+    stage_after, lag_after = read_at(*found, SUPPLY_AFTER)
+    change = (lag_after - lag_before) + STAGES * (stage_after - stage_before)
+    return change / STEP_MV
 
 
 def band_curve(table, band):
     vcs = np.array(sorted(POINTS))
-    return vcs, np.array([table[band, vc][0] for vc in vcs])
+    return vcs, np.array([table[band, vc] for vc in vcs])
 
 
 def lock_point(table, band):
     """Vc where the band's stage delay crosses the target, by linear interpolation between the
-    two points around it."""
+    two points around it, and the index of the lower point."""
     vcs, delays = band_curve(table, band)
     for k in range(len(vcs) - 1):
         low, high = sorted((delays[k], delays[k + 1]))
@@ -145,19 +194,18 @@ def lock_point(table, band):
 
 
 def slopes(table, band):
-    """Slope of each interval of the band's curve, as the fall of the stage delay per volt."""
+    """Fall of the stage delay per volt over each interval of the band's curve."""
     vcs, delays = band_curve(table, band)
     return -np.diff(delays) / np.diff(vcs)
 
 
 def figures(table):
-    """The limit figures of the delay_line rows from the stage delays of every point."""
-    shortest = [min(table[band, vc][0] for vc in POINTS) for band in range(BANDS)]
-    longest = [max(table[band, vc][0] for vc in POINTS) for band in range(BANDS)]
-    preset = [table[band, PRESET][0] for band in range(BANDS)]
+    """The figures of the delay_line rows from the stage delay of every point."""
+    shortest = [min(table[band, vc] for vc in POINTS) for band in range(BANDS)]
+    longest = [max(table[band, vc] for vc in POINTS) for band in range(BANDS)]
+    preset = [table[band, PRESET] for band in range(BANDS)]
 
     reach = [min(TARGET - low, high - TARGET) for low, high in zip(shortest, longest)]
-    margin = max(reach)
     best = max(range(BANDS), key=lambda band: reach[band])
     reaching = [band for band in range(BANDS) if reach[band] >= 0]
     if reaching:
@@ -170,71 +218,91 @@ def figures(table):
                 for band in range(BANDS - 1))
     slope = slopes(table, best)
     return {
-        "target_margin_ps": margin * 1e12,
+        "target_margin_ps": reach[best] * 1e12,
         "target_band": best,
         "band_overlap_ps": overlap * 1e12,
         "harmonic_clear_ps": clear * 1e12,
         "preset_ratio_max": ratio,
         "slope_min_ps_per_v": float(np.min(slope)) * 1e12,
         "slope_max_ps_per_v": float(np.max(slope)) * 1e12,
-        "settle_diff_ps": max(entry[2] for entry in table.values()) * 1e12,
     }
 
 
-def lock_figures(table, sensitivity, lock_band):
-    """Vc of lock in the band of lock, the supply sensitivity there and the tap skew at the point
-    nearest to it."""
-    vc, index = lock_point(table, lock_band)
+def supply_figures(table, band, sensitivity):
+    """Vc of lock in the band and the supply sensitivity interpolated to it; sensitivity holds
+    the two points around the target."""
+    vc, index = lock_point(table, band)
     vcs = sorted(POINTS)
     low, high = vcs[index], vcs[index + 1]
     share = (vc - low) / (high - low)
     per_mv = sensitivity[low] + share * (sensitivity[high] - sensitivity[low])
-    nearest = min(vcs, key=lambda point: abs(point - vc))
     return {
-        "lock_band": lock_band,
+        "lock_band": band,
         "lock_vc": vc,
         "supply_ps_per_mv": abs(per_mv) * 1e12,
         "supply_signed_ps_per_mv": per_mv * 1e12,
-        "tap_skew_ps": table[lock_band, nearest][1] * 1e12,
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    with open(os.path.join(folder, "run.log")) as handle:
-        log_text = handle.read()
-    lock_band = lm.logged(log_text, "lockband")
-    if lock_band != round(lock_band):
-        raise lm.MeasureError(f"band of lock {lock_band} is not a whole number")
-    points = schedule(*(lm.logged(log_text, f"{name}_ns") * 1e-9
-                        for name in ("first", "switch", "point", "supply")), int(lock_band))
-    step_mv = lm.logged(log_text, "supply_step_mv")
-
-    time, vectors = lm.read_wrdata(os.path.join(folder, "delay.txt"), NAMES)
-    tap_edges = [lm.edges(time, vectors[f"tap{k}"], vdd / 2, spacing=300e-12) for k in range(TAPS)]
-    ref_edges = lm.edges(time, vectors["ref"], vdd / 2, spacing=300e-12)
-    if time[-1] < points[-1][3] - 1e-12:
-        raise lm.MeasureError(f"the run ends at {time[-1] * 1e9:.1f} ns, before the last point")
-    table, failed = read_points(tap_edges, points)
-
+def band_lines(table, failed):
     for band in range(BANDS):
-        row = ", ".join(f"vc {vc} V {table[band, vc][0] * 1e12:.1f} ps" if (band, vc) in table
+        row = ", ".join(f"vc {vc} V {table[band, vc] * 1e12:.2f} ps" if (band, vc) in table
                         else f"vc {vc} V not read" for vc in sorted(POINTS, reverse=True))
         print(f"band {band}: {row}")
+    for (band, vc), problem in sorted(failed.items()):
+        print(f"band {band} at vc {vc} V: {problem}")
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    with open(os.path.join(HERE, "delay_line.sp")) as handle:
+        template = handle.read()
+
+    runs = [(band, vc) for band in range(BANDS) for vc in POINTS]
+    ngspice(folder, "sweep", deck(template, header, netlist,
+                                  control(runs, vdd, SWEEP_STOP, "sweep"), vdd))
+    table, settle, failed = {}, {}, {}
+    for band, vc in runs:
+        try:
+            table[band, vc], settle[band, vc] = read_sweep_point(
+                os.path.join(folder, point_file("sweep", band, vc)), vdd)
+        except lm.MeasureError as problem:
+            failed[band, vc] = str(problem)
+    band_lines(table, failed)
     if failed:
-        for (band, vc), problem in sorted(failed.items()):
-            print(f"band {band} at vc {vc} V: {problem}")
-        raise lm.MeasureError(f"{len(failed)} of {len(points)} points could not be read; "
-                              f"the first: {next(iter(failed.values()))}")
-    sensitivity = supply_sensitivity(tap_edges, ref_edges, points, int(lock_band), step_mv)
-    for vc in sorted(sensitivity):
-        print(f"supply at vc {vc} V: {sensitivity[vc] * 1e12:.4f} ps/mV")
+        raise lm.MeasureError(f"{len(failed)} of {len(runs)} points could not be read; the first:"
+                              f" {next(iter(failed.values()))}")
+
     found = figures(table)
-    found.update(lock_figures(table, sensitivity, int(lock_band)))
+    found["settle_diff_ps"] = max(settle.values()) * 1e12
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 
+    band = found["target_band"]
+    if found["target_margin_ps"] < 0:
+        print(f"no band holds {TARGET * 1e12:.3f} ps, so no supply step was run", file=sys.stderr)
+        return
+    _, index = lock_point(table, band)
+    around = sorted(POINTS)[index:index + 2]
+    ngspice(folder, "supply", deck(template, header, netlist,
+                                   control([(band, vc) for vc in around], vdd, SUPPLY_STOP,
+                                           "supply"), vdd))
+    sensitivity = {vc: read_supply_point(os.path.join(folder, point_file("supply", band, vc)),
+                                         vdd) for vc in around}
+    for vc in around:
+        print(f"supply at vc {vc} V: {sensitivity[vc] * 1e12:.4f} ps/mV")
+    for name, value in supply_figures(table, band, sensitivity).items():
+        print(f"{name} = {value:.6g}")
+
+
+def cpu_minutes():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(entry.ru_utime + entry.ru_stime for entry in used) / 60
+
 
 if __name__ == "__main__":
-    lm.run_post(main, "delay_post")
+    lm.run_post(main, "delay_line")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")

@@ -1,108 +1,145 @@
-"""Tests of the delay-line sweep's figures on tap edges with a known answer."""
+"""Tests of the delay-line bench's reads and figures on waveforms with a known answer."""
 
 import os
-import subprocess
+import re
 import sys
 
 import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-BENCHES = os.path.join(HERE, "..", "benches")
-sys.path.insert(0, BENCHES)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import delay_post as dp  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 
 PERIOD = 1250e-12
+STEP = 5e-12
 
 
-def ladder(stage, start=0.2e-9, stop=12e-9, offsets=None):
-    """Rising edges of the seventeen taps of a steady line: tap k runs k stages behind tap 0."""
-    offsets = offsets or {}
-    launches = np.arange(start, stop, PERIOD)
-    return [launches + k * stage + offsets.get(k, 0.0) for k in range(dp.TAPS)]
+def square(time, rise_at, fall_at, low, high, edge=40e-12):
+    """A periodic wave that crosses its midpoint rising at rise_at and falling at fall_at, with
+    straight edges edge long."""
+    since_rise = np.mod(time - rise_at + PERIOD / 2, PERIOD) - PERIOD / 2
+    since_fall = np.mod(time - fall_at + PERIOD / 2, PERIOD) - PERIOD / 2
+    high_now = np.mod(time - rise_at, PERIOD) < np.mod(time - fall_at, PERIOD)
+    level = np.where(high_now, 1.0, 0.0)
+    level = np.where(np.abs(since_rise) < edge / 2, 0.5 + since_rise / edge, level)
+    level = np.where(np.abs(since_fall) < edge / 2, 0.5 - since_fall / edge, level)
+    return low + (high - low) * level
 
 
-def test_schedule_snakes_and_steps_the_supply_in_the_band_of_lock():
-    points = dp.schedule(16e-9, 12e-9, 6e-9, 5e-9, 1)
-    assert len(points) == 40
-    assert points[0][:3] == (0, 0.5, pytest.approx(16e-9))
-    assert points[4][:2] == (0, 1.3)
-    # band 1 starts at 1.3 V, where band 0 ended, and waits out the switch
-    assert points[5][:2] == (1, 1.3)
-    band0_end = 16e-9 + 4 * 6e-9 + 5 * dp.IDLE
-    assert points[5][2] == pytest.approx(band0_end + 12e-9)
-    # every point of band 1 is followed by a supply step, no point of band 0 or 2
-    assert points[5][3] - points[5][2] == pytest.approx(5e-9)
-    assert points[3][3] - points[3][2] == pytest.approx(dp.IDLE)
-    assert points[10][3] - points[10][2] == pytest.approx(dp.IDLE)
-    assert points[-1][:2] == (7, 0.5)
-    total = 16e-9 + 7 * 12e-9 + 32 * 6e-9 + 5 * 5e-9 + 35 * dp.IDLE
-    assert points[-1][3] == pytest.approx(total)
-    with pytest.raises(lm.MeasureError):
-        dp.schedule(16e-9, 0.0, 6e-9, 5e-9, 1)
-    with pytest.raises(lm.MeasureError):
-        dp.schedule(16e-9, 12e-9, 6e-9, 5e-9, 8)
+def waves(stop, rise_gap, fall_gap=None, lag=150e-12, converter=120e-12, vdd=1.8, change=None):
+    """Reference, taps and stage outputs of a section whose stages delay rising edges by
+    rise_gap and falling edges by fall_gap; after change[0] both grow by change[1] and the lag
+    of stage 0 by change[2]."""
+    fall_gap = rise_gap if fall_gap is None else fall_gap
+    time = np.arange(0.0, stop, STEP)
+    ref_rise = 0.2e-9 + 30e-12
+    columns = {"ref": square(time, ref_rise, ref_rise + PERIOD / 2, 0.0, vdd, edge=60e-12)}
+    after = np.zeros_like(time, dtype=bool) if change is None else time > change[0]
+    extra_gap = 0.0 if change is None else change[1]
+    extra_lag = 0.0 if change is None else change[2]
+    for k in range(dp.OUTPUTS):
+        rise = ref_rise + lag + k * rise_gap + np.where(after, extra_lag + k * extra_gap, 0.0)
+        fall = ref_rise + PERIOD / 2 + lag + k * fall_gap + np.where(after, extra_lag + k * extra_gap, 0.0)
+        columns[f"out{k}"] = square(time, rise, fall, -0.3, 0.3)
+        if k < dp.TAPS:
+            columns[f"tap{k}"] = square(time, rise + converter, fall + converter, 0.0, vdd)
+    return time, columns
 
 
-def test_stage_delay_of_an_even_ladder():
-    stage, skew = dp.stage_and_skew(ladder(234e-12), 5e-9)
-    assert stage == pytest.approx(234e-12, abs=0.01e-12)
-    assert skew == pytest.approx(0.0, abs=0.01e-12)
+def write(path, time, columns, names=None):
+    names = names or dp.NAMES
+    table = []
+    for name in names:
+        table += [time, columns[name]]
+    np.savetxt(path, np.column_stack(table), fmt="%.9e")
+
+
+def read(time, columns, read_from, vdd=1.8):
+    return dp.read_at(*dp.crossings(time, columns, vdd), read_from)
+
+
+def test_stage_delay_is_the_mean_of_rising_and_falling_gaps():
+    time, columns = waves(10e-9, 230e-12, 240e-12)
+    stage, lag = read(time, columns, dp.SWEEP_READ)
+    assert stage == pytest.approx(235e-12, abs=0.05e-12)
+    # the lag runs to the rising tap 0 edge: stage 0's lag and the converter
+    assert lag == pytest.approx(270e-12, abs=0.1e-12)
 
 
 def test_stage_delay_is_not_halved_or_doubled():
-    slow, _ = dp.stage_and_skew(ladder(300e-12), 5e-9)
-    fast, _ = dp.stage_and_skew(ladder(150e-12), 5e-9)
-    assert slow == pytest.approx(300e-12, abs=0.01e-12)
-    assert fast == pytest.approx(150e-12, abs=0.01e-12)
+    for gap in (150e-12, 300e-12):
+        stage, _ = read(*waves(10e-9, gap), dp.SWEEP_READ)
+        assert stage == pytest.approx(gap, abs=0.05e-12)
 
 
-def test_skew_of_one_late_tap():
-    stage, skew = dp.stage_and_skew(ladder(234e-12, offsets={5: 12e-12}), 5e-9)
-    # one tap 12 ps late leaves the line's length unchanged and stands 12 ps off the ladder
-    assert stage == pytest.approx(234e-12, abs=0.01e-12)
-    assert skew == pytest.approx(12e-12, abs=0.1e-12)
+def test_a_stage_output_without_edges_fails():
+    time, columns = waves(10e-9, 234e-12)
+    columns["out2"] = np.full_like(time, 0.3)
+    with pytest.raises(lm.MeasureError, match="stage output 2"):
+        read(time, columns, dp.SWEEP_READ)
 
 
-def test_skew_picks_the_worst_tap_in_either_order():
-    one, two = {3: 4e-12, 9: -10e-12}, {3: -10e-12, 9: 4e-12}
-    _, first = dp.stage_and_skew(ladder(234e-12, offsets=one), 5e-9)
-    _, second = dp.stage_and_skew(ladder(234e-12, offsets=two), 5e-9)
-    assert first == pytest.approx(10e-12, abs=0.2e-12)
-    assert second == pytest.approx(10e-12, abs=0.2e-12)
-
-
-def test_missing_edge_fails():
-    taps = ladder(234e-12)
-    taps[7] = np.delete(taps[7], 4)
+def test_a_missed_crossing_fails():
+    time, columns = waves(10e-9, 234e-12)
+    # stage output 3 holds low over the read, so its next crossing comes a period late
+    hold = (time > 6.5e-9) & (time < 8.0e-9)
+    columns["out3"] = np.where(hold, -0.3, columns["out3"])
     with pytest.raises(lm.MeasureError, match="missing"):
-        for launch in np.arange(0.5e-9, 10e-9, 0.3e-9):
-            dp.stage_and_skew(taps, launch)
+        read(time, columns, dp.SWEEP_READ)
 
 
-def test_tap_without_edges_fails():
-    taps = ladder(234e-12)
-    taps[16] = np.array([])
-    with pytest.raises(lm.MeasureError, match="tap 16"):
-        dp.stage_and_skew(taps, 5e-9)
+def test_a_tap_without_edges_fails():
+    time, columns = waves(10e-9, 234e-12)
+    columns["tap1"] = np.zeros_like(time)
+    with pytest.raises(lm.MeasureError, match="tap 1"):
+        read(time, columns, dp.SWEEP_READ)
 
 
-def test_reference_to_tap16_adds_the_lead_of_tap0():
-    taps = ladder(234e-12, start=0.5e-9)
-    ref = np.arange(0.2e-9, 12e-9, PERIOD)
-    # tap 0 runs 300 ps behind the reference, tap 16 sixteen stages after it
-    assert dp.reference_to_tap16(taps, ref, 5e-9) == pytest.approx(300e-12 + 16 * 234e-12,
-                                                                      abs=0.01e-12)
-    with pytest.raises(lm.MeasureError, match="reference"):
-        dp.reference_to_tap16(taps, np.array([]), 5e-9)
+def test_sweep_point_and_its_settling(tmp_path):
+    # the stages slow by 2 ps between the read a period early and the read itself
+    time, columns = waves(dp.SWEEP_STOP + 0.1e-9, 150e-12,
+                          change=(dp.SWEEP_READ + 0.55e-9, 2e-12, 0.0))
+    path = tmp_path / "point.txt"
+    write(path, time, columns)
+    stage, settle = dp.read_sweep_point(str(path), 1.8)
+    assert stage == pytest.approx(152e-12, abs=0.05e-12)
+    assert settle == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_sweep_point_fails_on_a_short_or_garbled_file(tmp_path):
+    time, columns = waves(dp.SWEEP_STOP - 1e-9, 240e-12)
+    path = tmp_path / "point.txt"
+    write(path, time, columns)
+    with pytest.raises(lm.MeasureError, match="ends at"):
+        dp.read_sweep_point(str(path), 1.8)
+    time, columns = waves(dp.SWEEP_STOP + 0.1e-9, 240e-12)
+    write(path, time, columns)
+    with open(path, "a") as handle:
+        handle.write("1.0 garbled\n")
+    with pytest.raises(lm.MeasureError, match="columns"):
+        dp.read_sweep_point(str(path), 1.8)
+    with pytest.raises(lm.MeasureError, match="cannot read"):
+        dp.read_sweep_point(str(tmp_path / "absent.txt"), 1.8)
+
+
+def test_supply_point_adds_sixteen_stages_and_the_lag(tmp_path):
+    path = tmp_path / "supply.txt"
+    # after the step every stage is 1 ps faster and tap 0 comes 4 ps early: -20 ps over 20 mV
+    time, columns = waves(dp.SUPPLY_STOP + 0.1e-9, 234e-12,
+                          change=(dp.STEP_AT, -1e-12, -4e-12))
+    write(path, time, columns)
+    assert dp.read_supply_point(str(path), 1.8) == pytest.approx(-1e-12, abs=0.005e-12)
+    time, columns = waves(dp.SUPPLY_STOP + 0.1e-9, 234e-12, change=(dp.STEP_AT, 0.5e-12, 2e-12))
+    write(path, time, columns)
+    assert dp.read_supply_point(str(path), 1.8) == pytest.approx(0.5e-12, abs=0.005e-12)
 
 
 def table_of(curves):
     """A table from one list of eight delays for each Vc of POINTS."""
-    return {(band, vc): (curves[vc][band], 0.0, 0.0)
-            for band in range(dp.BANDS) for vc in dp.POINTS}
+    return {(band, vc): curves[vc][band] for band in range(dp.BANDS) for vc in dp.POINTS}
 
 
 def scaled(preset, factors):
@@ -181,135 +218,91 @@ def test_lock_point_and_supply_interpolation():
     low, high = 1.05 * preset[3], preset[3]
     assert index == 1
     assert vc == pytest.approx(0.7 + 0.2 * (low - dp.TARGET) / (low - high), abs=1e-9)
-    sensitivity = {0.5: 1e-12, 0.7: -2e-12, 0.9: -1e-12, 1.1: 0.0, 1.3: 0.0}
-    result = dp.lock_figures(table, sensitivity, 3)
+    result = dp.supply_figures(table, 3, {0.7: -2e-12, 0.9: -1e-12})
     share = (vc - 0.7) / 0.2
     assert result["supply_signed_ps_per_mv"] == pytest.approx(-2 + share, abs=1e-6)
     assert result["supply_ps_per_mv"] == pytest.approx(2 - share, abs=1e-6)
     with pytest.raises(lm.MeasureError, match="does not reach"):
-        dp.lock_figures(table, sensitivity, 7)
+        dp.lock_point(table, 7)
 
 
-def write_run(folder, taps_of_time, stop, segments, lock_band, step_mv=20.0, vdd=1.8,
-              ref_delay=0.2e-9):
-    time = np.arange(0.0, stop, 5e-12)
-    columns = []
-    for k in range(dp.TAPS):
-        columns += [time, taps_of_time(time, k)]
-    columns += [time, square(time, ref_delay)]
-    np.savetxt(os.path.join(folder, "delay.txt"), np.column_stack(columns), fmt="%.9e")
-    first, switch, point, supply = segments
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(f"first_ns = {first * 1e9}\nswitch_ns = {switch * 1e9}\n"
-                     f"point_ns = {point * 1e9}\nsupply_ns = {supply * 1e9}\n"
-                     f"supply_step_mv = {step_mv}\nlockband = {lock_band}\n")
+def fake_ngspice(stage_of, lost=()):
+    """Stands in for ngspice: writes every file the deck's control block names, from the
+    stage delay that stage_of gives for (band, vc); points in lost get a dead stage output."""
+    def run(folder, name, text):
+        assert "$" not in text, "a placeholder was left in the deck"
+        bits, vc = [0.0, 0.0, 0.0], None
+        for line in text.splitlines():
+            found = re.match(r"alter vband(\d) = (\S+)", line)
+            if found:
+                bits[int(found.group(1))] = float(found.group(2))
+            found = re.match(r"alter vvc = (\S+)", line)
+            if found:
+                vc = float(found.group(1))
+            found = re.match(r"tran 20p (\S+)n", line)
+            if found:
+                stop = float(found.group(1)) * 1e-9
+            found = re.match(r"wrdata (\S+)", line)
+            if found:
+                band = sum(1 << bit for bit in range(3) if bits[bit] > 0.9)
+                change = (dp.STEP_AT, -0.1e-12, -1e-12) if name == "supply" else None
+                time, columns = waves(stop + 0.05e-9, stage_of(band, vc), change=change)
+                if (band, vc) in lost:
+                    columns["out1"] = np.full_like(time, -0.3)
+                write(os.path.join(folder, found.group(1)), time, columns)
+    return run
 
 
-def square(time, delay, vdd=1.8, rise=40e-12):
-    phase = np.mod(time - delay, PERIOD)
-    up = np.clip(phase / rise, 0, 1)
-    down = np.clip((phase - PERIOD / 2) / rise, 0, 1)
-    return vdd * (up - down)
+def run_bench(monkeypatch, tmp_path, capsys, stage_of, lost=()):
+    monkeypatch.setattr(dp, "ngspice", fake_ngspice(stage_of, lost))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    try:
+        dp.main()
+        failure = None
+    except lm.MeasureError as problem:
+        failure = str(problem)
+    out = capsys.readouterr().out
+    return dict(re.findall(r"^(\w+) = (\S+)$", out, re.MULTILINE)), out, failure
 
 
-def run_post(folder, vdd="1.8"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "delay_post.py")], env=env,
-                          capture_output=True, text=True)
+def linear(band, vc):
+    """Band b runs 200 + 10 b ps at 0.5 V down by 50 ps/V."""
+    return (200 + 10 * band - 50 * (vc - 0.5)) * 1e-12
 
 
-def figures_of(done):
-    return dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+def test_bench_on_known_curves(monkeypatch, tmp_path, capsys):
+    out, text, failure = run_bench(monkeypatch, tmp_path, capsys, linear)
+    assert failure is None
+    assert text.count("band ") >= 8
+    # band 5 spans 210 to 250 ps, 15.6 ps past the target at 0.5 V: the most margin
+    assert float(out["target_margin_ps"]) == pytest.approx(250 - 234.375, abs=0.1)
+    assert int(float(out["target_band"])) == 5
+    assert float(out["band_overlap_ps"]) == pytest.approx(30, abs=0.1)
+    assert float(out["slope_min_ps_per_v"]) == pytest.approx(50, abs=0.5)
+    assert float(out["lock_vc"]) == pytest.approx(0.5 + (250 - 234.375) / 50, abs=0.01)
+    # 16 stages 0.1 ps faster and tap 0 1 ps early over 20 mV
+    assert float(out["supply_signed_ps_per_mv"]) == pytest.approx(-0.13, abs=0.002)
+    assert float(out["supply_ps_per_mv"]) == pytest.approx(0.13, abs=0.002)
 
 
-SEGMENTS = (5e-9, 5e-9, 5e-9, 5e-9)
+def test_bench_fails_loudly_on_a_lost_point(monkeypatch, tmp_path, capsys):
+    out, text, failure = run_bench(monkeypatch, tmp_path, capsys, linear, lost=[(5, 0.7)])
+    assert failure is not None and "1 of 40 points" in failure
+    assert "band 5 at vc 0.7 V" in text
+    assert "target_margin_ps" not in out
 
 
-def test_post_script_on_a_written_run(tmp_path):
-    lock_band = 2
-    points = dp.schedule(*SEGMENTS, lock_band)
-
-    def stage_at(time):
-        # each point holds 200 + 10 b + 10 (vc index) ps; the supply steps of band 2 add 1 ps a stage
-        stage = np.full_like(time, 200e-12)
-        start = 0.0
-        for band, vc, end, stepped in points:
-            stage[(time > start) & (time <= end)] = (200 + 10 * band
-                                                     + 10 * dp.POINTS.index(vc)) * 1e-12
-            stage[(time > end) & (time <= stepped)] = (201 + 10 * band
-                                                       + 10 * dp.POINTS.index(vc)) * 1e-12
-            start = stepped
-        return stage
-
-    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * stage_at(time)),
-              points[-1][3] + 0.2e-9, SEGMENTS, lock_band)
-    done = run_post(tmp_path)
-    assert done.returncode == 0, done.stderr
-    out = figures_of(done)
-    # band b spans 200 + 10 b to 240 + 10 b ps: 40 ps of each band, 30 ps overlap with the next
-    assert float(out["band_overlap_ps"]) == pytest.approx(30, abs=0.5)
-    assert float(out["preset_ratio_max"]) == pytest.approx(230 / 220, abs=1e-3)
-    assert float(out["slope_min_ps_per_v"]) == pytest.approx(-50, abs=1)
-    assert float(out["lock_band"]) == lock_band
-    # band 2 runs 220 ps at 0.5 V to 260 ps at 1.3 V (even band, 10 ps a point), so 234.375 ps
-    # falls at 0.5 + 0.2 * 1.4375 V
-    assert float(out["lock_vc"]) == pytest.approx(0.5 + 0.2 * 1.4375, abs=0.01)
-    # 16 ps over 20 mV at tap 16
-    assert float(out["supply_ps_per_mv"]) == pytest.approx(0.8, abs=0.02)
-    assert float(out["supply_signed_ps_per_mv"]) > 0
-    assert float(out["settle_diff_ps"]) < 0.5
+def test_bench_without_a_band_on_target_gives_no_supply_figure(monkeypatch, tmp_path, capsys):
+    out, text, failure = run_bench(monkeypatch, tmp_path, capsys,
+                                   lambda band, vc: (265 + 5 * band - 20 * vc) * 1e-12)
+    assert failure is None
+    assert float(out["target_margin_ps"]) < 0
+    assert float(out["harmonic_clear_ps"]) == pytest.approx(-1000, abs=0.01)
+    assert "supply_ps_per_mv" not in out
 
 
-def test_post_script_fails_on_missing_and_garbled_input(tmp_path):
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    points = dp.schedule(*SEGMENTS, 3)
-    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 234e-12),
-              points[-1][3] + 0.2e-9, SEGMENTS, 3)
-    with open(tmp_path / "delay.txt", "a") as handle:
-        handle.write("1.0 garbled\n")
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "columns" in done.stderr
-
-
-def test_post_script_fails_without_a_schedule_line(tmp_path):
-    points = dp.schedule(*SEGMENTS, 3)
-    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 234e-12),
-              points[-1][3] + 0.2e-9, SEGMENTS, 3)
-    text = open(tmp_path / "run.log").read().replace("supply_ns", "supply")
-    with open(tmp_path / "run.log", "w") as handle:
-        handle.write(text)
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "supply_ns" in done.stderr
-
-
-def test_post_script_fails_on_a_short_run(tmp_path):
-    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 234e-12), 40e-9, SEGMENTS, 3)
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "before the last point" in done.stderr
-
-
-def test_post_script_fails_where_the_band_of_lock_misses_the_target(tmp_path):
-    # every point reads 200 ps, so band 3 never reaches 234.375 ps
-    points = dp.schedule(*SEGMENTS, 3)
-    write_run(tmp_path, lambda time, k: square(time, 0.5e-9 + k * 200e-12),
-              points[-1][3] + 0.2e-9, SEGMENTS, 3)
-    done = run_post(tmp_path)
-    assert done.returncode != 0
-    assert "does not reach" in done.stderr
-
-
-def test_points_with_lost_edges_are_listed_not_read():
-    points = dp.schedule(16e-9, 12e-9, 6e-9, 5e-9, 0)
-    taps = ladder(234e-12, stop=points[-1][3] + 1e-9)
-    late = next(end for band, vc, end, _ in points if (band, vc) == (3, 0.9))
-    # tap 9 loses its edges over band 3's 0.9 V point: that point fails, every other point reads
-    taps[9] = taps[9][(taps[9] < late - 5e-9) | (taps[9] > late)]
-    table, failed = dp.read_points(taps, points)
-    assert list(failed) == [(3, 0.9)]
-    assert "missing" in failed[3, 0.9]
-    assert len(table) == len(points) - 1
-    assert table[0, 0.5][0] == pytest.approx(234e-12, abs=0.01e-12)
+def test_a_deck_that_ngspice_rejects_fails(tmp_path):
+    with pytest.raises(lm.MeasureError, match="ngspice on broken"):
+        dp.ngspice(str(tmp_path), "broken", "broken deck\nx1 a b no_such_cell\n.tran 1p 2p\n.end\n")
