@@ -1,16 +1,6 @@
 #!/usr/bin/env python3
 """The delay-line bench: stage delay of the loaded chain against band and control voltage, and
-the supply sensitivity of tap 16 in the band of lock.
-
-The chain is a section of identically loaded stages (benches/delay_section.spice) run from its
-operating point at every point. Each point reads one rising and one falling wavefront at the
-differential outputs of stages 1 to 3, so the gaps are the delays of stages 2 and 3 with their
-converters, tap loads and wires, and the mean of the rising and falling gaps does not carry the
-duty error that a short section has not shed. The taps must give an edge at every point. The
-band that holds the target with the most margin is the band of lock; at the two points around
-its target a second run steps vdd after the chain has settled, and the delay from the reference
-to tap 16 is read as the lag of tap 0 plus sixteen stage delays.
-"""
+the supply sensitivity of tap 16 in the band of lock (doc/notes/delay_line_sweep.rst)."""
 
 import os
 import resource
@@ -129,14 +119,17 @@ def read_at(ref, taps, outputs, read_from):
     start = following(rise_ref, read_from, "the reference")
     rising = wavefront(outputs, start, True)
     falling = wavefront(outputs, following(fall_ref, start, "the reference"), False)
-    gaps = np.concatenate((np.diff(rising)[1:], np.diff(falling)[1:]))
-    for k, edges in enumerate(taps):
-        edge = following(edges, rising[k], f"tap {k}")
-        if edge - rising[k] > MAX_GAP:
-            raise lm.MeasureError(f"tap {k} gives no edge within half a period of its stage at "
-                                  f"{rising[k] * 1e9:.3f} ns")
+    stage = float(np.mean(np.concatenate((np.diff(rising)[1:], np.diff(falling)[1:]))))
+    try:
+        for k, edges in enumerate(taps):
+            edge = following(edges, rising[k], f"tap {k}")
+            if edge - rising[k] > MAX_GAP:
+                raise lm.MeasureError(f"tap {k} gives no edge within half a period of its stage"
+                                      f" at {rising[k] * 1e9:.3f} ns")
+    except lm.MeasureError as problem:
+        raise TapsLost(str(problem), stage) from None
     lag = following(taps[0], start, "tap 0") - start
-    return float(np.mean(gaps)), float(lag)
+    return stage, float(lag)
 
 
 def crossings(time, waves, vdd):
@@ -173,6 +166,14 @@ def read_supply_point(path, vdd):
     stage_after, lag_after = read_at(*found, SUPPLY_AFTER)
     change = (lag_after - lag_before) + STAGES * (stage_after - stage_before)
     return change / STEP_MV
+
+
+class TapsLost(lm.MeasureError):
+    """The stages propagate but a tap converter gives no edge; stage holds their delay."""
+
+    def __init__(self, message, stage):
+        super().__init__(message)
+        self.stage = stage
 
 
 def band_curve(table, band):
@@ -244,11 +245,18 @@ def supply_figures(table, band, sensitivity):
     }
 
 
-def band_lines(table, failed):
+def band_lines(table, failed, stages_only):
+    """One line a band; a point whose taps gave no edge shows the delay of its stages."""
     for band in range(BANDS):
-        row = ", ".join(f"vc {vc} V {table[band, vc] * 1e12:.2f} ps" if (band, vc) in table
-                        else f"vc {vc} V not read" for vc in sorted(POINTS, reverse=True))
-        print(f"band {band}: {row}")
+        cells = []
+        for vc in sorted(POINTS, reverse=True):
+            if (band, vc) in table:
+                cells.append(f"vc {vc} V {table[band, vc] * 1e12:.2f} ps")
+            elif (band, vc) in stages_only:
+                cells.append(f"vc {vc} V stages {stages_only[band, vc] * 1e12:.2f} ps, no taps")
+            else:
+                cells.append(f"vc {vc} V not read")
+        print(f"band {band}: " + ", ".join(cells))
     for (band, vc), problem in sorted(failed.items()):
         print(f"band {band} at vc {vc} V: {problem}")
 
@@ -264,14 +272,17 @@ def main():
     runs = [(band, vc) for band in range(BANDS) for vc in POINTS]
     ngspice(folder, "sweep", deck(template, header, netlist,
                                   control(runs, vdd, SWEEP_STOP, "sweep"), vdd))
-    table, settle, failed = {}, {}, {}
+    table, settle, failed, stages_only = {}, {}, {}, {}
     for band, vc in runs:
         try:
             table[band, vc], settle[band, vc] = read_sweep_point(
                 os.path.join(folder, point_file("sweep", band, vc)), vdd)
+        except TapsLost as problem:
+            stages_only[band, vc] = problem.stage
+            failed[band, vc] = str(problem)
         except lm.MeasureError as problem:
             failed[band, vc] = str(problem)
-    band_lines(table, failed)
+    band_lines(table, failed, stages_only)
     if failed:
         raise lm.MeasureError(f"{len(failed)} of {len(runs)} points could not be read; the first:"
                               f" {next(iter(failed.values()))}")

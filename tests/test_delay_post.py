@@ -226,9 +226,10 @@ def test_lock_point_and_supply_interpolation():
         dp.lock_point(table, 7)
 
 
-def fake_ngspice(stage_of, lost=()):
+def fake_ngspice(stage_of, lost=(), tapless=()):
     """Stands in for ngspice: writes every file the deck's control block names, from the
-    stage delay that stage_of gives for (band, vc); points in lost get a dead stage output."""
+    stage delay that stage_of gives for (band, vc); points in lost get a dead stage output and
+    points in tapless a dead tap 0."""
     def run(folder, name, text):
         assert "$" not in text, "a placeholder was left in the deck"
         bits, vc = [0.0, 0.0, 0.0], None
@@ -249,12 +250,14 @@ def fake_ngspice(stage_of, lost=()):
                 time, columns = waves(stop + 0.05e-9, stage_of(band, vc), change=change)
                 if (band, vc) in lost:
                     columns["out1"] = np.full_like(time, -0.3)
+                if (band, vc) in tapless:
+                    columns["tap0"] = np.zeros_like(time)
                 write(os.path.join(folder, found.group(1)), time, columns)
     return run
 
 
-def run_bench(monkeypatch, tmp_path, capsys, stage_of, lost=()):
-    monkeypatch.setattr(dp, "ngspice", fake_ngspice(stage_of, lost))
+def run_bench(monkeypatch, tmp_path, capsys, stage_of, lost=(), tapless=()):
+    monkeypatch.setattr(dp, "ngspice", fake_ngspice(stage_of, lost, tapless))
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
                         ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(name, value)
@@ -291,6 +294,15 @@ def test_bench_fails_loudly_on_a_lost_point(monkeypatch, tmp_path, capsys):
     out, text, failure = run_bench(monkeypatch, tmp_path, capsys, linear, lost=[(5, 0.7)])
     assert failure is not None and "1 of 40 points" in failure
     assert "band 5 at vc 0.7 V" in text
+    assert "target_margin_ps" not in out
+
+
+def test_bench_prints_the_stages_of_a_point_without_taps_and_fails(monkeypatch, tmp_path,
+                                                                   capsys):
+    out, text, failure = run_bench(monkeypatch, tmp_path, capsys, linear, tapless=[(2, 0.9)])
+    assert failure is not None and "1 of 40 points" in failure and "tap 0" in failure
+    # band 2 at 0.9 V: 220 - 50 * 0.4 = 200 ps, read at the stages
+    assert "vc 0.9 V stages 200.00 ps, no taps" in text
     assert "target_margin_ps" not in out
 
 

@@ -161,3 +161,86 @@ eight cores, and the three second halves made eleven such runs, about 27 GB on a
 
 Fix: the bench is one run again. Its wall time stays the longest of the CI (58.8 minutes at
 ff_cold in the signoff run at 729d624), which keeps the whole run over 60 minutes.
+
+The chain alone
+---------------
+
+What was seen: the sweep of the whole DLL cost 39 to 55 minutes a corner (36 to 68 CPU-minutes),
+and it holds about 3 GB, so it could neither run at both ends of the temperature range at every
+corner nor fit CI on two cores. Its points were also not settled (below and in
+``doc/notes/sweep_against_loop.rst``).
+
+Fix: ``delay_line`` is now a command (``benches/delay_post.py``) that runs the loaded chain
+alone, without any loop block. The deck ``benches/delay_line.sp`` holds one section
+(``benches/delay_section.spice``) of ``wiltap_inbuf``, ``wiltap_rbias`` and stages 0 to 4 of
+``wiltap_dcell``. Stages 0 to 3 each drive a ``wiltap_d2s`` whose tap carries a
+``wiltap_tapdummy``, so every tap has the load that R8 gives every tap of the chain, and the wire
+loads are those of ``wiltap_chain`` and ``wiltap_dll``. Stage 4 loads stage 3 as stage 17 loads
+stage 16. The reference copy carries the input inverter of ``wiltap_lor``. Vc drives
+``wiltap_rbias`` from a source, as vcf does in the DLL, so the delay is the chain's own through
+the real bias. The band bits and Vc are set by ``alter``, and every one of the 40 points is a run
+of 9 ns from its own operating point.
+
+Each point is read from the wavefront that the reference edge at 6.48 ns launches, rising and
+then falling, at the differential outputs of stages 1 to 3. The stage delay is the mean of the two
+rising and the two falling gaps, so it is the delay of stages 2 and 3. Two things set this:
+
+- From rest, the ac-coupled slicers of the tap converters restore with about 2.4 ns, and their tap
+  edges still moved by about 1 ps a stage 10 ns into the run, while the stages' own crossings
+  settled in about 7 ns. The taps must still give an edge within half a period of their stage at
+  every point, or the point is lost.
+- A short section starts with a duty error that it has not yet shed, which moves its rising and
+  falling gaps by up to 2 ps in opposite directions (the whole line moves them by 0.15 ps a stage).
+  The mean of the two settles within about 0.15 ps by 7 ns.
+
+``settle_diff_ps`` is the largest change of a point's stage delay from the read one period
+earlier. The band that holds 234.375 ps with the most margin is the band of lock
+(``lock_band``). Only the two points of that band around the target get the supply step, in a
+second run of 24 ns each: vdd rises by 20 mV at 16 ns, and the delay from the reference to tap 16
+is read as the lag of tap 0 behind the reference plus sixteen stage delays, before the step
+(reference edge at 12.73 ns) and 4.2 to 5.9 ns after it (reference edge at 20.23 ns), where the
+whole-DLL bench read at the end of its 6 ns step. The late step lets the tap converter of tap 0
+settle before the first read. The two sensitivities are interpolated to ``lock_vc``. Where no band
+holds the target, no supply step is run and ``supply_ps_per_mv`` is not printed, so that row
+fails as unmeasured.
+
+A point whose stage outputs or taps lose their edges fails the whole run after the table of every
+point that was read is printed, with the lost points named. A reach or overlap taken over the
+points that do propagate would pass on a chain that does not work over the whole control range,
+which review F1 forbids. The chain's own delays are still printed for every point read, because
+they are read at the stages and not at the taps.
+
+Against the whole line
+~~~~~~~~~~~~~~~~~~~~~~
+
+Development runs in this worktree at tt (schematic, band 4, Vc held by a source, every point from
+its operating point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - stage at 0.5 V
+     - stage at 0.79 V
+   * - ``wiltap_chain`` with a tap dummy on every tap, held 25 ns, mean of the 16 tap gaps
+     - 270.50 ps
+     - 235.25 ps
+   * - the same run, mean of the rising and falling gaps of the 16 stages
+     - 270.47 ps
+     - 235.20 ps
+   * - a seven-stage section held 28 ns, stages 2 to 5, rising and falling
+     - 270.44 ps
+     - 235.19 ps
+   * - ``delay_line`` (``signoff sim``, the points of band 4, the curve through all five at 0.79 V)
+     - 270.56 ps
+     - 235.36 ps
+   * - the whole-DLL sweep (``signoff sim`` of the bench at af32112, the same curve)
+     - 270.2 ps
+     - 236.08 ps
+
+The section agrees with the whole line within 0.11 ps a stage at both points. A four-stage section
+(stage 2 alone, stage 3 the end load) read 0.24 ps high at 0.79 V and was not kept.
+
+The supply step read in the same way on the whole chain (band 4, 0.7 and 0.9 V, the after-read
+6.2 ns after the step) gave -2.73 and -2.50 ps/mV, and the section with the same timing -2.82 and
+-2.43 ps/mV, which interpolate to 2.61 and 2.62 ps/mV at the Vc of lock.
