@@ -28,6 +28,7 @@ TAPS = 4
 NAMES = ["ref"] + [f"tap{k}" for k in range(TAPS)] + [f"out{k}" for k in range(OUTPUTS)]
 
 # the chain starts at rest, so the read waits out the first wavefronts
+TIME_STEP = 20e-12
 SWEEP_READ = 6.0e-9
 SWEEP_STOP = 9.0e-9
 STEP_AT = 16.0e-9
@@ -60,7 +61,7 @@ def control(runs, vdd, stop, kind):
     for band, vc in runs:
         for bit, level in enumerate(band_bits(band, vdd)):
             lines.append(f"alter vband{bit} = {level}")
-        lines += [f"alter vvc = {vc}", f"tran 20p {stop * 1e9:.3f}n",
+        lines += [f"alter vvc = {vc}", f"tran {TIME_STEP * 1e12:.0f}p {stop * 1e9:.3f}n",
                   f"wrdata {point_file(kind, band, vc)} {probes()}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)

@@ -240,7 +240,7 @@ def fake_ngspice(stage_of, lost=(), tapless=()):
             found = re.match(r"alter vvc = (\S+)", line)
             if found:
                 vc = float(found.group(1))
-            found = re.match(r"tran 20p (\S+)n", line)
+            found = re.match(r"tran \d+p (\S+)n", line)
             if found:
                 stop = float(found.group(1)) * 1e-9
             found = re.match(r"wrdata (\S+)", line)

@@ -244,3 +244,112 @@ The section agrees with the whole line within 0.11 ps a stage at both points. A 
 The supply step read in the same way on the whole chain (band 4, 0.7 and 0.9 V, the after-read
 6.2 ns after the step) gave -2.73 and -2.50 ps/mV, and the section with the same timing -2.82 and
 -2.43 ps/mV, which interpolate to 2.61 and 2.62 ps/mV at the Vc of lock.
+
+The whole DLL of the old deck, with band 4 and Vc = 0.793 V held from its operating point and vdd
+stepped by 20 mV at 20 ns (development run at tt, schematic, 5.5 CPU-minutes, 2.6 GB), gave a stage
+of 234.85 ps from its sixteen tap gaps and 234.87 ps from the section's read of its stages 2 and
+3, against 235.01 ps from ``delay_line`` at that Vc. Its tap 16 moved by 2.72 ps/mV read as the
+old sweep read it and by 2.76 ps/mV read as ``delay_line`` reads it, where ``delay_line`` gives
+2.72 ps/mV at 0.802 V and the old sweep gave 3.09 ps/mV. The same DLL held at one Vc gives the
+new figure, so the old sweep's extra 0.37 ps/mV came with its schedule and not from the loop
+blocks. Band 4 was swept up in Vc, so its stage delay was still falling from each point's step of
+Vc through the 6 ns supply step that followed, which adds to the fall that the step of vdd causes
+(``doc/notes/sweep_against_loop.rst``).
+
+Results on the chain alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Development ``signoff sim`` runs of ``delay_line`` in this worktree (schematic, the bench of
+799e895 and 5b45655, whose reads are the same). ss_hot at 125 C and ff_cold at -40 C are the
+corners' own runs, which the rows' ``at`` runs a second time with the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - tt, -40 C
+     - tt, 125 C
+     - ss_hot
+     - ss, -40 C
+     - ff_cold
+     - ff, 125 C
+   * - target margin (band)
+     - 36.2 ps (4)
+     - 46.2 ps (1)
+     - -27.0 ps (7)
+     - 20.6 ps (4)
+     - no figure
+     - 33.6 ps (7)
+     - -97.8 ps (7)
+   * - band overlap
+     - 56.0 ps
+     - 86.8 ps
+     - 17.1 ps
+     - 21.1 ps
+     - no figure
+     - 72.2 ps
+     - 13.7 ps
+   * - harmonic clearance
+     - 6.4 ps
+     - -37.0 ps
+     - no band reaches
+     - 36.2 ps
+     - no figure
+     - -14.4 ps
+     - no band reaches
+   * - adjacent preset ratio
+     - 1.081
+     - 1.073
+     - 1.084
+     - 1.082
+     - no figure
+     - 1.079
+     - 1.071
+   * - slope of the target band, least and most
+     - 80 and 123 ps/V
+     - 97 and 146 ps/V
+     - 40 and 50 ps/V
+     - 47 and 60 ps/V
+     - no figure
+     - 92 and 167 ps/V
+     - 28 and 35 ps/V
+   * - Vc of lock in the band of lock
+     - 0.802 V
+     - 0.874 V
+     - none
+     - 0.846 V
+     - none
+     - 0.702 V
+     - none
+   * - supply sensitivity at tap 16
+     - 2.72 ps/mV
+     - 3.17 ps/mV
+     - not run
+     - 2.69 ps/mV
+     - not run
+     - 2.38 ps/mV
+     - not run
+   * - CPU of the run
+     - 4.1 min
+     - about 5.6 min
+     - 4.0 min
+     - 4.2 min
+     - 3.6 min
+     - 5.2 min
+     - 3.5 min
+
+The rows of the corners hold as before except the harmonic clearance at ff_cold and the supply
+sensitivity. Review G1 shows at both ends of the temperature range. At 125 C the slowest band
+reaches 207.4 ps at tt and 136.6 ps at ff. At tt and -40 C bands 0 to 5 hold the target, but
+bands 3 to 5 also pass 312.5 ps at 0.5 V (band 5 reads 349.5 ps there). At ss and -40 C no tap converter gives
+an edge at any point (pending row ``d2s_cold_tail``) and the run fails with every point named.
+Its stages still propagate in bands 0 to 3 and in the upper Vc of bands 4 to 7, and band 0, the
+fastest, reads 240.6 ps at 1.3 V, so no band would reach the target even with working taps.
+
+The runs took 3.5 to 5.6 CPU-minutes each (``cpu_minutes``, the bench's own ngspice and Python
+time) while the machine ran 7 to 9 other processes on its 8 cores. The first run at tt, with
+the machine less loaded, took 3.05 minutes. The cost is set by 40 runs of 9 ns on about 370
+devices; a time step of 25 ps saved 3 % and moved the points by up to 0.2 ps, so 20 ps stays.
+The nine runs add up to about 39 CPU-minutes, where the whole-DLL sweep took 42 CPU-minutes at
+tt alone.
