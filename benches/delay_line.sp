@@ -3,6 +3,9 @@ wiltap delay line: loaded chain section against band and control voltage, and it
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/delay_section.spice
 
+* benches/delay_post.py fills in the placeholders and runs the deck twice, once for the sweep and
+* once for the supply step
+
 * The step of vdd comes after the end of every sweep run, so only the supply runs see it.
 vsupply vsupply 0 {vdd}
 vstep vdd vsupply pwl(0 0 $STEP_AT 0 $STEP_END $STEP_V)

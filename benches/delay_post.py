@@ -67,7 +67,7 @@ def control(runs, vdd, stop, kind):
     return "\n".join(lines)
 
 
-def deck(template, header, netlist, control_block, vdd):
+def deck(template, header, netlist, control_block):
     return string.Template(template).substitute(
         SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, ROOT=ROOT, CONTROL=control_block,
         STEP_AT=f"{STEP_AT * 1e9:.3f}n", STEP_END=f"{(STEP_AT + STEP_RISE) * 1e9:.3f}n",
@@ -272,7 +272,7 @@ def main():
 
     runs = [(band, vc) for band in range(BANDS) for vc in POINTS]
     ngspice(folder, "sweep", deck(template, header, netlist,
-                                  control(runs, vdd, SWEEP_STOP, "sweep"), vdd))
+                                  control(runs, vdd, SWEEP_STOP, "sweep")))
     table, settle, failed, stages_only = {}, {}, {}, {}
     for band, vc in runs:
         try:
@@ -301,7 +301,7 @@ def main():
     around = sorted(POINTS)[index:index + 2]
     ngspice(folder, "supply", deck(template, header, netlist,
                                    control([(band, vc) for vc in around], vdd, SUPPLY_STOP,
-                                           "supply"), vdd))
+                                           "supply")))
     sensitivity = {vc: read_supply_point(os.path.join(folder, point_file("supply", band, vc)),
                                          vdd) for vc in around}
     for vc in around:

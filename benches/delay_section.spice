@@ -26,7 +26,7 @@ xl3 tp3 vdd vss wiltap_tapdummy
 xlrefp lrd refc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlrefn lrd refc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads, as in wiltap_chain and wiltap_dll
+* estimated wire loads, as in wiltap_chain and wiltap_dll; the tap buffers' users are loop blocks
 cw0p c0p vss 2f
 cw0n c0n vss 2f
 cw1p c1p vss 2f
