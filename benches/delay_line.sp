@@ -6,9 +6,9 @@ wiltap delay line: loaded chain section against band and control voltage, and it
 * benches/delay_post.py fills in the placeholders and runs the deck twice, once for the sweep and
 * once for the supply step
 
-* The step of vdd comes after the end of every sweep run, so only the supply runs see it.
+* the control block sets the step of vdd, zero in every run but the stepped supply runs
 vsupply vsupply 0 {vdd}
-vstep vdd vsupply pwl(0 0 $STEP_AT 0 $STEP_END $STEP_V)
+vstep vdd vsupply pulse(0 0 1n 100p 100p 1 2)
 
 * reference through a 50 ohm source
 vref refsrc 0 pulse(0 {vdd} 0.2n 60p 60p 565p 1.25n)

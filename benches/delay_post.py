@@ -31,12 +31,13 @@ NAMES = ["ref"] + [f"tap{k}" for k in range(TAPS)] + [f"out{k}" for k in range(O
 TIME_STEP = 20e-12
 SWEEP_READ = 6.0e-9
 SWEEP_STOP = 9.0e-9
-STEP_AT = 16.0e-9
+STEP_AT = 8.5e-9
 STEP_RISE = 0.1e-9
 STEP_MV = 20.0
 SUPPLY_BEFORE = STEP_AT - 2.75 * PERIOD
 SUPPLY_AFTER = STEP_AT + 4.0e-9
 SUPPLY_STOP = SUPPLY_AFTER + 3.0e-9
+TWIN_SPREAD = 0.05e-12
 MAX_GAP = PERIOD / 2
 FAILURES = ("Error:", "error:", "Timestep too small", "doAnalyses")
 
@@ -55,13 +56,20 @@ def probes():
     return " ".join(vectors)
 
 
-def control(runs, vdd, stop, kind):
-    """A control block that runs every (band, vc) of runs from its own operating point."""
+def step_source(millivolts):
+    return (f"alter @vstep[pulse] = [ 0 {millivolts * 1e-3:.4f} {STEP_AT * 1e9:.3f}n "
+            f"{STEP_RISE * 1e12:.0f}p {STEP_RISE * 1e12:.0f}p 1 2 ]")
+
+
+def control(runs, vdd, stop):
+    """A control block that runs every (kind, band, vc) of runs from its own operating point;
+    only the kind "stepped" sees the step of vdd."""
     lines = [".control", "set num_threads=1"]
-    for band, vc in runs:
+    for kind, band, vc in runs:
         for bit, level in enumerate(band_bits(band, vdd)):
             lines.append(f"alter vband{bit} = {level}")
-        lines += [f"alter vvc = {vc}", f"tran {TIME_STEP * 1e12:.0f}p {stop * 1e9:.3f}n",
+        lines += [step_source(STEP_MV if kind == "stepped" else 0.0), f"alter vvc = {vc}",
+                  f"tran {TIME_STEP * 1e12:.0f}p {stop * 1e9:.3f}n",
                   f"wrdata {point_file(kind, band, vc)} {probes()}", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
@@ -69,9 +77,7 @@ def control(runs, vdd, stop, kind):
 
 def deck(template, header, netlist, control_block):
     return string.Template(template).substitute(
-        SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, ROOT=ROOT, CONTROL=control_block,
-        STEP_AT=f"{STEP_AT * 1e9:.3f}n", STEP_END=f"{(STEP_AT + STEP_RISE) * 1e9:.3f}n",
-        STEP_V=f"{STEP_MV * 1e-3:.4f}")
+        SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, ROOT=ROOT, CONTROL=control_block)
 
 
 def ngspice(folder, name, text):
@@ -160,13 +166,20 @@ def read_sweep_point(path, vdd):
     return stage, abs(stage - earlier)
 
 
-def read_supply_point(path, vdd):
-    """Change of the delay from the reference to tap 16 over the step of vdd, per mV."""
-    found = load(path, SUPPLY_STOP, vdd)
-    stage_before, lag_before = read_at(*found, SUPPLY_BEFORE)
-    stage_after, lag_after = read_at(*found, SUPPLY_AFTER)
-    change = (lag_after - lag_before) + STAGES * (stage_after - stage_before)
-    return change / STEP_MV
+def read_supply_point(held_path, stepped_path, vdd):
+    """Change of the delay from the reference to tap 16 that the step of vdd makes, per mV,
+    from two runs alike but for the step, read at the same wavefront after it."""
+    held, stepped = load(held_path, SUPPLY_STOP, vdd), load(stepped_path, SUPPLY_STOP, vdd)
+
+    def total(found, read_from):
+        stage, lag = read_at(*found, read_from)
+        return lag + STAGES * stage
+
+    twins = total(stepped, SUPPLY_BEFORE) - total(held, SUPPLY_BEFORE)
+    if abs(twins) > TWIN_SPREAD:
+        raise lm.MeasureError(f"the held and stepped runs differ by {twins * 1e12:.3f} ps before "
+                              "the step")
+    return (total(stepped, SUPPLY_AFTER) - total(held, SUPPLY_AFTER)) / STEP_MV
 
 
 class TapsLost(lm.MeasureError):
@@ -270,11 +283,10 @@ def main():
     with open(os.path.join(HERE, "delay_line.sp")) as handle:
         template = handle.read()
 
-    runs = [(band, vc) for band in range(BANDS) for vc in POINTS]
-    ngspice(folder, "sweep", deck(template, header, netlist,
-                                  control(runs, vdd, SWEEP_STOP, "sweep")))
+    runs = [("sweep", band, vc) for band in range(BANDS) for vc in POINTS]
+    ngspice(folder, "sweep", deck(template, header, netlist, control(runs, vdd, SWEEP_STOP)))
     table, settle, failed, stages_only = {}, {}, {}, {}
-    for band, vc in runs:
+    for _, band, vc in runs:
         try:
             table[band, vc], settle[band, vc] = read_sweep_point(
                 os.path.join(folder, point_file("sweep", band, vc)), vdd)
@@ -299,10 +311,10 @@ def main():
         return
     _, index = lock_point(table, band)
     around = sorted(POINTS)[index:index + 2]
-    ngspice(folder, "supply", deck(template, header, netlist,
-                                   control([(band, vc) for vc in around], vdd, SUPPLY_STOP,
-                                           "supply")))
-    sensitivity = {vc: read_supply_point(os.path.join(folder, point_file("supply", band, vc)),
+    pairs = [(kind, band, vc) for vc in around for kind in ("held", "stepped")]
+    ngspice(folder, "supply", deck(template, header, netlist, control(pairs, vdd, SUPPLY_STOP)))
+    sensitivity = {vc: read_supply_point(os.path.join(folder, point_file("held", band, vc)),
+                                         os.path.join(folder, point_file("stepped", band, vc)),
                                          vdd) for vc in around}
     for vc in around:
         print(f"supply at vc {vc} V: {sensitivity[vc] * 1e12:.4f} ps/mV")

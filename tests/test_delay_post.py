@@ -125,16 +125,32 @@ def test_sweep_point_fails_on_a_short_or_garbled_file(tmp_path):
         dp.read_sweep_point(str(tmp_path / "absent.txt"), 1.8)
 
 
+def supply_pair(folder, change, held_change=None):
+    paths = [os.path.join(folder, "held.txt"), os.path.join(folder, "stepped.txt")]
+    for path, shift in zip(paths, (held_change, change)):
+        write(path, *waves(dp.SUPPLY_STOP + 0.1e-9, 234e-12, change=shift))
+    return paths
+
+
 def test_supply_point_adds_sixteen_stages_and_the_lag(tmp_path):
-    path = tmp_path / "supply.txt"
     # after the step every stage is 1 ps faster and tap 0 comes 4 ps early: -20 ps over 20 mV
-    time, columns = waves(dp.SUPPLY_STOP + 0.1e-9, 234e-12,
-                          change=(dp.STEP_AT, -1e-12, -4e-12))
-    write(path, time, columns)
-    assert dp.read_supply_point(str(path), 1.8) == pytest.approx(-1e-12, abs=0.005e-12)
-    time, columns = waves(dp.SUPPLY_STOP + 0.1e-9, 234e-12, change=(dp.STEP_AT, 0.5e-12, 2e-12))
-    write(path, time, columns)
-    assert dp.read_supply_point(str(path), 1.8) == pytest.approx(0.5e-12, abs=0.005e-12)
+    held, stepped = supply_pair(tmp_path, (dp.STEP_AT, -1e-12, -4e-12))
+    assert dp.read_supply_point(held, stepped, 1.8) == pytest.approx(-1e-12, abs=0.005e-12)
+    held, stepped = supply_pair(tmp_path, (dp.STEP_AT, 0.5e-12, 2e-12))
+    assert dp.read_supply_point(held, stepped, 1.8) == pytest.approx(0.5e-12, abs=0.005e-12)
+
+
+def test_supply_point_takes_out_what_both_runs_share(tmp_path):
+    # both runs drift by 3 ps of tap 0 lag over the read; only the step's 8 ps is left
+    drift = (dp.STEP_AT, 0.0, 3e-12)
+    held, stepped = supply_pair(tmp_path, (dp.STEP_AT, 0.0, 3e-12 + 8e-12), held_change=drift)
+    assert dp.read_supply_point(held, stepped, 1.8) == pytest.approx(0.4e-12, abs=0.005e-12)
+
+
+def test_supply_point_fails_where_the_runs_differ_before_the_step(tmp_path):
+    held, stepped = supply_pair(tmp_path, (dp.SUPPLY_BEFORE - 1e-9, 0.0, 1e-12))
+    with pytest.raises(lm.MeasureError, match="before the step"):
+        dp.read_supply_point(held, stepped, 1.8)
 
 
 def table_of(curves):
@@ -232,8 +248,11 @@ def fake_ngspice(stage_of, lost=(), tapless=()):
     points in tapless a dead tap 0."""
     def run(folder, name, text):
         assert "$" not in text, "a placeholder was left in the deck"
-        bits, vc = [0.0, 0.0, 0.0], None
+        bits, vc, step = [0.0, 0.0, 0.0], None, 0.0
         for line in text.splitlines():
+            found = re.match(r"alter @vstep\[pulse\] = \[ 0 (\S+) ", line)
+            if found:
+                step = float(found.group(1))
             found = re.match(r"alter vband(\d) = (\S+)", line)
             if found:
                 bits[int(found.group(1))] = float(found.group(2))
@@ -246,7 +265,8 @@ def fake_ngspice(stage_of, lost=(), tapless=()):
             found = re.match(r"wrdata (\S+)", line)
             if found:
                 band = sum(1 << bit for bit in range(3) if bits[bit] > 0.9)
-                change = (dp.STEP_AT, -0.1e-12, -1e-12) if name == "supply" else None
+                assert (step > 0) == found.group(1).startswith("stepped")
+                change = (dp.STEP_AT, -0.1e-12, -1e-12) if step > 0 else None
                 time, columns = waves(stop + 0.05e-9, stage_of(band, vc), change=change)
                 if (band, vc) in lost:
                     columns["out1"] = np.full_like(time, -0.3)
