@@ -165,9 +165,9 @@ ff_cold in the signoff run at 729d624), which keeps the whole run over 60 minute
 The chain alone
 ---------------
 
-What was seen: the sweep of the whole DLL cost 39 to 55 minutes a corner (36 to 68 CPU-minutes),
-and it holds about 3 GB, so it could neither run at both ends of the temperature range at every
-corner nor fit CI on two cores. Its points were also not settled (below and in
+What was seen: the sweep of the whole DLL took 36 to 68 minutes a corner in the signoff runs
+above (41.7 CPU-minutes at tt in this worktree) and holds about 3 GB, so it could neither run at
+both ends of the temperature range at every corner nor fit CI on two cores. Its points were also not settled (below and in
 ``doc/notes/sweep_against_loop.rst``).
 
 Fix: ``delay_line`` is now a command (``benches/delay_post.py``) that runs the loaded chain
@@ -195,14 +195,17 @@ rising and the two falling gaps, so it is the delay of stages 2 and 3. Two thing
 
 ``settle_diff_ps`` is the largest change of a point's stage delay from the read one period
 earlier. The band that holds 234.375 ps with the most margin is the band of lock
-(``lock_band``). Only the two points of that band around the target get the supply step, in a
-second run of 24 ns each: vdd rises by 20 mV at 16 ns, and the delay from the reference to tap 16
-is read as the lag of tap 0 behind the reference plus sixteen stage delays, before the step
-(reference edge at 12.73 ns) and 4.2 to 5.9 ns after it (reference edge at 20.23 ns), where the
-whole-DLL bench read at the end of its 6 ns step. The late step lets the tap converter of tap 0
-settle before the first read. The two sensitivities are interpolated to ``lock_vc``. Where no band
-holds the target, no supply step is run and ``supply_ps_per_mv`` is not printed, so that row
-fails as unmeasured.
+(``lock_band``). Only the two points of that band around the target get the supply step, each in
+two runs of 15.5 ns alike but for the step, which raises vdd by 20 mV at 8.5 ns in one of them.
+The delay from the reference to tap 16 is read in both as the lag of tap 0 behind the reference
+plus sixteen stage delays, at the wavefront of the reference edge at 12.73 ns, 4.2 to 5.9 ns after
+the step, where the whole-DLL bench read at the end of its 6 ns step. The difference of the two is
+the step's. The tap converter of tap 0 is still settling from rest there (its lag grew by 1.6 ps a
+period at 12.7 ns and by 0.3 ps a period at 18 ns), and a read before and after the step in one
+run took that into the figure, about 0.13 ps/mV at tt. The twin runs must agree within 0.05 ps
+before the step. The two sensitivities are interpolated to ``lock_vc``. Where no band holds the
+target, no supply step is run and ``supply_ps_per_mv`` is not printed, so that row fails as
+unmeasured.
 
 A point whose stage outputs or taps lose their edges fails the whole run after the table of every
 point that was read is printed, with the lost points named. A reach or overlap taken over the
@@ -241,17 +244,20 @@ its operating point):
 The section agrees with the whole line within 0.11 ps a stage at both points. A four-stage section
 (stage 2 alone, stage 3 the end load) read 0.24 ps high at 0.79 V and was not kept.
 
-The supply step read in the same way on the whole chain (band 4, 0.7 and 0.9 V, the after-read
-6.2 ns after the step) gave -2.73 and -2.50 ps/mV, and the section with the same timing -2.82 and
--2.43 ps/mV, which interpolate to 2.61 and 2.62 ps/mV at the Vc of lock.
+The supply step read before and after in one run, 14 ns from rest and 6.2 ns after the step, gave
+-2.73 and -2.50 ps/mV on the whole chain (band 4, 0.7 and 0.9 V), and -2.82 and -2.43 ps/mV on the
+section, which interpolate to 2.61 and 2.62 ps/mV at the Vc of lock. Both carry the drift of their
+tap 0 converter, so they compare the section with the line but read low.
 
 The whole DLL of the old deck, with band 4 and Vc = 0.793 V held from its operating point and vdd
 stepped by 20 mV at 20 ns (development run at tt, schematic, 5.5 CPU-minutes, 2.6 GB), gave a stage
 of 234.85 ps from its sixteen tap gaps and 234.87 ps from the section's read of its stages 2 and
 3, against 235.01 ps from ``delay_line`` at that Vc. Its tap 16 moved by 2.72 ps/mV read as the
-old sweep read it and by 2.76 ps/mV read as ``delay_line`` reads it, where ``delay_line`` gives
-2.72 ps/mV at 0.802 V and the old sweep gave 3.09 ps/mV. The same DLL held at one Vc gives the
-new figure, so the old sweep's extra 0.37 ps/mV came with its schedule and not from the loop
+old sweep read it and by 2.76 ps/mV read as the section reads it, before and after the step in one
+run. Its tap 0 lag still grew by 0.3 ps a period before the step, which leaves the figure about
+0.04 ps/mV low, so the held DLL gives about 2.80 ps/mV where ``delay_line`` with its twin runs gives
+2.84 ps/mV at 0.793 V. The old sweep gave 3.09 ps/mV at 0.808 V. The same DLL held at one Vc gives
+the new figure, so the old sweep's extra 0.27 ps/mV came with its schedule and not from the loop
 blocks. Band 4 was swept up in Vc, so its stage delay was still falling from each point's step of
 Vc through the 6 ns supply step that followed, which adds to the fall that the step of vdd causes
 (``doc/notes/sweep_against_loop.rst``).
@@ -259,9 +265,11 @@ Vc through the 6 ns supply step that followed, which adds to the fall that the s
 Results on the chain alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Development ``signoff sim`` runs of ``delay_line`` in this worktree (schematic, the bench of
-799e895 and 5b45655, whose reads are the same). ss_hot at 125 C and ff_cold at -40 C are the
-corners' own runs, which the rows' ``at`` runs a second time with the same figures.
+Development ``signoff sim`` runs of ``delay_line`` in this worktree (schematic). The supply
+figures and the CPU of tt, tt at -40 C, ss_hot and ff_cold come from the bench of 63305df with its
+twin supply runs, the rest from 799e895 and 5b45655, whose sweep is the same (63305df moves the
+points by 0.03 ps at most). ss_hot at 125 C and ff_cold at -40 C are the corners' own runs, which
+the rows' ``at`` runs a second time with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -323,20 +331,20 @@ corners' own runs, which the rows' ``at`` runs a second time with the same figur
      - 0.702 V
      - none
    * - supply sensitivity at tap 16
-     - 2.72 ps/mV
-     - 3.17 ps/mV
+     - 2.82 ps/mV
+     - 3.25 ps/mV
      - not run
-     - 2.69 ps/mV
+     - 3.19 ps/mV
      - not run
-     - 2.38 ps/mV
+     - 2.43 ps/mV
      - not run
    * - CPU of the run
-     - 4.1 min
-     - about 5.6 min
-     - 4.0 min
-     - 4.2 min
      - 3.6 min
-     - 5.2 min
+     - 4.2 min
+     - 4.0 min
+     - 3.3 min
+     - 3.6 min
+     - 5.1 min
      - 3.5 min
 
 The rows of the corners hold as before except the harmonic clearance at ff_cold and the supply
@@ -347,9 +355,12 @@ an edge at any point (pending row ``d2s_cold_tail``) and the run fails with ever
 Its stages still propagate in bands 0 to 3 and in the upper Vc of bands 4 to 7, and band 0, the
 fastest, reads 240.6 ps at 1.3 V, so no band would reach the target even with working taps.
 
-The runs took 3.5 to 5.6 CPU-minutes each (``cpu_minutes``, the bench's own ngspice and Python
+The supply sensitivity is over the 1.5 ps/mV of the budget at every corner and at both ends of
+the temperature range where a band reaches the target.
+
+The runs took 3.3 to 5.1 CPU-minutes each (``cpu_minutes``, the bench's own ngspice and Python
 time) while the machine ran 7 to 9 other processes on its 8 cores. The first run at tt, with
 the machine less loaded, took 3.05 minutes. The cost is set by 40 runs of 9 ns on about 370
 devices; a time step of 25 ps saved 3 % and moved the points by up to 0.2 ps, so 20 ps stays.
-The nine runs add up to about 39 CPU-minutes, where the whole-DLL sweep took 42 CPU-minutes at
-tt alone.
+The nine runs add up to about 36 CPU-minutes, over the 2.5 minutes a run planned for them,
+where the whole-DLL sweep took 42 CPU-minutes at tt alone.
