@@ -112,8 +112,9 @@ def wavefront(outputs, start, rising):
     for k in range(1, OUTPUTS):
         later = following(outputs[k][side], here, f"stage output {k}")
         if later - here > MAX_GAP:
-            raise lm.MeasureError(f"stage outputs {k - 1} and {k} are {(later - here) * 1e12:.0f} ps"
-                                  f" apart at {here * 1e9:.3f} ns: an edge is missing")
+            gap = (later - here) * 1e12
+            raise lm.MeasureError(f"stage outputs {k - 1} and {k} are {gap:.0f} ps apart at "
+                                  f"{here * 1e9:.3f} ns: an edge is missing")
         times.append(later)
         here = later
     return np.array(times)

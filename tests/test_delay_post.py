@@ -41,8 +41,9 @@ def waves(stop, rise_gap, fall_gap=None, lag=150e-12, converter=120e-12, vdd=1.8
     extra_gap = 0.0 if change is None else change[1]
     extra_lag = 0.0 if change is None else change[2]
     for k in range(dp.OUTPUTS):
-        rise = ref_rise + lag + k * rise_gap + np.where(after, extra_lag + k * extra_gap, 0.0)
-        fall = ref_rise + PERIOD / 2 + lag + k * fall_gap + np.where(after, extra_lag + k * extra_gap, 0.0)
+        shift = np.where(after, extra_lag + k * extra_gap, 0.0)
+        rise = ref_rise + lag + k * rise_gap + shift
+        fall = ref_rise + PERIOD / 2 + lag + k * fall_gap + shift
         columns[f"out{k}"] = square(time, rise, fall, -0.3, 0.3)
         if k < dp.TAPS:
             columns[f"tap{k}"] = square(time, rise + converter, fall + converter, 0.0, vdd)

@@ -167,8 +167,8 @@ The chain alone
 
 What was seen: the sweep of the whole DLL took 36 to 68 minutes a corner in the signoff runs
 above (41.7 CPU-minutes at tt in this worktree) and holds about 3 GB, so it could neither run at
-both ends of the temperature range at every corner nor fit CI on two cores. Its points were also not settled (below and in
-``doc/notes/sweep_against_loop.rst``).
+both ends of the temperature range at every corner nor fit CI on two cores. Its points were also
+not settled (below and in ``doc/notes/sweep_against_loop.rst``).
 
 Fix: ``delay_line`` is now a command (``benches/delay_post.py``) that runs the loaded chain
 alone, without any loop block. The deck ``benches/delay_line.sp`` holds one section
@@ -200,9 +200,9 @@ two runs of 15.5 ns alike but for the step, which raises vdd by 20 mV at 8.5 ns 
 The delay from the reference to tap 16 is read in both as the lag of tap 0 behind the reference
 plus sixteen stage delays, at the wavefront of the reference edge at 12.73 ns, 4.2 to 5.9 ns after
 the step, where the whole-DLL bench read at the end of its 6 ns step. The difference of the two is
-the step's. The tap converter of tap 0 is still settling from rest there (its lag grew by 1.6 ps a
-period at 12.7 ns and by 0.3 ps a period at 18 ns), and a read before and after the step in one
-run took that into the figure, about 0.13 ps/mV at tt. The twin runs must agree within 0.05 ps
+the step's. The tap converter of tap 0 is still settling from rest there (at tt its lag grew by
+1.6 ps a period at 12.7 ns), and a read before and after the step in one run took that into the
+figure, about 0.13 ps/mV at tt and 0.5 ps/mV at ss_hot. The twin runs must agree within 0.05 ps
 before the step. The two sensitivities are interpolated to ``lock_vc``. Where no band holds the
 target, no supply step is run and ``supply_ps_per_mv`` is not printed, so that row fails as
 unmeasured.
@@ -349,9 +349,9 @@ the rows' ``at`` runs a second time with the same figures.
 
 The rows of the corners hold as before except the harmonic clearance at ff_cold and the supply
 sensitivity. Review G1 shows at both ends of the temperature range. At 125 C the slowest band
-reaches 207.4 ps at tt and 136.6 ps at ff. At tt and -40 C bands 0 to 5 hold the target, but
-bands 3 to 5 also pass 312.5 ps at 0.5 V (band 5 reads 349.5 ps there). At ss and -40 C no tap converter gives
-an edge at any point (pending row ``d2s_cold_tail``) and the run fails with every point named.
+reaches 207.4 ps at tt and 136.6 ps at ff. At tt and -40 C bands 0 to 5 hold the target, but bands 3
+to 5 also pass 312.5 ps at 0.5 V (band 5 reads 349.5 ps there). At ss and -40 C no tap converter
+gives an edge at any point (pending row ``d2s_cold_tail``) and the run fails with every point named.
 Its stages still propagate in bands 0 to 3 and in the upper Vc of bands 4 to 7, and band 0, the
 fastest, reads 240.6 ps at 1.3 V, so no band would reach the target even with working taps.
 
