@@ -1,6 +1,5 @@
 wiltap pfd arming: first pairing after release against the start error
-.param per=1250p errps=0 fbon=1
-.param tref=300p tedge=150p tarm=4.61n
+.param per=1250p tref=625p tedge=150p tarm=1.185n
 
 * supplies, with their own for the stand-in drivers
 vdd vdd 0 {vdd}
@@ -12,10 +11,13 @@ xp out in vddl vddl sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends tapdrive
 
-* clocks, inverted at the source so the pins rise at the stated times
+* clocks at zero start error, inverted at the source so the pins rise at the stated times. The
+* control moves tap 1 and tap 16 for each error. Tap 16 runs from the reference's first edge,
+* not three periods later as in the DLL, so that it has edges before the arm at every error
+* while the PFD is still held in reset.
 vsref sref 0 pulse({vdd} 0 {tref} {tedge} {tedge} {per/2-tedge} {per})
-vsrclk srclk 0 pulse({vdd} 0 {tref+234.375p+errps*1p/16} {tedge} {tedge} {per/2-tedge} {per})
-vsfb sfb 0 pulse({vdd} {vdd*(1-fbon)} {tref+3*per+errps*1p} {tedge} {tedge} {per/2-tedge} {per})
+vsrclk srclk 0 pulse({vdd} 0 {tref+234.375p} {tedge} {tedge} {per/2-tedge} {per})
+vsfb sfb 0 pulse({vdd} 0 {tref} {tedge} {tedge} {per/2-tedge} {per})
 xdref sref ref vddl tapdrive
 xdrclk srclk rclk vddl tapdrive
 xdfb sfb fb vddl tapdrive
@@ -44,13 +46,12 @@ set num_threads=1
 * results live in the constants plot, so each run's plot can be dropped
 let count = 51
 let errs = vector(count)*25 - 625
-let nets = vector(count)*0
-let good = vector(count)*0
 let tper = 1250e-12
 let vhalf = 0
 let vsup = 0
 let timeout = 0
 let err = 0
+let ok = 0
 let net = 0
 let want = 0
 let tfirst = 0
@@ -61,13 +62,35 @@ let reset_width = 0
 let supply = 0
 let net_p5 = 0
 let net_m5 = 0
-let i = 0
+let i = 26
+let way = 1
+let mode = 1
+let fine_way = 0
+let edge = 0
+let halvings = 4
+let left = 0
+let good_err = 0
+let bad_err = 0
+let side_done = 0
+let at_limit = 0
+let pair_lo = 0
+let pair_hi = 0
+let pair_early_at_limit = 0
+let pair_late_at_limit = 0
+let trials = 0
+
+* the circuit is read once: each start error alters the two clock sources, and each transient
+* starts from its own operating point
+let rclk_zero = @vsrclk[pulse]
+let fb_zero = @vsfb[pulse]
+let rclk_now = rclk_zero
+let fb_now = fb_zero
 
 * up width with no fb edge
-alterparam errps = 0
-alterparam fbon = 0
-reset
-tran 2p 9.2n 0 2p
+* single pulse widths and the dead zone read at a 5 ps maximum step, within 0.05 ps of 2 ps
+let fb_now[1] = fb_zero[0]
+alter @vsfb[pulse] = [ $&fb_now ]
+tran 5p 5.8n 0 5p
 meas tran vmeas avg v(vdd) from=0 to=1n
 let vsup = vmeas
 let vhalf = vsup/2
@@ -76,14 +99,32 @@ meas tran tcap when v(rclk)=$&vhalf rise=1 td=$&tarmx
 meas tran wto trig v(up) val=$&vhalf rise=1 td=$&tcap targ v(up) val=$&vhalf fall=1 td=$&tcap
 let timeout = wto*1e12
 destroy all
+let fb_now[1] = fb_zero[1]
 
-* start error swept over one period
-while i < count
+* start error walked out from zero on the 25 ps grid, up to +625 ps and then down to -625 ps.
+* An error past half a period gives the same tap 16 edges as one of the other sign, so a way that
+* reaches 625 ps still paired stops there with its at_limit flag set. Zero error always counts
+* as paired and is not run.
+* Near the pairing edge the first capture is partial and its charge needs a fine step: at
+* ss_hot and -528 ps it reads -849 ps at a 2 ps maximum step, -844 ps at 5 ps and -599 ps at
+* 25 ps. So the walk runs at 25 ps (50 points a period) to its first wrong pairing or its end,
+* that point is read again at 5 ps, the walk goes on at 5 ps outward or back to the edge, and
+* the edge is bisected at 5 ps to 1.6 ps.
+while way <> 0
   let err = errs[i]
-  alterparam errps = $&err
-  alterparam fbon = 1
-  reset
-  tran 2p 9.2n 0 2p
+  if mode = 3
+    let err = (good_err + bad_err)/2
+  end
+  let rclk_now[2] = rclk_zero[2] + err*1e-12/16
+  let fb_now[2] = fb_zero[2] + err*1e-12
+  alter @vsrclk[pulse] = [ $&rclk_now ]
+  alter @vsfb[pulse] = [ $&fb_now ]
+  if mode = 1
+    tran 25p 5.3n 0 25p
+  else
+    tran 5p 5.3n 0 5p
+  end
+  let trials = trials + 1
   meas tran tarmx when v(armpin)=$&vhalf rise=1
   meas tran tcap when v(rclk)=$&vhalf rise=1 td=$&tarmx
   let tfirst = tcap + tper - (234.375 + err/16)*1e-12
@@ -91,7 +132,6 @@ while i < count
   meas tran qup integ v(up) from=$&tcap to=$&tend
   meas tran qdn integ v(dn) from=$&tcap to=$&tend
   let net = (qup - qdn)/vsup*1e12
-  let nets[i] = net
   let want = 2*err
   if err > timeout
     let want = 2*timeout
@@ -99,41 +139,96 @@ while i < count
   if err < -timeout
     let want = -2*timeout
   end
+  let ok = 0
   if abs(err) < 10
-    let good[i] = 1
+    let ok = 1
   end
   if (net*err > 0) & (abs(net - want) <= 0.25*abs(want) + 15)
-    let good[i] = 1
+    let ok = 1
   end
-  let ok = good[i]
-  echo "err_ps $&err net_ps $&net correct $&ok"
+  echo "err_ps $&err net_ps $&net correct $&ok mode $&mode"
   destroy all
-  let i = i + 1
-end
 
-* contiguous correct window around zero
-let hi = 25
-while hi < count - 1
-  if good[hi + 1] = 0
-    break
+  * next error: coarse walk (mode 1), fine walk (mode 2) or bisection (mode 3)
+  let side_done = 0
+  let at_limit = 0
+  let edge = 0
+  if (way > 0) & (i = count - 1)
+    let edge = 1
   end
-  let hi = hi + 1
-end
-let lo = 25
-while lo > 0
-  if good[lo - 1] = 0
-    break
+  if (way < 0) & (i = 0)
+    let edge = 1
   end
-  let lo = lo - 1
+  if mode = 3
+    if ok = 1
+      let good_err = err
+    else
+      let bad_err = err
+    end
+    let left = left - 1
+    if left = 0
+      let side_done = 1
+    end
+  end
+  if mode = 2
+    if fine_way = 0
+      if ok = 1
+        let fine_way = 1
+      else
+        let fine_way = -1
+      end
+    end
+    if (fine_way > 0) & (ok = 1)
+      let good_err = err
+      let i = i + way
+      if edge = 1
+        let side_done = 1
+        let at_limit = 1
+      end
+    end
+    if (fine_way > 0) & (ok = 0)
+      let bad_err = err
+      let mode = 3
+      let left = halvings
+    end
+    if (fine_way < 0) & (ok = 0)
+      let bad_err = err
+      let i = i - way
+    end
+    if (fine_way < 0) & (ok = 1)
+      let good_err = err
+      let mode = 3
+      let left = halvings
+    end
+  end
+  if mode = 1
+    if (ok = 1) & (edge = 0)
+      let i = i + way
+    else
+      let mode = 2
+      let fine_way = 0
+    end
+  end
+  if side_done = 1
+    if way > 0
+      let pair_hi = good_err
+      let pair_late_at_limit = at_limit
+      let way = -1
+      let i = 24
+    else
+      let pair_lo = good_err
+      let pair_early_at_limit = at_limit
+      let way = 0
+    end
+    let mode = 1
+    let good_err = 0
+  end
 end
-let pair_lo = errs[lo]
-let pair_hi = errs[hi]
 
 * reset pulse and supply current in lock
-alterparam errps = 0
-alterparam fbon = 1
-reset
-tran 2p 9.2n 0 2p
+alter @vsrclk[pulse] = [ $&rclk_zero ]
+alter @vsfb[pulse] = [ $&fb_zero ]
+tran 5p 5.8n 0 5p
 meas tran tarmx when v(armpin)=$&vhalf rise=1
 meas tran tcap when v(rclk)=$&vhalf rise=1 td=$&tarmx
 let tsteady = tcap + 2*tper - 234.375e-12 - 200e-12
@@ -146,16 +241,20 @@ let supply = -isup*1e6
 destroy all
 
 * dead zone check, net charge of one locked cycle at plus and minus 5 ps
-alterparam errps = 5
-reset
-tran 2p 9.2n 0 2p
+let rclk_now[2] = rclk_zero[2] + 5e-12/16
+let fb_now[2] = fb_zero[2] + 5e-12
+alter @vsrclk[pulse] = [ $&rclk_now ]
+alter @vsfb[pulse] = [ $&fb_now ]
+tran 5p 5.8n 0 5p
 meas tran qup integ v(up) from=$&tsteady to=$&tstop
 meas tran qdn integ v(dn) from=$&tsteady to=$&tstop
 let net_p5 = (qup - qdn)/vsup*1e12
 destroy all
-alterparam errps = -5
-reset
-tran 2p 9.2n 0 2p
+let rclk_now[2] = rclk_zero[2] - 5e-12/16
+let fb_now[2] = fb_zero[2] - 5e-12
+alter @vsrclk[pulse] = [ $&rclk_now ]
+alter @vsfb[pulse] = [ $&fb_now ]
+tran 5p 5.8n 0 5p
 meas tran qup integ v(up) from=$&tsteady to=$&tstop
 meas tran qdn integ v(dn) from=$&tsteady to=$&tstop
 let net_m5 = (qup - qdn)/vsup*1e12
@@ -164,7 +263,10 @@ destroy all
 let pair_early = -pair_lo
 echo "pair_lo_ps = $&pair_lo"
 echo "pair_early_ps = $&pair_early"
+echo "pair_early_at_limit = $&pair_early_at_limit"
 echo "pair_hi_ps = $&pair_hi"
+echo "pair_late_at_limit = $&pair_late_at_limit"
+echo "pair_trials = $&trials"
 echo "timeout_ps = $&timeout"
 echo "reset_ps = $&reset_width"
 echo "net_p5_ps = $&net_p5"
