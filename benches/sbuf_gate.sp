@@ -1,10 +1,12 @@
 wiltap sbuf gate: strobe_en walked across the strobe phase in 5 ps steps
 .param per=1250p edge=200p
 .param stop_en=8n resume=20n open_start=30n closed_start=42n walk_start=54n
-.param phase_step=5p walk_count=250
-.param walk_period={4*per+phase_step}
-.param walk_high={2*per+phase_step/2}
-.param tstop={walk_start+walk_count*walk_period+1n}
+.param phase_step=5p walk_cycles=63
+.param walk_spacing={2.25*per}
+.param walk_window={walk_spacing/2}
+.param walk_period={9*per+phase_step}
+.param walk_stop={walk_start+walk_cycles*walk_period}
+.param tstop={walk_stop+1n}
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -24,12 +26,18 @@ xinterp mxa mxb blend vdd 0 wiltap_interp
 cwblend blend 0 3f
 
 * strobe_en from a kit buffer: open before the stop and closed during it, as the logic does on
-* lor, then held open, held closed, and open and closed for about two periods each, so that every
-* opening and every closing lands 5 ps later in the strobe phase than the one before, over one
-* whole period
+* lor, then held open, held closed, and walked. A walk cycle of nine periods and 5 ps opens the
+* gate four times, 2.25 periods apart and so a quarter of a period apart in phase, each window
+* 1.125 periods long. Each opening and each closing moves 5 ps a cycle across its own quarter of
+* the period, so over the walk the openings together land at every phase of the strobe in 5 ps
+* steps, and so do the closings. A window longer than a period by 156 ps always holds a sample
+* of strobe_en clear of its edges.
 vsenfirst s_en_first 0 pwl(0 {vdd} {stop_en} {vdd} {stop_en+50p} 0 {open_start} 0 {open_start+50p} {vdd}
 + {closed_start} {vdd} {closed_start+50p} 0)
-vsen s_en s_en_first pulse(0 {vdd} {walk_start} 50p 50p {walk_high-50p} {walk_period})
+vsenwalk0 s_en_walk0 s_en_first pulse(0 {vdd} {walk_start} 50p 50p {walk_window-50p} {walk_period})
+vsenwalk1 s_en_walk1 s_en_walk0 pulse(0 {vdd} {walk_start+walk_spacing} 50p 50p {walk_window-50p} {walk_period})
+vsenwalk2 s_en_walk2 s_en_walk1 pulse(0 {vdd} {walk_start+2*walk_spacing} 50p 50p {walk_window-50p} {walk_period})
+vsen s_en s_en_walk2 pulse(0 {vdd} {walk_start+3*walk_spacing} 50p 50p {walk_window-50p} {walk_period})
 xden s_en 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 cwen en 0 5f
 
@@ -41,28 +49,38 @@ vmark_stop mark_stop 0 dc {stop_en*1e9}
 vmark_open mark_open 0 dc {open_start*1e9}
 vmark_closed mark_closed 0 dc {closed_start*1e9}
 vmark_walk mark_walk 0 dc {walk_start*1e9}
+vmark_stop_walk mark_stop_walk 0 dc {walk_stop*1e9}
 vmark_step mark_step 0 dc {phase_step*1e12}
-vmark_period mark_period 0 dc {walk_period*1e9}
-vmark_count mark_count 0 dc {walk_count}
+vmark_openings mark_openings 0 dc {4*walk_cycles}
+vmark_end mark_end 0 dc {tstop*1e9}
 
-.tran 1p {tstop} 0 10p
+* held phases first, at a 5 ps maximum step, which reads the duty error within 0.05 ps of 1 ps,
+* where 10 ps is 0.4 ps off at ff_cold
+.tran 1p {closed_start+0.5n} 0 5p
 .control
 set num_threads=1
 run
+wrdata sbuf_held.txt v(blend) v(en) v(strobe) v(vdd) v(s_en)
 let stop_ns = v(mark_stop)[0]
 let open_ns = v(mark_open)[0]
 let closed_ns = v(mark_closed)[0]
 let walk_ns = v(mark_walk)[0]
+let walk_stop_ns = v(mark_stop_walk)[0]
 let step_ps = v(mark_step)[0]
-let period_ns = v(mark_period)[0]
-let count = v(mark_count)[0]
+let openings = v(mark_openings)[0]
+let tend = v(mark_end)[0]*1e-9
 echo "stop_ns = $&stop_ns"
 echo "open_start_ns = $&open_ns"
 echo "closed_start_ns = $&closed_ns"
 echo "walk_start_ns = $&walk_ns"
+echo "walk_stop_ns = $&walk_stop_ns"
 echo "phase_step_ps = $&step_ps"
-echo "walk_period_ns = $&period_ns"
-echo "walk_count = $&count"
-wrdata sbuf.txt v(blend) v(en) v(strobe) v(vdd)
+echo "walk_openings = $&openings"
+
+* whole run with the walk at a 25 ps maximum step and reltol 3e-4, which at ff_cold reads the
+* narrowest pulse of a short walk within 0.5 ps of a 5 ps step
+option reltol=3e-4
+tran 1p $&tend 0 25p
+wrdata sbuf.txt v(blend) v(en) v(strobe) v(vdd) v(s_en)
 .endc
 .end

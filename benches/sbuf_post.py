@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopmeasure as lm  # noqa: E402
 
-NAMES = ["blend", "en", "strobe", "vdd"]
+NAMES = ["blend", "en", "strobe", "vdd", "s_en"]
 PERIOD = lm.PERIOD
 LOW_BAND = 0.2   # share of vdd under which a node counts as low
 HIGH_BAND = 0.8  # share of vdd over which a node counts as high
@@ -85,7 +85,18 @@ def unanswered(source, strobe, start, stop, reach=PERIOD / 2):
     return missing
 
 
-def figures(time, vectors, marks):
+def phase_gap(edges, origin, period=PERIOD):
+    """Largest gap between the phases of the edges in one period from the origin, taken around
+    the period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise lm.MeasureError("too few walk edges to read their phases")
+    phases = np.sort(np.mod(edges - origin, period))
+    return float(max(np.max(np.diff(phases)), phases[0] + period - phases[-1]))
+
+
+def figures(time, vectors, marks, held_time, held_vectors):
+    """Figures of the whole run with the walk, the duty error from the held phases' own run."""
     vdd = float(np.mean(vectors["vdd"]))
     if not 1.5 < vdd < 2.1:
         raise lm.MeasureError(f"supply reads {vdd:.3f} V")
@@ -93,10 +104,10 @@ def figures(time, vectors, marks):
     open_start = marks["open_start_ns"] * 1e-9
     closed_start = marks["closed_start_ns"] * 1e-9
     walk_start = marks["walk_start_ns"] * 1e-9
-    walk_period = marks["walk_period_ns"] * 1e-9
-    walk_count = int(round(marks["walk_count"]))
-    walk_stop = walk_start + walk_count * walk_period
-    if not 0 < stop < open_start < closed_start < walk_start or walk_count < 1:
+    walk_stop = marks["walk_stop_ns"] * 1e-9
+    phase_step = marks["phase_step_ps"] * 1e-12
+    walk_openings = int(round(marks["walk_openings"]))
+    if not 0 < stop < open_start < closed_start < walk_start < walk_stop or walk_openings < 1:
         raise lm.MeasureError("bench phases out of order")
     if time[-1] < walk_stop:
         raise lm.MeasureError(f"run ends at {time[-1] * 1e9:.1f} ns, before the walk's end")
@@ -116,21 +127,40 @@ def figures(time, vectors, marks):
     missed = unanswered(source, strobe, *open_window)
     leaked = count_rises(*strobe[:2], *closed_window)
 
-    # every walk cycle opens the gate for about two periods
+    # walk windows longer than a period, and every phase of the strobe reached in its steps
     in_walk = (enable_times >= walk_start) & (enable_times < walk_stop)
     openings = enable_times[enable_rising & in_walk]
-    if openings.size != walk_count:
-        raise lm.MeasureError(f"{openings.size} enable openings in the walk, expected {walk_count}")
+    closings = enable_times[~enable_rising & in_walk]
+    if openings.size != walk_openings:
+        raise lm.MeasureError(f"{openings.size} enable openings in the walk, expected {walk_openings}")
+    open_times, closed_times = widths(enable_times, enable_rising, walk_start, walk_stop)
+    if min(np.min(open_times), np.min(closed_times)) < PERIOD:
+        raise lm.MeasureError("a walk window is shorter than one period")
+    # the phases are read on the enable source, because the input's edges move by a few ps with
+    # the gate's own load on them
+    walk_times, walk_rising, _ = transitions(time, vectors["s_en"], vdd)
+    walk_in = (walk_times >= walk_start) & (walk_times < walk_stop)
+    walk_step = max(phase_gap(walk_times[walk_in & walk_rising], walk_start),
+                    phase_gap(walk_times[walk_in & ~walk_rising], walk_start))
+    if walk_step > phase_step + 0.5e-12:
+        raise lm.MeasureError(f"the walk leaves {walk_step * 1e12:.1f} ps of the strobe phase")
+
+    # an opening passes a pulse for each falling edge of the input that its window spans
+    most = int(np.max(open_times) // PERIOD) + 1
     bounds = np.append(openings, walk_stop)
     bad_cycles = 0
     for first, last in zip(bounds[:-1], bounds[1:]):
         passed = count_rises(*strobe[:2], first, last)
-        if not 1 <= passed <= 3:
+        if not 1 <= passed <= most:
             bad_cycles += 1
 
     # buffer duty from the same pulses in and out while open
-    source_high, _ = widths(*source[:2], *open_window)
-    strobe_high, _ = widths(*strobe[:2], *open_window)
+    if held_time[-1] < closed_start:
+        raise lm.MeasureError("the held phases' run ends before the gate closes")
+    held_source = transitions(held_time, held_vectors["blend"], vdd)
+    held_strobe = transitions(held_time, held_vectors["strobe"], vdd)
+    source_high, _ = widths(*held_source[:2], *open_window)
+    strobe_high, _ = widths(*held_strobe[:2], *open_window)
     if source_high.size < 3 or strobe_high.size < 3:
         raise lm.MeasureError("too few pulses while the gate is held open")
     duty_shift = float(np.mean(strobe_high) - np.mean(source_high))
@@ -141,6 +171,7 @@ def figures(time, vectors, marks):
         "runts": int(np.count_nonzero(strobe[2] >= open_start)),
         "duty_err_ps": abs(duty_shift) * 1e12,
         "duty_shift_ps": duty_shift * 1e12,
+        "walk_step_ps": walk_step * 1e12,
     }
 
 
@@ -149,10 +180,11 @@ def main():
     with open(os.path.join(folder, "run.log")) as handle:
         log = handle.read()
     marks = {name: lm.logged(log, name) for name in
-             ("stop_ns", "open_start_ns", "closed_start_ns", "walk_start_ns", "walk_period_ns",
-              "walk_count")}
+             ("stop_ns", "open_start_ns", "closed_start_ns", "walk_start_ns", "walk_stop_ns",
+              "phase_step_ps", "walk_openings")}
     time, vectors = lm.read_wrdata(os.path.join(folder, "sbuf.txt"), NAMES)
-    for name, value in figures(time, vectors, marks).items():
+    held_time, held_vectors = lm.read_wrdata(os.path.join(folder, "sbuf_held.txt"), NAMES)
+    for name, value in figures(time, vectors, marks, held_time, held_vectors).items():
         print(f"{name} = {value:.6g}")
 
 
