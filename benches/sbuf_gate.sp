@@ -35,9 +35,12 @@ cwblend blend 0 3f
 vsenfirst s_en_first 0 pwl(0 {vdd} {stop_en} {vdd} {stop_en+50p} 0 {open_start} 0 {open_start+50p} {vdd}
 + {closed_start} {vdd} {closed_start+50p} 0)
 vsenwalk0 s_en_walk0 s_en_first pulse(0 {vdd} {walk_start} 50p 50p {walk_window-50p} {walk_period})
-vsenwalk1 s_en_walk1 s_en_walk0 pulse(0 {vdd} {walk_start+walk_spacing} 50p 50p {walk_window-50p} {walk_period})
-vsenwalk2 s_en_walk2 s_en_walk1 pulse(0 {vdd} {walk_start+2*walk_spacing} 50p 50p {walk_window-50p} {walk_period})
-vsen s_en s_en_walk2 pulse(0 {vdd} {walk_start+3*walk_spacing} 50p 50p {walk_window-50p} {walk_period})
+vsenwalk1 s_en_walk1 s_en_walk0
++ pulse(0 {vdd} {walk_start+walk_spacing} 50p 50p {walk_window-50p} {walk_period})
+vsenwalk2 s_en_walk2 s_en_walk1
++ pulse(0 {vdd} {walk_start+2*walk_spacing} 50p 50p {walk_window-50p} {walk_period})
+vsen s_en s_en_walk2
++ pulse(0 {vdd} {walk_start+3*walk_spacing} 50p 50p {walk_window-50p} {walk_period})
 xden s_en 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 cwen en 0 5f
 
@@ -54,7 +57,7 @@ vmark_step mark_step 0 dc {phase_step*1e12}
 vmark_openings mark_openings 0 dc {4*walk_cycles}
 vmark_end mark_end 0 dc {tstop*1e9}
 
-* held phases first, at a 5 ps maximum step, which reads the duty error within 0.05 ps of 1 ps,
+* held phases first, at a 5 ps maximum step, which reads the duty error within 0.06 ps of 1 ps,
 * where 10 ps is 0.4 ps off at ff_cold
 .tran 1p {closed_start+0.5n} 0 5p
 .control
@@ -78,7 +81,7 @@ echo "phase_step_ps = $&step_ps"
 echo "walk_openings = $&openings"
 
 * whole run with the walk at a 25 ps maximum step and reltol 3e-4, which at ff_cold reads the
-* narrowest pulse of a short walk within 0.5 ps of a 5 ps step
+* narrowest pulse 1.8 ps short of a 5 ps step at a third of its cost
 option reltol=3e-4
 tran 1p $&tend 0 25p
 wrdata sbuf.txt v(blend) v(en) v(strobe) v(vdd) v(s_en)

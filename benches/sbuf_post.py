@@ -132,7 +132,8 @@ def figures(time, vectors, marks, held_time, held_vectors):
     openings = enable_times[enable_rising & in_walk]
     closings = enable_times[~enable_rising & in_walk]
     if openings.size != walk_openings:
-        raise lm.MeasureError(f"{openings.size} enable openings in the walk, expected {walk_openings}")
+        raise lm.MeasureError(
+            f"{openings.size} enable openings in the walk, expected {walk_openings}")
     open_times, closed_times = widths(enable_times, enable_rising, walk_start, walk_stop)
     if min(np.min(open_times), np.min(closed_times)) < PERIOD:
         raise lm.MeasureError("a walk window is shorter than one period")

@@ -216,7 +216,8 @@ def test_script_reads_both_runs_and_fails_without_the_held_one(tmp_path):
     time, vectors = run(shift=3e-12)
     step = slice(None, None, 4)
     time, vectors = time[step], {name: value[step] for name, value in vectors.items()}
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in MARKS.items()))
+    log = "".join(f"{name} = {value}\n" for name, value in MARKS.items())
+    (tmp_path / "run.log").write_text(log)
     write_wrdata(tmp_path / "sbuf.txt", time, vectors)
     lone = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
     assert lone.returncode != 0
