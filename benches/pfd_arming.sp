@@ -44,8 +44,8 @@ cdnb dnb 0 12f
 set num_threads=1
 
 * results live in the constants plot, so each run's plot can be dropped
-let count = 51
-let errs = vector(count)*25 - 625
+let count = 26
+let errs = vector(count)*50 - 625
 let tper = 1250e-12
 let vhalf = 0
 let vsup = 0
@@ -62,12 +62,12 @@ let reset_width = 0
 let supply = 0
 let net_p5 = 0
 let net_m5 = 0
-let i = 26
+let i = 13
 let way = 1
 let mode = 1
 let fine_way = 0
 let edge = 0
-let halvings = 4
+let halvings = 5
 let left = 0
 let good_err = 0
 let bad_err = 0
@@ -86,11 +86,11 @@ let fb_zero = @vsfb[pulse]
 let rclk_now = rclk_zero
 let fb_now = fb_zero
 
-* up width with no fb edge
-* single pulse widths and the dead zone read at a 5 ps maximum step, within 0.05 ps of 2 ps
+* up width with no fb edge, at a 10 ps maximum step, within 0.2 ps of 5 ps. The run leaves room
+* for a timeout of up to 13 ns, because at ss and -40 C it is 12.2 ns.
 let fb_now[1] = fb_zero[0]
 alter @vsfb[pulse] = [ $&fb_now ]
-tran 5p 5.8n 0 5p
+tran 10p 20n 0 10p
 meas tran vmeas avg v(vdd) from=0 to=1n
 let vsup = vmeas
 let vhalf = vsup/2
@@ -101,10 +101,11 @@ let timeout = wto*1e12
 destroy all
 let fb_now[1] = fb_zero[1]
 
-* start error walked out from zero on the 25 ps grid, up to +625 ps and then down to -625 ps.
-* An error past half a period gives the same tap 16 edges as one of the other sign, so a way that
-* reaches 625 ps still paired stops there with its at_limit flag set. Zero error always counts
-* as paired and is not run.
+* start error walked out from zero on a 50 ps grid from 25 ps, up to +625 ps and then down to
+* -625 ps. An error past half a period gives the same tap 16 edges as one of the other sign, so
+* a way that reaches 625 ps still paired stops there with its at_limit flag set. A wrong pairing
+* comes from a tap 16 edge after the release, which is expected from the pairing edge out to
+* half a period, so the grid does not step over one. Zero error always counts as paired.
 * Near the pairing edge the first capture is partial and its charge needs a fine step: at
 * ss_hot and -528 ps it reads -849 ps at a 2 ps maximum step, -844 ps at 5 ps and -599 ps at
 * 25 ps. So the walk runs at 25 ps (50 points a period) to its first wrong pairing or its end,
@@ -194,6 +195,11 @@ while way <> 0
     if (fine_way < 0) & (ok = 0)
       let bad_err = err
       let i = i - way
+      if ((i = 12) & (way > 0)) | ((i = 13) & (way < 0))
+        let good_err = 0
+        let mode = 3
+        let left = halvings
+      end
     end
     if (fine_way < 0) & (ok = 1)
       let good_err = err
@@ -214,7 +220,7 @@ while way <> 0
       let pair_hi = good_err
       let pair_late_at_limit = at_limit
       let way = -1
-      let i = 24
+      let i = 12
     else
       let pair_lo = good_err
       let pair_early_at_limit = at_limit
@@ -226,6 +232,7 @@ while way <> 0
 end
 
 * reset pulse and supply current in lock
+* single pulse widths and the dead zone read at a 5 ps maximum step, within 0.05 ps of 2 ps
 alter @vsrclk[pulse] = [ $&rclk_zero ]
 alter @vsfb[pulse] = [ $&fb_zero ]
 tran 5p 5.8n 0 5p

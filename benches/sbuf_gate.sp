@@ -1,10 +1,9 @@
 wiltap sbuf gate: strobe_en walked across the strobe phase in 5 ps steps
 .param per=1250p edge=200p
 .param stop_en=8n resume=20n open_start=30n closed_start=42n walk_start=54n
-.param phase_step=5p walk_cycles=63
-.param walk_spacing={2.25*per}
-.param walk_window={walk_spacing/2}
-.param walk_period={9*per+phase_step}
+.param phase_step=5p walk_cycles=125
+.param walk_window={1.25*per}
+.param walk_period={4*walk_window+2*phase_step}
 .param walk_stop={walk_start+walk_cycles*walk_period}
 .param tstop={walk_stop+1n}
 
@@ -26,21 +25,19 @@ xinterp mxa mxb blend vdd 0 wiltap_interp
 cwblend blend 0 3f
 
 * strobe_en from a kit buffer: open before the stop and closed during it, as the logic does on
-* lor, then held open, held closed, and walked. A walk cycle of nine periods and 5 ps opens the
-* gate four times, 2.25 periods apart and so a quarter of a period apart in phase, each window
-* 1.125 periods long. Each opening and each closing moves 5 ps a cycle across its own quarter of
-* the period, so over the walk the openings together land at every phase of the strobe in 5 ps
-* steps, and so do the closings. A window longer than a period by 156 ps always holds a sample
-* of strobe_en clear of its edges.
+* lor, then held open, held closed, and walked. A walk cycle of five periods and 10 ps opens the
+* gate twice, 2.5 periods apart and so half a period apart in phase, each window 1.25 periods
+* long. Each opening and each closing moves 10 ps a cycle, the second of a cycle 5 ps off the
+* grid of the first, so over the walk the openings together land at every phase of the strobe
+* in 5 ps steps, and so do the closings. Each window must hold a sample of strobe_en clear of
+* its edges. At ss and -40 C the flop takes a rising enable up to about 70 ps before the falling
+* edge one sample late and a falling one up to 110 ps after it one sample early, which a window
+* 156 ps over a period did not cover, so every window is 312 ps over.
 vsenfirst s_en_first 0 pwl(0 {vdd} {stop_en} {vdd} {stop_en+50p} 0 {open_start} 0 {open_start+50p} {vdd}
 + {closed_start} {vdd} {closed_start+50p} 0)
-vsenwalk0 s_en_walk0 s_en_first pulse(0 {vdd} {walk_start} 50p 50p {walk_window-50p} {walk_period})
-vsenwalk1 s_en_walk1 s_en_walk0
-+ pulse(0 {vdd} {walk_start+walk_spacing} 50p 50p {walk_window-50p} {walk_period})
-vsenwalk2 s_en_walk2 s_en_walk1
-+ pulse(0 {vdd} {walk_start+2*walk_spacing} 50p 50p {walk_window-50p} {walk_period})
-vsen s_en s_en_walk2
-+ pulse(0 {vdd} {walk_start+3*walk_spacing} 50p 50p {walk_window-50p} {walk_period})
+vsenwalk s_en_walk s_en_first pulse(0 {vdd} {walk_start} 50p 50p {walk_window-50p} {walk_period})
+vsen s_en s_en_walk
++ pulse(0 {vdd} {walk_start+2*walk_window} 50p 50p {walk_window-50p} {walk_period})
 xden s_en 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 cwen en 0 5f
 
@@ -54,7 +51,7 @@ vmark_closed mark_closed 0 dc {closed_start*1e9}
 vmark_walk mark_walk 0 dc {walk_start*1e9}
 vmark_stop_walk mark_stop_walk 0 dc {walk_stop*1e9}
 vmark_step mark_step 0 dc {phase_step*1e12}
-vmark_openings mark_openings 0 dc {4*walk_cycles}
+vmark_openings mark_openings 0 dc {2*walk_cycles}
 vmark_end mark_end 0 dc {tstop*1e9}
 
 * held phases first, at a 5 ps maximum step, which reads the duty error within 0.06 ps of 1 ps,
@@ -80,9 +77,8 @@ echo "walk_stop_ns = $&walk_stop_ns"
 echo "phase_step_ps = $&step_ps"
 echo "walk_openings = $&openings"
 
-* whole run with the walk at a 25 ps maximum step and reltol 3e-4, which at ff_cold reads the
-* narrowest pulse 1.8 ps short of a 5 ps step at a third of its cost
-option reltol=3e-4
+* whole run with the walk at a 25 ps maximum step, which at ff_cold reads the narrowest pulse
+* 3 ps short of a 5 ps step in under a third of its time
 tran 1p $&tend 0 25p
 wrdata sbuf.txt v(blend) v(en) v(strobe) v(vdd) v(s_en)
 .endc

@@ -41,45 +41,56 @@ which every error from zero pairs correctly. An error past half a period gives t
 edges as one of the other sign, so the search ends at 625 ps either way and a figure of 625 ps
 (``pair_early_at_limit`` or ``pair_late_at_limit`` set) is a bound, not an edge.
 
-The circuit is read once and each start error moves the tap 1 and tap 16 sources with
-``alter``. The error walks out from zero on a 25 ps grid at a 25 ps maximum step, 50 points a
-period, to its first wrong pairing or to 625 ps. That point is read again at 5 ps, the walk
-continues at 5 ps outward (if it now pairs) or back toward zero (if not) to the edge, and the
-edge is bisected four times at 5 ps, to 1.6 ps. The fine step is needed at the edge only. There
-the first capture is partial and its net charge depends on the step: at ss_hot and -528.1 ps it
-reads -849 ps at a 2 ps maximum step, -844 ps at 5 ps, -825 ps at 10 ps and -599 ps at 25 ps,
-which moved the edge by 4 ps. Away from the edge the 25 ps step holds the net charge within
-17 ps of a 2 ps step, far inside the tolerance. A figure is therefore at most 1.6 ps under the
-edge it stands for, against margins of 250 ps and more to the 278 and 250 ps rows. The grid
-stays at the earlier bench's 25 ps, so a wrong pairing that does not reach one grid point goes
-unseen, as before. The reset width and the dead-zone charges run at a 5 ps maximum step, within
-0.05 ps of 2 ps.
+The circuit is read once and each start error moves the tap 1 and tap 16 sources with ``alter``. The
+error walks out from zero on a 50 ps grid (25, 75 and on to 625 ps) at a 25 ps maximum step, 50
+points a period, to its first wrong pairing or to 625 ps. That point is read again at 5 ps, the walk
+continues at 5 ps outward (if it now pairs) or back toward zero (if not) to the edge, and the edge
+is bisected five times at 5 ps, to 1.6 ps. A wrong pairing comes from a tap 16 edge that arrives
+after the release, which is expected for every error from the edge out to half a period, and 625 ps
+lies on the grid, so the coarser grid of this bench (the earlier one used 25 ps) is not expected to
+step over a wrong pairing. At every corner and temperature end below it found the same edges as a 25
+ps grid.
 
-Results from ``signoff sim`` of ``pfd_arming``, development runs in the ``h-blocks`` worktree at
-commit 7ae08df (schematic):
+The fine step is needed at the edge only. There the first capture is partial and its net charge
+depends on the step: at ss_hot and -528.1 ps it reads -849 ps at a 2 ps maximum step, -844 ps at 5
+ps, -825 ps at 10 ps and -599 ps at 25 ps, which moved the edge by 4 ps. Away from the edge the 25
+ps step holds the net charge within 17 ps of a 2 ps step, far inside the tolerance. A figure is
+therefore at most 1.6 ps under the edge it stands for, against margins of 240 ps and more to the 278
+and 250 ps rows. The timeout run lasts 20 ns at a 10 ps maximum step (within 0.2 ps of 5 ps), long
+enough for the 12.2 ns timeout at ss and -40 °C. The reset width and the dead-zone charges run at a
+5 ps maximum step, within 0.05 ps of 2 ps.
 
-==========  ===========  ==========  =======  ===========  =================  ===========
-corner      early start  late start  timeout  reset pulse  net at +5 / -5 ps  CPU seconds
-==========  ===========  ==========  =======  ===========  =================  ===========
-tt          625 ps (b)   625 ps (b)  644 ps   177 ps       5.9 / -6.7 ps      28
-ss_hot      529.7 ps     625 ps (b)  683 ps   224 ps       5.1 / -7.9 ps      30
-ff_cold     625 ps (b)   551.6 ps    548 ps   139 ps       6.3 / -6.1 ps      36
-tt, -40 °C  625 ps (b)   625 ps (b)  1766 ps  179 ps       6.2 / -6.3 ps      36
-tt, 125 °C  625 ps (b)   625 ps (b)  475 ps   177 ps       5.4 / -7.5 ps      36
-==========  ===========  ==========  =======  ===========  =================  ===========
+Results from ``signoff sim`` of ``pfd_arming``, development runs in the ``h-blocks`` worktree
+(schematic). ss_hot runs at 125 °C and ff_cold at -40 °C.
+
+==========  ===========  ==========  ========  ===========  =================  ===========
+corner      early start  late start  timeout   reset pulse  net at +5 / -5 ps  CPU seconds
+==========  ===========  ==========  ========  ===========  =================  ===========
+tt          625 ps (b)   625 ps (b)  644 ps    177 ps       5.9 / -6.7 ps      21
+ss_hot      529.7 ps     625 ps (b)  683 ps    224 ps       5.1 / -7.9 ps      29
+ff_cold     625 ps (b)   551.6 ps    548 ps    139 ps       6.3 / -6.1 ps      29
+tt, -40 °C  625 ps (b)   625 ps (b)  1764 ps   179 ps       6.2 / -6.3 ps      19
+tt, 125 °C  625 ps (b)   625 ps (b)  475 ps    177 ps       5.4 / -7.5 ps      19
+ss, -40 °C  521.9 ps     625 ps (b)  12231 ps  246 ps       6.2 / -6.2 ps      27
+ff, 125 °C  625 ps (b)   553.1 ps    360 ps    145 ps       5.7 / -7.2 ps      28
+==========  ===========  ==========  ========  ===========  =================  ===========
 
 (b) marks a bound at the end of the search. The earlier bench, which read the circuit again for each
-of its 51 errors and ran each at a 2 ps step, read 625, 525 and 625 ps early and 625, 625 and 550 ps
-late in about 170 CPU-seconds a corner (232 at tt on this machine under the same load). At tt, the
-sources moved with ``alter`` in one circuit read give its net charge at every grid point within 1.3
-ps when run at a 10 ps step. The CPU seconds are ``/usr/bin/time`` of ``signoff sim`` with the
-machine's other seven cores busy, between 52 and 55 transients a run.
+of its 51 errors on a 25 ps grid and ran each at a 2 ps step, read 625, 525 and 625 ps early and
+625, 625 and 550 ps late in about 170 CPU-seconds a corner (232 at tt on this machine with its other
+cores busy). At tt, the sources moved with ``alter`` in one circuit read give its net charge at
+every grid point within 1.3 ps when run at a 10 ps step. The CPU seconds are ``/usr/bin/time`` of
+``signoff sim``, 28 to 33 transients a run, with the machine's other cores busy with other runs.
+With the 25 ps grid the same search took 28 to 52 CPU-seconds a corner.
 
-At tt and -40 °C an up pulse with no partner stays high for 1.77 ns, against 644 ps at 27 °C and
-475 ps at 125 °C (design review G5). The pairing is still correct out to 625 ps each way there,
-because the partner of every edge in the search comes within 625 ps, well inside the timeout.
-The long timeout matters for an edge without a partner, which this bench reads only in its
-timeout run.
+At tt and -40 °C an up pulse with no partner stays high for 1.76 ns, against 644 ps at 27 °C and
+475 ps at 125 °C (design review G5). At ss and -40 °C it stays high for 12.2 ns, nearly ten
+periods, and at ff and 125 °C for 360 ps, so the timer spans 34:1 over the corners and
+temperature ends. The pairing is still correct out to at least 521.9 ps early and 551.6 ps late
+at every one of them, because the partner of every edge in the search comes within 625 ps, and
+the short timeout at ff and 125 °C only caps the charge of the errors beyond it, within the
+tolerance. The long timeouts matter for an edge without a partner, which this bench reads only in
+its timeout run.
 
 Sweeps in ngspice control
 -------------------------

@@ -29,12 +29,16 @@ Gate bench
 200 ps edges, and loads the strobe with 100 fF. ``strobe_en`` comes from a kit buffer. The run
 starts with four periods and the gate open, stops the input low for about 15 ns with
 ``strobe_en`` closed 3 ns into the stop, and restarts it. The gate is then held open for about
-ten periods and held closed for ten. In the walk that follows, each cycle of nine periods and
-5 ps opens the gate four times, 2.25 periods apart, for 1.125 periods each. The four openings of
-a cycle sit a quarter of a period apart in the strobe phase and each moves 5 ps a cycle, so over
-63 cycles the 252 openings together visit the whole period in 5 ps steps, and so do the
-closings. Every window is 156 ps longer than a period, so it always holds one sample of the
-enable clear of its edges.
+ten periods and held closed for ten. In the walk that follows, each cycle of five periods and
+10 ps opens the gate twice, 2.5 periods apart, for 1.25 periods each. The two openings of a cycle
+sit half a period apart in the strobe phase and each moves 10 ps a cycle, the second 5 ps off
+the grid of the first, so over 125 cycles the 250 openings together visit the whole period in
+5 ps steps, and so do the closings. Every window is 312 ps longer than a period, so it holds one
+sample of the enable clear of its edges. A walk with four openings a cycle of nine periods and
+5 ps, windows 1.125 periods long, cost 10 % less, but at ss and -40 °C four of its openings,
+each rising 57 to 72 ps before a falling edge of ``in``, passed no pulse. The flop took such a
+rising enable one sample late, and the falling enable 1.125 periods later, 110 ps after the next
+falling edge, one sample early, so the window held no sample at all.
 
 The post script reads the narrowest pulse, high or low, with a runt counted as a pulse of no
 width, and counts gate errors: no pulse before the stop, pulses after the stop while closed,
@@ -47,31 +51,36 @@ the strobe's high time less that of ``in`` while the gate is held open.
 
 The deck runs two transients. The held phases run first, to the gate's closing, at a 5 ps
 maximum step, and give the duty error. The whole run with the walk follows at a 25 ps maximum
-step and reltol 3e-4. The duty error is a difference of two high times of about 630 ps and
-follows the step: at a 1 ps step it reads 1.81, 4.40 and 8.55 ps at tt, ss_hot and ff_cold, at
-5 ps within 0.06 ps of that, at 10 ps (the single run of the earlier bench) 1.65, 4.46 and
-8.14 ps, and at 25 ps with reltol 1e-4 1.68, 5.54 and 7.68 ps. The narrowest pulse of the walk
-needs no such step. At ff_cold the whole walk at a 5 ps step read 624.8 ps in 124 CPU-seconds,
-the 25 ps run 623.0 ps, a high pulse 1.8 ps short.
+step. The duty error is a difference of two high times of about 630 ps and follows the step: at
+a 1 ps step it reads 1.81, 4.40 and 8.55 ps at tt, ss_hot and ff_cold, at 5 ps within 0.06 ps of
+that, at 10 ps (the single run of the earlier bench) 1.65, 4.46 and 8.14 ps, and at 25 ps with
+reltol 1e-4 1.68, 5.54 and 7.68 ps. The walk needs no such step to see a cut pulse or a runt,
+but it reads every pulse width a few ps off: on 25 walk cycles at ff_cold the narrowest pulse
+read 624.8 ps at a 5 ps step and 621.9 ps at 25 ps, in under a third of the time. A 25 ps step
+with reltol 3e-4 read 622.7 ps and cost about a third more, which took ff_cold to 58
+CPU-seconds.
 
-Results from ``signoff sim`` of ``sbuf_gate`` at each corner, development runs in the
-``h-blocks`` worktree at commit 8a52df2 (schematic):
+Results from ``signoff sim`` of ``sbuf_gate``, development runs in the ``h-blocks`` worktree
+(schematic). ss_hot runs at 125 °C and ff_cold at -40 °C, so the other two ends are the rows
+marked with a temperature.
 
 ==============  ================  ===========  ==================  ===========
 corner          narrowest pulse   gate errors  buffer duty error   CPU seconds
 ==============  ================  ===========  ==================  ===========
-tt              622.2 ps          0            1.8 ps              48
-ss_hot          618.0 ps          0            4.4 ps              47
-ff_cold         623.0 ps          0            8.5 ps              49
-tt, -40 °C      622.5 ps          0            6.7 ps              46
-tt, 125 °C      621.1 ps          0            3.4 ps              46
+tt              622.2 ps          0            1.8 ps              43
+ss_hot          618.5 ps          0            4.4 ps              47
+ff_cold         620.0 ps          0            8.5 ps              43
+tt, -40 °C      621.9 ps          0            6.7 ps              46
+tt, 125 °C      622.2 ps          0            3.4 ps              46
+ss, -40 °C      609.9 ps          0            11.3 ps             42
+ff, 125 °C      620.9 ps          0            1.2 ps              46
 ==============  ================  ===========  ==================  ===========
 
 The earlier bench (one opening every four periods, 250 of them, a single run at a 10 ps step)
 read 621.8, 618.5 and 624.2 ps, no gate errors, and 1.7, 4.5 and 8.1 ps in about 104 CPU-seconds
-a corner. The CPU seconds are ``/usr/bin/time`` of ``signoff sim`` with the machine's other seven
-cores busy. The strobe's high time is 6.7 ps short of that of ``in`` at tt and -40 °C, and 3.4 ps
-long at 125 °C.
+a corner. The CPU seconds are ``/usr/bin/time`` of ``signoff sim`` with the machine's other
+cores busy with other runs. At ss and -40 °C the strobe's high time is 11.3 ps short of that of
+``in``, over the 10 ps of the duty row, which runs at the corners' own temperatures only.
 
 The narrowest pulse is the low or high time of the interpolator output itself, because no
 opening or closing cuts a pulse. The 5 ps walk does not search for the flop's metastable point.
