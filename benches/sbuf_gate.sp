@@ -78,7 +78,7 @@ echo "phase_step_ps = $&step_ps"
 echo "walk_openings = $&openings"
 
 * whole run with the walk at a 25 ps maximum step, which at ff_cold reads the narrowest pulse
-* 3 ps short of a 5 ps step in under a third of its time
+* 4.8 ps short of a 5 ps step in under a third of its time
 tran 1p $&tend 0 25p
 wrdata sbuf.txt v(blend) v(en) v(strobe) v(vdd) v(s_en)
 .endc

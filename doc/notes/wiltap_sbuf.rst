@@ -49,16 +49,17 @@ buffered enable move by 2 to 3 ps with the gate's own load on them, and fails wh
 leaves a gap wider than its step (``walk_step_ps``). It also reads the buffer's duty error as
 the strobe's high time less that of ``in`` while the gate is held open.
 
-The deck runs two transients. The held phases run first, to the gate's closing, at a 5 ps
-maximum step, and give the duty error. The whole run with the walk follows at a 25 ps maximum
-step. The duty error is a difference of two high times of about 630 ps and follows the step: at
-a 1 ps step it reads 1.81, 4.40 and 8.55 ps at tt, ss_hot and ff_cold, at 5 ps within 0.06 ps of
-that, at 10 ps (the single run of the earlier bench) 1.65, 4.46 and 8.14 ps, and at 25 ps with
-reltol 1e-4 1.68, 5.54 and 7.68 ps. The walk needs no such step to see a cut pulse or a runt,
-but it reads every pulse width a few ps off: on 25 walk cycles at ff_cold the narrowest pulse
-read 624.8 ps at a 5 ps step and 621.9 ps at 25 ps, in under a third of the time. A 25 ps step
-with reltol 3e-4 read 622.7 ps and cost about a third more, which took ff_cold to 58
-CPU-seconds.
+The deck runs two transients. The held phases run first, to the gate's closing, at a 5 ps maximum
+step, and give the duty error. The whole run with the walk follows at a 25 ps maximum step. The duty
+error is a difference of two high times of about 630 ps and follows the step: at a 1 ps step it
+reads 1.81, 4.40 and 8.55 ps at tt, ss_hot and ff_cold, at 5 ps within 0.06 ps of that, at 10 ps
+(the single run of the earlier bench) 1.65, 4.46 and 8.14 ps, and at 25 ps with reltol 1e-4 1.68,
+5.54 and 7.68 ps. The walk needs no such step to see a cut pulse or a runt, but it reads every pulse
+width a few ps off. At ff_cold the whole walk at a 5 ps step read its narrowest pulse at 624.8 ps in
+98 CPU-seconds of ngspice, the bench's 25 ps step at 620.0 ps, 4.8 ps short, and on 25 walk cycles
+the 25 ps step took under a third of the 5 ps step's time. A 25 ps step with reltol 3e-4 read the
+short walk 2.2 ps short instead of 2.9 ps and cost about a third more, which took ff_cold to 58 CPU-
+seconds.
 
 Results from ``signoff sim`` of ``sbuf_gate``, development runs in the ``h-blocks`` worktree
 (schematic). ss_hot runs at 125 °C and ff_cold at -40 °C, so the other two ends are the rows
