@@ -18,20 +18,32 @@ xpreseton_p preset_on preset_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0
 xpreseton_n preset_on preset_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch drivers
-xdrv_up_p1 up_mid up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_up_n1 up_mid up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The first stage of each driver is gated by the enable, so a disabled pump holds both switches on the
+* dummy side while the sources keep running. The signal devices keep the inverters' widths, because
+* doubled signal devices loaded the PFD's outputs and moved the pump offset by up to 8 ps; the static
+* series enables are four times wider and the hold devices minimum.
+xdrv_up_pa up_mid up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv_up_pb up_mid pump_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv_up_na up_mid up up_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_up_nb up_stack pump_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrv_up_p2 up_gate_dum up_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdrv_up_n2 up_gate_dum up_mid vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
-xdrv_upb_p1 upb_mid upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_upb_n1 upb_mid upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_upb_pa upb_mid upb upb_stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv_upb_pb upb_stack pump_off vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrv_upb_na upb_mid upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_upb_nb upb_mid pump_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrv_upb_p2 up_gate_out upb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xdrv_upb_n2 up_gate_out upb_mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdrv_dn_p1 dn_mid dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv_dn_n1 dn_mid dn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrv_dn_pa dn_mid dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_dn_pb dn_mid pump_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrv_dn_na dn_mid dn dn_stack vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrv_dn_nb dn_stack pump_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_dn_p2 dn_gate_out dn_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrv_dn_n2 dn_gate_out dn_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv_dnb_p1 dnb_mid dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrv_dnb_n1 dnb_mid dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrv_dnb_pa dnb_mid dnb dnb_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_dnb_pb dnb_stack pump_off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv_dnb_na dnb_mid dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrv_dnb_nb dnb_mid pump_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrv_dnb_p2 dn_gate_dum dnb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdrv_dnb_n2 dn_gate_dum dnb_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -52,8 +64,9 @@ xbias_p nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 
 xbias_nd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * up source
-* enable at the source, 240 um so it drops about 25 mV; switching the gate instead took 27 ns to turn the source on
-xen_p up_top pump_off vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 m=10 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Held on, so the sources run while the pump is disabled and no enable step kicks their bias nodes.
+* It stays for its 25 mV at 240 um, with which the up and down currents were matched.
+xen_p up_top vss vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 m=10 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * l=1 keeps channel-length modulation small; 320 um lowers the overdrive so the source holds its current to about vc 1.2 V at 1.71 V
 xsrc_p up_node vbpc up_top vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 m=10 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xsw_up vc up_gate_out up_node up_node sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -62,7 +75,8 @@ xsw_updum vdum up_gate_dum up_node up_node sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=
 * down source
 xsw_dn vc dn_gate_out dn_node vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsw_dndum vdum dn_gate_dum dn_node vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 m=10 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xen_n dn_node pump_on dn_bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* held on for the same reason as xen_p
+xen_n dn_node vdd dn_bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * l=2 keeps channel-length modulation small, so down follows up over vc; ten fingers of the local diode, about 500 uA at tt
 xsrc_n dn_bot vbnp vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 m=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
