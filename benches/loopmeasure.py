@@ -128,17 +128,20 @@ def phase_errors(ref_edges, fb_edges, period=PERIOD, lag=LAG_PERIODS):
     return fb_edges[keep], error[keep]
 
 
-def settling(times, errors, start, band, final_count=LOCK_PERIODS):
+def settling(times, errors, start, band, final_count=LOCK_PERIODS, final=None):
     """Time after start until the error stays within band of its final value, and that value.
 
-    The final value is the mean of the last final_count errors. The crossing into the band is
-    interpolated between the last sample outside and the next one.
+    The final value is the given one, or else the mean of the last final_count errors. The
+    crossing into the band is interpolated between the last sample outside and the next one.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    if errors.size < final_count or final_count < 1:
-        raise MeasureError(f"need at least {final_count} periods to settle, have {errors.size}")
-    final = float(np.mean(errors[-final_count:]))
+    if final is None:
+        if errors.size < final_count or final_count < 1:
+            raise MeasureError(f"need at least {final_count} periods to settle, have {errors.size}")
+        final = float(np.mean(errors[-final_count:]))
+    elif not math.isfinite(final):
+        raise MeasureError("the final value must be finite")
     deviation = np.abs(errors - final)
     after = np.nonzero(times > start)[0]
     if after.size == 0:

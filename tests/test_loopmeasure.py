@@ -156,6 +156,22 @@ def test_settling_geometric():
     assert abs(final) < 0.02e-12
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_against_a_given_final(sign):
+    # ten periods are enough once the final value is given, and it replaces their mean
+    times = T * np.arange(10)
+    errors = np.full(10, 7e-12)
+    errors[3:7] = 7e-12 + sign * np.array([100, 50, 10, 3]) * 1e-12
+    settle, final = lm.settling(times, errors, 2.5 * T, 5e-12, final=7e-12)
+    assert final == 7e-12
+    assert settle == pytest.approx((5 + 5 / 7) * T - 2.5 * T)
+    shifted, _ = lm.settling(times, errors, 2.5 * T, 5e-12, final=7e-12 + sign * 4e-12)
+    # a final 4 ps toward the excursion: the last period outside reads 6 ps, the next 1 ps
+    assert shifted == pytest.approx((5 + 1 / 5) * T - 2.5 * T)
+    with pytest.raises(lm.MeasureError):
+        lm.settling(times, errors, 2.5 * T, 5e-12, final=float("nan"))
+
+
 def test_settling_failures():
     times = T * np.arange(30)
     with pytest.raises(lm.MeasureError):
