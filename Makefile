@@ -2,13 +2,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt
 
-.PHONY: all loop build unit signoff pending test plots clean
+.PHONY: all loop loop-acquire build unit signoff pending test plots clean
 
 all: loop
 
 loop:
 	$(SIGNOFF) sim signoff/wiltap.toml loop --corner tt
+
+loop-acquire:
+	$(SIGNOFF) sim signoff/wiltap.toml loop_acquire --corner $(CORNER)
 
 build:
 	$(SIGNOFF) lock

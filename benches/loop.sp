@@ -1,37 +1,23 @@
-wiltap closed loop on transistors: preset start with a phase error, then a 100 ps reference step
+wiltap closed loop on transistors: started in lock with a small error, settled, then a 100 ps reference step
 .include $ROOT/cells/wiltap_chain.spice
 .include $ROOT/cells/wiltap_dll.spice
 
-* the corners differ in vdd: slow-hot-low, typical, fast-cold-high
-.param slow = {vdd < 1.75 ? 1 : 0}
-.param fast = {vdd > 1.85 ? 1 : 0}
-* band that holds the target with the most margin at each corner in the delay_line bench, whose
-* lockband must be the same
-.param band = {slow == 1 ? 4 : (fast == 1 ? 7 : 4)}
-.param b0 = {band - 2*floor(band/2)}
-.param b1 = {floor(band/2) - 2*floor(band/4)}
-.param b2 = {floor(band/4)}
-.param trelease = 25n
-* periods before the step and after it, by corner: each lock window of 20 periods must fall after
-* the error has settled. At the 0.9 V preset the bands above start about 170 ps early at tt and
-* 45 ps early at ss_hot in the delay_line sweep, and about 440 ps early at ff_cold. At ff_cold the
-* error rang to +65 ps and, with 80 periods, still fell from 6.1 to 1.6 ps over the window, a spread
-* over the 5 ps of the lock decision. A window that has not settled reads as not locked
-.param nbefore = {slow == 1 ? 110 : (fast == 1 ? 100 : 100)}
-.param nafter = {fast == 1 ? 52 : 64}
-.param tstep = {2n + nbefore*1.25n + 1.1n}
-.param tstop = {tstep + nafter*1.25n}
+* band, vcstart, tlock, tstep and tstop are set by the loop command (model/loop_run.py) from the
+* block fits at the corner
+.include loop_start.inc
+.csparam bandc = {band}
+.csparam tlockns = {tlock*1e9}
+.csparam tstepns = {tstep*1e9}
+.csparam tstopns = {tstop*1e9}
 
-* supplies; the stand-in logic drivers have their own
+* supplies; the logic's output buffers have their own
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
-* preset start
-* the run starts from an operating point, since a zero start leaves the pump's dummy buffer
-* unbiased for hundreds of nanoseconds. lor reads high there with the reference still and keeps
-* the preset switch open, so vc and vcf are held at the divider's half supply until the first
-* reference edges clear lor
-.ic v(xdut.vc)={vdd/2} v(xdut.vcf)={vdd/2}
+* start at vcstart
+* .ic holds vc and vcf through the operating point only. lor reads high there with the reference
+* still, so the preset is off and nothing else pulls the filter until the pump turns on at tlock.
+.ic v(xdut.vc)={vcstart} v(xdut.vcf)={vcstart}
 
 * reference through 50 ohm; at tstep it moves 100 ps later, switched while both copies are low
 vref0 early0 0 pulse(0 {vdd} 2n 60p 60p 565p 1.25n)
@@ -39,47 +25,96 @@ vref1 late1 0 pulse(0 {vdd} 2.1n 60p 60p 565p 1.25n)
 bref refsrc 0 v = v(early0)*(1 - u(time - tstep)) + v(late1)*u(time - tstep)
 rref refsrc ref_in 50
 
-* logic outputs in the start-up order: preset, release, pump on, arm, strobe gate
-vsband0 s_band0 0 dc {b0*vdd}
-vsband1 s_band1 0 dc {b1*vdd}
-vsband2 s_band2 0 dc {b2*vdd}
-vsselon s_sel_on 0 dc {vdd}
-vsseloff s_sel_off 0 dc 0
-vspreset s_preset_en 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.1n} 0)
-vspump s_pump_en 0 pwl(0 0 {trelease+0.2n} 0 {trelease+0.3n} {vdd})
-vsarm s_pfd_arm 0 pwl(0 0 {trelease+0.5n} 0 {trelease+0.6n} {vdd})
-vsstrobe s_strobe_en 0 pwl(0 0 {trelease+20n} 0 {trelease+20.1n} {vdd})
-* kit buffers stand in for the logic's output drivers; every unselected leg shares one
+* logic through d_cosim, started in lock
+* The wrapper deposits the locked step of the band with its lor flop set, so the pump stays off
+* while the chain fills and the tap converters settle, and clears the flop at tlock. The bridges
+* switch in 10 ps. d_cosim delays every output by 300 ps, because it cuts the SPICE step back to a
+* new output plus a third of its delay, and a shorter delay let a rejected step fall behind the
+* Verilog time ("time reversal", which voids the run).
+abridge_in [clk_div8 sig8 sig7 sig6 sig5 sig4 sig3 sig2 sig1 sig0 early late vc_low vc_high lor]
++ [d_clk d_sig8 d_sig7 d_sig6 d_sig5 d_sig4 d_sig3 d_sig2 d_sig1 d_sig0 d_early d_late d_vc_low d_vc_high d_lor] to_logic
+.model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
+acosim [d_clk d_sig8 d_sig7 d_sig6 d_sig5 d_sig4 d_sig3 d_sig2 d_sig1 d_sig0 d_early d_late d_vc_low d_vc_high d_lor]
++ [d_sela15 d_sela14 d_sela13 d_sela12 d_sela11 d_sela10 d_sela9 d_sela8 d_sela7 d_sela6 d_sela5 d_sela4 d_sela3 d_sela2 d_sela1 d_sela0
++  d_selb15 d_selb14 d_selb13 d_selb12 d_selb11 d_selb10 d_selb9 d_selb8 d_selb7 d_selb6 d_selb5 d_selb4 d_selb3 d_selb2 d_selb1 d_selb0
++  d_band2 d_band1 d_band0 d_pump_en d_preset_en d_pfd_arm d_strobe_en d_lock d_loss_of_lock d_cal_fail] logic
+.model logic d_cosim(simulation="ivlng" sim_args=["logic.vvp"] delay=300p)
+abridge_out [d_sela15 d_sela14 d_sela13 d_sela12 d_sela11 d_sela10 d_sela9 d_sela8 d_sela7 d_sela6 d_sela5 d_sela4 d_sela3 d_sela2 d_sela1 d_sela0
++  d_selb15 d_selb14 d_selb13 d_selb12 d_selb11 d_selb10 d_selb9 d_selb8 d_selb7 d_selb6 d_selb5 d_selb4 d_selb3 d_selb2 d_selb1 d_selb0
++  d_band2 d_band1 d_band0 d_pump_en d_preset_en d_pfd_arm d_strobe_en d_lock d_loss_of_lock d_cal_fail]
++ [s_sela15 s_sela14 s_sela13 s_sela12 s_sela11 s_sela10 s_sela9 s_sela8 s_sela7 s_sela6 s_sela5 s_sela4 s_sela3 s_sela2 s_sela1 s_sela0
++  s_selb15 s_selb14 s_selb13 s_selb12 s_selb11 s_selb10 s_selb9 s_selb8 s_selb7 s_selb6 s_selb5 s_selb4 s_selb3 s_selb2 s_selb1 s_selb0
++  s_band2 s_band1 s_band0 s_pump_en s_preset_en s_pfd_arm s_strobe_en lock loss_of_lock cal_fail] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+
+* kit buffers stand in for the logic's output drivers
+xdsela0 s_sela0 0 0 vddl vddl sela0 sky130_fd_sc_hd__buf_2
+xdsela1 s_sela1 0 0 vddl vddl sela1 sky130_fd_sc_hd__buf_2
+xdsela2 s_sela2 0 0 vddl vddl sela2 sky130_fd_sc_hd__buf_2
+xdsela3 s_sela3 0 0 vddl vddl sela3 sky130_fd_sc_hd__buf_2
+xdsela4 s_sela4 0 0 vddl vddl sela4 sky130_fd_sc_hd__buf_2
+xdsela5 s_sela5 0 0 vddl vddl sela5 sky130_fd_sc_hd__buf_2
+xdsela6 s_sela6 0 0 vddl vddl sela6 sky130_fd_sc_hd__buf_2
+xdsela7 s_sela7 0 0 vddl vddl sela7 sky130_fd_sc_hd__buf_2
+xdsela8 s_sela8 0 0 vddl vddl sela8 sky130_fd_sc_hd__buf_2
+xdsela9 s_sela9 0 0 vddl vddl sela9 sky130_fd_sc_hd__buf_2
+xdsela10 s_sela10 0 0 vddl vddl sela10 sky130_fd_sc_hd__buf_2
+xdsela11 s_sela11 0 0 vddl vddl sela11 sky130_fd_sc_hd__buf_2
+xdsela12 s_sela12 0 0 vddl vddl sela12 sky130_fd_sc_hd__buf_2
+xdsela13 s_sela13 0 0 vddl vddl sela13 sky130_fd_sc_hd__buf_2
+xdsela14 s_sela14 0 0 vddl vddl sela14 sky130_fd_sc_hd__buf_2
+xdsela15 s_sela15 0 0 vddl vddl sela15 sky130_fd_sc_hd__buf_2
+xdselb0 s_selb0 0 0 vddl vddl selb0 sky130_fd_sc_hd__buf_2
+xdselb1 s_selb1 0 0 vddl vddl selb1 sky130_fd_sc_hd__buf_2
+xdselb2 s_selb2 0 0 vddl vddl selb2 sky130_fd_sc_hd__buf_2
+xdselb3 s_selb3 0 0 vddl vddl selb3 sky130_fd_sc_hd__buf_2
+xdselb4 s_selb4 0 0 vddl vddl selb4 sky130_fd_sc_hd__buf_2
+xdselb5 s_selb5 0 0 vddl vddl selb5 sky130_fd_sc_hd__buf_2
+xdselb6 s_selb6 0 0 vddl vddl selb6 sky130_fd_sc_hd__buf_2
+xdselb7 s_selb7 0 0 vddl vddl selb7 sky130_fd_sc_hd__buf_2
+xdselb8 s_selb8 0 0 vddl vddl selb8 sky130_fd_sc_hd__buf_2
+xdselb9 s_selb9 0 0 vddl vddl selb9 sky130_fd_sc_hd__buf_2
+xdselb10 s_selb10 0 0 vddl vddl selb10 sky130_fd_sc_hd__buf_2
+xdselb11 s_selb11 0 0 vddl vddl selb11 sky130_fd_sc_hd__buf_2
+xdselb12 s_selb12 0 0 vddl vddl selb12 sky130_fd_sc_hd__buf_2
+xdselb13 s_selb13 0 0 vddl vddl selb13 sky130_fd_sc_hd__buf_2
+xdselb14 s_selb14 0 0 vddl vddl selb14 sky130_fd_sc_hd__buf_2
+xdselb15 s_selb15 0 0 vddl vddl selb15 sky130_fd_sc_hd__buf_2
 xdband0 s_band0 0 0 vddl vddl band0 sky130_fd_sc_hd__buf_2
 xdband1 s_band1 0 0 vddl vddl band1 sky130_fd_sc_hd__buf_2
 xdband2 s_band2 0 0 vddl vddl band2 sky130_fd_sc_hd__buf_2
-xdselon s_sel_on 0 0 vddl vddl sel_on sky130_fd_sc_hd__buf_2
-xdseloff s_sel_off 0 0 vddl vddl sel_off sky130_fd_sc_hd__buf_2
 xdpump s_pump_en 0 0 vddl vddl pump_en sky130_fd_sc_hd__buf_2
 xdpreset s_preset_en 0 0 vddl vddl preset_en sky130_fd_sc_hd__buf_2
 xdarm s_pfd_arm 0 0 vddl vddl pfd_arm sky130_fd_sc_hd__buf_2
 xdstrobe s_strobe_en 0 0 vddl vddl strobe_en sky130_fd_sc_hd__buf_2
-csel_off sel_off 0 60f
 
-xdut ref_in strobe band0 band1 band2 sel_on sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_on sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off pump_en preset_en pfd_arm strobe_en clk_div8 sig0 sig1 sig2 sig3 sig4 sig5 sig6 sig7 sig8 early late vc_low vc_high lor vdd 0 wiltap_dll
+xdut ref_in strobe band0 band1 band2 sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8 sela9 sela10 sela11 sela12 sela13 sela14 sela15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 pump_en preset_en pfd_arm strobe_en clk_div8 sig0 sig1 sig2 sig3 sig4 sig5 sig6 sig7 sig8 early late vc_low vc_high lor vdd 0 wiltap_dll
 cstrobe strobe 0 100f
 cdiv clk_div8 0 5f
-
-* times for the control section
-vtstep tstep_node 0 dc {tstep*1e9}
 
 .tran 20p {tstop}
 .control
 set num_threads=1
+
+* logic, compiled into the run folder
+shell sh $ROOT/benches/cosim/build.sh -Pwiltap_ctrl_cosim.BAND=$&bandc -Pwiltap_ctrl_cosim.LOCK_NS=$&tlockns
+
+* keep only what the figures read, to avoid storing every node of the loop at every step
+save v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6) v(xdut.tp7) v(xdut.tp8) v(xdut.tp9) v(xdut.tp10) v(xdut.tp11) v(xdut.tp12) v(xdut.tp13) v(xdut.tp14) v(xdut.tp15) v(xdut.xchain.tp16)
+save v(xdut.vc) v(xdut.up) v(xdut.dn) v(early) v(late) v(vc_low) v(vc_high) v(sig0) v(sig1) v(sig2) v(sig3) v(sig4) v(sig5) v(sig6) v(sig7) v(sig8) v(lock) v(pump_en) v(loss_of_lock) v(vdd) vdd#branch
+
 run
-let tstepns = v(tstep_node)[0]
-let tstepnow = tstepns*1e-9
+rusage cputime
 echo "step_time_ns = $&tstepns"
-let tlock = tstepnow - 40*1.25e-9
-meas tran ivdd avg i(vdd) from=$&tlock to=$&tstepnow
-meas tran vddnow find v(vdd) at=$&tlock
+echo "lock_start_ns = $&tlockns"
+
+* power in lock over the 16 periods (two logic cycles) before the step
+let tstepnow = tstepns*1e-9
+let tpower = tstepnow - 16*1.25e-9
+meas tran ivdd avg i(vdd) from=$&tpower to=$&tstepnow
+meas tran vddnow find v(vdd) at=$&tpower
 let power_mw = -ivdd*vddnow*1e3
 echo "power_mw = $&power_mw"
-wrdata loop.txt v(xdut.tp0) v(xdut.xchain.tp16) v(xdut.vc) v(early) v(late) v(vc_low) v(vc_high) v(sig0) v(sig1) v(sig2) v(sig3) v(sig4) v(sig5) v(sig6) v(sig7) v(sig8)
+wrdata loop.txt v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6) v(xdut.tp7) v(xdut.tp8) v(xdut.tp9) v(xdut.tp10) v(xdut.tp11) v(xdut.tp12) v(xdut.tp13) v(xdut.tp14) v(xdut.tp15) v(xdut.xchain.tp16) v(xdut.vc) v(xdut.up) v(xdut.dn) v(early) v(late) v(vc_low) v(vc_high) v(sig0) v(sig1) v(sig2) v(sig3) v(sig4) v(sig5) v(sig6) v(sig7) v(sig8) v(lock) v(pump_en) v(loss_of_lock)
 .endc
 .end

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Block decks at the corner, the model's fit, and the model runs of the model and loop benches.
 
-Usage: python3 model/fit.py model | loop | loop_logic
+Usage: python3 model/fit.py model | loop | loop_acquire
 """
 
 import os
@@ -197,20 +197,9 @@ def model_cases(folder):
     return figures
 
 
-def model_settling(folder, band, release_ns, step_ns, stop_ns):
-    """The model alone in the loop deck's open sequence; settling after the step."""
-    defines = ["FIT", f"BAND={band}", f"RELEASE_PS={release_ns * 1e3:.1f}",
-               f"STEP_AT_PS={step_ns * 1e3:.1f}", f"STOP_PS={stop_ns * 1e3:.1f}"]
-    text = icarus(folder, "model_loop", MODEL_FILES + [os.path.join(HERE, "tb_reference.sv")],
-                  "tb_reference", defines=defines)
-    when, error = ft.read_model_edges(text)
-    settle, _ = lm.settling(when, error, step_ns * 1e-9, 5e-12)
-    return settle
-
-
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop_logic"):
-        raise BenchError("usage: fit.py model|loop|loop_logic")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "loop_acquire"):
+        raise BenchError("usage: fit.py model|loop|loop_acquire")
     bench = sys.argv[1]
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -240,7 +229,10 @@ def main():
         return
 
     import loop_run  # noqa: E402
-    loop_run.run(folder, header, netlist, vdd, ROOT, model_settling, logic=bench == "loop_logic")
+    if bench == "loop_acquire":
+        loop_run.acquire(folder, header, netlist, vdd, ROOT, icarus, MODEL_FILES)
+    else:
+        loop_run.run(folder, header, netlist, vdd, ROOT, band_fits, icarus, MODEL_FILES)
 
 
 if __name__ == "__main__":

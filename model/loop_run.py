@@ -1,8 +1,9 @@
-"""The loop bench's transistor part: the corner's loop deck as it stands, its post script, and
-the model's settling in the same sequence."""
+"""The loop bench after the block fits: the model with the logic from reset, the transistor run
+started in lock, and the model in the transistor run's sequence."""
 
 import os
 import re
+import resource
 import subprocess
 
 import fitting as ft
@@ -10,77 +11,228 @@ import loop_post
 
 lm = ft.lm
 
-# read back from the transistor run, so the model starts as the deck does: the release and the
-# band that the logic leaves set. A control section of its own, after the deck's, runs once; .meas
-# lines in the netlist made batch mode run the whole transient a second time.
-PROBES = """.control
-meas tran release_s when v(preset_en)={half} fall=1
-meas tran band0_v find v(band0) when v(preset_en)={half} fall=1
-meas tran band1_v find v(band1) when v(preset_en)={half} fall=1
-meas tran band2_v find v(band2) when v(preset_en)={half} fall=1
-.endc
-"""
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+# model with the logic, from reset
+ACQUIRE_STOP_PS = 4.0e6
+
+# transistor run, in reference periods from the first edge at 2 ns
+START_ERROR_PS = 12.0
+FILL_PERIODS = 10
+BEFORE_STEP_PERIODS = 46
+AFTER_STEP_PERIODS = 34
+# the model runs on after the step until it holds its lock point within a picosecond
+MODEL_AFTER_STEP_PERIODS = 200
+FIRST_EDGE = 2e-9
+# the step falls where both copies of the reference are low
+STEP_PHASE = 1.1e-9
+
+EDGE = re.compile(r"^edge ([-+0-9.eE]+) error_ps ([-+0-9.eE]+) vc ([-+0-9.eE]+) early ([01x]) "
+                  r"late ([01x]) sig ([01x]{9}) lock ([01x]) band (\d+) preset ([01x])$", re.MULTILINE)
 
 
-def prepare(deck_path, header, netlist, root, vdd):
-    """The loop deck with the corner's header and cells in front, its levels' paths resolved, and
-    the probes' control section before its end."""
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60.0
+
+
+def model_edges(text):
+    """Rows of the model's 'edge' lines: time and error in seconds, vc, flags as ints, sig as a
+    list of bits 0 to 8."""
+    rows = []
+    for found in EDGE.finditer(text):
+        if "x" in "".join(found.groups()[3:]):
+            raise ft.MeasureError(f"unknown logic level in the model run at {found.group(1)} ps")
+        rows.append({"time": float(found.group(1)) * 1e-12, "error": float(found.group(2)) * 1e-12,
+                     "vc": float(found.group(3)), "early": int(found.group(4)),
+                     "late": int(found.group(5)), "sig": [int(bit) for bit in found.group(6)[::-1]],
+                     "lock": int(found.group(7)), "band": int(found.group(8)),
+                     "preset": int(found.group(9))})
+    if len(rows) < lm.LOCK_PERIODS:
+        raise ft.MeasureError(f"only {len(rows)} model edges")
+    return rows
+
+
+def acquisition_figures(rows, flags_text):
+    """Lock decision of the model with the logic: the last LOCK_PERIODS errors steady and
+    centred, the signature on target, the window and the Vc range clear, and the lock flag high
+    from its last rise to the end with neither loss of lock nor cal_fail."""
+    last = rows[-lm.LOCK_PERIODS:]
+    errors = [row["error"] for row in last]
+    signature_ok = last[-1]["sig"] == loop_post.ON_TARGET and not last[-1]["early"] and \
+        not last[-1]["late"]
+    vc_ok = all(lm.VC_LOW < row["vc"] < lm.VC_HIGH for row in last)
+    flags = re.search(r"^flags loss_of_lock ([01x]) cal_fail ([01x])$", flags_text, re.MULTILINE)
+    if not flags:
+        raise ft.MeasureError("the model run printed no final flags")
+    flag_ok = all(row["lock"] for row in last) and flags.groups() == ("0", "0")
+    locked = lm.lock_decision(errors, signature_ok, vc_ok) * int(flag_ok)
+
+    # the last start: its release of the preset and the error that the search left there
+    releases = [index for index in range(1, len(rows))
+                if rows[index - 1]["preset"] and not rows[index]["preset"]]
+    if not releases:
+        raise ft.MeasureError("the model run never releases the preset")
+    release = releases[-1]
+    figures = {
+        "model_locked": locked,
+        "model_band": last[-1]["band"],
+        "model_start_error_ps": rows[release - 1]["error"] * 1e12,
+        "model_release_ns": rows[release]["time"] * 1e9,
+        "model_phase_error_ps": abs(sum(errors) / len(errors)) * 1e12,
+        "model_vc_v": sum(row["vc"] for row in last) / len(last),
+    }
+    rises = [row["time"] for row in rows[release:] if row["lock"]]
+    if rises:
+        figures["model_lock_ns"] = rises[0] * 1e9
+    return figures
+
+
+def model_lock_point(error):
+    """Mean of the model's last LOCK_PERIODS errors, which must be steady."""
+    last = error[-lm.LOCK_PERIODS:]
+    if last.size < lm.LOCK_PERIODS or last.max() - last.min() >= lm.LOCK_SPREAD / 5:
+        raise ft.MeasureError("the model has not settled by the end of its run")
+    return float(last.mean())
+
+
+def run_model(folder, name, icarus, sources, defines):
+    return icarus(folder, name, sources + [os.path.join(HERE, "tb_reference.sv")],
+                  "tb_reference", defines=["FIT"] + defines)
+
+
+def start_point(band_fit, start_error_ps=START_ERROR_PS):
+    """Vc at which the band's fitted stage delay puts tap 16 start_error_ps late."""
+    vc = ft.lock_point(band_fit, ft.TARGET_PS + start_error_ps / 16)
+    if vc is None:
+        raise ft.MeasureError("the band of lock does not reach the start error from 0.5 to 1.3 V")
+    return vc
+
+
+def schedule():
+    """The pump's turn-on, the step and the stop, in seconds."""
+    lock = FIRST_EDGE + FILL_PERIODS * lm.PERIOD
+    step = FIRST_EDGE + (FILL_PERIODS + BEFORE_STEP_PERIODS) * lm.PERIOD + STEP_PHASE
+    return lock, step, step + AFTER_STEP_PERIODS * lm.PERIOD
+
+
+def prepare(deck_path, header, netlist, root):
+    """The loop deck with the corner's header and cells in front and its levels' paths resolved."""
     with open(deck_path) as handle:
         lines = handle.read().splitlines()
     if not lines:
         raise ft.MeasureError(f"{deck_path} is empty")
     body = [line.replace("$ROOT", root) for line in lines[1:]]
-    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
-    at = ends[-1] if ends else len(body)
-    probes = PROBES.format(half=vdd / 2).splitlines()
-    body = body[:at] + probes + body[at:]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-def meas_value(log_text, name):
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)
-    if not found:
-        raise ft.MeasureError(f"the loop run printed no {name}")
-    return float(found[-1])
-
-
-def run(folder, header, netlist, vdd, root, model_settling, logic=False):
-    """The corner's loop deck: benches/loop_logic.sp with the logic through d_cosim, or
-    benches/loop.sp with the logic's outputs from sources."""
-    source = "loop_logic.sp" if logic else "loop.sp"
+def transistor_run(folder, header, netlist, root, deck_name, start):
+    """A loop deck from benches/ with its start values (name: value) in loop_start.inc; returns
+    the log."""
+    with open(os.path.join(folder, "loop_start.inc"), "w") as handle:
+        for name, value in start.items():
+            handle.write(f".param {name} = {value:.6g}\n")
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
-        handle.write(prepare(os.path.join(root, "benches", source), header, netlist, root, vdd))
+        handle.write(prepare(os.path.join(root, "benches", deck_name), header, netlist, root))
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=5400)
+                                stderr=subprocess.STDOUT, timeout=7200)
     text = open(log).read()
     if result.returncode != 0 or "doAnalyses" in text or "Timestep too small" in text:
         raise ft.MeasureError(f"the loop run failed (exit {result.returncode}, see {log})")
+    return text
 
-    print(f"step_time_ns = {lm.logged(text, 'step_time_ns'):.6g}")
-    print(f"power_mw = {lm.logged(text, 'power_mw'):.6g}")
-    environment = dict(os.environ, SIGNOFF_DIR=folder)
-    post = subprocess.run(["python3", os.path.join(root, "benches", "loop_post.py")] +
-                          ([] if logic else ["--stand-in"]), cwd=root,
-                          env=environment, capture_output=True, text=True)
-    with open(os.path.join(folder, "post.log"), "w") as handle:
-        handle.write(post.stdout + post.stderr)
-    if post.returncode != 0:
-        raise ft.MeasureError(f"loop_post failed: {post.stderr.strip()}")
-    print(post.stdout.rstrip())
-    transistor_settle = lm.logged(post.stdout, "settle_ns")
 
-    band = sum((meas_value(text, f"band{bit}_v") > vdd / 2) << bit for bit in range(3))
-    release_ns = meas_value(text, "release_s") * 1e9
-    step_ns = lm.logged(text, "step_time_ns")
-    time, _ = lm.read_wrdata(os.path.join(folder, "loop.txt"),
-                             loop_post.NAMES if logic else loop_post.STAND_IN_NAMES)
-    stop_ns = time[-1] * 1e9
-    model_settle = model_settling(folder, band, release_ns, step_ns, stop_ns) * 1e9
-    print(f"model run: band {band}, release {release_ns:.2f} ns, step {step_ns:.2f} ns, "
-          f"stop {stop_ns:.2f} ns")
-    print(f"model_settle_ns = {model_settle:.4g}")
-    print(f"agreement_pct = {ft.agreement(model_settle, transistor_settle):.4g}")
+def show(run, figures):
+    print(f"run {run}")
+    loop_post.show(figures)
 
+
+def model_acquisition(folder, root, icarus, model_files):
+    """Run (a): the model with the logic from reset."""
+    rtl = sorted(os.path.join(root, "rtl", name) for name in os.listdir(os.path.join(root, "rtl"))
+                 if name.endswith(".sv"))
+    text = run_model(folder, "model_acquire", icarus, rtl + model_files,
+                     ["ACQUIRE", f"STOP_PS={ACQUIRE_STOP_PS:.1f}"])
+    acquired = acquisition_figures(model_edges(text), text)
+    show("(a): model fitted at the corner with wiltap_ctrl, from reset through the band search "
+         f"and the preset start, {ACQUIRE_STOP_PS * 1e-6:.1f} us", acquired)
+    return acquired
+
+
+def acquire(folder, header, netlist, vdd, root, icarus, model_files):
+    """The loop_acquire bench: the band from run (a), then the whole acquisition on transistors
+    with the logic through d_cosim from the band override start."""
+    band = model_acquisition(folder, root, icarus, model_files)["model_band"]
+    cpu_before = cpu_minutes()
+    log_text = transistor_run(folder, header, netlist, root, "loop_acquire.sp", {"band": band})
+    cpu_transistor = cpu_minutes() - cpu_before
+    figures = loop_post.acquisition(folder, vdd)
+    figures["power_mw"] = lm.logged(log_text, "power_mw")
+    show(f"transistors with wiltap_ctrl through d_cosim from the band override start in band "
+         f"{band}, then the 100 ps reference step", figures)
+    print(f"cpu_transistor_min = {cpu_transistor:.3g}")
+
+
+def run(folder, header, netlist, vdd, root, band_fits, icarus, model_files):
+    """Run (a), the model with the logic; runs (b) and (c), one transistor transient started in
+    lock; and the model in (c)'s sequence."""
+    cpu_fits = cpu_minutes()
+    acquired = model_acquisition(folder, root, icarus, model_files)
+
+    # (b) and (c) transistors started in lock
+    band = acquired["model_band"]
+    vcstart = start_point(band_fits[band])
+    times = schedule()
+    cpu_before = cpu_minutes()
+    log_text = transistor_run(folder, header, netlist, root, "loop.sp",
+                              {"band": band, "vcstart": vcstart, "tlock": times[0],
+                               "tstep": times[1], "tstop": times[2]})
+    cpu_transistor = cpu_minutes() - cpu_before
+    figures = loop_post.locked_run(folder, vdd)
+    lock_figures = {key: figures.pop(key) for key in
+                    ("start_error_ps", "start_offset_ps", "end_offset_ps", "vc_move_mv", "comparisons_ok",
+                     "comparison_sign_ok", "correction_ok", "lock_flag_ok", "start_readable",
+                     "ten_periods_ok")}
+    show(f"(b): transistors with wiltap_ctrl through d_cosim, started in lock in band {band} at "
+         f"Vc = {vcstart:.4f} V for tap 16 about {START_ERROR_PS:.0f} ps late (band fit), the "
+         f"first {loop_post.SHOWN_PERIODS} periods after the pump turns on", lock_figures)
+
+    # model in the same sequence, from the transistors' own start error, and on past the
+    # transistors' stop until it has settled
+    pump_on = figures.pop("pump_on_s")
+    step = lm.logged(log_text, "step_time_ns") * 1e-9
+    model_start = start_point(band_fits[band], lock_figures["start_error_ps"])
+    model_stop = step + MODEL_AFTER_STEP_PERIODS * lm.PERIOD
+    text = run_model(folder, "model_step", icarus, model_files,
+                     [f"BAND={band}", f"VC_START_V={model_start:.5f}",
+                      f"PUMP_ON_PS={pump_on * 1e12:.1f}", f"STEP_AT_PS={step * 1e12:.1f}",
+                      f"STOP_PS={model_stop * 1e12:.1f}"])
+    when, error = ft.read_model_edges(text)
+    figures["lock_band"] = band
+    figures["power_mw"] = lm.logged(log_text, "power_mw")
+
+    # stage delay at lock, from the settled error and from the band's fit at the settled vc
+    figures["stage_at_lock_ps"] = (3 * ft.PERIOD * 1e12 + figures["phase_error_signed_ps"]) / 16
+    figures["fit_stage_at_vc_lock_ps"] = ft.band_delay(band_fits[band], figures["vc_lock_v"])
+    figures["model_vc_start_v"] = model_start
+    figures["model_before_step_ps"] = loop_post.settled_before(when, error, step)[0] * 1e12
+    try:
+        model_final = model_lock_point(error)
+        figures["model_lock_point_ps"] = model_final * 1e12
+        model_settle = loop_post.step_settling(when, error, step, model_final)
+        figures["model_settle_ns"] = model_settle * 1e9
+    except ft.MeasureError as problem:
+        figures["model_settling"] = f"not read: {problem}"
+    if "settle_ns" in figures and "model_settle_ns" in figures:
+        figures["agreement_pct"] = ft.agreement(figures["model_settle_ns"], figures["settle_ns"])
+    show(f"(c): the same transistor run, settled before the 100 ps reference step at "
+         f"{step * 1e9:.2f} ns and after it to {times[2] * 1e9:.2f} ns, against the model alone "
+         "in the same sequence from the same start error, read against its own lock point", figures)
+
+    print(f"locked = {acquired['model_locked'] * lock_figures['ten_periods_ok']}")
+    print(f"cpu_fits_min = {cpu_fits:.3g}")
+    print(f"cpu_model_min = {cpu_minutes() - cpu_fits - cpu_transistor:.3g}")
+    print(f"cpu_transistor_min = {cpu_transistor:.3g}")

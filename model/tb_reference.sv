@@ -1,26 +1,30 @@
 `timescale 1ps/1fs
 
 `ifndef BAND
-`define BAND 2
+`define BAND 4
 `endif
-`ifndef RELEASE_PS
-`define RELEASE_PS 25000.0
+`ifndef VC_START_V
+`define VC_START_V 0.9
+`endif
+`ifndef PUMP_ON_PS
+`define PUMP_ON_PS 15000.0
 `endif
 `ifndef STEP_AT_PS
-`define STEP_AT_PS 150000.0
+`define STEP_AT_PS 1.0e12
 `endif
 `ifndef STOP_PS
-`define STOP_PS 250000.0
+`define STOP_PS 4000000.0
 `endif
 
-// the loop deck's open sequence: reference from 2 ns, preset, release, pump on, arm, strobe
-// gate, and a 100 ps reference step
+// the loop bench's model runs: with the logic from reset (ACQUIRE), or alone in the transistor
+// run's locked start, with its 100 ps reference step
 module tb_reference;
 
   logic ref_in = 1'b0;
-  logic pump_en = 1'b0, preset_en = 1'b1, pfd_arm = 1'b0, strobe_en = 1'b0;
-  logic [15:0] sel_a = 16'h0001, sel_b = 16'h0001;
-  logic [2:0] band = `BAND;
+  logic [2:0] band;
+  logic [15:0] sel_a, sel_b;
+  logic pump_en, preset_en, pfd_arm, strobe_en;
+  logic lock;
   logic clk_div8, early, late, vc_low, vc_high, lor, strobe;
   logic [8:0] sig;
   real vc, tap16_error_ps;
@@ -33,7 +37,53 @@ module tb_reference;
   `include "fit.svh"
 `endif
 
-  // the step lengthens the low phase that holds STEP_AT_PS, so the reference moves while it is low
+`ifdef ACQUIRE
+  logic rst_n = 1'b0;
+  logic [2:0] reg_addr = 3'd0;
+  logic [7:0] reg_wdata = '0;
+  logic reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic loss_of_lock, cal_fail;
+
+  wiltap_ctrl ctrl (
+    .clk_div8, .rst_n, .sig, .early, .late, .vc_low, .vc_high, .lor,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .band, .sel_a, .sel_b, .pump_en, .preset_en, .pfd_arm, .strobe_en,
+    .lock, .loss_of_lock, .cal_fail);
+
+  // reset release, then CTRL.enable once the registers have left reset
+  initial begin
+    #20000 rst_n = 1'b1;
+    repeat (4) @(posedge clk_div8);
+    @(negedge clk_div8);
+    reg_wdata = 8'h01;
+    reg_we = 1'b1;
+    @(negedge clk_div8);
+    reg_we = 1'b0;
+  end
+
+  final $display("flags loss_of_lock %b cal_fail %b", loss_of_lock, cal_fail);
+`else
+  // locked start: armed, preset off, the pump and the gate on at PUMP_ON_PS
+  defparam dut.VC_START_V = `VC_START_V;
+  assign band = `BAND;
+  assign sel_a = 16'h0001;
+  assign sel_b = 16'h0001;
+  assign lock = 1'b0;
+
+  initial begin
+    preset_en = 1'b0;
+    pfd_arm = 1'b1;
+    pump_en = 1'b0;
+    strobe_en = 1'b0;
+    #(`PUMP_ON_PS);
+    pump_en = 1'b1;
+    strobe_en = 1'b1;
+  end
+`endif
+
+  // reference from 2 ns; the step lengthens the low phase that holds STEP_AT_PS, so the
+  // reference moves while it is low
   bit stepped = 1'b0;
   initial begin
     #2000;
@@ -50,16 +100,9 @@ module tb_reference;
     end
   end
 
-  initial begin
-    #(`RELEASE_PS) preset_en = 1'b0;
-    #200 pump_en = 1'b1;
-    #300 pfd_arm = 1'b1;
-    #20000 strobe_en = 1'b1;
-  end
-
   always @(posedge dut.tap[16])
-    #1 $display("edge %0.3f error_ps %0.4f vc %0.5f early %b late %b sig %b",
-                $realtime - 1.0, tap16_error_ps, vc, early, late, sig);
+    #1 $display("edge %0.3f error_ps %0.4f vc %0.5f early %b late %b sig %b lock %b band %0d preset %b",
+                $realtime - 1.0, tap16_error_ps, vc, early, late, sig, lock, band, preset_en);
 
   initial begin
     #(`STOP_PS);

@@ -1,37 +1,25 @@
 import os
+import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop_post  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 
 VDD = 1.8
-
-
-def test_logged_takes_the_last_value():
-    text = "step_time_ns = 10\nnoise\nstep_time_ns = 128.1\n"
-    assert lm.logged(text, "step_time_ns") == pytest.approx(128.1)
-
-
-def test_logged_missing_name_fails():
-    with pytest.raises(lm.MeasureError):
-        lm.logged("power_mw = 13\n", "step_time_ns")
-
-
-def test_logged_garbled_value_fails():
-    with pytest.raises(lm.MeasureError):
-        lm.logged("step_time_ns = fast\n", "step_time_ns")
+STAGE = 3 * lm.PERIOD / 16
+RESET = 150e-12
+LOCK_LOG = "cosim: logic compiled\nstep_time_ns = {step}\npower_mw = 14.2\n"
 
 
 def test_level_reads_high_and_low():
     time = np.linspace(0, 10e-9, 1001)
-    high = np.full_like(time, VDD)
-    low = np.zeros_like(time)
-    assert loop_post.levels_at(time, high, 9e-9, VDD) == 1
-    assert loop_post.levels_at(time, low, 9e-9, VDD) == 0
+    assert loop_post.levels_at(time, np.full_like(time, VDD), 9e-9, VDD) == 1
+    assert loop_post.levels_at(time, np.zeros_like(time), 9e-9, VDD) == 0
 
 
 def test_level_reads_the_window_before_the_instant():
@@ -43,9 +31,8 @@ def test_level_reads_the_window_before_the_instant():
 
 def test_level_between_the_rails_fails():
     time = np.linspace(0, 10e-9, 1001)
-    middle = np.full_like(time, VDD / 2)
     with pytest.raises(lm.MeasureError):
-        loop_post.levels_at(time, middle, 9e-9, VDD)
+        loop_post.levels_at(time, np.full_like(time, VDD / 2), 9e-9, VDD)
 
 
 def test_level_with_no_samples_fails():
@@ -56,67 +43,9 @@ def test_level_with_no_samples_fails():
 
 def test_on_target_signature_is_the_lock_pattern():
     # bits 0 to 7 sample taps 0, 2, .., 14 on tap 11, bit 8 tap 9, at D = 3T/16
-    period = 1250.0
-    delay = 3 * period / 16
-    bits = [int(((11 - 2 * k) * delay) % period < period / 2) for k in range(8)]
-    bits.append(int((2 * delay) % period < period / 2))
+    bits = [int(((11 - 2 * k) * STAGE) % lm.PERIOD < lm.PERIOD / 2) for k in range(8)]
+    bits.append(int((2 * STAGE) % lm.PERIOD < lm.PERIOD / 2))
     assert loop_post.ON_TARGET == bits
-
-
-
-def locked_run(periods=60):
-    """A settled run with taps, flags and the signature as in lock and the lock flag high."""
-    time = np.linspace(0, periods * lm.PERIOD, periods * 50 + 1)
-    vectors = {name: np.zeros_like(time) for name in loop_post.NAMES}
-    for bit, level in enumerate(loop_post.ON_TARGET):
-        vectors[f"sig{bit}"][:] = level * VDD
-    vectors["vc"][:] = 0.8
-    vectors["lock"][:] = VDD
-    when = np.arange(4, periods) * lm.PERIOD + 0.3 * lm.PERIOD
-    error = np.full(when.size, 2e-12)
-    return time, vectors, when, error
-
-
-STEP = 30 * lm.PERIOD
-
-
-def test_run_with_the_flag_high_locks():
-    time, vectors, when, error = locked_run()
-    locked, before, after, flag = loop_post.lock_figures(time, vectors, when, error, STEP, VDD)
-    assert (locked, flag) == (1, 1)
-    assert before[1] == pytest.approx(2e-12)
-
-
-def test_run_with_the_flag_low_is_not_locked():
-    time, vectors, when, error = locked_run()
-    vectors["lock"][:] = 0.0
-    locked, before, after, flag = loop_post.lock_figures(time, vectors, when, error, STEP, VDD)
-    assert (locked, flag) == (0, 0)
-    assert before[0] == 1 and after[0] == 1
-
-
-def test_flag_set_before_the_step_locks():
-    time, vectors, when, error = locked_run()
-    vectors["lock"][time < STEP - 2 * lm.PERIOD] = 0.0
-    assert loop_post.lock_figures(time, vectors, when, error, STEP, VDD)[0] == 1
-
-
-def test_flag_set_only_after_the_step_is_not_locked():
-    time, vectors, when, error = locked_run()
-    vectors["lock"][time < STEP + 2 * lm.PERIOD] = 0.0
-    assert loop_post.lock_figures(time, vectors, when, error, STEP, VDD)[0] == 0
-
-
-def test_flag_dropped_by_the_step_is_not_locked():
-    time, vectors, when, error = locked_run()
-    vectors["lock"][(time > STEP + 5 * lm.PERIOD) & (time < STEP + 6 * lm.PERIOD)] = 0.0
-    assert loop_post.lock_figures(time, vectors, when, error, STEP, VDD)[0] == 0
-
-
-def test_flag_does_not_cover_an_unsettled_error():
-    time, vectors, when, error = locked_run()
-    error = error + np.where(when > when[-5], 8e-12, 0.0)
-    assert loop_post.lock_figures(time, vectors, when, error, STEP, VDD)[0] == 0
 
 
 def test_flag_held_reads_a_drop_anywhere_in_the_window():
@@ -148,81 +77,305 @@ def test_log_without_the_logic_fails(text):
         loop_post.check_log(text)
 
 
-def test_run_written_without_the_lock_flag_fails(tmp_path, monkeypatch):
-    time = np.linspace(0, 20e-9, 201)
-    columns = []
-    for _ in range(16):
-        columns += [time, np.zeros_like(time)]
-    np.savetxt(tmp_path / "loop.txt", np.column_stack(columns))
-    (tmp_path / "run.log").write_text("cosim: logic compiled\nstep_time_ns = 10\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+# settling after the step
+
+def decaying(step, tau, start=-100e-12, final=3e-12, periods=80):
+    when = 2e-9 + np.arange(periods) * lm.PERIOD
+    error = np.where(when > step, final + start * np.exp(-(when - step) / tau), final)
+    return when, error
+
+
+def test_settling_of_a_known_decay():
+    step = 20 * lm.PERIOD
+    when, error = decaying(step, 6e-9)
+    settle = loop_post.step_settling(when, error, step, 3e-12)
+    # 100 ps into 5 ps: 6 ns * ln(20), within a period
+    assert settle == pytest.approx(6e-9 * np.log(20), abs=lm.PERIOD)
+    slower = loop_post.step_settling(when, decaying(step, 12e-9)[1], step, 3e-12)
+    assert slower > 1.8 * settle
+
+
+def test_settling_is_read_against_the_error_before_the_step():
+    # a final value 4 ps off leaves only a 1 ps band on one side: later than against the true one
+    step = 20 * lm.PERIOD
+    when, error = decaying(step, 6e-9)
+    true = loop_post.step_settling(when, error, step, 3e-12)
+    off = loop_post.step_settling(when, error, step, 7e-12)
+    assert off == pytest.approx(6e-9 * np.log(100), abs=lm.PERIOD)
+    assert off > true + 5e-9
+
+
+def test_settling_too_late_to_be_held_fails():
+    step = 20 * lm.PERIOD
+    when, error = decaying(step, 10e-9, periods=47)
     with pytest.raises(lm.MeasureError):
-        loop_post.main()
+        loop_post.step_settling(when, error, step, 3e-12)
 
 
-def ramp_square(time, delay, rise=40e-12):
-    phase = np.mod(time - delay, lm.PERIOD)
-    return VDD * (np.clip(phase / rise, 0, 1) - np.clip((phase - lm.PERIOD / 2) / rise, 0, 1))
+def test_settling_that_never_ends_fails():
+    step = 20 * lm.PERIOD
+    when, error = decaying(step, 6e-9)
+    error[-1] += 20e-12
+    with pytest.raises(lm.MeasureError):
+        loop_post.step_settling(when, error, step, 3e-12)
 
 
-def write_square_run(folder, names, lag=2e-12, periods=60, late=0.0):
-    """A run file with tap 16 lag after tap 0, the signature on target and Vc at 0.8 V; after the
-    step at period 30 tap 16 is 100 ps early and settles back with a 3 ns time constant."""
-    time = np.arange(0, periods * lm.PERIOD, 5e-12)
+def test_error_before_the_step_is_the_mean_of_its_last_periods():
     step = 30 * lm.PERIOD
-    shift = lag - np.where(time > step, 100e-12 * np.exp(-(time - step) / 3e-9), 0.0)
-    waves = {name: np.zeros_like(time) for name in names}
-    waves.update(tap0=ramp_square(time, 0.0), tap16=ramp_square(time, shift),
-                 vc=np.full_like(time, 0.8), late=np.full_like(time, late))
+    when, error = decaying(step, 6e-9)
+    error = error + np.where(when < step - 10 * lm.PERIOD, 6e-12, 0.0)
+    final, spread = loop_post.settled_before(when, error, step)
+    # 29 periods before the step, the last 20 of them half raised
+    assert final == pytest.approx(3e-12 + 6e-12 * 10 / 20, abs=1e-15)
+    assert spread == pytest.approx(6e-12, abs=1e-15)
+
+
+def test_too_few_periods_before_the_step_fail():
+    when, error = decaying(10 * lm.PERIOD, 6e-9)
+    with pytest.raises(lm.MeasureError):
+        loop_post.settled_before(when, error, 10 * lm.PERIOD)
+
+
+# synthetic run started in lock
+
+def ramp_square(time, delays, rise=40e-12):
+    """A square wave of the reference period whose rising edges lie at the given delays, one a
+    period, interpolated over time."""
+    starts = FIRST + np.arange(delays.size) * lm.PERIOD + delays
+    wave = np.zeros_like(time)
+    for start in starts:
+        up = np.clip((time - start) / rise, 0, 1)
+        down = np.clip((time - start - lm.PERIOD / 2) / rise, 0, 1)
+        wave += VDD * (up - down)
+    return wave
+
+
+def pulse_train(time, starts, widths, rise=10e-12):
+    wave = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        wave += VDD * (np.clip((time - start) / rise, 0, 1) -
+                       np.clip((time - start - width) / rise, 0, 1))
+    return wave
+
+
+FIRST = 2e-9
+PUMP_ON = FIRST + 10 * lm.PERIOD - 0.3e-9
+PERIODS = 96
+STEP_PERIOD = 50
+
+
+def line_errors(start=20e-12, settled=4e-12, tau=6, step_size=100e-12, flip=False):
+    """Tap 16 error of every period: held at start until the pump turns on, then decaying to
+    settled with tau periods (away from it when flip), and after the step a kick of step_size
+    that decays the same way."""
+    errors = np.full(PERIODS, start)
+    for period in range(PERIODS):
+        when = FIRST + period * lm.PERIOD
+        if when > PUMP_ON:
+            age = (when - PUMP_ON) / lm.PERIOD
+            change = np.exp(-age / tau) if not flip else 1 + age / tau
+            errors[period] = settled + (start - settled) * change
+        if period > STEP_PERIOD:
+            errors[period] -= step_size * np.exp(-(period - STEP_PERIOD) / tau) * 0.2
+    return errors
+
+
+def write_locked_run(folder, errors, settled=4e-12, skew=None, vc_sign=1.0, double_up=None,
+                     lock_drop=None, drop_column=None):
+    """A run file as benches/loop.sp writes it. Tap 16's edge of period n is late by errors[n]
+    against tap 0's edge three periods before, the taps between share the settled error evenly,
+    UP starts at tap 0 and DN at tap 16, and both clear RESET after the later one."""
+    time = np.arange(0, FIRST + PERIODS * lm.PERIOD + 1e-9, 8e-12)
+    waves = {name: np.zeros_like(time) for name in loop_post.NAMES}
+    offsets = np.zeros(loop_post.TAPS) if skew is None else skew
+    stage = (3 * lm.PERIOD + settled) / 16
+    for k in range(loop_post.TAPS - 1):
+        waves[f"tap{k}"] = ramp_square(time, np.full(PERIODS, (k * stage + offsets[k]) % lm.PERIOD))
+    waves["tap16"] = ramp_square(time, errors)
+    ref = FIRST + np.arange(PERIODS) * lm.PERIOD
+    fb = ref + errors
+    clear = np.maximum(ref, fb) + RESET
+    up_starts, up_widths = list(ref), list(clear - ref)
+    if double_up is not None:
+        up_starts.append(ref[double_up] + 0.4 * lm.PERIOD)
+        up_widths.append(100e-12)
+    waves["up"] = pulse_train(time, up_starts, up_widths)
+    waves["dn"] = pulse_train(time, fb, clear - fb)
+    vc = 0.8 + vc_sign * 3e-3 * np.maximum(time - PUMP_ON, 0.0) / lm.PERIOD
+    waves["vc"] = np.minimum(vc, 0.85) if vc_sign > 0 else np.maximum(vc, 0.75)
     for bit, level in enumerate(loop_post.ON_TARGET):
         waves[f"sig{bit}"][:] = level * VDD
-    if "lock" in waves:
-        waves["lock"][:] = VDD
+    waves["lock"][:] = VDD
+    if lock_drop is not None:
+        waves["lock"][(time > lock_drop) & (time < lock_drop + 0.5e-9)] = 0.0
+    waves["pump_en"] = np.where(time > PUMP_ON, VDD, 0.0)
     columns = []
-    for name in names:
+    for name in loop_post.NAMES:
+        if name != drop_column:
+            columns += [time, waves[name]]
+    np.savetxt(os.path.join(folder, "loop.txt"), np.column_stack(columns))
+    step = FIRST + STEP_PERIOD * lm.PERIOD + 1.1e-9
+    (folder / "run.log").write_text(LOCK_LOG.format(step=step * 1e9))
+
+
+def test_locked_run_of_a_settling_loop(tmp_path):
+    write_locked_run(tmp_path, line_errors())
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert figures["ten_periods_ok"] == 1
+    assert figures["comparisons_ok"] == 1 and figures["correction_ok"] == 1
+    assert figures["start_error_ps"] == pytest.approx(19.4, abs=0.5)
+    assert figures["vc_move_mv"] > 5
+    assert figures["phase_error_ps"] == pytest.approx(4.0, abs=0.3)
+    assert figures["tap_skew_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["vc_lock_v"] == pytest.approx(0.85, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(
+        6 * lm.PERIOD * np.log(0.2 * 100 * np.exp(-1 / 6) / 5) * 1e9, abs=1.3)
+
+
+def test_an_early_start_needs_vc_to_fall(tmp_path):
+    write_locked_run(tmp_path, line_errors(start=-20e-12, settled=-4e-12), settled=-4e-12,
+                     vc_sign=-1.0)
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert figures["ten_periods_ok"] == 1
+    assert figures["phase_error_signed_ps"] == pytest.approx(-4.0, abs=0.3)
+
+
+def test_vc_moving_the_wrong_way_is_no_correction(tmp_path):
+    write_locked_run(tmp_path, line_errors(), vc_sign=-1.0)
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert figures["comparisons_ok"] == 1 and figures["comparison_sign_ok"] == 1
+    assert figures["correction_ok"] == 0 and figures["ten_periods_ok"] == 0
+
+
+def test_an_error_that_grows_is_no_correction(tmp_path):
+    write_locked_run(tmp_path, line_errors(start=12e-12, tau=20, flip=True))
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert figures["correction_ok"] == 0 and figures["ten_periods_ok"] == 0
+
+
+def test_a_second_up_pulse_in_a_period_fails_the_count(tmp_path):
+    write_locked_run(tmp_path, line_errors(), double_up=14)
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert figures["comparisons_ok"] == 0 and figures["ten_periods_ok"] == 0
+
+
+def test_the_lock_flag_must_be_held(tmp_path):
+    write_locked_run(tmp_path, line_errors(), lock_drop=PUMP_ON + 4 * lm.PERIOD)
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert figures["lock_flag_ok"] == 0 and figures["ten_periods_ok"] == 0
+
+
+def test_a_start_too_near_the_lock_point_fails(tmp_path):
+    write_locked_run(tmp_path, line_errors(start=8e-12, settled=3e-12), settled=3e-12)
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert figures["start_readable"] == 0 and figures["ten_periods_ok"] == 0
+
+
+def test_a_start_below_a_late_lock_point_needs_vc_to_fall(tmp_path):
+    # tap 16 late at every period, but earlier than where the loop settles: the correction
+    # lowers Vc and widens DN against the width at lock
+    write_locked_run(tmp_path, line_errors(start=2e-12, settled=16e-12), settled=16e-12,
+                     vc_sign=-1.0)
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert figures["start_offset_ps"] == pytest.approx(-13.7, abs=0.5)
+    assert figures["net_at_lock_ps"] == pytest.approx(16.0, abs=0.5)
+    assert figures["ten_periods_ok"] == 1
+    write_locked_run(tmp_path, line_errors(start=2e-12, settled=16e-12), settled=16e-12)
+    assert loop_post.locked_run(str(tmp_path), VDD)["ten_periods_ok"] == 0
+
+
+def test_an_unsettled_window_gives_no_phase_error(tmp_path):
+    write_locked_run(tmp_path, line_errors(start=40e-12, tau=30))
+    figures = loop_post.locked_run(str(tmp_path), VDD)
+    assert "phase_error_ps" not in figures and "settle_ns" not in figures
+    assert figures["spread_before_step_ps"] > 5
+    assert figures["ten_periods_ok"] == 0
+
+
+def test_one_late_tap_sets_the_skew(tmp_path):
+    skew = np.zeros(loop_post.TAPS)
+    skew[5] = 6e-12
+    write_locked_run(tmp_path, line_errors(), skew=skew)
+    assert loop_post.locked_run(str(tmp_path), VDD)["tap_skew_ps"] == pytest.approx(6.0, abs=0.3)
+
+
+@pytest.mark.parametrize("first,second", [(6e-12, -9e-12), (-9e-12, 6e-12)])
+def test_skew_picks_the_worst_tap_in_either_order(first, second):
+    times = 5e-9 + np.arange(loop_post.TAPS) * STAGE
+    times[4] += first
+    times[11] += second
+    edges = [np.array([time, time + lm.PERIOD]) for time in times]
+    assert loop_post.tap_skew(edges, [4e-9]) == pytest.approx(9e-12, abs=1e-14)
+
+
+def test_skew_with_a_missing_tap_edge_fails():
+    times = 5e-9 + np.arange(loop_post.TAPS) * STAGE
+    edges = [np.array([time]) for time in times]
+    edges[7] = np.array([])
+    with pytest.raises(lm.MeasureError):
+        loop_post.tap_skew(edges, [4e-9])
+
+
+def test_comparisons_count_and_sign():
+    ref = np.array([10e-9, 11.25e-9])
+    up = (np.array([10e-9, 11.25e-9, 11.6e-9]), np.array([180e-12, 150e-12, 90e-12]))
+    dn = (np.array([10.03e-9]), np.array([150e-12]))
+    rows = loop_post.comparisons(ref, up, dn)
+    assert rows[0][:2] == (1, 1) and rows[0][2] == pytest.approx(30e-12)
+    assert rows[1] == (2, 0, None)
+
+
+def test_run_file_missing_a_column_fails(tmp_path):
+    write_locked_run(tmp_path, line_errors(), drop_column="dn")
+    with pytest.raises(lm.MeasureError):
+        loop_post.locked_run(str(tmp_path), VDD)
+
+
+# acquisition from the preset
+
+def write_acquire_run(folder, late=0.0, lock_level=VDD, periods=60):
+    time = np.arange(0, periods * lm.PERIOD, 5e-12)
+    step = 30 * lm.PERIOD
+    shift = 2e-12 - np.where(time > step, 100e-12 * np.exp(-(time - step) / 3e-9), 0.0)
+    waves = {name: np.zeros_like(time) for name in loop_post.ACQUIRE_NAMES}
+    phase = np.mod(time, lm.PERIOD)
+    waves["tap0"] = VDD * (np.clip(phase / 40e-12, 0, 1) -
+                           np.clip((phase - lm.PERIOD / 2) / 40e-12, 0, 1))
+    lagged = np.mod(time - shift, lm.PERIOD)
+    waves["tap16"] = VDD * (np.clip(lagged / 40e-12, 0, 1) -
+                            np.clip((lagged - lm.PERIOD / 2) / 40e-12, 0, 1))
+    waves["vc"][:] = 0.8
+    waves["late"][:] = late
+    waves["lock"][:] = lock_level
+    for bit, level in enumerate(loop_post.ON_TARGET):
+        waves[f"sig{bit}"][:] = level * VDD
+    columns = []
+    for name in loop_post.ACQUIRE_NAMES:
         columns += [time, waves[name]]
     np.savetxt(os.path.join(folder, "loop.txt"), np.column_stack(columns))
+    (folder / "run.log").write_text(LOCK_LOG.format(step=step * 1e9))
 
 
-def test_stand_in_run_locks_without_a_lock_flag(tmp_path, monkeypatch, capsys):
-    write_square_run(tmp_path, loop_post.STAND_IN_NAMES)
-    (tmp_path / "run.log").write_text(f"step_time_ns = {30 * lm.PERIOD * 1e9}\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    loop_post.main(stand_in=True)
-    out = capsys.readouterr().out
-    assert "locked = 1" in out
-    assert "phase_error_signed_ps = 2" in out
-    assert "lock_flag_ok" not in out
-    # the same file read as a run with the logic lacks the logic's columns and log line
-    with pytest.raises(lm.MeasureError):
-        loop_post.main()
+def test_acquisition_with_the_flag_high_locks(tmp_path):
+    write_acquire_run(tmp_path)
+    figures = loop_post.acquisition(str(tmp_path), VDD)
+    assert figures["locked"] == 1 and figures["lock_flag_ok"] == 1
+    assert figures["phase_error_signed_ps"] == pytest.approx(2.0, abs=0.2)
 
 
-def test_stand_in_run_outside_the_window_is_not_locked(tmp_path, monkeypatch, capsys):
-    write_square_run(tmp_path, loop_post.STAND_IN_NAMES, late=VDD)
-    (tmp_path / "run.log").write_text(f"step_time_ns = {30 * lm.PERIOD * 1e9}\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    loop_post.main(stand_in=True)
-    out = capsys.readouterr().out
-    assert "locked = 0" in out and "window_ok = 0" in out
+def test_acquisition_with_the_flag_low_is_not_locked(tmp_path):
+    write_acquire_run(tmp_path, lock_level=0.0)
+    assert loop_post.acquisition(str(tmp_path), VDD)["locked"] == 0
 
 
-def test_logic_run_with_the_flag_high_locks(tmp_path, monkeypatch, capsys):
-    write_square_run(tmp_path, loop_post.NAMES)
-    (tmp_path / "run.log").write_text(f"cosim: logic compiled\nstep_time_ns = {30 * lm.PERIOD * 1e9}\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    loop_post.main()
-    out = capsys.readouterr().out
-    assert "locked = 1" in out and "lock_flag_ok = 1" in out
+def test_acquisition_outside_the_window_is_not_locked(tmp_path):
+    write_acquire_run(tmp_path, late=VDD)
+    figures = loop_post.acquisition(str(tmp_path), VDD)
+    assert figures["locked"] == 0 and figures["window_ok"] == 0
 
 
 def test_unknown_argument_fails(tmp_path):
-    import subprocess
-    done = subprocess.run([sys.executable, os.path.join(os.path.dirname(loop_post.__file__), "loop_post.py"),
-                           "--standin"], capture_output=True, text=True,
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py"),
+                           "--acquired"], capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD)))
     assert done.returncode != 0 and "usage" in done.stderr

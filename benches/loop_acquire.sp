@@ -1,13 +1,14 @@
-wiltap closed loop on transistors: the logic's band override start through d_cosim, then a 100 ps reference step
+wiltap closed loop on transistors: acquisition from the logic's band override start through d_cosim, then a 100 ps reference step
 .include $ROOT/cells/wiltap_chain.spice
 .include $ROOT/cells/wiltap_dll.spice
+
+* band is set by the loop_acquire command (model/loop_run.py): the band that the logic's search
+* leaves in the model fitted at the corner
+.include loop_start.inc
 
 * the corners differ in vdd: slow-hot-low, typical, fast-cold-high
 .param slow = {vdd < 1.75 ? 1 : 0}
 .param fast = {vdd > 1.85 ? 1 : 0}
-* band that holds the target with the most margin at each corner in the delay_line bench, whose
-* lockband must be the same
-.param band = {slow == 1 ? 4 : (fast == 1 ? 7 : 4)}
 
 * logic cycles (clk_div8, 10 ns), one count for every corner
 * The preset lasts one cycle instead of 10, because the operating point already holds Vc at the

@@ -1,0 +1,91 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fitting as ft  # noqa: E402
+import loop_run  # noqa: E402
+
+LOCKED_SIG = "".join(str(bit) for bit in reversed(loop_run.loop_post.ON_TARGET))
+
+
+def edge_line(time_ps, error_ps, vc=0.98, early=0, late=0, sig=LOCKED_SIG, lock=1, band=6, preset=0):
+    return (f"edge {time_ps:.3f} error_ps {error_ps:.4f} vc {vc:.5f} early {early} late {late} "
+            f"sig {sig} lock {lock} band {band} preset {preset}")
+
+
+def acquisition_text(final_error=-3.25, lock=1, flags="0 0", late_at_end=0, preset_periods=40):
+    """A model run: the preset held 165 ps late, a release, and a settled lock."""
+    lines, time = [], 2000.0
+    for period in range(preset_periods):
+        lines.append(edge_line(time, 165.0, vc=0.888, lock=0, preset=1))
+        time += 1250.0
+    for period in range(200):
+        error = final_error + 168.0 * 0.8 ** period
+        lines.append(edge_line(time, error, lock=lock if period > 100 else 0,
+                               late=late_at_end if period > 180 else 0))
+        time += 1250.0
+    lines.append(f"flags loss_of_lock {flags.split()[0]} cal_fail {flags.split()[1]}")
+    return "\n".join(lines) + "\n"
+
+
+def figures_of(text):
+    return loop_run.acquisition_figures(loop_run.model_edges(text), text)
+
+
+def test_settled_model_run_locks():
+    figures = figures_of(acquisition_text())
+    assert figures["model_locked"] == 1
+    assert figures["model_band"] == 6
+    assert figures["model_start_error_ps"] == pytest.approx(165.0)
+    assert figures["model_release_ns"] == pytest.approx((2000.0 + 40 * 1250.0) / 1000)
+    assert figures["model_lock_ns"] == pytest.approx((2000.0 + 141 * 1250.0) / 1000)
+    assert figures["model_phase_error_ps"] == pytest.approx(3.25, abs=0.01)
+
+
+@pytest.mark.parametrize("change", [{"lock": 0}, {"flags": "1 0"}, {"flags": "0 1"},
+                                    {"late_at_end": 1}, {"final_error": 90.0}])
+def test_model_run_without_a_clean_lock_is_not_locked(change):
+    assert figures_of(acquisition_text(**change))["model_locked"] == 0
+
+
+def test_model_run_without_flags_fails():
+    text = acquisition_text().replace("flags loss_of_lock 0 cal_fail 0", "")
+    with pytest.raises(ft.MeasureError):
+        figures_of(text)
+
+
+def test_model_run_with_an_unknown_level_fails():
+    text = acquisition_text().replace("lock 1 band", "lock x band", 1)
+    with pytest.raises(ft.MeasureError):
+        loop_run.model_edges(text)
+
+
+def test_model_run_that_never_releases_fails():
+    text = acquisition_text(preset_periods=0)
+    with pytest.raises(ft.MeasureError):
+        figures_of(text)
+
+
+def test_start_point_puts_tap_16_late():
+    # 240 ps at 0.9 V, -100 ps/V a stage: 234.375 ps at 0.95625 V, 20 ps late 12.5 mV lower
+    fit = (240.0, -100.0, 0.0)
+    assert loop_run.start_point(fit, 0.0) == pytest.approx(0.95625, abs=1e-4)
+    assert loop_run.start_point(fit, 20.0) == pytest.approx(0.94375, abs=1e-4)
+    assert loop_run.start_point(fit, -20.0) == pytest.approx(0.96875, abs=1e-4)
+
+
+def test_start_point_out_of_range_fails():
+    with pytest.raises(ft.MeasureError):
+        loop_run.start_point((300.0, -50.0, 0.0))
+
+
+def test_schedule_counts_periods():
+    lock, step, stop = loop_run.schedule()
+    period = ft.PERIOD
+    assert lock == pytest.approx(loop_run.FIRST_EDGE + loop_run.FILL_PERIODS * period)
+    assert (step - lock - loop_run.STEP_PHASE) / period == pytest.approx(
+        loop_run.BEFORE_STEP_PERIODS)
+    assert (stop - step) / period == pytest.approx(loop_run.AFTER_STEP_PERIODS)
