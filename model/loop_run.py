@@ -193,9 +193,9 @@ def run(folder, header, netlist, vdd, root, band_fits, icarus, model_files):
     cpu_transistor = cpu_minutes() - cpu_before
     figures = loop_post.locked_run(folder, vdd)
     lock_figures = {key: figures.pop(key) for key in
-                    ("start_error_ps", "start_offset_ps", "end_offset_ps", "vc_move_mv", "comparisons_ok",
-                     "comparison_sign_ok", "correction_ok", "lock_flag_ok", "start_readable",
-                     "ten_periods_ok")}
+                    ("start_error_ps", "start_offset_ps", "end_offset_ps", "vc_move_mv",
+                     "comparisons_ok", "comparison_sign_ok", "correction_ok", "lock_flag_ok",
+                     "start_readable", "ten_periods_ok")}
     show(f"(b): transistors with wiltap_ctrl through d_cosim, started in lock in band {band} at "
          f"Vc = {vcstart:.4f} V for tap 16 about {START_ERROR_PS:.0f} ps late (band fit), the "
          f"first {loop_post.SHOWN_PERIODS} periods after the pump turns on", lock_figures)
@@ -204,22 +204,22 @@ def run(folder, header, netlist, vdd, root, band_fits, icarus, model_files):
     # transistors' stop until it has settled
     pump_on = figures.pop("pump_on_s")
     step = lm.logged(log_text, "step_time_ns") * 1e-9
-    model_start = start_point(band_fits[band], lock_figures["start_error_ps"])
-    model_stop = step + MODEL_AFTER_STEP_PERIODS * lm.PERIOD
-    text = run_model(folder, "model_step", icarus, model_files,
-                     [f"BAND={band}", f"VC_START_V={model_start:.5f}",
-                      f"PUMP_ON_PS={pump_on * 1e12:.1f}", f"STEP_AT_PS={step * 1e12:.1f}",
-                      f"STOP_PS={model_stop * 1e12:.1f}"])
-    when, error = ft.read_model_edges(text)
     figures["lock_band"] = band
     figures["power_mw"] = lm.logged(log_text, "power_mw")
 
     # stage delay at lock, from the settled error and from the band's fit at the settled vc
     figures["stage_at_lock_ps"] = (3 * ft.PERIOD * 1e12 + figures["phase_error_signed_ps"]) / 16
     figures["fit_stage_at_vc_lock_ps"] = ft.band_delay(band_fits[band], figures["vc_lock_v"])
-    figures["model_vc_start_v"] = model_start
-    figures["model_before_step_ps"] = loop_post.settled_before(when, error, step)[0] * 1e12
     try:
+        model_start = start_point(band_fits[band], lock_figures["start_error_ps"])
+        model_stop = step + MODEL_AFTER_STEP_PERIODS * lm.PERIOD
+        text = run_model(folder, "model_step", icarus, model_files,
+                         [f"BAND={band}", f"VC_START_V={model_start:.5f}",
+                          f"PUMP_ON_PS={pump_on * 1e12:.1f}", f"STEP_AT_PS={step * 1e12:.1f}",
+                          f"STOP_PS={model_stop * 1e12:.1f}"])
+        when, error = ft.read_model_edges(text)
+        figures["model_vc_start_v"] = model_start
+        figures["model_before_step_ps"] = loop_post.settled_before(when, error, step)[0] * 1e12
         model_final = model_lock_point(error)
         figures["model_lock_point_ps"] = model_final * 1e12
         model_settle = loop_post.step_settling(when, error, step, model_final)
