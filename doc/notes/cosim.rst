@@ -136,31 +136,36 @@ until the reset synchroniser gives them code 0 on its second edge. Every change 
 sequencer's step is printed in the run log as "cosim: sequencer step N", numbered from IDLE (0)
 to FAIL (7) in the order of the logic's state type.
 
-Start in lock for the loss-of-reference bench
----------------------------------------------
+Start in lock
+-------------
 
-The ``lor`` bench needs the loop and the logic in lock when the reference stops. Running the
-control sequence from step 3 would cost the preset and the acquisition, hundreds of nanoseconds at
-about 6 s of CPU a nanosecond. Given ``LOCK_NS``, the wrapper instead deposits the state that a
-finished band-override start leaves. It resets the logic at time zero and, at 1 ps,
-deposits the sequencer in its locked step, the registers of a band-override start and the lor flop
-set, as ``lor`` (high at the operating point, with the reference still) leaves it. The pump stays
-off while the chain fills and the tap converters settle. At ``LOCK_NS`` (15 ns) the wrapper clears
-the lor flop and its synchroniser, which only a return through step 3 does in the logic, and
-deposits the locked step again, in case the sequencer has seen the held flop by then. The deposit
-names the logic's own instances and registers, so a renamed register fails the compile.
+The ``lor`` bench and the transistor run of the ``loop`` bench need the loop and the logic in lock
+from their start. Running the control sequence from step 3 would cost the preset and the
+acquisition, hundreds of nanoseconds at 6 to 13 s of CPU a nanosecond. Given ``LOCK_NS``, the
+wrapper instead deposits the state that a finished band-override start leaves. It resets the logic
+at time zero and, at 1 ps, deposits the sequencer in its locked step, the registers of a
+band-override start and the lor flop set, as ``lor`` (high at the operating point, with the
+reference still) leaves it. The pump stays off while the chain fills and the tap converters
+settle. At ``LOCK_NS`` the wrapper clears the lor flop and its synchroniser, which only a return
+through step 3 does in the logic, and deposits the locked step again, in case the sequencer has
+seen the held flop by then. The lock flag, which the held flop masks, rises at the same instant.
+The deposit names the logic's own instances and registers, so a renamed register fails the
+compile.
 
-The control voltage starts at the lock value of the band, held by a bench conductance through
-the operating point that lets go within 10 ps. It stands in for ``.ic``, whose value cannot follow
-the temperature, which only the control section can read (``$temp``).
+In the ``lor`` bench the control voltage starts at the lock value of the band, held by a bench
+conductance through the operating point that lets go within 10 ps. It stands in for ``.ic``, whose
+value cannot follow the temperature, which only the control section can read (``$temp``). The
+``loop`` bench takes its start from the block fits of the same run at the corner's own
+temperature, so it uses ``.ic`` with a value written by the loop command.
 
 The loop with the logic
 -----------------------
 
-The bench ``loop_logic`` runs ``benches/loop_logic.sp``, which starts the logic by the band
-override, so the lock flag that its ``locked`` needs comes from the logic's own reads. Its cycle
-counts, lengths and figures are given in the note on the first closed loop on transistors
-(section "The logic's own start"). It takes about an hour of CPU a corner, twice the 30 minutes
-that design review R11 allows the loop, so it has no row yet and is run by hand. Only its ss_hot
-run has ended (locked 1, the lock flag set at 173.6 ns). The signed-off ``loop`` bench still drives
-the logic's outputs from sources through kit buffers.
+The ``loop`` bench runs ``benches/loop.sp`` with the locked start (``LOCK_NS`` 14.5 ns, ten
+periods after the first reference edge), so the ten periods after the pump turns on come from the
+logic in its locked step, with its lock flag, its reads and the code walk running. The whole
+acquisition from the band-override start, with the release of the preset, the arming, the lock
+reads and the lock flag all from the logic, is ``benches/loop_acquire.sp`` (bench
+``loop_acquire``, ``make loop-acquire``). It takes about an hour of CPU a corner, so it has no row
+and is not run in CI. The lengths and figures of both are in the note on the first closed loop on
+transistors.

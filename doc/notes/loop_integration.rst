@@ -33,7 +33,8 @@ Start-up of the tap converters
 The tap converters slice AC-coupled copies of the taps and need six to ten cycles to settle after
 the chain starts. Arming the PFD 10 ns after power-up made the first comparisons read converter
 start-up instead of the chain's delay. The preset was then released and the PFD armed 25 ns after
-power-up. In ``benches/loop_logic.sp`` the logic's own start releases them about 53 ns after power-up.
+power-up. In ``benches/loop_acquire.sp`` the logic's own start releases them about 53 ns after
+power-up.
 
 Simulation cost
 ---------------
@@ -140,22 +141,201 @@ run's errors and rejected: 140 periods before the step leave a spread of about 3
 window and save about 1.5 minutes, too little to matter. The start error that sets the length
 comes from the chain's reach at ss_hot, which the delay-line rows hold open.
 
+The specification's two runs
+----------------------------
+
+The whole acquisition on transistors costs about an hour of CPU a corner, over the 30 minutes that
+the specification allows before its two runs serve in its place. The ``loop`` bench
+(``model/loop_run.py``, after the block fits of ``model/fit.py``) therefore makes those two runs,
+and every figure it prints follows a line that names its run.
+
+.. list-table:: Runs of the ``loop`` bench
+   :header-rows: 1
+
+   * - run
+     - source
+     - start and length
+     - figures
+   * - (a)
+     - model fitted at the corner, with ``wiltap_ctrl``
+     - from reset through the band search and the preset start, 4 us
+     - ``model_locked``, ``model_band``, ``model_start_error_ps``, ``model_lock_ns``,
+       ``model_phase_error_ps``, ``model_vc_v``
+   * - (b)
+     - transistors, ``wiltap_ctrl`` through d_cosim
+     - locked start in the band of (a), the first ten periods after the pump turns on
+     - ``start_error_ps``, ``start_offset_ps``, ``comparisons_ok``, ``comparison_sign_ok``,
+       ``correction_ok``, ``lock_flag_ok``, ``ten_periods_ok``
+   * - (c)
+     - the same transient, and the model alone in its sequence
+     - 32 periods from the pump's turn-on, the 100 ps reference step, 34 periods after it
+     - ``phase_error_ps``, ``vc_lock_v``, ``tap_skew_ps``, ``power_mw``, ``settle_ns``,
+       ``model_settle_ns``, ``agreement_pct``
+
+``locked`` is 1 when run (a) is locked and run (b) passes. In run (a) the last 20 periods must be
+steady within 5 ps and inside the window, the signature on target, Vc inside 0.5 to 1.3 V, the lock
+flag high and neither ``loss_of_lock`` nor ``cal_fail`` set.
+
+The transistor deck ``benches/loop.sp`` starts in the band that the logic's search leaves in run
+(a), at the Vc where that band's fit from the stage deck puts tap 16 12 ps late, held through the
+operating point with ``.ic``. The wrapper's locked start (``LOCK_NS`` 14.5 ns) keeps the pump off
+for the ten periods that fill the chain and settle the tap converters, then turns it on with the
+lock flag set. Run (b) reads those periods against the lock point, the mean error of the last 20
+periods before the step, because the pump's mismatch puts the lock point off zero: every period
+must hold exactly one UP and one DN pulse, UP less DN must lie on the same side of its width at lock
+as the error lies of the lock point (where the two differ by 3 ps or more), Vc must move the way
+that closes the error, the error must end nearer the lock point than it started, and the lock flag
+must stay high. A start within 8 ps of the lock point, or a window before the step that is not
+steady within 5 ps, gives ``ten_periods_ok`` 0, because the sign is then undecided.
+
+``phase_error_ps`` is the magnitude of the lock point, printed only when that window is steady. The
+settling time is the time from the step until the error stays within 5 ps of the lock point, with
+at least six periods inside to the end of the run. The model alone runs the same sequence (band,
+pump turn-on, step and stop) from the Vc at which its band fit gives the transistors' measured start
+error, and is read by the same rule against its own lock point. The power is the supply's mean over
+the 16 periods before the step; the logic's output buffers have their own supply and are not in it.
+
+Lengths
+~~~~~~~
+
+The lengths are counts of reference periods and hold at every corner. Ten periods before the
+pump's turn-on fill the chain and settle the tap converters, as in the ``lor`` bench. The stage
+deck that the band fit comes from reads the stage slower than the whole DLL at the same Vc, by
+1.6 ps a stage at tt, 2.4 ps at ss_hot and 0.4 ps at ff_cold, so where the fit puts tap 16 12 ps
+late it lies 14.3 and 26.7 ps early at tt and ss_hot and 5.2 ps late at ff_cold. At ss_hot, where
+the loop gain is lowest, 32 periods left a spread of 14.9 ps over the 20 periods before the step,
+so 46 periods precede it. The 34 periods after it leave about eight periods inside the band after the slowest settling
+seen (33 ns at ff_cold in the signoff run at 729d624). The model runs on for 200 periods after
+the step, which cost it well under a second, so that its lock point is read steady within 1 ps.
+
+Results
+~~~~~~~
+
+.. list-table:: ``loop`` bench (``signoff sim`` at each corner's own temperature, development runs in
+   this branch, schematic, pump with the enable kick removed)
+   :header-rows: 1
+
+   * - figure
+     - run
+     - tt, 27 °C
+     - ss_hot, 125 °C
+     - ff_cold, -40 °C
+   * - band left by the search
+     - (a) model
+     - 6
+     - 4
+     - 7
+   * - lock flag set after reset
+     - (a) model
+     - 676.2 ns
+     - 606.2 ns
+     - 746.2 ns
+   * - settled error
+     - (a) model
+     - 3.2 ps
+     - 1.5 ps
+     - 6.0 ps
+   * - start error of tap 16, and its distance from the lock point
+     - (b) transistors
+     - -14.3 ps, -19.3 ps
+     - -26.7 ps, -27.5 ps
+     - +5.2 ps, +1.2 ps
+   * - one comparison a period, sign, correction, lock flag held
+     - (b) transistors
+     - yes, yes, yes, yes
+     - yes, yes, yes, yes
+     - yes, yes, yes, yes
+   * - ``ten_periods_ok``
+     - (b) transistors
+     - 1
+     - 1
+     - 0, the start lies within 8 ps of the lock point
+   * - ``locked``
+     - (a) and (b)
+     - 1
+     - 1
+     - 0
+   * - settled error before the step (``phase_error_ps``)
+     - (c) transistors
+     - +4.98 ps
+     - +0.79 ps
+     - +4.04 ps
+   * - settled Vc and stage delay (3T + error)/16
+     - (c) transistors
+     - 0.964 V, 234.69 ps
+     - 0.837 V, 234.42 ps
+     - 0.700 V, 234.63 ps
+   * - band fit's stage delay at that Vc
+     - model fit
+     - 236.5 ps
+     - 237.2 ps
+     - 235.1 ps
+   * - largest tap offset from the even ladder
+     - (c) transistors
+     - 0.43 ps
+     - 0.43 ps
+     - 0.30 ps
+   * - power over the 16 periods before the step
+     - (c) transistors
+     - 15.15 mW
+     - 14.95 mW
+     - 15.46 mW
+   * - settling after the step, transistors and model
+     - (c)
+     - 24.9 and 26.9 ns
+     - 35.0 and 34.1 ns
+     - 31.8 and 21.6 ns
+   * - ``agreement_pct``
+     - (c)
+     - 7.9 %
+     - 2.7 %
+     - 32.2 %
+   * - CPU minutes: block fits, transistor deck (with its reading), model runs
+     - bench
+     - 6.1, 29.3, 0.06
+     - 4.5, 22.3, 0.06
+     - 7.1, 36.2, 0.07
+
+At ff_cold the fit puts the start only 1.2 ps from the lock point, so the ten periods cannot show
+the sign of a correction and ``locked`` reads 0, though every other check of run (b) passes. A
+start that clears 8 ps at every corner needs the fit's bias to be known, which no deck of the
+bench measures yet. At ff_cold the transistors still ring after the step. The error peaks 41 ps late, swings to 9 ps
+early of the lock point about 25 ns after the step and is 2.8 ps late of it again at the end of the
+run, where the model settles without the swing, so the agreement stays near the 34.7 % of the
+whole run in the signoff run at 9e3044b. The CPU minutes were measured with ``time`` on
+``signoff sim`` with five to eight other ngspice runs on the eight-core machine, about 10.5 s of CPU
+a simulated nanosecond at ss_hot, 14 s at tt and 18 s at ff_cold after about two minutes of
+reading, against the bench's share of 10 minutes a corner. At tt the power exceeds the 15 mW of
+the specification in band 6, where the search leaves the loop at Vc = 0.96 V; the earlier bench,
+forced to band 4 at about 0.8 V, read 14.4 mW.
+
+A resumed run starts again
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first draft of the deck read the CPU time at the pump's turn-on and at the step with
+``stop when time > $&tlockns*1e-9`` and ``resume``. In a small RC deck (ngspice 45) the breakpoint
+never stopped the run, and each ``resume`` after the finished transient ran the whole analysis
+again, which in the loop deck would have cost the transient two or three times over. The deck
+runs once and the loop command reads its CPU time from the run as a whole.
+
 The logic's own start
 ---------------------
 
-The deck ``benches/loop_logic.sp`` (bench ``loop_logic``, which has no row yet and runs by hand)
-runs ``wiltap_ctrl`` through d_cosim, started by the wrapper's band override, so the release of
-the preset, the pump, the PFD arming, the strobe gate and the lock flag all come from the logic.
-It costs about an hour a corner, so the signed-off ``loop`` bench still runs ``benches/loop.sp``,
-whose sources drive the logic's outputs through kit buffers in the start-up order. The logic cannot know the corner, so the bench gives it one set of cycle counts at
-every corner. The product defaults in ``rtl/`` are unchanged.
+The deck ``benches/loop_acquire.sp`` (bench ``loop_acquire``, run by ``make loop-acquire`` at tt or
+``make loop-acquire CORNER=ss_hot``) runs ``wiltap_ctrl`` through d_cosim, started by the wrapper's
+band override, so the release of the preset, the pump, the PFD arming, the strobe gate and the lock
+flag all come from the logic. It costs about an hour a corner, so it has no row and is not run in
+CI. Its band is the one that the logic's search leaves in the model fitted in the same run (run
+(a) of the ``loop`` bench). It was built as ``benches/loop_logic.sp`` and its runs below carry that
+name. The logic cannot know the corner, so the bench gives it one set of cycle counts at every
+corner. The product defaults in ``rtl/`` are unchanged.
 
 .. list-table:: Cycle counts of the logic (clk_div8, 10 ns)
    :header-rows: 1
 
    * - parameter
      - product
-     - ``loop_logic``
+     - ``loop_acquire``
      - reason
    * - ``PRESET_CYCLES``
      - 10
@@ -177,7 +357,7 @@ the end of the run. The step therefore comes after the lock flag, and the logic 
 through it. The power is read over the last 16 periods of the run (two logic cycles), where the
 lock flag and the strobe gate are high.
 
-.. list-table:: Lengths of ``loop_logic``
+.. list-table:: Lengths of ``loop_acquire``
    :header-rows: 1
 
    * - corner
