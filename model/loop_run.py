@@ -17,7 +17,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ACQUIRE_STOP_PS = 4.0e6
 
 # transistor run, in reference periods from the first edge at 2 ns
-START_ERROR_PS = 12.0
+# The stage deck reads the stage 0.4 to 1.3 ps slower than the whole DLL, so a start aimed 40 ps
+# late by the band fit lands 20 to 34 ps late, 18 to 30 ps from the lock point at every corner.
+START_ERROR_PS = 40.0
 FILL_PERIODS = 10
 BEFORE_STEP_PERIODS = 46
 AFTER_STEP_PERIODS = 34
