@@ -71,17 +71,18 @@ met.
      - ``lor`` turns the pump and the preset off inside ``wiltap_cp`` and clears the lock flag.
        Preset and code 0 belong to ``rst_n`` alone.
      - ``lor`` at -40 and 125 °C, locked away from 0.9 V. ``logic``: preset off while ``lor``.
-     - built (pump and preset gating, the logic's lor flop); lor met at tt at -40 and 125 °C, at
-       ss_hot at 125 °C and at ff_cold at -40 °C, no figure at ss_hot -40 °C and ff_cold 125 °C,
-       where no band reaches the target (pending lor rows, chain_reach_temperature); logic cases
-       lor_relock_through_step3 and lor_search_relock_through_step2 pass
+     - built (pump and preset gating, the logic's lor flop); lor met at tt -40 °C, ss 125 °C and
+       ff -40 °C from the bench's own start at 0.71 to 0.84 V, no figure at tt 125 °C, ss -40 °C and
+       ff 125 °C, where no band reaches the target (signoff run at 989a3d9, pending lor rows, G1);
+       logic cases lor_relock_through_step3 and lor_search_relock_through_step2 pass
    * - R7
      - After the last reference edge, tap 16 delivers three unpartnered edges and the pump runs
        until ``lor``, 138 to 275 mV on C1.
      - serious
      - The PFD also resets when UP or DN has been high for about T/2. R2·C2 is at most 2 ns.
      - ``pfd_arming`` prints the timeout. ``lor`` prints the Vc change before the pump is off.
-     - built; lor prints the Vc change before the pump is off, 61 to 131 mV (F9)
+     - built; lor prints the Vc change before the pump is off, 77 to 133 mV at the three runs with
+       a figure (signoff run at 989a3d9, F9)
    * - R8
      - Tap 11 clocked all sense flops, so its extra 40 to 80 fF made phase 1 tens of ps late and
        bent the strobe spacing to 54 and 24 ps.
@@ -89,8 +90,9 @@ met.
      - Every tap's converter sees exactly the same load. Every other user hangs on the tap buffer,
        with dummies where a tap has none.
      - ``delay_line`` prints the largest tap-to-tap skew at lock. ``strobe`` holds every tap load.
-     - built; tap skew at lock 1.6, 1.5 and 1.5 ps (delay_line, signoff run at 729d624); strobe
-       bench pending
+     - built; the loop bench prints the largest tap-to-tap skew at lock, 0.45, 0.47 and 0.31 ps at
+       tt, ss_hot and ff_cold (signoff run at 989a3d9), since the delay line now runs a section of
+       identical stages; strobe bench pending
    * - R9
      - The spacing budget left out the static phase error. At 17 ps it moves code spacings to 67.9
        and 13.4 ps, and a strobe bench at exact lock hides it.
@@ -114,11 +116,12 @@ met.
      - Loop gain g at least 0.03 at every corner and band. The strobe bench changes a leg every
        two periods.
      - ``loop`` run time at tt, recorded in the README.
-     - open: the loop bench took over 30 minutes a corner in the signoff run at 729d624, and the
-       deck with the logic through d_cosim (loop_logic) about an hour (loop_runtime); the model puts
-       g at 0.079 to 0.100 at tt, 0.050 to 0.054 at ss_hot and 0.129 to 0.142 at ff_cold, over the
-       0.1 budget at ff_cold (loop_gain, loop_gain_headroom); three attempts at the fast corner's
-       control gain are in doc/notes/fast_corner_gain.rst
+     - open: the loop bench in its two runs took 29.7, 23.6 and 36.3 CPU-minutes at tt, ss_hot and
+       ff_cold in the signoff run at 989a3d9, over 30 at ff_cold (ci_runtime), and the whole
+       acquisition on transistors about an hour (``make loop-acquire``); the model puts g at 0.081
+       to 0.099 at tt, 0.050 to 0.055 at ss_hot and 0.128 to 0.141 at ff_cold, over the 0.1 budget at
+       ff_cold (loop_gain, loop_gain_headroom); three attempts at the fast corner's control gain are
+       in doc/notes/fast_corner_gain.rst
    * - R12
      - Make-before-break steps one logic cycle apart could put a drop and the next add in one strobe
        cycle, 497 ps.
@@ -214,8 +217,8 @@ in ``signoff/pending``.
        holds the target with 15 ps each side; adjacent presets within 1.15.
      - ``delay_line`` at every corner, every point read.
      - reach, overlap, the 15 ps margin and the 1.15 ratio met at every corner, every point read
-       (delay_line, signoff run at 729d624, schematic); harmonic clearance missed at ff_cold, where
-       a band spans about 1.6:1
+       (delay_line on the chain alone, signoff run at 989a3d9, schematic); harmonic clearance
+       missed at ff_cold (-14.4 ps), where a band spans about 1.6:1
    * - F2
      - At ss_hot the loop locks in band 0 at Vc = 1.17 V where the sweep puts the stage at about
        241 ps against 235.2 ps in the loop. One bench misrepresents the chain.
@@ -223,9 +226,10 @@ in ``signoff/pending``.
      - Find the cause. The sweep's stage delay at the loop's settled Vc lies within 1 ps of
        (3T + error)/16 at every corner.
      - ``delay_line`` and ``loop`` at every corner, compared in a note.
-     - cause found in the sweep (doc/notes/sweep_against_loop.rst); with the new chain the
-       difference is +1.28, +0.63 and -0.01 ps at tt, ss_hot and ff_cold, over 1 ps at tt
-       (review_sweep_against_loop)
+     - met: the old sweep read each point before it had settled from its step of Vc
+       (doc/notes/sweep_against_loop.rst); the chain-alone sweep in the loop's band at the loop's
+       settled Vc lies +0.57, +0.28 and -0.14 ps from (3T + error)/16 at tt, ss_hot and ff_cold
+       (delay_line and loop, signoff run at 989a3d9)
    * - F3
      - Three Vc points a band hide a flat top, and the loop gain is unmeasured outside the band
        each corner starts in.
@@ -285,8 +289,8 @@ in ``signoff/pending``.
      - moderate
      - The ``lor`` bench prints the kick.
      - ``lor``.
-     - lor prints the kick: 61 to 131 mV at the four corner and temperature points with a figure
-       (signoff run at 9e3044b)
+     - lor prints the kick: 77 to 133 mV at the three corner and temperature points with a figure
+       (signoff run at 989a3d9)
    * - F10
      - After a long stop the first tap pulses are 400 to 500 ps and pass an open strobe gate.
      - moderate
@@ -301,9 +305,8 @@ in ``signoff/pending``.
      - Record each bench's CPU minutes at each corner; keep the whole run under 60 minutes on
        eight cores.
      - README table of run times.
-     - open: the README records each bench's minutes; the signoff run at 9e3044b took 66.4
-       minutes on eight cores; the sweep split into two runs side by side ran the CI out of memory
-       and was undone (ci_runtime, doc/notes/delay_line_sweep.rst)
+     - met for its 60 minutes: the clean-clone run at 989a3d9 took 38.6 minutes on eight cores;
+       its 169.2 CPU-minutes are over the 120 of G6 (ci_runtime)
    * - F12
      - The tail current and vbp follow vdd, about 2 ps per mV of supply at tap 16 at tt, over the
        1.5 ps/mV that the supply-jitter budget allows.
@@ -311,6 +314,117 @@ in ``signoff/pending``.
      - Supply rejection in the bias, shown as the stage delay's sensitivity to supply in the
        locked band at every corner.
      - ``delay_line`` prints ps/mV at tap 16; ``psij``.
-     - unmet: 3.09, 3.24 and 2.18 ps/mV at tt, ss_hot and ff_cold (delay_line, signoff run at
-       729d624); cause found in the bias core's mirror gate, five attempts recorded, the best at
+     - unmet: 2.82, 3.19 and 2.43 ps/mV at tt, ss_hot and ff_cold (delay_line on the chain alone,
+       each step read against a twin run without it, signoff run at 989a3d9); cause found in the bias core's mirror gate, five attempts recorded, the best at
        2.09 ps/mV at tt (doc/notes/supply_sensitivity.rst, review_supply_rejection)
+
+Review of the calibrating loop
+------------------------------
+
+The landing that added the logic, the model, the ``lor`` bench and the bias rework was read at
+3493a50, together with the signoff run of a clean clone of that commit and the ``model`` bench run
+at the other temperature end of each process corner. Each case below names the run that shows its
+repair, or the key under which it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - The bias's temperature share is an nfet with its gate near threshold, so its current grows
+       exponentially with heat. It was sized so that ss_hot and ff_cold land on the same bands,
+       and it reverses the delay's temperature coefficient elsewhere: at tt and 125 °C the slowest
+       band reaches about 208 ps, at ff and 125 °C about 137 ps, and at ss and -40 °C the chain
+       loses its edges. A typical die hot, a fast die hot and a slow die cold end in cal_fail.
+     - serious
+     - A bias whose stage delay at a fixed band and Vc moves little and in one direction from -40
+       to 125 °C at every process corner, with no share set by a gate near threshold; reach,
+       overlap and clearance at both temperature ends of every corner.
+     - ``delay_line`` at -40 and 125 °C at every corner (project rows
+       ``stage_delay_reach_temperature``, ``band_overlap_temperature``,
+       ``harmonic_clearance_temperature``); ``lor`` with a figure at every corner and temperature.
+     - open: the three rows run at both temperature ends (delay_line on the chain alone, signoff
+       run at 989a3d9) and miss at tt and ff at 125 °C, with no figure at ss at -40 °C, where no
+       tap converter gives an edge; the bias redesign comes with the next work
+       (wiltap:spec:stage_delay_reach_temperature and the two rows beside it)
+   * - G2
+     - The ``lor`` run at tt and 125 °C measured a loop locked at 2T: tap 16 gave three edges after
+       the last tap 0 edge where a 3T lock gives four, and the logic was deposited locked, so no
+       check told 2T from 3T. The row was met on a harmonic lock.
+     - serious
+     - No ``lor`` figure unless the chain is at 3T at the stop; each run's start band and Vc come
+       from a check made in the bench itself at the run's temperature.
+     - ``lor`` at every corner and temperature end.
+     - built: ``lor`` gives no figure unless four tap 16 edges follow the last tap 0 edge, and
+       takes its band and Vc from its own stage check at the run's temperature; figures at tt
+       -40 °C, ss 125 °C and ff -40 °C, none at tt 125 °C, ss -40 °C and ff 125 °C, where no band
+       reaches the target (G1; signoff run at 989a3d9, pending lor rows)
+   * - G3
+     - The tap converter's slicer offset against its replica threshold is about 46 mV rms, which
+       moves each tap edge by about 35 ps rms, so a 78 ps phase gap carries about 49 ps rms of
+       error and about one locked part in nine fails its lock read. The seventeen converters draw
+       about 6.1 mW at tt against 3.5 mW of budget.
+     - serious
+     - A converter that slices differentially after enough gain, with at most 3 ps rms of
+       rising-edge spread and 15 ps of duty error at the worst of ten samples, edges at every
+       corner and temperature end, inside the power row; the model takes each tap's edge offset
+       from the converter's deck.
+     - ``d2s_duty`` over the samples; ``strobe`` over the samples.
+     - open: comes with the converter redesign of the next work (review_tap_duty,
+       wiltap:spec:d2s_duty_mismatch, d2s_cold_tail)
+   * - G4
+     - ``rst_n`` sets band 4 and the preset in the instant it closes the strobe gate, which shuts
+       only at its input's next falling edge, and a restart from lock does the same on one clock
+       edge. A move from band 7 to 4 at ff_cold shortens a pulse in flight to about 507 ps.
+     - serious
+     - Band and preset hold until the gate has been shut for two logic cycles, as the selects
+       already do, on ``rst_n`` and on every restart.
+     - ``logic``: band, ``preset_en`` and the selects unchanged until two cycles after the gate
+       closes; ``strobe``: reset at codes 4 to 14 at ff_cold in band 7.
+     - built: band and preset have no asynchronous reset and move on the second logic edge after
+       the gate closes; logic cases reset_codes (band 7, codes 4 to 14) and gate_first (the three
+       restarts from lock) fail on the logic at af32112 (5 of 143 checks) and pass now
+       (doc/notes/logic.rst); the strobe bench case is pending (review_strobe_reset_band)
+   * - G5
+     - The PFD's T/2 timeout ramps a capacitor from a pfet whose gate sits near threshold, sized so
+       that ss_hot and ff_cold agree. At tt and -40 °C a lone up pulse lasts 1.77 ns against
+       0.65 ns at 27 °C, so it skips every other comparison and pumps almost three times the
+       charge that R7 allows.
+     - serious
+     - A timeout set from delay stages biased like the chain, so that the loop holds it near T/2
+       at every process and temperature; every timing block checked at both temperature ends.
+     - ``pfd_arming`` and the PFD deck at -40 and 125 °C at every corner.
+     - open: ``pfd_arming`` reads the timeout at 1.76 ns at tt -40 °C, 12.2 ns at ss -40 °C and
+       360 ps at ff 125 °C in development runs, while pairing still holds; the timeout set from
+       delay stages comes with the next work (pfd_timeout_temperature)
+   * - G6
+     - The whole CI took 224 CPU-minutes, so a two-core machine needs about 115 of its 120 minutes,
+       and the strobe bench as planned would add several hundred. Each whole-DLL run holds about
+       3 GB, so eight at once fill the machine.
+     - serious
+     - At most 120 CPU-minutes for today's benches and 200 once the specification is built: the
+       delay line on the chain alone, the loop in the specification's two runs, ``lor`` from lock
+       without recovery periods, faults on short decks, and the strobe bench to the Verification
+       table's plan (50 CPU-minutes).
+     - The README's CPU table from the clean-clone run, summed.
+     - open: the delay line on the chain alone, the loop in its two runs, ``lor`` from lock and the
+       faults on short benches (``model_lor``, ``logic_harmonic``) are built, but the clean-clone
+       run at 989a3d9 took 169.2 CPU-minutes by ``time``, over 120 (ci_runtime; README run-time
+       table)
+   * - G7
+     - ``INBUF_PS``, ``D2S_PS``, ``SIG_APERTURE_PS`` and ``TAP_DUTY_PS`` were constants in the
+       model that no deck fitted.
+     - moderate
+     - Fit each from a block deck at the corner, or remove those that cancel, with the reason in
+       the model note.
+     - ``model`` prints every fitted value.
+     - built: ``INBUF_PS`` and ``D2S_PS`` removed because they move every tap alike and cancel in
+       every comparison, ``TAP_DUTY_PS`` fitted from the stage deck, ``SIG_APERTURE_PS`` replaced
+       by ``SIG_SAMPLE_PS`` and ``SIG_CLK_Q_PS`` from a deck of ``wiltap_sigflops``
+       (doc/notes/model.rst); the model bench prints every fitted value

@@ -177,7 +177,7 @@ steady within 5 ps and inside the window, the signature on target, Vc inside 0.5
 flag high and neither ``loss_of_lock`` nor ``cal_fail`` set.
 
 The transistor deck ``benches/loop.sp`` starts in the band that the logic's search leaves in run
-(a), at the Vc where that band's fit from the stage deck puts tap 16 12 ps late, held through the
+(a), at the Vc where that band's fit from the stage deck puts tap 16 40 ps late, held through the
 operating point with ``.ic``. The wrapper's locked start (``LOCK_NS`` 14.5 ns) keeps the pump off
 for the ten periods that fill the chain and settle the tap converters, then turns it on with the
 lock flag set. Run (b) reads those periods against the lock point, the mean error of the last 20
@@ -200,9 +200,15 @@ Lengths
 
 The lengths are counts of reference periods and hold at every corner. Ten periods before the
 pump's turn-on fill the chain and settle the tap converters, as in the ``lor`` bench. The stage
-deck that the band fit comes from reads the stage slower than the whole DLL at the same Vc, by
-1.6 ps a stage at tt, 2.4 ps at ss_hot and 0.4 ps at ff_cold, so where the fit puts tap 16 12 ps
-late it lies 14.3 and 26.7 ps early at tt and ss_hot and 5.2 ps late at ff_cold. At ss_hot, where
+deck that the band fit comes from reads the stage slower than the whole DLL at the same Vc. With
+the stage deck that reads each band in one run with Vc stepped (the model note), the difference is
+0.9 ps a stage at tt, 1.25 ps at ss_hot and 0.4 ps at ff_cold: where the fit put tap 16 30 ps late,
+it lay 15.6, 10.1 and 23.9 ps late, and the lock points 4.9, 2.3 and 4.2 ps late (development runs
+of the loop bench at 72a4227 with a 30 ps start, /tmp/lv_*). At ss_hot that start lay 7.8 ps from
+the lock point, inside the 8 ps that leave the sign undecided, so the start is aimed 40 ps late,
+which puts it 18 to 30 ps from the lock point at every corner. With the earlier stage deck the
+difference was 1.6, 2.4 and 0.4 ps a stage, and a 12 ps start lay 14.3 and 26.7 ps early at tt
+and ss_hot and 5.2 ps late at ff_cold (the runs below). At ss_hot, where
 the loop gain is lowest, 32 periods left a spread of 14.9 ps over the 20 periods before the step,
 so 46 periods precede it. The 34 periods after it leave about eight periods inside the band after the slowest settling
 seen (33 ns at ff_cold in the signoff run at 729d624). The model runs on for 200 periods after

@@ -231,11 +231,12 @@ bench, which locks in band 3), and prints ``lor_return_fails`` for the row
 ``lor_return_oneshot_fails``. It costs about 7 CPU-seconds a corner, so the planted one-shot fault
 is run on it rather than on the whole model bench.
 
-The loop bench runs the corner's ``benches/loop.sp`` as it stands, with the header and cells in
-front and four ``.meas`` lines that read back the band and the preset release, then
-``benches/loop_post.py`` on its output. The model then runs the same sequence
+The loop bench runs the model with the logic from reset (run a), then ``benches/loop.sp`` from a
+locked start in the band that run (a) leaves, with the logic through d_cosim (runs b and c). The
+model then runs the transistors' sequence from their measured start error
 (``model/tb_reference.sv``), and ``agreement_pct`` compares the settling times after the 100 ps
-step, both read by ``loopmeasure.settling`` with a 5 ps band.
+step, each read against its own lock point with a 5 ps band. Its rules and lengths are in the note
+on the first closed loop on transistors.
 
 Figures
 -------

@@ -187,8 +187,12 @@ minutes of wall time), against the run at 729d624:
      - 6.0 ps
      - 2.4 to 5.7 ps over the three corners
 
-The row is not met. The bench gives 2.09 ps/mV where the deck gives 1.31 ps/mV, and the cause of
-the difference was not found. It is not the step of Vc that precedes each point in the bench. The
+The row is not met. The bench gives 2.09 ps/mV where the deck gives 1.31 ps/mV. The chain-alone
+delay-line bench later showed two parts of such a difference (the delay-line sweep note): the old
+sweep read each point before it had settled from its step of Vc, and a read before and after the
+supply step from rest carries the tap 0 converter's own drift, about 0.13 ps/mV at tt and 0.5 ps/mV
+at ss_hot, which the bench now takes out with a twin run without the step. It is not the step of
+Vc that precedes each point in the bench. The
 deck with Vc stepped from 0.7 to 0.9 V 7 ns before the supply step, read before and at the end of
 the step in one run as the bench reads it, gave 1.37 ps/mV with attempt 5 and 2.79 ps/mV with the
 cell at 729d624. The deck has seven stages on vbn and vbp where the chain has eighteen, and its

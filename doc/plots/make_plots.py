@@ -30,11 +30,11 @@ def simulate(bench):
 
 def tuning_curves(folder):
     # the band lines are printed by benches/delay_post.py
-    with open(os.path.join(folder, "post.log")) as handle:
+    with open(os.path.join(folder, "command.log")) as handle:
         text = handle.read()
     rows = re.findall(r"^band (\d): ((?:vc [0-9.]+ V [-0-9.eE+]+ ps,? ?)+)$", text, re.MULTILINE)
     if len(rows) != 8:
-        raise SystemExit(f"delay_line post.log holds {len(rows)} band lines, not 8")
+        raise SystemExit(f"delay_line command.log holds {len(rows)} band lines, not 8")
     figure, axes = plt.subplots(figsize=(6, 4))
     for band, points in rows:
         pairs = re.findall(r"vc ([0-9.]+) V ([-0-9.eE+]+) ps", points)
@@ -63,7 +63,7 @@ def lock_transient(folder):
     top.plot(when * 1e9, error * 1e12, marker=".", linewidth=0.8)
     top.axhline(0, color="grey", linewidth=0.8)
     top.set_ylabel("tap 16 error (ps)")
-    top.set_title("wiltap lock transient, tt, schematic (loop)")
+    top.set_title("wiltap loop from its locked start, 100 ps step, tt, schematic (loop)")
     bottom.plot(time * 1e9, vectors["vc"], linewidth=0.8)
     bottom.set_ylabel("Vc (V)")
     bottom.set_xlabel("time (ns)")

@@ -8,7 +8,9 @@ A chain of 16 symmetric-load differential stages is locked to three reference pe
 stage delays D = 3T/16 = 234.375 ps and tap i sits at phase 3i mod 16 in sixteenths of T. Read in
 phase order (tap 11p mod 16 for phase p) the taps are 78.125 ps apart, finer than one stage, and a
 two-input interpolator halves that step. A 3-bit band of MIM loads on every stage absorbs the
-kit's corner spread, so the control voltage only trims within a band.
+kit's corner spread, so the control voltage only trims within a band. The logic `wiltap_ctrl`
+searches the band, presets the control voltage, checks the lock against harmonics and walks the
+strobe code.
 
 ## Block diagram
 
@@ -26,146 +28,124 @@ kit's corner spread, so the control voltage only trims within a band.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the real-number model
-fitted at the corner, and was read from the `signoff run signoff/wiltap.toml` of `.ci/run` on a
-clean clone at commit 9e3044b; the plots in `doc/plots/` were made from the run at 729d624 with `make plots
-RUNS=...`, whose tuning and lock figures were the same. Rows that are not met, and every part not built yet, stand in
-`signoff/pending`. Rows marked "own" are the project's rows from the design reviews; the others
-are the specification's.
+Every figure below was read from the `signoff run signoff/wiltap.toml` of `.ci/run` on a clean
+clone at commit 989a3d9. That run ended in SIGNOFF FAIL, because `lock_corners`, missed at
+ss_hot, had no row in `signoff/pending` yet; the commit that records the run adds the row and
+changes no bench, cell or limit. The transistor figures come from the schematic (no block is drawn yet),
+and the model figures from the real-number model fitted at the corner by the same bench. The
+delay-line rows run on the loaded chain alone. `loop` is the specification's two runs: (a) the
+model with the logic from reset, and (b, c) one transistor run with `wiltap_ctrl` through d_cosim
+from a locked start, ten periods of correction and the 100 ps step. Rows marked "own" are the
+project's rows from the design reviews; the others are the specification's. Rows that are not
+met, and every part not built yet, stand in `signoff/pending` with their reasons. Where a row runs
+at both ends of the temperature range, the cell gives the figure at -40 and at 125 °C, and "none"
+where the bench gave no figure.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| lock at tt (`lock_typical`) | schematic | locked | 1 | | | met |
-| lock at every corner (`lock_corners`) | schematic | locked | 1 | 1 | 1 | met |
-| static phase error | schematic | 30 ps | 6.1 ps | 2.2 ps | 3.4 ps | met |
-| phase error target (own, F4) | schematic | 10 ps | 6.1 ps | 2.2 ps | 3.4 ps | met |
-| power at tt | schematic | 15 mW | 14.4 mW | (15.0) | (15.5) | met |
-| model agreement | model and schematic | 20 % | 2.9 % | 1.7 % | 35 % | pending |
-| stage delay reach | schematic | 0 ps | 35.8 ps | 20.3 ps | 34.0 ps | met |
-| reach margin (own, F1) | schematic | 15 ps | 35.8 ps | 20.3 ps | 34.0 ps | met |
-| band overlap | schematic | 0 ps | 56.0 ps | 21.1 ps | 72.2 ps | met |
-| harmonic clearance | schematic | 0 ps | 6.4 ps | 36.4 ps | -13.9 ps | pending |
-| adjacent preset ratio (own, R3) | schematic | 1.15 | 1.072 | 1.074 | 1.072 | met |
-| supply sensitivity at tap 16 (own, F12) | schematic | 1.5 ps/mV | 3.09 | 3.24 | 2.15 | pending |
-| PFD pairing, early start (own, R5) | schematic | 278 ps | 625 ps | 525 ps | 625 ps | met |
-| PFD pairing, late start (own, R5) | schematic | 250 ps | 625 ps | 625 ps | 550 ps | met |
-| loss of reference: pump off, -40 / 125 °C | schematic | 20 ns | 8.54 / 8.76 ns | none / 10.65 ns | 6.61 ns / none | pending |
-| loss of reference: lock fall, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.62 / 7.88 ns | none / 9.55 ns | 5.82 ns / none | pending |
-| loss of reference: droop, -40 / 125 °C | schematic | 30 mV | 2.64 / 1.23 mV | none / 0.74 mV | 1.65 mV / none | pending |
+| lock at tt (`lock_typical`) | model with the logic, then transistors with the logic | locked | 1 |  |  | met |
+| lock at every corner (`lock_corners`) | model with the logic, then transistors with the logic | locked | 1 | 0 | 1 | pending |
+| static phase error | schematic, logic by d_cosim | 30 ps | 4.89 ps | 2.55 ps | 4.20 ps | met |
+| phase error target (own, F4) | schematic, logic by d_cosim | 10 ps | 4.89 ps | 2.55 ps | 4.20 ps | met |
+| power at tt | schematic, logic by d_cosim | 15 mW | 15.15 mW | (14.94 mW) | (15.46 mW) | pending |
+| model agreement | model and schematic | 20 % | 6.7 % | 13.0 % | 33.1 % | pending |
+| stage delay reach | schematic, chain alone | 0 ps | 36.2 ps | 20.6 ps | 33.6 ps | met |
+| reach margin (own, F1) | schematic, chain alone | 15 ps | 36.2 ps | 20.6 ps | 33.6 ps | met |
+| stage delay reach, -40 / 125 °C (own, G1) | schematic, chain alone | 0 ps | 46.2 / -27.0 ps | none / 20.6 ps | 33.6 / -97.8 ps | pending |
+| band overlap | schematic, chain alone | 0 ps | 56.0 ps | 21.1 ps | 72.2 ps | met |
+| band overlap, -40 / 125 °C (own, G1) | schematic, chain alone | 0 ps | 86.8 / 17.1 ps | none / 21.1 ps | 72.2 / 13.7 ps | pending |
+| harmonic clearance | schematic, chain alone | 0 ps | 6.4 ps | 36.2 ps | -14.4 ps | pending |
+| harmonic clearance, -40 / 125 °C (own, G1) | schematic, chain alone | 0 ps | -37.0 ps / no band reaches | none / 36.2 ps | -14.4 ps / no band reaches | pending |
+| adjacent preset ratio (own, R3) | schematic, chain alone | 1.15 | 1.081 | 1.082 | 1.079 | met |
+| supply sensitivity at tap 16 (own, F12) | schematic, chain alone | 1.5 ps/mV | 2.82 | 3.19 | 2.43 | pending |
+| PFD pairing, early start (own, R5) | schematic | 278 ps | 625.0 ps | 529.7 ps | 625.0 ps | met |
+| PFD pairing, late start (own, R5) | schematic | 250 ps | 625.0 ps | 625.0 ps | 551.6 ps | met |
+| loss of reference: pump off, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.42 ns / none | none / 9.71 ns | 5.62 ns / none | pending |
+| loss of reference: lock fall, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.62 ns / none | none / 9.86 ns | 5.82 ns / none | pending |
+| loss of reference: droop, -40 / 125 °C | schematic | 30 mV | 1.54 mV / none | none / 0.62 mV | 0.24 mV / none | pending |
 | lock time | model with the logic | 3000 ns | 657 ns | 587 ns | 727 ns | met |
 | rejected starts in the lock-time run | model with the logic | 1 | 0 | 0 | 0 | pending |
 | model assertions | model with the logic | 0 | 0 | 0 | 0 | met |
 | reference return, S1 (own) | model with the logic | 0 failures | 0 | 0 | 0 | met |
-| drifted starts toward 2T and 4T, S3 (own) | model with the logic | 0 failures | 0 | 1 | 1 | pending |
-| lowest loop gain (own, R11) | model | 0.03 | 0.079 | 0.050 | 0.129 | met |
-| gain headroom under half the stable limit (own, R11) | model | 0 | 0.023 | 0.062 | -0.014 | pending |
-| logic bench failures | logic in Icarus | 0 | 0 | | | met |
-| can't-calibrate case flagged | logic in Icarus | 1 | 1 | | | met |
-| unknown outputs after reset | logic in Icarus | 0 | 0 | | | met |
-| strobe gate, narrowest pulse (own, F6) | schematic | 500 ps | 621.8 ps | 618.5 ps | 624.2 ps | met |
+| reference return, one-shot alone (own, fault bench) | model with the logic | 0 failures | 0 | 0 | 0 | met |
+| drifted starts toward 2T and 4T, S3 (own) | model with the logic | 0 failures | 0 | 0 | 1 | pending |
+| lowest loop gain (own, R11) | model | 0.03 | 0.081 | 0.050 | 0.128 | met |
+| gain headroom under half the stable limit (own, R11) | model | 0 | 0.0229 | 0.0609 | -0.0124 | pending |
+| logic bench failures | logic in Icarus | 0 | 0 |  |  | met |
+| harmonic starts alone (own, fault bench) | logic in Icarus | 0 | 0 |  |  | met |
+| can't-calibrate case flagged | logic in Icarus | 1 | 1 |  |  | met |
+| unknown outputs after reset | logic in Icarus | 0 | 0 |  |  | met |
+| strobe gate, narrowest pulse (own, F6) | schematic | 500 ps | 622.2 ps | 618.5 ps | 620.0 ps | met |
 | strobe gate errors (own, F6) | schematic | 0 | 0 | 0 | 0 | met |
-| strobe buffer duty error (own, F6) | schematic | 10 ps | 1.7 ps | 4.5 ps | 8.1 ps | met |
+| strobe buffer duty error (own, F6) | schematic | 10 ps | 1.76 ps | 4.41 ps | 8.50 ps | met |
 | vc_low trip (own, F7) | schematic | 0.45 to 0.5 V | 0.470 V | 0.469 V | 0.485 V | met |
 | vc_high trip (own, F7) | schematic | 1.3 V | 1.373 V | 1.305 V | 1.442 V | met |
 | vc_high headroom to vdd (own, F7) | schematic | 0.4 V | 0.427 V | 0.405 V | 0.448 V | met |
-| tap converter duty error (own, F8) | schematic | 15 ps | 4.7 ps | 10.1 ps | 5.3 ps | met |
-| tap converter duty error, ten samples at tt (own, F8) | schematic | 15 ps | worst 166.7 ps | | | pending |
+| tap converter duty error (own, F8) | schematic | 15 ps | 4.67 ps | 10.14 ps | 5.25 ps | met |
+| tap converter duty error, ten samples at tt (own, F8) | schematic | 15 ps | worst 166.7 ps (10 values) |  |  | pending |
 
-Power is a row at tt only; the figures in parentheses are printed by the same bench at the other
-corners. The lor bench gives no figure at ss_hot -40 °C and at ff_cold 125 °C, because no band
-reaches 234.375 ps there: at ss and -40 °C the fastest band reads about 252 ps a stage at 1.2 V,
-and at ff and 125 °C the slowest reads 126 to 136 ps, under 2T/16. The bias's temperature share,
-which makes the corner spread at the corners' own temperatures small enough for the bands, moves
-a band too far across temperature at a fixed process (`doc/notes/wiltap_lor.rst`, pending row
-chain_reach_temperature). Turning the pump on pulls Vc down by 35 to 70 mV, because the source-side
-enables of `wiltap_cp` kick the pump's bias nodes; the cause and a fix that removes it in a
-pump-only deck are in `doc/notes/pump_enable_kick.rst`, and the lor bench gives the loop 28 periods
-to recover before the reference stops.
+The strobe rows (`strobe_spacing_min`, `strobe_spacing_max` and their corner rows, `strobe_pulse_width`,
+`strobe_duty_corners`, `strobe_duty_mismatch`), the logic's flow rows and the jitter estimates are
+not built yet and stand in `signoff/pending`. Power is a row at tt only; the bench prints it at
+every corner (in parentheses).
 
-The model now fits the preset divider from its own deck (1.38 kohm at tt, not the 6.75 kohm that
-had been set by hand) and reads the PFD's reset width from a deck with equal loads on both inputs.
-With the fitted preset the drifted starts of the S3 case end locked at 3T at tt; at ss_hot and
-ff_cold one of the two drifts lies past the corner's own end of the temperature range and fails
-(`doc/notes/model.rst`). The lock-time run still holds no rejected start: a missing reference edge
-is absorbed by the PFD's timeout and spoils one signature read at most, and five stimuli were tried.
+F2 holds at every corner: the delay line's stage delay in the loop's band at the loop's settled
+Vc, from a quadratic fit of the band's five points, lies +0.57, +0.28 and -0.14 ps from
+(3T + error)/16 at tt (band 6, 0.964 V), ss_hot (band 4, 0.837 V) and ff_cold (band 7, 0.700 V),
+inside 1 ps (`delay_line` and `loop` of the same run). The plots in `doc/plots/` were made from
+the same run with `make plots RUNS=build/signoff/wiltap/spec`.
 
-At ff_cold the control share of the bias has too much gain: a band spans about 1.6:1 over Vc, so
-the harmonic clearance fails, the loop gain reaches 0.142 against half of its stable limit, the
-transistors ring where the model does not, and the search starts the loop about 440 ps early. Three
-attempts at the control share are recorded in `doc/notes/fast_corner_gain.rst`; the third meets the
-clearance and the gain in development runs but has not yet run in the loop and lor benches and is
-not in the cell. The delay line follows the supply by 2.2 to 3.2 ps/mV at tap 16, mostly because
-the bias core's mirror gate lags a fast supply step; five attempts are recorded in
-`doc/notes/supply_sensitivity.rst`, the best at 2.09 ps/mV, still over 1.5. The tap converters' duty
-error over mismatch is 70 ps rms against the 15 ps budget (`doc/notes/wiltap_d2s.rst`).
-
-The loop bench starts from the preset in the band that the search leaves at each corner (band 4
-at tt and ss_hot, band 7 at ff_cold), with the logic's outputs driven from sources through kit
-buffers in the start-up order. The same loop with `wiltap_ctrl` through d_cosim, started by the
-band override, is the bench `loop_logic` (`benches/loop_logic.sp`): the logic releases the preset,
-arms the PFD, turns the pump on and sets its lock flag in the run, and `locked` needs that flag. It
-locked at ss_hot in a development run (lock flag at 173.6 ns, 2.55 ps), but it takes about an hour
-of CPU a corner, so it has no row yet and runs by hand (`doc/notes/cosim.rst`). The `lor` bench
-runs the logic through d_cosim from a deposited locked state.
-
-The chain's bias takes its fixed share of the tail current from a self-biased core and adds a
-share that grows with temperature, so one band moves less between ff_cold and ss_hot, and every
-band propagates at every point from 0.5 to 1.3 V at every corner (`doc/notes/wiltap_rbias.rst`).
-The old disagreement between sweep and loop came from the sweep (`doc/notes/sweep_against_loop.rst`).
-The static phase error came down from 12.6 to 18.4 ps once tap 16's buffer carried the same load
-as tap 0's and the pump was matched over Vc (`doc/notes/static_phase_error.rst`).
+The whole acquisition on transistors from the band override start (`make loop-acquire`, at tt,
+development run at 72a4227, whose circuits and logic are those of 989a3d9) locked: the logic
+released the preset at 53.3 ns from a start 95.6 ps late in band 6, set its lock flag at 173.2 ns
+and held it with no loss of lock or cal_fail, with a settled error of 5.0 ps and 15.15 mW. Its
+transistor run took 58.6 CPU-minutes, so it is not run in CI.
 
 ## Run time
 
-Minutes of each run in the same signoff run, eight runs at a time on eight cores, read from the
-times of each run's files. Each ngspice run takes one thread, so these are close to its CPU
-minutes.
+CPU-minutes of each run in the same clean-clone run, eight runs at a time on eight cores. Each
+ngspice run takes one thread, so the minutes are the span of its run folder's files, or the
+bench's own CPU count where it prints one (`delay_line`, `loop`, `lor`).
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `delay_line` | 39.3 | 36.5 | 54.7 |
-| `loop` (block fits, then the transistor deck) | 28.5 | 27.4 | 37.6 |
-| `lor` at -40 / 125 °C | 16.0 / 12.8 | 10.6 / 11.9 | 19.4 / 15.4 |
-| `model` | 6.1 | 4.9 | 6.1 |
-| `pfd_arming` | 4.0 | 4.1 | 4.3 |
-| `sbuf_gate` | 1.7 | 1.6 | 1.7 |
-| `vcmon_trip` | 0.5 | 0.3 | 0.6 |
-| `d2s_duty` | 0.3 | 0.3 | 0.3 |
-| `d2s_duty`, ten samples at tt | 3.3 in all | | |
-| `logic`, `logic_reset` (no corners) | 3.2 | | |
-| fault `circuit_model_lor_resistor` (`model` again) | 6.0 | 5.0 | 6.1 |
-| fault `vcmon_high_tap_one_unit_up` (`vcmon_trip` again) | 0.7 | 0.4 | 0.8 |
-| fault `logic_harmonic_direction` (`logic` again) | 4.0 | | |
+| `delay_line` (chain alone) | 4.2 | 3.9 | 4.9 |
+| `delay_line` at -40 / 125 °C | 3.9 / 2.4 | 2.9 (fails, no edges) / 3.2 | 4.3 / 3.1 |
+| `loop`: block fits, model runs, transistor run | 3.6 + 0.05 + 26.0 = 29.7 | 3.3 + 0.07 + 20.2 = 23.6 | 4.1 + 0.06 + 32.1 = 36.3 |
+| `lor` at -40 / 125 °C | 7.3 / 0.65 (start check only) | 0.16 (start check only) / 5.4 | 7.3 / 0.47 (start check only) |
+| `model` | 3.1 | 2.9 | 4.1 |
+| `model_lor` | 0.10 | 0.08 | 0.12 |
+| `pfd_arming` | 0.42 | 0.59 | 0.52 |
+| `sbuf_gate` | 0.81 | 0.78 | 0.76 |
+| `vcmon_trip` | 0.58 | 0.39 | 0.73 |
+| `d2s_duty` | 0.30 | 0.33 | 0.28 |
+| `d2s_duty`, ten samples at tt | 3.1 in all | | |
+| `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.6, under 0.1, under 0.1 | | |
+| three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 0.8 in all | | |
+| unit tests | about 1.3 | | |
 
-The whole `.ci/run` at 9e3044b took 66.4 minutes (54.7 for the rows, 11.1 for the three faults),
-and its runs about 376 CPU-minutes in all (353 for the rows, 23 for the faults), so it is over the
-60 minutes on eight cores that design review F11 sets, though inside CI's 120. The delay-line
-sweep at ff_cold (54.7 minutes, 40 points and the supply steps of the band of lock) sets the
-length. Split into two runs side by side it read the same figures, but eleven runs of the whole
-DLL at about 2.5 GB each took the machine past its 24 GB (`doc/notes/delay_line_sweep.rst`). The
-loop bench is over its 30 minutes at ff_cold. Both stand in `signoff/pending` (rows `ci_runtime`
-and `loop_runtime`).
-The benches `pump_offset` (the pump's zero-charge timing over Vc) and `loop_logic` (the loop with
-the logic through d_cosim, about an hour a corner) have no row and are not run in CI; they run with
-`signoff sim signoff/wiltap.toml pump_offset` and `signoff sim signoff/wiltap.toml loop_logic
---corner ss_hot`.
+The whole `.ci/run` took 169.2 CPU-minutes by `time` (user and system) and 38.6 minutes on
+eight cores, over the 120 CPU-minutes that two cores allow in CI's 120 minutes (pending row
+`ci_runtime`). The loop bench is the largest share: its transistor run simulates 115.6 ns with the
+logic through d_cosim at 10 to 18 CPU-seconds a nanosecond.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice 45 with its Icarus co-simulation shim, Icarus Verilog 13 and the SKY130 kit under
-`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
-signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`, which
-`make test` prints.
+`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has every failure listed in `signoff/pending`, which `make test` prints.
 
 | command | what it does |
 |---|---|
-| `make` | the block fits, the model and the closed loop on transistors at the typical corner; prints lock, phase error, power and the model's agreement |
+| `make` | the block fits, the model with the logic and the closed loop on transistors at the typical corner; prints lock, phase error, power and the model's agreement |
 | `make test` | unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make loop-acquire` | the whole acquisition on transistors with the logic through d_cosim, from the band override start (about an hour of CPU; `CORNER=ss_hot` for another corner) |
 | `make plots` | the tuning-curve and lock-transient plots in `doc/plots/` |
 
 `.ci/run` checks for Icarus 13, installs the Python packages in `requirements.txt` and calls
-`make test`. One bench at one corner runs with `signoff sim signoff/wiltap.toml BENCH --corner tt`.
+`make test`. One bench at one corner runs with `signoff sim signoff/wiltap.toml BENCH --corner tt`,
+and a bench at the other ends of the temperature range with `--at temp=-40,125`.
 
 ## Files
 
@@ -173,8 +153,8 @@ signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `wiltap_chain.spice` and `wiltap_dll.spice` are the levels above |
 | `rtl/` | `wiltap_ctrl` and its parts, SystemVerilog |
-| `model/` | the real-number model, one module a block, its fitter and block decks, and the model's testbench with the logic |
-| `benches/` | ngspice decks, the logic stand-in drivers, the d_cosim wrapper (`benches/cosim/`), the logic bench script and the measurement code |
+| `model/` | the real-number model, one module a block, its fitter and block decks, and the model's testbenches with the logic |
+| `benches/` | ngspice decks, the bench scripts, the d_cosim wrapper (`benches/cosim/`), the logic bench script and the measurement code |
 | `benches/behavioural/` | the behavioural loop used to fix sign, pairing and gain; never signed off |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
 | `doc/` | design review, design notes and plots |
