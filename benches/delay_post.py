@@ -3,9 +3,7 @@
 the supply sensitivity of tap 16 in the band of lock (doc/notes/delay_line_sweep.rst)."""
 
 import os
-import resource
 import string
-import subprocess
 import sys
 
 import numpy as np
@@ -39,9 +37,6 @@ SUPPLY_AFTER = STEP_AT + 4.0e-9
 SUPPLY_STOP = SUPPLY_AFTER + 3.0e-9
 TWIN_SPREAD = 0.05e-12
 MAX_GAP = PERIOD / 2
-FAILURES = ("Error:", "error:", "Timestep too small", "doAnalyses")
-
-
 def band_bits(band, vdd):
     return [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
 
@@ -81,20 +76,7 @@ def deck(template, header, netlist, control_block):
 
 
 def ngspice(folder, name, text):
-    """Run one deck in folder; ngspice must exit cleanly and its log hold no error."""
-    deck_path = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck_path, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        code = subprocess.call(["ngspice", "-b", deck_path], cwd=folder, stdout=handle,
-                               stderr=subprocess.STDOUT, timeout=1800)
-    with open(log) as handle:
-        problems = [marker for marker in FAILURES if marker in handle.read()]
-    if code or problems:
-        raise lm.MeasureError(f"ngspice on {name} exited with {code}"
-                              f"{', reporting ' + ', '.join(problems) if problems else ''}"
-                              f" (see {log})")
+    lm.run_ngspice(folder, name, text)
 
 
 def following(edges, after, what):
@@ -324,8 +306,7 @@ def main():
 
 
 def cpu_minutes():
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(entry.ru_utime + entry.ru_stime for entry in used) / 60
+    return lm.cpu_minutes(own=True)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,10 @@
 
 import argparse
 import math
+import os
 import re
+import resource
+import subprocess
 import sys
 
 import numpy as np
@@ -19,6 +22,35 @@ VC_HIGH = 1.3
 
 class MeasureError(Exception):
     pass
+
+
+NGSPICE_FAILURES = ("Error:", "error:", "Timestep too small", "doAnalyses")
+
+
+def run_ngspice(folder, name, text, timeout=1800):
+    """Write and run one deck in folder; ngspice must exit cleanly and its log hold no error.
+    Returns the log."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                               stderr=subprocess.STDOUT, timeout=timeout)
+    with open(log) as handle:
+        logged = handle.read()
+    problems = [marker for marker in NGSPICE_FAILURES if marker in logged]
+    if code or problems:
+        raise MeasureError(f"ngspice on {name} exited with {code}"
+                           f"{', reporting ' + ', '.join(problems) if problems else ''}"
+                           f" (see {log})")
+    return logged
+
+
+def cpu_minutes(own=False):
+    """CPU minutes of the simulators this process ran, and of the process itself if own."""
+    who = [resource.RUSAGE_CHILDREN] + ([resource.RUSAGE_SELF] if own else [])
+    return sum(entry.ru_utime + entry.ru_stime for entry in map(resource.getrusage, who)) / 60
 
 
 def logged(log_text, name):

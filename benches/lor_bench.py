@@ -4,7 +4,6 @@ then the whole DLL runs from lock through the reference's stop and the 2 us afte
 
 import os
 import re
-import resource
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -224,8 +223,7 @@ def main():
 
 def print_cpu():
     """CPU time of every deck the bench ran, check and run together."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_min = {(used.ru_utime + used.ru_stime) / 60:.3g}")
+    print(f"bench_cpu_min = {lm.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

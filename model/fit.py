@@ -26,21 +26,7 @@ class BenchError(Exception):
 
 
 def ngspice(folder, name, body):
-    """Write and run one deck; the log must show the run finished."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(body)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=1800)
-    text = open(log).read()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {name} (see {log})")
-    for marker in ("Error:", "error:", "Timestep too small", "doAnalyses"):
-        if marker in text:
-            raise BenchError(f"ngspice reported '{marker}' on {name} (see {log})")
-    return text
+    return lm.run_ngspice(folder, name, body)
 
 
 def measure_blocks(folder, header, netlist, vdd):

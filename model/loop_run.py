@@ -3,7 +3,6 @@ started in lock, and the model in the transistor run's sequence."""
 
 import os
 import re
-import resource
 import subprocess
 
 import fitting as ft
@@ -34,8 +33,7 @@ EDGE = re.compile(r"^edge ([-+0-9.eE]+) error_ps ([-+0-9.eE]+) vc ([-+0-9.eE]+) 
 
 
 def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60.0
+    return lm.cpu_minutes()
 
 
 def model_edges(text):
