@@ -126,7 +126,11 @@ bench's own CPU count where it prints one (`delay_line`, `loop`, `lor`).
 
 The whole `.ci/run` took 169.2 CPU-minutes by `time` (user and system) and 38.6 minutes on
 eight cores, over the 120 CPU-minutes that two cores allow in CI's 120 minutes (pending row
-`ci_runtime`). The loop bench is the largest share: its transistor run simulates 115.6 ns with the
+`ci_runtime`). A second clean-clone run at 4ef9b55, after a review mend that changes no figure,
+ended SIGNOFF OPEN with every figure and verdict of every row as at 989a3d9, in 133.2
+CPU-minutes and 33.1 minutes; its runs summed to 73.7 for `loop`, 22.6 for `delay_line`, 17.8 for
+`lor` and 8.0 for `model`. The same runs cost about a quarter more when the machine was busier,
+so the table above is the slower of the two. The loop bench is the largest share: its transistor run simulates 115.6 ns with the
 logic through d_cosim at 10 to 18 CPU-seconds a nanosecond.
 
 ## Use
