@@ -25,7 +25,7 @@ xb16 s16 tb16 vddl tapbuf
 * PFD, lock detector and signature flop inputs with the wire
 ctb0 tb0 0 30f
 ctb16 tb16 0 30f
-xpfd tb0 tb16 tb1 arm up upb dn dnb vdd 0 wiltap_pfd
+xpfd tb0 tb16 tb1 arm up upb dn dnb vbn vbp 0 0 vdd vdd 0 wiltap_pfd
 xcp up upb dn dnb pump_en preset_en lor vbn vcp vdd 0 wiltap_cp
 xlpf vc vcf 0 wiltap_lpf
 xrb vcf vbn vbp vdd 0 wiltap_rbias

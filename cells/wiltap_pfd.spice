@@ -1,4 +1,4 @@
-.subckt wiltap_pfd ref fb rclk arm up upb dn dnb vdd vss
+.subckt wiltap_pfd ref fb rclk arm up upb dn dnb vbn vbp band0 band1 band2 vdd vss
 
 * arm retiming flop
 * minimum clock buffers, they drive four pass-gate pairs only
@@ -57,15 +57,11 @@ xmclear_dn clear dn_n clear_s vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 
 xmclear_up_n clear up_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmclear_dn_n clear dn_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reset on timeout or while disarmed
-* the timer input is the only one that needs speed
-xmforce_timer force timer_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset while disarmed
 xmforce_armed force armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmforce_arm force arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* three-high pull-down widened, its fall is the release
-xmforce_timer_n force timer_ok force_a vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmforce_armed_n force_a armed force_b vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmforce_arm_n force_b arm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmforce_armed_n force armed force_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmforce_arm_n force_a arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pulse timer
 * busy taken straight from the capture nodes, so the timer recovers within half a period
@@ -73,28 +69,47 @@ xmbusy_up busy up_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xmbusy_dn busy dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbusy_up_n busy up_n busy_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbusy_dn_n busy_s dn_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* idle drives the switch and the drain
-xmidle_p idle busy vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmidle_n idle busy vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* equal legs of about 75 kohm give vdd/2 at 12 uA, which puts the source near its zero temperature coefficient point so the ramp is about as fast at ss_hot as at ff_cold
-xrbias_top vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrbias_bottom bias vss vss sky130_fd_pr__res_high_po w=0.35 l=80
-* holds the bias to vdd against the source's gate kick
-xcbias_hold bias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* source width sets the ramp with the cap below
-xmtimer_source timer_top bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* switch wide enough to drop little
-xmtimer_switch timer idle timer_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ramp cap sized for about T/2 from an edge to the reset
-xctimer_cap timer vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-* drain empties the ramp before the next edge
-xmtimer_drain timer idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* skewed detector trips near the nfet threshold, which is lowest at ss_hot
-xmtimer_trip_p timer_ok timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmtimer_trip_n timer_ok timer timer_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtimer_gate_n timer_gate busy vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* restore pull-up ends the forced reset soon after a timeout
-xmtimer_restore timer_ok busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* idle clears the trip node
+xmidle_p idle busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmidle_n idle busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* timer launch
+xmlaunch_inv_p busy_b busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlaunch_inv_n busy_b busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A switched copy of the replica half-cell: each side passes a whole stage tail into the stage's
+* loads, so launch_p and launch_n swing from vdd to vbp like a chain stage output. Each side has a
+* tail of its own, because one shared tail under rail-to-rail gates turns off while they cross.
+xmlaunch_switch_n launch_n busy launch_tail_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlaunch_tail_n launch_tail_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmlaunch_switch_p launch_p busy_b launch_tail_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlaunch_tail_p launch_tail_p vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmlaunch_diode_n launch_n launch_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmlaunch_load_n launch_n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmlaunch_diode_p launch_p launch_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmlaunch_load_p launch_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cwlaunch_p launch_p vss 2f
+cwlaunch_n launch_n vss 2f
+
+* timer stage
+* A chain stage on the chain's own bias and band bits, so the loop that holds the chain stage at
+* 3T/16 also holds this stage's share of the timeout at every process and temperature.
+xtimer launch_p launch_n stage_p stage_n vbn vbp band0 band1 band2 vdd vss wiltap_dcell
+cwstage_p stage_p vss 2f
+cwstage_n stage_n vss 2f
+
+* trip
+* An lvt pfet like the stage loads conducts once stage_n falls toward vbp, the low level that the
+* replica sets, so the trip follows the stage swing at every corner. The node is dynamic, cleared by
+* idle and charged by the pfet alone, because a static sink would have to be overcome by a current
+* that the stage output cannot carry.
+xmtrip_p trip stage_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* matches the pfet's load on stage_p
+xmtrip_dummy vdd stage_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* idle clears the node at once, so the timer restarts within the half period that the stages take to recover
+xmtrip_clear trip idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* timeout pull-downs on both ready nodes, as wide as the clear ones
+xmref_timeout ref_ready trip vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xmfb_timeout fb_ready trip vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * outputs
 * true outputs through an always-on pass gate to match the extra inverter of the bar outputs
