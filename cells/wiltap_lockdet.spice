@@ -1,12 +1,27 @@
-.subckt wiltap_lockdet ref fb early late vdd vss
+.subckt wiltap_lockdet ref fb early late vbn band0 band1 band2 vdd vss
 
 * ref input
-* strong so the resistor sets the delay
+* first inverter of the data path
 xpx1ref ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xnx1ref ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* window resistor and mim set w
-xrwref ref_b ref_rc vss sky130_fd_pr__res_high_po w=0.35 l=6
-xcwref ref_rc vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* window delay
+* The clock node is discharged through a resistor and a copy of five chain tails on vbn, into a
+* capacitor that switches with the band bits like the stage's own. The tail share narrows the
+* window where the stage swing is large (ss_hot) and the resistor widens it there, so the sum
+* holds within a few ps at every corner.
+xpwref ref_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrwref ref_rc ref_rs vss sky130_fd_pr__res_high_po w=0.35 l=1.1
+* switch wide enough that the tail copy sets the current
+xnwref ref_rs ref ref_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntref ref_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* fixed part and band weights in the stage's ratio, band0 at the smallest capacitor
+xcwref ref_rc vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcb0ref ref_rc ref_bot0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xsb0ref ref_bot0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb1ref ref_rc ref_bot1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+xsb1ref ref_bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb2ref ref_rc ref_bot2 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
+xsb2ref ref_bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * clock and data restoring stages, equal
 xpxcref ref_ck ref_rc vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xnxcref ref_ck ref_rc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -14,12 +29,21 @@ xpxdref ref_d ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0
 xnxdref ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fb input
-* strong so the resistor sets the delay
+* first inverter of the data path
 xpx1fb fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xnx1fb fb_b fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* window resistor and mim set w
-xrwfb fb_b fb_rc vss sky130_fd_pr__res_high_po w=0.35 l=6
-xcwfb fb_rc vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+* window delay, as on ref
+xpwfb fb_rc fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrwfb fb_rc fb_rs vss sky130_fd_pr__res_high_po w=0.35 l=1.1
+xnwfb fb_rs fb fb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntfb fb_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xcwfb fb_rc vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcb0fb fb_rc fb_bot0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xsb0fb fb_bot0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb1fb fb_rc fb_bot1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+xsb1fb fb_bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb2fb fb_rc fb_bot2 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
+xsb2fb fb_bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * clock and data restoring stages, equal
 xpxcfb fb_ck fb_rc vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xnxcfb fb_ck fb_rc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
