@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""PFD and lock window bench: a stage check at the run's temperature picks the band and Vc of lock,
+then on that bias the PFD's lone-edge timeout on its real loads (benches/pfd_timeout.sp), its first
+pairing after the arm (benches/pfd_arming.sp) and the lock window behind the tap converters
+(benches/lock_window.sp) run."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit  # noqa: E402
+import fitting as ft  # noqa: E402
+import lor_bench  # noqa: E402
+
+lm = ft.lm
+
+HALF_PERIOD_PS = lm.PERIOD / 2 * 1e12
+WINDOW_SETTLE = 10
+ARMING_FIGURES = ("pair_lo_ps", "pair_early_ps", "pair_early_at_limit", "pair_hi_ps",
+                  "pair_late_at_limit", "pair_trials", "timeout_first_ps", "reset_ps", "net_p5_ps",
+                  "net_m5_ps", "supply_ua")
+
+
+def lone_widths(time, arm, ref, up, threshold, period=lm.PERIOD):
+    """Width of the up pulse of every reference edge after the first pulse that follows the arm.
+
+    Every such edge, up to one period before the end of the record, must start a pulse of its own
+    within half a period; a missing one means the timeout swallowed a comparison.
+    """
+    arms = lm.edges(time, arm, threshold)
+    if len(arms) == 0:
+        raise lm.MeasureError("the arm never rises")
+    rises = lm.edges(time, up, threshold)
+    falls = lm.edges(time, up, threshold, rising=False)
+    rises = rises[rises > arms[0]]
+    if len(rises) == 0:
+        raise lm.MeasureError("no up pulse after the arm")
+    refs = lm.edges(time, ref, threshold, spacing=period / 4)
+    refs = refs[(refs > rises[0] - period / 2) & (refs < time[-1] - period)]
+    widths = []
+    for index, edge in enumerate(refs):
+        started = rises[(rises >= edge) & (rises < edge + period / 2)]
+        if len(started) != 1:
+            raise lm.MeasureError(f"lone reference edge {index + 1} at {edge * 1e9:.3f} ns gives "
+                                  f"{len(started)} up pulses, not one")
+        ended = falls[falls > started[0]]
+        if len(ended) == 0:
+            raise lm.MeasureError(f"the up pulse of lone edge {index + 1} never falls")
+        widths.append((ended[0] - started[0]) * 1e12)
+    if len(widths) < 2:
+        raise lm.MeasureError(f"only {len(widths)} lone edges read")
+    return widths
+
+
+def worst_timeout(widths, target=HALF_PERIOD_PS):
+    """The width farthest from the target."""
+    if len(widths) == 0:
+        raise lm.MeasureError("no timeout widths")
+    return max(widths, key=lambda width: abs(width - target))
+
+
+def window_reads(time, ref, fb, early, late, threshold, settle=WINDOW_SETTLE):
+    """Offset of tap 16 against each tap 0 edge after the settling periods, and the early and late
+    levels read 50 ps before the next tap 0 edge."""
+    refs = lm.edges(time, ref, threshold, spacing=lm.PERIOD / 4)
+    fbs = lm.edges(time, fb, threshold, spacing=lm.PERIOD / 4)
+    if len(refs) < settle + 4 or len(fbs) < settle + 4:
+        raise lm.MeasureError(f"only {len(refs)} tap 0 and {len(fbs)} tap 16 edges")
+    offsets, early_reads, late_reads = [], [], []
+    for edge, following in zip(refs[settle:-1], refs[settle + 1:]):
+        nearest = fbs[np.argmin(np.abs(fbs - edge))]
+        if abs(nearest - edge) > lm.PERIOD / 2:
+            raise lm.MeasureError(f"no tap 16 edge within half a period of {edge * 1e9:.3f} ns")
+        offsets.append(nearest - edge)
+        early_reads.append(int(np.interp(following - 50e-12, time, early) > threshold))
+        late_reads.append(int(np.interp(following - 50e-12, time, late) > threshold))
+    return offsets, early_reads, late_reads
+
+
+def bench_deck(path, header, netlist, band, vc):
+    """A deck of this bench with the corner's header and cells and the lock point written in."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise lm.MeasureError(f"{path} is empty")
+    values = {"startvc": f"{vc:.4f}"}
+    values.update({f"startbit{bit}": str(band >> bit & 1) for bit in range(3)})
+    found = dict.fromkeys(values, 0)
+
+    def written(match):
+        found[match.group(1)] += 1
+        return f".param {match.group(1)} = {values[match.group(1)]}"
+
+    pattern = rf"^\.param ({'|'.join(values)}) = \S+$"
+    text = re.sub(pattern, written, "\n".join(lines[1:]), flags=re.MULTILINE)
+    for name, count in found.items():
+        if count != 1:
+            raise lm.MeasureError(f"{path} holds {count} lines '.param {name} = ...', not one")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", text, ""])
+
+
+def main():
+    folder, header, netlist, supply = (os.environ[f"SIGNOFF_{name}"]
+                                       for name in ("DIR", "HEADER", "NETLIST", "VDD"))
+    vdd = float(supply)
+
+    # lock point from the run's own stage check
+    check = lor_bench.StageCheck(folder, header, netlist, vdd)
+    try:
+        band, vc, reason, reach = lor_bench.start_point(check.measure)
+    except lor_bench.NoEdges as problem:
+        raise lm.MeasureError(f"no lock point, so no figure: the chain gives no tap edges ({problem})")
+    print(f"stage_check_decks = {check.decks}")
+    if band is None:
+        print(f"lock_reach_ps = {reach:.5g}")
+        raise lm.MeasureError(f"no lock point, so no figure: {reason}")
+    print(f"lock_band = {band}")
+    print(f"lock_vc_v = {vc:.4g}")
+
+    # timeout on the real loads
+    log = fit.ngspice(folder, "timeout", bench_deck(os.path.join(HERE, "pfd_timeout.sp"), header,
+                                                    netlist, band, vc))
+    print(f"timeout_supply_ua = {lm.logged(log, 'timeout_supply_ua'):.5g}")
+    time, waves = lm.read_wrdata(os.path.join(folder, "lone.txt"), ["arm", "ref", "up", "dn"])
+    widths = lone_widths(time, waves["arm"], waves["ref"], waves["up"], vdd / 2)
+    print("lone_widths_ps " + " ".join(f"{width:.1f}" for width in widths))
+    print(f"timeout_ps = {worst_timeout(widths):.5g}")
+
+    # first pairing against the start error
+    log = fit.ngspice(folder, "arming", bench_deck(os.path.join(HERE, "pfd_arming.sp"), header,
+                                                    netlist, band, vc))
+    for name in ARMING_FIGURES:
+        print(f"{name} = {lm.logged(log, name):.6g}")
+
+    # lock window in the loop's own conditions
+    log = fit.ngspice(folder, "window", bench_deck(os.path.join(HERE, "lock_window.sp"), header,
+                                                   netlist, band, vc))
+    print(f"lockdet_supply_ua = {lm.logged(log, 'lockdet_supply_ua'):.5g}")
+    time, waves = lm.read_wrdata(os.path.join(folder, "window.txt"), ["tb0", "tb16", "early", "late"])
+    offsets, early, late = window_reads(time, waves["tb0"], waves["tb16"], waves["early"],
+                                        waves["late"], vdd / 2)
+    early_limit, late_limit = ft.window_edges(offsets, early, late)
+    print(f"window_early_ps = {-early_limit * 1e12:.4g}")
+    print(f"window_late_ps = {late_limit * 1e12:.4g}")
+    print(f"bench_cpu_min = {lm.cpu_minutes():.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fit.BenchError, lm.MeasureError, OSError, KeyError, ValueError) as problem:
+        print(f"pfd_bench: {problem}", file=sys.stderr)
+        sys.exit(1)
