@@ -124,18 +124,25 @@ vmdn vc_dn vcs dc 0
     return top("model bench: pump current against vc", header, netlist, body)
 
 
-def pfd_deck(header, netlist):
+def chain_bias(vdd, band, vc):
+    """rbias at vc with the chain's bias wires, and the band lines set to band."""
+    bits = [f"vband{bit} band{bit} 0 dc {vdd if band >> bit & 1 else 0}" for bit in range(3)]
+    return "\n".join([f"vbias vbc 0 dc {vc:.4f}", "xrbias vbc vbn vbp vdd 0 wiltap_rbias",
+                      "cwvbn vbn 0 20f", "cwvbp vbp 0 20f"] + bits) + "\n"
+
+
+def pfd_deck(header, netlist, vdd, band, vc):
     """Reset width with both edges together, and the timeout of a lone reference edge.
 
-    Each pfd drives a pump, biased from rbias at 0.9 V, as in the loop.
+    Each pfd drives a pump, and both run on the chain's bias from rbias at the band and vc given,
+    as in the loop, because the timeout comes from a chain stage.
     """
-    body = DRIVER + """vbias vbc 0 dc 0.9
-xrbias vbc vbn vbp vdd 0 wiltap_rbias
+    body = DRIVER + chain_bias(vdd, band, vc) + f"""
 vvc vcfix 0 dc 0.9
-vsref sref 0 pulse({vdd} 0 0.3n 100p 100p 525p 1.25n)
-vsclk sclk 0 pulse({vdd} 0 0.534n 100p 100p 525p 1.25n)
-vsarm sarm 0 pulse({vdd} 0 1.5n 100p 100p 1u 2u)
-vsoff soff 0 dc {vdd}
+vsref sref 0 pulse({{vdd}} 0 0.3n 100p 100p 525p 1.25n)
+vsclk sclk 0 pulse({{vdd}} 0 0.534n 100p 100p 525p 1.25n)
+vsarm sarm 0 pulse({{vdd}} 0 1.5n 100p 100p 1u 2u)
+vsoff soff 0 dc {{vdd}}
 xdref sref ref vdd tapdrive
 xdfb sref fb vdd tapdrive
 xdalone sref ref_alone vdd tapdrive
@@ -147,20 +154,22 @@ cwfb fb 0 5f
 cwalone ref_alone 0 5f
 cwrclk rclk 0 5f
 * both edges at once
-xpair ref fb rclk arm up_p upb_p dn_p dnb_p vdd 0 wiltap_pfd
+xpair ref fb rclk arm up_p upb_p dn_p dnb_p vbn vbp band0 band1 band2 vdd 0 wiltap_pfd
 xcpp up_p upb_p dn_p dnb_p vdd 0 0 vbn vcfix vdd 0 wiltap_cp
 * reference alone, on a driver of its own so that ref and fb of the pair carry equal loads
-xalone ref_alone off rclk arm up_a upb_a dn_a dnb_a vdd 0 wiltap_pfd
+xalone ref_alone off rclk arm up_a upb_a dn_a dnb_a vbn vbp band0 band1 band2 vdd 0 wiltap_pfd
 xcpa up_a upb_a dn_a dnb_a vdd 0 0 vbn vcfix vdd 0 wiltap_cp
 """ + control(".tran 10p 9n", ["wrdata pfd.txt v(up_p) v(dn_p) v(up_a)"])
     return top("model bench: pfd reset width and timeout", header, netlist, body)
 
 
-def lockdet_deck(header, netlist):
-    """fb walks past ref by 5 ps a period, from 250 ps early to 150 ps late."""
+def lockdet_deck(header, netlist, vdd, band, vc):
+    """fb walks past ref by 5 ps a period, from 250 ps early to 150 ps late, with the window's
+    tail copy and band capacitors on the chain's bias at the band and vc given."""
     period = 1250.0
     fb_period = period + WINDOW_STEP_PS
-    body = DRIVER + f"""vsref sref 0 pulse(0 {{vdd}} 1n 100p 100p 525p {period}p)
+    body = DRIVER + chain_bias(vdd, band, vc) + f"""
+vsref sref 0 pulse(0 {{vdd}} 1n 100p 100p 525p {period}p)
 vsfb sfb 0 pulse(0 {{vdd}} {1000 + WINDOW_FIRST_PS}p 100p 100p 525p {fb_period}p)
 xdref sref_b ref vdd tapdrive
 xdfb sfb_b fb vdd tapdrive
@@ -168,7 +177,7 @@ xiref sref sref_b vdd tapdrive
 xifb sfb sfb_b vdd tapdrive
 cwref ref 0 5f
 cwfb fb 0 5f
-xdet ref fb early late vdd 0 wiltap_lockdet
+xdet ref fb early late vbn band0 band1 band2 vdd 0 wiltap_lockdet
 cwearly early 0 3f
 cwlate late 0 3f
 """ + control(f".tran 10p {1 + WINDOW_PERIODS * period / 1000 + 0.5}n",
@@ -262,7 +271,7 @@ def bias_deck(header, netlist, root):
 vsvcf vcf 0 dc 0.9 ac 1
 rref ref_in 0 50
 vvcfix vcfix 0 dc 0.9
-xchain ref_in vcf 0 vdd 0 tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 refc vbn vdd 0 wiltap_chain
+xchain ref_in vcf 0 vdd 0 tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 refc vbn vbp vdd 0 wiltap_chain
 xcp 0 vdd 0 vdd 0 0 0 vbn vcfix vdd 0 wiltap_cp
 .ac dec 20 1meg 20g
 .control

@@ -83,7 +83,8 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["PRESET_V"], fit["PRESET_KOHM"] = ft.preset_divider(table[:, 0], table[:, 1] * 1e6)
 
     # pfd reset width and timeout
-    ngspice(folder, "pfd", decks.pfd_deck(header, netlist))
+    band, vc = pfd_bias(band_fits)
+    ngspice(folder, "pfd", decks.pfd_deck(header, netlist, vdd, band, vc))
     time, waves = lm.read_wrdata(os.path.join(folder, "pfd.txt"), ["up_pair", "dn_pair", "up_alone"])
     settled = time > decks.PFD_SETTLED
     reset = ft.pulse_widths(time[settled], waves["up_pair"][settled], half)
@@ -96,7 +97,7 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["PFD_DN_EXTRA_PS"] = (float(np.mean(down)) - float(np.mean(reset))) * 1e12
 
     # lock window
-    ngspice(folder, "lockdet", decks.lockdet_deck(header, netlist))
+    ngspice(folder, "lockdet", decks.lockdet_deck(header, netlist, vdd, band, vc))
     time, waves = lm.read_wrdata(os.path.join(folder, "lockdet.txt"), ["ref", "early", "late"])
     offsets, early, late = decks.window_reads(time, waves, half)
     early_limit, late_limit = ft.window_edges(offsets, early, late)
@@ -125,6 +126,21 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["BIAS_TAU_PS"] = ft.pole_time(table[:, 0], table[:, 1]) * 1e12
 
     return fit, band_fits
+
+
+def pfd_bias(band_fits):
+    """Band and vc at which the PFD deck runs: the lock point nearest the 0.9 V preset, or, where
+    no band reaches the target, the end of the control range nearest to it, where the loop rails."""
+    locks = [(abs(vc - 0.9), band, vc) for band, fit in band_fits.items()
+             for vc in [ft.lock_point(fit)] if vc is not None]
+    if locks:
+        _, band, vc = min(locks)
+        print(f"pfd_deck_bias band {band} at {vc:.3f} V, its lock point")
+        return band, vc
+    _, band, vc = min((abs(ft.band_delay(fit, vc) - ft.TARGET_PS), band, vc)
+                      for band, fit in band_fits.items() for vc in (0.5, 1.3))
+    print(f"pfd_deck_bias band {band} at {vc:.1f} V, no band reaches {ft.TARGET_PS:.3f} ps")
+    return band, vc
 
 
 def one_shot_fit(folder, header, netlist, half):
