@@ -165,16 +165,16 @@ xcpa up_a upb_a dn_a dnb_a vdd 0 0 vbn vcfix vdd 0 wiltap_cp
 
 def lockdet_deck(header, netlist, vdd, band, vc):
     """fb walks past ref by 5 ps a period, from 250 ps early to 150 ps late, with the window's
-    tail copy and band capacitors on the chain's bias at the band and vc given."""
+    tail copy and band capacitors on the chain's bias at the band and vc given. Both inputs come
+    from copies of the tap buffer, because the kit inverter of the other decks is too weak for the
+    window's clock paths and skews the window."""
     period = 1250.0
     fb_period = period + WINDOW_STEP_PS
-    body = DRIVER + chain_bias(vdd, band, vc) + f"""
+    body = TAP_BUFFER + chain_bias(vdd, band, vc) + f"""
 vsref sref 0 pulse(0 {{vdd}} 1n 100p 100p 525p {period}p)
 vsfb sfb 0 pulse(0 {{vdd}} {1000 + WINDOW_FIRST_PS}p 100p 100p 525p {fb_period}p)
-xdref sref_b ref vdd tapdrive
-xdfb sfb_b fb vdd tapdrive
-xiref sref sref_b vdd tapdrive
-xifb sfb sfb_b vdd tapdrive
+xdref sref ref vdd tapbuf
+xdfb sfb fb vdd tapbuf
 cwref ref 0 5f
 cwfb fb 0 5f
 xdet ref fb early late vbn band0 band1 band2 vdd 0 wiltap_lockdet
