@@ -101,10 +101,10 @@ cwstage_n stage_n vss 2f
 * An lvt pfet like the stage loads conducts once stage_n falls toward vbp, the low level that the
 * replica sets, so the trip follows the stage swing at every corner. The node is dynamic, cleared by
 * idle and charged by the pfet alone, because a static sink would have to be overcome by a current
-* that the stage output cannot carry.
-xmtrip_p trip stage_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* that the stage output cannot carry. The width centres the timeout between ff_cold and ss_hot.
+xmtrip_p trip stage_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * matches the pfet's load on stage_p
-xmtrip_dummy vdd stage_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmtrip_dummy vdd stage_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * idle clears the node at once, so the timer restarts within the half period that the stages take to recover
 xmtrip_clear trip idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timeout pull-downs on both ready nodes, as wide as the clear ones
