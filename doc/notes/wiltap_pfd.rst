@@ -1,25 +1,216 @@
 wiltap_pfd
 ==========
 
-Timeout from a plain RC
------------------------
+Timeout from a chain stage
+--------------------------
 
-The first timeout charged a ``res_high_po`` resistor (0.35 by 47 um, about 48 kohm at tt) into a
-40 fF ``cap_mim_m3_1`` and detected the ramp with a skewed inverter. The RC product alone is 1.45 ns
-at ff_cold and 2.68 ns at ss_hot, a ratio of 1.85, because the high resistor corner, the high cap
-corner and the resistor's positive temperature coefficient all slow ss_hot. The detector and the reset
-gates are slower at ss_hot as well, so the measured spread over five detector sizes was 1.75 to 1.98.
-The limits (800 ps at ss_hot, 450 ps at ff_cold) allow 1.78 at most, and no RC size fits both.
+An up or down pulse with no partner is reset after about T/2, so a lone edge pumps at most
+625 ps of charge (design review R7). The timer is made of the chain's own delay: ``busy`` (either
+capture node set) drives a switched copy of the replica half-cell, whose two sides each pass a whole
+stage tail on ``vbn`` into loads like the stage's, so ``launch_p`` and ``launch_n`` swing from vdd
+down to ``vbp`` as a chain stage output does. They drive one ``wiltap_dcell`` on the chain's
+``vbn``, ``vbp`` and band bits. The loop that holds the chain stage at D = 3T/16 = 234.375 ps
+therefore also holds the launch and the stage at their share of the timeout, in every band and at
+every process and temperature. Once ``stage_n`` falls toward ``vbp``, an lvt pfet like the stage
+loads charges the dynamic ``trip`` node, and ``trip`` pulls both ready nodes low, which lifts the
+capture node that was set. ``idle`` clears ``trip`` as soon as both capture nodes are lifted, and
+the stage recovers within the next half period.
 
-Feeding the same RC through an nfet source follower made the spread worse (2.1 to 2.35), because the
-follower loses both headroom and drive at ss_hot.
+The timeout is about 1.5 D of launch and stage, plus the capture, trip and reset gates. The gates
+are about 40% of it and follow the process, so the timeout moves from 586 ps at ff_cold to 675 ps
+at tt and -40 °C rather than staying at 625 ps. Every lone edge of a run of them gives its
+own pulse, because the forced reset ends early enough for the ready node to refill before the next
+reference edge.
 
-The timer now ramps the cap from a minimum-length pfet whose gate sits at vdd/2 on a ``res_high_po``
-divider. At that bias the pfet is close to its zero temperature coefficient point and its current
-(17.6, 18.9 and 22.3 uA/um at tt, ss_hot and ff_cold) barely follows the corner, so the timeout
-measured by ``benches/pfd_arming.sp`` spreads only from 552 ps (ff_cold) to 682 ps (ss_hot). The
-current depends on the threshold voltage in this region, so a mismatch or process shift outside the
-three corners moves the timeout more than it would move an RC.
+The chain's bias gains three tails on ``vbn`` (the launch and the stage). The PFD in lock draws
+396 uA at tt against 250 uA with the previous timer, so the timer adds about 145 uA, 0.26 mW.
+``wiltap_pfd`` now takes ``vbn``, ``vbp`` and ``band0`` to ``band2`` as ports.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - ``ref``, ``fb``
+     - in
+     - tap 0 and tap 16 from their tap buffers
+   * - ``rclk``, ``arm``
+     - in
+     - tap 1, and the arm from the logic, retimed on tap 1
+   * - ``up``, ``upb``, ``dn``, ``dnb``
+     - out
+     - pump switch drivers
+   * - ``vbn``, ``vbp``, ``band0`` to ``band2``
+     - in
+     - chain bias and band bits for the timer stage
+
+Bench
+-----
+
+``pfd_arming`` is a command bench, ``benches/pfd_bench.py``. The stage check of the ``lor`` bench
+(``doc/notes/wiltap_lor.rst``) finds the band and Vc of lock at the run's own corner and
+temperature, and the PFD decks run on ``wiltap_rbias`` at that Vc with those band bits. Where no
+band reaches 234.375 ps the bench prints the reason and the nearest reach and exits with an error,
+so every row of the bench fails there.
+
+``benches/pfd_timeout.sp`` drives the PFD from copies of the tap buffer of ``wiltap_d2s``, with
+tap 16 held low, into the pump's switch drivers and the wires of ``wiltap_dll``. It runs 12.5 ns at
+a 5 ps maximum step, and the bench reads the up pulse of every reference edge after the arm. The
+figure ``timeout_ps`` is the pulse width farthest from 625 ps. A reference edge that gives no pulse
+of its own, or a pulse that never ends, is an error.
+
+``benches/pfd_arming.sp`` drives the PFD in the same way with the pump's gates as 12 fF, raises
+``arm`` between two tap 1 edges and integrates ``up`` less ``dn`` from the tap 1 edge that
+releases the PFD over the next two comparisons. A pairing is correct when the net charge has the
+sign of the error and lies within 25 % and 15 ps of twice the error, or of twice the first lone
+pulse where the error exceeds it. The rows take the largest early and late errors up to which every
+error from zero pairs correctly. An error past half a period gives the same tap 16 edges as one of
+the other sign, so the search ends at 625 ps either way and a figure of 625 ps
+(``pair_early_at_limit`` or ``pair_late_at_limit`` set) is a bound, not an edge.
+
+The circuit is read once and each start error moves the tap 1 and tap 16 sources with ``alter``.
+The error walks out from zero on a 100 ps grid (50, 150 and on to 550 ps, then 625 ps) at a 25 ps
+maximum step, to its first wrong pairing or to 625 ps. That point is read again at 5 ps, the walk
+continues at 5 ps outward (if it now pairs) or back toward zero (if not) to the edge, and the edge
+is bisected four times at 5 ps, to 6.25 ps. A wrong pairing comes from a tap 16 edge that arrives
+after the release, which is expected for every error from the edge out to half a period, so the
+grid does not step over one. The timer stage costs about 2.6 CPU-seconds a transient, so the grid
+is twice the earlier 50 ps. At tt it read 625 ps early and 606.25 ps late, against 625 and
+609.4 ps on the 50 ps grid with five halvings, and at ss_hot 587.5 ps early against 589.1 ps
+(development runs before the trip was widened).
+
+At the edge the first capture is partial and its net charge depends on the step: at ss_hot and
+-528 ps it reads -849 ps at a 2 ps maximum step, -844 ps at 5 ps and -599 ps at 25 ps. Away from
+the edge the 25 ps step holds the net charge within 17 ps of a 2 ps step, far inside the
+tolerance. The reset width and the dead-zone charges run at a 5 ps maximum step.
+
+Results
+-------
+
+Results of ``signoff sim`` of ``pfd_arming``, development runs in the ``h14-pfd`` worktree at
+eaca30e (schematic), one run folder for each corner. ss_hot runs at 125 °C and ff_cold at
+-40 °C, so their own rows and the rows at that temperature end read the same run twice.
+
+.. list-table:: PFD on the chain's bias at the lock point
+   :header-rows: 1
+
+   * - corner, temperature
+     - lock point
+     - timeout (first, farthest from 625 ps)
+     - early start
+     - late start
+     - reset pulse
+     - net at +5 / -5 ps
+     - supply in lock
+     - CPU minutes
+   * - tt, 27 °C
+     - band 3, 0.760 V
+     - 626.3, 649.4 ps
+     - 625 ps (b)
+     - 606.25 ps
+     - 180.9 ps
+     - 5.9 / -6.3 ps
+     - 396 uA
+     - 2.30
+   * - tt, -40 °C
+     - band 0, 0.780 V
+     - 646.3, 674.7 ps
+     - 625 ps (b)
+     - 610.9 ps
+     - 182.6 ps
+     - 6.2 / -5.9 ps
+     - 364 uA
+     - 2.82
+   * - tt, 125 °C
+     - none: band 7 reads 208.0 ps at 0.5 V
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - about 0.5
+   * - ss_hot (125 °C)
+     - band 3, 0.839 V
+     - 644.2, 669.2 ps
+     - 578.1 ps
+     - 625 ps (b)
+     - 230.0 ps
+     - 5.1 / -7.4 ps
+     - 437 uA
+     - 2.32
+   * - ss, -40 °C
+     - none: the stage check's taps give no edges
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - about 0.1
+   * - ff_cold (-40 °C)
+     - band 7, 0.707 V
+     - 585.6, 585.6 ps
+     - 625 ps (b)
+     - 525 ps
+     - 140.9 ps
+     - 6.3 / -5.8 ps
+     - 396 uA
+     - 2.27
+   * - ff, 125 °C
+     - none: band 7 reads 137.4 ps at 0.5 V
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - about 0.5
+
+(b) marks a bound at the end of the search. Each lone edge of a run of seven gives its own pulse,
+and the width settles within 25 ps over the first four (at tt 626.3, 636.6, 644.9, 647.7 ps and on
+to 649.4 ps), as the stage starts each pulse a little less recovered. The timeout deck's own supply
+figure (``timeout_supply_ua``, 328 uA at tt) includes the lone pulses. The CPU minutes are those of
+the bench's simulators as it prints them, with other runs on the machine's cores; the runs without
+a lock point stop after the stage check.
+
+At tt and 125 °C, ss and -40 °C and ff and 125 °C today's bias has no lock point (design review
+G1, redesigned at the same time), so the timeout has no figure there. Run at the nearest bias
+instead, in a development deck of the timeout alone with the corner's header (schematic, not a
+lock point), six lone edges read 520 to 553 ps at tt and 125 °C (band 7 at 0.5 V, whose stage is
+208 ps), 385 to 401 ps at ff and 125 °C (band 7 at 0.5 V, 137 ps) and 723 to 745 ps at ss and
+-40 °C (band 0 at 1.3 V). The short ones follow the short stage and will lengthen with a bias that
+reaches the target there. The slow die cold is the closest to the 750 ps limit, because its gates
+are the slowest.
+
+What failed before
+------------------
+
+The first timeout charged a ``res_high_po`` resistor into a 40 fF ``cap_mim_m3_1`` and detected
+the ramp with a skewed inverter. The RC product spread 1.85 to 1 from ss_hot to ff_cold, because
+the high resistor and cap corners and the resistor's temperature coefficient all slow ss_hot, and
+no RC size met both corners.
+
+The timer that replaced it ramped the capacitor from a minimum-length pfet whose gate sat at vdd/2
+on a resistor divider, near its zero temperature coefficient point, sized so that ss_hot and
+ff_cold agreed (design review G5). The current of a gate held near threshold grows exponentially
+as the threshold falls, so the match held at the two sign-off corners only, where a slow process
+meets heat and a fast one meets cold. Elsewhere the timeout read 1.76 ns at tt and -40 °C, 12.2 ns
+at ss and -40 °C, 475 ps at tt and 125 °C and 360 ps at ff and 125 °C (``pfd_arming``, development
+runs, schematic). At tt and -40 °C a lone up pulse outlasted a period, so every other comparison
+was skipped and a lone edge pumped almost three times the charge R7 allows.
+
+Two steps on the way to the present timer did not hold:
+
+- Two chain stages driven from ``busy`` and its complement rail to rail, with the trip pfet
+  against a weak sink. A rail-to-rail pair turns its split tail off while the gates cross, so the
+  first stage took 250 ps, and the sink held the trip node back for another 140 ps; the timeout
+  was 1.12 ns at tt and skipped every other edge.
+- One stage behind the launch half-cell, with the trip going through ``timer_ok`` and ``force``.
+  At ss_hot the forced reset ended too late for the ready node to refill before the next
+  reference edge, so again every other edge was skipped (714 ps at ss_hot). Pulling the ready
+  nodes from ``trip`` directly, outside ``force``, ended that.
 
 Outputs behind a buffer
 -----------------------
@@ -28,69 +219,6 @@ Hanging the output stages behind one small inverter took load off the capture no
 the reset loop by 20 ps, but the slower first inverter swallowed the short pulse. The DN output of a
 100 ps lead shrank to 13 ps at tt and vanished at ff_cold. The output pass gate and first inverter
 therefore hang on the capture nodes directly.
-
-Arming bench
-------------
-
-``pfd_arming`` drives the PFD from kit inverters with the reference, tap 1 and tap 16 at a start
-error, raises ``arm`` between two tap 1 edges and integrates ``up`` less ``dn`` from the tap 1
-edge that releases the PFD over the next two comparisons. A pairing is correct when the net
-charge has the sign of the error and lies within 25 % and 15 ps of twice the error, or of twice
-the timeout where the error exceeds it. The rows take the largest early and late errors up to
-which every error from zero pairs correctly. An error past half a period gives the same tap 16
-edges as one of the other sign, so the search ends at 625 ps either way and a figure of 625 ps
-(``pair_early_at_limit`` or ``pair_late_at_limit`` set) is a bound, not an edge.
-
-The circuit is read once and each start error moves the tap 1 and tap 16 sources with ``alter``. The
-error walks out from zero on a 50 ps grid (25, 75 and on to 625 ps) at a 25 ps maximum step, 50
-points a period, to its first wrong pairing or to 625 ps. That point is read again at 5 ps, the walk
-continues at 5 ps outward (if it now pairs) or back toward zero (if not) to the edge, and the edge
-is bisected five times at 5 ps, to 1.6 ps. A wrong pairing comes from a tap 16 edge that arrives
-after the release, which is expected for every error from the edge out to half a period, and 625 ps
-lies on the grid, so the coarser grid of this bench (the earlier one used 25 ps) is not expected to
-step over a wrong pairing. At every corner and temperature end below it found the same edges as a 25
-ps grid.
-
-The fine step is needed at the edge only. There the first capture is partial and its net charge
-depends on the step: at ss_hot and -528.1 ps it reads -849 ps at a 2 ps maximum step, -844 ps at 5
-ps, -825 ps at 10 ps and -599 ps at 25 ps, which moved the edge by 4 ps. Away from the edge the 25
-ps step holds the net charge within 17 ps of a 2 ps step, far inside the tolerance. A figure is
-therefore at most 1.6 ps under the edge it stands for, against margins of 240 ps and more to the 278
-and 250 ps rows. The timeout run lasts 20 ns at a 10 ps maximum step (within 0.2 ps of 5 ps), long
-enough for the 12.2 ns timeout at ss and -40 °C. The reset width and the dead-zone charges run at a
-5 ps maximum step, within 0.05 ps of 2 ps.
-
-Results from ``signoff sim`` of ``pfd_arming``, development runs in the ``h-blocks`` worktree
-(schematic). ss_hot runs at 125 °C and ff_cold at -40 °C.
-
-==========  ===========  ==========  ========  ===========  =================  ===========
-corner      early start  late start  timeout   reset pulse  net at +5 / -5 ps  CPU seconds
-==========  ===========  ==========  ========  ===========  =================  ===========
-tt          625 ps (b)   625 ps (b)  644 ps    177 ps       5.9 / -6.7 ps      21
-ss_hot      529.7 ps     625 ps (b)  683 ps    224 ps       5.1 / -7.9 ps      29
-ff_cold     625 ps (b)   551.6 ps    548 ps    139 ps       6.3 / -6.1 ps      29
-tt, -40 °C  625 ps (b)   625 ps (b)  1764 ps   179 ps       6.2 / -6.3 ps      19
-tt, 125 °C  625 ps (b)   625 ps (b)  475 ps    177 ps       5.4 / -7.5 ps      19
-ss, -40 °C  521.9 ps     625 ps (b)  12231 ps  246 ps       6.2 / -6.2 ps      27
-ff, 125 °C  625 ps (b)   553.1 ps    360 ps    145 ps       5.7 / -7.2 ps      28
-==========  ===========  ==========  ========  ===========  =================  ===========
-
-(b) marks a bound at the end of the search. The earlier bench, which read the circuit again for each
-of its 51 errors on a 25 ps grid and ran each at a 2 ps step, read 625, 525 and 625 ps early and
-625, 625 and 550 ps late in about 170 CPU-seconds a corner (232 at tt on this machine with its other
-cores busy). At tt, the sources moved with ``alter`` in one circuit read give its net charge at
-every grid point within 1.3 ps when run at a 10 ps step. The CPU seconds are ``/usr/bin/time`` of
-``signoff sim``, 28 to 33 transients a run, with the machine's other cores busy with other runs.
-With the 25 ps grid the same search took 28 to 52 CPU-seconds a corner.
-
-At tt and -40 °C an up pulse with no partner stays high for 1.76 ns, against 644 ps at 27 °C and
-475 ps at 125 °C (design review G5). At ss and -40 °C it stays high for 12.2 ns, nearly ten
-periods, and at ff and 125 °C for 360 ps, so the timer spans 34:1 over the corners and
-temperature ends. The pairing is still correct out to at least 521.9 ps early and 551.6 ps late
-at every one of them, because the partner of every edge in the search comes within 625 ps, and
-the short timeout at ff and 125 °C only caps the charge of the errors beyond it, within the
-tolerance. The long timeouts matter for an edge without a partner, which this bench reads only in
-its timeout run.
 
 Sweeps in ngspice control
 -------------------------
