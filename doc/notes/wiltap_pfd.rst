@@ -16,8 +16,9 @@ loads charges the dynamic ``trip`` node, and ``trip`` pulls both ready nodes low
 capture node that was set. ``idle`` clears ``trip`` as soon as both capture nodes are lifted, and
 the stage recovers within the next half period.
 
-The timeout is about 1.5 D of launch and stage, plus the capture, trip and reset gates. The gates
-are about 40% of it and follow the process, so the timeout moves from 586 ps at ff_cold to 675 ps
+The launch and the stage take about one D of the timeout (about 250 ps from ``busy`` to the
+stage's crossing at tt, in a development deck), and the capture, trip and reset gates the other
+400 ps or so. The gates follow the process, so the timeout moves from 586 ps at ff_cold to 675 ps
 at tt and -40 °C rather than staying at 625 ps. Every lone edge of a run of them gives its
 own pulse, because the forced reset ends early enough for the ready node to refill before the next
 reference edge.
