@@ -185,6 +185,12 @@ lock point), six lone edges read 520 to 553 ps at tt and 125 °C (band 7 at 0.5 
 reaches the target there. The slow die cold is the closest to the 750 ps limit, because its gates
 are the slowest.
 
+The model bench's PFD deck now runs its pump and both PFDs on the chain's bias at the model's
+own lock point. At tt and -40 °C, where it stopped with too few pulses before, it fits a timeout of
+697 ps and a reset pulse of 186 ps (band 1 at 0.869 V, model bench, ``signoff sim`` at tt with
+``--at temp=-40`` at 38acf27, schematic). At tt and 125 °C the model bench still ends before its PFD
+deck, because no band reaches the target there.
+
 What failed before
 ------------------
 
