@@ -188,8 +188,9 @@ are the slowest.
 The model bench's PFD deck now runs its pump and both PFDs on the chain's bias at the model's
 own lock point. At tt and -40 °C, where it stopped with too few pulses before, it fits a timeout of
 697 ps and a reset pulse of 186 ps (band 1 at 0.869 V, model bench, ``signoff sim`` at tt with
-``--at temp=-40`` at 38acf27, schematic). At tt and 125 °C the model bench still ends before its PFD
-deck, because no band reaches the target there.
+``--at temp=-40`` at 38acf27, schematic). At tt and 125 °C no band reaches the target, so the PFD deck
+runs at band 7 and 0.5 V, the nearest end, and fits 564 ps with the 3 um trip of ecb5e72, and the
+bench then ends at the loop gain.
 
 What failed before
 ------------------
