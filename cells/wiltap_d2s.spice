@@ -1,74 +1,45 @@
 .subckt wiltap_d2s inp inn outp outn buf vdd vss
 
 * input pair
-* minimum length keeps the gate load on the tap small
-xm1 ap inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 an inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 28 uA from vm, long so the current holds while the tail dips at each crossing
-xmt tail vm vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* 22 kohm loads give 0.6 to 0.75 V of swing
-xrl1 vdd ap vss sky130_fd_pr__res_high_po w=0.35 l=21
-xrl2 vdd an vss sky130_fd_pr__res_high_po w=0.35 l=21
+* 4 mV rms of threshold spread a device; the 0.5 length keeps the overlap, and so the Miller
+* load on inp, near the old converter's tap load
+xm1 a1 inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 o inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 40 uA at tt; a resistor needs no bias and still leaves the pair its swing at ss and -40 C
+xrt tail vss vss sky130_fd_pr__res_high_po w=0.35 l=11
 
-* common mode neutralization
-* Each pair output takes 2 fF (smallest capacitor) from both inputs. This cancels the charge the
-* tail node draws at every crossing, which would otherwise move the edges with the single-ended
-* shape of the tap.
-xn1 inp ap sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xn2 inn ap sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xn3 inp an sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xn4 inn an sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* mirror load
+* The diode carries half the tail current at every input, so it never turns off and a1 holds
+* the centre of o. The 27 kohm between o and a1 takes the difference current, and o crosses a1
+* where the two sides carry equal current, at the differential crossing.
+xpd a1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm o a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrf o a1 vss sky130_fd_pr__res_high_po w=0.35 l=26
 
-* slicer threshold
-* copy of the slicer inverter, so vm sits at its switching point
-xpr vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnr vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 18 fF holds vm against the tail gate kick
-xcm vm vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* level shift to the slicers
-* The slicer inputs are ac coupled and relax to vm with 2.4 ns. When the taps stop, the output that
-* was high falls 12 to 25 ns later and both then stay low, so no rising edge follows a stop. After a
-* start the duty needs 6 to 10 cycles to settle within 15 ps.
-* 20 fF against about 2.5 fF of slicer input keeps most of the swing
-xc1 ap sp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xc2 an sn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-* 110 kohm sets the 2.4 ns restore, long against the 625 ps half period
-xrb1 sp vm vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrb2 sn vm vss sky130_fd_pr__res_high_po w=0.35 l=100
-
-* slicers
-* same size as the threshold copy
-xps1 bn sp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xns1 bn sp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps2 bp sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xns2 bp sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slicer
+* about 13 mV rms of switching point, against 30 mV for a minimum inverter; pfet width trimmed
+* so that the duty of outp and buf is centred over tt, ss_hot and ff_cold
+xpi1 x o vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.84 ps=6.84
+xni1 x o vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * gain
-* pfet width trimmed to centre the duty of outp and outn over the corners
-xpt1 cp bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-xnt1 cp bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpt2 cn bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-xnt2 cn bp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.26 ps=3.26
+xni2 y x vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * outputs
-* 20-80 % edges under 65 ps into 8 fF and the buffer input at ss_hot
-xpo1 outp cp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xno1 outp cp vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xpo2 outn cn vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xno2 outn cn vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* outp 20-80 % edges under 65 ps at ss_hot into the tap dummy, the tap buffer and outn's inverter
+xpo1 outp y vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xno1 outp y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* outn follows outp, so both come from the one decision; under 65 ps into 8 fF at ss_hot
+xpo2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+xno2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * tap buffer
 * fanout of about four from outp into the last stage
 xpb1 bi outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xnb1 bi outp vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* 20-80 % edges under 80 ps into 40 fF at ss_hot
-xpb2 buf bi vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 20-80 % edges under 80 ps into 40 fF at ss_hot; pfet width trimmed for the duty of buf
+xpb2 buf bi vdd vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78
 xnb2 buf bi vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-
-* buffer input copy
-* loads outn exactly as the tap buffer loads outp
-xpd1 bd outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xnd1 bd outn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 .ends wiltap_d2s
