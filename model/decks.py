@@ -108,6 +108,26 @@ def stage_deck(header, netlist, vdd):
                "\n".join(lines + runs))
 
 
+D2S_SECTION = os.path.join(os.path.dirname(SECTION), "d2s_section.spice")
+D2S_READ = 14e-9
+D2S_STOP = 26.5e-9
+
+
+def d2s_deck(header, netlist, vdd):
+    """The d2s_duty bench's converter on a chain stage, in the band the search leaves at the
+    corner, with its tap's differential input and outputs written for the fit."""
+    band = 0 if vdd < 1.75 else (7 if vdd > 1.85 else 2)
+    lines = [f".include {D2S_SECTION}",
+             f"vref refsrc 0 pulse(0 {{vdd}} 0.5n 60p 60p 565p {ft.PERIOD * 1e9}n)",
+             "rref refsrc ref 50",
+             "vvc vc 0 {vdd/2}"]
+    lines += [f"vband{bit} band{bit} 0 dc {vdd if band >> bit & 1 else 0}" for bit in range(3)]
+    lines += ["xsec ref vc band0 band1 band2 c1p c1n tp1 tn1 tb1 vdd vdd 0 d2s_section",
+              control(f".tran 2p {D2S_STOP * 1e9}n 0 10p",
+                      ["wrdata d2s.txt v(c1p) v(c1n) v(tp1) v(tn1) v(tb1) v(vdd)"])]
+    return top("model bench: tap converter on a chain stage", header, netlist, "\n".join(lines))
+
+
 def pump_deck(header, netlist):
     """Up and down currents at the model's table points, the pump biased from rbias at the same vc."""
     body = """vsweep vcs 0 dc 0.9

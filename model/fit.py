@@ -15,6 +15,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import fitting as ft  # noqa: E402
 import decks  # noqa: E402
+import d2s_post  # noqa: E402
 
 lm = ft.lm
 MODEL_FILES = [os.path.join(HERE, line.strip().split("/", 1)[1])
@@ -51,7 +52,6 @@ def measure_blocks(folder, header, netlist, vdd):
         fit[f"CURV{band}_PS_PER_V2"] = curv
         print(f"stage_delay_band{band}_ps " + " ".join(f"{d:.2f}" for d in delays))
         print(f"tap_high_band{band}_ps {np.mean(widths) * 1e12:.1f}")
-    fit["TAP_DUTY_PS"] = (float(np.mean(np.concatenate(high))) - ft.PERIOD / 2) * 1e12
 
     # sense flop sampling point and clock to q
     ngspice(folder, "sigflops", decks.sigflops_deck(header, netlist))
@@ -110,6 +110,7 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["VC_HIGH_TRIP_V"] = ft.trip_point(table[:, 0], table[:, 3], half, rising=True)
 
     fit.update(one_shot_fit(folder, header, netlist, half))
+    fit.update(converter_fit(folder, header, netlist, vdd))
 
     # filter values and the bias pole
     text = ngspice(folder, "filter", decks.filter_deck(header, netlist))
@@ -136,6 +137,18 @@ def one_shot_fit(folder, header, netlist, half):
                                 lm.edges(time, waves["lor"], half, rising=False),
                                 decks.LOR_STOP, decks.LOR_RESTART)
     return {"LOR_TIMEOUT_PS": timeout * 1e12, "LOR_FALL_PS": fall * 1e12}
+
+
+def converter_fit(folder, header, netlist, vdd):
+    """Edge offset and high time of a tap from the converter's own deck at the corner."""
+    ngspice(folder, "d2s", decks.d2s_deck(header, netlist, vdd))
+    time, waves = lm.read_wrdata(os.path.join(folder, "d2s.txt"), d2s_post.NAMES)
+    figures = d2s_post.figures(time, waves, decks.D2S_READ)
+    print(f"d2s_edge_delay_ps {figures['edge_delay_ps']:.2f}")
+    print(f"d2s_input_high_ps {figures['input_high_ps']:.2f}")
+    print(f"d2s_outp_duty_shift_ps {figures['outp_duty_shift_ps']:.2f}")
+    high = figures["input_high_ps"] + figures["outp_duty_shift_ps"]
+    return {"D2S_EDGE_PS": figures["edge_delay_ps"], "TAP_DUTY_PS": high - ft.PERIOD / 2 * 1e12}
 
 
 def gain_figures(fit, band_fits):

@@ -13,7 +13,13 @@ module wiltap_model_chain #(
   parameter real CURV2_PS_PER_V2 = 0.0, parameter real CURV3_PS_PER_V2 = 0.0,
   parameter real CURV4_PS_PER_V2 = 0.0, parameter real CURV5_PS_PER_V2 = 0.0,
   parameter real CURV6_PS_PER_V2 = 0.0, parameter real CURV7_PS_PER_V2 = 0.0,
-  parameter real TAP_DUTY_PS = 0.0
+  parameter real TAP_DUTY_PS = 0.0,
+  parameter real TAP0_EDGE_PS = 0.0, parameter real TAP1_EDGE_PS = 0.0, parameter real TAP2_EDGE_PS = 0.0,
+  parameter real TAP3_EDGE_PS = 0.0, parameter real TAP4_EDGE_PS = 0.0, parameter real TAP5_EDGE_PS = 0.0,
+  parameter real TAP6_EDGE_PS = 0.0, parameter real TAP7_EDGE_PS = 0.0, parameter real TAP8_EDGE_PS = 0.0,
+  parameter real TAP9_EDGE_PS = 0.0, parameter real TAP10_EDGE_PS = 0.0, parameter real TAP11_EDGE_PS = 0.0,
+  parameter real TAP12_EDGE_PS = 0.0, parameter real TAP13_EDGE_PS = 0.0, parameter real TAP14_EDGE_PS = 0.0,
+  parameter real TAP15_EDGE_PS = 0.0, parameter real TAP16_EDGE_PS = 0.0
 ) (
   input  wire        ref_in,
   input  wire  [2:0] band,
@@ -23,9 +29,29 @@ module wiltap_model_chain #(
 
   logic [17:0] stage = '0;
 
-  // a converter lengthens the high time by TAP_DUTY_PS
-  localparam real RISE_PS = TAP_DUTY_PS < 0.0 ? -TAP_DUTY_PS : 0.0;
-  localparam real FALL_PS = TAP_DUTY_PS < 0.0 ? 0.0 : TAP_DUTY_PS;
+  // each converter's rising edge follows its stage by its own offset, and the falling edge
+  // comes TAP_DUTY_PS later than that
+  function automatic real tap_edge(input integer index);
+    case (index)
+      0: tap_edge = TAP0_EDGE_PS;
+      1: tap_edge = TAP1_EDGE_PS;
+      2: tap_edge = TAP2_EDGE_PS;
+      3: tap_edge = TAP3_EDGE_PS;
+      4: tap_edge = TAP4_EDGE_PS;
+      5: tap_edge = TAP5_EDGE_PS;
+      6: tap_edge = TAP6_EDGE_PS;
+      7: tap_edge = TAP7_EDGE_PS;
+      8: tap_edge = TAP8_EDGE_PS;
+      9: tap_edge = TAP9_EDGE_PS;
+      10: tap_edge = TAP10_EDGE_PS;
+      11: tap_edge = TAP11_EDGE_PS;
+      12: tap_edge = TAP12_EDGE_PS;
+      13: tap_edge = TAP13_EDGE_PS;
+      14: tap_edge = TAP14_EDGE_PS;
+      15: tap_edge = TAP15_EDGE_PS;
+      default: tap_edge = TAP16_EDGE_PS;
+    endcase
+  endfunction
 
   // a bench may scale every delay, to stand in for a drift with the band kept
   real delay_scale = 1.0;
@@ -59,6 +85,8 @@ module wiltap_model_chain #(
       always @(stage[k-1]) stage[k] <= #(delay_scale * stage_delay(band, vbias)) stage[k-1];
     end
     for (k = 0; k < 17; k++) begin : converters
+      localparam real RISE_PS = tap_edge(k) > 0.0 ? tap_edge(k) : 0.0;
+      localparam real FALL_PS = tap_edge(k) + TAP_DUTY_PS > 0.0 ? tap_edge(k) + TAP_DUTY_PS : 0.0;
       always @(stage[k])
         if (stage[k]) tap[k] <= #(RISE_PS) 1'b1;
         else tap[k] <= #(FALL_PS) 1'b0;

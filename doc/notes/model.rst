@@ -22,10 +22,11 @@ overwritten from the corner's decks; the others keep their defaults.
    * - ``wiltap_model_chain``
      - 18 stages and 17 tap converters. Each stage passes both edges of its input on after
        D(band, Vb) = BAND\ *k* + SLOPE\ *k*·(Vb - 0.9) + CURV\ *k*·(Vb - 0.9)², evaluated when the
-       edge reaches it, with Vb clamped to 0.4 to 1.4 V. A converter lengthens the high time of
-       its tap by ``TAP_DUTY_PS``.
+       edge reaches it, with Vb clamped to 0.4 to 1.4 V. Tap *k* rises ``TAP``\ *k*\ ``_EDGE_PS``
+       after its stage rises and falls ``TAP_DUTY_PS`` later than that after its stage falls.
      - ``BAND0_PS`` to ``BAND7_PS``, ``SLOPE0_PS_PER_V`` to ``SLOPE7_PS_PER_V``,
-       ``CURV0_PS_PER_V2`` to ``CURV7_PS_PER_V2``, ``TAP_DUTY_PS`` (all fitted)
+       ``CURV0_PS_PER_V2`` to ``CURV7_PS_PER_V2``, ``D2S_EDGE_PS``, ``TAP_DUTY_PS`` (all fitted);
+       ``TAP0_EDGE_PS`` to ``TAP16_EDGE_PS``, each ``D2S_EDGE_PS`` unless set
    * - ``wiltap_model_bias``
      - Vb follows vcf through one pole: Vb += (vcf - Vb)·(1 - exp(-h/τ)) every step h.
      - ``BIAS_TAU_PS`` (fitted), ``STEP_PS``
@@ -91,9 +92,14 @@ and cells. Each block drives or is loaded by the next stage of the loop.
        five stages with their tap converters, tap loads and wires), one run a band from
        the operating point at Vc = 0.5 V, then Vc stepped to 0.7, 0.9, 1.1 and 1.3 V; the mean gap
        from tap 1 to tap 3 of one wavefront at each Vc, and the high time of taps 1 to 3 in the
-       wavefronts after the steps
-     - least-squares quadratic in Vc - 0.9 V a band; ``TAP_DUTY_PS``, the mean high time less
-       half a period
+       wavefronts after the steps (printed)
+     - least-squares quadratic in Vc - 0.9 V a band
+   * - ``d2s``
+     - the ``d2s_duty`` bench's section (``benches/d2s_section.spice``: inbuf, rbias, a driver
+       stage, the stage read and its load stage, each tap with its converter, tap dummy and
+       wires) at Vc = vdd/2 in the band the search leaves at the corner, read from 14 to 26.5 ns
+     - ``D2S_EDGE_PS``, the mean rising-edge delay of ``outp`` from the differential crossing;
+       ``TAP_DUTY_PS``, the high time of ``outp`` less half a period
    * - ``sigflops``
      - ``wiltap_sigflops`` with clock and data from copies of the tap buffer of ``wiltap_d2s``, one
        data edge a period and bit, rising and falling in turn, walking from about 100 ps before
@@ -176,10 +182,17 @@ among taps. The two delays only moved every tap by the same 210 ps against ``ref
 phase the model does not describe. With both removed, the model bench at tt read the lock time it
 read before (657.1 ns, run folders ``/tmp/logic/base_tt`` and ``/tmp/logic/final_tt``).
 
-``TAP_DUTY_PS`` (0 before) is fitted from the stage deck. The deck's reference is a 50% clock, so
-the taps' high time less half a period is the duty error of input buffer, stages and converter
-together, which the model puts on the converter. A negative value delays the rising edges
-instead of the falling ones.
+``D2S_EDGE_PS`` and ``TAP_DUTY_PS`` are fitted from the converter's own deck, the ``d2s_duty``
+bench's chain stage (``benches/d2s_section.spice``) in the band the search leaves at the corner.
+``D2S_EDGE_PS`` is the mean delay of the rising edge of ``outp`` from the rising differential
+crossing of its tap. The deck's reference is a 50% clock, so the high time of ``outp`` less half a
+period is the duty error of input buffer, stages and converter together, which the model puts on
+the converter as ``TAP_DUTY_PS``. The offset moves every tap by the same amount, so it leaves the
+loop's comparisons alone. It is given a tap at a time (``TAP0_EDGE_PS`` to ``TAP16_EDGE_PS``) so
+that the strobe model can carry the converters' spread, 6.1 ps rms over the ten samples of the
+``d2s_duty`` bench at tt (``doc/notes/wiltap_d2s.rst``). Icarus takes no array parameters, so the
+offsets are seventeen parameters. At tt the deck reads 280.6 ps and 9.9 ps, and the lock time
+stays 657.1 ns (model bench at tt, development ``signoff sim`` run in this worktree, schematic).
 
 ``SIG_APERTURE_PS`` (40 ps) described a flop whose data had to settle 20 ps before the clock. The
 sigflops deck shows ``wiltap_sigflops`` sampling after its clock edge: at tt a rising data edge
