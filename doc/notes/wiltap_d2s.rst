@@ -1,97 +1,274 @@
 wiltap_d2s
 ==========
 
-Inputs on pfet gates
---------------------
+Design
+------
 
-A latch with its pfets gated by the tap and cross-coupled nfets needs no bias current, but the
-kit's ``pfet_01v8`` at w=1, l=0.15 has a threshold near 0.75 V (higher at ff_cold). With the tap low
-at 1.1 V the pfet sees 0.6 to 0.8 V and carries 2.7 uA/um at ss_hot against 290 uA/um in the
-nfet that holds the node, so the latch never flips. The taps go on nfet gates instead.
+The converter turns one differential tap of the chain into CMOS levels. An nfet pair (``xm1`` on
+``inn``, ``xm2`` on ``inp``) with a resistor tail drives a pfet mirror whose output ``o`` is
+joined to the diode node ``a1`` by a 27 kohm resistor. The mirror copies the diode current onto
+``o``, and the currents at both nodes then leave the diode about half the tail current whatever
+the input, so ``a1`` stays near the diode's bias and never turns off. The resistor carries half the
+difference of the pair currents, and ``o`` crosses ``a1`` where the two sides carry equal
+current, which is the differential crossing of the tap. ``o`` swings about half a volt either
+side of ``a1`` (about 0.9 V at tt).
 
-The floor of an nfet pair
--------------------------
+One slicer inverter, sized for its switching-point spread, reads ``o``. A gain inverter drives
+the ``outp`` inverter, and ``outn`` is an inverter on ``outp``, so both outputs come from the
+same decision. The tap buffer (``buf``) is two inverters after ``outp``, as before.
 
-A source-coupled pair on the taps cannot pull its drains below the tail node, and the tail follows
-the higher input at about 0.8 to 0.9 V. Its outputs therefore never reach a CMOS switching point, and
-the signal is level shifted through a capacitor onto inverters biased at their own switching point.
+.. list-table::
+   :header-rows: 1
 
-Slicing each side alone
------------------------
+   * - port
+     - direction
+     - use
+   * - ``inp``, ``inn``
+     - in
+     - differential tap of a chain stage
+   * - ``outp``
+     - out
+     - tap in phase with ``inp``, to the mux legs and enable flops (tap dummy)
+   * - ``outn``
+     - out
+     - complement of ``outp``, 8 fF of wire
+   * - ``buf``
+     - out
+     - tap buffer, 40 fF design load (PFD, lock detector, sense flops, divider)
+   * - ``vdd``, ``vss``
+     - supply
+     -
 
-The first working version coupled each tap straight onto its own slicer inverter. With ideal
-complementary ramps the duty stayed within 5 ps, but a stand-in of two symmetric-load stages drove it
-to 42 ps at tt. The rising and falling tap edges have different shapes, so the two tap signals cross
-10 to 24 ps away from the moment each one passes its own mean, and a slicer that compares one side
-with a fixed threshold inherits that offset on both edges. The taps now go through a differential
-pair first, and only its outputs are sliced single-ended.
+Results
+-------
 
-Common mode bump at the pair outputs
-------------------------------------
+Every figure below is from the ``d2s_duty`` bench (converter on a chain stage, ``benches/d2s_duty.sp``
+with ``benches/d2s_section.spice``), schematic, development ``signoff sim`` runs in this worktree.
+The bench prints the duty error (``duty_err_ps``, the larger magnitude of the high-time errors of
+``outp`` and ``buf`` against the differential input), the mean delay of the rising edge of
+``outp`` from the rising differential crossing (``edge_delay_ps``), the slower median 20-80 %
+transition of each output and the converter's own supply current (``converter_ua``).
 
-The tail node of the pair drops by about half the tap swing at every crossing. The charge for that
-drop is drawn through the pair from both outputs, which bump together at the crossing, and the
-single-ended slicers turn the bump into 10 to 30 ps of duty error that moves with the tap shape. A
-resistor tail made this worse, because the tail current then follows the crossing level. A long
-current-source tail and a 2 fF capacitor from each input to each pair output cancel most of it.
-Stand-in and ramp results then agree within about 3 ps at tt and within 10 ps at ss_hot and
-ff_cold. Capacitors from the inputs to the tail node instead made the error larger.
+.. list-table::
+   :header-rows: 1
 
-Threshold of a dc coupled slicer
---------------------------------
+   * - point
+     - duty error (ps)
+     - edge delay (ps)
+     - outp / outn / buf edges (ps)
+     - current (uA)
+   * - tt, 27 C
+     - 5.3
+     - 280.6
+     - 50.5 / 44.9 / 57.6
+     - 198.3
+   * - tt, -40 C
+     - 52.2
+     - 267.7
+     - 49.1 / 45.2 / 58.0
+     - 191.6
+   * - tt, 125 C
+     - 45.1
+     - 309.0
+     - 53.5 / 46.1 / 59.5
+     - 211.3
+   * - ss_hot (125 C)
+     - 11.1
+     - 369.1
+     - 62.3 / 55.1 / 70.0
+     - 186.3
+   * - ss, 1.71 V, -40 C
+     - 216.6
+     - 350.6
+     - 60.8 / 56.8 / 73.6
+     - 171.0
+   * - ff_cold (-40 C)
+     - 5.2
+     - 213.7
+     - 42.5 / 38.8 / 47.5
+     - 217.9
+   * - ff, 1.89 V, 125 C
+     - 65.2
+     - 266.0
+     - 48.2 / 41.2 / 52.1
+     - 248.4
 
-A version with current-source loads and a resistive common mode tap, which held the pair outputs at
-the switching point of a replica of the tail and loads, put them within 15 mV of the slicer
-threshold. The slicer gain turned that residue into a duty spread of about 20 ps between ss_hot
-and ff_cold, so the slicers are ac coupled and restored to a replica of the slicer itself.
+Over the ten fixed-seed mismatch samples at tt the rising-edge delay spreads 6.10 ps rms (271.7
+to 291.5 ps) and the duty error reaches 31.1 ps at the worst sample (1.9 to 31.1 ps). In this
+deck the converter gives output edges at all nine points. The duty error holds 15 ps at the three
+sign-off corners but not at either end of the temperature range, and the spread, the worst sample
+and the current miss their limits (see Open limits).
+
+Input load
+----------
+
+The chain stage sees the pair's gates and their overlap. At 1 GHz and a 1.40 V common mode, a
+small-signal deck of one converter draws the current of 7.6 fF on ``inp`` and 6.6 fF on ``inn``,
+against 6.8 fF on each input for the previous converter (gate and neutralisation capacitors). The
+difference between the inputs is the Miller load of ``xm2``, whose drain ``o`` carries the gain.
+
+In the ``d2s_duty`` deck at tt (band 2, Vc = 0.9 V) the converter adds this to the delay of the
+stage it reads, from the stage's input crossing to its output crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - converter
+     - with (rising / falling, ps)
+     - without (rising / falling, ps)
+     - added (rising / falling, ps)
+   * - previous
+     - 202.7 / 202.8
+     - 153.5 / 153.6
+     - 49.2 / 49.3
+   * - present
+     - 199.9 / 201.3
+     - 154.1 / 149.8
+     - 45.8 / 51.5
+
+The load is the same on average, but the stage's falling crossing now comes 1.4 ps later than its
+rising one, against 0.1 ps before. A 1 fF gate capacitor on ``inn`` that evens out the inputs
+(7.6 and 7.7 fF) left 1.8 ps, so the difference does not come from the input capacitance alone,
+and the capacitor is not fitted.
+
+Chain
+-----
+
+With the present converter on every tap, the ``delay_line`` bench (chain alone, schematic,
+development ``signoff sim`` runs in this worktree, with the bias of this tree) reads band 4 at
+0.9 V as 264.9 ps at tt and -40 C and 158.6 ps at tt and 125 C, against 269.2 and 162.8 ps with
+the previous converter, so the stages run 1.6 to 2.6 % faster. Band 7 at 0.5 V reaches 205.2 ps at
+tt and 125 C (about 208 ps before). At ss, 1.71 V and -40 C the taps now give edges at 31 of the
+40 points, against none before. The nine left are at Vc = 0.5 V in bands 1, 3 and 4 and at 0.5
+and 0.7 V in bands 5 to 7 (stage delays of 341 to 397 ps), where the stages swing least and the
+converter gives no edge. At ss_hot the bench reads every point.
+
+Current
+-------
+
+At tt the converter draws 198.3 uA in the ``d2s_duty`` deck, against 203.5 uA for the previous
+converter in the same deck. A deck with each group on its own supply reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - current at tt (uA)
+   * - pair, mirror and resistors
+     - 42.8
+   * - slicer
+     - 9.6
+   * - gain inverter
+     - 11.2
+   * - ``outp`` inverter
+     - 31.9
+   * - ``outn`` inverter
+     - 14.9
+   * - tap buffer
+     - 88.0
+
+The tap buffer and the two output inverters, which charge about 62 fF of load at 800 MHz between
+them, take two thirds of the current.
 
 Mismatch
 --------
 
-The ``d2s_duty`` bench drives the converter from a chain stage (inbuf, a driver stage, the stage
-under test and the next stage as its load, each tap with its own converter, wire and
-``wiltap_tapdummy``) and reads the high time of ``outp`` and ``buf`` against the zero crossings of
-the differential tap, so the stage's own duty error is not charged to the converter. Without
-mismatch the converter adds 4.7 ps at tt, 10.1 ps at ss_hot and 5.3 ps at ff_cold. Over ten
-fixed-seed samples of the kit's mismatch model at tt it adds 4.5 to 167 ps, 70 ps rms on
-``outp``, against 15 ps at the worst sample (``signoff sim`` of the bench on this tree,
-schematic). This version does not meet that, and the row stays open. An earlier stand-in driven
-by ramps had given 34 ps rms.
-
 A probe deck of 40 instances each at tt reads these spreads from the kit's mismatch model:
 
-=============================================  ==================
-device                                         sigma
-=============================================  ==================
-nfet w=1 l=0.15, gate-source voltage at 14 uA  18.4 mV
-inverter 0.84/0.42 l=0.15, switching point     33 mV
-inverter 1.68/0.84 l=0.3, switching point      6.8 mV
-nfet w=4 l=0.6, gate-source voltage at 14 uA   2.8 mV
-=============================================  ==================
+=====================================================  ===========
+device                                                 sigma
+=====================================================  ===========
+nfet w=1 l=0.15, gate-source voltage at 10 uA          17 to 23 mV
+nfet w=3 l=0.3, gate-source voltage at 10 uA           4.0 to 5.0 mV
+nfet w=2 l=0.5, gate-source voltage at 10 uA           4.0 mV
+pfet w=1 l=0.15, source-gate voltage at 10 uA          9.5 to 12.5 mV
+inverter 0.84/0.42 l=0.15, switching point             30 to 31 mV
+inverter 0.84/0.42 l=0.3, switching point              12 to 15 mV
+inverter 2.52/0.84 l=0.15, switching point             13 mV
+=====================================================  ===========
 
-The slicers and their replica are minimum inverters, so the slicer and replica differ by about
-46 mV rms, while the slicer input moves by only 1 to 2 mV/ps at its crossing. The input pair
-alone (about 26 mV rms) would add about 9 ps rms at the 0.36 ps/mV measured below, because the
-tap difference crosses zero at only 3.3 mV/ps at tt. Offsets of 10 mV placed in turn at each
-input of a development version (input pair w=4 l=0.3, slicers 1.68/0.84 l=0.3) moved the duty by
-0.36 ps/mV at the input pair, 0.96 ps/mV at a slicer, 0.17 ps/mV at the gain stage and
-0.13 ps/mV at the output stage. Meeting 15 ps at the worst of ten samples therefore needs a larger
-input pair, which adds load to every tap, and a slicer input several times faster than now, which
-costs current.
+A 10 mV offset placed in turn at one gate of an earlier sizing moved the rising edge of ``outp``
+and its duty as follows, so the mirror and the slicer, not the input pair, set the spread:
 
-These development versions were tried in decks of the same bench with ten fixed seeds, and none
-is kept:
+.. list-table::
+   :header-rows: 1
 
-- an input pair at w=4 l=0.3, a second resistor-loaded pair and slicers at 1.68/0.84 l=0.3: 17 to
-  112 ps, 231 uA a converter;
-- a self-biased complementary amplifier on the two slicer inputs in place of the slicers: 4 to
-  145 ps of duty error without mismatch over four sizings, 480 to 570 ps of delay, and its two
-  inputs swinging unequally (0.24 V against 0.39 V); its mismatch was not run;
-- a weak cross-coupled pair on the slicer outputs: 1.3 ps/mV at the slicer and 56 ps of duty
-  error without mismatch, or a pair that held the outputs when it was as strong as the slicers;
-- slicers at l=0.3 in the present circuit: 57 ps without mismatch, and no output edges in five of
-  six samples.
+   * - offset at
+     - edge (ps)
+     - duty (ps)
+   * - input pair
+     - -3.3
+     - +5.8
+   * - mirror output pfet
+     - -3.8
+     - +10.1
+   * - slicer
+     - +3.6
+     - -6.8
+   * - gain inverter
+     - -0.9
+     - +1.6
+   * - ``outp`` inverter
+     - +0.7
+     - -1.4
 
-The converter draws 203 uA at tt: 28 uA in the pair, 11 uA in the replica, 16 uA in the slicers,
-15 uA in the gain stage, 44 uA in the output stages and 87 uA in the tap buffer with its 40 fF. With
-17 converters, each 10 uA more costs 0.3 mW of the 15 mW at tt.
+Both follow from the slope of ``o`` at the slicer, about 3 to 6 mV/ps. The pair's output can only
+move as fast as the tap crosses the pair's linear range (about ±0.25 V at 3.6 mV/ps), and the
+devices on ``o`` add up to an estimated 15 fF, so a larger swing or tail current gave little.
+
+Open limits
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - best figure
+   * - ``d2s_edge_spread``
+     - 3 ps rms
+     - 4.83 ps (tail at 55 uA, 202 uA in all); 6.10 ps as built
+   * - ``d2s_duty_mismatch``
+     - 15 ps at the worst of ten
+     - 31.1 ps
+   * - ``d2s_duty_temperature``
+     - 15 ps
+     - 216.6 ps at ss, -40 C; 45.1 to 65.2 ps at the other ends
+   * - converter current
+     - 120 uA at tt
+     - 198.3 uA
+
+Attempts, each over the ten samples at tt unless a point is named:
+
+- An nfet pair on three pfet and nfet mirrors giving a rail-to-rail output (symmetric OTA, output
+  mirrors 3:1): 37.2 ps rms of delay spread, 136 ps at the worst sample. The mirrors turn off
+  between crossings and each edge waits on a subthreshold tail, whose current follows the mismatch
+  exponentially.
+- A cascoded resistor-loaded pair, ac coupled to two slicers biased from a replica: 26.3 ps rms,
+  142 ps at the worst sample. Its slicer inputs move at only 2 to 4 mV/ps, so the slicers' 30 mV
+  offsets still dominate.
+- The present mirror load with a minimum slicer: 7.1 ps rms, 52.6 ps at the worst sample. A slicer
+  of 2.52/0.84 gave 5.65 ps and 42.1 ps, a tail of 55 uA with a 31 kohm resistor 4.83 ps and
+  57.4 ps at 202 uA, and the pair at w=2 l=0.5 (for the input load) 5.86 ps and 35.5 ps.
+- For the temperature ends: an nfet current-source tail from a resistor and diode moved ss at
+  -40 C to 225 ps and ff at 125 C to 199 ps. A slicer with a long weak nfet, whose switching point
+  follows the mirror diode within 54 mV from -40 to 125 C in a dc deck, gave 118 to 265 ps over tt
+  and its temperature ends and no edges at ss and -40 C, because its falling edge became slow. Trimming the slicer ratio or the mirror width moves all
+  points together (ss at -40 C from 153 to 318 ps).
+
+The duty drift with temperature comes from ``a1`` moving against the slicer's switching point:
+``a1`` follows the pfet threshold (0.79, 0.90 and 1.07 V at -40, 27 and 125 C for the diode at
+20 uA), the slicer's switching point only half as much.
+
+What failed in the previous converter
+-------------------------------------
+
+The previous converter coupled each side of the pair through a capacitor onto its own minimum
+inverter, restored to the switching point of a replica inverter. Each slicer decided one side
+against that threshold, about 46 mV rms away from its own, on an input moving at 1 to 2 mV/ps, so
+each edge moved about 35 ps rms and the duty error reached 167 ps at the worst of ten samples.
+The pair's tail was biased from the same replica node, 0.82 V at ss, 1.71 V and -40 C, which left
+the pair 0.18 V of swing, and no output edge followed. The replica and the ac-coupled inverters sat
+at their switching points and drew most of the 117 uA that the converter took with its inputs
+still. The present converter keeps the decision on one node driven by the difference of the pair
+currents, has no replica, and its resistor tail keeps the pair switching at ss and -40 C.
