@@ -258,6 +258,16 @@ def band_lines(table, failed, stages_only):
         print(f"band {band} at vc {vc} V: {problem}")
 
 
+def preset_lines(table, stages_only):
+    """Each band's stage delay at the preset, for the datasheet's band of lock over temperature;
+    a preset point read at the stages alone is named as such."""
+    for band in range(BANDS):
+        if (band, PRESET) in table:
+            print(f"preset_band{band}_ps = {table[band, PRESET] * 1e12:.2f}")
+        elif (band, PRESET) in stages_only:
+            print(f"preset_band{band}_stages_ps = {stages_only[band, PRESET] * 1e12:.2f}")
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -279,6 +289,7 @@ def main():
         except lm.MeasureError as problem:
             failed[band, vc] = str(problem)
     band_lines(table, failed, stages_only)
+    preset_lines(table, stages_only)
     if failed:
         raise lm.MeasureError(f"{len(failed)} of {len(runs)} points could not be read; the first:"
                               f" {next(iter(failed.values()))}")

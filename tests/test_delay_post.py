@@ -309,6 +309,9 @@ def test_bench_on_known_curves(monkeypatch, tmp_path, capsys):
     # 16 stages 0.1 ps faster and tap 0 1 ps early over 20 mV
     assert float(out["supply_signed_ps_per_mv"]) == pytest.approx(-0.13, abs=0.002)
     assert float(out["supply_ps_per_mv"]) == pytest.approx(0.13, abs=0.002)
+    # every band's preset line: 200 + 10 b - 50 * 0.4 ps, in band order
+    presets = [float(out[f"preset_band{band}_ps"]) for band in range(dp.BANDS)]
+    assert presets == pytest.approx([180 + 10 * band for band in range(dp.BANDS)], abs=0.01)
 
 
 def test_bench_fails_loudly_on_a_lost_point(monkeypatch, tmp_path, capsys):
@@ -325,6 +328,19 @@ def test_bench_prints_the_stages_of_a_point_without_taps_and_fails(monkeypatch, 
     # band 2 at 0.9 V: 220 - 50 * 0.4 = 200 ps, read at the stages
     assert "vc 0.9 V stages 200.00 ps, no taps" in text
     assert "target_margin_ps" not in out
+    # the preset lines still come out, band 2's named as read at the stages
+    assert float(out["preset_band2_stages_ps"]) == pytest.approx(200, abs=0.01)
+    assert "preset_band2_ps" not in out
+    assert float(out["preset_band3_ps"]) == pytest.approx(210, abs=0.01)
+
+
+def test_preset_lines_leave_out_a_band_whose_preset_was_not_read(capsys):
+    table = {(band, vc): linear(band, vc) for band in range(dp.BANDS) for vc in dp.POINTS}
+    del table[4, dp.PRESET]
+    dp.preset_lines(table, {})
+    out = capsys.readouterr().out
+    assert "preset_band4" not in out
+    assert "preset_band5_ps = 230.00" in out and "preset_band3_ps = 210.00" in out
 
 
 def test_bench_without_a_band_on_target_gives_no_supply_figure(monkeypatch, tmp_path, capsys):
