@@ -27,21 +27,21 @@ xb6 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435
 xb7 outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * band loads
-* band0 weight, 3.6 fF a side
-xc1 outp bot1 sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19
-xc2 outn bot2 sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19
+* band0 weight, 3.9 fF a side
+xc1 outp bot1 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
+xc2 outn bot2 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 * switch at minimum length, its resistance is small against the cap
 xs1 bot1 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs2 bot2 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* band1 weight, 2.7 fF a side
-xc3 midp bot3 sky130_fd_pr__cap_mim_m3_1 w=1.01 l=1.01
-xc4 midn bot4 sky130_fd_pr__cap_mim_m3_1 w=1.01 l=1.01
+* band1 weight, 4.6 fF a side
+xc3 midp bot3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
+xc4 midn bot4 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 * switch at minimum length, its resistance is small against the cap
 xs3 bot3 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs4 bot4 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* band2 weight, 5.1 fF a side
-xc5 midp bot5 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
-xc6 midn bot6 sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45
+* band2 weight, 8.9 fF a side
+xc5 midp bot5 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc6 midn bot6 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 * switch at minimum length, its resistance is small against the cap
 xs5 bot5 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs6 bot6 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
