@@ -364,3 +364,101 @@ the machine less loaded, took 3.05 minutes. The cost is set by 40 runs of 9 ns o
 devices; a time step of 25 ps saved 3 % and moved the points by up to 0.2 ps, so 20 ps stays.
 The nine runs add up to about 36 CPU-minutes, over the 2.5 minutes a run planned for them,
 where the whole-DLL sweep took 42 CPU-minutes at tt alone.
+
+Results with the swing-referenced bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Development ``signoff sim`` runs of ``delay_line`` in this worktree with the bias of
+``doc/notes/wiltap_rbias.rst`` and the band capacitors of ``doc/notes/wiltap_dcell.rst``
+(schematic, the chain alone with today's ``wiltap_d2s``), one run a corner and temperature
+(``--at temp=...``), run folders ``/tmp/h14-bias/f_CORNER_temp_T``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - tt, -40 C
+     - tt, 125 C
+     - ss_hot
+     - ss, -40 C
+     - ff_cold
+     - ff, 125 C
+   * - target margin (band)
+     - 31.4 ps (3)
+     - 25.7 ps (4)
+     - 29.1 ps (1)
+     - no figure (22.1 ps, 0)
+     - no figure
+     - 18.4 ps (7)
+     - 43.5 ps (3)
+   * - band overlap
+     - 40.0 ps
+     - 35.2 ps
+     - 55.3 ps
+     - no figure (36.5 ps)
+     - no figure
+     - 38.1 ps
+     - 76.3 ps
+   * - harmonic clearance
+     - 10.3 ps
+     - 18.0 ps
+     - -2.8 ps
+     - no figure (20.1 ps)
+     - no figure
+     - 16.8 ps
+     - -8.7 ps
+   * - adjacent preset ratio
+     - 1.105
+     - 1.108
+     - 1.095
+     - no figure (1.123)
+     - no figure
+     - 1.092
+     - 1.073
+   * - slope of the target band, least and most
+     - 74 and 91 ps/V
+     - 77 and 92 ps/V
+     - 74 and 105 ps/V
+     - no figure (68 and 88 ps/V)
+     - no figure
+     - 77 and 95 ps/V
+     - 91 and 151 ps/V
+   * - Vc of lock in the band of lock
+     - 0.900 V
+     - 0.980 V
+     - 0.781 V
+     - none
+     - none
+     - 0.707 V
+     - 0.800 V
+   * - supply sensitivity at tap 16
+     - 1.47 ps/mV
+     - 2.16 ps/mV
+     - 1.31 ps/mV
+     - not run
+     - not run
+     - 1.25 ps/mV
+     - 1.26 ps/mV
+   * - CPU of the run
+     - 4.05 min
+     - 4.54 min
+     - 3.90 min
+     - about 3.2 min (sweep only)
+     - about 3.0 min (sweep only)
+     - 5.19 min
+     - 3.52 min
+
+At ss_hot 38 of the 40 points were read. Band 7 at 0.7 and 0.5 V propagates through the stages
+(373.0 and 386.1 ps), but the tap converter of tap 3 gives no edge within half a period, so the
+run fails with both points named and prints no row figure. The figures in parentheses are what
+the rows' rules give with those two points read at the stages, and they are not a bench result.
+At ss and -40 C no tap converter gives an edge at any point (pending row ``d2s_cold_tail``), and
+the stages' own delays are in ``doc/notes/wiltap_rbias.rst``.
+
+The corners' rows all hold where the run gives a figure, and the supply sensitivity now meets
+1.5 ps/mV at tt and ff_cold. The harmonic clearance fails at 125 C at tt and ff. The control share
+hardly moves with temperature while the swing share falls, so at 125 C the control share is a
+larger part of the current and a band spans more over Vc: band 4 at tt and 125 C runs from
+233.7 ps at 1.3 V to 315.3 ps at 0.5 V, and band 7 at ff and 125 C from 221.3 to 321.2 ps. Both
+just reach the target at 1.3 V, and their slow ends pass 312.5 ps.

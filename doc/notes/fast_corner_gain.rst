@@ -16,6 +16,19 @@ rings where the model does not, and band 7 at 0.9 V is 206 ps, which puts the st
 about 440 ps early. The aim was to cut the control gain at ff_cold and keep it at ss_hot, whose
 reach margin (20.3 ps against the 15 ps row) leaves little to give.
 
+Status
+------
+
+Attempt 3 was never put in the cell. The bias was redesigned for design review G1
+(``doc/notes/wiltap_rbias.rst``), and the control share is now a smaller part of the tail current
+at ff_cold, because the swing share is largest there. In ``signoff sim`` of ``delay_line`` at
+ff_cold with that cell (development run in this worktree, schematic) band 7 runs from 183.4 ps at
+1.3 V to 252.8 ps at 0.5 V, the harmonic clearance is 16.8 ps and the slope of the band of lock
+is 77 to 95 ps/V. The model bench gives g = 0.0908 to 0.0987 at ff_cold and a gain headroom of
+0.0254 (``signoff sim`` of ``model``, development run in this worktree, the model fitted from the
+schematic). The transistor loop was not run with the new cell, so the model agreement at ff_cold
+is not measured. The sections below record the attempts on the former cell.
+
 Design
 ------
 

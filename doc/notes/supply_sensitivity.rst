@@ -205,6 +205,49 @@ the control mirror restores the stage delay at tt but leaves the stage about 3 %
 At ff_cold (band 7, Vc at 0.703 V) the deck gave 2.35 ps/mV with the cell at 729d624 and 1.02
 ps/mV with attempt 5, whose stage there is 237.6 ps against 234.2 ps.
 
+Attempt 6, the swing-referenced bias
+------------------------------------
+
+The bias redesigned for design review G1 (``doc/notes/wiltap_rbias.rst``) has no core gate
+``pb``. Its fixed share is the vsg of a load-like pfet across a ``res_high_po``, both hung from
+vdd, and it reaches the master through the same pmos mirror as the control share, a diode node
+of one tail current. That mirror was also lengthened from l = 0.5 um to 1 um, which cut the rise
+of the tail current in an operating point from 0.76 % to 0.42 % for 20 mV at tt.
+
+``signoff sim`` of ``delay_line`` with this cell (development runs in this worktree, schematic,
+the chain alone with its twin supply runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - band and Vc of lock
+     - tap 16
+   * - tt
+     - 3 at 0.900 V
+     - 1.47 ps/mV
+   * - tt, -40 C
+     - 4 at 0.980 V
+     - 2.16 ps/mV
+   * - tt, 125 C
+     - 1 at 0.781 V
+     - 1.31 ps/mV
+   * - ff_cold
+     - 7 at 0.707 V
+     - 1.25 ps/mV
+   * - ff, 125 C
+     - 3 at 0.800 V
+     - 1.26 ps/mV
+   * - ss_hot
+     - no figure
+     - not run
+
+The row is met at tt and ff_cold, at both ends of ff and at the hot end of tt. The cold end of tt
+is the worst point measured. At ss_hot the run reads no figure, because two points of band 7 lose
+their tap edges (``doc/notes/delay_line_sweep.rst``) and the bench then runs no supply step, and
+at ss and -40 C no tap converter gives edges. The row itself runs at the corners only, and a
+figure at ss_hot needs a tap converter that reads band 7 there.
+
 Open points
 -----------
 

@@ -58,10 +58,15 @@ simulated delays and not from their sum.
 The first cut's weights (3.4 fF on the tap nodes for band bit 0, 4.2 and 10.1 fF on the middle
 nodes for bits 1 and 2) added 7.3, 23.3 and 59.5 ps at ff_cold and 0.9 V, so bit 0 was too light,
 bit 2 too heavy, and the step from band 3 to band 4 (1.18) was over the 1.15 of design review R3.
-With the corner spread of the bias reduced (``doc/notes/wiltap_rbias.rst``) the chain also needs
-less span. The cell now has 1.19 um (bit 0, tap nodes), 1.01 um and 1.45 um squares (bits 1 and 2,
-middle nodes), about 3.6, 2.7 and 5.1 fF at tt, sized from chain runs at ss_hot and ff_cold for
-steps close to 1:2:4 in delay and a slowest band at ss_hot near 290 ps, since the chain at ss_hot
-did not settle at 320 ps a stage (``doc/notes/delay_line_sweep.rst``). Small MIM squares move
-more over the corners than large ones: a 1 um square is 2.65 fF at tt, 3.46 fF at ss_hot and
-1.98 fF at ff_cold.
+The second cut (3.6, 2.7 and 5.1 fF) was sized for the bias with a temperature share, which
+pulled ss_hot and ff_cold together.
+
+The swing-referenced bias (``doc/notes/wiltap_rbias.rst``) leaves the process spread in the
+chain, so the bands must span more. The cell now has 1.25 um (bit 0, tap nodes), 1.36 um and
+1.95 um squares (bits 1 and 2, middle nodes), about 3.9, 4.6 and 8.9 fF at tt. At tt and 0.9 V
+they add 16.0, 36.8 and 67.3 ps to band 0's 181.0 ps, close to 1:2:4, so adjacent presets differ by
+3.5 to 10.5 % (``signoff sim`` of ``delay_line`` at tt, development run in this worktree,
+schematic). A bit 2 of 1.83 um added no more than bits 0 and 1 together, and band 3 then read
+312.35 ps against 311.40 ps for band 4 at ss_hot, out of code order. Small MIM squares move more
+over the corners than large ones: a 1 um square is 2.65 fF at tt, 3.46 fF at ss_hot and 1.98 fF
+at ff_cold.
