@@ -197,12 +197,45 @@ ff_cold (1.53 for band 7 at 0.5 V, 1.95 for band 0 at 1.3 V), because the swing 
 above 249.4 ps, and so puts band 7 at ss_hot near 385 ps. A share that grows at the slow corner
 without growing with temperature is needed to narrow this, and none was found in the kit: every
 resistor is at its high corner at ss_hot, the threshold of ss at 125 C is close to that of ff at
--40 C, and mobility moves with temperature the same way as with process. A control share drawn
-as a fraction of the swing share (a degenerated nfet pair whose tail is a copy of the reference)
-kept the span of the current between 1.50 and 1.67 at every corner and temperature in operating
-points, but it made the whole current fall with temperature, so the delay rose by up to 75 % from
--40 to 125 C at ff (band 0 at 1.3 V, development runs of a five-stage section), and it is not in
-the cell.
+-40 C, and mobility moves with temperature the same way as with process.
+
+Attempts, each a development run in this worktree (schematic; the sections of five stages are
+the delay-line section with its own reads, the full runs ``signoff sim`` of ``delay_line``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - bit weights 5.5, 4.1 and 7.9 fF, 12 um of control degeneration under three units of
+       ``x2``, the mirror one to one at l = 0.5 um
+     - ss_hot loses one point (band 7 at 0.5 V, 375.9 ps), ff_cold reach margin 3.2 ps,
+       clearance 9.4 ps at ff and 125 C
+   * - 2
+     - 10.5 um of control degeneration, the mirror at l = 1 um, bit weights 4.5, 5.0 and 7.9 fF
+     - ss_hot loses two points, ff_cold reach margin 17.7 ps, clearance -9.7 ps at ff and 125 C
+       and 1.6 ps at tt and 125 C
+   * - 3
+     - bit 2 as an lvt nfet gate of 1 by 1 um in place of its MIM (sections of five stages)
+     - ss_hot over ff_cold in band 7 at 0.5 V 1.50 against 1.51; band 0 at ss_hot and 1.3 V
+       6 % slower, from the gate's load with the switch open
+   * - 4
+     - the control share as a degenerated lvt nfet pair on Vc and an nfet diode's voltage, its
+       tail 2.5 reference currents, so that it scales with the swing share (sections)
+     - the span of the current over Vc between 1.50 and 1.67 at every corner and temperature,
+       but the delay of band 0 at 1.3 V rose 75 % from -40 to 125 C at ff
+   * - 5
+     - attempt 4 with ``xr1`` of one 0.9 um unit, so that the swing share falls less (sections)
+     - ff_cold band 7 at 0.5 V 246.4 ps (reach margin about 12 ps), band 7 at ss 11 % faster at
+       125 C than at -40 C
+   * - 6
+     - ``x2`` 1 to 12 um wide (operating points)
+     - the span of the current at ff and 125 C stays 1.36 to 1.38 times that at ff and -40 C
+
+The cell keeps attempt 2's control share, scaled to one unit of ``x2``, with the bit weights of
+``doc/notes/wiltap_dcell.rst`` and the one-to-three mirror.
 
 Power
 -----
