@@ -62,7 +62,7 @@ Control share and mirror
 ------------------------
 
 ``x2`` and ``xr3`` are the former control share at a third of its width over 31.5 um of resistor
-instead of 8.5 um, since the branch now carries one tail current; the slope at tt fell from 39 to
+instead of 8.5 um, since the branch now carries one tail current. The slope at tt fell from 39 to
 33 uA/V a tail. The mirror ``x3``/``x4``
 carries both shares. It was one to one with three units each, which put six tail currents in the
 bias. At one to three the cell draws 317 uA at tt and Vc = 0.9 V, against 425 uA one to one.
@@ -199,8 +199,8 @@ without growing with temperature is needed to narrow this, and none was found in
 resistor is at its high corner at ss_hot, the threshold of ss at 125 C is close to that of ff at
 -40 C, and mobility moves with temperature the same way as with process.
 
-Attempts, each a development run in this worktree (schematic; the sections of five stages are
-the delay-line section with its own reads, the full runs ``signoff sim`` of ``delay_line``):
+Each attempt was a development run in this worktree on the schematic, either ``signoff sim`` of
+``delay_line`` or, where marked, the delay-line section of five stages with its own reads:
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ the delay-line section with its own reads, the full runs ``signoff sim`` of ``de
        and 1.6 ps at tt and 125 C
    * - 3
      - bit 2 as an lvt nfet gate of 1 by 1 um in place of its MIM (sections of five stages)
-     - ss_hot over ff_cold in band 7 at 0.5 V 1.50 against 1.51; band 0 at ss_hot and 1.3 V
+     - ss_hot over ff_cold in band 7 at 0.5 V 1.50 against 1.51, and band 0 at ss_hot and 1.3 V
        6 % slower, from the gate's load with the switch open
    * - 4
      - the control share as a degenerated lvt nfet pair on Vc and an nfet diode's voltage, its
