@@ -27,14 +27,11 @@ cw3p c3p vss 2f
 cw3n c3n vss 2f
 cwrefc refc vss 10f
 
-* converter outputs loaded as in the chain: mux legs and enable flops on outp, wire on outn, and
-* the tap buffer's design load of 40 fF
+* converter outputs loaded as in the chain: mux legs and enable flops on outp, nothing on outn,
+* and the tap buffer's design load of 40 fF
 xdummy0 tp0 vdd vss wiltap_tapdummy
 xdummy1 tp1 vdd vss wiltap_tapdummy
 xdummy2 tp2 vdd vss wiltap_tapdummy
-cwtn0 tn0 vss 8f
-cwtn1 tn1 vss 8f
-cwtn2 tn2 vss 8f
 ctb0 tb0 vss 40f
 ctb1 tb1 vss 40f
 ctb2 tb2 vss 40f

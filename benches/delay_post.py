@@ -25,10 +25,11 @@ OUTPUTS = 4                 # stage outputs c0 to c3; c1 to c3 give the gaps of 
 TAPS = 4
 NAMES = ["ref"] + [f"tap{k}" for k in range(TAPS)] + [f"out{k}" for k in range(OUTPUTS)]
 
-# the chain starts at rest, so the read waits out the first wavefronts
+# the chain starts at rest, so the read waits out the first wavefronts; the slowest points
+# (band 7 at 0.5 V at ss_hot, 367 ps a stage) still drop a converter pulse near 7.5 ns
 TIME_STEP = 20e-12
-SWEEP_READ = 6.0e-9
-SWEEP_STOP = 9.0e-9
+SWEEP_READ = 7.5e-9
+SWEEP_STOP = 10.5e-9
 STEP_AT = 8.5e-9
 STEP_RISE = 0.1e-9
 STEP_MV = 20.0
@@ -102,14 +103,17 @@ def wavefront(outputs, start, rising):
     return np.array(times)
 
 
-def read_at(ref, taps, outputs, read_from):
+def read_at(ref, taps, outputs, read_from, check_taps=True):
     """Stage delay and the lag of tap 0 behind the reference, from the wavefront of the first
-    reference edge after read_from and the falling wavefront that follows it."""
+    reference edge after read_from and the falling wavefront that follows it; without
+    check_taps the stage delay alone."""
     rise_ref, fall_ref = ref
     start = following(rise_ref, read_from, "the reference")
     rising = wavefront(outputs, start, True)
     falling = wavefront(outputs, following(fall_ref, start, "the reference"), False)
     stage = float(np.mean(np.concatenate((np.diff(rising)[1:], np.diff(falling)[1:]))))
+    if not check_taps:
+        return stage, None
     try:
         for k, edges in enumerate(taps):
             edge = following(edges, rising[k], f"tap {k}")
@@ -142,10 +146,11 @@ def load(path, stop, vdd):
 
 
 def read_sweep_point(path, vdd):
-    """Stage delay at the read and its change from the read one period earlier."""
+    """Stage delay at the read and its change from the read one period earlier, whose taps
+    are not read."""
     found = load(path, SWEEP_STOP, vdd)
     stage, _ = read_at(*found, SWEEP_READ)
-    earlier, _ = read_at(*found, SWEEP_READ - PERIOD)
+    earlier, _ = read_at(*found, SWEEP_READ - PERIOD, check_taps=False)
     return stage, abs(stage - earlier)
 
 

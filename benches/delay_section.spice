@@ -42,10 +42,6 @@ cwdrvn drvn vss 2f
 cwvbn vbn vss 20f
 cwvbp vbp vss 20f
 cwrefc refc vss 10f
-cwtn0 tn0 vss 8f
-cwtn1 tn1 vss 8f
-cwtn2 tn2 vss 8f
-cwtn3 tn3 vss 8f
 cwtb0 tb0 vss 5f
 cwtb1 tb1 vss 5f
 cwtb2 tb2 vss 5f

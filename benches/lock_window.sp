@@ -49,8 +49,6 @@ xd0 c0p c0n tp0 tn0 tb0 vddl 0 wiltap_d2s
 xd16 c16p c16n tp16 tn16 tb16 vddl 0 wiltap_d2s
 xl0 tp0 vddl 0 wiltap_tapdummy
 xl16 tp16 vddl 0 wiltap_tapdummy
-cwtn0 tn0 0 8f
-cwtn16 tn16 0 8f
 
 * tap 0 and tap 16 users as in wiltap_dll: the PFD, disarmed, and the signature flop input on
 * tap 0, whose copy wiltap_lockdet carries on tap 16

@@ -87,21 +87,5 @@ cwdrvp drvp vss 2f
 cwdrvn drvn vss 2f
 cwvbn vbn vss 20f
 cwvbp vbp vss 20f
-cwtn0 tn0 vss 8f
-cwtn1 tn1 vss 8f
-cwtn2 tn2 vss 8f
-cwtn3 tn3 vss 8f
-cwtn4 tn4 vss 8f
-cwtn5 tn5 vss 8f
-cwtn6 tn6 vss 8f
-cwtn7 tn7 vss 8f
-cwtn8 tn8 vss 8f
-cwtn9 tn9 vss 8f
-cwtn10 tn10 vss 8f
-cwtn11 tn11 vss 8f
-cwtn12 tn12 vss 8f
-cwtn13 tn13 vss 8f
-cwtn14 tn14 vss 8f
-cwtn15 tn15 vss 8f
-cwtn16 tn16 vss 8f
+* outn of the converters has no receiver, so no wire estimate; 8 fF there cost 12 uA a converter
 .ends wiltap_chain

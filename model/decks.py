@@ -9,8 +9,8 @@ import fitting as ft
 lm = ft.lm
 
 STAGE_FIRST_PERIODS = 9
-STAGE_HOLD_PERIODS = 4
-STAGE_READ_PERIODS = 2
+STAGE_HOLD_PERIODS = 6
+STAGE_READ_PERIODS = 4
 STAGE_RAMP = 100e-12
 PFD_SETTLED = 4e-9
 LOR_STOP = 16e-9
@@ -56,7 +56,7 @@ def stage_steps():
 def stage_windows():
     """Launch window at tap 1 of the wavefront read at each vc point.
 
-    The first point is read late in its settling from the operating point, each later one two
+    The first point is read late in its settling from the operating point, each later one four
     periods after its step, and every read wavefront reaches tap 3 before the next step.
     """
     first = ((STAGE_FIRST_PERIODS - 2) * ft.PERIOD, (STAGE_FIRST_PERIODS - 1) * ft.PERIOD)
@@ -88,7 +88,8 @@ def stage_deck(header, netlist, vdd):
     Stages 0 to 4 of the delay-line bench's section each drive the next stage, a tap converter
     and a tap's mux and flop loads, as in wiltap_chain; the gaps from tap 1 to tap 3 are the
     loaded stage's delay. Vc then rises in steps, because the stage's source network settles from
-    its operating point over about 10 ns and after a step of vc in under 2.5 ns.
+    its operating point over about 10 ns and after a step of vc over about 5 ns, the bias's own
+    time constant being 1.5 to 2.5 ns.
     """
     points = [(0.0, ft.VC_POINTS[0])]
     for start, vc in zip(stage_steps()[1:], ft.VC_POINTS[1:]):

@@ -50,6 +50,12 @@ def waves(stop, rise_gap, fall_gap=None, lag=150e-12, converter=120e-12, vdd=1.8
     return time, columns
 
 
+def read_edge():
+    """The reference edge of waves() whose wavefront the sweep point reads."""
+    first = 0.2e-9 + 30e-12
+    return first + np.ceil((dp.SWEEP_READ - first) / PERIOD) * PERIOD
+
+
 def write(path, time, columns, names=None):
     names = names or dp.NAMES
     table = []
@@ -63,7 +69,7 @@ def read(time, columns, read_from, vdd=1.8):
 
 
 def test_stage_delay_is_the_mean_of_rising_and_falling_gaps():
-    time, columns = waves(10e-9, 230e-12, 240e-12)
+    time, columns = waves(dp.SWEEP_STOP, 230e-12, 240e-12)
     stage, lag = read(time, columns, dp.SWEEP_READ)
     assert stage == pytest.approx(235e-12, abs=0.05e-12)
     # the lag runs to the rising tap 0 edge: stage 0's lag and the converter
@@ -72,28 +78,28 @@ def test_stage_delay_is_the_mean_of_rising_and_falling_gaps():
 
 def test_stage_delay_is_not_halved_or_doubled():
     for gap in (150e-12, 300e-12):
-        stage, _ = read(*waves(10e-9, gap), dp.SWEEP_READ)
+        stage, _ = read(*waves(dp.SWEEP_STOP, gap), dp.SWEEP_READ)
         assert stage == pytest.approx(gap, abs=0.05e-12)
 
 
 def test_a_stage_output_without_edges_fails():
-    time, columns = waves(10e-9, 234e-12)
+    time, columns = waves(dp.SWEEP_STOP, 234e-12)
     columns["out2"] = np.full_like(time, 0.3)
     with pytest.raises(lm.MeasureError, match="stage output 2"):
         read(time, columns, dp.SWEEP_READ)
 
 
 def test_a_missed_crossing_fails():
-    time, columns = waves(10e-9, 234e-12)
+    time, columns = waves(dp.SWEEP_STOP, 234e-12)
     # stage output 3 holds low over the read, so its next crossing comes a period late
-    hold = (time > 6.5e-9) & (time < 8.0e-9)
+    hold = (time > dp.SWEEP_READ + 0.5e-9) & (time < dp.SWEEP_READ + 2.0e-9)
     columns["out3"] = np.where(hold, -0.3, columns["out3"])
     with pytest.raises(lm.MeasureError, match="missing"):
         read(time, columns, dp.SWEEP_READ)
 
 
 def test_a_tap_without_edges_fails():
-    time, columns = waves(10e-9, 234e-12)
+    time, columns = waves(dp.SWEEP_STOP, 234e-12)
     columns["tap1"] = np.zeros_like(time)
     with pytest.raises(lm.MeasureError, match="tap 1"):
         read(time, columns, dp.SWEEP_READ)
@@ -102,12 +108,30 @@ def test_a_tap_without_edges_fails():
 def test_sweep_point_and_its_settling(tmp_path):
     # the stages slow by 2 ps between the read a period early and the read itself
     time, columns = waves(dp.SWEEP_STOP + 0.1e-9, 150e-12,
-                          change=(dp.SWEEP_READ + 0.55e-9, 2e-12, 0.0))
+                          change=(read_edge() + 0.07e-9, 2e-12, 0.0))
     path = tmp_path / "point.txt"
     write(path, time, columns)
     stage, settle = dp.read_sweep_point(str(path), 1.8)
     assert stage == pytest.approx(152e-12, abs=0.05e-12)
     assert settle == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_sweep_point_reads_taps_at_its_own_wavefront_only(tmp_path):
+    # tap 2 drops the pulse of the wavefront a period before the read, as a converter does while
+    # the section settles; the point reads, but a drop at the read itself fails
+    time, columns = waves(dp.SWEEP_STOP + 0.1e-9, 240e-12)
+    early = (time > read_edge() - PERIOD) & (time < read_edge())
+    columns["tap2"] = np.where(early, 0.0, columns["tap2"])
+    path = tmp_path / "point.txt"
+    write(path, time, columns)
+    stage, settle = dp.read_sweep_point(str(path), 1.8)
+    assert stage == pytest.approx(240e-12, abs=0.05e-12)
+    time, columns = waves(dp.SWEEP_STOP + 0.1e-9, 240e-12)
+    late = (time > read_edge()) & (time < read_edge() + PERIOD + 0.3e-9)
+    columns["tap2"] = np.where(late, 0.0, columns["tap2"])
+    write(path, time, columns)
+    with pytest.raises(lm.MeasureError, match="tap 2"):
+        dp.read_sweep_point(str(path), 1.8)
 
 
 def test_sweep_point_fails_on_a_short_or_garbled_file(tmp_path):

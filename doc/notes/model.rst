@@ -138,8 +138,16 @@ The stage's source network and the converters' coupling settle from the operatin
 about 10 ns, because the operating point has the chain at rest, and in under 2.5 ns after a step
 of Vc, because their mean under a 50% clock does not move with Vc. Each band's run therefore
 starts from the operating point at 0.5 V and reads that point in the ninth period, and steps Vc
-every four periods after that, reading the wavefront that leaves tap 1 two to three periods after
-each step. Against runs of 25 ns from each point's own operating point (schematic, tt, bands 0
+every six periods after that, reading the wavefront that leaves tap 1 four to five periods after
+each step.
+
+The bias of the G1 rework settles more slowly after a step of Vc (the model's bias fit gives a
+time constant of 1.9, 2.5 and 1.5 ns at tt, ss_hot and ff_cold, against about 1.2 ns before),
+and with the old steps of four periods and reads after two the deck read the stepped points of
+band 0 at ss_hot 6.1 to 6.5 ps long at 0.7 and 0.9 V against the delay-line bench (development
+runs of ``model`` and ``delay_line`` at ss_hot on the integrated tree, schematic). The loop bench's
+start, aimed 40 ps late from that fit, then landed 68 ps early. Stepped every six periods and read
+after four, the same points read within 1.1 ps of the delay-line bench. Against runs of 25 ns from each point's own operating point (schematic, tt, bands 0
 and 7, development runs in ``/tmp/logic/exp``), the model bench's run at tt (run folder
 ``/tmp/logic/final_tt``) read the stepped points 0.3 to 1.0 ps long, and the first point 1.3 ps
 (band 0) and 3.6 ps (band 7) long. The earlier deck, one run of 10.5 ns from

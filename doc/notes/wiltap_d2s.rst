@@ -31,7 +31,7 @@ same decision. The tap buffer (``buf``) is two inverters after ``outp``, as befo
      - tap in phase with ``inp``, to the mux legs and enable flops (tap dummy)
    * - ``outn``
      - out
-     - complement of ``outp``, 8 fF of wire
+     - complement of ``outp``; nothing in the DLL reads it, so it carries no wire
    * - ``buf``
      - out
      - tap buffer, 40 fF design load (PFD, lock detector, sense flops, divider)
@@ -169,6 +169,13 @@ converter in the same deck. A deck with each group on its own supply reads:
 
 The tap buffer and the two output inverters, which charge about 62 fF of load at 800 MHz between
 them, take two thirds of the current.
+
+Nothing in the DLL reads ``outn``, but the chain and the benches had carried the 8 fF wire
+estimate of a net between blocks on it. A net with no receiver has no wire, so the estimate is
+gone from ``wiltap_chain``, the delay section, the lock-window deck and the converter's own
+deck. In the ``d2s_duty`` deck at tt the converter then draws 186.2 uA instead of 198.2 uA
+(development run on the integrated tree, schematic), about 0.37 mW over the seventeen taps,
+which the power row at tt needed once the PFD's timer had added 0.26 mW.
 
 Mismatch
 --------
