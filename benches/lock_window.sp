@@ -1,5 +1,5 @@
 wiltap lock window: tap 16 walked past tap 0, both through tap converters loaded as in the loop
-.param per=1250p step=5p first=-135p tswing=150p
+.param per=1250p step=5p first=-105p tswing=150p
 * lock point of the run's corner and temperature, written in by benches/pfd_bench.py
 .param startvc = 0.9
 .param startbit0 = 0
@@ -71,9 +71,9 @@ cwlate late 0 3f
 .control
 set num_threads=1
 
-* 46 periods at a 10 ps maximum step; benches/pfd_bench.py reads early and late before each
-* tap 0 edge from the eleventh on
-tran 10p 59n 0 10p
+* 38 periods at a 10 ps maximum step; benches/pfd_bench.py reads early and late before each
+* tap 0 edge from the seventh on
+tran 10p 48.8n 0 10p
 wrdata window.txt v(tb0) v(tb16) v(early) v(late)
 meas tran isup avg i(vdd) from=10n to=20n
 let supply = -isup*1e6

@@ -90,7 +90,7 @@ let way = 1
 let mode = 1
 let fine_way = 0
 let edge = 0
-let halvings = 4
+let halvings = 1
 let left = 0
 let good_err = 0
 let bad_err = 0
@@ -132,7 +132,7 @@ let fb_now[1] = fb_zero[1]
 * ss_hot and -528 ps it reads -849 ps at a 2 ps maximum step, -844 ps at 5 ps and -599 ps at
 * 25 ps. So the walk runs at 25 ps (50 points a period) to its first wrong pairing or its end,
 * that point is read again at 5 ps, the walk goes on at 5 ps outward or back to the edge, and
-* the edge is bisected at 5 ps to 6.25 ps.
+* the edge is bisected once at 5 ps, to 50 ps, a fifth of the rows' margin.
 while way <> 0
   let err = errs[i]
   if mode = 3

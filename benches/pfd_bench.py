@@ -20,7 +20,7 @@ import lor_bench  # noqa: E402
 lm = ft.lm
 
 HALF_PERIOD_PS = lm.PERIOD / 2 * 1e12
-WINDOW_SETTLE = 10
+WINDOW_SETTLE = 6
 ARMING_FIGURES = ("pair_lo_ps", "pair_early_ps", "pair_early_at_limit", "pair_hi_ps",
                   "pair_late_at_limit", "pair_trials", "timeout_first_ps", "reset_ps", "net_p5_ps",
                   "net_m5_ps", "supply_ua")

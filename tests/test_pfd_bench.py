@@ -104,7 +104,7 @@ def window_case(early_edge=-46e-12, late_edge=41e-12, step=5e-12, periods=52):
 def test_window_reads_known_offsets_and_edges():
     time, ref, fb, early, late = window_case()
     offsets, early_reads, late_reads = pfd_bench.window_reads(time, ref, fb, early, late, 0.9)
-    assert np.allclose(offsets[:3], [-100e-12, -95e-12, -90e-12], atol=1.5e-12)
+    assert np.allclose(offsets[:3], [-120e-12, -115e-12, -110e-12], atol=1.5e-12)
     low, high = pfd_bench.ft.window_edges(offsets, early_reads, late_reads)
     assert abs(low + 47.5e-12) < 1.5e-12
     assert abs(high - 42.5e-12) < 1.5e-12
