@@ -29,7 +29,7 @@ xnxdref ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xpwrefc refc_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnwrefc refc_rc ref refc_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntrefc refc_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-* the data path's 5 fF and 14.5 fF more, about 0.85 of the stage's own capacitance
+* the data path's 5 fF and 14.5 fF more, which set the window at the lock bands of the nine points
 xcfrefc refc_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
 * The band1 and band2 weights (6.0 and 5.6 fF) carry the window from band to band. band0 has no
 * weight, because the bands that include it lock cold, where the window is longest.

@@ -18,8 +18,8 @@ the stage recovers within the next half period.
 
 The launch and the stage take about one D of the timeout (about 250 ps from ``busy`` to the
 stage's crossing at tt, in a development deck), and the capture, trip and reset gates the other
-400 ps or so. The gates follow the process, so the timeout moves from 586 ps at ff_cold to 675 ps
-at tt and -40 °C rather than staying at 625 ps. Every lone edge of a run of them gives its
+400 ps or so. The gates follow the process, so the timeout moves from 534.6 ps at ff and 125 °C to 781.4 ps
+at ss and -40 °C rather than staying at 625 ps. Every lone edge of a run of them gives its
 own pulse, because the forced reset ends early enough for the ready node to refill before the next
 reference edge.
 
@@ -74,7 +74,9 @@ The circuit is read once and each start error moves the tap 1 and tap 16 sources
 The error walks out from zero on a 100 ps grid (50, 150 and on to 550 ps, then 625 ps) at a 25 ps
 maximum step, to its first wrong pairing or to 625 ps. That point is read again at 5 ps, the walk
 continues at 5 ps outward (if it now pairs) or back toward zero (if not) to the edge, and the edge
-is bisected four times at 5 ps, to 6.25 ps. A wrong pairing comes from a tap 16 edge that arrives
+is bisected once at 5 ps, to 50 ps. The pairing rows' margin is about 300 ps at every point, so
+50 ps is a sixth of it, and each bisection left out saves one 5 ps transient of about 2.5
+CPU-seconds. A wrong pairing comes from a tap 16 edge that arrives
 after the release, which is expected for every error from the edge out to half a period, so the
 grid does not step over one. The timer stage costs about 2.6 CPU-seconds a transient, so the grid
 is twice the earlier 50 ps. At tt it read 625 ps early and 606.25 ps late, against 625 and
@@ -86,12 +88,24 @@ At the edge the first capture is partial and its net charge depends on the step:
 the edge the 25 ps step holds the net charge within 17 ps of a 2 ps step, far inside the
 tolerance. The reset width and the dead-zone charges run at a 5 ps maximum step.
 
+The bench's CPU, by ``/usr/bin/time`` on ``signoff sim`` (user and system, divided by the runs of
+the call), was 1.95 minutes a run at tt's two temperature ends, 1.90 at ss's and 1.86 at ff's on
+the integrated tree before this round (run folders ``/tmp/h14-pfd2/base_*``). It is now 2.26, 2.20
+and 2.34 (``/tmp/h14-pfd2/r1_*_ends``), and 1.93 a run in the call at tt that runs all three tt
+points. The window walk now covers -75 to +75 ps after six settling periods instead of -85 to
++90 ps after ten (48.8 ns from 59 ns), and the arming walk bisects its edge once (17 or 18 trials
+from 21). Both cuts are outweighed by the new lock detector, whose window deck takes about 53
+CPU-seconds against 36 before. A 20 ps maximum step in the window deck would save about 15 s more
+a run, but in development runs it moved the window at ff and -40 °C from 47.4 to 42.4 ps (one
+read of the walk), so it is not used.
+
 Results
 -------
 
 Results of ``signoff sim`` of ``pfd_arming``, development runs in the ``h14-pfd`` worktree at
-eaca30e (schematic), one run folder for each corner. ss_hot runs at 125 °C and ff_cold at
--40 °C, so their own rows and the rows at that temperature end read the same run twice.
+0fc9049 (schematic), one run folder for each corner (``/tmp/h14-pfd2/r1_*``). ss_hot runs at
+125 °C and ff_cold at -40 °C, so their own rows and the rows at that temperature end read the same
+point.
 
 .. list-table:: PFD on the chain's bias at the lock point
    :header-rows: 1
@@ -106,84 +120,95 @@ eaca30e (schematic), one run folder for each corner. ss_hot runs at 125 °C and 
      - supply in lock
      - CPU minutes
    * - tt, 27 °C
-     - band 3, 0.760 V
-     - 626.3, 649.4 ps
+     - band 2, 0.688 V
+     - 606.0, 605.2 ps
      - 625 ps (b)
-     - 606.25 ps
+     - 587.5 ps
      - 180.9 ps
      - 5.9 / -6.3 ps
-     - 396 uA
-     - 2.30
+     - 394 uA
+     - 1.83
    * - tt, -40 °C
-     - band 0, 0.780 V
-     - 646.3, 674.7 ps
+     - band 3, 0.774 V
+     - 624.5, 648.2 ps
      - 625 ps (b)
-     - 610.9 ps
+     - 587.5 ps
      - 182.6 ps
      - 6.2 / -5.9 ps
-     - 364 uA
-     - 2.82
+     - 417 uA
+     - 2.34
    * - tt, 125 °C
-     - none: band 7 reads 208.0 ps at 0.5 V
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - about 0.5
+     - band 1, 0.770 V
+     - 633.1, 642.1 ps
+     - 625 ps (b)
+     - 587.5 ps
+     - 181.0 ps
+     - 5.4 / -7.1 ps
+     - 370 uA
+     - 2.1
    * - ss_hot (125 °C)
-     - band 3, 0.839 V
-     - 644.2, 669.2 ps
-     - 578.1 ps
+     - band 0, 0.840 V
+     - 704.2, 733.5 ps
+     - 587.5 ps
      - 625 ps (b)
      - 230.0 ps
-     - 5.1 / -7.4 ps
-     - 437 uA
-     - 2.32
+     - 5.2 / -7.4 ps
+     - 369 uA
+     - 2.27
    * - ss, -40 °C
-     - none: the stage check's taps give no edges
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - about 0.1
-   * - ff_cold (-40 °C)
-     - band 7, 0.707 V
-     - 585.6, 585.6 ps
+     - band 1, 0.784 V
+     - 776.9, 781.4 ps
+     - 550 ps
      - 625 ps (b)
-     - 525 ps
+     - 250.2 ps
+     - 6.3 / -5.8 ps
+     - 397 uA
+     - 2.06
+   * - ff_cold (-40 °C)
+     - band 7, 0.755 V
+     - 550.9, 550.6 ps
+     - 625 ps (b)
+     - 500 ps
      - 140.9 ps
      - 6.3 / -5.8 ps
-     - 396 uA
-     - 2.27
+     - 435 uA
+     - 2.53
    * - ff, 125 °C
-     - none: band 7 reads 137.4 ps at 0.5 V
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - about 0.5
+     - band 2, 0.753 V
+     - 534.4, 534.6 ps
+     - 625 ps (b)
+     - 500 ps
+     - 148.1 ps
+     - 5.7 / -6.8 ps
+     - 376 uA
+     - 2.08
 
 (b) marks a bound at the end of the search. Each lone edge of a run of seven gives its own pulse,
-and the width settles within 25 ps over the first four (at tt 626.3, 636.6, 644.9, 647.7 ps and on
-to 649.4 ps), as the stage starts each pulse a little less recovered. The timeout deck's own supply
-figure (``timeout_supply_ua``, 328 uA at tt) includes the lone pulses. The CPU minutes are those of
-the bench's simulators as it prints them, with other runs on the machine's cores; the runs without
-a lock point stop after the stage check.
+and the width settles within 30 ps over the first four, as the stage starts each pulse a little
+less recovered. The CPU minutes are those of the bench's simulators as it prints them, with other
+runs on the machine's cores.
 
-At tt and 125 °C, ss and -40 °C and ff and 125 °C today's bias has no lock point (design review
-G1, redesigned at the same time), so the timeout has no figure there. Run at the nearest bias
-instead, in a development deck of the timeout alone with the corner's header (schematic, not a
-lock point), six lone edges read 520 to 553 ps at tt and 125 °C (band 7 at 0.5 V, whose stage is
-208 ps), 385 to 401 ps at ff and 125 °C (band 7 at 0.5 V, 137 ps) and 723 to 745 ps at ss and
--40 °C (band 0 at 1.3 V). The short ones follow the short stage and will lengthen with a bias that
-reaches the target there. The slow die cold is the closest to the 750 ps limit, because its gates
-are the slowest.
+Every point meets the pairing rows, and every point but one meets the timeout. At ss and -40 °C
+the timeout is 781.4 ps, over the 750 ps limit (row ``pfd_timeout_ss_cold``). The timeouts spread
+from 534.6 ps (ff, 125 °C) to 781.4 ps, 247 ps of the 250 ps that the limits allow, because about
+400 ps of the timeout is gate delay that follows the process. In a development deck of the timeout
+at ss and -40 °C (schematic), the launch takes 154 ps from the capture, the stage 234 ps, the trip
+208 ps and the reset and outputs 285 ps, against 78, 214, 139 and 170 ps at ff and 125 °C. The
+stage is the only part that the loop holds.
+
+.. list-table:: Attempts at the timeout at ss and -40 °C
+   :header-rows: 1
+
+   * - change
+     - result (development decks of ``benches/pfd_timeout.sp`` at the lock points above, schematic)
+   * - trip pfet and its dummy at 9 um (4.5 um)
+     - ff and 125 °C 506.0 ps (534.6 ps), and at ss and -40 °C the second lone edge gives no pulse,
+       because the wider gate on ``stage_n`` slows the stage's recovery
+   * - trip pfet and its dummy at 14 um
+     - ff and 125 °C 469.4 ps, under the 500 ps floor, and at ss and -40 °C again no second pulse
+   * - timeout pull-downs on the ready nodes at 2.52 um (1.26 um)
+     - ff and 125 °C 576.3 ps, longer, because the wider gates load ``trip``, and at ss and -40 °C
+       the third lone edge gives no pulse
 
 The model bench's PFD deck now runs its pump and both PFDs on the chain's bias at the model's
 own lock point. At tt and -40 °C, where it stopped with too few pulses before, it fits a timeout of
