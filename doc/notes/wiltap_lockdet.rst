@@ -59,6 +59,12 @@ bias's own 18 um², so the gate on ``vbn`` is about a third more than with the p
 the pole of ``vbn`` falls in proportion. The model's bias deck, which carries the chain and the
 pump only, does not see these gates.
 
+The lock detector alone now takes about 1.2 mW at tt, more than the 1 mW that the power budget
+gives the PFD, pump, lock detector and vcmon together. Halving each detector (two loads against one
+tail) took the supply to 470 uA at tt and 27 °C in a development run of the window deck, but the
+window fell by about 5 ps, to 27.4 ps early at tt and 125 °C and at ff and 125 °C, so the fixed
+share would have to grow with it.
+
 Bench
 -----
 
