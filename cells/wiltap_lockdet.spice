@@ -13,10 +13,10 @@ xntrefd refd_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=
 * under the swing at 125 C, so the data path still trips on the tail current.
 xcfrefd refd_rc vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 * swing detector
-* Four stage loads against two tails: the pfet carries a load's current at the stage swing, so the
+* Two stage loads against one tail: the pfet carries a load's current at the stage swing, so the
 * node trips once it has fallen by vdd less vbp, whatever the process and temperature.
-xpkrefd refd_k refd_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnkrefd refd_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xpkrefd refd_k refd_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnkrefd refd_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 * nfet strong so the slow rise of the detector output switches it early
 xpx1ref ref_b refd_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnx1ref ref_b refd_k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,16 +29,16 @@ xnxdref ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xpwrefc refc_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnwrefc refc_rc ref refc_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntrefc refc_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-* the data path's 5 fF and 14.5 fF more, which set the window at the lock bands of the nine points
-xcfrefc refc_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
+* the data path's 5 fF and 16.5 fF more, which set the window at the lock bands of the nine points
+xcfrefc refc_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 * The band1 and band2 weights (6.0 and 5.6 fF) carry the window from band to band. band0 has no
 * weight, because the bands that include it lock cold, where the window is longest.
 xcb1refc refc_rc refc_bot1 sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
 xsb1refc refc_bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcb2refc refc_rc refc_bot2 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67
 xsb2refc refc_bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpkrefc refc_k refc_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnkrefc refc_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xpkrefc refc_k refc_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnkrefc refc_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 xpkbref ref_kb refc_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnkbref ref_kb refc_k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpxcref ref_ck ref_kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,8 +49,8 @@ xpwfbd fbd_rc fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xnwfbd fbd_rc fb fbd_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntfbd fbd_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
 xcffbd fbd_rc vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-xpkfbd fbd_k fbd_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnkfbd fbd_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xpkfbd fbd_k fbd_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnkfbd fbd_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 xpx1fb fb_b fbd_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnx1fb fb_b fbd_k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpxdfb fb_d fb_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,13 +60,13 @@ xnxdfb fb_d fb_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xpwfbc fbc_rc fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnwfbc fbc_rc fb fbc_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xntfbc fbc_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xcffbc fbc_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.12 l=3.12
+xcffbc fbc_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
 xcb1fbc fbc_rc fbc_bot1 sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
 xsb1fbc fbc_bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcb2fbc fbc_rc fbc_bot2 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67
 xsb2fbc fbc_bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpkfbc fbc_k fbc_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnkfbc fbc_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xpkfbc fbc_k fbc_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnkfbc fbc_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 xpkbfb fb_kb fbc_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnkbfb fb_kb fbc_k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpxcfb fb_ck fb_kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
