@@ -11,10 +11,10 @@ than about w. Design review R1 plans about 40 ps each way.
 
 Each input feeds two discharge paths built alike, a data path and a clock path. In each, the
 input closes a switch onto five chain tails on ``vbn``, which discharge a node precharged to vdd.
-A swing detector follows the node: four stage loads (lvt pfets as in ``wiltap_dcell``) against two
-tail copies, so that each load carries half a tail, as the stage loads do at full swing, and the
+A swing detector follows the node: two stage loads (lvt pfets as in ``wiltap_dcell``) against one
+tail copy, so that each load carries half a tail, as the stage loads do at full swing, and the
 detector output rises once the node has fallen by vdd less ``vbp``. The data path's node carries
-5 fF and feeds the flop's data input. The clock path's node carries 19.5 fF and, on ``band1`` and
+5 fF and feeds the flop's data input. The clock path's node carries 21.5 fF and, on ``band1`` and
 ``band2``, 6.0 and 5.6 fF more, and clocks the flop. Both paths have the same gates, so their
 delays cancel, and the window is the time the tails take to carry the clock path's extra
 capacitance through the stage swing. That is C times swing over I, as in the chain stage, whose
@@ -52,18 +52,17 @@ points, and a band that the loop has not been seen to lock in is not covered by 
 
 Each path draws its tails' current while its node discharges and the detector's two tails while
 the input is high, and the detector outputs rise slowly, so the restoring inverters also conduct
-while they switch. The lock detector takes 733 uA from its own supply in the bench at tt and -40 °C
-and 614 uA at tt and 125 °C, against 185 and 192 uA with the previous cell. The 28 tail copies add
-129 um² of gate on ``vbn`` (46 um² before), to the chain's 166 um², the PFD timer's 18 um² and the
-bias's own 18 um², so the gate on ``vbn`` is about a third more than with the previous cell and
+while they switch. The lock detector takes 476 uA from its own supply in the bench at tt, against
+about 190 uA with the previous cell (the table below gives every point). The 24 tail copies add
+110 um² of gate on ``vbn`` (46 um² before), to the chain's 166 um², the PFD timer's 18 um² and the
+bias's own 18 um², so the gate on ``vbn`` is about a quarter more than with the previous cell and
 the pole of ``vbn`` falls in proportion. The model's bias deck, which carries the chain and the
 pump only, does not see these gates.
 
-The lock detector alone now takes about 1.2 mW at tt, more than the 1 mW that the power budget
-gives the PFD, pump, lock detector and vcmon together. Halving each detector (two loads against one
-tail) took the supply to 470 uA at tt and 27 °C in a development run of the window deck, but the
-window fell by about 5 ps, to 27.4 ps early at tt and 125 °C and at ff and 125 °C, so the fixed
-share would have to grow with it.
+The lock detector alone takes about 0.86 mW at tt, with the PFD over the 1 mW that the power
+budget gives the PFD, pump, lock detector and vcmon together. With four loads against two tails in
+each detector it took 681 uA at tt, and halving the detectors without more fixed capacitance
+shortened the window by about 5 ps, to 27.4 ps early at tt and 125 °C and at ff and 125 °C.
 
 Bench
 -----
@@ -84,7 +83,7 @@ Results
 -------
 
 Results of ``signoff sim`` of ``pfd_arming``, the same development runs as in
-``doc/notes/wiltap_pfd.rst`` (worktree ``h14-pfd`` at 0fc9049, run folders ``/tmp/h14-pfd2/r1_*``,
+``doc/notes/wiltap_pfd.rst`` (worktree ``h14-pfd`` at 0ae8d4c, run folders ``/tmp/h14-pfd2/r2_*``,
 schematic).
 
 .. list-table:: Lock window behind the tap converters
@@ -97,43 +96,43 @@ schematic).
      - lock detector supply
    * - tt, 27 °C
      - band 2, 0.688 V
-     - 52.4 ps
      - 57.4 ps
-     - 681 uA
+     - 57.4 ps
+     - 476 uA
    * - tt, -40 °C
      - band 3, 0.774 V
      - 52.4 ps
      - 52.4 ps
-     - 733 uA
+     - 497 uA
    * - tt, 125 °C
      - band 1, 0.770 V
-     - 32.4 ps
-     - 32.4 ps
-     - 614 uA
+     - 37.4 ps
+     - 37.4 ps
+     - 441 uA
    * - ss_hot (125 °C)
      - band 0, 0.840 V
-     - 47.4 ps
-     - 47.4 ps
-     - 629 uA
+     - 52.3 ps
+     - 57.4 ps
+     - 446 uA
    * - ss, -40 °C
      - band 1, 0.784 V
-     - 42.4 ps
-     - 42.5 ps
-     - 734 uA
+     - 47.4 ps
+     - 52.5 ps
+     - 491 uA
    * - ff_cold (-40 °C)
      - band 7, 0.755 V
      - 47.4 ps
      - 47.4 ps
-     - 751 uA
+     - 510 uA
    * - ff, 125 °C
      - band 2, 0.753 V
      - 32.5 ps
-     - 32.5 ps
-     - 626 uA
+     - 37.5 ps
+     - 459 uA
 
-Every point meets 30 to 60 ps on both sides. The margin is small at three of them: 2.4 ps on
-both sides at tt and 125 °C, 2.5 ps at ff and 125 °C, and 2.6 ps on the late side at tt and
-27 °C, against the walk's 5 ps steps. The window spreads over 32 to 57 ps because it is shorter
+Every point meets 30 to 60 ps on both sides. The margin is small at three of them: 2.5 ps on
+the early side at ff and 125 °C, and 2.6 ps on both sides at tt and 27 °C and on the late side at
+ss_hot, against the walk's 5 ps steps. The window spreads over 32 to 57 ps because it is shorter
 hot than cold at the same process and lock band, and the weights can only trade one lock band
 against another.
 
@@ -177,7 +176,11 @@ reads 1 to 8 ps more than the window.
      - 62.4 / 62.4, 42.4 / 47.4, 52.3 / 57.4, 52.4 / 52.5, 52.4 / 57.4 and 37.4 / 37.4 ps
    * - 19.5 fF fixed and a 1.0 fF ``band0`` weight
      - 57.4 / 57.4, 37.4 / 37.4, 47.3 / 47.4, 42.4 / 47.5, 47.4 / 52.4 and 32.4 / 32.4 ps
-   * - no ``band0`` weight (present design)
+   * - no ``band0`` weight, four loads against two tails in each detector
+     - 52.4 / 57.4 (tt, 27 °C), 52.4 / 52.4, 32.4 / 32.4, 47.4 / 47.4, 42.4 / 42.5, 47.4 / 47.4
+       and 32.5 / 32.5 ps (development ``signoff sim`` runs at 0fc9049, ``/tmp/h14-pfd2/r1_*``),
+       681 uA at tt
+   * - two loads against one tail and 21.5 fF fixed (present design)
      - see the results above
 
 What failed before

@@ -90,20 +90,23 @@ tolerance. The reset width and the dead-zone charges run at a 5 ps maximum step.
 
 The bench's CPU, by ``/usr/bin/time`` on ``signoff sim`` (user and system, divided by the runs of
 the call), was 1.95 minutes a run at tt's two temperature ends, 1.90 at ss's and 1.86 at ff's on
-the integrated tree before this round (run folders ``/tmp/h14-pfd2/base_*``). It is now 2.26, 2.20
-and 2.34 (``/tmp/h14-pfd2/r1_*_ends``), and 1.93 a run in the call at tt that runs all three tt
-points. The window walk now covers -75 to +75 ps after six settling periods instead of -85 to
-+90 ps after ten (48.8 ns from 59 ns), and the arming walk bisects its edge once (17 or 18 trials
-from 21). Both cuts are outweighed by the new lock detector, whose window deck takes about 53
-CPU-seconds against 36 before. A 20 ps maximum step in the window deck would save about 15 s more
-a run, but in development runs it moved the window at ff and -40 °C from 47.4 to 42.4 ps (one
-read of the walk), so it is not used.
+the integrated tree before this round (run folders ``/tmp/h14-pfd2/base_*``). With the present
+lock detector it is 2.05 a run over the three tt points, 1.94 at ss's ends and 1.99 at ff's
+(``/tmp/h14-pfd2/r2_*``), with other runs on the machine's cores. The window walk now covers -75
+to +75 ps after six settling periods instead of -85 to +90 ps after ten (48.8 ns from 59 ns), and
+the arming walk bisects its edge once (17 or 18 trials from 21). Both cuts are about used up by
+the new lock detector, whose window deck costs more than the old one's. The first version of it,
+with four loads against two tails in each detector, took about 53 CPU-seconds in that deck
+against 36 before, and 2.20 to 2.34 minutes a run in all. A 20 ps
+maximum step in the window deck would save about 15 CPU-seconds more a run, but in development
+runs of that version it moved the window at ff and -40 °C from 47.4 to 42.4 ps (one read of the
+walk), so it is not used.
 
 Results
 -------
 
 Results of ``signoff sim`` of ``pfd_arming``, development runs in the ``h14-pfd`` worktree at
-0fc9049 (schematic), one run folder for each corner (``/tmp/h14-pfd2/r1_*``). ss_hot runs at
+0ae8d4c (schematic), one run folder for each corner (``/tmp/h14-pfd2/r2_*``). ss_hot runs at
 125 °C and ff_cold at -40 °C, so their own rows and the rows at that temperature end read the same
 point.
 
@@ -127,7 +130,7 @@ point.
      - 180.9 ps
      - 5.9 / -6.3 ps
      - 394 uA
-     - 1.83
+     - 2.15
    * - tt, -40 °C
      - band 3, 0.774 V
      - 624.5, 648.2 ps
@@ -136,7 +139,7 @@ point.
      - 182.6 ps
      - 6.2 / -5.9 ps
      - 417 uA
-     - 2.34
+     - 2.04
    * - tt, 125 °C
      - band 1, 0.770 V
      - 633.1, 642.1 ps
@@ -145,7 +148,7 @@ point.
      - 181.0 ps
      - 5.4 / -7.1 ps
      - 370 uA
-     - 2.1
+     - 1.88
    * - ss_hot (125 °C)
      - band 0, 0.840 V
      - 704.2, 733.5 ps
@@ -154,7 +157,7 @@ point.
      - 230.0 ps
      - 5.2 / -7.4 ps
      - 369 uA
-     - 2.27
+     - 1.94
    * - ss, -40 °C
      - band 1, 0.784 V
      - 776.9, 781.4 ps
@@ -163,7 +166,7 @@ point.
      - 250.2 ps
      - 6.3 / -5.8 ps
      - 397 uA
-     - 2.06
+     - 1.87
    * - ff_cold (-40 °C)
      - band 7, 0.755 V
      - 550.9, 550.6 ps
@@ -172,7 +175,7 @@ point.
      - 140.9 ps
      - 6.3 / -5.8 ps
      - 435 uA
-     - 2.53
+     - 2.01
    * - ff, 125 °C
      - band 2, 0.753 V
      - 534.4, 534.6 ps
@@ -181,7 +184,7 @@ point.
      - 148.1 ps
      - 5.7 / -6.8 ps
      - 376 uA
-     - 2.08
+     - 1.9
 
 (b) marks a bound at the end of the search. Each lone edge of a run of seven gives its own pulse,
 and the width settles within 30 ps over the first four, as the stage starts each pulse a little
