@@ -3,7 +3,7 @@
 * ref data path
 * The data and clock paths are one discharge circuit, so their gate delays cancel and the window
 * is the clock path's extra capacitance discharged by chain tails through the stage swing.
-* precharge wide enough to recover the node within a quarter period at ss and -40 C
+* precharge wide enough that the flop clock falls before the next edge at ss and -40 C
 xpwrefd refd_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch above the tails, wide enough that the tails set the current
 xnwrefd refd_rc ref refd_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -20,13 +20,14 @@ delays cancel, and the window is the time the tails take to carry the clock path
 capacitance through the stage swing. That is C times swing over I, as in the chain stage, whose
 delay the loop holds at 234.375 ps.
 
-The 5 fF of the data path are needed because the switch shares the tail node's charge with the
-discharge node as it closes. Without them the share alone takes the data node through the swing
-at 125 °C, where the swing is smallest, and the data path no longer waits for the tail current.
+The 5 fF of the data path are there because the switch shares the tail node's charge with the
+discharge node as it closes, which can take a small node through the swing at 125 °C, where the
+swing is smallest, before the tail current does. Without them the hot windows came out shorter
+against the cold ones (attempts 3 and 5 below).
 
 The band weights are not in the ratio of the stage's (3.9, 4.6 and 8.9 fF on ``band0`` to
-``band2``). The window comes out 15 to 20 ps shorter hot than cold at the same process, and the
-lock bands move with temperature. A linear fit to the runs of the attempts below puts the window
+``band2``). At tt and ff the window comes out 10 to 15 ps shorter hot than cold, and the lock
+bands move with temperature. A linear fit to the runs of the attempts below puts the window
 at about 28 to 62 ps over the nine points for weights in the stage's ratio and the best fixed
 share, so the weights were fitted to the lock bands instead. ``band0`` is set in the cold lock bands
 (band 3 at tt and -40 °C, band 1 at ss and -40 °C, band 7 at ff_cold) and in band 1 at tt and
