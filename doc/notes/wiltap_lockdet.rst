@@ -140,9 +140,12 @@ against another.
 The model bench's own deck of the lock detector alone drives both inputs from copies of the tap
 buffer on the chain's bias at the model's lock point. At tt (band 3 at 0.897 V) it fits
 ``WINDOW_EARLY_PS`` = 57.5 ps and ``WINDOW_LATE_PS`` = 42.5 ps for this cell (model bench,
-``signoff sim`` at tt at 0fc9049, run folder ``/tmp/h14-pfd2/model_tt``, schematic). The model's
-lock point is not the stage check's (band 2 at 0.688 V), and its deck has no tap converters, so
-its window differs from the table's.
+``signoff sim`` at tt at 0ae8d4c, run folder ``/tmp/h14-pfd2/model_tt2``, schematic), as it did
+for the first version of the cell at 0fc9049. The model's lock point is not the stage check's
+(band 2 at 0.688 V), and its deck has no tap converters, so its window differs from the table's.
+The same run gives ``harmonic_direction_fails`` = 1 at tt. With the previous cell in a copy of
+this tree the model bench gives 1 as well at tt and -40 °C, so the lock detector is not its
+cause.
 
 Attempts on the integrated bias
 -------------------------------
