@@ -207,6 +207,8 @@ stage is the only part that the loop holds.
    * - trip pfet and its dummy at 9 um (4.5 um)
      - ff and 125 °C 506.0 ps (534.6 ps), and at ss and -40 °C the second lone edge gives no pulse,
        because the wider gate on ``stage_n`` slows the stage's recovery
+   * - trip pfet and its dummy at 6.5 um
+     - at ss and -40 °C the seventh lone edge gives no pulse
    * - trip pfet and its dummy at 14 um
      - ff and 125 °C 469.4 ps, under the 500 ps floor, and at ss and -40 °C again no second pulse
    * - timeout pull-downs on the ready nodes at 2.52 um (1.26 um)
