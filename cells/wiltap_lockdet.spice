@@ -1,76 +1,54 @@
 .subckt wiltap_lockdet ref fb early late vbn band0 band1 band2 vdd vss
 
-* ref data path
-* The data and clock paths are one discharge circuit, so their gate delays cancel and the window
-* is the clock path's extra capacitance discharged by chain tails through the stage swing.
-* precharge wide enough that the flop clock falls before the next edge at ss and -40 C
-xpwrefd refd_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* switch above the tails, wide enough that the tails set the current
-xnwrefd refd_rc ref refd_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* five chain tails on vbn, so current over capacitance follows the chain stage's
-xntrefd refd_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-* The tail node's charge is shared onto the node as the switch closes. This 5 fF keeps that step
-* under the swing at 125 C, so the data path still trips on the tail current.
-xcfrefd refd_rc vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-* swing detector
-* Two stage loads against one tail: the pfet carries a load's current at the stage swing, so the
-* node trips once it has fallen by vdd less vbp, whatever the process and temperature.
-xpkrefd refd_k refd_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnkrefd refd_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
-* nfet strong so the slow rise of the detector output switches it early
-xpx1ref ref_b refd_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnx1ref ref_b refd_k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pfet strong for the rising output into the flop
-xpxdref ref_d ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnxdref ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ref input
+* first inverter of the data path
+xpx1ref ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xnx1ref ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* window delay
+* The clock node is discharged through a resistor and a copy of five chain tails on vbn, into a
+* capacitor that switches with the band bits like the stage's own. The tail share narrows the
+* window where the stage swing is large (ss_hot) and the resistor widens it there, so the sum
+* holds within a few ps at every corner.
+xpwref ref_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrwref ref_rc ref_rs vss sky130_fd_pr__res_high_po w=0.35 l=1.1
+* switch wide enough that the tail copy sets the current
+xnwref ref_rs ref ref_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntref ref_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* fixed part and band weights in the stage's ratio, band0 at the smallest capacitor
+xcwref ref_rc vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcb0ref ref_rc ref_bot0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xsb0ref ref_bot0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb1ref ref_rc ref_bot1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+xsb1ref ref_bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb2ref ref_rc ref_bot2 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
+xsb2ref ref_bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clock and data restoring stages, equal
+xpxcref ref_ck ref_rc vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xnxcref ref_ck ref_rc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpxdref ref_d ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xnxdref ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ref clock path
-* same devices as the data path
-xpwrefc refc_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnwrefc refc_rc ref refc_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntrefc refc_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-* the data path's 5 fF and 16.5 fF more, which set the window at the lock bands of the nine points
-xcfrefc refc_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-* The band1 and band2 weights (6.0 and 5.6 fF) carry the window from band to band. band0 has no
-* weight, because the bands that include it lock cold, where the window is longest.
-xcb1refc refc_rc refc_bot1 sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
-xsb1refc refc_bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcb2refc refc_rc refc_bot2 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67
-xsb2refc refc_bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpkrefc refc_k refc_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnkrefc refc_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xpkbref ref_kb refc_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnkbref ref_kb refc_k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpxcref ref_ck ref_kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnxcref ref_ck ref_kb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* fb data path, as on ref
-xpwfbd fbd_rc fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnwfbd fbd_rc fb fbd_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntfbd fbd_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xcffbd fbd_rc vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-xpkfbd fbd_k fbd_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnkfbd fbd_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xpx1fb fb_b fbd_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnx1fb fb_b fbd_k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpxdfb fb_d fb_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnxdfb fb_d fb_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* fb clock path, as on ref
-xpwfbc fbc_rc fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnwfbc fbc_rc fb fbc_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xntfbc fbc_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xcffbc fbc_rc vss sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
-xcb1fbc fbc_rc fbc_bot1 sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73
-xsb1fbc fbc_bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcb2fbc fbc_rc fbc_bot2 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67
-xsb2fbc fbc_bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpkfbc fbc_k fbc_rc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnkfbc fbc_k vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xpkbfb fb_kb fbc_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnkbfb fb_kb fbc_k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpxcfb fb_ck fb_kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnxcfb fb_ck fb_kb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* fb input
+* first inverter of the data path
+xpx1fb fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xnx1fb fb_b fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* window delay, as on ref
+xpwfb fb_rc fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrwfb fb_rc fb_rs vss sky130_fd_pr__res_high_po w=0.35 l=1.1
+xnwfb fb_rs fb fb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xntfb fb_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xcwfb fb_rc vss sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcb0fb fb_rc fb_bot0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xsb0fb fb_bot0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb1fb fb_rc fb_bot1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+xsb1fb fb_bot1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb2fb fb_rc fb_bot2 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
+xsb2fb fb_bot2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* clock and data restoring stages, equal
+xpxcfb fb_ck fb_rc vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xnxcfb fb_ck fb_rc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpxdfb fb_d fb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xnxdfb fb_d fb_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * signature flop input copy on fb
 * tap 0 also drives signature bit 0, so tap 16 carries a copy of that input and both buffers see the same load

@@ -9,6 +9,61 @@ tap 0 on tap 16 delayed by the window delay w, and the late flop samples tap 16 
 w, so ``early`` is set when tap 16 leads by more than about w and ``late`` when it trails by more
 than about w. Design review R1 plans about 40 ps each way.
 
+Each clock path discharges its node through a ``res_high_po`` resistor and a copy of five chain
+tails on ``vbn``, into a capacitor that switches with the band bits. The node's capacitance follows
+the band in the ratio of the stage's own (a fixed 14 fF with 2.0, 2.1 and 4.0 fF on ``band0`` to
+``band2``), so the tail copy sees the same current per capacitance as a chain stage, which the loop
+holds. The tail share alone narrows the window where the stage swing is large, at ss_hot, because
+the tail current there is higher for the same delay. The resistor share alone widens it there,
+with the high resistor and cap corners. In series the two hold the window within a few ps at every
+corner and temperature end that has a lock point.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - ``ref``, ``fb``
+     - in
+     - tap 0 and tap 16 from their tap buffers
+   * - ``early``, ``late``
+     - out
+     - window flags to the logic, read before the next tap 0 edge
+   * - ``vbn``, ``band0`` to ``band2``
+     - in
+     - chain bias and band bits for the window delay
+
+The clock paths draw their current only while they discharge. The lock detector takes 191 uA from
+its own supply in the bench at tt, against 148 uA with the resistor alone. The ten tail copies add
+46 um² of gate on ``vbn``, and the PFD's timer another 18 um², to the chain's 166 um² and the bias's
+own 18 um². By gate area the pole of ``vbn`` falls by about a quarter, and the model's bias deck,
+which carries the chain and the pump only, does not see these gates yet.
+
+Bench
+-----
+
+The window is read by ``pfd_arming`` (``benches/pfd_bench.py``, ``doc/notes/wiltap_pfd.rst``) on the
+chain's bias at the lock point of the run's stage check, in ``benches/lock_window.sp``. Tap 0 and
+tap 16 each come from a ``wiltap_d2s`` whose inputs swing from vdd down to ``vbp`` with 150 ps
+edges, like a chain stage output. Each converter carries a ``wiltap_tapdummy`` on its true output
+and nothing on the other, as in the chain. Tap 0 is loaded by the PFD, a copy of a signature flop's input and 5 fF of
+wire, and tap 16 by the PFD and 5 fF, as in ``wiltap_dll``; the lock detector carries its own copy
+of the signature flop input on tap 16. Tap 16 runs a period 5 ps longer than tap 0, and after six
+periods for the converters' coupling to settle the bench reads ``early`` and ``late`` 50 ps before
+each tap 0 edge, from -75 to +75 ps of tap 16 against tap 0. The offset of each read is measured
+from the tap buffer edges. ``window_early_ps`` and ``window_late_ps`` are the offsets halfway
+between the two reads where each flag changes.
+
+A swing-detector window (not in the cell)
+-----------------------------------------
+
+On the reworked bias the window of this cell shrinks when hot (27.4 and 32.4 ps early and late at
+tt and 125 °C, band 1 at 0.770 V, against 52.5 and 57.5 ps at tt and -40 °C, band 3 at
+0.774 V; development ``signoff sim`` of ``pfd_arming`` on the integrated tree at 22b2440,
+schematic), because the resistor in series and the restoring inverters' thresholds do not scale
+with the stage's C over I. A second design made the window a swing detector's delay instead:
+
 Each input feeds two discharge paths built alike, a data path and a clock path. In each, the
 input closes a switch onto five chain tails on ``vbn``, which discharge a node precharged to vdd.
 A swing detector follows the node: two stage loads (lvt pfets as in ``wiltap_dcell``) against one
@@ -35,57 +90,14 @@ share, so the weights were fitted to the lock bands instead. ``band0`` is set in
 (band 2). The weights therefore hold the window within 30 to 60 ps at the lock bands of the nine
 points, and a band that the loop has not been seen to lock in is not covered by them.
 
-.. list-table:: Ports
-   :header-rows: 1
-
-   * - port
-     - direction
-     - use
-   * - ``ref``, ``fb``
-     - in
-     - tap 0 and tap 16 from their tap buffers
-   * - ``early``, ``late``
-     - out
-     - window flags to the logic, read before the next tap 0 edge
-   * - ``vbn``, ``band0`` to ``band2``
-     - in
-     - chain bias and band bits for the window delay
-
-Each path draws its tails' current while its node discharges and the detector's two tails while
-the input is high, and the detector outputs rise slowly, so the restoring inverters also conduct
-while they switch. The lock detector takes 476 uA from its own supply in the bench at tt, against
-about 190 uA with the previous cell (the table below gives every point). The 24 tail copies add
-110 um² of gate on ``vbn`` (46 um² before), to the chain's 166 um², the PFD timer's 18 um² and the
-bias's own 18 um², so the gate on ``vbn`` is about a quarter more than with the previous cell and
-the pole of ``vbn`` falls in proportion. The model's bias deck, which carries the chain and the
-pump only, does not see these gates.
-
-The lock detector alone takes about 0.86 mW at tt, with the PFD over the 1 mW that the power
-budget gives the PFD, pump, lock detector and vcmon together. With four loads against two tails in
-each detector it took 681 uA at tt, and halving the detectors without more fixed capacitance
-shortened the window by about 5 ps, to 27.4 ps early at tt and 125 °C and at ff and 125 °C.
-
-Bench
------
-
-The window is read by ``pfd_arming`` (``benches/pfd_bench.py``, ``doc/notes/wiltap_pfd.rst``) on the
-chain's bias at the lock point of the run's stage check, in ``benches/lock_window.sp``. Tap 0 and
-tap 16 each come from a ``wiltap_d2s`` whose inputs swing from vdd down to ``vbp`` with 150 ps
-edges, like a chain stage output. Each converter carries a ``wiltap_tapdummy`` on its true output
-and 8 fF on the other. Tap 0 is loaded by the PFD, a copy of a signature flop's input and 5 fF of
-wire, and tap 16 by the PFD and 5 fF, as in ``wiltap_dll``; the lock detector carries its own copy
-of the signature flop input on tap 16. Tap 16 runs a period 5 ps longer than tap 0, and after six
-periods for the converters' coupling to settle the bench reads ``early`` and ``late`` 50 ps before
-each tap 0 edge, from -75 to +75 ps of tap 16 against tap 0. The offset of each read is measured
-from the tap buffer edges. ``window_early_ps`` and ``window_late_ps`` are the offsets halfway
-between the two reads where each flag changes.
-
-Results
--------
-
-Results of ``signoff sim`` of ``pfd_arming``, the same development runs as in
-``doc/notes/wiltap_pfd.rst`` (worktree ``h14-pfd`` at 0ae8d4c, run folders ``/tmp/h14-pfd2/r2_*``,
-schematic).
+It met 30 to 60 ps on both sides at all nine points, with 2.5 ps of margin at three of them,
+but the lock detector drew 441 to 510 uA (476 uA at tt), against about 190 uA for this cell,
+because each path's detector carries two tail currents while its input is high. At tt that is
+about 0.5 mW more, and the loop bench's transistor run at tt read 14.87 mW with this cell (signoff
+sim of ``loop`` at tt on the integrated tree at a8c1b5c, schematic), so the power row of 15 mW
+would be missed. The design is therefore not in the cell, and the window rows stand pending where
+this cell misses them. Its figures (development ``signoff sim`` of ``pfd_arming`` at 0ae8d4c,
+schematic):
 
 .. list-table:: Lock window behind the tap converters
    :header-rows: 1
@@ -137,25 +149,6 @@ ss_hot, against the walk's 5 ps steps. The window spreads over 32 to 57 ps becau
 hot than cold at the same process and lock band, and the weights can only trade one lock band
 against another.
 
-The model bench's own deck of the lock detector alone drives both inputs from copies of the tap
-buffer on the chain's bias at the model's lock point. At tt (band 3 at 0.897 V) it fits
-``WINDOW_EARLY_PS`` = 57.5 ps and ``WINDOW_LATE_PS`` = 42.5 ps for this cell (model bench,
-``signoff sim`` at tt at 0ae8d4c, run folder ``/tmp/h14-pfd2/model_tt2``, schematic), as it did
-for the first version of the cell at 0fc9049. The model's lock point is not the stage check's
-(band 2 at 0.688 V), and its deck has no tap converters, so its window differs from the table's.
-The same run gives ``harmonic_direction_fails`` = 1 at tt. With the previous cell in a copy of
-this tree the model bench gives 1 as well at tt and -40 °C, so the lock detector is not its
-cause.
-
-Attempts on the integrated bias
--------------------------------
-
-Each attempt was run in ``benches/lock_window.sp`` at the lock points that the stage checks of the
-development ``signoff sim`` runs of ``pfd_arming`` had found (tt at -40 and 125 °C, ss at -40 and
-125 °C, ff at -40 and 125 °C), with each corner's header, in development ngspice runs in this
-worktree (schematic). Where the walk was not run, the figure is the delay from the rising tap 0
-edge to the rising clock of the early flop less that to its rising data, which in these runs
-reads 1 to 8 ps more than the window.
 
 .. list-table:: Attempts at a window that tracks the stage
    :header-rows: 1
@@ -186,6 +179,51 @@ reads 1 to 8 ps more than the window.
        681 uA at tt
    * - two loads against one tail and 21.5 fF fixed (present design)
      - see the results above
+
+Results with the bias before its rework
+---------------------------------------
+
+Results of ``signoff sim`` of ``pfd_arming``, the same development runs as in
+``doc/notes/wiltap_pfd.rst`` (worktree ``h14-pfd`` at 476ef98 and again at eaca30e, with the same
+figures, schematic).
+
+.. list-table:: Lock window behind the tap converters
+   :header-rows: 1
+
+   * - corner, temperature
+     - lock point
+     - early side
+     - late side
+     - lock detector supply
+   * - tt, 27 °C
+     - band 3, 0.760 V
+     - 47.9 ps
+     - 46.3 ps
+     - 191 uA
+   * - tt, -40 °C
+     - band 0, 0.780 V
+     - 42.8 ps
+     - 45.8 ps
+     - 174 uA
+   * - ss_hot (125 °C)
+     - band 3, 0.839 V
+     - 48.0 ps
+     - 51.1 ps
+     - 195 uA
+   * - ff_cold (-40 °C)
+     - band 7, 0.707 V
+     - 43.1 ps
+     - 46.9 ps
+     - 194 uA
+
+At tt and 125 °C, ss and -40 °C and ff and 125 °C today's bias has no lock point (design review
+G1), so the window has no figure there.
+
+The model bench's own deck of the lock detector alone now drives both inputs from copies of the
+tap buffer on the chain's bias at the model's lock point. At tt and -40 °C (band 1 at 0.869 V) it
+reads -57.5 to +47.5 ps, and with the kit inverters of the earlier deck -72.5 to +17.5 ps (model
+bench, ``signoff sim`` at tt with ``--at temp=-40``, and the deck rerun by hand with the tap buffers,
+schematic).
 
 What failed before
 ------------------
