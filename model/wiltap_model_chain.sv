@@ -85,8 +85,12 @@ module wiltap_model_chain #(
       always @(stage[k-1]) stage[k] <= #(delay_scale * stage_delay(band, vbias)) stage[k-1];
     end
     for (k = 0; k < 17; k++) begin : converters
-      localparam real RISE_PS = tap_edge(k) > 0.0 ? tap_edge(k) : 0.0;
-      localparam real FALL_PS = tap_edge(k) + TAP_DUTY_PS > 0.0 ? tap_edge(k) + TAP_DUTY_PS : 0.0;
+      // a delay cannot be negative, so both edges move later together where one would be
+      localparam real EARLY_PS = tap_edge(k) < tap_edge(k) + TAP_DUTY_PS ?
+                                 tap_edge(k) : tap_edge(k) + TAP_DUTY_PS;
+      localparam real SHIFT_PS = EARLY_PS < 0.0 ? -EARLY_PS : 0.0;
+      localparam real RISE_PS = tap_edge(k) + SHIFT_PS;
+      localparam real FALL_PS = tap_edge(k) + TAP_DUTY_PS + SHIFT_PS;
       always @(stage[k])
         if (stage[k]) tap[k] <= #(RISE_PS) 1'b1;
         else tap[k] <= #(FALL_PS) 1'b0;
