@@ -117,12 +117,11 @@ met.
      - Loop gain g at least 0.03 at every corner and band. The strobe bench changes a leg every
        two periods.
      - ``loop`` run time at tt, recorded in the README.
-     - open: the loop bench in its two runs took 26.7, 14.6 and 23.2 CPU-minutes at tt, ss_hot and
-       ff_cold in the signoff run at 6aff640 (ci_runtime), and the whole acquisition on
-       transistors 51 CPU-minutes at tt (``make loop-acquire``); the model puts g at 0.081 to 0.099
-       at tt, 0.051 to 0.056 at ss_hot and 0.128 to 0.141 at ff_cold, over the 0.1 budget at ff_cold
-       (loop_gain, loop_gain_headroom); three attempts at the fast corner's control gain are in
-       doc/notes/fast_corner_gain.rst
+     - built in part: g = 0.076 to 0.094 at tt, 0.054 to 0.055 at ss_hot and 0.098 to 0.109 at
+       ff_cold over the bands that reach 234.375 ps, with 0.023, 0.055 and 0.015 of headroom under
+       half the stable limit (model fitted at each corner, signoff run at 479b718, schematic); the
+       0.1 budget is passed at ff_cold and at ff 125 °C (0.112), while the headroom row holds; at
+       b26e6de ff_cold reached 0.141, over its headroom
    * - R12
      - Make-before-break steps one logic cycle apart could put a drop and the next add in one strobe
        cycle, 497 ps.
@@ -315,9 +314,11 @@ in ``signoff/pending``.
      - Supply rejection in the bias, shown as the stage delay's sensitivity to supply in the
        locked band at every corner.
      - ``delay_line`` prints ps/mV at tap 16; ``psij``.
-     - unmet: 2.82, 3.19 and 2.43 ps/mV at tt, ss_hot and ff_cold (delay_line on the chain alone,
-       each step read against a twin run without it, signoff run at b26e6de); cause found in the bias core's mirror gate, five attempts recorded, the best at
-       2.09 ps/mV at tt (doc/notes/supply_sensitivity.rst, review_supply_rejection)
+     - met: 0.93, 1.17 and 0.86 ps/mV at tt, ss_hot and ff_cold with the reworked bias, whose swing
+       reference and 1:3 mirror at l = 1 um replace the core whose mirror gate lagged a step
+       (delay_line on the chain alone, each step read against a twin run without it, signoff run at
+       479b718, schematic; sixth attempt in doc/notes/supply_sensitivity.rst); 2.82, 3.19 and
+       2.43 ps/mV at b26e6de
 
 Review of the calibrating loop
 ------------------------------
@@ -350,10 +351,16 @@ repair, or the key under which it stands in ``signoff/pending``.
      - ``delay_line`` at -40 and 125 °C at every corner (project rows
        ``stage_delay_reach_temperature``, ``band_overlap_temperature``,
        ``harmonic_clearance_temperature``); ``lor`` with a figure at every corner and temperature.
-     - open: the three rows run at both temperature ends (delay_line on the chain alone, signoff
-       run at b26e6de) and miss at tt and ff at 125 °C, with no figure at ss at -40 °C, where no
-       tap converter gives an edge; the bias redesign comes with the next work
-       (wiltap:spec:stage_delay_reach_temperature and the two rows beside it)
+     - built in part: the bias's fixed share is a swing reference (the source-gate voltage of a
+       load-like lvt pfet across a ``res_high_po`` in a loop) with no temperature share, and the
+       stage delay at a fixed band and Vc rises with temperature at every process corner
+       (doc/notes/wiltap_rbias.rst); reach and overlap hold at all nine points, and clearance at the
+       corners and at tt -40 °C and ss -40 °C, but not at tt 125 °C (-2.03 ps) nor ff 125 °C
+       (-15.14 ps); ``lor`` gives a figure at five of six points, none at ss -40 °C; the model
+       calibrates from reset at every corner and temperature end (``lock_time_temperature`` and
+       the rows beside it, 587 to 1627 ns) (signoff run at 479b718, schematic; pending rows
+       wiltap:spec:harmonic_clearance_temperature, wiltap:spec:harmonic_clearance_ff_hot and the
+       lor rows)
    * - G2
      - The ``lor`` run at tt and 125 °C measured a loop locked at 2T: tap 16 gave three edges after
        the last tap 0 edge where a 3T lock gives four, and the logic was deposited locked, so no
@@ -377,8 +384,14 @@ repair, or the key under which it stands in ``signoff/pending``.
        corner and temperature end, inside the power row; the model takes each tap's edge offset
        from the converter's deck.
      - ``d2s_duty`` over the samples; ``strobe`` over the samples.
-     - open: comes with the converter redesign of the next work (review_tap_duty,
-       wiltap:spec:d2s_duty_mismatch, d2s_cold_tail)
+     - built in part: an nfet pair into a pfet mirror whose output crosses its diode node at the
+       differential crossing, one slicer for both outputs, no replica or ac coupling
+       (doc/notes/wiltap_d2s.rst); edges at every corner and temperature end, and the delay line
+       reads every point at ss -40 °C; duty error 26.4 ps at the worst of ten samples (was 166.7),
+       8.26 ps rms of rising-edge spread, 48.9 to 199.5 ps of duty error at the temperature ends
+       against 15 ps, 186 uA a converter at tt; the model takes each tap's edge offset and duty from
+       the converter's deck (signoff run at 479b718, schematic; pending rows wiltap:spec:d2s_duty_mismatch,
+       wiltap:spec:d2s_edge_spread, wiltap:spec:d2s_duty_temperature and the two rows beside it)
    * - G4
      - ``rst_n`` sets band 4 and the preset in the instant it closes the strobe gate, which shuts
        only at its input's next falling edge, and a restart from lock does the same on one clock
@@ -401,9 +414,14 @@ repair, or the key under which it stands in ``signoff/pending``.
      - A timeout set from delay stages biased like the chain, so that the loop holds it near T/2
        at every process and temperature; every timing block checked at both temperature ends.
      - ``pfd_arming`` and the PFD deck at -40 and 125 °C at every corner.
-     - open: ``pfd_arming`` reads the timeout at 1.76 ns at tt -40 °C, 12.2 ns at ss -40 °C and
-       360 ps at ff 125 °C in development runs, while pairing still holds; the timeout set from
-       delay stages comes with the next work (pfd_timeout_temperature)
+     - built: the timeout comes from a switched replica half-cell and one ``wiltap_dcell`` on the
+       chain's ``vbn``, ``vbp`` and band bits (doc/notes/wiltap_pfd.rst); ``pfd_arming`` finds its
+       own lock point and reads 605.3, 733.6 and 550.7 ps at the corners, 648.1 and 642.1 ps at tt
+       -40 and 125 °C and 534.6 ps at ff 125 °C; at ss -40 °C the bench gives no figure because its
+       window walk fails there, and a development run read 781.4 ps against 750 (signoff run at 479b718, schematic; pending row
+       wiltap:spec:pfd_timeout_ss_cold); the lock window (R1) is a bench row behind the tap
+       converters, 37 to 42 ps at the corners and 17 to 57 ps at the temperature ends (pending lock
+       window rows)
    * - G6
      - The whole CI took 224 CPU-minutes, so a two-core machine needs about 115 of its 120 minutes,
        and the strobe bench as planned would add several hundred. Each whole-DLL run holds about

@@ -503,3 +503,31 @@ simulated nanosecond costs 11 to 15 s of CPU with other runs on the machine. The
 adds the reset synchroniser, the register writes and the lock reads (about 175 ns before the
 step at tt, against 128 ns with sources), and saving only the vectors that the figures read took
 about 7 % off a 40 ns piece of the deck at tt.
+
+The start at ss_hot after the bias rework
+-----------------------------------------
+
+What was seen: with the reworked bias, converter and PFD, run (b) fails at ss_hot alone
+(``lock_corners`` 0 there in the signoff run at 479b718). Every comparison of the ten periods
+after the pump turns on has one UP and one DN pulse of the right sign, Vc rises by 10.7 mV, and the
+lock flag holds, but the chain's error at tap 16 against its settled value reads +22.2 ps at the
+first shown period and +24.9 ps at the last, so the correction check fails. Run (c) then settles
+to -10.5 ps with the lock flag held (development ``signoff sim`` of ``loop`` at ss_hot at
+a8c1b5c, schematic).
+
+Cause, as far as it was read: the first errors of the shown periods belong to tap 0 edges launched
+while the chain still settles from its deposited start. Read edge by edge in the same run, the
+error of tap 0's edges at 11.6 to 16.6 ns is 11.7, 3.3, 14.2, 14.6 and 18.8 ps, and from there it
+falls by about 1.5 ps a period as Vc climbs (the pump turns on at 14.9 ns). At ss_hot the loop gain
+is lowest (g = 0.054) and the bias settles slowest (the model's fit gives 2.5 ns), so the start's
+transient is as large as ten periods of correction. The model's stage deck also read the band
+1.6 ps a stage long against the transistor DLL at its lock point, so the start, aimed 40 ps late,
+landed 11.7 ps late.
+
+Tried, both in development runs at ss_hot: twenty fill periods before the pump and 36 before the
+step (the total kept), which failed the same check (+27.7 to +19.3 ps, but the first reference
+edge after the pump came before the PFD was armed and had no pulses, and the error had not settled
+before the step); and the start aimed 60 ps late, which landed 30.4 ps late and still read +39.9
+to +41.6 ps over the ten periods. The row stands pending (wiltap:spec:lock_corners); the loop's
+settled error at ss_hot, 10.65 ps, also misses the 10 ps target by the pump's larger offset there
+(wiltap:spec:phase_error_target).

@@ -28,51 +28,66 @@ strobe code.
 
 ## Results
 
-Every figure below was read from the `signoff run signoff/wiltap.toml` of `.ci/run` on a clean
-clone at commit 6aff640, which ended in SIGNOFF OPEN; the two clean-clone runs at b26e6de, the
-commit before it, which changes no bench, gave the same figure in every row. The transistor figures come from the
-schematic (no block is drawn yet), and the model figures from the real-number model fitted at the
-corner by the same bench. The delay-line rows run on the loaded chain alone. `loop` is the
-specification's two runs: (a) the model with the logic from reset, and (b, c) one transistor run
-with `wiltap_ctrl` through d_cosim from a locked start, ten periods of correction and the 100 ps
-step; that run carries the whole DLL at tt, where power is read, and leaves out the strobe path
-(each tap loaded by its tap dummy) at ss_hot and ff_cold. Rows marked "own" are the project's rows
-from the design reviews; the others are the specification's. Rows that are not met, and every
-part not built yet, stand in `signoff/pending` with their reasons. Where a row runs at both ends
-of the temperature range, the cell gives the figure at -40 and at 125 °C, and "none" where the
-bench gave no figure.
+Every figure below was read from a `signoff run signoff/wiltap.toml -j 6` of the tree at commit
+479b718, which ended in SIGNOFF FAIL for one row off the pending list (the logic bench) and for
+the rows that the bias, converter and PFD rework of design review G1, G3 and G5 left unmet, which
+now stand in `signoff/pending`. The commit after it, 85bff92, mends the logic bench's failure (the
+model's converter dropped a negative duty; `bash benches/logic_sim.sh bench` then gives 0 of 143
+checks failed) and writes the pending list. The transistor figures come from the schematic (no
+block is drawn yet), and the model figures from the real-number model fitted at the corner by the
+same bench. The delay-line rows run on the loaded chain alone. `loop` is the specification's two
+runs: (a) the model with the logic from reset, and (b, c) one transistor run with `wiltap_ctrl`
+through d_cosim from a locked start, ten periods of correction and the 100 ps step; that run
+carries the whole DLL at tt, where power is read, and leaves out the strobe path (each tap loaded
+by its tap dummy) at ss_hot and ff_cold. Rows marked "own" are the project's rows from the design
+reviews; the others are the specification's. Rows that are not met, and every part not built yet,
+stand in `signoff/pending` with their reasons.
+
+A row at the temperature ends comes in three: tt at -40 and 125 °C, ss at -40 °C and ff at 125 °C,
+because ss at 125 °C and ff at -40 °C are the corners ss_hot and ff_cold, which the corner row
+already runs. Its cells give the figure at each of those ends, and "none" where the bench gave no
+figure. The `lor` rows run at both temperature ends of every corner.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | lock at tt (`lock_typical`) | model with the logic, then transistors with the logic | locked | 1 |  |  | met |
-| lock at every corner (`lock_corners`) | model with the logic, then transistors with the logic | locked | 1 | 1 | 1 | met |
-| static phase error | schematic, logic by d_cosim | 30 ps | 4.33 ps | 0.63 ps | 1.33 ps | met |
-| phase error target (own, F4) | schematic, logic by d_cosim | 10 ps | 4.33 ps | 0.63 ps | 1.33 ps | met |
-| power at tt | schematic, whole DLL, logic by d_cosim | 15 mW | 14.78 mW |  |  | met |
-| model agreement | model and schematic | 20 % | 6.6 % | 13.7 % | 32.7 % | pending |
-| stage delay reach | schematic, chain alone | 0 ps | 36.2 ps | 20.6 ps | 33.6 ps | met |
-| reach margin (own, F1) | schematic, chain alone | 15 ps | 36.2 ps | 20.6 ps | 33.6 ps | met |
-| stage delay reach, -40 / 125 °C (own, G1) | schematic, chain alone | 0 ps | 46.2 / -27.0 ps | none / 20.6 ps | 33.6 / -97.8 ps | pending |
-| band overlap | schematic, chain alone | 0 ps | 56.0 ps | 21.1 ps | 72.2 ps | met |
-| band overlap, -40 / 125 °C (own, G1) | schematic, chain alone | 0 ps | 86.8 / 17.1 ps | none / 21.1 ps | 72.2 / 13.7 ps | pending |
-| harmonic clearance | schematic, chain alone | 0 ps | 6.4 ps | 36.2 ps | -14.4 ps | pending |
-| harmonic clearance, -40 / 125 °C (own, G1) | schematic, chain alone | 0 ps | -37.0 ps / no band reaches | none / 36.2 ps | -14.4 ps / no band reaches | pending |
-| adjacent preset ratio (own, R3) | schematic, chain alone | 1.15 | 1.081 | 1.082 | 1.079 | met |
-| supply sensitivity at tap 16 (own, F12) | schematic, chain alone | 1.5 ps/mV | 2.82 | 3.19 | 2.43 | pending |
-| PFD pairing, early start (own, R5) | schematic | 278 ps | 625.0 ps | 529.7 ps | 625.0 ps | met |
-| PFD pairing, late start (own, R5) | schematic | 250 ps | 625.0 ps | 625.0 ps | 551.6 ps | met |
-| loss of reference: pump off, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.42 ns / none | none / 9.70 ns | 5.61 ns / none | pending |
-| loss of reference: lock fall, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.60 ns / none | none / 9.86 ns | 5.82 ns / none | pending |
-| loss of reference: droop, -40 / 125 °C | schematic | 30 mV | 2.11 mV / none | none / 0.68 mV | 0.87 mV / none | pending |
-| lock time | model with the logic | 3000 ns | 657 ns | 587 ns | 727 ns | met |
+| lock at every corner (`lock_corners`) | model with the logic, then transistors with the logic | locked | 1 | 0 | 1 | pending |
+| static phase error | schematic, logic by d_cosim | 30 ps | 0.48 ps | 10.65 ps | 1.44 ps | met |
+| phase error target (own, F4) | schematic, logic by d_cosim | 10 ps | 0.48 ps | 10.65 ps | 1.44 ps | pending |
+| power at tt | schematic, whole DLL, logic by d_cosim | 15 mW | 14.87 mW |  |  | met |
+| model agreement | model and schematic | 20 % | 2.7 % | 10.3 % | 11.1 % | met |
+| stage delay reach | schematic, chain alone | 0 ps | 33.8 ps | 30.8 ps | 24.4 ps | met |
+| reach margin (own, F1) | schematic, chain alone | 15 ps | 33.8 ps | 30.8 ps | 24.4 ps | met |
+| stage delay reach at the temperature ends (own, G1) | schematic, chain alone | 0 ps | 29.6 / 28.8 (-40 / 125 °C) | 15.6 (-40 °C) | 48.5 (125 °C) | met |
+| band overlap | schematic, chain alone | 0 ps | 42.0 ps | 41.7 ps | 42.7 ps | met |
+| band overlap at the temperature ends (own, G1) | schematic, chain alone | 0 ps | 36.4 / 56.9 (-40 / 125 °C) | 25.0 (-40 °C) | 78.9 (125 °C) | met |
+| harmonic clearance | schematic, chain alone | 0 ps | 11.5 ps | 28.4 ps | 10.3 ps | met |
+| harmonic clearance at the temperature ends (own, G1) | schematic, chain alone | 0 ps | 12.4 / -2.0 (-40 / 125 °C) | 27.4 (-40 °C) | -15.1 (125 °C) | pending |
+| adjacent preset ratio (own, R3) | schematic, chain alone | 1.15 | 1.102 | 1.108 | 1.090 | met |
+| supply sensitivity at tap 16 (own, F12) | schematic, chain alone | 1.5 ps/mV | 0.93 | 1.17 | 0.86 | met |
+| PFD timeout (own, G5) | schematic | 500 to 750 ps | 605.2 ps | 733.6 ps | 550.7 ps | met |
+| PFD timeout at the temperature ends (own, G5) | schematic | 500 to 750 ps | 648.1 / 642.1 (-40 / 125 °C) | none (-40 °C) | 534.6 (125 °C) | pending |
+| PFD pairing, early start (own, R5) | schematic | 278 ps | 625.0 ps | 587.5 ps | 625.0 ps | met |
+| PFD pairing, early start, temperature ends (own, G5) | schematic | 278 ps | 625.0 / 625.0 (-40 / 125 °C) | none (-40 °C) | 625.0 (125 °C) | pending |
+| PFD pairing, late start (own, R5) | schematic | 250 ps | 587.5 ps | 625.0 ps | 500.0 ps | met |
+| PFD pairing, late start, temperature ends (own, G5) | schematic | 250 ps | 587.5 / 587.5 (-40 / 125 °C) | none (-40 °C) | 500.0 (125 °C) | pending |
+| lock window, early side (own, R1) | schematic | 30 to 60 ps | 37.5 ps | 37.3 ps | 37.4 ps | met |
+| lock window, early side, temperature ends (own, R1) | schematic | 30 to 60 ps | 52.5 / 27.4 (-40 / 125 °C) | none (-40 °C) | 17.4 (125 °C) | pending |
+| lock window, late side (own, R1) | schematic | 30 to 60 ps | 42.5 ps | 42.4 ps | 37.4 ps | met |
+| lock window, late side, temperature ends (own, R1) | schematic | 30 to 60 ps | 57.5 / 32.4 (-40 / 125 °C) | none (-40 °C) | 17.4 (125 °C) | pending |
+| loss of reference: pump off, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.39 / 7.70 ns | none / 9.65 ns | 5.61 / 5.95 ns | pending |
+| loss of reference: lock fall, -40 / 125 °C | schematic, logic by d_cosim | 20 ns | 7.59 / 7.89 ns | none / 9.82 ns | 5.82 / 6.17 ns | pending |
+| loss of reference: droop, -40 / 125 °C | schematic | 30 mV | 0.86 / 1.23 mV | none / 1.06 mV | 1.05 / 10.78 mV | pending |
+| lock time | model with the logic | 3000 ns | 587 ns | 727 ns | 727 ns | met |
+| lock time at the temperature ends (own, G1) | model with the logic | 3000 ns | 587 / 657 (-40 / 125 °C) | 1627 (-40 °C) | 727 (125 °C) | met |
 | rejected starts in the lock-time run | model with the logic | 1 | 0 | 0 | 0 | pending |
 | model assertions | model with the logic | 0 | 0 | 0 | 0 | met |
 | reference return, S1 (own) | model with the logic | 0 failures | 0 | 0 | 0 | met |
 | reference return, one-shot alone (own, fault bench) | model with the logic | 0 failures | 0 | 0 | 0 | met |
-| drifted starts toward 2T and 4T, S3 (own) | model with the logic | 0 failures | 0 | 0 | 1 | pending |
-| lowest loop gain (own, R11) | model | 0.03 | 0.081 | 0.051 | 0.128 | met |
-| gain headroom under half the stable limit (own, R11) | model | 0 | 0.0229 | 0.0607 | -0.0123 | pending |
-| logic bench failures | logic in Icarus | 0 | 0 |  |  | met |
+| drifted starts toward 2T and 4T, S3 (own) | model with the logic | 0 failures | 1 | 1 | 1 | pending |
+| lowest loop gain (own, R11) | model | 0.03 | 0.076 | 0.054 | 0.098 | met |
+| gain headroom under half the stable limit (own, R11) | model | 0 | 0.0233 | 0.0553 | 0.0151 | met |
+| logic bench failures | logic in Icarus | 0 | 0 (3 at 479b718, see below) |  |  | met |
 | harmonic starts alone (own, fault bench) | logic in Icarus | 0 | 0 |  |  | met |
 | can't-calibrate case flagged | logic in Icarus | 1 | 1 |  |  | met |
 | unknown outputs after reset | logic in Icarus | 0 | 0 |  |  | met |
@@ -82,64 +97,75 @@ bench gave no figure.
 | vc_low trip (own, F7) | schematic | 0.45 to 0.5 V | 0.470 V | 0.469 V | 0.485 V | met |
 | vc_high trip (own, F7) | schematic | 1.3 V | 1.373 V | 1.305 V | 1.442 V | met |
 | vc_high headroom to vdd (own, F7) | schematic | 0.4 V | 0.427 V | 0.405 V | 0.448 V | met |
-| tap converter duty error (own, F8) | schematic | 15 ps | 4.67 ps | 10.14 ps | 5.25 ps | met |
-| tap converter duty error, ten samples at tt (own, F8) | schematic | 15 ps | worst 166.7 ps (10 values) |  |  | pending |
+| tap converter duty error (own, F8) | schematic | 15 ps | 5.60 ps | 12.83 ps | 5.76 ps | met |
+| tap converter duty error at the temperature ends (own, G3) | schematic | 15 ps | 48.9 / 55.8 (-40 / 125 °C) | 199.5 (-40 °C) | 109.0 (125 °C) | pending |
+| tap converter duty error, ten samples at tt (own, F8, G3) | schematic | 15 ps | worst 26.4 ps (10 values) |  |  | pending |
+| tap converter rising-edge spread, ten samples at tt (own, G3) | schematic | 3 ps rms | 8.26 ps |  |  | pending |
+| tap converter outp edge, 20-80 % (own, G3) | schematic | 65 ps | 51.9 ps | 63.4 ps | 43.9 ps | met |
+| tap converter outn edge, 20-80 % (own, G3) | schematic | 65 ps | 17.2 ps | 20.2 ps | 14.6 ps | met |
+| tap converter buf edge, 20-80 % (own, G3) | schematic | 80 ps | 57.5 ps | 70.3 ps | 47.7 ps | met |
 
-The strobe rows (`strobe_spacing_min`, `strobe_spacing_max` and their corner rows, `strobe_pulse_width`,
-`strobe_duty_corners`, `strobe_duty_mismatch`), the logic's flow rows and the jitter estimates are
-not built yet and stand in `signoff/pending`. Power is a row at tt only.
+The strobe rows (`strobe_spacing_min`, `strobe_spacing_max` and their corner rows,
+`strobe_pulse_width`, `strobe_duty_corners`, `strobe_duty_mismatch`), the logic's flow rows and
+the jitter estimates are not built yet and stand in `signoff/pending`. Power is a row at tt only.
 
-F2 holds at every corner: the delay line's stage delay in the loop's band at the loop's settled
-Vc, from a quadratic fit of the band's five points, lies +0.58, +0.22 and -0.19 ps from
-(3T + error)/16 at tt (band 6, 0.965 V), ss_hot (band 4, 0.841 V) and ff_cold (band 7, 0.701 V),
-inside 1 ps (`delay_line` and `loop` of the same run). The plots in `doc/plots/` were made from
-the same run with `make plots RUNS=build/signoff/wiltap/spec`.
+Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same signoff run, shows
+over what temperature span the band of lock holds the target at each process corner (the band
+search keeps the band read on target, 227.3 to 250 ps, or the highest band read short):
 
-The whole acquisition on transistors from the band override start (`make loop-acquire`, at tt,
-development run with the circuits and logic of b26e6de; its model run (a) took its band fits from
-the earlier copy of the stage section, which gave the same band) locked: the logic released the
-preset at 53.3 ns from a start 95.5 ps late in band 6, set its lock flag at 173.2 ns and held it
-with no loss of lock or cal_fail, with a settled error of 4.37 ps, a settling of 24.9 ns after the
-100 ps step and 14.79 mW. Its transistor run took 51 CPU-minutes with six other runs on the
-machine, so it is not run in CI.
+| process | temperature | band 0 | band 1 | band 2 | band 3 | band 4 | band 5 | band 6 | band 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 °C | 178.9 | 195.5 | 215.4 | 232.6 | 245.4 | 263.2 | 271.4 | 289.2 |
+| tt | -40 °C | 167.8 | 184.9 | 205.0 | 223.3 | 237.6 | 256.4 | 265.7 | 284.7 |
+| tt | 125 °C | 206.6 | 221.9 | 242.5 | 258.7 | 269.3 | 285.8 | 292.1 | 308.5 |
+| ss, 1.71 V | 125 °C | 229.6 | 249.3 | 276.3 | 297.8 | 302.1 | 323.9 | 326.9 | 348.7 |
+| ss, 1.71 V | -40 °C | 201.3 | 226.1 | 253.4 | 279.9 | 289.5 | 317.0 | 319.8 | 347.2 |
+| ff, 1.89 V | -40 °C | 136.1 | 147.9 | 161.3 | 172.9 | 186.7 | 198.7 | 208.7 | 220.7 |
+| ff, 1.89 V | 125 °C | 189.0 | 200.3 | 215.6 | 227.4 | 239.9 | 251.8 | 259.2 | 271.1 |
+
+The figures are picoseconds a stage. At a fixed band and Vc the stage delay now rises with temperature at every process corner, so the
+slowest point is ss_hot and the fastest ff_cold (doc/notes/wiltap_rbias.rst).
+
+The model bench's loop gain g = 16 Kd Icp / C1 over the bands that reach 234.375 ps, at each
+corner and temperature end of the same signoff run (model fitted there, schematic):
+
+| process | temperature | lowest g | highest g |
+|---|---|---|---|
+| tt | -40 °C | 0.073 | 0.099 |
+| tt | 27 °C | 0.076 | 0.094 |
+| tt | 125 °C | 0.064 | 0.085 |
+| ss, 1.71 V | -40 °C | 0.049 | 0.072 |
+| ss, 1.71 V | 125 °C | 0.054 | 0.055 |
+| ff, 1.89 V | -40 °C | 0.098 | 0.109 |
+| ff, 1.89 V | 125 °C | 0.080 | 0.112 |
 
 ## Run time
 
-CPU-minutes of each run in the same clean-clone run at 6aff640, four runs at a time on the
-eight-core machine (`make test` passes `-j 4` to `signoff run`). Each ngspice run takes one
-thread, so the minutes are the bench's own CPU count where it prints one (`delay_line`, `loop`,
-`lor`), or else the span of its run folder's files.
+CPU-minutes of each run, from the span of its run folder's files, in the `signoff run` at 479b718
+(six runs at a time on the eight-core machine, which was otherwise idle but for one development
+run of the loop bench at the start). Each ngspice run takes one thread, so a span is that run's
+CPU time.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `delay_line` (chain alone) | 2.19 | 2.04 | 2.84 |
-| `delay_line` at -40 / 125 °C | 3.16 / 2.42 | 2.34 (fails, no edges) / 2.83 | 3.33 / 2.40 |
-| `loop`: block fits, model runs, transistor run | 1.97 + 0.06 + 24.7 (whole DLL) = 26.7 | 1.92 + 0.05 + 12.6 (no strobe path) = 14.6 | 2.39 + 0.05 + 20.8 (no strobe path) = 23.2 |
-| `lor` at -40 / 125 °C | 5.08 / 0.39 (start check only) | 0.12 (start check only) / 4.55 | 6.47 / 0.37 (start check only) |
-| `model` | 2.77 | 2.88 | 3.80 |
-| `model_lor` | 0.08 | 0.09 | 0.09 |
-| `pfd_arming` | 0.35 | 0.42 | 0.52 |
-| `sbuf_gate` | 0.56 | 0.56 | 0.63 |
-| `vcmon_trip` | 0.43 | 0.25 | 0.62 |
-| `d2s_duty` | 0.26 | 0.22 | 0.22 |
-| `d2s_duty`, ten samples at tt | 2.4 in all | | |
-| `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.68, under 0.1, 0.07 | | |
-| three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 1.8 in all | | |
-| unit tests | about 1.3 | | |
+| `delay_line` (chain alone) | 2.91, 3.51 at -40 °C, 3.03 at 125 °C | 2.88, 2.88 at -40 °C | 3.76, 3.04 at 125 °C |
+| `loop`: fits, model runs, transistor run | 28.98 | 16.13 | 25.68 |
+| `lor` at -40 and 125 °C | 5.24 at -40 °C, 4.57 at 125 °C | 4.53 at -40 °C, 4.26 at 125 °C | 7.38 at -40 °C, 5.63 at 125 °C |
+| `model` | 3.88, 3.30 at -40 °C, 3.31 at 125 °C | 3.93, 3.24 at -40 °C | 5.06, 3.00 at 125 °C |
+| `pfd_arming` (stage check, timeout, arming walk, lock window) | 1.66, 1.81 at -40 °C, 1.65 at 125 °C | 1.71, 1.62 at -40 °C | 1.85, 1.80 at 125 °C |
+| `d2s_duty` | 0.17, 0.18 at -40 °C, 0.17 at 125 °C | 0.18, 0.18 at -40 °C | 0.18, 0.18 at 125 °C |
+| `model_lor` | 0.10 | 0.11 | 0.09 |
+| `sbuf_gate` | 0.67 | 0.55 | 0.58 |
+| `vcmon_trip` | 0.35 | 0.25 | 0.59 |
+| `d2s_duty`, ten samples at tt | 2.0 in all | | |
+| `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.71, under 0.1, 0.07 | | |
+| three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 46 s of wall time in all | | |
 
-The whole `.ci/run` took 128.8 CPU-minutes by `time` (user 127.6, system 1.2) and 33.9 minutes,
-over the 120 CPU-minutes that two cores allow in CI's 120 minutes (pending row `ci_runtime`). The
-two clean-clone runs at b26e6de, eight runs at a time, took 139.8 CPU-minutes (31.6 minutes, with
-a `loop_acquire` development run on the machine for most of it) and 133.2 (28.8 minutes, alone),
-with the same figures in every row. The loop bench takes half: its three transistor runs simulate
-115.6 ns each with the logic through d_cosim at 6 to 12 CPU-seconds a nanosecond, 58.1 minutes
-against the 35 that the architecture's budget gives the bench. The machine's speed moved between
-runs: the unchanged `delay_line` bench's runs spanned 22.6 CPU-minutes in the run at 4ef9b55, 27.6
-in the second run at b26e6de and 23.5 in this one. The clean-clone run at ca32e96, after a review
-mend that changes no figure, ended SIGNOFF OPEN with the same figure in every row in 142.8
-CPU-minutes (user 141.4, system 1.4) and 38.4 minutes, four runs at a time, the machine otherwise
-idle; every bench took about a tenth more than in the table above (`loop` 71.6, `delay_line`
-28.3, `lor` 19.3, `model` 9.8).
+The run folders sum to 171.5 CPU-minutes, the faults and unit tests not counted, over the 150
+that issue 14 allows (pending row `ci_runtime`). The loop bench takes 70.8 of them, 60.9 in its
+three transistor runs; the temperature ends add seven runs of `delay_line`, `model` and
+`pfd_arming` and three more whole-DLL `lor` runs that now reach lock. The clean-clone `.ci/run`
+is timed with `time bash .ci/run` and recorded in `ci_runtime`.
 
 ## Use
 
