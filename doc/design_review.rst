@@ -119,7 +119,7 @@ met.
      - ``loop`` run time at tt, recorded in the README.
      - built in part: g = 0.076 to 0.094 at tt, 0.054 to 0.055 at ss_hot and 0.098 to 0.109 at
        ff_cold over the bands that reach 234.375 ps, with 0.023, 0.055 and 0.015 of headroom under
-       half the stable limit (model fitted at each corner, signoff run at 479b718, schematic); the
+       half the stable limit (model fitted at each corner, clean-clone signoff run at a900620, schematic); the
        0.1 budget is passed at ff_cold and at ff 125 °C (0.112), while the headroom row holds; at
        b26e6de ff_cold reached 0.141, over its headroom
    * - R12
@@ -358,7 +358,7 @@ repair, or the key under which it stands in ``signoff/pending``.
        corners and at tt -40 °C and ss -40 °C, but not at tt 125 °C (-2.03 ps) nor ff 125 °C
        (-15.14 ps); ``lor`` gives a figure at five of six points, none at ss -40 °C; the model
        calibrates from reset at every corner and temperature end (``lock_time_temperature`` and
-       the rows beside it, 587 to 1627 ns) (signoff run at 479b718, schematic; pending rows
+       the rows beside it, 587 to 1627 ns) (clean-clone signoff run at a900620, schematic; pending rows
        wiltap:spec:harmonic_clearance_temperature, wiltap:spec:harmonic_clearance_ff_hot and the
        lor rows)
    * - G2
@@ -390,7 +390,7 @@ repair, or the key under which it stands in ``signoff/pending``.
        reads every point at ss -40 °C; duty error 26.4 ps at the worst of ten samples (was 166.7),
        8.26 ps rms of rising-edge spread, 48.9 to 199.5 ps of duty error at the temperature ends
        against 15 ps, 186 uA a converter at tt; the model takes each tap's edge offset and duty from
-       the converter's deck (signoff run at 479b718, schematic; pending rows wiltap:spec:d2s_duty_mismatch,
+       the converter's deck (clean-clone signoff run at a900620, schematic; pending rows wiltap:spec:d2s_duty_mismatch,
        wiltap:spec:d2s_edge_spread, wiltap:spec:d2s_duty_temperature and the two rows beside it)
    * - G4
      - ``rst_n`` sets band 4 and the preset in the instant it closes the strobe gate, which shuts
@@ -418,7 +418,7 @@ repair, or the key under which it stands in ``signoff/pending``.
        chain's ``vbn``, ``vbp`` and band bits (doc/notes/wiltap_pfd.rst); ``pfd_arming`` finds its
        own lock point and reads 605.3, 733.6 and 550.7 ps at the corners, 648.1 and 642.1 ps at tt
        -40 and 125 °C and 534.6 ps at ff 125 °C; at ss -40 °C the bench gives no figure because its
-       window walk fails there, and a development run read 781.4 ps against 750 (signoff run at 479b718, schematic; pending row
+       window walk fails there, and a development run read 781.4 ps against 750 (clean-clone signoff run at a900620, schematic; pending row
        wiltap:spec:pfd_timeout_ss_cold); the lock window (R1) is a bench row behind the tap
        converters, 37 to 42 ps at the corners and 17 to 57 ps at the temperature ends (pending lock
        window rows)

@@ -28,12 +28,11 @@ strobe code.
 
 ## Results
 
-Every figure below was read from a `signoff run signoff/wiltap.toml -j 6` of the tree at commit
-479b718, which ended in SIGNOFF FAIL for one row off the pending list (the logic bench) and for
-the rows that the bias, converter and PFD rework of design review G1, G3 and G5 left unmet, which
-now stand in `signoff/pending`. The commit after it, 85bff92, mends the logic bench's failure (the
-model's converter dropped a negative duty; `bash benches/logic_sim.sh bench` then gives 0 of 143
-checks failed) and writes the pending list. The transistor figures come from the schematic (no
+Every figure below was read from the `signoff run signoff/wiltap.toml` of `.ci/run` on a clean
+clone at commit a900620, which ended in SIGNOFF OPEN (spec 52 of 86 items passed, every failure
+on the pending list, faults 3 of 3 caught). A `signoff run -j 6` of the tree at 479b718 gave the
+same figure in every row but the logic bench (3 failed checks there, from the model converter's
+dropped negative duty, mended in 85bff92). The transistor figures come from the schematic (no
 block is drawn yet), and the model figures from the real-number model fitted at the corner by the
 same bench. The delay-line rows run on the loaded chain alone. `loop` is the specification's two
 runs: (a) the model with the logic from reset, and (b, c) one transistor run with `wiltap_ctrl`
@@ -87,7 +86,7 @@ figure. The `lor` rows run at both temperature ends of every corner.
 | drifted starts toward 2T and 4T, S3 (own) | model with the logic | 0 failures | 1 | 1 | 1 | pending |
 | lowest loop gain (own, R11) | model | 0.03 | 0.076 | 0.054 | 0.098 | met |
 | gain headroom under half the stable limit (own, R11) | model | 0 | 0.0233 | 0.0553 | 0.0151 | met |
-| logic bench failures | logic in Icarus | 0 | 0 (3 at 479b718, see below) |  |  | met |
+| logic bench failures | logic in Icarus | 0 | 0 |  |  | met |
 | harmonic starts alone (own, fault bench) | logic in Icarus | 0 | 0 |  |  | met |
 | can't-calibrate case flagged | logic in Icarus | 1 | 1 |  |  | met |
 | unknown outputs after reset | logic in Icarus | 0 | 0 |  |  | met |
@@ -109,7 +108,7 @@ The strobe rows (`strobe_spacing_min`, `strobe_spacing_max` and their corner row
 `strobe_pulse_width`, `strobe_duty_corners`, `strobe_duty_mismatch`), the logic's flow rows and
 the jitter estimates are not built yet and stand in `signoff/pending`. Power is a row at tt only.
 
-Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same signoff run, shows
+Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same run, shows
 over what temperature span the band of lock holds the target at each process corner (the band
 search keeps the band read on target, 227.3 to 250 ps, or the highest band read short):
 
@@ -127,7 +126,7 @@ The figures are picoseconds a stage. At a fixed band and Vc the stage delay now 
 slowest point is ss_hot and the fastest ff_cold (doc/notes/wiltap_rbias.rst).
 
 The model bench's loop gain g = 16 Kd Icp / C1 over the bands that reach 234.375 ps, at each
-corner and temperature end of the same signoff run (model fitted there, schematic):
+corner and temperature end of the same run (model fitted there, schematic):
 
 | process | temperature | lowest g | highest g |
 |---|---|---|---|
@@ -141,31 +140,32 @@ corner and temperature end of the same signoff run (model fitted there, schemati
 
 ## Run time
 
-CPU-minutes of each run, from the span of its run folder's files, in the `signoff run` at 479b718
-(six runs at a time on the eight-core machine, which was otherwise idle but for one development
-run of the loop bench at the start). Each ngspice run takes one thread, so a span is that run's
-CPU time.
+CPU-minutes of each run, from the span of its run folder's files, in the same clean-clone run at
+a900620, four runs at a time on the eight-core machine (`make test` passes `-j 4` to `signoff
+run`), the machine otherwise idle. Each ngspice run takes one thread, so a span is that run's CPU
+time.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `delay_line` (chain alone) | 2.91, 3.51 at -40 °C, 3.03 at 125 °C | 2.88, 2.88 at -40 °C | 3.76, 3.04 at 125 °C |
-| `loop`: fits, model runs, transistor run | 28.98 | 16.13 | 25.68 |
-| `lor` at -40 and 125 °C | 5.24 at -40 °C, 4.57 at 125 °C | 4.53 at -40 °C, 4.26 at 125 °C | 7.38 at -40 °C, 5.63 at 125 °C |
-| `model` | 3.88, 3.30 at -40 °C, 3.31 at 125 °C | 3.93, 3.24 at -40 °C | 5.06, 3.00 at 125 °C |
-| `pfd_arming` (stage check, timeout, arming walk, lock window) | 1.66, 1.81 at -40 °C, 1.65 at 125 °C | 1.71, 1.62 at -40 °C | 1.85, 1.80 at 125 °C |
-| `d2s_duty` | 0.17, 0.18 at -40 °C, 0.17 at 125 °C | 0.18, 0.18 at -40 °C | 0.18, 0.18 at 125 °C |
-| `model_lor` | 0.10 | 0.11 | 0.09 |
-| `sbuf_gate` | 0.67 | 0.55 | 0.58 |
-| `vcmon_trip` | 0.35 | 0.25 | 0.59 |
-| `d2s_duty`, ten samples at tt | 2.0 in all | | |
-| `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.71, under 0.1, 0.07 | | |
-| three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 46 s of wall time in all | | |
+| `delay_line` (chain alone) | 2.28, 3.42 at -40 °C, 3.10 at 125 °C | 2.22, 2.91 at -40 °C | 3.03, 3.03 at 125 °C |
+| `loop`: fits, model runs, transistor run | 25.41 | 13.59 | 22.56 |
+| `lor` at -40 and 125 °C | 5.21 at -40 °C, 4.09 at 125 °C | 4.07 at -40 °C, 3.65 at 125 °C | 5.93 at -40 °C, 4.40 at 125 °C |
+| `model` | 3.02, 4.18 at -40 °C, 3.78 at 125 °C | 3.92, 4.02 at -40 °C | 4.83, 3.80 at 125 °C |
+| `pfd_arming` (stage check, timeout, arming walk, lock window) | 1.56, 1.85 at -40 °C, 1.77 at 125 °C | 1.72, 1.70 at -40 °C | 1.86, 1.78 at 125 °C |
+| `d2s_duty` | 0.32, 0.28 at -40 °C, 0.28 at 125 °C | 0.28, 0.25 at -40 °C | 0.28, 0.24 at 125 °C |
+| `model_lor` | 0.10 | 0.10 | 0.11 |
+| `sbuf_gate` | 0.81 | 0.80 | 0.79 |
+| `vcmon_trip` | 0.64 | 0.37 | 0.86 |
+| `d2s_duty`, ten samples at tt | 3.1 in all | | |
+| `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.55, under 0.1, 0.06 | | |
+| three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 102 s of wall time in all | | |
+| unit tests | about 1.0 | | |
 
-The run folders sum to 171.5 CPU-minutes, the faults and unit tests not counted, over the 150
-that issue 14 allows (pending row `ci_runtime`). The loop bench takes 70.8 of them, 60.9 in its
-three transistor runs; the temperature ends add seven runs of `delay_line`, `model` and
-`pfd_arming` and three more whole-DLL `lor` runs that now reach lock. The clean-clone `.ci/run`
-is timed with `time bash .ci/run` and recorded in `ci_runtime`.
+The whole `.ci/run` took 164.6 CPU-minutes by `time` (user 162.8, system 1.8) and 43.1 minutes,
+over the 150 that issue 14 allows (pending row `ci_runtime`); the run folders sum to 160.9. The
+loop bench takes 61.6 of them, most in its three transistor runs of 90 periods; the temperature
+ends add seven runs each of `delay_line`, `model` and `pfd_arming`, and the three `lor` runs that
+now reach lock.
 
 ## Use
 
