@@ -120,11 +120,12 @@ def logged(log_text, name):
     return float(found[-1])
 
 
-def run_post(main, name):
-    """Run a bench's post script, turning a measurement failure into a message and exit 1."""
+def run_post(main, name, failures=()):
+    """Run a bench's post script, turning a measurement failure (or one of the script's own
+    failures) into a message and exit 1."""
     try:
         main()
-    except (MeasureError, OSError, KeyError, ValueError) as problem:
+    except (MeasureError, OSError, KeyError, ValueError) + tuple(failures) as problem:
         print(f"{name}: {problem}", file=sys.stderr)
         sys.exit(1)
 

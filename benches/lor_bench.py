@@ -194,8 +194,4 @@ def print_cpu():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (fit.BenchError, ft.MeasureError, OSError, KeyError, ValueError) as problem:
-        print(f"lor_bench: {problem}", file=sys.stderr)
-        sys.exit(1)
+    lm.run_post(main, "lor_bench", failures=(fit.BenchError,))

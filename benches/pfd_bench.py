@@ -151,8 +151,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (fit.BenchError, lm.MeasureError, OSError, KeyError, ValueError) as problem:
-        print(f"pfd_bench: {problem}", file=sys.stderr)
-        sys.exit(1)
+    lm.run_post(main, "pfd_bench", failures=(fit.BenchError,))

@@ -37,7 +37,7 @@ def measure_blocks(folder, header, netlist, vdd):
 
     # stage delay against band and vc, and the taps' high time after the steps of vc
     ngspice(folder, "stage", decks.stage_deck(header, netlist, vdd))
-    band_fits, high = {}, []
+    band_fits = {}
     for band in range(8):
         time, waves = lm.read_wrdata(os.path.join(folder, decks.stage_file(band)),
                                      ["tap1", "tap2", "tap3"])
@@ -45,7 +45,6 @@ def measure_blocks(folder, header, netlist, vdd):
         windows = decks.stage_windows()
         delays = [ft.stage_delay(time, taps, half, *window) * 1e12 for window in windows]
         widths = np.concatenate([ft.high_times(time, taps, half, *window) for window in windows[1:]])
-        high.append(widths)
         band_fits[band] = ft.fit_band(ft.VC_POINTS, delays)
         base, slope, curv = band_fits[band]
         fit[f"BAND{band}_PS"], fit[f"SLOPE{band}_PS_PER_V"] = base, slope
