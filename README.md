@@ -162,7 +162,7 @@ time.
 | unit tests | about 1.0 | | |
 
 The whole `.ci/run` took 164.6 CPU-minutes by `time` (user 162.8, system 1.8) and 43.1 minutes,
-over the 150 that issue 14 allows (pending row `ci_runtime`); the run folders sum to 160.9. The
+over the 150 planned for today's benches with every temperature end built (pending row `ci_runtime`); the run folders sum to 160.9. The
 loop bench takes 61.6 of them, most in its three transistor runs of 90 periods; the temperature
 ends add seven runs each of `delay_line`, `model` and `pfd_arming`, and the three `lor` runs that
 now reach lock.
