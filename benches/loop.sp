@@ -1,5 +1,6 @@
 wiltap closed loop on transistors: started in lock with a small error, settled, then a 100 ps reference step
 .include $ROOT/cells/wiltap_chain.spice
+.include $ROOT/cells/wiltap_strobe_path.spice
 .include $ROOT/cells/wiltap_dll.spice
 
 * band, vcstart, tlock, tstep and tstop are set by the loop command (model/loop_run.py) from the

@@ -1,5 +1,6 @@
 wiltap closed loop on transistors: acquisition from the logic's band override start through d_cosim, then a 100 ps reference step
 .include $ROOT/cells/wiltap_chain.spice
+.include $ROOT/cells/wiltap_strobe_path.spice
 .include $ROOT/cells/wiltap_dll.spice
 
 * band is set by the loop_acquire command (model/loop_run.py): the band that the logic's search

@@ -47,25 +47,25 @@ def run_ngspice(folder, name, text, timeout=1800):
     return logged
 
 
-# The strobe path (the leg enables' retiming flops, the two muxes, the interpolator and the gated
-# buffer) does not feed the loop. The lor bench, and the loop bench where it reads no power, leave
-# it out and load every tap with wiltap_tapdummy, the copy of its legs, enable-flop inputs and
-# 6 fF tap wire that tap 16 already carries, so the DLL's own wires on taps 0 to 15 go with the
-# strobe path's. This takes about 750 of the DLL's 2,900 devices out of every time point.
-STROBE_CELLS = {"wiltap_selsync": 32, "wiltap_mux16": 2, "wiltap_interp": 1, "wiltap_sbuf": 1}
-STROBE_WIRES = re.compile(r"^cw(mx[ab]|blend|en[ab]\d+|(tp)\d+) ")
+# The strobe path (wiltap_strobe_path: the leg enables' retiming flops, the four muxes, the two
+# interpolators and the set-reset buffer) does not feed the loop. The lor bench, and the loop bench
+# where it reads no power, leave it out and load every tap with wiltap_tapdummy, the copy of its
+# four legs, four enable-flop inputs and 6 fF tap wire that tap 16 already carries, so the DLL's
+# own wires on taps 0 to 15 go with it. This takes about 1,500 of the DLL's 3,900 devices out of
+# every time point.
+STROBE_CELLS = {"wiltap_strobe_path": 1}
+STROBE_WIRES = re.compile(r"^cwtp\d+ ")
 
 
 def dll_without_strobe_path(text, bench, taps=16):
-    """wiltap_dll with the strobe path's cells and wires replaced by a tap dummy on each tap."""
+    """wiltap_dll with its strobe path and tap wires replaced by a tap dummy on each tap."""
     kept, removed, wires = [], dict.fromkeys(STROBE_CELLS, 0), 0
     for line in text.splitlines():
         fields = line.split()
-        wire = STROBE_WIRES.match(line)
         if fields and fields[0].startswith("x") and fields[-1] in STROBE_CELLS:
             removed[fields[-1]] += 1
-        elif wire:
-            wires += wire.group(2) is not None
+        elif STROBE_WIRES.match(line):
+            wires += 1
         else:
             kept.append(line)
     if removed != STROBE_CELLS:

@@ -1,5 +1,6 @@
 wiltap loss of reference: the loop in lock with the logic through d_cosim, then the reference stops
 .include $ROOT/cells/wiltap_chain.spice
+.include $ROOT/cells/wiltap_strobe_path.spice
 * benches/lor_bench.py puts its copy without the strobe path in place of this one
 .include $ROOT/cells/wiltap_dll.spice
 

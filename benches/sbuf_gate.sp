@@ -41,7 +41,7 @@ vsen s_en s_en_walk
 xden s_en 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 cwen en 0 5f
 
-xdut blend en strobe vdd 0 wiltap_sbuf
+xdut blend blend en strobe vdd 0 wiltap_sbuf
 cstrobe strobe 0 100f
 
 * phase boundaries for the post script, in ns

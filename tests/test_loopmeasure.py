@@ -324,22 +324,26 @@ def test_dll_without_strobe_path():
         whole = handle.read()
     text = lm.dll_without_strobe_path(whole, "lor bench")
     cells = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
-    for name in lm.STROBE_CELLS:
-        assert name not in cells
+    assert "wiltap_strobe_path" in whole
+    assert "wiltap_strobe_path" not in cells
     assert cells.count("wiltap_tapdummy") == 16
     assert cells.count("wiltap_chain") == 1 and cells.count("wiltap_cp") == 1
-    assert not any(line.startswith(("cwena", "cwenb", "cwmx", "cwblend", "cwtp"))
-                   for line in text.splitlines())
-    assert "cwvc vc vss 20f" in text
+    assert not any(line.startswith("cwtp") for line in text.splitlines())
+    assert "cwvc vc vss 20f" in text and "cwtb16 tb16 vss 5f" in text
     assert text.splitlines()[-1] == ".ends wiltap_dll"
 
 
 def test_dll_with_another_strobe_path_fails():
     with open(str(ROOT / "cells" / "wiltap_dll.spice")) as handle:
         whole = handle.read()
-    one_leg_less = "\n".join(line for line in whole.splitlines() if not line.startswith("xselb15 "))
-    one_wire_less = "\n".join(line for line in whole.splitlines() if not line.startswith("cwtp15 "))
-    for text in (one_leg_less, one_wire_less, whole.replace(".ends wiltap_dll", "")):
+    lines = whole.splitlines()
+    strobe = [line for line in lines if line.startswith("xstrobe ")]
+    assert len(strobe) == 1
+    no_path = "\n".join(line for line in lines if not line.startswith("xstrobe "))
+    two_paths = whole.replace(strobe[0], strobe[0] + "\n" + strobe[0].replace("xstrobe", "xstrobe2"))
+    one_wire_less = "\n".join(line for line in lines if not line.startswith("cwtp15 "))
+    flat = whole.replace(strobe[0], "xsela0 tp0 sela0 ena0 vdd vss wiltap_selsync")
+    for text in (no_path, two_paths, one_wire_less, flat, whole.replace(".ends wiltap_dll", "")):
         with pytest.raises(lm.MeasureError):
             lm.dll_without_strobe_path(text, "lor bench")
 
