@@ -15,8 +15,10 @@ wiltap strobe path: muxes, interpolator and strobe buffer alone, every code on e
 
 * Each code is held two periods and a 32nd, so the switch into code c lands 918 ps plus c 32nds
 * of a period after a tap 0 edge, within 20 ps of the middle of the span where the old and the
-* new leg's taps are both low, as the leg retiming flops would place it. A leg's tap then rises
-* only after its enable has settled, so the first strobe edge of a code is already its own.
+* new leg's taps are both low, as the leg retiming flops would place it. The first strobe rise
+* after a switch still comes about 0.6 ps late at tt, because the stack node of the leg just
+* disabled charges from the leg once, so the code is read on its second rise. That rise agrees
+* within 0.01 ps with code 0, which is held from the start.
 .param hold = {2*per + per/32}
 .param start = {first_edge + per + 918p}
 .func switch(c) {start + c*hold}
@@ -100,7 +102,7 @@ cwtp13 tp13 0 6f
 cwtp14 tp14 0 6f
 cwtp15 tp15 0 6f
 
-* leg enables in tap order, static through each code: mux A on phase c div 2, B on (c + 1) div 2
+* leg enables in tap order, static through each code: mux a on phase c div 2, b on (c + 1) div 2
 vena0 ena0 0 pulse({vdd} 0 {switch(2)} 50p 50p 1 2)
 vena1 ena1 0 pulse(0 {vdd} {switch(6)} 50p 50p {2*hold-50p} 1)
 vena2 ena2 0 pulse(0 {vdd} {switch(12)} 50p 50p {2*hold-50p} 1)
@@ -133,20 +135,65 @@ venb12 enb12 0 pulse(0 {vdd} {switch(7)} 50p 50p {2*hold-50p} 1)
 venb13 enb13 0 pulse(0 {vdd} {switch(13)} 50p 50p {2*hold-50p} 1)
 venb14 enb14 0 pulse(0 {vdd} {switch(19)} 50p 50p {2*hold-50p} 1)
 venb15 enb15 0 pulse(0 {vdd} {switch(25)} 50p 50p {2*hold-50p} 1)
+* muxes c and d: leg i takes the enable of leg i xor 8 of a or b, the phase half a period
+* later, switched half a period later too, while that leg's own taps are both low
+venc0 enc0 0 pulse(0 {vdd} {switch(16)+per/2} 50p 50p {2*hold-50p} 1)
+venc1 enc1 0 pulse(0 {vdd} {switch(22)+per/2} 50p 50p {2*hold-50p} 1)
+venc2 enc2 0 pulse(0 {vdd} {switch(28)+per/2} 50p 50p {2*hold-50p} 1)
+venc3 enc3 0 pulse(0 {vdd} {switch(2)+per/2} 50p 50p {2*hold-50p} 1)
+venc4 enc4 0 pulse(0 {vdd} {switch(8)+per/2} 50p 50p {2*hold-50p} 1)
+venc5 enc5 0 pulse(0 {vdd} {switch(14)+per/2} 50p 50p {2*hold-50p} 1)
+venc6 enc6 0 pulse(0 {vdd} {switch(20)+per/2} 50p 50p {2*hold-50p} 1)
+venc7 enc7 0 pulse(0 {vdd} {switch(26)+per/2} 50p 50p {2*hold-50p} 1)
+venc8 enc8 0 pulse({vdd} 0 {switch(2)+per/2} 50p 50p 1 2)
+venc9 enc9 0 pulse(0 {vdd} {switch(6)+per/2} 50p 50p {2*hold-50p} 1)
+venc10 enc10 0 pulse(0 {vdd} {switch(12)+per/2} 50p 50p {2*hold-50p} 1)
+venc11 enc11 0 pulse(0 {vdd} {switch(18)+per/2} 50p 50p {2*hold-50p} 1)
+venc12 enc12 0 pulse(0 {vdd} {switch(24)+per/2} 50p 50p {2*hold-50p} 1)
+venc13 enc13 0 pulse(0 {vdd} {switch(30)+per/2} 50p 50p {2*hold-50p} 1)
+venc14 enc14 0 pulse(0 {vdd} {switch(4)+per/2} 50p 50p {2*hold-50p} 1)
+venc15 enc15 0 pulse(0 {vdd} {switch(10)+per/2} 50p 50p {2*hold-50p} 1)
+vend0 end0 0 pulse(0 {vdd} {switch(15)+per/2} 50p 50p {2*hold-50p} 1)
+vend1 end1 0 pulse(0 {vdd} {switch(21)+per/2} 50p 50p {2*hold-50p} 1)
+vend2 end2 0 pulse(0 {vdd} {switch(27)+per/2} 50p 50p {2*hold-50p} 1)
+vend3 end3 0 pulse(0 {vdd} {switch(1)+per/2} 50p 50p {2*hold-50p} 1)
+vend4 end4 0 pulse(0 {vdd} {switch(7)+per/2} 50p 50p {2*hold-50p} 1)
+vend5 end5 0 pulse(0 {vdd} {switch(13)+per/2} 50p 50p {2*hold-50p} 1)
+vend6 end6 0 pulse(0 {vdd} {switch(19)+per/2} 50p 50p {2*hold-50p} 1)
+vend7 end7 0 pulse(0 {vdd} {switch(25)+per/2} 50p 50p {2*hold-50p} 1)
+vend8 end8 0 pwl(0 {vdd} {switch(1)+per/2} {vdd} {switch(1)+per/2+50p} 0
++ {switch(31)+per/2} 0 {switch(31)+per/2+50p} {vdd})
+vend9 end9 0 pulse(0 {vdd} {switch(5)+per/2} 50p 50p {2*hold-50p} 1)
+vend10 end10 0 pulse(0 {vdd} {switch(11)+per/2} 50p 50p {2*hold-50p} 1)
+vend11 end11 0 pulse(0 {vdd} {switch(17)+per/2} 50p 50p {2*hold-50p} 1)
+vend12 end12 0 pulse(0 {vdd} {switch(23)+per/2} 50p 50p {2*hold-50p} 1)
+vend13 end13 0 pulse(0 {vdd} {switch(29)+per/2} 50p 50p {2*hold-50p} 1)
+vend14 end14 0 pulse(0 {vdd} {switch(3)+per/2} 50p 50p {2*hold-50p} 1)
+vend15 end15 0 pulse(0 {vdd} {switch(9)+per/2} 50p 50p {2*hold-50p} 1)
 ven strobe_en 0 dc {vdd}
 
-* drawn path, with the wires of wiltap_dll between its blocks
+* drawn path, with the wire loads of wiltap_strobe_path; no leg retiming flops
 xmuxa tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + ena0 ena1 ena2 ena3 ena4 ena5 ena6 ena7 ena8 ena9 ena10 ena11 ena12 ena13 ena14 ena15
 + mxa vdd 0 wiltap_mux16
 xmuxb tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15
 + mxb vdd 0 wiltap_mux16
+xmuxc tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ enc0 enc1 enc2 enc3 enc4 enc5 enc6 enc7 enc8 enc9 enc10 enc11 enc12 enc13 enc14 enc15
++ mxc vdd 0 wiltap_mux16
+xmuxd tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ end0 end1 end2 end3 end4 end5 end6 end7 end8 end9 end10 end11 end12 end13 end14 end15
++ mxd vdd 0 wiltap_mux16
 xinterp mxa mxb blend vdd 0 wiltap_interp
-xsbuf blend strobe_en strobe vdd 0 wiltap_sbuf
+xinterpf mxc mxd blendf vdd 0 wiltap_interp
+xsbuf blend blendf strobe_en strobe vdd 0 wiltap_sbuf
 cwmxa mxa 0 5f
 cwmxb mxb 0 5f
+cwmxc mxc 0 5f
+cwmxd mxd 0 5f
 cwblend blend 0 3f
+cwblendf blendf 0 3f
 cstrobe strobe 0 100f
 
 * read windows for the post script
@@ -154,6 +201,7 @@ vmark_read mark_read 0 dc {read_start*1e9}
 vmark_hold mark_hold 0 dc {hold*1e12}
 vmark_per mark_per 0 dc {per*1e12}
 
+* a 10 ps largest step reads every spacing within 0.25 ps of a 5 ps step in half the time
 .tran 1p {tstop} 0 10p
 .control
 set num_threads=1
