@@ -1,4 +1,4 @@
-wiltap strobe path: muxes, interpolator and strobe buffer alone, every code on evenly spaced phases
+wiltap strobe path: muxes, interpolators and strobe buffer alone, every code on evenly spaced phases
 .param per=1250p phase_step={per/16} first_edge=100p
 .param slow = {vdd < 1.75 ? 1 : 0}
 .param fast = {vdd > 1.85 ? 1 : 0}
@@ -13,17 +13,18 @@ wiltap strobe path: muxes, interpolator and strobe buffer alone, every code on e
 .param k_fall = {0.2206*per/y_fall}
 .param omega = {6.283185307179586/per}
 
-* Each code is held two periods and a 32nd, so the switch into code c lands 918 ps plus c 32nds
-* of a period after a tap 0 edge, within 20 ps of the middle of the span where the old and the
-* new leg's taps are both low, as the leg retiming flops would place it. The first strobe rise
-* after a switch still comes about 0.6 ps late at tt, because the stack node of the leg just
-* disabled charges from the leg once, so the code is read on its second rise. That rise agrees
-* within 0.01 ps with code 0, which is held from the start.
-.param hold = {2*per + per/32}
+* Each code is held three periods and a 32nd, so the switch into code c lands 918 ps plus c
+* 32nds of a period after a tap 0 edge, within 20 ps of the middle of the span where the old and
+* the new leg's taps are both low, as the leg retiming flops would place it. The first strobe
+* rise after a switch still comes 0.6 ps late at tt and 1.5 ps late at ss_hot, because the stack
+* node of the leg just disabled charges from its leg node once, at that leg's next tap rise. The
+* second and third rises are then alike, so the post script reads the third and checks it
+* against the second.
+.param hold = {3*per + per/32}
 .param start = {first_edge + per + 918p}
 .func switch(c) {start + c*hold}
 * strobe rises come 0.6 to 1.2 ns after their tap edge, so each code's read starts half a period
-* after its switch, with both its edges inside
+* after its switch, with all three of its rises inside
 .param read_start = {switch(0) + per/2}
 .param tstop = {switch(32) + per/2 + 100p}
 

@@ -12,33 +12,38 @@ import loopmeasure as lm  # noqa: E402
 NAMES = ["y0", "strobe", "vdd"]
 CODES = 32
 STEP = lm.PERIOD / CODES
-SETTLED = 1e-12  # largest change between a code's two reads
+SETTLED = 0.5e-12  # largest change between a code's last two rises
 
 
 def code_reads(time, strobe, vdd, read_start, hold, period, codes=CODES):
-    """Each code's settled strobe rise and the high time of the pulse it starts.
+    """Each code's settled strobe rise, the high time of the pulse it starts, and how late the
+    code's first rise came against it.
 
-    Code c is read in [read_start + c*hold, read_start + (c+1)*hold), which must hold exactly
-    two strobe rises one period apart; the second is the read.
+    Code c is read in [read_start + c*hold, read_start + (c+1)*hold), which must hold one strobe
+    rise a whole period of the hold, a period apart. The last is the read, and the one before it
+    must agree with it.
     """
+    count = int(hold // period)
     rises = lm.edges(time, strobe, vdd / 2, rising=True)
     falls = lm.edges(time, strobe, vdd / 2, rising=False)
-    reads, highs = [], []
+    reads, highs, lags = [], [], []
     for code in range(codes):
         start = read_start + code * hold
         inside = rises[(rises >= start) & (rises < start + hold)]
-        if inside.size != 2:
-            raise lm.MeasureError(f"code {code}: {inside.size} strobe rises in its read, not 2")
-        change = abs(inside[1] - inside[0] - period)
+        if inside.size != count:
+            raise lm.MeasureError(
+                f"code {code}: {inside.size} strobe rises in its read, not {count}")
+        change = abs(inside[-1] - inside[-2] - period)
         if change > SETTLED:
             raise lm.MeasureError(
-                f"code {code}: its two rises differ by {change * 1e12:.2f} ps, not settled")
-        after = falls[falls > inside[1]]
-        if after.size == 0 or after[0] - inside[1] > period:
+                f"code {code}: its last two rises differ by {change * 1e12:.2f} ps, not settled")
+        after = falls[falls > inside[-1]]
+        if after.size == 0 or after[0] - inside[-1] > period:
             raise lm.MeasureError(f"code {code}: no strobe fall within a period of its read")
-        reads.append(inside[1])
-        highs.append(after[0] - inside[1])
-    return np.array(reads), np.array(highs)
+        reads.append(inside[-1])
+        highs.append(after[0] - inside[-1])
+        lags.append(inside[0] - (inside[-1] - (count - 1) * period))
+    return np.array(reads), np.array(highs), np.array(lags)
 
 
 def spacings(reads, reference, period):
@@ -58,7 +63,7 @@ def figures(time, vectors, marks):
     read_start = marks["read_start_ns"] * 1e-9
     if int(round(marks["codes"])) != CODES or abs(period - lm.PERIOD) > 1e-15:
         raise lm.MeasureError("the deck's codes or period are not the path's")
-    if not period < hold < 3 * period:
+    if not 2 * period < hold < 4 * period:
         raise lm.MeasureError(f"a code is held {hold * 1e12:.1f} ps")
     stop = read_start + CODES * hold
     if time[-1] < stop:
@@ -68,7 +73,7 @@ def figures(time, vectors, marks):
     source = lm.edges(time, vectors["y0"], vdd / 2, rising=False)
     if source.size == 0 or source[0] > read_start:
         raise lm.MeasureError("no tap 0 source edge before the first read")
-    reads, highs = code_reads(time, vectors["strobe"], vdd, read_start, hold, period)
+    reads, highs, lags = code_reads(time, vectors["strobe"], vdd, read_start, hold, period)
     steps = spacings(reads, source[0], period)
     duty = highs - period / 2
     worst = int(np.argmax(np.abs(steps - STEP)))
@@ -80,6 +85,7 @@ def figures(time, vectors, marks):
         "duty_error_ps": float(np.max(np.abs(duty))) * 1e12,
         "duty_shift_min_ps": float(np.min(duty)) * 1e12,
         "duty_shift_max_ps": float(np.max(duty)) * 1e12,
+        "first_rise_lag_ps": float(np.max(np.abs(lags))) * 1e12,
         "code0_phase_ps": float(np.mod(reads[0] - source[0], period)) * 1e12,
     }
 

@@ -1,0 +1,141 @@
+strobe_path bench
+=================
+
+The ``strobe_path`` bench holds the drawn part of the strobe path alone: the four
+``wiltap_mux16`` (a to d), the two ``wiltap_interp`` and ``wiltap_sbuf``, with the wire loads
+of ``wiltap_strobe_path`` on the mux and interpolator outputs and the 100 fF capture load on the
+strobe. The leg retiming flops are left out. It gives the row ``path_spacing_error`` of the
+strobe path's own configuration, whose limit of 9 ps is the share of the drawn path (interpolator
+midpoint 5 ps and mux leg skew 4 ps) in the 16 to 62 ps strobe spacing.
+
+Stimulus
+--------
+
+Each of the 16 tap inputs is driven by a copy of the ``outp`` inverter of ``wiltap_d2s``, so the
+path sees the converter's own source impedance, and carries the 6 fF tap wire of ``wiltap_dll``.
+The converter's other loads (tap buffer, ``outn`` inverter, the loop's users) are not part of
+the path and are left out. The gate of each inverter copy is driven like the converter's gain
+node ``y``, whose 20-80 % edges were read on the ``d2s_duty`` deck's converter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``y`` rise (ps)
+     - ``y`` fall (ps)
+   * - tt
+     - 50
+     - 44
+   * - ss_hot
+     - 61
+     - 62
+   * - ff_cold
+     - 45
+     - 35
+
+The deck picks the row from the supply, as ``d2s_duty`` does, so the temperature ends at tt use
+the tt edges. Each source is a tanh of a sine of the 800 MHz period with those 20-80 % times,
+its rising and falling halves shaped apart, at exactly half duty. Tap i sits at phase 3i mod 16,
+so phase p is on tap 11p mod 16 and the phases are 78.125 ps apart. Because the sources have no
+duty error and no phase error, every spacing and duty error the bench reads is the path's.
+
+The leg enables are ideal levels from the bench, one leg a mux. Mux a takes phase c div 2, mux b
+phase (c + 1) div 2 mod 16, and leg i of c and d takes the enable of leg i xor 8 of a and b, the
+phase half a period later. ``strobe_en`` is held high, so the gate is open for every code.
+
+Code walk
+---------
+
+One transient walks the codes from 0 to 31 in order, starting from the operating point with
+code 0 set. Each code is held three periods and a 32nd of a period (3789 ps), so the switch into
+code c lands 918 ps plus c 32nds of a period after a tap 0 edge. That is within 20 ps of the
+middle of the span in which both the old and the new tap of the moving mux are low, which is
+where the leg retiming flops would place the change, so no leg switches while its tap is high
+and no pulse is cut. Muxes c and d switch half a period later, inside their own taps' low span.
+
+The first strobe rise after a switch is still not the settled one. The leg just disabled keeps
+its stack node discharged from its last enabled cycle, and at that leg's next tap rise the node
+charges from the leg node once, which disturbs the neighbouring gate of the tree. The first rise
+of a code comes 0.4 ps late at tt and 1.5 ps late at ss_hot. The post script therefore reads
+each code on its third rise and requires the second to agree with it within 0.5 ps. A first
+version held each code two periods and read the second rise against the first, and at ss_hot
+every code but 0 failed that check by 1.4 to 1.5 ps.
+
+Figures
+-------
+
+The post script (``benches/strobe_path_post.py``) reads the strobe's mid-supply crossings. Each
+code's read window starts half a period after its switch, because a strobe rise comes 0.6 to
+1.2 ns after its tap edge, and must hold exactly three rises. Each read is taken against the
+falling edge of tap 0's source (tap 0 rising) modulo the period, and each step from one code to
+the next, the step from code 31 back to code 0 included, is taken within half a period either
+side. The figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``spacing_error_ps``
+     - largest magnitude of a step less 39.0625 ps over the 32 steps (the row's figure)
+   * - ``spacing_worst_code``
+     - code from which that step starts
+   * - ``spacing_min_ps``, ``spacing_max_ps``
+     - shortest and longest step
+   * - ``duty_error_ps``
+     - largest magnitude over the codes of the strobe's high time less 625 ps
+   * - ``duty_shift_min_ps``, ``duty_shift_max_ps``
+     - the same high time less 625 ps, with its sign, lowest and highest
+   * - ``first_rise_lag_ps``
+     - largest lateness of a code's first rise against its settled read
+   * - ``code0_phase_ps``
+     - delay of code 0's strobe rise after tap 0's source, modulo the period
+
+The script fails when a file or a line of the log is missing, a line of the waveform does not
+parse, the run stops before the last read, a code has other than three rises in its window, its
+last two rises differ by more than 0.5 ps, or a read has no falling edge within a period.
+
+With the present ``wiltap_sbuf`` the strobe still falls on the falling edge of the a and b
+interpolator output, and ``fall`` carries only a minimum inverter. The duty figure is therefore
+that of the rise path's own falling edge. Once the set-reset stage is in, the same deck reads the
+fall from muxes c and d without a change.
+
+Results
+-------
+
+Development ``signoff sim`` runs of ``signoff/wiltap_strobe.toml`` with ``--schematic`` on the
+schematics of the three cells, after the strobe path level was merged, one run at a time.
+ngspice CPU time is the span of the run folder, one thread a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - spacing error (ps)
+     - steps (ps)
+     - duty error (ps)
+     - high time less 625 ps (ps)
+     - first rise lag (ps)
+     - CPU (s)
+   * - tt, 27 °C
+     - 1.79
+     - 37.27 to 40.86
+     - 7.60
+     - 6.08 to 7.60
+     - 0.39
+     - 218
+
+At every point the even codes, which feed both interpolator inputs the same phase, step long and
+the odd codes short, so the interpolator's midpoint sits 1.8 ps early at tt.
+
+Run time
+--------
+
+The deck started as 32 transients, one a code from its own operating point, with trapezoid
+pulse sources on the inverter copies. The 64 corners a period of those sources held the time
+step near 2 ps throughout, and the two-mux path took 522 CPU-seconds at tt. The tanh sources have
+no corners, and in one transient the step follows the 5 ps limit: 178 CPU-seconds, and 97 with a
+10 ps limit, which moved every spacing by at most 0.25 ps against the 5 ps run. A 20 ps limit
+halved the time points again but moved the first and second rise of every code apart by 1.4 ps,
+so the deck keeps 10 ps. With four muxes and three periods a code the run takes the times in the
+table above.
