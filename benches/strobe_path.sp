@@ -16,7 +16,7 @@ wiltap strobe path: muxes, interpolators and strobe buffer alone, every code on 
 * Each code is held three periods and a 32nd, so the switch into code c lands 918 ps plus c
 * 32nds of a period after a tap 0 edge, within 20 ps of the middle of the span where the old and
 * the new leg's taps are both low, as the leg retiming flops would place it. The first strobe
-* rise after a switch still comes 0.6 ps late at tt and 1.5 ps late at ss_hot, because the stack
+* rise after a switch still comes 0.4 ps late at tt and 1.5 ps late at ss_hot, because the stack
 * node of the leg just disabled charges from its leg node once, at that leg's next tap rise. The
 * second and third rises are then alike, so the post script reads the third and checks it
 * against the second.
@@ -24,9 +24,10 @@ wiltap strobe path: muxes, interpolators and strobe buffer alone, every code on 
 .param start = {first_edge + per + 918p}
 .func switch(c) {start + c*hold}
 * strobe rises come 0.6 to 1.2 ns after their tap edge, so each code's read starts half a period
-* after its switch, with all three of its rises inside
+* after its switch, with all three of its rises inside; the run goes on a period after the last
+* read for the fall of code 31's last pulse
 .param read_start = {switch(0) + per/2}
-.param tstop = {switch(32) + per/2 + 100p}
+.param tstop = {switch(32) + per/2 + per + 100p}
 
 vdd vdd 0 {vdd}
 
@@ -202,7 +203,7 @@ vmark_read mark_read 0 dc {read_start*1e9}
 vmark_hold mark_hold 0 dc {hold*1e12}
 vmark_per mark_per 0 dc {per*1e12}
 
-* a 10 ps largest step reads every spacing within 0.25 ps of a 5 ps step in half the time
+* a 10 ps largest step reads every spacing within 0.21 ps of a 5 ps step in half the time
 .tran 1p {tstop} 0 10p
 .control
 set num_threads=1

@@ -65,9 +65,10 @@ def figures(time, vectors, marks):
         raise lm.MeasureError("the deck's codes or period are not the path's")
     if not 2 * period < hold < 4 * period:
         raise lm.MeasureError(f"a code is held {hold * 1e12:.1f} ps")
-    stop = read_start + CODES * hold
+    stop = read_start + CODES * hold + period
     if time[-1] < stop:
-        raise lm.MeasureError(f"run ends at {time[-1] * 1e9:.2f} ns, before the last read")
+        raise lm.MeasureError(
+            f"run ends at {time[-1] * 1e9:.2f} ns, less than a period after the last read")
 
     # y0 falls as tap 0 rises
     source = lm.edges(time, vectors["y0"], vdd / 2, rising=False)

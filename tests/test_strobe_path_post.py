@@ -24,7 +24,7 @@ READ_START = FIRST_EDGE + PERIOD + 918e-12 + PERIOD / 2
 MARKS = {"read_start_ns": READ_START * 1e9, "hold_ps": HOLD * 1e12, "period_ps": 1250.0,
          "codes": 32}
 DELAY = 780e-12
-STOP = READ_START + 32 * HOLD + 200e-12
+STOP = READ_START + 32 * HOLD + PERIOD + 100e-12
 
 
 def pulses(time, pairs, vdd=VDD, edge=EDGE):
@@ -157,7 +157,7 @@ def test_extra_pulse_fails():
 
 def test_run_cut_short_fails():
     time, vectors = run()
-    keep = time < READ_START + 31 * HOLD
+    keep = time < READ_START + 32 * HOLD + PERIOD / 2
     with pytest.raises(lm.MeasureError):
         sp.figures(time[keep], {name: value[keep] for name, value in vectors.items()}, MARKS)
 
