@@ -53,13 +53,14 @@ middle of the span in which both the old and the new tap of the moving mux are l
 where the leg retiming flops would place the change, so no leg switches while its tap is high
 and no pulse is cut. Muxes c and d switch half a period later, inside their own taps' low span.
 
-The first strobe rise after a switch is still not the settled one. The leg just disabled keeps
+The first strobe rise after a switch is still not the settled one. The leg just disabled has
 its stack node discharged from its last enabled cycle, and at that leg's next tap rise the node
-charges from the leg node once, which disturbs the neighbouring gate of the tree. The first rise
-of a code comes 0.4 ps late at tt and 1.5 ps late at ss_hot. The post script therefore reads
-each code on its third rise and requires the second to agree with it within 0.5 ps. A first
-version held each code two periods and read the second rise against the first, and at ss_hot
-every code but 0 failed that check by 1.4 to 1.5 ps.
+charges through the leg, from about 0 to 1.0 V at ss_hot, while the leg node dips 67 mV into the
+first gate of the tree. At later tap rises the node starts near 0.8 V and the leg node does not
+move. The first rise of a code comes 0.4 to 0.6 ps late at tt and ff_cold and 1.3 to 1.5 ps late
+at ss, so the post script reads each code on its third rise and requires the second to agree
+with it within 0.5 ps. A first version held each code two periods and read the second rise
+against the first, and at ss_hot every code but 0 failed that check by 1.4 to 1.5 ps.
 
 Figures
 -------
@@ -103,9 +104,11 @@ fall from muxes c and d without a change.
 Results
 -------
 
-Development ``signoff sim`` runs of ``signoff/wiltap_strobe.toml`` with ``--schematic`` on the
-schematics of the three cells, after the strobe path level was merged, one run at a time.
-ngspice CPU time is the span of the run folder, one thread a run.
+Development ``signoff sim`` runs of ``signoff/wiltap_strobe.toml`` with ``--schematic``, on the
+schematics of the three cells after the strobe path level was merged, one run at a time. The
+corners and the ends at tt ran at 62bc34b, the ends at ss and ff at adc6024, which only runs a
+period longer. The tt run repeated at adc6024 gave the same figures to every printed digit. CPU
+is ngspice's time for the run, one thread.
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +127,61 @@ ngspice CPU time is the span of the run folder, one thread a run.
      - 6.08 to 7.60
      - 0.39
      - 218
+   * - ss_hot
+     - 1.52
+     - 37.55 to 40.57
+     - 13.62
+     - 12.57 to 13.62
+     - 1.54
+     - 341
+   * - ff_cold
+     - 0.73
+     - 38.33 to 39.79
+     - 3.58
+     - 0.87 to 3.58
+     - 0.51
+     - 298
+   * - tt, -40 °C
+     - 3.02
+     - 36.04 to 42.08
+     - 13.62
+     - 11.60 to 13.62
+     - 0.54
+     - 310
+   * - tt, 125 °C
+     - 0.37
+     - 38.70 to 39.43
+     - 3.64
+     - -3.64 to -2.53
+     - 0.64
+     - 283
+   * - ss, -40 °C
+     - 3.32
+     - 35.76 to 42.38
+     - 28.04
+     - 26.45 to 28.04
+     - 1.27
+     - 327
+   * - ff, 125 °C
+     - 0.73
+     - 38.34 to 39.79
+     - 10.54
+     - -10.54 to -8.28
+     - 0.63
+     - 375
 
-At every point the even codes, which feed both interpolator inputs the same phase, step long and
-the odd codes short, so the interpolator's midpoint sits 1.8 ps early at tt.
+Every spacing error is the interpolator's midpoint. The steps from an even code, which feeds both
+interpolator inputs the same phase, to the odd code after it are short and the steps into the
+next even code long, so an odd code's strobe sits early by half their difference: 1.75 ps at tt,
+1.44 ps at ss_hot, 0.68 ps at ff_cold, 2.94 and 0.34 ps at tt -40 and 125 °C and 3.22 ps at ss
+-40 °C. At ff 125 °C it sits 0.71 ps late. Two steps together cover a whole phase to within
+0.2 ps at every point, so the mux legs add almost nothing. The row holds with its narrowest
+margin, 5.7 ps, at ss and -40 °C.
+
+The duty error is the strobe buffer's and the interpolator's together on the falling edge, and
+with no duty error in the sources it is the path's own. It lies within the 20 ps of the mux,
+interpolator and buffer shares of the duty budget at every point but ss and -40 °C, where the
+strobe stays high 26 to 28 ps too long. No row reads it on this bench.
 
 Run time
 --------
@@ -137,5 +192,5 @@ step near 2 ps throughout, and the two-mux path took 522 CPU-seconds at tt. The 
 no corners, and in one transient the step follows the 5 ps limit: 178 CPU-seconds, and 97 with a
 10 ps limit, which moved every spacing by at most 0.25 ps against the 5 ps run. A 20 ps limit
 halved the time points again but moved the first and second rise of every code apart by 1.4 ps,
-so the deck keeps 10 ps. With four muxes and three periods a code the run takes the times in the
-table above.
+so the deck keeps 10 ps. With four muxes and three periods a code (124 ns) a run takes 218 to
+375 CPU-seconds, the higher figures while other simulations shared the machine.
