@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopmeasure as lm  # noqa: E402
 
-NAMES = ["blend", "en", "strobe", "vdd", "s_en"]
+NAMES = ["rise", "fall", "en", "strobe", "vdd", "s_en"]
 PERIOD = lm.PERIOD
 LOW_BAND = 0.2   # share of vdd under which a node counts as low
 HIGH_BAND = 0.8  # share of vdd over which a node counts as high
@@ -85,6 +85,22 @@ def unanswered(source, strobe, start, stop, reach=PERIOD / 2):
     return missing
 
 
+def spacings(rise, fall, start, stop):
+    """Time from each rising edge of rise inside [start, stop] to the next rising edge of fall,
+    which must come within a period."""
+    rise_edges = rise[0][rise[1] & (rise[0] >= start) & (rise[0] <= stop)]
+    fall_edges = fall[0][fall[1]]
+    gaps = []
+    for edge in rise_edges:
+        later = fall_edges[fall_edges > edge]
+        if later.size == 0 or later[0] > stop:
+            break
+        if later[0] - edge >= PERIOD:
+            raise lm.MeasureError("a rising edge of rise has no rising edge of fall within a period")
+        gaps.append(later[0] - edge)
+    return np.array(gaps)
+
+
 def phase_gap(edges, origin, period=PERIOD):
     """Largest gap between the phases of the edges in one period from the origin, taken around
     the period."""
@@ -113,7 +129,7 @@ def figures(time, vectors, marks, held_time, held_vectors):
         raise lm.MeasureError(f"run ends at {time[-1] * 1e9:.1f} ns, before the walk's end")
 
     strobe = transitions(time, vectors["strobe"], vdd)
-    source = transitions(time, vectors["blend"], vdd)
+    source = transitions(time, vectors["rise"], vdd)
     enable_times, enable_rising, _ = transitions(time, vectors["en"], vdd)
 
     # pulses pass before the stop, and none after it while strobe_en is low
@@ -146,7 +162,7 @@ def figures(time, vectors, marks, held_time, held_vectors):
     if walk_step > phase_step + 0.5e-12:
         raise lm.MeasureError(f"the walk leaves {walk_step * 1e12:.1f} ps of the strobe phase")
 
-    # an opening passes a pulse for each falling edge of the input that its window spans
+    # an opening passes a pulse for each rising edge of fall, the gate's clock, that its window spans
     most = int(np.max(open_times) // PERIOD) + 1
     bounds = np.append(openings, walk_stop)
     bad_cycles = 0
@@ -155,16 +171,17 @@ def figures(time, vectors, marks, held_time, held_vectors):
         if not 1 <= passed <= most:
             bad_cycles += 1
 
-    # buffer duty from the same pulses in and out while open
+    # buffer duty: strobe high time against the spacing of its inputs' rising edges while open
     if held_time[-1] < closed_start:
         raise lm.MeasureError("the held phases' run ends before the gate closes")
-    held_source = transitions(held_time, held_vectors["blend"], vdd)
+    held_rise = transitions(held_time, held_vectors["rise"], vdd)
+    held_fall = transitions(held_time, held_vectors["fall"], vdd)
     held_strobe = transitions(held_time, held_vectors["strobe"], vdd)
-    source_high, _ = widths(*held_source[:2], *open_window)
+    spacing = spacings(held_rise, held_fall, *open_window)
     strobe_high, _ = widths(*held_strobe[:2], *open_window)
-    if source_high.size < 3 or strobe_high.size < 3:
+    if spacing.size < 3 or strobe_high.size < 3:
         raise lm.MeasureError("too few pulses while the gate is held open")
-    duty_shift = float(np.mean(strobe_high) - np.mean(source_high))
+    duty_shift = float(np.mean(strobe_high) - np.mean(spacing))
 
     return {
         "pulse_min_ps": narrowest(*strobe, open_start, walk_stop) * 1e12,
@@ -173,6 +190,7 @@ def figures(time, vectors, marks, held_time, held_vectors):
         "duty_err_ps": abs(duty_shift) * 1e12,
         "duty_shift_ps": duty_shift * 1e12,
         "walk_step_ps": walk_step * 1e12,
+        "spacing_ps": float(np.mean(spacing)) * 1e12,
     }
 
 

@@ -51,23 +51,28 @@ def enable_pairs(window=WINDOW, cycle=CYCLE):
     return pairs
 
 
-def run(gate=lambda rise, en: en, shift=0.0, delay=200e-12, high=620e-12, **walk):
-    """A whole bench run: the source, strobe_en and a strobe that passes the pulses gate allows."""
+def run(gate=lambda rise, en: en, shift=0.0, delay=200e-12, high=700e-12, spacing=PERIOD / 2,
+        follow_fall=False, **walk):
+    """A whole bench run: rise, fall half a period later (by spacing), strobe_en and a strobe
+    that rises after rise and falls after fall, or after rise's own falling edge with
+    follow_fall, for the pulses gate allows."""
     time = np.arange(0.0, STOP, 1e-12)
     # four periods, a stop from about 5 to 20 ns, then the return
     rises = np.concatenate((np.arange(0.3e-9, 4.8e-9, PERIOD),
                             np.arange(20.3e-9, STOP - PERIOD, PERIOD)))
     source = [(rise, rise + high) for rise in rises]
+    late = [(rise + spacing, rise + spacing + high) for rise in rises]
     en_pairs = enable_pairs(**walk)
 
     def enabled(at):
         return any(start <= at < stop for start, stop in en_pairs)
 
-    passed = [(rise + delay, rise + high + delay + shift) for rise in rises
-              if gate(rise, enabled(rise - PERIOD + high))]
-    vectors = {"blend": pulses(time, source), "en": pulses(time, en_pairs),
-               "strobe": pulses(time, passed), "vdd": np.full_like(time, VDD),
-               "s_en": pulses(time, en_pairs)}
+    end = high if follow_fall else spacing
+    passed = [(rise + delay, rise + end + delay + shift) for rise in rises
+              if gate(rise, enabled(rise - PERIOD + spacing))]
+    vectors = {"rise": pulses(time, source), "fall": pulses(time, late),
+               "en": pulses(time, en_pairs), "strobe": pulses(time, passed),
+               "vdd": np.full_like(time, VDD), "s_en": pulses(time, en_pairs)}
     return time, vectors
 
 
@@ -111,7 +116,8 @@ def test_clean_gate_has_no_errors_and_reads_the_duty_shift():
     assert figures["runts"] == 0
     assert figures["duty_shift_ps"] == pytest.approx(3.0, abs=0.05)
     assert figures["duty_err_ps"] == pytest.approx(3.0, abs=0.05)
-    assert figures["pulse_min_ps"] == pytest.approx(623.0, abs=0.5)
+    assert figures["spacing_ps"] == pytest.approx(625.0, abs=0.05)
+    assert figures["pulse_min_ps"] == pytest.approx(622.0, abs=0.5)
     assert figures["walk_step_ps"] == pytest.approx(125.0, abs=0.1)
 
 
@@ -120,6 +126,35 @@ def test_duty_shift_keeps_its_sign():
     figures = both(time, vectors)
     assert figures["duty_shift_ps"] == pytest.approx(-6.0, abs=0.05)
     assert figures["duty_err_ps"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_duty_is_read_against_the_rising_edge_spacing():
+    # inputs high 700 ps: a strobe that ends at the rise input's own falling edge is 75 ps long
+    time, vectors = run(follow_fall=True)
+    figures = both(time, vectors)
+    assert figures["duty_shift_ps"] == pytest.approx(75.0, abs=0.05)
+    time, vectors = run(high=560e-12, spacing=640e-12, shift=2e-12)
+    figures = both(time, vectors)
+    assert figures["spacing_ps"] == pytest.approx(640.0, abs=0.05)
+    assert figures["duty_shift_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_swapped_inputs_read_the_other_spacing():
+    # fall 600 ps after rise: swapped, the spacing read is the 650 ps from fall to the next rise
+    time, vectors = run(spacing=600e-12)
+    assert both(time, vectors)["duty_shift_ps"] == pytest.approx(0.0, abs=0.05)
+    swapped = dict(vectors, rise=vectors["fall"], fall=vectors["rise"])
+    figures = both(time, swapped)
+    assert figures["spacing_ps"] == pytest.approx(650.0, abs=0.05)
+    assert figures["duty_shift_ps"] == pytest.approx(-50.0, abs=0.05)
+
+
+def test_fall_input_missing_an_edge_fails():
+    time, vectors = run()
+    fall = vectors["fall"].copy()
+    fall[(time > 35.5e-9) & (time < 36.8e-9)] = 0.0
+    with pytest.raises(lm.MeasureError):
+        both(time, dict(vectors, fall=fall))
 
 
 def test_duty_comes_from_the_held_run():
