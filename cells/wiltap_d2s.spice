@@ -18,8 +18,8 @@ xrf o a1 vss sky130_fd_pr__res_high_po w=0.35 l=26
 
 * slicer
 * about 13 mV rms of switching point, against 30 mV for a minimum inverter; pfet width trimmed
-* so that the duty of outp and buf is centred over tt, ss_hot and ff_cold
-xpi1 x o vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.84 ps=6.84
+* so that the duty of outp and buf is centred over tt, ss_hot and ff_cold with the four-leg tap load
+xpi1 x o vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xni1 x o vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * gain
@@ -27,9 +27,10 @@ xpi2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.
 xni2 y x vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * outputs
-* outp 20-80 % edges under 65 ps at ss_hot into the tap dummy, the tap buffer and outn's inverter
-xpo1 outp y vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xno1 outp y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* outp 20-80 % edges under 65 ps at ss_hot into the tap dummy of four legs and four flop clocks,
+* the tap buffer and outn's inverter
+xpo1 outp y vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.421 as=1.421 pd=10.38 ps=10.38
+xno1 outp y vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * outn follows outp, so both come from the one decision; under 65 ps into 8 fF at ss_hot
 xpo2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xno2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18

@@ -192,8 +192,9 @@ five read comparisons, or a window before the step that is not steady within 5 p
 ``ten_periods_ok`` 0, because the sign is then undecided.
 
 At tt the deck carries the whole DLL, because the power row is read there. At ss_hot and ff_cold,
-which have no power row, it leaves out the strobe path (the 32 enable flops, the two muxes, the
-interpolator and the gated buffer) and the 32 kit buffers that drive the leg selects, and loads
+which have no power row, it leaves out the strobe path (``wiltap_strobe_path``: the 64 enable
+flops, the four muxes, the two interpolators and the set-reset buffer) and the 32 kit buffers
+that drive the leg selects, and loads
 every tap with ``wiltap_tapdummy``, as the ``lor`` bench does; the strobe path does not feed the
 loop, and such a run costs about 0.6 of the CPU time (below).
 

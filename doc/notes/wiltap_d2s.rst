@@ -99,6 +99,57 @@ deck the converter gives output edges at all nine points. The duty error holds 1
 sign-off corners but not at either end of the temperature range, and the spread, the worst sample
 and the current miss their limits (see Open limits).
 
+Four-leg tap load
+-----------------
+
+Since the strobe takes its falling edge from a second pair of muxes (``wiltap_sbuf`` note), every
+tap carries four disabled mux legs and four enable-flop clocks, and ``wiltap_tapdummy`` copies
+them. With the converter above, the extra 5 um of gate moved ``outp``'s edge at ss_hot from 63.4
+to 76.1 ps, over the 65 ps of its row. The ``outp`` inverter is now 4.9/2.1 um, 1.4 times its
+former size, and the slicer pfet 3.3 um instead of 3.2 um, which centres the duty of ``outp``
+and ``buf`` over the three corners again with the faster ``outp`` edge. At tt the converter then
+draws 199.8 uA against 193.9 uA with the new load and the former inverter, about 0.1 mW more
+over the seventeen taps.
+
+Development ``signoff sim`` runs of ``d2s_duty`` in this worktree (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - duty error (ps)
+     - outp / outn / buf edges (ps)
+     - current (uA)
+   * - tt
+     - 9.4
+     - 50.9 / 16.6 / 57.5
+     - 199.8
+   * - tt, -40 C / 125 C
+     - 54.9 / 54.7
+     - 49.1 / 54.6 (outp)
+     - 193.0 / 217.0
+   * - ss_hot
+     - 12.7
+     - 63.5 / 20.8 / 70.1
+     - 188.6
+   * - ss, 1.71 V, -40 C
+     - 208.4
+     - 59.9 (outp)
+     - 173.2
+   * - ff_cold
+     - 13.1
+     - 41.4 / 14.9 / 47.4
+     - 219.2
+   * - ff, 1.89 V, 125 C
+     - 103.5
+     - 49.1 (outp)
+     - 269.2
+
+Over the ten fixed-seed samples at tt the duty error runs from 1.9 to 26.8 ps and the rising-edge
+delay spreads 8.73 ps rms. With the new load and the former sizes the same bench read 2.7 and
+14.5 ps of duty error at tt and ss_hot, 30.1 ps at the worst sample and 63.4 ps of ``outp`` edge
+at tt. An ``outp`` inverter of 4.7/2.0 um left the ss_hot edge at 64.6 ps, too close to its row.
+
 Input load
 ----------
 

@@ -25,5 +25,7 @@ The series resistors fix both. While the halves disagree they hold the blend
 node near mid supply at every corner, and the restoring inverter, which sees
 the slow blend edge with the same threshold error of opposite sign, cancels
 most of the error made at the blend inputs. The midpoint error is then under
-3 ps at every corner, and what is left of the duty spread is trimmed against
-the mux and the strobe buffer, whose corner trends are opposite.
+3 ps at every corner. The strobe now takes its falling edge from the rising
+edge of a second interpolator half a period later (``wiltap_sbuf`` note), so
+the interpolator's own duty no longer reaches the strobe, and only the match
+of its rising-edge delay between the two copies does.

@@ -22,11 +22,11 @@ reason and, where there is one, the nearest reach (``start_reach_ps``). The rows
 reported as not measured.
 
 The loop run is ``benches/lor.sp`` with the start written in. It runs ``wiltap_dll`` with
-``wiltap_ctrl`` through d_cosim (``doc/notes/cosim.rst``), except that the strobe path (the
-selsync flops, both muxes, the interpolator and the strobe buffer) is replaced by a
-``wiltap_tapdummy`` on each of taps 0 to 15, as tap 16 already carries. The strobe path neither
-feeds the loop nor bears on a figure of the bench, and leaving it out takes about 750 of the
-2,900 devices out of every time point.
+``wiltap_ctrl`` through d_cosim (``doc/notes/cosim.rst``), except that the strobe path
+(``wiltap_strobe_path``: the selsync flops, the four muxes, both interpolators and the strobe
+buffer) is replaced by a ``wiltap_tapdummy`` on each of taps 0 to 15, as tap 16 already carries.
+The strobe path neither feeds the loop nor bears on a figure of the bench, and leaving it out
+takes about 1,500 of the 3,900 devices out of every time point.
 
 .. list-table:: Sequence of the loop run
    :header-rows: 1

@@ -1,100 +1,175 @@
 wiltap_sbuf
 ===========
 
-The strobe buffer passes the interpolator output (``in``) to the capture clock through an AND
-gate and three inverters sized for the 100 fF load. ``strobe_en`` reaches the AND gate only
-through a static negative-edge flop clocked by ``in`` itself, so the gate opens and closes only
-while ``in`` is low and has settled before the next rising edge. Every pulse is then passed whole
-or held back whole. The flop is the master-slave circuit of ``wiltap_selsync`` with its own local
-clock inverters. Its minimum clock inverter, the AND input and the two minimum gates of the stop
-detector below are the whole load on ``in``. A dynamic flop was not used for the reason given in
-the ``wiltap_selsync`` note: the enable comes from the logic clock and lands on the sampling edge
-at some codes.
+The strobe buffer is a set-reset stage on rising edges. Its input ``rise`` comes from the
+interpolator of muxes A and B and sets the strobe, and ``fall`` comes from the interpolator of
+muxes C and D, whose legs carry the selects of legs i xor 8, so ``fall`` rises half a period after
+``rise``. The falling edges of both inputs play no part, and the strobe's high time is the spacing
+of two rising crossings of the chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - ``rise``
+     - in
+     - interpolator of muxes A and B (``xinterp``), sets the strobe on its rising edge
+   * - ``fall``
+     - in
+     - interpolator of muxes C and D (``xinterpf``), resets the strobe on its rising edge and
+       clocks the gate flop
+   * - ``en``
+     - in
+     - ``strobe_en`` from the logic
+   * - ``out``
+     - out
+     - strobe into the 100 fF DQS capture clock load
+   * - ``vdd``, ``vss``
+     - supply
+     -
+
+Design
+------
+
+Each input drives a pulse generator: a three-input nand of the input and its inverse delayed by
+three inverters. The pulse lasts 150 to 410 ps over the corners and temperature ends, long
+enough for the state node and its inverse to flip, and it ends well before the other input's
+pulse half a period later. The set nand's third input is the gate, and the reset nand's is tied
+high, so the two nands are the same circuit with the same load.
+
+The set pulse is active low and drives the state node's pfet. The reset pulse must be active
+high for the state node's nfet, so the reset side has one inverter more. A single-ended stage in
+which one input's rising edge raises the output and the other's lowers it always has this odd
+inversion on one side. Its delay is matched by an always-on pass gate on the set side, which
+delays without inverting. The state node's keeper is cut off in each half by the pulse that
+drives against it, so neither pulse fights it. Two inverters then drive the 100 fF load at a
+fanout near four.
+
+Matching holds only if both paths carry equal shares of pfet and nfet delay, because the ratio of
+the two moves with process and temperature. The set path rises through the state node's pfet and
+the last stage's pfet, the reset path through its pulse inverter's pfet and the first buffer's
+pfet, so every node is sized to rise as fast as it falls. The state node's pfet is 3.4 times its
+nfet because its input edge is slower, and the buffers' pfets are 2.5 times their nfets. The
+reset pulse inverter's pfet (0.74 um) sets the match.
+
+The gate is a static master-slave flop, the circuit of ``wiltap_selsync`` with its own clock
+inverters on ``fall``. It samples ``strobe_en`` on the rising edge of ``fall``, where the strobe
+falls, so the gate moves only in the strobe's low phase and settles half a period before the next
+set pulse. Every pulse is then passed whole or held back whole. A copy of the flop's clock inverter
+and its load sits on ``rise``, so both interpolators carry the same load.
 
 Stop of the reference
 ---------------------
 
-The flop retimes a closing ``strobe_en`` only at a falling edge of ``in``. When the reference
-stops with ``in`` low, no such edge comes, and the logic's closing on ``lor`` would take effect
-only after the first pulse of the return, which is short (review of the first landing, F10). A
-stop detector therefore charges a 10 fF node through a long pfet while ``strobe_en`` and ``in``
-are both low. After about 3 to 8 ns of such low time, depending on the corner, it clears the
-master while its slave is transparent. A running strobe discharges the node in every high phase,
-so in normal operation it never reaches the inverter threshold. Opening stays synchronous.
+The flop retimes a closing ``strobe_en`` only at a rising edge of ``fall``. When the reference
+stops, no such edge comes, and the logic's closing on ``lor`` would take effect only after the
+first pulse of the return, which is short (review of the first landing, F10). Each reset pulse
+therefore refills an 18 fF node through a pfet, and while ``strobe_en`` is low a long nfet empties
+it. After 3.5 to 11 ns without a reset pulse (ff_cold and ss_hot) the node passes the threshold of
+a skewed inverter and both latches of the flop are cleared. A running strobe refills the node every
+period, and it falls by at most 0.65 V in a period at ff_cold, so it stays 0.5 V clear of the
+threshold. The detector works whichever level the taps stop at, because it watches the reset
+pulses and not an input level. Opening stays synchronous.
 
 Gate bench
 ----------
 
-``sbuf_gate`` drives ``wiltap_interp`` with both inputs on one phase through 200 ohm and
-200 ps edges, and loads the strobe with 100 fF. ``strobe_en`` comes from a kit buffer. The run
-starts with four periods and the gate open, stops the input low for about 15 ns with
-``strobe_en`` closed 3 ns into the stop, and restarts it. The gate is then held open for about
-ten periods and held closed for ten. In the walk that follows, each cycle of five periods and
-10 ps opens the gate twice, 2.5 periods apart, for 1.25 periods each. The two openings of a cycle
-sit half a period apart in the strobe phase and each moves 10 ps a cycle, the second 5 ps off
-the grid of the first, so over 125 cycles the 250 openings together visit the whole period in
-5 ps steps, and so do the closings. Every window is 312 ps longer than a period, so it holds one
-sample of the enable clear of its edges. A walk with four openings a cycle of nine periods and
-5 ps, windows 1.125 periods long, cost 10 % less, but at ss and -40 °C four of its openings,
-each rising 57 to 72 ps before a falling edge of ``in``, passed no pulse. The flop took such a
-rising enable one sample late, and the falling enable 1.125 periods later, 110 ps after the next
-falling edge, one sample early, so the window held no sample at all.
+``sbuf_gate`` drives two ``wiltap_interp``, each with both inputs on one phase through 200 ohm
+and 200 ps edges, the second half a period after the first, and loads the strobe with 100 fF.
+The stand-ins are high 700 ps, as a tap of 56 % duty, so a strobe that followed a falling edge
+would read 75 ps of duty error. ``strobe_en`` comes from a kit buffer. The run starts with four
+periods and the gate open, stops both inputs low for about 15 ns with ``strobe_en`` closed 3 ns
+into the stop, and restarts them. The gate is then held open for about ten periods and held
+closed for ten. In the walk that follows, each cycle of five periods and 10 ps opens the gate
+twice, 2.5 periods apart, for 1.25 periods each. The two openings of a cycle sit half a period
+apart in the strobe phase and each moves 10 ps a cycle, the second 5 ps off the grid of the
+first, so over 125 cycles the 250 openings together visit the whole period in 5 ps steps, and so
+do the closings.
 
 The post script reads the narrowest pulse, high or low, with a runt counted as a pulse of no
 width, and counts gate errors: no pulse before the stop, pulses after the stop while closed,
 pulses lost while held open, pulses passed while held closed, and walk openings that pass no
-pulse or more than one pulse for each falling edge of ``in`` that a window of their length can
-span. It reads the phases of the walk on the enable source, since the edges of ``in`` and of the
-buffered enable move by 2 to 3 ps with the gate's own load on them, and fails when the walk
-leaves a gap wider than its step (``walk_step_ps``). It also reads the buffer's duty error as
-the strobe's high time less that of ``in`` while the gate is held open.
+pulse or more than one pulse for each rising edge of ``fall`` that a window of their length can
+span. It reads the phases of the walk on the enable source and fails when the walk leaves a gap
+wider than its step (``walk_step_ps``). The duty error is the strobe's high time less the
+spacing from each rising edge of ``rise`` to the next rising edge of ``fall`` (``spacing_ps``)
+while the gate is held open. The held phases run first at a 5 ps maximum step and give the duty
+error, and the whole run with the walk follows at 25 ps.
 
-The deck runs two transients. The held phases run first, to the gate's closing, at a 5 ps maximum
-step, and give the duty error. The whole run with the walk follows at a 25 ps maximum step. The duty
-error is a difference of two high times of about 630 ps and follows the step: at a 1 ps step it
-reads 1.81, 4.40 and 8.55 ps at tt, ss_hot and ff_cold, at 5 ps within 0.06 ps of that, at 10 ps
-(the single run of the earlier bench) 1.65, 4.46 and 8.14 ps, and at 25 ps with reltol 1e-4 1.68,
-5.54 and 7.68 ps. The walk needs no such step to see a cut pulse or a runt, but it reads every pulse
-width a few ps off. At ff_cold the whole walk at a 5 ps step read its narrowest pulse at 624.8 ps in
-98 CPU-seconds of ngspice, the bench's 25 ps step at 620.0 ps, 4.8 ps short, and on 25 walk cycles
-the 25 ps step took under a third of the 5 ps step's time. A 25 ps step with reltol 3e-4 read the
-short walk 2.2 ps short instead of 2.9 ps and cost about a third more, which took ff_cold to 58 CPU-
-seconds.
+Results from ``signoff sim`` of ``sbuf_gate`` at each corner and with ``--at temp=-40,125``,
+development runs in this worktree at 3e91236 (schematic). ss_hot runs at 125 °C and ff_cold at
+-40 °C. The CPU seconds are ``/usr/bin/time`` of ``signoff sim``, the two temperature ends of a
+process running side by side.
 
-Results from ``signoff sim`` of ``sbuf_gate``, development runs in the ``h-blocks`` worktree
-(schematic). ss_hot runs at 125 °C and ff_cold at -40 °C, so the other two ends are the rows
-marked with a temperature.
+===============  ================  ===========  ===========================  ===========
+point            narrowest pulse   gate errors  duty error (high - spacing)  CPU seconds
+===============  ================  ===========  ===========================  ===========
+tt               622.8 ps          0            +2.10 ps                     86
+ss_hot           620.3 ps          0            -1.22 ps                     78
+ff_cold          615.6 ps          0            -3.97 ps                     120
+tt, -40 °C       620.4 ps          0            +2.02 ps                     121
+tt, 125 °C       622.9 ps          0            +2.12 ps                     121
+ss, -40 °C       621.6 ps          0            +2.88 ps                     110
+ff, 125 °C       621.2 ps          0            -0.38 ps                     112
+===============  ================  ===========  ===========================  ===========
 
-==============  ================  ===========  ==================  ===========
-corner          narrowest pulse   gate errors  buffer duty error   CPU seconds
-==============  ================  ===========  ==================  ===========
-tt              622.2 ps          0            1.8 ps              43
-ss_hot          618.5 ps          0            4.4 ps              47
-ff_cold         620.0 ps          0            8.5 ps              43
-tt, -40 °C      621.9 ps          0            6.7 ps              46
-tt, 125 °C      622.2 ps          0            3.4 ps              46
-ss, -40 °C      609.9 ps          0            11.3 ps             42
-ff, 125 °C      620.9 ps          0            1.2 ps              46
-==============  ================  ===========  ==================  ===========
+The strobe's high time follows the rising-edge spacing within 4 ps at all seven points, against
+the 10 ps of the duty rows, although the inputs are high 75 ps longer than half a period. From
+the rising edge of ``rise`` to the strobe's rise takes 183 ps at ff_cold, 240 ps at tt and 325
+ps at ss_hot, and the reset path takes the same within those few ps. The narrowest pulse is the
+low or high time of the strobe itself, because no opening or closing cuts a pulse.
 
-The earlier bench (one opening every four periods, 250 of them, a single run at a 10 ps step)
-read 621.8, 618.5 and 624.2 ps, no gate errors, and 1.7, 4.5 and 8.1 ps in about 104 CPU-seconds
-a corner. The CPU seconds are ``/usr/bin/time`` of ``signoff sim`` with the machine's other
-cores busy with other runs. At ss and -40 °C the strobe's high time is 11.3 ps short of that of
-``in``, over the 10 ps of the duty row, which runs at the corners' own temperatures only.
+Duty from rising edges
+----------------------
 
-The narrowest pulse is the low or high time of the interpolator output itself, because no
-opening or closing cuts a pulse. The 5 ps walk does not search for the flop's metastable point.
-The ``wiltap_selsync`` note gives 482 ps as the worst clock to output of the same flop at ss_hot
-in a 10 ps sweep of its data edge, with the output settled 118 ps before the next rising clock
-edge.
+The former buffer passed the interpolator output through an AND gate, so the strobe's falling
+edge was a tap's falling crossing. Over mismatch a tap's own high time is poorly held. In the
+design review's held-out deck of the chain at its lock point with every tap's enable flops, both
+muxes, the interpolator and the gated buffer, over the ten fixed-seed samples at tt, each tap was
+high 647 ps on average at the mux output with 37.2 ps rms of spread, so the strobe's duty error
+reached 10.4 % (review of the temperature rework, H7). The tap converter's duty rows at the
+temperature ends are not met either (up to 208 ps at ss and -40 °C), and all of that error
+reached the strobe through its falling edge. A rising crossing
+moves only with the chain's delay mismatch and the converter's rising-edge spread, so the strobe
+now takes both edges from rising crossings half a period apart. Its duty over mismatch is then
+set by the spacing of taps i and i xor 8, which the strobe bench over the samples must show.
 
-Latch gate
-----------
+The cost is a second set of 32 enable flops, two more muxes and a second interpolator, and two
+more legs and two more flop clocks on every tap converter (``wiltap_tapdummy`` copies four of
+each). A development deck of ``wiltap_strobe_path`` alone on 16 phases (taps through 300 ohm with
+50 ps edges and the chain's 6 fF wire, selects and ``strobe_en`` from kit buffers, code 0, the
+100 fF load, tt, schematic) draws 2.52 mW from the path's own supply over six periods, against
+1.37 mW for the former path of 32 flops, two muxes, one interpolator and the AND-gated buffer in
+the same deck, so the path takes 1.15 mW more and its 2.5 mW share of the power budget by 0.02
+mW. The four-leg tap load adds about 0.1 mW in the converters (``wiltap_d2s`` note). The transistor loop at tt,
+which reads the power row, was not rerun. With 14.87 mW in the clean-clone run at a900620 it
+would come to about 16.1 mW against 15 mW. The two runs took 5.3 and 2.5 CPU-minutes.
 
-The first version gated with a latch transparent while ``in`` was low (review of the first
-landing, F6). When ``strobe_en`` changed shortly before a rising edge of ``in`` the latch was still
-open while the AND gate already conducted, so the pulse was cut. The same bench on that version
-read a narrowest pulse of 362 ps at tt against the 500 ps of the pulse width row, in its version
-without the stop phase. The retimed gate without the stop detector passed every walk step but let
-the first pulse after the stop through (one gate error at tt).
+Attempts
+--------
+
+The first set-reset stage matched a pass gate against a 0.84 um inverter, with a plain keeper on
+the state node and a two-inverter buffer of 2/1 and 8/4 um. Its duty error ran from -1.7 ps at ff
+and 125 °C to -19.4 ps at ss and -40 °C. The set path rose through the state node's pfet against
+the keeper's nfet (46 ps against 28 ps for the reset side's fall at tt, 67 against 34 ps at ss and
+-40 °C) and through the last stage's pfet into 100 fF, so it carried far more pfet delay than the
+reset path and slowed whenever the pfets did. Narrowing the reset inverter flattened the
+temperature trend but put ss against ff (9.5 to 29.4 ps). Cutting the keeper off during each
+pulse, a faster buffer and pfets sized for equal edges at every node brought the spread to under
+8 ps, and the reset inverter's width centred it.
+
+The stop detector first charged its node from a long pfet while ``strobe_en`` was low and emptied
+it on each reset pulse. Its slave clear pfet of minimum width lost against the slave keeper, which
+left the gate open after a stop at tt (one gate error). With the node then moved to the reset
+nand's output, a 0.84 um refill pfet and a clear taken straight from the node, a running strobe
+with ``strobe_en`` low fell below the clear threshold between pulses at ff_cold, so the first
+walk opening after the closed phase passed no pulse (one gate error). The 1.68 um refill pfet,
+the 18 fF node and the skewed clear inverter cured it. Each refill pfet also loads the reset
+nand, so a 0.84 um copy of the gate load sits on the set nand.
+
+The former buffer's own bench read 1.2 to 11.3 ps of duty error against its input's high time at
+the seven points, 11.3 ps at ss and -40 °C, over the 10 ps row. A latch gate before that, which
+was transparent while its input was low, cut pulses when ``strobe_en`` changed shortly before a
+rising edge and read a narrowest pulse of 362 ps at tt (review of the first landing, F6).

@@ -23,7 +23,8 @@ strobe code.
              ├─► div8 ─► clk_div8 ─────────────────────────────────────► logic
              └─► lor one-shot ─► lor ─► pump and preset off
  tap buffers ─► sigflops (clock tap 11; data even taps and tap 9) ─► sig[8:0] ───► logic
- taps 0..15 ─► selsync A/B ─► mux16 A, mux16 B ─► interp ─► sbuf (glitch-free gate) ─► strobe
+ taps 0..15 ─► selsync A, B ─► mux16 A, B ─► interp ─► sbuf rise (glitch-free gate) ─┐
+           └─► selsync C, D (selects of leg i xor 8) ─► mux16 C, D ─► interp ─► sbuf fall ─┴─► strobe
 ```
 
 ## Results
