@@ -71,7 +71,9 @@ it. After 3.5 to 11 ns without a reset pulse (ff_cold and ss_hot) the node passe
 a skewed inverter and both latches of the flop are cleared. A running strobe refills the node every
 period, and it falls by at most 0.65 V in a period at ff_cold, so it stays 0.5 V clear of the
 threshold. The detector works whichever level the taps stop at, because it watches the reset
-pulses and not an input level. Opening stays synchronous.
+pulses and not an input level. In a development deck of the bench's stand-ins stopped high for
+15 ns, the gate closed 3.6 to 11.0 ns after ``strobe_en`` fell and no pulse passed after the
+return at tt, ss_hot, ff_cold and ss at -40 °C. Opening stays synchronous.
 
 Gate bench
 ----------
