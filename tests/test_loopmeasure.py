@@ -355,3 +355,39 @@ def test_written_dll_without_strobe_path(tmp_path):
     assert "* strobe path replaced by tap dummies (loop bench)" in text
     assert text == lm.dll_without_strobe_path((ROOT / "cells" / "wiltap_dll.spice").read_text(),
                                               "loop bench")
+
+
+# the tap dummy against the strobe path's load on one tap
+
+def subckt(name):
+    """Lines of a subcircuit in cells/, without its .subckt and .ends lines."""
+    text = (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
+    return text[0].split()[2:], [line.split() for line in text[1:-1] if line.startswith("x")]
+
+
+def gate_width_on(node, name, ports=None):
+    """Total gate width of the kit transistors in a subcircuit whose gate is node, and of the
+    subcircuits it holds whose port on node is listed in ports (port number: gate width)."""
+    _, devices = subckt(name)
+    total = 0.0
+    for fields in devices:
+        if fields[-1].startswith("sky130_fd_pr__") or fields[5].startswith("sky130_fd_pr__"):
+            if fields[2] == node:
+                total += float(next(f for f in fields if f.startswith("w="))[2:])
+        elif ports is not None and fields[-1] in ports:
+            total += sum(width for position, width in ports[fields[-1]].items()
+                         if fields[1 + position] == node)
+    return total
+
+
+def test_tap_dummy_carries_the_strobe_path_load_of_a_tap():
+    mux_ports, _ = subckt("wiltap_mux16")
+    selsync_ports, _ = subckt("wiltap_selsync")
+    leg = gate_width_on("in0", "wiltap_mux16")
+    clock = gate_width_on("clk", "wiltap_selsync")
+    loads = {"wiltap_mux16": {mux_ports.index("in0"): leg},
+             "wiltap_selsync": {selsync_ports.index("clk"): clock}}
+    path = gate_width_on("tp0", "wiltap_strobe_path", loads)
+    assert leg == pytest.approx(1.68) and clock == pytest.approx(0.84)
+    assert path == pytest.approx(4 * leg + 4 * clock)
+    assert gate_width_on("tap", "wiltap_tapdummy") == pytest.approx(path)
