@@ -3,12 +3,12 @@ wiltap strobe path: muxes, interpolators and strobe buffer alone, every code on 
 .param slow = {vdd < 1.75 ? 1 : 0}
 .param fast = {vdd > 1.85 ? 1 : 0}
 
-* Edges of the converter's gain node y, which drives its outp inverter: 20-80 % times of 50 and
-* 44 ps at tt, 61 and 62 ps at ss_hot, 45 and 35 ps at ff_cold (rise and fall of y) on the
+* Edges of the converter's gain node y, which drives its outp inverter: 20-80 % times of 65 and
+* 55 ps at tt, 77 and 78 ps at ss_hot, 59 and 42 ps at ff_cold (rise and fall of y) on the
 * d2s_duty deck's converter. The sources are tanh-shaped sines with those 20-80 % times, since
 * the 64 corners a period of pulse sources cut the time step to about 2 ps throughout.
-.param y_rise = {slow == 1 ? 61p : (fast == 1 ? 45p : 50p)}
-.param y_fall = {slow == 1 ? 62p : (fast == 1 ? 35p : 44p)}
+.param y_rise = {slow == 1 ? 77p : (fast == 1 ? 59p : 65p)}
+.param y_fall = {slow == 1 ? 78p : (fast == 1 ? 42p : 55p)}
 .param k_rise = {0.2206*per/y_rise}
 .param k_fall = {0.2206*per/y_fall}
 .param omega = {6.283185307179586/per}
@@ -33,8 +33,8 @@ vdd vdd 0 {vdd}
 
 * copy of the converter's outp inverter, the source impedance of a tap
 .subckt tap_driver y tap vdd vss
-xpo1 tap y vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xno1 tap y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpo1 tap y vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 ad=1.421 as=1.421 pd=10.38 ps=10.38
+xno1 tap y vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 .ends tap_driver
 
 * tap i at phase 3i mod 16, its y falling as the tap rises, each at exactly half duty
