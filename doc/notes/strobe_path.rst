@@ -56,7 +56,7 @@ and no pulse is cut. Muxes c and d switch half a period later, inside their own 
 The first strobe rise after a switch is still not the settled one. The leg just disabled has
 its stack node discharged from its last enabled cycle, and at that leg's next tap rise the node
 charges through the leg, from about 0 to 1.0 V at ss_hot, while the leg node dips 67 mV into the
-first gate of the tree. At later tap rises the node starts near 0.8 V and the leg node does not
+first gate of the tree (codes 0 to 2 alone at ss_hot, before the converter resize). At later tap rises the node starts near 0.8 V and the leg node does not
 move. The first rise of a code comes 0.4 to 0.6 ps late at tt and ff_cold and 1.3 to 1.5 ps late
 at ss, so the post script reads each code on its third rise and requires the second to agree
 with it within 0.5 ps. A first version held each code two periods and read the second rise
@@ -96,10 +96,9 @@ The script fails when a file or a line of the log is missing, a line of the wave
 parse, the run stops before the last read, a code has other than three rises in its window, its
 last two rises differ by more than 0.5 ps, or a read has no falling edge within a period.
 
-With the present ``wiltap_sbuf`` the strobe still falls on the falling edge of the a and b
-interpolator output, and ``fall`` carries only a minimum inverter. The duty figure is therefore
-that of the rise path's own falling edge. Once the set-reset stage is in, the same deck reads the
-fall from muxes c and d without a change.
+``wiltap_sbuf`` sets the strobe on the rising edge of the a and b interpolator output and resets
+it on the rising edge of the c and d output, so the duty figure compares the two halves of the
+path, each on its rising edge.
 
 Results
 -------
@@ -190,7 +189,7 @@ The deck started as 32 transients, one a code from its own operating point, with
 pulse sources on the inverter copies. The 64 corners a period of those sources held the time
 step near 2 ps throughout, and the two-mux path took 522 CPU-seconds at tt. The tanh sources have
 no corners, and in one transient the step follows the 5 ps limit: 178 CPU-seconds, and 97 with a
-10 ps limit, which moved every spacing by at most 0.25 ps against the 5 ps run. A 20 ps limit
-halved the time points again but moved the first and second rise of every code apart by 1.4 ps,
-so the deck keeps 10 ps. With four muxes and three periods a code (124 ns) a run takes 218 to
+10 ps limit, which moved every spacing by at most 0.21 ps against the 5 ps run. A 20 ps limit
+halved the time points again but put 1.36 ps between the first two rises of code 1 with the
+four muxes, so the deck keeps 10 ps. With four muxes and three periods a code (124 ns) a run takes 218 to
 375 CPU-seconds, the higher figures while other simulations shared the machine.
