@@ -16,7 +16,7 @@ wiltap strobe path: muxes, interpolators and strobe buffer alone, every code on 
 * Each code is held three periods and a 32nd, so the switch into code c lands 918 ps plus c
 * 32nds of a period after a tap 0 edge, within 20 ps of the middle of the span where the old and
 * the new leg's taps are both low, as the leg retiming flops would place it. The first strobe
-* rise after a switch still comes 0.4 ps late at tt and 1.5 ps late at ss_hot, because the stack
+* rise after a switch still comes 0.8 ps late at tt and 1.7 ps late at ss_hot, because the stack
 * node of the leg just disabled charges from its leg node once, at that leg's next tap rise. The
 * second and third rises are then alike, so the post script reads the third and checks it
 * against the second.

@@ -15,7 +15,8 @@ Each of the 16 tap inputs is driven by a copy of the ``outp`` inverter of ``wilt
 path sees the converter's own source impedance, and carries the 6 fF tap wire of ``wiltap_dll``.
 The converter's other loads (tap buffer, ``outn`` inverter, the loop's users) are not part of
 the path and are left out. The gate of each inverter copy is driven like the converter's gain
-node ``y``, whose 20-80 % edges were read on the ``d2s_duty`` deck's converter:
+node ``y``, whose 20-80 % edges were read on the ``d2s_duty`` deck's converter with the 4.9/2.1 um
+``outp`` inverter and the four-leg tap load:
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +25,14 @@ node ``y``, whose 20-80 % edges were read on the ``d2s_duty`` deck's converter:
      - ``y`` rise (ps)
      - ``y`` fall (ps)
    * - tt
-     - 50
-     - 44
+     - 65
+     - 55
    * - ss_hot
-     - 61
-     - 62
+     - 77
+     - 78
    * - ff_cold
-     - 45
-     - 35
+     - 59
+     - 42
 
 The deck picks the row from the supply, as ``d2s_duty`` does, so the temperature ends at tt use
 the tt edges. Each source is a tanh of a sine of the 800 MHz period with those 20-80 % times,
@@ -57,8 +58,8 @@ The first strobe rise after a switch is still not the settled one. The leg just 
 its stack node discharged from its last enabled cycle, and at that leg's next tap rise the node
 charges through the leg, from about 0 to 1.0 V at ss_hot, while the leg node dips 67 mV into the
 first gate of the tree (codes 0 to 2 alone at ss_hot, before the converter resize). At later tap rises the node starts near 0.8 V and the leg node does not
-move. The first rise of a code comes 0.4 to 0.6 ps late at tt and ff_cold and 1.3 to 1.5 ps late
-at ss, so the post script reads each code on its third rise and requires the second to agree
+move. The first rise of a code comes 0.3 to 0.8 ps late at tt and ff and 1.2 to 1.7 ps late at
+ss, so the post script reads each code on its third rise and requires the second to agree
 with it within 0.5 ps. A first version held each code two periods and read the second rise
 against the first, and at ss_hot every code but 0 failed that check by 1.4 to 1.5 ps.
 
@@ -103,11 +104,9 @@ path, each on its rising edge.
 Results
 -------
 
-Development ``signoff sim`` runs of ``signoff/wiltap_strobe.toml`` with ``--schematic``, on the
-schematics of the three cells after the strobe path level was merged, one run at a time. The
-corners and the ends at tt ran at 62bc34b, the ends at ss and ff at adc6024, which only runs a
-period longer. The tt run repeated at adc6024 gave the same figures to every printed digit. CPU
-is ngspice's time for the run, one thread.
+Development ``signoff sim`` runs of ``signoff/wiltap_strobe.toml`` at 84fdaed with
+``--schematic``, on the schematics of the three cells with the set-reset strobe buffer and the
+resized converter copy, one run at a time. CPU is ngspice's time for the run, one thread.
 
 .. list-table::
    :header-rows: 1
@@ -120,67 +119,69 @@ is ngspice's time for the run, one thread.
      - first rise lag (ps)
      - CPU (s)
    * - tt, 27 °C
-     - 1.79
-     - 37.27 to 40.86
-     - 7.60
-     - 6.08 to 7.60
-     - 0.39
-     - 218
+     - 1.58
+     - 37.49 to 40.64
+     - 2.42
+     - 2.23 to 2.42
+     - 0.80
+     - 378
    * - ss_hot
-     - 1.52
-     - 37.55 to 40.57
-     - 13.62
-     - 12.57 to 13.62
-     - 1.54
-     - 341
+     - 1.31
+     - 37.76 to 40.37
+     - 1.35
+     - -1.35 to -1.15
+     - 1.70
+     - 343
    * - ff_cold
-     - 0.73
-     - 38.33 to 39.79
-     - 3.58
-     - 0.87 to 3.58
-     - 0.51
-     - 298
+     - 0.59
+     - 38.48 to 39.65
+     - 4.18
+     - -4.18 to -4.13
+     - 0.32
+     - 380
    * - tt, -40 °C
-     - 3.02
-     - 36.04 to 42.08
-     - 13.62
-     - 11.60 to 13.62
-     - 0.54
-     - 310
+     - 2.79
+     - 36.27 to 41.85
+     - 2.42
+     - 1.92 to 2.42
+     - 0.53
+     - 717 for both ends
    * - tt, 125 °C
-     - 0.37
-     - 38.70 to 39.43
-     - 3.64
-     - -3.64 to -2.53
-     - 0.64
-     - 283
+     - 0.19
+     - 38.88 to 39.25
+     - 2.22
+     - 2.05 to 2.22
+     - 0.81
+     - 
    * - ss, -40 °C
-     - 3.32
-     - 35.76 to 42.38
-     - 28.04
-     - 26.45 to 28.04
-     - 1.27
-     - 327
+     - 3.08
+     - 36.00 to 42.14
+     - 2.67
+     - 2.46 to 2.67
+     - 1.16
+     - 370
    * - ff, 125 °C
-     - 0.73
-     - 38.34 to 39.79
-     - 10.54
-     - -10.54 to -8.28
-     - 0.63
-     - 375
+     - 0.84
+     - 38.22 to 39.90
+     - 0.32
+     - -0.32 to -0.25
+     - 0.64
+     - 346
 
 Every spacing error is the interpolator's midpoint. The steps from an even code, which feeds both
 interpolator inputs the same phase, to the odd code after it are short and the steps into the
-next even code long, so an odd code's strobe sits early by half their difference: 1.75 ps at tt,
-1.44 ps at ss_hot, 0.68 ps at ff_cold, 2.94 and 0.34 ps at tt -40 and 125 °C and 3.22 ps at ss
--40 °C. At ff 125 °C it sits 0.71 ps late. Two steps together cover a whole phase to within
-0.2 ps at every point, so the mux legs add almost nothing. The row holds with its narrowest
-margin, 5.7 ps, at ss and -40 °C.
+next even code long, so an odd code's strobe sits early by half their difference: 1.51 ps at tt,
+1.23 ps at ss_hot, 0.58 ps at ff_cold, 2.73 and 0.16 ps at tt -40 and 125 °C and 2.98 ps at ss
+-40 °C. At ff 125 °C it sits 0.83 ps late. Two steps together cover a whole phase to within
+0.35 ps at every point, so the mux legs add little. The row holds with its narrowest margin,
+5.9 ps, at ss and -40 °C.
 
-The duty error is the strobe buffer's and the interpolator's together on the falling edge, and
-with no duty error in the sources it is the path's own. It lies within the 20 ps of the mux,
-interpolator and buffer shares of the duty budget at every point but ss and -40 °C, where the
-strobe stays high 26 to 28 ps too long. No row reads it on this bench.
+The duty error compares the c and d half of the path with the a and b half, and with no duty
+error in the sources it is the path's own. It stays within 4.2 ps at every point.
+
+The same bench on the earlier cells (the strobe falling on the a and b output, the converter's
+former outp inverter, 62bc34b and adc6024) read spacing errors of 0.37 to 3.32 ps, also the
+midpoint, and duty errors of 3.58 to 28.04 ps, the largest at ss and -40 °C.
 
 Run time
 --------
@@ -191,5 +192,5 @@ step near 2 ps throughout, and the two-mux path took 522 CPU-seconds at tt. The 
 no corners, and in one transient the step follows the 5 ps limit: 178 CPU-seconds, and 97 with a
 10 ps limit, which moved every spacing by at most 0.21 ps against the 5 ps run. A 20 ps limit
 halved the time points again but put 1.36 ps between the first two rises of code 1 with the
-four muxes, so the deck keeps 10 ps. With four muxes and three periods a code (124 ns) a run takes 218 to
-375 CPU-seconds, the higher figures while other simulations shared the machine.
+four muxes, so the deck keeps 10 ps. With four muxes, the set-reset buffer and three periods a code (124 ns)
+a run takes 343 to 380 CPU-seconds while other simulations share the machine.
