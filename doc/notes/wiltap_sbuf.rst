@@ -145,9 +145,12 @@ each). A development deck of ``wiltap_strobe_path`` alone on 16 phases (taps thr
 100 fF load, tt, schematic) draws 2.52 mW from the path's own supply over six periods, against
 1.37 mW for the former path of 32 flops, two muxes, one interpolator and the AND-gated buffer in
 the same deck, so the path takes 1.15 mW more and its 2.5 mW share of the power budget by 0.02
-mW. The four-leg tap load adds about 0.1 mW in the converters (``wiltap_d2s`` note). The transistor loop at tt,
-which reads the power row, was not rerun. With 14.87 mW in the clean-clone run at a900620 it
-would come to about 16.1 mW against 15 mW. The two runs took 5.3 and 2.5 CPU-minutes.
+mW. The four-leg tap load adds about 0.1 mW in the converters (``wiltap_d2s`` note). The two runs took 5.3 and
+2.5 CPU-minutes. The ``loop`` bench at tt, whole DLL with the logic through d_cosim, reads
+16.46 mW against the 15 mW of the power row, from 14.87 mW in the clean-clone run at a900620
+(development ``signoff sim`` at 1b574ae, schematic), and it still locks with 0.42 ps of static
+phase error. That run took 49.4 CPU-minutes against 25.4 before, because the deck holds about
+3,900 devices.
 
 Attempts
 --------
