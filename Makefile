@@ -9,7 +9,7 @@ CORNER ?= tt
 # (doc/notes/loop_integration.rst).
 JOBS ?= $(shell n=$$(nproc); [ "$$n" -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all loop loop-acquire build unit signoff pending test plots clean
+.PHONY: all loop loop-acquire layout build unit signoff pending test plots clean
 
 all: loop
 
@@ -19,7 +19,14 @@ loop:
 loop-acquire:
 	$(SIGNOFF) sim signoff/wiltap.toml loop_acquire --corner $(CORNER)
 
-build:
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_path.tcl </dev/null
+
+build: layout
 	$(SIGNOFF) lock
 	for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
 
