@@ -99,11 +99,13 @@ proc wire {name layer x1 y1 x2 y2 {width 0.23}} {
     }
 }
 
-# m2 track with a via at each end
-proc track {name y x1 x2} {
-    wire $name m2 $x1 $y $x2 $y 0.26
-    via1 $x1 $y
-    via1 $x2 $y
+# m2 track along y with a via at every x given
+proc track {name y args} {
+    set xs [lsort -real $args]
+    wire $name m2 [lindex $xs 0] $y [lindex $xs end] $y 0.26
+    foreach x $xs {
+        via1 $x $y
+    }
 }
 
 # strip to its rail (vss below the nfets, vdd above the pfets)
@@ -147,7 +149,7 @@ proc gate {name nfet pfet side y {via 1}} {
         set top [expr {$y + 0.085}]
     }
     set xa [expr {$x + $side * 0.4}]
-    wire $name li $x $bottom $x $top 0.17
+    wire $name li $x $bottom $x $top 0.25
     wire $name li $x $y $xa $y 0.17
     rect m1 [expr {$xa - 0.15}] [expr {$y - 0.18}] [expr {$xa + 0.15}] [expr {$y + 0.18}]
     cut mcon [expr {$xa - 0.085}] [expr {$y - 0.085}] [expr {$xa + 0.085}] [expr {$y + 0.085}]
@@ -204,6 +206,7 @@ proc mim {name w l x y} {
 }
 
 proc pin {name index layer x y} {
+    rect $layer [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
     port make $index
@@ -289,7 +292,175 @@ proc draw_wiltap_interp {} {
     finish wiltap_interp
 }
 
-foreach cell {wiltap_interp} {
+# tracks of the mux channel, bottom to top: stacks, pins, one per tree level, pfet stacks
+set mux_track(stack0) 3.25
+set mux_track(stack1) 3.8
+set mux_track(pin) 4.35
+for {set level 0} {$level < 5} {incr level} {
+    set mux_track(level$level) [expr {4.9 + 0.55 * $level}]
+}
+set mux_track(pstack0) 7.65
+set mux_track(pstack1) 8.2
+
+proc column_x {column} {
+    global pitch
+    return [expr {1.0 + $column * $pitch}]
+}
+
+# leg i: nand of in_i and en_i, dir +1 when its parent lies to the right
+proc leg {index first dir} {
+    global pitch mux_track
+    set a [column_x [expr {$dir > 0 ? $first : $first + 1}]]
+    set b [expr {$a + $dir * $pitch}]
+    mos nleg$index nfet_01v8 0.84 0.15 $a 1.9
+    mos pleg$index pfet_01v8 0.84 0.15 $a 9.9
+    mos nleg${index}e nfet_01v8 0.84 0.15 $b 1.9
+    mos pleg${index}e pfet_01v8 0.42 0.15 $b 9.9
+
+    set output [through leg$index nleg$index pleg$index $dir]
+    to_rail vdd_leg$index pleg$index [expr {-$dir}]
+    to_track leg${index}_stack nleg$index [expr {-$dir}] $mux_track(stack0)
+    to_track leg${index}_stack_e nleg${index}e [expr {-$dir}] $mux_track(stack0)
+    track leg${index}_stack $mux_track(stack0) [strip_x nleg$index [expr {-$dir}]] [strip_x nleg${index}e [expr {-$dir}]]
+    to_rail vss_leg$index nleg${index}e $dir
+    to_rail vdd_leg${index}e pleg${index}e $dir
+    to_track leg${index}_pull pleg${index}e [expr {-$dir}] $mux_track(pstack0)
+    track leg${index}_pull $mux_track(pstack0) $output [strip_x pleg${index}e [expr {-$dir}]]
+
+    set tap [gate in$index nleg$index pleg$index [expr {-$dir}] $mux_track(pin) 0]
+    pin in$index [expr {$index + 1}] m1 $tap [expr {$mux_track(pin) + 0.13}]
+    set enable [gate en$index nleg${index}e pleg${index}e $dir $mux_track(pin) 0]
+    pin en$index [expr {$index + 17}] m1 $enable [expr {$mux_track(pin) + 0.13}]
+    return [list $output]
+}
+
+# split-stack nand (pair and half gates), mirror symmetric about its centre
+proc nand {name level first} {
+    global mux_track
+    set input $mux_track(level[expr {$level - 1}])
+    set output $mux_track(level$level)
+    foreach {side half column} [list -1 a 0 1 b 3] {
+        set outer [column_x [expr {$first + $column}]]
+        set inner [column_x [expr {$first + $column - $side}]]
+        mos p$name$half pfet_01v8 1.5 0.15 $outer 9.9
+        mos n$name${half}t nfet_01v8 0.5 0.15 $outer 1.9
+        mos n$name${half}b nfet_01v8 0.5 0.15 $inner 1.9
+        lappend drains [through $name$half n$name${half}t p$name$half [expr {-$side}]]
+        to_rail vdd_$name$half p$name$half $side
+        to_rail vss_$name$half n$name${half}b [expr {-$side}]
+        lappend inputs($half) [gate $name$half n$name${half}t p$name$half $side $input]
+        lappend inputs($half) [gate $name${half}b n$name${half}b "" $side $input]
+    }
+    # stack a joins the a-gated top device to the b-gated bottom device, and the other way round
+    foreach {half other track} {a b stack0 b a stack1} {
+        set top_side [expr {$half eq "a" ? -1 : 1}]
+        to_track ${name}_stack_$half n$name${half}t $top_side $mux_track($track)
+        to_track ${name}_stack_${half}_bottom n$name${other}b [expr {-$top_side}] $mux_track($track)
+        track ${name}_stack_$half $mux_track($track) [strip_x n$name${half}t $top_side] [strip_x n$name${other}b [expr {-$top_side}]]
+    }
+    return [list $inputs(a) $inputs(b) $drains]
+}
+
+# split-stack nor (quad and merge gates), mirror symmetric about its centre
+proc nor {name level columns} {
+    global mux_track
+    set input $mux_track(level[expr {$level - 1}])
+    foreach {side half other outer inner track} [list -1 a b [lindex $columns 0] [lindex $columns 1] pstack0 \
+            1 b a [lindex $columns 3] [lindex $columns 2] pstack1] {
+        set outer [column_x $outer]
+        set inner [column_x $inner]
+        mos p$name${half}t pfet_01v8 1.26 0.15 $outer 9.9
+        mos n$name$half nfet_01v8 0.6 0.15 $outer 1.9
+        mos p$name${half}b pfet_01v8 1.26 0.15 $inner 9.9
+        to_rail vdd_$name$half p$name${half}t $side
+        to_rail vss_$name$half n$name$half $side
+        to_track ${name}_$half n$name$half [expr {-$side}] $mux_track(level$level)
+        lappend drains [strip_x n$name$half [expr {-$side}]]
+        to_track ${name}_${half}_bottom p$name${half}b [expr {-$side}] $mux_track(level$level)
+        lappend drains [strip_x p$name${half}b [expr {-$side}]]
+        lappend inputs($half) [gate $name$half n$name$half p$name${half}t $side $input]
+        lappend inputs($half) [gate $name${half}b "" p$name${half}b $side $input]
+    }
+    # stack a runs from the a-gated top device to the b-gated bottom device
+    foreach {half other track} {a b pstack0 b a pstack1} {
+        set top_side [expr {$half eq "a" ? 1 : -1}]
+        to_track ${name}_stack_$half p$name${half}t $top_side $mux_track($track)
+        to_track ${name}_stack_${half}_bottom p$name${other}b $top_side $mux_track($track)
+        track ${name}_stack_$half $mux_track($track) [strip_x p$name${half}t $top_side] [strip_x p$name${other}b $top_side]
+    }
+    return [list $inputs(a) $inputs(b) $drains]
+}
+
+set mux_width(0) 2
+for {set level 1} {$level < 5} {incr level} {
+    set mux_width($level) [expr {2 * $mux_width([expr {$level - 1}]) + 4}]
+}
+incr mux_width(4)
+
+# in-order tree, so that every leg sees the same wire to the output
+proc subtree {level index first dir} {
+    global mux_width mux_track
+    if {$level == 0} {
+        return [leg $index $first $dir]
+    }
+    set names {{} pair quad half merge}
+    set name [lindex $names $level]
+    set node $name$index
+    if {$level == 4} {
+        set node merge
+    }
+    set below [expr {$level - 1}]
+    set left [subtree $below [expr {2 * $index}] $first 1]
+    set centre [expr {$first + $mux_width($below)}]
+    set right_first [expr {$centre + ($level == 4 ? 5 : 4)}]
+    set right [subtree $below [expr {2 * $index + 1}] $right_first -1]
+    if {$level == 2} {
+        lassign [nor $node $level [list $centre [expr {$centre + 1}] [expr {$centre + 2}] [expr {$centre + 3}]]] a b drains
+    } elseif {$level == 4} {
+        lassign [nor $node $level [list $centre [expr {$centre + 1}] [expr {$centre + 3}] [expr {$centre + 4}]]] a b drains
+    } else {
+        lassign [nand $node $level $centre] a b drains
+    }
+    set names_below {leg pair quad half}
+    set child [lindex $names_below $below]
+    track $child[expr {2 * $index}] $mux_track(level$below) {*}$left {*}$a
+    track $child[expr {2 * $index + 1}] $mux_track(level$below) {*}$right {*}$b
+    return $drains
+}
+
+proc draw_wiltap_mux16 {} {
+    global pitch devices mux_width mux_track
+    load wiltap_mux16 -force
+    set devices [dict create]
+    set last [column_x [expr {$mux_width(4) - 1}]]
+    rails 0 [expr {$last + 1.0}] 0.24 11.6
+    rect nwell -0.2 8.45 [expr {$last + 1.2}] 12.1
+
+    set drains [subtree 4 0 0 1]
+
+    # output inverter between the merge halves, then the slow resistor under the vss rail
+    set centre [column_x [expr {$mux_width(3) + 2}]]
+    mos pout pfet_01v8 1.26 0.15 $centre 9.9
+    mos nout nfet_01v8 0.5 0.15 $centre 1.9
+    to_rail vdd_out pout -1
+    to_rail vss_out nout -1
+    set drive [through drive nout pout 1]
+    set merge [gate merge nout pout -1 $mux_track(level4)]
+    track merge $mux_track(level4) {*}$drains $merge
+
+    set resistor_y -1.6
+    lassign [resistor rout 16 [expr {$drive + 9.0}] $resistor_y] head out
+    via1 $drive 2.6
+    wire drive m2 $drive 2.6 $drive $resistor_y 0.26
+    via1 $drive $resistor_y
+
+    pin out 33 m1 $out $resistor_y
+    pin vdd 34 m1 2.0 11.6
+    pin vss 35 m1 2.0 0.24
+    finish wiltap_mux16
+}
+
+foreach cell {wiltap_interp wiltap_mux16} {
     if {[catch {draw_$cell} message]} {
         puts stderr "$cell: $message"
         exit 1
