@@ -292,15 +292,17 @@ proc draw_wiltap_interp {} {
     finish wiltap_interp
 }
 
-# tracks of the mux channel, bottom to top: stacks, pins, one per tree level, pfet stacks
+# tracks of the mux channel, bottom to top: stacks, pins, the tree levels between vss shields, pfet stacks
 set mux_track(stack0) 3.25
 set mux_track(stack1) 3.8
 set mux_track(pin) 4.35
 for {set level 0} {$level < 5} {incr level} {
-    set mux_track(level$level) [expr {4.9 + 0.55 * $level}]
+    set mux_track(level$level) [expr {5.45 + 1.1 * $level}]
 }
-set mux_track(pstack0) 7.65
-set mux_track(pstack1) 8.2
+set mux_track(pstack0) 10.95
+set mux_track(pstack1) 11.5
+set mux_row(n) 1.9
+set mux_row(p) 13.1
 
 proc column_x {column} {
     global pitch
@@ -309,13 +311,13 @@ proc column_x {column} {
 
 # leg i: nand of in_i and en_i, dir +1 when its parent lies to the right
 proc leg {index first dir} {
-    global pitch mux_track
+    global pitch mux_track mux_row
     set a [column_x [expr {$dir > 0 ? $first : $first + 1}]]
     set b [expr {$a + $dir * $pitch}]
-    mos nleg$index nfet_01v8 0.84 0.15 $a 1.9
-    mos pleg$index pfet_01v8 0.84 0.15 $a 9.9
-    mos nleg${index}e nfet_01v8 0.84 0.15 $b 1.9
-    mos pleg${index}e pfet_01v8 0.42 0.15 $b 9.9
+    mos nleg$index nfet_01v8 0.84 0.15 $a $mux_row(n)
+    mos pleg$index pfet_01v8 0.84 0.15 $a $mux_row(p)
+    mos nleg${index}e nfet_01v8 0.84 0.15 $b $mux_row(n)
+    mos pleg${index}e pfet_01v8 0.42 0.15 $b $mux_row(p)
 
     set output [through leg$index nleg$index pleg$index $dir]
     to_rail vdd_leg$index pleg$index [expr {-$dir}]
@@ -336,15 +338,15 @@ proc leg {index first dir} {
 
 # split-stack nand (pair and half gates), mirror symmetric about its centre
 proc nand {name level first} {
-    global mux_track
+    global mux_track mux_row
     set input $mux_track(level[expr {$level - 1}])
     set output $mux_track(level$level)
     foreach {side half column} [list -1 a 0 1 b 3] {
         set outer [column_x [expr {$first + $column}]]
         set inner [column_x [expr {$first + $column - $side}]]
-        mos p$name$half pfet_01v8 1.5 0.15 $outer 9.9
-        mos n$name${half}t nfet_01v8 0.5 0.15 $outer 1.9
-        mos n$name${half}b nfet_01v8 0.5 0.15 $inner 1.9
+        mos p$name$half pfet_01v8 1.5 0.15 $outer $mux_row(p)
+        mos n$name${half}t nfet_01v8 0.5 0.15 $outer $mux_row(n)
+        mos n$name${half}b nfet_01v8 0.5 0.15 $inner $mux_row(n)
         lappend drains [through $name$half n$name${half}t p$name$half [expr {-$side}]]
         to_rail vdd_$name$half p$name$half $side
         to_rail vss_$name$half n$name${half}b [expr {-$side}]
@@ -363,15 +365,15 @@ proc nand {name level first} {
 
 # split-stack nor (quad and merge gates), mirror symmetric about its centre
 proc nor {name level columns} {
-    global mux_track
+    global mux_track mux_row
     set input $mux_track(level[expr {$level - 1}])
     foreach {side half other outer inner track} [list -1 a b [lindex $columns 0] [lindex $columns 1] pstack0 \
             1 b a [lindex $columns 3] [lindex $columns 2] pstack1] {
         set outer [column_x $outer]
         set inner [column_x $inner]
-        mos p$name${half}t pfet_01v8 1.26 0.15 $outer 9.9
-        mos n$name$half nfet_01v8 0.6 0.15 $outer 1.9
-        mos p$name${half}b pfet_01v8 1.26 0.15 $inner 9.9
+        mos p$name${half}t pfet_01v8 1.26 0.15 $outer $mux_row(p)
+        mos n$name$half nfet_01v8 0.6 0.15 $outer $mux_row(n)
+        mos p$name${half}b pfet_01v8 1.26 0.15 $inner $mux_row(p)
         to_rail vdd_$name$half p$name${half}t $side
         to_rail vss_$name$half n$name$half $side
         to_track ${name}_$half n$name$half [expr {-$side}] $mux_track(level$level)
@@ -429,19 +431,32 @@ proc subtree {level index first dir} {
 }
 
 proc draw_wiltap_mux16 {} {
-    global pitch devices mux_width mux_track
+    global pitch devices mux_width mux_track mux_row
     load wiltap_mux16 -force
     set devices [dict create]
     set last [column_x [expr {$mux_width(4) - 1}]]
-    rails 0 [expr {$last + 1.0}] 0.24 11.6
-    rect nwell -0.2 8.45 [expr {$last + 1.2}] 12.1
+    set right [expr {$last + 1.6}]
+    rails -1.0 $right 0.24 14.8
+    rect nwell -1.2 11.65 [expr {$right + 0.2}] 15.3
+
+    # shields keep every node of a level in the same surroundings, whatever crosses above it
+    for {set level 0} {$level <= 5} {incr level} {
+        set y [expr {$mux_track(level0) - 0.55 + 1.1 * $level}]
+        wire shield$level m2 -0.6 $y [expr {$right - 0.4}] $y 0.26
+    }
+    foreach x [list -0.6 [expr {$right - 0.4}]] {
+        wire shield_tie m1 $x 0.24 $x [expr {$mux_track(level4) + 0.55}] 0.26
+        for {set level 0} {$level <= 5} {incr level} {
+            via1 $x [expr {$mux_track(level0) - 0.55 + 1.1 * $level}]
+        }
+    }
 
     set drains [subtree 4 0 0 1]
 
     # output inverter between the merge halves, then the slow resistor under the vss rail
     set centre [column_x [expr {$mux_width(3) + 2}]]
-    mos pout pfet_01v8 1.26 0.15 $centre 9.9
-    mos nout nfet_01v8 0.5 0.15 $centre 1.9
+    mos pout pfet_01v8 1.26 0.15 $centre $mux_row(p)
+    mos nout nfet_01v8 0.5 0.15 $centre $mux_row(n)
     to_rail vdd_out pout -1
     to_rail vss_out nout -1
     set drive [through drive nout pout 1]
@@ -455,7 +470,7 @@ proc draw_wiltap_mux16 {} {
     via1 $drive $resistor_y
 
     pin out 33 m1 $out $resistor_y
-    pin vdd 34 m1 2.0 11.6
+    pin vdd 34 m1 2.0 14.8
     pin vss 35 m1 2.0 0.24
     finish wiltap_mux16
 }
