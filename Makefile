@@ -9,7 +9,7 @@ CORNER ?= tt
 # (doc/notes/loop_integration.rst).
 JOBS ?= $(shell n=$$(nproc); [ "$$n" -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all loop loop-acquire layout build unit signoff pending test plots clean
+.PHONY: all loop loop-acquire layout layout-plot build unit signoff pending test plots clean
 
 all: loop
 
@@ -25,6 +25,9 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/strobe_path.tcl </dev/null
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/layout_cells.py
 
 build: layout
 	$(SIGNOFF) lock
