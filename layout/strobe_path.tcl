@@ -229,6 +229,7 @@ proc finish {cell} {
 
 set cuts {}
 
+# mirror symmetric about the restoring inverter, so that a and b see the same wiring
 proc draw_wiltap_interp {} {
     global pitch devices
     load wiltap_interp -force
@@ -236,56 +237,56 @@ proc draw_wiltap_interp {} {
 
     set yn 1.6
     set yp 5.4
-    rails 0 5.4 0.24 7.14
-    rect nwell -0.2 3.9 5.6 7.7
+    set centre 11.6
+    rails 0 23.2 0.24 7.14
+    rect nwell [expr {$centre - $pitch - 1.2}] 3.9 [expr {$centre + $pitch + 1.2}] 7.7
 
-    set x0 1.0
-    set x1 [expr {$x0 + $pitch}]
-    set x2 [expr {$x1 + $pitch}]
+    set track_pin 2.75
+    set track_half 3.3
+    set track_blend 4.1
 
-    mos nblenda nfet_01v8 0.63 0.15 $x0 $yn
-    mos pblenda pfet_01v8 1.26 0.15 $x0 $yp
-    mos nblendb nfet_01v8 0.63 0.15 $x1 $yn
-    mos pblendb pfet_01v8 1.26 0.15 $x1 $yp
-    mos nrestore nfet_01v8 0.7 0.15 $x2 $yn
-    mos prestore pfet_01v8 1.26 0.15 $x2 $yp
+    foreach {half side} {a -1 b 1} {
+        set x [expr {$centre + $side * $pitch}]
+        mos nblend$half nfet_01v8 0.63 0.15 $x $yn
+        mos pblend$half pfet_01v8 1.26 0.15 $x $yp
+        to_rail vss_$half nblend$half [expr {-$side}]
+        to_rail vdd_$half pblend$half [expr {-$side}]
+        set drain [through half_$half nblend$half pblend$half $side]
+        set input($half) [gate $half nblend$half pblend$half [expr {-$side}] $track_pin 0]
 
-    set track_a 3.8
-    set track_blend 3.3
-    set track_b 2.8
-
-    foreach {half nfet pfet x} [list a nblenda pblenda $x0 b nblendb pblendb $x1] {
-        to_rail vss_$half $nfet -1
-        to_rail vdd_$half $pfet -1
-        set drain($half) [through half_$half $nfet $pfet 1]
-        set input($half) [gate $half $nfet $pfet -1 $track_blend 0]
+        lassign [resistor rblend$half 3 [expr {$centre + $side * 7.2}] $track_half] left right
+        set inner [expr {$side < 0 ? $right : $left}]
+        set outer [expr {$side < 0 ? $left : $right}]
+        track half_$half $track_half $drain $inner
+        wire blend_$half m1 $outer $track_half $outer $track_blend 0.25
+        set blend_end($half) $outer
     }
+
+    mos nrestore nfet_01v8 0.7 0.15 $centre $yn
+    mos prestore pfet_01v8 1.26 0.15 $centre $yp
     to_rail vss_restore nrestore -1
     to_rail vdd_restore prestore -1
     set out_x [through out nrestore prestore 1]
     set blend_x [gate blend nrestore prestore -1 $track_blend]
+    track blend $track_blend $blend_end(a) $blend_x $blend_end(b)
 
-    lassign [resistor rblenda 3 10.2 $track_a] head_a blend_a
-    lassign [resistor rblendb 3 10.2 $track_b] head_b blend_b
-    track half_a $track_a $drain(a) $head_a
-    track half_b $track_b $drain(b) $head_b
-    wire blend_join m1 $blend_a $track_b $blend_a $track_a 0.25
+    # blend capacitor under the vss rail, its top plate brought up the centre line
+    set mim_y -1.8
+    set mim_x [expr {$centre + 3.4}]
+    mim cblend 2 2 $mim_x $mim_y
+    wire blend_plate m4 $centre $mim_y [expr {$mim_x - 1.2}] $mim_y 0.6
+    via3 $centre $mim_y
+    via2 $centre $mim_y
+    wire blend_drop m2 $centre $mim_y $centre $track_blend 0.26
+    set plate_x [expr {$mim_x + 0.9}]
+    set plate_y [expr {$mim_y - 0.5}]
+    via2 $plate_x $plate_y
+    via1 $plate_x $plate_y
+    wire vss_mim m1 $plate_x $plate_y $plate_x 0.24 0.26
 
-    mim cblend 2 2 17.6 $track_blend
-    track blend $track_blend $blend_x $blend_a
-    wire blend_mim m2 $blend_a $track_blend 14.0 $track_blend 0.26
-    via2 14.0 $track_blend
-    via3 14.0 $track_blend
-    wire blend_plate m4 14.0 $track_blend 16.5 $track_blend 0.6
-
-    via2 18.5 [expr {$track_blend - 0.5}]
-    via1 18.5 [expr {$track_blend - 0.5}]
-    wire vss_mim m1 18.5 [expr {$track_blend - 0.5}] 18.5 0.24 0.26
-    wire vss_rail_mim m1 5.4 0.24 18.8 0.24 0.48
-
-    pin a 1 m1 $input(a) [expr {$track_blend + 0.13}]
-    pin b 2 m1 $input(b) [expr {$track_blend + 0.13}]
-    pin out 3 m1 $out_x $track_blend
+    pin a 1 m1 $input(a) [expr {$track_pin + 0.13}]
+    pin b 2 m1 $input(b) [expr {$track_pin + 0.13}]
+    pin out 3 m1 $out_x $track_half
     pin vdd 4 m1 2.0 7.14
     pin vss 5 m1 2.0 0.24
 
