@@ -101,11 +101,36 @@ proc wire {name layer x1 y1 x2 y2 {width 0.23}} {
 
 # m2 track along y with a via at every x given
 proc track {name y args} {
+    global occupied
     set xs [lsort -real $args]
     wire $name m2 [lindex $xs 0] $y [lindex $xs end] $y 0.26
     foreach x $xs {
         via1 $x $y
     }
+    lappend occupied($y) [list [expr {[lindex $xs 0] - 0.18}] [expr {[lindex $xs end] + 0.18}]]
+}
+
+# vss fill along a track row wherever no track runs, tied to the shield above it, so that every
+# riser and gate strip crosses the same metal whatever lies above its column
+proc fill {name y x1 x2 shield} {
+    global occupied
+    set start $x1
+    foreach span [lsort -real -index 0 $occupied($y)] {
+        lassign $span left right
+        if {$left - 0.3 - $start > 0.6} {
+            fill_segment $name $y $start [expr {$left - 0.3}] $shield
+        }
+        set start [expr {max($start, $right + 0.3)}]
+    }
+    if {$x2 - $start > 0.6} {
+        fill_segment $name $y $start $x2 $shield
+    }
+}
+
+proc fill_segment {name y x1 x2 shield} {
+    rect m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    set middle [expr {($x1 + $x2) / 2.0}]
+    wire ${name}_tie m2 $middle $y $middle $shield 0.26
 }
 
 # strip to its rail (vss below the nfets, vdd above the pfets)
@@ -119,11 +144,15 @@ proc to_rail {name device side} {
     }
 }
 
-# strip into the channel, ending on a via at y
-proc to_track {name device side y} {
+# strip into the channel with a via at y, the metal1 carried on to reach where given
+proc to_track {name device side y {reach ""}} {
     set x [strip_x $device $side]
     set toward [expr {$y > [device $device y] ? -1 : 1}]
-    wire $name m1 $x [strip_end $device $toward] $x [expr {$y - $toward * 0.18}]
+    set end $y
+    if {$reach ne ""} {
+        set end [expr {$toward < 0 ? max($y, $reach) : min($y, $reach)}]
+    }
+    wire $name m1 $x [strip_end $device $toward] $x [expr {$end - $toward * 0.18}]
     via1 $x $y
 }
 
@@ -354,11 +383,12 @@ proc nand {name level first} {
         lappend inputs($half) [gate $name$half n$name${half}t p$name$half $side $input]
         lappend inputs($half) [gate $name${half}b n$name${half}b "" $side $input]
     }
-    # stack a joins the a-gated top device to the b-gated bottom device, and the other way round
+    # stack a joins the a-gated top device to the b-gated bottom device, and the other way round.
+    # The risers of the lower track reach the upper one too, so that both stacks carry the same metal.
     foreach {half other track} {a b stack0 b a stack1} {
         set top_side [expr {$half eq "a" ? -1 : 1}]
-        to_track ${name}_stack_$half n$name${half}t $top_side $mux_track($track)
-        to_track ${name}_stack_${half}_bottom n$name${other}b [expr {-$top_side}] $mux_track($track)
+        to_track ${name}_stack_$half n$name${half}t $top_side $mux_track($track) $mux_track(stack1)
+        to_track ${name}_stack_${half}_bottom n$name${other}b [expr {-$top_side}] $mux_track($track) $mux_track(stack1)
         track ${name}_stack_$half $mux_track($track) [strip_x n$name${half}t $top_side] [strip_x n$name${other}b [expr {-$top_side}]]
     }
     return [list $inputs(a) $inputs(b) $drains]
@@ -384,11 +414,12 @@ proc nor {name level columns} {
         lappend inputs($half) [gate $name$half n$name$half p$name${half}t $side $input]
         lappend inputs($half) [gate $name${half}b "" p$name${half}b $side $input]
     }
-    # stack a runs from the a-gated top device to the b-gated bottom device
+    # stack a runs from the a-gated top device to the b-gated bottom device, the risers of both
+    # stacks reaching the lower track
     foreach {half other track} {a b pstack0 b a pstack1} {
         set top_side [expr {$half eq "a" ? 1 : -1}]
-        to_track ${name}_stack_$half p$name${half}t $top_side $mux_track($track)
-        to_track ${name}_stack_${half}_bottom p$name${other}b $top_side $mux_track($track)
+        to_track ${name}_stack_$half p$name${half}t $top_side $mux_track($track) $mux_track(pstack0)
+        to_track ${name}_stack_${half}_bottom p$name${other}b $top_side $mux_track($track) $mux_track(pstack0)
         track ${name}_stack_$half $mux_track($track) [strip_x p$name${half}t $top_side] [strip_x p$name${other}b $top_side]
     }
     return [list $inputs(a) $inputs(b) $drains]
@@ -432,23 +463,28 @@ proc subtree {level index first dir} {
 }
 
 proc draw_wiltap_mux16 {} {
-    global pitch devices mux_width mux_track mux_row
+    global pitch devices mux_width mux_track mux_row occupied
+    array unset occupied
     load wiltap_mux16 -force
     set devices [dict create]
-    set last [column_x [expr {$mux_width(4) - 1}]]
-    set right [expr {$last + 1.6}]
-    rails -1.0 $right 0.24 14.8
-    rect nwell -1.2 11.65 [expr {$right + 0.2}] 15.3
+    set left [expr {[column_x 0] - 2.4}]
+    set right [expr {[column_x [expr {$mux_width(4) - 1}]] + 2.4}]
+    rails [expr {$left - 0.4}] [expr {$right + 0.4}] 0.24 14.8
+    rect nwell [expr {$left - 0.6}] 11.65 [expr {$right + 0.6}] 15.3
 
-    # shields keep every node of a level in the same surroundings, whatever crosses above it
+    # shields keep every node of a level in the same surroundings, whatever crosses above it;
+    # the top one gives both pfet stack tracks a shield beside them
+    set shields [list [expr {$mux_track(pstack1) + 0.55}]]
     for {set level 0} {$level <= 5} {incr level} {
-        set y [expr {$mux_track(level0) - 0.55 + 1.1 * $level}]
-        wire shield$level m2 -0.6 $y [expr {$right - 0.4}] $y 0.26
+        lappend shields [expr {$mux_track(level0) - 0.55 + 1.1 * $level}]
     }
-    foreach x [list -0.6 [expr {$right - 0.4}]] {
-        wire shield_tie m1 $x 0.24 $x [expr {$mux_track(level4) + 0.55}] 0.26
-        for {set level 0} {$level <= 5} {incr level} {
-            via1 $x [expr {$mux_track(level0) - 0.55 + 1.1 * $level}]
+    foreach y $shields {
+        wire shield m2 $left $y $right $y 0.26
+    }
+    foreach x [list $left $right] {
+        wire shield_tie m1 $x 0.24 $x [expr {$mux_track(pstack1) + 0.55}] 0.26
+        foreach y $shields {
+            via1 $x $y
         }
     }
 
@@ -464,10 +500,15 @@ proc draw_wiltap_mux16 {} {
     set merge [gate merge nout pout -1 $mux_track(level4)]
     track merge $mux_track(level4) {*}$drains $merge
 
+    for {set level 0} {$level < 5} {incr level} {
+        set y $mux_track(level$level)
+        fill fill$level $y $left $right [expr {$y + 0.55}]
+    }
+
     set resistor_y -1.6
     lassign [resistor rout 16 [expr {$drive + 9.0}] $resistor_y] head out
-    via1 $drive 2.6
-    wire drive m2 $drive 2.6 $drive $resistor_y 0.26
+    via1 $drive $mux_row(n)
+    wire drive m2 $drive $mux_row(n) $drive $resistor_y 0.26
     via1 $drive $resistor_y
 
     pin out 33 m1 $out $resistor_y
