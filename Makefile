@@ -20,6 +20,7 @@ loop-acquire:
 	$(SIGNOFF) sim signoff/wiltap.toml loop_acquire --corner $(CORNER)
 
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:

@@ -333,17 +333,18 @@ set mux_track(pstack0) 10.95
 set mux_track(pstack1) 11.5
 set mux_row(n) 1.9
 set mux_row(p) 13.1
+set mux_pitch 1.2
 
 proc column_x {column} {
-    global pitch
-    return [expr {1.0 + $column * $pitch}]
+    global mux_pitch
+    return [expr {1.0 + $column * $mux_pitch}]
 }
 
 # leg i: nand of in_i and en_i, dir +1 when its parent lies to the right
 proc leg {index first dir} {
-    global pitch mux_track mux_row
+    global mux_pitch mux_track mux_row
     set a [column_x [expr {$dir > 0 ? $first : $first + 1}]]
-    set b [expr {$a + $dir * $pitch}]
+    set b [expr {$a + $dir * $mux_pitch}]
     mos nleg$index nfet_01v8 0.84 0.15 $a $mux_row(n)
     mos pleg$index pfet_01v8 0.84 0.15 $a $mux_row(p)
     mos nleg${index}e nfet_01v8 0.84 0.15 $b $mux_row(n)

@@ -33,7 +33,7 @@ clone at commit a900620, which ended in SIGNOFF OPEN (spec 52 of 86 items passed
 on the pending list, faults 3 of 3 caught). A `signoff run -j 6` of the tree at 479b718 gave the
 same figure in every row but the logic bench (3 failed checks there, from the model converter's
 dropped negative duty, mended in 85bff92). The transistor figures come from the schematic (no
-block is drawn yet), and the model figures from the real-number model fitted at the corner by the
+block was drawn at that commit), and the model figures from the real-number model fitted at the corner by the
 same bench. The delay-line rows run on the loaded chain alone. `loop` is the specification's two
 runs: (a) the model with the logic from reset, and (b, c) one transistor run with `wiltap_ctrl`
 through d_cosim from a locked start, ten periods of correction and the 100 ps step; that run
@@ -138,6 +138,23 @@ corner and temperature end of the same run (model fitted there, schematic):
 | ff, 1.89 V | -40 °C | 0.098 | 0.109 |
 | ff, 1.89 V | 125 °C | 0.080 | 0.112 |
 
+## Layout
+
+`wiltap_mux16` and `wiltap_interp` are drawn by `layout/strobe_path.tcl` from the kit's device
+generators and extracted with capacitance only. Every bench of `signoff/wiltap.toml` that holds
+them simulates the extracted netlists, and `signoff/wiltap_strobe.toml` (kind analog) checks them.
+`wiltap_sbuf` is not drawn yet. The floorplans and their figures are in
+doc/notes/strobe_layout.rst and the picture in `doc/plots/strobe_layout.png`.
+
+| cell | area | DRC | LVS | run |
+|---|---|---|---|---|
+| `wiltap_mux16` | AREA_MUX um² | 0 errors (KLayout deck, Magic) | match | `signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex` |
+| `wiltap_interp` | AREA_INTERP um² | 0 errors (KLayout deck, Magic) | match | same run |
+| `wiltap_sbuf` | not drawn |  |  |  |
+
+The layout fault `layout_leg_neighbour_tap` (the in9 pin drawn on the pad of leg 8) is caught by
+lvs in `signoff run signoff/wiltap_strobe.toml --only lvs,faults`.
+
 ## Run time
 
 CPU-minutes of each run, from the span of its run folder's files, in the same clean-clone run at
@@ -180,6 +197,8 @@ SIGNOFF OPEN has every failure listed in `signoff/pending`, which `make test` pr
 | `make test` | unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` (at most four runs at a time, `JOBS=N` for another count), then `signoff/pending` |
 | `make loop-acquire` | the whole acquisition on transistors with the logic through d_cosim, from the band override start (about an hour of CPU; `CORNER=ss_hot` for another corner) |
 | `make plots` | the tuning-curve and lock-transient plots in `doc/plots/` |
+| `make layout` | draws the strobe path's cells into `build/layout/` (Magic in batch); `make build` runs it first |
+| `make layout-plot` | the picture of the drawn cells in `doc/plots/` (KLayout's Python module, `$PYTHON_EXE`) |
 
 `.ci/run` checks for Icarus 13, installs the Python packages in `requirements.txt` and calls
 `make test`. One bench at one corner runs with `signoff sim signoff/wiltap.toml BENCH --corner tt`,
@@ -196,4 +215,5 @@ and a bench at the other ends of the temperature range with `--at temp=-40,125`.
 | `benches/behavioural/` | the behavioural loop used to fix sign, pairing and gain; never signed off |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
 | `doc/` | design review, design notes and plots |
+| `layout/` | the Magic Tcl script that draws the strobe path's cells |
 | `tests/` | unit tests, the logic's testbenches (`logic/`), `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
