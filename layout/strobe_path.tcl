@@ -518,7 +518,303 @@ proc draw_wiltap_mux16 {} {
     finish wiltap_mux16
 }
 
-foreach cell {wiltap_interp wiltap_mux16} {
+# strobe buffer: one row of columns, every net on its own channel row (sbuf_row), risers checked
+# against the gate pads beside them before anything is drawn
+set sbuf_row(y0) 3.3
+set sbuf_row(pitch) 0.55
+set sbuf_row(n) 1.9
+set sbuf_row(p) 10.2
+
+proc row_y {net} {
+    global sbuf_row sbuf_net_row
+    if {![info exists sbuf_net_row($net)]} {
+        error "net $net has no channel row"
+    }
+    return [expr {$sbuf_row(y0) + $sbuf_row(pitch) * $sbuf_net_row($net)}]
+}
+
+proc reach {net x} {
+    global sbuf_points
+    lappend sbuf_points($net) $x
+}
+
+# m1 occupancy beside a column, kept to check that no gate pad sits on a riser
+proc occupy {x side bottom top what} {
+    global sbuf_occupied
+    lappend sbuf_occupied($x,$side) [list $bottom $top $what]
+}
+
+# one column: n and p are {name w l} or {}, strips nl nr pl pr are a net, "rail" or "",
+# a strip net shared by the n and p strip on one side runs straight through; gate is
+# {net side} for a shared gate, ngate and pgate {net side} for gates of their own
+proc scol {name args} {
+    global sbuf_x sbuf_last_half sbuf_row
+    array set opt {n {} p {} nl rail nr rail pl rail pr rail gate {} ngate {} pgate {}}
+    array set opt $args
+    set length 0.15
+    foreach device [list $opt(n) $opt(p)] {
+        if {$device ne ""} {
+            set length [expr {max($length, [lindex $device 2])}]
+        }
+    }
+    set half [expr {$length / 2.0 + 0.525}]
+    set x [expr {$sbuf_x + $sbuf_last_half + $half}]
+    set sbuf_x $x
+    set sbuf_last_half $half
+
+    if {$opt(n) ne ""} {
+        lassign $opt(n) device w l
+        mos $device nfet_01v8 $w $l $x $sbuf_row(n)
+        set nfet $device
+    } else {
+        set nfet ""
+    }
+    if {$opt(p) ne ""} {
+        lassign $opt(p) device w l
+        mos $device pfet_01v8 $w $l $x $sbuf_row(p)
+        set pfet $device
+    } else {
+        set pfet ""
+    }
+
+    foreach side {-1 1} key {l r} {
+        set nnet [expr {$nfet eq "" ? "" : $opt(n$key)}]
+        set pnet [expr {$pfet eq "" ? "" : $opt(p$key)}]
+        if {$nnet ne "" && $nnet eq $pnet && $nnet ne "rail" && [strip_x $nfet $side] == [strip_x $pfet $side]} {
+            set xs [through ${name}_$nnet $nfet $pfet $side]
+            occupy $x $side [strip_end $nfet -1] [strip_end $pfet 1] through
+            reach_through $nnet $xs
+            continue
+        }
+        if {$nnet eq "rail"} {
+            to_rail ${name}_vss $nfet $side
+        } elseif {$nnet ne ""} {
+            set y [row_y $nnet]
+            to_track ${name}_$nnet $nfet $side $y
+            occupy $x $side [strip_end $nfet -1] [expr {$y + 0.18}] $nnet
+            reach $nnet [strip_x $nfet $side]
+        }
+        if {$pnet eq "rail"} {
+            to_rail ${name}_vdd $pfet $side
+        } elseif {$pnet ne ""} {
+            set y [row_y $pnet]
+            to_track ${name}_$pnet $pfet $side $y
+            occupy $x $side [expr {$y - 0.18}] [strip_end $pfet 1] $pnet
+            reach $pnet [strip_x $pfet $side]
+        }
+    }
+
+    if {$opt(gate) ne ""} {
+        lassign $opt(gate) net side
+        set y [row_y $net]
+        check_pad $x $side $y $net
+        reach $net [gate ${name}_$net $nfet $pfet $side $y]
+    }
+    if {$opt(ngate) ne ""} {
+        lassign $opt(ngate) net side
+        set y [row_y $net]
+        check_pad $x $side $y $net
+        reach $net [gate ${name}_$net $nfet "" $side $y]
+        set nfet_gate_top $y
+    }
+    if {$opt(pgate) ne ""} {
+        lassign $opt(pgate) net side
+        set y [row_y $net]
+        check_pad $x $side $y $net
+        reach $net [gate ${name}_$net "" $pfet $side $y]
+        if {[info exists nfet_gate_top] && $y - $nfet_gate_top < 0.5} {
+            error "$name: the pfet gate row must lie above the nfet gate row"
+        }
+    }
+    return $x
+}
+
+proc reach_through {net x} {
+    global sbuf_net_row sbuf_points
+    if {[info exists sbuf_net_row($net)]} {
+        lappend sbuf_points($net) $x
+    }
+}
+
+proc check_pad {x side y net} {
+    global sbuf_occupied
+    if {![info exists sbuf_occupied($x,$side)]} {
+        return
+    }
+    foreach item $sbuf_occupied($x,$side) {
+        lassign $item bottom top what
+        if {$y + 0.18 + 0.14 > $bottom && $y - 0.18 - 0.14 < $top} {
+            error "gate pad of $net at x $x side $side meets the riser of $what"
+        }
+    }
+}
+
+# column with no device, tying channel rows to the rails
+proc tie {args} {
+    global sbuf_x sbuf_last_half rail
+    set x [expr {$sbuf_x + $sbuf_last_half + 0.6}]
+    set sbuf_x $x
+    set sbuf_last_half 0.6
+    foreach {net rail_name} $args {
+        set y [row_y $net]
+        if {$rail_name eq "vdd"} {
+            wire ${net}_tie m1 $x [expr {[lindex $rail(vdd) 0] + 0.1}] $x [expr {$y - 0.18}] 0.26
+        } else {
+            wire ${net}_tie m1 $x [expr {[lindex $rail(vss) 1] - 0.1}] $x [expr {$y + 0.18}] 0.26
+        }
+        via1 $x $y
+        reach $net $x
+    }
+    return $x
+}
+
+# one m2 track a net; tracks sharing a row must leave room between them
+proc sbuf_tracks {} {
+    global sbuf_points sbuf_net_row
+    foreach net [lsort [array names sbuf_points]] {
+        set xs [lsort -real -unique $sbuf_points($net)]
+        if {[llength $xs] < 2} {
+            error "net $net reaches its row only once"
+        }
+        set used($sbuf_net_row($net)) [lappend used($sbuf_net_row($net)) [list [lindex $xs 0] [lindex $xs end] $net]]
+        track $net [row_y $net] {*}$xs
+    }
+    foreach row [array names used] {
+        set spans [lsort -real -index 0 $used($row)]
+        for {set i 1} {$i < [llength $spans]} {incr i} {
+            lassign [lindex $spans [expr {$i - 1}]] left right before
+            lassign [lindex $spans $i] next_left next_right net
+            if {$next_left - $right < 0.36 + 0.2} {
+                error "tracks $before and $net overlap on row $row"
+            }
+        }
+    }
+}
+
+proc draw_wiltap_sbuf {} {
+    global devices sbuf_x sbuf_last_half sbuf_points sbuf_occupied sbuf_net_row sbuf_row rail
+    load wiltap_sbuf -force
+    set devices [dict create]
+    array unset sbuf_points
+    array unset sbuf_occupied
+    array unset sbuf_net_row
+    set sbuf_x 0.4
+    set sbuf_last_half 0
+
+    # channel rows, bottom to top; nets on one row never overlap
+    foreach {row nets} {
+        0 {set_stack1 keep_n reset_stack1 master_keep_n slave_keep_n}
+        1 {set_stack2 tie_vss reset_stack2 en}
+        2 {rise set_pulse_b fall master_b}
+        3 {set_clock_b set_d1 set_d2 set_d3 state reset_d1 reset_d2 reset_d3 clock idle}
+        4 {gate en_b clear}
+        5 {reset_pulse clock_b clear_b}
+        6 {state_b master}
+        7 {out slave}
+        8 {tie_vdd tie_vdd_reset}
+        9 {set_b reset_b}
+        10 {keep_p master_keep_p slave_keep_p}
+    } {
+        foreach net $nets {
+            set sbuf_net_row($net) $row
+        }
+    }
+    set rail(vss) {0.0 0.48}
+    set rail(vdd) {11.96 12.44}
+
+    # set pulse on the rising edge of rise, with the copy of the gate flop's clock inverter
+    set rise_x [scol setclk n {nsetclk 0.42 0.15} p {psetclk 0.42 0.15} gate {rise -1} nr set_clock_b pr set_clock_b]
+    scol setclkl n {nsetclkl 0.42 0.15} p {psetclkl 0.84 0.15} gate {set_clock_b -1} nr set_clock pr set_clock
+    scol setd1 n {nsetd1 0.42 0.2} p {psetd1 0.42 0.2} gate {rise -1} nr set_d1 pr set_d1
+    scol setd2 n {nsetd2 0.42 0.2} p {psetd2 0.42 0.2} gate {set_d1 -1} nr set_d2 pr set_d2
+    scol setd3 n {nsetd3 0.42 0.2} p {psetd3 0.42 0.2} gate {set_d2 -1} nr set_d3 pr set_d3
+    scol setin n {nsetin 1.26 0.15} p {psetin 0.42 0.15} gate {rise -1} nl set_stack1 nr set_b pr set_b
+    scol setdl n {nsetdl 1.26 0.15} p {psetdl 0.42 0.15} gate {set_d3 -1} nl set_stack1 nr set_stack2 pr set_b
+    scol setg n {nsetg 1.26 0.15} p {psetg 0.42 0.15} gate {gate 1} nl set_stack2 pl set_b
+    tie tie_vss vss tie_vdd vdd
+    scol setpassn n {nsetpass 0.42 0.15} ngate {tie_vdd 1} nl set_b nr set_pulse_b
+    scol setpassp p {psetpass 0.42 0.15} pgate {tie_vss 1} pl set_b pr set_pulse_b
+    scol setdummy p {psetdummy 0.84 0.15} pgate {set_b -1}
+
+    # state node, its keeper and the two buffer stages, each wide device split into columns
+    scol nstate n {nstate 0.75 0.15} ngate {reset_pulse -1} nr state
+    scol pstatea p {pstatea 1.26 0.15} pgate {set_pulse_b -1} pr state
+    scol pstateb p {pstateb 1.26 0.15} pgate {set_pulse_b -1} pr state
+    scol keep n {nkeep 0.42 0.3} p {pkeep 0.42 0.3} gate {state_b -1} nr keep_n pr keep_p
+    scol keepc n {nkeepc 0.42 0.3} p {pkeepc 0.42 0.3} ngate {set_pulse_b -1} pgate {reset_pulse -1} \
+        nl keep_n pl keep_p nr state pr state
+    foreach part {a b c} {
+        scol buf1$part n [list nbuf1$part 0.8 0.15] p [list pbuf1$part 2.0 0.15] gate {state -1} nr state_b pr state_b
+    }
+    foreach part {a b c d e f g h} w {0.81 0.815 0.81 0.815 0.81 0.815 0.81 0.815} {
+        set out_x [scol buf2$part n [list nbuf2$part $w 0.15] p [list pbuf2$part 2.0 0.15] gate {state_b -1} nr out pr out]
+    }
+
+    # reset pulse on the rising edge of fall
+    set fall_x [scol resd1 n {nresd1 0.42 0.2} p {presd1 0.42 0.2} gate {fall -1} nr reset_d1 pr reset_d1]
+    scol resd2 n {nresd2 0.42 0.2} p {presd2 0.42 0.2} gate {reset_d1 -1} nr reset_d2 pr reset_d2
+    scol resd3 n {nresd3 0.42 0.2} p {presd3 0.42 0.2} gate {reset_d2 -1} nr reset_d3 pr reset_d3
+    scol resin n {nresin 1.26 0.15} p {presin 0.42 0.15} gate {fall -1} nl reset_stack1 nr reset_b pr reset_b
+    scol resdl n {nresdl 1.26 0.15} p {presdl 0.42 0.15} gate {reset_d3 -1} nl reset_stack1 nr reset_stack2 pr reset_b
+    scol resg n {nresg 1.26 0.15} p {presg 0.42 0.15} gate {tie_vdd_reset 1} nl reset_stack2 pl reset_b
+    tie tie_vdd_reset vdd
+    scol reset n {nreset 0.42 0.15} p {preset 0.74 0.15} gate {reset_b -1} nr reset_pulse pr reset_pulse
+
+    # gate flop on fall
+    scol clkb n {nclkb 0.42 0.15} p {pclkb 0.42 0.15} gate {fall -1} nr clock_b pr clock_b
+    scol clk n {nclk 0.42 0.15} p {pclk 0.84 0.15} gate {clock_b -1} nr clock pr clock
+    scol mastern n {nmaster 0.42 0.15} ngate {clock_b -1} nl en nr master
+    scol masterp p {pmaster 0.42 0.15} pgate {clock 1} pl en pr master
+    scol masterb n {nmasterb 0.42 0.15} p {pmasterb 0.84 0.15} gate {master -1} nr master_b pr master_b
+    scol mkeep n {nmkeep 0.42 0.3} p {pmkeep 0.42 0.3} gate {master_b -1} nr master_keep_n pr master_keep_p
+    scol mkeepc n {nmkeepc 0.42 0.3} p {pmkeepc 0.42 0.3} ngate {clock -1} pgate {clock_b -1} \
+        nl master_keep_n pl master_keep_p nr master pr master
+    scol slaven n {nslave 0.84 0.15} ngate {clock -1} nl master_b nr slave
+    scol slavep p {pslave 0.84 0.15} pgate {clock_b 1} pl master_b pr slave
+    scol gateinv n {ngate 0.42 0.15} p {pgate 0.84 0.15} gate {slave -1} nr gate pr gate
+    scol skeep n {nskeep 0.42 0.3} p {pskeep 0.42 0.3} gate {gate -1} nr slave_keep_n pr slave_keep_p
+    scol skeepcn n {nskeepc 0.42 0.3} ngate {clock_b -1} nl slave_keep_n nr slave
+    scol skeepcp p {pskeepc 0.42 0.3} pgate {clock -1} pl slave_keep_p pr slave
+
+    # stop detector
+    set en_x [scol enb n {nenb 0.42 0.15} p {penb 0.42 0.15} gate {en -1} nr en_b pr en_b]
+    set idle_x [scol idle n {nidleen 0.42 8} p {pidle 1.68 0.15} ngate {en_b -1} pgate {reset_b -1} nr idle pr idle]
+    scol clear n {nclear 1.26 0.15} p {pclear 0.42 0.15} gate {idle -1} nr clear pr clear
+    scol clearb n {nclearb 0.42 0.15} p {pclearb 0.42 0.15} gate {clear -1} nr clear_b pr clear_b
+    scol clr n {nmclear 0.42 0.15} p {psclear 1.26 0.15} ngate {clear -1} pgate {clear_b -1} nr master pr slave
+
+    set right [expr {$sbuf_x + $sbuf_last_half + 0.4}]
+    rails 0 $right 0.24 12.2
+    rect nwell -0.2 8.6 [expr {$right + 0.2}] 12.8
+
+    # idle capacitor under the vss rail, its top plate brought up in metal3 to the idle row
+    set drop [expr {$idle_x + 2.0}]
+    set mim_y -2.2
+    set mim_x [expr {$drop + 3.9}]
+    mim cidle 3 3 $mim_x $mim_y
+    wire idle_plate m4 $drop $mim_y [expr {$mim_x - 1.7}] $mim_y 0.6
+    via3 $drop $mim_y
+    wire idle_drop m3 $drop $mim_y $drop [row_y idle] 0.4
+    via2 $drop [row_y idle]
+    reach idle $drop
+    set plate_x [expr {$mim_x + 1.4}]
+    set plate_y [expr {$mim_y - 0.8}]
+    via2 $plate_x $plate_y
+    via1 $plate_x $plate_y
+    wire vss_mim m1 $plate_x $plate_y $plate_x 0.24 0.26
+
+    sbuf_tracks
+
+    pin rise 1 m1 [expr {$rise_x - 0.4}] [expr {[row_y rise] + 0.13}]
+    pin fall 2 m1 [expr {$fall_x - 0.4}] [expr {[row_y fall] + 0.13}]
+    pin en 3 m1 [expr {$en_x - 0.4}] [expr {[row_y en] + 0.13}]
+    pin out 4 m1 [expr {$out_x + 0.22}] [row_y out]
+    pin vdd 5 m1 1.0 12.2
+    pin vss 6 m1 1.0 0.24
+    finish wiltap_sbuf
+}
+
+foreach cell {wiltap_interp wiltap_mux16 wiltap_sbuf} {
     if {[catch {draw_$cell} message]} {
         puts stderr "$cell: $message"
         exit 1
