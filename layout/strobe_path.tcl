@@ -523,7 +523,7 @@ proc draw_wiltap_mux16 {} {
 set sbuf_row(y0) 3.3
 set sbuf_row(pitch) 0.55
 set sbuf_row(n) 1.9
-set sbuf_row(p) 10.2
+set sbuf_row(p) 10.75
 
 proc row_y {net} {
     global sbuf_row sbuf_net_row
@@ -706,7 +706,7 @@ proc draw_wiltap_sbuf {} {
         0 {set_stack1 keep_n reset_stack1 master_keep_n slave_keep_n}
         1 {set_stack2 tie_vss reset_stack2 en}
         2 {rise set_pulse_b fall master_b}
-        3 {set_clock_b set_d1 set_d2 set_d3 state reset_d1 reset_d2 reset_d3 clock idle}
+        3 {set_clock_b set_d1 set_d2 set_d3 state reset_d1 reset_d2 reset_d3 clock}
         4 {gate en_b clear}
         5 {reset_pulse clock_b clear_b}
         6 {state_b master}
@@ -714,17 +714,20 @@ proc draw_wiltap_sbuf {} {
         8 {tie_vdd tie_vdd_reset}
         9 {set_b reset_b}
         10 {keep_p master_keep_p slave_keep_p}
+        11 {idle}
     } {
         foreach net $nets {
             set sbuf_net_row($net) $row
         }
     }
     set rail(vss) {0.0 0.48}
-    set rail(vdd) {11.96 12.44}
+    set rail(vdd) {12.51 12.99}
 
-    # set pulse on the rising edge of rise, with the copy of the gate flop's clock inverter
-    set rise_x [scol setclk n {nsetclk 0.42 0.15} p {psetclk 0.42 0.15} gate {rise -1} nr set_clock_b pr set_clock_b]
+    # The set half and the reset half mirror each other about the buffers, so that set_b and
+    # reset_b, set_pulse_b and reset_pulse carry the same wiring; psetdummy faces pidle and the
+    # clock inverter copy on rise faces the flop's clock inverter on fall.
     scol setclkl n {nsetclkl 0.42 0.15} p {psetclkl 0.84 0.15} gate {set_clock_b -1} nr set_clock pr set_clock
+    set rise_x [scol setclk n {nsetclk 0.42 0.15} p {psetclk 0.42 0.15} gate {rise -1} nr set_clock_b pr set_clock_b]
     scol setd1 n {nsetd1 0.42 0.2} p {psetd1 0.42 0.2} gate {rise -1} nr set_d1 pr set_d1
     scol setd2 n {nsetd2 0.42 0.2} p {psetd2 0.42 0.2} gate {set_d1 -1} nr set_d2 pr set_d2
     scol setd3 n {nsetd3 0.42 0.2} p {psetd3 0.42 0.2} gate {set_d2 -1} nr set_d3 pr set_d3
@@ -735,14 +738,12 @@ proc draw_wiltap_sbuf {} {
     scol setpassn n {nsetpass 0.42 0.15} ngate {tie_vdd 1} nl set_b nr set_pulse_b
     scol setpassp p {psetpass 0.42 0.15} pgate {tie_vss 1} pl set_b pr set_pulse_b
     scol setdummy p {psetdummy 0.84 0.15} pgate {set_b -1}
-
-    # state node, its keeper and the two buffer stages, each wide device split into columns
-    scol nstate n {nstate 0.75 0.15} ngate {reset_pulse -1} nr state
     scol pstatea p {pstatea 1.26 0.15} pgate {set_pulse_b -1} pr state
     scol pstateb p {pstateb 1.26 0.15} pgate {set_pulse_b -1} pr state
-    scol keep n {nkeep 0.42 0.3} p {pkeep 0.42 0.3} gate {state_b -1} nr keep_n pr keep_p
-    scol keepc n {nkeepc 0.42 0.3} p {pkeepc 0.42 0.3} ngate {set_pulse_b -1} pgate {reset_pulse -1} \
-        nl keep_n pl keep_p nr state pr state
+    scol nkeepc n {nkeepc 0.42 0.3} ngate {set_pulse_b -1} nl keep_n nr state
+    scol nkeep n {nkeep 0.42 0.3} ngate {state_b 1} nl keep_n
+
+    # buffers in the middle, each wide device split into columns
     foreach part {a b c} {
         scol buf1$part n [list nbuf1$part 0.8 0.15] p [list pbuf1$part 2.0 0.15] gate {state -1} nr state_b pr state_b
     }
@@ -750,21 +751,24 @@ proc draw_wiltap_sbuf {} {
         set out_x [scol buf2$part n [list nbuf2$part $w 0.15] p [list pbuf2$part 2.0 0.15] gate {state_b -1} nr out pr out]
     }
 
-    # reset pulse on the rising edge of fall
-    set fall_x [scol resd1 n {nresd1 0.42 0.2} p {presd1 0.42 0.2} gate {fall -1} nr reset_d1 pr reset_d1]
-    scol resd2 n {nresd2 0.42 0.2} p {presd2 0.42 0.2} gate {reset_d1 -1} nr reset_d2 pr reset_d2
-    scol resd3 n {nresd3 0.42 0.2} p {presd3 0.42 0.2} gate {reset_d2 -1} nr reset_d3 pr reset_d3
-    scol resin n {nresin 1.26 0.15} p {presin 0.42 0.15} gate {fall -1} nl reset_stack1 nr reset_b pr reset_b
-    scol resdl n {nresdl 1.26 0.15} p {presdl 0.42 0.15} gate {reset_d3 -1} nl reset_stack1 nr reset_stack2 pr reset_b
-    scol resg n {nresg 1.26 0.15} p {presg 0.42 0.15} gate {tie_vdd_reset 1} nl reset_stack2 pl reset_b
-    tie tie_vdd_reset vdd
+    scol pkeep p {pkeep 0.42 0.3} pgate {state_b -1} pr keep_p
+    scol pkeepc p {pkeepc 0.42 0.3} pgate {reset_pulse -1} pl keep_p pr state
+    scol nstate n {nstate 0.75 0.15} ngate {reset_pulse 1} nl state
     scol reset n {nreset 0.42 0.15} p {preset 0.74 0.15} gate {reset_b -1} nr reset_pulse pr reset_pulse
+    scol pidle p {pidle 1.68 0.15} pgate {reset_b -1} pr idle
+    tie tie_vdd_reset vdd
+    scol resg n {nresg 1.26 0.15} p {presg 0.42 0.15} gate {tie_vdd_reset -1} nr reset_stack2 pr reset_b
+    scol resdl n {nresdl 1.26 0.15} p {presdl 0.42 0.15} gate {reset_d3 1} nl reset_stack2 nr reset_stack1 pl reset_b
+    scol resin n {nresin 1.26 0.15} p {presin 0.42 0.15} gate {fall 1} nl reset_b nr reset_stack1 pl reset_b
+    scol resd3 n {nresd3 0.42 0.2} p {presd3 0.42 0.2} gate {reset_d2 1} nl reset_d3 pl reset_d3
+    scol resd2 n {nresd2 0.42 0.2} p {presd2 0.42 0.2} gate {reset_d1 1} nl reset_d2 pl reset_d2
+    scol resd1 n {nresd1 0.42 0.2} p {presd1 0.42 0.2} gate {fall 1} nl reset_d1 pl reset_d1
+    set fall_x [scol clkb n {nclkb 0.42 0.15} p {pclkb 0.42 0.15} gate {fall 1} nl clock_b pl clock_b]
+    scol clk n {nclk 0.42 0.15} p {pclk 0.84 0.15} gate {clock_b 1} nl clock pl clock
 
     # gate flop on fall
-    scol clkb n {nclkb 0.42 0.15} p {pclkb 0.42 0.15} gate {fall -1} nr clock_b pr clock_b
-    scol clk n {nclk 0.42 0.15} p {pclk 0.84 0.15} gate {clock_b -1} nr clock pr clock
-    scol mastern n {nmaster 0.42 0.15} ngate {clock_b -1} nl en nr master
     scol masterp p {pmaster 0.42 0.15} pgate {clock 1} pl en pr master
+    scol mastern n {nmaster 0.42 0.15} ngate {clock_b -1} nl en nr master
     scol masterb n {nmasterb 0.42 0.15} p {pmasterb 0.84 0.15} gate {master -1} nr master_b pr master_b
     scol mkeep n {nmkeep 0.42 0.3} p {pmkeep 0.42 0.3} gate {master_b -1} nr master_keep_n pr master_keep_p
     scol mkeepc n {nmkeepc 0.42 0.3} p {pmkeepc 0.42 0.3} ngate {clock -1} pgate {clock_b -1} \
@@ -778,17 +782,17 @@ proc draw_wiltap_sbuf {} {
 
     # stop detector
     set en_x [scol enb n {nenb 0.42 0.15} p {penb 0.42 0.15} gate {en -1} nr en_b pr en_b]
-    set idle_x [scol idle n {nidleen 0.42 8} p {pidle 1.68 0.15} ngate {en_b -1} pgate {reset_b -1} nr idle pr idle]
+    set idle_x [scol idlen n {nidleen 0.42 8} ngate {en_b -1} nr idle]
     scol clear n {nclear 1.26 0.15} p {pclear 0.42 0.15} gate {idle -1} nr clear pr clear
     scol clearb n {nclearb 0.42 0.15} p {pclearb 0.42 0.15} gate {clear -1} nr clear_b pr clear_b
     scol clr n {nmclear 0.42 0.15} p {psclear 1.26 0.15} ngate {clear -1} pgate {clear_b -1} nr master pr slave
 
     set right [expr {$sbuf_x + $sbuf_last_half + 0.4}]
-    rails 0 $right 0.24 12.2
-    rect nwell -0.2 8.6 [expr {$right + 0.2}] 12.8
+    rails 0 $right 0.24 12.75
+    rect nwell -0.2 9.15 [expr {$right + 0.2}] 13.35
 
     # idle capacitor under the vss rail, its top plate brought up in metal3 to the idle row
-    set drop [expr {$idle_x + 2.0}]
+    set drop [expr {$idle_x - 2.0}]
     set mim_y -2.2
     set mim_x [expr {$drop + 3.9}]
     mim cidle 3 3 $mim_x $mim_y
@@ -806,10 +810,10 @@ proc draw_wiltap_sbuf {} {
     sbuf_tracks
 
     pin rise 1 m1 [expr {$rise_x - 0.4}] [expr {[row_y rise] + 0.13}]
-    pin fall 2 m1 [expr {$fall_x - 0.4}] [expr {[row_y fall] + 0.13}]
+    pin fall 2 m1 [expr {$fall_x + 0.4}] [expr {[row_y fall] + 0.13}]
     pin en 3 m1 [expr {$en_x - 0.4}] [expr {[row_y en] + 0.13}]
     pin out 4 m1 [expr {$out_x + 0.22}] [row_y out]
-    pin vdd 5 m1 1.0 12.2
+    pin vdd 5 m1 1.0 12.75
     pin vss 6 m1 1.0 0.24
     finish wiltap_sbuf
 }
