@@ -707,12 +707,12 @@ proc draw_wiltap_sbuf {} {
         1 {set_stack2 tie_vss reset_stack2 en}
         2 {rise set_pulse_b fall master_b}
         3 {set_clock_b set_d1 set_d2 set_d3 state reset_d1 reset_d2 reset_d3 clock}
-        4 {gate en_b clear}
-        5 {reset_pulse clock_b clear_b}
+        4 {gate en_b}
+        5 {reset_pulse clock_b}
         6 {state_b master}
         7 {out slave}
-        8 {tie_vdd tie_vdd_reset}
-        9 {set_b reset_b}
+        8 {tie_vdd tie_vdd_reset clear}
+        9 {set_b reset_b clear_b}
         10 {keep_p master_keep_p slave_keep_p}
         11 {idle}
     } {
@@ -773,6 +773,8 @@ proc draw_wiltap_sbuf {} {
     scol mkeep n {nmkeep 0.42 0.3} p {pmkeep 0.42 0.3} gate {master_b -1} nr master_keep_n pr master_keep_p
     scol mkeepc n {nmkeepc 0.42 0.3} p {pmkeepc 0.42 0.3} ngate {clock -1} pgate {clock_b -1} \
         nl master_keep_n pl master_keep_p nr master pr master
+    # the clear devices sit between the latches to keep master and slave short
+    scol clr n {nmclear 0.42 0.15} p {psclear 1.26 0.15} ngate {clear -1} pgate {clear_b -1} nr master pr slave
     scol slaven n {nslave 0.84 0.15} ngate {clock -1} nl master_b nr slave
     scol slavep p {pslave 0.84 0.15} pgate {clock_b 1} pl master_b pr slave
     scol gateinv n {ngate 0.42 0.15} p {pgate 0.84 0.15} gate {slave -1} nr gate pr gate
@@ -785,7 +787,6 @@ proc draw_wiltap_sbuf {} {
     set idle_x [scol idlen n {nidleen 0.42 8} ngate {en_b -1} nr idle]
     scol clear n {nclear 1.26 0.15} p {pclear 0.42 0.15} gate {idle -1} nr clear pr clear
     scol clearb n {nclearb 0.42 0.15} p {pclearb 0.42 0.15} gate {clear -1} nr clear_b pr clear_b
-    scol clr n {nmclear 0.42 0.15} p {psclear 1.26 0.15} ngate {clear -1} pgate {clear_b -1} nr master pr slave
 
     set right [expr {$sbuf_x + $sbuf_last_half + 0.4}]
     rails 0 $right 0.24 12.75

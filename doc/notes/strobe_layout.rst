@@ -1,22 +1,27 @@
 Strobe path layout
 ==================
 
-The reorder mux ``wiltap_mux16`` and the interpolator ``wiltap_interp`` are
-drawn by one Magic script, ``layout/strobe_path.tcl``, which ``make layout``
-runs in batch before every build. It writes ``build/layout/CELL.gds``, which
-is never committed. Every device is a kit generator cell (the MOSFET, the
-0.35 um high-resistance poly and the MIM generators) placed by hand, and every
-wire is a straight named segment. The schematic stays the hand-written file
-in ``cells/``, and LVS holds the layout to it device for device.
+The reorder mux ``wiltap_mux16``, the interpolator ``wiltap_interp`` and the
+strobe buffer ``wiltap_sbuf`` are drawn by one Magic script,
+``layout/strobe_path.tcl``, which ``make layout`` runs in batch before every
+build. It writes ``build/layout/CELL.gds``, which is never committed. Every
+device is a kit generator cell (the MOSFET, the 0.35 um high-resistance poly
+and the MIM generators) placed by hand, and every wire is a straight named
+segment. The schematics stay the hand-written files in ``cells/``, and LVS
+holds the layouts to them device for device. A device wider than its row
+(the strobe buffer's output stages and its state pfet) is drawn as equal
+parallel columns, which LVS merges.
 
-Both cells use the same row scheme. The nfets sit in a row over the vss rail
-and the pfets in a row under the vdd rail, each rail on a continuous substrate
-or n-well tap. Each device is drawn with its gate pads on li, so that the gate
-of a column runs as an li strip from the nfet pad to the pfet pad across the
-channel between the rows. Source and drain strips leave the device on metal1,
-outward to a rail or inward to an m2 track in the channel, and the shared
-drain of a column runs straight through the channel on metal1. Horizontal
-wiring is metal2 only, so a riser and a track never touch except at a via.
+All three cells use the same row scheme. The nfets sit in a row over the vss
+rail and the pfets in a row under the vdd rail, each rail on a continuous
+substrate or n-well tap. Each device is drawn with its gate pads on li, so
+that the gate of a column runs as an li strip from the nfet pad to the pfet
+pad across the channel between the rows. Source and drain strips leave the
+device on metal1, outward to a rail or inward to an m2 track in the channel,
+and the shared drain of a column runs straight through the channel on metal1.
+Horizontal wiring is metal2 only, so a riser and a track never touch except
+at a via. The MIM capacitors sit under the vss rail, their top plates brought
+up to the channel.
 
 The picture ``doc/plots/strobe_layout.png`` is made from the GDS by
 ``make layout-plot``.
@@ -30,7 +35,7 @@ tree (leg 0, pair 0, leg 1, quad 0, leg 2 and so on), with the output inverter
 between the two halves of the merge gate. Every gate therefore lies midway
 between its two inputs, and each right child is drawn as the mirror image of
 its left sibling, so every leg has the same wire length to the output. The
-channel holds, bottom to top:
+columns are 1.2 um apart. The channel holds, bottom to top:
 
 ============== ==================================================
 track          contents
@@ -38,11 +43,17 @@ track          contents
 stack 0 and 1  series nodes of the leg and pair gates
 pins           ``in`` and ``en`` pads of every leg (metal1)
 level 0 to 4   one track a tree level, each between vss shields
-pstack 0 and 1 series nodes of the quad and merge gates
+pstack 0 and 1 series nodes of the quad and merge gates, under a shield
 ============== ==================================================
 
-The slow output resistor lies under the vss rail, reached by a metal2 drop
-from the output inverter's drain.
+Equal wire length is not enough, because a column also crosses whatever
+tracks of other nodes happen to run above it. Every gap of a level row is
+therefore filled with vss metal tied to the shield above it, so each riser and
+gate strip crosses the same metal whatever lies over its column. The two
+series nodes of a split-stack gate sit on tracks of different height, so the
+risers of the lower track are carried on to the upper one, and both carry the
+same metal. The slow output resistor lies under the vss rail, reached by a
+metal2 drop from the output inverter's drain.
 
 The interpolator
 ----------------
@@ -50,8 +61,21 @@ The interpolator
 The interpolator is mirror symmetric about its restoring inverter. The halves
 for ``a`` and ``b`` stand on either side of it, each series resistor lies
 outside its half, and the blend track joins the two outer resistor heads
-through the restoring inverter's gate. The blend capacitor sits under the vss
-rail with its top plate brought up the centre line.
+through the restoring inverter's gate.
+
+The strobe buffer
+-----------------
+
+The strobe buffer is one row of columns with every net on a channel row of
+its own (two nets share a row only where they do not overlap). The set half
+and the reset half mirror each other about the two buffer stages, so that
+``set_b`` and ``reset_b``, their series nodes, and the loads of ``rise`` and
+``fall`` carry the same wiring. ``psetdummy`` faces ``pidle`` and the clock
+inverter copy on ``rise`` faces the flop's clock inverter on ``fall``, as the
+schematic intends. The gate flop and the stop detector follow the reset half.
+Before anything is drawn the script checks every gate pad against the risers
+beside it and every channel row for overlapping tracks, and stops on a
+conflict.
 
 Results
 -------
@@ -59,18 +83,28 @@ Results
 All figures are from the extracted layout (capacitance only, ``signoff
 extract signoff/wiltap_strobe.toml``) unless the run names the schematic.
 
-============================== ===================== ===============================
-figure                         value                 run
-============================== ===================== ===============================
-``wiltap_mux16`` area          2652.7 um²            ``signoff run ... --only drc,lvs,pex``
-``wiltap_interp`` area         253.38 um²            same run
-DRC (KLayout deck and Magic)   0 errors, both cells  same run
-LVS                            match, both cells     same run
-leg node wiring                6.04 to 6.15 fF       extraction
-pair, quad, half node wiring   9.20 to 9.35, 10.75 to 10.82, 14.73 fF  extraction
-``half_a``, ``half_b`` wiring  1.879, 1.899 fF       extraction
-``sbuf_gate`` at tt            pulse 616.9 ps, duty error 0.55 ps (extracted interpolator); 622.2 ps and 1.76 ps on the schematic  ``signoff sim signoff/wiltap.toml sbuf_gate --corner tt``
-============================== ===================== ===============================
+=========================== =============================== ===============================================
+figure                      value                           run
+=========================== =============================== ===============================================
+``wiltap_mux16`` area       2042.5 um²                      ``signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex``
+``wiltap_interp`` area      253.38 um²                      same run
+``wiltap_sbuf`` area        1365.9 um²                   same run
+DRC                         0 errors in the KLayout deck and in Magic, every cell   same run
+LVS                         match, every cell               same run
+mux leg, pair, quad nodes   6.157 to 6.169, 9.187 to 9.195, 10.117 to 10.131 fF of wiring   extraction
+mux half nodes              13.434 and 13.441 fF            extraction
+mux series nodes a and b    pair 1.497 and 1.537, quad 2.132 and 2.129, merge 2.396 and 2.393 fF   extraction
+``half_a``, ``half_b``      1.879 and 1.899 fF              extraction
+``set_b``, ``reset_b``      5.36 and 5.36 fF                extraction
+``set_pulse_b``, ``reset_pulse``   4.98 and 3.67 fF         extraction
+=========================== =============================== ===============================================
+
+The mux delay was read in a development deck at tt, not part of the project:
+the extracted mux with each input on its own 200 ohm resistor from one clock
+source, one leg enabled at a time, loaded by the schematic interpolator and
+5 fF. The leg delays spread by 1.6 ps rising and 1.1 ps falling. The same deck
+gives 368.1 ps rising and 362.8 ps falling on the schematic, against 697 ps
+and 715 ps on the extracted mux.
 
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
@@ -85,23 +119,31 @@ Tree levels without shields
    The first channel put the five level tracks 0.55 um apart with nothing
    between them. A node's track then ran beside the tracks of whichever
    ancestors happened to cover it, and the leg wiring spread from 4.33 to
-   4.77 fF and the quad wiring from 7.71 to 8.75 fF. A vss shield between
-   every two level tracks fixed it (6.04 to 6.15 fF and 10.75 to 10.82 fF).
-   A narrower 1.2 um column without the shields read 15.5 ps of spread in the
-   leg delay at tt against 4.5 ps with them (development runs, below).
+   4.77 fF and the quad wiring from 7.71 to 8.75 fF. With 1.2 um columns and
+   no shields the leg delays spread by 15.5 ps in the development deck. A vss
+   shield between every two level tracks brought the spread to 4.5 ps.
 
-Extracted mux delay and leg spread (open)
-   The wiring doubles the mux delay. In a development deck at tt (the
-   extracted mux with all legs on one 200 ohm source, one leg enabled at a
-   time, loaded by the schematic interpolator and 5 fF) the rising output
-   comes 701.6 ps after the input against 368.1 ps on the schematic, and the
-   falling output 720 ps against 363 ps. The leg delays spread by 4.5 ps
-   rising and 4.8 ps falling, over the 4 ps share of the spacing budget, and
-   the output high time grows by 18 ps, over the 10 ps duty share of mux and
-   interpolator. With every coupling capacitor moved to vss the spread stays
-   at 4.2 ps, so it comes from static load and not from crosstalk. The two
-   series nodes of each split-stack gate sit on tracks of different height
-   (pair 1.32 against 1.54 fF, quad 2.02 against 1.69 fF, merge 2.36 against
-   1.95 fF), which gives the a and b inputs of every gate different delays.
-   The gates were sized without wiring, so a redesign of the mux for the
-   extracted loads, or a shorter floorplan, is still needed.
+Unequal series nodes and crossings
+   With the shields the leg delays still spread by 4.5 ps rising and 4.8 ps
+   falling, over the 4 ps share of the spacing budget. Moving every coupling
+   capacitor to vss left 4.2 ps, and giving every node of a level and both
+   series nodes of each gate the same capacitance brought it to 0.07 ps, so
+   the spread came from static load. The series nodes differed by up to
+   0.41 fF, because their tracks lay at different heights, and the nodes of a
+   level by up to 0.16 fF, from the tracks of other nodes crossing their
+   columns. The carried-on risers, the shield beside the pfet stacks and the
+   vss fill fixed both (1.6 ps and 1.1 ps).
+
+Strobe buffer halves far apart
+   The first strobe buffer put the buffers between the state node and the
+   reset half and ``pidle`` with the rest of the stop detector, so
+   ``reset_pulse`` and ``reset_b`` ran across the cell. Its ``sbuf_gate`` run at
+   tt read 103.8 ps of duty error and 250 gate errors. The mirrored floorplan
+   replaced it.
+
+Extracted mux delay and duty (open)
+   The wiring doubles the mux delay, and the output's high time is 18 ps
+   longer than its input's (697 ps rising against 715 ps falling), over the
+   10 ps duty share of mux and interpolator. On the schematic it is 5.3 ps
+   shorter. The gates were sized without wiring, so the mux needs resizing
+   for the extracted loads, or a floorplan with shorter level tracks.

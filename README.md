@@ -140,20 +140,21 @@ corner and temperature end of the same run (model fitted there, schematic):
 
 ## Layout
 
-`wiltap_mux16` and `wiltap_interp` are drawn by `layout/strobe_path.tcl` from the kit's device
-generators and extracted with capacitance only. Every bench of `signoff/wiltap.toml` that holds
-them simulates the extracted netlists, and `signoff/wiltap_strobe.toml` (kind analog) checks them.
-`wiltap_sbuf` is not drawn yet. The floorplans and their figures are in
-doc/notes/strobe_layout.rst and the picture in `doc/plots/strobe_layout.png`.
+`wiltap_mux16`, `wiltap_interp` and `wiltap_sbuf` are drawn by `layout/strobe_path.tcl` from the
+kit's device generators and extracted with capacitance only. Every bench of `signoff/wiltap.toml`
+that holds them simulates the extracted netlists, and `signoff/wiltap_strobe.toml` (kind analog)
+checks them. The floorplans and their figures are in doc/notes/strobe_layout.rst and the picture
+in `doc/plots/strobe_layout.png`.
 
-| cell | area | DRC | LVS | run |
-|---|---|---|---|---|
-| `wiltap_mux16` | AREA_MUX um² | 0 errors (KLayout deck, Magic) | match | `signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex` |
-| `wiltap_interp` | AREA_INTERP um² | 0 errors (KLayout deck, Magic) | match | same run |
-| `wiltap_sbuf` | not drawn |  |  |  |
+| cell | area | DRC | LVS |
+|---|---|---|---|
+| `wiltap_mux16` | 2042.5 um² | 0 errors (KLayout deck, Magic) | match |
+| `wiltap_interp` | 253.38 um² | 0 errors (KLayout deck, Magic) | match |
+| `wiltap_sbuf` | 1365.9 um² | 0 errors (KLayout deck, Magic) | match |
 
-The layout fault `layout_leg_neighbour_tap` (the in9 pin drawn on the pad of leg 8) is caught by
-lvs in `signoff run signoff/wiltap_strobe.toml --only lvs,faults`.
+The figures come from `signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex`. The layout
+fault `layout_leg_neighbour_tap` (the in9 pin drawn on the pad of leg 8) is caught by lvs in
+`signoff run signoff/wiltap_strobe.toml --only lvs,faults`.
 
 ## Run time
 
