@@ -106,6 +106,20 @@ source, one leg enabled at a time, loaded by the schematic interpolator and
 gives 368.1 ps rising and 362.8 ps falling on the schematic, against 697 ps
 and 715 ps on the extracted mux.
 
+The strobe buffer was read by ``signoff sim signoff/wiltap.toml sbuf_gate
+--corner tt`` with the extracted interpolators and strobe buffer:
+
+================= ===================== ============= =============
+figure            tt                    tt at -40 °C  tt at 125 °C
+================= ===================== ============= =============
+narrowest pulse   386.8 ps              0 (4 runts)   461.5 ps
+gate errors       0                     6             0
+duty error        24.06 ps              25.24 ps      27.80 ps
+================= ===================== ============= =============
+
+These miss the rows that the schematic meets (at least 500 ps, no gate error,
+at most 10 ps). ss_hot and ff_cold were not run on the extracted cell.
+
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
 ``sky130_fd_pr__res_high_po`` at w = 0.35 um. Its resistance comes from its own
@@ -140,6 +154,23 @@ Strobe buffer halves far apart
    ``reset_pulse`` and ``reset_b`` ran across the cell. Its ``sbuf_gate`` run at
    tt read 103.8 ps of duty error and 250 gate errors. The mirrored floorplan
    replaced it.
+
+Flop nodes through the stop detector
+   The clear devices first sat at the end of the stop detector, so ``master``
+   and ``slave`` ran across it with 10.4 and 9.3 fF of wiring. No walk opening
+   of ``sbuf_gate`` passed a pulse at tt (250 gate errors), while the gate held
+   open passed every one. With the clear devices between the two latches the
+   nodes carry 6.9 and 7.7 fF and the gate errors are gone at tt.
+
+Extracted strobe buffer timing (open)
+   The set-reset stage was sized without wiring, and a single row of columns
+   cannot keep every critical net short. The state node carries 11.3 fF, which
+   slows its fall through the 0.75 um ``nstate`` more than its rise through the
+   2.52 um ``pstate``, so the strobe stays high 24 ps too long at tt.
+   ``set_pulse_b`` carries 4.98 fF against 3.67 fF on ``reset_pulse``, and the
+   ``gate`` net from the flop to the set nand 13.5 fF, so an enable edge near a
+   set pulse leaves a short pulse. The stage needs resizing for the extracted
+   loads, or a floorplan in two rows that puts the flop beside the set nand.
 
 Extracted mux delay and duty (open)
    The wiring doubles the mux delay, and the output's high time is 18 ps
