@@ -73,9 +73,9 @@ and the reset half mirror each other about the two buffer stages, so that
 ``fall`` carry the same wiring. ``psetdummy`` faces ``pidle`` and the clock
 inverter copy on ``rise`` faces the flop's clock inverter on ``fall``, as the
 schematic intends. The gate flop and the stop detector follow the reset half.
-Before anything is drawn the script checks every gate pad against the risers
-beside it and every channel row for overlapping tracks, and stops on a
-conflict.
+While drawing, the script checks every gate pad against the risers beside it
+and every channel row for overlapping tracks, and stops without writing the
+cell on a conflict.
 
 Results
 -------
