@@ -120,6 +120,13 @@ duty error        24.06 ps              25.24 ps      27.80 ps
 These miss the rows that the schematic meets (at least 500 ps, no gate error,
 at most 10 ps). ss_hot and ff_cold were not run on the extracted cell.
 
+The loop bench at tt (``signoff sim signoff/wiltap.toml loop --corner tt``,
+50.4 CPU-minutes) with the three extracted cells and the strobe path of four
+muxes read 17.59 mW, a settled phase error of 8.34 ps and a model agreement of
+3.33 %, and its transistor run started 5.95 ps from lock, too close to read
+the ten periods' correction. The share of the wiring in these figures and
+that of the larger strobe path were not separated.
+
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
 ``sky130_fd_pr__res_high_po`` at w = 0.35 um. Its resistance comes from its own

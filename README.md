@@ -152,7 +152,10 @@ in `doc/plots/strobe_layout.png`.
 | `wiltap_interp` | 253.38 um² | 0 errors (KLayout deck, Magic) | match |
 | `wiltap_sbuf` | 1365.9 um² | 0 errors (KLayout deck, Magic) | match |
 
-The figures come from `signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex`. The layout
+The figures come from `signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex`. A development
+run of the loop bench at tt with these extracted cells and the strobe path of four muxes read
+17.59 mW and missed the ten-period check (pending rows `wiltap:spec:power` and
+`wiltap:spec:lock_typical`), and the extracted strobe buffer misses its own rows (doc/notes/strobe_layout.rst). The layout
 fault `layout_leg_neighbour_tap` (the in9 pin drawn on the pad of leg 8) is caught by lvs in
 `signoff run signoff/wiltap_strobe.toml --only lvs,faults`.
 
