@@ -171,13 +171,16 @@ Flop nodes through the stop detector
 
 Extracted strobe buffer timing (open)
    The set-reset stage was sized without wiring, and a single row of columns
-   cannot keep every critical net short. The state node carries 11.3 fF, which
-   slows its fall through the 0.75 um ``nstate`` more than its rise through the
-   2.52 um ``pstate``, so the strobe stays high 24 ps too long at tt.
-   ``set_pulse_b`` carries 4.98 fF against 3.67 fF on ``reset_pulse``, and the
-   ``gate`` net from the flop to the set nand 13.5 fF, so an enable edge near a
-   set pulse leaves a short pulse. The stage needs resizing for the extracted
-   loads, or a floorplan in two rows that puts the flop beside the set nand.
+   cannot keep every critical net short. The same ``sbuf_gate`` deck at tt was
+   rerun by hand on copies of the extracted netlist with the wiring of one
+   group of nets removed. Without the wiring of the flop and ``gate`` nets
+   (``gate`` alone carries 13.5 fF, the clocks 8.2 and 9.7 fF) the narrowest
+   pulse is 610.2 ps, so the short pulses come from the slow gate path. The
+   duty error has no single cause: it reads 19.96 ps without the state node's
+   11.3 fF, 19.29 ps without the wiring of the two pulse generators and
+   18.15 ps without that of the flop, against 24.06 ps with all of it. The
+   stage needs resizing for the extracted loads, or a floorplan in two rows
+   that puts the flop beside the set nand.
 
 Extracted mux delay and duty (open)
    The wiring doubles the mux delay, and the output's high time is 18 ps
