@@ -1,0 +1,828 @@
+drc off
+snap internal
+
+set pitch 1.6
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc grid {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# cuts are painted last so that no later wire paints over them
+proc cut {layer x1 y1 x2 y2} {
+    global cuts
+    lappend cuts [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc paint_cuts {} {
+    global cuts
+    foreach item $cuts {
+        rect {*}$item
+    }
+    set cuts {}
+}
+
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set half_width [expr {($x2 - $x1) / 400.0}]
+    set half_height [expr {($y2 - $y1) / 400.0}]
+    move to [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]]
+    select clear
+}
+
+# transistor centred on its channel, gate pads top and bottom on li alone
+proc mos {name type w l x y} {
+    global devices
+    set params [sky130::sky130_fd_pr__${type}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params guard 0
+    dict set params topc 1
+    dict set params botc 1
+    dict set params viagate 0
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
+    place $name $x $y
+    dict set devices $name [dict create type $type w $w l $l x $x y $y]
+}
+
+proc device {name key} {
+    global devices
+    return [dict get $devices $name $key]
+}
+
+# x of a source or drain strip, side -1 left, +1 right
+proc strip_x {name side} {
+    return [expr {[device $name x] + $side * ([device $name l] / 2.0 + 0.145)}]
+}
+
+proc strip_end {name toward} {
+    return [expr {[device $name y] + $toward * ([device $name w] / 2.0 - 0.1)}]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    cut via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# named wires: every call draws one straight segment
+proc wire {name layer x1 y1 x2 y2 {width 0.23}} {
+    set half [expr {$width / 2.0}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    } else {
+        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2)}] [expr {$x1 + $half}] [expr {max($y1, $y2)}]
+    }
+}
+
+# m2 track along y with a via at every x given
+proc track {name y args} {
+    global occupied
+    set xs [lsort -real $args]
+    wire $name m2 [lindex $xs 0] $y [lindex $xs end] $y 0.26
+    foreach x $xs {
+        via1 $x $y
+    }
+    lappend occupied($y) [list [expr {[lindex $xs 0] - 0.18}] [expr {[lindex $xs end] + 0.18}]]
+}
+
+# vss fill along a track row wherever no track runs, tied to the shield above it, so that every
+# riser and gate strip crosses the same metal whatever lies above its column
+proc fill {name y x1 x2 shield} {
+    global occupied
+    set start $x1
+    foreach span [lsort -real -index 0 $occupied($y)] {
+        lassign $span left right
+        if {$left - 0.3 - $start > 0.6} {
+            fill_segment $name $y $start [expr {$left - 0.3}] $shield
+        }
+        set start [expr {max($start, $right + 0.3)}]
+    }
+    if {$x2 - $start > 0.6} {
+        fill_segment $name $y $start $x2 $shield
+    }
+}
+
+proc fill_segment {name y x1 x2 shield} {
+    rect m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    set middle [expr {($x1 + $x2) / 2.0}]
+    wire ${name}_tie m2 $middle $y $middle $shield 0.26
+}
+
+# strip to its rail (vss below the nfets, vdd above the pfets)
+proc to_rail {name device side} {
+    global rail
+    set x [strip_x $device $side]
+    if {[device $device type] eq "nfet_01v8"} {
+        wire $name m1 $x [strip_end $device 1] $x [expr {[lindex $rail(vss) 1] - 0.1}]
+    } else {
+        wire $name m1 $x [strip_end $device -1] $x [expr {[lindex $rail(vdd) 0] + 0.1}]
+    }
+}
+
+# strip into the channel with a via at y, the metal1 carried on to reach where given
+proc to_track {name device side y {reach ""}} {
+    set x [strip_x $device $side]
+    set toward [expr {$y > [device $device y] ? -1 : 1}]
+    set end $y
+    if {$reach ne ""} {
+        set end [expr {$toward < 0 ? max($y, $reach) : min($y, $reach)}]
+    }
+    wire $name m1 $x [strip_end $device $toward] $x [expr {$end - $toward * 0.18}]
+    via1 $x $y
+}
+
+# drain strip of an nfet straight up to the pfet strip above it
+proc through {name nfet pfet side} {
+    set x [strip_x $nfet $side]
+    wire $name m1 $x [strip_end $nfet -1] $x [strip_end $pfet 1]
+    return $x
+}
+
+# gate net from the nfet pad up the li to the pfet pad, reached at y beside the column
+proc gate {name nfet pfet side y {via 1}} {
+    if {$nfet ne ""} {
+        set x [device $nfet x]
+        set bottom [expr {[device $nfet y] + [device $nfet w] / 2.0 + 0.28}]
+    } else {
+        set bottom [expr {$y - 0.085}]
+    }
+    if {$pfet ne ""} {
+        set x [device $pfet x]
+        set top [expr {[device $pfet y] - [device $pfet w] / 2.0 - 0.28}]
+    } else {
+        set top [expr {$y + 0.085}]
+    }
+    set xa [expr {$x + $side * 0.4}]
+    wire $name li $x $bottom $x $top 0.25
+    wire $name li $x $y $xa $y 0.17
+    rect m1 [expr {$xa - 0.15}] [expr {$y - 0.18}] [expr {$xa + 0.15}] [expr {$y + 0.18}]
+    cut mcon [expr {$xa - 0.085}] [expr {$y - 0.085}] [expr {$xa + 0.085}] [expr {$y + 0.085}]
+    if {$via} {
+        via1 $xa $y
+    }
+    return $xa
+}
+
+# rails with their taps, substrate under vss and n-well under vdd
+proc rails {x1 x2 vss_y vdd_y} {
+    global rail
+    set rail(vss) [list [expr {$vss_y - 0.24}] [expr {$vss_y + 0.24}]]
+    set rail(vdd) [list [expr {$vdd_y - 0.24}] [expr {$vdd_y + 0.24}]]
+    wire vss_rail m1 $x1 $vss_y $x2 $vss_y 0.48
+    wire vdd_rail m1 $x1 $vdd_y $x2 $vdd_y 0.48
+    foreach {net y diff contact} [list vss $vss_y psd psc vdd $vdd_y nsd nsc] {
+        if {$net eq "vdd"} {
+            rect nwell [expr {$x1 - 0.2}] [expr {$y - 0.5}] [expr {$x2 + 0.2}] [expr {$y + 0.5}]
+        }
+        rect $diff [expr {$x1 + 0.1}] [expr {$y - 0.165}] [expr {$x2 - 0.1}] [expr {$y + 0.165}]
+        rect li [expr {$x1 + 0.1}] [expr {$y - 0.125}] [expr {$x2 - 0.1}] [expr {$y + 0.125}]
+        for {set x [expr {$x1 + 0.3}]} {$x + 0.3 < $x2} {set x [expr {$x + 0.5}]} {
+            cut $contact $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+            set xm [expr {$x + 0.25}]
+            if {$xm + 0.3 < $x2} {
+                cut mcon $xm [expr {$y - 0.085}] [expr {$xm + 0.17}] [expr {$y + 0.085}]
+            }
+        }
+    }
+}
+
+# high-resistance poly laid along x, centred at x y; returns the x of its two heads
+proc resistor {name l x y} {
+    set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set params l $l
+    dict set params guard 0
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
+    select cell $name
+    rotate 90
+    place $name $x $y
+    set reach [expr {$l / 2.0 + 1.0}]
+    return [list [expr {$x - $reach}] [expr {$x + $reach}]]
+}
+
+proc mim {name w l x y} {
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w $w
+    dict set params l $l
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    place $name $x $y
+}
+
+proc pin {name index layer x y} {
+    rect $layer [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+    port make $index
+}
+
+proc finish {cell} {
+    paint_cuts
+    select top cell
+    puts "$cell: bbox [box values]"
+    drc on
+    drc check
+    drc catchup
+    puts "$cell: magic drc [drc listall count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
+    }
+    drc off
+    gds write build/layout/$cell.gds
+}
+
+set cuts {}
+
+# mirror symmetric about the restoring inverter, so that a and b see the same wiring
+proc draw_wiltap_interp {} {
+    global pitch devices
+    load wiltap_interp -force
+    set devices [dict create]
+
+    set yn 1.6
+    set yp 5.4
+    set centre 11.6
+    rails 0 23.2 0.24 7.14
+    rect nwell [expr {$centre - $pitch - 1.2}] 3.9 [expr {$centre + $pitch + 1.2}] 7.7
+
+    set track_pin 2.75
+    set track_half 3.3
+    set track_blend 4.1
+
+    foreach {half side} {a -1 b 1} {
+        set x [expr {$centre + $side * $pitch}]
+        mos nblend$half nfet_01v8 0.63 0.15 $x $yn
+        mos pblend$half pfet_01v8 1.26 0.15 $x $yp
+        to_rail vss_$half nblend$half [expr {-$side}]
+        to_rail vdd_$half pblend$half [expr {-$side}]
+        set drain [through half_$half nblend$half pblend$half $side]
+        set input($half) [gate $half nblend$half pblend$half [expr {-$side}] $track_pin 0]
+
+        lassign [resistor rblend$half 3 [expr {$centre + $side * 7.2}] $track_half] left right
+        set inner [expr {$side < 0 ? $right : $left}]
+        set outer [expr {$side < 0 ? $left : $right}]
+        track half_$half $track_half $drain $inner
+        wire blend_$half m1 $outer $track_half $outer $track_blend 0.25
+        set blend_end($half) $outer
+    }
+
+    mos nrestore nfet_01v8 0.7 0.15 $centre $yn
+    mos prestore pfet_01v8 1.26 0.15 $centre $yp
+    to_rail vss_restore nrestore -1
+    to_rail vdd_restore prestore -1
+    set out_x [through out nrestore prestore 1]
+    set blend_x [gate blend nrestore prestore -1 $track_blend]
+    track blend $track_blend $blend_end(a) $blend_x $blend_end(b)
+
+    # blend capacitor under the vss rail, its top plate brought up the centre line
+    set mim_y -1.8
+    set mim_x [expr {$centre + 3.4}]
+    mim cblend 2 2 $mim_x $mim_y
+    wire blend_plate m4 $centre $mim_y [expr {$mim_x - 1.2}] $mim_y 0.6
+    via3 $centre $mim_y
+    via2 $centre $mim_y
+    wire blend_drop m2 $centre $mim_y $centre $track_blend 0.26
+    set plate_x [expr {$mim_x + 0.9}]
+    set plate_y [expr {$mim_y - 0.5}]
+    via2 $plate_x $plate_y
+    via1 $plate_x $plate_y
+    wire vss_mim m1 $plate_x $plate_y $plate_x 0.24 0.26
+
+    pin a 1 m1 $input(a) [expr {$track_pin + 0.13}]
+    pin b 2 m1 $input(b) [expr {$track_pin + 0.13}]
+    pin out 3 m1 $out_x $track_half
+    pin vdd 4 m1 2.0 7.14
+    pin vss 5 m1 2.0 0.24
+
+    finish wiltap_interp
+}
+
+# tracks of the mux channel, bottom to top: stacks, pins, the tree levels between vss shields, pfet stacks
+set mux_track(stack0) 3.25
+set mux_track(stack1) 3.8
+set mux_track(pin) 4.35
+for {set level 0} {$level < 5} {incr level} {
+    set mux_track(level$level) [expr {5.45 + 1.1 * $level}]
+}
+set mux_track(pstack0) 10.95
+set mux_track(pstack1) 11.5
+set mux_row(n) 1.9
+set mux_row(p) 13.1
+set mux_pitch 1.2
+
+proc column_x {column} {
+    global mux_pitch
+    return [expr {1.0 + $column * $mux_pitch}]
+}
+
+# leg i: nand of in_i and en_i, dir +1 when its parent lies to the right
+proc leg {index first dir} {
+    global mux_pitch mux_track mux_row
+    set a [column_x [expr {$dir > 0 ? $first : $first + 1}]]
+    set b [expr {$a + $dir * $mux_pitch}]
+    mos nleg$index nfet_01v8 0.84 0.15 $a $mux_row(n)
+    mos pleg$index pfet_01v8 0.84 0.15 $a $mux_row(p)
+    mos nleg${index}e nfet_01v8 0.84 0.15 $b $mux_row(n)
+    mos pleg${index}e pfet_01v8 0.42 0.15 $b $mux_row(p)
+
+    set output [through leg$index nleg$index pleg$index $dir]
+    to_rail vdd_leg$index pleg$index [expr {-$dir}]
+    to_track leg${index}_stack nleg$index [expr {-$dir}] $mux_track(stack0)
+    to_track leg${index}_stack_e nleg${index}e [expr {-$dir}] $mux_track(stack0)
+    track leg${index}_stack $mux_track(stack0) [strip_x nleg$index [expr {-$dir}]] [strip_x nleg${index}e [expr {-$dir}]]
+    to_rail vss_leg$index nleg${index}e $dir
+    to_rail vdd_leg${index}e pleg${index}e $dir
+    to_track leg${index}_pull pleg${index}e [expr {-$dir}] $mux_track(pstack0)
+    track leg${index}_pull $mux_track(pstack0) $output [strip_x pleg${index}e [expr {-$dir}]]
+
+    set tap [gate in$index nleg$index pleg$index [expr {-$dir}] $mux_track(pin) 0]
+    pin in$index [expr {$index + 1}] m1 $tap [expr {$mux_track(pin) + 0.13}]
+    set enable [gate en$index nleg${index}e pleg${index}e $dir $mux_track(pin) 0]
+    pin en$index [expr {$index + 17}] m1 $enable [expr {$mux_track(pin) + 0.13}]
+    return [list $output]
+}
+
+# split-stack nand (pair and half gates), mirror symmetric about its centre
+proc nand {name level first} {
+    global mux_track mux_row
+    set input $mux_track(level[expr {$level - 1}])
+    set output $mux_track(level$level)
+    foreach {side half column} [list -1 a 0 1 b 3] {
+        set outer [column_x [expr {$first + $column}]]
+        set inner [column_x [expr {$first + $column - $side}]]
+        mos p$name$half pfet_01v8 1.5 0.15 $outer $mux_row(p)
+        mos n$name${half}t nfet_01v8 0.5 0.15 $outer $mux_row(n)
+        mos n$name${half}b nfet_01v8 0.5 0.15 $inner $mux_row(n)
+        lappend drains [through $name$half n$name${half}t p$name$half [expr {-$side}]]
+        to_rail vdd_$name$half p$name$half $side
+        to_rail vss_$name$half n$name${half}b [expr {-$side}]
+        lappend inputs($half) [gate $name$half n$name${half}t p$name$half $side $input]
+        lappend inputs($half) [gate $name${half}b n$name${half}b "" $side $input]
+    }
+    # stack a joins the a-gated top device to the b-gated bottom device, and the other way round.
+    # The risers of the lower track reach the upper one too, so that both stacks carry the same metal.
+    foreach {half other track} {a b stack0 b a stack1} {
+        set top_side [expr {$half eq "a" ? -1 : 1}]
+        to_track ${name}_stack_$half n$name${half}t $top_side $mux_track($track) $mux_track(stack1)
+        to_track ${name}_stack_${half}_bottom n$name${other}b [expr {-$top_side}] $mux_track($track) $mux_track(stack1)
+        track ${name}_stack_$half $mux_track($track) [strip_x n$name${half}t $top_side] [strip_x n$name${other}b [expr {-$top_side}]]
+    }
+    return [list $inputs(a) $inputs(b) $drains]
+}
+
+# split-stack nor (quad and merge gates), mirror symmetric about its centre
+proc nor {name level columns} {
+    global mux_track mux_row
+    set input $mux_track(level[expr {$level - 1}])
+    foreach {side half other outer inner track} [list -1 a b [lindex $columns 0] [lindex $columns 1] pstack0 \
+            1 b a [lindex $columns 3] [lindex $columns 2] pstack1] {
+        set outer [column_x $outer]
+        set inner [column_x $inner]
+        mos p$name${half}t pfet_01v8 1.26 0.15 $outer $mux_row(p)
+        mos n$name$half nfet_01v8 0.6 0.15 $outer $mux_row(n)
+        mos p$name${half}b pfet_01v8 1.26 0.15 $inner $mux_row(p)
+        to_rail vdd_$name$half p$name${half}t $side
+        to_rail vss_$name$half n$name$half $side
+        to_track ${name}_$half n$name$half [expr {-$side}] $mux_track(level$level)
+        lappend drains [strip_x n$name$half [expr {-$side}]]
+        to_track ${name}_${half}_bottom p$name${half}b [expr {-$side}] $mux_track(level$level)
+        lappend drains [strip_x p$name${half}b [expr {-$side}]]
+        lappend inputs($half) [gate $name$half n$name$half p$name${half}t $side $input]
+        lappend inputs($half) [gate $name${half}b "" p$name${half}b $side $input]
+    }
+    # stack a runs from the a-gated top device to the b-gated bottom device, the risers of both
+    # stacks reaching the lower track
+    foreach {half other track} {a b pstack0 b a pstack1} {
+        set top_side [expr {$half eq "a" ? 1 : -1}]
+        to_track ${name}_stack_$half p$name${half}t $top_side $mux_track($track) $mux_track(pstack0)
+        to_track ${name}_stack_${half}_bottom p$name${other}b $top_side $mux_track($track) $mux_track(pstack0)
+        track ${name}_stack_$half $mux_track($track) [strip_x p$name${half}t $top_side] [strip_x p$name${other}b $top_side]
+    }
+    return [list $inputs(a) $inputs(b) $drains]
+}
+
+set mux_width(0) 2
+for {set level 1} {$level < 5} {incr level} {
+    set mux_width($level) [expr {2 * $mux_width([expr {$level - 1}]) + 4}]
+}
+incr mux_width(4)
+
+# in-order tree, so that every leg sees the same wire to the output
+proc subtree {level index first dir} {
+    global mux_width mux_track
+    if {$level == 0} {
+        return [leg $index $first $dir]
+    }
+    set names {{} pair quad half merge}
+    set name [lindex $names $level]
+    set node $name$index
+    if {$level == 4} {
+        set node merge
+    }
+    set below [expr {$level - 1}]
+    set left [subtree $below [expr {2 * $index}] $first 1]
+    set centre [expr {$first + $mux_width($below)}]
+    set right_first [expr {$centre + ($level == 4 ? 5 : 4)}]
+    set right [subtree $below [expr {2 * $index + 1}] $right_first -1]
+    if {$level == 2} {
+        lassign [nor $node $level [list $centre [expr {$centre + 1}] [expr {$centre + 2}] [expr {$centre + 3}]]] a b drains
+    } elseif {$level == 4} {
+        lassign [nor $node $level [list $centre [expr {$centre + 1}] [expr {$centre + 3}] [expr {$centre + 4}]]] a b drains
+    } else {
+        lassign [nand $node $level $centre] a b drains
+    }
+    set names_below {leg pair quad half}
+    set child [lindex $names_below $below]
+    track $child[expr {2 * $index}] $mux_track(level$below) {*}$left {*}$a
+    track $child[expr {2 * $index + 1}] $mux_track(level$below) {*}$right {*}$b
+    return $drains
+}
+
+proc draw_wiltap_mux16 {} {
+    global pitch devices mux_width mux_track mux_row occupied
+    array unset occupied
+    load wiltap_mux16 -force
+    set devices [dict create]
+    set left [expr {[column_x 0] - 2.4}]
+    set right [expr {[column_x [expr {$mux_width(4) - 1}]] + 2.4}]
+    rails [expr {$left - 0.4}] [expr {$right + 0.4}] 0.24 14.8
+    rect nwell [expr {$left - 0.6}] 11.65 [expr {$right + 0.6}] 15.3
+
+    # shields keep every node of a level in the same surroundings, whatever crosses above it;
+    # the top one gives both pfet stack tracks a shield beside them
+    set shields [list [expr {$mux_track(pstack1) + 0.55}]]
+    for {set level 0} {$level <= 5} {incr level} {
+        lappend shields [expr {$mux_track(level0) - 0.55 + 1.1 * $level}]
+    }
+    foreach y $shields {
+        wire shield m2 $left $y $right $y 0.26
+    }
+    foreach x [list $left $right] {
+        wire shield_tie m1 $x 0.24 $x [expr {$mux_track(pstack1) + 0.55}] 0.26
+        foreach y $shields {
+            via1 $x $y
+        }
+    }
+
+    set drains [subtree 4 0 0 1]
+
+    # output inverter between the merge halves, then the slow resistor under the vss rail
+    set centre [column_x [expr {$mux_width(3) + 2}]]
+    mos pout pfet_01v8 1.26 0.15 $centre $mux_row(p)
+    mos nout nfet_01v8 0.5 0.15 $centre $mux_row(n)
+    to_rail vdd_out pout -1
+    to_rail vss_out nout -1
+    set drive [through drive nout pout 1]
+    set merge [gate merge nout pout -1 $mux_track(level4)]
+    track merge $mux_track(level4) {*}$drains $merge
+
+    for {set level 0} {$level < 5} {incr level} {
+        set y $mux_track(level$level)
+        fill fill$level $y $left $right [expr {$y + 0.55}]
+    }
+
+    set resistor_y -1.6
+    lassign [resistor rout 16 [expr {$drive + 9.0}] $resistor_y] head out
+    via1 $drive $mux_row(n)
+    wire drive m2 $drive $mux_row(n) $drive $resistor_y 0.26
+    via1 $drive $resistor_y
+
+    pin out 33 m1 $out $resistor_y
+    pin vdd 34 m1 2.0 14.8
+    pin vss 35 m1 2.0 0.24
+    finish wiltap_mux16
+}
+
+# strobe buffer: one row of columns, every net on its own channel row (sbuf_row), risers checked
+# against the gate pads beside them before anything is drawn
+set sbuf_row(y0) 3.3
+set sbuf_row(pitch) 0.55
+set sbuf_row(n) 1.9
+set sbuf_row(p) 10.75
+
+proc row_y {net} {
+    global sbuf_row sbuf_net_row
+    if {![info exists sbuf_net_row($net)]} {
+        error "net $net has no channel row"
+    }
+    return [expr {$sbuf_row(y0) + $sbuf_row(pitch) * $sbuf_net_row($net)}]
+}
+
+proc reach {net x} {
+    global sbuf_points
+    lappend sbuf_points($net) $x
+}
+
+# m1 occupancy beside a column, kept to check that no gate pad sits on a riser
+proc occupy {x side bottom top what} {
+    global sbuf_occupied
+    lappend sbuf_occupied($x,$side) [list $bottom $top $what]
+}
+
+# one column: n and p are {name w l} or {}, strips nl nr pl pr are a net, "rail" or "",
+# a strip net shared by the n and p strip on one side runs straight through; gate is
+# {net side} for a shared gate, ngate and pgate {net side} for gates of their own
+proc scol {name args} {
+    global sbuf_x sbuf_last_half sbuf_row
+    array set opt {n {} p {} nl rail nr rail pl rail pr rail gate {} ngate {} pgate {}}
+    array set opt $args
+    set length 0.15
+    foreach device [list $opt(n) $opt(p)] {
+        if {$device ne ""} {
+            set length [expr {max($length, [lindex $device 2])}]
+        }
+    }
+    set half [expr {$length / 2.0 + 0.525}]
+    set x [expr {$sbuf_x + $sbuf_last_half + $half}]
+    set sbuf_x $x
+    set sbuf_last_half $half
+
+    if {$opt(n) ne ""} {
+        lassign $opt(n) device w l
+        mos $device nfet_01v8 $w $l $x $sbuf_row(n)
+        set nfet $device
+    } else {
+        set nfet ""
+    }
+    if {$opt(p) ne ""} {
+        lassign $opt(p) device w l
+        mos $device pfet_01v8 $w $l $x $sbuf_row(p)
+        set pfet $device
+    } else {
+        set pfet ""
+    }
+
+    foreach side {-1 1} key {l r} {
+        set nnet [expr {$nfet eq "" ? "" : $opt(n$key)}]
+        set pnet [expr {$pfet eq "" ? "" : $opt(p$key)}]
+        if {$nnet ne "" && $nnet eq $pnet && $nnet ne "rail" && [strip_x $nfet $side] == [strip_x $pfet $side]} {
+            set xs [through ${name}_$nnet $nfet $pfet $side]
+            occupy $x $side [strip_end $nfet -1] [strip_end $pfet 1] through
+            reach_through $nnet $xs
+            continue
+        }
+        if {$nnet eq "rail"} {
+            to_rail ${name}_vss $nfet $side
+        } elseif {$nnet ne ""} {
+            set y [row_y $nnet]
+            to_track ${name}_$nnet $nfet $side $y
+            occupy $x $side [strip_end $nfet -1] [expr {$y + 0.18}] $nnet
+            reach $nnet [strip_x $nfet $side]
+        }
+        if {$pnet eq "rail"} {
+            to_rail ${name}_vdd $pfet $side
+        } elseif {$pnet ne ""} {
+            set y [row_y $pnet]
+            to_track ${name}_$pnet $pfet $side $y
+            occupy $x $side [expr {$y - 0.18}] [strip_end $pfet 1] $pnet
+            reach $pnet [strip_x $pfet $side]
+        }
+    }
+
+    if {$opt(gate) ne ""} {
+        lassign $opt(gate) net side
+        set y [row_y $net]
+        check_pad $x $side $y $net
+        reach $net [gate ${name}_$net $nfet $pfet $side $y]
+    }
+    if {$opt(ngate) ne ""} {
+        lassign $opt(ngate) net side
+        set y [row_y $net]
+        check_pad $x $side $y $net
+        reach $net [gate ${name}_$net $nfet "" $side $y]
+        set nfet_gate_top $y
+    }
+    if {$opt(pgate) ne ""} {
+        lassign $opt(pgate) net side
+        set y [row_y $net]
+        check_pad $x $side $y $net
+        reach $net [gate ${name}_$net "" $pfet $side $y]
+        if {[info exists nfet_gate_top] && $y - $nfet_gate_top < 0.5} {
+            error "$name: the pfet gate row must lie above the nfet gate row"
+        }
+    }
+    return $x
+}
+
+proc reach_through {net x} {
+    global sbuf_net_row sbuf_points
+    if {[info exists sbuf_net_row($net)]} {
+        lappend sbuf_points($net) $x
+    }
+}
+
+proc check_pad {x side y net} {
+    global sbuf_occupied
+    if {![info exists sbuf_occupied($x,$side)]} {
+        return
+    }
+    foreach item $sbuf_occupied($x,$side) {
+        lassign $item bottom top what
+        if {$y + 0.18 + 0.14 > $bottom && $y - 0.18 - 0.14 < $top} {
+            error "gate pad of $net at x $x side $side meets the riser of $what"
+        }
+    }
+}
+
+# column with no device, tying channel rows to the rails
+proc tie {args} {
+    global sbuf_x sbuf_last_half rail
+    set x [expr {$sbuf_x + $sbuf_last_half + 0.6}]
+    set sbuf_x $x
+    set sbuf_last_half 0.6
+    foreach {net rail_name} $args {
+        set y [row_y $net]
+        if {$rail_name eq "vdd"} {
+            wire ${net}_tie m1 $x [expr {[lindex $rail(vdd) 0] + 0.1}] $x [expr {$y - 0.18}] 0.26
+        } else {
+            wire ${net}_tie m1 $x [expr {[lindex $rail(vss) 1] - 0.1}] $x [expr {$y + 0.18}] 0.26
+        }
+        via1 $x $y
+        reach $net $x
+    }
+    return $x
+}
+
+# one m2 track a net; tracks sharing a row must leave room between them
+proc sbuf_tracks {} {
+    global sbuf_points sbuf_net_row
+    foreach net [lsort [array names sbuf_points]] {
+        set xs [lsort -real -unique $sbuf_points($net)]
+        if {[llength $xs] < 2} {
+            error "net $net reaches its row only once"
+        }
+        set used($sbuf_net_row($net)) [lappend used($sbuf_net_row($net)) [list [lindex $xs 0] [lindex $xs end] $net]]
+        track $net [row_y $net] {*}$xs
+    }
+    foreach row [array names used] {
+        set spans [lsort -real -index 0 $used($row)]
+        for {set i 1} {$i < [llength $spans]} {incr i} {
+            lassign [lindex $spans [expr {$i - 1}]] left right before
+            lassign [lindex $spans $i] next_left next_right net
+            if {$next_left - $right < 0.36 + 0.2} {
+                error "tracks $before and $net overlap on row $row"
+            }
+        }
+    }
+}
+
+proc draw_wiltap_sbuf {} {
+    global devices sbuf_x sbuf_last_half sbuf_points sbuf_occupied sbuf_net_row sbuf_row rail
+    load wiltap_sbuf -force
+    set devices [dict create]
+    array unset sbuf_points
+    array unset sbuf_occupied
+    array unset sbuf_net_row
+    set sbuf_x 0.4
+    set sbuf_last_half 0
+
+    # channel rows, bottom to top; nets on one row never overlap
+    foreach {row nets} {
+        0 {set_stack1 keep_n reset_stack1 master_keep_n slave_keep_n}
+        1 {set_stack2 tie_vss reset_stack2 en}
+        2 {rise set_pulse_b fall master_b}
+        3 {set_clock_b set_d1 set_d2 set_d3 state reset_d1 reset_d2 reset_d3 clock}
+        4 {gate en_b}
+        5 {reset_pulse clock_b}
+        6 {state_b master}
+        7 {out slave}
+        8 {tie_vdd tie_vdd_reset clear}
+        9 {set_b reset_b clear_b}
+        10 {keep_p master_keep_p slave_keep_p}
+        11 {idle}
+    } {
+        foreach net $nets {
+            set sbuf_net_row($net) $row
+        }
+    }
+    set rail(vss) {0.0 0.48}
+    set rail(vdd) {12.51 12.99}
+
+    # The set half and the reset half mirror each other about the buffers, so that set_b and
+    # reset_b, set_pulse_b and reset_pulse carry the same wiring; psetdummy faces pidle and the
+    # clock inverter copy on rise faces the flop's clock inverter on fall.
+    scol setclkl n {nsetclkl 0.42 0.15} p {psetclkl 0.84 0.15} gate {set_clock_b -1} nr set_clock pr set_clock
+    set rise_x [scol setclk n {nsetclk 0.42 0.15} p {psetclk 0.42 0.15} gate {rise -1} nr set_clock_b pr set_clock_b]
+    scol setd1 n {nsetd1 0.42 0.2} p {psetd1 0.42 0.2} gate {rise -1} nr set_d1 pr set_d1
+    scol setd2 n {nsetd2 0.42 0.2} p {psetd2 0.42 0.2} gate {set_d1 -1} nr set_d2 pr set_d2
+    scol setd3 n {nsetd3 0.42 0.2} p {psetd3 0.42 0.2} gate {set_d2 -1} nr set_d3 pr set_d3
+    scol setin n {nsetin 1.26 0.15} p {psetin 0.42 0.15} gate {rise -1} nl set_stack1 nr set_b pr set_b
+    scol setdl n {nsetdl 1.26 0.15} p {psetdl 0.42 0.15} gate {set_d3 -1} nl set_stack1 nr set_stack2 pr set_b
+    scol setg n {nsetg 1.26 0.15} p {psetg 0.42 0.15} gate {gate 1} nl set_stack2 pl set_b
+    tie tie_vss vss tie_vdd vdd
+    scol setpassn n {nsetpass 0.42 0.15} ngate {tie_vdd 1} nl set_b nr set_pulse_b
+    scol setpassp p {psetpass 0.42 0.15} pgate {tie_vss 1} pl set_b pr set_pulse_b
+    scol setdummy p {psetdummy 0.84 0.15} pgate {set_b -1}
+    scol pstatea p {pstatea 1.26 0.15} pgate {set_pulse_b -1} pr state
+    scol pstateb p {pstateb 1.26 0.15} pgate {set_pulse_b -1} pr state
+    scol nkeepc n {nkeepc 0.42 0.3} ngate {set_pulse_b -1} nl keep_n nr state
+    scol nkeep n {nkeep 0.42 0.3} ngate {state_b 1} nl keep_n
+
+    # buffers in the middle, each wide device split into columns
+    foreach part {a b c} {
+        scol buf1$part n [list nbuf1$part 0.8 0.15] p [list pbuf1$part 2.0 0.15] gate {state -1} nr state_b pr state_b
+    }
+    foreach part {a b c d e f g h} w {0.81 0.815 0.81 0.815 0.81 0.815 0.81 0.815} {
+        set out_x [scol buf2$part n [list nbuf2$part $w 0.15] p [list pbuf2$part 2.0 0.15] gate {state_b -1} nr out pr out]
+    }
+
+    scol pkeep p {pkeep 0.42 0.3} pgate {state_b -1} pr keep_p
+    scol pkeepc p {pkeepc 0.42 0.3} pgate {reset_pulse -1} pl keep_p pr state
+    scol nstate n {nstate 0.75 0.15} ngate {reset_pulse 1} nl state
+    scol reset n {nreset 0.42 0.15} p {preset 0.74 0.15} gate {reset_b -1} nr reset_pulse pr reset_pulse
+    scol pidle p {pidle 1.68 0.15} pgate {reset_b -1} pr idle
+    tie tie_vdd_reset vdd
+    scol resg n {nresg 1.26 0.15} p {presg 0.42 0.15} gate {tie_vdd_reset -1} nr reset_stack2 pr reset_b
+    scol resdl n {nresdl 1.26 0.15} p {presdl 0.42 0.15} gate {reset_d3 1} nl reset_stack2 nr reset_stack1 pl reset_b
+    scol resin n {nresin 1.26 0.15} p {presin 0.42 0.15} gate {fall 1} nl reset_b nr reset_stack1 pl reset_b
+    scol resd3 n {nresd3 0.42 0.2} p {presd3 0.42 0.2} gate {reset_d2 1} nl reset_d3 pl reset_d3
+    scol resd2 n {nresd2 0.42 0.2} p {presd2 0.42 0.2} gate {reset_d1 1} nl reset_d2 pl reset_d2
+    scol resd1 n {nresd1 0.42 0.2} p {presd1 0.42 0.2} gate {fall 1} nl reset_d1 pl reset_d1
+    set fall_x [scol clkb n {nclkb 0.42 0.15} p {pclkb 0.42 0.15} gate {fall 1} nl clock_b pl clock_b]
+    scol clk n {nclk 0.42 0.15} p {pclk 0.84 0.15} gate {clock_b 1} nl clock pl clock
+
+    # gate flop on fall
+    scol masterp p {pmaster 0.42 0.15} pgate {clock 1} pl en pr master
+    scol mastern n {nmaster 0.42 0.15} ngate {clock_b -1} nl en nr master
+    scol masterb n {nmasterb 0.42 0.15} p {pmasterb 0.84 0.15} gate {master -1} nr master_b pr master_b
+    scol mkeep n {nmkeep 0.42 0.3} p {pmkeep 0.42 0.3} gate {master_b -1} nr master_keep_n pr master_keep_p
+    scol mkeepc n {nmkeepc 0.42 0.3} p {pmkeepc 0.42 0.3} ngate {clock -1} pgate {clock_b -1} \
+        nl master_keep_n pl master_keep_p nr master pr master
+    # the clear devices sit between the latches to keep master and slave short
+    scol clr n {nmclear 0.42 0.15} p {psclear 1.26 0.15} ngate {clear -1} pgate {clear_b -1} nr master pr slave
+    scol slaven n {nslave 0.84 0.15} ngate {clock -1} nl master_b nr slave
+    scol slavep p {pslave 0.84 0.15} pgate {clock_b 1} pl master_b pr slave
+    scol gateinv n {ngate 0.42 0.15} p {pgate 0.84 0.15} gate {slave -1} nr gate pr gate
+    scol skeep n {nskeep 0.42 0.3} p {pskeep 0.42 0.3} gate {gate -1} nr slave_keep_n pr slave_keep_p
+    scol skeepcn n {nskeepc 0.42 0.3} ngate {clock_b -1} nl slave_keep_n nr slave
+    scol skeepcp p {pskeepc 0.42 0.3} pgate {clock -1} pl slave_keep_p pr slave
+
+    # stop detector
+    set en_x [scol enb n {nenb 0.42 0.15} p {penb 0.42 0.15} gate {en -1} nr en_b pr en_b]
+    set idle_x [scol idlen n {nidleen 0.42 8} ngate {en_b -1} nr idle]
+    scol clear n {nclear 1.26 0.15} p {pclear 0.42 0.15} gate {idle -1} nr clear pr clear
+    scol clearb n {nclearb 0.42 0.15} p {pclearb 0.42 0.15} gate {clear -1} nr clear_b pr clear_b
+
+    set right [expr {$sbuf_x + $sbuf_last_half + 0.4}]
+    rails 0 $right 0.24 12.75
+    rect nwell -0.2 9.15 [expr {$right + 0.2}] 13.35
+
+    # idle capacitor under the vss rail, its top plate brought up in metal3 to the idle row
+    set drop [expr {$idle_x - 2.0}]
+    set mim_y -2.2
+    set mim_x [expr {$drop + 3.9}]
+    mim cidle 3 3 $mim_x $mim_y
+    wire idle_plate m4 $drop $mim_y [expr {$mim_x - 1.7}] $mim_y 0.6
+    via3 $drop $mim_y
+    wire idle_drop m3 $drop $mim_y $drop [row_y idle] 0.4
+    via2 $drop [row_y idle]
+    reach idle $drop
+    set plate_x [expr {$mim_x + 1.4}]
+    set plate_y [expr {$mim_y - 0.8}]
+    via2 $plate_x $plate_y
+    via1 $plate_x $plate_y
+    wire vss_mim m1 $plate_x $plate_y $plate_x 0.24 0.26
+
+    sbuf_tracks
+
+    pin rise 1 m1 [expr {$rise_x - 0.4}] [expr {[row_y rise] + 0.13}]
+    pin fall 2 m1 [expr {$fall_x + 0.4}] [expr {[row_y fall] + 0.13}]
+    pin en 3 m1 [expr {$en_x - 0.4}] [expr {[row_y en] + 0.13}]
+    pin out 4 m1 [expr {$out_x + 0.22}] [row_y out]
+    pin vdd 5 m1 1.0 12.75
+    pin vss 6 m1 1.0 0.24
+    finish wiltap_sbuf
+}
+
+foreach cell {wiltap_interp wiltap_mux16 wiltap_sbuf} {
+    if {[catch {draw_$cell} message]} {
+        puts stderr "$cell: $message"
+        exit 1
+    }
+}
+exit 0
