@@ -3,11 +3,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
-# Runs at a time in signoff run: at most four, fewer on a smaller machine. A whole-DLL run holds
-# about 3 GB. The clean-clone run with four at a time took 128.8 CPU-minutes against 133.2 with
-# eight, the small decks gaining most and the whole-DLL runs about nothing
-# (doc/notes/loop_integration.rst).
-JOBS ?= $(shell n=$$(nproc); [ "$$n" -gt 4 ] && n=4; echo $$n)
+# Runs at a time in signoff run: one a core, but no more than the memory holds at 3.5 GB a run,
+# the size of a whole-DLL or strobe deck (2.3 to 3.9 GB measured), so seven on this machine's
+# eight cores and 24 GB, two on a two-core machine.
+JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 3500000)}' /proc/meminfo); \
+	[ "$$m" -lt "$$n" ] && n=$$m; [ "$$n" -lt 1 ] && n=1; echo $$n)
 
 .PHONY: all loop loop-acquire layout layout-plot build unit signoff pending test plots clean
 
