@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Strobe bench: a stage check at the run's temperature picks the band and Vc of lock, then the
+loaded chain with the strobe path (benches/strobe.sp) walks every code in the logic's
+make-before-break order, one leg change a period, and the strobe's edges give the code spacing,
+duty and pulse width at a static phase error of +X and -X."""
+
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit  # noqa: E402
+import fitting as ft  # noqa: E402
+import lor_bench  # noqa: E402
+import strobe_measure as sm  # noqa: E402
+
+lm = ft.lm
+
+OFFSET_PS = 20.0
+TARGET = ft.TARGET_PS * 1e-12
+PERIOD = lm.PERIOD
+FIRST_EDGE = 0.2e-9
+
+# periods from the operating point before the gate opens and before the first step; the chain's
+# first wavefronts run fast and the tap converters settle over about 8 ns
+GATE_OPEN_PERIOD = 7
+WALK_PERIOD = 10
+END_PERIODS = 3
+
+# reset at ff_cold: the gate closes, two periods later the selects jump to code 0, a period
+# later to the next code, and the gate opens two periods after that
+RESET_CODES = range(4, 15)
+RESET_PERIODS = 7
+
+CORNER_TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
+
+PATH_LEVEL = os.path.join(ROOT, "cells", "wiltap_strobe_path.spice")
+
+
+def plan(corner, temperature, seed):
+    """Segments of the run: the upward walk always, the downward walk at the three corners and
+    at ss -40 C and ff 125 C, the reset case at ff_cold; a mismatch sample walks up alone."""
+    if corner not in CORNER_TEMPERATURES:
+        raise lm.MeasureError(f"corner {corner!r} is not one of {sorted(CORNER_TEMPERATURES)}")
+    # signoff sets SIGNOFF_SEED empty at a nominal run and to the sample's number in a sample
+    if seed is None or not (seed == "" or seed.isdigit() and int(seed) > 0):
+        raise lm.MeasureError(f"SIGNOFF_SEED is {seed!r}, so a sample run can not be told from a "
+                              "nominal one")
+    sample = seed != ""
+    nominal = abs(temperature - CORNER_TEMPERATURES[corner]) < 0.5
+    down = not sample and (nominal or corner != "tt")
+    reset = not sample and nominal and corner == "ff_cold"
+    return {"sample": sample, "down": down, "reset": reset}
+
+
+def schedule_for(segments, tap_phase):
+    """The run's select and gate changes; returns the schedule and the stop time."""
+    schedule = sm.Schedule(FIRST_EDGE, tap_phase)
+    schedule.enable(GATE_OPEN_PERIOD, True)
+    period = schedule.walk(WALK_PERIOD, sm.CODES, 1, read=True)
+    if segments["down"]:
+        period = schedule.walk(period, sm.CODES, -1)
+    if segments["reset"]:
+        period = schedule.walk(period, RESET_CODES[0], 1)
+        for code in RESET_CODES:
+            # the closing edge walks across the period, a step of T/11 a code
+            offset = (code - RESET_CODES[0]) * PERIOD / len(RESET_CODES)
+            schedule.enable(period, False, offset)
+            schedule.jump(period + 2, 0, offset)
+            schedule.jump(period + 3, (code + 1) % sm.CODES, offset)
+            schedule.enable(period + 5, True, offset)
+            period += RESET_PERIODS
+    return schedule, schedule.at(period + END_PERIODS)
+
+
+def present_path():
+    """The strobe section of wiltap_dll, for a tree without the strobe path level."""
+    lines = []
+    for name in ("a", "b"):
+        lines += [f"xsel{name}{tap} tp{tap} sel{name}{tap} en{name}{tap} vdd 0 wiltap_selsync"
+                  for tap in range(sm.PHASES)]
+    taps = " ".join(f"tp{tap}" for tap in range(sm.PHASES))
+    for name in ("a", "b"):
+        enables = " ".join(f"en{name}{tap}" for tap in range(sm.PHASES))
+        lines.append(f"xmux{name} {taps} {enables} mx{name} vdd 0 wiltap_mux16")
+    lines += ["xinterp mxa mxb blend vdd 0 wiltap_interp",
+              "xsbuf blend strobe_en strobe vdd 0 wiltap_sbuf",
+              "cwmxa mxa 0 5f", "cwmxb mxb 0 5f", "cwblend blend 0 3f"]
+    lines += [f"cwtp{tap} tp{tap} 0 6f" for tap in range(sm.PHASES)]
+    lines += [f"cwen{name}{tap} en{name}{tap} 0 3f" for name in ("a", "b")
+              for tap in range(sm.PHASES)]
+    return "\n".join(lines)
+
+
+def level_path():
+    taps = " ".join(f"tp{tap}" for tap in range(sm.PHASES))
+    selects = " ".join(f"sel{name}{tap}" for name in ("a", "b") for tap in range(sm.PHASES))
+    return "\n".join([f".include {PATH_LEVEL}",
+                      f"xpath {taps} {selects} strobe_en strobe vdd 0 wiltap_strobe_path"])
+
+
+def bench_deck(path, header, netlist, band, vc, strobe_path):
+    """benches/strobe.sp with the corner's header and cells, the lock point and the strobe path
+    written in."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise lm.MeasureError(f"{path} is empty")
+    values = {"startvc": f"{vc:.4f}"}
+    values.update({f"startbit{bit}": str(band >> bit & 1) for bit in range(3)})
+    found = dict.fromkeys(values, 0)
+    body = []
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == ".param" and fields[1] in values:
+            found[fields[1]] += 1
+            line = f".param {fields[1]} = {values[fields[1]]}"
+        body.append(line)
+    for name, count in found.items():
+        if count != 1:
+            raise lm.MeasureError(f"{path} holds {count} lines '.param {name} = ...', not one")
+    text = "\n".join(body)
+    if text.count("$STROBE_PATH") != 1:
+        raise lm.MeasureError(f"{path} holds no single $STROBE_PATH line")
+    text = text.replace("$STROBE_PATH", strobe_path).replace("$ROOT", ROOT)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", text, ""])
+
+
+def logic_wires():
+    """Wire estimates on the logic's select and enable lines."""
+    lines = [f"cwsel{name}{tap} sel{name}{tap} 0 5f" for name in ("a", "b")
+             for tap in range(sm.PHASES)]
+    return "\n".join(lines + ["cwstrobe_en strobe_en 0 5f"]) + "\n"
+
+
+def tap_phases(check, band, vc):
+    """Predicted rise of every tap after the reference source's edge, from tap 1 of the stage
+    check's point nearest the lock point and the target stage delay."""
+    points = [point for point in check.delays if point[0] == band]
+    if not points:
+        raise lm.MeasureError(f"the stage check has no point in band {band}")
+    nearest = min(points, key=lambda point: abs(point[1] - vc))
+    time, waves = lm.read_wrdata(os.path.join(check.folder, check.file(*nearest)),
+                                 ["tap1", "tap2", "tap3"])
+    rises = lm.edges(time, waves["tap1"], check.vdd / 2, spacing=300e-12)
+    rises = rises[rises > lor_bench.CHECK_LAUNCH[0]]
+    if rises.size < 2:
+        raise lm.MeasureError("the stage check's tap 1 has too few rises to place the selects")
+    tap1 = float(np.median([sm.phase(edge, FIRST_EDGE) for edge in rises]))
+    return [(tap1 + (tap - 1) * TARGET) % PERIOD for tap in range(sm.PHASES)]
+
+
+def figures(folder, vdd, schedule, rising_fall):
+    """Every figure of the run at the two offsets, the worse of each printed."""
+    time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"),
+                                 ["ref", "strobe", "strobe_en", "tap0", "tap16"])
+    half = vdd / 2
+    reference = lm.edges(time, waves["ref"], half, spacing=300e-12)
+    if reference.size < 4:
+        raise lm.MeasureError("the reference has fewer than four edges")
+    reference = float(reference[2])
+    tap0 = lm.edges(time, waves["tap0"], half, spacing=300e-12)
+    tap16 = lm.edges(time, waves["tap16"], half, spacing=300e-12)
+    rises = lm.edges(time, waves["strobe"], half, rising=True)
+    falls = lm.edges(time, waves["strobe"], half, rising=False)
+
+    walk_start = schedule.reads[0]["break"] - PERIOD
+    walk_end = schedule.reads[-1]["break"] + 2 * PERIOD
+    error = sm.chain_error(tap0, tap16, walk_start, walk_end)
+    stage = (3 * PERIOD + error) / sm.PHASES
+    delay = sm.path_delay(rises, tap0, stage, schedule, reference)
+    reads = sm.code_reads(rises, falls, tap0, stage, schedule, delay)
+    print(f"deck_phase_error_ps = {error * 1e12:.4g}")
+    print(f"tap_to_strobe_ps = {delay * 1e12:.4g}")
+    for code, rise, fall in reads:
+        print(f"read code {code:2d} rise_phase_ps {sm.phase(rise, reference) * 1e12:8.2f} "
+              f"high_ps {(fall - rise) * 1e12:7.2f}")
+
+    opened = schedule.gate[0][0]
+    found = sm.pulses(time, waves["strobe"], vdd, opened)
+    rise_phases = [(code, sm.phase(rise, reference)) for code, rise, _ in reads]
+    fall_phases = [(code, sm.phase(fall, reference)) for code, _, fall in reads]
+    worst = {}
+    for sign in (1, -1):
+        applied = sign * OFFSET_PS * 1e-12 - error
+        table = sm.code_table(reads, reference, applied, rising_fall)
+        steps = sm.spacings(table)
+        moves_rise, moves_fall = sm.edge_moves(rise_phases, fall_phases, applied, rising_fall)
+        widths = sm.pulse_widths(found, reference, moves_rise, moves_fall)
+        values = {"spacing_min_ps": min(steps) * 1e12, "spacing_max_ps": max(steps) * 1e12,
+                  "duty_err_pct": sm.duty_error_pct(table), "pulse_min_ps": min(widths) * 1e12}
+        print(f"offset {sign * OFFSET_PS:+.0f} ps: " + " ".join(f"{name} {value:.4g}"
+                                                          for name, value in values.items()))
+        print(f"offset {sign * OFFSET_PS:+.0f} ps spacings_ps " +
+              " ".join(f"{step * 1e12:.1f}" for step in steps))
+        for name, value in values.items():
+            keep = min if name in ("spacing_min_ps", "pulse_min_ps") else max
+            worst[name] = keep(worst.get(name, value), value)
+    runts = sum(1 for *_, runt in found if runt)
+    print(f"strobe_pulses = {len(found)}")
+    print(f"strobe_runts = {runts}")
+    return worst
+
+
+def main():
+    env = os.environ
+    folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    vdd = float(env["SIGNOFF_VDD"])
+    corner, temperature = env["SIGNOFF_CORNER"], float(env["SIGNOFF_TEMP"])
+    segments = plan(corner, temperature, env.get("SIGNOFF_SEED"))
+    print(f"strobe run at {corner}, {temperature:g} C, seed {env.get('SIGNOFF_SEED')!r}: upward "
+          f"walk{', downward walk' if segments['down'] else ''}"
+          f"{', reset at codes 4 to 14' if segments['reset'] else ''}"
+          f"{' (mismatch sample)' if segments['sample'] else ''}")
+
+    # lock point from the run's own stage check
+    check = lor_bench.StageCheck(folder, header, netlist, vdd)
+    try:
+        band, vc, reason, reach = lor_bench.start_point(check.measure)
+    except lor_bench.NoEdges as problem:
+        raise lm.MeasureError(f"no lock point, so no figure: the chain gives no tap edges ({problem})")
+    print(f"stage_check_decks = {check.decks}")
+    if band is None:
+        print(f"lock_reach_ps = {reach:.5g}")
+        raise lm.MeasureError(f"no lock point, so no figure: {reason}")
+    print(f"lock_band = {band}")
+    print(f"lock_vc_v = {vc:.4g}")
+
+    # the walk
+    level = os.path.exists(PATH_LEVEL)
+    schedule, stop = schedule_for(segments, tap_phases(check, band, vc))
+    with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
+        handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
+    deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc,
+                      level_path() if level else present_path())
+    log = fit.ngspice(folder, "strobe", deck)
+    print(f"simulated_ns = {stop * 1e9:.4g}")
+    print(f"deck_cpu_s = {spice_seconds(log):.4g}")
+
+    print(f"offset method: each tap i is moved by i*(X - e)/16, e being the deck's own error of "
+          f"tap 16, and each code's edge by the mean of its two taps' moves (the rising edge by "
+          f"the taps of muxes A and B, the falling edge by "
+          f"{'those of muxes C and D, tap i XOR 8' if level else 'the same taps, whose falls it takes'}); "
+          f"X = +{OFFSET_PS:g} and -{OFFSET_PS:g} ps, the worse of the two printed")
+    print(f"offset_ps = {OFFSET_PS:g}")
+    worst = figures(folder, vdd, schedule, level)
+    for name in ("spacing_min_ps", "spacing_max_ps", "duty_err_pct", "pulse_min_ps"):
+        print(f"{name} = {worst[name]:.5g}")
+    print(f"bench_cpu_min = {lm.cpu_minutes():.3g}")
+
+
+def spice_seconds(log):
+    """ngspice's own analysis time from 'rusage all'."""
+    for line in log.splitlines():
+        if line.strip().startswith("Total analysis time"):
+            return float(line.split("=")[1].split()[0])
+    raise lm.MeasureError("the deck's log has no 'Total analysis time' line")
+
+
+if __name__ == "__main__":
+    lm.run_post(main, "strobe_bench", failures=(fit.BenchError,))

@@ -1,0 +1,360 @@
+"""Strobe code walk: the schedule of leg changes and the reads of the strobe's edges."""
+
+import math
+
+import numpy as np
+
+import loopmeasure as lm
+
+MeasureError = lm.MeasureError
+
+PERIOD = lm.PERIOD
+CODES = 32
+PHASES = 16
+STEP = PERIOD / CODES
+
+# a select changes this long after its leg's tap rises, mid high phase and far from either fall
+SELECT_AFTER_RISE = 100e-12
+# the leg's flop takes the select at its tap's fall, so a change shows from the tap's next rise;
+# a tap rise later than this after the select change is the first one it can move
+EFFECT_AFTER_SELECT = 250e-12
+# reads keep this far from the rise where a leg change takes effect
+READ_MARGIN = 20e-12
+
+
+def tap_of_phase(phase):
+    """Tap that sits at phase p sixteenths of the period (tap 11p mod 16)."""
+    return 11 * phase % PHASES
+
+
+def phase_of_tap(tap):
+    return 3 * tap % PHASES
+
+
+def legs(code):
+    """Taps of mux A and mux B at a code: phases c div 2 and (c + 1) div 2 mod 16."""
+    if not 0 <= code < CODES:
+        raise MeasureError(f"code {code} outside 0 to {CODES - 1}")
+    return tap_of_phase(code // 2), tap_of_phase((code + 1) // 2 % PHASES)
+
+
+def rise_shift(code):
+    """Tap count that carries a chain error to the code's rising edge: the mean index of its two
+    taps, since tap i moves i/16 of the error at tap 16."""
+    tap_a, tap_b = legs(code)
+    return (tap_a + tap_b) / 2
+
+
+def fall_shift(code, rising_fall=True):
+    """The same for the falling edge: the taps half a period on (tap i XOR 8, muxes C and D) when
+    the fall comes from their rising edges, else the code's own two taps."""
+    tap_a, tap_b = legs(code)
+    if rising_fall:
+        tap_a, tap_b = tap_a ^ 8, tap_b ^ 8
+    return (tap_a + tap_b) / 2
+
+
+def moves(code, target):
+    """Mux (0 for A, 1 for B), old tap and new tap of the one-step change from code to target,
+    which must be a neighbour on the circle."""
+    if (target - code) % CODES not in (1, CODES - 1):
+        raise MeasureError(f"codes {code} and {target} are not neighbours")
+    old, new = legs(code), legs(target)
+    changed = [mux for mux in (0, 1) if old[mux] != new[mux]]
+    if len(changed) != 1:
+        raise MeasureError(f"codes {code} and {target} differ on {len(changed)} muxes")
+    mux = changed[0]
+    return mux, old[mux], new[mux]
+
+
+def walk_codes(start, steps, direction):
+    """Codes visited from start, one step at a time up (+1) or down (-1), start included."""
+    if direction not in (1, -1):
+        raise MeasureError("a walk goes up (+1) or down (-1)")
+    return [(start + direction * index) % CODES for index in range(steps + 1)]
+
+
+class Schedule:
+    """Select and gate-enable changes of one run, each placed on its own reference period.
+
+    Each leg change happens SELECT_AFTER_RISE after its tap's predicted rise in its period; a
+    jump moves every leg of both muxes at once at the period's start plus an offset. tap_phase
+    gives each tap's predicted rise after the reference edge.
+    """
+
+    def __init__(self, first_edge, tap_phase, start_code=0):
+        if len(tap_phase) != PHASES:
+            raise MeasureError(f"{len(tap_phase)} tap phases, not {PHASES}")
+        self.first_edge = first_edge
+        self.tap_phase = [value % PERIOD for value in tap_phase]
+        self.code = start_code
+        self.enabled = [set([legs(start_code)[0]]), set([legs(start_code)[1]])]
+        self.initial = [set(group) for group in self.enabled]
+        self.changes = []
+        self.gate = []
+        self.steps = []
+        self.reads = []
+
+    def at(self, period, offset=0.0):
+        return self.first_edge + period * PERIOD + offset
+
+    def leg(self, period, mux, tap, on):
+        when = self.at(period, self.tap_phase[tap] + SELECT_AFTER_RISE)
+        if on == (tap in self.enabled[mux]):
+            raise MeasureError(f"leg {tap} of mux {'AB'[mux]} is already {'on' if on else 'off'}")
+        (self.enabled[mux].add if on else self.enabled[mux].discard)(tap)
+        self.changes.append((when, mux, tap, on))
+        return when
+
+    def step(self, period, target, read=False):
+        """Make (period) and break (period + 1) to target; with read, the code is read in the
+        period after the break, while the next make may be issued."""
+        mux, old, new = moves(self.code, target)
+        made = self.leg(period, mux, new, True)
+        broken = self.leg(period + 1, mux, old, False)
+        self.steps.append((made, mux, new, "make"))
+        self.steps.append((broken, mux, old, "break"))
+        self.code = target
+        if read:
+            self.reads.append({"code": target, "break": broken, "tap": old})
+        return period + 2
+
+    def walk(self, period, steps, direction, read=False):
+        for target in walk_codes(self.code, steps, direction)[1:]:
+            period = self.step(period, target, read)
+        return period
+
+    def jump(self, period, target, offset=0.0):
+        """Every leg to target's at once, as the logic's reset does with the gate closed."""
+        when = self.at(period, offset)
+        wanted = legs(target)
+        for mux in (0, 1):
+            for tap in sorted(self.enabled[mux] - {wanted[mux]}):
+                self.changes.append((when, mux, tap, False))
+            if wanted[mux] not in self.enabled[mux]:
+                self.changes.append((when, mux, wanted[mux], True))
+            self.enabled[mux] = {wanted[mux]}
+        self.code = target
+        return when
+
+    def enable(self, period, on, offset=0.0):
+        when = self.at(period, offset)
+        self.gate.append((when, on))
+        return when
+
+    def levels(self, mux, tap):
+        """Initial level and change times of one select line."""
+        times = [when for when, line_mux, line_tap, _ in sorted(self.changes)
+                 if (line_mux, line_tap) == (mux, tap)]
+        return tap in self.initial[mux], times
+
+
+def pwl(initial, times, high, edge=60e-12, end=None):
+    """PWL points of a line that starts at initial (0 or 1) and toggles at each time."""
+    level = 1.0 if initial else 0.0
+    points = [(0.0, level)]
+    for when in sorted(times):
+        if when - edge <= points[-1][0]:
+            raise MeasureError(f"line changes too close together at {when * 1e9:.4f} ns")
+        points += [(when - edge / 2, level), (when + edge / 2, 1.0 - level)]
+        level = 1.0 - level
+    if end is not None:
+        points.append((end, level))
+    return " ".join(f"{time * 1e9:.4f}n {level * high:.4g}" for time, level in points)
+
+
+def stimulus(schedule, vdd, stop):
+    """Sources of the 32 select lines and the gate enable, and the stop time."""
+    lines = [f".param tstop = {stop * 1e9:.4f}n"]
+    for mux, name in ((0, "a"), (1, "b")):
+        for tap in range(PHASES):
+            initial, times = schedule.levels(mux, tap)
+            lines.append(f"vssel{name}{tap} s_sel{name}{tap} 0 pwl({pwl(initial, times, vdd)})")
+    gate_times = [when for when, _ in schedule.gate]
+    states = [on for _, on in schedule.gate]
+    if any(first == second for first, second in zip(states, states[1:])) or (states and not states[0]):
+        raise MeasureError("the gate enable must start closed and alternate")
+    lines.append(f"vsstrobe_en s_strobe_en 0 pwl({pwl(False, gate_times, vdd)})")
+    return "\n".join(lines) + "\n"
+
+
+def wrapped(value, period=PERIOD):
+    """value brought into [-period/2, period/2)."""
+    return (value + period / 2) % period - period / 2
+
+
+def phase(time, reference, period=PERIOD):
+    """Phase in [0, period) of a time against a reference edge."""
+    return (time - reference) % period
+
+
+def effect_rise(tap_rises, when):
+    """First rise of a leg's tap that a select change at when can move."""
+    later = tap_rises[tap_rises > when + EFFECT_AFTER_SELECT]
+    if later.size == 0:
+        raise MeasureError(f"no tap rise after the change at {when * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def tap_rises(tap0_rises, stage, tap):
+    """Rises of one tap from tap 0's and the measured stage delay."""
+    return np.asarray(tap0_rises, dtype=float) + tap * stage
+
+
+def path_delay(strobe_rises, tap0_rises, stage, schedule, reference):
+    """Delay from a tap's rise to the strobe's, from the first read code's edge change.
+
+    Before the first read break the strobe rises at the start code's phase and after it at the
+    read code's phase. The first edge at the new phase comes from the old tap's first rise that
+    the break could move, offset by the step from the old code's phase to the new one, so the
+    delay is taken without knowing it to a period.
+    """
+    if not schedule.reads:
+        raise MeasureError("the schedule reads no code")
+    first = schedule.reads[0]
+    before = strobe_rises[strobe_rises < first["break"]]
+    if before.size < 2:
+        raise MeasureError("fewer than two strobe rises before the first read break")
+    old_phase = float(np.median([phase(edge, reference) for edge in before[-2:]]))
+    old_rise = effect_rise(tap_rises(tap0_rises, stage, first["tap"]), first["break"])
+    for edge in strobe_rises[strobe_rises > first["break"]]:
+        jump = wrapped(phase(edge, reference) - old_phase)
+        if abs(jump) > STEP / 2:
+            if abs(jump) > 1.5 * STEP:
+                raise MeasureError(f"the first read code moved the strobe by {jump * 1e12:.1f} ps, "
+                                   "not one step")
+            return float(edge - jump - old_rise)
+    raise MeasureError("the strobe never leaves the start code's phase")
+
+
+def code_reads(strobe_rises, strobe_falls, tap0_rises, stage, schedule, delay):
+    """Rising and falling edge of every read code: the last strobe rise from a tap rise after the
+    break has taken effect and before the next leg change can, and the fall after it."""
+    changes = sorted(when for when, _, _, _ in schedule.changes)
+    reads = []
+    for read in schedule.reads:
+        start = effect_rise(tap_rises(tap0_rises, stage, read["tap"]), read["break"])
+        following = [when for when in changes if when > read["break"]]
+        if following:
+            limit = min(effect_rise(tap_rises(tap0_rises, stage, tap), when)
+                        for when, _, tap, _ in schedule.changes if when == following[0])
+        else:
+            limit = math.inf
+        sources = strobe_rises - delay
+        inside = strobe_rises[(sources > start + READ_MARGIN) & (sources < limit - READ_MARGIN)]
+        if inside.size == 0:
+            raise MeasureError(f"no strobe rise to read code {read['code']}")
+        rise = float(inside[-1])
+        falls = strobe_falls[strobe_falls > rise]
+        if falls.size == 0 or not PERIOD / 4 < falls[0] - rise < 3 * PERIOD / 4:
+            raise MeasureError(f"code {read['code']} has no fall within a quarter period of "
+                               "half a period after its read rise")
+        reads.append((read["code"], rise, float(falls[0])))
+    return reads
+
+
+def chain_error(tap0_rises, tap16_rises, start, stop):
+    """Mean error of tap 16 against the tap 0 edge three periods before it, in [start, stop)."""
+    when, error = lm.phase_errors(tap0_rises, tap16_rises)
+    kept = error[(when >= start) & (when < stop)]
+    if kept.size < 4:
+        raise MeasureError(f"only {kept.size} tap 16 edges between {start * 1e9:.2f} and "
+                           f"{stop * 1e9:.2f} ns")
+    return float(np.mean(kept))
+
+
+def code_table(reads, reference, applied, rising_fall=True):
+    """Rising-edge phase and high time of each code at a chain error applied on top of the
+    deck's own (applied = X - deck error), keyed by code in read order; a code read twice keeps
+    both reads."""
+    table = []
+    for code, rise, fall in reads:
+        rise_move = rise_shift(code) * applied / PHASES
+        fall_move = fall_shift(code, rising_fall) * applied / PHASES
+        table.append((code, phase(rise + rise_move, reference), fall - rise + fall_move - rise_move))
+    return table
+
+
+def spacings(table):
+    """Adjacent code spacings over the 32 codes and the wrap from 31 to 0.
+
+    The table must read every code going up; where a code was read twice the later read serves
+    the step into it from below and the first the step out of it, so a walk from 0 to 31 and
+    back to 0 gives 0 to 1 from the first read of 0 and 31 to 0 from the last.
+    """
+    first, last = {}, {}
+    for code, rise_phase, _ in table:
+        first.setdefault(code, rise_phase)
+        last[code] = rise_phase
+    missing = sorted(set(range(CODES)) - set(first))
+    if missing:
+        raise MeasureError(f"codes {missing} were not read")
+    return [wrapped(last[(code + 1) % CODES] - first[code]) for code in range(CODES)]
+
+
+def duty_error_pct(table, period=PERIOD):
+    """Largest |high time / T - 50 %| over the reads, in %."""
+    if not table:
+        raise MeasureError("no code read")
+    return max(abs(high / period - 0.5) for _, _, high in table) * 100
+
+
+def pulses(time, wave, vdd, start, stop=math.inf):
+    """Every strobe pulse, high and low, between the first rise after start and stop, as
+    (begin, end, level, runt). A pulse is a runt when it does not reach 90 % of the swing (high)
+    or 10 % (low), or when the line turns back across that level inside it."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    half = vdd / 2
+    rises = lm.edges(time, wave, half, rising=True)
+    falls = lm.edges(time, wave, half, rising=False)
+    marks = sorted([(edge, 1) for edge in rises] + [(edge, 0) for edge in falls])
+    marks = [mark for mark in marks if mark[0] < stop]
+    while marks and (marks[0][0] <= start or marks[0][1] != 1):
+        marks.pop(0)
+    if len(marks) < 3:
+        raise MeasureError("fewer than two strobe pulses in the window")
+    found = []
+    for (begin, level), (end, following) in zip(marks, marks[1:]):
+        if following == level:
+            raise MeasureError(f"two strobe crossings in one direction at {begin * 1e9:.4f} ns")
+        inside = (time > begin) & (time < end)
+        segment = wave[inside]
+        if level == 1:
+            rail, crossed = 0.9 * vdd, lm.edges(time[inside], segment, 0.9 * vdd, rising=False)
+            runt = segment.size == 0 or segment.max() < rail or crossed.size > 1
+        else:
+            rail, crossed = 0.1 * vdd, lm.edges(time[inside], segment, 0.1 * vdd, rising=True)
+            runt = segment.size == 0 or segment.min() > rail or crossed.size > 1
+        found.append((begin, end, level, bool(runt)))
+    return found
+
+
+def edge_moves(table_rise, table_fall, applied, rising_fall=True):
+    """Shift of an edge at each phase for an applied chain error, for rising and falling edges:
+    lists of (phase, shift), one a code."""
+    rise = [(rise_phase, rise_shift(code) * applied / PHASES) for code, rise_phase in table_rise]
+    fall = [(fall_phase, fall_shift(code, rising_fall) * applied / PHASES)
+            for code, fall_phase in table_fall]
+    return rise, fall
+
+
+def nearest_move(moves_at, edge_phase):
+    """Shift of the code whose edge phase lies nearest."""
+    if not moves_at:
+        raise MeasureError("no code phases to match an edge to")
+    return min(moves_at, key=lambda item: abs(wrapped(item[0] - edge_phase)))[1]
+
+
+def pulse_widths(found, reference, rise_moves, fall_moves):
+    """Width of each pulse with the applied error, each edge moved as the code at its phase;
+    a runt counts as 0."""
+    widths = []
+    for begin, end, level, runt in found:
+        if runt:
+            widths.append(0.0)
+            continue
+        first = nearest_move(rise_moves if level == 1 else fall_moves, phase(begin, reference))
+        second = nearest_move(fall_moves if level == 1 else rise_moves, phase(end, reference))
+        widths.append(end - begin + second - first)
+    return widths

@@ -1,0 +1,286 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+sys.path.insert(0, BENCHES)
+import strobe_measure as sm  # noqa: E402
+
+PERIOD = sm.PERIOD
+STAGE = 3 * PERIOD / 16
+TAP0 = 300e-12
+DELAY = 1.4e-9
+
+
+def test_code_legs_and_shifts():
+    assert sm.legs(0) == (0, 0)
+    assert sm.legs(1) == (0, 11)
+    assert sm.legs(2) == (11, 11)
+    assert sm.legs(31) == (5, 0)
+    assert sm.rise_shift(1) == 5.5
+    assert sm.fall_shift(1) == 5.5
+    assert sm.fall_shift(2) == 3
+    assert sm.fall_shift(2, rising_fall=False) == 11
+    assert sm.fall_shift(31) == 10.5
+    with pytest.raises(sm.MeasureError):
+        sm.legs(32)
+
+
+def test_moves_between_neighbours():
+    assert sm.moves(0, 1) == (1, 0, 11)
+    assert sm.moves(1, 2) == (0, 0, 11)
+    assert sm.moves(31, 0) == (0, 5, 0)
+    assert sm.moves(0, 31) == (0, 0, 5)
+    with pytest.raises(sm.MeasureError, match="not neighbours"):
+        sm.moves(3, 5)
+
+
+def phases():
+    return [(TAP0 + tap * STAGE) % PERIOD for tap in range(16)]
+
+
+def test_make_comes_a_period_before_break_on_each_leg_own_phase():
+    schedule = sm.Schedule(0.0, phases())
+    period = schedule.step(10, 1, read=True)
+    assert period == 12
+    (made, mux, tap, on), (broken, mux2, tap2, on2) = schedule.changes
+    assert (mux, tap, on) == (1, 11, True)
+    assert (mux2, tap2, on2) == (1, 0, False)
+    assert made == pytest.approx(10 * PERIOD + phases()[11] + sm.SELECT_AFTER_RISE)
+    assert broken == pytest.approx(11 * PERIOD + phases()[0] + sm.SELECT_AFTER_RISE)
+    assert schedule.reads == [{"code": 1, "break": broken, "tap": 0}]
+    with pytest.raises(sm.MeasureError, match="already on"):
+        schedule.leg(13, 1, 11, True)
+
+
+def test_jump_moves_every_leg_at_once():
+    schedule = sm.Schedule(0.0, phases(), start_code=9)
+    when = schedule.jump(4, 0, 100e-12)
+    assert when == pytest.approx(4 * PERIOD + 100e-12)
+    assert sorted(change[1:] for change in schedule.changes) == [
+        (0, 0, True), (0, 12, False), (1, 0, True), (1, 7, False)]
+    assert schedule.enabled == [{0}, {0}]
+
+
+def test_stimulus_lines_and_a_gate_that_must_start_closed():
+    schedule = sm.Schedule(0.0, phases())
+    schedule.enable(2, True)
+    schedule.step(4, 1)
+    text = sm.stimulus(schedule, 1.8, 10e-9)
+    lines = text.splitlines()
+    assert lines[0] == ".param tstop = 10.0000n"
+    assert len(lines) == 34
+    assert "vssela0 s_sela0 0 pwl(0.0000n 1.8)" in lines
+    assert "vsselb3 s_selb3 0 pwl(0.0000n 0)" in lines
+    selb11 = [line for line in lines if line.startswith("vsselb11 ")][0]
+    assert selb11.count("1.8") == 1
+    shut = sm.Schedule(0.0, phases())
+    shut.enable(2, False)
+    with pytest.raises(sm.MeasureError, match="start closed"):
+        sm.stimulus(shut, 1.8, 10e-9)
+
+
+def test_pwl_toggles_and_refuses_crowded_changes():
+    assert sm.pwl(False, [1e-9], 1.0) == "0.0000n 0 0.9700n 0 1.0300n 1"
+    assert sm.pwl(True, [1e-9, 2e-9], 2.0).endswith("2.0300n 2")
+    with pytest.raises(sm.MeasureError, match="too close"):
+        sm.pwl(False, [1e-9, 1.02e-9], 1.0)
+
+
+def ideal_strobe(schedule, stop):
+    """Strobe rises and falls of a model of the path: each leg's change shows from the first
+    rise of its tap that the change can move, each mux rises with the first of its enabled taps
+    that no earlier enabled pulse covers, and the strobe rises midway between each rise of mux A
+    and the nearest of mux B, DELAY after the taps, and falls half a period later."""
+    tap0 = np.arange(TAP0, stop, PERIOD)
+    effects = [(sm.effect_rise(tap0 + tap * STAGE, when), mux, tap, on)
+               for when, mux, tap, on in schedule.changes]
+
+    def enabled(mux, tap, time):
+        state = tap in schedule.initial[mux]
+        for at, line_mux, line_tap, on in sorted(effects):
+            if (line_mux, line_tap) == (mux, tap) and at <= time + 1e-15:
+                state = on
+        return state
+
+    outputs = []
+    for mux in (0, 1):
+        times = sorted(rise for tap in range(16) for rise in tap0 + tap * STAGE
+                       if rise < stop and enabled(mux, tap, rise))
+        kept = []
+        for rise in times:
+            if not kept or rise - kept[-1] >= PERIOD / 2:
+                kept.append(rise)
+        outputs.append(np.array(kept))
+    rises = np.array([(rise + outputs[1][np.argmin(np.abs(outputs[1] - rise))]) / 2 + DELAY
+                      for rise in outputs[0]])
+    return tap0, rises, rises + PERIOD / 2
+
+
+def test_reads_and_path_delay_of_a_modelled_walk():
+    schedule = sm.Schedule(0.0, phases())
+    schedule.enable(2, True)
+    schedule.walk(6, 6, 1, read=True)
+    stop = schedule.at(6 + 12 + 3)
+    tap0, rises, falls = ideal_strobe(schedule, stop)
+    reference = 0.0
+    delay = sm.path_delay(rises, tap0, STAGE, schedule, reference)
+    assert delay == pytest.approx(DELAY, abs=1e-13)
+    reads = sm.code_reads(rises, falls, tap0, STAGE, schedule, delay)
+    assert [code for code, _, _ in reads] == [1, 2, 3, 4, 5, 6]
+    for code, rise, fall in reads:
+        assert sm.phase(rise - DELAY - TAP0, reference) == pytest.approx(code * sm.STEP, abs=1e-13)
+        assert fall - rise == pytest.approx(PERIOD / 2)
+
+
+def test_a_delay_guessed_a_period_off_reads_nothing_right():
+    schedule = sm.Schedule(0.0, phases())
+    schedule.enable(2, True)
+    schedule.walk(6, 3, 1, read=True)
+    tap0, rises, falls = ideal_strobe(schedule, schedule.at(15))
+    reads = sm.code_reads(rises, falls, tap0, STAGE, schedule, DELAY)
+    shifted = sm.code_reads(rises, falls, tap0, STAGE, schedule, DELAY - PERIOD)
+    assert [rise for _, rise, _ in reads] != [rise for _, rise, _ in shifted]
+
+
+def test_a_strobe_that_never_moves_fails():
+    schedule = sm.Schedule(0.0, phases())
+    schedule.enable(2, True)
+    schedule.walk(6, 2, 1, read=True)
+    tap0 = np.arange(TAP0, schedule.at(14), PERIOD)
+    rises = tap0 + DELAY
+    with pytest.raises(sm.MeasureError, match="never leaves"):
+        sm.path_delay(rises, tap0, STAGE, schedule, 0.0)
+
+
+def test_a_missing_fall_fails():
+    schedule = sm.Schedule(0.0, phases())
+    schedule.enable(2, True)
+    schedule.walk(6, 2, 1, read=True)
+    tap0, rises, falls = ideal_strobe(schedule, schedule.at(14))
+    with pytest.raises(sm.MeasureError, match="no fall"):
+        sm.code_reads(rises, falls[:5], tap0, STAGE, schedule, DELAY)
+
+
+def test_chain_error_of_a_late_tap_16():
+    tap0 = np.arange(0, 30e-9, PERIOD) + 0.3e-9
+    tap16 = tap0 + 3 * PERIOD + 7e-12
+    assert sm.chain_error(tap0, tap16, 0, 40e-9) == pytest.approx(7e-12)
+    assert sm.chain_error(tap0, tap0 + 3 * PERIOD - 4e-12, 0, 40e-9) == pytest.approx(-4e-12)
+    with pytest.raises(sm.MeasureError, match="tap 16 edges"):
+        sm.chain_error(tap0, tap16, 50e-9, 60e-9)
+
+
+def even_reads(high=PERIOD / 2, bend=None):
+    reads = []
+    for code in list(range(32)) + [0]:
+        rise = 100e-9 + code * PERIOD + code * sm.STEP
+        if bend and code == bend[0]:
+            rise += bend[1]
+        reads.append((code, rise, rise + high))
+    return reads
+
+
+def test_spacings_of_even_codes_and_one_late_code_in_order():
+    table = sm.code_table(even_reads(), 0.0, 0.0)
+    steps = sm.spacings(table)
+    assert len(steps) == 32
+    assert np.allclose(steps, sm.STEP, atol=1e-15)
+    steps = sm.spacings(sm.code_table(even_reads(bend=(7, 5e-12)), 0.0, 0.0))
+    assert steps[6] == pytest.approx(sm.STEP + 5e-12)
+    assert steps[7] == pytest.approx(sm.STEP - 5e-12)
+    steps = sm.spacings(sm.code_table(even_reads(bend=(31, -9e-12)), 0.0, 0.0))
+    assert steps[30] == pytest.approx(sm.STEP - 9e-12)
+    assert steps[31] == pytest.approx(sm.STEP + 9e-12)
+
+
+def test_a_chain_error_moves_eleven_and_five_tap_steps():
+    applied = 16e-12
+    steps = sm.spacings(sm.code_table(even_reads(), 0.0, applied))
+    # code 0 to 1 adds tap 11 on B: half of 11/16 of the error
+    assert steps[0] == pytest.approx(sm.STEP + 5.5e-12)
+    # code 1 to 2 moves A from tap 0 to tap 11
+    assert steps[1] == pytest.approx(sm.STEP + 5.5e-12)
+    # code 2 to 3 moves B from tap 11 to tap 6: back 5 taps
+    assert steps[2] == pytest.approx(sm.STEP - 2.5e-12)
+    assert sum(steps) == pytest.approx(PERIOD)
+
+
+def test_missing_code_fails():
+    reads = [read for read in even_reads() if read[0] != 12]
+    with pytest.raises(sm.MeasureError, match=r"\[12\]"):
+        sm.spacings(sm.code_table(reads, 0.0, 0.0))
+
+
+def test_duty_error_in_both_orders_and_its_edge_moves():
+    table = [(0, 0.0, 600e-12), (1, 0.0, 660e-12)]
+    assert sm.duty_error_pct(table) == pytest.approx(2.8)
+    assert sm.duty_error_pct(table[::-1]) == pytest.approx(2.8)
+    assert sm.duty_error_pct([(0, 0.0, 575e-12), (1, 0.0, 640e-12)]) == pytest.approx(4.0)
+    # code 2: rise from taps 11 and 11, fall from taps 3 and 3 (or 11 and 11 from their falls)
+    (_, _, high), = sm.code_table([(2, 0.0, 625e-12)], 0.0, 16e-12)
+    assert high == pytest.approx(625e-12 + 3e-12 - 11e-12)
+    (_, _, high), = sm.code_table([(2, 0.0, 625e-12)], 0.0, 16e-12, rising_fall=False)
+    assert high == pytest.approx(625e-12)
+    with pytest.raises(sm.MeasureError):
+        sm.duty_error_pct([])
+
+
+def square(time, rises, falls, vdd=1.8, edge=40e-12):
+    wave = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        wave += vdd * (up - down)
+    return wave
+
+
+def test_pulses_widths_and_a_runt():
+    time = np.arange(0, 10e-9, 1e-12)
+    rises = [1e-9, 2.25e-9, 3.5e-9, 4.75e-9]
+    falls = [1.6e-9, 2.9e-9, 4.1e-9, 5.35e-9]
+    found = sm.pulses(time, square(time, rises, falls), 1.8, 0.5e-9)
+    widths = [end - begin for begin, end, _, _ in found]
+    assert [level for _, _, level, _ in found] == [1, 0, 1, 0, 1, 0, 1]
+    assert np.allclose(widths, [600e-12, 650e-12, 650e-12, 600e-12, 600e-12, 650e-12, 600e-12],
+                       atol=1e-13)
+    assert not any(runt for *_, runt in found)
+    wave = square(time, rises, falls)
+    # a low pulse that comes back up to mid swing and falls again
+    bump = (time > 3.1e-9) & (time < 3.2e-9)
+    wave[bump] = 1.2
+    found = sm.pulses(time, wave, 1.8, 0.5e-9)
+    runts = [runt for *_, runt in found]
+    assert runts.count(True) >= 1
+    widths = sm.pulse_widths(found, 0.0, [(0.0, 0.0)], [(0.0, 0.0)])
+    assert min(widths) == 0.0
+
+
+def test_a_high_pulse_that_never_reaches_the_rail_is_a_runt():
+    time = np.arange(0, 6e-9, 1e-12)
+    wave = square(time, [1e-9, 2.25e-9, 3.5e-9], [1.6e-9, 2.9e-9, 4.1e-9])
+    dip = (time > 2.25e-9) & (time < 2.9e-9)
+    wave[dip] = np.minimum(wave[dip], 1.4)
+    found = sm.pulses(time, wave, 1.8, 0.5e-9)
+    assert [runt for *_, runt in found] == [False, False, True, False, False]
+
+
+def test_pulses_need_two_pulses_and_one_length():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(sm.MeasureError, match="fewer than two"):
+        sm.pulses(time, square(time, [1e-9], [1.6e-9]), 1.8, 0.5e-9)
+    with pytest.raises(sm.MeasureError):
+        sm.pulses(time, np.zeros(10), 1.8, 0.0)
+
+
+def test_pulse_edges_move_as_the_nearest_code():
+    found = [(1.0e-9, 1.6e-9, 1, False), (1.6e-9, 2.25e-9, 0, False)]
+    rises = [(0.0, 0.0), (1.0e-9 % PERIOD, 2e-12)]
+    falls = [(1.6e-9 % PERIOD, -3e-12), (0.2e-9, 9e-12)]
+    widths = sm.pulse_widths(found, 0.0, rises, falls)
+    assert widths[0] == pytest.approx(600e-12 - 3e-12 - 2e-12)
+    assert widths[1] == pytest.approx(650e-12 + 2e-12 + 3e-12)
+    with pytest.raises(sm.MeasureError):
+        sm.nearest_move([], 0.0)
