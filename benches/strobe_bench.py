@@ -76,30 +76,70 @@ def schedule_for(segments, tap_phase):
     return schedule, schedule.at(period + END_PERIODS)
 
 
-def present_path():
-    """The strobe section of wiltap_dll, for a tree without the strobe path level."""
-    lines = []
-    for name in ("a", "b"):
-        lines += [f"xsel{name}{tap} tp{tap} sel{name}{tap} en{name}{tap} vdd 0 wiltap_selsync"
-                  for tap in range(sm.PHASES)]
+def path_lines():
+    """The strobe path level on the taps, with the taps' wires as wiltap_dll has them."""
     taps = " ".join(f"tp{tap}" for tap in range(sm.PHASES))
-    for name in ("a", "b"):
-        enables = " ".join(f"en{name}{tap}" for tap in range(sm.PHASES))
-        lines.append(f"xmux{name} {taps} {enables} mx{name} vdd 0 wiltap_mux16")
-    lines += ["xinterp mxa mxb blend vdd 0 wiltap_interp",
-              "xsbuf blend strobe_en strobe vdd 0 wiltap_sbuf",
-              "cwmxa mxa 0 5f", "cwmxb mxb 0 5f", "cwblend blend 0 3f"]
+    selects = " ".join(f"sel{name}{tap}" for name in ("a", "b") for tap in range(sm.PHASES))
+    lines = [f".include {PATH_LEVEL}",
+             f"xpath {taps} {selects} strobe_en strobe vdd 0 wiltap_strobe_path"]
     lines += [f"cwtp{tap} tp{tap} 0 6f" for tap in range(sm.PHASES)]
-    lines += [f"cwen{name}{tap} en{name}{tap} 0 3f" for name in ("a", "b")
-              for tap in range(sm.PHASES)]
     return "\n".join(lines)
 
 
-def level_path():
-    taps = " ".join(f"tp{tap}" for tap in range(sm.PHASES))
-    selects = " ".join(f"sel{name}{tap}" for name in ("a", "b") for tap in range(sm.PHASES))
-    return "\n".join([f".include {PATH_LEVEL}",
-                      f"xpath {taps} {selects} strobe_en strobe vdd 0 wiltap_strobe_path"])
+SUPPLIES = ("vdd", "vss", "0")
+
+
+def reaches(netlist, subckt, source, target):
+    """Whether a port of a subcircuit drives another through its transistors: a gate drives its
+    drain and source, a channel or a resistor joins its two ends, and the supplies and
+    capacitors pass nothing. Tells whether wiltap_sbuf takes the strobe's fall from its fall
+    input or still from the rise input's falling edge."""
+    joined = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    body, ports = None, None
+    for line in joined:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == subckt:
+            body, ports = [], fields[2:]
+        elif body is not None and fields[0].lower().startswith(".ends"):
+            break
+        elif body is not None:
+            body.append(fields)
+    if body is None:
+        raise lm.MeasureError(f"the netlist holds no subcircuit {subckt}")
+    for port in (source, target):
+        if port not in ports:
+            raise lm.MeasureError(f"{subckt} has no port {port}")
+    links = {}
+
+    def link(start, end):
+        if start not in SUPPLIES and end not in SUPPLIES:
+            links.setdefault(start, set()).add(end)
+
+    for fields in body:
+        model = next((field for field in fields[1:] if "sky130_fd_pr__" in field), "")
+        if "fet" in model and len(fields) >= 5:
+            drain, gate, source_node = fields[1:4]
+            link(gate, drain)
+            link(gate, source_node)
+            link(drain, source_node)
+            link(source_node, drain)
+        elif "res" in model and len(fields) >= 3:
+            link(fields[1], fields[2])
+            link(fields[2], fields[1])
+    seen, todo = {source}, [source]
+    while todo:
+        for node in links.get(todo.pop(), ()):
+            if node not in seen:
+                seen.add(node)
+                todo.append(node)
+    return target in seen
 
 
 def bench_deck(path, header, netlist, band, vc, strobe_path):
@@ -172,17 +212,23 @@ def figures(folder, vdd, schedule, rising_fall):
     error = sm.chain_error(tap0, tap16, walk_start, walk_end)
     stage = (3 * PERIOD + error) / sm.PHASES
     delay = sm.path_delay(rises, tap0, stage, schedule, reference)
-    reads = sm.code_reads(rises, falls, tap0, stage, schedule, delay)
+    reads = sm.code_reads(rises, falls, tap0, stage, schedule, delay, rising_fall)
     print(f"deck_phase_error_ps = {error * 1e12:.4g}")
+    # the strobe's fall no longer comes from a tap's fall, so the tap's own high time is shown
+    tap0_falls = lm.edges(time, waves["tap0"], half, rising=False, spacing=300e-12)
+    highs = [float(tap0_falls[tap0_falls > rise][0] - rise) for rise in tap0
+             if walk_start <= rise < walk_end and np.any(tap0_falls > rise)]
+    if highs:
+        print(f"tap0_high_ps = {np.mean(highs) * 1e12:.4g}")
     print(f"tap_to_strobe_ps = {delay * 1e12:.4g}")
-    for code, rise, fall in reads:
+    for code, rise, high in reads:
         print(f"read code {code:2d} rise_phase_ps {sm.phase(rise, reference) * 1e12:8.2f} "
-              f"high_ps {(fall - rise) * 1e12:7.2f}")
+              f"high_ps {high * 1e12:7.2f}")
 
     opened = schedule.gate[0][0]
     found = sm.pulses(time, waves["strobe"], vdd, opened)
     rise_phases = [(code, sm.phase(rise, reference)) for code, rise, _ in reads]
-    fall_phases = [(code, sm.phase(fall, reference)) for code, _, fall in reads]
+    fall_phases = [(code, sm.phase(rise + high, reference)) for code, rise, high in reads]
     worst = {}
     for sign in (1, -1):
         applied = sign * OFFSET_PS * 1e-12 - error
@@ -230,12 +276,12 @@ def main():
     print(f"lock_vc_v = {vc:.4g}")
 
     # the walk
-    level = os.path.exists(PATH_LEVEL)
+    with open(netlist) as handle:
+        rising_fall = reaches(handle.read(), "wiltap_sbuf", "fall", "out")
     schedule, stop = schedule_for(segments, tap_phases(check, band, vc))
     with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
         handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
-    deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc,
-                      level_path() if level else present_path())
+    deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
     log = fit.ngspice(folder, "strobe", deck)
     print(f"simulated_ns = {stop * 1e9:.4g}")
     print(f"deck_cpu_s = {spice_seconds(log):.4g}")
@@ -243,10 +289,10 @@ def main():
     print(f"offset method: each tap i is moved by i*(X - e)/16, e being the deck's own error of "
           f"tap 16, and each code's edge by the mean of its two taps' moves (the rising edge by "
           f"the taps of muxes A and B, the falling edge by "
-          f"{'those of muxes C and D, tap i XOR 8' if level else 'the same taps, whose falls it takes'}); "
+          f"{'those of muxes C and D, tap i XOR 8' if rising_fall else 'the same taps, whose falls it takes, because wiltap_sbuf does not use its fall input'}); "
           f"X = +{OFFSET_PS:g} and -{OFFSET_PS:g} ps, the worse of the two printed")
     print(f"offset_ps = {OFFSET_PS:g}")
-    worst = figures(folder, vdd, schedule, level)
+    worst = figures(folder, vdd, schedule, rising_fall)
     for name in ("spacing_min_ps", "spacing_max_ps", "duty_err_pct", "pulse_min_ps"):
         print(f"{name} = {worst[name]:.5g}")
     print(f"bench_cpu_min = {lm.cpu_minutes():.3g}")

@@ -75,12 +75,15 @@ def walk_codes(start, steps, direction):
 
 
 class Schedule:
-    """Select and gate-enable changes of one run, each placed on its own reference period.
+    """Select and gate-enable changes of one run.
 
-    Each leg change happens SELECT_AFTER_RISE after its tap's predicted rise in its period; a
-    jump moves every leg of both muxes at once at the period's start plus an offset. tap_phase
-    gives each tap's predicted rise after the reference edge.
+    Each leg change happens SELECT_AFTER_RISE after a predicted rise of its own tap, at the first
+    such instant at least a period, less SLACK, after the change before it, so that consecutive
+    changes are about a period apart whatever the taps' phases. A jump moves every leg of both
+    muxes at once. tap_phase gives each tap's predicted rise after the reference edge.
     """
+
+    SLACK = 200e-12
 
     def __init__(self, first_edge, tap_phase, start_code=0):
         if len(tap_phase) != PHASES:
@@ -94,35 +97,49 @@ class Schedule:
         self.gate = []
         self.steps = []
         self.reads = []
+        self.last = -math.inf
 
     def at(self, period, offset=0.0):
         return self.first_edge + period * PERIOD + offset
 
-    def leg(self, period, mux, tap, on):
-        when = self.at(period, self.tap_phase[tap] + SELECT_AFTER_RISE)
+    def period_after(self, when):
+        """First whole period that starts after when."""
+        return math.floor((when - self.first_edge) / PERIOD) + 1
+
+    def slot(self, tap, earliest):
+        """First instant at or after earliest that lies SELECT_AFTER_RISE after the tap's rise."""
+        base = self.first_edge + self.tap_phase[tap] + SELECT_AFTER_RISE
+        return base + math.ceil((earliest - base) / PERIOD - 1e-9) * PERIOD
+
+    def leg(self, earliest, mux, tap, on):
+        when = self.slot(tap, max(earliest, self.last + PERIOD - self.SLACK))
         if on == (tap in self.enabled[mux]):
             raise MeasureError(f"leg {tap} of mux {'AB'[mux]} is already {'on' if on else 'off'}")
         (self.enabled[mux].add if on else self.enabled[mux].discard)(tap)
         self.changes.append((when, mux, tap, on))
+        self.last = when
         return when
 
-    def step(self, period, target, read=False):
-        """Make (period) and break (period + 1) to target; with read, the code is read in the
-        period after the break, while the next make may be issued."""
+    def step(self, earliest, target, read=False):
+        """Make, then break a period later, to target; with read, the code is read in the
+        period after the break, while the next make may be issued. Returns the break's time."""
         mux, old, new = moves(self.code, target)
-        made = self.leg(period, mux, new, True)
-        broken = self.leg(period + 1, mux, old, False)
+        made = self.leg(earliest, mux, new, True)
+        broken = self.leg(made, mux, old, False)
         self.steps.append((made, mux, new, "make"))
         self.steps.append((broken, mux, old, "break"))
         self.code = target
         if read:
             self.reads.append({"code": target, "break": broken, "tap": old})
-        return period + 2
+        return broken
 
     def walk(self, period, steps, direction, read=False):
+        """A walk of one leg change a period from the given period on; returns the first whole
+        period after its last change."""
+        earliest = self.at(period)
         for target in walk_codes(self.code, steps, direction)[1:]:
-            period = self.step(period, target, read)
-        return period
+            earliest = self.step(earliest, target, read)
+        return self.period_after(self.last)
 
     def jump(self, period, target, offset=0.0):
         """Every leg to target's at once, as the logic's reset does with the gate closed."""
@@ -135,6 +152,7 @@ class Schedule:
                 self.changes.append((when, mux, wanted[mux], True))
             self.enabled[mux] = {wanted[mux]}
         self.code = target
+        self.last = when
         return when
 
     def enable(self, period, on, offset=0.0):
@@ -227,9 +245,16 @@ def path_delay(strobe_rises, tap0_rises, stage, schedule, reference):
     raise MeasureError("the strobe never leaves the start code's phase")
 
 
-def code_reads(strobe_rises, strobe_falls, tap0_rises, stage, schedule, delay):
-    """Rising and falling edge of every read code: the last strobe rise from a tap rise after the
-    break has taken effect and before the next leg change can, and the fall after it."""
+def code_reads(strobe_rises, strobe_falls, tap0_rises, stage, schedule, delay, rising_fall=True):
+    """Rising edge and high time of every read code.
+
+    The rise is the last strobe rise from a tap rise after the break has taken effect and before
+    the next leg change can, which is the new leg's third period. Its own fall serves when the
+    fall comes from the rising edges of muxes C and D, which a make on them does not move. When
+    the fall is still a tap's fall, the next make lengthens the mux output's high pulse as soon
+    as it takes effect, so the high time is that of the first pulse after the break that ends
+    before the next change can act.
+    """
     changes = sorted(when for when, _, _, _ in schedule.changes)
     reads = []
     for read in schedule.reads:
@@ -245,11 +270,18 @@ def code_reads(strobe_rises, strobe_falls, tap0_rises, stage, schedule, delay):
         if inside.size == 0:
             raise MeasureError(f"no strobe rise to read code {read['code']}")
         rise = float(inside[-1])
-        falls = strobe_falls[strobe_falls > rise]
-        if falls.size == 0 or not PERIOD / 4 < falls[0] - rise < 3 * PERIOD / 4:
+        pulse = rise
+        if not rising_fall:
+            whole = inside[inside - delay < limit - PERIOD / 2 - READ_MARGIN]
+            if whole.size == 0:
+                raise MeasureError(f"no whole strobe pulse to read the high time of code "
+                                   f"{read['code']}")
+            pulse = float(whole[0])
+        falls = strobe_falls[strobe_falls > pulse]
+        if falls.size == 0 or not PERIOD / 4 < falls[0] - pulse < 3 * PERIOD / 4:
             raise MeasureError(f"code {read['code']} has no fall within a quarter period of "
                                "half a period after its read rise")
-        reads.append((read["code"], rise, float(falls[0])))
+        reads.append((read["code"], rise, float(falls[0] - pulse)))
     return reads
 
 
@@ -268,10 +300,10 @@ def code_table(reads, reference, applied, rising_fall=True):
     deck's own (applied = X - deck error), keyed by code in read order; a code read twice keeps
     both reads."""
     table = []
-    for code, rise, fall in reads:
+    for code, rise, high in reads:
         rise_move = rise_shift(code) * applied / PHASES
         fall_move = fall_shift(code, rising_fall) * applied / PHASES
-        table.append((code, phase(rise + rise_move, reference), fall - rise + fall_move - rise_move))
+        table.append((code, phase(rise + rise_move, reference), high + fall_move - rise_move))
     return table
 
 

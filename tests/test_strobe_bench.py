@@ -42,11 +42,10 @@ def test_the_upward_walk_reads_every_code_and_comes_back_to_zero():
     codes = [read["code"] for read in schedule.reads]
     assert codes == list(range(1, 32)) + [0]
     assert len(schedule.changes) == 64
-    assert stop == pytest.approx(schedule.at(strobe_bench.WALK_PERIOD + 64 + strobe_bench.END_PERIODS))
-    # one leg change a period
-    periods = [round((when - strobe_bench.FIRST_EDGE - sm.SELECT_AFTER_RISE - PHASES[tap]) / sm.PERIOD)
-               for when, _, tap, _ in schedule.changes]
-    assert periods == list(range(strobe_bench.WALK_PERIOD, strobe_bench.WALK_PERIOD + 64))
+    times = [when for when, *_ in schedule.changes]
+    assert times[0] >= schedule.at(strobe_bench.WALK_PERIOD)
+    assert schedule.at(strobe_bench.END_PERIODS) < stop - times[-1] < schedule.at(
+        strobe_bench.END_PERIODS + 1)
 
 
 def test_the_reset_case_closes_jumps_and_opens_in_order():
@@ -86,3 +85,29 @@ def test_a_log_without_its_analysis_time_fails():
     assert strobe_bench.spice_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
     with pytest.raises(sm.MeasureError, match="analysis time"):
         strobe_bench.spice_seconds("nothing here\n")
+
+
+UNUSED_FALL = """.subckt wiltap_sbuf rise fall en out vdd vss
+xp1 gated_b rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xn1 gated_b rise vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xp2 out gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+xn2 out gated_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xpf fall_b fall vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xnf fall_b fall vss vss
++ sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xc fall_b out sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends wiltap_sbuf
+"""
+
+
+def test_the_fall_input_reaches_the_strobe_only_through_devices():
+    assert not strobe_bench.reaches(UNUSED_FALL, "wiltap_sbuf", "fall", "out")
+    assert strobe_bench.reaches(UNUSED_FALL, "wiltap_sbuf", "rise", "out")
+    # a set-reset stage: fall resets the node that drives the output, through a pass gate
+    used = UNUSED_FALL.replace(".ends", "xr gated_b fall_b mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                               "xr2 mid fall_b x sky130_fd_pr__res_high_po w=0.35 l=2\n.ends")
+    assert strobe_bench.reaches(used, "wiltap_sbuf", "fall", "out")
+    with pytest.raises(sm.MeasureError, match="no subcircuit"):
+        strobe_bench.reaches(UNUSED_FALL, "wiltap_interp", "fall", "out")
+    with pytest.raises(sm.MeasureError, match="no port"):
+        strobe_bench.reaches(UNUSED_FALL, "wiltap_sbuf", "set", "out")

@@ -43,16 +43,37 @@ def phases():
 
 def test_make_comes_a_period_before_break_on_each_leg_own_phase():
     schedule = sm.Schedule(0.0, phases())
-    period = schedule.step(10, 1, read=True)
-    assert period == 12
-    (made, mux, tap, on), (broken, mux2, tap2, on2) = schedule.changes
+    broken = schedule.step(10 * PERIOD, 1, read=True)
+    (made, mux, tap, on), (broken_at, mux2, tap2, on2) = schedule.changes
+    assert broken == broken_at
     assert (mux, tap, on) == (1, 11, True)
     assert (mux2, tap2, on2) == (1, 0, False)
-    assert made == pytest.approx(10 * PERIOD + phases()[11] + sm.SELECT_AFTER_RISE)
-    assert broken == pytest.approx(11 * PERIOD + phases()[0] + sm.SELECT_AFTER_RISE)
+    assert 0 <= made - 10 * PERIOD < PERIOD
+    assert (made - phases()[11] - sm.SELECT_AFTER_RISE) / PERIOD == pytest.approx(
+        round((made - phases()[11] - sm.SELECT_AFTER_RISE) / PERIOD))
+    assert PERIOD - schedule.SLACK <= broken - made < 2 * PERIOD - schedule.SLACK
+    assert (broken - phases()[0] - sm.SELECT_AFTER_RISE) / PERIOD == pytest.approx(
+        round((broken - phases()[0] - sm.SELECT_AFTER_RISE) / PERIOD))
     assert schedule.reads == [{"code": 1, "break": broken, "tap": 0}]
     with pytest.raises(sm.MeasureError, match="already on"):
-        schedule.leg(13, 1, 11, True)
+        schedule.leg(13 * PERIOD, 1, 11, True)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_walks_change_one_leg_about_a_period_apart(direction):
+    schedule = sm.Schedule(0.0, phases())
+    after = schedule.walk(4, 32, direction)
+    times = [when for when, *_ in schedule.changes]
+    gaps = np.diff(times)
+    assert len(times) == 64
+    assert np.all(gaps >= PERIOD - schedule.SLACK) and np.all(gaps <= PERIOD + schedule.SLACK)
+    assert schedule.code == 0
+    assert schedule.at(after) > times[-1]
+    # make before break: never fewer than one leg on a mux, never more than two
+    on = [set(group) for group in schedule.initial]
+    for _, mux, tap, state in schedule.changes:
+        (on[mux].add if state else on[mux].discard)(tap)
+        assert 1 <= len(on[mux]) <= 2
 
 
 def test_jump_moves_every_leg_at_once():
@@ -67,7 +88,7 @@ def test_jump_moves_every_leg_at_once():
 def test_stimulus_lines_and_a_gate_that_must_start_closed():
     schedule = sm.Schedule(0.0, phases())
     schedule.enable(2, True)
-    schedule.step(4, 1)
+    schedule.step(4 * PERIOD, 1)
     text = sm.stimulus(schedule, 1.8, 10e-9)
     lines = text.splitlines()
     assert lines[0] == ".param tstop = 10.0000n"
@@ -89,7 +110,7 @@ def test_pwl_toggles_and_refuses_crowded_changes():
         sm.pwl(False, [1e-9, 1.02e-9], 1.0)
 
 
-def ideal_strobe(schedule, stop):
+def ideal_strobe(schedule, stop, tap_falls=False):
     """Strobe rises and falls of a model of the path: each leg's change shows from the first
     rise of its tap that the change can move, each mux rises with the first of its enabled taps
     that no earlier enabled pulse covers, and the strobe rises midway between each rise of mux A
@@ -105,17 +126,26 @@ def ideal_strobe(schedule, stop):
                 state = on
         return state
 
-    outputs = []
+    starts, ends = [], []
     for mux in (0, 1):
         times = sorted(rise for tap in range(16) for rise in tap0 + tap * STAGE
                        if rise < stop and enabled(mux, tap, rise))
-        kept = []
+        pulses = []
         for rise in times:
-            if not kept or rise - kept[-1] >= PERIOD / 2:
-                kept.append(rise)
-        outputs.append(np.array(kept))
-    rises = np.array([(rise + outputs[1][np.argmin(np.abs(outputs[1] - rise))]) / 2 + DELAY
-                      for rise in outputs[0]])
+            if pulses and rise <= pulses[-1][1]:
+                pulses[-1][1] = max(pulses[-1][1], rise + PERIOD / 2)
+            else:
+                pulses.append([rise, rise + PERIOD / 2])
+        starts.append(np.array([pulse[0] for pulse in pulses]))
+        ends.append(np.array([pulse[1] for pulse in pulses]))
+
+    def blend(edges_a, edges_b):
+        return np.array([(edge + edges_b[np.argmin(np.abs(edges_b - edge))]) / 2 + DELAY
+                         for edge in edges_a])
+
+    rises = blend(starts[0], starts[1])
+    if tap_falls:
+        return tap0, rises, blend(ends[0], ends[1])
     return tap0, rises, rises + PERIOD / 2
 
 
@@ -130,9 +160,24 @@ def test_reads_and_path_delay_of_a_modelled_walk():
     assert delay == pytest.approx(DELAY, abs=1e-13)
     reads = sm.code_reads(rises, falls, tap0, STAGE, schedule, delay)
     assert [code for code, _, _ in reads] == [1, 2, 3, 4, 5, 6]
-    for code, rise, fall in reads:
+    for code, rise, high in reads:
         assert sm.phase(rise - DELAY - TAP0, reference) == pytest.approx(code * sm.STEP, abs=1e-13)
-        assert fall - rise == pytest.approx(PERIOD / 2)
+        assert high == pytest.approx(PERIOD / 2)
+
+
+def test_a_fall_from_the_taps_is_read_before_the_next_make_lengthens_it():
+    schedule = sm.Schedule(0.0, phases())
+    schedule.enable(2, True)
+    schedule.walk(6, 6, 1, read=True)
+    tap0, rises, falls = ideal_strobe(schedule, schedule.at(21), tap_falls=True)
+    # the model's own pulses carry the makes: some are a half step long
+    assert max(falls - rises) > PERIOD / 2 + sm.STEP / 4
+    read_last = sm.code_reads(rises, falls, tap0, STAGE, schedule, DELAY)
+    read_whole = sm.code_reads(rises, falls, tap0, STAGE, schedule, DELAY, rising_fall=False)
+    assert [rise for _, rise, _ in read_last] == [rise for _, rise, _ in read_whole]
+    assert max(high for _, _, high in read_last) > PERIOD / 2 + sm.STEP / 4
+    for _, _, high in read_whole:
+        assert high == pytest.approx(PERIOD / 2)
 
 
 def test_a_delay_guessed_a_period_off_reads_nothing_right():
@@ -179,7 +224,7 @@ def even_reads(high=PERIOD / 2, bend=None):
         rise = 100e-9 + code * PERIOD + code * sm.STEP
         if bend and code == bend[0]:
             rise += bend[1]
-        reads.append((code, rise, rise + high))
+        reads.append((code, rise, high))
     return reads
 
 
