@@ -1,0 +1,127 @@
+Strobe bench
+============
+
+The ``strobe`` bench is a command bench, ``benches/strobe_bench.py``, with its deck
+``benches/strobe.sp`` and its measurement code in ``benches/strobe_measure.py``. A stage check at
+the run's own corner and temperature picks the band and Vc of lock, as the ``lor`` bench does
+(``doc/notes/wiltap_lor.rst``), and the deck then walks the strobe through every code on that
+bias. Every figure comes from the schematic, since no block of the strobe path is drawn yet.
+
+Deck
+----
+
+The deck holds ``wiltap_chain`` (the input buffer, the replica bias, the 18 stages, every tap
+converter with its tap buffer, and tap 16's dummy) and the strobe path level
+``wiltap_strobe_path`` (the 64 leg-enable flops, muxes A to D, the two interpolators and
+``wiltap_sbuf``), with the 6 fF tap wires that ``wiltap_dll`` places on taps 0 to 15. Every tap
+converter therefore sees its real load. The loop blocks (PFD, pump, filter, lock detector, Vc
+monitor, sense flops, divider and one-shot) are left out. Their wires on the tap buffers stay,
+and one input inverter of ``wiltap_lor`` stands for the blocks on the reference copy, as in the
+delay-line section.
+
+.. list-table:: Drive and load
+   :header-rows: 1
+
+   * - net
+     - source
+   * - ``ref_in``
+     - 800 MHz pulse through 50 ohm, 60 ps edges
+   * - ``vcf``
+     - Vc of lock, on the bias input as the filtered copy drives it in ``wiltap_dll``, 10 fF wire
+   * - ``band[2:0]``
+     - band of lock from DC sources through ``sky130_fd_sc_hd__buf_2``
+   * - ``sela[15:0]``, ``selb[15:0]``, ``strobe_en``
+     - PWL sources through ``sky130_fd_sc_hd__buf_2``, 60 ps edges at the source, 5 fF wire each
+   * - ``strobe``
+     - 100 fF capture load
+
+The transient uses the configuration's options (trap, KLU, a 1e12 ohm shunt) with a 25 ps
+maximum step, 50 points a period, and one ngspice thread.
+
+Walk
+----
+
+The walk follows the logic's make-before-break order at one leg change a period. For a step from
+code c to a neighbour, exactly one of mux A (phase c div 2) and mux B (phase (c + 1) div 2 mod 16)
+changes. Its new leg is enabled first (make), and the old leg is dropped one period later
+(break). Muxes C and D follow A and B inside the path. The bench changes each select 100 ps after
+the predicted rise of its own leg's tap, in the middle of the tap's high phase and far from the
+fall at which the leg's flop takes it, at the first such instant a period (less 200 ps) after the
+previous change. The taps' rise phases come from tap 1 of the stage check's point nearest the
+lock point.
+
+A change takes effect at the first rise of its tap after the next fall. In an upward walk a make
+adds a later phase, which moves no rising edge, so each code is read from the last strobe rise
+whose source (the strobe rise less the tap-to-strobe delay) lies after its break has taken effect
+and before the next change can. That rise is the new leg's third period, because the make gave
+it two before. The tap-to-strobe delay is found from the first read, as the time from the first
+tap rise that the break can move to the first strobe rise at the new code's phase, less the
+phase step, so it is known without a guess to a period.
+
+.. list-table:: Segments of a run
+   :header-rows: 1
+
+   * - segment
+     - where
+     - periods
+   * - settling from the operating point, gate opened at period 7
+     - every run
+     - 10
+   * - upward walk 0 to 31 and back to 0, every code read
+     - every run
+     - about 65
+   * - downward walk 0 to 31 and down to 0, pulses only
+     - tt, ss_hot, ff_cold, ss at -40 C, ff at 125 C
+     - about 64
+   * - walk to code 4, then reset at each of codes 4 to 14
+     - ff_cold (band 7)
+     - 8 and 77
+   * - mismatch samples: the upward walk alone
+     - ten samples at tt
+     - 
+
+The reset follows ``rst_n``. ``strobe_en`` falls at once, the selects jump to code 0 two periods
+later with the gate closed, a period after that they jump to the next code, and two periods later
+the gate opens again. The reset at the next code comes two periods after the opening. The closing
+edge moves by T/11 from one code to the next, so the eleven resets place it across the whole
+period. Every pulse under 500 ps in the whole run counts in ``pulse_min_ps``.
+
+The bench tells a mismatch sample from ``SIGNOFF_SEED``, which signoff leaves empty at a nominal
+run and sets to the sample's number in a sample. Any other value, or none, stops the bench with an
+error.
+
+Offset method
+-------------
+
+The deck runs at the lock point of the stage check, so tap 16 carries the deck's own error e
+against three periods (``deck_phase_error_ps``). A static phase error X moves tap i by i X / 16.
+Each tap is moved by i (X - e) / 16, and each code's edge by the mean of the moves of its two
+taps: the rising edge by the taps of muxes A and B, the falling edge by those of muxes C and D
+(tap i XOR 8) once ``wiltap_sbuf`` takes the fall from their rising edges, and by A's and B's own
+taps while it still takes the fall from theirs. The bench finds which from the netlist, by whether
+the buffer's ``fall`` input reaches its output through its transistors, and states the method in
+its output. X is 20 ps (``offset_ps``): the loop's settled error, which the project row
+``strobe_offset_cover`` holds at 13 ps or less on the ``loop`` bench at every corner (second
+review S2), plus 5 ps of pump mismatch and 2 ps of tap-path mismatch from the static phase error
+budget. Each figure is the worse of +X and -X. A pulse edge of the walk takes the move of the code
+whose read edge of the same direction lies nearest in phase.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``spacing_min_ps``, ``spacing_max_ps``
+     - least and largest rising-edge spacing of adjacent codes over the 32 codes and the wrap
+       from 31 to 0, the step into a code from its last read and out of it from its first
+   * - ``duty_err_pct``
+     - largest \|high time / T - 50 %\| over the read codes
+   * - ``pulse_min_ps``
+     - narrowest strobe pulse, high or low, from the first rise after the gate opens to the end;
+       a pulse that does not reach 90 % (high) or 10 % (low) of the supply, or turns back across
+       that level, is a runt and counts as 0
+   * - ``bench_cpu_min``
+     - CPU time of the stage check and the deck
