@@ -35,6 +35,9 @@ END_PERIODS = 3
 RESET_CODES = range(4, 15)
 RESET_PERIODS = 7
 
+# the reset case at ff_cold runs about 285 ns, some 40 CPU-minutes
+DECK_TIMEOUT = 5400
+
 CORNER_TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 
 PATH_LEVEL = os.path.join(ROOT, "cells", "wiltap_strobe_path.spice")
@@ -282,7 +285,7 @@ def main():
     with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
         handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
     deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
-    log = fit.ngspice(folder, "strobe", deck)
+    log = lm.run_ngspice(folder, "strobe", deck, timeout=DECK_TIMEOUT)
     print(f"simulated_ns = {stop * 1e9:.4g}")
     print(f"deck_cpu_s = {spice_seconds(log):.4g}")
 
