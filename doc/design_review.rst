@@ -93,7 +93,9 @@ met.
      - built; the loop bench prints the largest tap-to-tap skew at lock, 0.44 ps at tt with the
        whole DLL and 1.21 and 0.86 ps at ss_hot and ff_cold, where every tap carries a tap dummy
        in place of the strobe path (signoff run at b26e6de), since the delay line now runs a
-       section of identical stages; strobe bench pending
+       section of identical stages; the strobe bench carries every tap load (the chain, the strobe
+       path level and the tap wires) and reads the code spacing at every corner (README strobe
+       table, doc/notes/strobe_bench.rst)
    * - R9
      - The spacing budget left out the static phase error. At 17 ps it moves code spacings to 67.9
        and 13.4 ps, and a strobe bench at exact lock hides it.
@@ -101,7 +103,8 @@ met.
      - Static phase error target 10 ps. The strobe bench searches Vc to 16D - 3T = ±10 ps.
      - ``strobe`` at both offsets at every corner.
      - settled error 4.33, 0.63 and 1.33 ps at tt, ss_hot and ff_cold (loop, signoff run at
-       b26e6de, schematic), inside the 10 ps target; strobe bench pending
+       b26e6de, schematic), inside the 10 ps target; the strobe bench applies +20 and -20 ps
+       through each code's taps after taking out the deck's own error (doc/notes/strobe_bench.rst)
    * - R10
      - ``rst_n`` jumped the selects to code 0 in one step, which shrinks the strobe low time to 78 ps
        from code 14.
@@ -110,7 +113,8 @@ met.
        the selects take code 0 two logic cycles later.
      - ``strobe`` with reset asserted at codes 4 to 14.
      - built (gate closed at once, selects at code 0 two cycles later; sbuf retimed gate); logic
-       case reset_at_codes passes; strobe bench pending
+       case reset_at_codes passes; the strobe bench asserts reset at codes 4 to 14 at ff_cold
+       (README strobe table)
    * - R11
      - At a gain of 0.01 a period the loop bench needs about 920 periods, 20 to 40 minutes a corner.
      - serious
@@ -128,7 +132,8 @@ met.
      - minor
      - Each logic cycle changes at most one leg, so 625 - 39 - 50 = 536 ps.
      - ``strobe`` pulse width at every corner.
-     - built; logic case codes_all_pairs (every code to every code) passes; strobe bench pending
+     - built; logic case codes_all_pairs (every code to every code) passes; the strobe bench walks
+       every code up and down at one leg change a period (README strobe table)
 
 Loop stability up to g = 0.1 against 0.445 with three periods of latency, the loss-of-reference
 timeout spread, switch leakage on C1 at 125 °C, C1's area and the power sum were worked through
@@ -170,7 +175,9 @@ the key under which it stands in ``signoff/pending``.
      - The offset the strobe bench applies must cover the loop's settled error plus the pump and
        tap-path mismatch estimate at that corner, held by a project row on ``loop``.
      - ``strobe`` with that row, at every corner.
-     - pending (strobe bench), case_strobe_offset
+     - built: the strobe bench applies X = 20 ps, the 13 ps of the project row
+       strobe_offset_cover on ``loop`` at every corner plus 5 ps of pump and 2 ps of tap-path
+       mismatch; the loop settled at 0.48, 10.65 and 1.44 ps in the clean-clone run at a900620
    * - S3
      - After a start toward 2T from a wrong preset delay, "late or Vc high: down" moves to a faster
        band, which locks at 2T with the window and Vc flags clear, and the start ends in cal_fail.
@@ -265,7 +272,8 @@ in ``signoff/pending``.
      - A ``wiltap_sbuf`` bench walking the enable across the input's rising edge in 5 ps steps;
        ``strobe`` with reset at codes 4 to 14.
      - built: negative-edge retiming flop and stop detector; sbuf_gate rows met at every corner
-       (signoff run at 729d624); strobe bench case pending
+       (signoff run at 729d624); the strobe bench's reset case at ff_cold is in the README strobe
+       table
    * - F7
      - The Vc monitor trips at 5/18 and 13/18 of the supply, 1.235 V at ss_hot, under the 1.3 V
        top of the control range.
@@ -404,7 +412,8 @@ repair, or the key under which it stands in ``signoff/pending``.
      - built: band and preset have no asynchronous reset and move on the second logic edge after
        the gate closes; logic cases reset_codes (band 7, codes 4 to 14) and gate_first (the three
        restarts from lock) fail on the logic at af32112 (5 of 143 checks) and pass now
-       (doc/notes/logic.rst); the strobe bench case is pending (review_strobe_reset_band)
+       (doc/notes/logic.rst); the strobe bench asserts reset at codes 4 to 14 at ff_cold in band 7
+       with the band held (README strobe table)
    * - G5
      - The PFD's T/2 timeout ramps a capacitor from a pfet whose gate sits near threshold, sized so
        that ss_hot and ff_cold agree. At tt and -40 °C a lone up pulse lasts 1.77 ns against

@@ -125,3 +125,40 @@ Figures
        that level, is a runt and counts as 0
    * - ``bench_cpu_min``
      - CPU time of the stage check and the deck
+
+Cost
+----
+
+A 20 ns run of the deck at tt from its operating point (code 0, gate open), one ngspice thread
+with KLU, took 144.2 CPU-seconds of transient analysis, 7.2 CPU-seconds a simulated nanosecond,
+and 151.5 s with the operating point. ngspice grew to 2.29 GB. The same run with the strobe path
+as it stood in ``wiltap_dll`` before its level (two muxes, 32 enable flops) took 98.6 s, 4.9 s a
+nanosecond, in 1.50 GB. Nearly all the time goes to loading the kit's device models at each of
+about 1,100 accepted time points, so the cost follows the device count and the simulated time,
+and the walks ran at 6.4 to 9.4 s a nanosecond with the machine shared. The stage check adds about
+half a CPU-minute a run.
+
+RUNTIME_TABLE
+
+Results
+-------
+
+RESULTS_TABLE
+
+Failures met while the bench was built
+--------------------------------------
+
+The first schedule put each leg change in its own reference period, at the phase of its tap. Where
+the taps' phases wrap past the reference edge, a break late in one period and the next make early
+in the next came 156 ps apart, so at several codes the new leg was read in its second period
+rather than its third, and the walk broke the rule of one leg change a period. Each change now
+comes at the first instant after its tap's rise that lies at least a period less 200 ps after the
+change before it, and a unit test checks every gap of both walks.
+
+While ``wiltap_sbuf`` still took the fall from the interpolator's falling edge, a make that took
+effect inside the read pulse lengthened it by half a step, and the first runs read 685 to 695 ps
+of high time at tt. The bench now reads the high time, for that buffer, from the first pulse after
+the break that ends before the next change can act.
+
+The first ff_cold run stopped at the 30-minute limit of the shared ngspice runner. The deck now
+has a limit of its own of 90 minutes and the bench 75 minutes in ``signoff/wiltap.toml``.

@@ -105,9 +105,27 @@ figure. The `lor` rows run at both temperature ends of every corner.
 | tap converter outn edge, 20-80 % (own, G3) | schematic | 65 ps | 17.2 ps | 20.2 ps | 14.6 ps | met |
 | tap converter buf edge, 20-80 % (own, G3) | schematic | 80 ps | 57.5 ps | 70.3 ps | 47.7 ps | met |
 
-The strobe rows (`strobe_spacing_min`, `strobe_spacing_max` and their corner rows,
-`strobe_pulse_width`, `strobe_duty_corners`, `strobe_duty_mismatch`), the logic's flow rows and
-the jitter estimates are not built yet and stand in `signoff/pending`. Power is a row at tt only.
+The logic's flow rows and the jitter estimates are not built yet and stand in
+`signoff/pending`. Power is a row at tt only.
+
+The strobe rows below come from development `signoff sim` runs of the `strobe` bench at a4b321a,
+not from the clean-clone run: the loaded chain at the lock point of the bench's own stage check
+with `wiltap_strobe_path` and every tap load, on the schematic, walked through every code at one
+leg change a period, each figure the worse of a static phase error of +20 and -20 ps
+(`doc/notes/strobe_bench.rst`). Only one of the ten mismatch samples was run.
+
+| row | source | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| strobe spacing, least (`strobe_spacing_min_corners`) | schematic, chain with the strobe path | 16 ps | 27.3 ps | 30.6 ps | none | pending |
+| strobe spacing, least at the temperature ends (own, H1) | schematic, chain with the strobe path | 16 ps | none / none (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe spacing, largest (`strobe_spacing_max_corners`) | schematic, chain with the strobe path | 62 ps | 49.8 ps | 47.2 ps | none | pending |
+| strobe spacing, largest at the temperature ends (own, H1) | schematic, chain with the strobe path | 62 ps | none / none (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe pulse, narrowest (`strobe_pulse_width`) | schematic, chain with the strobe path | 500 ps | 568.4 ps | 568.8 ps | none | pending |
+| strobe pulse, narrowest at the temperature ends (own, H1) | schematic, chain with the strobe path | 500 ps | none / none (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe duty error (`strobe_duty_corners`) | schematic, chain with the strobe path | 4 % | 1.18 % | 1.06 % | none | pending |
+| strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | none / none (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | none to none ps (sample 1 of 10) |  |  | pending |
+| strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | none % (sample 1 of 10) |  |  | pending |
 
 Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same run, shows
 over what temperature span the band of lock holds the target at each process corner (the band
@@ -159,6 +177,8 @@ time.
 | `vcmon_trip` | 0.64 | 0.37 | 0.86 |
 | `d2s_duty`, ten samples at tt | 3.1 in all | | |
 | `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.55, under 0.1, 0.06 | | |
+| `strobe` (development runs at a4b321a, stage check and deck) | 30.2, not run at -40 °C, not run at 125 °C | 23.0, not run at -40 °C | not run with the reset case, not run at 125 °C |
+| `strobe`, one mismatch sample at tt (development run at a4b321a) | not run | | |
 | three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 102 s of wall time in all | | |
 | unit tests | about 1.0 | | |
 
@@ -167,6 +187,16 @@ over the 150 planned for today's benches with every temperature end built (pendi
 loop bench takes 61.6 of them, most in its three transistor runs of 90 periods; the temperature
 ends add seven runs each of `delay_line`, `model` and `pfd_arming`, and the three `lor` runs that
 now reach lock.
+
+The `strobe` deck (the chain with every tap converter and the strobe path level, about 3,000
+devices) took 7.2 CPU-seconds a simulated nanosecond in a 20 ns run at tt from its operating point
+(144.2 s of transient analysis, 151.5 s with the operating point, one thread, KLU) and held
+2.29 GB; the walk runs above took 7.5 to 10 s a nanosecond with the machine shared and held up to
+3 GB each. A run with both walks simulates 176 ns, one with the upward walk alone 98 ns, and
+ff_cold with the reset case 284 ns. The bench's whole plan (three corners, four temperature ends
+and ten samples at tt, 17 runs) therefore costs about 360 CPU-minutes, against the 45 of
+the architecture's CI budget: the ten samples take about 170 of them, the corners
+100 and the temperature ends 85 (pending row `ci_runtime`).
 
 ## Use
 
