@@ -138,12 +138,123 @@ about 1,100 accepted time points, so the cost follows the device count and the s
 and the walks ran at 6.4 to 9.4 s a nanosecond with the machine shared. The stage check adds about
 half a CPU-minute a run.
 
-RUNTIME_TABLE
+.. list-table:: CPU of the development runs at a4b321a
+   :header-rows: 1
+
+   * - run
+     - walks
+     - simulated ns
+     - deck CPU s
+     - CPU s a ns
+     - bench CPU-minutes
+   * - tt
+     - up and down
+     - 176.4
+     - 1756
+     - 10.0
+     - 30.2
+   * - ss_hot
+     - up and down
+     - 176.4
+     - 1316
+     - 7.5
+     - 23.0
+   * - ff_cold (reset case)
+     - up, down and reset at codes 4 to 14
+     - not run
+     - 
+     - 
+     - 
+   * - tt, -40 °C
+     - up
+     - 97.7
+     - 1007
+     - 10.3
+     - 17.6
+   * - tt, 125 °C
+     - up
+     - 97.7
+     - 791
+     - 8.1
+     - 14.0
+   * - tt, sample 1
+     - up
+     - 97.7
+     - 939
+     - 9.6
+     - about 16.2
 
 Results
 -------
 
-RESULTS_TABLE
+.. list-table:: Figures of the development runs at a4b321a (schematic), each the worse of +20 and -20 ps
+   :header-rows: 1
+
+   * - run
+     - band, Vc of lock
+     - deck error e (ps)
+     - tap 0 high (ps)
+     - spacing min (ps)
+     - spacing max (ps)
+     - duty error (%)
+     - narrowest pulse (ps)
+   * - tt
+     - 2, 0.687 V
+     - 5.75
+     - 635.3
+     - 27.32
+     - 49.83
+     - 1.18
+     - 568.4
+   * - ss_hot
+     - 0, 0.840 V
+     - 1.10
+     - 610.0
+     - 30.57
+     - 47.20
+     - 1.06
+     - 568.8
+   * - ff_cold (reset case)
+     - not run
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - tt, -40 °C
+     - 3, 0.772 V
+     - 2.35
+     - 687.4
+     - 25.99
+     - 52.15
+     - 1.66
+     - 605.3
+   * - tt, 125 °C
+     - 1, 0.769 V
+     - 3.41
+     - 558.5
+     - 28.34
+     - 48.06
+     - 1.47
+     - 606.2
+   * - tt, sample 1
+     - 3, 0.753 V
+     - about 338
+     - 
+     - no figure
+     - 
+     - 
+     - 
+
+With the chain's own error taken out and no offset applied (X = 0), the code spacing lies within
+34.2 to 43.0 ps at tt and 37.0 to 42.1 ps at ss_hot in the same runs, so about two thirds of the
+spread in the table comes from the 20 ps offset, which moves an 11-tap half step by 6.9 ps and a
+5-tap one by 3.1 ps. The strobe's high time stays within 621 to 632 ps at tt and 621 to 627 ps at
+ss_hot over every code, while tap 0 is high 635 and 610 ps: the set-reset buffer takes the fall
+from the rising edge of the phase half a period later, and no tap's falling crossing reaches the
+strobe. With the buffer that still took the fall from the taps' falls, a development run at tt
+-40 °C read strobe high times of 705 to 721 ps (7.6 % of duty error) on taps high 679 ps.
 
 Failures met while the bench was built
 --------------------------------------
@@ -162,3 +273,19 @@ the break that ends before the next change can act.
 
 The first ff_cold run stopped at the 30-minute limit of the shared ngspice runner. The deck now
 has a limit of its own of 90 minutes and the bench 75 minutes in ``signoff/wiltap.toml``.
+
+Mismatch samples: lock point from the wrong devices
+---------------------------------------------------
+
+The one sample run (sample 1 at tt) gave no figure. Its stage check read band 3 at 0.8 V as
+230.8 ps, where the nominal check reads 241.7 ps, and chose band 3 at 0.753 V, while the deck's
+own chain, whose devices draw other mismatch, ran tap 16 about 338 ps late there (some 21 ps a
+stage). The taps were then far from their phases at lock, the first read break moved the strobe
+by 171 ps instead of one step, and the bench stopped with that message, as it must. The stage
+check reads two stage gaps behind three tap converters of its own section, and each converter
+adds about 8 ps rms of rising-edge spread (``d2s_edge_spread``), so under mismatch its delay is
+only good to several ps a stage, 16 times that at tap 16. The fix, not yet made, is to take the
+lock point of a sample from the deck's own chain: a short first run of the deck that reads tap
+16's error, Vc moved by that error over 16 and the band's fitted slope, and then the walk, at the
+cost of one short run a sample.
+

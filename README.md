@@ -112,20 +112,20 @@ The strobe rows below come from development `signoff sim` runs of the `strobe` b
 not from the clean-clone run: the loaded chain at the lock point of the bench's own stage check
 with `wiltap_strobe_path` and every tap load, on the schematic, walked through every code at one
 leg change a period, each figure the worse of a static phase error of +20 and -20 ps
-(`doc/notes/strobe_bench.rst`). Only one of the ten mismatch samples was run.
+(`doc/notes/strobe_bench.rst`). Only one of the ten mismatch samples was run, and it gave no figure.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | strobe spacing, least (`strobe_spacing_min_corners`) | schematic, chain with the strobe path | 16 ps | 27.3 ps | 30.6 ps | none | pending |
-| strobe spacing, least at the temperature ends (own, H1) | schematic, chain with the strobe path | 16 ps | none / none (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe spacing, least at the temperature ends (own, H1) | schematic, chain with the strobe path | 16 ps | 26.0 / 28.3 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
 | strobe spacing, largest (`strobe_spacing_max_corners`) | schematic, chain with the strobe path | 62 ps | 49.8 ps | 47.2 ps | none | pending |
-| strobe spacing, largest at the temperature ends (own, H1) | schematic, chain with the strobe path | 62 ps | none / none (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe spacing, largest at the temperature ends (own, H1) | schematic, chain with the strobe path | 62 ps | 52.1 / 48.1 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
 | strobe pulse, narrowest (`strobe_pulse_width`) | schematic, chain with the strobe path | 500 ps | 568.4 ps | 568.8 ps | none | pending |
-| strobe pulse, narrowest at the temperature ends (own, H1) | schematic, chain with the strobe path | 500 ps | none / none (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe pulse, narrowest at the temperature ends (own, H1) | schematic, chain with the strobe path | 500 ps | 605.3 / 606.2 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
 | strobe duty error (`strobe_duty_corners`) | schematic, chain with the strobe path | 4 % | 1.18 % | 1.06 % | none | pending |
-| strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | none / none (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
-| strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | none to none ps (sample 1 of 10) |  |  | pending |
-| strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | none % (sample 1 of 10) |  |  | pending |
+| strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | 1.66 / 1.47 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | none (sample 1 stopped: its stage check's lock point left tap 16 338 ps late in the deck) |  |  | pending |
+| strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | none (sample 1, as above) |  |  | pending |
 
 Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same run, shows
 over what temperature span the band of lock holds the target at each process corner (the band
@@ -177,8 +177,8 @@ time.
 | `vcmon_trip` | 0.64 | 0.37 | 0.86 |
 | `d2s_duty`, ten samples at tt | 3.1 in all | | |
 | `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.55, under 0.1, 0.06 | | |
-| `strobe` (development runs at a4b321a, stage check and deck) | 30.2, not run at -40 °C, not run at 125 °C | 23.0, not run at -40 °C | not run with the reset case, not run at 125 °C |
-| `strobe`, one mismatch sample at tt (development run at a4b321a) | not run | | |
+| `strobe` (development runs at a4b321a, stage check and deck) | 30.2, 17.6 at -40 °C, 14.0 at 125 °C | 23.0, not run at -40 °C | not run with the reset case, not run at 125 °C |
+| `strobe`, one mismatch sample at tt (development run at a4b321a) | about 16.2, no figure (doc/notes/strobe_bench.rst) | | |
 | three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 102 s of wall time in all | | |
 | unit tests | about 1.0 | | |
 
@@ -195,8 +195,8 @@ devices) took 7.2 CPU-seconds a simulated nanosecond in a 20 ns run at tt from i
 3 GB each. A run with both walks simulates 176 ns, one with the upward walk alone 98 ns, and
 ff_cold with the reset case 284 ns. The bench's whole plan (three corners, four temperature ends
 and ten samples at tt, 17 runs) therefore costs about 360 CPU-minutes, against the 45 of
-the architecture's CI budget: the ten samples take about 170 of them, the corners
-100 and the temperature ends 85 (pending row `ci_runtime`).
+the architecture's CI budget: the ten samples take about 165 of them, the corners
+110 and the temperature ends 80 (pending row `ci_runtime`).
 
 ## Use
 
