@@ -135,8 +135,11 @@ and 151.5 s with the operating point. ngspice grew to 2.29 GB. The same run with
 as it stood in ``wiltap_dll`` before its level (two muxes, 32 enable flops) took 98.6 s, 4.9 s a
 nanosecond, in 1.50 GB. Nearly all the time goes to loading the kit's device models at each of
 about 1,100 accepted time points, so the cost follows the device count and the simulated time,
-and the walks ran at 6.4 to 9.4 s a nanosecond with the machine shared. The stage check adds about
-half a CPU-minute a run.
+and the walks ran at 7.5 to 10.3 s a nanosecond with the machine shared. The stage check adds
+about half a CPU-minute a run. A run with both walks simulates 176 ns, one with the upward walk
+alone 98 ns, and ff_cold with the reset case 284 ns, so the bench's whole plan (three corners,
+four temperature ends, ten samples, 17 runs) costs about 360 CPU-minutes against the 45 of the
+CI budget: about 165 in the samples, 110 at the corners and 80 at the temperature ends.
 
 .. list-table:: CPU of the development runs at a4b321a
    :header-rows: 1
@@ -161,7 +164,7 @@ half a CPU-minute a run.
      - 23.0
    * - ff_cold (reset case)
      - up, down and reset at codes 4 to 14
-     - not run
+     - unfinished
      - 
      - 
      - 

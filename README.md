@@ -177,7 +177,7 @@ time.
 | `vcmon_trip` | 0.64 | 0.37 | 0.86 |
 | `d2s_duty`, ten samples at tt | 3.1 in all | | |
 | `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.55, under 0.1, 0.06 | | |
-| `strobe` (development runs at a4b321a, stage check and deck) | 30.2, 17.6 at -40 °C, 14.0 at 125 °C | 23.0, not run at -40 °C | not run with the reset case, not run at 125 °C |
+| `strobe` (development runs at a4b321a, stage check and deck) | 30.2, 17.6 at -40 °C, 14.0 at 125 °C | 23.0, not run at -40 °C | over 56 with the reset case, unfinished, not run at 125 °C |
 | `strobe`, one mismatch sample at tt (development run at a4b321a) | about 16.2, no figure (doc/notes/strobe_bench.rst) | | |
 | three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 102 s of wall time in all | | |
 | unit tests | about 1.0 | | |
