@@ -113,8 +113,9 @@ met.
        the selects take code 0 two logic cycles later.
      - ``strobe`` with reset asserted at codes 4 to 14.
      - built (gate closed at once, selects at code 0 two cycles later; sbuf retimed gate); logic
-       case reset_at_codes passes; the strobe bench asserts reset at codes 4 to 14 at ff_cold,
-       whose development run had not finished (pending row wiltap:spec:strobe_pulse_width)
+       case reset_at_codes passes; the strobe bench asserts reset at codes 4 to 14 at ff_cold and
+       reads its narrowest pulse at 574.7 ps with no runt over both walks and the resets
+       (development signoff sim run at a4b321a, schematic)
    * - R11
      - At a gain of 0.01 a period the loop bench needs about 920 periods, 20 to 40 minutes a corner.
      - serious
@@ -272,8 +273,8 @@ in ``signoff/pending``.
      - A ``wiltap_sbuf`` bench walking the enable across the input's rising edge in 5 ps steps;
        ``strobe`` with reset at codes 4 to 14.
      - built: negative-edge retiming flop and stop detector; sbuf_gate rows met at every corner
-       (signoff run at 729d624); the strobe bench's reset case at ff_cold is built, and its
-       development run had not finished (pending row wiltap:spec:strobe_pulse_width)
+       (signoff run at 729d624); the strobe bench's reset case at ff_cold reads 574.7 ps at its
+       narrowest pulse with no runt (development signoff sim run at a4b321a, schematic)
    * - F7
      - The Vc monitor trips at 5/18 and 13/18 of the supply, 1.235 V at ss_hot, under the 1.3 V
        top of the control range.
@@ -413,8 +414,8 @@ repair, or the key under which it stands in ``signoff/pending``.
        the gate closes; logic cases reset_codes (band 7, codes 4 to 14) and gate_first (the three
        restarts from lock) fail on the logic at af32112 (5 of 143 checks) and pass now
        (doc/notes/logic.rst); the strobe bench asserts reset at codes 4 to 14 at ff_cold in band 7
-       with the band held, and its development run had not finished (pending row
-       wiltap:spec:strobe_pulse_width)
+       with the band held: narrowest pulse 574.7 ps, no runt (development signoff sim run at
+       a4b321a, schematic)
    * - G5
      - The PFD's T/2 timeout ramps a capacitor from a pfet whose gate sits near threshold, sized so
        that ss_hot and ff_cold agree. At tt and -40 °C a lone up pulse lasts 1.77 ns against

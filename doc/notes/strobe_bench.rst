@@ -135,11 +135,11 @@ and 151.5 s with the operating point. ngspice grew to 2.29 GB. The same run with
 as it stood in ``wiltap_dll`` before its level (two muxes, 32 enable flops) took 98.6 s, 4.9 s a
 nanosecond, in 1.50 GB. Nearly all the time goes to loading the kit's device models at each of
 about 1,100 accepted time points, so the cost follows the device count and the simulated time,
-and the walks ran at 7.5 to 10.3 s a nanosecond with the machine shared. The stage check adds
+and the walks ran at 7.5 to 13.9 s a nanosecond with the machine shared. The stage check adds
 about half a CPU-minute a run. A run with both walks simulates 176 ns, one with the upward walk
 alone 98 ns, and ff_cold with the reset case 284 ns, so the bench's whole plan (three corners,
-four temperature ends, ten samples, 17 runs) costs about 360 CPU-minutes against the 45 of the
-CI budget: about 165 in the samples, 110 at the corners and 80 at the temperature ends.
+four temperature ends, ten samples, 17 runs) costs about 370 CPU-minutes against the 45 of the
+CI budget: about 165 in the samples, 120 at the corners and 80 at the temperature ends.
 
 .. list-table:: CPU of the development runs at a4b321a
    :header-rows: 1
@@ -164,10 +164,10 @@ CI budget: about 165 in the samples, 110 at the corners and 80 at the temperatur
      - 23.0
    * - ff_cold (reset case)
      - up, down and reset at codes 4 to 14
-     - unfinished
-     - 
-     - 
-     - 
+     - 282.7
+     - 3932
+     - 13.9
+     - 66.5
    * - tt, -40 °C
      - up
      - 97.7
@@ -218,13 +218,13 @@ Results
      - 1.06
      - 568.8
    * - ff_cold (reset case)
-     - not run
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 7, 0.754 V
+     - 6.73
+     - 639.9
+     - 29.99
+     - 48.05
+     - 1.44
+     - 574.7
    * - tt, -40 °C
      - 3, 0.772 V
      - 2.35

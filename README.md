@@ -116,13 +116,13 @@ leg change a period, each figure the worse of a static phase error of +20 and -2
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| strobe spacing, least (`strobe_spacing_min_corners`) | schematic, chain with the strobe path | 16 ps | 27.3 ps | 30.6 ps | none | pending |
+| strobe spacing, least (`strobe_spacing_min_corners`) | schematic, chain with the strobe path | 16 ps | 27.3 ps | 30.6 ps | 30.0 ps | met |
 | strobe spacing, least at the temperature ends (own, H1) | schematic, chain with the strobe path | 16 ps | 26.0 / 28.3 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
-| strobe spacing, largest (`strobe_spacing_max_corners`) | schematic, chain with the strobe path | 62 ps | 49.8 ps | 47.2 ps | none | pending |
+| strobe spacing, largest (`strobe_spacing_max_corners`) | schematic, chain with the strobe path | 62 ps | 49.8 ps | 47.2 ps | 48.1 ps | met |
 | strobe spacing, largest at the temperature ends (own, H1) | schematic, chain with the strobe path | 62 ps | 52.1 / 48.1 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
-| strobe pulse, narrowest (`strobe_pulse_width`) | schematic, chain with the strobe path | 500 ps | 568.4 ps | 568.8 ps | none | pending |
+| strobe pulse, narrowest (`strobe_pulse_width`) | schematic, chain with the strobe path | 500 ps | 568.4 ps | 568.8 ps | 574.7 ps | met |
 | strobe pulse, narrowest at the temperature ends (own, H1) | schematic, chain with the strobe path | 500 ps | 605.3 / 606.2 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
-| strobe duty error (`strobe_duty_corners`) | schematic, chain with the strobe path | 4 % | 1.18 % | 1.06 % | none | pending |
+| strobe duty error (`strobe_duty_corners`) | schematic, chain with the strobe path | 4 % | 1.18 % | 1.06 % | 1.44 % | met |
 | strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | 1.66 / 1.47 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
 | strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | none (sample 1 stopped: its stage check's lock point left tap 16 338 ps late in the deck) |  |  | pending |
 | strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | none (sample 1, as above) |  |  | pending |
@@ -177,7 +177,7 @@ time.
 | `vcmon_trip` | 0.64 | 0.37 | 0.86 |
 | `d2s_duty`, ten samples at tt | 3.1 in all | | |
 | `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.55, under 0.1, 0.06 | | |
-| `strobe` (development runs at a4b321a, stage check and deck) | 30.2, 17.6 at -40 °C, 14.0 at 125 °C | 23.0, not run at -40 °C | over 56 with the reset case, unfinished, not run at 125 °C |
+| `strobe` (development runs at a4b321a, stage check and deck) | 30.2, 17.6 at -40 °C, 14.0 at 125 °C | 23.0, not run at -40 °C | 66.5 with the reset case, not run at 125 °C |
 | `strobe`, one mismatch sample at tt (development run at a4b321a) | about 16.2, no figure (doc/notes/strobe_bench.rst) | | |
 | three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 102 s of wall time in all | | |
 | unit tests | about 1.0 | | |
@@ -191,12 +191,12 @@ now reach lock.
 The `strobe` deck (the chain with every tap converter and the strobe path level, about 3,000
 devices) took 7.2 CPU-seconds a simulated nanosecond in a 20 ns run at tt from its operating point
 (144.2 s of transient analysis, 151.5 s with the operating point, one thread, KLU) and held
-2.29 GB; the walk runs above took 7.5 to 10 s a nanosecond with the machine shared and held up to
+2.29 GB; the walk runs above took 7.5 to 14 s a nanosecond with the machine shared and held up to
 3 GB each. A run with both walks simulates 176 ns, one with the upward walk alone 98 ns, and
 ff_cold with the reset case 284 ns. The bench's whole plan (three corners, four temperature ends
-and ten samples at tt, 17 runs) therefore costs about 360 CPU-minutes, against the 45 of
+and ten samples at tt, 17 runs) therefore costs about 370 CPU-minutes, against the 45 of
 the architecture's CI budget: the ten samples take about 165 of them, the corners
-110 and the temperature ends 80 (pending row `ci_runtime`).
+120 and the temperature ends 80 (pending row `ci_runtime`).
 
 ## Use
 
