@@ -1,0 +1,294 @@
+Strobe bench
+============
+
+The ``strobe`` bench is a command bench, ``benches/strobe_bench.py``, with its deck
+``benches/strobe.sp`` and its measurement code in ``benches/strobe_measure.py``. A stage check at
+the run's own corner and temperature picks the band and Vc of lock, as the ``lor`` bench does
+(``doc/notes/wiltap_lor.rst``), and the deck then walks the strobe through every code on that
+bias. Every figure comes from the schematic, since no block of the strobe path is drawn yet.
+
+Deck
+----
+
+The deck holds ``wiltap_chain`` (the input buffer, the replica bias, the 18 stages, every tap
+converter with its tap buffer, and tap 16's dummy) and the strobe path level
+``wiltap_strobe_path`` (the 64 leg-enable flops, muxes A to D, the two interpolators and
+``wiltap_sbuf``), with the 6 fF tap wires that ``wiltap_dll`` places on taps 0 to 15. Every tap
+converter therefore sees its real load. The loop blocks (PFD, pump, filter, lock detector, Vc
+monitor, sense flops, divider and one-shot) are left out. Their wires on the tap buffers stay,
+and one input inverter of ``wiltap_lor`` stands for the blocks on the reference copy, as in the
+delay-line section.
+
+.. list-table:: Drive and load
+   :header-rows: 1
+
+   * - net
+     - source
+   * - ``ref_in``
+     - 800 MHz pulse through 50 ohm, 60 ps edges
+   * - ``vcf``
+     - Vc of lock, on the bias input as the filtered copy drives it in ``wiltap_dll``, 10 fF wire
+   * - ``band[2:0]``
+     - band of lock from DC sources through ``sky130_fd_sc_hd__buf_2``
+   * - ``sela[15:0]``, ``selb[15:0]``, ``strobe_en``
+     - PWL sources through ``sky130_fd_sc_hd__buf_2``, 60 ps edges at the source, 5 fF wire each
+   * - ``strobe``
+     - 100 fF capture load
+
+The transient uses the configuration's options (trap, KLU, a 1e12 ohm shunt) with a 25 ps
+maximum step, 50 points a period, and one ngspice thread.
+
+Walk
+----
+
+The walk follows the logic's make-before-break order at one leg change a period. For a step from
+code c to a neighbour, exactly one of mux A (phase c div 2) and mux B (phase (c + 1) div 2 mod 16)
+changes. Its new leg is enabled first (make), and the old leg is dropped one period later
+(break). Muxes C and D follow A and B inside the path. The bench changes each select 100 ps after
+the predicted rise of its own leg's tap, in the middle of the tap's high phase and far from the
+fall at which the leg's flop takes it, at the first such instant a period (less 200 ps) after the
+previous change. The taps' rise phases come from tap 1 of the stage check's point nearest the
+lock point.
+
+A change takes effect at the first rise of its tap after the next fall. In an upward walk a make
+adds a later phase, which moves no rising edge, so each code is read from the last strobe rise
+whose source (the strobe rise less the tap-to-strobe delay) lies after its break has taken effect
+and before the next change can. That rise is the new leg's third period, because the make gave
+it two before. The tap-to-strobe delay is found from the first read, as the time from the first
+tap rise that the break can move to the first strobe rise at the new code's phase, less the
+phase step, so it is known without a guess to a period.
+
+.. list-table:: Segments of a run
+   :header-rows: 1
+
+   * - segment
+     - where
+     - periods
+   * - settling from the operating point, gate opened at period 7
+     - every run
+     - 10
+   * - upward walk 0 to 31 and back to 0, every code read
+     - every run
+     - about 65
+   * - downward walk 0 to 31 and down to 0, pulses only
+     - tt, ss_hot, ff_cold, ss at -40 C, ff at 125 C
+     - about 64
+   * - walk to code 4, then reset at each of codes 4 to 14
+     - ff_cold (band 7)
+     - 8 and 77
+   * - mismatch samples: the upward walk alone
+     - ten samples at tt
+     - 
+
+The reset follows ``rst_n``. ``strobe_en`` falls at once, the selects jump to code 0 two periods
+later with the gate closed, a period after that they jump to the next code, and two periods later
+the gate opens again. The reset at the next code comes two periods after the opening. The closing
+edge moves by T/11 from one code to the next, so the eleven resets place it across the whole
+period. Every pulse under 500 ps in the whole run counts in ``pulse_min_ps``.
+
+The bench tells a mismatch sample from ``SIGNOFF_SEED``, which signoff leaves empty at a nominal
+run and sets to the sample's number in a sample. Any other value, or none, stops the bench with an
+error.
+
+Offset method
+-------------
+
+The deck runs at the lock point of the stage check, so tap 16 carries the deck's own error e
+against three periods (``deck_phase_error_ps``). A static phase error X moves tap i by i X / 16.
+Each tap is moved by i (X - e) / 16, and each code's edge by the mean of the moves of its two
+taps: the rising edge by the taps of muxes A and B, the falling edge by those of muxes C and D
+(tap i XOR 8) once ``wiltap_sbuf`` takes the fall from their rising edges, and by A's and B's own
+taps while it still takes the fall from theirs. The bench finds which from the netlist, by whether
+the buffer's ``fall`` input reaches its output through its transistors, and states the method in
+its output. X is 20 ps (``offset_ps``): the loop's settled error, which the project row
+``strobe_offset_cover`` holds at 13 ps or less on the ``loop`` bench at every corner (second
+review S2), plus 5 ps of pump mismatch and 2 ps of tap-path mismatch from the static phase error
+budget. Each figure is the worse of +X and -X. A pulse edge of the walk takes the move of the code
+whose read edge of the same direction lies nearest in phase.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``spacing_min_ps``, ``spacing_max_ps``
+     - least and largest rising-edge spacing of adjacent codes over the 32 codes and the wrap
+       from 31 to 0, the step into a code from its last read and out of it from its first
+   * - ``duty_err_pct``
+     - largest \|high time / T - 50 %\| over the read codes
+   * - ``pulse_min_ps``
+     - narrowest strobe pulse, high or low, from the first rise after the gate opens to the end;
+       a pulse that does not reach 90 % (high) or 10 % (low) of the supply, or turns back across
+       that level, is a runt and counts as 0
+   * - ``bench_cpu_min``
+     - CPU time of the stage check and the deck
+
+Cost
+----
+
+A 20 ns run of the deck at tt from its operating point (code 0, gate open), one ngspice thread
+with KLU, took 144.2 CPU-seconds of transient analysis, 7.2 CPU-seconds a simulated nanosecond,
+and 151.5 s with the operating point. ngspice grew to 2.29 GB. The same run with the strobe path
+as it stood in ``wiltap_dll`` before its level (two muxes, 32 enable flops) took 98.6 s, 4.9 s a
+nanosecond, in 1.50 GB. Nearly all the time goes to loading the kit's device models at each of
+about 1,100 accepted time points, so the cost follows the device count and the simulated time,
+and the walks ran at 7.5 to 13.9 s a nanosecond with the machine shared. The stage check adds
+about half a CPU-minute a run. A run with both walks simulates 176 ns, one with the upward walk
+alone 98 ns, and ff_cold with the reset case 284 ns, so the bench's whole plan (three corners,
+four temperature ends, ten samples, 17 runs) costs about 370 CPU-minutes against the 45 of the
+CI budget: about 165 in the samples, 120 at the corners and 80 at the temperature ends.
+
+.. list-table:: CPU of the development runs at a4b321a
+   :header-rows: 1
+
+   * - run
+     - walks
+     - simulated ns
+     - deck CPU s
+     - CPU s a ns
+     - bench CPU-minutes
+   * - tt
+     - up and down
+     - 176.4
+     - 1756
+     - 10.0
+     - 30.2
+   * - ss_hot
+     - up and down
+     - 176.4
+     - 1316
+     - 7.5
+     - 23.0
+   * - ff_cold (reset case)
+     - up, down and reset at codes 4 to 14
+     - 282.7
+     - 3932
+     - 13.9
+     - 66.5
+   * - tt, -40 °C
+     - up
+     - 97.7
+     - 1007
+     - 10.3
+     - 17.6
+   * - tt, 125 °C
+     - up
+     - 97.7
+     - 791
+     - 8.1
+     - 14.0
+   * - tt, sample 1
+     - up
+     - 97.7
+     - 939
+     - 9.6
+     - about 16.2
+
+Results
+-------
+
+.. list-table:: Figures of the development runs at a4b321a (schematic), each the worse of +20 and -20 ps
+   :header-rows: 1
+
+   * - run
+     - band, Vc of lock
+     - deck error e (ps)
+     - tap 0 high (ps)
+     - spacing min (ps)
+     - spacing max (ps)
+     - duty error (%)
+     - narrowest pulse (ps)
+   * - tt
+     - 2, 0.687 V
+     - 5.75
+     - 635.3
+     - 27.32
+     - 49.83
+     - 1.18
+     - 568.4
+   * - ss_hot
+     - 0, 0.840 V
+     - 1.10
+     - 610.0
+     - 30.57
+     - 47.20
+     - 1.06
+     - 568.8
+   * - ff_cold (reset case)
+     - 7, 0.754 V
+     - 6.73
+     - 639.9
+     - 29.99
+     - 48.05
+     - 1.44
+     - 574.7
+   * - tt, -40 °C
+     - 3, 0.772 V
+     - 2.35
+     - 687.4
+     - 25.99
+     - 52.15
+     - 1.66
+     - 605.3
+   * - tt, 125 °C
+     - 1, 0.769 V
+     - 3.41
+     - 558.5
+     - 28.34
+     - 48.06
+     - 1.47
+     - 606.2
+   * - tt, sample 1
+     - 3, 0.753 V
+     - about 338
+     - 
+     - no figure
+     - 
+     - 
+     - 
+
+With the chain's own error taken out and no offset applied (X = 0), the code spacing lies within
+34.2 to 43.0 ps at tt and 37.0 to 42.1 ps at ss_hot in the same runs, so about two thirds of the
+spread in the table comes from the 20 ps offset, which moves an 11-tap half step by 6.9 ps and a
+5-tap one by 3.1 ps. The strobe's high time stays within 621 to 632 ps at tt and 621 to 627 ps at
+ss_hot over every code, while tap 0 is high 635 and 610 ps: the set-reset buffer takes the fall
+from the rising edge of the phase half a period later, and no tap's falling crossing reaches the
+strobe. With the buffer that still took the fall from the taps' falls, a development run at tt
+-40 °C read strobe high times of 705 to 721 ps (7.6 % of duty error) on taps high 679 ps.
+
+Failures met while the bench was built
+--------------------------------------
+
+The first schedule put each leg change in its own reference period, at the phase of its tap. Where
+the taps' phases wrap past the reference edge, a break late in one period and the next make early
+in the next came 156 ps apart, so at several codes the new leg was read in its second period
+rather than its third, and the walk broke the rule of one leg change a period. Each change now
+comes at the first instant after its tap's rise that lies at least a period less 200 ps after the
+change before it, and a unit test checks every gap of both walks.
+
+While ``wiltap_sbuf`` still took the fall from the interpolator's falling edge, a make that took
+effect inside the read pulse lengthened it by half a step, and the first runs read 685 to 695 ps
+of high time at tt. The bench now reads the high time, for that buffer, from the first pulse after
+the break that ends before the next change can act.
+
+The first ff_cold run stopped at the 30-minute limit of the shared ngspice runner. The deck now
+has a limit of its own of 90 minutes and the bench 75 minutes in ``signoff/wiltap.toml``.
+
+Mismatch samples: lock point from the wrong devices
+---------------------------------------------------
+
+The one sample run (sample 1 at tt) gave no figure. Its stage check read band 3 at 0.8 V as
+230.8 ps, where the nominal check reads 241.7 ps, and chose band 3 at 0.753 V, while the deck's
+own chain, whose devices draw other mismatch, ran tap 16 about 338 ps late there (some 21 ps a
+stage). The taps were then far from their phases at lock, the first read break moved the strobe
+by 171 ps instead of one step, and the bench stopped with that message, as it must. The stage
+check reads two stage gaps behind three tap converters of its own section, and each converter
+adds about 8 ps rms of rising-edge spread (``d2s_edge_spread``), so under mismatch its delay is
+only good to several ps a stage, 16 times that at tap 16. The fix, not yet made, is to take the
+lock point of a sample from the deck's own chain: a short first run of the deck that reads tap
+16's error, Vc moved by that error over 16 and the band's fitted slope, and then the walk, at the
+cost of one short run a sample.
+

@@ -1,0 +1,113 @@
+import os
+import sys
+
+import pytest
+
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+sys.path.insert(0, BENCHES)
+import strobe_bench  # noqa: E402
+
+sm = strobe_bench.sm
+PHASES = [(300e-12 + tap * 3 * sm.PERIOD / 16) % sm.PERIOD for tap in range(16)]
+
+
+@pytest.mark.parametrize("corner, temperature, seed, down, reset, sample", [
+    ("tt", 27, "", True, False, False),
+    ("tt", -40, "", False, False, False),
+    ("tt", 125, "", False, False, False),
+    ("ss_hot", 125, "", True, False, False),
+    ("ss_hot", -40, "", True, False, False),
+    ("ff_cold", -40, "", True, True, False),
+    ("ff_cold", 125, "", True, False, False),
+    ("tt", 27, "3", False, False, True),
+])
+def test_plan_of_each_run(corner, temperature, seed, down, reset, sample):
+    segments = strobe_bench.plan(corner, temperature, seed)
+    assert segments == {"sample": sample, "down": down, "reset": reset}
+
+
+@pytest.mark.parametrize("seed", [None, "x", "-1", "0"])
+def test_a_seed_that_tells_nothing_fails(seed):
+    with pytest.raises(sm.MeasureError, match="SIGNOFF_SEED"):
+        strobe_bench.plan("tt", 27, seed)
+
+
+def test_an_unknown_corner_fails():
+    with pytest.raises(sm.MeasureError, match="nokit_corner"):
+        strobe_bench.plan("nokit_corner", 27, "")
+
+
+def test_the_upward_walk_reads_every_code_and_comes_back_to_zero():
+    schedule, stop = strobe_bench.schedule_for({"down": False, "reset": False}, PHASES)
+    codes = [read["code"] for read in schedule.reads]
+    assert codes == list(range(1, 32)) + [0]
+    assert len(schedule.changes) == 64
+    times = [when for when, *_ in schedule.changes]
+    assert times[0] >= schedule.at(strobe_bench.WALK_PERIOD)
+    assert schedule.at(strobe_bench.END_PERIODS) < stop - times[-1] < schedule.at(
+        strobe_bench.END_PERIODS + 1)
+
+
+def test_the_reset_case_closes_jumps_and_opens_in_order():
+    schedule, _ = strobe_bench.schedule_for({"down": True, "reset": True}, PHASES)
+    assert schedule.code == 15
+    states = [on for _, on in schedule.gate]
+    assert states == [True] + [False, True] * 11
+    closes = [when for when, on in schedule.gate if not on]
+    opens = [when for when, on in schedule.gate if on][1:]
+    for close, reopen in zip(closes, opens):
+        inside = [change for change in schedule.changes if close < change[0] < reopen]
+        assert inside, "the jumps fall while the gate is closed"
+        assert min(change[0] for change in inside) == pytest.approx(close + 2 * sm.PERIOD)
+        assert reopen - close == pytest.approx(5 * sm.PERIOD)
+
+
+def test_the_deck_takes_its_lock_point_and_refuses_a_template_without_one(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("title\n.param startvc = 0.9\n.param startbit0 = 0\n.param startbit1 = 0\n"
+                    ".param startbit2 = 0\n$STROBE_PATH\n.end\n")
+    deck = strobe_bench.bench_deck(str(good), "h.spice", "n.spice", 5, 0.71234, "xpath")
+    assert ".param startvc = 0.7123" in deck
+    assert ".param startbit0 = 1" in deck and ".param startbit1 = 0" in deck
+    assert ".param startbit2 = 1" in deck
+    assert deck.splitlines()[:3] == ["title", ".include h.spice", ".include n.spice"]
+    bad = tmp_path / "bad.sp"
+    bad.write_text("title\n.param startvc = 0.9\n$STROBE_PATH\n")
+    with pytest.raises(sm.MeasureError, match="startbit0"):
+        strobe_bench.bench_deck(str(bad), "h.spice", "n.spice", 5, 0.7, "xpath")
+    empty = tmp_path / "empty.sp"
+    empty.write_text("")
+    with pytest.raises(sm.MeasureError, match="empty"):
+        strobe_bench.bench_deck(str(empty), "h.spice", "n.spice", 5, 0.7, "xpath")
+
+
+def test_a_log_without_its_analysis_time_fails():
+    assert strobe_bench.spice_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
+    with pytest.raises(sm.MeasureError, match="analysis time"):
+        strobe_bench.spice_seconds("nothing here\n")
+
+
+UNUSED_FALL = """.subckt wiltap_sbuf rise fall en out vdd vss
+xp1 gated_b rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xn1 gated_b rise vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xp2 out gated_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+xn2 out gated_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xpf fall_b fall vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xnf fall_b fall vss vss
++ sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xc fall_b out sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends wiltap_sbuf
+"""
+
+
+def test_the_fall_input_reaches_the_strobe_only_through_devices():
+    assert not strobe_bench.reaches(UNUSED_FALL, "wiltap_sbuf", "fall", "out")
+    assert strobe_bench.reaches(UNUSED_FALL, "wiltap_sbuf", "rise", "out")
+    # a set-reset stage: fall resets the node that drives the output, through a pass gate
+    used = UNUSED_FALL.replace(".ends", "xr gated_b fall_b mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                               "xr2 mid fall_b x sky130_fd_pr__res_high_po w=0.35 l=2\n.ends")
+    assert strobe_bench.reaches(used, "wiltap_sbuf", "fall", "out")
+    with pytest.raises(sm.MeasureError, match="no subcircuit"):
+        strobe_bench.reaches(UNUSED_FALL, "wiltap_interp", "fall", "out")
+    with pytest.raises(sm.MeasureError, match="no port"):
+        strobe_bench.reaches(UNUSED_FALL, "wiltap_sbuf", "set", "out")
