@@ -137,6 +137,23 @@ def start_point(measure, target=TARGET_PS):
     return None, None, reason, reach
 
 
+def lock_point(folder, header, netlist, vdd):
+    """Stage check, band and vc of lock at the run's temperature, printed; a bench that needs the
+    lock point gives no figure without one."""
+    check = StageCheck(folder, header, netlist, vdd)
+    try:
+        band, vc, reason, reach = start_point(check.measure)
+    except NoEdges as problem:
+        raise ft.MeasureError(f"no lock point, so no figure: the chain gives no tap edges ({problem})")
+    print(f"stage_check_decks = {check.decks}")
+    if band is None:
+        print(f"lock_reach_ps = {reach:.5g}")
+        raise ft.MeasureError(f"no lock point, so no figure: {reason}")
+    print(f"lock_band = {band}")
+    print(f"lock_vc_v = {vc:.4g}")
+    return check, band, vc
+
+
 def lor_deck(path, header, netlist, band, vc, dll):
     """benches/lor.sp with the corner's header and cells, the DLL file dll in place of the whole
     wiltap_dll (the run leaves out the strobe path, which bears on no lor figure), its paths and

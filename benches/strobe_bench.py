@@ -266,17 +266,7 @@ def main():
           f"{' (mismatch sample)' if segments['sample'] else ''}")
 
     # lock point from the run's own stage check
-    check = lor_bench.StageCheck(folder, header, netlist, vdd)
-    try:
-        band, vc, reason, reach = lor_bench.start_point(check.measure)
-    except lor_bench.NoEdges as problem:
-        raise lm.MeasureError(f"no lock point, so no figure: the chain gives no tap edges ({problem})")
-    print(f"stage_check_decks = {check.decks}")
-    if band is None:
-        print(f"lock_reach_ps = {reach:.5g}")
-        raise lm.MeasureError(f"no lock point, so no figure: {reason}")
-    print(f"lock_band = {band}")
-    print(f"lock_vc_v = {vc:.4g}")
+    check, band, vc = lor_bench.lock_point(folder, header, netlist, vdd)
 
     # the walk
     with open(netlist) as handle:

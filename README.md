@@ -160,10 +160,12 @@ corner and temperature end of the same run (model fitted there, schematic):
 ## Layout
 
 `wiltap_mux16`, `wiltap_interp` and `wiltap_sbuf` are drawn by `layout/strobe_path.tcl` from the
-kit's device generators and extracted with capacitance only. Every bench of `signoff/wiltap.toml`
-that holds them simulates the extracted netlists, and `signoff/wiltap_strobe.toml` (kind analog)
-checks them. The floorplans and their figures are in doc/notes/strobe_layout.rst and the picture
-in `doc/plots/strobe_layout.png`.
+kit's device generators and extracted with capacitance only. `signoff/wiltap_strobe.toml` (kind
+analog) checks them (DRC, LVS, extraction) and runs the bench `strobe_path` on their extracted
+netlists. The benches of `signoff/wiltap.toml` still simulate the three schematics, because the
+extracted cells miss rows that the schematics meet (pending row `layout_in_models`). The
+floorplans and their figures are in doc/notes/strobe_layout.rst and the picture in
+`doc/plots/strobe_layout.png`.
 
 | cell | area | DRC | LVS |
 |---|---|---|---|
@@ -173,8 +175,8 @@ in `doc/plots/strobe_layout.png`.
 
 The figures come from `signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex`. A development
 run of the loop bench at tt with these extracted cells and the strobe path of four muxes read
-17.59 mW and missed the ten-period check (pending rows `wiltap:spec:power` and
-`wiltap:spec:lock_typical`), and the extracted strobe buffer misses its own rows (doc/notes/strobe_layout.rst). The layout
+17.59 mW and started too close to lock to read the ten-period check, and the extracted strobe
+buffer misses its own pulse and duty rows (doc/notes/strobe_layout.rst). The layout
 fault `layout_leg_neighbour_tap` (the in9 pin drawn on the pad of leg 8) is caught by lvs in
 `signoff run signoff/wiltap_strobe.toml --only lvs,faults`.
 
