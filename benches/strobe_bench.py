@@ -29,6 +29,10 @@ FIRST_EDGE = 0.2e-9
 GATE_OPEN_PERIOD = 7
 WALK_PERIOD = 10
 END_PERIODS = 3
+# a sample's probe runs of the deck before its walk
+PROBE_RUNS = 2
+PROBE_TOLERANCE = 10e-12
+SLOPE_STEP = 0.05
 
 # reset at ff_cold: the gate closes, two periods later the selects jump to code 0, a period
 # later to the next code, and the gate opens two periods after that
@@ -254,6 +258,35 @@ def figures(folder, vdd, schedule, rising_fall):
     return worst
 
 
+def probe_lock(folder, header, netlist, check, band, vc, vdd):
+    """vc at which a mismatch sample's own chain runs tap 16 near its place.
+
+    The stage check's section draws its own mismatch, bias included, so its lock point can leave
+    a sample's chain far off (338 ps at tap 16 in one sample). Short runs of the deck read the
+    chain's error, and vc moves by it over the check's slope."""
+    delays = check.measure([(band, vc - SLOPE_STEP), (band, vc + SLOPE_STEP)])
+    slope = (delays[1] - delays[0]) / (2 * SLOPE_STEP)
+    for attempt in range(1, PROBE_RUNS + 1):
+        schedule = sm.Schedule(FIRST_EDGE, tap_phases(check, band, vc))
+        schedule.enable(GATE_OPEN_PERIOD, True)
+        stop = schedule.at(WALK_PERIOD + 1)
+        with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
+            handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
+        deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
+        lm.run_ngspice(folder, f"probe{attempt}", deck)
+        time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"), ["tap0", "tap16"])
+        half = vdd / 2
+        error = sm.chain_error(lm.edges(time, waves["tap0"], half, spacing=300e-12),
+                               lm.edges(time, waves["tap16"], half, spacing=300e-12),
+                               schedule.at(WALK_PERIOD - 4), stop)
+        print(f"probe {attempt} at {vc:.4f} V: chain error {error * 1e12:.4g} ps")
+        if abs(error) < PROBE_TOLERANCE:
+            break
+        vc = sm.corrected_vc(vc, error, slope)
+    print(f"sample_vc_v = {vc:.4g}")
+    return vc
+
+
 def main():
     env = os.environ
     folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
@@ -267,6 +300,8 @@ def main():
 
     # lock point from the run's own stage check
     check, band, vc = lor_bench.lock_point(folder, header, netlist, vdd)
+    if segments["sample"]:
+        vc = probe_lock(folder, header, netlist, check, band, vc, vdd)
 
     # the walk
     with open(netlist) as handle:

@@ -295,6 +295,18 @@ def chain_error(tap0_rises, tap16_rises, start, stop):
     return float(np.mean(kept))
 
 
+def corrected_vc(vc, error, slope, low=0.5, high=1.3):
+    """Vc that takes a chain error of tap 16 (s) out, from the stage delay's slope against Vc
+    (ps a stage per V); the sixteen stages share the error."""
+    if not np.isfinite(slope) or abs(slope) < 1.0:
+        raise MeasureError(f"a stage delay slope of {slope:.3g} ps/V can not correct vc")
+    moved = vc - error * 1e12 / PHASES / slope
+    if not low <= moved <= high:
+        raise MeasureError(f"a chain error of {error * 1e12:.1f} ps moves vc from {vc:.4f} to "
+                           f"{moved:.4f} V, outside {low} to {high} V")
+    return moved
+
+
 def code_table(reads, reference, applied, rising_fall=True):
     """Rising-edge phase and high time of each code at a chain error applied on top of the
     deck's own (applied = X - deck error), keyed by code in read order; a code read twice keeps

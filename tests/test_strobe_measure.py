@@ -329,3 +329,19 @@ def test_pulse_edges_move_as_the_nearest_code():
     assert widths[1] == pytest.approx(650e-12 + 2e-12 + 3e-12)
     with pytest.raises(sm.MeasureError):
         sm.nearest_move([], 0.0)
+
+
+def test_corrected_vc_takes_a_late_tap16_out_on_a_falling_slope():
+    # 16 ps late at tap 16 is 1 ps a stage; at -100 ps/V a stage vc rises by 10 mV
+    assert sm.corrected_vc(0.8, 16e-12, -100.0) == pytest.approx(0.81, abs=1e-9)
+    assert sm.corrected_vc(0.8, -16e-12, -100.0) == pytest.approx(0.79, abs=1e-9)
+    assert sm.corrected_vc(0.8, 16e-12, 100.0) == pytest.approx(0.79, abs=1e-9)
+
+
+def test_corrected_vc_refuses_a_flat_slope_or_a_move_out_of_range():
+    with pytest.raises(sm.MeasureError):
+        sm.corrected_vc(0.8, 16e-12, 0.0)
+    with pytest.raises(sm.MeasureError):
+        sm.corrected_vc(0.8, 16e-12, float("nan"))
+    with pytest.raises(sm.MeasureError):
+        sm.corrected_vc(1.28, 338e-12, -50.0)
