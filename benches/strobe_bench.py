@@ -274,7 +274,8 @@ def probe_lock(folder, header, netlist, check, band, vc, vdd):
             handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
         deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
         lm.run_ngspice(folder, f"probe{attempt}", deck)
-        time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"), ["tap0", "tap16"])
+        time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"),
+                                     ["ref", "strobe", "strobe_en", "tap0", "tap16"])
         half = vdd / 2
         error = sm.chain_error(lm.edges(time, waves["tap0"], half, spacing=300e-12),
                                lm.edges(time, waves["tap16"], half, spacing=300e-12),

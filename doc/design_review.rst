@@ -460,3 +460,93 @@ repair, or the key under which it stands in ``signoff/pending``.
        every comparison, ``TAP_DUTY_PS`` fitted from the stage deck, ``SIG_APERTURE_PS`` replaced
        by ``SIG_SAMPLE_PS`` and ``SIG_CLK_Q_PS`` from a deck of ``wiltap_sigflops``
        (doc/notes/model.rst); the model bench prints every fitted value
+
+Review of the temperature rework
+--------------------------------
+
+The landing that reworked the bias, the tap converter, the PFD timeout and the lock detector was
+read at b835fbc with a clean-clone signoff run of that commit and a held-out deck of the chain
+with the whole strobe path. Each case names the run that shows its repair, or the key under which
+it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - No row looked at the strobe path or the settled error at the temperature ends. At ss,
+       1.71 V and -40 °C the converter adds about 200 ps of duty, so a strobe that follows its
+       taps' falling crossings is high about 825 ps, 66 % duty, and low 386 ps after a make step.
+     - serious
+     - The strobe rows run as project rows at the temperature ends in threes, and each block holds
+       its own duty share at all seven points; the strobe's duty no longer comes from a tap's
+       falling crossing (H7).
+     - ``strobe`` at the temperature ends; ``sbuf_gate`` at all seven points.
+     - built in part: the strobe rows stand at tt -40 and 125 °C, ss -40 °C and ff 125 °C
+       (``strobe_*_temperature``, ``_ss_cold``, ``_ff_hot``); at tt -40 and 125 °C the strobe reads
+       1.66 and 1.47 % of duty error and 605.3 and 606.2 ps at its narrowest pulse while tap 0 is
+       high 558 to 687 ps (development signoff sim runs at a4b321a, schematic); ss -40 °C and
+       ff 125 °C were not run in development; the converter's own duty at the ends stays pending
+       (wiltap:spec:d2s_duty_temperature and the rows beside it); the pump offset row is not built
+       (pump_offset_temperature)
+   * - H2
+     - The band search kept a band only when all nine signature bits read on target, so it held
+       only for tap high times of about 569 to 681 ps.
+     - serious
+     - On target in the search is the lock read.
+     - ``logic`` cases at 516, 569, 674 and 825 ps; ``model`` rejected starts at every point.
+     - open
+   * - H3
+     - The power row reads the transistor DLL alone; the logic, about 209 flops at 100 MHz, adds
+       about 1 to 1.2 mW.
+     - serious
+     - The IP's power is the DLL in lock plus the logic's power from the flow's report, held to
+       15 mW; current recovered in the converters first, then in the logic.
+     - ``loop`` at tt with the flow's power report.
+     - open (the flow is not built); the DLL alone now reads 16.46 mW at tt with the second half of
+       the strobe path (wiltap:spec:power)
+   * - H4
+     - The whole CI took 195.5 CPU-minutes before the strobe bench, and a strobe bench on most of
+       the DLL's devices would cost 125 to 245 CPU-minutes against its 50.
+     - serious
+     - Measure a 20 ns run of the strobe deck first and build it on the chain at its lock point
+       without the loop blocks; one leg change a period; runs at a time from the cores and memory.
+     - The README's run-time table from a clean-clone run.
+     - built in part: a 20 ns run of the deck at tt took 7.2 CPU-seconds a simulated ns in 2.3 GB
+       (doc/notes/strobe_bench.rst); the deck holds the chain at its lock point and the strobe path
+       alone; the walk changes one leg a period and reads each code in the period after its break;
+       ``make test`` runs one run a core up to one a 3.5 GB of memory; the bench's 17 runs cost
+       about 370 CPU-minutes against its 45 (ci_runtime)
+   * - H5
+     - Run (b) of ``loop`` at ss_hot showed ten periods that began while the chain still settled
+       from its deposited start.
+     - moderate
+     - The pump and the PFD stay off until tap 16 reads steady for three periods.
+     - ``loop`` at ss_hot.
+     - open (wiltap:spec:lock_corners)
+   * - H6
+     - A failed window walk in ``pfd_arming`` took the timeout and pairing figures with it.
+     - moderate
+     - Every row of the bench gets its own figure at every point.
+     - ``pfd_arming`` at ss -40 °C.
+     - open
+   * - H7
+     - Over mismatch a tap's own high time spreads about 37 ps rms with the chain in the deck, so a
+       strobe whose falling edge follows a tap's falling crossing leaves 50 ± 4 % in 9 of 10
+       samples.
+     - serious
+     - The strobe's falling edge comes from the rising crossing of the phase half a period later:
+       muxes C and D (leg i on tap i with the enable of leg i XOR 8 of A and B), a second
+       interpolator, and ``wiltap_sbuf`` as a set-reset stage on rising edges with matched set
+       and reset paths (doc/notes/wiltap_sbuf.rst).
+     - ``strobe`` over the ten samples; ``sbuf_gate`` at all seven points.
+     - built in part: ``sbuf_gate`` reads 1.2 to 4.0 ps of duty error at the seven points and the
+       strobe's duty error stays within 1.06 to 1.66 % at tt, ss_hot, ff_cold and tt -40 and 125 °C
+       (development signoff sim runs, schematic); the ten samples had no figure in development
+       (wiltap:spec:strobe_duty_mismatch); the path costs 1.15 mW more (wiltap:spec:power)

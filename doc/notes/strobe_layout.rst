@@ -127,6 +127,14 @@ muxes read 17.59 mW, a settled phase error of 8.34 ps and a model agreement of
 the ten periods' correction. The share of the wiring in these figures and
 that of the larger strobe path were not separated.
 
+The configuration of kind analog (``signoff/wiltap_strobe.toml``) holds the three layouts and
+runs ``strobe_path`` on their extracted netlists: 3.46 ps of spacing error at tt and 2.63 ps at
+ff_cold against 9 ps, and no figure at ss_hot, where code 0 gives no strobe rise through the
+extracted strobe buffer (development ``signoff sim`` runs at 75e3c47). Because the extracted mux
+and strobe buffer miss rows that their schematics meet, ``signoff/wiltap.toml`` keeps simulating
+the three schematics until the cells are resized and redrawn, and ``wiltap_tapdummy`` then has to
+carry the drawn legs' wiring as well (pending row ``layout_in_models``).
+
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
 ``sky130_fd_pr__res_high_po`` at w = 0.35 um. Its resistance comes from its own
