@@ -231,13 +231,13 @@ SIGNOFF OPEN has every failure listed in `signoff/pending`, which `make test` pr
 | command | what it does |
 |---|---|
 | `make` | the block fits, the model with the logic and the closed loop on transistors at the typical corner; prints lock, phase error, power and the model's agreement |
-| `make test` | unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` (at most four runs at a time, `JOBS=N` for another count), then `signoff/pending` |
+| `make test` | unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` (one run a core, but no more runs at a time than the memory holds at 3.5 GB a run, seven on the eight-core 24 GB machine; `JOBS=N` for another count), then `signoff/pending` |
 | `make loop-acquire` | the whole acquisition on transistors with the logic through d_cosim, from the band override start (about an hour of CPU; `CORNER=ss_hot` for another corner) |
 | `make plots` | the tuning-curve and lock-transient plots in `doc/plots/` |
 | `make layout` | draws the strobe path's cells into `build/layout/` (Magic in batch); `make build` runs it first |
 | `make layout-plot` | the picture of the drawn cells in `doc/plots/` (KLayout's Python module, `$PYTHON_EXE`) |
 
-`.ci/run` checks for Icarus 13, installs the Python packages in `requirements.txt` and calls
+`.ci/run` checks for Icarus 13 and Magic, installs the Python packages in `requirements.txt` and calls
 `make test`. One bench at one corner runs with `signoff sim signoff/wiltap.toml BENCH --corner tt`,
 and a bench at the other ends of the temperature range with `--at temp=-40,125`.
 
@@ -245,12 +245,12 @@ and a bench at the other ends of the temperature range with `--at temp=-40,125`.
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `wiltap_chain.spice` and `wiltap_dll.spice` are the levels above |
+| `cells/` | one SPICE subcircuit a block; `wiltap_chain.spice`, `wiltap_strobe_path.spice` and `wiltap_dll.spice` are the levels above |
 | `rtl/` | `wiltap_ctrl` and its parts, SystemVerilog |
 | `model/` | the real-number model, one module a block, its fitter and block decks, and the model's testbenches with the logic |
 | `benches/` | ngspice decks, the bench scripts, the d_cosim wrapper (`benches/cosim/`), the logic bench script and the measurement code |
 | `benches/behavioural/` | the behavioural loop used to fix sign, pairing and gain; never signed off |
-| `signoff/` | the configuration, the locked limits copy and `pending` |
+| `signoff/` | the configurations (`wiltap.toml` of kind models, `wiltap_strobe.toml` of kind analog for the drawn cells), the locked limits copies and `pending` |
 | `doc/` | design review, design notes and plots |
 | `layout/` | the Magic Tcl script that draws the strobe path's cells |
 | `tests/` | unit tests, the logic's testbenches (`logic/`), `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
