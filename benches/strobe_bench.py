@@ -48,8 +48,11 @@ PATH_LEVEL = os.path.join(ROOT, "cells", "wiltap_strobe_path.spice")
 
 
 def plan(corner, temperature, seed):
-    """Segments of the run: the upward walk always, the downward walk at the three corners and
-    at ss -40 C and ff 125 C, the reset case at ff_cold; a mismatch sample walks up alone."""
+    """Segments of the run: the upward walk always, the downward walk at tt, ss_hot, ss -40 C and
+    ff 125 C, the reset case at ff_cold; a mismatch sample walks up alone.
+
+    ff_cold takes the reset case in place of the downward walk because with both its run, the
+    longest of the whole CI at about 66 CPU-minutes, would end CI near its cut."""
     if corner not in CORNER_TEMPERATURES:
         raise lm.MeasureError(f"corner {corner!r} is not one of {sorted(CORNER_TEMPERATURES)}")
     # signoff sets SIGNOFF_SEED empty at a nominal run and to the sample's number in a sample
@@ -58,8 +61,8 @@ def plan(corner, temperature, seed):
                               "nominal one")
     sample = seed != ""
     nominal = abs(temperature - CORNER_TEMPERATURES[corner]) < 0.5
-    down = not sample and (nominal or corner != "tt")
     reset = not sample and nominal and corner == "ff_cold"
+    down = not sample and not reset and (nominal or corner != "tt")
     return {"sample": sample, "down": down, "reset": reset}
 
 

@@ -17,7 +17,7 @@ PHASES = [(300e-12 + tap * 3 * sm.PERIOD / 16) % sm.PERIOD for tap in range(16)]
     ("tt", 125, "", False, False, False),
     ("ss_hot", 125, "", True, False, False),
     ("ss_hot", -40, "", True, False, False),
-    ("ff_cold", -40, "", True, True, False),
+    ("ff_cold", -40, "", False, True, False),
     ("ff_cold", 125, "", True, False, False),
     ("tt", 27, "3", False, False, True),
 ])

@@ -71,12 +71,12 @@ phase step, so it is known without a guess to a period.
      - every run
      - about 65
    * - downward walk 0 to 31 and down to 0, pulses only
-     - tt, ss_hot, ff_cold, ss at -40 C, ff at 125 C
+     - tt, ss_hot, ss at -40 C, ff at 125 C
      - about 64
    * - walk to code 4, then reset at each of codes 4 to 14
      - ff_cold (band 7)
      - 8 and 77
-   * - mismatch samples: the upward walk alone
+   * - mismatch samples: two short probe runs of the deck, then the upward walk alone
      - ten samples at tt
      - 
 
@@ -292,3 +292,16 @@ lock point of a sample from the deck's own chain: a short first run of the deck 
 16's error, Vc moved by that error over 16 and the band's fitted slope, and then the walk, at the
 cost of one short run a sample.
 
+
+The development runs in the tables above walked ff_cold down as well, in 66.5 CPU-minutes, the
+longest run of the whole CI, which then ended near its 120-minute cut. ff_cold now takes the reset
+case in place of the downward walk (pending row ``strobe_down_walk_ff_cold``), so the downward code
+changes are walked at tt, ss_hot, ss -40 °C and ff 125 °C.
+
+A mismatch sample cannot take its lock point from the stage check alone, because the check's
+section draws its own mismatch, bias included: at the check's point one sample's chain ran tap 16
+287 ps late. Two short runs of the deck itself (code 0, eleven periods) read the chain's error, and
+vc moves by the error over the check's slope between vc - 50 mV and vc + 50 mV. In a development
+run the first probe of that sample read 287.4 ps and the second -9.3 ps; another sample read 29.2
+and 11.2 ps and moved once more. The deck's remaining error is taken out by the offset method as at
+the corners.
