@@ -54,7 +54,7 @@ figure. The `lor` rows run at both temperature ends of every corner.
 | lock at every corner (`lock_corners`) | model with the logic, then transistors with the logic | locked | 1 | 0 | 1 | pending |
 | static phase error | schematic, logic by d_cosim | 30 ps | 0.48 ps | 10.65 ps | 1.44 ps | met |
 | phase error target (own, F4) | schematic, logic by d_cosim | 10 ps | 0.48 ps | 10.65 ps | 1.44 ps | pending |
-| power at tt | schematic, whole DLL, logic by d_cosim | 15 mW | 14.87 mW |  |  | met |
+| power at tt | schematic, whole DLL, logic by d_cosim | 15 mW | 16.46 mW (development run at 1b574ae with the second half of the strobe path; 14.87 mW at a900620 without it) |  |  | pending |
 | model agreement | model and schematic | 20 % | 2.7 % | 10.3 % | 11.1 % | met |
 | stage delay reach | schematic, chain alone | 0 ps | 33.8 ps | 30.8 ps | 24.4 ps | met |
 | reach margin (own, F1) | schematic, chain alone | 15 ps | 33.8 ps | 30.8 ps | 24.4 ps | met |
@@ -91,9 +91,11 @@ figure. The `lor` rows run at both temperature ends of every corner.
 | harmonic starts alone (own, fault bench) | logic in Icarus | 0 | 0 |  |  | met |
 | can't-calibrate case flagged | logic in Icarus | 1 | 1 |  |  | met |
 | unknown outputs after reset | logic in Icarus | 0 | 0 |  |  | met |
-| strobe gate, narrowest pulse (own, F6) | schematic | 500 ps | 622.2 ps | 618.5 ps | 620.0 ps | met |
+| strobe gate, narrowest pulse (own, F6; set-reset stage, development runs on h7) | schematic | 500 ps | 622.8 ps | 620.3 ps | 615.6 ps | met |
+| strobe gate, narrowest pulse at the temperature ends (own, H1) | schematic | 500 ps | 620.4 / 622.9 (-40 / 125 °C) | 621.6 (-40 °C) | 621.2 (125 °C) | met |
 | strobe gate errors (own, F6) | schematic | 0 | 0 | 0 | 0 | met |
-| strobe buffer duty error (own, F6) | schematic | 10 ps | 1.76 ps | 4.41 ps | 8.50 ps | met |
+| strobe buffer duty error, high time less the rise-to-fall spacing (own, F6) | schematic | 10 ps | 2.10 ps | 1.22 ps | 3.97 ps | met |
+| strobe buffer duty error at the temperature ends (own, H1) | schematic | 10 ps | 2.02 / 2.12 (-40 / 125 °C) | 2.88 (-40 °C) | 0.38 (125 °C) | met |
 | vc_low trip (own, F7) | schematic | 0.45 to 0.5 V | 0.470 V | 0.469 V | 0.485 V | met |
 | vc_high trip (own, F7) | schematic | 1.3 V | 1.373 V | 1.305 V | 1.442 V | met |
 | vc_high headroom to vdd (own, F7) | schematic | 0.4 V | 0.427 V | 0.405 V | 0.448 V | met |
@@ -125,6 +127,7 @@ leg change a period, each figure the worse of a static phase error of +20 and -2
 | strobe duty error (`strobe_duty_corners`) | schematic, chain with the strobe path | 4 % | 1.18 % | 1.06 % | 1.44 % | met |
 | strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | 1.66 / 1.47 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
 | strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | none (sample 1 stopped: its stage check's lock point left tap 16 338 ps late in the deck) |  |  | pending |
+| drawn path's spacing error (`path_spacing_error`, strobe configuration) | extracted layout, path alone | 9 ps | 3.46 ps | none (no strobe rise at code 0) | 2.63 ps | pending |
 | strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | none (sample 1, as above) |  |  | pending |
 
 Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same run, shows
