@@ -114,7 +114,9 @@ The strobe rows below come from development `signoff sim` runs of the `strobe` b
 not from the clean-clone run: the loaded chain at the lock point of the bench's own stage check
 with `wiltap_strobe_path` and every tap load, on the schematic, walked through every code at one
 leg change a period, each figure the worse of a static phase error of +20 and -20 ps
-(`doc/notes/strobe_bench.rst`). Only one of the ten mismatch samples was run, and it gave no figure.
+(`doc/notes/strobe_bench.rst`). The ten mismatch samples come from the clean-clone signoff run at
+8ff824c: seven gave a figure, each at the vc of two short probe runs of its own deck; samples 4 and 7
+need a vc under 0.5 V in band 3, and sample 6's first read failed the bench's read check.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -126,9 +128,9 @@ leg change a period, each figure the worse of a static phase error of +20 and -2
 | strobe pulse, narrowest at the temperature ends (own, H1) | schematic, chain with the strobe path | 500 ps | 605.3 / 606.2 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
 | strobe duty error (`strobe_duty_corners`) | schematic, chain with the strobe path | 4 % | 1.18 % | 1.06 % | 1.44 % | met |
 | strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | 1.66 / 1.47 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
-| strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | none (sample 1 stopped: its stage check's lock point left tap 16 338 ps late in the deck) |  |  | pending |
+| strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | 11.53 to 72.58 ps (worst of 7 samples with a figure) |  |  | pending |
 | drawn path's spacing error (`path_spacing_error`, strobe configuration) | extracted layout, path alone | 9 ps | 3.46 ps | none (no strobe rise at code 0) | 2.63 ps | pending |
-| strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | none (sample 1, as above) |  |  | pending |
+| strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | 5.30 % (worst of 7 samples with a figure; 2.81 to 5.30 %) |  |  | pending |
 
 Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same run, shows
 over what temperature span the band of lock holds the target at each process corner (the band
