@@ -548,5 +548,7 @@ it stands in ``signoff/pending``.
      - ``strobe`` over the ten samples; ``sbuf_gate`` at all seven points.
      - built in part: ``sbuf_gate`` reads 1.2 to 4.0 ps of duty error at the seven points and the
        strobe's duty error stays within 1.06 to 1.66 % at tt, ss_hot, ff_cold and tt -40 and 125 °C
-       (development signoff sim runs, schematic); the ten samples had no figure in development
-       (wiltap:spec:strobe_duty_mismatch); the path costs 1.15 mW more (wiltap:spec:power)
+       (development signoff sim runs, schematic); over the ten samples at tt seven give a figure,
+       2.81 to 5.30 % of duty error against 4 % and spacings of 11.5 to 72.6 ps, from the taps'
+       rising-edge spread (clean-clone signoff run at 8ff824c, schematic;
+       wiltap:spec:strobe_duty_mismatch); the path costs 1.15 mW more (wiltap:spec:power)
