@@ -29,6 +29,12 @@ strobe code.
 
 ## Results
 
+The clean-clone run of `.ci/run` at 8ff824c, the first with the rising-edge strobe path and each
+tap carrying four mux legs, had not ended when this page was last written (see Run time). Its
+strobe figures at tt, ss_hot and tt -40 and 125 °C equal those of the development runs in the strobe
+table, and its ten samples give the sample rows there. The other rows below still show the run at
+a900620, before the tap load grew, except where a row names a development run.
+
 Every figure below was read from the `signoff run signoff/wiltap.toml` of `.ci/run` on a clean
 clone at commit a900620, which ended in SIGNOFF OPEN (spec 52 of 86 items passed, every failure
 on the pending list, faults 3 of 3 caught). A `signoff run -j 6` of the tree at 479b718 gave the
@@ -187,44 +193,44 @@ fault `layout_leg_neighbour_tap` (the in9 pin drawn on the pad of leg 8) is caug
 
 ## Run time
 
-CPU-minutes of each run, from the span of its run folder's files, in the same clean-clone run at
-a900620, four runs at a time on the eight-core machine (`make test` passes `-j 4` to `signoff
-run`), the machine otherwise idle. Each ngspice run takes one thread, so a span is that run's CPU
-time.
+CPU-minutes of each run, from the span of its run folder's files, in the clean-clone run of
+`.ci/run` at 8ff824c (`signoff run signoff/wiltap.toml`, seven runs at a time on the eight-core
+machine, nothing else running but light edits), read at 14:01 UTC, 89 minutes after the run began,
+when every run had ended but three of the `strobe` bench: ff_cold (the upward and downward walks
+and the reset case, 50 minutes in), ss -40 °C and ff 125 °C (both walks, 17 minutes in), whose
+figures below are partial. Each ngspice run takes one thread, so a span is about that run's CPU
+time. The run had not ended when this table was written, so its total by `time` is not recorded.
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `delay_line` (chain alone) | 2.28, 3.42 at -40 °C, 3.10 at 125 °C | 2.22, 2.91 at -40 °C | 3.03, 3.03 at 125 °C |
-| `loop`: fits, model runs, transistor run | 25.41 | 13.59 | 22.56 |
-| `lor` at -40 and 125 °C | 5.21 at -40 °C, 4.09 at 125 °C | 4.07 at -40 °C, 3.65 at 125 °C | 5.93 at -40 °C, 4.40 at 125 °C |
-| `model` | 3.02, 4.18 at -40 °C, 3.78 at 125 °C | 3.92, 4.02 at -40 °C | 4.83, 3.80 at 125 °C |
-| `pfd_arming` (stage check, timeout, arming walk, lock window) | 1.56, 1.85 at -40 °C, 1.77 at 125 °C | 1.72, 1.70 at -40 °C | 1.86, 1.78 at 125 °C |
-| `d2s_duty` | 0.32, 0.28 at -40 °C, 0.28 at 125 °C | 0.28, 0.25 at -40 °C | 0.28, 0.24 at 125 °C |
-| `model_lor` | 0.10 | 0.10 | 0.11 |
-| `sbuf_gate` | 0.81 | 0.80 | 0.79 |
-| `vcmon_trip` | 0.64 | 0.37 | 0.86 |
-| `d2s_duty`, ten samples at tt | 3.1 in all | | |
-| `logic`, `logic_reset`, `logic_harmonic` (no corners) | 2.55, under 0.1, 0.06 | | |
-| `strobe` (development runs at a4b321a, stage check and deck) | 30.2, 17.6 at -40 °C, 14.0 at 125 °C | 23.0, not run at -40 °C | 66.5 with the reset case, not run at 125 °C |
-| `strobe`, one mismatch sample at tt (development run at a4b321a) | about 16.2, no figure (doc/notes/strobe_bench.rst) | | |
-| three faults (`model_lor`, `vcmon_trip`, `logic_harmonic` again) | 102 s of wall time in all | | |
-| unit tests | about 1.0 | | |
+| bench | tt | ss_hot | ff_cold | samples at tt | all |
+|---|---|---|---|---|---|
+| `d2s_duty` | 0.34, 0.40 at -40 °C, 0.37 at 125 °C | 0.40, 0.42 at -40 °C | 0.43, 0.34 at 125 °C | 3.8 in 10 runs | 6.5 |
+| `delay_line` | 3.10, 7.06 at -40 °C, 5.85 at 125 °C | 3.09, 6.36 at -40 °C | 4.14, 6.49 at 125 °C |  | 36.1 |
+| `logic` | 3.06 |  |  |  | 3.1 |
+| `logic_harmonic` | 0.07 |  |  |  | 0.1 |
+| `logic_reset` | 0.00 |  |  |  | 0.0 |
+| `loop` | 39.70 | 16.41 | 28.88 |  | 85.0 |
+| `lor` | 7.44 at -40 °C, 6.18 at 125 °C | 6.27 at -40 °C, 5.58 at 125 °C | 9.07 at -40 °C, 6.59 at 125 °C |  | 41.1 |
+| `model` | 4.78, 7.07 at -40 °C, 6.27 at 125 °C | 5.52, 5.59 at -40 °C | 6.31, 5.74 at 125 °C |  | 41.3 |
+| `model_lor` | 0.09 | 0.11 | 0.11 |  | 0.3 |
+| `pfd_arming` | 2.34, 2.52 at -40 °C, 2.21 at 125 °C | 2.16, 2.01 at -40 °C | 2.55, 2.06 at 125 °C |  | 15.9 |
+| `sbuf_gate` | 2.03, 1.89 at -40 °C, 1.67 at 125 °C | 2.04, 1.73 at -40 °C | 2.19, 1.78 at 125 °C |  | 13.3 |
+| `strobe` | 27.41, 17.26 at -40 °C, 13.34 at 125 °C | 20.17, 0.97 at -40 °C | 2.24, 0.98 at 125 °C | 149.4 in 10 runs | 231.8 |
+| `vcmon_trip` | 0.55 | 0.36 | 0.65 |  | 1.6 |
 
-The whole `.ci/run` took 164.6 CPU-minutes by `time` (user 162.8, system 1.8) and 43.1 minutes,
-over the 150 planned for today's benches with every temperature end built (pending row `ci_runtime`); the run folders sum to 160.9. The
-loop bench takes 61.6 of them, most in its three transistor runs of 90 periods; the temperature
-ends add seven runs each of `delay_line`, `model` and `pfd_arming`, and the three `lor` runs that
-now reach lock.
+The run folders held 476.0 CPU-minutes at that time, against the 200 of the architecture's CI
+budget for the whole specification (pending row `ci_runtime`). The `strobe` bench takes most of
+it: ten samples at about 15 to 21 CPU-minutes each, 27.4 and 20.2 at tt and ss_hot with both walks,
+and ff_cold, about 66 with both walks and the reset case in a development run, which is the
+longest run of the whole CI and ended it near its 120-minute cut. ff_cold therefore takes the reset
+case in place of the downward walk from a1a83a9 on (204 ns simulated against 283 ns), which the
+other points of the walk keep (pending row `strobe_down_walk_ff_cold`). The `loop` bench's tt run
+takes 39.7 with the whole DLL of about 3,900 devices, against 25.4 before the second half of the
+strobe path.
 
 The `strobe` deck (the chain with every tap converter and the strobe path level, about 3,000
 devices) took 7.2 CPU-seconds a simulated nanosecond in a 20 ns run at tt from its operating point
 (144.2 s of transient analysis, 151.5 s with the operating point, one thread, KLU) and held
-2.29 GB; the walk runs above took 7.5 to 14 s a nanosecond with the machine shared and held up to
-3 GB each. A run with both walks simulates 176 ns, one with the upward walk alone 98 ns, and
-ff_cold with the reset case 284 ns. The bench's whole plan (three corners, four temperature ends
-and ten samples at tt, 17 runs) therefore costs about 370 CPU-minutes, against the 45 of
-the architecture's CI budget: the ten samples take about 165 of them, the corners
-120 and the temperature ends 80 (pending row `ci_runtime`).
+2.29 GB; the walks took 7.5 to 14 s a nanosecond with the machine shared and held up to 3.9 GB.
 
 ## Use
 
