@@ -127,13 +127,13 @@ need a vc under 0.5 V in band 3, and sample 6's first read failed the bench's re
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | strobe spacing, least (`strobe_spacing_min_corners`) | schematic, chain with the strobe path | 16 ps | 27.3 ps | 30.6 ps | 30.0 ps | met |
-| strobe spacing, least at the temperature ends (own, H1) | schematic, chain with the strobe path | 16 ps | 26.0 / 28.3 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe spacing, least at the temperature ends (own, H1) | schematic, chain with the strobe path | 16 ps | 26.0 / 28.3 (-40 / 125 °C) | 26.7 (-40 °C, clean-clone run at 8ff824c) | none (125 °C) | pending |
 | strobe spacing, largest (`strobe_spacing_max_corners`) | schematic, chain with the strobe path | 62 ps | 49.8 ps | 47.2 ps | 48.1 ps | met |
-| strobe spacing, largest at the temperature ends (own, H1) | schematic, chain with the strobe path | 62 ps | 52.1 / 48.1 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe spacing, largest at the temperature ends (own, H1) | schematic, chain with the strobe path | 62 ps | 52.1 / 48.1 (-40 / 125 °C) | 55.8 (-40 °C, clean-clone run at 8ff824c) | none (125 °C) | pending |
 | strobe pulse, narrowest (`strobe_pulse_width`) | schematic, chain with the strobe path | 500 ps | 568.4 ps | 568.8 ps | 574.7 ps | met |
-| strobe pulse, narrowest at the temperature ends (own, H1) | schematic, chain with the strobe path | 500 ps | 605.3 / 606.2 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe pulse, narrowest at the temperature ends (own, H1) | schematic, chain with the strobe path | 500 ps | 605.3 / 606.2 (-40 / 125 °C) | 562.3 (-40 °C, clean-clone run at 8ff824c) | none (125 °C) | pending |
 | strobe duty error (`strobe_duty_corners`) | schematic, chain with the strobe path | 4 % | 1.18 % | 1.06 % | 1.44 % | met |
-| strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | 1.66 / 1.47 (-40 / 125 °C) | none (-40 °C) | none (125 °C) | pending |
+| strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | 1.66 / 1.47 (-40 / 125 °C) | 5.94 (-40 °C, clean-clone run at 8ff824c) | none (125 °C) | pending |
 | strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | 11.53 to 72.58 ps (worst of 7 samples with a figure) |  |  | pending |
 | drawn path's spacing error (`path_spacing_error`, strobe configuration) | extracted layout, path alone | 9 ps | 3.46 ps | none (no strobe rise at code 0) | 2.63 ps | pending |
 | strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | 5.30 % (worst of 7 samples with a figure; 2.81 to 5.30 %) |  |  | pending |
