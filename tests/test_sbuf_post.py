@@ -13,6 +13,7 @@ sys.path.insert(0, BENCHES)
 
 import loopmeasure as lm  # noqa: E402
 import sbuf_post as sp  # noqa: E402
+from trapezoid import pulses  # noqa: E402
 
 VDD = 1.8
 PERIOD = 1250e-12
@@ -28,17 +29,6 @@ MARKS = {"stop_ns": 8.0, "open_start_ns": 30.0, "closed_start_ns": 42.0, "walk_s
          "walk_stop_ns": WALK_STOP * 1e9, "phase_step_ps": STEP * 1e12,
          "walk_openings": 2 * CYCLES}
 STOP = WALK_STOP + 1e-9
-
-
-def pulses(time, pairs, vdd=VDD, edge=EDGE):
-    """Trapezoid pulses, each high from its rise to its fall time at mid supply."""
-    points_t, points_v = [0.0], [0.0]
-    for rise, fall in pairs:
-        points_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
-        points_v += [0.0, vdd, vdd, 0.0]
-    points_t.append(time[-1])
-    points_v.append(0.0)
-    return np.interp(time, points_t, points_v)
 
 
 def enable_pairs(window=WINDOW, cycle=CYCLE):

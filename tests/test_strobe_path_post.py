@@ -13,6 +13,7 @@ sys.path.insert(0, BENCHES)
 
 import loopmeasure as lm  # noqa: E402
 import strobe_path_post as sp  # noqa: E402
+from trapezoid import pulses  # noqa: E402
 
 VDD = 1.8
 PERIOD = 1250e-12
@@ -25,17 +26,6 @@ MARKS = {"read_start_ns": READ_START * 1e9, "hold_ps": HOLD * 1e12, "period_ps":
          "codes": 32}
 DELAY = 780e-12
 STOP = READ_START + 32 * HOLD + PERIOD + 100e-12
-
-
-def pulses(time, pairs, vdd=VDD, edge=EDGE):
-    """Trapezoid pulses, each high from its rise to its fall time at mid supply."""
-    points_t, points_v = [0.0], [0.0]
-    for rise, fall in pairs:
-        points_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
-        points_v += [0.0, vdd, vdd, 0.0]
-    points_t.append(time[-1])
-    points_v.append(0.0)
-    return np.interp(time, points_t, points_v)
 
 
 def run(errors=None, duty=None, codes=range(32), order=1, first_shift=None, extra=None):
