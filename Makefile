@@ -37,14 +37,34 @@ build: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The strobe path's configuration (drawn cells and the extracted path bench) runs on one core
+# beside the models configuration rather than after it, which keeps CI inside its time limit.
+MAIN_CONFIG := signoff/wiltap.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff:
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  $(SIGNOFF) run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(MAIN_CONFIG) -j $(JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: build unit signoff pending
+# the unit tests run beside the sign-off runs, on their own temporary folders
+test: build
+	@status=0; $(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$unit || status=1; \
+	echo "$(PYTHON) -m pytest -q tests"; cat build/unit.log; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py $(if $(RUNS),--runs $(RUNS))

@@ -151,6 +151,7 @@ set num_threads=1
 * logic, compiled into the run folder
 shell sh $ROOT/benches/cosim/build.sh -Pwiltap_ctrl_cosim.BAND=$&band -Pwiltap_ctrl_cosim.LOCK_NS=$&tlockns
 
+save v(ref_in) v(xdut.xcp.pump_off) v(xdut.xcp.pump_on) v(lock) v(xdut.vc) v(xdut.vcf) v(lor) v(xdut.tp0) v(xdut.xchain.tp16) v(early) v(late) v(pump_en) v(preset_en) v(strobe_en)
 run
 rusage all
 wrdata lor.txt v(ref_in) v(xdut.xcp.pump_off) v(xdut.xcp.pump_on) v(lock) v(xdut.vc) v(xdut.vcf) v(lor) v(xdut.tp0) v(xdut.xchain.tp16) v(early) v(late) v(pump_en) v(preset_en) v(strobe_en)
