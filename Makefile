@@ -3,10 +3,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
-# Runs at a time in signoff run: one a core, but no more than the memory holds at 3.5 GB a run,
-# the size of a whole-DLL or strobe deck (2.3 to 3.9 GB measured), so seven on this machine's
-# eight cores and 24 GB, two on a two-core machine.
-JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 3500000)}' /proc/meminfo); \
+# Runs at a time in signoff run: one a core, but no more than the memory holds at 2.8 GB a run,
+# the size of a whole-DLL deck (2.8 GB in the loop at tt) or a strobe walk that keeps only its
+# read vectors (2.23 GB at tt), so eight on this machine's eight cores and 24 GB, two on a
+# two-core machine.
+JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 2800000)}' /proc/meminfo); \
 	[ "$$m" -lt "$$n" ] && n=$$m; [ "$$n" -lt 1 ] && n=1; echo $$n)
 
 .PHONY: all loop loop-acquire layout layout-plot build unit signoff pending test plots clean

@@ -99,6 +99,8 @@ cstrobe strobe 0 100f
 .tran 20p {tstop} 0 25p
 .control
 set num_threads=1
+* keep the five read vectors only, so a walk holds no waveform of the other nodes
+save v(ref_in) v(strobe) v(strobe_en) v(tp0) v(xchain.tp16)
 run
 rusage all
 wrdata strobe.txt v(ref_in) v(strobe) v(strobe_en) v(tp0) v(xchain.tp16)
