@@ -19,8 +19,11 @@ ACQUIRE_STOP_PS = 4.0e6
 # late by the band fit lands 20 to 34 ps late, 18 to 30 ps from the lock point at every corner.
 START_ERROR_PS = 40.0
 FILL_PERIODS = 10
-BEFORE_STEP_PERIODS = 46
-AFTER_STEP_PERIODS = 34
+# at ss_hot the error still closes on its static offset, about -12 ps, 40 periods after the pump
+# turns on, so the lock rule's 20 periods start 30 periods in
+BEFORE_STEP_PERIODS = 60
+# ss_hot settles about 40 ns after the step, and the rule holds the band for six periods more
+AFTER_STEP_PERIODS = 42
 # the model runs on after the step until it holds its lock point within a picosecond
 MODEL_AFTER_STEP_PERIODS = 200
 FIRST_EDGE = 2e-9
