@@ -49,7 +49,23 @@ ff_cold``, development run, schematic). An eighth square gave 15.2 % (25.51 and 
 The slower loop needs longer runs. At ss_hot the error approaches its static offset of about
 -12 ps more slowly, and with 46 periods before the step the last 20 spread 5.34 ps, over the
 lock rule's 5 ps, so the run gave no phase error (development run). The transistor run now holds
-60 periods before the step and 42 after it. The model bench at ss -40 °C gave the same lock time,
-1627.1 ns, and a loop gain of 0.042 to 0.062 (development run, model fitted from the schematic).
+60 periods before the step and 42 after it. The other corners in development runs of the loop
+bench with the seventh square (schematic):
+
+====================== ============================ ============================
+figure                 tt (46 and 42 periods)       ss_hot (60 and 42 periods)
+====================== ============================ ============================
+settling, transistors  30.87 ns                     36.91 ns
+settling, model        31.72 ns                     38.64 ns
+``agreement_pct``      2.73 %                       4.68 %
+phase error            0.33 ps                      11.16 ps
+spread before the step 1.16 ps                      1.40 ps
+power                  16.46 mW                     not read
+====================== ============================ ============================
+
+At ss_hot the ten periods after the pump turns on still fail the correction check, as before
+the change (pending row for ``lock_corners``). The model bench at ss -40 °C gave the same lock
+time, 1627.1 ns, and a loop gain of 0.042 to 0.062 (development run, model fitted from the
+schematic).
 
 The architecture's block table gives C1 as 10 pF; the design now uses 11.7 pF.
