@@ -101,6 +101,6 @@ cstrobe strobe 0 100f
 set num_threads=1
 run
 rusage all
-wrdata strobe.txt v(ref_in) v(strobe) v(strobe_en) v(tp0) v(xchain.tp16)
+wrdata strobe.txt v(ref_in) v(strobe) v(strobe_en) v(tp0) v(xchain.tp16) v(tp11)
 .endc
 .end

@@ -30,9 +30,10 @@ GATE_OPEN_PERIOD = 7
 WALK_PERIOD = 10
 END_PERIODS = 3
 # a sample's probe runs of the deck before its walk
-PROBE_RUNS = 2
+PROBE_RUNS = 3
 PROBE_TOLERANCE = 10e-12
-SLOPE_STEP = 0.05
+# the deck's chain against the stage check's section, as the ratio of their stage delays
+SCALE_RANGE = (0.7, 1.4)
 
 # reset at ff_cold: the gate closes, two periods later the selects jump to code 0, a period
 # later to the next code, and the gate opens two periods after that
@@ -45,6 +46,9 @@ DECK_TIMEOUT = 5400
 CORNER_TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 
 PATH_LEVEL = os.path.join(ROOT, "cells", "wiltap_strobe_path.spice")
+
+# columns of the deck's wrdata; tap 11 is the new leg of the first read, code 0 to 1
+WAVES = ["ref", "strobe", "strobe_en", "tap0", "tap16", "tap11"]
 
 
 def plan(corner, temperature, seed):
@@ -205,8 +209,7 @@ def tap_phases(check, band, vc):
 
 def figures(folder, vdd, schedule, rising_fall):
     """Every figure of the run at the two offsets, the worse of each printed."""
-    time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"),
-                                 ["ref", "strobe", "strobe_en", "tap0", "tap16"])
+    time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"), WAVES)
     half = vdd / 2
     reference = lm.edges(time, waves["ref"], half, spacing=300e-12)
     if reference.size < 4:
@@ -221,9 +224,11 @@ def figures(folder, vdd, schedule, rising_fall):
     walk_end = schedule.reads[-1]["break"] + 2 * PERIOD
     error = sm.chain_error(tap0, tap16, walk_start, walk_end)
     stage = (3 * PERIOD + error) / sm.PHASES
-    delay = sm.path_delay(rises, tap0, stage, schedule, reference)
+    legs = {0: tap0, 11: lm.edges(time, waves["tap11"], half, spacing=300e-12)}
+    delay, jump, predicted = sm.path_delay(rises, tap0, stage, schedule, reference, legs)
     reads = sm.code_reads(rises, falls, tap0, stage, schedule, delay, rising_fall)
     print(f"deck_phase_error_ps = {error * 1e12:.4g}")
+    print(f"first read: the strobe moved {jump * 1e12:.4g} ps, its taps {predicted * 1e12:.4g} ps")
     # the strobe's fall no longer comes from a tap's fall, so the tap's own high time is shown
     tap0_falls = lm.edges(time, waves["tap0"], half, rising=False, spacing=300e-12)
     highs = [float(tap0_falls[tap0_falls > rise][0] - rise) for rise in tap0
@@ -261,34 +266,58 @@ def figures(folder, vdd, schedule, rising_fall):
     return worst
 
 
-def probe_lock(folder, header, netlist, check, band, vc, vdd):
-    """vc at which a mismatch sample's own chain runs tap 16 near its place.
+def sample_lock(measure, probe, band, vc, runs=PROBE_RUNS, tolerance=PROBE_TOLERANCE):
+    """Band and vc at which a mismatch sample's own chain locks, as the logic would bias it.
 
     The stage check's section draws its own mismatch, bias included, so its lock point can leave
-    a sample's chain far off (338 ps at tap 16 in one sample). Short runs of the deck read the
-    chain's error, and vc moves by it over the check's slope."""
-    delays = check.measure([(band, vc - SLOPE_STEP), (band, vc + SLOPE_STEP)])
-    slope = (delays[1] - delays[0]) / (2 * SLOPE_STEP)
-    for attempt in range(1, PROBE_RUNS + 1):
-        schedule = sm.Schedule(FIRST_EDGE, tap_phases(check, band, vc))
-        schedule.enable(GATE_OPEN_PERIOD, True)
-        stop = schedule.at(WALK_PERIOD + 1)
-        with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
-            handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
-        deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
-        lm.run_ngspice(folder, f"probe{attempt}", deck)
-        time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"),
-                                     ["ref", "strobe", "strobe_en", "tap0", "tap16"])
-        half = vdd / 2
-        error = sm.chain_error(lm.edges(time, waves["tap0"], half, spacing=300e-12),
-                               lm.edges(time, waves["tap16"], half, spacing=300e-12),
-                               schedule.at(WALK_PERIOD - 4), stop)
-        print(f"probe {attempt} at {vc:.4f} V: chain error {error * 1e12:.4g} ps")
-        if abs(error) < PROBE_TOLERANCE:
+    a sample's chain far off (some 400 ps at tap 16). Each probe run reads the chain's error at
+    tap 16, whose stage delay over the check's at the same point scales the check's delays, and
+    the nominal runs' band search (lor_bench.start_point, the logic's rule) picks the band and vc
+    again on the scaled delays. measure takes (band, vc) pairs and returns the check's stage
+    delays in ps; probe returns the chain's error in s at one point. Returns the band, the vc and
+    the probes as (band, vc, error)."""
+    probes = []
+    for _ in range(runs):
+        error = probe(band, vc)
+        if not np.isfinite(error):
+            raise lm.MeasureError(f"the probe at band {band}, {vc:.4f} V read no chain error")
+        probes.append((band, vc, error))
+        if abs(error) < tolerance:
             break
-        vc = sm.corrected_vc(vc, error, slope)
-    print(f"sample_vc_v = {vc:.4g}")
-    return vc
+        checked = measure([(band, vc)])[0]
+        scale = (ft.TARGET_PS + error * 1e12 / sm.PHASES) / checked if checked > 0 else np.nan
+        if not (np.isfinite(scale) and SCALE_RANGE[0] < scale < SCALE_RANGE[1]):
+            raise lm.MeasureError(f"a chain error of {error * 1e12:.1f} ps against a check delay "
+                                  f"of {checked} ps at band {band}, {vc:.4f} V scales the check "
+                                  f"by {scale:.3g}, outside {SCALE_RANGE[0]} to {SCALE_RANGE[1]}")
+
+        def scaled(points):
+            return [scale * delay for delay in measure(points)]
+
+        moved, moved_vc, reason, _ = lor_bench.start_point(scaled)
+        if moved is None:
+            raise lm.MeasureError(f"no band holds the lock point of the sample's chain, its stage "
+                                  f"delays {scale:.4f} times the check's: {reason}")
+        band, vc = moved, moved_vc
+    return band, vc, probes
+
+
+def probe_run(folder, header, netlist, check, vdd, attempt, band, vc):
+    """Chain error of the deck at one point, from a short run at code 0 with the gate open."""
+    schedule = sm.Schedule(FIRST_EDGE, tap_phases(check, band, vc))
+    schedule.enable(GATE_OPEN_PERIOD, True)
+    stop = schedule.at(WALK_PERIOD + 1)
+    with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
+        handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
+    deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
+    lm.run_ngspice(folder, f"probe{attempt}", deck)
+    time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"), WAVES)
+    half = vdd / 2
+    error = sm.chain_error(lm.edges(time, waves["tap0"], half, spacing=300e-12),
+                           lm.edges(time, waves["tap16"], half, spacing=300e-12),
+                           schedule.at(WALK_PERIOD - 4), stop)
+    print(f"probe {attempt} at band {band}, {vc:.4f} V: chain error {error * 1e12:.4g} ps")
+    return error
 
 
 def main():
@@ -305,7 +334,14 @@ def main():
     # lock point from the run's own stage check
     check, band, vc = lor_bench.lock_point(folder, header, netlist, vdd)
     if segments["sample"]:
-        vc = probe_lock(folder, header, netlist, check, band, vc, vdd)
+        count = iter(range(1, PROBE_RUNS + 1))
+
+        def probe(band, vc):
+            return probe_run(folder, header, netlist, check, vdd, next(count), band, vc)
+
+        band, vc, _ = sample_lock(check.measure, probe, band, vc)
+        print(f"sample_band = {band}")
+        print(f"sample_vc_v = {vc:.4g}")
 
     # the walk
     with open(netlist) as handle:

@@ -20,6 +20,8 @@ SELECT_AFTER_RISE = 100e-12
 EFFECT_AFTER_SELECT = 250e-12
 # reads keep this far from the rise where a leg change takes effect
 READ_MARGIN = 20e-12
+# least strobe move that counts as the first read's change, for taps nearly in phase
+MOVE_FLOOR = 5e-12
 
 
 def tap_of_phase(phase):
@@ -130,7 +132,7 @@ class Schedule:
         self.steps.append((broken, mux, old, "break"))
         self.code = target
         if read:
-            self.reads.append({"code": target, "break": broken, "tap": old})
+            self.reads.append({"code": target, "break": broken, "tap": old, "new": new})
         return broken
 
     def walk(self, period, steps, direction, read=False):
@@ -219,29 +221,60 @@ def tap_rises(tap0_rises, stage, tap):
     return np.asarray(tap0_rises, dtype=float) + tap * stage
 
 
-def path_delay(strobe_rises, tap0_rises, stage, schedule, reference):
-    """Delay from a tap's rise to the strobe's, from the first read code's edge change.
+def leg_phase(rises, when, reference):
+    """Rise phase of one tap near a time: the median over the four periods either side."""
+    rises = np.asarray(rises, dtype=float)
+    near = rises[np.abs(rises - when) < 4 * PERIOD]
+    if near.size < 2:
+        raise MeasureError(f"fewer than two tap rises near {when * 1e9:.3f} ns")
+    first = phase(near[0], reference)
+    return first + float(np.median([wrapped(phase(edge, reference) - first) for edge in near]))
+
+
+def path_delay(strobe_rises, tap0_rises, stage, schedule, reference, leg_rises):
+    """Delay from a tap's rise to the strobe's, from the first read code's edge change, with the
+    strobe's move and the move its taps predict.
 
     Before the first read break the strobe rises at the start code's phase and after it at the
     read code's phase. The first edge at the new phase comes from the old tap's first rise that
     the break could move, offset by the step from the old code's phase to the new one, so the
     delay is taken without knowing it to a period.
+
+    One interpolator input moves from the old tap to the new one, so the strobe moves by half the
+    phase between the two taps' own rises (leg_rises, keyed by tap). A move more than half a step
+    from that, a pulse missing before the new edge, or a new phase that does not hold for the next
+    rise is a misread. A wide step between the taps is not, and reaches the spacings.
     """
     if not schedule.reads:
         raise MeasureError("the schedule reads no code")
     first = schedule.reads[0]
+    for tap in (first["tap"], first["new"]):
+        if tap not in leg_rises:
+            raise MeasureError(f"no rises of tap {tap}, a leg of the first read")
     before = strobe_rises[strobe_rises < first["break"]]
     if before.size < 2:
         raise MeasureError("fewer than two strobe rises before the first read break")
     old_phase = float(np.median([phase(edge, reference) for edge in before[-2:]]))
+    predicted = wrapped(leg_phase(leg_rises[first["new"]], first["break"], reference) -
+                        leg_phase(leg_rises[first["tap"]], first["break"], reference)) / 2
     old_rise = effect_rise(tap_rises(tap0_rises, stage, first["tap"]), first["break"])
-    for edge in strobe_rises[strobe_rises > first["break"]]:
+    after = strobe_rises[strobe_rises > first["break"]]
+    for index, edge in enumerate(after):
         jump = wrapped(phase(edge, reference) - old_phase)
-        if abs(jump) > STEP / 2:
-            if abs(jump) > 1.5 * STEP:
-                raise MeasureError(f"the first read code moved the strobe by {jump * 1e12:.1f} ps, "
-                                   "not one step")
-            return float(edge - jump - old_rise)
+        if abs(jump) <= max(abs(predicted) / 2, MOVE_FLOOR):
+            continue
+        if abs(jump - predicted) > STEP / 2:
+            raise MeasureError(f"the first read code moved the strobe by {jump * 1e12:.1f} ps "
+                               f"where its taps move it by {predicted * 1e12:.1f} ps")
+        previous = strobe_rises[strobe_rises < edge][-1]
+        if abs(edge - previous - PERIOD - jump) > STEP / 2:
+            raise MeasureError(f"the strobe rise before the first read's new edge at "
+                               f"{edge * 1e9:.3f} ns is not a period before it")
+        if index + 1 < after.size and abs(wrapped(phase(after[index + 1], reference) -
+                                                  phase(edge, reference))) > STEP / 4:
+            raise MeasureError(f"the first read's new phase does not hold past "
+                               f"{edge * 1e9:.3f} ns")
+        return float(edge - jump - old_rise), jump, predicted
     raise MeasureError("the strobe never leaves the start code's phase")
 
 
@@ -293,18 +326,6 @@ def chain_error(tap0_rises, tap16_rises, start, stop):
         raise MeasureError(f"only {kept.size} tap 16 edges between {start * 1e9:.2f} and "
                            f"{stop * 1e9:.2f} ns")
     return float(np.mean(kept))
-
-
-def corrected_vc(vc, error, slope, low=0.5, high=1.3):
-    """Vc that takes a chain error of tap 16 (s) out, from the stage delay's slope against Vc
-    (ps a stage per V); the sixteen stages share the error."""
-    if not np.isfinite(slope) or abs(slope) < 1.0:
-        raise MeasureError(f"a stage delay slope of {slope:.3g} ps/V can not correct vc")
-    moved = vc - error * 1e12 / PHASES / slope
-    if not low <= moved <= high:
-        raise MeasureError(f"a chain error of {error * 1e12:.1f} ps moves vc from {vc:.4f} to "
-                           f"{moved:.4f} V, outside {low} to {high} V")
-    return moved
 
 
 def code_table(reads, reference, applied, rising_fall=True):

@@ -111,3 +111,53 @@ def test_the_fall_input_reaches_the_strobe_only_through_devices():
         strobe_bench.reaches(UNUSED_FALL, "wiltap_interp", "fall", "out")
     with pytest.raises(sm.MeasureError, match="no port"):
         strobe_bench.reaches(UNUSED_FALL, "wiltap_sbuf", "set", "out")
+
+
+def band_table(slope=-100.0):
+    """Stage check of a model chain: 200 ps plus 15 ps a band at 0.8 V, linear in vc."""
+    def measure(points):
+        return [200.0 + 15.0 * band + slope * (vc - 0.8) for band, vc in points]
+    return measure
+
+
+def chain(measure, scale):
+    """Probe of a deck whose stages run scale times the check's."""
+    def probe(band, vc):
+        return 16 * (scale * measure([(band, vc)])[0] - strobe_bench.ft.TARGET_PS) * 1e-12
+    return probe
+
+
+@pytest.mark.parametrize("scale, band, vc", [(0.9, 4, 0.8 - (234.375 / 0.9 - 260.0) / 100),
+                                              (1.1, 0, 0.8 - (234.375 / 1.1 - 200.0) / 100)])
+def test_a_sample_moves_to_the_band_the_search_picks_on_its_own_chain(scale, band, vc):
+    measure = band_table()
+    start_band, start_vc = 2, 0.8 - (234.375 - 230.0) / 100
+    found_band, found_vc, probes = strobe_bench.sample_lock(measure, chain(measure, scale),
+                                                            start_band, start_vc)
+    assert (found_band, found_vc) == (band, pytest.approx(vc, abs=1e-6))
+    assert len(probes) == 2
+    assert probes[0][2] == pytest.approx(16 * (scale - 1) * 234.375e-12, abs=1e-15)
+    assert abs(probes[1][2]) < 1e-14
+
+
+def test_a_sample_near_its_lock_point_stays_after_one_probe():
+    measure = band_table()
+    start_vc = 0.8 - (234.375 - 230.0) / 100
+    band, vc, probes = strobe_bench.sample_lock(measure, chain(measure, 1.0), 2, start_vc)
+    assert (band, vc, len(probes)) == (2, start_vc, 1)
+
+
+def test_a_sample_no_band_can_lock_fails_plainly():
+    measure = band_table(slope=-20.0)
+    with pytest.raises(sm.MeasureError, match="no band holds the lock point"):
+        strobe_bench.sample_lock(measure, chain(measure, 1.3), 2, 0.6)
+
+
+def test_a_garbled_probe_or_check_fails():
+    measure = band_table()
+    with pytest.raises(sm.MeasureError, match="no chain error"):
+        strobe_bench.sample_lock(measure, lambda band, vc: float("nan"), 2, 0.75)
+    with pytest.raises(sm.MeasureError, match="scales the check"):
+        strobe_bench.sample_lock(lambda points: [0.0] * len(points), chain(measure, 0.9), 2, 0.75)
+    with pytest.raises(sm.MeasureError, match="scales the check"):
+        strobe_bench.sample_lock(measure, chain(measure, 2.0), 2, 0.75)

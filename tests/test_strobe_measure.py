@@ -54,7 +54,7 @@ def test_make_comes_a_period_before_break_on_each_leg_own_phase():
     assert PERIOD - schedule.SLACK <= broken - made < 2 * PERIOD - schedule.SLACK
     assert (broken - phases()[0] - sm.SELECT_AFTER_RISE) / PERIOD == pytest.approx(
         round((broken - phases()[0] - sm.SELECT_AFTER_RISE) / PERIOD))
-    assert schedule.reads == [{"code": 1, "break": broken, "tap": 0}]
+    assert schedule.reads == [{"code": 1, "break": broken, "tap": 0, "new": 11}]
     with pytest.raises(sm.MeasureError, match="already on"):
         schedule.leg(13 * PERIOD, 1, 11, True)
 
@@ -110,11 +110,13 @@ def test_pwl_toggles_and_refuses_crowded_changes():
         sm.pwl(False, [1e-9, 1.02e-9], 1.0)
 
 
-def ideal_strobe(schedule, stop, tap_falls=False):
+def ideal_strobe(schedule, stop, tap_falls=False, late=None):
     """Strobe rises and falls of a model of the path: each leg's change shows from the first
     rise of its tap that the change can move, each mux rises with the first of its enabled taps
     that no earlier enabled pulse covers, and the strobe rises midway between each rise of mux A
-    and the nearest of mux B, DELAY after the taps, and falls half a period later."""
+    and the nearest of mux B, DELAY after the taps, and falls half a period later. late moves
+    the rises of single taps, keyed by tap."""
+    late = late or {}
     tap0 = np.arange(TAP0, stop, PERIOD)
     effects = [(sm.effect_rise(tap0 + tap * STAGE, when), mux, tap, on)
                for when, mux, tap, on in schedule.changes]
@@ -128,8 +130,8 @@ def ideal_strobe(schedule, stop, tap_falls=False):
 
     starts, ends = [], []
     for mux in (0, 1):
-        times = sorted(rise for tap in range(16) for rise in tap0 + tap * STAGE
-                       if rise < stop and enabled(mux, tap, rise))
+        times = sorted(rise + late.get(tap, 0.0) for tap in range(16)
+                       for rise in tap0 + tap * STAGE if rise < stop and enabled(mux, tap, rise))
         pulses = []
         for rise in times:
             if pulses and rise <= pulses[-1][1]:
@@ -149,6 +151,11 @@ def ideal_strobe(schedule, stop, tap_falls=False):
     return tap0, rises, rises + PERIOD / 2
 
 
+def legs(tap0, late=None):
+    late = late or {}
+    return {tap: tap0 + tap * STAGE + late.get(tap, 0.0) for tap in (0, 11)}
+
+
 def test_reads_and_path_delay_of_a_modelled_walk():
     schedule = sm.Schedule(0.0, phases())
     schedule.enable(2, True)
@@ -156,8 +163,10 @@ def test_reads_and_path_delay_of_a_modelled_walk():
     stop = schedule.at(6 + 12 + 3)
     tap0, rises, falls = ideal_strobe(schedule, stop)
     reference = 0.0
-    delay = sm.path_delay(rises, tap0, STAGE, schedule, reference)
+    delay, jump, predicted = sm.path_delay(rises, tap0, STAGE, schedule, reference, legs(tap0))
     assert delay == pytest.approx(DELAY, abs=1e-13)
+    assert jump == pytest.approx(sm.STEP, abs=1e-13)
+    assert predicted == pytest.approx(sm.STEP, abs=1e-13)
     reads = sm.code_reads(rises, falls, tap0, STAGE, schedule, delay)
     assert [code for code, _, _ in reads] == [1, 2, 3, 4, 5, 6]
     for code, rise, high in reads:
@@ -197,7 +206,7 @@ def test_a_strobe_that_never_moves_fails():
     tap0 = np.arange(TAP0, schedule.at(14), PERIOD)
     rises = tap0 + DELAY
     with pytest.raises(sm.MeasureError, match="never leaves"):
-        sm.path_delay(rises, tap0, STAGE, schedule, 0.0)
+        sm.path_delay(rises, tap0, STAGE, schedule, 0.0, legs(tap0))
 
 
 def test_a_missing_fall_fails():
@@ -331,17 +340,49 @@ def test_pulse_edges_move_as_the_nearest_code():
         sm.nearest_move([], 0.0)
 
 
-def test_corrected_vc_takes_a_late_tap16_out_on_a_falling_slope():
-    # 16 ps late at tap 16 is 1 ps a stage; at -100 ps/V a stage vc rises by 10 mV
-    assert sm.corrected_vc(0.8, 16e-12, -100.0) == pytest.approx(0.81, abs=1e-9)
-    assert sm.corrected_vc(0.8, -16e-12, -100.0) == pytest.approx(0.79, abs=1e-9)
-    assert sm.corrected_vc(0.8, 16e-12, 100.0) == pytest.approx(0.79, abs=1e-9)
+def first_read_walk(late):
+    schedule = sm.Schedule(0.0, phases())
+    schedule.enable(2, True)
+    schedule.walk(6, 4, 1, read=True)
+    tap0, rises, falls = ideal_strobe(schedule, schedule.at(17), late=late)
+    return schedule, tap0, rises, falls
 
 
-def test_corrected_vc_refuses_a_flat_slope_or_a_move_out_of_range():
-    with pytest.raises(sm.MeasureError):
-        sm.corrected_vc(0.8, 16e-12, 0.0)
-    with pytest.raises(sm.MeasureError):
-        sm.corrected_vc(0.8, 16e-12, float("nan"))
-    with pytest.raises(sm.MeasureError):
-        sm.corrected_vc(1.28, 338e-12, -50.0)
+@pytest.mark.parametrize("offset", [60e-12, -30e-12])
+def test_a_wide_or_narrow_real_step_is_read_as_its_taps_place_it(offset):
+    schedule, tap0, rises, falls = first_read_walk({11: offset})
+    delay, jump, predicted = sm.path_delay(rises, tap0, STAGE, schedule, 0.0,
+                                           legs(tap0, {11: offset}))
+    assert delay == pytest.approx(DELAY, abs=1e-13)
+    assert jump == pytest.approx((2 * sm.STEP + offset) / 2, abs=1e-13)
+    assert predicted == pytest.approx(jump, abs=1e-13)
+    reads = sm.code_reads(rises, falls, tap0, STAGE, schedule, delay)
+    step = sm.phase(reads[0][1] - DELAY - TAP0, 0.0)
+    assert step == pytest.approx((2 * sm.STEP + offset) / 2, abs=1e-13)
+
+
+def test_a_strobe_move_its_taps_do_not_explain_is_a_misread():
+    schedule, tap0, rises, _ = first_read_walk({11: 60e-12})
+    with pytest.raises(sm.MeasureError, match="where its taps move it by 39.1 ps"):
+        sm.path_delay(rises, tap0, STAGE, schedule, 0.0, legs(tap0))
+    schedule, tap0, rises, _ = first_read_walk({})
+    with pytest.raises(sm.MeasureError, match="by 39.1 ps where its taps move it by 69.1 ps"):
+        sm.path_delay(rises, tap0, STAGE, schedule, 0.0, legs(tap0, {11: 60e-12}))
+
+
+def test_a_missing_pulse_or_a_stray_edge_at_the_first_read_fails():
+    schedule, tap0, rises, _ = first_read_walk({11: 60e-12})
+    taps = legs(tap0, {11: 60e-12})
+    first = schedule.reads[0]["break"]
+    moved = [index for index, edge in enumerate(rises)
+             if edge > first and sm.phase(edge - DELAY - TAP0, 0.0) > sm.STEP / 2][0]
+    with pytest.raises(sm.MeasureError, match="not a period before"):
+        sm.path_delay(np.delete(rises, moved - 1), tap0, STAGE, schedule, 0.0, taps)
+    stray = rises.copy()
+    stray[moved + 1] += 25e-12
+    with pytest.raises(sm.MeasureError, match="does not hold"):
+        sm.path_delay(stray, tap0, STAGE, schedule, 0.0, taps)
+    with pytest.raises(sm.MeasureError, match="no rises of tap 11"):
+        sm.path_delay(rises, tap0, STAGE, schedule, 0.0, {0: tap0})
+    with pytest.raises(sm.MeasureError, match="fewer than two tap rises"):
+        sm.path_delay(rises, tap0, STAGE, schedule, 0.0, {0: tap0, 11: tap0[:1]})
