@@ -29,9 +29,12 @@ FIRST_EDGE = 0.2e-9
 GATE_OPEN_PERIOD = 7
 WALK_PERIOD = 10
 END_PERIODS = 3
-# a sample's probe runs of the deck before its walk
+# a sample's probe runs of the deck before its walk; tap 16 settles about 12 ns into a run, so
+# a probe reads its last five edges
 PROBE_RUNS = 3
 PROBE_TOLERANCE = 10e-12
+PROBE_PERIODS = 15
+PROBE_READ_FROM = 10
 # the deck's chain against the stage check's section, as the ratio of their stage delays
 SCALE_RANGE = (0.7, 1.4)
 
@@ -47,8 +50,9 @@ CORNER_TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 
 PATH_LEVEL = os.path.join(ROOT, "cells", "wiltap_strobe_path.spice")
 
-# columns of the deck's wrdata; tap 11 is the new leg of the first read, code 0 to 1
-WAVES = ["ref", "strobe", "strobe_en", "tap0", "tap16", "tap11"]
+# columns of the deck's wrdata: the strobe buffer's two inputs and every tap
+WAVES = (["ref", "strobe", "strobe_en", "tap16", "blend", "blendf"] +
+         [f"tap{tap}" for tap in range(sm.PHASES)])
 
 
 def plan(corner, temperature, seed):
@@ -224,21 +228,32 @@ def figures(folder, vdd, schedule, rising_fall):
     walk_end = schedule.reads[-1]["break"] + 2 * PERIOD
     error = sm.chain_error(tap0, tap16, walk_start, walk_end)
     stage = (3 * PERIOD + error) / sm.PHASES
-    legs = {0: tap0, 11: lm.edges(time, waves["tap11"], half, spacing=300e-12)}
-    delay, jump, predicted = sm.path_delay(rises, tap0, stage, schedule, reference, legs)
+    taps = {tap: lm.edges(time, waves[f"tap{tap}"], half, spacing=300e-12)
+            for tap in range(sm.PHASES)}
+    delay, jump, predicted = sm.path_delay(rises, tap0, stage, schedule, reference, taps)
     reads = sm.code_reads(rises, falls, tap0, stage, schedule, delay, rising_fall)
     print(f"deck_phase_error_ps = {error * 1e12:.4g}")
     print(f"first read: the strobe moved {jump * 1e12:.4g} ps, its taps {predicted * 1e12:.4g} ps")
-    # the strobe's fall no longer comes from a tap's fall, so the tap's own high time is shown
-    tap0_falls = lm.edges(time, waves["tap0"], half, rising=False, spacing=300e-12)
-    highs = [float(tap0_falls[tap0_falls > rise][0] - rise) for rise in tap0
-             if walk_start <= rise < walk_end and np.any(tap0_falls > rise)]
-    if highs:
-        print(f"tap0_high_ps = {np.mean(highs) * 1e12:.4g}")
     print(f"tap_to_strobe_ps = {delay * 1e12:.4g}")
-    for code, rise, high in reads:
+    trace = sm.duty_trace(reads, taps, lm.edges(time, waves["blend"], half, spacing=300e-12),
+                          lm.edges(time, waves["blendf"], half, spacing=300e-12), reference,
+                          rising_fall)
+    for (code, rise, high), (_, _, inputs, spacing) in zip(reads, trace):
         print(f"read code {code:2d} rise_phase_ps {sm.phase(rise, reference) * 1e12:8.2f} "
-              f"high_ps {high * 1e12:7.2f}")
+              f"high_ps {high * 1e12:7.2f} inputs_ps {inputs * 1e12:7.2f} "
+              f"taps_ps {spacing * 1e12:7.2f}")
+    # raw shares of the duty error, before the offset method
+    shares = {"taps": [spacing - PERIOD / 2 for *_, spacing in trace],
+              "paths": [inputs - spacing for *_, inputs, spacing in trace],
+              "buffer": [high - inputs for _, high, inputs, _ in trace]}
+    for name, values in shares.items():
+        print(f"duty share {name}: {min(values) * 1e12:.4g} to {max(values) * 1e12:.4g} ps")
+    for tap in range(sm.PHASES):
+        tap_falls = lm.edges(time, waves[f"tap{tap}"], half, rising=False, spacing=300e-12)
+        tap_highs = [float(tap_falls[tap_falls > rise][0] - rise) for rise in taps[tap]
+                     if walk_start <= rise < walk_end and np.any(tap_falls > rise)]
+        if tap_highs:
+            print(f"tap {tap:2d} high_ps {np.mean(tap_highs) * 1e12:.4g}")
 
     opened = schedule.gate[0][0]
     found = sm.pulses(time, waves["strobe"], vdd, opened)
@@ -306,7 +321,7 @@ def probe_run(folder, header, netlist, check, vdd, attempt, band, vc):
     """Chain error of the deck at one point, from a short run at code 0 with the gate open."""
     schedule = sm.Schedule(FIRST_EDGE, tap_phases(check, band, vc))
     schedule.enable(GATE_OPEN_PERIOD, True)
-    stop = schedule.at(WALK_PERIOD + 1)
+    stop = schedule.at(PROBE_PERIODS)
     with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
         handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
     deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
@@ -315,7 +330,7 @@ def probe_run(folder, header, netlist, check, vdd, attempt, band, vc):
     half = vdd / 2
     error = sm.chain_error(lm.edges(time, waves["tap0"], half, spacing=300e-12),
                            lm.edges(time, waves["tap16"], half, spacing=300e-12),
-                           schedule.at(WALK_PERIOD - 4), stop)
+                           schedule.at(PROBE_READ_FROM), stop)
     print(f"probe {attempt} at band {band}, {vc:.4f} V: chain error {error * 1e12:.4g} ps")
     return error
 

@@ -328,6 +328,38 @@ def chain_error(tap0_rises, tap16_rises, start, stop):
     return float(np.mean(kept))
 
 
+def pair_phase(tap_rises, taps, when, reference):
+    """Mean rise phase of an interpolator's two taps near a time."""
+    first, second = (leg_phase(tap_rises[tap], when, reference) for tap in taps)
+    return (first + wrapped(second - first) / 2) % PERIOD
+
+
+def duty_trace(reads, tap_rises, rise_input, fall_input, reference, rising_fall=True):
+    """Where each read code's high time comes from, as (code, high, input spacing, tap spacing).
+
+    The input spacing runs from the last rise of the strobe buffer's rise input before the
+    strobe's rise to the last rise of its fall input before the strobe's fall. The tap spacing
+    runs from the mean rise phase of the code's two taps to that of the two taps of its falling
+    edge, brought into [0, T). The buffer then adds high less the input spacing, the muxes and
+    interpolators the input spacing less the tap spacing, and the taps their spacing less T/2.
+    tap_rises holds the rises of every tap, keyed by tap."""
+    rise_input = np.asarray(rise_input, dtype=float)
+    fall_input = np.asarray(fall_input, dtype=float)
+    rows = []
+    for code, rise, high in reads:
+        set_edges = rise_input[(rise_input < rise) & (rise_input > rise - PERIOD / 2)]
+        reset_edges = fall_input[(fall_input < rise + high) & (fall_input > rise + high - PERIOD / 2)]
+        if set_edges.size == 0 or reset_edges.size == 0:
+            raise MeasureError(f"code {code} has no buffer input rise within half a period "
+                               "before its strobe edges")
+        inputs = float(reset_edges[-1] - set_edges[-1])
+        fall_taps = [tap ^ 8 for tap in legs(code)] if rising_fall else list(legs(code))
+        taps = phase(pair_phase(tap_rises, fall_taps, rise, reference) -
+                     pair_phase(tap_rises, legs(code), rise, reference), 0.0)
+        rows.append((code, high, inputs, taps))
+    return rows
+
+
 def code_table(reads, reference, applied, rising_fall=True):
     """Rising-edge phase and high time of each code at a chain error applied on top of the
     deck's own (applied = X - deck error), keyed by code in read order; a code read twice keeps

@@ -386,3 +386,40 @@ def test_a_missing_pulse_or_a_stray_edge_at_the_first_read_fails():
         sm.path_delay(rises, tap0, STAGE, schedule, 0.0, {0: tap0})
     with pytest.raises(sm.MeasureError, match="fewer than two tap rises"):
         sm.path_delay(rises, tap0, STAGE, schedule, 0.0, {0: tap0, 11: tap0[:1]})
+
+
+def traced_taps(late=None):
+    late = late or {}
+    tap0 = np.arange(TAP0, 40e-9, PERIOD)
+    return {tap: tap0 + tap * STAGE + late.get(tap, 0.0) for tap in range(16)}
+
+
+@pytest.mark.parametrize("offset", [12e-12, -7e-12])
+def test_duty_trace_splits_the_high_time_between_taps_paths_and_buffer(offset):
+    # code 2 rises from tap 11 and falls from tap 3, code 4 from tap 6 and tap 14
+    taps = traced_taps({3: offset})
+    reads, set_edges, reset_edges = [], [], []
+    for code, rise_tap, fall_tap in ((2, 11, 3), (4, 6, 14)):
+        set_edge = taps[rise_tap][20] + 0.4e-9
+        reset_edge = taps[fall_tap][taps[fall_tap] > set_edge][0] + 0.43e-9
+        set_edges.append(set_edge)
+        reset_edges.append(reset_edge)
+        reads.append((code, set_edge + 0.25e-9, reset_edge - set_edge + 5e-12))
+    rows = sm.duty_trace(reads, taps, set_edges, reset_edges, 0.0)
+    (code2, high2, inputs2, taps2), (code4, high4, inputs4, taps4) = rows
+    assert (code2, code4) == (2, 4)
+    assert taps2 - PERIOD / 2 == pytest.approx(offset, abs=1e-14)
+    assert taps4 - PERIOD / 2 == pytest.approx(0.0, abs=1e-14)
+    assert inputs2 - taps2 == pytest.approx(30e-12, abs=1e-14)
+    assert high2 - inputs2 == pytest.approx(5e-12, abs=1e-14)
+    assert high4 - inputs4 == pytest.approx(5e-12, abs=1e-14)
+
+
+def test_duty_trace_without_buffer_input_edges_fails():
+    taps = traced_taps()
+    reads = [(2, taps[11][20] + 0.65e-9, PERIOD / 2)]
+    with pytest.raises(sm.MeasureError, match="no buffer input rise"):
+        sm.duty_trace(reads, taps, [], [1e-9], 0.0)
+    with pytest.raises(sm.MeasureError, match="fewer than two tap rises"):
+        sm.duty_trace(reads, {tap: np.array([]) for tap in range(16)}, [reads[0][1] - 0.2e-9],
+                      [reads[0][1] + 0.4e-9], 0.0)
