@@ -58,6 +58,18 @@ it two before. The tap-to-strobe delay is found from the first read, as the time
 tap rise that the break can move to the first strobe rise at the new code's phase, less the
 phase step, so it is known without a guess to a period.
 
+First read
+----------
+
+The first read is code 1, where mux B moves from tap 0 to tap 11, so the strobe must move by half
+the phase between those two taps' own rises, which the deck writes with every other tap. The
+first strobe rise after the break that moves by more than half that (5 ps at least) is the new
+code's edge. The bench stops with a misread when the move lies more than half a step (19.5 ps)
+from the taps' prediction, because such an edge belongs to no code between the two taps, when
+the strobe rise before it is not a period earlier (a pulse missing), or when the next rise does
+not hold the new phase within a quarter step (a stray edge). A wide step that the taps place
+there is read like any other and reaches ``spacing_max_ps``. The bench prints both moves.
+
 .. list-table:: Segments of a run
    :header-rows: 1
 
@@ -76,9 +88,9 @@ phase step, so it is known without a guess to a period.
    * - walk to code 4, then reset at each of codes 4 to 14
      - ff_cold (band 7)
      - 8 and 77
-   * - mismatch samples: two short probe runs of the deck, then the upward walk alone
+   * - mismatch samples: one to three probe runs of the deck at code 0, then the upward walk alone
      - ten samples at tt
-     - 
+     - 15 a probe
 
 The reset follows ``rst_n``. ``strobe_en`` falls at once, the selects jump to code 0 two periods
 later with the gate closed, a period after that they jump to the next code, and two periods later
@@ -106,6 +118,25 @@ review S2), plus 5 ps of pump mismatch and 2 ps of tap-path mismatch from the st
 budget. Each figure is the worse of +X and -X. A pulse edge of the walk takes the move of the code
 whose read edge of the same direction lies nearest in phase.
 
+Mismatch samples
+----------------
+
+A sample cannot take its lock point from the stage check alone, because the check's section draws
+its own mismatch, bias included, and at the check's lock point the own chains of samples 1 to 7 run
+tap 16 from -371 to +334 ps off. The bench therefore biases each sample as the calibrated DLL would. A
+probe run of the deck at code 0 with the gate open reads tap 16's error e over the last five of
+its 15 periods, after tap 16 has settled at about 12 ns. The chain's stage delay there,
+(3T + e) / 16, over the check's delay at the same band and Vc gives their ratio, and the band
+search of the nominal runs (``lor_bench.start_point``) runs again on the check's delays scaled by
+that ratio. The search follows the logic's rule: the slowest band that reads short is kept, and
+where that band has no lock point in range the next slower one is tried, as a rejected start with
+``vc_low`` moves the band up. It reads the bands at 0.8 V rather than at the 0.9 V preset, for the
+reason given in the loss-of-reference note, as every nominal run of this bench does. The new band
+and Vc are probed in turn, up to three probes, until tap 16 lies within 10 ps, and the walk runs
+at the last point found. The bench prints every probe, ``sample_band`` and ``sample_vc_v``, and
+stops with an error when no band holds the scaled lock point or when a probe's ratio lies outside
+0.7 to 1.4.
+
 Figures
 -------
 
@@ -125,6 +156,13 @@ Figures
        that level, is a runt and counts as 0
    * - ``bench_cpu_min``
      - CPU time of the stage check and the deck
+
+Each read code's line also splits its high time. ``inputs_ps`` is the spacing of the rises of the
+buffer's two inputs (``blend`` and ``blendf``) before the strobe's two edges, and ``taps_ps`` the
+spacing of the mean rise phase of the code's two taps to that of the taps of its falling edge
+(tap i XOR 8). The taps then add taps_ps - T/2, the muxes and interpolators inputs_ps - taps_ps,
+and the buffer high_ps - inputs_ps. The bench prints the range of each share over the read codes
+(``duty share``), before the offset method, and each tap's high time.
 
 Cost
 ----
@@ -241,14 +279,6 @@ Results
      - 48.06
      - 1.47
      - 606.2
-   * - tt, sample 1
-     - 3, 0.753 V
-     - about 338
-     - 
-     - no figure
-     - 
-     - 
-     - 
 
 With the chain's own error taken out and no offset applied (X = 0), the code spacing lies within
 34.2 to 43.0 ps at tt and 37.0 to 42.1 ps at ss_hot in the same runs, so about two thirds of the
@@ -258,6 +288,107 @@ ss_hot over every code, while tap 0 is high 635 and 610 ps: the set-reset buffer
 from the rising edge of the phase half a period later, and no tap's falling crossing reaches the
 strobe. With the buffer that still took the fall from the taps' falls, a development run at tt
 -40 °C read strobe high times of 705 to 721 ps (7.6 % of duty error) on taps high 679 ps.
+
+
+.. list-table:: Mismatch samples at tt, development signoff sim runs at a58c014 (schematic), each figure the worse of +20 and -20 ps
+   :header-rows: 1
+
+   * - sample
+     - probes (band, Vc: tap 16 error in ps)
+     - band, Vc of the walk
+     - deck error e (ps)
+     - first read, strobe / taps (ps)
+     - spacing min (ps)
+     - spacing max (ps)
+     - duty error (%)
+     - narrowest pulse (ps)
+     - bench CPU-minutes
+   * - 1
+     - 3, 0.7529 V: 334.3; 2, 0.7929 V: 6.0
+     - 2, 0.7929 V
+     - 5.33
+     - 31.4 / 31.3
+     - 23.38
+     - 62.14
+     - 3.29
+     - 579.1
+     - 21.3
+   * - 2
+     - 3, 0.7423 V: 66.2; 3, 0.7874 V: 2.8
+     - 3, 0.7874 V
+     - 3.06
+     - 31.6 / 35.7
+     - 18.18
+     - 58.70
+     - 4.10
+     - 569.4
+     - 20.1
+   * - 3
+     - 2, 0.7915 V: -187.4; 2, 0.6722 V: -16.1; 2, 0.6642 V: -5.4
+     - 2, 0.6642 V
+     - -6.43
+     - 46.2 / 47.4
+     - 16.58
+     - 61.46
+     - 3.44
+     - 577.7
+     - 24.0
+   * - 4
+     - 1, 0.6963 V: -311.0; 2, 0.7205 V: 21.4; 2, 0.7312 V: 3.8
+     - 2, 0.7312 V
+     - 3.78
+     - 50.8 / 57.2
+     - 7.52
+     - 68.69
+     - 4.32
+     - 571.0
+     - 23.9
+   * - 5
+     - 3, 0.7970 V: 70.6; 2, 0.6468 V: 21.8; 2, 0.6642 V: -5.2
+     - 2, 0.6642 V
+     - -5.47
+     - 25.1 / 35.1
+     - 18.16
+     - 62.64
+     - 3.82
+     - 579.2
+     - 24.8
+   * - 6
+     - 3, 0.7296 V: 84.6; 3, 0.7927 V: -6.2
+     - 3, 0.7927 V
+     - -5.60
+     - 55.4 / 59.9
+     - 1.91
+     - 69.47
+     - 5.22
+     - 554.4
+     - 20.3
+   * - 7
+     - 1, 0.6705 V: -370.7; 3, 0.7993 V: 73.0; 2, 0.6588 V: 1.4
+     - 2, 0.6588 V
+     - 0.84
+     - 58.1 / 53.7
+     - 21.44
+     - 63.40
+     - 2.06
+     - 597.7
+     - 24.6
+
+Every sample now gives a figure. The probes move samples 1, 4, 5 and 7 to band 2 and keep samples
+2, 3 and 6 in the band of their check, and after the last probe tap 16 lies within 6.4 ps in each
+(sample 7 went through band 3 on its way, because one scale taken in band 1 does not carry to band
+3 exactly). Samples 8 to 10 were not run with this bench. The least spacing misses at samples 4
+and 6 (7.52 and 1.91 ps against 16 ps), the largest at samples 1, 4, 5, 6 and 7 (62.14 to 69.47 ps
+against 62 ps) and the duty error at samples 2, 4 and 6 (4.10 to 5.22 % against 4 %).
+
+The misses come from single taps. In sample 6, code 2 (tap 11 on both muxes) reads 115.6 ps after
+code 0, and code 4 (tap 6) only 42.7 ps after code 2, against 78.1 ps a phase. Likewise code 16
+(tap 8) reads 120.2 ps after code 14 and code 18 (tap 3) 24.8 ps after code 16. Taps 8 and 11 thus
+rise about 40 ps after the line through their neighbours, and the same two taps are high 545 and
+565 ps against 611 to 666 ps for the other fourteen, so their own converters rise late (pending row
+``wiltap:spec:d2s_edge_spread``). The duty shares tell the same story: over the seven samples the
+spacing of the taps moves a code's high time by up to 51.5 ps, the muxes and interpolators by -21.4
+to +12.1 ps and the buffer by -5.8 to +8.4 ps.
 
 Failures met while the bench was built
 --------------------------------------
@@ -277,31 +408,29 @@ the break that ends before the next change can act.
 The first ff_cold run stopped at the 30-minute limit of the shared ngspice runner. The deck now
 has a limit of its own of 90 minutes and the bench 75 minutes in ``signoff/wiltap.toml``.
 
-Mismatch samples: lock point from the wrong devices
----------------------------------------------------
-
-The one sample run (sample 1 at tt) gave no figure. Its stage check read band 3 at 0.8 V as
-230.8 ps, where the nominal check reads 241.7 ps, and chose band 3 at 0.753 V, while the deck's
-own chain, whose devices draw other mismatch, ran tap 16 about 338 ps late there (some 21 ps a
-stage). The taps were then far from their phases at lock, the first read break moved the strobe
-by 171 ps instead of one step, and the bench stopped with that message, as it must. The stage
-check reads two stage gaps behind three tap converters of its own section, and each converter
-adds about 8 ps rms of rising-edge spread (``d2s_edge_spread``), so under mismatch its delay is
-only good to several ps a stage, 16 times that at tap 16. The fix, not yet made, is to take the
-lock point of a sample from the deck's own chain: a short first run of the deck that reads tap
-16's error, Vc moved by that error over 16 and the band's fitted slope, and then the walk, at the
-cost of one short run a sample.
-
-
-The development runs in the tables above walked ff_cold down as well, in 66.5 CPU-minutes, the
-longest run of the whole CI, which then ended near its 120-minute cut. ff_cold now takes the reset
-case in place of the downward walk (pending row ``strobe_down_walk_ff_cold``), so the downward code
+The development runs at a4b321a walked ff_cold down as well, in 66.5 CPU-minutes, the longest run
+of the whole CI, which then ended near its 120-minute cut. ff_cold now takes the reset case in
+place of the downward walk (pending row ``strobe_down_walk_ff_cold``), so the downward code
 changes are walked at tt, ss_hot, ss -40 °C and ff 125 °C.
 
-A mismatch sample cannot take its lock point from the stage check alone, because the check's
-section draws its own mismatch, bias included: at the check's point one sample's chain ran tap 16
-287 ps late. Two short runs of the deck itself (code 0, eleven periods) read the chain's error, and
-vc moves by the error over the check's slope between vc - 50 mV and vc + 50 mV. In a development
-run the first probe of that sample read 287.4 ps and the second -9.3 ps; another sample read 29.2
-and 11.2 ps and moved once more. The deck's remaining error is taken out by the offset method as at
-the corners.
+The first sample run took its lock point from the stage check alone. Sample 1's check chose band 3
+at 0.753 V, where the deck's own chain ran tap 16 about 338 ps late, the taps lay far from their
+phases, and the first read moved the strobe by 171 ps. Two probe runs then moved Vc by the chain's
+error over the check's slope in the check's band. In the clean-clone run at 8ff824c that left
+samples 4 and 7 without a figure, because in band 1 their chains needed a Vc under 0.5 V, where the
+logic would have moved to band 2. It also kept samples in a band that the logic would not choose
+(sample 1 locked in band 3 at 0.958 V, where the search on its own chain picks band 2). The probe
+now scales the check's delays and repeats the band search, as described above.
+
+Those probes also read tap 16 too early. They ran 11 periods and read the tap 16 edges from period
+6 on, while tap 16 settles only at about 12 ns (sample 1 at 8ff824c: 149 ps at 7 ns, 23 to 28 ps
+from 12 ns on), so each probe read 25 to 35 ps less than the walk's own error. Sample 6 read 2.1 ps
+in its last probe and 37.5 ps in its walk. The probes now run 15 periods and read the last five
+edges.
+
+The read check first took any move of the first read over 1.5 steps (58.6 ps) for a misread,
+without looking at the taps. Sample 6 at 8ff824c moved 73.2 ps and gave no figure. Its code 2 (tap
+11 on both muxes) read 147.6 ps after code 0 against the nominal 78.1 ps, while codes 4 and 6
+(taps 6 and 1) came within 17 and 4 ps of their phases, so the step was real: tap 11 rose late,
+and the 37.5 ps of chain error left by the early probe added about 26 ps at tap 11. The check now
+compares the move with the taps' own rises (see First read).
