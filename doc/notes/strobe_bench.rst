@@ -123,19 +123,18 @@ Mismatch samples
 
 A sample cannot take its lock point from the stage check alone, because the check's section draws
 its own mismatch, bias included, and at the check's lock point the own chains of samples 1 to 7 run
-tap 16 from -371 to +334 ps off. The bench therefore biases each sample as the calibrated DLL would. A
-probe run of the deck at code 0 with the gate open reads tap 16's error e over the last five of
-its 15 periods, after tap 16 has settled at about 12 ns. The chain's stage delay there,
-(3T + e) / 16, over the check's delay at the same band and Vc gives their ratio, and the band
-search of the nominal runs (``lor_bench.start_point``) runs again on the check's delays scaled by
-that ratio. The search follows the logic's rule: the slowest band that reads short is kept, and
-where that band has no lock point in range the next slower one is tried, as a rejected start with
-``vc_low`` moves the band up. It reads the bands at 0.8 V rather than at the 0.9 V preset, for the
-reason given in the loss-of-reference note, as every nominal run of this bench does. The new band
-and Vc are probed in turn, up to three probes, until tap 16 lies within 10 ps, and the walk runs
-at the last point found. The bench prints every probe, ``sample_band`` and ``sample_vc_v``, and
-stops with an error when no band holds the scaled lock point or when a probe's ratio lies outside
-0.7 to 1.4.
+tap 16 from -371 to +334 ps off. The bench therefore biases each sample as the calibrated DLL
+would. A probe run of the deck at code 0 with the gate open reads tap 16's error e over the last
+five of its 15 periods, after tap 16 has settled at about 12 ns. The chain's stage delay there, (3T
++ e) / 16, over the check's delay at the same band and Vc gives their ratio, and the band search of
+the nominal runs (``lor_bench.start_point``) runs again on the check's delays scaled by that ratio.
+The search follows the logic's rule: the slowest band that reads short is kept, and where that band
+has no lock point in range the next slower one is tried, as a rejected start with ``vc_low`` moves
+the band up. It reads the bands at 0.8 V rather than at the 0.9 V preset, for the reason given in
+the loss-of-reference note, as every nominal run of this bench does. The new band and Vc are probed
+in turn, up to three probes, until tap 16 lies within 10 ps, and the walk runs at the last point
+found. The bench prints every probe, ``sample_band`` and ``sample_vc_v``, and stops with an error
+when no band holds the scaled lock point or when a probe's ratio lies outside 0.7 to 1.4.
 
 Figures
 -------
@@ -389,6 +388,26 @@ rise about 40 ps after the line through their neighbours, and the same two taps 
 ``wiltap:spec:d2s_edge_spread``). The duty shares tell the same story: over the seven samples the
 spacing of the taps moves a code's high time by up to 51.5 ps, the muxes and interpolators by -21.4
 to +12.1 ps and the buffer by -5.8 to +8.4 ps.
+
+Duty at ss and -40 °C
+---------------------
+
+At ss and -40 °C the duty error reads 5.94 % (development signoff sim run at a58c014, schematic,
+both walks, 23.2 CPU-minutes), the same figure as in the clean-clone run at 8ff824c. The split of
+the high time shows where it arises. The taps of each code lie 620.0 to 629.1 ps from the taps of
+its falling edge and the buffer adds -4.2 to +2.4 ps, but the rise of the buffer's fall input
+comes 669.6 to 690.8 ps after that of its rise input at codes 1 to 31, against the taps' 620 to
+629 ps. The rising edges of the strobe step evenly (tap-to-strobe delay 950.2 ps), so the edge that
+moves is the rising edge of the fall path, muxes C and D and their interpolator, which arrives 45
+to 65 ps late, about 10 ps more at the odd codes, where two taps are blended, than at the even
+ones. At the final read of code 0 (muxes A and B on tap 0, C and D on tap 8) the same path is on
+time (624.4 ps against 624.8 ps of the taps, high time 626.8 ps). Every tap is high 850 to 857 ps
+there, against 558 to 687 ps for tap 0 at the other corners and temperature ends, so each leg flop of muxes C and D, which
+takes its select at its own tap's fall, acts later against the read than at tt. Whether muxes C
+and D still hold a second leg when the code is read has not been checked, and no circuit was
+changed. The nominal runs at tt and tt -40 °C at a58c014 read the same figures as at a4b321a (27.32,
+49.83 ps, 1.18 % and 568.4 ps at tt in 27.0 CPU-minutes, 25.99, 52.15 ps, 1.66 % and 605.3 ps at
+-40 °C in 16.4), with the paths adding -1.1 to +4.5 ps at tt and -4.1 to +8.7 ps at -40 °C.
 
 Failures met while the bench was built
 --------------------------------------

@@ -120,9 +120,10 @@ The strobe rows below come from development `signoff sim` runs of the `strobe` b
 not from the clean-clone run: the loaded chain at the lock point of the bench's own stage check
 with `wiltap_strobe_path` and every tap load, on the schematic, walked through every code at one
 leg change a period, each figure the worse of a static phase error of +20 and -20 ps
-(`doc/notes/strobe_bench.rst`). The ten mismatch samples come from the clean-clone signoff run at
-8ff824c: seven gave a figure, each at the vc of two short probe runs of its own deck; samples 4 and 7
-need a vc under 0.5 V in band 3, and sample 6's first read failed the bench's read check.
+(`doc/notes/strobe_bench.rst`). Samples 1 to 7 come from development `signoff sim` runs at a58c014,
+each at the band and vc that the band search picks on the sample's own chain from up to three short
+probe runs of its deck, and every one gives a figure; samples 8 to 10 were not rerun and keep their
+figures from the clean-clone signoff run at 8ff824c, at the vc of the former two probes.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -134,9 +135,9 @@ need a vc under 0.5 V in band 3, and sample 6's first read failed the bench's re
 | strobe pulse, narrowest at the temperature ends (own, H1) | schematic, chain with the strobe path | 500 ps | 605.3 / 606.2 (-40 / 125 °C) | 562.3 (-40 °C, clean-clone run at 8ff824c) | none (125 °C) | pending |
 | strobe duty error (`strobe_duty_corners`) | schematic, chain with the strobe path | 4 % | 1.18 % | 1.06 % | 1.44 % | met |
 | strobe duty error at the temperature ends (own, H1) | schematic, chain with the strobe path | 4 % | 1.66 / 1.47 (-40 / 125 °C) | 5.94 (-40 °C, clean-clone run at 8ff824c) | none (125 °C) | pending |
-| strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | 11.53 to 72.58 ps (worst of 7 samples with a figure) |  |  | pending |
+| strobe spacing over ten samples at tt (`strobe_spacing_min`, `strobe_spacing_max`) | schematic, chain with the strobe path | 16 to 62 ps | 1.91 to 69.47 ps (worst of samples 1 to 7; 11.53 to 72.58 ps in samples 8 to 10 at 8ff824c) |  |  | pending |
 | drawn path's spacing error (`path_spacing_error`, strobe configuration) | extracted layout, path alone | 9 ps | 3.46 ps | none (no strobe rise at code 0) | 2.63 ps | pending |
-| strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | 5.30 % (worst of 7 samples with a figure; 2.81 to 5.30 %) |  |  | pending |
+| strobe duty error over ten samples at tt (`strobe_duty_mismatch`) | schematic, chain with the strobe path | 4 % | 5.22 % (worst of samples 1 to 7, 2.06 to 5.22 %; 2.81 to 5.30 % in samples 8 to 10 at 8ff824c) |  |  | pending |
 
 Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same run, shows
 over what temperature span the band of lock holds the target at each process corner (the band
@@ -219,7 +220,8 @@ time. The run had not ended when this table was written, so its total by `time` 
 
 The run folders held 476.0 CPU-minutes at that time, against the 200 of the architecture's CI
 budget for the whole specification (pending row `ci_runtime`). The `strobe` bench takes most of
-it: ten samples at about 15 to 21 CPU-minutes each, 27.4 and 20.2 at tt and ss_hot with both walks,
+it: ten samples at about 15 to 21 CPU-minutes each (20.1 to 24.8 in the development runs of samples
+1 to 7 at a58c014, whose one to three probes run 15 periods each), 27.4 and 20.2 at tt and ss_hot with both walks,
 and ff_cold, about 66 with both walks and the reset case in a development run, which is the
 longest run of the whole CI and ended it near its 120-minute cut. ff_cold therefore takes the reset
 case in place of the downward walk from a1a83a9 on (204 ns simulated against 283 ns), which the
