@@ -125,8 +125,8 @@ A sample cannot take its lock point from the stage check alone, because the chec
 its own mismatch, bias included, and at the check's lock point the own chains of samples 1 to 7 run
 tap 16 from -371 to +334 ps off. The bench therefore biases each sample as the calibrated DLL
 would. A probe run of the deck at code 0 with the gate open reads tap 16's error e over the last
-five of its 15 periods, after tap 16 has settled at about 12 ns. The chain's stage delay there, (3T
-+ e) / 16, over the check's delay at the same band and Vc gives their ratio, and the band search of
+five of its 15 periods, after tap 16 has settled at about 12 ns. The chain's stage delay there,
+(3T + e) / 16, over the check's delay at the same band and Vc gives their ratio, and the band search of
 the nominal runs (``lor_bench.start_point``) runs again on the check's delays scaled by that ratio.
 The search follows the logic's rule: the slowest band that reads short is kept, and where that band
 has no lock point in range the next slower one is tried, as a rejected start with ``vc_low`` moves
