@@ -99,8 +99,8 @@ cstrobe strobe 0 100f
 .tran 20p {tstop} 0 25p
 .control
 set num_threads=1
-* keep the five read vectors only, so a walk holds no waveform of the other nodes
-save v(ref_in) v(strobe) v(strobe_en) v(tp0) v(xchain.tp16)
+* keep the read vectors only, so a walk holds no waveform of the other nodes
+save v(ref_in) v(strobe) v(strobe_en) v(xchain.tp16) v(xpath.blend) v(xpath.blendf) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
 run
 rusage all
 wrdata strobe.txt v(ref_in) v(strobe) v(strobe_en) v(xchain.tp16) v(xpath.blend) v(xpath.blendf) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
