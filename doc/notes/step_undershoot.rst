@@ -63,6 +63,10 @@ spread before the step 1.16 ps                      1.40 ps
 power                  16.46 mW                     not read
 ====================== ============================ ============================
 
+In the clean-clone signoff run at cb78df7, with 60 periods before the step and 42 after it at
+every corner, ``agreement_pct`` read 6.81 % at tt, 4.68 % at ss_hot and 14.78 % at ff_cold, and
+the phase error 0.24, 11.16 and 1.31 ps.
+
 At ss_hot the ten periods after the pump turns on still fail the correction check, as before
 the change (pending row for ``lock_corners``). The model bench at ss -40 °C gave the same lock
 time, 1627.1 ns, and a loop gain of 0.042 to 0.062 (development run, model fitted from the
