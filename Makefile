@@ -60,10 +60,10 @@ pending:
 
 # the unit tests run beside the sign-off runs, on their own temporary folders
 test: build
-	@status=0; $(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	@status=0; $(MAKE) --no-print-directory unit > build/unit.log 2>&1 & unit=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	wait $$unit || status=1; \
-	echo "$(PYTHON) -m pytest -q tests"; cat build/unit.log; \
+	cat build/unit.log; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

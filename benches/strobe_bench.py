@@ -4,6 +4,7 @@ loaded chain with the strobe path (benches/strobe.sp) walks every code in the lo
 make-before-break order, one leg change a period, and the strobe's edges give the code spacing,
 duty and pulse width at a static phase error of +X and -X."""
 
+import itertools
 import os
 import sys
 
@@ -219,7 +220,9 @@ def figures(folder, vdd, schedule, rising_fall):
     if reference.size < 4:
         raise lm.MeasureError("the reference has fewer than four edges")
     reference = float(reference[2])
-    tap0 = lm.edges(time, waves["tap0"], half, spacing=300e-12)
+    taps = {tap: lm.edges(time, waves[f"tap{tap}"], half, spacing=300e-12)
+            for tap in range(sm.PHASES)}
+    tap0 = taps[0]
     tap16 = lm.edges(time, waves["tap16"], half, spacing=300e-12)
     rises = lm.edges(time, waves["strobe"], half, rising=True)
     falls = lm.edges(time, waves["strobe"], half, rising=False)
@@ -228,8 +231,6 @@ def figures(folder, vdd, schedule, rising_fall):
     walk_end = schedule.reads[-1]["break"] + 2 * PERIOD
     error = sm.chain_error(tap0, tap16, walk_start, walk_end)
     stage = (3 * PERIOD + error) / sm.PHASES
-    taps = {tap: lm.edges(time, waves[f"tap{tap}"], half, spacing=300e-12)
-            for tap in range(sm.PHASES)}
     delay, jump, predicted = sm.path_delay(rises, tap0, stage, schedule, reference, taps)
     reads = sm.code_reads(rises, falls, tap0, stage, schedule, delay, rising_fall)
     print(f"deck_phase_error_ps = {error * 1e12:.4g}")
@@ -349,10 +350,10 @@ def main():
     # lock point from the run's own stage check
     check, band, vc = lor_bench.lock_point(folder, header, netlist, vdd)
     if segments["sample"]:
-        count = iter(range(1, PROBE_RUNS + 1))
+        attempts = itertools.count(1)
 
         def probe(band, vc):
-            return probe_run(folder, header, netlist, check, vdd, next(count), band, vc)
+            return probe_run(folder, header, netlist, check, vdd, next(attempts), band, vc)
 
         band, vc, _ = sample_lock(check.measure, probe, band, vc)
         print(f"sample_band = {band}")
