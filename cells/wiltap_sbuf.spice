@@ -27,7 +27,7 @@ xpsetpass set_pulse_b vss set_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 * copy of the stop detector's pfet on the reset nand, so both nands carry the same
 xpsetdummy vdd set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * copy of the gate flop's clock inverter and its load, so both interpolators carry the same
-xpsetclk set_clock_b rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsetclk set_clock_b rise vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnsetclk set_clock_b rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsetclkl set_clock set_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnsetclkl set_clock set_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,9 +45,10 @@ xpresg reset_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnresin reset_b fall reset_stack1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnresdl reset_stack1 reset_d3 reset_stack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnresg reset_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* pulse inverter, pfet sized so this side's delay equals the pass gate side's at every corner
-* and temperature end within about 4 ps
-xpreset reset_pulse reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
+* pulse inverter, pfet sized so this side's delay equals the pass gate side's in the drawn cell
+* The drawn wiring slows this inverter more than the pass gate, so the pfet is 1.1 um against the
+* 0.74 um that matched the bare schematic.
+xpreset reset_pulse reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xnreset reset_pulse reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * state node
@@ -69,8 +70,10 @@ xpbuf2 out state_b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 p
 xnbuf2 out state_b vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * gate flop clock phases from fall
-* one minimum inverter is the flop's load on fall
-xpclkb clock_b fall vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* one inverter is the flop's load on fall
+* The pfet is three times minimum because clock_b carries about 8 fF of drawn wiring, through
+* which a minimum pfet left clock_b short of the supply in fall's low phase at ss_hot.
+xpclkb clock_b fall vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnclkb clock_b fall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * drives four gate pairs, twice minimum
 xpclk clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -81,25 +84,28 @@ xnclk clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * where the strobe falls, and the gate has settled half a period before the next set pulse. A
 * static flop with keepers is used because en comes from the logic clock and lands on that edge
 * at some codes, where a dynamic flop can hold a mid-level output.
-* minimum pass gate, en is slow
-xnmaster master clock_b en vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmaster master clock en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* forward inverter drives the slave pass gate and the keeper
-xpmasterb master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmasterb master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* keeper at minimum width and twice minimum length so the pass gate wins
-xpmkeep master_keep_p master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmkeepc master clock_b master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnmkeepc master clock master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnmkeep master_keep_n master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pass gate twice minimum, so that master settles within the short transparent phase at ss_hot
+xnmaster master clock_b en vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmaster master clock en vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* forward inverter drives the slave pass gate and the keeper, twice the former size so that a
+* master left near mid-supply at the sampling edge resolves through its drawn wiring in time
+xpmasterb master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnmasterb master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clocked keeper at minimum width and length, off while the pass gate is on
+* An enable that lands at the sampling edge leaves master near mid-supply, and with the drawn
+* wiring the keeper of twice minimum length resolved it too late for the next set pulse.
+xpmkeep master_keep_p master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmkeepc master clock_b master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnmkeepc master clock master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnmkeep master_keep_n master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slave, transparent while fall is high
 * pass gate twice minimum for a short clock to q
 xnslave slave clock master_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpslave slave clock_b master_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* drives the gate inputs of the set nand
-xpgate gate slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xngate gate slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drives the gate inputs of the set nand and about 8 fF of drawn wiring
+xpgate gate slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xngate gate slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * keeper at minimum width and twice minimum length so the pass gate wins
 xpskeep slave_keep_p gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpskeepc slave clock slave_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,13 +125,14 @@ xnenb en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * by about 0.65 V a period at most, so a running strobe never reaches the clear threshold
 xpidle idle reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xnidleen idle en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcidle idle vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 8 fF, because the drawn idle route adds about 10 fF and the node must hold about 18 fF
+xcidle idle vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * threshold pulled low by the wider nfet, so that the clear acts well below a running strobe's idle level
 xpclear clear idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnclear clear idle vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xpclearb clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnclearb clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* override the keepers, which are minimum width at twice minimum length
+* override the keepers, which are minimum width
 xnmclear master clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsclear slave clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 

@@ -518,19 +518,44 @@ proc draw_wiltap_mux16 {} {
     finish wiltap_mux16
 }
 
-# strobe buffer: one row of columns, every net on its own channel row (sbuf_row), risers checked
-# against the gate pads beside them before anything is drawn
-set sbuf_row(y0) 3.3
+# strobe buffer: two rows of columns, the set half in row a under the reset half in row b with
+# the same column order, so that set and reset nets carry the same wiring; the gate flop sits
+# in row b beside the reset input and the stop detector in row a under it. Every net has a
+# channel row of its own in its row (sbuf_net_row), risers are checked against the gate pads
+# beside them before anything is drawn, and nets of both rows meet on metal3 straps.
 set sbuf_row(pitch) 0.55
-set sbuf_row(n) 1.9
-set sbuf_row(p) 10.75
+
+# rows bottom up: rails, device rows and channel from the number of channel rows
+proc sbuf_level {level vss_y channel_rows} {
+    global sbuf_level_y sbuf_row
+    set y0 [expr {$vss_y + 3.06}]
+    set top [expr {$y0 + $sbuf_row(pitch) * ($channel_rows - 1)}]
+    set p [expr {$top + 1.4}]
+    set sbuf_level_y($level) [list $vss_y [expr {$vss_y + 1.66}] $y0 $p [expr {$p + 2.0}]]
+    return [expr {$p + 2.0}]
+}
+
+# make a row current, keeping the x reached in the other
+proc use_row {level} {
+    global sbuf_level_y sbuf_row rail sbuf_x sbuf_last_half sbuf_level sbuf_row_x
+    if {[info exists sbuf_level]} {
+        set sbuf_row_x($sbuf_level) [list $sbuf_x $sbuf_last_half]
+    }
+    set sbuf_level $level
+    lassign $sbuf_level_y($level) vss_y sbuf_row(n) sbuf_row(y0) sbuf_row(p) vdd_y
+    set rail(vss) [list [expr {$vss_y - 0.24}] [expr {$vss_y + 0.24}]]
+    set rail(vdd) [list [expr {$vdd_y - 0.24}] [expr {$vdd_y + 0.24}]]
+    lassign $sbuf_row_x($level) sbuf_x sbuf_last_half
+}
 
 proc row_y {net} {
-    global sbuf_row sbuf_net_row
+    global sbuf_row sbuf_net_row sbuf_level_y
     if {![info exists sbuf_net_row($net)]} {
         error "net $net has no channel row"
     }
-    return [expr {$sbuf_row(y0) + $sbuf_row(pitch) * $sbuf_net_row($net)}]
+    set row $sbuf_net_row($net)
+    set y0 [lindex $sbuf_level_y([string index $row 0]) 2]
+    return [expr {$y0 + $sbuf_row(pitch) * [string range $row 1 end]}]
 }
 
 proc reach {net x} {
@@ -540,8 +565,8 @@ proc reach {net x} {
 
 # m1 occupancy beside a column, kept to check that no gate pad sits on a riser
 proc occupy {x side bottom top what} {
-    global sbuf_occupied
-    lappend sbuf_occupied($x,$side) [list $bottom $top $what]
+    global sbuf_occupied sbuf_level
+    lappend sbuf_occupied($sbuf_level,$x,$side) [list $bottom $top $what]
 }
 
 # one column: n and p are {name w l} or {}, strips nl nr pl pr are a net, "rail" or "",
@@ -637,11 +662,11 @@ proc reach_through {net x} {
 }
 
 proc check_pad {x side y net} {
-    global sbuf_occupied
-    if {![info exists sbuf_occupied($x,$side)]} {
+    global sbuf_occupied sbuf_level
+    if {![info exists sbuf_occupied($sbuf_level,$x,$side)]} {
         return
     }
-    foreach item $sbuf_occupied($x,$side) {
+    foreach item $sbuf_occupied($sbuf_level,$x,$side) {
         lassign $item bottom top what
         if {$y + 0.18 + 0.14 > $bottom && $y - 0.18 - 0.14 < $top} {
             error "gate pad of $net at x $x side $side meets the riser of $what"
@@ -668,16 +693,62 @@ proc tie {args} {
     return $x
 }
 
-# one m2 track a net; tracks sharing a row must leave room between them
+# empty column width, so that a device faces its counterpart in the other row
+proc skip {width} {
+    global sbuf_x
+    set sbuf_x [expr {$sbuf_x + $width}]
+}
+
+# metal3 strap at x from a track of row a to the track of the same net in row b
+proc strap {lower upper x} {
+    global sbuf_straps
+    set y1 [row_y $lower]
+    set y2 [row_y $upper]
+    via2 $x $y1
+    via2 $x $y2
+    wire ${lower}_strap m3 $x $y1 $x $y2 0.3
+    lappend sbuf_straps($lower) $x
+    lappend sbuf_straps($upper) $x
+}
+
+# metal3 strap from one rail to the same rail of the other row
+proc rail_strap {x y1 y2} {
+    foreach y [list $y1 $y2] {
+        via1 $x $y
+        via2 $x $y
+    }
+    wire rail_strap m3 $x $y1 $x $y2 0.3
+}
+
+# one m2 track a net, with vias to metal1 at its points and to metal3 at its straps;
+# tracks sharing a row must leave room between them
 proc sbuf_tracks {} {
-    global sbuf_points sbuf_net_row
-    foreach net [lsort [array names sbuf_points]] {
-        set xs [lsort -real -unique $sbuf_points($net)]
-        if {[llength $xs] < 2} {
+    global sbuf_points sbuf_net_row sbuf_straps
+    foreach net [lsort [array names sbuf_net_row]] {
+        set xs {}
+        set ends {}
+        if {[info exists sbuf_points($net)]} {
+            set xs [lsort -real -unique $sbuf_points($net)]
+            set ends $xs
+        }
+        if {[info exists sbuf_straps($net)]} {
+            set ends [lsort -real [concat $ends $sbuf_straps($net)]]
+        }
+        if {[llength $ends] == 0} {
+            continue
+        }
+        if {[llength $ends] < 2} {
             error "net $net reaches its row only once"
         }
-        set used($sbuf_net_row($net)) [lappend used($sbuf_net_row($net)) [list [lindex $xs 0] [lindex $xs end] $net]]
-        track $net [row_y $net] {*}$xs
+        set row $sbuf_net_row($net)
+        set left [lindex $ends 0]
+        set right [lindex $ends end]
+        lappend used($row) [list $left $right $net]
+        set y [row_y $net]
+        wire $net m2 $left $y $right $y 0.26
+        foreach x $xs {
+            via1 $x $y
+        }
     }
     foreach row [array names used] {
         set spans [lsort -real -index 0 $used($row)]
@@ -692,118 +763,165 @@ proc sbuf_tracks {} {
 }
 
 proc draw_wiltap_sbuf {} {
-    global devices sbuf_x sbuf_last_half sbuf_points sbuf_occupied sbuf_net_row sbuf_row rail
+    global devices sbuf_x sbuf_last_half sbuf_points sbuf_occupied sbuf_net_row sbuf_row rail \
+        sbuf_level sbuf_level_y sbuf_row_x sbuf_straps
     load wiltap_sbuf -force
     set devices [dict create]
-    array unset sbuf_points
-    array unset sbuf_occupied
-    array unset sbuf_net_row
-    set sbuf_x 0.4
-    set sbuf_last_half 0
+    foreach name {sbuf_points sbuf_occupied sbuf_net_row sbuf_level_y sbuf_row_x sbuf_straps} {
+        array unset $name
+    }
+    unset -nocomplain sbuf_level
 
-    # channel rows, bottom to top; nets on one row never overlap
+    # channel rows, a (set half, stop detector, first buffer) and b (reset half, gate flop) from
+    # the bottom; nets on one row never overlap, and a net of both rows is named twice
     foreach {row nets} {
-        0 {set_stack1 keep_n reset_stack1 master_keep_n slave_keep_n}
-        1 {set_stack2 tie_vss reset_stack2 en}
-        2 {rise set_pulse_b fall master_b}
-        3 {set_clock_b set_d1 set_d2 set_d3 state reset_d1 reset_d2 reset_d3 clock}
-        4 {gate en_b}
-        5 {reset_pulse clock_b}
-        6 {state_b master}
-        7 {out slave}
-        8 {tie_vdd tie_vdd_reset clear}
-        9 {set_b reset_b clear_b}
-        10 {keep_p master_keep_p slave_keep_p}
-        11 {idle}
+        a0 {en_b set_clock_b set_d1 set_stack1 keep_n}
+        a1 {idle set_d2 set_stack2 tie_vss out}
+        a2 {clear rise gate set_pulse_b}
+        a3 {clear_b set_d3 tie_vdd state}
+        a4 {en set_b state_b}
+        b0 {master_keep_n slave_keep_n reset_d1 reset_stack1}
+        b1 {en_up master_b reset_d2 reset_stack2 tie_vdd_reset idle_up out_up}
+        b2 {clock fall reset_pulse}
+        b3 {clear_up reset_d3 state_up}
+        b4 {clock_b reset_b state_b_up}
+        b5 {master gate_up keep_p}
+        b6 {master_keep_p slave}
+        b7 {clear_b_up slave_keep_p}
     } {
         foreach net $nets {
             set sbuf_net_row($net) $row
         }
     }
-    set rail(vss) {0.0 0.48}
-    set rail(vdd) {12.51 12.99}
+    set top_a [sbuf_level a 0.24 8]
+    set top_b [sbuf_level b [expr {$top_a + 1.5}] 8]
+    set sbuf_row_x(a) {1.0 0}
+    set sbuf_row_x(b) {1.0 0}
 
-    # The set half and the reset half mirror each other about the buffers, so that set_b and
-    # reset_b, set_pulse_b and reset_pulse carry the same wiring; psetdummy faces pidle and the
-    # clock inverter copy on rise faces the flop's clock inverter on fall.
-    scol setclkl n {nsetclkl 0.42 0.15} p {psetclkl 0.84 0.15} gate {set_clock_b -1} nr set_clock pr set_clock
-    set rise_x [scol setclk n {nsetclk 0.42 0.15} p {psetclk 0.42 0.15} gate {rise -1} nr set_clock_b pr set_clock_b]
-    scol setd1 n {nsetd1 0.42 0.2} p {psetd1 0.42 0.2} gate {rise -1} nr set_d1 pr set_d1
-    scol setd2 n {nsetd2 0.42 0.2} p {psetd2 0.42 0.2} gate {set_d1 -1} nr set_d2 pr set_d2
-    scol setd3 n {nsetd3 0.42 0.2} p {psetd3 0.42 0.2} gate {set_d2 -1} nr set_d3 pr set_d3
-    scol setin n {nsetin 1.26 0.15} p {psetin 0.42 0.15} gate {rise -1} nl set_stack1 nr set_b pr set_b
-    scol setdl n {nsetdl 1.26 0.15} p {psetdl 0.42 0.15} gate {set_d3 -1} nl set_stack1 nr set_stack2 pr set_b
-    scol setg n {nsetg 1.26 0.15} p {psetg 0.42 0.15} gate {gate 1} nl set_stack2 pl set_b
-    tie tie_vss vss tie_vdd vdd
-    scol setpassn n {nsetpass 0.42 0.15} ngate {tie_vdd 1} nl set_b nr set_pulse_b
-    scol setpassp p {psetpass 0.42 0.15} pgate {tie_vss 1} pl set_b pr set_pulse_b
-    scol setdummy p {psetdummy 0.84 0.15} pgate {set_b -1}
-    scol pstatea p {pstatea 1.26 0.15} pgate {set_pulse_b -1} pr state
-    scol pstateb p {pstateb 1.26 0.15} pgate {set_pulse_b -1} pr state
-    scol nkeepc n {nkeepc 0.42 0.3} ngate {set_pulse_b -1} nl keep_n nr state
-    scol nkeep n {nkeep 0.42 0.3} ngate {state_b 1} nl keep_n
-
-    # buffers in the middle, each wide device split into columns
-    foreach part {a b c} {
-        scol buf1$part n [list nbuf1$part 0.8 0.15] p [list pbuf1$part 2.0 0.15] gate {state -1} nr state_b pr state_b
-    }
-    foreach part {a b c d e f g h} w {0.81 0.815 0.81 0.815 0.81 0.815 0.81 0.815} {
-        set out_x [scol buf2$part n [list nbuf2$part $w 0.15] p [list pbuf2$part 2.0 0.15] gate {state_b -1} nr out pr out]
-    }
-
-    scol pkeep p {pkeep 0.42 0.3} pgate {state_b -1} pr keep_p
-    scol pkeepc p {pkeepc 0.42 0.3} pgate {reset_pulse -1} pl keep_p pr state
-    scol nstate n {nstate 0.75 0.15} ngate {reset_pulse 1} nl state
-    scol reset n {nreset 0.42 0.15} p {preset 0.74 0.15} gate {reset_b -1} nr reset_pulse pr reset_pulse
-    scol pidle p {pidle 1.68 0.15} pgate {reset_b -1} pr idle
-    tie tie_vdd_reset vdd
-    scol resg n {nresg 1.26 0.15} p {presg 0.42 0.15} gate {tie_vdd_reset -1} nr reset_stack2 pr reset_b
-    scol resdl n {nresdl 1.26 0.15} p {presdl 0.42 0.15} gate {reset_d3 1} nl reset_stack2 nr reset_stack1 pl reset_b
-    scol resin n {nresin 1.26 0.15} p {presin 0.42 0.15} gate {fall 1} nl reset_b nr reset_stack1 pl reset_b
-    scol resd3 n {nresd3 0.42 0.2} p {presd3 0.42 0.2} gate {reset_d2 1} nl reset_d3 pl reset_d3
-    scol resd2 n {nresd2 0.42 0.2} p {presd2 0.42 0.2} gate {reset_d1 1} nl reset_d2 pl reset_d2
-    scol resd1 n {nresd1 0.42 0.2} p {presd1 0.42 0.2} gate {fall 1} nl reset_d1 pl reset_d1
-    set fall_x [scol clkb n {nclkb 0.42 0.15} p {pclkb 0.42 0.15} gate {fall 1} nl clock_b pl clock_b]
-    scol clk n {nclk 0.42 0.15} p {pclk 0.84 0.15} gate {clock_b 1} nl clock pl clock
-
-    # gate flop on fall
-    scol masterp p {pmaster 0.42 0.15} pgate {clock 1} pl en pr master
-    scol mastern n {nmaster 0.42 0.15} ngate {clock_b -1} nl en nr master
-    scol masterb n {nmasterb 0.42 0.15} p {pmasterb 0.84 0.15} gate {master -1} nr master_b pr master_b
-    scol mkeep n {nmkeep 0.42 0.3} p {pmkeep 0.42 0.3} gate {master_b -1} nr master_keep_n pr master_keep_p
-    scol mkeepc n {nmkeepc 0.42 0.3} p {pmkeepc 0.42 0.3} ngate {clock -1} pgate {clock_b -1} \
-        nl master_keep_n pl master_keep_p nr master pr master
-    # the clear devices sit between the latches to keep master and slave short
-    scol clr n {nmclear 0.42 0.15} p {psclear 1.26 0.15} ngate {clear -1} pgate {clear_b -1} nr master pr slave
-    scol slaven n {nslave 0.84 0.15} ngate {clock -1} nl master_b nr slave
-    scol slavep p {pslave 0.84 0.15} pgate {clock_b 1} pl master_b pr slave
-    scol gateinv n {ngate 0.42 0.15} p {pgate 0.84 0.15} gate {slave -1} nr gate pr gate
-    scol skeep n {nskeep 0.42 0.3} p {pskeep 0.42 0.3} gate {gate -1} nr slave_keep_n pr slave_keep_p
-    scol skeepcn n {nskeepc 0.42 0.3} ngate {clock_b -1} nl slave_keep_n nr slave
-    scol skeepcp p {pskeepc 0.42 0.3} pgate {clock -1} pl slave_keep_p pr slave
-
-    # stop detector
+    # stop detector under the flop
+    use_row a
     set en_x [scol enb n {nenb 0.42 0.15} p {penb 0.42 0.15} gate {en -1} nr en_b pr en_b]
     set idle_x [scol idlen n {nidleen 0.42 8} ngate {en_b -1} nr idle]
     scol clear n {nclear 1.26 0.15} p {pclear 0.42 0.15} gate {idle -1} nr clear pr clear
     scol clearb n {nclearb 0.42 0.15} p {pclearb 0.42 0.15} gate {clear -1} nr clear_b pr clear_b
 
-    set right [expr {$sbuf_x + $sbuf_last_half + 0.4}]
-    rails 0 $right 0.24 12.75
-    rect nwell -0.2 9.15 [expr {$right + 0.2}] 13.35
+    # gate flop on fall, its clock inverters on the right next to the reset input
+    use_row b
+    scol masterp p {pmaster 0.84 0.15} pgate {clock 1} pl en_up pr master
+    scol mastern n {nmaster 0.84 0.15} ngate {clock_b -1} nl en_up nr master
+    scol masterb n {nmasterb 0.84 0.15} p {pmasterb 1.68 0.15} gate {master -1} nr master_b pr master_b
+    scol mkeep n {nmkeep 0.42 0.15} p {pmkeep 0.42 0.15} gate {master_b -1} nr master_keep_n pr master_keep_p
+    scol mkeepc n {nmkeepc 0.42 0.15} p {pmkeepc 0.42 0.15} ngate {clock -1} pgate {clock_b -1} \
+        nl master_keep_n pl master_keep_p nr master pr master
+    # the clear devices sit between the latches to keep master and slave short
+    set clear_x [scol clr n {nmclear 0.42 0.15} p {psclear 1.26 0.15} ngate {clear_up -1} pgate {clear_b_up -1} nr master pr slave]
+    scol slaven n {nslave 0.84 0.15} ngate {clock -1} nl master_b nr slave
+    scol slavep p {pslave 0.84 0.15} pgate {clock_b 1} pl master_b pr slave
+    set gate_x [scol gateinv n {ngate 0.84 0.15} p {pgate 1.68 0.15} gate {slave -1} nr gate_up pr gate_up]
+    scol skeep n {nskeep 0.42 0.3} p {pskeep 0.42 0.3} gate {gate_up -1} nr slave_keep_n pr slave_keep_p
+    scol skeepcn n {nskeepc 0.42 0.3} ngate {clock_b -1} nl slave_keep_n nr slave
+    scol skeepcp p {pskeepc 0.42 0.3} pgate {clock -1} pl slave_keep_p pr slave
 
-    # idle capacitor under the vss rail, its top plate brought up in metal3 to the idle row
+    # both halves start at the same x
+    set start [expr {max($sbuf_x + $sbuf_last_half, [lindex $sbuf_row_x(a) 0] + [lindex $sbuf_row_x(a) 1])}]
+    set sbuf_x $start
+    set sbuf_last_half 0
+    use_row a
+    set sbuf_x $start
+    set sbuf_last_half 0
+
+    # set half; the clock inverter copy on rise faces the flop's clock inverter on fall
+    scol setclkl n {nsetclkl 0.42 0.15} p {psetclkl 0.84 0.15} gate {set_clock_b -1} nr set_clock pr set_clock
+    set rise_x [scol setclk n {nsetclk 0.42 0.15} p {psetclk 1.26 0.15} gate {rise -1} nr set_clock_b pr set_clock_b]
+    scol setd1 n {nsetd1 0.42 0.2} p {psetd1 0.42 0.2} gate {rise -1} nr set_d1 pr set_d1
+    scol setd2 n {nsetd2 0.42 0.2} p {psetd2 0.42 0.2} gate {set_d1 -1} nr set_d2 pr set_d2
+    scol setd3 n {nsetd3 0.42 0.2} p {psetd3 0.42 0.2} gate {set_d2 -1} nr set_d3 pr set_d3
+    scol setin n {nsetin 1.26 0.15} p {psetin 0.42 0.15} gate {rise -1} nl set_stack1 nr set_b pr set_b
+    scol setdl n {nsetdl 1.26 0.15} p {psetdl 0.42 0.15} gate {set_d3 -1} nl set_stack1 nr set_stack2 pr set_b
+    set set_gate_x [scol setg n {nsetg 1.26 0.15} p {psetg 0.42 0.15} gate {gate 1} nl set_stack2 pl set_b]
+    tie tie_vss vss tie_vdd vdd
+    scol setpassn n {nsetpass 0.42 0.15} ngate {tie_vdd 1} nl set_b nr set_pulse_b
+    scol setpassp p {psetpass 0.42 0.15} pgate {tie_vss 1} pl set_b pr set_pulse_b
+    scol setdummy p {psetdummy 0.84 0.15} pgate {set_b -1}
+    set state_x [scol pstatea p {pstatea 1.26 0.15} pgate {set_pulse_b -1} pr state]
+    scol pstateb p {pstateb 1.26 0.15} pgate {set_pulse_b -1} pr state
+    scol nkeepc n {nkeepc 0.42 0.3} ngate {set_pulse_b -1} nl keep_n nr state
+    scol nkeep n {nkeep 0.42 0.3} ngate {state_b 1} nl keep_n
+
+    # first buffer and half the output stage, each wide device split into columns
+    foreach part {a b c} {
+        scol buf1$part n [list nbuf1$part 0.8 0.15] p [list pbuf1$part 2.0 0.15] gate {state -1} nr state_b pr state_b
+    }
+    foreach part {a b c d} w {0.81 0.815 0.81 0.815} {
+        set out_x [scol buf2$part n [list nbuf2$part $w 0.15] p [list pbuf2$part 2.0 0.15] gate {state_b -1} nr out pr out]
+    }
+
+    # reset half, column for column over the set half. The pulse inverter is split into two columns
+    # facing the pass gate, so that its gate and drain strips run side by side only part of the way.
+    use_row b
+    set sbuf_x $start
+    set sbuf_last_half 0
+    scol clk n {nclk 0.42 0.15} p {pclk 0.84 0.15} gate {clock_b -1} nr clock pr clock
+    set fall_x [scol clkb n {nclkb 0.42 0.15} p {pclkb 1.26 0.15} gate {fall -1} nr clock_b pr clock_b]
+    scol resd1 n {nresd1 0.42 0.2} p {presd1 0.42 0.2} gate {fall -1} nr reset_d1 pr reset_d1
+    scol resd2 n {nresd2 0.42 0.2} p {presd2 0.42 0.2} gate {reset_d1 -1} nr reset_d2 pr reset_d2
+    scol resd3 n {nresd3 0.42 0.2} p {presd3 0.42 0.2} gate {reset_d2 -1} nr reset_d3 pr reset_d3
+    scol resin n {nresin 1.26 0.15} p {presin 0.42 0.15} gate {fall -1} nl reset_stack1 nr reset_b pr reset_b
+    scol resdl n {nresdl 1.26 0.15} p {presdl 0.42 0.15} gate {reset_d3 -1} nl reset_stack1 nr reset_stack2 pr reset_b
+    scol resg n {nresg 1.26 0.15} p {presg 0.42 0.15} gate {tie_vdd_reset 1} nl reset_stack2 pl reset_b
+    tie tie_vdd_reset vdd
+    scol resetn n {nreset 0.42 0.15} ngate {reset_b -1} nr reset_pulse
+    scol resetp p {preset 1.1 0.15} pgate {reset_b -1} pr reset_pulse
+    set pidle_x [scol pidle p {pidle 1.68 0.15} pgate {reset_b -1} pr idle_up]
+    scol nstate n {nstate 0.75 0.15} ngate {reset_pulse 1} nl state_up
+    scol pkeepc p {pkeepc 0.42 0.3} pgate {reset_pulse -1} pl keep_p pr state_up
+    scol pkeep p {pkeep 0.42 0.3} pgate {state_b_up -1} pr keep_p
+    foreach part {e f g h} w {0.81 0.815 0.81 0.815} {
+        scol buf2$part n [list nbuf2$part $w 0.15] p [list pbuf2$part 2.0 0.15] gate {state_b_up -1} nr out_up pr out_up
+    }
+    set sbuf_row_x(b) [list $sbuf_x $sbuf_last_half]
+
+    set right [expr {max($sbuf_x + $sbuf_last_half, [lindex $sbuf_row_x(a) 0] + [lindex $sbuf_row_x(a) 1]) + 1.8}]
+    foreach level {a b} {
+        lassign $sbuf_level_y($level) vss_y n_y y0 p_y vdd_y
+        rails 0 $right $vss_y $vdd_y
+        rect nwell -0.2 [expr {$p_y - 1.6}] [expr {$right + 0.2}] [expr {$vdd_y + 0.6}]
+    }
+    lassign $sbuf_level_y(a) vss_a - - - vdd_a
+    lassign $sbuf_level_y(b) vss_b - - - vdd_b
+    rail_strap [expr {$right - 0.5}] $vss_a $vss_b
+    rail_strap [expr {$right - 1.3}] $vdd_a $vdd_b
+
+    # nets of both rows
+    strap en en_up 0.6
+    strap clear clear_up [expr {$clear_x + 0.6}]
+    strap clear_b clear_b_up [expr {$clear_x - 1.0}]
+    strap gate gate_up [expr {$set_gate_x + 0.95}]
+    strap state state_up [expr {$state_x + 0.7}]
+    strap state_b state_b_up [expr {$state_x + 5.0}]
+    strap out out_up [expr {$out_x - 4.0}]
+
+    # idle capacitor under the vss rail, its top plate brought up in metal3 to the idle row and
+    # on over metal4 between the rows to pidle
     set drop [expr {$idle_x - 2.0}]
     set mim_y -2.2
-    set mim_x [expr {$drop + 3.9}]
-    mim cidle 3 3 $mim_x $mim_y
-    wire idle_plate m4 $drop $mim_y [expr {$mim_x - 1.7}] $mim_y 0.6
+    set mim_x [expr {$drop + 3.4}]
+    mim cidle 2 2 $mim_x $mim_y
+    wire idle_plate m4 $drop $mim_y [expr {$mim_x - 1.2}] $mim_y 0.6
     via3 $drop $mim_y
-    wire idle_drop m3 $drop $mim_y $drop [row_y idle] 0.4
+    set between [expr {($vdd_a + $vss_b) / 2.0}]
+    wire idle_drop m3 $drop $mim_y $drop $between 0.4
     via2 $drop [row_y idle]
-    reach idle $drop
-    set plate_x [expr {$mim_x + 1.4}]
-    set plate_y [expr {$mim_y - 0.8}]
+    lappend sbuf_straps(idle) $drop
+    via3 $drop $between
+    set idle_up_x [expr {$pidle_x + 0.8}]
+    wire idle_over m4 $drop $between $idle_up_x $between 0.3
+    via3 $idle_up_x $between
+    wire idle_rise m3 $idle_up_x $between $idle_up_x [row_y idle_up] 0.3
+    via2 $idle_up_x [row_y idle_up]
+    lappend sbuf_straps(idle_up) $idle_up_x
+    set plate_x [expr {$mim_x + 0.9}]
+    set plate_y [expr {$mim_y - 0.5}]
     via2 $plate_x $plate_y
     via1 $plate_x $plate_y
     wire vss_mim m1 $plate_x $plate_y $plate_x 0.24 0.26
@@ -811,11 +929,11 @@ proc draw_wiltap_sbuf {} {
     sbuf_tracks
 
     pin rise 1 m1 [expr {$rise_x - 0.4}] [expr {[row_y rise] + 0.13}]
-    pin fall 2 m1 [expr {$fall_x + 0.4}] [expr {[row_y fall] + 0.13}]
+    pin fall 2 m1 [expr {$fall_x - 0.4}] [expr {[row_y fall] + 0.13}]
     pin en 3 m1 [expr {$en_x - 0.4}] [expr {[row_y en] + 0.13}]
     pin out 4 m1 [expr {$out_x + 0.22}] [row_y out]
-    pin vdd 5 m1 1.0 12.75
-    pin vss 6 m1 1.0 0.24
+    pin vdd 5 m1 1.0 $vdd_a
+    pin vss 6 m1 1.0 $vss_a
     finish wiltap_sbuf
 }
 

@@ -39,18 +39,18 @@ def test_every_cell_drawn_clean(tmp_path, script):
 
 def test_overlapping_tracks_stop_the_script(tmp_path, script):
     # set_d1 moved onto the row of rise, whose track it overlaps
-    broken = script.replace("2 {rise set_pulse_b fall master_b}", "2 {rise set_pulse_b fall master_b set_d1}")
+    broken = script.replace("a2 {clear rise gate set_pulse_b}", "a2 {clear rise gate set_pulse_b set_d1}")
     assert broken != script
-    broken = broken.replace(" set_d1 set_d2 set_d3 state", " set_d2 set_d3 state")
+    broken = broken.replace(" set_clock_b set_d1 set_stack1", " set_clock_b set_stack1")
     result = draw(str(tmp_path), broken)
     assert result.returncode != 0
-    assert "overlap on row 2" in result.stderr
+    assert "overlap on row a2" in result.stderr
     assert not (tmp_path / "build" / "layout" / "wiltap_sbuf.gds").exists()
 
 
 def test_gate_pad_on_a_riser_stops_the_script(tmp_path, script):
     # the reset nand's input reached on the side where its output runs through
-    broken = script.replace("p {presin 0.42 0.15} gate {fall 1}", "p {presin 0.42 0.15} gate {fall -1}")
+    broken = script.replace("p {presin 0.42 0.15} gate {fall -1}", "p {presin 0.42 0.15} gate {fall 1}")
     assert broken != script
     result = draw(str(tmp_path), broken)
     assert result.returncode != 0
