@@ -232,7 +232,7 @@ def figures(folder, vdd, schedule, rising_fall):
     error = sm.chain_error(tap0, tap16, walk_start, walk_end)
     stage = (3 * PERIOD + error) / sm.PHASES
     delay, jump, predicted = sm.path_delay(rises, tap0, stage, schedule, reference, taps)
-    reads = sm.code_reads(rises, falls, tap0, stage, schedule, delay, rising_fall)
+    reads = sm.code_reads(rises, falls, tap0, stage, schedule, delay, rising_fall, end=time[-1])
     print(f"deck_phase_error_ps = {error * 1e12:.4g}")
     print(f"first read: the strobe moved {jump * 1e12:.4g} ps, its taps {predicted * 1e12:.4g} ps")
     print(f"tap_to_strobe_ps = {delay * 1e12:.4g}")

@@ -278,11 +278,13 @@ def path_delay(strobe_rises, tap0_rises, stage, schedule, reference, leg_rises):
     raise MeasureError("the strobe never leaves the start code's phase")
 
 
-def code_reads(strobe_rises, strobe_falls, tap0_rises, stage, schedule, delay, rising_fall=True):
+def code_reads(strobe_rises, strobe_falls, tap0_rises, stage, schedule, delay, rising_fall=True,
+               end=math.inf):
     """Rising edge and high time of every read code.
 
     The rise is the last strobe rise from a tap rise after the break has taken effect and before
-    the next leg change can, which is the new leg's third period. Its own fall serves when the
+    the next leg change can, which is the new leg's third period. A rise closer than three
+    quarters of a period to the end of the record cannot show its fall and is not read. Its own fall serves when the
     fall comes from the rising edges of muxes C and D, which a make on them does not move. When
     the fall is still a tap's fall, the next make lengthens the mux output's high pulse as soon
     as it takes effect, so the high time is that of the first pulse after the break that ends
@@ -299,7 +301,8 @@ def code_reads(strobe_rises, strobe_falls, tap0_rises, stage, schedule, delay, r
         else:
             limit = math.inf
         sources = strobe_rises - delay
-        inside = strobe_rises[(sources > start + READ_MARGIN) & (sources < limit - READ_MARGIN)]
+        inside = strobe_rises[(sources > start + READ_MARGIN) & (sources < limit - READ_MARGIN)
+                              & (strobe_rises < end - 3 * PERIOD / 4)]
         if inside.size == 0:
             raise MeasureError(f"no strobe rise to read code {read['code']}")
         rise = float(inside[-1])

@@ -189,6 +189,23 @@ def test_a_fall_from_the_taps_is_read_before_the_next_make_lengthens_it():
         assert high == pytest.approx(PERIOD / 2)
 
 
+def test_the_last_code_skips_a_rise_cut_off_by_the_end_of_the_record():
+    schedule = sm.Schedule(0.0, phases())
+    schedule.enable(2, True)
+    schedule.walk(6, 3, 1, read=True)
+    tap0, rises, falls = ideal_strobe(schedule, schedule.at(15))
+    whole = sm.code_reads(rises, falls, tap0, STAGE, schedule, DELAY)
+    end = rises[-1] + PERIOD / 4
+    cut = sm.code_reads(rises, falls[falls < end], tap0, STAGE, schedule, DELAY, end=end)
+    assert [code for code, _, _ in cut] == [code for code, _, _ in whole]
+    assert cut[-1][1] == pytest.approx(whole[-1][1] - PERIOD)
+    assert cut[-1][2] == pytest.approx(PERIOD / 2)
+    for (_, rise_cut, _), (_, rise_whole, _) in zip(cut[:-1], whole[:-1]):
+        assert rise_cut == rise_whole
+    with pytest.raises(sm.MeasureError, match="no fall"):
+        sm.code_reads(rises, falls[falls < end], tap0, STAGE, schedule, DELAY)
+
+
 def test_a_delay_guessed_a_period_off_reads_nothing_right():
     schedule = sm.Schedule(0.0, phases())
     schedule.enable(2, True)
