@@ -19,9 +19,10 @@ that the gate of a column runs as an li strip from the nfet pad to the pfet
 pad across the channel between the rows. Source and drain strips leave the
 device on metal1, outward to a rail or inward to an m2 track in the channel,
 and the shared drain of a column runs straight through the channel on metal1.
-Horizontal wiring is metal2 only, so a riser and a track never touch except
-at a via. The MIM capacitors sit under the vss rail, their top plates brought
-up to the channel.
+Horizontal wiring in a row is metal2 only, so a riser and a track never touch
+except at a via. The MIM capacitors sit under the lowest vss rail, their top
+plates brought up to the channel. The strobe buffer, the only cell of two rows,
+joins them with vertical metal3 straps and one metal4 run between the rows.
 
 The picture ``doc/plots/strobe_layout.png`` is made from the GDS by
 ``make layout-plot``.
@@ -66,74 +67,220 @@ through the restoring inverter's gate.
 The strobe buffer
 -----------------
 
-The strobe buffer is one row of columns with every net on a channel row of
-its own (two nets share a row only where they do not overlap). The set half
-and the reset half mirror each other about the two buffer stages, so that
-``set_b`` and ``reset_b``, their series nodes, and the loads of ``rise`` and
-``fall`` carry the same wiring. ``psetdummy`` faces ``pidle`` and the clock
-inverter copy on ``rise`` faces the flop's clock inverter on ``fall``, as the
-schematic intends. The gate flop and the stop detector follow the reset half.
-While drawing, the script checks every gate pad against the risers beside it
-and every channel row for overlapping tracks, and stops without writing the
-cell on a conflict.
+The strobe buffer stands in two rows of the same scheme, one over the other,
+each with its own rails. The lower row holds the stop detector, the set half,
+the first buffer stage and half of the output stage. The upper row holds the
+gate flop, the reset half and the other half of the output stage. The reset
+half repeats the set half column for column directly above it, and its nets
+take the same channel rows, so that ``rise`` and ``fall``, ``set_b`` and
+``reset_b`` and the series nodes of the two nands carry the same wiring. The
+pulse inverter is drawn as two columns over the two devices of the pass gate,
+``pidle`` stands over ``psetdummy`` and ``nstate`` over ``pstatea``. Both rows
+have the eight channel rows that the flop needs, because a lower row of five
+left every set net lighter than its reset counterpart.
+
+The gate flop stands at the left of the upper row with its clock inverters
+between it and the reset half, so the clocks run from the ``fall`` input
+straight into the flop and the ``gate`` track reaches the set nand in about
+15 um. The stop detector sits under the flop. The nets of both rows (``gate``,
+``state``, ``state_b``, ``out``, ``en``, ``clear`` and ``clear_b``) meet on
+metal3 straps, and ``idle`` runs from the stop detector to ``pidle`` on metal4
+between the rows. While drawing, the script checks every gate pad against the
+risers beside it and every channel row for overlapping tracks, and stops
+without writing the cell on a conflict.
 
 Results
 -------
 
-All figures are from the extracted layout (capacitance only, ``signoff
-extract signoff/wiltap_strobe.toml``) unless the run names the schematic.
+Figures are from the extracted layout (capacitance only) unless the run names
+the schematic. The cell figures come from ``signoff run
+signoff/wiltap_strobe.toml --only drc,lvs,pex`` at 5f3b15e, the one-row figures
+from the same run at 7de0285.
 
-=========================== =============================== ===============================================
-figure                      value                           run
-=========================== =============================== ===============================================
-``wiltap_mux16`` area       2042.5 um²                      ``signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex``
-``wiltap_interp`` area      253.38 um²                      same run
-``wiltap_sbuf`` area        1365.9 um²                   same run
-DRC                         0 errors in the KLayout deck and in Magic, every cell   same run
-LVS                         match, every cell               same run
-mux leg, pair, quad nodes   6.157 to 6.169, 9.187 to 9.195, 10.117 to 10.131 fF of wiring   extraction
-mux half nodes              13.434 and 13.441 fF            extraction
-mux series nodes a and b    pair 1.497 and 1.537, quad 2.132 and 2.129, merge 2.396 and 2.393 fF   extraction
-``half_a``, ``half_b``      1.879 and 1.899 fF              extraction
-``set_b``, ``reset_b``      5.36 and 5.36 fF                extraction
-``set_pulse_b``, ``reset_pulse``   4.98 and 3.67 fF         extraction
-=========================== =============================== ===============================================
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - ``wiltap_mux16`` area
+     - 2042.5 um²
+   * - ``wiltap_interp`` area
+     - 253.38 um²
+   * - ``wiltap_sbuf`` area
+     - 1217.3 um² (1365.9 um² in one row)
+   * - DRC
+     - 0 errors in the KLayout deck and in Magic, every cell
+   * - LVS
+     - match, every cell
+   * - mux leg, pair, quad nodes
+     - 6.157 to 6.169, 9.187 to 9.195, 10.117 to 10.131 fF
+   * - mux half nodes
+     - 13.434 and 13.441 fF
+   * - mux series nodes a and b
+     - pair 1.497 and 1.537, quad 2.132 and 2.129, merge 2.396 and 2.393 fF
+   * - mux tap inputs ``in0`` to ``in15``
+     - 2.08 to 2.09 fF
+   * - ``half_a``, ``half_b``
+     - 1.879 and 1.899 fF
+   * - ``rise``, ``fall``
+     - 4.60 and 4.69 fF
+   * - ``set_b``, ``reset_b``
+     - 5.21 and 5.22 fF (5.36 and 5.36 fF in one row)
+   * - ``set_pulse_b``, ``reset_pulse``
+     - 4.34 and 3.46 fF (4.98 and 3.67 fF in one row)
+   * - ``state``, ``state_b``
+     - 9.37 and 17.17 fF (11.3 and 18.5 fF in one row)
+   * - ``gate``
+     - 8.27 fF (13.5 fF in one row)
+   * - ``clock``, ``clock_b``
+     - 6.84 and 8.63 fF (8.2 and 9.7 fF in one row)
+   * - ``master``, ``master_b``, ``slave``
+     - 6.15, 5.65 and 6.00 fF (6.9, 6.7 and 7.7 fF in one row)
+   * - ``idle``
+     - 9.24 fF besides the 2 by 2 um MIM
 
 The mux delay was read in a development deck at tt, not part of the project:
 the extracted mux with each input on its own 200 ohm resistor from one clock
 source, one leg enabled at a time, loaded by the schematic interpolator and
 5 fF. The leg delays spread by 1.6 ps rising and 1.1 ps falling. The same deck
 gives 368.1 ps rising and 362.8 ps falling on the schematic, against 697 ps
-and 715 ps on the extracted mux.
+and 715 ps on the extracted mux. The mux is drawn as before, so these figures
+stand.
 
-The strobe buffer was read by ``signoff sim signoff/wiltap.toml sbuf_gate
---corner tt`` with the extracted interpolators and strobe buffer:
+The strobe buffer was read by ``signoff sim`` of ``sbuf_gate`` at each corner,
+which runs its temperature ends too, with the extracted interpolators and
+strobe buffer (development runs of ``signoff/wiltap.toml`` with their layout
+keys at 5f3b15e, 424, 425 and 389 CPU-seconds for tt, ss_hot and ff_cold with
+their ends):
 
-================= ===================== ============= =============
-figure            tt                    tt at -40 °C  tt at 125 °C
-================= ===================== ============= =============
-narrowest pulse   386.8 ps              0 (4 runts)   461.5 ps
-gate errors       0                     6             0
-duty error        24.06 ps              25.24 ps      27.80 ps
-================= ===================== ============= =============
+.. list-table::
+   :header-rows: 1
 
-These miss the rows that the schematic meets (at least 500 ps, no gate error,
-at most 10 ps). ss_hot and ff_cold were not run on the extracted cell.
+   * - point
+     - narrowest pulse
+     - gate errors
+     - duty error
+   * - tt
+     - 555.6 ps
+     - 0
+     - 3.12 ps
+   * - tt, -40 °C
+     - 557.8 ps
+     - 0
+     - 2.21 ps
+   * - tt, 125 °C
+     - 615.6 ps
+     - 0
+     - 8.30 ps
+   * - ss_hot
+     - 457.5 ps
+     - 0
+     - 7.97 ps
+   * - ss, -40 °C
+     - 0 (a runt)
+     - 0
+     - 9.14 ps
+   * - ff_cold
+     - 621.5 ps
+     - 0
+     - 3.07 ps
+   * - ff, 125 °C
+     - 614.9 ps
+     - 0
+     - 9.49 ps
 
-The loop bench at tt (``signoff sim signoff/wiltap.toml loop --corner tt``,
-50.4 CPU-minutes) with the three extracted cells and the strobe path of four
-muxes read 17.59 mW, a settled phase error of 8.34 ps and a model agreement of
-3.33 %, and its transistor run started 5.95 ps from lock, too close to read
-the ten periods' correction. The share of the wiring in these figures and
-that of the larger strobe path were not separated.
+The rows ask for at least 500 ps, no gate error and at most 10 ps. Every duty
+and gate-error figure holds, and the narrowest pulse holds everywhere but at
+ss_hot and ss -40 °C (see the open failure below). The schematic with the same
+sizes reads 615.1 ps, no gate error and -5.97 ps of duty error at tt (-6.61 and
+-5.47 ps at -40 and 125 °C, 304 CPU-seconds, ``signoff sim
+signoff/wiltap.toml sbuf_gate --corner tt --schematic`` at 5f3b15e), against
+622.8 ps and +2.10 ps before the resizing, because the sizes now balance the
+drawn wiring, which the schematic lacks.
 
-The configuration of kind analog (``signoff/wiltap_strobe.toml``) holds the three layouts and
-runs ``strobe_path`` on their extracted netlists: 3.46 ps of spacing error at tt and 2.63 ps at
-ff_cold against 9 ps, and no figure at ss_hot, where code 0 gives no strobe rise through the
-extracted strobe buffer (development ``signoff sim`` runs at 75e3c47). Because the extracted mux
-and strobe buffer miss rows that their schematics meet, ``signoff/wiltap.toml`` keeps simulating
-the three schematics until the cells are resized and redrawn, and ``wiltap_tapdummy`` then has to
-carry the drawn legs' wiring as well (pending row ``layout_in_models``).
+The bench ``strobe_path`` of ``signoff/wiltap_strobe.toml`` on the extracted
+cells (development ``signoff sim`` runs at 5f3b15e; the tt run at 27 °C had
+the flop's forward inverter and gate driver still at 0.84/0.42 um, which play
+no part with ``strobe_en`` held high):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - spacing error
+     - steps
+     - duty error
+     - CPU (s)
+   * - tt
+     - 3.48 ps
+     - 35.96 to 42.55 ps
+     - 6.35 ps
+     - 364
+   * - ss_hot
+     - none (code 0 not settled)
+     - 
+     - 
+     - 365
+   * - ff_cold
+     - 2.71 ps
+     - 36.35 to 41.38 ps
+     - 5.40 ps
+     - 380
+   * - tt, -40 °C
+     - 4.33 ps
+     - 35.48 to 43.39 ps
+     - 5.53 ps
+     - 738 for both ends
+   * - tt, 125 °C
+     - 2.42 ps
+     - 36.65 to 41.36 ps
+     - 11.74 ps
+     -
+   * - ss, -40 °C
+     - none (two rises in code 0's read, not three)
+     -
+     -
+     - 776 for both ends
+   * - ss, 125 °C
+     - none (code 0 not settled, as ss_hot)
+     -
+     -
+     -
+   * - ff, -40 °C and 125 °C
+     - not finished
+     -
+     -
+     -
+
+The row asks for at most 9 ps. At ss_hot the strobe now rises at code 0, which
+it did not with the one-row cell, but the second and third rises of code 0
+differ by 0.53 ps, over the 0.5 ps that the post script allows for a settled
+code, so the run gives no figure. At ss -40 °C code 0 shows only two strobe
+rises in its read, so the strobe starts later than one period into the run
+there. Both concern the first code after the operating point, and neither
+has been traced yet. On the schematics with the new sizes the
+bench reads 1.55 ps of spacing error and 5.91 ps of duty error at tt (331
+CPU-seconds), against 1.58 and 2.42 ps before.
+
+With the three extracted cells in ``signoff/wiltap.toml`` and the tap dummy
+carrying the drawn legs' input wiring, the strobe bench of the whole chain was
+run at tt without the samples (``signoff sim signoff/wiltap.toml strobe
+--corner tt --samples 0`` at 5f3b15e, 28.5 CPU-minutes, a 176.4 ns deck). At
+27 °C it reads 22.49 to 61.15 ps of spacing, 1.39 % of duty error and a
+narrowest pulse of 545.9 ps at the worse of the two offsets, with no runt, and
+1409 ps from a tap's rise to the strobe's. Every row holds, but the largest
+spacing sits 0.85 ps under its 62 ps limit. The schematics read 27.3 to
+49.8 ps, 1.18 % and 568.4 ps (clean-clone signoff run at 8ff824c).
+
+The same run's point at -40 °C stopped at the last read (code 0) with "no fall
+within a quarter period of half a period after its read rise". Its walk ends
+the run, and with the extracted path (1377.6 ps from a tap's rise to the
+strobe's) the last strobe rise came 0.4 ns before the end of the record, too
+late to show its fall. From 64a2f83 on, the reader skips a rise that cannot
+show its fall. Read again from the same record with the mended reader, that
+point gives 20.58 to 61.45 ps of spacing, 1.33 % of duty error and a narrowest
+pulse of 589.1 ps at the worse of the two offsets (a 977 CPU-second deck),
+against 26.0 to 52.1 ps, 1.66 % and 605.3 ps on the schematics.
 
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
@@ -177,22 +324,72 @@ Flop nodes through the stop detector
    open passed every one. With the clear devices between the two latches the
    nodes carry 6.9 and 7.7 fF and the gate errors are gone at tt.
 
-Extracted strobe buffer timing (open)
-   The set-reset stage was sized without wiring, and a single row of columns
-   cannot keep every critical net short. The same ``sbuf_gate`` deck at tt was
-   rerun by hand on copies of the extracted netlist with the wiring of one
-   group of nets removed. Without the wiring of the flop and ``gate`` nets
-   (``gate`` alone carries 13.5 fF, the clocks 8.2 and 9.7 fF) the narrowest
-   pulse is 610.2 ps, so the short pulses come from the slow gate path. The
-   duty error has no single cause: it reads 19.96 ps without the state node's
-   11.3 fF, 19.29 ps without the wiring of the two pulse generators and
-   18.15 ps without that of the flop, against 24.06 ps with all of it. The
-   stage needs resizing for the extracted loads, or a floorplan in two rows
-   that puts the flop beside the set nand.
+Strobe buffer in one row
+   The set-reset stage was first drawn in one row of columns, sized without
+   wiring. Its ``sbuf_gate`` run at tt read a narrowest pulse of 386.8 ps and
+   24.06 ps of duty error, with four runts and six gate errors at -40 °C, and
+   at ss_hot code 0 of ``strobe_path`` gave no strobe rise. Twelve channel rows
+   made every column's strips long, and ``gate`` ran across the cell with
+   13.5 fF. The two-row floorplan replaced it, with the sizing changes below.
+
+Rows of unequal height
+   The first two-row cell gave the lower row only the five channel rows its
+   nets need. Every set net was then lighter than its reset counterpart, and
+   ``sbuf_gate`` at tt read 38.4 ps of duty error. A development deck of the
+   bench's first periods put the set path (``rise`` to the strobe's rise) at
+   392.2 ps and the reset path at 430.6 ps. Eight channel rows in both rows
+   brought the difference to 25.9 ps.
+
+Pulse inverter slowed by its wiring
+   With equal rows the pulse stage still took 64.8 ps on the set side against
+   82.5 ps on the reset side (37.4 and 38.5 ps on the schematic), because the
+   wiring of ``reset_b`` and ``reset_pulse`` slows an inverting stage more than
+   it slows the pass gate. Drawing the inverter as two columns left the
+   difference at 27.3 ps. The inverter's pfet went from 0.74 to 1.1 um, which
+   put the two paths 1.1 ps apart in the same deck and the duty error at
+   2.81 ps in ``sbuf_gate`` at tt.
+
+Master resolving late
+   An enable that changes close to the flop's sampling edge leaves ``master``
+   near mid-supply, and through its drawn wiring the latch then resolved so
+   late that ``gate`` rose during the next set pulse. At tt the narrowest
+   pulse read 477.2 ps, where ``strobe_en`` rose 27 ps before the rising
+   crossing of ``fall`` and the strobe rose 128 ps later than in a settled
+   period. A master
+   keeper of minimum length (0.15 um against 0.3 um) gave 542.3 ps. After the
+   clock fix below the same case came back at 489.8 ps, with the enable 69 ps
+   after the crossing, and a forward inverter and gate driver of 1.68/0.84 um
+   (against 0.84/0.42 um) gave 555.6 ps.
+
+Flop clock and stop detector at ss_hot
+   At ss_hot the extracted cell passed no pulse once the gate had been closed.
+   ``clock_b`` carries 8.6 fF of wiring, and through the minimum pfet of its
+   inverter it reached only 1.43 V in the low phase of ``fall``, so ``master``
+   rose to 0.99 V in its short transparent phase and its keeper pulled it
+   back. The same run showed the stop detector too slow, because the idle
+   route adds about 10 fF to the 18 fF node. The clock inverter's pfet (and
+   its copy on ``rise``) went from 0.42 to 1.26 um, the master pass gate from
+   0.42 to 0.84 um and the idle MIM from 3 by 3 to 2 by 2 um, after which the
+   gate opens and closes at ss_hot without a gate error.
+
+Pulses cut at ss (open)
+   At ss_hot and at ss -40 °C the late resolution of the master still cuts
+   pulses: 457.5 ps at ss_hot, where ``strobe_en`` rose 118 ps after the
+   rising crossing of ``fall`` and the strobe rose 133 ps later than in a settled period, and a
+   runt at -40 °C. The flop has half a period to resolve an enable that lands
+   in its aperture, and the drawn wiring makes its latch too slow for that at
+   the slow corner. A second flop on ``rise`` ahead of it, clocked by the copy
+   of the clock inverter that already loads ``rise``, would hand it an enable
+   that settled half a period earlier. It is not built yet.
 
 Extracted mux delay and duty (open)
    The wiring doubles the mux delay, and the output's high time is 18 ps
-   longer than its input's (697 ps rising against 715 ps falling), over the
-   10 ps duty share of mux and interpolator. On the schematic it is 5.3 ps
-   shorter. The gates were sized without wiring, so the mux needs resizing
-   for the extracted loads, or a floorplan with shorter level tracks.
+   longer than its input's (697 ps rising against 715 ps falling). On the
+   schematic it is 5.3 ps shorter. The strobe takes both its edges from rising
+   crossings, so the mux's own duty does not reach it, but the delay does. Most
+   of a node's wiring is its column strips across the 10 um channel and the
+   vss shields beside its track (3.2 of the 6.2 fF of a leg node go to vss).
+   The mux is not redrawn yet. A floorplan of two rows of eight legs with the
+   merge gate between them would shorten the half nodes and drop one level
+   track from each channel, and the gates would then be sized for the wiring
+   that remains.
