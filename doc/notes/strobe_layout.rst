@@ -246,10 +246,15 @@ no part with ``strobe_en`` held high):
      -
      -
      -
-   * - ff, -40 °C and 125 °C
-     - not finished
-     -
-     -
+   * - ff, -40 °C
+     - 2.71 ps (as ff_cold)
+     - 36.35 to 41.38 ps
+     - 5.40 ps
+     - 826 for both ends
+   * - ff, 125 °C
+     - 2.02 ps
+     - 37.05 to 40.91 ps
+     - 11.96 ps
      -
 
 The row asks for at most 9 ps. At ss_hot the strobe now rises at code 0, which
