@@ -11,7 +11,20 @@ proc grid {value} {
     return [expr {round($value * 200)}]
 }
 
+# a row drawn upside down: every y given is mirrored about mirror_axis while it is set
+set mirror_axis ""
+
+proc mirror_y {y} {
+    global mirror_axis
+    if {$mirror_axis eq ""} {
+        return $y
+    }
+    return [expr {2 * $mirror_axis - $y}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [mirror_y $y1]
+    set y2 [mirror_y $y2]
     box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
         [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
@@ -20,15 +33,18 @@ proc rect {layer x1 y1 x2 y2} {
 # cuts are painted last so that no later wire paints over them
 proc cut {layer x1 y1 x2 y2} {
     global cuts
-    lappend cuts [list $layer $x1 $y1 $x2 $y2]
+    lappend cuts [list $layer $x1 [mirror_y $y1] $x2 [mirror_y $y2]]
 }
 
 proc paint_cuts {} {
-    global cuts
+    global cuts mirror_axis
+    set axis $mirror_axis
+    set mirror_axis ""
     foreach item $cuts {
         rect {*}$item
     }
     set cuts {}
+    set mirror_axis $axis
 }
 
 proc place {name x y} {
@@ -36,7 +52,7 @@ proc place {name x y} {
     lassign [box values] x1 y1 x2 y2
     set half_width [expr {($x2 - $x1) / 400.0}]
     set half_height [expr {($y2 - $y1) / 400.0}]
-    move to [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]]
+    move to [um [expr {$x - $half_width}]] [um [expr {[mirror_y $y] - $half_height}]]
     select clear
 }
 
@@ -236,7 +252,7 @@ proc mim {name w l x y} {
 
 proc pin {name index layer x y} {
     rect $layer [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    box values [grid $x] [grid [mirror_y $y]] [grid $x] [grid [mirror_y $y]]
     label $name c $layer
     port make $index
 }
@@ -322,18 +338,48 @@ proc draw_wiltap_interp {} {
     finish wiltap_interp
 }
 
-# tracks of the mux channel, bottom to top: stacks, pins, the tree levels between vss shields, pfet stacks
-set mux_track(stack0) 3.25
-set mux_track(stack1) 3.8
-set mux_track(pin) 4.35
-for {set level 0} {$level < 5} {incr level} {
-    set mux_track(level$level) [expr {5.45 + 1.1 * $level}]
-}
-set mux_track(pstack0) 10.95
-set mux_track(pstack1) 11.5
-set mux_row(n) 1.9
-set mux_row(p) 13.1
+# gate sizes by tree level, pfet and nfet width: pair, quad, half, merge and the output inverter
+set mux_size(1) {2.4 0.8}
+set mux_size(2) {2.52 1.2}
+set mux_size(3) {3.0 1.0}
+set mux_size(4) {2.52 1.2}
+set mux_size(out) {2.52 1.0}
 set mux_pitch 1.2
+
+# one row of eight legs and its tree from the vss rail at base. Channel tracks bottom to top:
+# stacks, pins, the tree levels between vss shields, pfet stacks.
+proc mux_row_at {base} {
+    global mux_track mux_row mux_size mux_base
+    set mux_base $base
+    set mux_track(stack0) [expr {$base + 3.01}]
+    set mux_track(stack1) [expr {$base + 3.56}]
+    set mux_track(pin) [expr {$base + 4.11}]
+    for {set level 0} {$level < 4} {incr level} {
+        set mux_track(level$level) [expr {$base + 5.21 + 1.1 * $level}]
+    }
+    set mux_track(pstack0) [expr {$mux_track(level3) + 1.1}]
+    set mux_track(pstack1) [expr {$mux_track(pstack0) + 0.55}]
+    set widest 0
+    foreach key [array names mux_size] {
+        set widest [expr {max($widest, [lindex $mux_size($key) 0])}]
+    }
+    set mux_row(n) [expr {$base + 2.08}]
+    set mux_row(p) [expr {$mux_track(pstack1) + 0.85}]
+    set mux_row(vdd) [expr {$mux_row(p) + $widest + 0.95}]
+    set mux_row(well) [expr {$mux_row(p) - 0.7}]
+}
+
+# nfets hang from the top of their row and pfets stand on the bottom of theirs, so that every
+# strip into the channel is as short as the narrowest device's
+proc mux_mos {name type w x} {
+    global mux_row
+    if {$type eq "nfet_01v8"} {
+        set y [expr {$mux_row(n) - $w / 2.0}]
+    } else {
+        set y [expr {$mux_row(p) + $w / 2.0}]
+    }
+    mos $name $type $w 0.15 $x $y
+}
 
 proc column_x {column} {
     global mux_pitch
@@ -345,10 +391,10 @@ proc leg {index first dir} {
     global mux_pitch mux_track mux_row
     set a [column_x [expr {$dir > 0 ? $first : $first + 1}]]
     set b [expr {$a + $dir * $mux_pitch}]
-    mos nleg$index nfet_01v8 0.84 0.15 $a $mux_row(n)
-    mos pleg$index pfet_01v8 0.84 0.15 $a $mux_row(p)
-    mos nleg${index}e nfet_01v8 0.84 0.15 $b $mux_row(n)
-    mos pleg${index}e pfet_01v8 0.42 0.15 $b $mux_row(p)
+    mux_mos nleg$index nfet_01v8 0.84 $a
+    mux_mos pleg$index pfet_01v8 0.84 $a
+    mux_mos nleg${index}e nfet_01v8 0.84 $b
+    mux_mos pleg${index}e pfet_01v8 0.42 $b
 
     set output [through leg$index nleg$index pleg$index $dir]
     to_rail vdd_leg$index pleg$index [expr {-$dir}]
@@ -367,17 +413,19 @@ proc leg {index first dir} {
     return [list $output]
 }
 
-# split-stack nand (pair and half gates), mirror symmetric about its centre
-proc nand {name level first} {
-    global mux_track mux_row
+# split-stack nand (pair and half gates), mirror symmetric about its centre; gap columns between
+# its halves hold the merge gate's half in the half gates
+proc nand {name level first {gap 0}} {
+    global mux_track mux_row mux_size
+    lassign $mux_size($level) wp wn
     set input $mux_track(level[expr {$level - 1}])
     set output $mux_track(level$level)
-    foreach {side half column} [list -1 a 0 1 b 3] {
+    foreach {side half column} [list -1 a 0 1 b [expr {3 + $gap}]] {
         set outer [column_x [expr {$first + $column}]]
         set inner [column_x [expr {$first + $column - $side}]]
-        mos p$name$half pfet_01v8 1.5 0.15 $outer $mux_row(p)
-        mos n$name${half}t nfet_01v8 0.5 0.15 $outer $mux_row(n)
-        mos n$name${half}b nfet_01v8 0.5 0.15 $inner $mux_row(n)
+        mux_mos p$name$half pfet_01v8 $wp $outer
+        mux_mos n$name${half}t nfet_01v8 $wn $outer
+        mux_mos n$name${half}b nfet_01v8 $wn $inner
         lappend drains [through $name$half n$name${half}t p$name$half [expr {-$side}]]
         to_rail vdd_$name$half p$name$half $side
         to_rail vss_$name$half n$name${half}b [expr {-$side}]
@@ -395,17 +443,18 @@ proc nand {name level first} {
     return [list $inputs(a) $inputs(b) $drains]
 }
 
-# split-stack nor (quad and merge gates), mirror symmetric about its centre
+# split-stack nor of the quad gates, mirror symmetric about its centre
 proc nor {name level columns} {
-    global mux_track mux_row
+    global mux_track mux_row mux_size
+    lassign $mux_size($level) wp wn
     set input $mux_track(level[expr {$level - 1}])
     foreach {side half other outer inner track} [list -1 a b [lindex $columns 0] [lindex $columns 1] pstack0 \
             1 b a [lindex $columns 3] [lindex $columns 2] pstack1] {
         set outer [column_x $outer]
         set inner [column_x $inner]
-        mos p$name${half}t pfet_01v8 1.26 0.15 $outer $mux_row(p)
-        mos n$name$half nfet_01v8 0.6 0.15 $outer $mux_row(n)
-        mos p$name${half}b pfet_01v8 1.26 0.15 $inner $mux_row(p)
+        mux_mos p$name${half}t pfet_01v8 $wp $outer
+        mux_mos n$name$half nfet_01v8 $wn $outer
+        mux_mos p$name${half}b pfet_01v8 $wp $inner
         to_rail vdd_$name$half p$name${half}t $side
         to_rail vss_$name$half n$name$half $side
         to_track ${name}_$half n$name$half [expr {-$side}] $mux_track(level$level)
@@ -426,95 +475,165 @@ proc nor {name level columns} {
     return [list $inputs(a) $inputs(b) $drains]
 }
 
+# one half of the merge nor in the gap of a half gate: the devices gated by this row's half node,
+# the outer column (top pfet and nfet) and the inner one (bottom pfet), inner to the right when
+# dir is +1. Returns the gate pads, the drains and the pfet strips of the own and the other stack.
+proc merge_half {half dir column} {
+    global mux_track mux_row mux_size
+    lassign $mux_size(4) wp wn
+    set outer [column_x [expr {$dir > 0 ? $column : $column + 1}]]
+    set inner [expr {$outer + $dir * [column_x 1] - $dir * [column_x 0]}]
+    mux_mos pmerge${half}t pfet_01v8 $wp $outer
+    mux_mos nmerge$half nfet_01v8 $wn $outer
+    mux_mos pmerge${half}b pfet_01v8 $wp $inner
+    to_rail vdd_merge$half pmerge${half}t [expr {-$dir}]
+    to_rail vss_merge$half nmerge$half [expr {-$dir}]
+    to_track merge_$half nmerge$half $dir $mux_track(level2)
+    to_track merge_${half}_bottom pmerge${half}b $dir $mux_track(level2)
+    set inputs [list [gate merge$half nmerge$half pmerge${half}t [expr {-$dir}] $mux_track(level3)] \
+        [gate merge${half}b "" pmerge${half}b [expr {-$dir}] $mux_track(level3)]]
+    return [list $inputs [list [strip_x nmerge$half $dir] [strip_x pmerge${half}b $dir]] \
+        [strip_x pmerge${half}t $dir] [strip_x pmerge${half}b [expr {-$dir}]]]
+}
+
 set mux_width(0) 2
-for {set level 1} {$level < 5} {incr level} {
+for {set level 1} {$level < 4} {incr level} {
     set mux_width($level) [expr {2 * $mux_width([expr {$level - 1}]) + 4}]
 }
-incr mux_width(4)
+# merge half and output inverter between the two halves of the half gate
+set mux_gap 3
+incr mux_width(3) $mux_gap
 
-# in-order tree, so that every leg sees the same wire to the output
+# in-order tree, so that every leg sees the same wire to its half gate
 proc subtree {level index first dir} {
-    global mux_width mux_track
+    global mux_width mux_track mux_gap
     if {$level == 0} {
         return [leg $index $first $dir]
     }
-    set names {{} pair quad half merge}
-    set name [lindex $names $level]
-    set node $name$index
-    if {$level == 4} {
-        set node merge
-    }
+    set names {{} pair quad half}
+    set node [lindex $names $level]$index
     set below [expr {$level - 1}]
+    set gap [expr {$level == 3 ? $mux_gap : 0}]
     set left [subtree $below [expr {2 * $index}] $first 1]
     set centre [expr {$first + $mux_width($below)}]
-    set right_first [expr {$centre + ($level == 4 ? 5 : 4)}]
-    set right [subtree $below [expr {2 * $index + 1}] $right_first -1]
+    set right [subtree $below [expr {2 * $index + 1}] [expr {$centre + 4 + $gap}] -1]
     if {$level == 2} {
         lassign [nor $node $level [list $centre [expr {$centre + 1}] [expr {$centre + 2}] [expr {$centre + 3}]]] a b drains
-    } elseif {$level == 4} {
-        lassign [nor $node $level [list $centre [expr {$centre + 1}] [expr {$centre + 3}] [expr {$centre + 4}]]] a b drains
     } else {
-        lassign [nand $node $level $centre] a b drains
+        lassign [nand $node $level $centre $gap] a b drains
     }
-    set names_below {leg pair quad half}
-    set child [lindex $names_below $below]
+    set child [lindex {leg pair quad} $below]
     track $child[expr {2 * $index}] $mux_track(level$below) {*}$left {*}$a
     track $child[expr {2 * $index + 1}] $mux_track(level$below) {*}$right {*}$b
     return $drains
 }
 
+# vss rail of one row to the other's, and the same for vdd, on metal3
+proc mux_supply_strap {x y1 y2} {
+    foreach y [list $y1 $y2] {
+        via1 $x $y
+        via2 $x $y
+    }
+    wire supply_strap m3 $x $y1 $x $y2 0.3
+}
+
+# two rows of eight legs, legs 0 to 7 below and 8 to 15 above, the upper row the mirror image of
+# the lower one about their common vdd rail, so that both halves carry the same wiring. The merge
+# nor is split between the rows: each row's half node drives its own nfet and the pfets it gates,
+# in the middle of its half gate, the upper row's inner and outer columns swapped so that each
+# pfet stack runs straight across the vdd rail.
 proc draw_wiltap_mux16 {} {
-    global pitch devices mux_width mux_track mux_row occupied
-    array unset occupied
+    global pitch devices mux_width mux_track mux_row occupied mux_size mux_gap mirror_axis
     load wiltap_mux16 -force
     set devices [dict create]
     set left [expr {[column_x 0] - 2.4}]
-    set right [expr {[column_x [expr {$mux_width(4) - 1}]] + 2.4}]
-    rails [expr {$left - 0.4}] [expr {$right + 0.4}] 0.24 14.8
-    rect nwell [expr {$left - 0.6}] 11.65 [expr {$right + 0.6}] 15.3
+    set right [expr {[column_x [expr {$mux_width(3) - 1}]] + 2.4}]
+    set centre [expr {$mux_width(2) + 2}]
+    set base 0.24
+    mux_row_at $base
+    set axis $mux_row(vdd)
 
-    # shields keep every node of a level in the same surroundings, whatever crosses above it;
-    # the top one gives both pfet stack tracks a shield beside them
-    set shields [list [expr {$mux_track(pstack1) + 0.55}]]
-    for {set level 0} {$level <= 5} {incr level} {
-        lappend shields [expr {$mux_track(level0) - 0.55 + 1.1 * $level}]
-    }
-    foreach y $shields {
-        wire shield m2 $left $y $right $y 0.26
-    }
-    foreach x [list $left $right] {
-        wire shield_tie m1 $x 0.24 $x [expr {$mux_track(pstack1) + 0.55}] 0.26
+    foreach index {0 1} half {a b} dir {1 -1} {
+        array unset occupied
+        set mirror_axis [expr {$index == 0 ? "" : $axis}]
+        rails [expr {$left - 0.4}] [expr {$right + 0.4}] $base $mux_row(vdd)
+        rect nwell [expr {$left - 0.6}] $mux_row(well) [expr {$right + 0.6}] [expr {$mux_row(vdd) + 0.5}]
+
+        # shields keep every node of a level in the same surroundings, whatever crosses above it;
+        # the top one gives both pfet stack tracks a shield beside them
+        set shields [list [expr {$mux_track(pstack1) + 0.55}]]
+        for {set level 0} {$level <= 4} {incr level} {
+            lappend shields [expr {$mux_track(level0) - 0.55 + 1.1 * $level}]
+        }
         foreach y $shields {
-            via1 $x $y
+            wire shield m2 $left $y $right $y 0.26
+        }
+        foreach x [list $left $right] {
+            wire shield_tie m1 $x $base $x [expr {$mux_track(pstack1) + 0.55}] 0.26
+            foreach y $shields {
+                via1 $x $y
+            }
+        }
+
+        set drains [subtree 3 $index 0 1]
+        lassign [merge_half $half $dir $centre] inputs merge_points own_stack($index) other_stack($index)
+        track half$index $mux_track(level3) {*}$drains {*}$inputs
+        set merge_drain($index) [lindex $merge_points 1]
+
+        if {$index == 0} {
+            # output inverter beside the merge half, then the slow resistor under the vss rail
+            set x [column_x [expr {$centre + 2}]]
+            lassign $mux_size(out) wp wn
+            mux_mos pout pfet_01v8 $wp $x
+            mux_mos nout nfet_01v8 $wn $x
+            to_rail vdd_out pout -1
+            to_rail vss_out nout -1
+            set drive [through drive nout pout 1]
+            lappend merge_points [gate merge nout pout -1 $mux_track(level2)]
+        }
+        track merge$index $mux_track(level2) {*}$merge_points
+
+        for {set level 0} {$level < 4} {incr level} {
+            set y $mux_track(level$level)
+            fill fill$level $y $left $right [expr {$y + 0.55}]
         }
     }
+    set mirror_axis ""
 
-    set drains [subtree 4 0 0 1]
+    # pfet stacks straight across the vdd rail, reached near the rail; the merge drains are
+    # reached further in, on metal3 across the stacks
+    set near [expr {$mux_row(p) + [lindex $mux_size(4) 0] - 0.45}]
+    set far [expr {$mux_row(p) + 0.45}]
+    foreach index {0 1} {
+        set x $own_stack($index)
+        foreach y [list $near [expr {2 * $axis - $near}]] {
+            via1 $x $y
+        }
+        wire merge_stack m2 $x $near $x [expr {2 * $axis - $near}] 0.26
+    }
+    foreach {x y} [list $merge_drain(0) $far $merge_drain(1) [expr {2 * $axis - $far}]] {
+        via1 $x $y
+        via2 $x $y
+    }
+    wire merge_link m3 $merge_drain(0) $far $merge_drain(0) $axis 0.3
+    wire merge_link m3 $merge_drain(0) $axis $merge_drain(1) $axis 0.3
+    wire merge_link m3 $merge_drain(1) $axis $merge_drain(1) [expr {2 * $axis - $far}] 0.3
 
-    # output inverter between the merge halves, then the slow resistor under the vss rail
-    set centre [column_x [expr {$mux_width(3) + 2}]]
-    mos pout pfet_01v8 1.26 0.15 $centre $mux_row(p)
-    mos nout nfet_01v8 0.5 0.15 $centre $mux_row(n)
-    to_rail vdd_out pout -1
-    to_rail vss_out nout -1
-    set drive [through drive nout pout 1]
-    set merge [gate merge nout pout -1 $mux_track(level4)]
-    track merge $mux_track(level4) {*}$drains $merge
-
-    for {set level 0} {$level < 5} {incr level} {
-        set y $mux_track(level$level)
-        fill fill$level $y $left $right [expr {$y + 0.55}]
+    # vss rails joined at both ends
+    set vss_upper [expr {2 * $axis - $base}]
+    foreach x [list [expr {$left + 0.6}] [expr {$right - 0.6}]] {
+        mux_supply_strap $x $base $vss_upper
     }
 
     set resistor_y -1.6
     lassign [resistor rout 16 [expr {$drive + 9.0}] $resistor_y] head out
-    via1 $drive $mux_row(n)
-    wire drive m2 $drive $mux_row(n) $drive $resistor_y 0.26
+    via1 $drive [device nout y]
+    wire drive m2 $drive [device nout y] $drive $resistor_y 0.26
     via1 $drive $resistor_y
 
     pin out 33 m1 $out $resistor_y
-    pin vdd 34 m1 2.0 14.8
-    pin vss 35 m1 2.0 0.24
+    pin vdd 34 m1 2.0 $axis
+    pin vss 35 m1 2.0 $base
     finish wiltap_mux16
 }
 
