@@ -70,9 +70,10 @@ xpleg14e leg14 en14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xpleg15e leg15 en15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pair and half gates, split stacks so both inputs see the same path
-* pfet three times the stack device for equal rise and fall; sized for the drawn wiring, 6 to 9 fF
-* on a node against about 3 fF of gate, where the minimum sizes doubled the tree's delay
-* pair at 1.6 times, so that the tap-sized leg still drives its node and the pair input
+* pfet three times the stack device for equal rise and fall
+* sized for the drawn wiring (6 to 13 fF a node), which doubled the tree's delay at the first
+* widths: the half gates at twice them, the pair gates at 1.6 times, because the tap-sized leg
+* drives the pair input
 xppair0a pair0 leg0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xppair0b pair0 leg1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xnpair0at pair0 leg0 pair0_stack_a vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -135,7 +136,7 @@ xnhalf1bt half1 quad3 half1_stack_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.
 xnhalf1ab half1_stack_b quad2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * quad and merge gates, split stacks so both inputs see the same path
-* pfet stacks twice the nfet for equal rise and fall, twice the first sizes for the drawn wiring
+* pfet stacks twice the nfet for equal rise and fall, twice the first widths for the drawn wiring
 xpquad0at quad0_stack_a pair0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xpquad0bb quad0 pair1 quad0_stack_a vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xpquad0bt quad0_stack_b pair1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -167,10 +168,10 @@ xpmergeab merge half0 merge_stack_b vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad
 xnmergea merge half0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xnmergeb merge half1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* output driver well below the resistor, so the resistor sets both edges alike, twice the first
-* size so that it also drives the drop to the resistor
-xpout drive merge vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xnout drive merge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output driver well below the resistor, so the resistor sets both edges alike; kept at its first
+* size, because twice it sharpened the edges into the interpolator and cost spacing and duty
+xpout drive merge vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnout drive merge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * slowed on purpose, with the interpolator input it gives 20-80 edges of 170 ps or more
 xrout drive out vss sky130_fd_pr__res_high_po w=0.35 l=16
 

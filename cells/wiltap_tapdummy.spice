@@ -38,8 +38,9 @@ xnloadd clockld clockd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 
 * the same wire as every other tap
 cwire tap vss 6f
-* the drawn legs' tap inputs, 2.08 fF of wiring each in the extracted wiltap_mux16
-* (signoff run of signoff/wiltap_strobe.toml with --only drc,lvs,pex), which these copies lack
-cwlegs tap vss 8.3f
+* the drawn legs' tap inputs, 1.88 to 1.91 fF of wiring each in the extracted two-row wiltap_mux16
+* (signoff run of signoff/wiltap_strobe.toml with --only drc,lvs,pex at 554fc67), which these
+* copies lack; four of the end legs' 1.91 fF
+cwlegs tap vss 7.6f
 
 .ends wiltap_tapdummy

@@ -343,14 +343,13 @@ set mux_size(1) {2.4 0.8}
 set mux_size(2) {2.52 1.2}
 set mux_size(3) {3.0 1.0}
 set mux_size(4) {2.52 1.2}
-set mux_size(out) {2.52 1.0}
+set mux_size(out) {1.26 0.5}
 set mux_pitch 1.2
 
 # one row of eight legs and its tree from the vss rail at base. Channel tracks bottom to top:
 # stacks, pins, the tree levels between vss shields, pfet stacks.
 proc mux_row_at {base} {
-    global mux_track mux_row mux_size mux_base
-    set mux_base $base
+    global mux_track mux_row mux_size
     set mux_track(stack0) [expr {$base + 3.01}]
     set mux_track(stack1) [expr {$base + 3.56}]
     set mux_track(pin) [expr {$base + 4.11}]
