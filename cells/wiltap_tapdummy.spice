@@ -39,7 +39,7 @@ xnloadd clockld clockd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * the same wire as every other tap
 cwire tap vss 6f
 * the drawn legs' tap inputs, 1.88 to 1.91 fF of wiring each in the extracted two-row wiltap_mux16
-* (signoff run of signoff/wiltap_strobe.toml with --only drc,lvs,pex at 554fc67), which these
+* (signoff run of signoff/wiltap_strobe.toml with --only drc,lvs,pex at b10f06e), which these
 * copies lack; four of the end legs' 1.91 fF
 cwlegs tap vss 7.6f
 

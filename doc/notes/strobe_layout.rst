@@ -30,21 +30,40 @@ The picture ``doc/plots/strobe_layout.png`` is made from the GDS by
 The mux
 -------
 
-The sixteen legs, the eight pair gates, the four quad gates, the two half
-gates and the merge gate stand in one row in the in-order sequence of the
-tree (leg 0, pair 0, leg 1, quad 0, leg 2 and so on), with the output inverter
-between the two halves of the merge gate. Every gate therefore lies midway
-between its two inputs, and each right child is drawn as the mirror image of
-its left sibling, so every leg has the same wire length to the output. The
-columns are 1.2 um apart. The channel holds, bottom to top:
+The mux stands in two rows of eight legs, legs 0 to 7 in the lower row and 8 to
+15 in the upper one. The upper row is the mirror image of the lower row about
+the vdd rail that they share, so the two halves of the tree carry the same
+wiring and their pfet rows face each other. Each row holds its legs, pair
+gates, quad gates and half gate in the in-order sequence of the tree (leg 0,
+pair 0, leg 1, quad 0, leg 2 and so on), so every gate lies midway between its
+two inputs and each right child is drawn as the mirror image of its left
+sibling. Every leg therefore has the same wire length to its half gate. The
+columns are 1.2 um apart, and a row is 47 columns wide.
+
+The merge nor is split between the rows. Its nfet and the two pfets gated by
+one half node stand in three columns in the middle of that half gate, between
+its two halves, so the half node runs only across the half gate. The output
+inverter stands beside the merge devices of the lower row, and the slow output
+resistor lies under the lower vss rail, reached by a metal2 drop from the
+inverter's drain. In the upper row the merge devices' inner and outer columns
+are swapped, so that each of the two pfet stacks joins a top pfet of one row to
+the bottom pfet of the other with one straight metal2 strap across the vdd
+rail. The merge drains of the two rows meet on metal3 across both straps.
+
+The nfets hang from the top of their row and the pfets stand on the bottom of
+theirs, so every strip into the channel is as short as the narrowest device
+allows and a wider device lengthens only its rail strips. Each channel holds,
+from the nfets to the pfets:
 
 ============== ==================================================
 track          contents
 ============== ==================================================
-stack 0 and 1  series nodes of the leg and pair gates
+stack 0 and 1  series nodes of the leg, pair and half gates
 pins           ``in`` and ``en`` pads of every leg (metal1)
-level 0 to 4   one track a tree level, each between vss shields
-pstack 0 and 1 series nodes of the quad and merge gates, under a shield
+level 0 to 3   leg, pair, quad and half nodes, each between vss shields
+               (the merge node on the level 2 row inside the half gate)
+pstack 0 and 1 series nodes of the quad gates and the leg pull-ups, under a
+               shield
 ============== ==================================================
 
 Equal wire length is not enough, because a column also crosses whatever
@@ -53,8 +72,13 @@ therefore filled with vss metal tied to the shield above it, so each riser and
 gate strip crosses the same metal whatever lies over its column. The two
 series nodes of a split-stack gate sit on tracks of different height, so the
 risers of the lower track are carried on to the upper one, and both carry the
-same metal. The slow output resistor lies under the vss rail, reached by a
-metal2 drop from the output inverter's drain.
+same metal.
+
+The tree gates are sized for this wiring (see ``cells/wiltap_mux16.spice``):
+the pair gates at 1.6 times their first widths, because the tap-sized leg
+drives the pair input, and the quad, half and merge gates at twice theirs. The
+output inverter keeps its first size, so that the output resistor still sets
+the edges into the interpolator.
 
 The interpolator
 ----------------
@@ -103,7 +127,7 @@ from the same run at 7de0285.
    * - figure
      - value
    * - ``wiltap_mux16`` area
-     - 2042.5 um²
+     - 2002.9 um² (2042.5 um² in one row)
    * - ``wiltap_interp`` area
      - 253.38 um²
    * - ``wiltap_sbuf`` area
@@ -113,13 +137,17 @@ from the same run at 7de0285.
    * - LVS
      - match, every cell
    * - mux leg, pair, quad nodes
-     - 6.157 to 6.169, 9.187 to 9.195, 10.117 to 10.131 fF
+     - 5.719 to 5.758, 9.157 to 9.172, 10.388 to 10.431 fF (6.16, 9.19 and
+       10.12 fF in one row)
    * - mux half nodes
-     - 13.434 and 13.441 fF
+     - 9.420 and 9.364 fF (13.43 fF in one row)
+   * - mux merge and drive nodes
+     - 9.08 and 3.22 fF (7.99 and 3.48 fF in one row)
    * - mux series nodes a and b
-     - pair 1.497 and 1.537, quad 2.132 and 2.129, merge 2.396 and 2.393 fF
+     - pair 1.61 and 1.65, quad 2.82 and 2.82, half 2.27 to 2.34 and 2.36 to
+       2.41, merge 2.33 and 2.34 fF
    * - mux tap inputs ``in0`` to ``in15``
-     - 2.08 to 2.09 fF
+     - 1.88 to 1.91 fF (2.08 to 2.09 fF in one row)
    * - ``half_a``, ``half_b``
      - 1.879 and 1.899 fF
    * - ``rise``, ``fall``
@@ -139,13 +167,65 @@ from the same run at 7de0285.
    * - ``idle``
      - 9.24 fF besides the 2 by 2 um MIM
 
+The mux rows come from the same run at b10f06e, the one-row figures from the
+run at 5f3b15e.
+
 The mux delay was read in a development deck at tt, not part of the project:
 the extracted mux with each input on its own 200 ohm resistor from one clock
 source, one leg enabled at a time, loaded by the schematic interpolator and
-5 fF. The leg delays spread by 1.6 ps rising and 1.1 ps falling. The same deck
-gives 368.1 ps rising and 362.8 ps falling on the schematic, against 697 ps
-and 715 ps on the extracted mux. The mux is drawn as before, so these figures
-stand.
+5 fF. Each leg's delay is read from the clock's rising and falling crossing to
+the output's in the second period after its enable, and the tree nodes of
+leg 0 from the clock's rising crossing. The one-row mux had the first sizes,
+the two-row mux and its schematic have the sizes of b10f06e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - one row, extracted
+     - two rows, extracted
+     - schematic
+   * - rising input to output
+     - 697 ps
+     - 572.8 to 574.0 ps
+     - 376.0 ps (368.1 ps first sizes)
+   * - falling input to output
+     - 715 ps
+     - 588.2 to 589.2 ps
+     - 372.0 ps (362.8 ps first sizes)
+   * - spread over the legs, rising and falling
+     - 1.6 and 1.1 ps
+     - 1.2 and 1.0 ps
+     - 0.01 and 0.00 ps
+   * - lower and upper row, rising
+     - 
+     - 573.3 and 573.6 ps
+     - 
+   * - lower and upper row, falling
+     - 
+     - 588.4 and 589.0 ps
+     - 
+   * - leg 0, pair 0, quad 0, half 0
+     - 58.6, 150.4, 258.7, 372.1 ps
+     - 63.1, 148.3, 230.1, 301.8 ps
+     - 39.2, 87.1, 134.4, 175.0 ps
+   * - merge, drive
+     - 476.9, 543.2 ps
+     - 369.5, 419.5 ps
+     - 212.7, 236.0 ps
+
+Each tree gate of the extracted two-row mux still takes 68 to 85 ps against
+38 to 48 ps on the schematic, because a node's wiring (5.7 to 10.4 fF, most of
+it column strips across the channel and the shields beside its track) still
+outweighs the gates it drives. The schematic is 8 and 9 ps slower than with
+the first sizes, because the leg now drives a larger pair input. Scaling the quad, half and merge gates of the
+extracted netlist by a further 1.25 gained only 20 ps rising and 14 ps
+falling before any growth of the rows, so those sizes were kept. An output
+inverter of twice the width gained 18 ps rising and 11 ps falling, but on the
+schematic it moved the path bench's spacing error from 1.56 to 1.60 ps, so it
+keeps its first size. The output's high time is 15.3 ps longer than its
+input's (18 ps in one row), which the strobe does not see, because it takes
+both its edges from rising crossings.
 
 The strobe buffer was read by ``signoff sim`` of ``sbuf_gate`` at each corner,
 which runs its temperature ends too, with the extracted interpolators and
@@ -199,7 +279,7 @@ signoff/wiltap.toml sbuf_gate --corner tt --schematic`` at 5f3b15e), against
 drawn wiring, which the schematic lacks.
 
 The bench ``strobe_path`` of ``signoff/wiltap_strobe.toml`` on the extracted
-cells (development ``signoff sim`` runs at 5f3b15e; the tt run at 27 °C had
+cells with the one-row mux (development ``signoff sim`` runs at 5f3b15e; the tt run at 27 °C had
 the flop's forward inverter and gate driver still at 0.84/0.42 um, which play
 no part with ``strobe_en`` held high):
 
@@ -267,8 +347,54 @@ has been traced yet. On the schematics with the new sizes the
 bench reads 1.55 ps of spacing error and 5.91 ps of duty error at tt (331
 CPU-seconds), against 1.58 and 2.42 ps before.
 
-With the three extracted cells in ``signoff/wiltap.toml`` and the tap dummy
-carrying the drawn legs' input wiring, the strobe bench of the whole chain was
+With the two-row mux the same bench reads (development ``signoff sim`` runs at
+b10f06e, each temperature end as its own run with ``--at``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - spacing error
+     - steps
+     - duty error
+     - CPU (s)
+   * - tt
+     - 2.52 ps
+     - 36.62 to 41.59 ps
+     - 4.53 ps
+     - 386
+   * - tt, -40 °C
+     - 3.16 ps
+     - 36.08 to 42.22 ps
+     - 3.73 ps
+     - 390
+   * - tt, 125 °C
+     - 1.47 ps
+     - 37.59 to 40.53 ps
+     - 10.09 ps
+     - 344
+   * - ff_cold
+     - 1.59 ps
+     - 37.54 to 40.66 ps
+     - 4.03 ps
+     - 374
+   * - ss_hot
+     - none (code 0 not settled)
+     -
+     -
+     - 396
+
+Every figure is smaller than with the one-row mux. At ss_hot the second and
+third rises of code 0 still differ by 0.55 ps (0.53 ps with the one-row mux),
+so that run gives no figure, as before. On the schematics with the sizes of
+b10f06e the bench reads 1.56 ps of spacing error and 6.11 ps of duty
+error at tt (305 CPU-seconds), against 1.55 and 5.91 ps with the first mux
+sizes. The duty error is 0.20 ps worse, and pair gates of 1.8/0.6 um and
+1.5/0.5 um with the other sizes kept read 1.58 and 6.27 ps and 1.61 and
+5.94 ps, so no pair width brings both figures back and the sizes were kept.
+
+With the three extracted cells (the one-row mux) in ``signoff/wiltap.toml`` and
+the tap dummy carrying the drawn legs' input wiring, the strobe bench of the whole chain was
 run at tt without the samples (``signoff sim signoff/wiltap.toml strobe
 --corner tt --samples 0`` at 5f3b15e, 28.5 CPU-minutes, a 176.4 ns deck). At
 27 °C it reads 22.49 to 61.15 ps of spacing, 1.39 % of duty error and a
@@ -286,6 +412,10 @@ show its fall. Read again from the same record with the mended reader, that
 point gives 20.58 to 61.45 ps of spacing, 1.33 % of duty error and a narrowest
 pulse of 589.1 ps at the worse of the two offsets (a 977 CPU-second deck),
 against 26.0 to 52.1 ps, 1.66 % and 605.3 ps on the schematics.
+
+Neither chain run was repeated with the two-row mux. Its tap inputs carry
+1.88 to 1.91 fF each, so the tap dummy now carries 7.6 fF for its four legs
+(8.3 fF for the one-row mux).
 
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
@@ -387,14 +517,36 @@ Pulses cut at ss (open)
    of the clock inverter that already loads ``rise``, would hand it an enable
    that settled half a period earlier. It is not built yet.
 
-Extracted mux delay and duty (open)
-   The wiring doubles the mux delay, and the output's high time is 18 ps
-   longer than its input's (697 ps rising against 715 ps falling). On the
-   schematic it is 5.3 ps shorter. The strobe takes both its edges from rising
-   crossings, so the mux's own duty does not reach it, but the delay does. Most
-   of a node's wiring is its column strips across the 10 um channel and the
-   vss shields beside its track (3.2 of the 6.2 fF of a leg node go to vss).
-   The mux is not redrawn yet. A floorplan of two rows of eight legs with the
-   merge gate between them would shorten the half nodes and drop one level
-   track from each channel, and the gates would then be sized for the wiring
-   that remains.
+Mux tree in one row
+   The first mux stood in one row of 93 columns with the first sizes. Its
+   10 um channel held five level tracks between six shields, and each half
+   node ran 27 columns to the merge gate in the middle of the row, so the leg,
+   pair, quad and half nodes carried 6.2, 9.2, 10.1 and 13.4 fF, most of it
+   column strips across the channel and the shields beside each track
+   (3.2 of the 6.2 fF of a leg node go to vss). The development deck read
+   697 ps rising and 715 ps falling against 368.1 and 362.8 ps on the
+   schematic, each tree gate taking about 100 ps. Two rows of eight legs drop
+   one level track from each channel, the merge gate split into the middle of
+   the half gates cuts the half nodes to 9.4 fF, and the tree gates at 1.6 and
+   2 times their first widths give 573.5 and 588.8 ps.
+
+Merge stacks through a row
+   The first two-row mux repeated the lower row above it unmirrored, with the
+   merge stacks on the pfet stack tracks and metal3 straps between the rows.
+   Each stack then crossed the whole channel of the upper row and carried
+   5.47 or 5.34 fF. The stack of the enabled half follows the merge node, so
+   it loads the merge gate. With the output inverter at twice its width the
+   development deck read 559.1 ps rising and 579.5 ps falling, the legs of
+   the upper row about 1 ps slower than those of the lower row. The upper row
+   mirrored about the shared vdd rail puts both pfet rows side by side, and
+   with the upper merge columns swapped each stack is one straight strap
+   across the rail (2.33 fF), which gave 555.6 and 577.5 ps with both rows
+   within 0.3 ps of each other.
+
+Extracted mux delay (open)
+   The two-row mux is still 198 ps slower rising and 217 ps slower falling
+   than its schematic, because every tree node still carries more wiring than
+   gate load. The channel is set by its nine tracks and six shields, and a
+   narrower one needs the level tracks on fewer rows, for example the leg
+   nodes beside the pin pads, or closer shields, whose coupling to vss then
+   grows.

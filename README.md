@@ -207,7 +207,7 @@ floorplans and their figures are in doc/notes/strobe_layout.rst and the picture 
 
 | cell | area | DRC | LVS |
 |---|---|---|---|
-| `wiltap_mux16` | 2042.5 um² | 0 errors (KLayout deck, Magic) | match |
+| `wiltap_mux16` | 2002.9 um² | 0 errors (KLayout deck, Magic) | match |
 | `wiltap_interp` | 253.38 um² | 0 errors (KLayout deck, Magic) | match |
 | `wiltap_sbuf` | 1365.9 um² | 0 errors (KLayout deck, Magic) | match |
 
