@@ -214,18 +214,19 @@ the two-row mux and its schematic have the sizes of b10f06e:
      - 369.5, 419.5 ps
      - 212.7, 236.0 ps
 
-Each tree gate of the extracted two-row mux still takes 68 to 85 ps against
-38 to 48 ps on the schematic, because a node's wiring (5.7 to 10.4 fF, most of
-it column strips across the channel and the shields beside its track) still
+Each tree gate of the extracted two-row mux still takes 68 to 85 ps against 38
+to 48 ps on the schematic, because a node's wiring (5.7 to 10.4 fF, most of it
+column strips across the channel and the shields beside its track) still
 outweighs the gates it drives. The schematic is 8 and 9 ps slower than with
-the first sizes, because the leg now drives a larger pair input. Scaling the quad, half and merge gates of the
-extracted netlist by a further 1.25 gained only 20 ps rising and 14 ps
-falling before any growth of the rows, so those sizes were kept. An output
-inverter of twice the width gained 18 ps rising and 11 ps falling, but on the
-schematic it moved the path bench's spacing error from 1.56 to 1.60 ps, so it
-keeps its first size. The output's high time is 15.3 ps longer than its
-input's (18 ps in one row), which the strobe does not see, because it takes
-both its edges from rising crossings.
+the first sizes, because the leg now drives a larger pair input. Scaling the
+quad, half and merge gates of the extracted netlist by a further 1.25 gained
+only 20 ps rising and 14 ps falling before any growth of the rows, so those
+sizes were kept. An output inverter of twice the width gained 18 ps rising and
+11 ps falling, but on the schematic it moved the path bench's spacing error
+from 1.56 to 1.60 ps (its duty error from 6.11 to 6.09 ps), so it keeps its
+first size. The output's high time is
+15.3 ps longer than its input's (18 ps in one row), which the strobe does not
+see, because it takes both its edges from rising crossings.
 
 The strobe buffer was read by ``signoff sim`` of ``sbuf_gate`` at each corner,
 which runs its temperature ends too, with the extracted interpolators and
@@ -378,15 +379,27 @@ b10f06e, each temperature end as its own run with ``--at``):
      - 37.54 to 40.66 ps
      - 4.03 ps
      - 374
+   * - ff, 125 °C
+     - 1.15 ps
+     - 38.04 to 40.21 ps
+     - 10.88 ps
+     - 382
    * - ss_hot
      - none (code 0 not settled)
      -
      -
      - 396
+   * - ss, -40 °C
+     - none (two rises in code 0's read, not three)
+     -
+     -
+     - 384
 
-Every figure is smaller than with the one-row mux. At ss_hot the second and
-third rises of code 0 still differ by 0.55 ps (0.53 ps with the one-row mux),
-so that run gives no figure, as before. On the schematics with the sizes of
+Every figure is smaller than with the one-row mux, and ff -40 °C is ff_cold.
+At ss_hot the second and third rises of code 0 still differ by 0.55 ps
+(0.53 ps with the one-row mux), and at ss -40 °C code 0 still shows two rises,
+so those runs give no figure, as before. ss 125 °C, which read as ss_hot with
+the one-row mux, was not run. On the schematics with the sizes of
 b10f06e the bench reads 1.56 ps of spacing error and 6.11 ps of duty
 error at tt (305 CPU-seconds), against 1.55 and 5.91 ps with the first mux
 sizes. The duty error is 0.20 ps worse, and pair gates of 1.8/0.6 um and
