@@ -5,7 +5,9 @@ wiltap sbuf gate: set-reset strobe buffer on two interpolators, strobe_en walked
 .param walk_window={1.25*per}
 .param walk_period={4*walk_window+2*phase_step}
 .param walk_stop={walk_start+walk_cycles*walk_period}
-.param tstop={walk_stop+1n}
+* the last walk opening's pulses come up to about 1 ns after the walk, two periods less rise's
+* high time after their samples
+.param tstop={walk_stop+2n}
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}

@@ -13,6 +13,7 @@ NAMES = ["rise", "fall", "en", "strobe", "vdd", "s_en"]
 PERIOD = lm.PERIOD
 LOW_BAND = 0.2   # share of vdd under which a node counts as low
 HIGH_BAND = 0.8  # share of vdd over which a node counts as high
+READ_LAG = PERIOD  # walk pulses counted this late against the openings
 
 
 def transitions(time, value, vdd):
@@ -125,7 +126,7 @@ def figures(time, vectors, marks, held_time, held_vectors):
     walk_openings = int(round(marks["walk_openings"]))
     if not 0 < stop < open_start < closed_start < walk_start < walk_stop or walk_openings < 1:
         raise lm.MeasureError("bench phases out of order")
-    if time[-1] < walk_stop:
+    if time[-1] < walk_stop + READ_LAG:
         raise lm.MeasureError(f"run ends at {time[-1] * 1e9:.1f} ns, before the walk's end")
 
     strobe = transitions(time, vectors["strobe"], vdd)
@@ -163,8 +164,12 @@ def figures(time, vectors, marks, held_time, held_vectors):
         raise lm.MeasureError(f"the walk leaves {walk_step * 1e12:.1f} ps of the strobe phase")
 
     # an opening passes a pulse for each rising edge of fall, the gate's clock, that its window spans
+    # The pulses of an opening are counted from a period after it to a period after the next.
+    # The enable passes a flop on the falling edge of rise and then the gate flop on fall, so a
+    # pulse comes about two periods less rise's high time after its sample, and the last pulse
+    # of a window after the next opening.
     most = int(np.max(open_times) // PERIOD) + 1
-    bounds = np.append(openings, walk_stop)
+    bounds = np.append(openings, walk_stop) + READ_LAG
     bad_cycles = 0
     for first, last in zip(bounds[:-1], bounds[1:]):
         passed = count_rises(*strobe[:2], first, last)
@@ -184,7 +189,7 @@ def figures(time, vectors, marks, held_time, held_vectors):
     duty_shift = float(np.mean(strobe_high) - np.mean(spacing))
 
     return {
-        "pulse_min_ps": narrowest(*strobe, open_start, walk_stop) * 1e12,
+        "pulse_min_ps": narrowest(*strobe, open_start, walk_stop + READ_LAG) * 1e12,
         "gate_errors": stopped + missed + leaked + bad_cycles,
         "runts": int(np.count_nonzero(strobe[2] >= open_start)),
         "duty_err_ps": abs(duty_shift) * 1e12,

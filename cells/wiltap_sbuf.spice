@@ -26,7 +26,8 @@ xnsetpass set_pulse_b vdd set_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xpsetpass set_pulse_b vss set_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of the stop detector's pfet on the reset nand, so both nands carry the same
 xpsetdummy vdd set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* copy of the gate flop's clock inverter and its load, so both interpolators carry the same
+* clock phases of the enable flop on rise, the same inverters as the gate flop's on fall, so
+* that both interpolators carry the same load
 xpsetclk set_clock_b rise vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnsetclk set_clock_b rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsetclkl set_clock set_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -46,9 +47,10 @@ xnresin reset_b fall reset_stack1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0
 xnresdl reset_stack1 reset_d3 reset_stack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnresg reset_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * pulse inverter, pfet sized so this side's delay equals the pass gate side's in the drawn cell
-* The drawn wiring slows this inverter more than the pass gate, so the pfet is 1.1 um against the
-* 0.74 um that matched the bare schematic.
-xpreset reset_pulse reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* The drawn wiring slows this inverter more than the pass gate, so the pfet is 1.2 um against the
+* 0.74 um that matched the bare schematic; 1.2 rather than 1.1 um centres the drawn cell's duty
+* error over the corners and temperature ends since the flop on rise loads its clock copy.
+xpreset reset_pulse reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xnreset reset_pulse reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * state node
@@ -79,25 +81,48 @@ xnclkb clock_b fall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xpclk clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnclk clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* enable flop, master transparent while fall is low
-* The gate may move only in the strobe's low phase, so en is sampled on the rising edge of fall,
-* where the strobe falls, and the gate has settled half a period before the next set pulse. A
-* static flop with keepers is used because en comes from the logic clock and lands on that edge
-* at some codes, where a dynamic flop can hold a mid-level output.
+* enable flop on the falling edge of rise, master transparent while rise is high
+* en comes from the logic clock and can land in any flop's aperture. This flop takes that hazard
+* and samples on rise's falling edge, so that its output has a period less rise's high time,
+* over 1 ns with taps high 550 to 860 ps, to settle before the gate flop samples it. At ss_hot
+* the drawn flop takes about 600 ps from clock to output, so a flop on rise's rising edge handed
+* a changing level to the gate flop. Its devices are those of the gate flop, so that set_clock
+* and set_clock_b carry the same load as clock and clock_b.
+xnrmaster rise_master set_clock en vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprmaster rise_master set_clock_b en vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprmasterb rise_master_b rise_master vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnrmasterb rise_master_b rise_master vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprmkeep rise_master_keep_p rise_master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprmkeepc rise_master set_clock rise_master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnrmkeepc rise_master set_clock_b rise_master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnrmkeep rise_master_keep_n rise_master_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnrslave rise_slave set_clock_b rise_master_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprslave rise_slave set_clock rise_master_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprgate en_rise rise_slave vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xnrgate en_rise rise_slave vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprskeep rise_slave_keep_p en_rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprskeepc rise_slave set_clock_b rise_slave_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrskeepc rise_slave set_clock rise_slave_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrskeep rise_slave_keep_n en_rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate flop on fall, master transparent while fall is low
+* The gate may move only in the strobe's low phase, so en_rise is sampled on the rising edge of
+* fall, where the strobe falls, and the gate has settled half a period before the next set pulse.
+* Static flops with keepers are used because a dynamic flop can hold a mid-level output.
 * pass gate twice minimum, so that master settles within the short transparent phase at ss_hot
-xnmaster master clock_b en vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpmaster master clock en vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmaster master clock_b en_rise vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmaster master clock en_rise vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * forward inverter drives the slave pass gate and the keeper, twice the former size so that a
 * master left near mid-supply at the sampling edge resolves through its drawn wiring in time
 xpmasterb master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xnmasterb master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* clocked keeper at minimum width and length, off while the pass gate is on
-* An enable that lands at the sampling edge leaves master near mid-supply, and with the drawn
-* wiring the keeper of twice minimum length resolved it too late for the next set pulse.
-xpmkeep master_keep_p master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpmkeepc master clock_b master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnmkeepc master clock master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnmkeep master_keep_n master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clocked keeper at minimum length and twice minimum width, off while the pass gate is on
+* An enable that lands at the sampling edge leaves master short of the rail, and through the
+* drawn wiring a keeper of minimum width took it the rest of the way in about 400 ps at ss_hot.
+xpmkeep master_keep_p master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpmkeepc master clock_b master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmkeepc master clock master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnmkeep master_keep_n master_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slave, transparent while fall is high
 * pass gate twice minimum for a short clock to q
@@ -132,8 +157,12 @@ xpclear clear idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnclear clear idle vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xpclearb clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnclearb clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* override the keepers, which are minimum width
-xnmclear master clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* override the keepers, the master clear twice minimum against the master keeper's pfets
+* Both flops are cleared. The taps can return with either input first, and a fall first would
+* have the gate flop take a stale open enable from the flop on rise.
+xnmclear master clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpsclear slave clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnrmclear rise_master clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprsclear rise_slave clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 .ends wiltap_sbuf

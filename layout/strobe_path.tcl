@@ -520,7 +520,8 @@ proc draw_wiltap_mux16 {} {
 
 # strobe buffer: two rows of columns, the set half in row a under the reset half in row b with
 # the same column order, so that set and reset nets carry the same wiring; the gate flop sits
-# in row b beside the reset input and the stop detector in row a under it. Every net has a
+# in row b beside the reset input, the enable flop on rise in row a under it beside the set
+# input, and the stop detector in row a left of the enable flop. Every net has a
 # channel row of its own in its row (sbuf_net_row), risers are checked against the gate pads
 # beside them before anything is drawn, and nets of both rows meet on metal3 straps.
 set sbuf_row(pitch) 0.55
@@ -762,6 +763,33 @@ proc sbuf_tracks {} {
     }
 }
 
+# static master-slave flop in twelve columns, master transparent while its clock input is low;
+# net is a dict of its nets, prefix starts every device name; returns the x of the clear column
+# and of the output inverter
+proc sbuf_flop {prefix net} {
+    dict with net {}
+    scol ${prefix}masterp p [list p${prefix}master 0.84 0.15] pgate [list $clock 1] pl $in pr $master
+    scol ${prefix}mastern n [list n${prefix}master 0.84 0.15] ngate [list $clock_b -1] nl $in nr $master
+    scol ${prefix}masterb n [list n${prefix}masterb 0.84 0.15] p [list p${prefix}masterb 1.68 0.15] \
+        gate [list $master -1] nr $master_b pr $master_b
+    scol ${prefix}mkeep n [list n${prefix}mkeep 0.84 0.15] p [list p${prefix}mkeep 0.84 0.15] \
+        gate [list $master_b -1] nr $master_keep_n pr $master_keep_p
+    scol ${prefix}mkeepc n [list n${prefix}mkeepc 0.84 0.15] p [list p${prefix}mkeepc 0.84 0.15] \
+        ngate [list $clock -1] pgate [list $clock_b -1] nl $master_keep_n pl $master_keep_p nr $master pr $master
+    # the clear devices sit between the latches to keep master and slave short
+    set clear_x [scol ${prefix}clr n [list n${prefix}mclear 0.84 0.15] p [list p${prefix}sclear 1.26 0.15] \
+        ngate [list $clear -1] pgate [list $clear_b -1] nr $master pr $slave]
+    scol ${prefix}slaven n [list n${prefix}slave 0.84 0.15] ngate [list $clock -1] nl $master_b nr $slave
+    scol ${prefix}slavep p [list p${prefix}slave 0.84 0.15] pgate [list $clock_b 1] pl $master_b pr $slave
+    set out_x [scol ${prefix}gateinv n [list n${prefix}gate 0.84 0.15] p [list p${prefix}gate 1.68 0.15] \
+        gate [list $slave -1] nr $out pr $out]
+    scol ${prefix}skeep n [list n${prefix}skeep 0.42 0.3] p [list p${prefix}skeep 0.42 0.3] \
+        gate [list $out -1] nr $slave_keep_n pr $slave_keep_p
+    scol ${prefix}skeepcn n [list n${prefix}skeepc 0.42 0.3] ngate [list $clock_b -1] nl $slave_keep_n nr $slave
+    scol ${prefix}skeepcp p [list p${prefix}skeepc 0.42 0.3] pgate [list $clock -1] pl $slave_keep_p pr $slave
+    return [list $clear_x $out_x]
+}
+
 proc draw_wiltap_sbuf {} {
     global devices sbuf_x sbuf_last_half sbuf_points sbuf_occupied sbuf_net_row sbuf_row rail \
         sbuf_level sbuf_level_y sbuf_row_x sbuf_straps
@@ -772,22 +800,28 @@ proc draw_wiltap_sbuf {} {
     }
     unset -nocomplain sbuf_level
 
-    # channel rows, a (set half, stop detector, first buffer) and b (reset half, gate flop) from
-    # the bottom; nets on one row never overlap, and a net of both rows is named twice
+    # channel rows, a (set half, enable flop, stop detector, first buffer) and b (reset half, gate
+    # flop) from the bottom; nets on one row never overlap, and a net of both rows is named twice.
+    # The enable flop takes the gate flop's rows with its clock phases swapped, because it samples
+    # on the falling edge of rise, so that the clock phases of rise and fall carry the same wiring;
+    # rise and fall then take the top row, where no other track runs beside them.
     foreach {row nets} {
-        a0 {en_b set_clock_b set_d1 set_stack1 keep_n}
-        a1 {idle set_d2 set_stack2 tie_vss out}
-        a2 {clear rise gate set_pulse_b}
-        a3 {clear_b set_d3 tie_vdd state}
-        a4 {en set_b state_b}
-        b0 {master_keep_n slave_keep_n reset_d1 reset_stack1}
-        b1 {en_up master_b reset_d2 reset_stack2 tie_vdd_reset idle_up out_up}
-        b2 {clock fall reset_pulse}
-        b3 {clear_up reset_d3 state_up}
+        a0 {en_b rise_master_keep_n rise_slave_keep_n set_d1 set_stack1 keep_n}
+        a1 {en rise_master_b set_d2 set_stack2 tie_vss out}
+        a2 {set_clock_b gate set_pulse_b}
+        a3 {clear set_d3 tie_vdd state}
+        a4 {set_clock set_b state_b}
+        a5 {rise_master en_rise}
+        a6 {idle rise_master_keep_p rise_slave}
+        a7 {clear_b rise_slave_keep_p rise}
+        b0 {master_keep_n slave_keep_n clear_up reset_d1 reset_stack1}
+        b1 {master_b reset_d2 reset_stack2 tie_vdd_reset idle_up out_up}
+        b2 {clock reset_pulse}
+        b3 {en_rise_up reset_d3 state_up}
         b4 {clock_b reset_b state_b_up}
         b5 {master gate_up keep_p}
         b6 {master_keep_p slave}
-        b7 {clear_b_up slave_keep_p}
+        b7 {clear_b_up slave_keep_p fall}
     } {
         foreach net $nets {
             set sbuf_net_row($net) $row
@@ -798,29 +832,27 @@ proc draw_wiltap_sbuf {} {
     set sbuf_row_x(a) {1.0 0}
     set sbuf_row_x(b) {1.0 0}
 
-    # stop detector under the flop
+    # stop detector left of the enable flop
     use_row a
     set en_x [scol enb n {nenb 0.42 0.15} p {penb 0.42 0.15} gate {en -1} nr en_b pr en_b]
     set idle_x [scol idlen n {nidleen 0.42 8} ngate {en_b -1} nr idle]
     scol clear n {nclear 1.26 0.15} p {pclear 0.42 0.15} gate {idle -1} nr clear pr clear
     scol clearb n {nclearb 0.42 0.15} p {pclearb 0.42 0.15} gate {clear -1} nr clear_b pr clear_b
+    set flop_start [list $sbuf_x $sbuf_last_half]
 
-    # gate flop on fall, its clock inverters on the right next to the reset input
+    # enable flop on the falling edge of rise, its clock inverters on the right next to the set input
+    lassign [sbuf_flop r {clock set_clock_b clock_b set_clock in en master rise_master
+        master_b rise_master_b master_keep_n rise_master_keep_n master_keep_p rise_master_keep_p
+        clear clear clear_b clear_b slave rise_slave slave_keep_n rise_slave_keep_n
+        slave_keep_p rise_slave_keep_p out en_rise}] - rise_gate_x
+
+    # gate flop on fall over it, its clock inverters on the right next to the reset input
     use_row b
-    scol masterp p {pmaster 0.84 0.15} pgate {clock 1} pl en_up pr master
-    scol mastern n {nmaster 0.84 0.15} ngate {clock_b -1} nl en_up nr master
-    scol masterb n {nmasterb 0.84 0.15} p {pmasterb 1.68 0.15} gate {master -1} nr master_b pr master_b
-    scol mkeep n {nmkeep 0.42 0.15} p {pmkeep 0.42 0.15} gate {master_b -1} nr master_keep_n pr master_keep_p
-    scol mkeepc n {nmkeepc 0.42 0.15} p {pmkeepc 0.42 0.15} ngate {clock -1} pgate {clock_b -1} \
-        nl master_keep_n pl master_keep_p nr master pr master
-    # the clear devices sit between the latches to keep master and slave short
-    set clear_x [scol clr n {nmclear 0.42 0.15} p {psclear 1.26 0.15} ngate {clear_up -1} pgate {clear_b_up -1} nr master pr slave]
-    scol slaven n {nslave 0.84 0.15} ngate {clock -1} nl master_b nr slave
-    scol slavep p {pslave 0.84 0.15} pgate {clock_b 1} pl master_b pr slave
-    set gate_x [scol gateinv n {ngate 0.84 0.15} p {pgate 1.68 0.15} gate {slave -1} nr gate_up pr gate_up]
-    scol skeep n {nskeep 0.42 0.3} p {pskeep 0.42 0.3} gate {gate_up -1} nr slave_keep_n pr slave_keep_p
-    scol skeepcn n {nskeepc 0.42 0.3} ngate {clock_b -1} nl slave_keep_n nr slave
-    scol skeepcp p {pskeepc 0.42 0.3} pgate {clock -1} pl slave_keep_p pr slave
+    lassign $flop_start sbuf_x sbuf_last_half
+    set clear_x [lindex [sbuf_flop "" {clock clock clock_b clock_b in en_rise_up master master
+        master_b master_b master_keep_n master_keep_n master_keep_p master_keep_p
+        clear clear_up clear_b clear_b_up slave slave slave_keep_n slave_keep_n
+        slave_keep_p slave_keep_p out gate_up}] 0]
 
     # both halves start at the same x
     set start [expr {max($sbuf_x + $sbuf_last_half, [lindex $sbuf_row_x(a) 0] + [lindex $sbuf_row_x(a) 1])}]
@@ -830,7 +862,7 @@ proc draw_wiltap_sbuf {} {
     set sbuf_x $start
     set sbuf_last_half 0
 
-    # set half; the clock inverter copy on rise faces the flop's clock inverter on fall
+    # set half; the enable flop's clock inverters face the gate flop's
     scol setclkl n {nsetclkl 0.42 0.15} p {psetclkl 0.84 0.15} gate {set_clock_b -1} nr set_clock pr set_clock
     set rise_x [scol setclk n {nsetclk 0.42 0.15} p {psetclk 1.26 0.15} gate {rise -1} nr set_clock_b pr set_clock_b]
     scol setd1 n {nsetd1 0.42 0.2} p {psetd1 0.42 0.2} gate {rise -1} nr set_d1 pr set_d1
@@ -871,7 +903,7 @@ proc draw_wiltap_sbuf {} {
     scol resg n {nresg 1.26 0.15} p {presg 0.42 0.15} gate {tie_vdd_reset 1} nl reset_stack2 pl reset_b
     tie tie_vdd_reset vdd
     scol resetn n {nreset 0.42 0.15} ngate {reset_b -1} nr reset_pulse
-    scol resetp p {preset 1.1 0.15} pgate {reset_b -1} pr reset_pulse
+    scol resetp p {preset 1.2 0.15} pgate {reset_b -1} pr reset_pulse
     set pidle_x [scol pidle p {pidle 1.68 0.15} pgate {reset_b -1} pr idle_up]
     scol nstate n {nstate 0.75 0.15} ngate {reset_pulse 1} nl state_up
     scol pkeepc p {pkeepc 0.42 0.3} pgate {reset_pulse -1} pl keep_p pr state_up
@@ -893,7 +925,7 @@ proc draw_wiltap_sbuf {} {
     rail_strap [expr {$right - 1.3}] $vdd_a $vdd_b
 
     # nets of both rows
-    strap en en_up 0.6
+    strap en_rise en_rise_up [expr {$rise_gate_x + 0.6}]
     strap clear clear_up [expr {$clear_x + 0.6}]
     strap clear_b clear_b_up [expr {$clear_x - 1.0}]
     strap gate gate_up [expr {$set_gate_x + 0.95}]

@@ -39,12 +39,13 @@ def test_every_cell_drawn_clean(tmp_path, script):
 
 def test_overlapping_tracks_stop_the_script(tmp_path, script):
     # set_d1 moved onto the row of rise, whose track it overlaps
-    broken = script.replace("a2 {clear rise gate set_pulse_b}", "a2 {clear rise gate set_pulse_b set_d1}")
+    broken = script.replace("a7 {clear_b rise_slave_keep_p rise}",
+                            "a7 {clear_b rise_slave_keep_p rise set_d1}")
     assert broken != script
-    broken = broken.replace(" set_clock_b set_d1 set_stack1", " set_clock_b set_stack1")
+    broken = broken.replace(" rise_slave_keep_n set_d1 set_stack1", " rise_slave_keep_n set_stack1")
     result = draw(str(tmp_path), broken)
     assert result.returncode != 0
-    assert "overlap on row a2" in result.stderr
+    assert "overlap on row a7" in result.stderr
     assert not (tmp_path / "build" / "layout" / "wiltap_sbuf.gds").exists()
 
 

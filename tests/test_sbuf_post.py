@@ -28,7 +28,7 @@ WALK_STOP = WALK_START + CYCLES * CYCLE
 MARKS = {"stop_ns": 8.0, "open_start_ns": 30.0, "closed_start_ns": 42.0, "walk_start_ns": 54.0,
          "walk_stop_ns": WALK_STOP * 1e9, "phase_step_ps": STEP * 1e12,
          "walk_openings": 2 * CYCLES}
-STOP = WALK_STOP + 1e-9
+STOP = WALK_STOP + 2e-9
 
 
 def enable_pairs(window=WINDOW, cycle=CYCLE):
@@ -42,10 +42,13 @@ def enable_pairs(window=WINDOW, cycle=CYCLE):
 
 
 def run(gate=lambda rise, en: en, shift=0.0, delay=200e-12, high=700e-12, spacing=PERIOD / 2,
-        follow_fall=False, **walk):
+        follow_fall=False, early=None, **walk):
     """A whole bench run: rise, fall half a period later (by spacing), strobe_en and a strobe
     that rises after rise and falls after fall, or after rise's own falling edge with
-    follow_fall, for the pulses gate allows."""
+    follow_fall, for the pulses gate allows; strobe_en is sampled early before each rise, by
+    default at rise's falling edge two periods before it, as the enable flop does."""
+    if early is None:
+        early = 2 * PERIOD - high
     time = np.arange(0.0, STOP, 1e-12)
     # four periods, a stop from about 5 to 20 ns, then the return
     rises = np.concatenate((np.arange(0.3e-9, 4.8e-9, PERIOD),
@@ -59,7 +62,7 @@ def run(gate=lambda rise, en: en, shift=0.0, delay=200e-12, high=700e-12, spacin
 
     end = high if follow_fall else spacing
     passed = [(rise + delay, rise + end + delay + shift) for rise in rises
-              if gate(rise, enabled(rise - PERIOD + spacing))]
+              if gate(rise, enabled(rise - early))]
     vectors = {"rise": pulses(time, source), "fall": pulses(time, late),
                "en": pulses(time, en_pairs), "strobe": pulses(time, passed),
                "vdd": np.full_like(time, VDD), "s_en": pulses(time, en_pairs)}
@@ -109,6 +112,22 @@ def test_clean_gate_has_no_errors_and_reads_the_duty_shift():
     assert figures["spacing_ps"] == pytest.approx(625.0, abs=0.05)
     assert figures["pulse_min_ps"] == pytest.approx(622.0, abs=0.5)
     assert figures["walk_step_ps"] == pytest.approx(125.0, abs=0.1)
+
+
+def test_slow_strobe_counts_each_pulse_with_its_opening():
+    # the last pulse of an opening comes after the next opening, and the counts must still give
+    # it to its own; a one-flop gate sampling at fall gives the same answer
+    for early in (None, PERIOD / 2):
+        time, vectors = run(early=early, delay=600e-12)
+        figures = both(time, vectors)
+        assert figures["gate_errors"] == 0
+        assert figures["pulse_min_ps"] == pytest.approx(625.0, abs=0.5)
+
+
+def test_lost_pulse_after_a_slow_opening_is_an_error():
+    # the walk's first opening passes one pulse, from the rise at 56.55 ns, and loses it here
+    time, vectors = run(delay=600e-12, gate=lambda rise, en: en and not 56e-9 < rise < 57e-9)
+    assert both(time, vectors)["gate_errors"] >= 1
 
 
 def test_duty_shift_keeps_its_sign():
