@@ -149,7 +149,11 @@ xnenb en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * the pfet refills 18 fF within one reset pulse at ff_cold, and the long nfet empties it
 * by about 0.65 V a period at most, so a running strobe never reaches the clear threshold
 xpidle idle reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnidleen idle en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The long nfet stays on and a minimum switch under it follows en_b. Switched itself, its
+* channel charge fell onto idle whenever strobe_en opened, about 1 V at ff_cold on the
+* schematic, and the false clear that followed lost the opening.
+xnidle idle vdd idle_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnidleen idle_tail en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 8 fF, because the drawn idle route adds about 10 fF and the node must hold about 18 fF
 xcidle idle vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * threshold pulled low by the wider nfet, so that the clear acts well below a running strobe's idle level

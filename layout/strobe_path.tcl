@@ -808,9 +808,9 @@ proc draw_wiltap_sbuf {} {
     foreach {row nets} {
         a0 {en_b rise_master_keep_n rise_slave_keep_n set_d1 set_stack1 keep_n}
         a1 {en rise_master_b set_d2 set_stack2 tie_vss out}
-        a2 {set_clock_b gate set_pulse_b}
+        a2 {idle_tail set_clock_b gate set_pulse_b}
         a3 {clear set_d3 tie_vdd state}
-        a4 {set_clock set_b state_b}
+        a4 {idle_on set_clock set_b state_b}
         a5 {rise_master en_rise}
         a6 {idle rise_master_keep_p rise_slave}
         a7 {clear_b rise_slave_keep_p rise}
@@ -835,7 +835,9 @@ proc draw_wiltap_sbuf {} {
     # stop detector left of the enable flop
     use_row a
     set en_x [scol enb n {nenb 0.42 0.15} p {penb 0.42 0.15} gate {en -1} nr en_b pr en_b]
-    set idle_x [scol idlen n {nidleen 0.42 8} ngate {en_b -1} nr idle]
+    scol idlesw n {nidleen 0.42 0.15} ngate {en_b -1} nr idle_tail
+    set idle_x [scol idlen n {nidle 0.42 8} ngate {idle_on -1} nl idle_tail nr idle]
+    tie idle_on vdd
     scol clear n {nclear 1.26 0.15} p {pclear 0.42 0.15} gate {idle -1} nr clear pr clear
     scol clearb n {nclearb 0.42 0.15} p {pclearb 0.42 0.15} gate {clear -1} nr clear_b pr clear_b
     set flop_start [list $sbuf_x $sbuf_last_half]
