@@ -21,7 +21,9 @@ wiltap strobe path: muxes, interpolators and strobe buffer alone, every code on 
 * second and third rises are then alike, so the post script reads the third and checks it
 * against the second.
 .param hold = {3*per + per/32}
-.param start = {first_edge + per + 918p}
+* The strobe buffer opens only after strobe_en has passed its two flops from the operating point,
+* and at ss_hot its first pulse came 4.5 ns into the run, so code 0 begins three periods in.
+.param start = {first_edge + 3*per + 918p}
 .func switch(c) {start + c*hold}
 * strobe rises come 0.6 to 1.2 ns after their tap edge, so each code's read starts half a period
 * after its switch, with all three of its rises inside; the run goes on a period after the last

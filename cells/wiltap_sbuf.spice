@@ -83,8 +83,8 @@ xnclk clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * enable flop on the falling edge of rise, master transparent while rise is high
 * en comes from the logic clock and can land in any flop's aperture. This flop takes that hazard
-* and samples on rise's falling edge, so that its output has a period less rise's high time,
-* over 1 ns with taps high 550 to 860 ps, to settle before the gate flop samples it. At ss_hot
+* and samples on rise's falling edge, so that its output has one and a half periods less rise's
+* high time, over 1 ns for taps high 545 to 857 ps, to settle before the gate flop samples it. At ss_hot
 * the drawn flop takes about 600 ps from clock to output, so a flop on rise's rising edge handed
 * a changing level to the gate flop. Its devices are those of the gate flop, so that set_clock
 * and set_clock_b carry the same load as clock and clock_b.
@@ -118,7 +118,7 @@ xpmasterb master_b master vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 xnmasterb master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * clocked keeper at minimum length and twice minimum width, off while the pass gate is on
 * An enable that lands at the sampling edge leaves master short of the rail, and through the
-* drawn wiring a keeper of minimum width took it the rest of the way in about 400 ps at ss_hot.
+* drawn wiring a keeper of minimum width took it the rest of the way in about 500 ps at ss_hot.
 xpmkeep master_keep_p master_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpmkeepc master clock_b master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnmkeepc master clock master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
