@@ -25,11 +25,11 @@ wiltap strobe path: muxes, interpolators and strobe buffer alone, every code on 
 * and at ss_hot its first pulse came 4.5 ns into the run, so code 0 begins three periods in.
 .param start = {first_edge + 3*per + 918p}
 .func switch(c) {start + c*hold}
-* strobe rises come 0.6 to 1.2 ns after their tap edge, so each code's read starts half a period
-* after its switch, with all three of its rises inside; the run goes on a period after the last
-* read for the fall of code 31's last pulse
-.param read_start = {switch(0) + per/2}
-.param tstop = {switch(32) + per/2 + per + 100p}
+* a new code's first strobe rise comes 1.43 periods after its switch at tt and 1.79 at ss_hot on
+* the extracted path, so each code's read starts a period after its switch, with all three of its
+* rises inside; the run goes on a period after the last read for the fall of code 31's last pulse
+.param read_start = {switch(0) + per}
+.param tstop = {switch(32) + per + per + 100p}
 
 vdd vdd 0 {vdd}
 

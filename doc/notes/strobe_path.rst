@@ -53,6 +53,10 @@ code c lands 918 ps plus c 32nds of a period after a tap 0 edge. That is within 
 middle of the span in which both the old and the new tap of the moving mux are low, which is
 where the leg retiming flops would place the change, so no leg switches while its tap is high
 and no pulse is cut. Muxes c and d switch half a period later, inside their own taps' low span.
+The first switch comes three periods after the first tap edge, because the strobe buffer opens
+only once ``strobe_en`` has passed its enable flop and its gate flop from the operating point;
+with the enable flop the extracted buffer's first pulse came 4.5 ns into the run at ss_hot, too
+late for three rises in code 0's read when the first switch came one period in.
 
 The first strobe rise after a switch is still not the settled one. The leg just disabled has
 its stack node discharged from its last enabled cycle, and at that leg's next tap rise the node
@@ -67,8 +71,10 @@ Figures
 -------
 
 The post script (``benches/strobe_path_post.py``) reads the strobe's mid-supply crossings. Each
-code's read window starts half a period after its switch, because a strobe rise comes 0.6 to
-1.2 ns after its tap edge, and must hold exactly three rises. Each read is taken against the
+code's read window starts a period after its switch and must hold exactly three rises. A new
+code's first strobe rise comes 1.43 periods after its switch at tt and 1.79 periods at ss_hot on
+the extracted path, so a window that started half a period after the switch held a rise of the
+old code at ss_hot. Each read is taken against the
 falling edge of tap 0's source (tap 0 rising) modulo the period, and each step from one code to
 the next, the step from code 31 back to code 0 included, is taken within half a period either
 side. The figures are:
