@@ -68,34 +68,44 @@ The strobe buffer
 -----------------
 
 The strobe buffer stands in two rows of the same scheme, one over the other,
-each with its own rails. The lower row holds the stop detector, the set half,
-the first buffer stage and half of the output stage. The upper row holds the
-gate flop, the reset half and the other half of the output stage. The reset
-half repeats the set half column for column directly above it, and its nets
-take the same channel rows, so that ``rise`` and ``fall``, ``set_b`` and
-``reset_b`` and the series nodes of the two nands carry the same wiring. The
-pulse inverter is drawn as two columns over the two devices of the pass gate,
-``pidle`` stands over ``psetdummy`` and ``nstate`` over ``pstatea``. Both rows
-have the eight channel rows that the flop needs, because a lower row of five
-left every set net lighter than its reset counterpart.
+each with its own rails. The lower row holds the stop detector, the enable flop,
+the set half, the first buffer stage and half of the output stage. The upper
+row holds the gate flop, the reset half and the other half of the output stage.
+The reset half repeats the set half column for column directly above it, and
+its nets take the same channel rows, so that ``rise`` and ``fall``, ``set_b``
+and ``reset_b`` and the series nodes of the two nands carry the same wiring.
+The pulse inverter is drawn as two columns over the two devices of the pass
+gate, ``pidle`` stands over ``psetdummy`` and ``nstate`` over ``pstatea``. Both
+rows have the eight channel rows that the flops need, because a lower row of
+five left every set net lighter than its reset counterpart.
 
-The gate flop stands at the left of the upper row with its clock inverters
-between it and the reset half, so the clocks run from the ``fall`` input
-straight into the flop and the ``gate`` track reaches the set nand in about
-15 um. The stop detector sits under the flop. The nets of both rows (``gate``,
-``state``, ``state_b``, ``out``, ``en``, ``clear`` and ``clear_b``) meet on
-metal3 straps, and ``idle`` runs from the stop detector to ``pidle`` on metal4
-between the rows. While drawing, the script checks every gate pad against the
-risers beside it and every channel row for overlapping tracks, and stops
-without writing the cell on a conflict.
+Both flops are drawn by one procedure, the gate flop at the left of the upper
+row and the enable flop directly under it, each with its clock inverters
+between it and its half, so the clocks run from the ``rise`` and ``fall``
+inputs straight into the flops. The enable flop samples on the falling edge of
+``rise``, so it takes the gate flop's channel rows with its two clock phases
+swapped (``set_clock_b`` on the row of ``clock``, ``set_clock`` on the row of
+``clock_b``), and both clock pairs carry the same wiring. ``rise`` and ``fall``
+then take the top channel row of their halves, where no other track runs beside
+them. The stop detector stands left of the enable flop, its long idle nfet
+between the ``en_b`` switch under it and the tie column that holds its gate at
+vdd, and the upper row is empty over it. ``en_rise`` goes up to the gate flop's
+input on a metal3 strap beside the enable flop's output inverter, and the
+``gate`` track reaches the set nand in about 15 um. The nets of both rows
+(``gate``, ``en_rise``, ``state``, ``state_b``, ``out``, ``clear`` and
+``clear_b``) meet on metal3 straps, and ``idle`` runs from the stop detector to
+``pidle`` on metal4 between the rows. While drawing, the script checks every
+gate pad against the risers beside it and every channel row for overlapping
+tracks, and stops without writing the cell on a conflict.
 
 Results
 -------
 
 Figures are from the extracted layout (capacitance only) unless the run names
 the schematic. The cell figures come from ``signoff run
-signoff/wiltap_strobe.toml --only drc,lvs,pex`` at 5f3b15e, the one-row figures
-from the same run at 7de0285.
+signoff/wiltap_strobe.toml --only drc,lvs,pex`` at 99f0254, the figures of the
+strobe buffer with the gate flop alone from the same run at 5f3b15e and the
+one-row figures from the same run at 7de0285.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +117,7 @@ from the same run at 7de0285.
    * - ``wiltap_interp`` area
      - 253.38 um²
    * - ``wiltap_sbuf`` area
-     - 1217.3 um² (1365.9 um² in one row)
+     - 1614.0 um² (1217.3 um² with the gate flop alone, 1365.9 um² in one row)
    * - DRC
      - 0 errors in the KLayout deck and in Magic, every cell
    * - LVS
@@ -123,21 +133,27 @@ from the same run at 7de0285.
    * - ``half_a``, ``half_b``
      - 1.879 and 1.899 fF
    * - ``rise``, ``fall``
-     - 4.60 and 4.69 fF
+     - 4.49 and 4.62 fF (4.60 and 4.69 fF with the gate flop alone)
    * - ``set_b``, ``reset_b``
-     - 5.21 and 5.22 fF (5.36 and 5.36 fF in one row)
+     - 5.21 and 5.21 fF (5.36 and 5.36 fF in one row)
    * - ``set_pulse_b``, ``reset_pulse``
-     - 4.34 and 3.46 fF (4.98 and 3.67 fF in one row)
+     - 4.34 and 3.48 fF (4.98 and 3.67 fF in one row)
    * - ``state``, ``state_b``
      - 9.37 and 17.17 fF (11.3 and 18.5 fF in one row)
    * - ``gate``
-     - 8.27 fF (13.5 fF in one row)
+     - 8.41 fF (13.5 fF in one row)
    * - ``clock``, ``clock_b``
-     - 6.84 and 8.63 fF (8.2 and 9.7 fF in one row)
+     - 7.07 and 8.93 fF (8.2 and 9.7 fF in one row)
+   * - ``set_clock``, ``set_clock_b``
+     - 6.96 and 8.28 fF
    * - ``master``, ``master_b``, ``slave``
-     - 6.15, 5.65 and 6.00 fF (6.9, 6.7 and 7.7 fF in one row)
+     - 6.52, 5.77 and 6.05 fF (6.9, 6.7 and 7.7 fF in one row)
+   * - ``rise_master``, ``rise_master_b``, ``rise_slave``
+     - 6.54, 5.65 and 5.99 fF
+   * - ``en_rise``, ``en``
+     - 8.13 and 5.02 fF
    * - ``idle``
-     - 9.24 fF besides the 2 by 2 um MIM
+     - 10.69 fF besides the 2 by 2 um MIM (9.24 fF with the gate flop alone)
 
 The mux delay was read in a development deck at tt, not part of the project:
 the extracted mux with each input on its own 200 ohm resistor from one clock
@@ -148,10 +164,11 @@ and 715 ps on the extracted mux. The mux is drawn as before, so these figures
 stand.
 
 The strobe buffer was read by ``signoff sim`` of ``sbuf_gate`` at each corner,
-which runs its temperature ends too, with the extracted interpolators and
-strobe buffer (development runs of ``signoff/wiltap.toml`` with their layout
-keys at 5f3b15e, 424, 425 and 389 CPU-seconds for tt, ss_hot and ff_cold with
-their ends):
+which runs its temperature ends too, on the extracted interpolators and strobe
+buffer and on the schematics (development runs of ``signoff/wiltap.toml`` at
+99f0254, 431 to 479 CPU-seconds a corner with its ends extracted and 419 to
+466 on the schematic). The last column gives the schematic's narrowest pulse,
+gate errors and duty error.
 
 .. list-table::
    :header-rows: 1
@@ -160,43 +177,55 @@ their ends):
      - narrowest pulse
      - gate errors
      - duty error
+     - schematic
    * - tt
-     - 555.6 ps
+     - 617.5 ps
      - 0
-     - 3.12 ps
+     - +0.17 ps
+     - 613.5 ps, 0, -7.11 ps
    * - tt, -40 °C
-     - 557.8 ps
+     - 616.5 ps
      - 0
-     - 2.21 ps
+     - -0.86 ps
+     - 613.2 ps, 0, -7.75 ps
    * - tt, 125 °C
-     - 615.6 ps
+     - 618.1 ps
      - 0
-     - 8.30 ps
+     - +5.41 ps
+     - 614.9 ps, 0, -6.59 ps
    * - ss_hot
-     - 457.5 ps
+     - 595.7 ps
      - 0
-     - 7.97 ps
+     - +3.70 ps
+     - 607.3 ps, 0, -13.68 ps
    * - ss, -40 °C
-     - 0 (a runt)
+     - 598.0 ps
      - 0
-     - 9.14 ps
+     - +3.11 ps
+     - 607.4 ps, 0, -12.97 ps
    * - ff_cold
-     - 621.5 ps
+     - 620.8 ps
      - 0
-     - 3.07 ps
+     - +0.37 ps
+     - 610.1 ps, 0, -9.60 ps
    * - ff, 125 °C
-     - 614.9 ps
+     - 616.9 ps
      - 0
-     - 9.49 ps
+     - +7.15 ps
+     - 614.8 ps, 0, -5.98 ps
 
-The rows ask for at least 500 ps, no gate error and at most 10 ps. Every duty
-and gate-error figure holds, and the narrowest pulse holds everywhere but at
-ss_hot and ss -40 °C (see the open failure below). The schematic with the same
-sizes reads 615.1 ps, no gate error and -5.97 ps of duty error at tt (-6.61 and
--5.47 ps at -40 and 125 °C, 304 CPU-seconds, ``signoff sim
-signoff/wiltap.toml sbuf_gate --corner tt --schematic`` at 5f3b15e), against
-622.8 ps and +2.10 ps before the resizing, because the sizes now balance the
-drawn wiring, which the schematic lacks.
+The rows ask for at least 500 ps, no gate error and at most 10 ps. Every row
+holds at all seven points on the extracted cell, with the duty error between
+-0.86 and +7.15 ps. With the gate flop alone the same runs at 5f3b15e read
+457.5 ps at ss_hot and a runt at ss -40 °C. On the schematic the narrowest
+pulse and the gate errors hold everywhere, and the duty error holds at tt and
+ff but reads -13.68 and -12.97 ps at ss (see the open failure below), against
+-12.19 and -11.43 ps with the gate flop alone (a42ace3). The narrowest pulse at
+ss_hot, 595.7 ps, is the first pulse of a walk opening. Such a pulse starts
+about 30 ps later after its ``rise`` edge than a pulse of a running strobe
+(most read 598 ps against a mean high time of 629.5 ps with the gate held
+open), with no gate or enable edge within 400 ps of it; the cause is not
+traced.
 
 The bench ``strobe_path`` of ``signoff/wiltap_strobe.toml`` on the extracted
 cells (development ``signoff sim`` runs at 5f3b15e; the tt run at 27 °C had
@@ -266,6 +295,50 @@ there. Both concern the first code after the operating point, and neither
 has been traced yet. On the schematics with the new sizes the
 bench reads 1.55 ps of spacing error and 5.91 ps of duty error at tt (331
 CPU-seconds), against 1.58 and 2.42 ps before.
+
+With the enable flop the strobe buffer opens about half a period later from
+the operating point, and at ss_hot its first pulse came 4.5 ns into the run, so
+the deck now makes its first switch three periods in. Its reads then showed
+that at ss_hot a new code's first strobe rise comes 1.79 periods after its
+switch on the extracted path (1.43 at tt), so a read that began half a period
+after the switch held one rise of the old code, and its last two rises were
+the new code's first rise, 7.5 ps late as after every switch, and its second.
+Each read now begins a period after its switch. Development ``signoff sim``
+runs of ``strobe_path`` at 1ef0189 (extracted) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - spacing error
+     - steps
+     - duty error
+     - CPU (s)
+   * - tt
+     - 3.52 ps
+     - 35.95 to 42.58 ps
+     - 3.75 ps
+     - 380
+   * - ss_hot
+     - 6.51 ps
+     - 34.69 to 45.57 ps
+     - 10.51 ps
+     - 343
+   * - ss, -40 °C
+     - none (code 2's last two rises differ by 0.54 ps)
+     -
+     -
+     - 387
+   * - ff_cold
+     - 2.62 ps
+     - 36.44 to 41.35 ps
+     - 3.05 ps
+     - 397
+
+The row asks for at most 9 ps, and it now holds at ss_hot. At ss -40 °C codes
+0 and 1 settle, but code 2's last two rises differ by 0.54 ps, over the
+0.5 ps that the post script allows for a settled code, so the run gives no
+figure.
 
 With the three extracted cells in ``signoff/wiltap.toml`` and the tap dummy
 carrying the drawn legs' input wiring, the strobe bench of the whole chain was
@@ -377,15 +450,69 @@ Flop clock and stop detector at ss_hot
    0.42 to 0.84 um and the idle MIM from 3 by 3 to 2 by 2 um, after which the
    gate opens and closes at ss_hot without a gate error.
 
-Pulses cut at ss (open)
-   At ss_hot and at ss -40 °C the late resolution of the master still cuts
+Pulses cut at ss
+   At ss_hot and at ss -40 °C the late resolution of the master still cut
    pulses: 457.5 ps at ss_hot, where ``strobe_en`` rose 118 ps after the
-   rising crossing of ``fall`` and the strobe rose 133 ps later than in a settled period, and a
-   runt at -40 °C. The flop has half a period to resolve an enable that lands
-   in its aperture, and the drawn wiring makes its latch too slow for that at
-   the slow corner. A second flop on ``rise`` ahead of it, clocked by the copy
-   of the clock inverter that already loads ``rise``, would hand it an enable
-   that settled half a period earlier. It is not built yet.
+   rising crossing of ``fall`` and the strobe rose 133 ps later than in a
+   settled period, and a runt at -40 °C. The flop had half a period to resolve
+   an enable that lands in its aperture, and the drawn wiring made its latch
+   too slow for that at the slow corner. An enable flop on ``rise`` ahead of it
+   now takes that hazard (next failure).
+
+Enable flop on the rising edge of rise
+   A first flop on the rising edge of ``rise``, clocked by the copy of the
+   clock inverters that already loaded ``rise``, was to hand the gate flop an
+   enable that settled half a period earlier. Its ``sbuf_gate`` run at ss_hot
+   read a narrowest pulse of 545.7 ps, and 9.49 and 10.49 ps of duty error at
+   ss_hot and ss -40 °C (development runs on a42ace3). A development deck of
+   the extracted cell at ss_hot, its enable walked across the sampling edge in
+   3 ps steps, showed why. The clock phases take up to 400 ps to settle
+   through their drawn wiring, so the flop took 603 ps from the rising
+   crossing of ``rise`` to ``en_rise`` for an enable in time and up to 1.8 ns
+   for one in its aperture, and ``en_rise`` often changed at the gate flop's
+   own sampling edge. Clock inverter nfets and second-stage inverters of twice
+   the width and master keepers of 0.84 um cut that to about 430 ps, but the
+   5 ps walk still found an enable whose ``en_rise`` reached the gate flop in
+   its aperture (439.5 ps at ss_hot). The enable flop now samples on the
+   falling edge of ``rise``, which leaves its output one and a half periods
+   less the high time of ``rise`` to settle, and the clock inverters are back
+   at their former sizes. The wider master keepers stay, with master clears of
+   0.84 um, because a master left short of the rail by a late enable took some
+   500 ps to reach it through a keeper of minimum width, and clocked keepers do
+   not fight the pass gate.
+
+Duty centred for the enable flop
+   With the enable flop the drawn cell's duty error rose by about 1.5 ps,
+   because the copy of the clock inverters on ``rise`` now switches the same
+   load as the one on ``fall``, and read 10.42 ps at ff 125 °C. The pulse
+   inverter's pfet went from 1.1 to 1.2 um, which moved the duty error at
+   ss_hot from 9.36 to 3.92 ps.
+
+False clear when the gate opens
+   On the schematic at ff_cold the walk lost 117 of its 250 openings (81 at
+   ff 125 °C, development ``signoff sim ... --schematic`` run at 5da2224).
+   The stop detector's long nfet was switched by ``en_b`` itself, and when
+   ``strobe_en`` opened, its channel charge fell onto ``idle``, which dropped
+   from 1.38 to 0.33 V within 250 ps, so ``clear`` rose and held both flops
+   cleared until the next reset pulse. The enable flop then sampled a cleared
+   master, and the clear nfet pulled ``strobe_en`` itself to 0.5 V through the
+   open master pass gate. The drawn cell hid it with 10 fF of wiring on
+   ``idle``. The long nfet now stays on with its gate at vdd, and a minimum
+   nfet switched by ``en_b`` sits under it, so only that switch's small
+   channel charge moves when the gate opens.
+
+Schematic duty error at ss (open)
+   The sizes balance the drawn wiring, which the schematic lacks, and at ss
+   the schematic and the extracted cell lie about 17 ps apart. With the gate
+   flop alone the schematic already read -12.19 ps at ss_hot and -11.43 ps at
+   ss -40 °C (development ``signoff sim ... --schematic`` run of a42ace3, 6.2
+   CPU-minutes), against 10 ps, while the extracted cell read 7.97 and
+   9.14 ps. No width of the pulse inverter meets both, so it is set for the
+   drawn cell, which is what is built and what ``signoff/wiltap.toml``
+   simulates. Most of the difference is the wiring of ``reset_b`` and
+   ``reset_pulse`` around the pulse inverter, which slows an inverting stage
+   more than the pass gate of the set side. A set side whose delay stage
+   carries the same wiring share as the reset side's inverter would cure it.
 
 Extracted mux delay and duty (open)
    The wiring doubles the mux delay, and the output's high time is 18 ps

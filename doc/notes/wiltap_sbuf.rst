@@ -54,11 +54,32 @@ pfet, so every node is sized to rise as fast as it falls. The state node's pfet 
 nfet because its input edge is slower, and the buffers' pfets are 2.5 times their nfets. The
 reset pulse inverter's pfet (0.74 um) sets the match.
 
-The gate is a static master-slave flop, the circuit of ``wiltap_selsync`` with its own clock
-inverters on ``fall``. It samples ``strobe_en`` on the rising edge of ``fall``, where the strobe
-falls, so the gate moves only in the strobe's low phase and settles half a period before the next
-set pulse. Every pulse is then passed whole or held back whole. A copy of the flop's clock inverter
-and its load sits on ``rise``, so both interpolators carry the same load.
+The gate comes from two static master-slave flops, each the circuit of ``wiltap_selsync`` with its
+own clock inverters. The gate flop on ``fall`` samples on the rising edge of ``fall``, where the
+strobe falls, so the gate moves only in the strobe's low phase and settles half a period before the
+next set pulse. Every pulse is then passed whole or held back whole. ``strobe_en`` comes from the
+logic clock and can land in any flop's aperture, so it first passes an enable flop on the falling
+edge of ``rise``, whose output ``en_rise`` has one and a half periods less the high time of
+``rise`` to settle before the gate flop samples it (0.84 ns at ss_hot after the enable flop's own
+336 ps from clock to output, in a development deck of the extracted cell). The gate flop therefore
+samples a settled level. ``en_rise`` must also stay clear of the gate flop's sampling edge half a
+period after the rising edge of ``rise``, which holds while the high time of ``rise`` and the
+enable flop's clock to output together exceed half a period by more than the gate flop's hold time
+(1.04 ns against 625 ps at ss_hot in the gate bench, whose inputs are high 700 ps like the taps'
+545 to 857 ps in the strobe bench). The enable flop uses the same devices and clock inverters as
+the gate flop, so both interpolators carry the same load. An enable now reaches the strobe two
+periods less the high time of ``rise`` after its sample, about half a period later than with the
+gate flop alone. In the strobe bench's reset case the selects jump two periods after the gate
+closes, and the last pulse that the closing can pass ends at most two and a half periods less the
+high time of ``rise`` after it, about 2.6 ns for taps high 545 ps. That pulse's edges reach the
+buffer through the muxes and interpolators, about 1 ns behind their taps at tt extracted, so they
+come from tap edges some 0.9 ns before the jump and no pulse is cut. The gate opens three periods
+after the last jump, and its first pulse comes later still.
+
+The enable flop is clocked by the falling edge of ``rise`` and not its rising edge, because the
+drawn flop takes about 600 ps from its clock to its output at ss_hot, so a flop on the rising edge
+handed the gate flop a level that was still changing at its sampling edge (design failure
+"Enable flop on the rising edge of rise" in the strobe path layout note).
 
 Stop of the reference
 ---------------------
@@ -67,13 +88,21 @@ The flop retimes a closing ``strobe_en`` only at a rising edge of ``fall``. When
 stops, no such edge comes, and the logic's closing on ``lor`` would take effect only after the
 first pulse of the return, which is short (review of the first landing, F10). Each reset pulse
 therefore refills an 18 fF node through a pfet, and while ``strobe_en`` is low a long nfet empties
-it. After 3.5 to 11 ns without a reset pulse (ff_cold and ss_hot) the node passes the threshold of
-a skewed inverter and both latches of the flop are cleared. A running strobe refills the node every
-period, and it falls by at most 0.65 V in a period at ff_cold, so it stays 0.5 V clear of the
-threshold. The detector works whichever level the taps stop at, because it watches the reset
-pulses and not an input level. In a development deck of the bench's stand-ins stopped high for
-15 ns, the gate closed 3.6 to 11.0 ns after ``strobe_en`` fell and no pulse passed after the
-return at tt, ss_hot, ff_cold and ss at -40 °C. Opening stays synchronous.
+it. The long nfet's gate is held at vdd and a minimum nfet switched by ``en_b`` sits under it,
+because a long nfet switched itself dropped its channel charge onto the node when ``strobe_en``
+opened and cleared the flops falsely. After 3.5 to 11 ns without a reset pulse (ff_cold and ss_hot)
+the node passes the threshold of a skewed inverter and both latches of both flops are cleared. A
+running strobe refills the node every period, and it falls by at most 0.65 V in a period at
+ff_cold, so it stays 0.5 V clear of the threshold. The detector works whichever level the taps stop
+at, because it watches the reset pulses and not an input level. In a development deck of the
+bench's stand-ins stopped high for 15 ns, the gate closed 3.6 to 11.0 ns after ``strobe_en`` fell
+and no pulse passed after the return at tt, ss_hot, ff_cold and ss at -40 °C. Opening stays
+synchronous.
+
+The detector clears both flops. The taps can return with either input first, and if ``fall``
+came first, a gate flop cleared alone would take a stale open enable from the enable flop and
+pass a pulse at the next ``rise``. The clear is released by the first reset pulse, after which
+each flop samples the closed enable at its own edge.
 
 Gate bench
 ----------
@@ -90,12 +119,15 @@ apart in the strobe phase and each moves 10 ps a cycle, the second 5 ps off the 
 first, so over 125 cycles the 250 openings together visit the whole period in 5 ps steps, and so
 do the closings.
 
-The post script reads the narrowest pulse, high or low, with a runt counted as a pulse of no
-width, and counts gate errors: no pulse before the stop, pulses after the stop while closed,
-pulses lost while held open, pulses passed while held closed, and walk openings that pass no
-pulse or more than one pulse for each rising edge of ``fall`` that a window of their length can
-span. It reads the phases of the walk on the enable source and fails when the walk leaves a gap
-wider than its step (``walk_step_ps``). The duty error is the strobe's high time less the
+The post script reads the narrowest pulse, high or low, with a runt counted as a pulse of no width,
+and counts gate errors: no pulse before the stop, pulses after the stop while closed, pulses lost
+while held open, pulses passed while held closed, and walk openings that pass no pulse or more than
+one pulse for each rising edge of ``fall`` that a window of their length can span. It reads the
+phases of the walk on the enable source and fails when the walk leaves a gap wider than its step
+(``walk_step_ps``). The pulses of each walk opening are counted from a period after it to a period
+after the next opening, because an enable reaches the strobe about 1.8 ns after its sample and the
+last pulse of an opening comes after the next opening begins. The run goes on 2 ns after the walk
+so that the last opening's pulses are read. The duty error is the strobe's high time less the
 spacing from each rising edge of ``rise`` to the next rising edge of ``fall`` (``spacing_ps``)
 while the gate is held open. The held phases run first at a 5 ps maximum step and give the duty
 error, and the whole run with the walk follows at 25 ps.
@@ -122,6 +154,13 @@ the 10 ps of the duty rows, although the inputs are high 75 ps longer than half 
 the rising edge of ``rise`` to the strobe's rise takes 183 ps at ff_cold, 240 ps at tt and 325
 ps at ss_hot, and the reset path takes the same within those few ps. The narrowest pulse is the
 low or high time of the strobe itself, because no opening or closing cuts a pulse.
+
+The cell has since been drawn and sized for its wiring (strobe path layout note), and it now
+holds the enable flop and the stop detector's switched tail. Its schematic reads 607.3 to
+614.9 ps of narrowest pulse and no gate error at all seven points, and a duty error of -5.98 to
+-9.60 ps at tt and ff but -13.68 ps at ss_hot and -12.97 ps at ss -40 °C, because the sizes
+balance the drawn wiring (development ``signoff sim`` runs at 99f0254, schematic). The
+extracted cell holds every row at all seven points.
 
 Duty from rising edges
 ----------------------

@@ -209,7 +209,7 @@ floorplans and their figures are in doc/notes/strobe_layout.rst and the picture 
 |---|---|---|---|
 | `wiltap_mux16` | 2042.5 um² | 0 errors (KLayout deck, Magic) | match |
 | `wiltap_interp` | 253.38 um² | 0 errors (KLayout deck, Magic) | match |
-| `wiltap_sbuf` | 1365.9 um² | 0 errors (KLayout deck, Magic) | match |
+| `wiltap_sbuf` | 1550.8 um² | 0 errors (KLayout deck, Magic) | match |
 
 The figures come from `signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex`. A development
 run of the loop bench at tt with these extracted cells and the strobe path of four muxes read
