@@ -257,7 +257,9 @@ def figures(folder, vdd, schedule, rising_fall):
             print(f"tap {tap:2d} high_ps {np.mean(tap_highs) * 1e12:.4g}")
 
     opened = schedule.gate[0][0]
-    found = sm.pulses(time, waves["strobe"], vdd, opened)
+    raw = sm.pulses(time, waves["strobe"], vdd, opened)
+    runts = sum(1 for *_, runt in raw if runt)
+    found, lost = sm.lost_pulses(raw, schedule.gate)
     rise_phases = [(code, sm.phase(rise, reference)) for code, rise, _ in reads]
     fall_phases = [(code, sm.phase(rise + high, reference)) for code, rise, high in reads]
     worst = {}
@@ -276,9 +278,9 @@ def figures(folder, vdd, schedule, rising_fall):
         for name, value in values.items():
             keep = min if name in ("spacing_min_ps", "pulse_min_ps") else max
             worst[name] = keep(worst.get(name, value), value)
-    runts = sum(1 for *_, runt in found if runt)
     print(f"strobe_pulses = {len(found)}")
     print(f"strobe_runts = {runts}")
+    print(f"strobe_lost_spans = {lost}")
     return worst
 
 

@@ -22,6 +22,10 @@ EFFECT_AFTER_SELECT = 250e-12
 READ_MARGIN = 20e-12
 # least strobe move that counts as the first read's change, for taps nearly in phase
 MOVE_FLOOR = 5e-12
+# a pulse, high or low, this many periods long with the gate open stands for lost pulses
+LOST_AFTER = 1.5
+# periods after strobe_en opens before the first pulse must come
+GATE_SETTLE = 2
 
 
 def tap_of_phase(phase):
@@ -425,6 +429,30 @@ def pulses(time, wave, vdd, start, stop=math.inf):
             runt = segment.size == 0 or segment.min() > rail or crossed.size > 1
         found.append((begin, end, level, bool(runt)))
     return found
+
+
+def lost_pulses(found, gate, period=PERIOD):
+    """Marks each pulse of found that lasts more than LOST_AFTER periods while the gate stays
+    open, because such a pulse stands for strobe pulses that never came; returns found with
+    those pulses marked as runts, and their count. gate holds the (time, open) changes of
+    strobe_en, which must start with an opening. A closed span runs from its closing to
+    GATE_SETTLE periods after the next opening, since the gate opens on the strobe's next
+    falling input edge."""
+    if not gate or not gate[0][1]:
+        raise MeasureError("the gate changes must start with an opening")
+    closed = []
+    for (when, on), following in zip(gate, gate[1:] + [(math.inf, None)]):
+        if on == following[1]:
+            raise MeasureError("the gate changes must alternate")
+        if not on:
+            closed.append((when, following[0] + GATE_SETTLE * period))
+    marked, count = [], 0
+    for begin, end, level, runt in found:
+        lost = (end - begin > LOST_AFTER * period and
+                not any(begin < shut_end and end > shut for shut, shut_end in closed))
+        count += lost
+        marked.append((begin, end, level, runt or lost))
+    return marked, count
 
 
 def edge_moves(table_rise, table_fall, applied, rising_fall=True):

@@ -34,41 +34,44 @@ xselb13 tp13 selb13 enb13 vdd vss wiltap_selsync
 xselb14 tp14 selb14 enb14 vdd vss wiltap_selsync
 xselb15 tp15 selb15 enb15 vdd vss wiltap_selsync
 
-* enables of muxes c and d, retimed the same way
-* Leg i takes the select of leg i xor 8 of mux a or b, because tap i xor 8 is the phase half a
-* period later, so c and d give the rising edge that ends the strobe.
-xselc0 tp0 sela8 enc0 vdd vss wiltap_selsync
-xselc1 tp1 sela9 enc1 vdd vss wiltap_selsync
-xselc2 tp2 sela10 enc2 vdd vss wiltap_selsync
-xselc3 tp3 sela11 enc3 vdd vss wiltap_selsync
-xselc4 tp4 sela12 enc4 vdd vss wiltap_selsync
-xselc5 tp5 sela13 enc5 vdd vss wiltap_selsync
-xselc6 tp6 sela14 enc6 vdd vss wiltap_selsync
-xselc7 tp7 sela15 enc7 vdd vss wiltap_selsync
-xselc8 tp8 sela0 enc8 vdd vss wiltap_selsync
-xselc9 tp9 sela1 enc9 vdd vss wiltap_selsync
-xselc10 tp10 sela2 enc10 vdd vss wiltap_selsync
-xselc11 tp11 sela3 enc11 vdd vss wiltap_selsync
-xselc12 tp12 sela4 enc12 vdd vss wiltap_selsync
-xselc13 tp13 sela5 enc13 vdd vss wiltap_selsync
-xselc14 tp14 sela6 enc14 vdd vss wiltap_selsync
-xselc15 tp15 sela7 enc15 vdd vss wiltap_selsync
-xseld0 tp0 selb8 end0 vdd vss wiltap_selsync
-xseld1 tp1 selb9 end1 vdd vss wiltap_selsync
-xseld2 tp2 selb10 end2 vdd vss wiltap_selsync
-xseld3 tp3 selb11 end3 vdd vss wiltap_selsync
-xseld4 tp4 selb12 end4 vdd vss wiltap_selsync
-xseld5 tp5 selb13 end5 vdd vss wiltap_selsync
-xseld6 tp6 selb14 end6 vdd vss wiltap_selsync
-xseld7 tp7 selb15 end7 vdd vss wiltap_selsync
-xseld8 tp8 selb0 end8 vdd vss wiltap_selsync
-xseld9 tp9 selb1 end9 vdd vss wiltap_selsync
-xseld10 tp10 selb2 end10 vdd vss wiltap_selsync
-xseld11 tp11 selb3 end11 vdd vss wiltap_selsync
-xseld12 tp12 selb4 end12 vdd vss wiltap_selsync
-xseld13 tp13 selb5 end13 vdd vss wiltap_selsync
-xseld14 tp14 selb6 end14 vdd vss wiltap_selsync
-xseld15 tp15 selb7 end15 vdd vss wiltap_selsync
+* enables of muxes c and d, retimed once more on their own taps
+* Leg i takes the retimed enable of leg i xor 8 of mux a or b, not its select, because tap i xor 8
+* is the phase half a period later. Its flop then samples half a period after that enable moves,
+* so c and d change in the same strobe pulse as a and b whatever the taps' duty and wherever the
+* select edge lands. Taken from the select, a flop whose tap was high 850 ps at ss -40 C caught
+* the select half a period before its partner, and the strobe's fall read the next code.
+xselc0 tp0 ena8 enc0 vdd vss wiltap_selsync
+xselc1 tp1 ena9 enc1 vdd vss wiltap_selsync
+xselc2 tp2 ena10 enc2 vdd vss wiltap_selsync
+xselc3 tp3 ena11 enc3 vdd vss wiltap_selsync
+xselc4 tp4 ena12 enc4 vdd vss wiltap_selsync
+xselc5 tp5 ena13 enc5 vdd vss wiltap_selsync
+xselc6 tp6 ena14 enc6 vdd vss wiltap_selsync
+xselc7 tp7 ena15 enc7 vdd vss wiltap_selsync
+xselc8 tp8 ena0 enc8 vdd vss wiltap_selsync
+xselc9 tp9 ena1 enc9 vdd vss wiltap_selsync
+xselc10 tp10 ena2 enc10 vdd vss wiltap_selsync
+xselc11 tp11 ena3 enc11 vdd vss wiltap_selsync
+xselc12 tp12 ena4 enc12 vdd vss wiltap_selsync
+xselc13 tp13 ena5 enc13 vdd vss wiltap_selsync
+xselc14 tp14 ena6 enc14 vdd vss wiltap_selsync
+xselc15 tp15 ena7 enc15 vdd vss wiltap_selsync
+xseld0 tp0 enb8 end0 vdd vss wiltap_selsync
+xseld1 tp1 enb9 end1 vdd vss wiltap_selsync
+xseld2 tp2 enb10 end2 vdd vss wiltap_selsync
+xseld3 tp3 enb11 end3 vdd vss wiltap_selsync
+xseld4 tp4 enb12 end4 vdd vss wiltap_selsync
+xseld5 tp5 enb13 end5 vdd vss wiltap_selsync
+xseld6 tp6 enb14 end6 vdd vss wiltap_selsync
+xseld7 tp7 enb15 end7 vdd vss wiltap_selsync
+xseld8 tp8 enb0 end8 vdd vss wiltap_selsync
+xseld9 tp9 enb1 end9 vdd vss wiltap_selsync
+xseld10 tp10 enb2 end10 vdd vss wiltap_selsync
+xseld11 tp11 enb3 end11 vdd vss wiltap_selsync
+xseld12 tp12 enb4 end12 vdd vss wiltap_selsync
+xseld13 tp13 enb5 end13 vdd vss wiltap_selsync
+xseld14 tp14 enb6 end14 vdd vss wiltap_selsync
+xseld15 tp15 enb7 end15 vdd vss wiltap_selsync
 
 * muxes
 xmuxa tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 ena0 ena1 ena2 ena3 ena4 ena5 ena6 ena7 ena8 ena9 ena10 ena11 ena12 ena13 ena14 ena15 mxa vdd vss wiltap_mux16

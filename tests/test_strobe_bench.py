@@ -161,3 +161,16 @@ def test_a_garbled_probe_or_check_fails():
         strobe_bench.sample_lock(lambda points: [0.0] * len(points), chain(measure, 0.9), 2, 0.75)
     with pytest.raises(sm.MeasureError, match="scales the check"):
         strobe_bench.sample_lock(measure, chain(measure, 2.0), 2, 0.75)
+
+
+def test_the_fall_muxes_retime_the_enables_of_their_partner_legs():
+    # leg i of c and d takes the enable of leg i xor 8 of a and b, clocked by its own tap
+    with open(strobe_bench.PATH_LEVEL) as handle:
+        flops = {fields[0]: fields[1:4] for fields in (line.split() for line in handle)
+                 if fields and fields[-1] == "wiltap_selsync"}
+    assert len(flops) == 64
+    for tap in range(16):
+        for mux, source in (("a", "sela"), ("b", "selb")):
+            assert flops[f"xsel{mux}{tap}"] == [f"tp{tap}", f"{source}{tap}", f"en{mux}{tap}"]
+        for mux, partner in (("c", "a"), ("d", "b")):
+            assert flops[f"xsel{mux}{tap}"] == [f"tp{tap}", f"en{partner}{tap ^ 8}", f"en{mux}{tap}"]

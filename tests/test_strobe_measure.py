@@ -423,3 +423,29 @@ def test_duty_trace_without_buffer_input_edges_fails():
     with pytest.raises(sm.MeasureError, match="fewer than two tap rises"):
         sm.duty_trace(reads, {tap: np.array([]) for tap in range(16)}, [reads[0][1] - 0.2e-9],
                       [reads[0][1] + 0.4e-9], 0.0)
+
+
+def test_a_long_pulse_with_the_gate_open_stands_for_lost_pulses():
+    time = np.arange(0, 12e-9, 1e-12)
+    # pulses every period, then a low span of three periods, then a high span of two
+    rises = [1e-9, 2.25e-9, 6.0e-9, 9.75e-9]
+    falls = [1.6e-9, 2.9e-9, 8.5e-9, 10.35e-9]
+    found = sm.pulses(time, square(time, rises, falls), 1.8, 0.5e-9)
+    marked, lost = sm.lost_pulses(found, [(0.5e-9, True)])
+    assert lost == 2
+    assert [runt for *_, runt in marked] == [False, False, False, True, True, False, False]
+    widths = sm.pulse_widths(marked, 0.0, [(0.0, 0.0)], [(0.0, 0.0)])
+    assert min(widths) == 0.0
+    # the same spans while the gate is closed, in either order of the two spans
+    marked, lost = sm.lost_pulses(found, [(0.5e-9, True), (3.0e-9, False), (3.2e-9, True)])
+    assert lost == 1 and marked[4][3] and not marked[3][3]
+    marked, lost = sm.lost_pulses(found, [(0.5e-9, True), (7.0e-9, False), (7.1e-9, True)])
+    assert lost == 1 and marked[3][3] and not marked[4][3]
+
+
+def test_lost_pulses_need_a_gate_that_opens_and_alternates():
+    found = [(1.0e-9, 1.6e-9, 1, False), (1.6e-9, 2.25e-9, 0, False)]
+    assert sm.lost_pulses(found, [(0.5e-9, True)]) == (found, 0)
+    for gate in ([], [(0.5e-9, False)], [(0.5e-9, True), (1e-9, True)]):
+        with pytest.raises(sm.MeasureError):
+            sm.lost_pulses(found, gate)

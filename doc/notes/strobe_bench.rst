@@ -44,7 +44,8 @@ Walk
 The walk follows the logic's make-before-break order at one leg change a period. For a step from
 code c to a neighbour, exactly one of mux A (phase c div 2) and mux B (phase (c + 1) div 2 mod 16)
 changes. Its new leg is enabled first (make), and the old leg is dropped one period later
-(break). Muxes C and D follow A and B inside the path. The bench changes each select 100 ps after
+(break). Muxes C and D follow A and B inside the path, each of their leg flops taking the
+retimed enable of leg i xor 8 half a period after it moves. The bench changes each select 100 ps after
 the predicted rise of its own leg's tap, in the middle of the tap's high phase and far from the
 fall at which the leg's flop takes it, at the first such instant a period (less 200 ps) after the
 previous change. The taps' rise phases come from tap 1 of the stage check's point nearest the
@@ -96,7 +97,10 @@ The reset follows ``rst_n``. ``strobe_en`` falls at once, the selects jump to co
 later with the gate closed, a period after that they jump to the next code, and two periods later
 the gate opens again. The reset at the next code comes two periods after the opening. The closing
 edge moves by T/11 from one code to the next, so the eleven resets place it across the whole
-period. Every pulse under 500 ps in the whole run counts in ``pulse_min_ps``.
+period. Every pulse under 500 ps in the whole run counts in ``pulse_min_ps``, and so does every
+pulse, high or low, longer than 1.5 periods while the gate is open (``strobe_lost_spans``), as a
+pulse of no width, because it stands for strobe pulses that never came. The gate counts as closed
+from the fall of ``strobe_en`` to two periods after its next rise.
 
 The bench tells a mismatch sample from ``SIGNOFF_SEED``, which signoff leaves empty at a nominal
 run and sets to the sample's number in a sample. Any other value, or none, stops the bench with an
@@ -152,7 +156,8 @@ Figures
    * - ``pulse_min_ps``
      - narrowest strobe pulse, high or low, from the first rise after the gate opens to the end;
        a pulse that does not reach 90 % (high) or 10 % (low) of the supply, or turns back across
-       that level, is a runt and counts as 0
+       that level, is a runt and counts as 0, and so does a pulse of more than 1.5 periods
+       with the gate open
    * - ``bench_cpu_min``
      - CPU time of the stage check and the deck
 
@@ -395,22 +400,103 @@ to +12.1 ps and the buffer by -5.8 to +8.4 ps.
 Duty at ss and -40 °C
 ---------------------
 
-At ss and -40 °C the duty error reads 5.94 % (development signoff sim run at a58c014, schematic,
-both walks, 23.2 CPU-minutes), the same figure as in the clean-clone run at 8ff824c. The split of
-the high time shows where it arises. The taps of each code lie 620.0 to 629.1 ps from the taps of
-its falling edge and the buffer adds -4.2 to +2.4 ps, but the rise of the buffer's fall input
-comes 669.6 to 690.8 ps after that of its rise input at codes 1 to 31, against the taps' 620 to
-629 ps. The rising edges of the strobe step evenly (tap-to-strobe delay 950.2 ps), so the edge that
-moves is the rising edge of the fall path, muxes C and D and their interpolator, which arrives 45
-to 65 ps late, about 10 ps more at the odd codes, where two taps are blended, than at the even
-ones. At the final read of code 0 (muxes A and B on tap 0, C and D on tap 8) the same path is on
-time (624.4 ps against 624.8 ps of the taps, high time 626.8 ps). Every tap is high 850 to 857 ps
-there, against 558 to 687 ps for tap 0 at the other corners and temperature ends, so each leg flop of muxes C and D, which
-takes its select at its own tap's fall, acts later against the read than at tt. Whether muxes C
-and D still hold a second leg when the code is read has not been checked, and no circuit was
-changed. The nominal runs at tt and tt -40 °C at a58c014 read the same figures as at a4b321a (27.32,
-49.83 ps, 1.18 % and 568.4 ps at tt in 27.0 CPU-minutes, 25.99, 52.15 ps, 1.66 % and 605.3 ps at
--40 °C in 16.4), with the paths adding -1.1 to +4.5 ps at tt and -4.1 to +8.7 ps at -40 °C.
+The strobe's duty error at ss and -40 °C read 5.94 % against 4 % while the leg flops of muxes C
+and D took the select lines themselves (development signoff sim run at 8282808, schematic, both
+walks, 19.6 CPU-minutes, the same figure as in the clean-clone runs at 8ff824c and cb78df7). The
+flop that carries the select of leg j to mux C or D sits on tap j xor 8 and samples at that tap's
+fall, which comes the tap's high time less half a period after the rise of tap j. The bench
+changes a select 100 ps after the rise of tap j. At tt the taps are high 635 ps, that fall comes
+10 ps after the rise, the select misses it, and C and D move a period later, in the same strobe
+pulse as A and B. At ss and -40 °C the taps are high 850 to 857 ps, the fall comes 225 ps after
+the rise, the select catches it, and C and D moved half a period ahead of A and B.
+
+Each code is read from the last strobe pulse before the next change acts on A and B, so the
+strobe's fall already came from the next code. A run of the same deck that also wrote every leg
+enable and the four mux outputs shows it. At every read code from 1 to 31, one of C and D had
+taken the next code's leg and dropped its own at the read's fall, and its output rose one phase
+late: mxc 709 to 723 ps after mxa at the odd codes and mxd 710 to 721 ps after mxb at the even
+ones, against 616 to 633 ps for the other pair. That put the buffer's fall input 45 to 65 ps
+late. At the final read of code 0, where the walk turns, C and D still held code 0 and the fall
+was on time. The logic's selects are asynchronous to the taps, so in the DLL the same flops would
+move C and D anywhere from half a period ahead of A and B to with them, and they would sample a
+line that may change on their own edge.
+
+Each leg flop of C and D now takes the retimed enable of leg j of A or B (``ena`` and ``enb`` in
+``wiltap_strobe_path``) instead of its select. That enable moves just after the fall of tap j,
+and the flop on tap j xor 8 samples it at its own fall half a period later, so C and D move in
+the strobe pulse in which A and B move at every corner and tap duty, and only the 32 flops of A
+and B see the asynchronous selects. Each enable of A and B carries one more flop input, about
+1 fF beside its 3 fF wire.
+
+.. list-table:: Development signoff sim runs of the strobe bench at 8282808, with the select wiring and with the enable wiring (schematic), each figure the worse of +20 and -20 ps
+   :header-rows: 1
+
+   * - run
+     - wiring
+     - spacing min (ps)
+     - spacing max (ps)
+     - duty error (%)
+     - narrowest pulse (ps)
+     - lost spans
+     - bench CPU-minutes
+   * - ss, -40 °C, at 8282808
+     - selects
+     - 26.66
+     - 55.82
+     - 5.94
+     - 0 (562.3 without lost spans)
+     - 6
+     - 19.6
+   * - ss, -40 °C
+     - enables
+     - 26.86
+     - 53.90
+     - 1.60
+     - 0 (two runts)
+     - 10
+     - 19.3
+   * - tt
+     - enables
+     - 27.96
+     - 48.88
+     - 1.19
+     - 568.3
+     - 0
+     - 23.4
+   * - tt, -40 °C
+     - enables
+     - 25.25
+     - 52.94
+     - 1.63
+     - 605.1
+     - 0
+     - 16.0
+
+The lost spans and the narrowest pulse come from the bench's reader as it now stands, run again on
+each run's waveforms. The two ss -40 °C runs wrote the enables and the mux outputs as well. At ss
+and -40 °C the paths' share of the high time now lies within -7.0 to +8.4 ps (from -0.4 to +67.2
+ps), the taps' within -5.9 to +4.1 ps and the buffer's within -0.4 to +4.6 ps. With the select
+wiring, tt and tt -40 °C read 27.32, 49.83 ps, 1.18 % and 568.4 ps, and 25.99, 52.15 ps, 1.66 %
+and 605.3 ps (runs at a58c014).
+
+Lost pulses at ss and -40 °C
+----------------------------
+
+In the downward walk at ss and -40 °C the strobe stops for up to 20 ns at a time with either
+wiring (6 and 10 spans longer than 1.5 periods in the runs above, 1.9 to 20.3 ns), although the
+gate is open. Until the bench counted such spans, the run with the select wiring read a narrowest
+pulse of 562.3 ps and met its row. In that walk a make adds the earlier phase, so the mux's low phase, which starts at the fall of
+the old leg, ends one phase (78 ps) early at the new leg's rise. An upward make adds the later
+phase and lengthens a high phase instead. The taps are low only 393 to 400 ps there, and each mux
+output falls about 50 ps later than it rises (399 to 413 ps from a tap's rise to the mux's, 457
+to 462 ps from a tap's fall). A downward step therefore leaves a mux low for as little as 240 ps
+and the blend low for 63 to 228 ps (202 ps median), against 338 ps and more at the muxes and 282
+ps and more at the blend in the upward walk. In the two runs the buffer set the strobe after every
+blend low of the upward walk and after 17 of the 123 lows of the downward walk, none shorter than
+224 ps, and 106 lows of 228 ps or less passed no pulse. The cure lies in the taps' duty at that
+point (pending row ``wiltap:spec:d2s_duty_ss_cold``), in the low time that ``wiltap_mux16`` and
+``wiltap_interp`` pass, or in pulse generators of ``wiltap_sbuf`` that fire after a shorter low.
+At tt and tt -40 °C, with the taps high 635 and 687 ps, no span is lost.
 
 Failures met while the bench was built
 --------------------------------------

@@ -19,3 +19,9 @@ edge broke the hold time of the second.
 The static flop resolves through its keepers. In a sweep of the d edge in
 10 ps steps across the sampling edge, the worst clock-to-q was 482 ps at
 ss_hot and the enable still settled 118 ps before the next rising tap edge.
+
+In ``wiltap_strobe_path`` only the flops of muxes A and B sample the select lines. Each flop of
+muxes C and D samples the enable of leg i xor 8 of A or B at its own tap's fall, half a period
+after that enable moves, so its setup is half a period less the first flop's clock-to-q and C
+and D change in the same strobe pulse as A and B (strobe bench note, Duty at ss and
+-40 °C).

@@ -24,7 +24,7 @@ strobe code.
              └─► lor one-shot ─► lor ─► pump and preset off
  tap buffers ─► sigflops (clock tap 11; data even taps and tap 9) ─► sig[8:0] ───► logic
  taps 0..15 ─► selsync A, B ─► mux16 A, B ─► interp ─► sbuf rise (glitch-free gate) ─┐
-           └─► selsync C, D (selects of leg i xor 8) ─► mux16 C, D ─► interp ─► sbuf fall ─┴─► strobe
+           └─► selsync C, D (enables of A, B leg i xor 8) ─► mux16 C, D ─► interp ─► sbuf fall ─┴─► strobe
 ```
 
 ## Results
