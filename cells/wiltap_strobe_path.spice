@@ -35,11 +35,9 @@ xselb14 tp14 selb14 enb14 vdd vss wiltap_selsync
 xselb15 tp15 selb15 enb15 vdd vss wiltap_selsync
 
 * enables of muxes c and d, retimed once more on their own taps
-* Leg i takes the retimed enable of leg i xor 8 of mux a or b, not its select, because tap i xor 8
-* is the phase half a period later. Its flop then samples half a period after that enable moves,
-* so c and d change in the same strobe pulse as a and b whatever the taps' duty and wherever the
-* select edge lands. Taken from the select, a flop whose tap was high 850 ps at ss -40 C caught
-* the select half a period before its partner, and the strobe's fall read the next code.
+* Leg i takes the retimed enable of leg i xor 8 of mux a or b rather than its select, so its flop
+* samples half a period after that enable moves, and c and d change in the same strobe pulse as
+* a and b at any tap duty. Tap i xor 8 is the phase half a period later.
 xselc0 tp0 ena8 enc0 vdd vss wiltap_selsync
 xselc1 tp1 ena9 enc1 vdd vss wiltap_selsync
 xselc2 tp2 ena10 enc2 vdd vss wiltap_selsync
