@@ -471,13 +471,22 @@ and B see the asynchronous selects. Each enable of A and B carries one more flop
      - 605.1
      - 0
      - 16.0
+   * - tt, 125 °C
+     - enables
+     - 28.36
+     - 48.28
+     - 1.47
+     - 606.1
+     - 0
+     - 12.2
 
 The lost spans and the narrowest pulse come from the bench's reader as it now stands, run again on
 each run's waveforms. The two ss -40 °C runs wrote the enables and the mux outputs as well. At ss
 and -40 °C the paths' share of the high time now lies within -7.0 to +8.4 ps (from -0.4 to +67.2
 ps), the taps' within -5.9 to +4.1 ps and the buffer's within -0.4 to +4.6 ps. With the select
 wiring, tt and tt -40 °C read 27.32, 49.83 ps, 1.18 % and 568.4 ps, and 25.99, 52.15 ps, 1.66 %
-and 605.3 ps (runs at a58c014).
+and 605.3 ps (runs at a58c014), and tt 125 °C 28.34, 48.06 ps, 1.47 % and 606.2 ps (run at
+a4b321a).
 
 Lost pulses at ss and -40 °C
 ----------------------------
