@@ -487,6 +487,14 @@ and B see the asynchronous selects. Each enable of A and B carries one more flop
      - 568.7
      - 0
      - 19.0
+   * - ff_cold (reset case)
+     - enables
+     - 31.64
+     - 48.07
+     - 1.29
+     - 608.3
+     - 0
+     - 43.2
 
 The lost spans and the narrowest pulse come from the bench's reader as it now stands, run again on
 each run's waveforms. The two ss -40 °C runs wrote the enables and the mux outputs as well. At ss
@@ -494,7 +502,9 @@ and -40 °C the paths' share of the high time now lies within -7.0 to +8.4 ps (f
 ps), the taps' within -5.9 to +4.1 ps and the buffer's within -0.4 to +4.6 ps. With the select
 wiring, tt and tt -40 °C read 27.32, 49.83 ps, 1.18 % and 568.4 ps, and 25.99, 52.15 ps, 1.66 %
 and 605.3 ps (runs at a58c014), tt 125 °C and ss_hot 28.34, 48.06 ps, 1.47 % and 606.2 ps, and
-30.57, 47.20 ps, 1.06 % and 568.8 ps (runs at a4b321a).
+30.57, 47.20 ps, 1.06 % and 568.8 ps (runs at a4b321a), and ff_cold 29.99, 48.05 ps, 1.44 % and
+607.0 ps (clean-clone run at cb78df7). The reset case at ff_cold closes the gate eleven times and
+counts no lost span.
 
 Lost pulses at ss and -40 °C
 ----------------------------
