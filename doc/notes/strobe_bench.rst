@@ -495,6 +495,14 @@ and B see the asynchronous selects. Each enable of A and B carries one more flop
      - 608.3
      - 0
      - 43.2
+   * - ff, 125 °C
+     - enables
+     - 30.87
+     - 46.70
+     - 1.16
+     - 569.1
+     - 0
+     - 25.2
 
 The lost spans and the narrowest pulse come from the bench's reader as it now stands, run again on
 each run's waveforms. The two ss -40 °C runs wrote the enables and the mux outputs as well. At ss
