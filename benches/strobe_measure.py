@@ -258,7 +258,9 @@ def path_delay(strobe_rises, tap0_rises, stage, schedule, reference, leg_rises):
     before = strobe_rises[strobe_rises < first["break"]]
     if before.size < 2:
         raise MeasureError("fewer than two strobe rises before the first read break")
-    old_phase = float(np.median([phase(edge, reference) for edge in before[-2:]]))
+    # The last rise alone stands for the start code, because the first pulse after the gate
+    # opens comes about 30 ps late at ss_hot, which can be the other rise before the break.
+    old_phase = phase(before[-1], reference)
     predicted = wrapped(leg_phase(leg_rises[first["new"]], first["break"], reference) -
                         leg_phase(leg_rises[first["tap"]], first["break"], reference)) / 2
     old_rise = effect_rise(tap_rises(tap0_rises, stage, first["tap"]), first["break"])

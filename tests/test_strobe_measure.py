@@ -378,6 +378,19 @@ def test_a_wide_or_narrow_real_step_is_read_as_its_taps_place_it(offset):
     assert step == pytest.approx((2 * sm.STEP + offset) / 2, abs=1e-13)
 
 
+@pytest.mark.parametrize("wrap", [False, True])
+def test_a_late_first_pulse_before_the_first_read_is_not_the_start_phase(wrap):
+    schedule, tap0, rises, _ = first_read_walk({})
+    before = np.flatnonzero(rises < schedule.reads[0]["break"])
+    late = rises.copy()
+    late[before[-2]] += 30e-12
+    # the start code's rises a picosecond past the reference edge, the late one past the wrap
+    reference = rises[before[-1]] - 1e-12 if wrap else 0.0
+    delay, jump, _ = sm.path_delay(late, tap0, STAGE, schedule, reference, legs(tap0))
+    assert jump == pytest.approx(sm.STEP, abs=1e-13)
+    assert delay == pytest.approx(DELAY, abs=1e-13)
+
+
 def test_a_strobe_move_its_taps_do_not_explain_is_a_misread():
     schedule, tap0, rises, _ = first_read_walk({11: 60e-12})
     with pytest.raises(sm.MeasureError, match="where its taps move it by 39.1 ps"):

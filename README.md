@@ -200,23 +200,21 @@ corner and temperature end of the same run (model fitted there, schematic, C1 of
 `wiltap_mux16`, `wiltap_interp` and `wiltap_sbuf` are drawn by `layout/strobe_path.tcl` from the
 kit's device generators and extracted with capacitance only. `signoff/wiltap_strobe.toml` (kind
 analog) checks them (DRC, LVS, extraction) and runs the bench `strobe_path` on their extracted
-netlists. The benches of `signoff/wiltap.toml` still simulate the three schematics, because the
-extracted cells miss rows that the schematics meet (pending row `layout_in_models`). The
-floorplans and their figures are in doc/notes/strobe_layout.rst and the picture in
+netlists. In `signoff/wiltap.toml` the three cells carry their layout keys too, so every bench
+there that holds the strobe path (`strobe`, `sbuf_gate`, and `loop` at tt with the whole DLL)
+simulates them as extracted, and the tap dummy on tap 16 carries the drawn legs' 7.6 fF of input
+wiring. The floorplans and their figures are in doc/notes/strobe_layout.rst and the picture in
 `doc/plots/strobe_layout.png`.
 
 | cell | area | DRC | LVS |
 |---|---|---|---|
 | `wiltap_mux16` | 2002.9 um² | 0 errors (KLayout deck, Magic) | match |
 | `wiltap_interp` | 253.38 um² | 0 errors (KLayout deck, Magic) | match |
-| `wiltap_sbuf` | 1550.8 um² | 0 errors (KLayout deck, Magic) | match |
+| `wiltap_sbuf` | 1614.0 um² | 0 errors (KLayout deck, Magic) | match |
 
-The figures come from `signoff run signoff/wiltap_strobe.toml --only drc,lvs,pex`. A development
-run of the loop bench at tt with these extracted cells and the strobe path of four muxes read
-17.59 mW and started too close to lock to read the ten-period check, and the extracted strobe
-buffer misses its own pulse and duty rows (doc/notes/strobe_layout.rst). The layout
-fault `layout_leg_neighbour_tap` (the in9 pin drawn on the pad of leg 8) is caught by lvs in
-`signoff run signoff/wiltap_strobe.toml --only lvs,faults`.
+The areas (`CELL.area_um2`) and checks come from `signoff run signoff/wiltap_strobe.toml --only
+drc,lvs,pex,faults` at 1934348. The layout fault `layout_leg_neighbour_tap` (the in9 pin drawn on
+the pad of leg 8) is caught by lvs in the same run.
 
 ## Run time
 
