@@ -499,9 +499,68 @@ point gives 20.58 to 61.45 ps of spacing, 1.33 % of duty error and a narrowest
 pulse of 589.1 ps at the worse of the two offsets (a 977 CPU-second deck),
 against 26.0 to 52.1 ps, 1.66 % and 605.3 ps on the schematics.
 
-Neither chain run was repeated with the two-row mux. Its tap inputs carry
-1.88 to 1.91 fF each, so the tap dummy now carries 7.6 fF for its four legs
-(8.3 fF for the one-row mux).
+With the two-row mux, the strobe buffer's enable flop and the fall muxes'
+enables from muxes A and B, the strobe bench of the whole chain was run again
+with the three extracted cells and the tap dummy's 7.6 fF (development
+``signoff sim signoff/wiltap.toml strobe --samples 0`` runs at 87efa89, each
+figure the worse of the two offsets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - spacing
+     - duty error
+     - narrowest pulse
+     - CPU (min)
+   * - tt
+     - 29.11 to 47.96 ps
+     - 1.15 %
+     - 562.6 ps
+     - 25.5
+   * - tt, -40 °C
+     - 27.86 to 48.12 ps
+     - 1.25 %
+     - 609.3 ps
+     -
+   * - tt, 125 °C
+     - 27.84 to 46.83 ps
+     - 1.71 %
+     - 599.9 ps
+     -
+   * - ss_hot
+     - 24.14 to 53.72 ps
+     - 1.59 %
+     - 555.9 ps
+     - 18.3 (deck)
+   * - ss, -40 °C
+     - none (no strobe pulse)
+     -
+     -
+     - 21.6 (deck)
+   * - ff, 125 °C
+     - 28.16 to 47.57 ps
+     - 1.64 %
+     - 560.0 ps
+     - 27.3
+
+No run lost a pulse or gave a runt, and every figure but those at ss -40 °C
+is within its row, with more margin than the schematics give at tt (27.3 to
+49.8 ps, 1.18 %, 568.4 ps). At ss_hot the run stopped at the first read,
+because the strobe began only about a period before it (the enable now passes
+two flops) and its first pulse came 31 ps late, so the mean phase of the two
+rises before the read straddled the phase wrap and read half a period off.
+From 1212ae4 the start phase is the last rise before the read, and the ss_hot
+figures above were read again from the same record with that reader.
+
+At ss -40 °C the taps are high 854 ps and low 396 ps, and both blend nodes
+stay at 1.70 V from the start: the extracted muxes pass no low phase of their
+taps at all, so the strobe never rises (the schematic mux at the same point
+lets its output fall about 50 ps later than it rises, and a short low reaches
+only 0.2 to 0.35 V, doc/notes/strobe_bench.rst). The drawn cells therefore
+stay out of the models configuration of the main line until the taps' duty
+there is mended (wiltap:spec:d2s_duty_ss_cold) or the mux passes such a low.
+ff_cold and the loop bench at tt were not read with these cells.
 
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
