@@ -554,10 +554,16 @@ From 1212ae4 the start phase is the last rise before the read, and the ss_hot
 figures above were read again from the same record with that reader.
 
 At ss -40 °C the taps are high 854 ps and low 396 ps, and both blend nodes
-stay at 1.70 V from the start: the extracted muxes pass no low phase of their
-taps at all, so the strobe never rises (the schematic mux at the same point
-lets its output fall about 50 ps later than it rises, and a short low reaches
-only 0.2 to 0.35 V, doc/notes/strobe_bench.rst). The drawn cells therefore
+stay at 1.70 V from the start, so the strobe never rises. A 16 ns copy of the
+same deck that also wrote the enables and the mux outputs (development run in
+/tmp, not part of the project) shows the legs of code 0 enabled and every tree
+node switching, but the mux output behind its 16 um high-resistance poly
+resistor falls only to 0.46 V in a tap's low phase, so the interpolator's
+restoring inverter never switches. The extracted netlist simulates that
+resistor with the kit's fixed-width model, whose own fit differs from the
+general model of the schematic, and its edge is too slow for a 396 ps low
+there (the schematic mux at the same point lets a short low reach only 0.2 to
+0.35 V, doc/notes/strobe_bench.rst). The drawn cells therefore
 stay out of the models configuration of the main line until the taps' duty
 there is mended (wiltap:spec:d2s_duty_ss_cold) or the mux passes such a low.
 ff_cold and the loop bench at tt were not read with these cells.
