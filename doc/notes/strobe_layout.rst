@@ -538,6 +538,11 @@ figure the worse of the two offsets):
      -
      -
      - 21.6 (deck)
+   * - ff_cold
+     - 29.84 to 46.72 ps
+     - 1.13 %
+     - 611.7 ps
+     - 41.8
    * - ff, 125 °C
      - 28.16 to 47.57 ps
      - 1.64 %
@@ -545,7 +550,8 @@ figure the worse of the two offsets):
      - 27.3
 
 No run lost a pulse or gave a runt, and every figure but those at ss -40 °C
-is within its row, with more margin than the schematics give at tt (27.3 to
+is within its row (ff_cold with the reset case in place of the downward
+walk), with more margin than the schematics give at tt (27.3 to
 49.8 ps, 1.18 %, 568.4 ps). At ss_hot the run stopped at the first read,
 because the strobe began only about a period before it (the enable now passes
 two flops) and its first pulse came 31 ps late, so the mean phase of the two
@@ -566,7 +572,7 @@ there (the schematic mux at the same point lets a short low reach only 0.2 to
 0.35 V, doc/notes/strobe_bench.rst). The drawn cells therefore
 stay out of the models configuration of the main line until the taps' duty
 there is mended (wiltap:spec:d2s_duty_ss_cold) or the mux passes such a low.
-ff_cold and the loop bench at tt were not read with these cells.
+The loop bench at tt was not run to its end with these cells.
 
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
