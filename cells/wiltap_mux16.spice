@@ -168,11 +168,16 @@ xpmergeab merge half0 merge_stack_b vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad
 xnmergea merge half0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xnmergeb merge half1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* output driver well below the resistor, so the resistor sets both edges alike; kept at its first
+* output pfet well below the resistor, so the resistor sets the rising edge; kept at its first
 * size, because twice it sharpened the edges into the interpolator and cost spacing and duty
 xpout drive merge vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xnout drive merge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* slowed on purpose, with the interpolator input it gives 20-80 edges of 170 ps or more
+* output nfet on out itself, past the resistor: the falling edge carries no timing (the strobe's
+* fall comes from muxes c and d rising), so it is fast, and a tap's short low phase (396 ps at
+* ss -40 C, where the taps are high 854 ps) reaches the interpolator whole; behind the resistor
+* the drawn mux swung only to 0.46 V there
+xnout out merge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pull-up only, slowed on purpose: with the interpolator input it gives rising 20-80 edges of
+* 170 ps or more
 xrout drive out vss sky130_fd_pr__res_high_po w=0.35 l=16
 
 .ends wiltap_mux16

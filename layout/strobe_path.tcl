@@ -580,14 +580,17 @@ proc draw_wiltap_mux16 {} {
         set merge_drain($index) [lindex $merge_points 1]
 
         if {$index == 0} {
-            # output inverter beside the merge half, then the slow resistor under the vss rail
+            # output inverter beside the merge half, then the slow resistor under the vss rail;
+            # its drains stay apart, the resistor in the pull-up only
             set x [column_x [expr {$centre + 2}]]
             lassign $mux_size(out) wp wn
             mux_mos pout pfet_01v8 $wp $x
             mux_mos nout nfet_01v8 $wn $x
             to_rail vdd_out pout -1
             to_rail vss_out nout -1
-            set drive [through drive nout pout 1]
+            set drive [strip_x nout 1]
+            wire out m1 $drive [strip_end nout -1] $drive [strip_end nout 1]
+            wire drive m1 $drive [strip_end pout -1] $drive [strip_end pout 1]
             lappend merge_points [gate merge nout pout -1 $mux_track(level2)]
         }
         track merge$index $mux_track(level2) {*}$merge_points
@@ -624,13 +627,22 @@ proc draw_wiltap_mux16 {} {
         mux_supply_strap $x $base $vss_upper
     }
 
+    # the nfet drain straight down to the near head of the resistor, which is out; the pfet drain
+    # over its row on metal3 to the far head, so the resistor slows only the rising edge
     set resistor_y -1.6
-    lassign [resistor rout 16 [expr {$drive + 9.0}] $resistor_y] head out
+    lassign [resistor rout 16 [expr {$drive + 9.0}] $resistor_y] near far_head
     via1 $drive [device nout y]
-    wire drive m2 $drive [device nout y] $drive $resistor_y 0.26
+    wire out m2 $drive [device nout y] $drive $resistor_y 0.26
     via1 $drive $resistor_y
+    set pull_y [device pout y]
+    via1 $drive $pull_y
+    via2 $drive $pull_y
+    wire drive m3 $drive $pull_y $far_head $pull_y 0.3
+    wire drive m3 $far_head $pull_y $far_head $resistor_y 0.3
+    via2 $far_head $resistor_y
+    via1 $far_head $resistor_y
 
-    pin out 33 m1 $out $resistor_y
+    pin out 33 m1 $drive $resistor_y
     pin vdd 34 m1 2.0 $axis
     pin vss 35 m1 2.0 $base
     finish wiltap_mux16
