@@ -491,8 +491,11 @@ it stands in ``signoff/pending``.
      - built in part: the strobe rows stand at tt -40 and 125 °C, ss -40 °C and ff 125 °C
        (``strobe_*_temperature``, ``_ss_cold``, ``_ff_hot``); at tt -40 and 125 °C the strobe reads
        1.66 and 1.47 % of duty error and 605.3 and 606.2 ps at its narrowest pulse while tap 0 is
-       high 558 to 687 ps (development signoff sim runs at a4b321a, schematic); ss -40 °C and
-       ff 125 °C were not run in development; the converter's own duty at the ends stays pending
+       high 558 to 687 ps (development signoff sim runs at a4b321a, schematic); at ss -40 °C the
+       duty error reads 1.60 % and the spacing 26.86 to 53.90 ps, but the strobe loses pulses in
+       the downward walk, so the narrowest pulse reads 0 (wiltap:spec:strobe_*_ss_cold), and at
+       ff 125 °C every strobe row holds (clean-clone signoff run at df95a15, schematic); the
+       converter's own duty at the ends stays pending
        (wiltap:spec:d2s_duty_temperature and the rows beside it); the pump offset row is not built
        (pump_offset_temperature)
    * - H2
