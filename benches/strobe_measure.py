@@ -187,6 +187,13 @@ def pwl(initial, times, high, edge=60e-12, end=None):
     return " ".join(f"{time * 1e9:.4f}n {level * high:.4g}" for time, level in points)
 
 
+def check_gate(gate):
+    """The gate's (time, open) changes must open first from a closed start and alternate."""
+    states = [on for _, on in gate]
+    if any(first == second for first, second in zip(states, states[1:])) or (states and not states[0]):
+        raise MeasureError("the gate enable must start closed and alternate")
+
+
 def stimulus(schedule, vdd, stop):
     """Sources of the 32 select lines and the gate enable, and the stop time."""
     lines = [f".param tstop = {stop * 1e9:.4f}n"]
@@ -194,10 +201,8 @@ def stimulus(schedule, vdd, stop):
         for tap in range(PHASES):
             initial, times = schedule.levels(mux, tap)
             lines.append(f"vssel{name}{tap} s_sel{name}{tap} 0 pwl({pwl(initial, times, vdd)})")
+    check_gate(schedule.gate)
     gate_times = [when for when, _ in schedule.gate]
-    states = [on for _, on in schedule.gate]
-    if any(first == second for first, second in zip(states, states[1:])) or (states and not states[0]):
-        raise MeasureError("the gate enable must start closed and alternate")
     lines.append(f"vsstrobe_en s_strobe_en 0 pwl({pwl(False, gate_times, vdd)})")
     return "\n".join(lines) + "\n"
 
@@ -438,12 +443,11 @@ def lost_pulses(found, gate, period=PERIOD):
     strobe_en, which must start with an opening. A closed span runs from its closing to
     GATE_SETTLE periods after the next opening, since the gate opens on the strobe's next
     falling input edge."""
-    if not gate or not gate[0][1]:
-        raise MeasureError("the gate changes must start with an opening")
+    if not gate:
+        raise MeasureError("the gate never opens")
+    check_gate(gate)
     closed = []
     for (when, on), following in zip(gate, gate[1:] + [(math.inf, None)]):
-        if on == following[1]:
-            raise MeasureError("the gate changes must alternate")
         if not on:
             closed.append((when, following[0] + GATE_SETTLE * period))
     marked, count = [], 0
