@@ -95,7 +95,10 @@ met.
        in place of the strobe path (signoff run at b26e6de), since the delay line now runs a
        section of identical stages; the strobe bench carries every tap load (the chain, the strobe
        path level and the tap wires) and reads the code spacing at every corner (README strobe
-       table, doc/notes/strobe_bench.rst)
+       table, doc/notes/strobe_bench.rst); with the drawn strobe path cells as extracted the
+       strobe bench reads 22.95 to 52.83 ps of spacing at all seven points and the tap dummy
+       carries the drawn legs' input wiring (development signoff sim runs at 3523294, extracted,
+       doc/notes/strobe_layout.rst)
    * - R9
      - The spacing budget left out the static phase error. At 17 ps it moves code spacings to 67.9
        and 13.4 ps, and a strobe bench at exact lock hides it.
@@ -104,7 +107,9 @@ met.
      - ``strobe`` at both offsets at every corner.
      - settled error 4.33, 0.63 and 1.33 ps at tt, ss_hot and ff_cold (loop, signoff run at
        b26e6de, schematic), inside the 10 ps target; the strobe bench applies +20 and -20 ps
-       through each code's taps after taking out the deck's own error (doc/notes/strobe_bench.rst)
+       through each code's taps after taking out the deck's own error (doc/notes/strobe_bench.rst);
+       both offsets run at every corner and temperature end on the extracted cells (development
+       signoff sim runs at 3523294, extracted)
    * - R10
      - ``rst_n`` jumped the selects to code 0 in one step, which shrinks the strobe low time to 78 ps
        from code 14.
@@ -115,7 +120,8 @@ met.
      - built (gate closed at once, selects at code 0 two cycles later; sbuf retimed gate); logic
        case reset_at_codes passes; the strobe bench asserts reset at codes 4 to 14 at ff_cold and
        reads its narrowest pulse at 574.7 ps with no runt over both walks and the resets
-       (development signoff sim run at a4b321a, schematic)
+       (development signoff sim run at a4b321a, schematic), and at 610.3 ps on the extracted
+       cells with the reset case and the upward walk (development signoff sim run at 3523294)
    * - R11
      - At a gain of 0.01 a period the loop bench needs about 920 periods, 20 to 40 minutes a corner.
      - serious
@@ -134,7 +140,10 @@ met.
      - Each logic cycle changes at most one leg, so 625 - 39 - 50 = 536 ps.
      - ``strobe`` pulse width at every corner.
      - built; logic case codes_all_pairs (every code to every code) passes; the strobe bench walks
-       every code up and down at one leg change a period (README strobe table)
+       every code up and down at one leg change a period (README strobe table); on the extracted
+       cells its narrowest pulse reads 554.6 to 610.3 ps at six points and 0 at ss -40 °C, where
+       the strobe buffer stops twice in the downward walk
+       (wiltap:spec:strobe_pulse_width_ss_cold; development signoff sim runs at 3523294)
 
 Loop stability up to g = 0.1 against 0.445 with three periods of latency, the loss-of-reference
 timeout spread, switch leakage on C1 at 125 °C, C1's area and the power sum were worked through
@@ -178,7 +187,10 @@ the key under which it stands in ``signoff/pending``.
      - ``strobe`` with that row, at every corner.
      - built: the strobe bench applies X = 20 ps, the 13 ps of the project row
        strobe_offset_cover on ``loop`` at every corner plus 5 ps of pump and 2 ps of tap-path
-       mismatch; the loop settled at 0.48, 10.65 and 1.44 ps in the clean-clone run at a900620
+       mismatch; the loop settled at 0.48, 10.65 and 1.44 ps in the clean-clone run at a900620,
+       and at 0.018 ps at tt with the drawn cells as extracted (loop, development signoff sim run
+       at 3523294); the strobe bench applies the same X on the extracted cells at every corner
+       and temperature end (development signoff sim runs at 3523294)
    * - S3
      - After a start toward 2T from a wrong preset delay, "late or Vc high: down" moves to a faster
        band, which locks at 2T with the window and Vc flags clear, and the start ends in cal_fail.
@@ -491,10 +503,13 @@ it stands in ``signoff/pending``.
      - built in part: the strobe rows stand at tt -40 and 125 °C, ss -40 °C and ff 125 °C
        (``strobe_*_temperature``, ``_ss_cold``, ``_ff_hot``); at tt -40 and 125 °C the strobe reads
        1.66 and 1.47 % of duty error and 605.3 and 606.2 ps at its narrowest pulse while tap 0 is
-       high 558 to 687 ps (development signoff sim runs at a4b321a, schematic); at ss -40 °C the
-       duty error reads 1.60 % and the spacing 26.86 to 53.90 ps, but the strobe loses pulses in
-       the downward walk, so the narrowest pulse reads 0 (wiltap:spec:strobe_*_ss_cold), and at
-       ff 125 °C every strobe row holds (clean-clone signoff run at df95a15, schematic); the
+       high 558 to 687 ps (development signoff sim runs at a4b321a, schematic); with the drawn
+       cells as extracted every strobe row holds at tt -40 and 125 °C and ff 125 °C (1.07, 1.70
+       and 1.61 % of duty error, 598.9 to 609.9 ps at the narrowest pulse), and at ss -40 °C the
+       duty error reads 1.65 % and the spacing 22.95 to 52.83 ps, but the strobe buffer stops
+       twice in the downward walk, so the narrowest pulse reads 0
+       (wiltap:spec:strobe_pulse_width_ss_cold; development signoff sim runs at 3523294, extracted;
+       ten lost spans on the schematic cells in the clean-clone signoff run at df95a15); the
        converter's own duty at the ends stays pending
        (wiltap:spec:d2s_duty_temperature and the rows beside it); the pump offset row is not built
        (pump_offset_temperature)

@@ -565,20 +565,252 @@ same deck that also wrote the enables and the mux outputs (development run in
 /tmp, not part of the project) shows the legs of code 0 enabled and every tree
 node switching, but the mux output behind its 16 um high-resistance poly
 resistor falls only to 0.46 V in a tap's low phase, so the interpolator's
-restoring inverter never switches. The extracted netlist simulates that
-resistor with the kit's fixed-width model, whose own fit differs from the
-general model of the schematic, and its edge is too slow for a 396 ps low
-there (the schematic mux at the same point lets a short low reach only 0.2 to
-0.35 V, doc/notes/strobe_bench.rst). The drawn cells therefore
-stay out of the models configuration of the main line until the taps' duty
-there is mended (wiltap:spec:d2s_duty_ss_cold) or the mux passes such a low.
-The loop bench at tt was not run to its end with these cells.
+restoring inverter never switches. That mux output is in the next section.
+
+The mux output stage at ss -40 °C
+---------------------------------
+
+A development deck of the path's core at ss, 1.71 V and -40 °C (in /tmp, not
+part of the project) replays the recorded tap 0 waveform of that strobe run,
+high 856 ps and low 394 ps, into muxes A and B and the same waveform 625 ps
+later into C and D, with both interpolators, the strobe buffer and the top
+level's 5 fF route estimates on the mux outputs. Read at half supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - mux output low, least level
+     - interpolator output
+   * - schematics
+     - 343 ps, 0.19 V
+     - low 294 ps, full swing
+   * - drawn, resistor after the inverter
+     - 233 ps, 0.46 V
+     - stays above 1.70 V
+   * - drawn, same, route estimate left out
+     - 282 ps, 0.12 V
+     - stays above 0.96 V
+   * - drawn, output nfet on out past the resistor
+     - 392 ps, 0.07 V
+     - low 457 ps, full swing
+
+Node by node in the drawn mux alone, the tap's 391 ps low phase shrinks to
+280 ps before the resistor: the leg's pull-up takes 69 ps of it, the quad and
+merge nors' pfet stacks 29 and 16 ps and the output inverter 12 ps, since each
+of these edges is a pull-up through drawn wiring at a cold slow corner. The
+resistor then filters what is left: its falling edge at ss -40 °C took 270 ps
+from 80 to 20 % of the supply, so a 280 ps low reached only 0.46 V behind the
+5 fF of the route.
+
+Only the mux's rising edge carries timing, because the strobe takes its
+rising edge from muxes A and B rising and its falling edge from muxes C and D
+rising (design review H7). The output nfet therefore now drives ``out``
+directly, past the resistor, and the resistor sits in the pull-up alone. In
+the layout the nfet drain runs straight down on metal2 to the near head of the
+resistor, which is the ``out`` pin, and the pfet drain runs over its row on
+metal3 to the far head (DRC and LVS pass, ``signoff run
+signoff/wiltap_strobe.toml --only lvs,pex,drc,faults`` at 3523294). In a deck of
+one extracted mux and the interpolator, fed through 300 ohm with 60 ps edges
+and loaded by the 5 fF route estimate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - output stage
+     - delay rising / falling
+     - 20-80 % rising / falling
+   * - tt
+     - resistor after the inverter
+     - 562 / 597 ps
+     - 271 / 260 ps
+   * - tt
+     - nfet on out
+     - 591 / 501 ps
+     - 301 / 91 ps
+   * - ss, -40 °C
+     - resistor after the inverter
+     - 676 / 773 ps
+     - 292 / 270 ps
+   * - ss, -40 °C
+     - nfet on out
+     - 715 / 672 ps
+     - 325 / 104 ps
+
+The rising edge comes 29 to 39 ps later, because the pfet drain now carries
+the metal3 run and the out node the nfet's drain. ``strobe_path`` on the
+extracted cells (development ``signoff sim`` runs at 3523294):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - spacing error
+     - steps
+     - duty error
+   * - tt
+     - 2.16 ps
+     - 36.99 to 41.22 ps
+     - 3.49 ps
+   * - tt, -40 °C
+     - 2.85 ps
+     - 36.29 to 41.91 ps
+     - 2.57 ps
+   * - tt, 125 °C
+     - 1.18 ps
+     - 37.98 to 40.24 ps
+     - 8.47 ps
+   * - ss_hot
+     - 2.34 ps
+     - 36.84 to 41.40 ps
+     - 3.81 ps
+   * - ss, -40 °C
+     - 3.81 ps
+     - 35.49 to 42.87 ps
+     - 2.51 ps
+   * - ff_cold
+     - 1.21 ps
+     - 37.89 to 40.27 ps
+     - 2.97 ps
+   * - ff, 125 °C
+     - 0.72 ps
+     - 38.34 to 39.74 ps
+     - 10.03 ps
+
+Every point is within the row's 9 ps, ss -40 °C included, which gave no
+figure before (code 2 did not settle there), and ss_hot falls from 6.51 to
+2.34 ps. The duty error of this bench is that of ideal phase sources with the
+converter's output stage, not a row.
+
+The strobe bench of the whole chain with these cells (development ``signoff
+sim signoff/wiltap.toml strobe --samples 0`` runs at 3523294, extracted, each
+figure the worse of the two offsets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - spacing
+     - duty error
+     - narrowest pulse
+     - lost spans
+     - CPU (min)
+   * - tt
+     - 28.86 to 48.27 ps
+     - 1.20 %
+     - 561.8 ps
+     - 0
+     - 21.5
+   * - tt, -40 °C
+     - 29.24 to 47.44 ps
+     - 1.07 %
+     - 609.9 ps
+     - 0
+     - 13.4
+   * - tt, 125 °C
+     - 28.36 to 47.08 ps
+     - 1.70 %
+     - 598.9 ps
+     - 0
+     - 10.6
+   * - ss_hot
+     - 26.50 to 51.28 ps
+     - 1.24 %
+     - 554.6 ps
+     - 0
+     - 15.8
+   * - ss, -40 °C
+     - 22.95 to 52.83 ps
+     - 1.65 %
+     - 0
+     - 2
+     - 18.1
+   * - ff_cold
+     - 30.81 to 46.73 ps
+     - 1.11 %
+     - 610.3 ps
+     - 0
+     - 35.4
+   * - ff, 125 °C
+     - 29.76 to 47.00 ps
+     - 1.61 %
+     - 559.7 ps
+     - 0
+     - 22.3
+
+At ss -40 °C the strobe now runs, and its spacing and duty error are within
+their rows, but it stops twice in the downward walk (97.1 to 113.1 ns low and
+113.1 to 120.5 ns high, with the gate open), so its narrowest pulse reads 0;
+the schematic cells lost ten spans at the same point (clean-clone signoff run
+at df95a15). Both blend nodes keep switching through those spans; it is
+``wiltap_sbuf`` that stops. Each pulse generator is a nand of its input and
+the input's inverse through three minimum inverters at l = 0.2 um, and at
+ss -40 °C that chain's output takes about 495 ps to rise after the input falls
+(363 ps to fall after it rises, which is the pulse width). In the downward walk
+the blend nodes are low only 260 to 425 ps, a make adding the earlier phase to
+taps low 396 ps, so the chain's output stays under the nand's threshold and
+the pulses stop until the lows grow again. A replay of the recorded blend
+nodes into the extracted strobe buffer alone (85 to 122 ns of that run, in
+/tmp) gives the same two spans, and its re-arm devices (the first and third
+inverters' pfets and the second's nfet) were widened in the extracted
+netlist on both sides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - re-arm devices
+     - lost spans
+     - narrowest pulse
+   * - as drawn (0.42 / 0.2 um)
+     - 2 (16.2 and 7.2 ns)
+     - 597 ps
+   * - pfets only, 0.84 / 0.2 um
+     - 3 (1.9 to 3.1 ns)
+     - 576 ps
+   * - pfets only, 1.26 / 0.2 um
+     - 2
+     - 555 ps
+   * - 1.26 / 0.2 um
+     - 2
+     - 515 ps
+   * - 2.0 / 0.2 um
+     - 2
+     - 473 ps
+   * - 2.52 / 0.2 um
+     - 2
+     - 459 ps
+   * - 0.84 / 0.15 um
+     - 2
+     - 551 ps
+   * - 1.26 / 0.15 um
+     - 0
+     - 516 ps
+   * - 2.0 / 0.15 um
+     - 0
+     - 401 ps
+
+Only the short channels clear the spans, and with them the narrowest pulse
+falls to 516 ps and, one size up, to 401 ps, against 500 ps (where the short
+pulse comes from was not read). With 16 ps of margin at this one point and the
+whole strobe buffer to check again at every other, the change was not taken
+and the cell stays as drawn: the cure stays with the taps' duty
+(wiltap:spec:d2s_duty_ss_cold), which leaves the taps high 854 ps there.
+
+The loop bench at tt with the extracted cells (development ``signoff sim
+signoff/wiltap.toml loop --corner tt`` at 3523294) meets every row it holds but
+the power: lock at tt and in run (b), 0.018 ps of settled error, 6.37 % of
+model agreement, and 18.1 mW against 15 mW, from 16.46 mW with the schematic
+cells (clean-clone signoff run at df95a15); the drawn cells add 1.6 mW, not
+broken down by node.
 
 The extracted netlist names the kit's fixed-width resistor model
 ``sky130_fd_pr__res_high_po_0p35``, which LVS accepts for the schematic's
-``sky130_fd_pr__res_high_po`` at w = 0.35 um. Its resistance comes from its own
-fit (about 18.4 kohm at l = 16 um and 3.9 kohm at l = 3 um), not from the
-general model that the schematic simulates.
+``sky130_fd_pr__res_high_po`` at w = 0.35 um. The two give the same resistance
+(operating points at tt: 16.42, 16.88 and 17.88 kohm at l = 16 um and -40, 27
+and 125 °C, 3.86, 3.95 and 4.15 kohm at l = 3 um; at ss -40 °C 18.08 kohm at
+l = 16 um; development decks in /tmp), so the model is not what differs
+between the schematic and the extracted mux.
 
 Design failures
 ---------------
@@ -754,6 +986,15 @@ Merge stacks through a row
    across the rail (2.33 fF), which gave 555.6 and 577.5 ps with both rows
    within 0.3 ps of each other.
 
+Mux output behind its resistor at ss -40 °C
+   With the resistor between the output inverter and ``out``, both edges
+   passed through it, and at ss -40 °C, where the taps are low only 396 ps
+   and the drawn tree shortens that low to 280 ps, the output swung only to
+   0.46 V and the interpolator never switched, so the whole-chain strobe bench
+   gave no strobe there. The output nfet now pulls ``out`` down directly and
+   the resistor slows the rising edge alone, which is the only edge that
+   carries timing.
+
 Extracted mux delay (open)
    The two-row mux is still 198 ps slower rising and 217 ps slower falling
    than its schematic, because every tree node still carries more wiring than
@@ -761,3 +1002,7 @@ Extracted mux delay (open)
    narrower one needs the level tracks on fewer rows, for example the leg
    nodes beside the pin pads, or closer shields, whose coupling to vss then
    grows.
+   With the output nfet on ``out`` past the resistor (3523294) the rising
+   delay grows by 29 ps at tt and 39 ps at ss -40 °C in the one-mux deck
+   above, and the falling delay, which carries no timing, shrinks by 96 and
+   101 ps.

@@ -203,8 +203,9 @@ analog) checks them (DRC, LVS, extraction) and runs the bench `strobe_path` on t
 netlists. In `signoff/wiltap.toml` the three cells carry their layout keys too, so every bench
 there that holds the strobe path (`strobe`, `sbuf_gate`, and `loop` at tt with the whole DLL)
 simulates them as extracted, and the tap dummy on tap 16 carries the drawn legs' 7.6 fF of input
-wiring. The floorplans and their figures are in doc/notes/strobe_layout.rst and the picture in
-`doc/plots/strobe_layout.png`.
+wiring. The floorplans, the strobe bench's figures with the drawn cells at every corner and
+temperature end (development runs at 3523294) and the loop bench's at tt are in
+doc/notes/strobe_layout.rst, and the picture in `doc/plots/strobe_layout.png`.
 
 | cell | area | DRC | LVS |
 |---|---|---|---|
@@ -213,7 +214,7 @@ wiring. The floorplans and their figures are in doc/notes/strobe_layout.rst and 
 | `wiltap_sbuf` | 1614.0 um² | 0 errors (KLayout deck, Magic) | match |
 
 The areas (`CELL.area_um2`) and checks come from `signoff run signoff/wiltap_strobe.toml --only
-drc,lvs,pex,faults` at 1934348. The layout fault `layout_leg_neighbour_tap` (the in9 pin drawn on
+drc,lvs,pex,faults` at 3523294. The layout fault `layout_leg_neighbour_tap` (the in9 pin drawn on
 the pad of leg 8) is caught by lvs in the same run.
 
 ## Run time
