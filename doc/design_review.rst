@@ -97,7 +97,7 @@ met.
        path level and the tap wires) and reads the code spacing at every corner (README strobe
        table, doc/notes/strobe_bench.rst); with the drawn strobe path cells as extracted the
        strobe bench reads 22.95 to 52.83 ps of spacing at all seven points and the tap dummy
-       carries the drawn legs' input wiring (development signoff sim runs at 3523294, extracted,
+       carries the drawn legs' input wiring (clean-clone signoff run at 1c0ace7, the same figures in development runs at 3523294, extracted,
        doc/notes/strobe_layout.rst)
    * - R9
      - The spacing budget left out the static phase error. At 17 ps it moves code spacings to 67.9
@@ -108,8 +108,8 @@ met.
      - settled error 4.33, 0.63 and 1.33 ps at tt, ss_hot and ff_cold (loop, signoff run at
        b26e6de, schematic), inside the 10 ps target; the strobe bench applies +20 and -20 ps
        through each code's taps after taking out the deck's own error (doc/notes/strobe_bench.rst);
-       both offsets run at every corner and temperature end on the extracted cells (development
-       signoff sim runs at 3523294, extracted)
+       both offsets run at every corner and temperature end on the extracted cells (clean-clone signoff run
+       at 1c0ace7, extracted)
    * - R10
      - ``rst_n`` jumped the selects to code 0 in one step, which shrinks the strobe low time to 78 ps
        from code 14.
@@ -121,7 +121,7 @@ met.
        case reset_at_codes passes; the strobe bench asserts reset at codes 4 to 14 at ff_cold and
        reads its narrowest pulse at 574.7 ps with no runt over both walks and the resets
        (development signoff sim run at a4b321a, schematic), and at 610.3 ps on the extracted
-       cells with the reset case and the upward walk (development signoff sim run at 3523294)
+       cells with the reset case and the upward walk (clean-clone signoff run at 1c0ace7)
    * - R11
      - At a gain of 0.01 a period the loop bench needs about 920 periods, 20 to 40 minutes a corner.
      - serious
@@ -143,7 +143,7 @@ met.
        every code up and down at one leg change a period (README strobe table); on the extracted
        cells its narrowest pulse reads 554.6 to 610.3 ps at six points and 0 at ss -40 °C, where
        the strobe buffer stops twice in the downward walk
-       (wiltap:spec:strobe_pulse_width_ss_cold; development signoff sim runs at 3523294)
+       (wiltap:spec:strobe_pulse_width_ss_cold; clean-clone signoff run at 1c0ace7, the same figures in development runs at 3523294)
 
 Loop stability up to g = 0.1 against 0.445 with three periods of latency, the loss-of-reference
 timeout spread, switch leakage on C1 at 125 °C, C1's area and the power sum were worked through
@@ -188,9 +188,9 @@ the key under which it stands in ``signoff/pending``.
      - built: the strobe bench applies X = 20 ps, the 13 ps of the project row
        strobe_offset_cover on ``loop`` at every corner plus 5 ps of pump and 2 ps of tap-path
        mismatch; the loop settled at 0.48, 10.65 and 1.44 ps in the clean-clone run at a900620,
-       and at 0.018 ps at tt with the drawn cells as extracted (loop, development signoff sim run
-       at 3523294); the strobe bench applies the same X on the extracted cells at every corner
-       and temperature end (development signoff sim runs at 3523294)
+       and at 0.018 ps at tt with the drawn cells as extracted (loop, clean-clone signoff
+       run at 1c0ace7); the strobe bench applies the same X on the extracted cells at every corner
+       and temperature end (clean-clone signoff run at 1c0ace7, the same figures in development runs at 3523294)
    * - S3
      - After a start toward 2T from a wrong preset delay, "late or Vc high: down" moves to a faster
        band, which locks at 2T with the window and Vc flags clear, and the start ends in cal_fail.
@@ -508,7 +508,7 @@ it stands in ``signoff/pending``.
        and 1.61 % of duty error, 598.9 to 609.9 ps at the narrowest pulse), and at ss -40 °C the
        duty error reads 1.65 % and the spacing 22.95 to 52.83 ps, but the strobe buffer stops
        twice in the downward walk, so the narrowest pulse reads 0
-       (wiltap:spec:strobe_pulse_width_ss_cold; development signoff sim runs at 3523294, extracted;
+       (wiltap:spec:strobe_pulse_width_ss_cold; clean-clone signoff run at 1c0ace7, the same figures in development runs at 3523294, extracted;
        ten lost spans on the schematic cells in the clean-clone signoff run at df95a15); the
        converter's own duty at the ends stays pending
        (wiltap:spec:d2s_duty_temperature and the rows beside it); the pump offset row is not built

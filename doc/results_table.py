@@ -19,6 +19,43 @@ class TableError(Exception):
     pass
 
 
+# Where each bench's figures come from. signoff labels a deck with any schematic cell in it as
+# schematic, so the strobe figures, whose path cells are extracted, carry this column too.
+SOURCES = {
+    "delay_line": "schematic",
+    "d2s_duty": "schematic",
+    "pfd_arming": "schematic",
+    "vcmon_trip": "schematic",
+    "lor": "schematic",
+    "psij": "schematic",
+    "loop": "schematic, strobe path extracted at tt",
+    "strobe": "schematic chain, strobe path extracted",
+    "sbuf_gate": "extracted layout",
+    "strobe_path": "extracted layout",
+    "model": "model",
+    "model_lor": "model",
+    "logic": "logic",
+    "logic_reset": "logic",
+    "logic_harmonic": "logic",
+    "flow": "flow",
+    "rj": "estimate",
+}
+FIGURE_SOURCES = {
+    "loop.agreement_pct": "model against schematic",
+}
+
+
+def source_of(spec):
+    """Where a row's figure comes from, by its bench; a bench not listed fails."""
+    figure = spec.get("figure", "")
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure]
+    bench = figure.split(".")[0]
+    if bench not in SOURCES:
+        raise TableError(f"row {spec.get('name')} has figure {figure!r} of a bench with no source")
+    return SOURCES[bench]
+
+
 def rows_of(config):
     """Every [[spec]] row of a configuration and of the files it includes, in file order."""
     with open(os.path.join(ROOT, config), "rb") as handle:
@@ -95,7 +132,8 @@ def limit_text(spec):
 
 
 def table(config_values, keys):
-    lines = ["| configuration | row | limit | figure (where) | status |", "|---|---|---|---|---|"]
+    lines = ["| configuration | row | limit | figure (where) | source | status |",
+             "|---|---|---|---|---|---|"]
     for config, values in config_values:
         name = os.path.splitext(os.path.basename(config))[0]
         for spec in rows_of(config):
@@ -114,7 +152,7 @@ def table(config_values, keys):
             elif status != "met":
                 status += ", pending" if is_pending(name, spec["name"], keys) else ", not pending"
             lines.append(f"| {name} | `{spec['name']}` | {limit_text(spec)} | "
-                         f"{'; '.join(cells) or 'none'} | {status} |")
+                         f"{'; '.join(cells) or 'none'} | {source_of(spec)} | {status} |")
     return "\n".join(lines)
 
 

@@ -37,3 +37,15 @@ def test_a_garbled_or_missing_input_fails(tmp_path):
         rt.read_values(str(path))
     with pytest.raises(OSError):
         rt.read_values(str(tmp_path / "none.csv"))
+
+
+def test_each_row_names_its_source_and_an_unknown_bench_fails():
+    assert rt.source_of({"name": "s", "figure": "strobe.spacing_min_ps"}) == \
+        "schematic chain, strobe path extracted"
+    assert rt.source_of({"name": "p", "figure": "strobe_path.spacing_error_ps"}) == "extracted layout"
+    assert rt.source_of({"name": "a", "figure": "loop.agreement_pct"}) == "model against schematic"
+    assert rt.source_of({"name": "l", "figure": "loop.locked"}) == "schematic, strobe path extracted at tt"
+    with pytest.raises(rt.TableError):
+        rt.source_of({"name": "x", "figure": "nobench.value"})
+    with pytest.raises(rt.TableError):
+        rt.source_of({"name": "y"})

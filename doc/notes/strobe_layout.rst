@@ -739,6 +739,8 @@ figure the worse of the two offsets):
      - 0
      - 22.3
 
+The clean-clone signoff run at 1c0ace7 gave the same figures at every point.
+
 At ss -40 °C the strobe now runs, and its spacing and duty error are within
 their rows, but it stops twice in the downward walk (97.1 to 113.1 ns low and
 113.1 to 120.5 ns high, with the gate open), so its narrowest pulse reads 0;
