@@ -920,6 +920,27 @@ proc sbuf_flop {prefix net} {
     return [list $clear_x $out_x]
 }
 
+# the columns that the set and reset halves share, drawn by one procedure so that both carry the
+# same devices in the same order: the flop clock pair on the input, the input's inverse through
+# three inverters, and the nand's input and delayed-input stacks; returns the input's x
+proc pulse_generator {input dev net clocks clock_nets} {
+    lassign $clocks clock_col input_col
+    lassign $clock_nets clock clock_b
+    scol $clock_col n [list n$clock_col 0.42 0.15] p [list p$clock_col 0.84 0.15] \
+        gate [list $clock_b -1] nr $clock pr $clock
+    set input_x [scol $input_col n [list n$input_col 0.42 0.15] p [list p$input_col 1.26 0.15] \
+        gate [list $input -1] nr $clock_b pr $clock_b]
+    foreach stage {1 2 3} previous [list $input ${net}_d1 ${net}_d2] {
+        scol ${dev}d$stage n [list n${dev}d$stage 0.42 0.2] p [list p${dev}d$stage 0.42 0.2] \
+            gate [list $previous -1] nr ${net}_d$stage pr ${net}_d$stage
+    }
+    scol ${dev}in n [list n${dev}in 1.26 0.15] p [list p${dev}in 0.42 0.15] gate [list $input -1] \
+        nl ${net}_stack1 nr ${net}_b pr ${net}_b
+    scol ${dev}dl n [list n${dev}dl 1.26 0.15] p [list p${dev}dl 0.42 0.15] \
+        gate [list ${net}_d3 -1] nl ${net}_stack1 nr ${net}_stack2 pr ${net}_b
+    return $input_x
+}
+
 proc draw_wiltap_sbuf {} {
     global devices sbuf_x sbuf_last_half sbuf_points sbuf_occupied sbuf_net_row sbuf_row rail \
         sbuf_level sbuf_level_y sbuf_row_x sbuf_straps
@@ -995,13 +1016,7 @@ proc draw_wiltap_sbuf {} {
     set sbuf_last_half 0
 
     # set half; the enable flop's clock inverters face the gate flop's
-    scol setclkl n {nsetclkl 0.42 0.15} p {psetclkl 0.84 0.15} gate {set_clock_b -1} nr set_clock pr set_clock
-    set rise_x [scol setclk n {nsetclk 0.42 0.15} p {psetclk 1.26 0.15} gate {rise -1} nr set_clock_b pr set_clock_b]
-    scol setd1 n {nsetd1 0.42 0.2} p {psetd1 0.42 0.2} gate {rise -1} nr set_d1 pr set_d1
-    scol setd2 n {nsetd2 0.42 0.2} p {psetd2 0.42 0.2} gate {set_d1 -1} nr set_d2 pr set_d2
-    scol setd3 n {nsetd3 0.42 0.2} p {psetd3 0.42 0.2} gate {set_d2 -1} nr set_d3 pr set_d3
-    scol setin n {nsetin 1.26 0.15} p {psetin 0.42 0.15} gate {rise -1} nl set_stack1 nr set_b pr set_b
-    scol setdl n {nsetdl 1.26 0.15} p {psetdl 0.42 0.15} gate {set_d3 -1} nl set_stack1 nr set_stack2 pr set_b
+    set rise_x [pulse_generator rise set set {setclkl setclk} {set_clock set_clock_b}]
     set set_gate_x [scol setg n {nsetg 1.26 0.15} p {psetg 0.42 0.15} gate {gate 1} nl set_stack2 pl set_b]
     tie tie_vss vss tie_vdd vdd
     scol setpassn n {nsetpass 0.42 0.15} ngate {tie_vdd 1} nl set_b nr set_pulse_b
@@ -1025,13 +1040,7 @@ proc draw_wiltap_sbuf {} {
     use_row b
     set sbuf_x $start
     set sbuf_last_half 0
-    scol clk n {nclk 0.42 0.15} p {pclk 0.84 0.15} gate {clock_b -1} nr clock pr clock
-    set fall_x [scol clkb n {nclkb 0.42 0.15} p {pclkb 1.26 0.15} gate {fall -1} nr clock_b pr clock_b]
-    scol resd1 n {nresd1 0.42 0.2} p {presd1 0.42 0.2} gate {fall -1} nr reset_d1 pr reset_d1
-    scol resd2 n {nresd2 0.42 0.2} p {presd2 0.42 0.2} gate {reset_d1 -1} nr reset_d2 pr reset_d2
-    scol resd3 n {nresd3 0.42 0.2} p {presd3 0.42 0.2} gate {reset_d2 -1} nr reset_d3 pr reset_d3
-    scol resin n {nresin 1.26 0.15} p {presin 0.42 0.15} gate {fall -1} nl reset_stack1 nr reset_b pr reset_b
-    scol resdl n {nresdl 1.26 0.15} p {presdl 0.42 0.15} gate {reset_d3 -1} nl reset_stack1 nr reset_stack2 pr reset_b
+    set fall_x [pulse_generator fall res reset {clk clkb} {clock clock_b}]
     scol resg n {nresg 1.26 0.15} p {presg 0.42 0.15} gate {tie_vdd_reset 1} nl reset_stack2 pl reset_b
     tie tie_vdd_reset vdd
     scol resetn n {nreset 0.42 0.15} ngate {reset_b -1} nr reset_pulse

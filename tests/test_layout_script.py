@@ -50,8 +50,9 @@ def test_overlapping_tracks_stop_the_script(tmp_path, script):
 
 
 def test_gate_pad_on_a_riser_stops_the_script(tmp_path, script):
-    # the reset nand's input reached on the side where its output runs through
-    broken = script.replace("p {presin 0.42 0.15} gate {fall -1}", "p {presin 0.42 0.15} gate {fall 1}")
+    # the pulse nands' input reached on the side where their output runs through
+    broken = script.replace("p [list p${dev}in 0.42 0.15] gate [list $input -1]",
+                            "p [list p${dev}in 0.42 0.15] gate [list $input 1]")
     assert broken != script
     result = draw(str(tmp_path), broken)
     assert result.returncode != 0

@@ -189,11 +189,16 @@ def test_a_fall_from_the_taps_is_read_before_the_next_make_lengthens_it():
         assert high == pytest.approx(PERIOD / 2)
 
 
-def test_the_last_code_skips_a_rise_cut_off_by_the_end_of_the_record():
+def walk_of_three_codes():
+    """An ideal strobe walked up three codes from code 2, every one read."""
     schedule = sm.Schedule(0.0, phases())
     schedule.enable(2, True)
     schedule.walk(6, 3, 1, read=True)
-    tap0, rises, falls = ideal_strobe(schedule, schedule.at(15))
+    return (schedule,) + ideal_strobe(schedule, schedule.at(15))
+
+
+def test_the_last_code_skips_a_rise_cut_off_by_the_end_of_the_record():
+    schedule, tap0, rises, falls = walk_of_three_codes()
     whole = sm.code_reads(rises, falls, tap0, STAGE, schedule, DELAY)
     end = rises[-1] + PERIOD / 4
     cut = sm.code_reads(rises, falls[falls < end], tap0, STAGE, schedule, DELAY, end=end)
@@ -207,10 +212,7 @@ def test_the_last_code_skips_a_rise_cut_off_by_the_end_of_the_record():
 
 
 def test_a_delay_guessed_a_period_off_reads_nothing_right():
-    schedule = sm.Schedule(0.0, phases())
-    schedule.enable(2, True)
-    schedule.walk(6, 3, 1, read=True)
-    tap0, rises, falls = ideal_strobe(schedule, schedule.at(15))
+    schedule, tap0, rises, falls = walk_of_three_codes()
     reads = sm.code_reads(rises, falls, tap0, STAGE, schedule, DELAY)
     shifted = sm.code_reads(rises, falls, tap0, STAGE, schedule, DELAY - PERIOD)
     assert [rise for _, rise, _ in reads] != [rise for _, rise, _ in shifted]
