@@ -303,7 +303,7 @@ in ``signoff/pending``.
        15 ps at the worst of ten samples.
      - ``wiltap_d2s`` over ten samples; ``logic`` with bits 4 and 7 flipped at lock.
      - lock read without bits 4 and 7 built (logic case flipped_bits_4_7 passes); the converter's
-       duty mismatch is unmet, 167 ps at the worst of ten samples (review_tap_duty)
+       duty mismatch is unmet, 167 ps at the worst of ten samples then and 25.2 ps in the clean-clone signoff run at 1c0ace7 (wiltap:spec:d2s_duty_mismatch)
    * - F9
      - The three tap-16 edges after the reference stops move Vc by 75 to 93 mV at the 500 uA
        pump, not the 19 mV of the plan.

@@ -41,8 +41,8 @@ tt, ss_hot and ff_cold (``doc/notes/wiltap_cp.rst``), all over the 10 ps the str
 apply and near or over the 14 ps at which the spacing budget closes, so the settled error must come
 down before the strobe rows can be met under this rule.
 
-Direction of a band move after a harmonic start (S3, ``case_harmonic_direction``)
----------------------------------------------------------------------------------
+Direction of a band move after a harmonic start (S3, ``harmonic_direction_fails``)
+----------------------------------------------------------------------------------
 
 The PFD's reset after about T/2 pairs nearest edges, so a start toward 2T or 4T comes from a wrong
 preset delay, for example a band kept through a long reference stop while the temperature moved.
