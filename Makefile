@@ -10,7 +10,8 @@ CORNER ?= tt
 JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 2800000)}' /proc/meminfo); \
 	[ "$$m" -lt "$$n" ] && n=$$m; [ "$$n" -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all loop loop-acquire layout layout-plot build unit signoff pending test plots clean
+.PHONY: all loop loop-acquire layout layout-plot build unit signoff pending test plots area \
+	datasheet-results clean
 
 all: loop
 
@@ -67,8 +68,20 @@ test: build
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
+# RUNS is a run's spec folder (build/signoff/wiltap/spec) and RUN the words that name that run on
+# the plots and in the datasheet's results table
 plots:
-	$(PYTHON) doc/plots/make_plots.py $(if $(RUNS),--runs $(RUNS))
+	$(PYTHON) doc/plots/make_plots.py $(if $(RUNS),--runs $(RUNS)) $(if $(RUN),--run "$(RUN)")
+
+# LOGIC_UM2 is the logic's area from its flow
+area: layout
+	$(PYTHON_EXE) doc/area.py --layout build/layout --rst doc/datasheet_area.rst \
+	  $(if $(LOGIC_UM2),--logic-um2 $(LOGIC_UM2))
+
+SIGNOFF_RUNS ?= build/signoff
+datasheet-results:
+	@[ -n "$(RUN)" ] || { echo "datasheet-results: RUN must name the run"; exit 1; }
+	$(PYTHON) doc/results_table.py $(SIGNOFF_RUNS) --rst doc/datasheet_results.rst --run "$(RUN)"
 
 clean:
 	rm -rf build
