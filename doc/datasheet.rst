@@ -336,7 +336,10 @@ Plots
 
 Each plot is made by a script in ``doc/plots/`` from a signoff run's folder, ``make plots
 RUNS=build/signoff/wiltap/spec RUN="<run>"``, and names its run in its title and its PNG
-metadata.
+metadata. The tuning curves, the lock transient and the step come from development ``signoff
+sim`` runs of ``delay_line`` and ``loop`` at 2d065d7, whose figures equal those of the clean-clone
+run at 1c0ace7 (for example 245.4 ps in band 4 at the preset at tt, 0.018 ps of static phase error
+and 6.37% of model agreement).
 
 .. figure:: plots/tuning_corners.png
 
@@ -350,9 +353,9 @@ metadata.
 
 .. figure:: plots/step_model.png
 
-   Settling after the 100 ps reference step: the transistors against the model fitted at the same
-   corner, each against its own settled error, with the ±5 ps band that sets the settling time
-   (``loop``, row ``model_agreement``).
+   Settling after the 100 ps reference step: the transistors (schematic, strobe path extracted)
+   against the model fitted at the same corner, each against its own settled error, with the
+   ±5 ps band that sets the settling time (``loop``, row ``model_agreement``).
 
 .. figure:: plots/phase_noise_tt.png
 
