@@ -108,8 +108,8 @@ Ports
      - 1.8 V ±5%
 
 ``wiltap_ctrl`` (``rtl/wiltap_ctrl.sv``) connects to every control input and output of
-``wiltap_dll`` by the same names (``band[2:0]``, ``sel_a[15:0]``, ``sel_b[15:0]``, ``sig[8:0]``)
-and adds:
+``wiltap_dll`` bit for bit (``sel_a[i]`` to ``sela<i>``, ``band[i]`` to ``band<i>``, ``sig[i]`` to
+``sig<i>``, the single bits by name) and adds:
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +167,8 @@ Registers
        read (4 after reset)
    * - 3
      - STATUS
-     - 0 lock, 1 loss of lock (sticky), 2 cal_fail, 3 lor seen (sticky), 4 searching (steps 2
-       to 4)
+     - 0 lock, 1 loss of lock (sticky), 2 cal_fail, 3 lor seen (sticky), 4 searching (band
+       search, acquire and check)
    * - 4
      - APPLIED
      - 4:0 code on the muxes now
