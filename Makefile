@@ -10,7 +10,7 @@ CORNER ?= tt
 JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemTotal/ {print int($$2 / 2800000)}' /proc/meminfo); \
 	[ "$$m" -lt "$$n" ] && n=$$m; [ "$$n" -lt 1 ] && n=1; echo $$n)
 
-.PHONY: all loop loop-acquire layout layout-plot build unit signoff pending test plots clean
+.PHONY: all loop loop-acquire layout layout-plot flow flow-plot build unit signoff pending test plots clean
 
 all: loop
 
@@ -30,6 +30,13 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout_cells.py
+
+# the logic through the stock OpenROAD flow, with the same script as the flow bench
+flow:
+	bash flow/flow.sh build/flow
+
+flow-plot: flow
+	$(PYTHON_EXE) doc/plots/logic_layout.py
 
 build: layout
 	$(SIGNOFF) lock
