@@ -33,9 +33,9 @@ export PRE_CTS_TCL          = $(WILTAP_FLOW)/stage.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(WILTAP_FLOW)/stage.tcl
 export PRE_DETAIL_ROUTE_TCL = $(WILTAP_FLOW)/stage.tcl
 
-# Port buffers and clock tree from plain buffers, in large clusters. The defaults gave delay
-# cells at every port and 37 clock buffers with 27 dummy loads for 209 flops, whose power the
-# locked state pays at every cycle.
+# Port buffers and clock tree from plain buffers, in large clusters. The default port buffer
+# was a delay cell, and the default clustering built 37 clock buffers and 27 dummy loads for
+# 209 flops, whose power the locked state pays at every cycle.
 export BUFFER_PORTS_ARGS    = -buffer_cell sky130_fd_sc_hd__buf_2
 export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 export CTS_CLUSTER_SIZE     = 30
