@@ -59,6 +59,17 @@ def stimulus(vdd, stop):
     return sm.stimulus(selects, vdd, stop)
 
 
+def read(name, reference, edges, window):
+    """Edge figures of one signal; a failure names the signal and its edge count."""
+    try:
+        return pm.edge_figures(reference, edges, window, RIPPLE_HZ)
+    except lm.MeasureError as problem:
+        count = pm.within(edges, window).size
+        periods = (window[1] - window[0]) / lm.PERIOD
+        raise lm.MeasureError(f"{name}: {count} rising edges in a window of {periods:.1f} "
+                              f"reference periods; {problem}") from None
+
+
 def figures(path, vdd, window, pump_on):
     """Every figure of the run's waveform file, in printed units; raises where the file or the
     window is unreadable."""
@@ -70,10 +81,10 @@ def figures(path, vdd, window, pump_on):
         raise lm.MeasureError("lor is high after the pump's turn-on: the reference was lost")
     reference = pm.rising_edges(time, waves["ref"], vdd / 2)
     rises = {name: pm.rising_edges(time, waves[name], vdd / 2) for name in READ}
-    reads = {name: pm.edge_figures(reference, rises[name], window, RIPPLE_HZ) for name in READ}
+    reads = {name: read(name, reference, rises[name], window) for name in READ}
 
     # the strobe path's share, the strobe against tap 15
-    path = pm.edge_figures(rises["tap15"], rises["strobe"], window, RIPPLE_HZ)
+    path = read("strobe against tap 15", rises["tap15"], rises["strobe"], window)
 
     inside = (time >= window[0]) & (time < window[1])
     supply = pm.sine_fit(time[inside], waves["vdd"][inside], RIPPLE_HZ)

@@ -131,13 +131,15 @@ def test_window_holds_whole_periods_inside_the_run():
         pm.ripple_window(10e-9, RIPPLE_HZ, 2.5, 100e-9)
 
 
-def write_run(path, amplitude=8e-12, ripple=0.01, rows=None):
+def write_run(path, amplitude=8e-12, ripple=0.01, rows=None, drop=None):
     """A waveform file in the bench's wrdata layout: strobe and taps modulated by the ripple."""
     start = psij_bench.FIRST_EDGE
     count = int((psij_bench.schedule()[2] - start) / PERIOD) + 4
     reference, rises, falls = train(900e-12, amplitude, count, start=start)
     stop = reference[-1] + 3 * PERIOD
     time = np.arange(0.0, stop, 5e-12)
+    if drop is not None:
+        rises, falls = np.delete(rises, drop), np.delete(falls, drop)
     waves = {
         "ref": square(reference, reference + PERIOD / 2, stop),
         "strobe": square(rises, falls, stop),
@@ -204,6 +206,14 @@ def test_missing_or_garbled_waveform_file_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(line.rsplit(" ", 2)[0] for line in lines) + "\n")
     with pytest.raises(pm.MeasureError):
+        psij_bench.figures(str(path), VDD, window, pump_on)
+
+
+def test_lost_strobe_pulse_fails_and_names_the_strobe(tmp_path):
+    pump_on, window, _ = psij_bench.schedule()
+    path = tmp_path / "psij.txt"
+    write_run(path, drop=60)
+    with pytest.raises(pm.MeasureError, match="strobe: 64 rising edges"):
         psij_bench.figures(str(path), VDD, window, pump_on)
 
 
