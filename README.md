@@ -275,7 +275,11 @@ SIGNOFF OPEN has every failure listed in `signoff/pending`, which `make test` pr
 | `make` | the block fits, the model with the logic and the closed loop on transistors at the typical corner; prints lock, phase error, power and the model's agreement |
 | `make test` | `signoff run` on `signoff/wiltap.toml` (one run a core, but no more runs at a time than the memory holds at 2.8 GB a run, eight on the eight-core 24 GB machine; `JOBS=N` for another count), with the unit tests of the measurement code and `signoff run` of `signoff/wiltap_strobe.toml` (one run at a time) beside it, then `signoff/pending` |
 | `make loop-acquire` | the whole acquisition on transistors with the logic through d_cosim, from the band override start (about an hour of CPU; `CORNER=ss_hot` for another corner) |
-| `make plots` | the tuning-curve and lock-transient plots in `doc/plots/` |
+| `make plots RUNS=DIR RUN="..."` | the tuning curves at the five points, the lock transient and the model against the transistors on the 100 ps step in `doc/plots/`, from a run's `spec` folder (`build/signoff/wiltap/spec` after `make test`), each naming the run given as `RUN`; without `RUNS` it runs `delay_line` and `loop` again |
+| `make datasheet-results RUN="..."` | the datasheet's results table (`doc/datasheet_results.rst`) from the run folders under `build/signoff` |
+| `make area LOGIC_UM2=N` | the datasheet's area table (`doc/datasheet_area.rst`): the drawn cells from their GDS, the logic from its flow's core area, the rest estimated from device area |
+| `make flow` | the logic through the stock OpenROAD flow into `build/flow`, with the same script as the `flow` bench (timing at the slow and fast corners, routing and antenna checks, power at tt in the locked state) |
+| `make flow-plot` | the picture of the routed logic in `doc/plots/` from the flow's GDS |
 | `make layout` | draws the strobe path's cells into `build/layout/` (Magic in batch); `make build` runs it first |
 | `make layout-plot` | the picture of the drawn cells in `doc/plots/` (KLayout's Python module, `$PYTHON_EXE`) |
 
@@ -293,6 +297,7 @@ and a bench at the other ends of the temperature range with `--at temp=-40,125`.
 | `benches/` | ngspice decks, the bench scripts, the d_cosim wrapper (`benches/cosim/`), the logic bench script and the measurement code |
 | `benches/behavioural/` | the behavioural loop used to fix sign, pairing and gain; never signed off |
 | `signoff/` | the configurations (`wiltap.toml` of kind models, `wiltap_strobe.toml` of kind analog for the drawn cells), the locked limits copies and `pending` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet (`doc/datasheet.rst` with its generated results and area tables), design review, design notes and plots |
+| `flow/` | the logic's OpenROAD configuration, SDC, flow script, sign-off timing and power scripts, and the report reader |
 | `layout/` | the Magic Tcl script that draws the strobe path's cells |
 | `tests/` | unit tests, the logic's testbenches (`logic/`), `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
