@@ -430,6 +430,12 @@ class Plan:
     def stop_period(self):
         return self.first + len(self.entries)
 
+    def check(self, periods):
+        """The plan must fill the runs it was sized for."""
+        if self.stop_period != self.first + periods:
+            raise lm.MeasureError(f"a plan of {len(self.entries)} periods for runs sized for "
+                                  f"{periods}")
+
     def kicks(self, anchor_period):
         """Kick times in the run, by block and node, from phase times in the anchor period."""
         found = {}
@@ -438,6 +444,12 @@ class Plan:
                 at = phase + (self.first + index - anchor_period) * PERIOD
                 found.setdefault(block.name, {}).setdefault(node, []).append((at, charge))
         return found
+
+
+def paired_runs(folder, name, deck, vectors):
+    """The kick-free twin and the kicked run of one session."""
+    fit.ngspice(folder, name, deck)
+    return (Run(folder, f"{name}_free.txt", vectors), Run(folder, f"{name}_kicked.txt", vectors))
 
 
 def period_shifts(free, kicked, anchor_crossing, periods, anchor_period):
@@ -566,16 +578,12 @@ def section_flow(folder, header, netlist, text, vdd, band, vc):
         steps.append((node, (span, BIAS_STEP[node])))
         step_reads[node] = on + BIAS_STEP_PERIODS - 1
     plan.period()
-    if plan.stop_period != first + section_periods():
-        raise lm.MeasureError("the section plan's length is not the one its runs were sized for")
+    plan.check(section_periods())
 
     # the kick-free twin and the kicked run
-    fit.ngspice(folder, "section",
-                section_deck(header, netlist, vdd, band, vc, stop, vectors,
-                             ("section_free.txt", "section_kicked.txt"), plan.kicks(anchor_period),
-                             text, steps))
-    free = Run(folder, "section_free.txt", vectors)
-    kicked = Run(folder, "section_kicked.txt", vectors)
+    free, kicked = paired_runs(folder, "section", section_deck(
+        header, netlist, vdd, band, vc, stop, vectors, ("section_free.txt", "section_kicked.txt"),
+        plan.kicks(anchor_period), text, steps), vectors)
     marks = {("tp0", True): first_after(free.crossings("tp0", vdd / 2, True), tap_rise - 20e-12,
                                         "tap 0")}
     for depth in range(3):
@@ -631,7 +639,7 @@ def section_flow(folder, header, netlist, text, vdd, band, vc):
 
     # tap 0's converter, its memory from the lone kick
     alone = [rows[("tp0", True)][lone + lag] for lag in range(1 + MEMORY)]
-    converter_memory = [0.0] + [value / alone[0] for value in alone[1:]]
+    converter_memory = rm.lone_memory(alone)
     own = rm.deconvolve([rows[("tp0", True)][period] for _, _, period in converter], None,
                         converter_memory)
     white_scale, slow_scale = rm.memory_scales(converter_memory)
@@ -704,7 +712,8 @@ def strobe_flow(folder, header, netlist, text, vdd, band, vc):
     plan = Plan(first)
     lone = {}
     for block, node in STROBE_ISOLATED:
-        centre = windows[(block.name, node)][block.points_of(node) // 2]
+        window = windows[(block.name, node)]
+        centre = window[np.argmin(np.abs(window - crossings[STROBE_ORDER.index((block, node))]))]
         lone[block.name] = (node, centre, plan.period((block, node, centre,
                                                        2 * block.charge_of(node))))
         for _ in range(MEMORY):
@@ -715,15 +724,11 @@ def strobe_flow(folder, header, netlist, text, vdd, band, vc):
             main.append((block, node, phase,
                          plan.period((block, node, phase, block.charge_of(node)))))
     plan.period()
-    if plan.stop_period != first + strobe_periods():
-        raise lm.MeasureError("the strobe plan's length is not the one its runs were sized for")
+    plan.check(strobe_periods())
 
-    fit.ngspice(folder, "strobe",
-                strobe_deck(header, netlist, vdd, band, vc, stop, vectors,
-                            ("strobe_free.txt", "strobe_kicked.txt"), plan.kicks(anchor_period),
-                            text))
-    free = Run(folder, "strobe_free.txt", vectors)
-    kicked = Run(folder, "strobe_kicked.txt", vectors)
+    free, kicked = paired_runs(folder, "strobe", strobe_deck(
+        header, netlist, vdd, band, vc, stop, vectors, ("strobe_free.txt", "strobe_kicked.txt"),
+        plan.kicks(anchor_period), text), vectors)
     found_rises = free.crossings("strobe", vdd / 2, True)
     mark = found_rises[np.argmin(np.abs(found_rises - crossings[-1]))]
     periods = list(range(first, plan.stop_period))
@@ -735,7 +740,7 @@ def strobe_flow(folder, header, netlist, text, vdd, band, vc):
     for block, _ in STROBE_ISOLATED:
         node, centre, period = lone[block.name]
         alone = [rows[period + lag] for lag in range(1 + MEMORY)]
-        memory[block.name] = [0.0] + [value / alone[0] for value in alone[1:]]
+        memory[block.name] = rm.lone_memory(alone)
         large.append(alone[0] / 2)
         small.append(next(period for kick_block, kick_node, phase, period in main
                           if (kick_block, kick_node, phase) == (block, node, centre)))

@@ -391,6 +391,23 @@ def deconvolve(raw, rising_own, ratios, sources=None):
     return own
 
 
+def lone_memory(shifts, floor=0.05e-12):
+    """Memory ratios from a lone kick's shifts of its own period's crossing and the next ones'.
+    The kick must move its crossing by floor or more, and no later share may reach the whole,
+    which would make the reads' deconvolution diverge."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.size < 2 or not np.all(np.isfinite(shifts)):
+        raise MeasureError("a lone kick needs its own shift and a later one")
+    if abs(shifts[0]) < floor:
+        raise MeasureError(f"a lone kick moved its crossing by {shifts[0] * 1e12:.4f} ps, under "
+                           f"{floor * 1e12:.2f} ps, so its memory can not be read")
+    ratios = [0.0] + [float(value / shifts[0]) for value in shifts[1:]]
+    if any(abs(ratio) >= 1 for ratio in ratios[1:]):
+        raise MeasureError("a lone kick moved a later crossing as far as its own: "
+                           + ", ".join(f"{ratio:.3f}" for ratio in ratios[1:]))
+    return ratios
+
+
 def memory_scales(ratios):
     """Factors on a kick's own sensitivity that carry its memory: the root of the summed squared
     shares for white noise, whose edges are independent, and the summed shares for slow noise."""

@@ -90,6 +90,16 @@ def test_memory_by_the_source_of_each_kick():
         rm.deconvolve(raw, None, ratios, sources[:3])
 
 
+def test_lone_kick_memory_must_be_readable():
+    assert rm.lone_memory([2e-12, -0.3e-12, 0.1e-12]) == pytest.approx([0.0, -0.15, 0.05])
+    with pytest.raises(rm.MeasureError):
+        rm.lone_memory([0.01e-12, 0.005e-12, 0.0])
+    with pytest.raises(rm.MeasureError):
+        rm.lone_memory([0.2e-12, -0.8e-12, 0.0])
+    with pytest.raises(rm.MeasureError):
+        rm.lone_memory([0.2e-12])
+
+
 def test_memory_scales_for_white_and_slow_noise():
     white, slow = rm.memory_scales([0.0, 0.3, -0.1])
     assert white == pytest.approx(math.sqrt(1.1))
