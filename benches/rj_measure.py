@@ -10,7 +10,6 @@ import loopmeasure as lm
 MeasureError = lm.MeasureError
 
 PERIOD = lm.PERIOD
-SUPPLIES = ("vdd", "vss", "0", "gnd")
 
 
 # netlists
@@ -38,8 +37,6 @@ def subckt(text, name):
         fields = line.split()
         head = fields[0].lower()
         if head == ".subckt" and len(fields) > 1 and fields[1] == name:
-            if body is not None:
-                raise MeasureError(f"the netlist holds {name} twice")
             body, ports = [], fields[2:]
         elif body is not None and ports is not None and head.startswith(".ends"):
             return ports, body
@@ -281,16 +278,6 @@ def loop_bandwidth(gain, latency=3, period=PERIOD):
     if below.size == 0 or below[0] == 0:
         raise MeasureError("the tracking never falls 3 dB")
     return float(grid[below[0]])
-
-
-def stage_weight(tap, tracked, stages=16):
-    """How many stages' worth of independent stage noise reach tap i (against tap 0) when the
-    loop takes out a share H of tap 16's noise and spreads it over the stages: i |1 - iH/16|^2
-    + (16 - i) |iH/16|^2."""
-    if not 0 <= tap <= stages:
-        raise MeasureError(f"tap {tap} outside 0 to {stages}")
-    share = tap / stages * np.asarray(tracked)
-    return tap * np.abs(1 - share) ** 2 + (stages - tap) * np.abs(share) ** 2
 
 
 def common_weight(tap, tracked, frequency, stages=16, delay=3 * PERIOD / 16):
