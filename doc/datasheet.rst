@@ -215,7 +215,7 @@ CTRL.enable is written to 1.
    if no search has finished since reset, and only that entry clears the flop.
 
 The model with the logic locks from reset in 587.1 ns at tt, 727.1 ns at ss_hot and ff_cold and
-1627 ns at ss -40 °C (model, clean-clone run at 1c0ace7), against 3 µs.
+1627 ns at ss -40 °C (model, clean-clone runs at 1c0ace7 and 0394888, which agree), against 3 µs.
 
 Changes from the original chain
 -------------------------------
@@ -274,7 +274,7 @@ over process and supply. In SKY130 a fixed band moves much further. Band 4 at th
 runs from 186.7 ps at ff -40 °C to 302.1 ps at ss 125 °C, -20% to +29% of 234.375 ps and within
 10.4 ps of the 4T lock. One control range wide enough for that would hold a harmonic at some
 corner, so the range is split into bands and the logic picks one before the loop closes. Each
-band's stage delay at the preset, from the delay-line runs of the clean-clone run at 1c0ace7
+band's stage delay at the preset, from the delay-line runs of the clean-clone runs at 1c0ace7 and 0394888, which agree
 (schematic, ps):
 
 ==========  ===========  ======  ======  ======  ======  ======  ======  ======  ======
@@ -308,7 +308,21 @@ jitter. A row without a figure reads none. In that run the binding rows missed w
 tt (18.1 mW against 15 mW), lock at ss_hot, the strobe spacing and duty over the mismatch samples
 at tt (2.1 to 70.9 ps against 16 to 62 ps, 5.8% against 4%), the narrowest strobe pulse at
 ss -40 °C, where the strobe buffer stops twice in the downward walk, and the lock-time case with a
-rejected start. The loss-of-reference rows gave no figure.
+rejected start. The loss-of-reference rows gave no figure at ss -40 °C. Both stretch rows were
+missed as well.
+
+Power. At tt in lock the transistor DLL draws 18.1 mW (``loop``, whole DLL with the strobe path
+extracted) and the routed logic 1.29 mW at 100 MHz in the locked state's activity (``flow``, of
+which 0.43 mW in the clock tree), 19.39 mW for the IP against the specification's 15 mW (goal
+``ip_power_mw``).
+
+Jitter. The random jitter of the worst tap (tap 15) through the strobe path is estimated at 5.47 to
+5.92 ps rms over the three corners against 4 ps. One stage contributes 0.42 to 0.73 ps and the
+strobe path 0.52 to 1.14 ps. The rest comes from the replica bias, whose noise moves every stage
+together between the loop's bandwidth and the bias pole (``doc/notes/random_jitter.rst``). With
+10 mV amplitude of 37 MHz ripple on the supply, the strobe at code 26 moves 50.8 to 61.0 ps peak to
+peak against 20 ps, 2.5 to 3.1 ps per mV of peak-to-peak ripple, because the chain's delay follows
+the supply above the loop's bandwidth (``doc/notes/supply_jitter.rst``).
 
 .. include:: datasheet_results.rst
 
@@ -326,8 +340,9 @@ devices of the pump and the bias. A ``res_high_po`` counts
 (w + 1.3 um)·(l + 4.2 um) with its contact heads and spacing, a ``cap_mim_m3_1``
 (w + 2.7 um)·(l + 1.24 um) with its enclosure and spacing, and a standard cell its LEF size, each
 without the factor because resistors and capacitors are laid as arrays with little wiring between
-them. Figures are um². The logic's row takes the area that the logic flow reports, passed as
-``make area LOGIC_UM2=...``, and reads not given until then.
+them. Figures are um². The logic's row is the core area of its flow, 25,182 um², of which its 1,135
+cells (209 flops) take 11,091 um² (``flow``, clean-clone run at 0394888, passed as ``make area
+LOGIC_UM2=...``).
 
 .. include:: datasheet_area.rst
 
@@ -336,10 +351,8 @@ Plots
 
 Each plot is made by a script in ``doc/plots/`` from a signoff run's folder, ``make plots
 RUNS=build/signoff/wiltap/spec RUN="<run>"``, and names its run in its title and its PNG
-metadata. The tuning curves, the lock transient and the step come from development ``signoff
-sim`` runs of ``delay_line`` and ``loop`` at 2d065d7, whose figures equal those of the clean-clone
-run at 1c0ace7 (for example 245.4 ps in band 4 at the preset at tt, 0.018 ps of static phase error
-and 6.37% of model agreement).
+metadata. The tuning curves, the lock transient and the step come from the clean-clone run at
+0394888, and the phase noise from its ``rj`` run at tt.
 
 .. figure:: plots/tuning_corners.png
 
@@ -366,3 +379,8 @@ and 6.37% of model agreement).
 
    The drawn ``wiltap_mux16``, ``wiltap_interp`` and ``wiltap_sbuf`` at one scale
    (``doc/plots/layout_cells.py``).
+
+.. figure:: plots/logic_layout.png
+
+   The routed ``wiltap_ctrl`` from its flow's GDS (``doc/plots/logic_layout.py``, ``make
+   flow-plot``).

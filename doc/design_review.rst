@@ -54,7 +54,9 @@ met.
        way the stall points.
      - ``model`` lock-time case with starts toward 4T and 2T.
      - built (one retry in the band, then a move by the signature); logic cases toward_2t and
-       toward_4t pass; the model's drifted starts do not all lock (pending harmonic_direction_fails)
+       toward_4t pass and the model's drifted starts fail once at every corner (clean-clone signoff
+       run at 0394888: logic_bench 0, harmonic_direction_fails 1 at tt and ff_cold, 2 at ss_hot;
+       wiltap:spec:harmonic_direction_fails)
    * - R5
      - ``pfd_arm`` retimed on tap 0's falling edge left reset up to 570 ps late at ss_hot. At
        D = 229 ps (error -86 ps) tap 16 arrived before the release and was paired a period late.
@@ -198,9 +200,10 @@ the key under which it stands in ``signoff/pending``.
      - The band moves by the signature: short moves up, long moves down; the flags decide only
        when the signature reads on target.
      - ``model``: rejected starts from wrong preset delays toward 2T and 4T.
-     - built in the logic (logic cases toward_2t and toward_4t pass); the model case passes at tt
-       with the fitted preset and fails at ss_hot and ff_cold, where one drift lies past the
-       corner's own temperature end (harmonic_direction_fails, doc/notes/model.rst)
+     - built in the logic (logic cases toward_2t and toward_4t pass, logic_harmonic_starts 0); the
+       model case fails at every corner, 1 at tt and ff_cold and 2 at ss_hot, where a drift lies
+       past the band range (clean-clone signoff run at 0394888;
+       wiltap:spec:harmonic_direction_fails, doc/notes/model.rst)
    * - S4
      - cal_fail counts rejections since reset, so drift that forces a band change now and then
        raises it on a working part at the fourth change.
@@ -258,7 +261,9 @@ in ``signoff/pending``.
        target; the model computes the gain in every band.
      - ``delay_line``, ``model``.
      - built: five points a band and the slopes of the target band (delay_line); the model bench
-       prints the gain of every band
+       prints the gain of every band, g = 0.064 to 0.080 at tt, 0.046 to 0.047 at ss_hot and 0.084
+       to 0.093 at ff_cold over the bands that reach the target (clean-clone signoff run at
+       0394888, README loop gain table)
    * - F4
      - The loop settles 12.5 to 18.2 ps late, and at 18.2 ps the spacing budget sums to 63.3 ps.
      - serious
@@ -275,8 +280,9 @@ in ``signoff/pending``.
        pump's mirror on evidence.
      - ``delay_line``, ``loop``.
      - built: the bias pole set at about 1.2 ns with no added decoupling, the 45 um2 gate dropped,
-       the pump mirror kept on estimate (doc/notes/wiltap_rbias.rst); no run compared the pump with
-       and without its mirror
+       the pump mirror kept on estimate (doc/notes/wiltap_rbias.rst); loop_gain_headroom 0.0315 to
+       0.0629 and model_agreement 6.4 to 15.2 % at the corners (clean-clone signoff run at
+       0394888); no run compared the pump with and without its mirror
    * - F6
      - The strobe gate latch in ``wiltap_sbuf`` is still open for 30 to 80 ps after the input
        rises, so at one or two codes an opening or closing cuts a pulse.
@@ -317,8 +323,9 @@ in ``signoff/pending``.
      - moderate
      - ``lor`` closes the strobe gate, which opens again at relock.
      - ``logic``; ``lor`` from a stop and a return.
-     - built: lor closes the gate through the logic (logic case lor_no_gate_while_high) and sbuf closes itself
-       after a stop; a transistor run of a stop and a return is not built
+     - built: lor closes the gate through the logic (logic case lor_no_gate_while_high, logic_bench
+       0 in the clean-clone signoff run at 0394888) and sbuf closes itself after a stop; a
+       transistor run of a stop and a return is not built
    * - F11
      - The whole CI took 35.8 minutes on eight cores and 188 CPU-minutes, and the benches still
        to come would take it past 120 minutes on a smaller machine.
@@ -339,7 +346,10 @@ in ``signoff/pending``.
        reference and 1:3 mirror at l = 1 um replace the core whose mirror gate lagged a step
        (delay_line on the chain alone, each step read against a twin run without it, signoff run at
        479b718, schematic; sixth attempt in doc/notes/supply_sensitivity.rst); 2.82, 3.19 and
-       2.43 ps/mV at b26e6de
+       2.43 ps/mV at b26e6de; 0.96, 1.21 and 0.90 ps/mV for a supply step in the clean-clone
+       signoff run at 0394888, but in the loop with 37 MHz ripple tap 16 moves about 1.8 ps/mV and
+       the strobe 2.78, 3.05 and 2.54 ps/mV, so the budget is missed at the ripple's frequency
+       (psij in the same run; wiltap:spec:supply_jitter_sensitivity, doc/notes/supply_jitter.rst)
 
 Review of the calibrating loop
 ------------------------------
@@ -519,7 +529,9 @@ it stands in ``signoff/pending``.
      - serious
      - On target in the search is the lock read.
      - ``logic`` cases at 516, 569, 674 and 825 ps; ``model`` rejected starts at every point.
-     - open
+     - open: the search still keeps a band only on all nine bits; the model's lock time at ss -40
+       °C reads 1627 ns against 587.1 to 727.1 ns at the other points (clean-clone signoff run at
+       0394888, lock_time_ss_cold)
    * - H3
      - The power row reads the transistor DLL alone; the logic, about 209 flops at 100 MHz, adds
        about 1 to 1.2 mW.
@@ -527,8 +539,11 @@ it stands in ``signoff/pending``.
      - The IP's power is the DLL in lock plus the logic's power from the flow's report, held to
        15 mW; current recovered in the converters first, then in the logic.
      - ``loop`` at tt with the flow's power report.
-     - open (the flow is not built); the DLL alone now reads 16.46 mW at tt with the second half of
-       the strobe path (wiltap:spec:power)
+     - built in part: the IP's power is the goal ip_power_mw, the power row plus the logic_power
+       row of the logic's flow (routed wiltap_ctrl at tt_025C_1v80 in the locked state's activity
+       from a gate-level run into lock), 18.1 + 1.294 = 19.39 mW against 15 mW (clean-clone signoff
+       run at 0394888; wiltap:goals:ip_power_mw, wiltap:spec:logic_power at 1.294 mW against its
+       1.0 mW share); no current recovered yet
    * - H4
      - The whole CI took 195.5 CPU-minutes before the strobe bench, and a strobe bench on most of
        the DLL's devices would cost 125 to 245 CPU-minutes against its 50.
@@ -539,21 +554,25 @@ it stands in ``signoff/pending``.
      - built in part: a 20 ns run of the deck at tt took 7.2 CPU-seconds a simulated ns in 2.3 GB
        (doc/notes/strobe_bench.rst); the deck holds the chain at its lock point and the strobe path
        alone; the walk changes one leg a period and reads each code in the period after its break;
-       ``make test`` runs one run a core up to one a 3.5 GB of memory; the bench's 17 runs cost
-       about 370 CPU-minutes against its 45 (ci_runtime)
+       make test runs one run a core up to one a 2.8 GB of memory; the clean-clone signoff run at
+       0394888 took 363.9 CPU-minutes by time on an AMD EPYC with the flow, rj and psij, the strobe
+       bench 190.7 of 374.2 in the run folders (ci_runtime, README run-time table)
    * - H5
      - Run (b) of ``loop`` at ss_hot showed ten periods that began while the chain still settled
        from its deposited start.
      - moderate
      - The pump and the PFD stay off until tap 16 reads steady for three periods.
      - ``loop`` at ss_hot.
-     - open (wiltap:spec:lock_corners)
+     - open: lock_corners reads 0 at ss_hot (clean-clone signoff run at 0394888;
+       wiltap:spec:lock_corners)
    * - H6
      - A failed window walk in ``pfd_arming`` took the timeout and pairing figures with it.
      - moderate
      - Every row of the bench gets its own figure at every point.
      - ``pfd_arming`` at ss -40 °C.
-     - open
+     - open: pfd_arming exits with an error at ss -40 °C, so its timeout, pairing and window rows
+       there have no figure (clean-clone signoff run at 0394888; wiltap:spec:pfd_timeout_ss_cold
+       and the rows beside it)
    * - H7
      - Over mismatch a tap's own high time spreads about 37 ps rms with the chain in the deck, so a
        strobe whose falling edge follows a tap's falling crossing leaves 50 ± 4 % in 9 of 10

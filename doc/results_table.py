@@ -28,7 +28,7 @@ SOURCES = {
     "pfd_arming": "schematic",
     "vcmon_trip": "schematic",
     "lor": "schematic",
-    "psij": "schematic",
+    "psij": "schematic, strobe path extracted",
     "loop": "schematic, strobe path extracted at tt",
     "strobe": "schematic chain, strobe path extracted",
     "sbuf_gate": "extracted layout",

@@ -54,7 +54,7 @@ def test_each_row_names_its_source_and_an_unknown_bench_fails():
 def test_the_new_benches_have_their_sources():
     assert rt.source_of({"name": "f", "figure": "flow.violations"}) == "logic flow"
     assert rt.source_of({"name": "r", "figure": "rj.tap_rj_ps"}) == "estimate"
-    assert rt.source_of({"name": "s", "figure": "psij.jitter_pp_ps"}) == "schematic"
+    assert rt.source_of({"name": "s", "figure": "psij.jitter_pp_ps"}) == "schematic, strobe path extracted"
 
 
 def goal_config(tmp_path):
