@@ -174,7 +174,7 @@ def kick_pwl(kicks, scale):
 def kicked_cell(netlist_text, cell, kicks, name, instance):
     """Copy of a cell from the netlist with a kick source on each node of kicks, written at zero
     amplitude; returns the cell and the control lines that give the sources their kicks."""
-    ports, body = rm.subckt(netlist_text, cell)
+    ports, body = lm.subckt(netlist_text, cell)
     nodes = set(ports) | {field for line in body for field in line.split()[1:]}
     lines, alters = [f".subckt {name} {' '.join(ports)}"] + body, []
     for node, node_kicks in sorted(kicks.items()):
@@ -366,17 +366,11 @@ def lock_and_gain(folder, header, netlist, vdd):
     slope = ft.local_slope(ft.fit_band([point for point, _ in points],
                                        [delay for _, delay in points]), vc)
 
-    fit.ngspice(folder, "pump", decks.pump_deck(header, netlist))
-    table = ft.read_columns(os.path.join(folder, "pump.txt"), 4)
-    pump = (np.interp(vc, table[:, 0], table[:, 1]) - np.interp(vc, table[:, 0], table[:, 3])) / 2
-    text = fit.ngspice(folder, "filter", decks.filter_deck(header, netlist))
-    values = ft.logged_values(text, ["y1_re", "y1_im", "yr_re", "yr_im", "y2_re", "y2_im"])
-    c1, _, _ = ft.filter_values(2 * np.pi * decks.FILTER_FREQUENCY,
-                                complex(values["y1_re"], values["y1_im"]),
-                                complex(values["yr_re"], values["yr_im"]),
-                                complex(values["y2_re"], values["y2_im"]))
-    gain = ft.loop_gain(slope, pump * 1e6, c1 * 1e12)
-    print(f"loop gain at lock: slope {slope:.1f} ps/V, pump {pump * 1e6:.0f} uA, "
+    sweep, up, down = fit.pump_currents(folder, header, netlist)
+    pump = (np.interp(vc, sweep, up) + np.interp(vc, sweep, down)) / 2
+    c1, _, _ = fit.filter_parts(folder, header, netlist)
+    gain = ft.loop_gain(slope, pump, c1 * 1e12)
+    print(f"loop gain at lock: slope {slope:.1f} ps/V, pump {pump:.0f} uA, "
           f"C1 {c1 * 1e12:.2f} pF")
     return band, vc, gain, slope
 
@@ -472,7 +466,7 @@ def block_devices(netlist_text, block):
     """Devices of a kicked block with a share of the kicked nodes' sensitivity, each with its
     two channel nodes resolved: a stack node takes the node its stack drives, so that every
     device of the stack counts with that node's whole sensitivity."""
-    ports, body = rm.subckt(netlist_text, block.cell)
+    ports, body = lm.subckt(netlist_text, block.cell)
     nodes = set(ports) | {node for _, device_nodes, _, _ in rm.devices(body)
                           for node in device_nodes}
     for node in list(block.proxies) + block.nodes:

@@ -14,41 +14,6 @@ PERIOD = lm.PERIOD
 
 # netlists
 
-def joined_lines(text):
-    """Netlist lines with '+' continuations folded in and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt(text, name):
-    """Ports and body lines of one subcircuit of a netlist."""
-    body, ports = None, None
-    for line in joined_lines(text):
-        fields = line.split()
-        head = fields[0].lower()
-        if head == ".subckt" and len(fields) > 1 and fields[1] == name:
-            body, ports = [], fields[2:]
-        elif body is not None and ports is not None and head.startswith(".ends"):
-            return ports, body
-        elif body is not None and ports is not None:
-            if head == ".subckt":
-                raise MeasureError(f"{name} has no .ends before the next .subckt")
-            body.append(line)
-    if body is None:
-        raise MeasureError(f"the netlist holds no subcircuit {name}")
-    raise MeasureError(f"{name} has no .ends")
-
-
 def devices(body):
     """Noisy kit devices of a subcircuit body: (name, nodes, model, parameters).
 

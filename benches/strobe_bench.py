@@ -113,25 +113,7 @@ def reaches(netlist, subckt, source, target):
     drain and source, a channel or a resistor joins its two ends, and the supplies and
     capacitors pass nothing. Tells whether wiltap_sbuf takes the strobe's fall from its fall
     input or still from the rise input's falling edge."""
-    joined = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    body, ports = None, None
-    for line in joined:
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == subckt:
-            body, ports = [], fields[2:]
-        elif body is not None and fields[0].lower().startswith(".ends"):
-            break
-        elif body is not None:
-            body.append(fields)
-    if body is None:
-        raise lm.MeasureError(f"the netlist holds no subcircuit {subckt}")
+    ports, body = lm.subckt(netlist, subckt)
     for port in (source, target):
         if port not in ports:
             raise lm.MeasureError(f"{subckt} has no port {port}")
@@ -141,7 +123,7 @@ def reaches(netlist, subckt, source, target):
         if start not in SUPPLIES and end not in SUPPLIES:
             links.setdefault(start, set()).add(end)
 
-    for fields in body:
+    for fields in (line.split() for line in body):
         model = next((field for field in fields[1:] if "sky130_fd_pr__" in field), "")
         if "fet" in model and len(fields) >= 5:
             drain, gate, source_node = fields[1:4]

@@ -30,6 +30,23 @@ def ngspice(folder, name, body):
     return lm.run_ngspice(folder, name, body)
 
 
+def pump_currents(folder, header, netlist):
+    """The pump deck's output sweep (V) with its up and down currents (uA)."""
+    ngspice(folder, "pump", decks.pump_deck(header, netlist))
+    table = ft.read_columns(os.path.join(folder, "pump.txt"), 4)
+    return table[:, 0], table[:, 1] * 1e6, -table[:, 3] * 1e6
+
+
+def filter_parts(folder, header, netlist):
+    """C1, R2 and C2 of the loop filter from the filter deck's admittances."""
+    text = ngspice(folder, "filter", decks.filter_deck(header, netlist))
+    values = ft.logged_values(text, ["y1_re", "y1_im", "yr_re", "yr_im", "y2_re", "y2_im"])
+    return ft.filter_values(2 * np.pi * decks.FILTER_FREQUENCY,
+                            complex(values["y1_re"], values["y1_im"]),
+                            complex(values["yr_re"], values["yr_im"]),
+                            complex(values["y2_re"], values["y2_im"]))
+
+
 def measure_blocks(folder, header, netlist, vdd):
     """Every block deck at the corner, one after the other; returns the model parameters."""
     fit = {}
@@ -68,9 +85,7 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["SIG_CLK_Q_PS"] = float(np.median(clock_to_q)) * 1e12
 
     # pump currents over the whole output range
-    ngspice(folder, "pump", decks.pump_deck(header, netlist))
-    table = ft.read_columns(os.path.join(folder, "pump.txt"), 4)
-    sweep, up, down = table[:, 0], table[:, 1] * 1e6, -table[:, 3] * 1e6
+    sweep, up, down = pump_currents(folder, header, netlist)
     for index, value in enumerate(ft.pump_table(sweep, up)):
         fit[f"UP{index}_UA"] = value
     for index, value in enumerate(ft.pump_table(sweep, down)):
@@ -113,12 +128,7 @@ def measure_blocks(folder, header, netlist, vdd):
     fit.update(converter_fit(folder, header, netlist, vdd))
 
     # filter values and the bias pole
-    text = ngspice(folder, "filter", decks.filter_deck(header, netlist))
-    values = ft.logged_values(text, ["y1_re", "y1_im", "yr_re", "yr_im", "y2_re", "y2_im"])
-    omega = 2 * np.pi * decks.FILTER_FREQUENCY
-    c1, r2, c2 = ft.filter_values(omega, complex(values["y1_re"], values["y1_im"]),
-                                  complex(values["yr_re"], values["yr_im"]),
-                                  complex(values["y2_re"], values["y2_im"]))
+    c1, r2, c2 = filter_parts(folder, header, netlist)
     fit["C1_PF"], fit["R2_KOHM"], fit["C2_PF"] = c1 * 1e12, r2 * 1e-3, c2 * 1e12
 
     ngspice(folder, "bias", decks.bias_deck(header, netlist, ROOT))

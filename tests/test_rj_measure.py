@@ -7,6 +7,7 @@ import pytest
 
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 sys.path.insert(0, BENCHES)
+import loopmeasure as lm  # noqa: E402
 import rj_measure as rm  # noqa: E402
 
 PERIOD = rm.PERIOD
@@ -260,7 +261,7 @@ cw out vss 1f
 
 
 def test_subcircuit_devices_and_channels():
-    ports, body = rm.subckt(CELL, "cell")
+    ports, body = lm.subckt(CELL, "cell")
     assert ports == ["in", "out", "vdd", "vss"]
     found = rm.devices(body)
     assert [name for name, *_ in found] == ["xn", "xr"]
@@ -271,9 +272,9 @@ def test_subcircuit_devices_and_channels():
 
 def test_netlist_faults_are_refused():
     with pytest.raises(rm.MeasureError):
-        rm.subckt(CELL, "other")
+        lm.subckt(CELL, "other")
     with pytest.raises(rm.MeasureError):
-        rm.subckt(CELL.replace(".ends cell", ""), "cell")
+        lm.subckt(CELL.replace(".ends cell", ""), "cell")
     with pytest.raises(rm.MeasureError):
         rm.devices(["rfoo a b 1k"])
     with pytest.raises(rm.MeasureError):

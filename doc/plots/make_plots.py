@@ -144,11 +144,7 @@ def tuning_curves(spec, run):
 
 
 def lock_transient(folder, run):
-    time, vectors = lm.read_wrdata(os.path.join(folder, "loop.txt"), loop_post.NAMES)
-    vdd = 1.8
-    ref = lm.edges(time, vectors["tap0"], vdd / 2, spacing=300e-12)
-    fb = lm.edges(time, vectors["tap16"], vdd / 2, spacing=300e-12)
-    when, error = lm.phase_errors(ref, fb)
+    time, vectors, when, error = tap16_errors(folder, 1.8)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.6))
     top.plot(when * 1e9, error * 1e12, marker=".", linewidth=0.8)
     top.axhline(0, color="grey", linewidth=0.8)
@@ -162,11 +158,13 @@ def lock_transient(folder, run):
     save(figure, "lock_tt.png", run, "schematic with the strobe path extracted, loop bench")
 
 
-def logged_figure(text, name, path):
-    found = re.findall(rf"^{name} = ([-+0-9.eE]+)$", text, re.MULTILINE)
-    if not found:
-        raise PlotError(f"{path} prints no {name}")
-    return float(found[-1])
+def tap16_errors(folder, vdd):
+    """The loop run's waveforms and tap 16's error against tap 0 three periods before."""
+    time, vectors = lm.read_wrdata(os.path.join(folder, "loop.txt"), loop_post.NAMES)
+    ref = lm.edges(time, vectors["tap0"], vdd / 2, spacing=300e-12)
+    fb = lm.edges(time, vectors["tap16"], vdd / 2, spacing=300e-12)
+    when, error = lm.phase_errors(ref, fb)
+    return time, vectors, when, error
 
 
 def step_response(folder):
@@ -176,20 +174,16 @@ def step_response(folder):
         step = lm.logged(handle.read(), "step_time_ns") * 1e-9
     corner = os.path.basename(folder)
     vdd = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}[corner]
-    time, vectors = lm.read_wrdata(os.path.join(folder, "loop.txt"), loop_post.NAMES)
-    ref = lm.edges(time, vectors["tap0"], vdd / 2, spacing=300e-12)
-    fb = lm.edges(time, vectors["tap16"], vdd / 2, spacing=300e-12)
-    when, error = lm.phase_errors(ref, fb)
+    _, _, when, error = tap16_errors(folder, vdd)
     final = loop_post.settled_before(when, error, step)[0]
 
     with open(os.path.join(folder, "model_step.log")) as handle:
         model_when, model_error = ft.read_model_edges(handle.read())
     model_final = loop_run.model_lock_point(model_error)
 
-    path = os.path.join(folder, "command.log")
-    with open(path) as handle:
+    with open(os.path.join(folder, "command.log")) as handle:
         text = handle.read()
-    figures = {name: logged_figure(text, name, path)
+    figures = {name: lm.logged(text, name)
                for name in ("settle_ns", "model_settle_ns", "agreement_pct")}
     after = when > step - 5 * lm.PERIOD
     model_after = model_when > step - 5 * lm.PERIOD
