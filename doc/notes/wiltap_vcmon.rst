@@ -43,3 +43,26 @@ The first version tapped one 18-unit divider at 5/18 and 13/18 of vdd, which put
 1.235 V at ss_hot, under the 1.3 V top of the control range (review of the first landing, F7). A
 loop locked near 1.25 V there would read out of range at every start. The fix is the split
 reference above.
+
+At the process-temperature extremes
+-----------------------------------
+
+The weighted low reference holds only where the corners pair the supply with temperature. The
+diode drop is set mostly by temperature, so at ss_hot a low vdd comes with a small drop and at
+ff_cold a high vdd with a large one, and the two terms cancel. At ss at -40 °C (1.71 V, large
+drop) and at ff at 125 °C (1.89 V, small drop) they add, and the low trip leaves its window.
+The high trip, a plain fraction of vdd, holds at both.
+
+Trip points from ``signoff sim`` of ``vcmon_trip`` at e775117 (schematic):
+
+=============  ===========  ============  ==================
+point          vc_low (V)   vc_high (V)   vdd - vc_high (V)
+=============  ===========  ============  ==================
+ss at -40 °C   0.4043       1.3048        0.4053
+ff at 125 °C   0.5480       1.4422        0.4478
+=============  ===========  ============  ==================
+
+The same figures were read before the bias rework, since the monitor has its own bias. A cure
+needs a low reference that is flat in temperature as well as supply (a reference from a
+PTAT and a CTAT term, or a fraction of a regulated supply), and is not built. The rows
+``vcmon_low_trip_ss_cold`` and ``vcmon_low_trip_ff_hot`` stand pending with these figures.
