@@ -1,5 +1,9 @@
 wiltap lock window: tap 16 walked past tap 0, both through tap converters loaded as in the loop
-.param per=1250p step=5p first=-105p tswing=150p
+.param per=1250p step=5p tswing=150p
+* walk start and length, written in by benches/pfd_bench.py: reads from first + 30 ps on
+.param first = -105p
+.param reads = 31
+.csparam stop = {per*(reads + 8) + 50p}
 * lock point of the run's corner and temperature, written in by benches/pfd_bench.py
 .param startvc = 0.9
 .param startbit0 = 0
@@ -34,9 +38,8 @@ vband1 band1 0 {startbit1*vdd}
 vband2 band2 0 {startbit2*vdd}
 
 * chain-like tap edges: each side swings from vddl down to vbp, the stage's low level, with about
-* the stage's edge. Tap 16 runs a period 5 ps longer than tap 0 from 135 ps early; the first ten
-* periods let the converters' coupling settle and are not read, so the reads span -85 to +85 ps
-* and a window edge beyond them leaves no figure.
+* the stage's edge. Tap 16 runs a period 5 ps longer than tap 0 from first; the first six periods
+* let the converters' coupling settle and are not read, so the reads span first + 30 ps on.
 vs0 s0 0 pulse(0 1 {per} {tswing} {tswing} {per/2-tswing} {per})
 vs16 s16 0 pulse(0 1 {per+first} {tswing} {tswing} {per/2-tswing} {per+step})
 bc0p c0p 0 v = v(vddl) - (v(vddl) - v(vbp))*(1 - v(s0))
@@ -69,9 +72,9 @@ cwlate late 0 3f
 .control
 set num_threads=1
 
-* 38 periods at a 10 ps maximum step; benches/pfd_bench.py reads early and late before each
-* tap 0 edge from the seventh on
-tran 10p 48.8n 0 10p
+* reads + 7 periods at a 10 ps maximum step; benches/pfd_bench.py reads early and late before
+* each tap 0 edge from the seventh on
+tran 10p $&stop 0 10p
 wrdata window.txt v(tb0) v(tb16) v(early) v(late)
 meas tran isup avg i(vdd) from=10n to=20n
 let supply = -isup*1e6

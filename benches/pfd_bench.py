@@ -4,8 +4,10 @@ then on that bias the PFD's lone-edge timeout on its real loads (benches/pfd_tim
 pairing after the arm (benches/pfd_arming.sp) and the lock window behind the tap converters
 (benches/lock_window.sp) run."""
 
+import functools
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -21,6 +23,14 @@ lm = ft.lm
 
 HALF_PERIOD_PS = lm.PERIOD / 2 * 1e12
 WINDOW_SETTLE = 6
+WINDOW_STEP_PS = 5
+WINDOW_FIRST_PS = -105
+WINDOW_READS = 31
+# an end of the walk not yet past its window edge is widened by 75 ps, at most four times
+WINDOW_WIDENING = 15
+WINDOW_WIDENINGS = 4
+PART_FAILURES = (lm.MeasureError, fit.BenchError, OSError, KeyError, ValueError,
+                 subprocess.SubprocessError)
 ARMING_FIGURES = ("pair_lo_ps", "pair_early_ps", "pair_early_at_limit", "pair_hi_ps",
                   "pair_late_at_limit", "pair_trials", "timeout_first_ps", "reset_ps", "net_p5_ps",
                   "net_m5_ps", "supply_ua")
@@ -82,14 +92,60 @@ def window_reads(time, ref, fb, early, late, threshold, settle=WINDOW_SETTLE):
     return offsets, early_reads, late_reads
 
 
-def bench_deck(path, header, netlist, band, vc):
-    """A deck of this bench with the corner's header and cells and the lock point written in."""
+def open_ends(early, late):
+    """Ends of a walk whose flags are not yet those beyond the window: early set and late clear at
+    the low end, early clear and late set at the high end."""
+    if len(early) == 0 or len(early) != len(late):
+        raise lm.MeasureError(f"{len(early)} early and {len(late)} late reads")
+    return (early[0] != 1 or late[0] != 0), (early[-1] != 0 or late[-1] != 1)
+
+
+def flag_changes(name, offsets, reads):
+    """Where a flag changes along a walk, in words."""
+    changes = [(offsets[index] + offsets[index + 1]) / 2 * 1e12
+               for index in range(len(reads) - 1) if reads[index] != reads[index + 1]]
+    if not changes:
+        return f"{name} reads {reads[0]} throughout"
+    return f"{name} changes at " + ", ".join(f"{change:+.1f}" for change in changes) + " ps"
+
+
+def window_walk(walk, widening=WINDOW_WIDENING, widenings=WINDOW_WIDENINGS):
+    """Lock window edges from walks of tap 16 past tap 0.
+
+    walk(before, after) runs the walk with before more reads below and after more reads above the
+    first walk and returns its offsets and early and late reads. An end that has not crossed its
+    window edge is widened by widening reads, at most widenings times, and a walk that still does
+    not cross both edges is an error. Returns (early_limit, late_limit, offsets).
+    """
+    before = after = 0
+    for widened in range(widenings + 1):
+        offsets, early, late = walk(before, after)
+        low, high = open_ends(early, late)
+        if not (low or high):
+            early_limit, late_limit = ft.window_edges(offsets, early, late)
+            return early_limit, late_limit, offsets
+        if widened < widenings:
+            before += widening * low
+            after += widening * high
+            print(f"window walk of {offsets[0] * 1e12:+.0f} to {offsets[-1] * 1e12:+.0f} ps "
+                  f"is widened ({flag_changes('early', offsets, early)}, "
+                  f"{flag_changes('late', offsets, late)})")
+    raise lm.MeasureError(f"the walk of {offsets[0] * 1e12:+.0f} to {offsets[-1] * 1e12:+.0f} ps, "
+                          f"widened {widenings} times, does not cross both window edges: "
+                          f"{flag_changes('early', offsets, early)}, "
+                          f"{flag_changes('late', offsets, late)}")
+
+
+def bench_deck(path, header, netlist, band, vc, extra=None):
+    """A deck of this bench with the corner's header and cells and the lock point written in, and
+    any other parameters in extra."""
     with open(path) as handle:
         lines = handle.read().splitlines()
     if not lines:
         raise lm.MeasureError(f"{path} is empty")
     values = {"startvc": f"{vc:.4f}"}
     values.update({f"startbit{bit}": str(band >> bit & 1) for bit in range(3)})
+    values.update(extra or {})
     found = dict.fromkeys(values, 0)
 
     def written(match):
@@ -104,15 +160,7 @@ def bench_deck(path, header, netlist, band, vc):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", text, ""])
 
 
-def main():
-    folder, header, netlist, supply = (os.environ[f"SIGNOFF_{name}"]
-                                       for name in ("DIR", "HEADER", "NETLIST", "VDD"))
-    vdd = float(supply)
-
-    # lock point from the run's own stage check
-    check, band, vc = lor_bench.lock_point(folder, header, netlist, vdd)
-
-    # timeout on the real loads
+def timeout_part(folder, header, netlist, band, vc, vdd):
     log = fit.ngspice(folder, "timeout", bench_deck(os.path.join(HERE, "pfd_timeout.sp"), header,
                                                     netlist, band, vc))
     print(f"timeout_supply_ua = {lm.logged(log, 'timeout_supply_ua'):.5g}")
@@ -121,23 +169,79 @@ def main():
     print("lone_widths_ps " + " ".join(f"{width:.1f}" for width in widths))
     print(f"timeout_ps = {worst_timeout(widths):.5g}")
 
-    # first pairing against the start error
+
+def arming_part(folder, header, netlist, band, vc, vdd):
     log = fit.ngspice(folder, "arming", bench_deck(os.path.join(HERE, "pfd_arming.sp"), header,
                                                     netlist, band, vc))
     for name in ARMING_FIGURES:
         print(f"{name} = {lm.logged(log, name):.6g}")
 
-    # lock window in the loop's own conditions
-    log = fit.ngspice(folder, "window", bench_deck(os.path.join(HERE, "lock_window.sp"), header,
-                                                   netlist, band, vc))
-    print(f"lockdet_supply_ua = {lm.logged(log, 'lockdet_supply_ua'):.5g}")
-    time, waves = lm.read_wrdata(os.path.join(folder, "window.txt"), ["tb0", "tb16", "early", "late"])
-    offsets, early, late = window_reads(time, waves["tb0"], waves["tb16"], waves["early"],
-                                        waves["late"], vdd / 2)
-    early_limit, late_limit = ft.window_edges(offsets, early, late)
+
+def window_part(folder, header, netlist, band, vc, vdd):
+    supply = []
+
+    def walk(before, after):
+        first = WINDOW_FIRST_PS - WINDOW_STEP_PS * before
+        extra = {"first": f"{first}p", "reads": str(WINDOW_READS + before + after)}
+        log = fit.ngspice(folder, "window", bench_deck(os.path.join(HERE, "lock_window.sp"),
+                                                       header, netlist, band, vc, extra))
+        if not supply:
+            supply.append(lm.logged(log, "lockdet_supply_ua"))
+            print(f"lockdet_supply_ua = {supply[0]:.5g}")
+        time, waves = lm.read_wrdata(os.path.join(folder, "window.txt"),
+                                     ["tb0", "tb16", "early", "late"])
+        return window_reads(time, waves["tb0"], waves["tb16"], waves["early"], waves["late"],
+                            vdd / 2)
+
+    early_limit, late_limit, offsets = window_walk(walk)
+    print(f"window_walk_low_ps = {offsets[0] * 1e12:.4g}")
+    print(f"window_walk_high_ps = {offsets[-1] * 1e12:.4g}")
     print(f"window_early_ps = {-early_limit * 1e12:.4g}")
     print(f"window_late_ps = {late_limit * 1e12:.4g}")
+
+
+def run_parts(parts):
+    """Run every part in turn; a part that fails prints what failed and the next one still runs.
+    Returns the names of the parts that failed."""
+    failed = []
+    for name, part in parts:
+        try:
+            part()
+        except PART_FAILURES as problem:
+            print(f"{name} part failed: {problem}")
+            failed.append(name)
+    return failed
+
+
+def run_bench(parts):
+    failed = run_parts(parts)
     print(f"bench_cpu_min = {lm.cpu_minutes():.3g}")
+    if failed:
+        raise lm.MeasureError(f"{len(failed)} of {len(parts)} parts failed ({', '.join(failed)})")
+
+
+PARTS = {"timeout": timeout_part, "arming": arming_part, "window": window_part}
+
+
+def chosen_parts(names, known=tuple(PARTS)):
+    """The parts named on the command line, in the bench's order; none named runs them all."""
+    unknown = sorted(set(names) - set(known))
+    if unknown:
+        raise lm.MeasureError(f"no part {', '.join(unknown)}; the parts are {', '.join(known)}")
+    return [name for name in known if not names or name in names]
+
+
+def main():
+    folder, header, netlist, supply = (os.environ[f"SIGNOFF_{name}"]
+                                       for name in ("DIR", "HEADER", "NETLIST", "VDD"))
+    vdd = float(supply)
+    names = chosen_parts(sys.argv[1:])
+
+    # lock point from the run's own stage check, which every part needs
+    check, band, vc = lor_bench.lock_point(folder, header, netlist, vdd)
+
+    point = (folder, header, netlist, band, vc, vdd)
+    run_bench([(name, functools.partial(PARTS[name], *point)) for name in names])
 
 
 if __name__ == "__main__":

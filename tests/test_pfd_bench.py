@@ -84,12 +84,12 @@ def test_bench_deck_writes_the_lock_point(tmp_path):
         pfd_bench.bench_deck(str(deck), "/h.spice", "/n.spice", 6, 0.75)
 
 
-def window_case(early_edge=-46e-12, late_edge=41e-12, step=5e-12, periods=52):
-    """Tap 0 every period, tap 16 walking from -150 ps by step a period, and early and late set
+def window_case(early_edge=-46e-12, late_edge=41e-12, step=5e-12, periods=52, start=-150e-12):
+    """Tap 0 every period, tap 16 walking from start by step a period, and early and late set
     after each tap 0 edge by the offset of that period."""
     time = np.arange(0, (periods + 2) * PERIOD, STEP)
     refs = PERIOD * (1 + np.arange(periods))
-    offsets = -150e-12 + step * np.arange(periods)
+    offsets = start + step * np.arange(periods)
     ref = square(time, refs, PERIOD / 2)
     fb = square(time, refs + offsets, PERIOD / 2)
     early = np.zeros_like(time)
@@ -124,3 +124,104 @@ def test_window_reads_missing_tap16_fails():
         pfd_bench.window_reads(time, ref, np.zeros_like(time), early, late, 0.9)
     with pytest.raises(lm.MeasureError):
         pfd_bench.window_reads(time[:3000], ref[:3000], fb[:3000], early[:3000], late[:3000], 0.9)
+
+
+def deck_walk(early_edge, late_edge, calls):
+    """A walk as the window deck runs it: reads from first + 30 ps, widened by before and after."""
+    def walk(before, after):
+        calls.append((before, after))
+        reads = pfd_bench.WINDOW_READS + before + after
+        start = (pfd_bench.WINDOW_FIRST_PS - pfd_bench.WINDOW_STEP_PS * before) * 1e-12
+        waves = window_case(early_edge, late_edge, periods=reads + 7, start=start)
+        return pfd_bench.window_reads(*waves, 0.9)
+    return walk
+
+
+def test_window_walk_inside_the_first_walk_runs_once():
+    calls = []
+    low, high, offsets = pfd_bench.window_walk(deck_walk(-46e-12, 41e-12, calls))
+    assert calls == [(0, 0)]
+    assert abs(offsets[0] + 75e-12) < 1.5e-12 and abs(offsets[-1] - 75e-12) < 1.5e-12
+    assert abs(low + 47.5e-12) < 1.5e-12
+    assert abs(high - 42.5e-12) < 1.5e-12
+
+
+def test_window_walk_widens_each_open_end():
+    calls = []
+    low, high, offsets = pfd_bench.window_walk(deck_walk(-97e-12, 41e-12, calls))
+    assert calls == [(0, 0), (15, 0)]
+    assert abs(offsets[0] + 150e-12) < 1.5e-12
+    assert abs(low + 97.5e-12) < 1.5e-12
+    assert abs(high - 42.5e-12) < 1.5e-12
+    calls = []
+    low, high, offsets = pfd_bench.window_walk(deck_walk(-46e-12, 158e-12, calls))
+    assert calls == [(0, 0), (0, 15), (0, 30)]
+    assert abs(offsets[-1] - 225e-12) < 1.5e-12
+    assert abs(low + 47.5e-12) < 1.5e-12
+    assert abs(high - 157.5e-12) < 1.5e-12
+
+
+def test_window_walk_that_never_crosses_fails_at_its_bound():
+    calls = []
+    with pytest.raises(lm.MeasureError, match="early reads 1 throughout, late reads 0 throughout"):
+        pfd_bench.window_walk(deck_walk(1, 1, calls))
+    assert calls == [(0, 15 * count) for count in range(5)]
+    calls = []
+    with pytest.raises(lm.MeasureError, match="to \\+225 ps, widened 2 times, .* early changes "
+                       "at -47.5 ps, late reads 0 throughout"):
+        pfd_bench.window_walk(deck_walk(-46e-12, 380e-12, calls), widenings=2)
+    assert calls == [(0, 0), (0, 15), (0, 30)]
+
+
+def test_open_ends_in_both_orders():
+    assert pfd_bench.open_ends([1, 0, 0], [0, 0, 1]) == (False, False)
+    assert pfd_bench.open_ends([0, 0, 0], [0, 0, 1]) == (True, False)
+    assert pfd_bench.open_ends([1, 1, 0], [0, 0, 0]) == (False, True)
+    assert pfd_bench.open_ends([0, 1, 1], [1, 0, 0]) == (True, True)
+    with pytest.raises(lm.MeasureError):
+        pfd_bench.open_ends([], [])
+    with pytest.raises(lm.MeasureError):
+        pfd_bench.open_ends([1, 0], [0, 0, 1])
+
+
+def test_window_deck_takes_the_walk(tmp_path):
+    path = os.path.join(BENCHES, "lock_window.sp")
+    text = pfd_bench.bench_deck(path, "/h.spice", "/n.spice", 1, 0.7839,
+                                {"first": "-105p", "reads": "46"})
+    assert ".param first = -105p" in text and ".param reads = 46" in text
+    assert ".param startvc = 0.7839" in text
+    with pytest.raises(lm.MeasureError, match="steps"):
+        pfd_bench.bench_deck(path, "/h.spice", "/n.spice", 1, 0.78, {"steps": "3"})
+
+
+def test_a_failed_part_leaves_the_others_printed(capsys):
+    def broken():
+        raise lm.MeasureError("no tap 16 edge")
+
+    parts = [("timeout", lambda: print("timeout_ps = 781.4")), ("window", broken),
+             ("arming", lambda: print("pair_early_ps = 550"))]
+    with pytest.raises(SystemExit) as stop:
+        lm.run_post(lambda: pfd_bench.run_bench(parts), "pfd_bench")
+    assert stop.value.code == 1
+    out, err = capsys.readouterr()
+    assert "timeout_ps = 781.4" in out and "pair_early_ps = 550" in out
+    assert "window part failed: no tap 16 edge" in out
+    assert "1 of 3 parts failed (window)" in err
+
+
+def test_parts_that_pass_exit_cleanly_and_a_crash_is_not_caught(capsys):
+    pfd_bench.run_bench([("timeout", lambda: print("timeout_ps = 605.3"))])
+    assert "timeout_ps = 605.3" in capsys.readouterr().out
+
+    def crash():
+        raise ZeroDivisionError("division by zero")
+
+    with pytest.raises(ZeroDivisionError):
+        pfd_bench.run_bench([("window", crash)])
+
+
+def test_parts_named_on_the_command_line():
+    assert pfd_bench.chosen_parts([]) == ["timeout", "arming", "window"]
+    assert pfd_bench.chosen_parts(["window", "timeout"]) == ["timeout", "window"]
+    with pytest.raises(lm.MeasureError, match="no part pairing"):
+        pfd_bench.chosen_parts(["pairing"])
