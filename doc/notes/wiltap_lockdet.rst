@@ -55,6 +55,41 @@ each tap 0 edge, from -75 to +75 ps of tap 16 against tap 0. The offset of each 
 from the tap buffer edges. ``window_early_ps`` and ``window_late_ps`` are the offsets halfway
 between the two reads where each flag changes.
 
+At the low end of the walk ``early`` must read 1 and ``late`` 0, and at the high end the reverse.
+An end where that does not hold is widened by 15 reads (75 ps) and the deck runs again as one
+walk, at most four times, so the walk can reach -375 to +375 ps at the same 5 ps step. A walk that
+still does not cross both edges fails with the flags' changes, and so does one where a flag
+changes more than once. Each widening reruns the whole walk rather than adding a second transient,
+because a detector that holds its last decision would read a false edge at the seam.
+``window_walk_low_ps`` and ``window_walk_high_ps`` give the walk's ends. Where the first walk
+crosses both edges nothing is rerun, and the figures at tt, at tt and -40 and 125 °C and at ff and
+125 °C are those of the clean-clone run at 0394888 (``signoff sim`` at e5de6fc, schematic).
+
+At ss and -40 °C
+----------------
+
+At ss and -40 °C the cell gives no window (``signoff sim`` of ``pfd_arming`` with ``--corner
+ss_hot --at temp=-40`` at e5de6fc, schematic, band 1 at 0.784 V). ``early`` reads 1 and ``late``
+reads 0 at every offset of the walk, widened four times to -75 to +375 ps, so both rows at that
+point have no figure. The flops hold their first decision. The window deck of the clean-clone run
+at 0394888 at that point, rerun in ngspice from its run folder with a longer walk, read the same
+over -275 to +320 ps, and with tap 16 walked the other way, from +75 down to -75 ps, ``early`` read
+0 and ``late`` 1 throughout.
+
+The same deck with the clock nodes and the early flop's latch probed shows why (rerun in ngspice
+from the run folders of the clean-clone run at ss and -40 °C and of the run at e5de6fc at tt and
+-40 °C, schematic). The tap converters stretch the high time of both taps to 793 ps at ss and
+-40 °C, against 674 ps at tt and -40 °C, and the converter's own row reads a 204 ps duty error at ss
+and -40 °C in the clean-clone run. In the 457 ps that tap 16 is low, the pfet that precharges the
+clock node ``fb_rc`` brings it to 1.39 V of the 1.71 V supply, so ``fb_ck`` is low for 223 ps and
+the latch's precharge pfets have too little time. When the next edge of tap 16 clocks the flop, the
+output that went low in the last decision is at 1.51 V and the other at 1.82 V, so the latch repeats
+that decision whatever the data. At tt and -40 °C the clock node reaches 1.80 V, ``fb_ck`` is low
+for 444 ps and both latch outputs are at 1.86 V. With both precharge pfets of the clock nodes at
+2 um instead of 1 um, in a copy of the cell run in the same deck, the flops follow the data again
+and the walk reads 77.5 and 82.5 ps, over the 60 ps limit, so a stronger precharge alone does not
+meet the rows there.
+
 A swing-detector window (not in the cell)
 -----------------------------------------
 

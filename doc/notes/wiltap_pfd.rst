@@ -55,6 +55,14 @@ temperature, and the PFD decks run on ``wiltap_rbias`` at that Vc with those ban
 band reaches 234.375 ps the bench prints the reason and the nearest reach and exits with an error,
 so every row of the bench fails there.
 
+On that lock point the bench runs three parts in turn: the timeout, the arming walk and the lock
+window (``doc/notes/wiltap_lockdet.rst``). Each part prints its figures as it reads them. A part
+that fails prints a line that names the part and what failed, the parts after it still run, and
+the bench then exits with an error. signoff takes no figure from a command that exits with an
+error, not even the figures it printed, so one failed part leaves every row of the bench without a
+figure at that point. The parts can be named on the command line (``python3 benches/pfd_bench.py
+timeout arming``), and with none named all three run.
+
 ``benches/pfd_timeout.sp`` drives the PFD from copies of the tap buffer of ``wiltap_d2s``, with
 tap 16 held low, into the pump's switch drivers and the wires of ``wiltap_dll``. It runs 12.5 ns at
 a 5 ps maximum step, and the bench reads the up pulse of every reference edge after the arm. The
@@ -100,7 +108,10 @@ with four loads against two tails in each detector, took about 53 CPU-seconds in
 against 36 before, and 2.20 to 2.34 minutes a run in all. A 20 ps
 maximum step in the window deck would save about 15 CPU-seconds more a run, but in development
 runs of that version it moved the window at ff and -40 °C from 47.4 to 42.4 ps (one read of the
-walk), so it is not used.
+walk), so it is not used. An end of the window walk that has not crossed its edge is widened by
+15 periods and the deck runs again, at most four times. At ss and -40 °C, where the walk widens
+four times without a crossing, the bench's simulators took 2.78 CPU-minutes (``signoff sim`` at
+e5de6fc) against 1.0 at tt.
 
 Results
 -------
@@ -185,6 +196,16 @@ point.
      - 5.7 / -6.8 ps
      - 376 uA
      - 1.9
+
+The table's figures at ss and -40 °C are also those of ``signoff sim`` of ``pfd_arming`` with
+``--corner ss_hot --at temp=-40`` at e5de6fc (schematic), and the runs at e5de6fc at tt, at tt and
+-40 and 125 °C and at ff and 125 °C read the figures of the clean-clone run at 0394888 to the last
+digit. At ss
+and -40 °C the window part fails (``doc/notes/wiltap_lockdet.rst``), so signoff takes none of the
+bench's figures there. With the timeout and arming parts alone as a bench of their own, in a copy
+of the configuration that is not committed, ``signoff sim`` at the same point read 781.43 ps on
+``pfd_timeout_ss_cold`` (missed), 550 ps on ``pfd_pairing_early_ss_cold`` and 625 ps, a bound, on
+``pfd_pairing_late_ss_cold`` (both met).
 
 (b) marks a bound at the end of the search. Each lone edge of a run of seven gives its own pulse,
 and the width settles within 30 ps over the first four, as the stage starts each pulse a little
