@@ -301,7 +301,8 @@ Every figure below was read from the run named above the table. Model figures co
 real-number model fitted at the same corner, schematic figures from transistor decks in which
 every cell is its schematic with estimated wire loads, and extracted figures from the drawn
 ``wiltap_mux16``, ``wiltap_interp`` and ``wiltap_sbuf`` extracted with capacitance only. The rows
-at the temperature ends run tt at -40 and 125 °C, ss at -40 °C and ff at 125 °C. A row that is
+at the temperature ends run ss at -40 °C and ff at 125 °C, the two process-temperature extremes
+that the corners leave out. A row that is
 missed is printed with its figure, and its status says whether it stands in ``signoff/pending``.
 ``random_jitter`` is an estimate from ``.noise`` and simulated sensitivities, not a transient's
 jitter. A row without a figure reads none. In that run the binding rows missed were the power at

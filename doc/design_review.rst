@@ -379,9 +379,10 @@ repair, or the key under which it stands in ``signoff/pending``.
      - A bias whose stage delay at a fixed band and Vc moves little and in one direction from -40
        to 125 °C at every process corner, with no share set by a gate near threshold; reach,
        overlap and clearance at both temperature ends of every corner.
-     - ``delay_line`` at -40 and 125 °C at every corner (project rows
-       ``stage_delay_reach_temperature``, ``band_overlap_temperature``,
-       ``harmonic_clearance_temperature``); ``lor`` with a figure at every corner and temperature.
+     - ``delay_line`` at ss -40 °C and ff 125 °C as well as the corners (project rows
+       ``stage_delay_reach_ss_cold``, ``band_overlap_ss_cold``, ``harmonic_clearance_ss_cold`` and
+       their ``_ff_hot`` pairs; the tt rows at -40 and 125 °C were removed under J5); ``lor`` with a
+       figure at every corner and temperature.
      - built in part: the bias's fixed share is a swing reference (the source-gate voltage of a
        load-like lvt pfet across a ``res_high_po`` in a loop) with no temperature share, and the
        stage delay at a fixed band and Vc rises with temperature at every process corner
@@ -390,8 +391,7 @@ repair, or the key under which it stands in ``signoff/pending``.
        (-15.14 ps); ``lor`` gives a figure at five of six points, none at ss -40 °C; the model
        calibrates from reset at every corner and temperature end (``lock_time_temperature`` and
        the rows beside it, 587 to 1627 ns) (clean-clone signoff run at a900620, schematic; pending rows
-       wiltap:spec:harmonic_clearance_temperature, wiltap:spec:harmonic_clearance_ff_hot and the
-       lor rows)
+       wiltap:spec:harmonic_clearance_ff_hot and the lor rows)
    * - G2
      - The ``lor`` run at tt and 125 °C measured a loop locked at 2T: tap 16 gave three edges after
        the last tap 0 edge where a 3T lock gives four, and the logic was deposited locked, so no
@@ -422,7 +422,7 @@ repair, or the key under which it stands in ``signoff/pending``.
        8.26 ps rms of rising-edge spread, 48.9 to 199.5 ps of duty error at the temperature ends
        against 15 ps, 186 uA a converter at tt; the model takes each tap's edge offset and duty from
        the converter's deck (clean-clone signoff run at a900620, schematic; pending rows wiltap:spec:d2s_duty_mismatch,
-       wiltap:spec:d2s_edge_spread, wiltap:spec:d2s_duty_temperature and the two rows beside it)
+       wiltap:spec:d2s_edge_spread, wiltap:spec:d2s_duty_ss_cold and wiltap:spec:d2s_duty_ff_hot)
    * - G4
      - ``rst_n`` sets band 4 and the preset in the instant it closes the strobe gate, which shuts
        only at its input's next falling edge, and a restart from lock does the same on one clock
@@ -521,7 +521,7 @@ it stands in ``signoff/pending``.
        (wiltap:spec:strobe_pulse_width_ss_cold; clean-clone signoff run at 1c0ace7, the same figures in development runs at 3523294, extracted;
        ten lost spans on the schematic cells in the clean-clone signoff run at df95a15); the
        converter's own duty at the ends stays pending
-       (wiltap:spec:d2s_duty_temperature and the rows beside it); the pump offset row is not built
+       (wiltap:spec:d2s_duty_ss_cold and wiltap:spec:d2s_duty_ff_hot); the pump offset row is not built
        (pump_offset_temperature)
    * - H2
      - The band search kept a band only when all nine signature bits read on target, so it held

@@ -26,6 +26,7 @@ SOURCES = {
     "delay_line": "schematic",
     "d2s_duty": "schematic",
     "pfd_arming": "schematic",
+    "lock_window": "schematic",
     "vcmon_trip": "schematic",
     "lor": "schematic",
     "psij": "schematic, strobe path extracted",
