@@ -53,56 +53,16 @@ cwtb14 tb14 0 5f
 cwtb15 tb15 0 5f
 cwtb16 tb16 0 5f
 
-* strobe path
-$STROBE_PATH
-
-* leg selects and gate enable from the logic's drivers, their sources in the stimulus
-xdsela0 s_sela0 0 0 vddl vddl sela0 sky130_fd_sc_hd__buf_2
-xdsela1 s_sela1 0 0 vddl vddl sela1 sky130_fd_sc_hd__buf_2
-xdsela2 s_sela2 0 0 vddl vddl sela2 sky130_fd_sc_hd__buf_2
-xdsela3 s_sela3 0 0 vddl vddl sela3 sky130_fd_sc_hd__buf_2
-xdsela4 s_sela4 0 0 vddl vddl sela4 sky130_fd_sc_hd__buf_2
-xdsela5 s_sela5 0 0 vddl vddl sela5 sky130_fd_sc_hd__buf_2
-xdsela6 s_sela6 0 0 vddl vddl sela6 sky130_fd_sc_hd__buf_2
-xdsela7 s_sela7 0 0 vddl vddl sela7 sky130_fd_sc_hd__buf_2
-xdsela8 s_sela8 0 0 vddl vddl sela8 sky130_fd_sc_hd__buf_2
-xdsela9 s_sela9 0 0 vddl vddl sela9 sky130_fd_sc_hd__buf_2
-xdsela10 s_sela10 0 0 vddl vddl sela10 sky130_fd_sc_hd__buf_2
-xdsela11 s_sela11 0 0 vddl vddl sela11 sky130_fd_sc_hd__buf_2
-xdsela12 s_sela12 0 0 vddl vddl sela12 sky130_fd_sc_hd__buf_2
-xdsela13 s_sela13 0 0 vddl vddl sela13 sky130_fd_sc_hd__buf_2
-xdsela14 s_sela14 0 0 vddl vddl sela14 sky130_fd_sc_hd__buf_2
-xdsela15 s_sela15 0 0 vddl vddl sela15 sky130_fd_sc_hd__buf_2
-xdselb0 s_selb0 0 0 vddl vddl selb0 sky130_fd_sc_hd__buf_2
-xdselb1 s_selb1 0 0 vddl vddl selb1 sky130_fd_sc_hd__buf_2
-xdselb2 s_selb2 0 0 vddl vddl selb2 sky130_fd_sc_hd__buf_2
-xdselb3 s_selb3 0 0 vddl vddl selb3 sky130_fd_sc_hd__buf_2
-xdselb4 s_selb4 0 0 vddl vddl selb4 sky130_fd_sc_hd__buf_2
-xdselb5 s_selb5 0 0 vddl vddl selb5 sky130_fd_sc_hd__buf_2
-xdselb6 s_selb6 0 0 vddl vddl selb6 sky130_fd_sc_hd__buf_2
-xdselb7 s_selb7 0 0 vddl vddl selb7 sky130_fd_sc_hd__buf_2
-xdselb8 s_selb8 0 0 vddl vddl selb8 sky130_fd_sc_hd__buf_2
-xdselb9 s_selb9 0 0 vddl vddl selb9 sky130_fd_sc_hd__buf_2
-xdselb10 s_selb10 0 0 vddl vddl selb10 sky130_fd_sc_hd__buf_2
-xdselb11 s_selb11 0 0 vddl vddl selb11 sky130_fd_sc_hd__buf_2
-xdselb12 s_selb12 0 0 vddl vddl selb12 sky130_fd_sc_hd__buf_2
-xdselb13 s_selb13 0 0 vddl vddl selb13 sky130_fd_sc_hd__buf_2
-xdselb14 s_selb14 0 0 vddl vddl selb14 sky130_fd_sc_hd__buf_2
-xdselb15 s_selb15 0 0 vddl vddl selb15 sky130_fd_sc_hd__buf_2
-xdstrobe s_strobe_en 0 0 vddl vddl strobe_en sky130_fd_sc_hd__buf_2
-.include stimulus.spice
-
-* DQS capture clock load
-cstrobe strobe 0 100f
+$TAP_LOAD
 
 * the edges of the chain set the time points; the maximum step only bounds the quiet spans
 .tran 20p {tstop} 0 25p
 .control
 set num_threads=1
 * keep the read vectors only, so a walk holds no waveform of the other nodes
-save v(ref_in) v(strobe) v(strobe_en) v(xchain.tp16) v(xpath.blend) v(xpath.blendf) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
+save $READ
 run
 rusage all
-wrdata strobe.txt v(ref_in) v(strobe) v(strobe_en) v(xchain.tp16) v(xpath.blend) v(xpath.blendf) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15)
+wrdata strobe.txt $READ
 .endc
 .end

@@ -2,7 +2,9 @@
 """Strobe bench: a stage check at the run's temperature picks the band and Vc of lock, then the
 loaded chain with the strobe path (benches/strobe.sp) walks every code in the logic's
 make-before-break order, one leg change a period, and the strobe's edges give the code spacing,
-duty and pulse width at a static phase error of +X and -X."""
+duty and pulse width at a static phase error of +X and -X. A mismatch sample first finds the lock
+point of its own chain from short probe runs of the same chain with a tap dummy on every tap in
+place of the strobe path."""
 
 import itertools
 import os
@@ -30,8 +32,8 @@ FIRST_EDGE = 0.2e-9
 GATE_OPEN_PERIOD = 7
 WALK_PERIOD = 10
 END_PERIODS = 3
-# a sample's probe runs of the deck before its walk; tap 16 settles about 12 ns into a run, so
-# a probe reads its last five edges
+# a sample's probe runs of the chain without the strobe path before its walk; tap 16 settles
+# about 12 ns into a run, so a probe reads its last five edges
 PROBE_RUNS = 3
 PROBE_TOLERANCE = 10e-12
 PROBE_PERIODS = 15
@@ -51,9 +53,13 @@ CORNER_TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 
 PATH_LEVEL = os.path.join(ROOT, "cells", "wiltap_strobe_path.spice")
 
-# columns of the deck's wrdata: the strobe buffer's two inputs and every tap
-WAVES = (["ref", "strobe", "strobe_en", "tap16", "blend", "blendf"] +
-         [f"tap{tap}" for tap in range(sm.PHASES)])
+# the deck's read vectors: the walk's are the strobe buffer's two inputs and every tap, a probe's
+# only what its chain error needs
+VECTORS = {"ref": "v(ref_in)", "strobe": "v(strobe)", "strobe_en": "v(strobe_en)",
+           "tap16": "v(xchain.tp16)", "blend": "v(xpath.blend)", "blendf": "v(xpath.blendf)"}
+VECTORS.update({f"tap{tap}": f"v(tp{tap})" for tap in range(sm.PHASES)})
+WAVES = list(VECTORS)
+PROBE_WAVES = ["ref", "tap0", "tap16"]
 
 
 def plan(corner, temperature, seed):
@@ -105,6 +111,26 @@ def path_lines():
     return "\n".join(lines)
 
 
+def walk_load():
+    """The taps' load of a walk: the strobe path, the logic's drivers of its selects and gate,
+    their stimulus and the capture clock's load."""
+    nets = [f"sel{name}{tap}" for name in ("a", "b") for tap in range(sm.PHASES)]
+    drivers = [f"xd{net} s_{net} 0 0 vddl vddl {net} sky130_fd_sc_hd__buf_2" for net in nets]
+    drivers.append("xdstrobe s_strobe_en 0 0 vddl vddl strobe_en sky130_fd_sc_hd__buf_2")
+    return "\n".join(["* strobe path", path_lines(), "",
+                      "* leg selects and gate enable from the logic's drivers, their sources in "
+                      "the stimulus"] + drivers +
+                     [".include stimulus.spice", "", "* DQS capture clock load",
+                      "cstrobe strobe 0 100f"])
+
+
+def probe_load(stop):
+    """The taps' load of a probe: a tap dummy on every tap and no strobe path, so no drivers."""
+    lines = ["* every tap on its own tap dummy, as tap 16 in the chain"]
+    lines += [f"xtapload{tap} tp{tap} vdd 0 wiltap_tapdummy" for tap in range(sm.PHASES)]
+    return "\n".join(lines + [f".param tstop = {stop * 1e9:.4f}n"])
+
+
 SUPPLIES = ("vdd", "vss", "0")
 
 
@@ -143,9 +169,9 @@ def reaches(netlist, subckt, source, target):
     return target in seen
 
 
-def bench_deck(path, header, netlist, band, vc, strobe_path):
-    """benches/strobe.sp with the corner's header and cells, the lock point and the strobe path
-    written in."""
+def bench_deck(path, header, netlist, band, vc, load, waves):
+    """benches/strobe.sp with the corner's header and cells, the lock point, the taps' load and
+    the read vectors of waves written in."""
     with open(path) as handle:
         lines = handle.read().splitlines()
     if not lines:
@@ -164,9 +190,16 @@ def bench_deck(path, header, netlist, band, vc, strobe_path):
         if count != 1:
             raise lm.MeasureError(f"{path} holds {count} lines '.param {name} = ...', not one")
     text = "\n".join(body)
-    if text.count("$STROBE_PATH") != 1:
-        raise lm.MeasureError(f"{path} holds no single $STROBE_PATH line")
-    text = text.replace("$STROBE_PATH", strobe_path).replace("$ROOT", ROOT)
+    if text.count("$TAP_LOAD") != 1 or "$TAP_LOAD" not in body:
+        raise lm.MeasureError(f"{path} holds no single $TAP_LOAD line")
+    if text.count("$READ") != 2:
+        raise lm.MeasureError(f"{path} holds $READ {text.count('$READ')} times, not once in its "
+                              "save line and once in its wrdata line")
+    unknown = [name for name in waves if name not in VECTORS]
+    if unknown or not waves:
+        raise lm.MeasureError(f"no read vector for {unknown or 'an empty list'}")
+    vectors = " ".join(VECTORS[name] for name in waves)
+    text = text.replace("$TAP_LOAD", load).replace("$READ", vectors).replace("$ROOT", ROOT)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", text, ""])
 
 
@@ -302,21 +335,21 @@ def sample_lock(measure, probe, band, vc, runs=PROBE_RUNS, tolerance=PROBE_TOLER
     return band, vc, probes
 
 
-def probe_run(folder, header, netlist, check, vdd, attempt, band, vc):
-    """Chain error of the deck at one point, from a short run at code 0 with the gate open."""
-    schedule = sm.Schedule(FIRST_EDGE, tap_phases(check, band, vc))
-    schedule.enable(GATE_OPEN_PERIOD, True)
-    stop = schedule.at(PROBE_PERIODS)
-    with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
-        handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
-    deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
+def probe_run(folder, header, netlist, vdd, attempt, band, vc):
+    """Chain error at one point, from a short run of the deck's chain without the strobe path."""
+    stop = FIRST_EDGE + PROBE_PERIODS * PERIOD
+    deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, probe_load(stop),
+                      PROBE_WAVES)
+    spent = lm.cpu_minutes()
     lm.run_ngspice(folder, f"probe{attempt}", deck)
-    time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"), WAVES)
+    spent = (lm.cpu_minutes() - spent) * 60
+    time, waves = lm.read_wrdata(os.path.join(folder, "strobe.txt"), PROBE_WAVES)
     half = vdd / 2
     error = sm.chain_error(lm.edges(time, waves["tap0"], half, spacing=300e-12),
                            lm.edges(time, waves["tap16"], half, spacing=300e-12),
-                           schedule.at(PROBE_READ_FROM), stop)
+                           FIRST_EDGE + PROBE_READ_FROM * PERIOD, stop)
     print(f"probe {attempt} at band {band}, {vc:.4f} V: chain error {error * 1e12:.4g} ps")
+    print(f"probe {attempt} cpu_s {spent:.4g}")
     return error
 
 
@@ -337,7 +370,7 @@ def main():
         attempts = itertools.count(1)
 
         def probe(band, vc):
-            return probe_run(folder, header, netlist, check, vdd, next(attempts), band, vc)
+            return probe_run(folder, header, netlist, vdd, next(attempts), band, vc)
 
         band, vc, _ = sample_lock(check.measure, probe, band, vc)
         print(f"sample_band = {band}")
@@ -349,7 +382,8 @@ def main():
     schedule, stop = schedule_for(segments, tap_phases(check, band, vc))
     with open(os.path.join(folder, "stimulus.spice"), "w") as handle:
         handle.write(sm.stimulus(schedule, vdd, stop) + logic_wires())
-    deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, path_lines())
+    deck = bench_deck(os.path.join(HERE, "strobe.sp"), header, netlist, band, vc, walk_load(),
+                      WAVES)
     log = lm.run_ngspice(folder, "strobe", deck, timeout=DECK_TIMEOUT)
     print(f"simulated_ns = {stop * 1e9:.4g}")
     print(f"deck_cpu_s = {spice_seconds(log):.4g}")

@@ -62,23 +62,26 @@ def test_the_reset_case_closes_jumps_and_opens_in_order():
         assert reopen - close == pytest.approx(5 * sm.PERIOD)
 
 
+TEMPLATE = ("title\n.param startvc = 0.9\n.param startbit0 = 0\n.param startbit1 = 0\n"
+            ".param startbit2 = 0\n$TAP_LOAD\nsave $READ\nwrdata strobe.txt $READ\n.end\n")
+
+
 def test_the_deck_takes_its_lock_point_and_refuses_a_template_without_one(tmp_path):
     good = tmp_path / "good.sp"
-    good.write_text("title\n.param startvc = 0.9\n.param startbit0 = 0\n.param startbit1 = 0\n"
-                    ".param startbit2 = 0\n$STROBE_PATH\n.end\n")
-    deck = strobe_bench.bench_deck(str(good), "h.spice", "n.spice", 5, 0.71234, "xpath")
+    good.write_text(TEMPLATE)
+    deck = strobe_bench.bench_deck(str(good), "h.spice", "n.spice", 5, 0.71234, "xpath", ["ref"])
     assert ".param startvc = 0.7123" in deck
     assert ".param startbit0 = 1" in deck and ".param startbit1 = 0" in deck
     assert ".param startbit2 = 1" in deck
     assert deck.splitlines()[:3] == ["title", ".include h.spice", ".include n.spice"]
     bad = tmp_path / "bad.sp"
-    bad.write_text("title\n.param startvc = 0.9\n$STROBE_PATH\n")
+    bad.write_text("title\n.param startvc = 0.9\n$TAP_LOAD\nsave $READ\nwrdata x $READ\n")
     with pytest.raises(sm.MeasureError, match="startbit0"):
-        strobe_bench.bench_deck(str(bad), "h.spice", "n.spice", 5, 0.7, "xpath")
+        strobe_bench.bench_deck(str(bad), "h.spice", "n.spice", 5, 0.7, "xpath", ["ref"])
     empty = tmp_path / "empty.sp"
     empty.write_text("")
     with pytest.raises(sm.MeasureError, match="empty"):
-        strobe_bench.bench_deck(str(empty), "h.spice", "n.spice", 5, 0.7, "xpath")
+        strobe_bench.bench_deck(str(empty), "h.spice", "n.spice", 5, 0.7, "xpath", ["ref"])
 
 
 def test_a_log_without_its_analysis_time_fails():
@@ -174,3 +177,66 @@ def test_the_fall_muxes_retime_the_enables_of_their_partner_legs():
             assert flops[f"xsel{mux}{tap}"] == [f"tp{tap}", f"{source}{tap}", f"en{mux}{tap}"]
         for mux, partner in (("c", "a"), ("d", "b")):
             assert flops[f"xsel{mux}{tap}"] == [f"tp{tap}", f"en{partner}{tap ^ 8}", f"en{mux}{tap}"]
+
+
+def deck_of(load, waves):
+    return strobe_bench.bench_deck(os.path.join(BENCHES, "strobe.sp"), "h.spice", "n.spice", 2,
+                                   0.75, load, waves)
+
+
+def instances(deck, model):
+    return [line.split() for line in deck.splitlines() if line.split()[-1:] == [model]]
+
+
+def test_a_probe_deck_loads_every_tap_with_a_dummy_and_holds_no_strobe_path():
+    deck = deck_of(strobe_bench.probe_load(strobe_bench.FIRST_EDGE + 15 * sm.PERIOD),
+                   strobe_bench.PROBE_WAVES)
+    dummies = instances(deck, "wiltap_tapdummy")
+    assert [fields[1] for fields in dummies] == [f"tp{tap}" for tap in range(16)]
+    assert len({fields[0] for fields in dummies}) == 16
+    assert not instances(deck, "wiltap_strobe_path") and "wiltap_strobe_path.spice" not in deck
+    assert "xpath" not in deck and "cstrobe" not in deck
+    drivers = [fields[-2] for fields in instances(deck, "sky130_fd_sc_hd__buf_2")]
+    assert drivers == [f"band{bit}" for bit in range(3)]
+    assert ".param tstop = 18.9500n" in deck and "stimulus.spice" not in deck
+    reads = [line for line in deck.splitlines() if line.startswith(("save", "wrdata"))]
+    assert reads == ["save v(ref_in) v(tp0) v(xchain.tp16)",
+                     "wrdata strobe.txt v(ref_in) v(tp0) v(xchain.tp16)"]
+
+
+def test_a_walk_deck_carries_the_strobe_path_and_no_dummy_on_taps_0_to_15():
+    deck = deck_of(strobe_bench.walk_load(), strobe_bench.WAVES)
+    assert not instances(deck, "wiltap_tapdummy")
+    paths = instances(deck, "wiltap_strobe_path")
+    assert len(paths) == 1 and paths[0][1:17] == [f"tp{tap}" for tap in range(16)]
+    drivers = [fields[-2] for fields in instances(deck, "sky130_fd_sc_hd__buf_2")]
+    assert drivers == ([f"band{bit}" for bit in range(3)] + [f"sela{tap}" for tap in range(16)] +
+                       [f"selb{tap}" for tap in range(16)] + ["strobe_en"])
+    wires = [line for line in deck.splitlines() if line.startswith("cwtp")]
+    assert wires == [f"cwtp{tap} tp{tap} 0 6f" for tap in range(16)]
+    assert deck.count(".include stimulus.spice") == 1 and "cstrobe strobe 0 100f" in deck
+    save = next(line for line in deck.splitlines() if line.startswith("save"))
+    assert save.split()[1:] == [strobe_bench.VECTORS[name] for name in strobe_bench.WAVES]
+    assert "v(xpath.blend)" in save and len(save.split()) == 23
+
+
+@pytest.mark.parametrize("template, match", [
+    (TEMPLATE.replace("$TAP_LOAD\n", ""), "TAP_LOAD"),
+    (TEMPLATE.replace("$TAP_LOAD\n", "$TAP_LOAD\n$TAP_LOAD\n"), "TAP_LOAD"),
+    (TEMPLATE.replace("$TAP_LOAD\n", "x $TAP_LOAD\n"), "TAP_LOAD"),
+    (TEMPLATE.replace("save $READ", "save v(ref_in)"), "READ"),
+    (TEMPLATE.replace("save $READ", "save $READ $READ"), "READ"),
+])
+def test_a_template_without_a_single_load_or_its_two_reads_fails(tmp_path, template, match):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(template)
+    with pytest.raises(sm.MeasureError, match=match):
+        strobe_bench.bench_deck(str(deck), "h.spice", "n.spice", 2, 0.75, "xpath", ["ref"])
+
+
+@pytest.mark.parametrize("waves", [[], ["ref", "nokit_node"]])
+def test_a_read_list_with_no_vector_or_an_unknown_one_fails(tmp_path, waves):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(TEMPLATE)
+    with pytest.raises(sm.MeasureError, match="read vector"):
+        strobe_bench.bench_deck(str(deck), "h.spice", "n.spice", 2, 0.75, "xpath", waves)
