@@ -5,7 +5,10 @@ The ``strobe`` bench is a command bench, ``benches/strobe_bench.py``, with its d
 ``benches/strobe.sp`` and its measurement code in ``benches/strobe_measure.py``. A stage check at
 the run's own corner and temperature picks the band and Vc of lock, as the ``lor`` bench does
 (``doc/notes/wiltap_lor.rst``), and the deck then walks the strobe through every code on that
-bias. Every figure comes from the schematic, since no block of the strobe path is drawn yet.
+bias. The chain, its tap converters and the leg-enable flops are simulated from their schematics,
+and the drawn ``wiltap_mux16``, ``wiltap_interp`` and ``wiltap_sbuf`` from their extracted
+netlists (capacitance only), as ``signoff/wiltap.toml`` lists them. The tables below name the run
+of each figure, and the development runs before the cells were drawn used their schematics.
 
 Deck
 ----
@@ -19,7 +22,15 @@ monitor, sense flops, divider and one-shot) are left out. Their wires on the tap
 and one input inverter of ``wiltap_lor`` stands for the blocks on the reference copy, as in the
 delay-line section.
 
-.. list-table:: Drive and load
+``benches/strobe.sp`` holds the chain and its sources once, with two lines that the bench fills
+in. ``$TAP_LOAD`` becomes the strobe path, its tap wires, its select and gate drivers, their
+stimulus and the capture load on a walk, and a ``wiltap_tapdummy`` on each of taps 0 to 15 in a
+probe (see Mismatch samples). ``$READ`` becomes the vectors that the run keeps and writes: the
+reference, the strobe and its gate, the buffer's two inputs and every tap on a walk, and the
+reference and taps 0 and 16 in a probe. The walk's deck is the same text as before the probe left
+the strobe path out.
+
+.. list-table:: Drive and load of a walk
    :header-rows: 1
 
    * - net
@@ -89,7 +100,8 @@ there is read like any other and reaches ``spacing_max_ps``. The bench prints bo
    * - walk to code 4, then reset at each of codes 4 to 14
      - ff_cold (band 7)
      - 8 and 77
-   * - mismatch samples: one to three probe runs of the deck at code 0, then the upward walk alone
+   * - mismatch samples: one to three probe runs of the chain without the strobe path, then the
+       upward walk alone
      - ten samples at tt
      - 15 a probe
 
@@ -126,19 +138,198 @@ Mismatch samples
 ----------------
 
 A sample cannot take its lock point from the stage check alone, because the check's section draws
-its own mismatch, bias included, and at the check's lock point the own chains of samples 1 to 7 run
-tap 16 from -371 to +334 ps off. The bench therefore biases each sample as the calibrated DLL
-would. A probe run of the deck at code 0 with the gate open reads tap 16's error e over the last
-five of its 15 periods, after tap 16 has settled at about 12 ns. The chain's stage delay there,
-(3T + e) / 16, over the check's delay at the same band and Vc gives their ratio, and the band search of
-the nominal runs (``lor_bench.start_point``) runs again on the check's delays scaled by that ratio.
-The search follows the logic's rule: the slowest band that reads short is kept, and where that band
-has no lock point in range the next slower one is tried, as a rejected start with ``vc_low`` moves
-the band up. It reads the bands at 0.8 V rather than at the 0.9 V preset, for the reason given in
-the loss-of-reference note, as every nominal run of this bench does. The new band and Vc are probed
-in turn, up to three probes, until tap 16 lies within 10 ps, and the walk runs at the last point
-found. The bench prints every probe, ``sample_band`` and ``sample_vc_v``, and stops with an error
-when no band holds the scaled lock point or when a probe's ratio lies outside 0.7 to 1.4.
+its own mismatch, bias included, and at the check's lock point the own chains of the ten samples run
+tap 16 from -368 to +335 ps off (clean-clone run at 0394888). The bench therefore biases each sample
+as the calibrated DLL would. A probe runs the deck's chain, sources and lock point with a
+``wiltap_tapdummy`` on each of taps 0 to 15 in place of the strobe path and its 6 fF tap wires, as
+tap 16 carries one in the chain and as the ``lor`` bench and the loop bench's runs without the
+strobe path load the taps. The select and gate drivers would then drive only their wires, so the
+probe leaves them out. It reads tap 16's error e over the last five of its 15 periods, after tap 16
+has settled at about 12 ns. The chain's stage delay there, (3T + e) / 16, over the check's delay at
+the same band and Vc gives their ratio, and the band search of the nominal runs
+(``lor_bench.start_point``) runs again on the check's delays scaled by that ratio. The search
+follows the logic's rule: the slowest band that reads short is kept, and where that band has no lock
+point in range the next slower one is tried, as a rejected start with ``vc_low`` moves the band up.
+It reads the bands at 0.8 V rather than at the 0.9 V preset, for the reason given in the
+loss-of-reference note, as every nominal run of this bench does. The new band and Vc are probed in
+turn, up to three probes, until tap 16 lies within 10 ps, and the walk runs at the last point found.
+The bench prints every probe with its point, its tap 16 error and the CPU time of its ngspice run
+(``probe K cpu_s``), then ``sample_band`` and ``sample_vc_v``, and stops with an error when no band
+holds the scaled lock point or when a probe's ratio lies outside 0.7 to 1.4.
+
+Probe runs
+----------
+
+A probe of the chain without the strobe path holds 7,009 circuit equations against the 16,466 of the
+whole deck. At sample 1's first probe point (band 3, 0.7533 V), three runs by hand at once of decks
+written from the probe deck of 0394888, with signoff's ``.spiceinit``, took 69.0 CPU-seconds with
+the strobe path (the probe as it was at 0394888), 25.6 with the tap dummies and the 33 select and
+gate drivers, and 20.6 with the tap dummies alone (``/usr/bin/time``, user and system). They read
+tap 16 at 334.45, 334.55 and 334.40 ps. The drivers cost a fifth of the probe and reach the chain
+through no node, because they run from their own supply ``vddl``, so the probe leaves them out. The
+0.15 ps by which they moved tap 16 came through the time points alone, and it shows the probe's
+numerical resolution.
+
+In the signoff sim run at cb0cb7f (``--corner tt --samples 10 -j 4``) the 26 probes of the ten
+samples took 13.4 CPU-minutes (18 to 39 s of analysis and 21 to 42 s by ``rusage`` each), against
+38.1 minutes of ngspice's elapsed time and 33.7 of analysis (60 to 93 s each) in the clean-clone run
+at 0394888. The ten samples' ``bench_cpu_min`` add up to 91.4 CPU-minutes, against 107.9. The walks,
+whose decks differ only by the Vc below, took 73.6 CPU-minutes of analysis against 68.2, because the
+machine was loaded differently, so the probes' change alone saves about 21 to 25 CPU-minutes over
+the ten samples. The nominal runs at tt, tt -40 °C and tt 125 °C make no probe. Their decks, stimuli
+and every printed line except the CPU times are the same as at 0394888.
+
+.. list-table:: Mismatch samples at tt, clean-clone run at 0394888 against the signoff sim run at cb0cb7f (schematic chain, strobe path extracted), each figure the worse of +20 and -20 ps, given as then / now
+   :header-rows: 1
+
+   * - sample
+     - probes at 0394888 (band, Vc: tap 16 error in ps)
+     - probes at cb0cb7f
+     - band, Vc of the walk
+     - deck error e (ps)
+     - spacing min (ps)
+     - spacing max (ps)
+     - duty error (%)
+     - narrowest pulse (ps)
+     - probe CPU (s)
+     - bench CPU-minutes
+   * - 1
+     - 3, 0.7533 V: 334.5; 2, 0.7955 V: 2.486
+     - 3, 0.7533 V: 334.4; 2, 0.7954 V: 2.973
+     - 2, 0.7955 V / 2, 0.7954 V
+     - 1.62 / 1.79
+     - 18.56 / 18.60
+     - 61.70 / 61.66
+     - 4.10 / 4.11
+     - 571.9 / 572.2
+     - 89, 87 / 29, 31
+     - 10 / 9.92
+   * - 2
+     - 3, 0.7428 V: 66.85; 3, 0.7900 V: -0.667
+     - 3, 0.7428 V: 67.14; 3, 0.7902 V: -0.5888
+     - 3, 0.7900 V / 3, 0.7902 V
+     - -0.85 / -1.14
+     - 13.80 / 14.49
+     - 60.16 / 60.48
+     - 4.02 / 3.99
+     - 569.0 / 569.3
+     - 97, 89 / 26, 29
+     - 9.81 / 9.43
+   * - 3
+     - 2, 0.7911 V: -187.6; 2, 0.6701 V: -12.73; 2, 0.6623 V: -1.978
+     - 2, 0.7911 V: -187.3; 2, 0.6703 V: -12.4; 2, 0.6627 V: -2.017
+     - 2, 0.6623 V / 2, 0.6627 V
+     - -2.33 / -2.91
+     - 17.27 / 16.92
+     - 58.98 / 58.77
+     - 4.22 / 4.30
+     - 565.3 / 565.2
+     - 85, 86, 103 / 31, 29, 38
+     - 11.5 / 10.4
+   * - 4
+     - 1, 0.6946 V: -308.1; 2, 0.7232 V: 17.55; 2, 0.7338 V: 0.5531
+     - 1, 0.6946 V: -308; 2, 0.7233 V: 17.7; 2, 0.7340 V: 0.6673
+     - 2, 0.7338 V / 2, 0.7340 V
+     - 0.06 / -0.18
+     - 14.52 / 14.40
+     - 64.48 / 65.14
+     - 5.40 / 5.34
+     - 550.5 / 550.6
+     - 84, 88, 93 / 28, 28, 36
+     - 11.2 / 9.94
+   * - 5
+     - 3, 0.7954 V: 73.76; 2, 0.6488 V: 18.29; 2, 0.6624 V: -1.334
+     - 3, 0.7954 V: 73.95; 2, 0.6489 V: 18.66; 2, 0.6625 V: -0.9908
+     - 2, 0.6624 V / 2, 0.6625 V
+     - -2.38 / -2.54
+     - 20.61 / 20.50
+     - 58.79 / 58.78
+     - 4.67 / 4.69
+     - 562.7 / 563.4
+     - 87, 94, 90 / 42, 37, 35
+     - 11.5 / 9.02
+   * - 6
+     - 3, 0.7289 V: 86.29; 3, 0.7913 V: -2.613
+     - 3, 0.7289 V: 86.61; 3, 0.7916 V: -2.632
+     - 3, 0.7913 V / 3, 0.7916 V
+     - -3.00 / -3.46
+     - 2.12 / 2.77
+     - 69.40 / 69.76
+     - 5.84 / 5.83
+     - 546.3 / 546.6
+     - 80, 89 / 35, 32
+     - 9.64 / 8.36
+   * - 7
+     - 1, 0.6680 V: -367.6; 3, 0.7996 V: 71.77; 2, 0.6582 V: 2.592
+     - 1, 0.6680 V: -367.5; 3, 0.7997 V: 72.3; 2, 0.6586 V: 2.456
+     - 2, 0.6582 V / 2, 0.6586 V
+     - 2.25 / 1.56
+     - 16.91 / 17.39
+     - 63.78 / 63.78
+     - 3.20 / 3.25
+     - 575.8 / 574.5
+     - 72, 92, 90 / 35, 37, 28
+     - 11.3 / 9.3
+   * - 8
+     - 3, 0.7939 V: 108.1; 2, 0.6761 V: 4.498
+     - 3, 0.7939 V: 108.3; 2, 0.6762 V: 4.786
+     - 2, 0.6761 V / 2, 0.6762 V
+     - 3.73 / 3.53
+     - 15.38 / 15.55
+     - 70.86 / 71.86
+     - 5.63 / 5.54
+     - 548.8 / 548.6
+     - 84, 95 / 38, 33
+     - 10.5 / 8.78
+   * - 9
+     - 2, 0.7393 V: -117.3; 2, 0.6643 V: -10.1; 2, 0.6593 V: -2.758
+     - 2, 0.7393 V: -116.4; 2, 0.6649 V: -10.7; 2, 0.6594 V: -2.266
+     - 2, 0.6593 V / 2, 0.6594 V
+     - -3.60 / -3.73
+     - 16.58 / 16.51
+     - 57.13 / 56.94
+     - 4.17 / 4.17
+     - 569.2 / 569.1
+     - 89, 96, 80 / 30, 21, 21
+     - 11.5 / 8.15
+   * - 10
+     - 4, 0.7525 V: 189.8; 3, 0.7637 V: -31.01; 3, 0.7396 V: 1.5
+     - 4, 0.7525 V: 190.4; 3, 0.7641 V: -31.46; 3, 0.7397 V: 1.54
+     - 3, 0.7396 V / 3, 0.7397 V
+     - 0.93 / 0.78
+     - 11.66 / 13.25
+     - 60.80 / 60.77
+     - 4.56 / 4.59
+     - 560.6 / 559.8
+     - 86, 91, 68 / 30, 22, 24
+     - 10.9 / 8.08
+
+The probe CPU at 0394888 is ngspice's elapsed time with eight runs sharing the machine, and at
+cb0cb7f the CPU time by ``rusage``. Every sample takes the same bands through the same number of
+probes, and no span is lost in either run. At the first probe, made at the check's lock point in
+both runs, the chain without the strobe path reads tap 16 from -0.1 to +0.9 ps off the reading with
+it (+0.1 to +0.3 ps in seven samples). Tap 16 carries the same dummy in both, so the difference lies
+mostly in the load of tap 0, which at code 0 drives the selected legs of muxes A and B in the whole
+deck and four unselected copies now. The band search turns it into a walk Vc 0.1 mV lower (sample 1)
+to 0.4 mV higher, so each walk deck differs from its deck at 0394888 in its ``.param startvc`` line.
+In samples 3, 5, 9 and 10 the select times also moved, by 0.1 ps or less, because the stage check's
+point nearest the Vc, whose tap 1 places the selects, moved with a probe's Vc. The walk's deck error
+e moved by -0.69 to +0.17 ps.
+
+A Vc 0.4 mV away moves a stage by about 0.04 ps (0.09 ps a stage per mV in band 3, from sample 2's
+probes), so the figures' changes of -0.36 to +1.59 ps in the least spacing, -0.21 to +1.00 ps in the
+largest, -0.09 to +0.07 % in the duty error and -1.28 to +0.66 ps in the narrowest pulse are the
+walk's own reading resolution. Each code is read from one strobe rise, and the rise phases of the 32
+reads moved by 0.24 to 0.43 ps rms and at most 1.56 ps about their mean shift, while a spacing takes
+two of them. Walks of sample 2 by hand with the same stimulus show it. At 0.7900 V the walk reads
+every figure line of 0394888 again (13.798 and 60.159 ps, 4.0185 %, 569.05 ps). At 0.7901 V it reads
+14.001 and 60.009 ps, 3.998 % and 568.56 ps, and at 0.7902 V (the signoff run above) 14.488 and
+60.477 ps, 3.987 % and 569.26 ps, so the figures do not move monotonically with Vc. The worst
+samples change accordingly. The least spacing reads 2.77 ps (sample 6, 2.12 at 0394888), the largest
+71.86 ps (sample 8, 70.86) and the duty error 5.83 % (sample 6, 5.84). Sample 2's duty error falls
+from 4.02 to 3.99 %, across the 4 % limit, within that resolution. The least spacing misses at
+samples 2, 4, 6, 8 and 10 in both runs, the largest at samples 4, 6, 7 and 8, and the duty error at
+samples 1, 3 to 6 and 8 to 10 in both runs and at sample 2 at 0394888 only.
 
 Figures
 -------
@@ -158,8 +349,10 @@ Figures
        a pulse that does not reach 90 % (high) or 10 % (low) of the supply, or turns back across
        that level, is a runt and counts as 0, and so does a pulse of more than 1.5 periods
        with the gate open
+   * - ``sample_band``, ``sample_vc_v``
+     - band and Vc of a sample's walk
    * - ``bench_cpu_min``
-     - CPU time of the stage check and the deck
+     - CPU time of the stage check, the probes and the walk
 
 Each read code's line also splits its high time. ``inputs_ps`` is the spacing of the rises of the
 buffer's two inputs (``blend`` and ``blendf``) before the strobe's two edges, and ``taps_ps`` the
@@ -179,9 +372,12 @@ nanosecond, in 1.50 GB. Nearly all the time goes to loading the kit's device mod
 about 1,100 accepted time points, so the cost follows the device count and the simulated time,
 and the walks ran at 7.5 to 13.9 s a nanosecond with the machine shared. The stage check adds
 about half a CPU-minute a run. A run with both walks simulates 176 ns, one with the upward walk
-alone 98 ns, and ff_cold with the reset case 284 ns, so the bench's whole plan (three corners,
-four temperature ends, ten samples, 17 runs) costs about 370 CPU-minutes against the 45 of the
-CI budget: about 165 in the samples, 120 at the corners and 80 at the temperature ends.
+alone 98 ns, and ff_cold with the reset case 284 ns. With the development runs below (a4b321a,
+the strobe path from its schematic) the bench's whole plan of three corners, four temperature
+ends and ten samples (17 runs) came to about 370 CPU-minutes. In the clean-clone run at 0394888
+it took 190.7 CPU-minutes by its run folders' spans, 112.1 of them in the ten samples, whose
+probes of the whole deck took about a third of each sample's time. Probe runs gives the cost of
+the probes without the strobe path.
 
 .. list-table:: CPU of the development runs at a4b321a
    :header-rows: 1
@@ -294,101 +490,8 @@ strobe. With the buffer that still took the fall from the taps' falls, a develop
 -40 °C read strobe high times of 705 to 721 ps (7.6 % of duty error) on taps high 679 ps.
 
 
-.. list-table:: Mismatch samples at tt, development signoff sim runs at a58c014 (schematic), each figure the worse of +20 and -20 ps
-   :header-rows: 1
-
-   * - sample
-     - probes (band, Vc: tap 16 error in ps)
-     - band, Vc of the walk
-     - deck error e (ps)
-     - first read, strobe / taps (ps)
-     - spacing min (ps)
-     - spacing max (ps)
-     - duty error (%)
-     - narrowest pulse (ps)
-     - bench CPU-minutes
-   * - 1
-     - 3, 0.7529 V: 334.3; 2, 0.7929 V: 6.0
-     - 2, 0.7929 V
-     - 5.33
-     - 31.4 / 31.3
-     - 23.38
-     - 62.14
-     - 3.29
-     - 579.1
-     - 21.3
-   * - 2
-     - 3, 0.7423 V: 66.2; 3, 0.7874 V: 2.8
-     - 3, 0.7874 V
-     - 3.06
-     - 31.6 / 35.7
-     - 18.18
-     - 58.70
-     - 4.10
-     - 569.4
-     - 20.1
-   * - 3
-     - 2, 0.7915 V: -187.4; 2, 0.6722 V: -16.1; 2, 0.6642 V: -5.4
-     - 2, 0.6642 V
-     - -6.43
-     - 46.2 / 47.4
-     - 16.58
-     - 61.46
-     - 3.44
-     - 577.7
-     - 24.0
-   * - 4
-     - 1, 0.6963 V: -311.0; 2, 0.7205 V: 21.4; 2, 0.7312 V: 3.8
-     - 2, 0.7312 V
-     - 3.78
-     - 50.8 / 57.2
-     - 7.52
-     - 68.69
-     - 4.32
-     - 571.0
-     - 23.9
-   * - 5
-     - 3, 0.7970 V: 70.6; 2, 0.6468 V: 21.8; 2, 0.6642 V: -5.2
-     - 2, 0.6642 V
-     - -5.47
-     - 25.1 / 35.1
-     - 18.16
-     - 62.64
-     - 3.82
-     - 579.2
-     - 24.8
-   * - 6
-     - 3, 0.7296 V: 84.6; 3, 0.7927 V: -6.2
-     - 3, 0.7927 V
-     - -5.60
-     - 55.4 / 59.9
-     - 1.91
-     - 69.47
-     - 5.22
-     - 554.4
-     - 20.3
-   * - 7
-     - 1, 0.6705 V: -370.7; 3, 0.7993 V: 73.0; 2, 0.6588 V: 1.4
-     - 2, 0.6588 V
-     - 0.84
-     - 58.1 / 53.7
-     - 21.44
-     - 63.40
-     - 2.06
-     - 597.7
-     - 24.6
-
-Every sample now gives a figure. The probes move samples 1, 4, 5 and 7 to band 2 and keep samples
-2, 3 and 6 in the band of their check, and after the last probe tap 16 lies within 6.4 ps in each
-(sample 7 went through band 3 on its way, because one scale taken in band 1 does not carry to band
-3 exactly). Samples 8 to 10 were not run with this bench in development. In the clean-clone
-signoff run at cb78df7 samples 1 to 7 read the figures above again, and samples 8, 9 and 10 read
-14.43, 20.83 and 10.33 ps least spacing, 71.35, 60.60 and 62.33 ps largest, and 5.13, 2.55 and
-5.39 % duty error, in bands 2, 2 and 3. The least spacing misses at samples 4
-and 6 (7.52 and 1.91 ps against 16 ps), the largest at samples 1, 4, 5, 6 and 7 (62.14 to 69.47 ps
-against 62 ps) and the duty error at samples 2, 4 and 6 (4.10 to 5.22 % against 4 %).
-
-The misses come from single taps. In sample 6, code 2 (tap 11 on both muxes) reads 115.6 ps after
+The mismatch samples' misses come from single taps. In sample 6 at a58c014 (development signoff sim run,
+schematic), code 2 (tap 11 on both muxes) reads 115.6 ps after
 code 0, and code 4 (tap 6) only 42.7 ps after code 2, against 78.1 ps a phase. Likewise code 16
 (tap 8) reads 120.2 ps after code 14 and code 18 (tap 3) 24.8 ps after code 16. Taps 8 and 11 thus
 rise about 40 ps after the line through their neighbours, and the same two taps are high 545 and
