@@ -102,20 +102,12 @@ shell sh $ROOT/benches/cosim/build.sh -Pwiltap_ctrl_cosim.BAND=$&bandc -Pwiltap_
 
 * keep only what the figures read, to avoid storing every node of the loop at every step
 save v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6) v(xdut.tp7) v(xdut.tp8) v(xdut.tp9) v(xdut.tp10) v(xdut.tp11) v(xdut.tp12) v(xdut.tp13) v(xdut.tp14) v(xdut.tp15) v(xdut.xchain.tp16)
-save v(xdut.vc) v(xdut.up) v(xdut.dn) v(early) v(late) v(vc_low) v(vc_high) v(sig0) v(sig1) v(sig2) v(sig3) v(sig4) v(sig5) v(sig6) v(sig7) v(sig8) v(lock) v(pump_en) v(loss_of_lock) v(xdut.tb0) v(xdut.tb16) v(vdd) vdd#branch
+save v(xdut.vc) v(xdut.up) v(xdut.dn) v(early) v(late) v(vc_low) v(vc_high) v(sig0) v(sig1) v(sig2) v(sig3) v(sig4) v(sig5) v(sig6) v(sig7) v(sig8) v(lock) v(pump_en) v(loss_of_lock) v(xdut.tb0) v(xdut.tb16)
 
 run
 rusage cputime
 echo "step_time_ns = $&tstepns"
 echo "lock_start_ns = $&tlockns"
-
-* power in lock over the 16 periods (two logic cycles) before the step
-let tstepnow = tstepns*1e-9
-let tpower = tstepnow - 16*1.25e-9
-meas tran ivdd avg i(vdd) from=$&tpower to=$&tstepnow
-meas tran vddnow find v(vdd) at=$&tpower
-let power_mw = -ivdd*vddnow*1e3
-echo "power_mw = $&power_mw"
 wrdata loop.txt v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6) v(xdut.tp7) v(xdut.tp8) v(xdut.tp9) v(xdut.tp10) v(xdut.tp11) v(xdut.tp12) v(xdut.tp13) v(xdut.tp14) v(xdut.tp15) v(xdut.xchain.tp16) v(xdut.vc) v(xdut.up) v(xdut.dn) v(early) v(late) v(vc_low) v(vc_high) v(sig0) v(sig1) v(sig2) v(sig3) v(sig4) v(sig5) v(sig6) v(sig7) v(sig8) v(lock) v(pump_en) v(loss_of_lock) v(xdut.tb0) v(xdut.tb16)
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the closed-loop transistor runs: the loop bench's run started in lock (ten periods,
-the settled error, the step) and loop_acquire's acquisition from the preset."""
+the settled error, the step), its power run, and loop_acquire's acquisition from the preset."""
 
 import os
 import sys
@@ -283,6 +283,63 @@ def locked_run(folder, vdd):
         figures["settle_ns"] = step_settling(when, error, step, final) * 1e9
     except lm.MeasureError as problem:
         figures["settling"] = f"not read: {problem}"
+    return figures
+
+
+def window_mean(time, value, start, stop):
+    """Mean of a sampled waveform from start to stop, linear between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise lm.MeasureError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside "
+                              f"the run's {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside],
+                             [np.interp(stop, time, value)]))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def power_run(folder, vdd, start, stop, supplies, lock_point):
+    """Figures of the power run: each supply's mean power from start to stop, their sum, and the
+    chain's error over the same periods, which must lie within SETTLE_BAND of lock_point and be
+    steady within LOCK_SPREAD for the sum to be read as power_mw.
+
+    supplies holds (source, node) pairs in the order of power.txt."""
+    with open(os.path.join(folder, "run.log")) as handle:
+        check_log(handle.read())
+    names = [f"{kind}_{source}" for source, _ in supplies for kind in ("v", "i")]
+    time, vectors = lm.read_wrdata(os.path.join(folder, "power.txt"), names)
+    powers = {source: -window_mean(time, vectors[f"v_{source}"] * vectors[f"i_{source}"],
+                                   start, stop) for source, _ in supplies}
+
+    time, vectors = lm.read_wrdata(os.path.join(folder, "loop.txt"), NAMES)
+    half = vdd / 2
+    tap_edges = [lm.edges(time, vectors[f"tap{k}"], half, spacing=300e-12) for k in range(TAPS)]
+    when, error = lm.phase_errors(tap_edges[0], tap_edges[-1])
+    inside = (when >= start) & (when <= stop)
+    errors = error[inside]
+    if errors.size < round((stop - start) / lm.PERIOD):
+        raise lm.MeasureError(f"only {errors.size} tap 16 errors in the power window")
+    mean = float(np.mean(errors))
+    spread = float(np.max(errors) - np.min(errors))
+    span = (time >= start) & (time <= stop)
+    figures = {
+        "power_error_ps": mean * 1e12,
+        "power_error_from_lock_ps": (mean - lock_point) * 1e12,
+        "power_spread_ps": spread * 1e12,
+        "power_vc_v": float(np.mean(vectors["vc"][span])),
+        "power_tap_skew_ps": tap_skew(tap_edges, when[inside] - (lm.LAG_PERIODS + 0.5) *
+                                      lm.PERIOD) * 1e12,
+    }
+    if len(supplies) > 1:
+        figures.update({f"power_{source}_mw": value * 1e3 for source, value in powers.items()})
+    if abs(mean - lock_point) < SETTLE_BAND and spread < lm.LOCK_SPREAD:
+        figures["power_mw"] = sum(powers.values()) * 1e3
+    else:
+        figures["power"] = (f"not read: the run is not in lock over its window, tap 16 "
+                            f"{(mean - lock_point) * 1e12:+.2f} ps from the lock point with a "
+                            f"spread of {spread * 1e12:.2f} ps")
     return figures
 
 

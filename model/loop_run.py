@@ -27,11 +27,16 @@ AFTER_STEP_PERIODS = 42
 # the model runs on after the step until it holds its lock point within a picosecond
 MODEL_AFTER_STEP_PERIODS = 200
 FIRST_EDGE = 2e-9
-# The power row is read at tt alone, so the transistor run carries the whole DLL there. At the
-# other corners it leaves out the strobe path, which does not feed the loop, and the 32 buffers
-# that drive its leg selects, and loads every tap with wiltap_tapdummy as the lor bench does; that
-# run reads lock, phase error and settling in about 0.6 of the CPU time, and prints no power.
-WHOLE_DLL_CORNERS = ("tt",)
+# Run (b)/(c) leaves out the strobe path at every corner, which does not feed the loop, and the 32
+# buffers that drive its leg selects, and loads every tap with wiltap_tapdummy as the lor bench
+# does; it reads lock, phase error and settling in about 0.6 of the whole DLL's CPU time.
+# run (d): the whole DLL at the settled Vc of run (c), where the power row is read
+POWER_CORNERS = ("tt",)
+POWER_SETTLE_PERIODS = 4
+LOGIC_CYCLE_PERIODS = 8
+POWER_CYCLES = 1
+# supplies averaged in run (d), as (source, node); a supply source per block goes in this list
+POWER_SUPPLIES = (("vdd", "vdd"),)
 # the step falls where both copies of the reference are low
 STEP_PHASE = 1.1e-9
 
@@ -123,6 +128,13 @@ def schedule():
     return lock, step, step + AFTER_STEP_PERIODS * lm.PERIOD
 
 
+def power_schedule():
+    """Run (d)'s pump turn-on, and the start and end of its power window, in seconds."""
+    lock = FIRST_EDGE + FILL_PERIODS * lm.PERIOD
+    start = lock + POWER_SETTLE_PERIODS * lm.PERIOD
+    return lock, start, start + POWER_CYCLES * LOGIC_CYCLE_PERIODS * lm.PERIOD
+
+
 def prepare(deck_path, header, netlist, root, dll=None):
     """The loop deck with the corner's header and cells in front and its levels' paths resolved;
     with dll, that file in place of the whole wiltap_dll and the leg select drivers left out."""
@@ -137,16 +149,50 @@ def prepare(deck_path, header, netlist, root, dll=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def power_deck(text, supplies):
+    """A loop deck's text that also saves and writes to power.txt the node voltage and current
+    of every (source, node) in supplies."""
+    lines = text.splitlines()
+    runs = [index for index, line in enumerate(lines) if line.strip() == "run"]
+    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata loop.txt ")]
+    if len(runs) != 1 or len(writes) != 1 or writes[0] < runs[0]:
+        raise ft.MeasureError("the loop deck holds no single run line before its wrdata loop.txt")
+    if not supplies:
+        raise ft.MeasureError("no supply to read")
+    saved = " ".join(f"v({node}) {source}#branch" for source, node in supplies)
+    written = " ".join(f"v({node}) i({source})" for source, node in supplies)
+    lines.insert(writes[0] + 1, f"wrdata power.txt {written}")
+    lines.insert(runs[0], f"save {saved}")
+    return "\n".join(lines) + "\n"
+
+
+def write_start(folder, start):
+    with open(os.path.join(folder, "loop_start.inc"), "w") as handle:
+        for name, value in start.items():
+            handle.write(f".param {name} = {value:.6g}\n")
+
+
 def transistor_run(folder, header, netlist, root, deck_name, start, whole=True):
     """A loop deck from benches/ with its start values (name: value) in loop_start.inc, with the
     whole DLL or without its strobe path; returns the log."""
     dll = None if whole else lm.write_dll_without_strobe_path(
         root, os.path.join(folder, "loop_dll.spice"), "loop bench")
-    with open(os.path.join(folder, "loop_start.inc"), "w") as handle:
-        for name, value in start.items():
-            handle.write(f".param {name} = {value:.6g}\n")
+    write_start(folder, start)
     text = prepare(os.path.join(root, "benches", deck_name), header, netlist, root, dll)
     return lm.run_ngspice(folder, "run", text, timeout=7200)
+
+
+def power_run(folder, header, netlist, vdd, root, band, vc, lock_point):
+    """Run (d) in its own folder: benches/loop.sp on the whole DLL from vc, the pump on after the
+    fill, and the reference kept still past the stop; the power over its window."""
+    run_folder = os.path.join(folder, "power")
+    os.makedirs(run_folder, exist_ok=True)
+    lock, start, stop = power_schedule()
+    write_start(run_folder, {"band": band, "vcstart": vc, "tlock": lock,
+                             "tstep": stop + lm.PERIOD, "tstop": stop})
+    text = prepare(os.path.join(root, "benches", "loop.sp"), header, netlist, root)
+    lm.run_ngspice(run_folder, "run", power_deck(text, POWER_SUPPLIES), timeout=3600)
+    return loop_post.power_run(run_folder, vdd, start, stop, POWER_SUPPLIES, lock_point)
 
 
 def show(run, figures):
@@ -190,11 +236,10 @@ def run(folder, header, netlist, vdd, root, band_fits, icarus, model_files):
     band = acquired["model_band"]
     vcstart = start_point(band_fits[band])
     times = schedule()
-    whole = os.environ.get("SIGNOFF_CORNER") in WHOLE_DLL_CORNERS
     cpu_before = cpu_minutes()
     log_text = transistor_run(folder, header, netlist, root, "loop.sp",
                               {"band": band, "vcstart": vcstart, "tlock": times[0],
-                               "tstep": times[1], "tstop": times[2]}, whole)
+                               "tstep": times[1], "tstop": times[2]}, whole=False)
     cpu_transistor = cpu_minutes() - cpu_before
     figures = loop_post.locked_run(folder, vdd)
     lock_figures = {key: figures.pop(key) for key in
@@ -202,21 +247,19 @@ def run(folder, header, netlist, vdd, root, band_fits, icarus, model_files):
                      "pfd_at_lock_ps", "signs_read", "vc_move_mv",
                      "comparisons_ok", "comparison_sign_ok", "correction_ok", "lock_flag_ok",
                      "start_readable", "ten_periods_ok")}
-    dll_text = "the whole DLL" if whole else "the DLL without its strobe path (tap dummies)"
-    show(f"(b): transistors ({dll_text}) with wiltap_ctrl through d_cosim, started in lock in "
-         f"band {band} at Vc = {vcstart:.4f} V for tap 16 about {START_ERROR_PS:.0f} ps late (band "
-         f"fit), the first {loop_post.SHOWN_PERIODS} periods after the pump turns on",
-         lock_figures)
+    show(f"(b): transistors (the DLL without its strobe path, tap dummies) with wiltap_ctrl "
+         f"through d_cosim, started in lock in band {band} at Vc = {vcstart:.4f} V for tap 16 "
+         f"about {START_ERROR_PS:.0f} ps late (band fit), the first {loop_post.SHOWN_PERIODS} "
+         "periods after the pump turns on", lock_figures)
 
     # model in the same sequence, from the transistors' own start error, and on past the
     # transistors' stop until it has settled
     pump_on = figures.pop("pump_on_s")
     step = lm.logged(log_text, "step_time_ns") * 1e-9
     figures["lock_band"] = band
-    if whole:
-        figures["power_mw"] = lm.logged(log_text, "power_mw")
-    else:
-        figures["power"] = "not read: the run leaves out the strobe path; the power row is at tt"
+    power_read = os.environ.get("SIGNOFF_CORNER") in POWER_CORNERS
+    if not power_read:
+        figures["power"] = "not read: the power row is at tt, where run (d) reads it"
 
     # stage delay at lock, from the settled error and from the band's fit at the settled vc
     figures["stage_at_lock_ps"] = (3 * ft.PERIOD * 1e12 + figures["phase_error_signed_ps"]) / 16
@@ -243,7 +286,24 @@ def run(folder, header, netlist, vdd, root, band_fits, icarus, model_files):
          f"{step * 1e9:.2f} ns and after it to {times[2] * 1e9:.2f} ns, against the model alone "
          "in the same sequence from the same start error, read against its own lock point", figures)
 
+    # (d) the whole DLL in lock for the power row
+    cpu_power = 0.0
+    if power_read:
+        cpu_before = cpu_minutes()
+        lock, start, stop = power_schedule()
+        power = power_run(folder, header, netlist, vdd, root, band, figures["vc_lock_v"],
+                          figures["phase_error_signed_ps"] * 1e-12)
+        cpu_power = cpu_minutes() - cpu_before
+        show(f"(d): transistors (the whole DLL, the strobe enabled at code 0) with wiltap_ctrl "
+             f"through d_cosim, started in band {band} at the settled Vc of run (c), "
+             f"{figures['vc_lock_v']:.4f} V, the pump on at {lock * 1e9:.2f} ns; the power row's "
+             f"figure is the supply's mean over {POWER_CYCLES * LOGIC_CYCLE_PERIODS} periods "
+             f"({POWER_CYCLES} logic cycle) from {start * 1e9:.2f} to {stop * 1e9:.2f} ns", power)
+
     print(f"locked = {acquired['model_locked'] * lock_figures['ten_periods_ok']}")
     print(f"cpu_fits_min = {cpu_fits:.3g}")
-    print(f"cpu_model_min = {cpu_minutes() - cpu_fits - cpu_transistor:.3g}")
+    print(f"cpu_model_min = {cpu_minutes() - cpu_fits - cpu_transistor - cpu_power:.3g}")
     print(f"cpu_transistor_min = {cpu_transistor:.3g}")
+    if power_read:
+        print(f"cpu_power_min = {cpu_power:.3g}")
+    print(f"cpu_bench_min = {lm.cpu_minutes(own=True):.3g}")
