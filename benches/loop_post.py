@@ -323,12 +323,11 @@ def power_run(folder, vdd, start, stop, supplies, lock_point):
         raise lm.MeasureError(f"only {errors.size} tap 16 errors in the power window")
     mean = float(np.mean(errors))
     spread = float(np.max(errors) - np.min(errors))
-    span = (time >= start) & (time <= stop)
     figures = {
         "power_error_ps": mean * 1e12,
         "power_error_from_lock_ps": (mean - lock_point) * 1e12,
         "power_spread_ps": spread * 1e12,
-        "power_vc_v": float(np.mean(vectors["vc"][span])),
+        "power_vc_v": window_mean(time, vectors["vc"], start, stop),
         "power_tap_skew_ps": tap_skew(tap_edges, when[inside] - (lm.LAG_PERIODS + 0.5) *
                                       lm.PERIOD) * 1e12,
     }

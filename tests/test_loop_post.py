@@ -427,3 +427,91 @@ def test_comparisons_against_the_pfd_inputs_fail(tmp_path):
     figures = loop_post.locked_run(str(tmp_path), VDD)
     assert figures["comparison_sign_ok"] == 0 and figures["ten_periods_ok"] == 0
 
+
+
+def test_window_mean_of_a_ramp_and_a_constant():
+    time = np.array([0.0, 1e-9, 3e-9, 4e-9])
+    ramp = time * 1e9
+    assert loop_post.window_mean(time, ramp, 0.5e-9, 3.5e-9) == pytest.approx(2.0)
+    assert loop_post.window_mean(time, np.full(4, 7.0), 0.2e-9, 3.9e-9) == pytest.approx(7.0)
+
+
+def test_window_mean_of_a_pulse_train_over_whole_periods():
+    # 25 % high in every 10 ns, on an uneven time grid
+    time = np.sort(np.concatenate((np.linspace(0, 100e-9, 2001), [33.3e-9, 61.7e-9])))
+    wave = np.where((time % 10e-9) < 2.5e-9, 1.0, 0.0)
+    assert loop_post.window_mean(time, wave, 20e-9, 60e-9) == pytest.approx(0.25, abs=0.01)
+    assert loop_post.window_mean(time, wave, 23e-9, 43e-9) == pytest.approx(0.25, abs=0.01)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 3e-9), (1e-9, 5e-9), (3e-9, 1e-9)])
+def test_window_outside_the_run_or_reversed_fails(start, stop):
+    time = np.linspace(0, 4e-9, 5)
+    with pytest.raises(lm.MeasureError):
+        loop_post.window_mean(time, time, start, stop)
+
+
+POWER_START = FIRST + 20 * lm.PERIOD
+POWER_STOP = POWER_START + 8 * lm.PERIOD
+LOGIC = 8 * lm.PERIOD
+
+
+def write_power_run(folder, supplies=(("vdd", "vdd", 10e-3, 2e-3),), errors=None):
+    """A power run as run (d) writes it: the loop file of a run held at a 4 ps error, and in
+    power.txt each supply at 1.8 V sourcing a steady current plus a pulse a quarter of every logic
+    cycle long (its mean a quarter of the pulse)."""
+    write_locked_run(folder, np.full(PERIODS, 4e-12) if errors is None else errors)
+    time = np.linspace(0, POWER_STOP + 1e-9, 20001)
+    pulse = ((time - FIRST) % LOGIC) < LOGIC / 4
+    columns = []
+    for _, _, steady, extra in supplies:
+        columns += [time, np.full_like(time, VDD), time, -(steady + extra * pulse)]
+    np.savetxt(os.path.join(folder, "power.txt"), np.column_stack(columns))
+    return tuple((source, node) for source, node, _, _ in supplies)
+
+
+def test_power_of_one_supply_over_a_logic_cycle(tmp_path):
+    supplies = write_power_run(tmp_path)
+    figures = loop_post.power_run(str(tmp_path), VDD, POWER_START, POWER_STOP, supplies, 4e-12)
+    assert figures["power_mw"] == pytest.approx(VDD * 10.5, rel=2e-3)
+    assert "power_vdd_mw" not in figures
+    assert figures["power_error_ps"] == pytest.approx(4.0, abs=0.1)
+    assert figures["power_error_from_lock_ps"] == pytest.approx(0.0, abs=0.1)
+    # vc of write_locked_run rises 3 mV a period to 0.85 V
+    during = np.linspace(POWER_START, POWER_STOP, 1001)
+    vc = np.minimum(0.8 + 3e-3 * (during - PUMP_ON) / lm.PERIOD, 0.85)
+    assert figures["power_vc_v"] == pytest.approx(float(np.mean(vc)), abs=2e-4)
+
+
+def test_power_is_the_sum_of_the_supplies(tmp_path):
+    supplies = write_power_run(tmp_path, (("vdd", "vdd", 10e-3, 0.0),
+                                          ("vblock", "x1.vdd", 2e-3, 4e-3)))
+    figures = loop_post.power_run(str(tmp_path), VDD, POWER_START, POWER_STOP, supplies, 4e-12)
+    assert figures["power_vdd_mw"] == pytest.approx(VDD * 10.0, rel=2e-3)
+    assert figures["power_vblock_mw"] == pytest.approx(VDD * 3.0, rel=2e-3)
+    assert figures["power_mw"] == pytest.approx(VDD * 13.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("lock_point", [-2e-12, 10e-12])
+def test_power_run_away_from_the_lock_point_gives_no_power(tmp_path, lock_point):
+    supplies = write_power_run(tmp_path)
+    figures = loop_post.power_run(str(tmp_path), VDD, POWER_START, POWER_STOP, supplies,
+                                  lock_point)
+    assert "power_mw" not in figures and figures["power"].startswith("not read")
+
+
+def test_power_run_that_drifts_gives_no_power(tmp_path):
+    errors = 4e-12 + 0.8e-12 * (np.arange(PERIODS) - 24)
+    supplies = write_power_run(tmp_path, errors=errors)
+    figures = loop_post.power_run(str(tmp_path), VDD, POWER_START, POWER_STOP, supplies, 4e-12)
+    assert "power_mw" not in figures
+
+
+def test_power_run_without_its_supply_file_or_column_fails(tmp_path):
+    supplies = write_power_run(tmp_path)
+    with pytest.raises(lm.MeasureError):
+        loop_post.power_run(str(tmp_path), VDD, POWER_START, POWER_STOP,
+                            supplies + (("vdd2", "vdd2"),), 4e-12)
+    os.remove(tmp_path / "power.txt")
+    with pytest.raises(lm.MeasureError):
+        loop_post.power_run(str(tmp_path), VDD, POWER_START, POWER_STOP, supplies, 4e-12)

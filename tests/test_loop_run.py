@@ -114,3 +114,35 @@ def test_prepare_of_a_deck_without_its_dll_line_or_drivers_fails(tmp_path):
         deck.write_text(changed)
         with pytest.raises(ft.MeasureError):
             loop_run.prepare(str(deck), "/h", "/n", "/root", "/run/loop_dll.spice")
+
+
+def test_power_schedule_reads_whole_logic_cycles_after_the_fill():
+    lock, start, stop = loop_run.power_schedule()
+    period = ft.PERIOD
+    assert lock == pytest.approx(loop_run.schedule()[0])
+    assert (start - lock) / period == pytest.approx(loop_run.POWER_SETTLE_PERIODS)
+    assert (stop - start) / period == pytest.approx(8 * loop_run.POWER_CYCLES)
+
+
+def test_power_deck_saves_and_writes_every_supply():
+    deck = os.path.join(ROOT, "benches", "loop.sp")
+    text = loop_run.prepare(deck, "/h.spice", "/n.spice", "/root")
+    supplies = (("vdd", "vdd"), ("xdut.vblock", "xdut.vblock_in"))
+    lines = loop_run.power_deck(text, supplies).splitlines()
+    assert ".include /root/cells/wiltap_dll.spice" in lines
+    run = lines.index("run")
+    assert lines[run - 1] == "save v(vdd) vdd#branch v(xdut.vblock_in) xdut.vblock#branch"
+    written = lines.index("wrdata power.txt v(vdd) i(vdd) v(xdut.vblock_in) i(xdut.vblock)")
+    assert lines[written - 1].startswith("wrdata loop.txt ")
+    assert len(lines) == len(text.splitlines()) + 2
+
+
+def test_power_deck_of_a_deck_without_its_run_or_record_fails():
+    text = loop_run.prepare(os.path.join(ROOT, "benches", "loop.sp"), "/h", "/n", "/root")
+    for changed in (text.replace("\nrun\n", "\n"),
+                    text.replace("wrdata loop.txt ", "wrdata other.txt "),
+                    text.replace("\nrun\n", "\nrun\nrun\n")):
+        with pytest.raises(ft.MeasureError):
+            loop_run.power_deck(changed, loop_run.POWER_SUPPLIES)
+    with pytest.raises(ft.MeasureError):
+        loop_run.power_deck(text, ())
