@@ -5,6 +5,8 @@ wiltap closed loop on transistors: started in lock with a small error, settled, 
 
 * band, vcstart, tlock, tstep and tstop are set by the loop command (model/loop_run.py) from the
 * block fits at the corner
+* The loop command runs this deck on the DLL without its strobe path for runs (b) and (c), and on
+* the whole DLL with the supply written to power.txt for the power run (d).
 .include loop_start.inc
 .csparam bandc = {band}
 .csparam tlockns = {tlock*1e9}

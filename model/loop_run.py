@@ -32,6 +32,7 @@ FIRST_EDGE = 2e-9
 # does; it reads lock, phase error and settling in about 0.6 of the whole DLL's CPU time.
 # run (d): the whole DLL at the settled Vc of run (c), where the power row is read
 POWER_CORNERS = ("tt",)
+# the supply settles within two periods of the pump's turn-on (from 17.0 to 18.1 mW at tt)
 POWER_SETTLE_PERIODS = 4
 LOGIC_CYCLE_PERIODS = 8
 POWER_CYCLES = 1
@@ -184,12 +185,13 @@ def transistor_run(folder, header, netlist, root, deck_name, start, whole=True):
 
 def power_run(folder, header, netlist, vdd, root, band, vc, lock_point):
     """Run (d) in its own folder: benches/loop.sp on the whole DLL from vc, the pump on after the
-    fill, and the reference kept still past the stop; the power over its window."""
+    fill and the reference step past the stop; the power over its window."""
     run_folder = os.path.join(folder, "power")
     os.makedirs(run_folder, exist_ok=True)
     lock, start, stop = power_schedule()
+    # the run goes 50 ps past the window, so that the window's end lies inside the written data
     write_start(run_folder, {"band": band, "vcstart": vc, "tlock": lock,
-                             "tstep": stop + lm.PERIOD, "tstop": stop})
+                             "tstep": stop + lm.PERIOD, "tstop": stop + 50e-12})
     text = prepare(os.path.join(root, "benches", "loop.sp"), header, netlist, root)
     lm.run_ngspice(run_folder, "run", power_deck(text, POWER_SUPPLIES), timeout=3600)
     return loop_post.power_run(run_folder, vdd, start, stop, POWER_SUPPLIES, lock_point)
