@@ -32,7 +32,7 @@ FIRST_EDGE = 2e-9
 # does; it reads lock, phase error and settling in about 0.6 of the whole DLL's CPU time.
 # run (d): the whole DLL at the settled Vc of run (c), where the power row is read
 POWER_CORNERS = ("tt",)
-# the supply settles within two periods of the pump's turn-on (from 17.0 to 18.1 mW at tt)
+# the supply's power settles within two periods of the pump's turn-on (17.0 to 18.1 mW at tt)
 POWER_SETTLE_PERIODS = 4
 LOGIC_CYCLE_PERIODS = 8
 POWER_CYCLES = 1

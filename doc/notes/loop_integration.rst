@@ -162,15 +162,21 @@ and every figure it prints follows a line that names its run.
      - ``model_locked``, ``model_band``, ``model_start_error_ps``, ``model_lock_ns``,
        ``model_phase_error_ps``, ``model_vc_v``
    * - (b)
-     - transistors, ``wiltap_ctrl`` through d_cosim
+     - transistors, the DLL without its strobe path, ``wiltap_ctrl`` through d_cosim
      - locked start in the band of (a), the first ten periods after the pump turns on
      - ``start_error_ps``, ``start_offset_ps``, ``comparisons_ok``, ``comparison_sign_ok``,
        ``correction_ok``, ``lock_flag_ok``, ``ten_periods_ok``
    * - (c)
      - the same transient, and the model alone in its sequence
-     - 46 periods from the pump's turn-on, the 100 ps reference step, 34 periods after it
-     - ``phase_error_ps``, ``vc_lock_v``, ``tap_skew_ps``, ``power_mw``, ``settle_ns``,
+     - 60 periods from the pump's turn-on, the 100 ps reference step, 42 periods after it
+     - ``phase_error_ps``, ``vc_lock_v``, ``tap_skew_ps``, ``settle_ns``,
        ``model_settle_ns``, ``agreement_pct``
+   * - (d), tt only
+     - transistors, the whole DLL, ``wiltap_ctrl`` through d_cosim
+     - the band of (a) at the settled Vc of (c), the pump on after ten periods, four periods to
+       settle, one logic cycle (eight periods) read, 29.55 ns in all
+     - ``power_mw``, ``power_error_ps``, ``power_error_from_lock_ps``, ``power_spread_ps``,
+       ``power_vc_v``, ``power_tap_skew_ps``
 
 ``locked`` is 1 when run (a) is locked and run (b) passes. In run (a) the last 20 periods must be
 steady within 5 ps and inside the window, the signature on target, Vc inside 0.5 to 1.3 V, the lock
@@ -191,19 +197,41 @@ it started, and the lock flag must stay high. A start within 8 ps of the lock po
 five read comparisons, or a window before the step that is not steady within 5 ps, gives
 ``ten_periods_ok`` 0, because the sign is then undecided.
 
-At tt the deck carries the whole DLL, because the power row is read there. At ss_hot and ff_cold,
-which have no power row, it leaves out the strobe path (``wiltap_strobe_path``: the 64 enable
-flops, the four muxes, the two interpolators and the set-reset buffer) and the 32 kit buffers
-that drive the leg selects, and loads
-every tap with ``wiltap_tapdummy``, as the ``lor`` bench does; the strobe path does not feed the
-loop, and such a run costs about 0.6 of the CPU time (below).
+Runs (b) and (c) leave out the strobe path (``wiltap_strobe_path``: the 64 enable flops, the four
+muxes, the two interpolators and the set-reset buffer) and the 32 kit buffers that drive the leg
+selects, and load every tap with ``wiltap_tapdummy``, as the ``lor`` bench does. The strobe path
+does not feed the loop, and such a run costs about 0.6 of the whole DLL's CPU time (below).
 
 ``phase_error_ps`` is the magnitude of the lock point, printed only when that window is steady. The
 settling time is the time from the step until the error stays within 5 ps of the lock point, with
 at least six periods inside to the end of the run. The model alone runs the same sequence (band,
 pump turn-on, step and stop) from the Vc at which its band fit gives the transistors' measured start
-error, and is read by the same rule against its own lock point. The power is the supply's mean over
-the 16 periods before the step; the logic's output buffers have their own supply and are not in it.
+error, and is read by the same rule against its own lock point.
+
+Power run
+~~~~~~~~~
+
+The power row's figure comes from run (d), made at tt alone, where that row stands. It runs
+``benches/loop.sp`` again, on the whole DLL with the extracted strobe path and the 32 select
+drivers. The run starts in the band of run (a) at the settled Vc of run (c), held through the
+operating point with ``.ic``, and the wrapper's locked start turns the pump on after the same ten
+fill periods, with the strobe enabled at code 0. The reference step is placed past the run's end.
+The supply's power settles within two periods of the pump's turn-on, from 17.0 to 18.1 mW at tt,
+so the run waits four periods and then averages the supply's power, v(vdd) times its current,
+over eight reference periods from 19.5 to 29.5 ns. That is one cycle of the 100 MHz logic clock.
+The power of single periods follows the logic cycle (18.09 to 18.15 mW at tt), so the window holds
+whole cycles (``signoff sim`` at 573d9db, below). The logic's output buffers have their
+own supply and are not in the figure.
+
+The figure is printed as ``power_mw`` only when the run is in lock over its window: the mean error
+of tap 16 must lie within 5 ps of run (c)'s lock point and be steady within 5 ps. Otherwise the
+bench prints ``power not read`` with both, and the row gets no figure.
+
+The supplies that run (d) averages are listed as source and node pairs (``POWER_SUPPLIES`` in
+``model/loop_run.py``), each written to ``power.txt`` and summed into ``power_mw``. Today the list
+holds ``vdd`` alone. A split by block lists one source per block instead, each feeding its block's
+instance in the run's own copy of the level with its positive node on the block's side, and the
+sum of the blocks must then equal the supply's total.
 
 Lengths
 ~~~~~~~
@@ -360,6 +388,97 @@ lengths in periods are unchanged: at ss_hot the chain's error settles within 1 p
 the pump's turn-on and within 1 ps 31 periods after it at ff_cold, where the error first swings
 past the lock point, and 20 steady periods must follow; after the step the slowest settling,
 31.8 ns at ff_cold, and the six periods held inside the band fill 31.4 of the 34 periods.
+
+Power from a run of its own
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone run at 0394888 the tt transistor run still carried the whole DLL for the power
+row and took 24.2 of the bench's 26.7 CPU-minutes. Runs (b) and (c) now leave out the strobe path
+at tt too, and the power comes from run (d). The table compares that run with ``signoff sim`` of
+the loop bench at tt at 573d9db (schematic, the strobe path's drawn cells extracted, one run at a
+time with other runs on the machine) and, for the CPU time, with the tree before the change at
+e775117 run beside it in the same way.
+
+.. list-table:: ``loop`` bench at tt, whole DLL in (b) and (c) against run (d)
+   :header-rows: 1
+
+   * - figure
+     - run
+     - 0394888, clean clone
+     - e775117, beside
+     - 573d9db
+   * - ``start_error_ps``, ``pfd_start_offset_ps``
+     - (b)
+     - 26.78, 26.07
+     - 26.78, 26.07
+     - 26.87, 26.75
+   * - ``ten_periods_ok``, ``locked``
+     - (a), (b)
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - ``phase_error_ps`` (signed -0.01841 and -0.7212)
+     - (c)
+     - 0.01841
+     - 0.01841
+     - 0.7212
+   * - ``pfd_at_lock_ps``
+     - (b)
+     - -0.7088
+     - -0.7088
+     - -0.6991
+   * - ``vc_lock_v``, ``tap_skew_ps``
+     - (c)
+     - 1.013, 6.13
+     - 1.013, 6.13
+     - 1.014, 5.79
+   * - ``settle_ns``, ``model_settle_ns``
+     - (c)
+     - 29.78, 31.68
+     - 29.78, 31.68
+     - 29.71, 31.68
+   * - ``agreement_pct``
+     - (c)
+     - 6.369
+     - 6.369
+     - 6.612
+   * - ``power_mw``
+     - (c), then (d)
+     - 18.1 (18.1035)
+     - 18.1 (18.1035)
+     - 18.11 (18.1086)
+   * - CPU minutes: block fits, (b) and (c), (d)
+     - bench
+     - 1.53, 24.2, none
+     - 1.36, 22.8, none
+     - 1.36, 10.0, 4.49
+   * - CPU minutes of the bench
+     - bench
+     - 26.7 (run folder's span)
+     - 24.3 by ``time``
+     - 16.0 by ``time``
+
+The tree at e775117 printed every figure of 0394888. The bench's CPU time at tt falls by a third,
+from 24.3 to 16.0 CPU-minutes by ``time`` in the two runs made beside each other, and that of its
+transistor runs from 22.8 to 14.5. The power agrees within 0.005 mW, under the printed resolution.
+Run (d) starts about 0.3 mV above the whole DLL's own lock point of 0394888, its tap 16 lies
+0.15 ps from that lock point over the window, and every tap lies within 0.15 ps of where that run
+put it against tap 0.
+
+The figures of runs (b) and (c) move by the tap dummies. Over the 20 periods before the step the
+taps of the DLL without its strobe path lie, against tap 0, between 0.70 ps earlier (tap 16) and
+0.87 ps later (tap 1) than in the whole DLL at 0394888, at a Vc 0.6 mV higher. The PFD locks its
+own inputs at the same error (``pfd_at_lock_ps`` -0.70 and -0.71 ps), so the chain's lock point,
+tap 16 against tap 0, moves by those 0.70 ps to -0.72 ps, which is the change of
+``phase_error_ps``. The settling after the step shortens by 0.07 ns, and ``agreement_pct`` rises
+from 6.37 to 6.61 % because the model's settling is unchanged. In run (d) the whole DLL at run
+(c)'s Vc reads tap 16 0.86 ps later than run (c)'s lock point.
+
+At ss_hot, where runs (b) and (c) already left out the strobe path, ``signoff sim`` at 18be92b
+(whose path at ss_hot is that of 573d9db) printed every figure as the clean-clone run at 0394888
+did. Its transistor run took 10.4 CPU-minutes against 7.86 there with the same deck, and the two
+runs of the tt deck at 18be92b and 573d9db took 13.4 and 10.0, so the machine's load moves these
+times by a third and only runs made beside each other are compared.
 
 CPU time and runs at a time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
