@@ -30,7 +30,7 @@ SOURCES = {
     "vcmon_trip": "schematic",
     "lor": "schematic",
     "psij": "schematic, strobe path extracted",
-    "loop": "schematic, strobe path extracted at tt",
+    "loop": "schematic, strobe path as tap dummies",
     "strobe": "schematic chain, strobe path extracted",
     "sbuf_gate": "extracted layout",
     "strobe_path": "extracted layout",
@@ -44,7 +44,8 @@ SOURCES = {
 }
 FIGURE_SOURCES = {
     "loop.agreement_pct": "model against schematic",
-    "ip_power_mw": "schematic, strobe path extracted at tt, and logic flow",
+    "loop.power_mw": "schematic, strobe path extracted",
+    "ip_power_mw": "schematic, strobe path extracted, and logic flow",
 }
 COLUMNS = ("configuration", "row", "limit", "figure (where)", "source", "status")
 

@@ -44,7 +44,8 @@ def test_each_row_names_its_source_and_an_unknown_bench_fails():
         "schematic chain, strobe path extracted"
     assert rt.source_of({"name": "p", "figure": "strobe_path.spacing_error_ps"}) == "extracted layout"
     assert rt.source_of({"name": "a", "figure": "loop.agreement_pct"}) == "model against schematic"
-    assert rt.source_of({"name": "l", "figure": "loop.locked"}) == "schematic, strobe path extracted at tt"
+    assert rt.source_of({"name": "l", "figure": "loop.locked"}) == "schematic, strobe path as tap dummies"
+    assert rt.source_of({"name": "p", "figure": "loop.power_mw"}) == "schematic, strobe path extracted"
     with pytest.raises(rt.TableError):
         rt.source_of({"name": "x", "figure": "nobench.value"})
     with pytest.raises(rt.TableError):

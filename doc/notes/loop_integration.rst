@@ -248,8 +248,11 @@ which puts it 18 to 30 ps from the lock point at every corner. With the earlier 
 difference was 1.6, 2.4 and 0.4 ps a stage, and a 12 ps start lay 14.3 and 26.7 ps early at tt
 and ss_hot and 5.2 ps late at ff_cold (the runs below). At ss_hot, where
 the loop gain is lowest, 32 periods left a spread of 14.9 ps over the 20 periods before the step,
-so 46 periods precede it. The 34 periods after it leave about eight periods inside the band after the slowest settling
-seen (33 ns at ff_cold in the signoff run at 729d624). The model runs on for 200 periods after
+so 46 periods preceded it at first. After the bias rework the error at ss_hot still closes on its
+static offset 40 periods after the pump turns on, so 60 periods now precede the step and the lock
+rule's 20 periods start 30 periods in. The 42 periods after it hold the band for six periods
+after ss_hot's settling of about 40 ns (the figures are ``BEFORE_STEP_PERIODS`` and
+``AFTER_STEP_PERIODS`` in ``model/loop_run.py``). The model runs on for 200 periods after
 the step, which cost it well under a second, so that its lock point is read steady within 1 ps.
 
 Results

@@ -43,9 +43,11 @@ labels such a deck schematic, so the table's source column says which figures ho
 cells. Model figures come from the real-number model fitted at the corner by the same bench. The
 delay-line rows run on the loaded chain alone. `loop` is the specification's two runs: (a) the
 model with the logic from reset, and (b, c) one transistor run with `wiltap_ctrl` through d_cosim
-from a locked start, ten periods of correction and the 100 ps step; that run carries the whole DLL
-with the extracted strobe path at tt, where power is read, and leaves out the strobe path (each
-tap loaded by its tap dummy) at ss_hot and ff_cold. The strobe rows run the loaded chain with
+from a locked start, ten periods of correction and the 100 ps step, on the DLL without its strobe
+path (each tap loaded by its tap dummy) at every corner. The power row comes from run (d) at tt:
+the whole DLL with the extracted strobe path, started at the settled Vc of (c) with the strobe
+enabled at code 0, its supply averaged over one logic cycle (eight periods) after four periods to
+settle (`doc/notes/loop_integration.rst`). The strobe rows run the loaded chain with
 `wiltap_strobe_path` and its extracted cells at the lock point of the bench's own stage check,
 each figure the worse of a static phase error of +20 and -20 ps, and each mismatch sample at the
 band and vc that the band search picks on its own chain (`doc/notes/strobe_bench.rst`). The
@@ -233,7 +235,7 @@ corner and temperature end of the same run (model fitted there, schematic, C1 of
 kit's device generators and extracted with capacitance only. `signoff/wiltap_strobe.toml` (kind
 analog) checks them (DRC, LVS, extraction) and runs the bench `strobe_path` on their extracted
 netlists. In `signoff/wiltap.toml` the three cells carry their layout keys too, so every bench
-there that holds the strobe path (`strobe`, `sbuf_gate`, and `loop` at tt with the whole DLL)
+there that holds the strobe path (`strobe`, `sbuf_gate`, `psij`, `rj` and the power run of `loop` at tt)
 simulates them as extracted, and the tap dummy on tap 16 carries the drawn legs' 7.6 fF of input
 wiring. The floorplans, the strobe bench's figures with the drawn cells at every corner and
 temperature end (development runs at 3523294) and the loop bench's at tt are in
