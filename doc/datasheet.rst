@@ -215,7 +215,7 @@ CTRL.enable is written to 1.
    if no search has finished since reset, and only that entry clears the flop.
 
 The model with the logic locks from reset in 587.1 ns at tt, 727.1 ns at ss_hot and ff_cold and
-1627 ns at ss -40 °C (model, clean-clone runs at 1c0ace7 and 0394888, which agree), against 3 µs.
+1627 ns at ss -40 °C (model, clean-clone runs at 1c0ace7, 0394888 and ee2ace0, which agree), against 3 µs.
 
 Changes from the original chain
 -------------------------------
@@ -274,19 +274,20 @@ over process and supply. In SKY130 a fixed band moves much further. Band 4 at th
 runs from 186.7 ps at ff -40 °C to 302.1 ps at ss 125 °C, -20% to +29% of 234.375 ps and within
 10.4 ps of the 4T lock. One control range wide enough for that would hold a harmonic at some
 corner, so the range is split into bands and the logic picks one before the loop closes. Each
-band's stage delay at the preset, from the delay-line runs of the clean-clone runs at 1c0ace7 and 0394888, which agree
-(schematic, ps):
+band's stage delay at the preset, from the delay-line runs of the clean-clone runs at 0394888 and
+ee2ace0, which agree (the tt rows at -40 and 125 °C from 0394888, the last run with tt at the
+temperature ends) (schematic, ps):
 
 ==========  ===========  ======  ======  ======  ======  ======  ======  ======  ======
 process     temperature  band 0  band 1  band 2  band 3  band 4  band 5  band 6  band 7
 ==========  ===========  ======  ======  ======  ======  ======  ======  ======  ======
-tt, 1.8 V   27 °C        178.9   195.5   215.4   232.6   245.4   263.2   271.4   289.2
-tt, 1.8 V   -40 °C       167.8   184.9   205.0   223.3   237.6   256.4   265.7   284.7
-tt, 1.8 V   125 °C       206.6   221.9   242.5   258.7   269.3   285.8   292.1   308.5
-ss, 1.71 V  125 °C       229.6   249.3   276.3   297.8   302.1   323.9   326.9   348.7
+tt, 1.8 V   27 °C        178.9   195.4   215.4   232.5   245.4   263.2   271.4   289.2
+tt, 1.8 V   -40 °C       167.8   184.9   204.9   223.3   237.6   256.3   265.7   284.6
+tt, 1.8 V   125 °C       206.6   221.8   242.5   258.7   269.3   285.8   292.1   308.4
+ss, 1.71 V  125 °C       229.6   249.3   276.3   297.7   302.1   323.9   326.9   348.7
 ss, 1.71 V  -40 °C       201.3   226.1   253.4   279.9   289.5   317.0   319.8   347.2
-ff, 1.89 V  -40 °C       136.1   147.9   161.3   172.9   186.7   198.7   208.7   220.7
-ff, 1.89 V  125 °C       189.0   200.3   215.6   227.4   239.9   251.8   259.2   271.1
+ff, 1.89 V  -40 °C       136.2   147.8   161.3   172.9   186.7   198.7   208.7   220.6
+ff, 1.89 V  125 °C       189.0   200.3   215.6   227.3   239.8   251.8   259.1   271.1
 ==========  ===========  ======  ======  ======  ======  ======  ======  ======  ======
 
 Interpolator. The interpolator of Cho and Kim makes 16 steps between adjacent phases under a
@@ -302,19 +303,18 @@ real-number model fitted at the same corner, schematic figures from transistor d
 every cell is its schematic with estimated wire loads, and extracted figures from the drawn
 ``wiltap_mux16``, ``wiltap_interp`` and ``wiltap_sbuf`` extracted with capacitance only. The rows
 at the temperature ends run ss at -40 °C and ff at 125 °C, the two process-temperature extremes
-that the corners leave out. A row that is
-missed is printed with its figure, and its status says whether it stands in ``signoff/pending``.
+that the corners leave out. A row that is missed is printed with its figure, and its status says whether it stands in ``signoff/pending``.
 ``random_jitter`` is an estimate from ``.noise`` and simulated sensitivities, not a transient's
 jitter. A row without a figure reads none. In that run the binding rows missed were the power at
-tt (18.1 mW against 15 mW), lock at ss_hot, the strobe spacing and duty over the mismatch samples
-at tt (2.1 to 70.9 ps against 16 to 62 ps, 5.8% against 4%), the narrowest strobe pulse at
+tt (18.11 mW against 15 mW), lock at ss_hot, the strobe spacing and duty over the mismatch samples
+at tt (2.8 to 71.9 ps against 16 to 62 ps, 5.8% against 4%), the narrowest strobe pulse at
 ss -40 °C, where the strobe buffer stops twice in the downward walk, and the lock-time case with a
-rejected start. The loss-of-reference rows gave no figure at ss -40 °C. Both stretch rows were
+rejected start. The loss-of-reference rows and the lock window gave no figure at ss -40 °C. Both stretch rows were
 missed as well.
 
-Power. At tt in lock the transistor DLL draws 18.1 mW (``loop``, whole DLL with the strobe path
-extracted) and the routed logic 1.29 mW at 100 MHz in the locked state's activity (``flow``, of
-which 0.43 mW in the clock tree), 19.39 mW for the IP against the specification's 15 mW (goal
+Power. At tt in lock the transistor DLL draws 18.11 mW (``loop`` power run, whole DLL with the
+strobe path extracted, over one logic cycle) and the routed logic 1.29 mW at 100 MHz in the locked
+state's activity (``flow``, of which 0.43 mW in the clock tree), 19.40 mW for the IP against the specification's 15 mW (goal
 ``ip_power_mw``).
 
 Jitter. The random jitter of the worst tap (tap 15) through the strobe path is estimated at 5.47 to
@@ -342,7 +342,7 @@ devices of the pump and the bias. A ``res_high_po`` counts
 (w + 2.7 um)·(l + 1.24 um) with its enclosure and spacing, and a standard cell its LEF size, each
 without the factor because resistors and capacitors are laid as arrays with little wiring between
 them. Figures are um². The logic's row is the core area of its flow, 25,182 um², of which its 1,135
-cells (209 flops) take 11,091 um² (``flow``, clean-clone run at 0394888, passed as ``make area
+cells (209 flops) take 11,091 um² (``flow``, clean-clone runs at 0394888 and ee2ace0, passed as ``make area
 LOGIC_UM2=...``).
 
 .. include:: datasheet_area.rst
@@ -353,7 +353,7 @@ Plots
 Each plot is made by a script in ``doc/plots/`` from a signoff run's folder, ``make plots
 RUNS=build/signoff/wiltap/spec RUN="<run>"``, and names its run in its title and its PNG
 metadata. The tuning curves, the lock transient and the step come from the clean-clone run at
-0394888, and the phase noise from its ``rj`` run at tt.
+ee2ace0, and the phase noise from its ``rj`` run at tt.
 
 .. figure:: plots/tuning_corners.png
 
@@ -362,12 +362,12 @@ metadata. The tuning curves, the lock transient and the step come from the clean
 
 .. figure:: plots/lock_tt.png
 
-   The transistor loop at tt from its start in lock through the 100 ps reference step, with the
-   whole DLL and the strobe path extracted (``loop``).
+   The transistor loop at tt from its start in lock through the 100 ps reference step, on the DLL
+   without its strobe path, each tap on its tap dummy (``loop``).
 
 .. figure:: plots/step_model.png
 
-   Settling after the 100 ps reference step: the transistors (schematic, strobe path extracted)
+   Settling after the 100 ps reference step: the transistors (schematic, strobe path as tap dummies)
    against the model fitted at the same corner, each against its own settled error, with the
    ±5 ps band that sets the settling time (``loop``, row ``model_agreement``).
 

@@ -506,12 +506,13 @@ it stands in ``signoff/pending``.
        1.71 V and -40 °C the converter adds about 200 ps of duty, so a strobe that follows its
        taps' falling crossings is high about 825 ps, 66 % duty, and low 386 ps after a make step.
      - serious
-     - The strobe rows run as project rows at the temperature ends in threes, and each block holds
-       its own duty share at all seven points; the strobe's duty no longer comes from a tap's
-       falling crossing (H7).
+     - The strobe rows run as project rows at the temperature ends, and each block holds its own
+       duty share at every point; the strobe's duty no longer comes from a tap's falling crossing
+       (H7).
      - ``strobe`` at the temperature ends; ``sbuf_gate`` at all seven points.
-     - built in part: the strobe rows stand at tt -40 and 125 °C, ss -40 °C and ff 125 °C
-       (``strobe_*_temperature``, ``_ss_cold``, ``_ff_hot``); at tt -40 and 125 °C the strobe reads
+     - built in part: the strobe rows stand at ss -40 °C and ff 125 °C (``strobe_*_ss_cold`` and
+       ``_ff_hot``; the tt rows at -40 and 125 °C were removed under J5, where ss and ff bound
+       them); at tt -40 and 125 °C the strobe reads
        1.66 and 1.47 % of duty error and 605.3 and 606.2 ps at its narrowest pulse while tap 0 is
        high 558 to 687 ps (development signoff sim runs at a4b321a, schematic); with the drawn
        cells as extracted every strobe row holds at tt -40 and 125 °C and ff 125 °C (1.07, 1.70
@@ -555,8 +556,8 @@ it stands in ``signoff/pending``.
        (doc/notes/strobe_bench.rst); the deck holds the chain at its lock point and the strobe path
        alone; the walk changes one leg a period and reads each code in the period after its break;
        make test runs one run a core up to one a 2.8 GB of memory; the clean-clone signoff run at
-       0394888 took 363.9 CPU-minutes by time on an AMD EPYC with the flow, rj and psij, the strobe
-       bench 190.7 of 374.2 in the run folders (ci_runtime, README run-time table)
+       ee2ace0 took 331.7 CPU-minutes by time on an AMD EPYC with the flow, rj and psij, the strobe
+       bench 163.2 of 342.7 in the run folders (J5, ci_runtime, README run-time table)
    * - H5
      - Run (b) of ``loop`` at ss_hot showed ten periods that began while the chain still settled
        from its deposited start.
@@ -570,9 +571,12 @@ it stands in ``signoff/pending``.
      - moderate
      - Every row of the bench gets its own figure at every point.
      - ``pfd_arming`` at ss -40 °C.
-     - open: pfd_arming exits with an error at ss -40 °C, so its timeout, pairing and window rows
-       there have no figure (clean-clone signoff run at 0394888; wiltap:spec:pfd_timeout_ss_cold
-       and the rows beside it)
+     - built: each part of the bench prints its own figures, and the lock window is a bench of its
+       own (``lock_window``), because signoff takes no figure from a command that fails; at ss
+       -40 °C the PFD's timeout reads 781.4 ps (missed, wiltap:spec:pfd_timeout_ss_cold) and its
+       pairing 550 and 625 ps (met), while the window walk, widened to -75 to +375 ps, finds no
+       window, because the lock detector's flops hold their first decision there
+       (wiltap:spec:lock_window_early_ss_cold; clean-clone signoff run at ee2ace0)
    * - H7
      - Over mismatch a tap's own high time spreads about 37 ps rms with the chain in the deck, so a
        strobe whose falling edge follows a tap's falling crossing leaves 50 ± 4 % in 9 of 10
@@ -589,3 +593,79 @@ it stands in ``signoff/pending``.
        2.81 to 5.30 % of duty error against 4 % and spacings of 11.5 to 72.6 ps, from the taps'
        rising-edge spread (clean-clone signoff run at 8ff824c, schematic;
        wiltap:spec:strobe_duty_mismatch); the path costs 1.15 mW more (wiltap:spec:power)
+
+Review of the drawn strobe path
+-------------------------------
+
+The landing that drew the strobe path and built the strobe bench was read at 2d065d7 with a
+clean-clone signoff run, a whole-DLL deck with a supply source per block at tt and a deck of the
+chain with every tap on its tap dummy at each mismatch sample's own lock point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - J1
+     - The strobe buffer's pulse generators re-arm in about 495 ps at ss, 1.71 V and -40 °C, while
+       the interpolator output is low only 457 ps at a steady code there and 260 to 425 ps after
+       a downward make.
+     - serious
+     - Pulse generators whose re-arm is well under the shortest input low at every point.
+     - ``sbuf_gate`` with stand-in lows of 457, 380 and 300 ps, a row on the shortest low that
+       still sets and resets the buffer.
+     - open (wiltap:spec:strobe_pulse_width_ss_cold)
+   * - J2
+     - A converter's duty error moves its rising crossing by about half that error, so single taps
+       rise up to 48 ps off the line through their phase neighbours over the samples.
+     - serious
+     - A converter whose slicing node moves at least 20 mV/ps at the differential crossing.
+     - ``d2s_duty`` over the samples; ``chain_match``.
+     - open (wiltap:spec:d2s_edge_spread, wiltap:spec:d2s_duty_mismatch)
+   * - J3
+     - Each stage's crossing lies off the line through taps 0 and 16 by 14.8 ps rms over the
+       samples, about 9.3 ps rms a stage against the 5 ps the spacing budget needs.
+     - serious
+     - Input pairs and loads sized for at most 5 ps rms a stage.
+     - ``chain_match`` over the samples.
+     - open (wiltap:spec:strobe_spacing_min, wiltap:spec:strobe_spacing_max)
+   * - J4
+     - The DLL draws 18.17 mW at tt with the drawn strobe path and the logic adds about 1.1 mW,
+       against 15 mW.
+     - serious
+     - The pump's standing current, the enable flops' and sense flops' clocks and the logic's
+       static registers brought to their shares, with a power split by block.
+     - ``loop`` power run at tt with a supply source per block.
+     - open (wiltap:spec:power, wiltap:goals:ip_power_mw)
+   * - J5
+     - The clean-clone run took 558 CPU-minutes by ``time`` at 1bd3d35 and 313 at 2d065d7 on a
+       machine 1.7 times faster, against the plan's 200; on four cores the slower figure takes
+       140 minutes against CI's 120. The rows at tt at -40 and 125 °C added two points to every
+       block bench, seven in all, where the plan allows five.
+     - serious
+     - Five points for every block bench (the three corners, ss at -40 °C and ff at 125 °C),
+       since ss and ff at the same temperature bound tt; the lock window a bench of its own, so
+       that the PFD's rows keep their figures at ss -40 °C; the strobe samples' probe runs on the
+       chain with every tap on its tap dummy; the loop's runs (b) and (c) without the strobe path
+       at every corner and its power read in a short whole-DLL run at tt.
+     - The README's run-time table from a clean-clone run, by ``time``, with the processor named.
+     - built: ``.ci/run`` on a clean clone at ee2ace0 took 331.7 CPU-minutes by ``time`` (50.8
+       minutes on eight cores of an AMD EPYC, 83 on four and 166 on two at that figure), against
+       363.9 at 0394888 on the same processor; every figure of a row held in both runs is the
+       same except those of the strobe samples (probe runs on tap dummies, within the walk's
+       reading resolution) and the loop at tt (0.70 ps of tap skew from the tap dummies, the power
+       18.11 against 18.1 mW); the second step, 200 CPU-minutes, is not met (ci_runtime, README
+       run-time table)
+   * - J6
+     - The duty budget lists the input buffer and the chain's falling crossings, which the strobe
+       no longer uses, and leaves out the static phase error, which makes a strobe from taps 0 to
+       7 high T/2 + ε/2 and one from taps 8 to 15 T/2 - ε/2.
+     - moderate
+     - The duty budget restated for rising crossings.
+     - ``strobe`` prints the duty at the nominal lock point and at ±X apart.
+     - open (wiltap:spec:strobe_duty_mismatch)

@@ -155,7 +155,7 @@ def lock_transient(folder, run):
     bottom.set_ylabel("Vc (V)")
     bottom.set_xlabel("time (ns)")
     figure.tight_layout()
-    save(figure, "lock_tt.png", run, "schematic with the strobe path extracted, loop bench")
+    save(figure, "lock_tt.png", run, "schematic, strobe path as tap dummies, loop bench")
 
 
 def tap16_errors(folder, vdd):
@@ -214,8 +214,7 @@ def step_plot(spec, run):
         figures = response["figures"]
         for name, color in (("settle_ns", "C0"), ("model_settle_ns", "C1")):
             axes.axvline(figures[name], color=color, linestyle=":", linewidth=1)
-        source = "strobe path extracted" if corner == "tt" else "without the strobe path"
-        axes.set_title(f"{corner} (schematic, {source})\nsettling {figures['settle_ns']:.1f} "
+        axes.set_title(f"{corner} (schematic, without the strobe path)\nsettling {figures['settle_ns']:.1f} "
                        f"against {figures['model_settle_ns']:.1f} ns, "
                        f"{figures['agreement_pct']:.1f} %", fontsize=8)
         axes.set_xlabel("time after the step (ns)", fontsize=8)
