@@ -57,6 +57,11 @@ STROBE_CELLS = {"wiltap_strobe_path": 1}
 STROBE_WIRES = re.compile(r"^cwtp\d+ ")
 
 
+def tap_dummies(ground, taps=16):
+    """A wiltap_tapdummy on each of taps 0 to taps - 1, in place of the strobe path's load."""
+    return [f"xtapload{tap} tp{tap} vdd {ground} wiltap_tapdummy" for tap in range(taps)]
+
+
 def dll_without_strobe_path(text, bench, taps=16):
     """wiltap_dll with its strobe path and tap wires replaced by a tap dummy on each tap."""
     kept, removed, wires = [], dict.fromkeys(STROBE_CELLS, 0), 0
@@ -76,7 +81,7 @@ def dll_without_strobe_path(text, bench, taps=16):
     if len(ends) != 1:
         raise MeasureError("wiltap_dll has no single .ends line")
     loads = [f"* strobe path replaced by tap dummies ({bench})"]
-    loads += [f"xtapload{tap} tp{tap} vdd vss wiltap_tapdummy" for tap in range(taps)]
+    loads += tap_dummies("vss", taps)
     return "\n".join(kept[:ends[0]] + loads + kept[ends[0]:]) + "\n"
 
 

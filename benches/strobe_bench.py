@@ -127,7 +127,7 @@ def walk_load():
 def probe_load(stop):
     """The taps' load of a probe: a tap dummy on every tap and no strobe path, so no drivers."""
     lines = ["* every tap on its own tap dummy, as tap 16 in the chain"]
-    lines += [f"xtapload{tap} tp{tap} vdd 0 wiltap_tapdummy" for tap in range(sm.PHASES)]
+    lines += lm.tap_dummies("0", sm.PHASES)
     return "\n".join(lines + [f".param tstop = {stop * 1e9:.4f}n"])
 
 
