@@ -183,12 +183,13 @@ def transistor_run(folder, header, netlist, root, deck_name, start, whole=True):
     return lm.run_ngspice(folder, "run", text, timeout=7200)
 
 
-def power_run(folder, header, netlist, vdd, root, band, vc, lock_point):
+def power_run(folder, header, netlist, vdd, root, band, vc, lock_point, times):
     """Run (d) in its own folder: benches/loop.sp on the whole DLL from vc, the pump on after the
-    fill and the reference step past the stop; the power over its window."""
+    fill and the reference step past the stop; the power over its window. times is
+    power_schedule()'s."""
     run_folder = os.path.join(folder, "power")
     os.makedirs(run_folder, exist_ok=True)
-    lock, start, stop = power_schedule()
+    lock, start, stop = times
     # the run goes 50 ps past the window, so that the window's end lies inside the written data
     write_start(run_folder, {"band": band, "vcstart": vc, "tlock": lock,
                              "tstep": stop + lm.PERIOD, "tstop": stop + 50e-12})
@@ -294,7 +295,7 @@ def run(folder, header, netlist, vdd, root, band_fits, icarus, model_files):
         cpu_before = cpu_minutes()
         lock, start, stop = power_schedule()
         power = power_run(folder, header, netlist, vdd, root, band, figures["vc_lock_v"],
-                          figures["phase_error_signed_ps"] * 1e-12)
+                          figures["phase_error_signed_ps"] * 1e-12, (lock, start, stop))
         cpu_power = cpu_minutes() - cpu_before
         show(f"(d): transistors (the whole DLL, the strobe enabled at code 0) with wiltap_ctrl "
              f"through d_cosim, started in band {band} at the settled Vc of run (c), "

@@ -214,9 +214,10 @@ def step_plot(spec, run):
         figures = response["figures"]
         for name, color in (("settle_ns", "C0"), ("model_settle_ns", "C1")):
             axes.axvline(figures[name], color=color, linestyle=":", linewidth=1)
-        axes.set_title(f"{corner} (schematic, without the strobe path)\nsettling {figures['settle_ns']:.1f} "
-                       f"against {figures['model_settle_ns']:.1f} ns, "
-                       f"{figures['agreement_pct']:.1f} %", fontsize=8)
+        axes.set_title(f"{corner} (schematic, without the strobe path)\n"
+                       f"settling {figures['settle_ns']:.1f} against "
+                       f"{figures['model_settle_ns']:.1f} ns, {figures['agreement_pct']:.1f} %",
+                       fontsize=8)
         axes.set_xlabel("time after the step (ns)", fontsize=8)
         axes.tick_params(labelsize=7)
     panels[0][0].set_ylabel("tap 16 error less its settled value (ps)", fontsize=8)
