@@ -290,7 +290,8 @@ The run folders hold 342.7 CPU-minutes, a little more than `time` gives because 
 while the machine is shared; by the log the faults took 44 s and the unit tests 80 s. The total by
 `time`, 331.7 CPU-minutes, is inside the 360 of the architecture's CI line and over the 200 of its
 second step (pending row `ci_runtime`). The clean-clone run at 0f15c26, which writes the same
-decks, read every figure the same and took 322.2 CPU-minutes (real 49m41s). At 331.7
+decks, read every figure the same and took 322.2 CPU-minutes (real 49m41s), and the one at ef8969a
+326.8 (real 49m46s). At 331.7
 CPU-minutes the run takes about 83 minutes on four cores and 166 on two, against CI's 120, so a
 two-core machine does not land it yet. Against the run at
 0394888 on the same processor (363.9 CPU-minutes) three changes took 32 CPU-minutes out without
