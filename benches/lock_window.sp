@@ -39,7 +39,8 @@ vband2 band2 0 {startbit2*vdd}
 
 * chain-like tap edges: each side swings from vddl down to vbp, the stage's low level, with about
 * the stage's edge. Tap 16 runs a period 5 ps longer than tap 0 from first; the first six periods
-* let the converters' coupling settle and are not read, so the reads span first + 30 ps on.
+* let the converters' coupling settle and are not read, so the reads span first + 30 ps on. The
+* bench's settled-lock part puts a pwl source of tap 16's own errors in place of vs16.
 vs0 s0 0 pulse(0 1 {per} {tswing} {tswing} {per/2-tswing} {per})
 vs16 s16 0 pulse(0 1 {per+first} {tswing} {tswing} {per/2-tswing} {per+step})
 bc0p c0p 0 v = v(vddl) - (v(vddl) - v(vbp))*(1 - v(s0))

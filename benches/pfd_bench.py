@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """PFD and lock window bench: a stage check at the run's temperature picks the band and Vc of lock,
 then on that bias the PFD's lone-edge timeout on its real loads (benches/pfd_timeout.sp), its first
-pairing after the arm (benches/pfd_arming.sp) and the lock window behind the tap converters
-(benches/lock_window.sp) run."""
+pairing after the arm (benches/pfd_arming.sp), the lock window behind the tap converters
+(benches/lock_window.sp) and the lock detector's reads through starts into lock (the same deck)
+run."""
 
 import functools
 import os
@@ -29,6 +30,19 @@ WINDOW_READS = 31
 # an end of the walk not yet past its window edge is widened by 75 ps, at most four times
 WINDOW_WIDENING = 15
 WINDOW_WIDENINGS = 4
+# settled lock: tap 16 held at a start error, brought into lock in a straight approach and held
+# there, from the band search's late error, the preset's error and the search's early error in
+# that order, so that the late flop's first decision is a late one
+HOLD_SETTLE = 6
+HOLD_START = 4
+HOLD_APPROACH = 8
+HOLD_LOCKED = 12
+HOLD_READS = 8
+PRESET_VC = 0.9
+SEARCH_EARLY_PS = -278.0
+SEARCH_LATE_PS = 250.0
+# a tap 16 edge this far from its planned place means the deck did not run the schedule
+HOLD_OFFSET_TOLERANCE_PS = 10.0
 PART_FAILURES = (lm.MeasureError, fit.BenchError, OSError, KeyError, ValueError,
                  subprocess.SubprocessError)
 ARMING_FIGURES = ("pair_lo_ps", "pair_early_ps", "pair_early_at_limit", "pair_hi_ps",
@@ -136,13 +150,97 @@ def window_walk(walk, widening=WINDOW_WIDENING, widenings=WINDOW_WIDENINGS):
                           f"{flag_changes('late', offsets, late)}")
 
 
-def bench_deck(path, header, netlist, band, vc, extra=None):
-    """A deck of this bench with the corner's header and cells and the lock point written in, and
-    any other parameters in extra."""
+def hold_schedule(starts, settle=HOLD_SETTLE, start=HOLD_START, approach=HOLD_APPROACH,
+                  locked=HOLD_LOCKED, reads=HOLD_READS):
+    """Tap 16's error against tap 0 in every period (ps), and for each start, given as (name,
+    error in ps), its name and error, the period of its last read at the start error and the
+    periods read in lock. Each start after the first is reached from lock in a straight drift as
+    long as the approach, because a step would cut one low time of tap 16 by the whole step."""
+    if not starts or reads > locked:
+        raise lm.MeasureError(f"{len(starts)} starts and {reads} of {locked} lock periods read")
+    errors = [float(starts[0][1])] * settle
+    plan = []
+    for index, (name, error) in enumerate(starts):
+        if index:
+            errors += [error * (step + 1) / approach for step in range(approach)]
+        errors += [float(error)] * start
+        start_read = len(errors) - 1
+        errors += [error * (approach - 1 - step) / approach for step in range(approach)]
+        errors += [0.0] * locked
+        plan.append((name, float(error), start_read,
+                     list(range(len(errors) - reads, len(errors)))))
+    return errors, plan
+
+
+def tap16_source(errors):
+    """Tap 16's drive as a pwl source in the window deck's terms: a pulse like tap 0's a period,
+    each moved by its error."""
+    points = ["0 0"]
+    for period, error in enumerate(errors):
+        edge = f"per*{period + 1}{error:+.3f}p"
+        points += [f"{{{edge}}} 0", f"{{{edge}+tswing}} 1", f"{{{edge}+per/2}} 1",
+                   f"{{{edge}+per/2+tswing}} 0"]
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "vs16 s16 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def hold_reads(time, ref, fb, early, late, threshold, errors, period=lm.PERIOD,
+               tolerance=HOLD_OFFSET_TOLERANCE_PS):
+    """Early and late read 50 ps before the tap 0 edge after each planned period's, with tap 16's
+    measured offset checked against the plan."""
+    refs = lm.edges(time, ref, threshold, spacing=period / 4)
+    fbs = lm.edges(time, fb, threshold, spacing=period / 4)
+    if len(fbs) == 0:
+        raise lm.MeasureError("tap 16 has no edges")
+    early_reads, late_reads = [], []
+    for index, error in enumerate(errors):
+        launch = period * (index + 1)
+        this, following = (refs[(refs >= start) & (refs < start + period / 2)]
+                           for start in (launch, launch + period))
+        if len(this) != 1 or len(following) != 1:
+            raise lm.MeasureError(f"period {index + 1}: {len(this)} and {len(following)} tap 0 "
+                                  f"edges where one each is due")
+        offset = (fbs[np.argmin(np.abs(fbs - this[0]))] - this[0]) * 1e12
+        if abs(offset - error) > tolerance:
+            raise lm.MeasureError(f"period {index + 1}: tap 16 at {offset:+.1f} ps against tap 0, "
+                                  f"planned {error:+.1f} ps")
+        early_reads.append(int(np.interp(following[0] - 50e-12, time, early) > threshold))
+        late_reads.append(int(np.interp(following[0] - 50e-12, time, late) > threshold))
+    return early_reads, late_reads
+
+
+def hold_figures(plan, early, late):
+    """Reads in lock with a flag set, and starts from a search error whose last read there lacks
+    the flag of its side (early for tap 16 ahead, late behind); with a line for each start."""
+    settled = missed = 0
+    lines = []
+    for name, error, start_read, lock_reads in plan:
+        set_in_lock = (sum(early[index] for index in lock_reads),
+                       sum(late[index] for index in lock_reads))
+        settled += sum(set_in_lock)
+        searched = name == "search"
+        if searched and (early[start_read], late[start_read]) != ((1, 0) if error < 0 else (0, 1)):
+            missed += 1
+        lines.append(f"hold start {error:+.1f} ps ({name}): "
+                     f"early {early[start_read]} late {late[start_read]} at the start, in lock "
+                     f"early set in {set_in_lock[0]} and late in {set_in_lock[1]} of "
+                     f"{len(lock_reads)} reads")
+    return settled, missed, lines
+
+
+def bench_deck(path, header, netlist, band, vc, extra=None, sources=None):
+    """A deck of this bench with the corner's header and cells and the lock point written in, any
+    other parameters in extra, and any source lines of sources (by name) put in place of the
+    deck's."""
     with open(path) as handle:
         lines = handle.read().splitlines()
     if not lines:
         raise lm.MeasureError(f"{path} is empty")
+    for name, line in (sources or {}).items():
+        places = [index for index, text in enumerate(lines) if text.split()[:1] == [name]]
+        if len(places) != 1:
+            raise lm.MeasureError(f"{path} holds {len(places)} lines of source {name}, not one")
+        lines[places[0]] = line
     values = {"startvc": f"{vc:.4f}"}
     values.update({f"startbit{bit}": str(band >> bit & 1) for bit in range(3)})
     values.update(extra or {})
@@ -200,6 +298,32 @@ def window_part(folder, header, netlist, band, vc, vdd):
     print(f"window_late_ps = {late_limit * 1e12:.4g}")
 
 
+def preset_error(check, band, vc=PRESET_VC):
+    """Tap 16's error at the preset in the band of lock, from the stage check (ps)."""
+    delay = check.measure([(band, vc)])[0]
+    return 16 * (delay - ft.TARGET_PS)
+
+
+def hold_part(check, folder, header, netlist, band, vc, vdd):
+    starts = [("search", SEARCH_LATE_PS), ("preset", preset_error(check, band)),
+              ("search", SEARCH_EARLY_PS)]
+    errors, plan = hold_schedule(starts)
+    extra = {"reads": str(len(errors) - 6)}
+    log = fit.ngspice(folder, "hold", bench_deck(os.path.join(HERE, "lock_window.sp"), header,
+                                                 netlist, band, vc, extra,
+                                                 {"vs16": tap16_source(errors)}))
+    print(f"hold_supply_ua = {lm.logged(log, 'lockdet_supply_ua'):.5g}")
+    time, waves = lm.read_wrdata(os.path.join(folder, "window.txt"),
+                                 ["tb0", "tb16", "early", "late"])
+    early, late = hold_reads(time, waves["tb0"], waves["tb16"], waves["early"], waves["late"],
+                             vdd / 2, errors)
+    settled, missed, lines = hold_figures(plan, early, late)
+    for line in lines:
+        print(line)
+    print(f"settled_flag_reads = {settled}")
+    print(f"search_start_misses = {missed}")
+
+
 def run_parts(parts):
     """Run every part in turn; a part that fails prints what failed and the next one still runs.
     Returns the names of the parts that failed."""
@@ -220,7 +344,9 @@ def run_bench(parts):
         raise lm.MeasureError(f"{len(failed)} of {len(parts)} parts failed ({', '.join(failed)})")
 
 
-PARTS = {"timeout": timeout_part, "arming": arming_part, "window": window_part}
+PARTS = {"timeout": timeout_part, "arming": arming_part, "window": window_part, "hold": hold_part}
+# parts that take the stage check ahead of the lock point
+TAKES_CHECK = ("hold",)
 
 
 def chosen_parts(names, known=tuple(PARTS)):
@@ -241,7 +367,8 @@ def main():
     check, band, vc = lor_bench.lock_point(folder, header, netlist, vdd)
 
     point = (folder, header, netlist, band, vc, vdd)
-    run_bench([(name, functools.partial(PARTS[name], *point)) for name in names])
+    run_bench([(name, functools.partial(PARTS[name], *((check,) if name in TAKES_CHECK else ()),
+                                        *point)) for name in names])
 
 
 if __name__ == "__main__":

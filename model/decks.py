@@ -184,16 +184,18 @@ xcpa up_a upb_a dn_a dnb_a vdd 0 0 vbn vcfix vdd 0 wiltap_cp
     return top("model bench: pfd reset width and timeout", header, netlist, body)
 
 
-def lockdet_deck(header, netlist, vdd, band, vc):
+def lockdet_deck(header, netlist, vdd, band, vc, high_ps):
     """fb walks past ref by 5 ps a period, from 250 ps early to 150 ps late, with the window's
     tail copy and band capacitors on the chain's bias at the band and vc given. Both inputs come
     from copies of the tap buffer, because the kit inverter of the other decks is too weak for the
-    window's clock paths and skews the window."""
+    window's clock paths and skews the window, and both are high for high_ps, the taps' high time
+    at the corner, because the detector's clock nodes precharge while their tap is low."""
     period = 1250.0
     fb_period = period + WINDOW_STEP_PS
+    flat = high_ps - 100.0
     body = TAP_BUFFER + chain_bias(vdd, band, vc) + f"""
-vsref sref 0 pulse(0 {{vdd}} 1n 100p 100p 525p {period}p)
-vsfb sfb 0 pulse(0 {{vdd}} {1000 + WINDOW_FIRST_PS}p 100p 100p 525p {fb_period}p)
+vsref sref 0 pulse(0 {{vdd}} 1n 100p 100p {flat:.2f}p {period}p)
+vsfb sfb 0 pulse(0 {{vdd}} {1000 + WINDOW_FIRST_PS}p 100p 100p {flat:.2f}p {fb_period}p)
 xdref sref ref vdd tapbuf
 xdfb sfb fb vdd tapbuf
 cwref ref 0 5f

@@ -110,13 +110,21 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["PFD_TIMEOUT_PS"] = float(np.mean(timeout)) * 1e12
     fit["PFD_DN_EXTRA_PS"] = (float(np.mean(down)) - float(np.mean(reset))) * 1e12
 
-    # lock window
-    ngspice(folder, "lockdet", decks.lockdet_deck(header, netlist, vdd, band, vc))
+    # lock window, its inputs high for the taps' high time from the converter's deck
+    fit.update(converter_fit(folder, header, netlist, vdd))
+    high = ft.PERIOD / 2 * 1e12 + fit["TAP_DUTY_PS"]
+    ngspice(folder, "lockdet", decks.lockdet_deck(header, netlist, vdd, band, vc, high))
     time, waves = lm.read_wrdata(os.path.join(folder, "lockdet.txt"), ["ref", "early", "late"])
     offsets, early, late = decks.window_reads(time, waves, half)
-    early_limit, late_limit = ft.window_edges(offsets, early, late)
-    fit["WINDOW_EARLY_PS"] = -early_limit * 1e12
-    fit["WINDOW_LATE_PS"] = late_limit * 1e12
+    window = ft.window_fit(offsets, early, late)
+    if window is None:
+        print(f"lock window: early reads {early[0]} and late {late[0]} at every offset with the "
+              f"taps high {high:.1f} ps, so the model's detector repeats its first decision")
+        fit["WINDOW_HOLDS"] = 1
+    else:
+        fit["WINDOW_HOLDS"] = 0
+        fit["WINDOW_EARLY_PS"] = -window[0] * 1e12
+        fit["WINDOW_LATE_PS"] = window[1] * 1e12
 
     # vc monitor trips
     ngspice(folder, "vcmon", decks.vcmon_deck(header, netlist))
@@ -125,7 +133,6 @@ def measure_blocks(folder, header, netlist, vdd):
     fit["VC_HIGH_TRIP_V"] = ft.trip_point(table[:, 0], table[:, 3], half, rising=True)
 
     fit.update(one_shot_fit(folder, header, netlist, half))
-    fit.update(converter_fit(folder, header, netlist, vdd))
 
     # filter values and the bias pole
     c1, r2, c2 = filter_parts(folder, header, netlist)

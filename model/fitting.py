@@ -172,6 +172,14 @@ def window_edges(offsets, early, late):
     return float(early_limit), float(late_limit)
 
 
+def window_fit(offsets, early, late):
+    """Lock window edges as window_edges gives them, or None where neither flag changes over the
+    whole walk, because the detector repeats its first decision whatever the data."""
+    if len(early) > 0 and len(set(early)) == 1 and len(set(late)) == 1:
+        return None
+    return window_edges(offsets, early, late)
+
+
 def one_shot(ref_rises, lor_rises, lor_falls, stop, restart):
     """Timeout after the last edge before stop, and the fall after the first edge at restart."""
     ref_rises = np.asarray(ref_rises, dtype=float)

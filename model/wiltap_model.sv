@@ -75,6 +75,7 @@ module wiltap_model #(
   parameter real PFD_DN_EXTRA_PS = 0.0,
   parameter real WINDOW_LATE_PS = 40.0,
   parameter real WINDOW_EARLY_PS = 40.0,
+  parameter int WINDOW_HOLDS = 0,
   parameter real VC_LOW_TRIP_V = 0.475,
   parameter real VC_HIGH_TRIP_V = 1.35,
   parameter real LOR_TIMEOUT_PS = 7000.0,
@@ -188,7 +189,8 @@ module wiltap_model #(
     .PRESET_KOHM(PRESET_KOHM), .LEAK_NA(LEAK_NA), .VC_START_V(VC_START_V), .STEP_PS(STEP_PS))
     lpf (.kick(kick), .charge_fc(charge_fc), .preset(preset_live), .vc(vc), .vcf(vcf));
 
-  wiltap_model_lockdet #(.WINDOW_LATE_PS(WINDOW_LATE_PS), .WINDOW_EARLY_PS(WINDOW_EARLY_PS))
+  wiltap_model_lockdet #(.WINDOW_LATE_PS(WINDOW_LATE_PS), .WINDOW_EARLY_PS(WINDOW_EARLY_PS),
+    .WINDOW_HOLDS(WINDOW_HOLDS))
     lockdet (.ref_tap(tap[0]), .fb_tap(tap[16]), .early(early), .late(late));
 
   wiltap_model_vcmon #(.VC_LOW_TRIP_V(VC_LOW_TRIP_V), .VC_HIGH_TRIP_V(VC_HIGH_TRIP_V), .STEP_PS(STEP_PS))

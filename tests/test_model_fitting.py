@@ -85,15 +85,32 @@ def test_trip_points_both_directions():
         ft.trip_point(sweep, low, 0.9, rising=True)
 
 
-def test_window_edges_known_and_swapped():
+def window_walk():
+    """Reads of a walk from -100 to +100 ps with early set below -40 ps and late above 60 ps."""
     offsets = np.arange(-100, 105, 2.5) * 1e-12
-    early = (offsets < -40e-12).astype(int)
-    late = (offsets > 60e-12).astype(int)
-    low, high = ft.window_edges(offsets, early, late)
+    return offsets, (offsets < -40e-12).astype(int), (offsets > 60e-12).astype(int)
+
+
+@pytest.mark.parametrize("fitter", [ft.window_edges, ft.window_fit])
+def test_window_edges_known_and_swapped(fitter):
+    offsets, early, late = window_walk()
+    low, high = fitter(offsets, early, late)
     assert low == pytest.approx(-41.25e-12, abs=1e-15)
     assert high == pytest.approx(61.25e-12, abs=1e-15)
     with pytest.raises(ft.MeasureError):
-        ft.window_edges(offsets, late, early)
+        fitter(offsets, late, early)
+
+
+def test_window_fit_takes_a_held_detector_apart_from_a_window():
+    offsets, early, late = window_walk()
+    ones, zeros = np.ones(offsets.size, dtype=int), np.zeros(offsets.size, dtype=int)
+    assert ft.window_fit(offsets, ones, zeros) is None
+    assert ft.window_fit(offsets, zeros, ones) is None
+    assert ft.window_fit(offsets, zeros, zeros) is None
+    with pytest.raises(ft.MeasureError):
+        ft.window_fit(offsets, ones, late)
+    with pytest.raises(ft.MeasureError):
+        ft.window_fit([], [], [])
 
 
 def test_one_shot_known_and_missing():

@@ -221,7 +221,110 @@ def test_parts_that_pass_exit_cleanly_and_a_crash_is_not_caught(capsys):
 
 
 def test_parts_named_on_the_command_line():
-    assert pfd_bench.chosen_parts([]) == ["timeout", "arming", "window"]
+    assert pfd_bench.chosen_parts([]) == ["timeout", "arming", "window", "hold"]
     assert pfd_bench.chosen_parts(["window", "timeout"]) == ["timeout", "window"]
     with pytest.raises(lm.MeasureError, match="no part pairing"):
         pfd_bench.chosen_parts(["pairing"])
+
+
+STARTS = [("search", 250.0), ("preset", -123.3), ("search", -278.0)]
+
+
+def test_hold_schedule_starts_and_lock():
+    errors, plan = pfd_bench.hold_schedule(STARTS, settle=6, start=4, approach=8, locked=12,
+                                           reads=8)
+    assert len(errors) == 6 + 3 * (4 + 8 + 12) + 2 * 8
+    assert errors[:10] == [250.0] * 10
+    assert errors[10:18] == pytest.approx([250 * (7 - step) / 8 for step in range(8)])
+    assert [name for name, *_ in plan] == ["search", "preset", "search"]
+    for (name, error, start_read, lock_reads), given in zip(plan, STARTS):
+        assert error == given[1] and errors[start_read] == given[1]
+        assert len(lock_reads) == 8 and all(errors[index] == 0 for index in lock_reads)
+        assert lock_reads[-1] + 1 - lock_reads[0] == 8
+    # every start after the first is reached in a drift, no step over an eighth of a start
+    steps = np.abs(np.diff(errors))
+    assert steps.max() == pytest.approx(278 / 8)
+    with pytest.raises(lm.MeasureError):
+        pfd_bench.hold_schedule([])
+    with pytest.raises(lm.MeasureError):
+        pfd_bench.hold_schedule(STARTS, locked=4, reads=8)
+
+
+def test_tap16_source_moves_each_pulse_by_its_error():
+    line = pfd_bench.tap16_source([-278.0, 12.5])
+    assert line.startswith("vs16 s16 0 pwl(0 0 {per*1-278.000p} 0 {per*1-278.000p+tswing} 1")
+    assert "{per*2+12.500p+per/2+tswing} 0)" in line
+    assert all(row.startswith("+ ") for row in line.splitlines()[1:])
+
+
+def hold_case(errors, early_at, late_at, drop=None):
+    """Tap 0 every period from 1.25 ns plus 100 ps, tap 16 moved by each period's error, and
+    early and late set from 200 ps after each tap 0 edge by early_at and late_at of that period's
+    error; drop removes one tap 0 pulse."""
+    time = np.arange(0, (len(errors) + 2) * PERIOD, STEP)
+    refs = PERIOD * (1 + np.arange(len(errors) + 1)) + 100e-12
+    fb = square(time, refs[:-1] + np.asarray(errors) * 1e-12, PERIOD / 2)
+    ref = square(time, [edge for index, edge in enumerate(refs) if index != drop], PERIOD / 2)
+    early = np.zeros_like(time)
+    late = np.zeros_like(time)
+    for edge, error in zip(refs, errors):
+        span = (time >= edge + 200e-12) & (time < edge + PERIOD)
+        early[span] = 1.8 * early_at(error)
+        late[span] = 1.8 * late_at(error)
+    return time, ref, fb, early, late
+
+
+def window(error):
+    return error < -40, error > 45
+
+
+def test_hold_reads_and_figures_of_a_working_detector():
+    errors, plan = pfd_bench.hold_schedule(STARTS)
+    early, late = pfd_bench.hold_reads(*hold_case(errors, lambda e: window(e)[0],
+                                                  lambda e: window(e)[1]), 0.9, errors)
+    assert early == [int(window(error)[0]) for error in errors]
+    assert late == [int(window(error)[1]) for error in errors]
+    settled, missed, lines = pfd_bench.hold_figures(plan, early, late)
+    assert (settled, missed) == (0, 0)
+    assert lines[1].startswith("hold start -123.3 ps (preset): early 1 late 0 at the start")
+
+
+def test_hold_figures_of_held_flags():
+    errors, plan = pfd_bench.hold_schedule(STARTS)
+    # late keeps its first decision (late), early never sets
+    early, late = pfd_bench.hold_reads(*hold_case(errors, lambda e: False, lambda e: True), 0.9,
+                                       errors)
+    settled, missed, _ = pfd_bench.hold_figures(plan, early, late)
+    assert (settled, missed) == (24, 1)
+    # both keep an inside decision: lock reads clean, no start is seen
+    early, late = pfd_bench.hold_reads(*hold_case(errors, lambda e: False, lambda e: False), 0.9,
+                                       errors)
+    assert pfd_bench.hold_figures(plan, early, late)[:2] == (0, 2)
+    # the flags swapped: early for tap 16 behind and late for tap 16 ahead
+    early, late = pfd_bench.hold_reads(*hold_case(errors, lambda e: window(e)[1],
+                                                  lambda e: window(e)[0]), 0.9, errors)
+    assert pfd_bench.hold_figures(plan, early, late)[:2] == (0, 2)
+
+
+def test_hold_reads_fail_on_a_missing_edge_or_a_tap16_out_of_place():
+    errors, _ = pfd_bench.hold_schedule(STARTS)
+    flags = (lambda e: window(e)[0], lambda e: window(e)[1])
+    with pytest.raises(lm.MeasureError, match="period 4: 1 and 0 tap 0 edges"):
+        pfd_bench.hold_reads(*hold_case(errors, *flags, drop=4), 0.9, errors)
+    time, ref, fb, early, late = hold_case(errors, *flags)
+    moved = list(errors)
+    moved[20] += 15
+    with pytest.raises(lm.MeasureError, match="period 21: tap 16 at"):
+        pfd_bench.hold_reads(time, ref, fb, early, late, 0.9, moved)
+    with pytest.raises(lm.MeasureError, match="no edges"):
+        pfd_bench.hold_reads(time, ref, np.zeros_like(time), early, late, 0.9, errors)
+
+
+def test_bench_deck_puts_a_source_in_place(tmp_path):
+    path = os.path.join(BENCHES, "lock_window.sp")
+    text = pfd_bench.bench_deck(path, "/h.spice", "/n.spice", 1, 0.7839, {"reads": "88"},
+                                {"vs16": "vs16 s16 0 pwl(0 0 1n 1)"})
+    assert "vs16 s16 0 pwl(0 0 1n 1)" in text.splitlines()
+    assert sum(line.startswith("vs16 ") for line in text.splitlines()) == 1
+    with pytest.raises(lm.MeasureError, match="0 lines of source vs17"):
+        pfd_bench.bench_deck(path, "/h.spice", "/n.spice", 1, 0.78, None, {"vs17": "vs17 a 0 1"})

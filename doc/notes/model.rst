@@ -48,8 +48,9 @@ overwritten from the corner's decks; the others keep their defaults.
        ``VC_START_V``
    * - ``wiltap_model_lockdet``
      - ``late`` is tap 16 low ``WINDOW_LATE_PS`` after a tap 0 rise; ``early`` is tap 0 low
-       ``WINDOW_EARLY_PS`` after a tap 16 rise.
-     - ``WINDOW_EARLY_PS``, ``WINDOW_LATE_PS`` (fitted)
+       ``WINDOW_EARLY_PS`` after a tap 16 rise. With ``WINDOW_HOLDS`` set each flag keeps its
+       first decision.
+     - ``WINDOW_EARLY_PS``, ``WINDOW_LATE_PS``, ``WINDOW_HOLDS`` (fitted)
    * - ``wiltap_model_vcmon``
      - ``vc_low`` below ``VC_LOW_TRIP_V``, ``vc_high`` above ``VC_HIGH_TRIP_V``, read every step.
      - both fitted
@@ -119,8 +120,11 @@ and cells. Each block drives or is loaded by the next stage of the loop.
      - a PFD fed tap 0 and tap 16 at once, and one fed tap 0 alone, each driving a pump
      - UP width, DN less UP width, lone UP width
    * - ``lockdet``
-     - tap 16 walking past tap 0 by 5 ps a period from -250 to +150 ps
-     - the offsets halfway between the reads where ``early`` and ``late`` change
+     - tap 16 walking past tap 0 by 5 ps a period from -250 to +150 ps, both taps high for half
+       a period plus the ``d2s`` deck's ``TAP_DUTY_PS``, because the detector's clock nodes
+       precharge while their tap is low
+     - the offsets halfway between the reads where ``early`` and ``late`` change;
+       ``WINDOW_HOLDS`` where neither flag changes over the walk
    * - ``vcmon``
      - DC sweep of Vc from 0.2 to 1.7 V
      - first crossings of vdd/2
