@@ -8,8 +8,10 @@ xnx1ref ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * The clock node is discharged through a resistor and a copy of five chain tails on vbn, into a
 * capacitor that switches with the band bits like the stage's own. The tail share narrows the
 * window where the stage swing is large (ss_hot) and the resistor widens it there, so the sum
-* holds within a few ps at every corner.
-xpwref ref_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds within about 10 ps at the three corners.
+* precharge wide enough to refill the node within the shortest tap low time, about 400 ps at ss
+* and -40 C; a node left part-charged makes the latch repeat its last decision
+xpwref ref_rc ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrwref ref_rc ref_rs vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 * switch wide enough that the tail copy sets the current
 xnwref ref_rs ref ref_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,7 +35,7 @@ xnxdref ref_d ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 xpx1fb fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xnx1fb fb_b fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * window delay, as on ref
-xpwfb fb_rc fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpwfb fb_rc fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrwfb fb_rc fb_rs vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 xnwfb fb_rs fb fb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xntfb fb_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 m=5 ad=1.334 as=1.334 pd=9.78 ps=9.78

@@ -576,9 +576,10 @@ it stands in ``signoff/pending``.
      - built: each part of the bench prints its own figures, and the lock window is a bench of its
        own (``lock_window``), because signoff takes no figure from a command that fails; at ss
        -40 °C the PFD's timeout reads 781.4 ps (missed, wiltap:spec:pfd_timeout_ss_cold) and its
-       pairing 550 and 625 ps (met), while the window walk, widened to -75 to +375 ps, finds no
-       window, because the lock detector's flops hold their first decision there
-       (wiltap:spec:lock_window_early_ss_cold; clean-clone signoff run at ee2ace0)
+       pairing 550 and 625 ps (met) (clean-clone signoff run at ee2ace0); the window walk there
+       found no window until the lock detector's clock nodes were refilled within the taps' low
+       time (K1), and now reads 82.4 ps each way, over its 60 ps
+       (wiltap:spec:lock_window_early_ss_cold)
    * - H7
      - Over mismatch a tap's own high time spreads about 37 ps rms with the chain in the deck, so a
        strobe whose falling edge follows a tap's falling crossing leaves 50 ± 4 % in 9 of 10
@@ -681,3 +682,41 @@ chain with every tap on its tap dummy at each mismatch sample's own lock point.
      - The duty budget restated for rising crossings.
      - ``strobe`` prints the duty at the nominal lock point and at ±X apart.
      - open (wiltap:spec:strobe_duty_mismatch)
+
+Review of the lock at ss and -40 °C
+-----------------------------------
+
+A closed-loop transistor run at ss, 1.71 V and -40 °C, a point inside the specification's ranges
+that no closed-loop row runs, showed the case below. Its repair names the runs that show it, and
+the window rows that stay unmet at that point stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - K1
+     - At ss, 1.71 V and -40 °C the tap converters hold taps 0 and 16 high about 850 ps in the
+       closed loop, so each is low about 400 ps, and the 1 um pfets that precharge the lock
+       detector's clock nodes refill them only part way. Each latch then repeats its previous
+       decision whatever the data. The loop settles at 3T with ``early`` and ``late`` held high,
+       every start is rejected and the strobe gate never opens. The model locked there, because its
+       window was fitted with 625 ps pulses, and the window rows read as a missing width.
+     - serious
+     - Precharge pfets of 2 um, which refill each clock node to 95 % of vdd about 330 ps after
+       its tap falls at that point. The model's window is fitted with the taps' high time at each
+       point, and a walk in which neither flag changes makes the model's detector keep its first
+       decision.
+     - ``lock_hold`` at the five points (rows ``lock_hold_settled`` and ``lock_hold_loss``);
+       ``model`` at ss -40 °C (``lock_time_ss_cold``); ``lor`` at ss -40 °C.
+     - built: with 1 um pfets ``lock_hold`` read 24 reads in lock with ``late`` set and one
+       search start unseen at ss -40 °C, and the model with the window at the taps' 840 ps never
+       locked; with 2 um every ``lock_hold`` row holds at the five points, the model locks there
+       in 727.1 ns and the ``lor`` rows read 9.07 ns, 9.31 ns and 0.89 mV (development signoff
+       sim runs, schematic, doc/notes/wiltap_lockdet.rst); the window there reads 82.4 ps each
+       way against 60 (wiltap:spec:lock_window_early_ss_cold)

@@ -27,6 +27,7 @@ SOURCES = {
     "d2s_duty": "schematic",
     "pfd_arming": "schematic",
     "lock_window": "schematic",
+    "lock_hold": "schematic",
     "vcmon_trip": "schematic",
     "pump_offset": "schematic",
     "lor": "schematic",

@@ -328,3 +328,18 @@ def test_bench_deck_puts_a_source_in_place(tmp_path):
     assert sum(line.startswith("vs16 ") for line in text.splitlines()) == 1
     with pytest.raises(lm.MeasureError, match="0 lines of source vs17"):
         pfd_bench.bench_deck(path, "/h.spice", "/n.spice", 1, 0.78, None, {"vs17": "vs17 a 0 1"})
+
+
+def test_preset_error_from_the_stage_check():
+    class Check:
+        def __init__(self, delay):
+            self.delay, self.asked = delay, []
+
+        def measure(self, points):
+            self.asked += points
+            return [self.delay] * len(points)
+
+    short, long_ = Check(226.67), Check(240.0)
+    assert pfd_bench.preset_error(short, 1) == pytest.approx(16 * (226.67 - 234.375))
+    assert pfd_bench.preset_error(long_, 5) == pytest.approx(90.0)
+    assert short.asked == [(1, 0.9)] and long_.asked == [(5, 0.9)]

@@ -15,8 +15,16 @@ the band in the ratio of the stage's own (a fixed 14 fF with 2.0, 2.1 and 4.0 fF
 ``band2``), so the tail copy sees the same current per capacitance as a chain stage, which the loop
 holds. The tail share alone narrows the window where the stage swing is large, at ss_hot, because
 the tail current there is higher for the same delay. The resistor share alone widens it there,
-with the high resistor and cap corners. In series the two hold the window within a few ps at every
-corner and temperature end that has a lock point.
+with the high resistor and cap corners. In series the two hold the window at 37 to 48 ps at the
+three corners. At the process-temperature ends they do not: the window reads about 17 and 22 ps at
+ff and 125 °C and about 82 ps at ss and -40 °C (pending rows ``lock_window_*_ff_hot`` and
+``lock_window_*_ss_cold``).
+
+Each clock node is refilled through a 2 um pfet on its own tap while that tap is low. The tap
+converters stretch the taps' high time most at ss and -40 °C, where the taps are low only 420 to
+460 ps in the bench below, and there the pfets bring the node to 95 % of vdd about 330 ps after the
+tap falls. A node that is not refilled starts its next discharge low and leaves the latch's own
+precharge too little time, so the latch repeats its last decision whatever the data (see below).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -62,33 +70,120 @@ still does not cross both edges fails with the flags' changes, and so does one w
 changes more than once. Each widening reruns the whole walk rather than adding a second transient,
 because a detector that holds its last decision would read a false edge at the seam.
 ``window_walk_low_ps`` and ``window_walk_high_ps`` give the walk's ends. Where the first walk
-crosses both edges nothing is rerun, and the figures at tt, at tt and -40 and 125 °C and at ff and
-125 °C are those of the clean-clone run at 0394888 (``signoff sim`` at e5de6fc, schematic).
+crosses both edges nothing is rerun.
 
-At ss and -40 °C
-----------------
+``lock_hold`` (``pfd_bench.py hold``) runs the same deck with tap 16 on a pwl source of its own
+errors. Tap 16 starts at the band search's 250 ps late error, then takes in turn the error at the
+0.9 V preset in the band of lock (from the stage check) and the search's 278 ps early error. Each
+start is held four periods, brought into lock at 0 ps over eight periods and held there twelve.
+The next start is reached from lock in a drift over eight periods, because a step would cut one of
+tap 16's low times by the whole step. The late start comes first, so that the late flop's first
+decision is a late one. ``settled_flag_reads`` counts the reads with a flag set over the last
+eight periods of each lock, and ``search_start_misses`` the search starts whose last read lacks
+the flag of their side. Each read is taken 50 ps before the next tap 0 edge, and a tap 16 edge
+more than 10 ps from its planned place fails the bench.
 
-At ss and -40 °C the cell gives no window (``signoff sim`` of ``pfd_arming`` with ``--corner
-ss_hot --at temp=-40`` at e5de6fc, schematic, band 1 at 0.784 V). ``early`` reads 1 and ``late``
-reads 0 at every offset of the walk, widened four times to -75 to +375 ps, so both rows at that
-point have no figure. The flops hold their first decision. The window deck of the clean-clone run
-at 0394888 at that point, rerun in ngspice from its run folder with a longer walk, read the same
-over -275 to +320 ps, and with tap 16 walked the other way, from +75 down to -75 ps, ``early`` read
-0 and ``late`` 1 throughout.
+Held decisions at ss and -40 °C
+-------------------------------
 
-The same deck with the clock nodes and the early flop's latch probed shows why (rerun in ngspice
-from the run folders of the clean-clone run at ss and -40 °C and of the run at e5de6fc at tt and
--40 °C, schematic). The tap converters stretch the high time of both taps to 793 ps at ss and
--40 °C, against 674 ps at tt and -40 °C, and the converter's own row reads a 204 ps duty error at ss
-and -40 °C in the clean-clone run. In the 457 ps that tap 16 is low, the pfet that precharges the
-clock node ``fb_rc`` brings it to 1.39 V of the 1.71 V supply, so ``fb_ck`` is low for 223 ps and
-the latch's precharge pfets have too little time. When the next edge of tap 16 clocks the flop, the
-output that went low in the last decision is at 1.51 V and the other at 1.82 V, so the latch repeats
-that decision whatever the data. At tt and -40 °C the clock node reaches 1.80 V, ``fb_ck`` is low
-for 444 ps and both latch outputs are at 1.86 V. With both precharge pfets of the clock nodes at
-2 um instead of 1 um, in a copy of the cell run in the same deck, the flops follow the data again
-and the walk reads 77.5 and 82.5 ps, over the 60 ps limit, so a stronger precharge alone does not
-meet the rows there.
+With 1 um precharge pfets the detector held its decisions at ss, 1.71 V and -40 °C. The window
+walk gave no figure there (``early`` 1 and ``late`` 0 at every offset from -75 to +375 ps, and the
+reverse when walked the other way), the ``lor`` bench stopped with tap 16 read outside the window
+at the last reference edge, and in ``lock_hold`` ``late`` kept the decision of the late start
+through every lock (24 reads in lock with ``late`` set) while ``early`` never saw the early start.
+A closed-loop transistor run at that point, not repeated here, settled at 3T with both flags held
+high, so the logic rejected every start and the strobe gate never opened. The model locked there,
+because its window was fitted with 625 ps pulses. Fitted with the taps' high time at the corner
+(840 ps at ss and -40 °C) its walk holds too, so the model sets ``WINDOW_HOLDS`` and never locks
+(20000 ns against 3 µs).
+
+The cause is the taps' low time. The converters hold both taps high about 793 ps at that point
+(the converter's duty row reads 204 ps there, pending), so each is low 422 to 458 ps in the
+bench. A 1 um pfet brought the clock node to only 1.16 to 1.25 V of 1.71 V in that time, the
+clock inverter's output was low only 176 to 215 ps, and the latch outputs stood at 0.81 to
+1.21 V when the next edge clocked the flop, so the latch repeated its last decision. At tt and
+-40 °C, where the taps are high 674 ps, the same node reached 1.80 V (the window deck rerun in
+ngspice from a run folder at e5de6fc).
+
+The pfets were widened until the node refills within the shortest low time. Figures at ss and
+-40 °C in ``lock_hold``, the node read 60 ps before the tap edge and the latch outputs when the
+clock rises (development ``signoff sim`` runs on the tree of 21920a1 with the clock nodes written
+out, schematic):
+
+.. list-table:: Clock-node precharge at ss and -40 °C
+   :header-rows: 1
+
+   * - pfet width
+     - node before the edge
+     - tap fall to 95 % of vdd
+     - clock low, shortest
+     - latch outputs at the clock
+     - ``lock_hold``
+   * - 1 um
+     - 1.16 to 1.25 V
+     - never within the low time
+     - 176 ps
+     - 0.81 to 1.21 V
+     - 24 reads in lock, 1 start missed
+   * - 1.5 um
+     - 1.52 to 1.58 V
+     - 411 to 432 ps
+     - 308 ps
+     - 1.74 V
+     - 0, 0
+   * - 2 um (cell)
+     - 1.66 to 1.68 V
+     - 331 ps
+     - 368 ps
+     - 1.75 V
+     - 0, 0
+   * - 3 um
+     - 1.70 to 1.71 V
+     - 234 ps
+     - 426 ps
+     - 1.75 V
+     - 0, 0
+
+At 1.5 um the node is still rising when the tap edge comes, so the window would depend on the
+taps' low time. 2 um refills it about 90 ps inside the shortest low time of the bench. A wider pfet
+fights the discharge longer at the tap's rising edge and lengthens the window everywhere, by about
+5 ps a side for each further micrometre (lock window in the same runs):
+
+.. list-table:: Lock window, early and late side, against the precharge width
+   :header-rows: 1
+
+   * - pfet width
+     - tt
+     - ss_hot
+     - ss, -40 °C
+     - ff_cold
+     - ff, 125 °C
+   * - 1 um
+     - 37.4 / 42.4 ps
+     - 37.4 / 42.3 ps
+     - none
+     - 37.4 / 37.4 ps
+     - 12.4 / 17.4 ps
+   * - 2 um (cell)
+     - 42.4 / 47.4 ps
+     - 42.3 / 47.3 ps
+     - 82.4 / 82.4 ps
+     - 37.4 / 42.4 ps
+     - 17.4 / 22.4 ps
+   * - 3 um
+     - 47.4 / 47.4 ps
+     - 47.2 / 52.2 ps
+     - 87.3 / 87.4 ps
+     - 42.4 / 42.4 ps
+     - 22.4 / 22.4 ps
+
+The 1 um figures are those of the clean-clone run at d676413. With 2 um every ``lock_hold`` row
+holds at the five points, the model locks at ss and -40 °C in 727.1 ns with a window of 87.5 and
+72.5 ps in its own deck, and ``lor`` there reads 9.07 ns to the pump's stop, 9.31 ns to the lock
+flag's fall and 0.89 mV of droop (development ``signoff sim`` runs of ``model`` and ``lor``,
+schematic). The window at ss and -40 °C, now read from full nodes, is over its 60 ps, because the
+resistor and the restoring inverters do not scale with the stage's C over I; the converters' duty
+or a window that tracks the stage (below) is its cure.
 
 A swing-detector window (not in the cell)
 -----------------------------------------
