@@ -712,11 +712,14 @@ the window rows that stay unmet at that point stand in ``signoff/pending``.
        its tap falls at that point. The model's window is fitted with the taps' high time at each
        point, and a walk in which neither flag changes makes the model's detector keep its first
        decision.
-     - ``lock_hold`` at the five points (rows ``lock_hold_settled`` and ``lock_hold_loss``);
-       ``model`` at ss -40 °C (``lock_time_ss_cold``); ``lor`` at ss -40 °C.
+     - ``lock_hold`` at the five points (rows ``lock_hold_settled`` and ``lock_hold_loss``) and
+       the planted fault ``lockdet_precharge_narrow``; ``model`` at ss -40 °C
+       (``lock_time_ss_cold``); ``lor`` at ss -40 °C; the ``loop_acquire`` deck at ss -40 °C
+       in band 1, by hand.
      - built: with 1 um pfets ``lock_hold`` read 24 reads in lock with ``late`` set and one
-       search start unseen at ss -40 °C, and the model with the window at the taps' 840 ps never
-       locked; with 2 um every ``lock_hold`` row holds at the five points, the model locks there
+       search start unseen at ss -40 °C, the model with the window at the taps' 840 ps never
+       locked, and the ``loop_acquire`` deck in band 1 never set ``lock``; with 2 um that deck
+       sets ``lock`` 120 ns after the preset's release and holds it to the end, and every ``lock_hold`` row holds at the five points, the model locks there
        in 727.1 ns and the ``lor`` rows read 9.07 ns, 9.31 ns and 0.89 mV (development signoff
        sim runs, schematic, doc/notes/wiltap_lockdet.rst); the window there reads 82.4 ps each
        way against 60 (wiltap:spec:lock_window_early_ss_cold)

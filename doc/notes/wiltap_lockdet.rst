@@ -91,8 +91,11 @@ walk gave no figure there (``early`` 1 and ``late`` 0 at every offset from -75 t
 reverse when walked the other way), the ``lor`` bench stopped with tap 16 read outside the window
 at the last reference edge, and in ``lock_hold`` ``late`` kept the decision of the late start
 through every lock (24 reads in lock with ``late`` set) while ``early`` never saw the early start.
-A closed-loop transistor run at that point, not repeated here, settled at 3T with both flags held
-high, so the logic rejected every start and the strobe gate never opened. The model locked there,
+The whole DLL on transistors with the logic through d_cosim did not lock there either. In the
+``loop_acquire`` deck, rerun in ngspice from its run folder at that point with band 1 (the lock
+band of the stage check there) in place of the model's band 0, the loop settled at 3T with tap 16
+8.6 ps late, but ``late`` stayed high for most of the run, the logic never set ``lock`` and it
+repeated the preset after a rejection. The model locked there,
 because its window was fitted with 625 ps pulses. Fitted with the taps' high time at the corner
 (840 ps at ss and -40 °C) its walk holds too, so the model sets ``WINDOW_HOLDS`` and never locks
 (20000 ns against 3 µs).
@@ -177,8 +180,10 @@ fights the discharge longer at the tap's rising edge and lengthens the window ev
      - 42.4 / 42.4 ps
      - 22.4 / 22.4 ps
 
-The 1 um figures are those of the clean-clone run at d676413. With 2 um every ``lock_hold`` row
-holds at the five points, the model locks at ss and -40 °C in 727.1 ns with a window of 87.5 and
+The 1 um figures are those of the clean-clone run at d676413. With 2 um the same ``loop_acquire``
+run sets ``lock`` 120 ns after the preset's release and holds it through the 100 ps reference step
+to the end of the run, with both flags low, tap 16 9.0 ps late and Vc at 0.769 V (38.3
+CPU-minutes, as for the 1 um run). Every ``lock_hold`` row holds at the five points, the model locks at ss and -40 °C in 727.1 ns with a window of 87.5 and
 72.5 ps in its own deck, and ``lor`` there reads 9.07 ns to the pump's stop, 9.31 ns to the lock
 flag's fall and 0.89 mV of droop (development ``signoff sim`` runs of ``model`` and ``lor``,
 schematic). The window at ss and -40 °C, now read from full nodes, is over its 60 ps, because the
