@@ -222,8 +222,8 @@ CTRL.enable is written to 1.
    once. Band and code are kept. Once the reference is back the sequence enters step 2, or step 1
    if no search has finished since reset, and only that entry clears the flop.
 
-The model with the logic locks from reset in 587.1 ns at tt, 727.1 ns at ss_hot and ff_cold and
-1627 ns at ss -40 °C (model, clean-clone runs at 1c0ace7, 0394888 and ee2ace0, which agree), against 3 µs.
+The model with the logic locks from reset in 587.1 ns at tt and 727.1 ns at ss_hot, ff_cold,
+ss -40 °C and ff 125 °C (model, clean-clone run at a401fdf), against 3 µs.
 
 Changes from the original chain
 -------------------------------
@@ -314,18 +314,18 @@ at the temperature ends run ss at -40 °C and ff at 125 °C, the two process-tem
 that the corners leave out. A row that is missed is printed with its figure, and its status says whether it stands in ``signoff/pending``.
 ``random_jitter`` is an estimate from ``.noise`` and simulated sensitivities, not a transient's
 jitter. A row without a figure reads none. In that run the binding rows missed were the power at
-tt with the logic (15.34 mW against 15 mW, the goal), lock at ss_hot, the strobe spacing and duty
+tt with the logic (15.35 mW against 15 mW, the goal), lock at ss_hot, the strobe spacing and duty
 over the mismatch samples at tt (7.6 to 70.1 ps against 16 to 62 ps, 5.3% against 4%), the narrowest strobe pulse at
 ss -40 °C, where the strobe buffer stops twice in the downward walk, and the lock-time case with a
-rejected start. The loss-of-reference rows and the lock window gave no figure at ss -40 °C. Both stretch rows were
-missed as well.
+rejected start. The lock window reads 82.4 ps each way at ss -40 °C and 17.4 and 22.4 ps at
+ff 125 °C against 30 to 60 ps. Both stretch rows were missed as well.
 
-Power. At tt in lock the transistor DLL draws 14.63 mW (``loop`` power run, whole DLL with the
+Power. At tt in lock the transistor DLL draws 14.64 mW (``loop`` power run, whole DLL with the
 strobe path extracted, over one logic cycle, every block on a supply source of its own) and the
-routed, clock-gated logic 0.71 mW at 100 MHz in the locked state's activity (``flow``), 15.34 mW
+routed, clock-gated logic 0.71 mW at 100 MHz in the locked state's activity (``flow``), 15.35 mW
 for the IP against the specification's 15 mW (goal ``ip_power_mw``). By block the DLL's figure
-is the chain, bias and input buffer 4.66 mW, the 17 converters 5.18 mW, the pump 0.86 mW with
-the PFD, lock detector and Vc monitor 1.12 mW, the sense flops, divider and one-shot 0.34 mW and
+is the chain, bias and input buffer 4.66 mW, the 17 converters 5.19 mW, the pump 0.86 mW with
+the PFD, lock detector and Vc monitor 1.13 mW, the sense flops, divider and one-shot 0.34 mW and
 the strobe path 2.46 mW (muxes 1.34, strobe buffer 0.90 with the 100 fF load's 0.26,
 interpolators 0.22, the enable flops with their clocks stopped at a static code almost nothing).
 
@@ -333,7 +333,7 @@ Jitter. The random jitter of the worst tap (tap 15) through the strobe path is e
 5.93 ps rms over the three corners against 4 ps. One stage contributes 0.42 to 0.57 ps and the
 strobe path 0.52 to 1.14 ps. The rest comes from the replica bias, whose noise moves every stage
 together between the loop's bandwidth and the bias pole (``doc/notes/random_jitter.rst``). With
-10 mV amplitude of 37 MHz ripple on the supply, the strobe at code 26 moves 49.5 to 62.1 ps peak to
+10 mV amplitude of 37 MHz ripple on the supply, the strobe at code 26 moves 50.1 to 62.1 ps peak to
 peak against 20 ps, 2.5 to 3.1 ps per mV of peak-to-peak ripple, because the chain's delay follows
 the supply above the loop's bandwidth (``doc/notes/supply_jitter.rst``).
 
@@ -354,7 +354,7 @@ devices of the pump and the bias. A ``res_high_po`` counts
 (w + 2.7 um)·(l + 1.24 um) with its enclosure and spacing, and a standard cell its LEF size, each
 without the factor because resistors and capacitors are laid as arrays with little wiring between
 them. Figures are um². The logic's row is the core area of its flow, 24,391 um², of which its 1,164
-cells (215 flops, 126 of them behind 20 clock gates) take 11,151 um² (``flow``, clean-clone run at d676413, passed as ``make area
+cells (215 flops, 126 of them behind 20 clock gates) take 11,151 um² (``flow``, clean-clone run at a401fdf, passed as ``make area
 LOGIC_UM2=...``).
 
 .. include:: datasheet_area.rst

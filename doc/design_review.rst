@@ -704,8 +704,8 @@ the window rows that stay unmet at that point stand in ``signoff/pending``.
      - At ss, 1.71 V and -40 °C the tap converters hold taps 0 and 16 high about 850 ps in the
        closed loop, so each is low about 400 ps, and the 1 um pfets that precharge the lock
        detector's clock nodes refill them only part way. Each latch then repeats its previous
-       decision whatever the data. The loop settles at 3T with ``early`` and ``late`` held high,
-       every start is rejected and the strobe gate never opens. The model locked there, because its
+       decision whatever the data. The loop settles at 3T but the flags hold (``late`` high for
+       most of the run), so every start is rejected and the strobe gate never opens. The model locked there, because its
        window was fitted with 625 ps pulses, and the window rows read as a missing width.
      - serious
      - Precharge pfets of 2 um, which refill each clock node to 95 % of vdd about 330 ps after
@@ -718,8 +718,10 @@ the window rows that stay unmet at that point stand in ``signoff/pending``.
        in band 1, by hand.
      - built: with 1 um pfets ``lock_hold`` read 24 reads in lock with ``late`` set and one
        search start unseen at ss -40 °C, the model with the window at the taps' 840 ps never
-       locked, and the ``loop_acquire`` deck in band 1 never set ``lock``; with 2 um that deck
-       sets ``lock`` 120 ns after the preset's release and holds it to the end, and every ``lock_hold`` row holds at the five points, the model locks there
-       in 727.1 ns and the ``lor`` rows read 9.07 ns, 9.31 ns and 0.89 mV (development signoff
-       sim runs, schematic, doc/notes/wiltap_lockdet.rst); the window there reads 82.4 ps each
-       way against 60 (wiltap:spec:lock_window_early_ss_cold)
+       locked, and the ``loop_acquire`` deck in band 1 never set ``lock``, its taps high 852 ps;
+       with 2 um that deck sets ``lock`` 120 ns after the preset's release and holds it to the
+       end, every ``lock_hold`` row holds at the five points, the model locks there in 727.1 ns
+       and the ``lor`` rows read 9.07 ns, 9.31 ns and 0.89 mV (clean-clone signoff
+       run at a401fdf, schematic, with the fault caught; the ``loop_acquire`` runs by hand,
+       doc/notes/wiltap_lockdet.rst); the window there reads 82.4 ps each way against 60
+       (wiltap:spec:lock_window_early_ss_cold)

@@ -42,8 +42,9 @@ precharge too little time, so the latch repeats its last decision whatever the d
      - in
      - chain bias and band bits for the window delay
 
-The clock paths draw their current only while they discharge. The lock detector takes 191 uA from
-its own supply in the bench at tt, against 148 uA with the resistor alone. The ten tail copies add
+The clock paths draw their current only while they discharge. The lock detector takes 187.7 uA from
+its own supply in the window bench at tt (clean-clone run at a401fdf), against 148 uA in an
+earlier cell with the resistor alone. The ten tail copies add
 46 um² of gate on ``vbn``, and the PFD's timer another 18 um², to the chain's 166 um² and the bias's
 own 18 um². By gate area the pole of ``vbn`` falls by about a quarter, and the model's bias deck,
 which carries the chain and the pump only, does not see these gates yet.
@@ -51,8 +52,8 @@ which carries the chain and the pump only, does not see these gates yet.
 Bench
 -----
 
-The window is read by ``pfd_arming`` (``benches/pfd_bench.py``, ``doc/notes/wiltap_pfd.rst``) on the
-chain's bias at the lock point of the run's stage check, in ``benches/lock_window.sp``. Tap 0 and
+The window is read by ``lock_window`` (``benches/pfd_bench.py window``, beside the PFD's own
+parts, ``doc/notes/wiltap_pfd.rst``) on the chain's bias at the lock point of the run's stage check, in ``benches/lock_window.sp``. Tap 0 and
 tap 16 each come from a ``wiltap_d2s`` whose inputs swing from vdd down to ``vbp`` with 150 ps
 edges, like a chain stage output. Each converter carries a ``wiltap_tapdummy`` on its true output
 and nothing on the other, as in the chain. Tap 0 is loaded by the PFD, a copy of a signature flop's input and 5 fF of
@@ -93,12 +94,11 @@ at the last reference edge, and in ``lock_hold`` ``late`` kept the decision of t
 through every lock (24 reads in lock with ``late`` set) while ``early`` never saw the early start.
 The whole DLL on transistors with the logic through d_cosim did not lock there either. In the
 ``loop_acquire`` deck, rerun in ngspice from its run folder at that point with band 1 (the lock
-band of the stage check there) in place of the model's band 0, the loop settled at 3T with tap 16
-8.6 ps late, but ``late`` stayed high for most of the run, the logic never set ``lock`` and it
-repeated the preset after a rejection. The model locked there,
-because its window was fitted with 625 ps pulses. Fitted with the taps' high time at the corner
-(840 ps at ss and -40 °C) its walk holds too, so the model sets ``WINDOW_HOLDS`` and never locks
-(20000 ns against 3 µs).
+band of the stage check there) in place of the model's band 0, the taps were high 852 ps and the
+loop settled at 3T with tap 16 8.6 ps late, but ``late`` stayed high for most of the run, the logic never set ``lock`` and it
+repeated the preset after a rejection. The model locked there, because its window was fitted
+with 625 ps pulses. Fitted with the taps' high time at the corner (840 ps at ss and -40 °C) its
+walk holds too, so the model sets ``WINDOW_HOLDS`` and never locks (20000 ns against 3 µs).
 
 The cause is the taps' low time. The converters hold both taps high about 793 ps at that point
 (the converter's duty row reads 204 ps there, pending), so each is low 422 to 458 ps in the
@@ -110,7 +110,7 @@ ngspice from a run folder at e5de6fc).
 
 The pfets were widened until the node refills within the shortest low time. Figures at ss and
 -40 °C in ``lock_hold``, the node read 60 ps before the tap edge and the latch outputs when the
-clock rises (development ``signoff sim`` runs on the tree of 21920a1 with the clock nodes written
+clock rises (development ``signoff sim`` runs on the tree of d913371 with the clock nodes written
 out, schematic):
 
 .. list-table:: Clock-node precharge at ss and -40 °C
@@ -180,13 +180,15 @@ fights the discharge longer at the tap's rising edge and lengthens the window ev
      - 42.4 / 42.4 ps
      - 22.4 / 22.4 ps
 
-The 1 um figures are those of the clean-clone run at d676413. With 2 um the same ``loop_acquire``
+The 1 um figures are those of the clean-clone run at d676413, and the clean-clone run at a401fdf
+reads the 2 um figures again. With 2 um the same ``loop_acquire``
 run sets ``lock`` 120 ns after the preset's release and holds it through the 100 ps reference step
 to the end of the run, with both flags low, tap 16 9.0 ps late and Vc at 0.769 V (38.3
-CPU-minutes, as for the 1 um run). Every ``lock_hold`` row holds at the five points, the model locks at ss and -40 °C in 727.1 ns with a window of 87.5 and
-72.5 ps in its own deck, and ``lor`` there reads 9.07 ns to the pump's stop, 9.31 ns to the lock
-flag's fall and 0.89 mV of droop (development ``signoff sim`` runs of ``model`` and ``lor``,
-schematic). The window at ss and -40 °C, now read from full nodes, is over its 60 ps, because the
+CPU-minutes, as for the 1 um run). Every ``lock_hold`` row holds at the five points, the model
+locks at ss and -40 °C in 727.1 ns with a window of 87.5 and 72.5 ps in its own deck, and ``lor``
+there reads 9.07 ns to the pump's stop, 9.31 ns to the lock flag's fall and 0.89 mV of droop
+(development ``signoff sim`` runs of ``model`` and ``lor``, schematic, and the same in the
+clean-clone run at a401fdf). The window at ss and -40 °C, now read from full nodes, is over its 60 ps, because the
 resistor and the restoring inverters do not scale with the stage's C over I; the converters' duty
 or a window that tracks the stage (below) is its cure.
 

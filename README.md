@@ -29,27 +29,23 @@ strobe code.
 
 ## Results
 
-Every figure below was read from the clean-clone run of `.ci/run` at d676413 (both
-configurations, `signoff run`), except the PFD's rows. That run stopped with exit 2 because
-`pfd_arming`'s cell list lacked the kit buffer that drives the delay section's clock gate, so the
-PFD's rows come from the run folders of the clean-clone run at 011fbc8, which adds that buffer
-(the same figures as at ef8969a within 0.2 ps). The run at 011fbc8 ended in SIGNOFF OPEN with every failure pending. `signoff/wiltap_strobe.toml` ended in SIGNOFF PASS at d676413: DRC, LVS and extraction
-passed for the three drawn cells, the path row was met at every corner and the layout fault was
-caught. In `signoff/wiltap.toml` every failure of d676413 but the PFD's stands on the pending
-list, the goal is missed, and spec 74 of 107 items passed with the PFD's nine rows in error. Against the
-clean-clone run at ef8969a three changes moved figures on purpose. The pump and C1 are a quarter
-of their former current and capacitance with the loop gain kept (`doc/notes/wiltap_cp.rst`), so
-the static phase error reads 1.56, 8.39 and 0.46 ps at tt, ss_hot and ff_cold (0.72, 10.92 and
-1.28 ps before), the model's agreement 2.15, 3.86 and 4.35 %, and the pump offset rows are new.
-The enable flops' and sense flops' clocks stop outside a select change and outside the band search
-and lock check (`sel_gate`, `sig_gate`, `doc/notes/wiltap_selsync.rst`,
-`doc/notes/wiltap_sigflops.rst`); each enable flop gained two devices, so the strobe path's
-devices of every mismatch sample drew new values (the samples' worst spacing 7.56 and 70.12 ps,
-duty 5.28 %, against 2.77 and 71.86 ps and 5.83 %), and the converters' figures moved by up to
-1.3 ps with the tap dummies' clocks stopped. The logic's static registers are clock-gated in the
-flow (`doc/notes/logic_flow.rst`). The power row reads 14.63 mW against 18.11 mW, met, and the
-logic 0.706 mW against 1.294 mW, met. The commit after the run changes only the docs, the
-generated tables, the plots and the pending list's figures.
+Every figure below was read from the clean-clone run of `.ci/run` at a401fdf (both
+configurations, `signoff run`), which ended with exit 0. `signoff/wiltap_strobe.toml` ended in
+SIGNOFF PASS: DRC, LVS and extraction passed for the three drawn cells, the path row was met at
+every corner and the layout fault was caught. `signoff/wiltap.toml` ended in SIGNOFF OPEN with
+every failure on the pending list: spec 91 of 113 items passed, the goal is missed and the six
+planted faults were caught. Against the clean-clone runs at d676413 and 011fbc8 one change moved
+figures on purpose. The lock detector's clock nodes are precharged by 2 um pfets in place of 1 um,
+so that each node refills within its tap's low time at ss -40 °C, where the converters hold the
+taps high 790 to 850 ps (`doc/notes/wiltap_lockdet.rst`). The detector there no longer repeats its
+last decision: the new `lock_hold` rows are met at the five points, the `lor` rows read figures
+at ss -40 °C and are met at all six points, and the window walk finds a window there (82.35 and
+82.44 ps, over 60 ps). Elsewhere the window is up to 5 ps longer a side (42.38 and 47.37 ps at
+tt, 17.35 and 22.41 ps at ff 125 °C, still under 30 ps). The model's lock window is now fitted
+with the taps' high time at each point. The static phase error reads 1.45, 8.22 and 0.53 ps at
+tt, ss_hot and ff_cold (1.56, 8.39 and 0.46 ps before) and the model's agreement 2.67, 0.79 and
+3.72 %, because the detector's wider pfets load taps 0 and 16. The power row reads 14.64 mW. The
+commit after the run changes only the docs, the generated tables and the pending list's figures.
 
 In `signoff/wiltap.toml` the drawn `wiltap_mux16`, `wiltap_interp` and `wiltap_sbuf` are simulated as extracted (capacitance only) and every other cell from its schematic; signoff
 labels such a deck schematic, so the table's source column says which figures hold the extracted
@@ -86,11 +82,12 @@ between the ss and ff figures at that temperature, or on their safe side, with t
 ff 125 °C, 28.8 ps above its limit. `strobe_duty` read 1.70 % at tt 125 °C against 1.24 % at
 ss_hot and 1.61 % at ff 125 °C, 2.3 points inside its limit. `lock_window_late` read 57.35 ps at
 tt -40 °C (and `lock_window_early` 52.37 ps) against 37.42 ps at ff_cold, with no figure at ss
--40 °C to compare. The window is now a bench of its own (`lock_window`), so the PFD's rows read
-their figures at ss -40 °C (a timeout of 781.4 ps, over its 750 ps, and pairing to 550 and
-625 ps), but the window still has none there: the lock detector's flops hold their first decision
-at that point, where the taps are high about 793 ps (pending rows `lock_window_early_ss_cold` and
-`lock_window_late_ss_cold`, `doc/notes/wiltap_lockdet.rst`).
+-40 °C to compare. The window is a bench of its own (`lock_window`), so the PFD's rows read
+their figures at ss -40 °C (a timeout of 781.6 ps, over its 750 ps, and pairing to 550 and
+625 ps). With the lock detector's clock nodes now refilled within the taps' low time, the window
+has a figure at ss -40 °C too, 82.35 and 82.44 ps (pending rows `lock_window_early_ss_cold` and
+`lock_window_late_ss_cold`), and development runs with the same cell read 57.3 and 62.4 ps at
+tt -40 °C, between ff_cold and ss -40 °C (`doc/notes/wiltap_lockdet.rst`).
 
 The table is generated by `doc/results_table.py` from the run's `spec/values.csv` files; its
 source column is that script's table of where each bench's figures come from.
@@ -102,9 +99,9 @@ source column is that script's table of where each bench's figures come from.
 | wiltap | `harmonic_clearance` | at least 0 ps | 10.39 (ff_cold); 28.44 (ss_hot); 11.58 (tt) | schematic | met |
 | wiltap | `lock_typical` | at least 1 | 1 (tt) | schematic, strobe path as tap dummies | met |
 | wiltap | `lock_corners` | at least 1 | 1 (ff_cold); 0 (ss_hot); 1 (tt) | schematic, strobe path as tap dummies | missed, pending |
-| wiltap | `static_phase_error` | at most 30 ps | 0.4552 (ff_cold); 8.39 (ss_hot); 1.558 (tt) | schematic, strobe path as tap dummies | met |
-| wiltap | `power` | at most 15 mW | 14.63 (tt) | schematic, strobe path extracted | met |
-| wiltap | `model_agreement` | at most 20 % | 4.349 (ff_cold); 3.861 (ss_hot); 2.149 (tt) | model against schematic | met |
+| wiltap | `static_phase_error` | at most 30 ps | 0.5251 (ff_cold); 8.22 (ss_hot); 1.446 (tt) | schematic, strobe path as tap dummies | met |
+| wiltap | `power` | at most 15 mW | 14.64 (tt) | schematic, strobe path extracted | met |
+| wiltap | `model_agreement` | at most 20 % | 3.715 (ff_cold); 0.7924 (ss_hot); 2.667 (tt) | model against schematic | met |
 | wiltap | `strobe_spacing_min` | at least 16 ps | 7.558 (tt samples, worst of 10) | schematic chain, strobe path extracted | missed, pending |
 | wiltap | `strobe_spacing_max` | at most 62 ps | 70.12 (tt samples, worst of 10) | schematic chain, strobe path extracted | missed, pending |
 | wiltap | `strobe_spacing_min_corners` | at least 16 ps | 29.98 (ff_cold); 26.37 (ss_hot); 28.71 (tt) | schematic chain, strobe path extracted | met |
@@ -112,9 +109,9 @@ source column is that script's table of where each bench's figures come from.
 | wiltap | `strobe_pulse_width` | at least 500 ps | 610.4 (ff_cold); 554.6 (ss_hot); 562.1 (tt) | schematic chain, strobe path extracted | met |
 | wiltap | `strobe_duty_corners` | at most 4 % | 1.045 (ff_cold); 1.241 (ss_hot); 1.195 (tt) | schematic chain, strobe path extracted | met |
 | wiltap | `strobe_duty_mismatch` | at most 4 % | 5.275 (tt samples, worst of 10) | schematic chain, strobe path extracted | missed, pending |
-| wiltap | `lor_pump_off` | at most 20 ns | none | schematic | no figure, pending |
-| wiltap | `lor_lock_fall` | at most 20 ns | none | schematic | no figure, pending |
-| wiltap | `lor_droop` | at most 30 mV | none | schematic | no figure, pending |
+| wiltap | `lor_pump_off` | at most 20 ns | 5.616 (ff_cold temp=-40); 5.96 (ff_cold temp=125); 9.071 (ss_hot temp=-40); 9.664 (ss_hot temp=125); 7.384 (tt temp=-40); 7.702 (tt temp=125) | schematic | met |
+| wiltap | `lor_lock_fall` | at most 20 ns | 5.823 (ff_cold temp=-40); 6.172 (ff_cold temp=125); 9.309 (ss_hot temp=-40); 9.788 (ss_hot temp=125); 7.58 (tt temp=-40); 7.899 (tt temp=125) | schematic | met |
+| wiltap | `lor_droop` | at most 30 mV | 0.692 (ff_cold temp=-40); 10.27 (ff_cold temp=125); 0.8933 (ss_hot temp=-40); 0.619 (ss_hot temp=125); 0.7456 (tt temp=-40); 1.372 (tt temp=125) | schematic | met |
 | wiltap | `lock_time` | at most 3000 ns | 727.1 (ff_cold); 727.1 (ss_hot); 587.1 (tt) | model | met |
 | wiltap | `lock_time_case` | at least 1 | 0 (ff_cold); 0 (ss_hot); 0 (tt) | model | missed, pending |
 | wiltap | `model_assertions` | at most 0 | 0 (ff_cold); 0 (ss_hot); 0 (tt) | model | met |
@@ -127,8 +124,8 @@ source column is that script's table of where each bench's figures come from.
 | wiltap | `flow_setup_fast` | at least 0 ns | 1.548 (tt) | logic flow | met |
 | wiltap | `flow_hold_fast` | at least 0 ns | 0.1 (tt) | logic flow | met |
 | wiltap | `random_jitter` | at most 4 ps | 5.637 (ff_cold); 5.478 (ss_hot); 5.927 (tt) | estimate | missed, stretch |
-| wiltap | `supply_jitter` | at most 20 ps | 49.53 (ff_cold); 62.1 (ss_hot); 54.8 (tt) | schematic, strobe path extracted | missed, stretch |
-| wiltap | `supply_jitter_sensitivity` | at most 1.5 ps/mV | 2.477 (ff_cold); 3.105 (ss_hot); 2.74 (tt) | schematic, strobe path extracted | missed, pending |
+| wiltap | `supply_jitter` | at most 20 ps | 50.07 (ff_cold); 62.13 (ss_hot); 55 (tt) | schematic, strobe path extracted | missed, stretch |
+| wiltap | `supply_jitter_sensitivity` | at most 1.5 ps/mV | 2.504 (ff_cold); 3.106 (ss_hot); 2.75 (tt) | schematic, strobe path extracted | missed, pending |
 | wiltap | `lor_return_oneshot_fails` | at most 0 | 0 (ff_cold); 0 (ss_hot); 0 (tt) | model | met |
 | wiltap | `logic_harmonic_starts` | at most 0 | 0 (tt) | logic | met |
 | wiltap | `logic_power` | at most 1 mW | 0.7056 (tt) | logic flow | met |
@@ -138,15 +135,21 @@ source column is that script's table of where each bench's figures come from.
 | wiltap | `flow_gating_hold_fast` | at least 0 ns | 0.475 (tt) | logic flow | met |
 | wiltap | `pfd_pairing_early` | at least 278 ps | 625 (ff_cold); 587.5 (ss_hot); 625 (tt) | schematic | met |
 | wiltap | `pfd_pairing_late` | at least 250 ps | 500 (ff_cold); 625 (ss_hot); 587.5 (tt) | schematic | met |
-| wiltap | `pfd_timeout` | 500 to 750 ps | 550.7 (ff_cold); 733.4 (ss_hot); 605.4 (tt) | schematic | met |
+| wiltap | `pfd_timeout` | 500 to 750 ps | 550.6 (ff_cold); 733.4 (ss_hot); 605.4 (tt) | schematic | met |
 | wiltap | `pfd_timeout_ss_cold` | 500 to 750 ps | 781.6 (ss_hot temp=-40) | schematic | missed, pending |
 | wiltap | `pfd_timeout_ff_hot` | 500 to 750 ps | 534.4 (ff_cold temp=125) | schematic | met |
-| wiltap | `lock_window_early` | 30 to 60 ps | 37.42 (ff_cold); 37.35 (ss_hot); 37.41 (tt) | schematic | met |
-| wiltap | `lock_window_late` | 30 to 60 ps | 37.42 (ff_cold); 42.34 (ss_hot); 42.41 (tt) | schematic | met |
-| wiltap | `lock_window_early_ss_cold` | 30 to 60 ps | none | schematic | no figure, pending |
-| wiltap | `lock_window_early_ff_hot` | 30 to 60 ps | 12.39 (ff_cold temp=125) | schematic | missed, pending |
-| wiltap | `lock_window_late_ss_cold` | 30 to 60 ps | none | schematic | no figure, pending |
-| wiltap | `lock_window_late_ff_hot` | 30 to 60 ps | 17.36 (ff_cold temp=125) | schematic | missed, pending |
+| wiltap | `lock_window_early` | 30 to 60 ps | 37.41 (ff_cold); 42.28 (ss_hot); 42.38 (tt) | schematic | met |
+| wiltap | `lock_window_late` | 30 to 60 ps | 42.42 (ff_cold); 47.25 (ss_hot); 47.37 (tt) | schematic | met |
+| wiltap | `lock_window_early_ss_cold` | 30 to 60 ps | 82.35 (ss_hot temp=-40) | schematic | missed, pending |
+| wiltap | `lock_window_early_ff_hot` | 30 to 60 ps | 17.35 (ff_cold temp=125) | schematic | missed, pending |
+| wiltap | `lock_window_late_ss_cold` | 30 to 60 ps | 82.44 (ss_hot temp=-40) | schematic | missed, pending |
+| wiltap | `lock_window_late_ff_hot` | 30 to 60 ps | 22.41 (ff_cold temp=125) | schematic | missed, pending |
+| wiltap | `lock_hold_settled` | at most 0 | 0 (ff_cold); 0 (ss_hot); 0 (tt) | schematic | met |
+| wiltap | `lock_hold_settled_ss_cold` | at most 0 | 0 (ss_hot temp=-40) | schematic | met |
+| wiltap | `lock_hold_settled_ff_hot` | at most 0 | 0 (ff_cold temp=125) | schematic | met |
+| wiltap | `lock_hold_loss` | at most 0 | 0 (ff_cold); 0 (ss_hot); 0 (tt) | schematic | met |
+| wiltap | `lock_hold_loss_ss_cold` | at most 0 | 0 (ss_hot temp=-40) | schematic | met |
+| wiltap | `lock_hold_loss_ff_hot` | at most 0 | 0 (ff_cold temp=125) | schematic | met |
 | wiltap | `pfd_pairing_early_ss_cold` | at least 278 ps | 550 (ss_hot temp=-40) | schematic | met |
 | wiltap | `pfd_pairing_early_ff_hot` | at least 278 ps | 625 (ff_cold temp=125) | schematic | met |
 | wiltap | `pfd_pairing_late_ss_cold` | at least 250 ps | 625 (ss_hot temp=-40) | schematic | met |
@@ -192,7 +195,7 @@ source column is that script's table of where each bench's figures come from.
 | wiltap | `d2s_outp_edge` | at most 65 ps | 50.25 (ff_cold); 75.32 (ss_hot); 60.8 (tt) | schematic | missed, pending |
 | wiltap | `d2s_outn_edge` | at most 65 ps | 15.93 (ff_cold); 22.31 (ss_hot); 17.58 (tt) | schematic | met |
 | wiltap | `d2s_buf_edge` | at most 80 ps | 47.48 (ff_cold); 70.35 (ss_hot); 57.95 (tt) | schematic | met |
-| wiltap | `phase_error_target` | at most 10 ps | 0.4552 (ff_cold); 8.39 (ss_hot); 1.558 (tt) | schematic, strobe path as tap dummies | met |
+| wiltap | `phase_error_target` | at most 10 ps | 0.5251 (ff_cold); 8.22 (ss_hot); 1.446 (tt) | schematic, strobe path as tap dummies | met |
 | wiltap | `pump_offset` | at most 13 ps | 7.035 (ff_cold); 11.84 (ss_hot); 6.11 (tt) | schematic | met |
 | wiltap | `pump_offset_ss_cold` | at most 13 ps | 9.899 (ss_hot temp=-40) | schematic | met |
 | wiltap | `pump_offset_ff_hot` | at most 13 ps | 6.254 (ff_cold temp=125) | schematic | met |
@@ -204,9 +207,9 @@ source column is that script's table of where each bench's figures come from.
 | wiltap | `strobe_pulse_width_ff_hot` | at least 500 ps | 559.5 (ff_cold temp=125) | schematic chain, strobe path extracted | met |
 | wiltap | `strobe_duty_ss_cold` | at most 4 % | 1.64 (ss_hot temp=-40) | schematic chain, strobe path extracted | met |
 | wiltap | `strobe_duty_ff_hot` | at most 4 % | 1.626 (ff_cold temp=125) | schematic chain, strobe path extracted | met |
-| wiltap | `strobe_offset_cover` | at most 13 ps | 0.4552 (ff_cold); 8.39 (ss_hot); 1.558 (tt) | schematic, strobe path as tap dummies | met |
+| wiltap | `strobe_offset_cover` | at most 13 ps | 0.5251 (ff_cold); 8.22 (ss_hot); 1.446 (tt) | schematic, strobe path as tap dummies | met |
 | wiltap | `random_jitter_target` | at most 3.4 ps | 5.637 (ff_cold); 5.478 (ss_hot); 5.927 (tt) | estimate | missed, pending |
-| wiltap | `ip_power_mw (goal)` | at most 15 | 15.34 | schematic, strobe path extracted, and logic flow | missed, pending |
+| wiltap | `ip_power_mw (goal)` | at most 15 | 15.35 | schematic, strobe path extracted, and logic flow | missed, pending |
 | wiltap_strobe | `path_spacing_error` | at most 9 ps | 1.212 (ff_cold); 2.338 (ss_hot); 2.155 (tt) | extracted layout | met |
 
 Each band's stage delay at the 0.9 V preset, from the delay-line runs of the same run, shows
@@ -259,13 +262,13 @@ the IP's miss of the 15 mW goal.
 | block | mW | of which | budget mW |
 |---|---|---|---|
 | 18 stages, bias and input buffer | 4.66 | stages 3.88, bias 0.60, input buffer 0.18 | 4.7 |
-| 17 converters with tap buffers, tap 16 dummy | 5.18 | converters 5.18, tap dummy 0.00 | 3.2 |
-| pump, PFD, lock detector and Vc monitor | 1.98 | pump 0.86, PFD 0.72, lock detector 0.34, Vc monitor 0.06 | 2.0 |
+| 17 converters with tap buffers, tap 16 dummy | 5.19 | converters 5.19, tap dummy 0.00 | 3.2 |
+| pump, PFD, lock detector and Vc monitor | 1.99 | pump 0.86, PFD 0.72, lock detector 0.35, Vc monitor 0.06 | 2.0 |
 | sense flops, divider and one-shot | 0.34 | sense flops 0.17, divider 0.08, one-shot 0.09 | 0.5 |
 | strobe path | 2.46 | enable flops 0.00, muxes 1.34, interpolators 0.22, strobe buffer 0.90 | 2.6 |
-| DLL (the supply, `power`) | 14.63 | sum of the blocks 14.63 | 13.0 |
+| DLL (the supply, `power`) | 14.64 | sum of the blocks 14.64 | 13.0 |
 | logic (flow, `logic_power`) | 0.71 |  | 1.0 |
-| IP (`ip_power_mw`) | 15.34 |  | 14.0 |
+| IP (`ip_power_mw`) | 15.35 |  | 14.0 |
 
 ## Layout
 
@@ -291,53 +294,49 @@ the pad of leg 8) is caught by lvs in the same run.
 
 ## Run time
 
-The clean-clone run of `.ci/run` at d676413 (empty HOME, nothing else on the machine, eight cores
-of an AMD EPYC, `model name` in `/proc/cpuinfo`) took 57.2 minutes (real 57m12s) by `time` (user 368.3 and sys
-4.0 CPU-minutes, 372.3 in all). `signoff/wiltap.toml` ran eight runs at a time;
-`signoff/wiltap_strobe.toml` (one run at a time) and the unit tests ran beside it. The CPU-minutes
-of each run below are the span of its run folder's files, from the first written to the last
-(`python3 doc/run_time.py build/signoff --cpu MINUTES`, which writes the table); each ngspice
-run takes one thread, so a span is about that run's CPU time with the machine shared. Machines of
-this kind differ in speed by about 1.7 times (531.2 CPU-minutes at 1c0ace7 on a slower one for
-the benches without `flow`, `rj` and `psij`), so a figure here is compared only with one from the
-same processor.
+The clean-clone run of `.ci/run` at a401fdf (empty HOME, nothing else on the machine, eight cores
+of an Intel Xeon Processor @ 2.60GHz, `model name` in `/proc/cpuinfo`) took 54.2 minutes (real
+54m10s) by `time` (user 353.9 and sys 2.7 CPU-minutes, 356.5 in all). `signoff/wiltap.toml` ran
+eight runs at a time; `signoff/wiltap_strobe.toml` (one run at a time) and the unit tests ran
+beside it. The CPU-minutes of each run below are the span of its run folder's files, from the
+first written to the last (`python3 doc/run_time.py build/signoff --cpu MINUTES`, which writes the
+table); each ngspice run takes one thread, so a span is about that run's CPU time with the machine
+shared. Machines of this kind differ in speed by about 1.7 times (531.2 CPU-minutes at 1c0ace7 on
+a slower one for the benches without `flow`, `rj` and `psij`), so a figure here is compared only
+with one from the same processor.
 
 | bench | tt | ss_hot | ff_cold | samples at tt | all |
 |---|---|---|---|---|---|
-| `d2s_duty` | 0.1 | 0.1, 0.1 at -40 °C | 0.1, 0.1 at 125 °C | 1.3 in 10 runs | 2.0 |
-| `delay_line` | 2.3 | 2.3, 1.7 at -40 °C | 2.9, 1.8 at 125 °C |  | 11.1 |
-| `flow` | 7.5 |  |  |  | 7.5 |
-| `lock_window` | 0.5 | 0.6, 2.7 at -40 °C | 0.6, 0.6 at 125 °C |  | 4.9 |
-| `logic` | 1.2 |  |  |  | 1.2 |
+| `d2s_duty` | 0.2 | 0.2, 0.2 at -40 °C | 0.1, 0.1 at 125 °C | 1.5 in 10 runs | 2.4 |
+| `delay_line` | 2.2 | 2.4, 2.3 at -40 °C | 2.8, 2.4 at 125 °C |  | 12.2 |
+| `flow` | 7.6 |  |  |  | 7.6 |
+| `lock_hold` | 1.0 | 1.0, 1.0 at -40 °C | 1.2, 1.0 at 125 °C |  | 5.3 |
+| `lock_window` | 0.5 | 0.6, 1.0 at -40 °C | 0.6, 0.5 at 125 °C |  | 3.2 |
+| `logic` | 1.1 |  |  |  | 1.1 |
 | `logic_harmonic` | 0.0 |  |  |  | 0.0 |
 | `logic_reset` | 0.0 |  |  |  | 0.0 |
-| `loop` | 23.0 | 12.9 | 21.1 |  | 57.0 |
-| `lor` | 3.8 at -40 °C, 3.0 at 125 °C | 3.2 at -40 °C, 2.6 at 125 °C | 4.5 at -40 °C, 3.3 at 125 °C |  | 20.4 |
-| `model` | 2.0 | 2.0, 2.2 at -40 °C | 2.5, 2.0 at 125 °C |  | 10.7 |
+| `loop` | 21.2 | 12.6 | 19.3 |  | 53.1 |
+| `lor` | 2.9 at -40 °C, 2.5 at 125 °C | 2.6 at -40 °C, 2.2 at 125 °C | 3.7 at -40 °C, 2.9 at 125 °C |  | 16.7 |
+| `model` | 1.7 | 1.7, 2.4 at -40 °C | 2.2, 2.7 at 125 °C |  | 10.7 |
 | `model_lor` | 0.0 | 0.0 | 0.0 |  | 0.1 |
-| `pfd_arming` | 0.0 | 0.0, 0.0 at -40 °C | 0.0, 0.0 at 125 °C |  | 0.1 |
-| `psij` | 12.6 | 11.8 | 18.4 |  | 42.9 |
-| `pump_offset` | 1.3 | 1.4, 1.2 at -40 °C | 1.0, 1.8 at 125 °C |  | 6.8 |
-| `rj` | 6.1 | 6.0 | 6.7 |  | 18.8 |
-| `sbuf_gate` | 1.1 | 1.0, 1.1 at -40 °C | 1.1, 1.0 at 125 °C |  | 5.5 |
-| `strobe` | 15.3 | 11.2, 11.7 at -40 °C | 23.7, 14.0 at 125 °C | 104.3 in 10 runs | 180.1 |
-| `vcmon_trip` | 0.3 | 0.2, 0.3 at -40 °C | 0.4, 0.1 at 125 °C |  | 1.3 |
-| `strobe_path` (strobe configuration) | 9.2 | 3.2 | 5.9 |  | 18.3 |
-| all run folders |  |  |  |  | 388.6 |
+| `pfd_arming` | 0.5 | 0.5, 0.5 at -40 °C | 0.6, 0.5 at 125 °C |  | 2.6 |
+| `psij` | 12.5 | 11.4 | 18.8 |  | 42.7 |
+| `pump_offset` | 1.4 | 1.9, 1.4 at -40 °C | 1.1, 1.9 at 125 °C |  | 7.6 |
+| `rj` | 6.6 | 6.5 | 7.5 |  | 20.7 |
+| `sbuf_gate` | 1.2 | 0.9, 1.2 at -40 °C | 1.3, 1.1 at 125 °C |  | 5.8 |
+| `strobe` | 12.3 | 9.3, 11.1 at -40 °C | 22.0, 12.6 at 125 °C | 94.0 in 10 runs | 161.3 |
+| `vcmon_trip` | 0.3 | 0.2, 0.4 at -40 °C | 0.5, 0.1 at 125 °C |  | 1.5 |
+| `strobe_path` (strobe configuration) | 6.8 | 6.8 | 3.3 |  | 17.0 |
+| all run folders |  |  |  |  | 371.5 |
 
-The run folders hold 388.6 CPU-minutes. The total by `time`, 372.3 CPU-minutes, is over
-the 360 of the architecture's CI line and its second step of 200 (pending row `ci_runtime`), where
-the run at ef8969a took 326.8. The run adds the pump offset rows at the five points (`pump_offset`)
-and two logic faults for the clock gates, and the flow's clock gating costs its CTS about two
-CPU-minutes more. The rest is spread over every bench: the loop bench's own CPU counts by
-rusage read 15 to 34 % above those at ef8969a for parts whose work hardly changed (the block fits
-1.89 against 1.54 CPU-minutes at tt, run (d) 6.86 against 5.11, where a development run of the same
-tree read 5.17 with four runs on the machine), and the strobe configuration, whose decks are the
-same as at ef8969a, spans 18.3 against 11.6, so the machine ran slower under this run's load than
-under that one's. That run's `pfd_arming` stopped on the kit buffer missing from its cells (exit 2), which 011fbc8
-adds. The run at 011fbc8 ended with exit 0 (SIGNOFF OPEN, spec 82 of 107 with every failure pending, and SIGNOFF PASS) and took 62.9 minutes and 422.5 CPU-minutes by `time` (user 417.9, sys 4.5), far over the 360 line (pending row `ci_runtime`).
-At 372.3 CPU-minutes the run takes about 93 minutes on four cores and 186 on
-two, against CI's 120.
+The run folders hold 371.5 CPU-minutes. The total by `time`, 356.5 CPU-minutes, is inside the
+360 of the architecture's CI line on this processor and over its second step of 200 (pending row
+`ci_runtime`). The earlier clean-clone runs ran on an AMD EPYC (372.3 CPU-minutes at d676413 and
+422.5 at 011fbc8), so their totals are not compared with this one; bench by bench the spans agree
+within about a tenth (`strobe` 161.3 against 180.1, `loop` 53.1 against 57.0). The new
+`lock_hold` bench takes 5.3 CPU-minutes at its five points and the planted fault on it about one
+more. At 356.5 CPU-minutes the run takes about 89 minutes on four cores and 178 on two, against
+CI's 120.
 
 The `strobe` deck (the chain with every tap converter and the strobe path level, about 3,000
 devices) took 7.2 CPU-seconds a simulated nanosecond in a 20 ns run at tt from its operating point
