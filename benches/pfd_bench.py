@@ -184,28 +184,17 @@ def tap16_source(errors):
     return "vs16 s16 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
-def hold_reads(time, ref, fb, early, late, threshold, errors, period=lm.PERIOD,
+def hold_reads(time, ref, fb, early, late, threshold, errors,
                tolerance=HOLD_OFFSET_TOLERANCE_PS):
-    """Early and late read 50 ps before the tap 0 edge after each planned period's, with tap 16's
-    measured offset checked against the plan."""
-    refs = lm.edges(time, ref, threshold, spacing=period / 4)
-    fbs = lm.edges(time, fb, threshold, spacing=period / 4)
-    if len(fbs) == 0:
-        raise lm.MeasureError("tap 16 has no edges")
-    early_reads, late_reads = [], []
-    for index, error in enumerate(errors):
-        launch = period * (index + 1)
-        this, following = (refs[(refs >= start) & (refs < start + period / 2)]
-                           for start in (launch, launch + period))
-        if len(this) != 1 or len(following) != 1:
-            raise lm.MeasureError(f"period {index + 1}: {len(this)} and {len(following)} tap 0 "
-                                  f"edges where one each is due")
-        offset = (fbs[np.argmin(np.abs(fbs - this[0]))] - this[0]) * 1e12
-        if abs(offset - error) > tolerance:
-            raise lm.MeasureError(f"period {index + 1}: tap 16 at {offset:+.1f} ps against tap 0, "
-                                  f"planned {error:+.1f} ps")
-        early_reads.append(int(np.interp(following[0] - 50e-12, time, early) > threshold))
-        late_reads.append(int(np.interp(following[0] - 50e-12, time, late) > threshold))
+    """Early and late of every planned period, read as the window walk reads them, with one read
+    for each period of the plan and tap 16's measured offset checked against it."""
+    offsets, early_reads, late_reads = window_reads(time, ref, fb, early, late, threshold, settle=0)
+    if len(offsets) != len(errors):
+        raise lm.MeasureError(f"{len(offsets)} tap 0 periods read where the plan has {len(errors)}")
+    for index, (offset, error) in enumerate(zip(offsets, errors)):
+        if abs(offset * 1e12 - error) > tolerance:
+            raise lm.MeasureError(f"period {index + 1}: tap 16 at {offset * 1e12:+.1f} ps against "
+                                  f"tap 0, planned {error:+.1f} ps")
     return early_reads, late_reads
 
 

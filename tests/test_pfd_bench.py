@@ -309,14 +309,16 @@ def test_hold_figures_of_held_flags():
 def test_hold_reads_fail_on_a_missing_edge_or_a_tap16_out_of_place():
     errors, _ = pfd_bench.hold_schedule(STARTS)
     flags = (lambda e: window(e)[0], lambda e: window(e)[1])
-    with pytest.raises(lm.MeasureError, match="period 4: 1 and 0 tap 0 edges"):
+    with pytest.raises(lm.MeasureError, match="93 tap 0 periods read where the plan has 94"):
         pfd_bench.hold_reads(*hold_case(errors, *flags, drop=4), 0.9, errors)
+    with pytest.raises(lm.MeasureError, match="94 tap 0 periods read where the plan has 93"):
+        pfd_bench.hold_reads(*hold_case(errors, *flags), 0.9, errors[:-1])
     time, ref, fb, early, late = hold_case(errors, *flags)
     moved = list(errors)
     moved[20] += 15
     with pytest.raises(lm.MeasureError, match="period 21: tap 16 at"):
         pfd_bench.hold_reads(time, ref, fb, early, late, 0.9, moved)
-    with pytest.raises(lm.MeasureError, match="no edges"):
+    with pytest.raises(lm.MeasureError, match="0 tap 16 edges"):
         pfd_bench.hold_reads(time, ref, np.zeros_like(time), early, late, 0.9, errors)
 
 
