@@ -294,9 +294,10 @@ the pad of leg 8) is caught by lvs in the same run.
 
 ## Run time
 
-The clean-clone run of `.ci/run` at a401fdf (empty HOME, nothing else on the machine, eight cores
-of an Intel Xeon Processor @ 2.60GHz, `model name` in `/proc/cpuinfo`) took 54.2 minutes (real
-54m10s) by `time` (user 353.9 and sys 2.7 CPU-minutes, 356.5 in all). `signoff/wiltap.toml` ran
+The clean-clone run of `.ci/run` at ba7a214 (empty HOME, nothing else on the machine, eight cores
+of an Intel Xeon Processor @ 2.60GHz, `model name` in `/proc/cpuinfo`) took 52.6 minutes (real
+52m39s) by `time` (user 342.8 and sys 2.7 CPU-minutes, 345.5 in all), and read every row's
+figure as the run at a401fdf did (356.5 CPU-minutes, 54.2 minutes). `signoff/wiltap.toml` ran
 eight runs at a time; `signoff/wiltap_strobe.toml` (one run at a time) and the unit tests ran
 beside it. The CPU-minutes of each run below are the span of its run folder's files, from the
 first written to the last (`python3 doc/run_time.py build/signoff --cpu MINUTES`, which writes the
@@ -307,35 +308,35 @@ with one from the same processor.
 
 | bench | tt | ss_hot | ff_cold | samples at tt | all |
 |---|---|---|---|---|---|
-| `d2s_duty` | 0.2 | 0.2, 0.2 at -40 °C | 0.1, 0.1 at 125 °C | 1.5 in 10 runs | 2.4 |
-| `delay_line` | 2.2 | 2.4, 2.3 at -40 °C | 2.8, 2.4 at 125 °C |  | 12.2 |
-| `flow` | 7.6 |  |  |  | 7.6 |
-| `lock_hold` | 1.0 | 1.0, 1.0 at -40 °C | 1.2, 1.0 at 125 °C |  | 5.3 |
-| `lock_window` | 0.5 | 0.6, 1.0 at -40 °C | 0.6, 0.5 at 125 °C |  | 3.2 |
+| `d2s_duty` | 0.1 | 0.1, 0.1 at -40 °C | 0.1, 0.1 at 125 °C | 1.2 in 10 runs | 1.8 |
+| `delay_line` | 2.7 | 2.7, 1.6 at -40 °C | 3.7, 1.6 at 125 °C |  | 12.2 |
+| `flow` | 6.9 |  |  |  | 6.9 |
+| `lock_hold` | 0.8 | 0.8, 0.8 at -40 °C | 0.9, 0.8 at 125 °C |  | 4.1 |
+| `lock_window` | 0.5 | 0.5, 0.8 at -40 °C | 0.5, 0.4 at 125 °C |  | 2.7 |
 | `logic` | 1.1 |  |  |  | 1.1 |
 | `logic_harmonic` | 0.0 |  |  |  | 0.0 |
 | `logic_reset` | 0.0 |  |  |  | 0.0 |
-| `loop` | 21.2 | 12.6 | 19.3 |  | 53.1 |
-| `lor` | 2.9 at -40 °C, 2.5 at 125 °C | 2.6 at -40 °C, 2.2 at 125 °C | 3.7 at -40 °C, 2.9 at 125 °C |  | 16.7 |
-| `model` | 1.7 | 1.7, 2.4 at -40 °C | 2.2, 2.7 at 125 °C |  | 10.7 |
+| `loop` | 22.5 | 13.9 | 20.7 |  | 57.1 |
+| `lor` | 3.0 at -40 °C, 2.4 at 125 °C | 2.6 at -40 °C, 2.2 at 125 °C | 3.6 at -40 °C, 2.7 at 125 °C |  | 16.5 |
+| `model` | 1.6 | 1.7, 1.8 at -40 °C | 2.1, 1.6 at 125 °C |  | 8.8 |
 | `model_lor` | 0.0 | 0.0 | 0.0 |  | 0.1 |
-| `pfd_arming` | 0.5 | 0.5, 0.5 at -40 °C | 0.6, 0.5 at 125 °C |  | 2.6 |
-| `psij` | 12.5 | 11.4 | 18.8 |  | 42.7 |
-| `pump_offset` | 1.4 | 1.9, 1.4 at -40 °C | 1.1, 1.9 at 125 °C |  | 7.6 |
-| `rj` | 6.6 | 6.5 | 7.5 |  | 20.7 |
-| `sbuf_gate` | 1.2 | 0.9, 1.2 at -40 °C | 1.3, 1.1 at 125 °C |  | 5.8 |
-| `strobe` | 12.3 | 9.3, 11.1 at -40 °C | 22.0, 12.6 at 125 °C | 94.0 in 10 runs | 161.3 |
-| `vcmon_trip` | 0.3 | 0.2, 0.4 at -40 °C | 0.5, 0.1 at 125 °C |  | 1.5 |
-| `strobe_path` (strobe configuration) | 6.8 | 6.8 | 3.3 |  | 17.0 |
-| all run folders |  |  |  |  | 371.5 |
+| `pfd_arming` | 0.5 | 0.5, 0.5 at -40 °C | 0.5, 0.5 at 125 °C |  | 2.4 |
+| `psij` | 10.5 | 9.9 | 16.4 |  | 36.7 |
+| `pump_offset` | 1.2 | 1.4, 1.1 at -40 °C | 0.9, 1.6 at 125 °C |  | 6.2 |
+| `rj` | 5.4 | 5.4 | 6.3 |  | 17.1 |
+| `sbuf_gate` | 0.9 | 0.8, 0.8 at -40 °C | 0.9, 0.9 at 125 °C |  | 4.3 |
+| `strobe` | 12.4 | 9.0, 10.4 at -40 °C | 20.3, 12.4 at 125 °C | 99.7 in 10 runs | 164.3 |
+| `vcmon_trip` | 0.2 | 0.1, 0.3 at -40 °C | 0.3, 0.1 at 125 °C |  | 1.0 |
+| `strobe_path` (strobe configuration) | 7.2 | 7.2 | 3.8 |  | 18.1 |
+| all run folders |  |  |  |  | 361.4 |
 
-The run folders hold 371.5 CPU-minutes. The total by `time`, 356.5 CPU-minutes, is inside the
+The run folders hold 361.4 CPU-minutes. The total by `time`, 345.5 CPU-minutes, is inside the
 360 of the architecture's CI line on this processor and over its second step of 200 (pending row
 `ci_runtime`). The earlier clean-clone runs ran on an AMD EPYC (372.3 CPU-minutes at d676413 and
 422.5 at 011fbc8), so their totals are not compared with this one; bench by bench the spans agree
-within about a tenth (`strobe` 161.3 against 180.1, `loop` 53.1 against 57.0). The new
-`lock_hold` bench takes 5.3 CPU-minutes at its five points and the planted fault on it about one
-more. At 356.5 CPU-minutes the run takes about 89 minutes on four cores and 178 on two, against
+within about a tenth (`strobe` 164.3 against 180.1, `loop` 57.1 against 57.0). The `lock_hold`
+bench takes about one CPU-minute at each of its five points and the planted fault on it about one
+more. At 345.5 CPU-minutes the run takes about 86 minutes on four cores and 173 on two, against
 CI's 120.
 
 The `strobe` deck (the chain with every tap converter and the strobe path level, about 3,000
