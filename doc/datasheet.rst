@@ -222,8 +222,11 @@ CTRL.enable is written to 1.
    once. Band and code are kept. Once the reference is back the sequence enters step 2, or step 1
    if no search has finished since reset, and only that entry clears the flop.
 
-The model with the logic locks from reset in 587.1 ns at tt and 727.1 ns at ss_hot, ff_cold,
-ss -40 °C and ff 125 °C (model, clean-clone run at a401fdf), against 3 µs.
+The model with the logic locks from reset in 587.1 ns at tt and 727.1 ns at ss_hot, ff_cold
+and ff 125 °C (model, clean-clone run at a401fdf), against 3 µs. At ss -40 °C the model's search
+ends in band 0 and holds lock at Vc 0.412 V, outside the 0.5 to 1.3 V over which its stage delay
+is fitted, so no lock time is given there (model fitted to the schematic, development run of the
+loop bench at ss -40 °C).
 
 Changes from the original chain
 -------------------------------

@@ -720,8 +720,9 @@ the window rows that stay unmet at that point stand in ``signoff/pending``.
        search start unseen at ss -40 °C, the model with the window at the taps' 840 ps never
        locked, and the ``loop_acquire`` deck in band 1 never set ``lock``, its taps high 852 ps;
        with 2 um that deck sets ``lock`` 120 ns after the preset's release and holds it to the
-       end, every ``lock_hold`` row holds at the five points, the model locks there in 727.1 ns
-       and the ``lor`` rows read 9.07 ns, 9.31 ns and 0.89 mV (clean-clone signoff
-       run at a401fdf, schematic, with the fault caught; the ``loop_acquire`` runs by hand,
-       doc/notes/wiltap_lockdet.rst); the window there reads 82.4 ps each way against 60
+       end, every ``lock_hold`` row holds at the five points, the model's lock-time case reads
+       727.1 ns there (a lock in band 0 at Vc 0.412 V, below its fitted range) and the ``lor``
+       rows read 9.07 ns, 9.31 ns and 0.89 mV (clean-clone signoff run at a401fdf, schematic,
+       with the fault caught; the ``loop_acquire`` runs by hand, note on the lock detector); the
+       window there reads 82.4 ps each way against 60
        (wiltap:spec:lock_window_early_ss_cold)

@@ -511,6 +511,22 @@ A missing reference edge does not reject a start
    A rejected start from reset therefore needs another cause than a lone disturbance of the
    reference, and the row ``lock_time_case`` stays open.
 
+Lock time at ss -40 °C read from a lock outside the fitted range
+   The model bench's lock-time case reads 727.1 ns at ss -40 °C (row ``lock_time_ss_cold``,
+   clean-clone run at a401fdf), and the datasheet's control sequence section gave that figure as
+   the lock time there. At that point the model's search ends in band 0 and holds lock at
+   Vc 0.412 V (model fitted to the schematic, development run of the loop bench at ss -40 °C).
+   The stage delay is fitted from 0.5 to 1.3 V only, so that lock stands on a delay extrapolated
+   below the fit, and ``vc_low``, which trips at 0.404 V there (row ``vcmon_low_trip_ss_cold``),
+   does not reject it. The taps are high 840 ps there, over the 795 ps up to which the search's
+   on-target read holds (design review H2), so band 1 at the preset is not read on target.
+
+   The datasheet now gives no lock time at ss -40 °C and says why, and the pending row
+   ``model_acquire_ss_cold_band0`` keeps the acquisition there open. The closed loop on
+   transistors at that point was run by hand in band 1 from the preset's release (note on the
+   lock detector), not from reset through the band search, so no lock time from reset at
+   ss -40 °C has been measured here on transistors either.
+
 Loop bench run twice
    The first version of the loop command read the band and the preset release back with ``.meas``
    lines in the netlist. In batch mode ngspice then ran the whole transient a second time after the

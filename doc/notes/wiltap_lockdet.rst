@@ -184,8 +184,10 @@ The 1 um figures are those of the clean-clone run at d676413, and the clean-clon
 reads the 2 um figures again. With 2 um the same ``loop_acquire``
 run sets ``lock`` 120 ns after the preset's release and holds it through the 100 ps reference step
 to the end of the run, with both flags low, tap 16 9.0 ps late and Vc at 0.769 V (38.3
-CPU-minutes, as for the 1 um run). Every ``lock_hold`` row holds at the five points, the model
-locks at ss and -40 °C in 727.1 ns with a window of 87.5 and 72.5 ps in its own deck, and ``lor``
+CPU-minutes, as for the 1 um run). Every ``lock_hold`` row holds at the five points, the model's
+lock-time case at ss and -40 °C reads 727.1 ns with a window of 87.5 and 72.5 ps in its own deck
+(a lock in band 0 at Vc 0.412 V, below the range its stage delay is fitted over; real-number model
+notes, section Failures seen), and ``lor``
 there reads 9.07 ns to the pump's stop, 9.31 ns to the lock flag's fall and 0.89 mV of droop
 (development ``signoff sim`` runs of ``model`` and ``lor``, schematic, and the same in the
 clean-clone run at a401fdf). The window at ss and -40 °C, now read from full nodes, is over its 60 ps, because the
