@@ -225,8 +225,8 @@ CTRL.enable is written to 1.
 The model with the logic locks from reset in 587.1 ns at tt and 727.1 ns at ss_hot, ff_cold
 and ff 125 °C (model, clean-clone run at a401fdf), against 3 µs. At ss -40 °C the model's search
 ends in band 0 and holds lock at Vc 0.412 V, outside the 0.5 to 1.3 V over which its stage delay
-is fitted, so no lock time is given there (model fitted to the schematic, development run of the
-loop bench at ss -40 °C).
+is fitted, so no lock time is given there (model fitted to the schematic, acquisition from reset
+in a development run of ``loop_acquire`` at ss -40 °C).
 
 Changes from the original chain
 -------------------------------

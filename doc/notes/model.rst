@@ -515,7 +515,8 @@ Lock time at ss -40 °C read from a lock outside the fitted range
    The model bench's lock-time case reads 727.1 ns at ss -40 °C (row ``lock_time_ss_cold``,
    clean-clone run at a401fdf), and the datasheet's control sequence section gave that figure as
    the lock time there. At that point the model's search ends in band 0 and holds lock at
-   Vc 0.412 V (model fitted to the schematic, development run of the loop bench at ss -40 °C).
+   Vc 0.412 V (model fitted to the schematic, its acquisition from reset in a development
+   ``signoff sim`` of ``loop_acquire`` at ss -40 °C).
    The stage delay is fitted from 0.5 to 1.3 V only, so that lock stands on a delay extrapolated
    below the fit, and ``vc_low``, which trips at 0.404 V there (row ``vcmon_low_trip_ss_cold``),
    does not reject it. The taps are high 840 ps there, over the 795 ps up to which the search's
