@@ -348,7 +348,8 @@ times those of the run at ba7a214. Three runs hit their bench's time-out there, 
 figure and their spans below are cut short: `rj` at tt and ff_cold (12 minutes) and `psij` at
 ff_cold (30 minutes); `rj` at ss_hot finished in 11.8. The four jitter rows therefore had no
 figure in that run, and every other row printed the same figure in the results table as the run
-at a401fdf (pending rows `ci_runtime` and `bench_timeouts_slower_machine`). The table is written by the same command from that run.
+at a401fdf (pending row `ci_runtime`). The table is written by the same command from that run.
+That run gave `rj` 12 minutes and `psij` 30; `signoff/wiltap.toml` gives them 30 and 60.
 
 | bench | tt | ss_hot | ff_cold | samples at tt | all |
 |---|---|---|---|---|---|
