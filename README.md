@@ -339,43 +339,43 @@ bench takes about one CPU-minute at each of its five points and the planted faul
 more. At 345.5 CPU-minutes the run takes about 86 minutes on four cores and 173 on two, against
 CI's 120.
 
-The clean-clone run at 9cdc906 ran on the slower processor of the kind (eight cores of an Intel
-Xeon Processor @ 2.00GHz, nothing else on the machine, empty HOME). It ended with exit 0 in 100.2
-minutes (real 100m14s) and 604.9 CPU-minutes by `time` (user 598.9, sys 5.9), with
+The clean-clone run at 474965e ran on the slower processor of the kind (eight cores of an Intel
+Xeon Processor @ 2.00GHz, nothing else on the machine, empty HOME). It ended with exit 0 in 99.8
+minutes (real 99m50s) and 658.5 CPU-minutes by `time` (user 652.4, sys 6.1), with
 `signoff/wiltap.toml` SIGNOFF OPEN (spec 91 of 113, every failure pending, faults 6 of 6),
-`signoff/wiltap_strobe.toml` SIGNOFF PASS and 541 unit tests passed. Its run folders span 1.77
-times those of the run at ba7a214. Three runs hit their bench's time-out there, so they gave no
-figure and their spans below are cut short: `rj` at tt and ff_cold (12 minutes) and `psij` at
-ff_cold (30 minutes); `rj` at ss_hot finished in 11.8. The four jitter rows therefore had no
-figure in that run, and every other row printed the same figure in the results table as the run
-at a401fdf (pending row `ci_runtime`). The table is written by the same command from that run.
-That run gave `rj` 12 minutes and `psij` 30; `signoff/wiltap.toml` gives them 30 and 60.
+`signoff/wiltap_strobe.toml` SIGNOFF PASS and 541 unit tests passed, and every row printed the
+same figure in the results table as the run at a401fdf. Its run folders span 1.90 times those of
+the run at ba7a214, so the 360 line is missed on this processor (pending row `ci_runtime`). The
+run before it at 9cdc906, on the same processor with the `rj` and `psij` time-outs at 12 and
+30 minutes, took 100.2 minutes and 604.9 CPU-minutes and gave no jitter figure, as `rj` at tt and
+ff_cold and `psij` at ff_cold hit their time-outs; `signoff/wiltap.toml` gives them 30 and 60.
+The table is written by the same command from the run at 474965e.
 
 | bench | tt | ss_hot | ff_cold | samples at tt | all |
 |---|---|---|---|---|---|
-| `d2s_duty` | 0.2 | 0.3, 0.3 at -40 °C | 0.3, 0.2 at 125 °C | 3.1 in 10 runs | 4.5 |
-| `delay_line` | 4.9 | 5.3, 4.0 at -40 °C | 6.2, 4.1 at 125 °C |  | 24.5 |
-| `flow` | 16.8 |  |  |  | 16.8 |
-| `lock_hold` | 2.5 | 2.8, 2.3 at -40 °C | 2.7, 2.2 at 125 °C |  | 12.4 |
-| `lock_window` | 1.0 | 1.4, 2.4 at -40 °C | 1.5, 1.4 at 125 °C |  | 7.7 |
-| `logic` | 2.0 |  |  |  | 2.0 |
+| `d2s_duty` | 0.3 | 0.2, 0.3 at -40 °C | 0.2, 0.2 at 125 °C | 2.7 in 10 runs | 4.0 |
+| `delay_line` | 5.9 | 5.8, 3.0 at -40 °C | 7.2, 3.1 at 125 °C |  | 25.1 |
+| `flow` | 17.9 |  |  |  | 17.9 |
+| `lock_hold` | 1.6 | 1.7, 1.6 at -40 °C | 1.7, 1.5 at 125 °C |  | 8.1 |
+| `lock_window` | 1.0 | 1.0, 1.9 at -40 °C | 1.2, 1.0 at 125 °C |  | 6.0 |
+| `logic` | 2.7 |  |  |  | 2.7 |
 | `logic_harmonic` | 0.1 |  |  |  | 0.1 |
 | `logic_reset` | 0.0 |  |  |  | 0.0 |
-| `loop` | 38.5 | 23.5 | 35.4 |  | 97.4 |
-| `lor` | 5.7 at -40 °C, 5.0 at 125 °C | 5.0 at -40 °C, 4.4 at 125 °C | 7.2 at -40 °C, 5.3 at 125 °C |  | 32.7 |
-| `model` | 3.7 | 3.9, 4.3 at -40 °C | 4.4, 3.9 at 125 °C |  | 20.3 |
-| `model_lor` | 0.1 | 0.1 | 0.1 |  | 0.3 |
-| `pfd_arming` | 1.0 | 1.2, 1.2 at -40 °C | 1.3, 1.4 at 125 °C |  | 6.2 |
-| `psij` | 21.1 | 20.3 | 2.6 |  | 43.9 |
-| `pump_offset` | 2.5 | 2.8, 2.1 at -40 °C | 1.7, 3.5 at 125 °C |  | 12.6 |
-| `rj` | 8.3 | 11.8 | 9.3 |  | 29.4 |
-| `sbuf_gate` | 1.9 | 1.8, 2.1 at -40 °C | 1.9, 2.2 at 125 °C |  | 9.9 |
-| `strobe` | 22.1 | 16.4, 20.9 at -40 °C | 38.5, 23.7 at 125 °C | 165.3 in 10 runs | 286.9 |
-| `vcmon_trip` | 0.4 | 0.2, 0.6 at -40 °C | 0.5, 0.2 at 125 °C |  | 2.0 |
-| `strobe_path` (strobe configuration) | 12.3 | 12.3 | 5.9 |  | 30.4 |
-| all run folders |  |  |  |  | 640.1 |
+| `loop` | 40.3 | 23.6 | 37.1 |  | 101.0 |
+| `lor` | 6.5 at -40 °C, 5.3 at 125 °C | 5.9 at -40 °C, 4.8 at 125 °C | 7.9 at -40 °C, 5.8 at 125 °C |  | 36.0 |
+| `model` | 4.2 | 4.1, 3.5 at -40 °C | 5.2, 3.2 at 125 °C |  | 20.2 |
+| `model_lor` | 0.1 | 0.1 | 0.1 |  | 0.2 |
+| `pfd_arming` | 1.0 | 1.3, 1.2 at -40 °C | 1.4, 1.0 at 125 °C |  | 5.9 |
+| `psij` | 20.2 | 19.2 | 29.7 |  | 69.1 |
+| `pump_offset` | 2.1 | 2.3, 1.8 at -40 °C | 1.6, 2.8 at 125 °C |  | 10.7 |
+| `rj` | 12.3 | 11.8 | 14.3 |  | 38.4 |
+| `sbuf_gate` | 1.6 | 1.7, 1.8 at -40 °C | 1.8, 1.7 at 125 °C |  | 8.6 |
+| `strobe` | 25.0 | 18.6, 18.9 at -40 °C | 38.6, 22.4 at 125 °C | 174.1 in 10 runs | 297.6 |
+| `vcmon_trip` | 0.4 | 0.2, 0.5 at -40 °C | 0.6, 0.2 at 125 °C |  | 1.8 |
+| `strobe_path` (strobe configuration) | 13.5 | 13.5 | 6.3 |  | 33.2 |
+| all run folders |  |  |  |  | 686.7 |
 
-At 604.9 CPU-minutes the run takes about 151 minutes on four cores and 302 on two.
+At 658.5 CPU-minutes the run takes about 165 minutes on four cores and 329 on two.
 
 The `strobe` deck (the chain with every tap converter and the strobe path level, about 3,000
 devices) took 7.2 CPU-seconds a simulated nanosecond in a 20 ns run at tt from its operating point
